@@ -1,0 +1,721 @@
+* Detector, retimer and injector testbench
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../blocks/bbpd.sp
+.include ../blocks/retime.sp
+.include ../blocks/prop_inj.sp
+.temp 27
+.param vsup=1.8
+.options method=trap noinit
+
+* stimulus timing, source side
+.param per=6.4n hp=3.2n tr=50p t1=3.5n t2={t1+per}
+.param off=30p poff=-500p a1=1 a2=0 vtie=0 pper=7.2n off2=3.4n dclk=200p
+.param k0={vsup} k1=0 mdel=30p
+
+* bench drivers
+.subckt drvinv in out vdd vss wn=1 wp=2
+XMN out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMP out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends drvinv
+.subckt drv2 in out vdd vss wn=1.26 wp=2.52 wn1=0.42 wp1=0.84
+X1 in mid vdd vss drvinv wn={wn1} wp={wp1}
+X2 mid out vdd vss drvinv wn={wn} wp={wp}
+.ends drv2
+
+* supplies, one per block for its current
+vdd vdd 0 {vsup}
+vddpd vdd_pd 0 {vsup}
+vddrt vdd_rt 0 {vsup}
+vddpi vdd_pi 0 {vsup}
+
+* Reference buffer outputs, 50 ps edges. ref starts high so that the first
+* rising edge (t1) follows a full reset phase.
+vref ref_src 0 pulse({vsup} 0 {t1-hp-tr/2} {tr} {tr} {hp-tr} {per})
+vrefb refb_src 0 pulse(0 {vsup} {t1-hp-tr/2} {tr} {tr} {hp-tr} {per})
+rref ref_src ref_in 50
+rrefb refb_src refb_in 50
+xdref ref_in ref vdd 0 drv2 wn=3 wp=6 wn1=1 wp1=2
+xdrefb refb_in ref_b vdd 0 drv2 wn=3 wp=6 wn1=1 wp1=2
+xdiv2load ref div2_in vdd 0 drvinv wn=0.84 wp=1.68
+cref ref 0 10f $ wire
+crefb ref_b 0 10f $ wire
+
+* Divider outputs through the divider's own output inverter size (1 um and
+* 2 um). Cycle 1 sets the held decision (poff), later cycles
+* repeat the test offset (off). A second source adds a slow pattern, and
+* vtie puts both drivers at one input level for an exact tie.
+vfb fb_src fb_pat pwl(0 0 {t1+poff-tr/2} 0 {t1+poff+tr/2} {a1*vsup} {t1+poff+hp-tr/2} {a1*vsup} {t1+poff+hp+tr/2} 0
++ {t2-1.6n} 0 {t2+off-tr/2} 0 {t2+off+tr/2} {a1*vsup} {t2+off+hp-tr/2} {a1*vsup} {t2+off+hp+tr/2} 0 {t2+4.8n} 0) r={t2-1.6n}
+vfbb fbb_src fbb_pat pwl(0 {a1*vsup} {t1+poff-tr/2} {a1*vsup} {t1+poff+tr/2} 0 {t1+poff+hp-tr/2} 0 {t1+poff+hp+tr/2} {a1*vsup}
++ {t2-1.6n} {a1*vsup} {t2+off-tr/2} {a1*vsup} {t2+off+tr/2} 0 {t2+off+hp-tr/2} 0 {t2+off+hp+tr/2} {a1*vsup} {t2+4.8n} {a1*vsup}) r={t2-1.6n}
+vfbp fb_pat fb_tie pulse(0 {a2*vsup} {t1+off2-tr/2} {tr} {tr} {pper/2-tr} {pper})
+vfbbp fbb_pat fb_tie pulse({a2*vsup} 0 {t1+off2-tr/2} {tr} {tr} {pper/2-tr} {pper})
+vtie fb_tie 0 {vtie}
+rfb fb_src fb_in 50
+rfbb fbb_src fbb_in 50
+xdfb fb_in fb_drv vdd 0 drv2 wn=1 wp=2
+xdfbb fbb_in fbb_drv vdd 0 drv2 wn=1 wp=2
+cfb fb_drv 0 5f $ wire
+cfbb fbb_drv 0 5f $ wire
+vsfb fb_drv fb 0
+vsfbb fbb_drv fb_b 0
+
+* logic clock, rising dclk after every second ref edge
+vclk clk_src 0 pulse(0 {vsup} {t1+dclk-tr/2} {tr} {tr} {per-tr} {2*per})
+rclk clk_src clk_in 50
+xdclk clk_in clk_logic vdd 0 drv2 wn=1.26 wp=2.52
+
+* blocks under test
+xbbpd ref fb fb_b dec dec_b vdd_pd 0 bbpd
+cdec dec 0 5f $ wire
+cdecb dec_b 0 5f $ wire
+xretime dec ref clk_logic dec_pair1 dec_pair0 vdd_rt 0 retime
+xprop dec dec_b ref ref_b kick1 kick0 vmid v_prop vdd_pi 0 prop_inj
+
+* logic flops on the decision pair
+xff1 clk_logic dec_pair1 0 0 vdd vdd q1 sky130_fd_sc_hd__dfxtp_1
+xff0 clk_logic dec_pair0 0 0 vdd vdd q0 sky130_fd_sc_hd__dfxtp_1
+cpair1 dec_pair1 0 10f $ wire
+cpair0 dec_pair0 0 10f $ wire
+
+* kick select from kit buffers
+vkick0 kick0_src 0 {k0}
+vkick1 kick1_src 0 {k1}
+xbuf0 kick0_src 0 0 vdd vdd kick0 sky130_fd_sc_hd__buf_2
+xbuf1 kick1_src 0 0 vdd vdd kick1 sky130_fd_sc_hd__buf_2
+
+* proportional varactor and mid reference
+vtank tank 0 1.2
+xvar tank v_prop 0 sky130_fd_pr__cap_var_lvt w=5 l=0.5
+cvprop v_prop 0 20f $ wire
+vmid0 vmid_src 0 0.9
+rmid vmid_src vmid 5k
+
+* second flop pair for metastability, data edge mdel after the first ref fall
+xdrefm ref_in ref_m vdd 0 drv2 wn=3 wp=6 wn1=1 wp1=2
+vdm dm_src 0 pwl(0 0 {t1-hp+mdel-tr/2} 0 {t1-hp+mdel+tr/2} {vsup})
+rdm dm_src dm_in 50
+xddm dm_in dm vdd 0 drv2 wn=1.5 wp=3
+xretm dm ref_m 0 mq1 mq0 vdd 0 retime
+cmq1 mq1 0 15f
+cmq0 mq0 0 15f
+
+* start latches in a known state
+.ic v(dec)=0 v(dec_b)={vsup} v(xprop.dl)=0 v(xprop.dl_b)={vsup} v(xprop.sel)=0 v(xprop.sel_b)={vsup}
+.nodeset v(v_prop)={vsup/2} v(vmid)={vsup/2} v(xvar.p2)={vsup/2} v(xprop.top)={vsup/2}
+
+.control
+set vs = 1.8
+set failcount = 0
+set t1 = 3.5e-9
+set per = 6.4e-9
+echo bench: supply $vs V
+
+* ---------------------------------------------------------------
+* Find the detector balance point by regula falsi on the signed weight
+* exp(-t/20 ps), where t is the time from the second ref edge until the
+* comparator outputs are 1.2 V apart and the sign is that of the outcome.
+* The weight goes to zero exactly at the balance point. Offsets are at
+* the source, with fb periodic.
+echo bench: balance point search
+set olo = 48e-12
+set ohi = 64e-12
+set dlo = 9
+set dhi = -9
+set side = 0
+set ot = 56e-12
+let it = 0
+while it < 12
+  if it = 0
+    set ot = $olo
+  end
+  if it = 1
+    set ot = $ohi
+  end
+  if it > 1
+    let otn = ($olo*$dhi - $ohi*$dlo)/($dhi - $dlo)
+    set ot = "$&otn"
+  end
+  alterparam off = $ot
+  alterparam poff = $ot
+  reset
+  tran 1p 4.3n 0 5p
+  let tref = 1e99
+  meas tran tref when v(ref)=0.9 rise=1
+  let dreg = v(xbbpd.outn) - v(xbbpd.outp)
+  let dabs = abs(dreg)
+  let tlate = tref + 0.55n
+  let dlate = 1e99
+  let tsplit = 1e99
+  meas tran dlate find dreg at=$&tlate
+  meas tran tsplit when dabs=1.2 cross=last
+  if dlate > 1e98 or tsplit > 1e98
+    echo FAIL balance search measure
+    let nf = $failcount + 1
+    set failcount = "$&nf"
+    break
+  end
+  let dm = exp(-(tsplit - tref)/20p)
+  if dlate < 0
+    let dm = -dm
+  end
+  let tsplit_ps = (tsplit - tref)*1e12
+  echo bench: offset $ot comparator split $&tsplit_ps ps, weight $&dm
+  if it = 0
+    set dlo = "$&dm"
+  end
+  if it = 1
+    set dhi = "$&dm"
+  end
+
+* widen the bracket by 16 ps until it holds the balance point
+  if it = 1 and $dlo > 0
+    set ohi = $olo
+    set dhi = $dlo
+    let w = $olo - 16e-12
+    set olo = "$&w"
+    let it = -1
+  end
+  if it = 1 and $dhi < 0
+    set olo = $ohi
+    set dlo = $dhi
+    let w = $ohi + 16e-12
+    set ohi = "$&w"
+    let it = 0
+  end
+  if it > 1
+    if dm < 0
+      set olo = $ot
+      set dlo = "$&dm"
+      if $side = -1
+        let h = $dhi/2
+        set dhi = "$&h"
+      end
+      set side = -1
+    else
+      set ohi = $ot
+      set dhi = "$&dm"
+      if $side = 1
+        let h = $dlo/2
+        set dlo = "$&h"
+      end
+      set side = 1
+    end
+    if $ohi - $olo < 0.1e-12
+      break
+    end
+  end
+  let it = it + 1
+end
+if $dlo > 0 or $dhi < 0
+  echo FAIL balance point not bracketed
+  let nf = $failcount + 1
+  set failcount = "$&nf"
+end
+let omid = ($olo + $ohi)/2
+set ot = "$&omid"
+set otie = $ot
+
+* ---------------------------------------------------------------
+* Decide 1 ps either side of the balance point, each time after a cycle
+* 5 ps on the other side, so that dec must change.
+echo bench: decisions 1 ps from the balance point
+foreach step 1 -1
+  let ostep = $otie + 1e-12*($step)
+  let oprev = $otie - 5e-12*($step)
+  alterparam poff = $&oprev
+  alterparam off = $&ostep
+  reset
+  tran 1p 13.3n 0 5p
+  let tref = 1e99
+  let tfb = 1e99
+  let tdec = 1e99
+  meas tran tref when v(ref)=0.9 rise=2
+  meas tran tfb when v(fb)=v(fb_b) cross=3
+  meas tran tdec when v(dec)=v(dec_b) cross=last
+  let tcheck = tref + 3.1n
+  let dfin = 1e99
+  meas tran dfin find v(dec) at=$&tcheck
+  let pin = (tfb - tref)*1e12
+  let delay = (tdec - tref)*1e12
+  let want = $step lt 0
+  let got = dfin gt 0.9
+  echo bench: fb crossing $&pin ps after ref, dec $&got expected $&want, ref to dec $&delay ps
+  if got <> want or tdec < tref or tfb > 1e98
+    echo FAIL decision at 1 ps
+    let nf = $failcount + 1
+    set failcount = "$&nf"
+  end
+  if $step > 0
+    set pin_late = "$&pin"
+  else
+    set pin_early = "$&pin"
+  end
+end
+let pin_tie = ($pin_late + $pin_early)/2
+echo bench: balance point $&pin_tie ps after the ref crossing
+
+* ---------------------------------------------------------------
+* Hold both divider drivers at one level for an exact tie. Every decision
+* must be full swing before ref falls.
+echo bench: exact tie
+alterparam a1 = 0
+alterparam vtie = 0.9
+alterparam poff = 30p
+alterparam off = 30p
+reset
+tran 1p 6.9n 0 5p
+foreach k 1
+  let trk = 1e99
+  let tfk = 1e99
+  meas tran trk when v(ref)=0.9 rise=$k
+  meas tran tfk when v(ref)=0.9 fall=2
+  let tbefore = tfk - 20p
+  let dsw = 1e99
+  let dswb = 1e99
+  meas tran dsw find v(dec) at=$&tbefore
+  meas tran dswb find v(dec_b) at=$&tbefore
+  let swing = abs(dsw - dswb)
+  let dres = abs(v(xbbpd.outn) - v(xbbpd.outp))
+  let tres = 1e99
+  meas tran tres when dres=1.6 rise=1 td=$&trk
+  let tres_ps = (tres - trk)*1e12
+  echo bench: tie cycle $k, comparator full swing $&tres_ps ps after ref, dec swing $&swing V before ref falls
+  if swing < 1.6 or swing > 1e98
+    echo FAIL tie not resolved by the falling edge
+    let nf = $failcount + 1
+    set failcount = "$&nf"
+  end
+end
+alterparam a1 = 1
+alterparam vtie = 0
+
+* ---------------------------------------------------------------
+* Held decisions for the injector. The window starts just before the
+* third ref fall and lasts one period. qR is the integral of v_prop - vmid
+* plus tau times the change of v_prop across the window.
+echo bench: held decisions, kick and feedthrough
+set tw0 = 19.3e-9
+set tw1 = 25.7e-9
+set tr4 = 16.3e-9
+foreach ks 00 01 10
+  foreach dv 0 1
+  if $ks <> 0 or $dv = 1
+    if $ks = 00
+      alterparam k0 = 0
+      alterparam k1 = 0
+    end
+    if $ks = 01
+      alterparam k0 = $vs
+      alterparam k1 = 0
+    end
+    if $ks = 10
+      alterparam k0 = 0
+      alterparam k1 = $vs
+    end
+    if $dv = 0
+      alterparam off = 1n
+      alterparam poff = 1n
+    else
+      alterparam off = -1n
+      alterparam poff = -500p
+    end
+    reset
+    tran 10p 25.8n 0 10p
+    let vd = v(v_prop) - v(vmid)
+    let qint = 1e99
+    meas tran qint integ vd from=$tw0 to=$tw1
+*   tau from the decay rate of v_prop against v_prop - vmid, late in ph2
+    let ta = $tw0 + 2.0n
+    let tb = $tw0 + 3.0n
+    let tc = $tw0 + 2.5n
+    let da = 1e99
+    let db = 1e99
+    let dc = 1e99
+    meas tran da find v(v_prop) at=$&ta
+    meas tran db find v(v_prop) at=$&tb
+    meas tran dc find vd at=$&tc
+    let tau = 0
+    if $ks <> 0
+      let tau = -dc*(tb - ta)/(db - da)
+    end
+    let vp0 = 1e99
+    let vp1 = 1e99
+    let decw = 1e99
+    meas tran vp0 find v(v_prop) at=$tw0
+    meas tran vp1 find v(v_prop) at=$tw1
+    meas tran decw find v(dec) at=$tw0
+    let vpavg = 1e99
+    let vpmax = 1e99
+    let vpmin = 1e99
+    meas tran vpavg avg v(v_prop) from=$tw0 to=$tw1
+    meas tran vpmax max v(v_prop) from=$tw0 to=$tw1
+    meas tran vpmin min v(v_prop) from=$tw0 to=$tw1
+    if qint > 1e98 or vp1 > 1e98 or vpmin > 1e98 or db > 1e98
+      echo FAIL injector measure
+      let nf = $failcount + 1
+      set failcount = "$&nf"
+    end
+    let gotdec = decw gt 0.9
+    if gotdec <> $dv
+      echo FAIL held decision not reached
+      let nf = $failcount + 1
+      set failcount = "$&nf"
+    end
+    let qr = qint + tau*(vp1 - vp0)
+    let kick_ps = 20e6*qr/3.75e9*1e12
+    let ripple = 1e3*max(vpmax - vpavg, vpavg - vpmin)
+    let tau_ns = tau*1e9
+    if $ks = 00
+      echo bench: no kick, dec $dv, v_prop peak $&ripple mV from its mean
+      if ripple > 2
+        echo FAIL feedthrough above 2 mV
+        let nf = $failcount + 1
+        set failcount = "$&nf"
+      end
+    else
+      echo bench: kick $ks dec $dv qR $&qr Vs, kick $&kick_ps ps, tau $&tau_ns ns, v_prop peak $&ripple mV from its mean
+    end
+    if $ks = 01
+      if $dv = 0
+        set qr01p = "$&qr"
+      else
+        set qr01n = "$&qr"
+      end
+      let ipd = 1e99
+      let irt = 1e99
+      let ipi = 1e99
+      meas tran ipd avg i(vddpd) from=$tw0 to=$tw1
+      meas tran irt avg i(vddrt) from=$tw0 to=$tw1
+      meas tran ipi avg i(vddpi) from=$tw0 to=$tw1
+      let ppd = -1e6*ipd*$vs
+      let prt = -1e6*irt*$vs
+      let ppi = -1e6*ipi*$vs
+      echo bench: mean power bbpd $&ppd uW, retime $&prt uW, prop_inj $&ppi uW
+
+*     kickback and input charge on fb
+      let tka = $tr4 - 100p
+      let tkb = $tr4 + 500p
+      let fbst = 1e99
+      let fbmax = 1e99
+      let fbmin = 1e99
+      meas tran fbst find v(fb) at=$&tka
+      meas tran fbmax max v(fb) from=$&tka to=$&tkb
+      meas tran fbmin min v(fb) from=$&tka to=$&tkb
+      let kb = 1e3*max(fbmax - fbst, fbst - fbmin)
+      if $dv = 0
+        let tqa = $tr4 + 0.8n
+        let tqb = $tr4 + 1.4n
+      else
+        let tqa = $tr4 - 1.2n
+        let tqb = $tr4 - 0.6n
+      end
+      let qin = 1e99
+      meas tran qin integ i(vsfb) from=$&tqa to=$&tqb
+      let cin = 1e15*qin/$vs
+      echo bench: fb held at dec $dv, kickback $&kb mV at the ref edge, input capacitance $&cin fF
+      if $dv = 1
+        let tr1 = 1e99
+        let td1 = 1e99
+        meas tran tr1 when v(ref)=0.9 rise=1
+        meas tran td1 when v(dec)=0.9 rise=1 td=1n
+        let dly = (td1 - tr1)*1e12
+        echo bench: ref to dec $&dly ps with fb 500 ps early
+      end
+    end
+    if $ks = 10
+      if $dv = 0
+        set qr10p = "$&qr"
+      else
+        set qr10n = "$&qr"
+      end
+    end
+
+*   keep v_prop on a uniform grid for the even part
+    linearize v(v_prop)
+    let vpl = v(v_prop)
+    if $ks = 01
+      if $dv = 0
+        set plot01p = $curplot
+      else
+        set plot01n = $curplot
+      end
+    end
+    if $ks = 10
+      if $dv = 0
+        set plot10p = $curplot
+      else
+        set plot10n = $curplot
+      end
+    end
+  end
+  end
+end
+let asym01 = 100*($qr01p + $qr01n)/(($qr01p - $qr01n)/2)
+let asym10 = 100*($qr10p + $qr10n)/(($qr10p - $qr10n)/2)
+let ratio = ($qr10p - $qr10n)/($qr01p - $qr01n)
+let k01 = 20e6*($qr01p - $qr01n)/2/3.75e9*1e12
+let k10 = 20e6*($qr10p - $qr10n)/2/3.75e9*1e12
+echo bench: mean kick 01 $&k01 ps, 10 $&k10 ps, ratio $&ratio
+echo bench: sign asymmetry 01 $&asym01 %, 10 $&asym10 %
+if abs(k01 - 0.1) > 0.02 or $qr01p < 0
+  echo FAIL kick 01 off 0.1 ps by more than 20% or of the wrong sign
+  let nf = $failcount + 1
+  set failcount = "$&nf"
+end
+
+* even part of v_prop over the two decisions, which repeats every cycle
+let i0 = floor($tw0/10p)
+let i1 = floor($tw1/10p)
+foreach pair 01 10
+  if $pair = 01
+    let evn = ({$plot01p}.vpl + {$plot01n}.vpl)/2
+  else
+    let evn = ({$plot10p}.vpl + {$plot10n}.vpl)/2
+  end
+  let seg = evn[i0,i1]
+  let evpk = 1e3*max(vecmax(seg) - mean(seg), mean(seg) - vecmin(seg))
+  echo bench: kick $pair even part of v_prop $&evpk mV peak
+  if evpk > 2
+    echo FAIL reference feedthrough above 2 mV
+    let nf = $failcount + 1
+    set failcount = "$&nf"
+  end
+end
+
+* ---------------------------------------------------------------
+* Pattern of decisions through the retimer, 0 1 1 1 1 0 0 0 0 from the
+* first ref edge. At rising edge m of clk_logic (m >= 2), dec_pair1 holds
+* decision 2m-3 and dec_pair0 decision 2m-4.
+echo bench: retiming
+alterparam k0 = $vs
+alterparam k1 = 0
+alterparam a1 = 0
+alterparam a2 = 1
+foreach dc 100p 300p
+  alterparam dclk = $dc
+  reset
+  tran 40p 56.3n 0 40p
+  let decs = vector(8)
+  let k = 0
+  while k < 8
+    let ts = $t1 + k*$per + 2.5e-9
+    let dk = 1e99
+    meas tran dk find v(dec) at=$&ts
+    let decs[k] = dk gt 0.9
+    let k = k + 1
+  end
+  let tclk = vector(5)
+  let m = 1
+  while m <= 5
+    let tc = 1e99
+    meas tran tc when v(clk_logic)=0.9 rise=$&m
+    let tclk[m-1] = tc
+    let m = m + 1
+  end
+  let m = 2
+  while m <= 5
+    let tc = tclk[m-1]
+    let p1 = 1e99
+    let p0 = 1e99
+    meas tran p1 find v(dec_pair1) at=$&tc
+    meas tran p0 find v(dec_pair0) at=$&tc
+    let tq = tc + 1n
+    let f1 = 1e99
+    let f0 = 1e99
+    meas tran f1 find v(q1) at=$&tq
+    meas tran f0 find v(q0) at=$&tq
+    let b1 = p1 gt 0.9
+    let b0 = p0 gt 0.9
+    let e1 = decs[2*m-3]
+    let e0 = decs[2*m-4]
+    let g1 = f1 gt 0.9
+    let g0 = f0 gt 0.9
+    echo bench: clk_logic delay $dc edge $&m pair $&b1 $&b0 expected $&e1 $&e0 logic flops $&g1 $&g0
+    if b1 <> e1 or b0 <> e0 or g1 <> e1 or g0 <> e0 or tc > 1e98
+      echo FAIL retimed pair
+      let nf = $failcount + 1
+      set failcount = "$&nf"
+    end
+    let m = m + 1
+  end
+
+* distance of every output change to the nearest clk_logic rise
+  let margin = 1
+  foreach node dec_pair1 dec_pair0
+    let j = 1
+    while j < 20
+      let tx = 1e99
+      meas tran tx when v($node)=0.9 cross=$&j
+      if tx > 1e98
+        break
+      end
+      let dist = vecmin(abs(tclk - tx))
+      if dist < margin
+        let margin = dist
+      end
+      let j = j + 1
+    end
+  end
+  let margin_ns = margin*1e9
+  echo bench: clk_logic delay $dc, closest output change $&margin_ns ns from a clk_logic rise
+  if margin < 2e-9
+    echo FAIL pair not stable 2 ns around clk_logic
+    let nf = $failcount + 1
+    set failcount = "$&nf"
+  end
+end
+alterparam a1 = 1
+alterparam a2 = 0
+alterparam dclk = 200p
+
+* ---------------------------------------------------------------
+* Metastability of flop A, with the same signed weight on the time the
+* master pair takes to split by 1.2 V (35 ps scale). The difference of the
+* two bracketing runs grows as exp(t/tau) while both are still small,
+* which gives tau and the time to full swing from 0.01 ps off balance.
+echo bench: flop metastability
+set mlo = 10e-12
+set mhi = 60e-12
+set dmlo = 9
+set dmhi = -9
+set side = 0
+set mt = 30e-12
+let it = 0
+while it < 12
+  if it = 0
+    set mt = $mlo
+  end
+  if it = 1
+    set mt = $mhi
+  end
+  if it > 1
+    let mtn = ($mlo*$dmhi - $mhi*$dmlo)/($dmhi - $dmlo)
+    set mt = "$&mtn"
+  end
+  alterparam mdel = $mt
+  reset
+  tran 1p 1.2n 0 5p
+  let tfm = 1e99
+  meas tran tfm when v(ref_m)=0.9 fall=1
+  let dmas = v(xretm.ma) - v(xretm.ma_b)
+  let dmabs = abs(dmas)
+  let tlate = tfm + 0.8n
+  let dlate = 1e99
+  let tsplit = 1e99
+  let tsmall = 1e99
+  meas tran dlate find dmas at=$&tlate
+  meas tran tsplit when dmabs=1.2 cross=last
+  meas tran tsmall when dmabs=0.6 cross=last
+
+* far from balance the master never closes to 1.2 V, counted as 100 ps
+  if tsplit > 1e98
+    let tsplit = tfm + 100p
+  end
+  if tsmall > 1e98
+    let tsmall = tfm + 100p
+  end
+  if dlate > 1e98 or tfm > 1e98
+    echo FAIL metastability measure
+    let nf = $failcount + 1
+    set failcount = "$&nf"
+    break
+  end
+  let dmv = exp(-(tsplit - tfm)/35p)
+  if dlate < 0
+    let dmv = -dmv
+  end
+  let tsplit_ps = (tsplit - tfm)*1e12
+  echo bench: data $mt after ref falls, master split $&tsplit_ps ps, weight $&dmv
+  if it = 0
+    set dmlo = "$&dmv"
+  end
+  if it = 1
+    set dmhi = "$&dmv"
+  end
+  if it < 2 or dmv > 0
+    if dmv > 0
+      set mlo = $mt
+      set plotlo = $curplot
+      set small_lo = "$&tsmall"
+    end
+  end
+  if it < 2 or dmv < 0
+    if dmv < 0
+      set mhi = $mt
+      set plothi = $curplot
+      set small_hi = "$&tsmall"
+    end
+  end
+  if it > 1
+    if dmv > 0
+      set dmlo = "$&dmv"
+      if $side = 1
+        let h = $dmhi/2
+        set dmhi = "$&h"
+      end
+      set side = 1
+    else
+      set dmhi = "$&dmv"
+      if $side = -1
+        let h = $dmlo/2
+        set dmlo = "$&h"
+      end
+      set side = -1
+    end
+    if $mhi - $mlo < 0.02e-12
+      break
+    end
+  end
+  let it = it + 1
+end
+if $dmlo < 0 or $dmhi > 0
+  echo FAIL flop balance not bracketed
+  let nf = $failcount + 1
+  set failcount = "$&nf"
+end
+
+* growth of the difference between the two bracketing runs
+set tb = $small_lo
+if $small_hi < $small_lo
+  set tb = $small_hi
+end
+let tav = $tb - 40p
+set ta = "$&tav"
+setplot $plotlo
+let dmlo_a = 1e99
+let dmlo_b = 1e99
+meas tran dmlo_a find dmas at=$ta
+meas tran dmlo_b find dmas at=$tb
+set lo_a = "$&dmlo_a"
+set lo_b = "$&dmlo_b"
+setplot $plothi
+let dmhi_a = 1e99
+let dmhi_b = 1e99
+meas tran dmhi_a find dmas at=$ta
+meas tran dmhi_b find dmas at=$tb
+let grow_a = $lo_a - dmhi_a
+let grow_b = $lo_b - dmhi_b
+let taum = 40e-12/ln(grow_b/grow_a)
+let slope = grow_b/($mhi - $mlo)
+let tres = $tb - tfm + taum*ln(1.6/(slope*1e-14))
+let window = (1.6/slope)*exp(-(2e-9 - ($tb - tfm))/taum)
+let taum_ps = taum*1e12
+let tres_ps = tres*1e12
+echo bench: flop A tau $&taum_ps ps, full swing $&tres_ps ps after ref falls from 0.01 ps off balance
+echo bench: data window still unresolved 2 ns after ref falls $&window s
+if tres > 2e-9 or taum <= 0 or dmhi_b > 1e98
+  echo FAIL flop resolution above 2 ns
+  let nf = $failcount + 1
+  set failcount = "$&nf"
+end
+
+echo bench: failures $failcount
+if $failcount = 0
+  echo bench: PASS
+else
+  echo bench: FAIL
+end
+.endc
+.end

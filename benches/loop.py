@@ -1,0 +1,469 @@
+#!/usr/bin/env python3
+# Closed-loop bench
+import math
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+sys.path.insert(0, os.getcwd())
+
+from qpll import corner as corners  # noqa: E402
+from qpll import logic, measure, spice  # noqa: E402
+
+F_REF = 156.25e6
+T_REF = 1 / F_REF
+DIVIDE = 24
+F_VCO = DIVIDE * F_REF
+T_LOGIC = 2 * T_REF
+RATE = 1
+BAND = 1
+BANK = 3
+KICK = 1
+KICK_SIGN_RUN = 2
+KICK_PS = 0.1
+SIGN_OFFSET_PS = 40.0
+SIGN_RESOLUTION_PS = 0.5
+STARTUP = 20e-9
+OPEN_STOP = 48e-9
+OPEN_CYCLES = 4
+CLOSED_CYCLES = 10
+SLEW_CYCLES = 30
+GAIN_ADDRESS = 0x1
+GAIN = 3
+STEP_PS = 10.0
+HOLD_CYCLES = 256
+SETTLE_CYCLES = 380
+SETTLE_BOUND_PS = 2.0
+SUM_LIMIT = 16
+V_PROP_REST = 0.9
+V_INT_POINTS = [0.3, 0.6, 0.9, 1.2, 1.5]
+V_PROP_POINTS = [1.1]
+OSCILLATOR_STOP = 32e-9
+OSCILLATOR_WINDOW = 14e-9
+TANK_DC = 1.2
+SOURCE_EDGE = 150e-12
+
+CONTROL_NETS = re.compile(r"\b(v_int|v_prop|vi_[iq]|vp_[iq])\b")
+TANK_NETS = re.compile(r"\bd_[iq]_[pn]\b")
+
+
+def control_load(root):
+    """The oscillator's varactors and their feed resistors, copied from qvco_core, on a DC tank node."""
+    lines = [".subckt control_load v_int v_prop tank vss"]
+    with open(os.path.join(root, "blocks", "qvco_core.sp")) as handle:
+        for line in handle:
+            if line.startswith("X") and CONTROL_NETS.search(line.split("$")[0]):
+                lines.append(TANK_NETS.sub("tank", line.split("$")[0].rstrip()))
+    if len(lines) < 5:
+        raise measure.MeasureError("qvco_core has no varactors on v_int and v_prop to copy")
+    lines.append(".ends control_load")
+    return "\n".join(lines) + "\n"
+
+
+def header(env, *tops):
+    lines = [f".include {env.header}", f".include {env.netlist}", f".include {env.stdcells}"]
+    lines += [f".include {os.path.join(env.root, 'top', name)}" for name in tops]
+    return "\n".join(lines) + "\n"
+
+
+def supplies(env):
+    return f"Vdd vdd 0 {env.vdd}\nVss vss 0 0\n"
+
+
+def reference(env, first_edge, name="ref_in"):
+    """Reference source from 50 ohm and a pad; its 50% point crosses at first_edge."""
+    delay = first_edge - SOURCE_EDGE / 2
+    return (f"Vreference ref_source 0 PULSE(0 {env.vdd} {delay:.6e} {SOURCE_EDGE:g} {SOURCE_EDGE:g} "
+            f"{T_REF / 2 - SOURCE_EDGE:.6e} {T_REF:.6e})\n"
+            f"Rreference ref_source {name} 50\nCpad {name} 0 300f\n")
+
+
+def oscillator_bench(env, bank):
+    """Tuning of the loaded oscillator at this corner, one copy a control point.
+
+    The first copy also carries the TSPC divider, for the delay from the tank to fb.
+    """
+    points = [(v_int, V_PROP_REST) for v_int in V_INT_POINTS] + [(0.9, v_prop) for v_prop in V_PROP_POINTS]
+    text = ["* oscillator tuning at one corner\n", header(env, "qpll_loop.sp", "qvco.sp", "qpll.sp"), supplies(env)]
+    text.append("Xbias vbn vbp vmid vdd vss bias\n")
+    levels = {"band": BAND, "mode": RATE, "bank2": (bank >> 2) & 1, "bank1": (bank >> 1) & 1, "bank0": bank & 1}
+    for name, level in levels.items():
+        text.append(f"V{name} {name} 0 {env.vdd * level}\n")
+    for index, (v_int, v_prop) in enumerate(points):
+        text.append(f"Vint{index} vi{index} 0 {v_int}\nVprop{index} vp{index} 0 {v_prop}\n")
+        outputs = " ".join(f"ck{index}_{side}" for side in ("ip", "in", "qp", "qn"))
+        if index == 0:
+            text.append(f"Xchain{index} vi{index} vp{index} i{index}p i{index}n q{index}p q{index}n fb0 fbb0 "
+                        f"div{index} {outputs} vbn vbp band mode bank2 bank1 bank0 vdd vss oscillator_chain\n")
+            text.append("Cload_fb fb0 0 15f\nCload_fbb fbb0 0 15f\n")
+        else:
+            text.append(f"Xosc{index} vi{index} vp{index} i{index}p i{index}n q{index}p q{index}n "
+                        f"div{index} {outputs} vbn vbp band bank2 bank1 bank0 vdd vss oscillator\n")
+            text.append(f"Cload_div{index} div{index} 0 5f\n")
+        for side in ("ip", "in", "qp", "qn"):
+            text.append(f"Cload{index}_{side} ck{index}_{side} 0 100f\n")
+        text.append(f".ic v(i{index}p)={TANK_DC + 0.05} v(i{index}n)={TANK_DC - 0.05}\n")
+    stop = OSCILLATOR_STOP
+    step = 1 / (F_VCO * 50)
+    vectors = ["v(fb0)", "v(fbb0)"]
+    for index in range(len(points)):
+        vectors += [f"v(i{index}p)", f"v(i{index}n)", f"v(q{index}p)", f"v(q{index}n)"]
+    text.append(f".options method=trap klu\n.tran {step:.3e} {stop:g} 0 {step:.3e}\n")
+    text.append(".control\nrun\nwrdata oscillator.txt " + " ".join(vectors) + "\n.endc\n.end\n")
+    spice.run("".join(text), env.folder, "oscillator", timeout=1200)
+    time, waves = measure.read_wrdata(os.path.join(env.folder, "oscillator.txt"), vectors)
+    start = stop - OSCILLATOR_WINDOW
+    window = time >= start
+    results = []
+    for index, point in enumerate(points):
+        i_diff = waves[f"v(i{index}p)"] - waves[f"v(i{index}n)"]
+        q_diff = waves[f"v(q{index}p)"] - waves[f"v(q{index}n)"]
+        frequency = measure.frequency(time[window], i_diff[window], 0.0)
+        i_edges = measure.crossings(time[window], i_diff[window], 0.0)
+        q_edges = measure.crossings(time[window], q_diff[window], 0.0)
+        lag = np.median([q_edges[q_edges > edge][0] - edge for edge in i_edges[:-2]])
+        amplitude = 0.5 * (np.max(i_diff[window]) - np.min(i_diff[window]))
+        common = float(np.mean((waves[f"v(i{index}p)"] + waves[f"v(i{index}n)"])[window]) / 2)
+        results.append({"v_int": point[0], "v_prop": point[1], "f": frequency, "iq_deg": 360.0 * lag * frequency,
+                        "amplitude": amplitude, "common": common})
+        print(f"oscillator: v_int {point[0]:.2f} V v_prop {point[1]:.2f} V: {frequency / 1e9:.5f} GHz, "
+              f"Q lags I by {360.0 * lag * frequency:.1f} deg, amplitude {amplitude:.3f} V, tank at {common:.3f} V",
+              flush=True)
+    fb_edges = measure.crossings(time[window], (waves["v(fb0)"] - waves["v(fbb0)"])[window], 0.0)
+    tank_edges = measure.crossings(time[window], (waves["v(i0p)"] - waves["v(i0n)"])[window], 0.0)
+    if fb_edges.size < 1:
+        raise measure.MeasureError("no fb edge in the oscillator bench window")
+    periods = np.diff(fb_edges) * results[0]["f"]
+    if periods.size and np.any(np.abs(periods - DIVIDE) > 0.01):
+        raise measure.MeasureError(f"fb periods of {periods} oscillator cycles, {DIVIDE} expected")
+    delays = [edge - tank_edges[tank_edges < edge][-1] for edge in fb_edges if np.any(tank_edges < edge)]
+    delay = float(np.median(delays)) if delays else 0.0
+    print(f"oscillator: fb follows a tank edge by {delay * 1e12:.1f} ps (modulo one oscillator cycle)", flush=True)
+    return results, delay
+
+
+def fit_tuning(results):
+    integral = [row for row in results if row["v_prop"] == V_PROP_REST]
+    volts = np.array([row["v_int"] for row in integral])
+    freqs = np.array([row["f"] for row in integral])
+    poly = np.polyfit(volts, freqs, min(3, len(volts) - 1))
+    prop = [row for row in results if row["v_int"] == 0.9]
+    prop_volts = np.array([row["v_prop"] for row in prop])
+    prop_freqs = np.array([row["f"] for row in prop])
+    k_prop = float(np.polyfit(prop_volts, prop_freqs, 1)[0])
+    return poly, k_prop
+
+
+def dac_bench(env, codes):
+    """DAC output at each of codes at this corner, from operating points."""
+    text = ["* DAC transfer at one corner\n", header(env, "qpll_loop.sp"), supplies(env)]
+    bits = " ".join(f"b{bit}" for bit in range(7, -1, -1))
+    text.append(f"Xdac {bits} bypass_in v_int vdd vss dac\n")
+    for bit in range(8):
+        text.append(f"Vb{bit} b{bit} 0 0\n")
+    text.append("Vbypass bypass_in 0 0\n.control\n")
+    for code in codes:
+        for bit in range(8):
+            text.append(f"alter vb{bit} dc = {env.vdd * ((code >> bit) & 1)}\n")
+        text.append("op\nprint v(v_int)\n")
+    text.append(".endc\n.end\n")
+    log = spice.run("".join(text), env.folder, "dac", timeout=600)
+    found = [float(value) for value in re.findall(r"^v\(v_int\) = ([-+0-9.eE]+)", log, re.MULTILINE)]
+    if len(found) != len(codes):
+        raise measure.MeasureError(f"DAC bench printed {len(found)} of {len(codes)} codes")
+    return dict(zip(codes, found))
+
+
+def dac_pole(env, table, code):
+    """Filter pole from the step response between two codes with the bypass open."""
+    text = ["* DAC filter step at one corner\n", header(env, "qpll_loop.sp"), supplies(env)]
+    bits = " ".join(f"b{bit}" for bit in range(7, -1, -1))
+    text.append(f"Xdac {bits} bypass_in v_int vdd vss dac\n")
+    upper = code + 16
+    volts = [table[code], table[upper]]
+    for bit in range(8):
+        low = env.vdd * ((code >> bit) & 1)
+        high = env.vdd * ((upper >> bit) & 1)
+        text.append(f"Vb{bit} b{bit} 0 PWL(0 {low} 100n {low} 100.1n {high})\n")
+    text.append("Vbypass bypass_in 0 0\n")
+    text.append(control_load(env.root) + f"Xload v_int v_prop_rest tank vss control_load\n"
+                f"Vtank tank 0 {TANK_DC}\nVprop v_prop_rest 0 {V_PROP_REST}\n.ic v(v_int)={volts[0]:.6f}\n")
+    target = volts[0] + (1 - math.exp(-1)) * (volts[1] - volts[0])
+    text.append(f".tran 1n 4u 0 5n\n.meas tran tau when v(v_int)={target:.6f} rise=1\n.end\n")
+    log = spice.run("".join(text), env.folder, "dac_pole", timeout=600)
+    tau = spice.measures(log, ["tau"])["tau"] - 100.05e-9
+    return 1 / (2 * math.pi * tau)
+
+
+def code_for(table, target):
+    """Fractional code whose filtered DAC voltage is target, linear between the codes of table."""
+    codes = sorted(table)
+    volts = np.array([table[code] for code in codes])
+    if np.any(np.diff(volts) <= 0):
+        raise measure.MeasureError("the DAC table is not monotonic")
+    if not volts[0] <= target <= volts[-1]:
+        raise measure.MeasureError(f"{target:.4f} V is outside the DAC range {volts[0]:.4f} to {volts[-1]:.4f} V")
+    return float(np.interp(target, volts, codes))
+
+
+def volts_of(table, code):
+    codes = sorted(table)
+    return float(np.interp(code, codes, [table[value] for value in codes]))
+
+
+def volts_for(poly, frequency, low=0.3, high=1.5):
+    """v_int at which the fitted tuning curve gives frequency."""
+    grid = np.linspace(low, high, 2001)
+    freqs = np.polyval(poly, grid)
+    if not (min(freqs) <= frequency <= max(freqs)):
+        raise measure.MeasureError(f"{frequency / 1e9:.4f} GHz is outside the tuning range "
+                                   f"{min(freqs) / 1e9:.4f} to {max(freqs) / 1e9:.4f} GHz at this bank code")
+    return float(np.interp(frequency, freqs, grid)) if freqs[-1] > freqs[0] else \
+        float(np.interp(frequency, freqs[::-1], grid[::-1]))
+
+
+def ref_buffer_delay(env):
+    """Delay from the reference pad to the buffered ref that clocks the detector."""
+    text = ["* reference buffer delay\n", header(env, "qpll_loop.sp"), supplies(env),
+            reference(env, 2e-9), "Xbuffer ref_in ref ref_b vdd vss ref_buf\n",
+            "Cload_ref ref 0 60f\nCload_ref_b ref_b 0 30f\n",
+            f".tran 1p 12n 0 2p\n.meas tran delay trig v(ref_in) val={env.vdd / 2} rise=2 "
+            f"targ v(ref) val={env.vdd / 2} rise=2\n.end\n"]
+    log = spice.run("".join(text), env.folder, "ref_buffer", timeout=300)
+    return spice.measures(log, ["delay"])["delay"]
+
+
+def settling_run(env, poly, k_prop, preset, bank, ref_delay, divider_delay, tank):
+    """Behavioural oscillator and dividers fitted at this corner; every other block as transistors."""
+    cycles = SETTLE_CYCLES
+    first_ref = 3e-9
+    stop = first_ref + cycles * T_REF
+    vvp = logic.build(env.root, env.folder, "settling", BAND, bank, preset["code"], GAIN, KICK, RATE)
+    boundary = logic.deck_section(vvp, env.folder, env.vdd, stop)
+    # fb rises STEP_PS after the buffered ref edge, so the loop starts 10 ps behind
+    fb_first = first_ref + ref_delay + STEP_PS * 1e-12
+    phase_offset = (fb_first - divider_delay) * F_REF
+    tuning = " + ".join(f"({value:.9e})*pow(v(v_int),{len(poly) - 1 - power})"
+                        for power, value in enumerate(poly))
+    argument = f"2*pi*({F_REF:.9e}*(time-{divider_delay:.6e})+v(phase)/{DIVIDE}-({phase_offset:.9f}))"
+    text = [
+        "* settling run, behavioural oscillator and dividers\n",
+        header(env, "qpll_loop.sp"), supplies(env), reference(env, first_ref),
+        "Xloop ref_in fb fb_b v_int v_prop vbn vbp clk_logic dec_pair1 dec_pair0 "
+        "kick1 kick0 d7 d6 d5 d4 d3 d2 d1 d0 bypass vdd vss qpll_loop\n",
+        "* oscillator phase in excess cycles\n",
+        "Cphase phase 0 1\nRphase phase 0 1e12\n",
+        f"Bphase 0 phase I=u(time)*({tuning} + ({k_prop:.6e})*(v(v_prop)-{V_PROP_REST}) - {F_VCO:.9e})\n",
+        "* divided clock after the fitted divider delay\n",
+        f"Bfb fb_source 0 V={env.vdd / 2}*(1+tanh(sin({argument})/0.03))\n",
+        f"Bfb_b fb_b_source 0 V={env.vdd / 2}*(1-tanh(sin({argument})/0.03))\n",
+        "Rfb fb_source fb 400\nRfb_b fb_b_source fb_b 400\n",
+        "* oscillator varactors on the control nodes\n",
+        control_load(env.root),
+        f"Xload v_int v_prop tank vss control_load\nVtank tank 0 {tank:.4f}\n",
+        boundary,
+        f".ic v(v_int)={preset['v_int']:.6f} v(v_prop)={V_PROP_REST} v(phase)=0\n",
+        ".options method=trap klu\n",
+        f".tran 5p {stop:.6e} 0 100p\n",
+        ".control\nrun\nwrdata settling.txt v(phase) v(v_int) v(v_prop) v(xloop.dec)\n.endc\n.end\n",
+    ]
+    spice.run("".join(text), env.folder, "settling", timeout=1500)
+    names = ["v(phase)", "v(v_int)", "v(v_prop)", "v(xloop.dec)"]
+    time, waves = measure.read_wrdata(os.path.join(env.folder, "settling.txt"), names)
+    # The fb edge leads the ideal one by the excess phase over the oscillator frequency.
+    ref_edges = first_ref + ref_delay + T_REF * np.arange(cycles)
+    ref_edges = ref_edges[ref_edges < time[-1] - T_REF]
+    errors = STEP_PS * 1e-12 - np.interp(ref_edges, time, waves["v(phase)"]) / F_VCO
+    decisions = np.interp(ref_edges + T_REF / 2, time, waves["v(xloop.dec)"]) > env.vdd / 2
+    settled, index = measure.settling(errors, HOLD_CYCLES, SETTLE_BOUND_PS * 1e-12)
+    balance = int(np.sum(np.where(decisions[-HOLD_CYCLES:], 1, -1)))
+    with open(os.path.join(env.folder, "settling_errors.txt"), "w") as handle:
+        handle.write("# ref edge (s), phase error (ps), decision\n")
+        for edge, error, decision in zip(ref_edges, errors, decisions):
+            handle.write(f"{edge:.6e} {error * 1e12:.4f} {int(decision)}\n")
+    return {"errors": errors, "settled": settled and abs(balance) <= SUM_LIMIT, "index": index,
+            "balance": balance, "edges": ref_edges}
+
+
+TRANSISTOR_NAMES = ["v(xpll.xloop.ref)", "v(fb)", "v(xpll.fb_b)", "v(xpll.i_p)", "v(xpll.i_n)", "i(vdd)"]
+
+
+def transistor_run(env, preset, bank, first_ref, name, stop, kick_on=None, kick=0, timeout=2400):
+    """Every block as transistors from a preset state with the kick off; kick_on writes kick."""
+    vvp = logic.build(env.root, env.folder, name, BAND, bank, preset["code"], GAIN, 0, RATE)
+    folder = os.path.join(env.folder, name)
+    os.makedirs(folder, exist_ok=True)
+    writes = [] if kick_on is None else [(kick_on, GAIN_ADDRESS, (kick << 12) | GAIN)]
+    boundary = logic.deck_section(vvp, folder, env.vdd, stop, writes, T_LOGIC)
+    tmax = 1 / (F_VCO * 50)
+    text = [
+        f"* {name}, whole loop on transistors\n",
+        header(env, "qpll_loop.sp", "qvco.sp", "qpll.sp"), supplies(env), reference(env, first_ref),
+        "Xpll ref_in ck_i_p ck_i_n ck_q_p ck_q_n clk_logic dec_pair1 dec_pair0 fb "
+        "kick1 kick0 d7 d6 d5 d4 d3 d2 d1 d0 bypass band mode bank2 bank1 bank0 vdd vss qpll\n",
+        "Cload_i_p ck_i_p 0 100f\nCload_i_n ck_i_n 0 100f\nCload_q_p ck_q_p 0 100f\nCload_q_n ck_q_n 0 100f\n",
+        boundary,
+        f".ic v(xpll.v_int)={preset['v_int']:.6f} v(xpll.v_prop)={V_PROP_REST} "
+        f"v(xpll.i_p)={TANK_DC + 0.05} v(xpll.i_n)={TANK_DC - 0.05}\n",
+        ".options method=trap klu\n",
+        f".tran {tmax:.3e} {stop:.6e} 0 {tmax:.3e}\n",
+        f".control\nrun\nwrdata {name}.txt " + " ".join(TRANSISTOR_NAMES) + "\n.endc\n.end\n",
+    ]
+    spice.run("".join(text), folder, name, timeout=timeout)
+    return measure.read_wrdata(os.path.join(folder, f"{name}.txt"), TRANSISTOR_NAMES)
+
+
+def open_loop(env, preset, table, bank, lsb_hz, slope, ref_delay, offset):
+    """Open-loop run for the refined preset, and the first reference edge that puts fb offset behind."""
+    time, waves = transistor_run(env, preset, bank, 3e-9, "open_loop", OPEN_STOP)
+    ref, fb, osc = edges_of(env, time, waves)
+    late = osc[osc > STARTUP]
+    if late.size < 20:
+        raise measure.MeasureError("the oscillator did not start in the open-loop run")
+    f_open = (late.size - 1) / (late[-1] - late[0])
+    refined = {"code": preset["code"] + (F_VCO - f_open) / lsb_hz * math.copysign(1.0, slope)}
+    refined["v_int"] = volts_of(table, refined["code"])
+    print(f"open loop: {f_open / 1e9:.6f} GHz at code {preset['code']:.4f}, refined code {refined['code']:.4f}",
+          flush=True)
+
+    # place the reference so that fb lags it by the offset once the preset has moved the frequency
+    fb_late = fb[fb > STARTUP]
+    if fb_late.size < 1:
+        raise measure.MeasureError("no fb edge after start-up in the open-loop run")
+    edge = fb_late[0] * (1 - (F_VCO - f_open) / F_VCO)
+    first_ref = edge - ref_delay - offset
+    first_ref -= T_REF * math.floor((first_ref - 2e-9) / T_REF)
+    skipped = math.ceil((STARTUP - first_ref - ref_delay) / T_REF)
+    return refined, first_ref, first_ref + ref_delay + T_REF * skipped
+
+
+def ten_cycles(env, preset, table, bank, lsb_hz, slope, ref_delay):
+    """Ten cycles from lock on transistors, after four open-loop cycles that give the trend."""
+    refined, first_ref, first_edge = open_loop(env, preset, table, bank, lsb_hz, slope, ref_delay,
+                                               SIGN_OFFSET_PS * 1e-12)
+    edges = first_edge + T_REF * np.arange(OPEN_CYCLES + CLOSED_CYCLES + 1)
+    stop = edges[-1] + T_REF / 2
+    kick_on = edges[OPEN_CYCLES] - T_LOGIC - 0.3e-9
+    time, waves = transistor_run(env, refined, bank, first_ref, "ten_cycles", stop, kick_on=kick_on,
+                                 kick=KICK_SIGN_RUN)
+    ref, fb, osc = edges_of(env, time, waves)
+    measured = ref[ref > STARTUP][: OPEN_CYCLES + CLOSED_CYCLES + 1]
+    if measured.size < OPEN_CYCLES + CLOSED_CYCLES + 1:
+        raise measure.MeasureError(f"only {measured.size} reference edges after start-up")
+    errors = measure.phase_errors(measured, fb, T_REF)
+    closed = measured[OPEN_CYCLES:]
+    counts = measure.cycle_counts(osc, closed)
+    power = measure.average_power(time, waves["i(vdd)"], env.vdd, closed[0], closed[-1])
+    sign = measure.correction(errors, OPEN_CYCLES, SIGN_RESOLUTION_PS * 1e-12)
+    print("ten cycles: phase error (ps), open then closed: " + " ".join(f"{value * 1e12:.2f}" for value in errors))
+    print(f"ten cycles: oscillator cycles a reference cycle {list(counts)}, correction sign {sign}", flush=True)
+    return {"counts": counts, "sign": sign, "power": power}
+
+
+def full_settling(env, preset, table, bank, lsb_hz, slope, ref_delay):
+    """The settling run with every block as transistors, from a 10 ps step."""
+    refined, first_ref, first_edge = open_loop(env, preset, table, bank, lsb_hz, slope, ref_delay,
+                                               STEP_PS * 1e-12)
+    stop = first_edge + (SETTLE_CYCLES + 0.5) * T_REF
+    time, waves = transistor_run(env, refined, bank, first_ref, "full_settling", stop,
+                                 kick_on=first_edge - T_LOGIC - 0.3e-9, kick=KICK, timeout=48 * 3600)
+    ref, fb, _ = edges_of(env, time, waves)
+    measured = ref[ref > STARTUP]
+    errors = measure.phase_errors(measured[measured < fb[-1] - T_REF / 2], fb, T_REF)
+    settled, index = measure.settling(errors, HOLD_CYCLES, SETTLE_BOUND_PS * 1e-12)
+    print(f"full settling: held within {SETTLE_BOUND_PS} ps from cycle {index} of {errors.size}", flush=True)
+    return settled
+
+
+def edges_of(env, time, waves):
+    ref = measure.crossings(time, waves["v(xpll.xloop.ref)"], env.vdd / 2)
+    fb = measure.crossings(time, waves["v(fb)"] - waves["v(xpll.fb_b)"], 0.0)
+    osc = measure.crossings(time, waves["v(xpll.i_p)"] - waves["v(xpll.i_n)"], 0.0)
+    return ref, fb, osc
+
+
+def main():
+    env = corners.from_environment()
+    print(f"loop: corner {env.name}, {env.vdd} V, {env.temp} C", flush=True)
+
+    # oscillator, DAC and reference buffer at this corner
+    bank = BANK
+    for _ in range(3):
+        results, divider_delay = oscillator_bench(env, bank)
+        poly, k_prop = fit_tuning(results)
+        low, high = sorted(np.polyval(poly, [0.3, 1.5]))
+        if low <= F_VCO <= high:
+            break
+        bank += 1 if F_VCO > high else -1
+        if not 0 <= bank <= 7:
+            raise measure.MeasureError("no bank code reaches 3.75 GHz")
+        print(f"loop: 3.75 GHz is outside {low / 1e9:.4f} to {high / 1e9:.4f} GHz, trying bank {bank}", flush=True)
+    else:
+        raise measure.MeasureError("no bank code within three tries reaches 3.75 GHz")
+    tank = float(np.median([row["common"] for row in results]))
+    v_int = volts_for(poly, F_VCO)
+    table = dac_bench(env, list(range(0, 256, 16)) + [255])
+    guess = int(code_for(table, v_int))
+    table.update(dac_bench(env, [code for code in range(guess - 3, guess + 5) if 0 <= code <= 255]))
+    code = code_for(table, v_int)
+    preset = {"code": code, "v_int": v_int}
+    slope = float(np.polyval(np.polyder(poly), v_int))
+    lsb_volts = (table[255] - table[0]) / 255
+    lsb_hz = abs(slope) * lsb_volts
+    pole_code = max(0, min(239, 16 * round((code - 8) / 16)))
+    pole = dac_pole(env, table, pole_code)
+    ref_delay = ref_buffer_delay(env)
+    print(f"loop: bank {bank}, v_int {v_int:.4f} V, preset code {code:.4f}, K_prop {k_prop / 1e6:.2f} MHz/V, "
+          f"DAC LSB {lsb_hz / 1e6:.3f} MHz, filter pole {pole / 1e6:.3f} MHz, ref buffer {ref_delay * 1e12:.1f} ps",
+          flush=True)
+
+    if "--full-settling" in sys.argv[1:]:
+        settled = full_settling(env, preset, table, bank, lsb_hz, slope, ref_delay)
+        print(f"full_settled = {int(settled)}")
+        return 0
+
+    # settling run beside the transistor runs
+    with ThreadPoolExecutor(2) as pool:
+        settling = pool.submit(settling_run, env, poly, k_prop, preset, bank, ref_delay, divider_delay, tank)
+        transistors = pool.submit(ten_cycles, env, preset, table, bank, lsb_hz, slope, ref_delay)
+        settle = settling.result()
+        ten = transistors.result()
+    errors_ps = settle["errors"] * 1e12
+    final = float(np.mean(errors_ps[-HOLD_CYCLES:]))
+    print(f"settling: first error {errors_ps[0] - final:.2f} ps from the final {final:.2f} ps, "
+          f"held within {SETTLE_BOUND_PS} ps from cycle {settle['index']} of {errors_ps.size}, "
+          f"decision sum {settle['balance']} over the last {HOLD_CYCLES}", flush=True)
+
+    # integral zero and RC pole, with the kick measured on the slew of the settling run
+    slew = -np.diff(settle["errors"][:SLEW_CYCLES])
+    kick_s = float(np.mean(slew))
+    if kick_s <= 0:
+        raise measure.MeasureError("the settling run did not slew towards lock")
+    step_hz = GAIN * lsb_hz / (1 << logic.FRACTION_BITS)
+    zero = step_hz / F_VCO * F_REF / kick_s / (2 * math.pi)
+    print(f"loop: kick {kick_s * 1e12:.3f} ps a decision, integral {step_hz:.1f} Hz a decision, "
+          f"zero {zero / 1e6:.4f} MHz", flush=True)
+
+    print(f"settled = {int(settle['settled'])}")
+    counts = ten["counts"]
+    print(f"count_right = {int(counts.size == CLOSED_CYCLES and all(count == DIVIDE for count in counts))}")
+    print(f"sign_right = {int(ten['sign'] == 1)}")
+    print(f"power_mw = {ten['power'] * 1e3:.3f}")
+    print(f"dac_lsb_mhz = {lsb_hz / 1e6:.4f}")
+    print(f"pole_mhz = {pole / 1e6:.4f}")
+    print(f"zero_mhz = {zero / 1e6:.4f}")
+    print(f"pole_to_zero = {pole / zero:.2f}")
+    print(f"kick_ps = {kick_s * 1e12:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (measure.MeasureError, spice.SimulationError, corners.CornerError, RuntimeError, OSError,
+            ValueError) as error:
+        print(f"loop: failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,184 @@
+* QVCO start-up, quadrature and tuning testbench
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../blocks/qvco_core.sp
+.include ../blocks/coils.sp
+.include ../top/qvco.sp
+.options method=trap
+.temp 27
+
+* supply, and a mirror diode for vbp until the bias block exists
+VDD vdd 0 1.8
+XPB vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+IB vbp 0 20u
+
+* codes and tuning voltages, logic levels through 100 ohm
+VBAND band_s 0 0
+RBAND band_s band 100
+VB2 b2_s 0 0
+RB2 b2_s bank2 100
+VB1 b1_s 0 0
+RB1 b1_s bank1 100
+VB0 b0_s 0 0
+RB0 b0_s bank0 100
+VINT v_int 0 0.9
+VPROP v_prop 0 0.9
+
+XQ i_p i_n q_p q_n v_int v_prop band bank2 bank1 bank0 vbp vdd 0 qvco
+
+* load each tank node with 30 fF of MIM for the divider, its dummy and the buffer
+XLIP i_p 0 sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
+XLIN i_n 0 sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
+XLQP q_p 0 sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
+XLQN q_n 0 sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
+
+* kick the I tank once to start
+IKICK 0 i_p pulse(0 200u 0.2n 20p 20p 0.2n 1)
+
+.control
+set noaskquit
+
+* list the cases by band, bank bits, v_int and v_prop
+set cband = ( 0   0   0   0   1   1   1   1   1   1   1   1   1   1   )
+set cb2 =   ( 0   0   1   1   0   0   1   1   0   0   0   0   0   1   )
+set cb1 =   ( 0   0   1   1   0   0   1   1   1   1   1   1   1   0   )
+set cb0 =   ( 0   0   1   1   0   0   1   1   1   1   1   1   1   0   )
+set cvint = ( 0.3 1.5 0.3 1.5 0.3 1.5 0.3 1.5 0.3 0.9 1.5 0.9 0.9 0.9 )
+set cvprp = ( 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.7 1.1 0.9 )
+set rf = ( )
+set rph = ( )
+set rwv = ( )
+set nfail = 0
+
+echo "case band code v_int v_prop : f_GHz I-Q_deg t_start_ns vdiff_pk_V vse_pk_V ct_V idd_mA worst_V"
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+  * reparse first, because a transient after alter alone starts from a stale state
+  reset
+
+  * apply the codes and tuning voltages
+  let vband = $cband[$k]*1.8
+  let v2 = $cb2[$k]*1.8
+  let v1 = $cb1[$k]*1.8
+  let v0 = $cb0[$k]*1.8
+  alter VBAND dc = $&vband
+  alter VB2 dc = $&v2
+  alter VB1 dc = $&v1
+  alter VB0 dc = $&v0
+  alter VINT dc = $cvint[$k]
+  alter VPROP dc = $cvprp[$k]
+
+  * run start-up and about 20 cycles, 100 or more steps a cycle up to 4.17 GHz
+  tran 2.4p 20n 0 2.4p
+  let vdi = v(i_p)-v(i_n)
+  let vdq = v(q_p)-v(q_n)
+  let vdg = v(i_p)-v(xq.g_i_p)
+  let vds = v(q_p)-v(xq.s_q_p)
+  let vgs = v(xq.g_q_p)-v(xq.s_q_p)
+  let vsw = v(xq.sw_i_a)-v(xq.sw_i_b)
+  let vxg = v(xq.xcore.x2_q_n)-v(bank2)
+
+  * preset every result so that a failed measurement shows
+  let tper = -99
+  let t_i = -99
+  let t_q = -99
+  let vmax = -99
+  let vmin = -99
+  let ipmax = -99
+  let ipmin = -99
+  let ctav = -99
+  let iav = -99
+  let tstart = -99
+  meas tran tper trig vdi val=0 td=12n rise=1 targ vdi val=0 td=12n rise=21
+  meas tran t_i when vdi=0 td=12n rise=5
+  meas tran t_q when vdq=0 td=$&t_i rise=1
+  meas tran vmax max vdi from=12n to=20n
+  meas tran vmin min vdi from=12n to=20n
+  meas tran ipmax max v(i_p) from=12n to=20n
+  meas tran ipmin min v(i_p) from=12n to=20n
+  meas tran ctav avg v(xq.ct_i) from=12n to=20n
+  meas tran iav avg i(VDD) from=12n to=20n
+  let thr = 0.9*vmax
+  meas tran tstart when vdi=$&thr rise=1
+
+  * measure the largest voltage across the pair, a bank switch and a winding switch
+  let w1 = -99
+  let w2 = -99
+  let w3 = -99
+  let w4 = -99
+  let w5 = -99
+  let w6 = -99
+  let w7 = -99
+  let w8 = -99
+  meas tran w1 max v(q_p) from=12n to=20n
+  meas tran w2 max vdg from=12n to=20n
+  meas tran w3 max vds from=12n to=20n
+  meas tran w4 max vgs from=12n to=20n
+  meas tran w5 max v(xq.xcore.x2_i_p) from=12n to=20n
+  meas tran w6 max v(xq.xcore.x0_q_p) from=12n to=20n
+  meas tran w7 max vsw from=12n to=20n
+  meas tran w8 max vxg from=12n to=20n
+
+  * check every measurement, since a failed one keeps its preset
+  let bad = (tper eq -99) + (t_i eq -99) + (t_q eq -99) + (vmax eq -99) + (vmin eq -99) + (tstart eq -99)
+  let bad = bad + (ipmax eq -99) + (ipmin eq -99) + (ctav eq -99) + (iav eq -99)
+  let bad = bad + (w1 eq -99) + (w2 eq -99) + (w3 eq -99) + (w4 eq -99) + (w5 eq -99) + (w6 eq -99) + (w7 eq -99) + (w8 eq -99)
+  if bad > 0
+    echo "case $k: measurement failed"
+    set nfail = "$nfail+1"
+  end
+
+  * derive frequency, phase of I against Q (+90 when I leads) and amplitudes
+  let fr = 20/tper
+  let ph = 360*(t_q-t_i)/(tper/20)
+  let ph = ph-360*floor((ph+180)/360)
+  let worst = ipmax
+  foreach wn w1 w2 w3 w4 w5 w6 w7 w8
+    if $wn > worst
+      let worst = $wn
+    end
+  end
+  let vdpk = (vmax-vmin)/2
+  let vsepk = (ipmax-ipmin)/2
+  let idd = -iav*1e3
+  let fghz = fr/1e9
+  let tsn = tstart*1e9
+  let code = 4*$cb2[$k]+2*$cb1[$k]+$cb0[$k]
+  set rf = ( $rf "$&fr" )
+  set rph = ( $rph "$&ph" )
+  set rwv = ( $rwv "$&worst" )
+  echo "$k $cband[$k] $&code $cvint[$k] $cvprp[$k] : $&fghz $&ph $&tsn $&vdpk $&vsepk $&ctav $&idd $&worst"
+  destroy all
+end
+
+* derive band edges and tuning gains
+let fb0lo = $rf[3]/1e9
+let fb0hi = $rf[2]/1e9
+let fb1lo = $rf[7]/1e9
+let fb1hi = $rf[6]/1e9
+let kint = ($rf[11]-$rf[9])/1e6
+let kintlo = ($rf[10]-$rf[9])/1e6/0.6
+let kinthi = ($rf[11]-$rf[10])/1e6/0.6
+let kprop = ($rf[13]-$rf[12])/1e6/0.4
+let lsb = $rf[10]-$rf[14]
+let step34 = 100*lsb/$rf[10]
+let steps = kint*1e6/lsb
+let avg0 = 100*(($rf[2]/$rf[4])^(1/7)-1)
+let avg1 = 100*(($rf[6]/$rf[8])^(1/7)-1)
+compose phs values $rph
+compose wvs values $rwv
+let phmin = vecmin(phs)
+let phmax = vecmax(phs)
+let wmax = vecmax(wvs)
+let dev90 = vecmax(abs(phs-90))
+echo "band 3.125 GHz: $&fb0lo to $&fb0hi GHz"
+echo "band 3.75 GHz: $&fb1lo to $&fb1hi GHz"
+echo "integral varactor at code 3: $&kint MHz over 0.3 to 1.5 V ($&kintlo MHz/V below 0.9 V, $&kinthi MHz/V above), $&steps bank steps"
+echo "proportional varactor: $&kprop MHz/V"
+echo "bank step from code 3 to 4 (3.75 GHz band): $&step34 %"
+echo "mean bank step at v_int 1.5: $&avg0 % (3.125 GHz band), $&avg1 % (3.75 GHz band)"
+echo "I-to-Q phase over all cases: $&phmin to $&phmax deg, at most $&dev90 deg from +90"
+echo "worst voltage across an lvt device: $&wmax V"
+let nf = $nfail
+echo "cases with a failed measurement: $&nf"
+.endc
+.end

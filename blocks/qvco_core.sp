@@ -1,0 +1,123 @@
+* Dual-band QVCO active core
+
+.subckt qvco_core d_i_p d_i_n d_q_p d_q_n g_i_p g_i_n g_q_p g_q_n sw_i_a sw_i_b sw_q_a sw_q_b
++ ct_i ct_q gt_i gt_q s_i_p s_i_n s_q_p s_q_n st_i st_q v_int v_prop band bank2 bank1 bank0 vbp vdd vss
+
+* band select inverse for the current boost
+XMBP band_b band vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic level only
+XMBN band_b band vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic level only
+
+* I pair
+XMip d_i_p g_i_p s_i_p vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ gm 13 mS at 0.8 mA, starts at ss in the slowest code
+XMin d_i_n g_i_n s_i_n vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ gm 13 mS at 0.8 mA, starts at ss in the slowest code
+
+* I current head
+XMHi ct_i vbp vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=0.5 nf=45 ad=53.36 as=53.36 pd=381.3 ps=381.3 $ 90 mirror units, about 1.6 mA in the 3.125 GHz band
+XMBi hb_i vbp vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=25 ad=30.16 as=30.16 pd=215.5 ps=215.5 $ 50 more units, the switched winding costs tank Q
+XMSi ct_i band_b hb_i vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 $ 50 mV drop at 0.85 mA
+XCTi ct_i vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 1.9 pF, tap decoupling
+
+* I gate bias from its own tap
+XRTi ct_i gb_i vss sky130_fd_pr__res_high_po_0p35 l=5 $ 5.9 kohm, with 14.9 kohm holds the tap near 1.1 V
+XRBi gb_i vss vss sky130_fd_pr__res_high_po_0p35 l=14 $ 14.9 kohm, 50 uA divider
+XRCi gb_i gt_i vss sky130_fd_pr__res_high_po_0p69 l=3.5 $ 2.2 kohm, damps gate common mode
+
+* I source network
+XCSip s_i_p vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pF, with the choke resonates near 2.1 GHz, below the band
+XCSin s_i_n vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pF, with the choke resonates near 2.1 GHz, below the band
+XRSi st_i vss vss sky130_fd_pr__res_high_po_5p73 l=0.5 $ 100 ohm, common-mode degeneration that steadies the tap loop
+
+* I gate capacitors
+XCGip g_i_p vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 0.2 pF, gate-side tank capacitance
+XCGin g_i_n vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 0.2 pF, gate-side tank capacitance
+
+* I bank, bit set connects its capacitor
+XCK0ip d_i_p x0_i_p sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 $ 24.5 fF, LSB near 1.5 % of f
+XMK0ip x0_i_p bank0 vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ Ron 72 ohm, Q above 25 on 24.5 fF
+XRK0ip x0_i_p ct_i vss sky130_fd_pr__res_xhigh_po_0p35 l=15 $ 110 kohm, holds the open switch at the tap level
+XCK0in d_i_n x0_i_n sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 $ 24.5 fF, LSB near 1.5 % of f
+XMK0in x0_i_n bank0 vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ Ron 72 ohm, Q above 25 on 24.5 fF
+XRK0in x0_i_n ct_i vss sky130_fd_pr__res_xhigh_po_0p35 l=15 $ 110 kohm, holds the open switch at the tap level
+XCK1ip d_i_p x1_i_p sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 $ 49 fF, twice the LSB
+XMK1ip x1_i_p bank1 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ Ron 36 ohm, scaled with its capacitor
+XRK1ip x1_i_p ct_i vss sky130_fd_pr__res_xhigh_po_0p35 l=15 $ 110 kohm, holds the open switch at the tap level
+XCK1in d_i_n x1_i_n sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 $ 49 fF, twice the LSB
+XMK1in x1_i_n bank1 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ Ron 36 ohm, scaled with its capacitor
+XRK1in x1_i_n ct_i vss sky130_fd_pr__res_xhigh_po_0p35 l=15 $ 110 kohm, holds the open switch at the tap level
+XCK2ip d_i_p x2_i_p sky130_fd_pr__cap_mim_m3_1 w=6.85 l=6.85 $ 98 fF, four times the LSB
+XMK2ip x2_i_p bank2 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ Ron 18 ohm, scaled with its capacitor
+XRK2ip x2_i_p ct_i vss sky130_fd_pr__res_xhigh_po_0p35 l=15 $ 110 kohm, holds the open switch at the tap level
+XCK2in d_i_n x2_i_n sky130_fd_pr__cap_mim_m3_1 w=6.85 l=6.85 $ 98 fF, four times the LSB
+XMK2in x2_i_n bank2 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ Ron 18 ohm, scaled with its capacitor
+XRK2in x2_i_n ct_i vss sky130_fd_pr__res_xhigh_po_0p35 l=15 $ 110 kohm, holds the open switch at the tap level
+
+* I varactors, frequency rises with v_int and v_prop
+XRIi v_int vi_i vss sky130_fd_pr__res_high_po_0p35 l=10 $ 11 kohm, keeps tank common mode off the DAC
+XRPi v_prop vp_i vss sky130_fd_pr__res_high_po_0p35 l=10 $ 11 kohm, 0.2 ns with the varactor
+XVIip d_i_p vi_i vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=40 $ 40 fingers through the model's own vm, 5.9 bank steps over 0.3 to 1.5 V, short gate for Q
+XVPip d_i_p vp_i vss sky130_fd_pr__cap_var_lvt w=1.5 l=0.25 vm=2 $ 2 fingers through the model's own vm, 22 MHz/V at 0.9 V
+XVIin d_i_n vi_i vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=40 $ 40 fingers through the model's own vm, 5.9 bank steps over 0.3 to 1.5 V, short gate for Q
+XVPin d_i_n vp_i vss sky130_fd_pr__cap_var_lvt w=1.5 l=0.25 vm=2 $ 2 fingers through the model's own vm, 22 MHz/V at 0.9 V
+
+* I winding switch
+XMWi sw_i_a band sw_i_b vss sky130_fd_pr__nfet_01v8_lvt w=240 l=0.15 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5 $ Ron 3 ohm, small against the 17 ohm loss of the winding
+XRWAi sw_i_a vss vss sky130_fd_pr__res_high_po_0p35 l=20 $ 21 kohm, DC path for the floating winding
+XRWBi sw_i_b vss vss sky130_fd_pr__res_high_po_0p35 l=20 $ 21 kohm, DC path for the floating winding
+
+* Q pair
+XMqp d_q_p g_q_p s_q_p vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ gm 13 mS at 0.8 mA, starts at ss in the slowest code
+XMqn d_q_n g_q_n s_q_n vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ gm 13 mS at 0.8 mA, starts at ss in the slowest code
+
+* Q current head
+XMHq ct_q vbp vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=0.5 nf=45 ad=53.36 as=53.36 pd=381.3 ps=381.3 $ 90 mirror units, about 1.6 mA in the 3.125 GHz band
+XMBq hb_q vbp vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=25 ad=30.16 as=30.16 pd=215.5 ps=215.5 $ 50 more units, the switched winding costs tank Q
+XMSq ct_q band_b hb_q vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 $ 50 mV drop at 0.85 mA
+XCTq ct_q vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 1.9 pF, tap decoupling
+
+* Q gate bias from its own tap
+XRTq ct_q gb_q vss sky130_fd_pr__res_high_po_0p35 l=5 $ 5.9 kohm, with 14.9 kohm holds the tap near 1.1 V
+XRBq gb_q vss vss sky130_fd_pr__res_high_po_0p35 l=14 $ 14.9 kohm, 50 uA divider
+XRCq gb_q gt_q vss sky130_fd_pr__res_high_po_0p69 l=3.5 $ 2.2 kohm, damps gate common mode
+
+* Q source network
+XCSqp s_q_p vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pF, with the choke resonates near 2.1 GHz, below the band
+XCSqn s_q_n vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pF, with the choke resonates near 2.1 GHz, below the band
+XRSq st_q vss vss sky130_fd_pr__res_high_po_5p73 l=0.5 $ 100 ohm, common-mode degeneration that steadies the tap loop
+
+* Q gate capacitors
+XCGqp g_q_p vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 0.2 pF, gate-side tank capacitance
+XCGqn g_q_n vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 0.2 pF, gate-side tank capacitance
+
+* Q bank, bit set connects its capacitor
+XCK0qp d_q_p x0_q_p sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 $ 24.5 fF, LSB near 1.5 % of f
+XMK0qp x0_q_p bank0 vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ Ron 72 ohm, Q above 25 on 24.5 fF
+XRK0qp x0_q_p ct_q vss sky130_fd_pr__res_xhigh_po_0p35 l=15 $ 110 kohm, holds the open switch at the tap level
+XCK0qn d_q_n x0_q_n sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 $ 24.5 fF, LSB near 1.5 % of f
+XMK0qn x0_q_n bank0 vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ Ron 72 ohm, Q above 25 on 24.5 fF
+XRK0qn x0_q_n ct_q vss sky130_fd_pr__res_xhigh_po_0p35 l=15 $ 110 kohm, holds the open switch at the tap level
+XCK1qp d_q_p x1_q_p sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 $ 49 fF, twice the LSB
+XMK1qp x1_q_p bank1 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ Ron 36 ohm, scaled with its capacitor
+XRK1qp x1_q_p ct_q vss sky130_fd_pr__res_xhigh_po_0p35 l=15 $ 110 kohm, holds the open switch at the tap level
+XCK1qn d_q_n x1_q_n sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 $ 49 fF, twice the LSB
+XMK1qn x1_q_n bank1 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ Ron 36 ohm, scaled with its capacitor
+XRK1qn x1_q_n ct_q vss sky130_fd_pr__res_xhigh_po_0p35 l=15 $ 110 kohm, holds the open switch at the tap level
+XCK2qp d_q_p x2_q_p sky130_fd_pr__cap_mim_m3_1 w=6.85 l=6.85 $ 98 fF, four times the LSB
+XMK2qp x2_q_p bank2 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ Ron 18 ohm, scaled with its capacitor
+XRK2qp x2_q_p ct_q vss sky130_fd_pr__res_xhigh_po_0p35 l=15 $ 110 kohm, holds the open switch at the tap level
+XCK2qn d_q_n x2_q_n sky130_fd_pr__cap_mim_m3_1 w=6.85 l=6.85 $ 98 fF, four times the LSB
+XMK2qn x2_q_n bank2 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ Ron 18 ohm, scaled with its capacitor
+XRK2qn x2_q_n ct_q vss sky130_fd_pr__res_xhigh_po_0p35 l=15 $ 110 kohm, holds the open switch at the tap level
+
+* Q varactors, frequency rises with v_int and v_prop
+XRIq v_int vi_q vss sky130_fd_pr__res_high_po_0p35 l=10 $ 11 kohm, keeps tank common mode off the DAC
+XRPq v_prop vp_q vss sky130_fd_pr__res_high_po_0p35 l=10 $ 11 kohm, 0.2 ns with the varactor
+XVIqp d_q_p vi_q vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=40 $ 40 fingers through the model's own vm, 5.9 bank steps over 0.3 to 1.5 V, short gate for Q
+XVPqp d_q_p vp_q vss sky130_fd_pr__cap_var_lvt w=1.5 l=0.25 vm=2 $ 2 fingers through the model's own vm, 22 MHz/V at 0.9 V
+XVIqn d_q_n vi_q vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=40 $ 40 fingers through the model's own vm, 5.9 bank steps over 0.3 to 1.5 V, short gate for Q
+XVPqn d_q_n vp_q vss sky130_fd_pr__cap_var_lvt w=1.5 l=0.25 vm=2 $ 2 fingers through the model's own vm, 22 MHz/V at 0.9 V
+
+* Q winding switch
+XMWq sw_q_a band sw_q_b vss sky130_fd_pr__nfet_01v8_lvt w=240 l=0.15 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5 $ Ron 3 ohm, small against the 17 ohm loss of the winding
+XRWAq sw_q_a vss vss sky130_fd_pr__res_high_po_0p35 l=20 $ 21 kohm, DC path for the floating winding
+XRWBq sw_q_b vss vss sky130_fd_pr__res_high_po_0p35 l=20 $ 21 kohm, DC path for the floating winding
+.ends qvco_core

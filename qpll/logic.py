@@ -1,0 +1,77 @@
+# Logic boundary for ngspice decks
+import os
+import subprocess
+
+FRACTION_BITS = 14
+
+# wrapper vectors, most significant bit first
+INPUTS = ["clk_logic", "rst_n", "dec_pair1", "dec_pair0", "fb", "we", "read_high",
+          "addr3", "addr2", "addr1", "addr0"] + [f"wdata{bit}" for bit in range(15, -1, -1)]
+OUTPUTS = ["band", "bank2", "bank1", "bank0", "mode"] + [f"d{bit}" for bit in range(7, -1, -1)] + \
+          ["bypass", "kick1", "kick0", "lock", "lol", "cal_fail"] + [f"rdata{bit}" for bit in range(7, -1, -1)]
+
+# inputs that come from the transistors, and the bench's own
+SENSED = ["clk_logic", "dec_pair1", "dec_pair0", "fb"]
+HOST = ["rst_n", "we", "read_high", "addr3", "addr2", "addr1", "addr0"] + [f"wdata{bit}" for bit in range(15, -1, -1)]
+
+
+def integral_word(integral):
+    """Accumulator word for an integral code (integer plus fraction)."""
+    if not 0 <= integral < 256:
+        raise ValueError(f"integral code {integral} is outside 0 to 255")
+    raw = int(round(integral * (1 << FRACTION_BITS)))
+    return min(raw, (1 << (8 + FRACTION_BITS)) - 1)
+
+
+def build(root, folder, name, band, bank, integral, gain, kick, rate):
+    """Compile pll_ctrl with the bench's preset state into folder/name.vvp and return its path."""
+    target = os.path.join(folder, name + ".vvp")
+    sources = [os.path.join(root, "rtl", "pll_ctrl.sv"), os.path.join(root, "rtl", "pll_ctrl_cosim.sv"),
+               os.path.join(root, "benches", "loop_logic.sv")]
+    defines = {"PRESET_RATE": rate, "PRESET_GAIN": gain, "PRESET_KICK": kick, "PRESET_BAND": band,
+               "PRESET_BANK": bank, "PRESET_INTEGRAL": integral_word(integral)}
+    command = ["iverilog", "-g2012", "-s", "loop_logic", "-o", target] + \
+              [f"-D{key}={value}" for key, value in defines.items()] + sources
+    print(f"logic: building {name} with Icarus, integral {integral:.5f}, kick {kick}, gain {gain}", flush=True)
+    subprocess.run(command, check=True)
+    return target
+
+
+def host_rows(writes, stop, period):
+    """d_source rows: reset released at once, then each (time, address, data) write held one logic period."""
+    idle = " ".join("0s" for _ in HOST[1:])
+    rows = [f"0 0s {idle}", f"1e-9 1s {idle}"]
+    for time, address, data in sorted(writes):
+        bits = [1, 0] + [(address >> bit) & 1 for bit in range(3, -1, -1)] + \
+               [(data >> bit) & 1 for bit in range(15, -1, -1)]
+        rows.append(f"{time:.6e} 1s " + " ".join(f"{bit}s" for bit in bits))
+        rows.append(f"{time + period:.6e} 1s {idle}")
+    rows.append(f"{stop:.6e} 1s {idle}")
+    return "\n".join(rows) + "\n"
+
+
+def deck_section(vvp, folder, vdd, stop, writes=(), period=12.8e-9, edge=50e-12):
+    """Bridges and the d_cosim instance between the logic and the transistor nets.
+
+    The transistor side is the top level's logic nets: the SENSED names as inputs,
+    and the output names (band, d7, kick1 ...) as the inputs of its kit buffers.
+    """
+    host = os.path.join(folder, "host.txt")
+    with open(host, "w") as handle:
+        handle.write(host_rows(writes, stop, period))
+    inputs = " ".join(f"s_{name}" for name in INPUTS)
+    outputs = " ".join(f"o_{name}" for name in OUTPUTS)
+    lines = [
+        "* logic boundary",
+        f".model bridge_in adc_bridge(in_low={0.5 * vdd:.3f} in_high={0.5 * vdd:.3f} rise_delay=1p fall_delay=1p)",
+        f".model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise={edge:g} t_fall={edge:g})",
+        f".model pll_logic d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay=10p",
+        f".model host_source d_source(input_file=\"{host}\")",
+        "Ahost [" + " ".join(f"s_{name}" for name in HOST) + "] host_source",
+    ]
+    for name in SENSED:
+        lines.append(f"Ain_{name} [{name}] [s_{name}] bridge_in")
+    lines.append(f"Alogic [{inputs}] [{outputs}] pll_logic")
+    for name in OUTPUTS:
+        lines.append(f"Aout_{name} [o_{name}] [{name}] bridge_out")
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,69 @@
+# ngspice runs
+import os
+import re
+import subprocess
+import time
+
+# XSPICE cuts trtol from 7 to 1 once a deck has an A device, which makes every
+# co-simulated run three times slower. The phase that the loop bench judges is
+# integrated on its own node, so the default truncation tolerance is kept.
+SPICEINIT = """set num_threads=1
+set ngbehavior=hsa
+set ng_nomodcheck
+set xtrtol=7
+"""
+
+FATAL = re.compile(
+    r"(^\s*error\b|\berror:|simulation interrupted|timestep too small|singular matrix|"
+    r"could not find a valid modelname|unknown subckt|no such vector|cannot open|"
+    r"too few parameters|fatal)",
+    re.IGNORECASE | re.MULTILINE,
+)
+MEASURE_FAILED = re.compile(r"^\s*(\S+)\s*(?:=\s*)?failed", re.IGNORECASE | re.MULTILINE)
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run that failed, or whose log shows a failure."""
+
+
+def run(deck_text, folder, name, timeout):
+    """Write deck_text to folder/name.sp, run ngspice in batch and return the log text."""
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(SPICEINIT)
+    deck = os.path.join(folder, name + ".sp")
+    log = os.path.join(folder, name + ".log")
+    with open(deck, "w") as handle:
+        handle.write(deck_text)
+    started = time.time()
+    print(f"spice: {name} started", flush=True)
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", "-o", log, deck],
+            cwd=folder, timeout=timeout, capture_output=True, text=True,
+        )
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{name}: ngspice ran past {timeout} s") from error
+    text = open(log).read() if os.path.exists(log) else ""
+    text += result.stdout + result.stderr
+    print(f"spice: {name} took {time.time() - started:.0f} s", flush=True)
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exit {result.returncode}; see {log}")
+    fatal = FATAL.search(text)
+    if fatal:
+        raise SimulationError(f"{name}: {fatal.group(0).strip()} in {log}")
+    failed = MEASURE_FAILED.search(text)
+    if failed:
+        raise SimulationError(f"{name}: measure {failed.group(1)} failed in {log}")
+    return text
+
+
+def measures(text, names):
+    """Values of named measures (name = value) from an ngspice log; each must be there."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", text, re.MULTILINE)
+        if not found:
+            raise SimulationError(f"measure {name} is not in the log")
+        values[name] = float(found[-1])
+    return values

@@ -1,0 +1,72 @@
+# Loop bench function tests
+import importlib.util
+import os
+
+import numpy as np
+import pytest
+
+from qpll import logic, measure
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SPEC = importlib.util.spec_from_file_location("loop_bench", os.path.join(ROOT, "benches", "loop.py"))
+loop = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(loop)
+
+
+def test_code_for_interpolates_between_codes():
+    table = {100: 0.80, 101: 0.805, 102: 0.810}
+    assert loop.code_for(table, 0.8075) == pytest.approx(101.5)
+    assert loop.volts_of(table, 100.25) == pytest.approx(0.80125)
+
+
+def test_code_for_rejects_outside_and_non_monotonic():
+    with pytest.raises(measure.MeasureError):
+        loop.code_for({0: 0.3, 255: 1.5}, 1.6)
+    with pytest.raises(measure.MeasureError):
+        loop.code_for({0: 0.3, 1: 0.29, 2: 0.31}, 0.3)
+
+
+def test_volts_for_finds_the_channel_on_a_rising_and_a_falling_curve():
+    rising = np.polyfit([0.3, 1.5], [3.6e9, 3.9e9], 1)
+    assert loop.volts_for(rising, 3.75e9) == pytest.approx(0.9, abs=1e-3)
+    falling = np.polyfit([0.3, 1.5], [3.9e9, 3.6e9], 1)
+    assert loop.volts_for(falling, 3.7e9) == pytest.approx(1.1, abs=1e-3)
+    with pytest.raises(measure.MeasureError):
+        loop.volts_for(rising, 4.0e9)
+
+
+def test_fit_tuning_gain_of_a_known_line():
+    rows = [{"v_int": volts, "v_prop": 0.9, "f": 3.5e9 + 250e6 * volts} for volts in loop.V_INT_POINTS]
+    rows.append({"v_int": 0.9, "v_prop": 1.1, "f": 3.5e9 + 250e6 * 0.9 + 0.2 * 20e6})
+    poly, k_prop = loop.fit_tuning(rows)
+    assert np.polyval(np.polyder(poly), 0.9) == pytest.approx(250e6, rel=1e-6)
+    assert k_prop == pytest.approx(20e6, rel=1e-6)
+
+
+def test_control_load_copies_the_varactors(tmp_path):
+    text = loop.control_load(ROOT)
+    assert text.count("cap_var_lvt") >= 4
+    assert "d_i_p" not in text and "tank" in text
+    (tmp_path / "blocks").mkdir()
+    (tmp_path / "blocks" / "qvco_core.sp").write_text("* empty core\n.subckt qvco_core a b\n.ends\n")
+    with pytest.raises(measure.MeasureError):
+        loop.control_load(str(tmp_path))
+
+
+def test_integral_word_splits_integer_and_fraction():
+    assert logic.integral_word(128.5) == (128 << 14) | (1 << 13)
+    assert logic.integral_word(0) == 0
+    with pytest.raises(ValueError):
+        logic.integral_word(256)
+
+
+def test_host_rows_put_the_gain_write_in_bus_order():
+    rows = logic.host_rows([(50e-9, 0x1, (2 << 12) | 3)], 200e-9, 12.8e-9).splitlines()
+    write = rows[2].split()
+    assert float(write[0]) == pytest.approx(50e-9)
+    states = [int(cell[0]) for cell in write[1:]]
+    assert len(states) == len(logic.HOST)
+    assert states[:3] == [1, 1, 0]
+    assert states[3:7] == [0, 0, 0, 1]
+    assert states[7:] == [0, 0, 1, 0] + [0] * 10 + [1, 1]
+    assert float(rows[3].split()[0]) == pytest.approx(62.8e-9)

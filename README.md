@@ -1,0 +1,58 @@
+# scrim-quad
+
+scrim-quad is a quadrature clock PLL IP for the quarter-rate transmitter of a serial link on SKY130. From a 156.25 MHz reference it delivers four clock phases (I and Q, each differential) at 3.125 GHz for 12.5 Gb/s or at 3.75 GHz for 15 Gb/s, with divide ratios of 20 and 24 and a loop bandwidth of about 4 MHz. It runs from 1.8 V ±5% over a junction range of -40 to 125 °C.
+
+The oscillator is a transformer-coupled quadrature VCO. The drain winding of each core drives the gate winding of the other core, with one crossing in the ring, so the two cores settle 90 degrees apart. A third winding on each transformer, shorted by a switch, lowers the effective coupling (k_GD = k1 - k2 k3) and the inductance and moves the tank from the 3.125 GHz band to the 3.75 GHz band. The technique follows M. Vigilante and P. Reynaert, "A Dual-Band E-Band Quadrature VCO with Switched Coupled Transformers in 28nm HPM bulk CMOS", IEEE RFIC 2015, sections II and III. A 3-bit MIM bank and two varactors complete the tuning.
+
+A StrongARM bang-bang detector compares the divided clock with the reference. Its latch drives a switched-charge proportional path onto one varactor at once, and a transistor flop pair hands each pair of decisions to the logic, which integrates them and drives a res_high_po string DAC onto the other varactor through a first-order delta-sigma modulator.
+
+```
+ ref_in ─► ref_buf ─┬──────────────────────► bbpd (StrongARM + SR latch) ──┬──► prop_inj ──► v_prop ──┐
+                    │                             ▲ fb, fb_b                │                          │
+                    └─► tspc_div2 ─► clk_logic    │                         └──► retime ─► dec_pair    │
+                                        │         │                                          │         │
+                       pll_ctrl (SystemVerilog, d_cosim) ◄─────────────────────────────────┘         │
+                          │ band, bank[2:0]             │ dac[7:0], bypass                              │
+                          ▼                             ▼                                               ▼
+                       qvco_core + coils ◄─ v_int ◄─ dac (string, RC 0.3 MHz)        (v_prop) ────────┘
+                          │ I ±                 │ Q ±
+                          ├─► iq_buf ─► ck_i_p/n, ck_q_p/n
+                          ▼                     ▼
+                       cml_div2              div_dummy
+                          ▼
+                       tspc_div (÷5/÷6, ÷2) ─► fb, fb_b
+```
+
+## Results
+
+Every figure below names the run that made it and where it comes from. All come from schematics (no block is drawn yet) and none from the phase-domain model, which is not built yet. Rows of the specification that have no figure yet are listed in `signoff/pending`.
+
+RESULTS_TABLE
+
+## Getting started
+
+You need ngspice 45 with its d_cosim Icarus shim, Icarus Verilog, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The set-up script installs the rest (apt and Python packages) and stops with a message when one of these tools is missing. On a fresh machine two commands do everything:
+
+```
+make loop     # set-up, logic build, then the closed loop at the typical corner with its figures
+make test     # set-up, unit tests, then signoff run on every configuration in signoff/
+```
+
+`make test` is what CI runs (`.ci/run`), and it prints `signoff/pending` at the end. While you design, `make sim BENCH=loop CORNER=tt` runs one bench at one corner. `make settle-full` runs the closed loop with every block on transistors from a 10 ps step, which takes hours a corner and is kept outside CI.
+
+## Sign-off
+
+`signoff` is a tool that the project needs and does not contain. It runs the project's benches at the typical, slow and fast corners and holds each figure to the specification's limits, which live in `signoff/qpll.limits.toml`, a copy of the locked file. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, each row with its reason.
+
+## Repository
+
+| folder | contents |
+|---|---|
+| `blocks/` | one hand-written SPICE subcircuit a block, with the reason for each size beside the device |
+| `top/` | the assemblies above the blocks: `qvco` (core and coils), `qpll_loop` (the blocks around the oscillator), `qpll` (the whole IP) |
+| `rtl/` | `pll_ctrl` and its d_cosim wrapper |
+| `benches/` | the loop bench (`loop.py`), the logic reset test and each block's development deck |
+| `qpll/` | measurement and deck code used by the benches |
+| `tests/` | unit tests of that code, with their inputs in `tests/cases/` |
+| `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `doc/` | the datasheet, the register map, the design review and the notes on design failures |

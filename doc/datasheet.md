@@ -1,0 +1,55 @@
+# scrim-quad datasheet
+
+scrim-quad delivers I and Q clocks at 3.125 GHz or 3.75 GHz from a 156.25 MHz reference on SKY130, for a quarter-rate serializer at 12.5 or 15 Gb/s. This sheet gives the ports, the operating figures and the block figures. Every figure names the run that made it. All figures come from schematics simulated with junction areas and estimated wire loads. None comes from an extracted layout, because no block is drawn yet, and none from the phase-domain model, which is not built yet.
+
+## Operation
+
+After reset the logic runs at 12.5 Gb/s with the loop enabled. To run at 15 Gb/s you write CTRL.rate = 1, which restarts the sequence with the divide ratio of 24 and the 3.75 GHz band. In this version the band search, the acquisition gears, drift tracking and lock detection are not built, so you set the band, the bank and the integral preset through the override registers in manual mode (see `doc/registers.md`), and the loop tracks from there with the proportional kick and the integral gain of the GAIN register.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| ref_in | input | 156.25 MHz reference, CMOS levels, from a 50 Ω source |
+| ck_i_p, ck_i_n | output | I clock, CML, at least 0.5 V differential peak into 100 fF a pin |
+| ck_q_p, ck_q_n | output | Q clock, lagging I by 90 degrees |
+| clk_logic | output | 78.125 MHz logic clock, the reference divided by 2 |
+| addr[3:0], wdata[15:0], we, rdata[15:0] | register port | synchronous to clk_logic, see `doc/registers.md` |
+| rst_n | input | asynchronous reset of the logic, active low |
+| vdd, vss | supply | 1.8 V ±5% |
+
+## Operating figures
+
+OPERATING_TABLE
+
+## Block figures
+
+Each block was simulated alone on its development deck in `benches/`, with real source impedances and its next stage as the load, at tt (1.8 V, 27 °C) unless a column says otherwise. These are schematic figures from those decks, not sign-off figures.
+
+| block | figure | tt | ss (1.71 V, 125 °C) | ff (1.89 V, -40 °C) | budget | deck |
+|---|---|---|---|---|---|---|
+| qvco | 3.125 GHz band, bank 7 at 0.3 V to bank 0 at 1.5 V | 2.807 to 3.497 GHz | 2.826 to 3.470 GHz | 2.774 to 3.513 GHz | channel inside | `qvco_dev` |
+| qvco | 3.75 GHz band | 3.409 to 4.128 GHz | 3.449 to 4.159 GHz | 3.366 to 4.099 GHz | channel inside | `qvco_dev` |
+| qvco | I leads Q, all 14 cases | 89.70 to 90.14° | 89.74 to 90.28° | 89.77 to 90.06° | 90° | `qvco_dev` |
+| qvco | supply, 3.125 / 3.75 GHz band | 5.9 / 9.0 mW | | | 15 mW | `qvco_dev` |
+| qvco | highest voltage across an lvt device | 1.70 V | 1.69 V | 1.69 V | 1.95 V | `qvco_dev` |
+| cml_div2 | supply | 1.54 mW | 1.46 mW | 1.61 mW | 3.5 mW with the dummy | `cml_dev` |
+| div_dummy | supply | 1.37 mW | 1.30 mW | 1.40 mW | | `cml_dev` |
+| cml_div2 | divides, 0.3 V on the tank | 0.40 to 7.92 GHz | 0.40 to 6.15 GHz | 0.48 to 10.5 GHz | 2.85 to 4.1 GHz | `cml_dev` |
+| cml_div2, div_dummy | difference of tank loads | 0.18% | | | 2% | `cml_dev` |
+| iq_buf | output, differential peak into 100 fF | 0.565 V | 0.51 V | 0.57 V | 0.5 V | `cml_dev` |
+| iq_buf | supply | 8.04 mW | 7.43 mW | 8.34 mW | 9 mW | `cml_dev` |
+| ref_buf | worst edge, 10 to 90% | 62 ps | 84 ps | 49 ps | 80 ps | `tspc_dev` |
+| ref_buf | skew of ref and ref_b | 3.8 ps | 7.7 ps | 1.2 ps | 10 ps | `tspc_dev` |
+| tspc_div | highest toggle, ÷6 then ÷2 | 5.33 GHz | 3.74 GHz | 7.49 GHz | 2.35 GHz | `tspc_dev` |
+| tspc_div | supply at 1.875 GHz | 0.31 mW | 0.29 mW | 0.34 mW | 1.5 mW | `tspc_dev` |
+| tspc_div2 | supply | 0.015 mW | 0.014 mW | 0.016 mW | 0.1 mW | `tspc_dev` |
+| dac | LSB | 4.684 mV | 4.461 mV | 4.908 mV | | `dac_dev` |
+| dac | DNL | -0.18 to +0.01 LSB | -0.01 to +0.30 LSB | -0.37 to +0.02 LSB | ±0.5 LSB | `dac_dev` |
+| dac | INL | -0.12 to +0.17 LSB | -0.21 to +0.52 LSB | -0.35 to +0.28 LSB | ±2 LSB | `dac_dev` |
+| dac | filter pole with a w=50 varactor load | 305 kHz | 296 kHz | 302 kHz | 0.3 MHz | `dac_dev` |
+| bias | unit current, vbn / vbp | 20.2 / 20.1 µA | 25.4 / 26.0 µA | 15.9 / 15.1 µA | 20 µA | `bias_dev` |
+| bias | start-up from a 100 ns supply ramp | 101 ns | 105 ns | 99 ns | 1 µs | `bias_dev` |
+| bias | supply | 0.59 mW | 0.64 mW | 0.54 mW | 1 mW with the DAC | `bias_dev` |
+
+The ss and ff columns of the block decks use the kit's FET corners with nominal resistors and capacitors, except where a deck notes otherwise. The corners of `signoff run` also move R and C. The ref_b edge at ss (84 ps) misses its 80 ps budget.
