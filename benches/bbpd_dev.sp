@@ -8,12 +8,12 @@
 .param vsup=1.8
 .options method=trap noinit
 
-* stimulus timing, source side
+* set the stimulus timing at the sources
 .param per=6.4n hp=3.2n tr=50p t1=3.5n t2={t1+per}
 .param off=30p poff=-500p a1=1 a2=0 vtie=0 pper=7.2n off2=3.4n dclk=200p
 .param k0={vsup} k1=0 mdel=30p
 
-* bench drivers
+* drive clocks through kit inverters
 .subckt drvinv in out vdd vss wn=1 wp=2
 XMN out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 XMP out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
@@ -23,13 +23,13 @@ X1 in mid vdd vss drvinv wn={wn1} wp={wp1}
 X2 mid out vdd vss drvinv wn={wn} wp={wp}
 .ends drv2
 
-* supplies, one per block for its current
+* supply each block separately to read its current
 vdd vdd 0 {vsup}
 vddpd vdd_pd 0 {vsup}
 vddrt vdd_rt 0 {vsup}
 vddpi vdd_pi 0 {vsup}
 
-* Reference buffer outputs, 50 ps edges. ref starts high so that the first
+* Drive ref and ref_b with 50 ps edges. ref starts high so that the first
 * rising edge (t1) follows a full reset phase.
 vref ref_src 0 pulse({vsup} 0 {t1-hp-tr/2} {tr} {tr} {hp-tr} {per})
 vrefb refb_src 0 pulse(0 {vsup} {t1-hp-tr/2} {tr} {tr} {hp-tr} {per})
@@ -41,10 +41,10 @@ xdiv2load ref div2_in vdd 0 drvinv wn=0.84 wp=1.68
 cref ref 0 10f $ wire
 crefb ref_b 0 10f $ wire
 
-* Divider outputs through the divider's own output inverter size (1 um and
-* 2 um). Cycle 1 sets the held decision (poff), later cycles
-* repeat the test offset (off). A second source adds a slow pattern, and
-* vtie puts both drivers at one input level for an exact tie.
+* Drive fb and fb_b with the divider's own output inverter (1 um and 2 um).
+* Cycle 1 sets the previous decision (poff) and later cycles repeat the test
+* offset (off). A second source adds a slow pattern, and vtie holds both
+* drivers at one input level for an exact tie.
 vfb fb_src fb_pat pwl(0 0 {t1+poff-tr/2} 0 {t1+poff+tr/2} {a1*vsup} {t1+poff+hp-tr/2} {a1*vsup} {t1+poff+hp+tr/2} 0
 + {t2-1.6n} 0 {t2+off-tr/2} 0 {t2+off+tr/2} {a1*vsup} {t2+off+hp-tr/2} {a1*vsup} {t2+off+hp+tr/2} 0 {t2+4.8n} 0) r={t2-1.6n}
 vfbb fbb_src fbb_pat pwl(0 {a1*vsup} {t1+poff-tr/2} {a1*vsup} {t1+poff+tr/2} 0 {t1+poff+hp-tr/2} 0 {t1+poff+hp+tr/2} {a1*vsup}
@@ -61,38 +61,38 @@ cfbb fbb_drv 0 5f $ wire
 vsfb fb_drv fb 0
 vsfbb fbb_drv fb_b 0
 
-* logic clock, rising dclk after every second ref edge
+* raise clk_logic dclk after every second ref edge
 vclk clk_src 0 pulse(0 {vsup} {t1+dclk-tr/2} {tr} {tr} {per-tr} {2*per})
 rclk clk_src clk_in 50
 xdclk clk_in clk_logic vdd 0 drv2 wn=1.26 wp=2.52
 
-* blocks under test
+* place the blocks under test
 xbbpd ref fb fb_b dec dec_b vdd_pd 0 bbpd
 cdec dec 0 5f $ wire
 cdecb dec_b 0 5f $ wire
 xretime dec ref clk_logic dec_pair1 dec_pair0 vdd_rt 0 retime
 xprop dec dec_b ref ref_b kick1 kick0 vmid v_prop vdd_pi 0 prop_inj
 
-* logic flops on the decision pair
+* load the pair with the logic flops
 xff1 clk_logic dec_pair1 0 0 vdd vdd q1 sky130_fd_sc_hd__dfxtp_1
 xff0 clk_logic dec_pair0 0 0 vdd vdd q0 sky130_fd_sc_hd__dfxtp_1
 cpair1 dec_pair1 0 10f $ wire
 cpair0 dec_pair0 0 10f $ wire
 
-* kick select from kit buffers
+* select the kick through kit buffers
 vkick0 kick0_src 0 {k0}
 vkick1 kick1_src 0 {k1}
 xbuf0 kick0_src 0 0 vdd vdd kick0 sky130_fd_sc_hd__buf_2
 xbuf1 kick1_src 0 0 vdd vdd kick1 sky130_fd_sc_hd__buf_2
 
-* proportional varactor and mid reference
+* load v_prop with the proportional varactor and feed vmid
 vtank tank 0 1.2
 xvar tank v_prop 0 sky130_fd_pr__cap_var_lvt w=5 l=0.5
 cvprop v_prop 0 20f $ wire
 vmid0 vmid_src 0 0.9
 rmid vmid_src vmid 5k
 
-* second flop pair for metastability, data edge mdel after the first ref fall
+* drive a second flop pair for metastability, data mdel after the first ref fall
 xdrefm ref_in ref_m vdd 0 drv2 wn=3 wp=6 wn1=1 wp1=2
 vdm dm_src 0 pwl(0 0 {t1-hp+mdel-tr/2} 0 {t1-hp+mdel+tr/2} {vsup})
 rdm dm_src dm_in 50
@@ -102,8 +102,8 @@ cmq1 mq1 0 15f
 cmq0 mq0 0 15f
 
 * start latches in a known state
-.ic v(dec)=0 v(dec_b)={vsup} v(xprop.dl)=0 v(xprop.dl_b)={vsup} v(xprop.sel)=0 v(xprop.sel_b)={vsup}
-.nodeset v(v_prop)={vsup/2} v(vmid)={vsup/2} v(xvar.p2)={vsup/2} v(xprop.top)={vsup/2}
+.ic v(xbbpd.outn)={vsup} v(xbbpd.outp)=0 v(dec)=0 v(dec_b)={vsup} v(xprop.dl)=0 v(xprop.dl_b)={vsup} v(xprop.sel)=0 v(xprop.sel_b)={vsup}
+.nodeset v(v_prop)=0.9 v(vmid)=0.9 v(xvar.p2)=0.9 v(xprop.top)=0.9
 
 .control
 set vs = 1.8
@@ -112,9 +112,8 @@ set t1 = 3.5e-9
 set per = 6.4e-9
 echo bench: supply $vs V
 
-* ---------------------------------------------------------------
 * Find the detector balance point by regula falsi on the signed weight
-* exp(-t/20 ps), where t is the time from the second ref edge until the
+* exp(-t/20 ps), where t is the time from the ref edge at t1 until the
 * comparator outputs are 1.2 V apart and the sign is that of the outcome.
 * The weight goes to zero exactly at the balance point. Offsets are at
 * the source, with fb periodic.
@@ -217,7 +216,6 @@ let omid = ($olo + $ohi)/2
 set ot = "$&omid"
 set otie = $ot
 
-* ---------------------------------------------------------------
 * Decide 1 ps either side of the balance point, each time after a cycle
 * 5 ps on the other side, so that dec must change.
 echo bench: decisions 1 ps from the balance point
@@ -256,7 +254,6 @@ end
 let pin_tie = ($pin_late + $pin_early)/2
 echo bench: balance point $&pin_tie ps after the ref crossing
 
-* ---------------------------------------------------------------
 * Hold both divider drivers at one level for an exact tie. Every decision
 * must be full swing before ref falls.
 echo bench: exact tie
@@ -291,9 +288,8 @@ end
 alterparam a1 = 1
 alterparam vtie = 0
 
-* ---------------------------------------------------------------
-* Held decisions for the injector. The window starts just before the
-* third ref fall and lasts one period. qR is the integral of v_prop - vmid
+* Hold each decision for the injector. The window starts just before the
+* third ref fall after t1 and lasts one period. qR is the integral of v_prop - vmid
 * plus tau times the change of v_prop across the window.
 echo bench: held decisions, kick and feedthrough
 set tw0 = 19.3e-9
@@ -326,7 +322,7 @@ foreach ks 00 01 10
     let vd = v(v_prop) - v(vmid)
     let qint = 1e99
     meas tran qint integ vd from=$tw0 to=$tw1
-*   tau from the decay rate of v_prop against v_prop - vmid, late in ph2
+*   take tau from the decay rate of v_prop against v_prop - vmid, late in ph2
     let ta = $tw0 + 2.0n
     let tb = $tw0 + 3.0n
     let tc = $tw0 + 2.5n
@@ -394,7 +390,7 @@ foreach ks 00 01 10
       let ppi = -1e6*ipi*$vs
       echo bench: mean power bbpd $&ppd uW, retime $&prt uW, prop_inj $&ppi uW
 
-*     kickback and input charge on fb
+*     measure kickback and input charge on fb
       let tka = $tr4 - 100p
       let tkb = $tr4 + 500p
       let fbst = 1e99
@@ -465,7 +461,7 @@ if abs(k01 - 0.1) > 0.02 or $qr01p < 0
   set failcount = "$&nf"
 end
 
-* even part of v_prop over the two decisions, which repeats every cycle
+* average v_prop over both decisions to get the part that repeats every cycle
 let i0 = floor($tw0/10p)
 let i1 = floor($tw1/10p)
 foreach pair 01 10
@@ -484,9 +480,8 @@ foreach pair 01 10
   end
 end
 
-* ---------------------------------------------------------------
-* Pattern of decisions through the retimer, 0 1 1 1 1 0 0 0 0 from the
-* first ref edge. At rising edge m of clk_logic (m >= 2), dec_pair1 holds
+* Run the decisions 0 1 1 1 1 0 0 0 0 from the first ref edge through the
+* retimer. At rising edge m of clk_logic (m >= 2), dec_pair1 holds
 * decision 2m-3 and dec_pair0 decision 2m-4.
 echo bench: retiming
 alterparam k0 = $vs
@@ -541,7 +536,7 @@ foreach dc 100p 300p
     let m = m + 1
   end
 
-* distance of every output change to the nearest clk_logic rise
+* find the distance of every output change to the nearest clk_logic rise
   let margin = 1
   foreach node dec_pair1 dec_pair0
     let j = 1
@@ -570,8 +565,7 @@ alterparam a1 = 1
 alterparam a2 = 0
 alterparam dclk = 200p
 
-* ---------------------------------------------------------------
-* Metastability of flop A, with the same signed weight on the time the
+* Find the metastability of flop A with the same signed weight on the time the
 * master pair takes to split by 1.2 V (35 ps scale). The difference of the
 * two bracketing runs grows as exp(t/tau) while both are still small,
 * which gives tau and the time to full swing from 0.01 ps off balance.
@@ -609,7 +603,7 @@ while it < 12
   meas tran tsplit when dmabs=1.2 cross=last
   meas tran tsmall when dmabs=0.6 cross=last
 
-* far from balance the master never closes to 1.2 V, counted as 100 ps
+* count 100 ps where the master never closes to 1.2 V, far from balance
   if tsplit > 1e98
     let tsplit = tfm + 100p
   end
@@ -630,34 +624,50 @@ while it < 12
   echo bench: data $mt after ref falls, master split $&tsplit_ps ps, weight $&dmv
   if it = 0
     set dmlo = "$&dmv"
+    set plotlo = $curplot
+    set small_lo = "$&tsmall"
   end
   if it = 1
     set dmhi = "$&dmv"
+    set plothi = $curplot
+    set small_hi = "$&tsmall"
   end
-  if it < 2 or dmv > 0
-    if dmv > 0
-      set mlo = $mt
-      set plotlo = $curplot
-      set small_lo = "$&tsmall"
-    end
+
+* widen the bracket by 30 ps until it holds the balance point
+  if it = 1 and $dmlo < 0
+    set mhi = $mlo
+    set dmhi = $dmlo
+    set plothi = $plotlo
+    set small_hi = $small_lo
+    let w = $mlo - 30e-12
+    set mlo = "$&w"
+    let it = -1
   end
-  if it < 2 or dmv < 0
-    if dmv < 0
-      set mhi = $mt
-      set plothi = $curplot
-      set small_hi = "$&tsmall"
-    end
+  if it = 1 and $dmhi > 0
+    set mlo = $mhi
+    set dmlo = $dmhi
+    set plotlo = $plothi
+    set small_lo = $small_hi
+    let w = $mhi + 30e-12
+    set mhi = "$&w"
+    let it = 0
   end
   if it > 1
     if dmv > 0
+      set mlo = $mt
       set dmlo = "$&dmv"
+      set plotlo = $curplot
+      set small_lo = "$&tsmall"
       if $side = 1
         let h = $dmhi/2
         set dmhi = "$&h"
       end
       set side = 1
     else
+      set mhi = $mt
       set dmhi = "$&dmv"
+      set plothi = $curplot
+      set small_hi = "$&tsmall"
       if $side = -1
         let h = $dmlo/2
         set dmlo = "$&h"
@@ -676,7 +686,7 @@ if $dmlo < 0 or $dmhi > 0
   set failcount = "$&nf"
 end
 
-* growth of the difference between the two bracketing runs
+* measure the growth of the difference between the two bracketing runs
 set tb = $small_lo
 if $small_hi < $small_lo
   set tb = $small_hi

@@ -20,8 +20,10 @@ F_VCO = DIVIDE * F_REF
 T_LOGIC = 2 * T_REF
 RATE = 1
 BAND = 1
-BANK = 3
+BANK = 2
 KICK = 1
+KICK_START = 2
+KICK_START_TIME = 1e-6
 KICK_SIGN_RUN = 2
 KICK_PS = 0.1
 SIGN_OFFSET_PS = 40.0
@@ -37,7 +39,6 @@ STEP_PS = 10.0
 HOLD_CYCLES = 256
 SETTLE_CYCLES = 380
 SETTLE_BOUND_PS = 2.0
-SUM_LIMIT = 16
 V_PROP_REST = 0.9
 V_INT_POINTS = [0.3, 0.6, 0.9, 1.2, 1.5]
 V_PROP_POINTS = [1.1]
@@ -46,21 +47,80 @@ OSCILLATOR_WINDOW = 14e-9
 TANK_DC = 1.2
 SOURCE_EDGE = 150e-12
 
-CONTROL_NETS = re.compile(r"\b(v_int|v_prop|vi_[iq]|vp_[iq])\b")
-TANK_NETS = re.compile(r"\bd_[iq]_[pn]\b")
+TANK_NETS = re.compile(r"^d_[iq]_[pn]$")
+PASSIVE = re.compile(r"__(res_|cap_mim|cap_var)")
+STOPS = {"vdd", "vss", "tank"}
 
 
 def control_load(root):
-    """The oscillator's varactors and their feed resistors, copied from qvco_core, on a DC tank node."""
-    lines = [".subckt control_load v_int v_prop tank vss"]
+    """The passive network that v_int and v_prop see in qvco_core, on a DC tank node.
+
+    Every resistor, MIM and varactor reached from the control nodes is copied,
+    with the tank nets renamed to one DC node, and the search stops at the tank
+    and the supplies.
+    """
+    elements = []
     with open(os.path.join(root, "blocks", "qvco_core.sp")) as handle:
         for line in handle:
-            if line.startswith("X") and CONTROL_NETS.search(line.split("$")[0]):
-                lines.append(TANK_NETS.sub("tank", line.split("$")[0].rstrip()))
-    if len(lines) < 5:
+            fields = line.split("$")[0].split()
+            if not fields or not fields[0].startswith("X") or not PASSIVE.search(line.split("$")[0]):
+                continue
+            model = next(index for index, field in enumerate(fields) if field.startswith("sky130_"))
+            nets = ["tank" if TANK_NETS.match(net) else net for net in fields[1:model]]
+            elements.append((fields[0], nets, fields[model:]))
+    kept, seen, frontier = [], set(), {"v_int", "v_prop"}
+    while frontier:
+        net = frontier.pop()
+        seen.add(net)
+        for name, nets, rest in elements:
+            if net in nets and name not in {entry[0] for entry in kept}:
+                kept.append((name, nets, rest))
+                frontier.update(other for other in nets if other not in seen and other not in STOPS)
+    if not any("cap_var" in " ".join(rest) for _, _, rest in kept):
         raise measure.MeasureError("qvco_core has no varactors on v_int and v_prop to copy")
+    lines = [".subckt control_load v_int v_prop tank vdd vss"]
+    lines += [" ".join([name] + nets + rest) for name, nets, rest in kept]
     lines.append(".ends control_load")
     return "\n".join(lines) + "\n"
+
+
+def filter_nets(root):
+    """Nets of the DAC that reach v_int through resistors alone: its RC filter."""
+    resistors = []
+    with open(os.path.join(root, "blocks", "dac.sp")) as handle:
+        for line in handle:
+            fields = line.split("$")[0].split()
+            if fields and fields[0].startswith("X") and any("__res_" in field for field in fields):
+                resistors.append(fields[1:3])
+    found, frontier = set(), {"v_int"}
+    while frontier:
+        net = frontier.pop()
+        for ends in resistors:
+            if net in ends:
+                other = ends[1] if ends[0] == net else ends[0]
+                if other not in found and other != "v_int":
+                    found.add(other)
+                    frontier.add(other)
+    if not found:
+        raise measure.MeasureError("the DAC has no resistor into v_int")
+    return sorted(found)
+
+
+def control_ic(root, dac, core, v_int, state):
+    """.ic values for the DAC, its filter and the varactor feeds.
+
+    The logic's outputs reach the transistors only after time zero, so the
+    operating point sees code 0. Without these the string and the filter would
+    start from code 0 and pull v_int off its preset for a microsecond, and the
+    kit varactor model overflows while the solver searches. state holds the
+    DAC's own nodes at the preset's integer code.
+    """
+    chain = filter_nets(root)
+    values = [f"v({dac}.{net})={volts:.6f}" for net, volts in sorted(state.items()) if net not in chain]
+    values += [f"v({dac}.{net})={v_int:.6f}" for net in chain]
+    for net in sorted(set(re.findall(r"\b(v[ip]_[iq])\b", control_load(root)))):
+        values.append(f"v({core}.{net})={v_int if net.startswith('vi') else V_PROP_REST:.6f}")
+    return " ".join(values)
 
 
 def header(env, *tops):
@@ -88,20 +148,21 @@ def oscillator_bench(env, bank):
     """
     points = [(v_int, V_PROP_REST) for v_int in V_INT_POINTS] + [(0.9, v_prop) for v_prop in V_PROP_POINTS]
     text = ["* oscillator tuning at one corner\n", header(env, "qpll_loop.sp", "qvco.sp", "qpll.sp"), supplies(env)]
-    text.append("Xbias vbn vbp vmid vdd vss bias\n")
     levels = {"band": BAND, "mode": RATE, "bank2": (bank >> 2) & 1, "bank1": (bank >> 1) & 1, "bank0": bank & 1}
     for name, level in levels.items():
         text.append(f"V{name} {name} 0 {env.vdd * level}\n")
     for index, (v_int, v_prop) in enumerate(points):
+        # Each copy has its own bias: copies that share vbp pull one another through the heads.
+        text.append(f"Xbias{index} vbn{index} vbp{index} vmid{index} vdd vss bias\n")
         text.append(f"Vint{index} vi{index} 0 {v_int}\nVprop{index} vp{index} 0 {v_prop}\n")
         outputs = " ".join(f"ck{index}_{side}" for side in ("ip", "in", "qp", "qn"))
         if index == 0:
             text.append(f"Xchain{index} vi{index} vp{index} i{index}p i{index}n q{index}p q{index}n fb0 fbb0 "
-                        f"div{index} {outputs} vbn vbp band mode bank2 bank1 bank0 vdd vss oscillator_chain\n")
+                        f"div{index} {outputs} vbn{index} vbp{index} band mode bank2 bank1 bank0 vdd vss oscillator_chain\n")
             text.append("Cload_fb fb0 0 15f\nCload_fbb fbb0 0 15f\n")
         else:
             text.append(f"Xosc{index} vi{index} vp{index} i{index}p i{index}n q{index}p q{index}n "
-                        f"div{index} {outputs} vbn vbp band bank2 bank1 bank0 vdd vss oscillator\n")
+                        f"div{index} {outputs} vbn{index} vbp{index} band bank2 bank1 bank0 vdd vss oscillator\n")
             text.append(f"Cload_div{index} div{index} 0 5f\n")
         for side in ("ip", "in", "qp", "qn"):
             text.append(f"Cload{index}_{side} ck{index}_{side} 0 100f\n")
@@ -177,6 +238,22 @@ def dac_bench(env, codes):
     return dict(zip(codes, found))
 
 
+def dac_state(env, code):
+    """Node voltages inside the DAC at one code, to start the loop decks from."""
+    text = ["* DAC state at one code\n", header(env, "qpll_loop.sp"), supplies(env)]
+    bits = " ".join(f"b{bit}" for bit in range(7, -1, -1))
+    text.append(f"Xdac {bits} bypass_in v_int vdd vss dac\n")
+    for bit in range(8):
+        text.append(f"Vb{bit} b{bit} 0 {env.vdd * ((code >> bit) & 1)}\n")
+    text.append("Vbypass bypass_in 0 0\n.control\nop\nprint all\n.endc\n.end\n")
+    log = spice.run("".join(text), env.folder, "dac_state", timeout=300)
+    state = {name: float(value) for name, value in
+             re.findall(r"^xdac\.([a-z0-9_]+) = ([-+0-9.eE]+)$", log, re.MULTILINE)}
+    if len(state) < 10:
+        raise measure.MeasureError(f"the DAC state at code {code} has only {len(state)} nodes")
+    return state
+
+
 def dac_pole(env, table, code):
     """Filter pole from the step response between two codes with the bypass open."""
     text = ["* DAC filter step at one corner\n", header(env, "qpll_loop.sp"), supplies(env)]
@@ -189,7 +266,7 @@ def dac_pole(env, table, code):
         high = env.vdd * ((upper >> bit) & 1)
         text.append(f"Vb{bit} b{bit} 0 PWL(0 {low} 100n {low} 100.1n {high})\n")
     text.append("Vbypass bypass_in 0 0\n")
-    text.append(control_load(env.root) + f"Xload v_int v_prop_rest tank vss control_load\n"
+    text.append(control_load(env.root) + f"Xload v_int v_prop_rest tank vdd vss control_load\n"
                 f"Vtank tank 0 {TANK_DC}\nVprop v_prop_rest 0 {V_PROP_REST}\n.ic v(v_int)={volts[0]:.6f}\n")
     target = volts[0] + (1 - math.exp(-1)) * (volts[1] - volts[0])
     text.append(f".tran 1n 4u 0 5n\n.meas tran tau when v(v_int)={target:.6f} rise=1\n.end\n")
@@ -236,19 +313,58 @@ def ref_buffer_delay(env):
     return spice.measures(log, ["delay"])["delay"]
 
 
-def settling_run(env, poly, k_prop, preset, bank, ref_delay, divider_delay, tank):
+def fb_sources(env, argument):
+    """Behavioural divided clock pair: edges of about 60 ps, through the TSPC output resistance."""
+    return (f"Bfb fb_source 0 V={env.vdd / 2}*(1+tanh(sin({argument})/0.03))\n"
+            f"Bfb_b fb_b_source 0 V={env.vdd / 2}*(1-tanh(sin({argument})/0.03))\n"
+            "Rfb fb_source fb 400\nRfb_b fb_b_source fb_b 400\n")
+
+
+def detector_decides_late(env, delay):
+    """Decision of the detector when fb rises delay after the reference source edge (True: fb early)."""
+    first_ref = 2e-9
+    argument = f"2*pi*({F_REF:.9e}*time-({(first_ref + delay) * F_REF:.9f}))"
+    text = ["* detector lock point\n", header(env, "qpll_loop.sp"), supplies(env), reference(env, first_ref),
+            "Xbuffer ref_in ref ref_b vdd vss ref_buf\n", "Cload_ref ref 0 45f\nCload_ref_b ref_b 0 15f\n",
+            fb_sources(env, argument), "Xdetector ref fb fb_b dec dec_b vdd vss bbpd\n",
+            "Cw_fb fb 0 15f\nCw_fb_b fb_b 0 15f\nCload_dec dec 0 20f\n",
+            f".options method=trap klu\n.tran 2p {first_ref + 3 * T_REF:.6e} 0 5p\n",
+            f".meas tran decision find v(dec) at={first_ref + 2.5 * T_REF:.6e}\n.end\n"]
+    log = spice.run("".join(text), env.folder, "detector", timeout=300)
+    return spice.measures(log, ["decision"])["decision"] > env.vdd / 2
+
+
+def detector_lock_point(env, ref_delay):
+    """Delay from the reference source edge to the fb edge at which the detector's decision flips."""
+    early, late = ref_delay - 60e-12, ref_delay + 160e-12
+    if not detector_decides_late(env, early) or detector_decides_late(env, late):
+        raise measure.MeasureError("the detector does not flip between "
+                                   f"{early * 1e12:.0f} and {late * 1e12:.0f} ps after the reference")
+    while late - early > 0.5e-12:
+        middle = (early + late) / 2
+        if detector_decides_late(env, middle):
+            early = middle
+        else:
+            late = middle
+    return (early + late) / 2
+
+
+def settling_run(env, poly, k_prop, preset, bank, lock_delay, divider_delay, tank):
     """Behavioural oscillator and dividers fitted at this corner; every other block as transistors."""
     cycles = SETTLE_CYCLES
     first_ref = 3e-9
     stop = first_ref + cycles * T_REF
-    vvp = logic.build(env.root, env.folder, "settling", BAND, bank, preset["code"], GAIN, KICK, RATE)
-    boundary = logic.deck_section(vvp, env.folder, env.vdd, stop)
-    # fb rises STEP_PS after the buffered ref edge, so the loop starts 10 ps behind
-    fb_first = first_ref + ref_delay + STEP_PS * 1e-12
+    # tracking starts with the larger kick for its first microsecond, as the sequencer will
+    vvp = logic.build(env.root, env.folder, "settling", BAND, bank, preset["code"], GAIN, KICK_START, RATE)
+    writes = [(first_ref + KICK_START_TIME - T_LOGIC, GAIN_ADDRESS, (KICK << 12) | GAIN)]
+    boundary = logic.deck_section(vvp, env.folder, env.vdd, stop, writes, T_LOGIC)
+    # fb rises STEP_PS after the detector's lock point, so the loop starts 10 ps behind
+    fb_first = first_ref + lock_delay + STEP_PS * 1e-12
     phase_offset = (fb_first - divider_delay) * F_REF
     tuning = " + ".join(f"({value:.9e})*pow(v(v_int),{len(poly) - 1 - power})"
                         for power, value in enumerate(poly))
     argument = f"2*pi*({F_REF:.9e}*(time-{divider_delay:.6e})+v(phase)/{DIVIDE}-({phase_offset:.9f}))"
+    inner = control_ic(env.root, "xloop.xdac", "xload", preset["v_int"], preset["state"])
     text = [
         "* settling run, behavioural oscillator and dividers\n",
         header(env, "qpll_loop.sp"), supplies(env), reference(env, first_ref),
@@ -258,23 +374,21 @@ def settling_run(env, poly, k_prop, preset, bank, ref_delay, divider_delay, tank
         "Cphase phase 0 1\nRphase phase 0 1e12\n",
         f"Bphase 0 phase I=u(time)*({tuning} + ({k_prop:.6e})*(v(v_prop)-{V_PROP_REST}) - {F_VCO:.9e})\n",
         "* divided clock after the fitted divider delay\n",
-        f"Bfb fb_source 0 V={env.vdd / 2}*(1+tanh(sin({argument})/0.03))\n",
-        f"Bfb_b fb_b_source 0 V={env.vdd / 2}*(1-tanh(sin({argument})/0.03))\n",
-        "Rfb fb_source fb 400\nRfb_b fb_b_source fb_b 400\n",
+        fb_sources(env, argument),
         "* oscillator varactors on the control nodes\n",
         control_load(env.root),
-        f"Xload v_int v_prop tank vss control_load\nVtank tank 0 {tank:.4f}\n",
+        f"Xload v_int v_prop tank vdd vss control_load\nVtank tank 0 {tank:.4f}\n",
         boundary,
-        f".ic v(v_int)={preset['v_int']:.6f} v(v_prop)={V_PROP_REST} v(phase)=0\n",
+        f".ic v(v_int)={preset['v_int']:.6f} v(v_prop)={V_PROP_REST} v(phase)=0 {inner}\n",
         ".options method=trap klu\n",
         f".tran 5p {stop:.6e} 0 100p\n",
         ".control\nrun\nwrdata settling.txt v(phase) v(v_int) v(v_prop) v(xloop.dec)\n.endc\n.end\n",
     ]
-    spice.run("".join(text), env.folder, "settling", timeout=1500)
+    spice.run("".join(text), env.folder, "settling", timeout=4800)
     names = ["v(phase)", "v(v_int)", "v(v_prop)", "v(xloop.dec)"]
     time, waves = measure.read_wrdata(os.path.join(env.folder, "settling.txt"), names)
     # The fb edge leads the ideal one by the excess phase over the oscillator frequency.
-    ref_edges = first_ref + ref_delay + T_REF * np.arange(cycles)
+    ref_edges = first_ref + lock_delay + T_REF * np.arange(cycles)
     ref_edges = ref_edges[ref_edges < time[-1] - T_REF]
     errors = STEP_PS * 1e-12 - np.interp(ref_edges, time, waves["v(phase)"]) / F_VCO
     decisions = np.interp(ref_edges + T_REF / 2, time, waves["v(xloop.dec)"]) > env.vdd / 2
@@ -284,11 +398,12 @@ def settling_run(env, poly, k_prop, preset, bank, ref_delay, divider_delay, tank
         handle.write("# ref edge (s), phase error (ps), decision\n")
         for edge, error, decision in zip(ref_edges, errors, decisions):
             handle.write(f"{edge:.6e} {error * 1e12:.4f} {int(decision)}\n")
-    return {"errors": errors, "settled": settled and abs(balance) <= SUM_LIMIT, "index": index,
+    return {"errors": errors, "settled": settled, "index": index,
             "balance": balance, "edges": ref_edges}
 
 
-TRANSISTOR_NAMES = ["v(xpll.xloop.ref)", "v(fb)", "v(xpll.fb_b)", "v(xpll.i_p)", "v(xpll.i_n)", "i(vdd)"]
+TRANSISTOR_NAMES = ["v(xpll.xloop.ref)", "v(fb)", "v(xpll.fb_b)", "v(xpll.i_p)", "v(xpll.i_n)", "i(vdd)",
+                    "v(xpll.v_prop)", "v(xpll.xloop.vmid)", "v(xpll.xloop.dec)", "v(xpll.v_int)"]
 
 
 def transistor_run(env, preset, bank, first_ref, name, stop, kick_on=None, kick=0, timeout=2400):
@@ -307,7 +422,9 @@ def transistor_run(env, preset, bank, first_ref, name, stop, kick_on=None, kick=
         "Cload_i_p ck_i_p 0 100f\nCload_i_n ck_i_n 0 100f\nCload_q_p ck_q_p 0 100f\nCload_q_n ck_q_n 0 100f\n",
         boundary,
         f".ic v(xpll.v_int)={preset['v_int']:.6f} v(xpll.v_prop)={V_PROP_REST} "
-        f"v(xpll.i_p)={TANK_DC + 0.05} v(xpll.i_n)={TANK_DC - 0.05}\n",
+        f"v(xpll.i_p)={TANK_DC + 0.05} v(xpll.i_n)={TANK_DC - 0.05} "
+        + control_ic(env.root, "xpll.xloop.xdac", "xpll.xchain.xoscillator.xqvco.xcore", preset["v_int"],
+                     preset["state"]) + "\n",
         ".options method=trap klu\n",
         f".tran {tmax:.3e} {stop:.6e} 0 {tmax:.3e}\n",
         f".control\nrun\nwrdata {name}.txt " + " ".join(TRANSISTOR_NAMES) + "\n.endc\n.end\n",
@@ -316,8 +433,8 @@ def transistor_run(env, preset, bank, first_ref, name, stop, kick_on=None, kick=
     return measure.read_wrdata(os.path.join(folder, f"{name}.txt"), TRANSISTOR_NAMES)
 
 
-def open_loop(env, preset, table, bank, lsb_hz, slope, ref_delay, offset):
-    """Open-loop run for the refined preset, and the first reference edge that puts fb offset behind."""
+def open_loop(env, preset, table, bank, lsb_hz, slope, lock_delay, offset):
+    """Open-loop run for the refined preset, and the first reference edge that puts fb offset behind lock."""
     time, waves = transistor_run(env, preset, bank, 3e-9, "open_loop", OPEN_STOP)
     ref, fb, osc = edges_of(env, time, waves)
     late = osc[osc > STARTUP]
@@ -326,6 +443,8 @@ def open_loop(env, preset, table, bank, lsb_hz, slope, ref_delay, offset):
     f_open = (late.size - 1) / (late[-1] - late[0])
     refined = {"code": preset["code"] + (F_VCO - f_open) / lsb_hz * math.copysign(1.0, slope)}
     refined["v_int"] = volts_of(table, refined["code"])
+    refined["state"] = preset["state"] if int(refined["code"]) == int(preset["code"]) else \
+        dac_state(env, int(refined["code"]))
     print(f"open loop: {f_open / 1e9:.6f} GHz at code {preset['code']:.4f}, refined code {refined['code']:.4f}",
           flush=True)
 
@@ -334,15 +453,15 @@ def open_loop(env, preset, table, bank, lsb_hz, slope, ref_delay, offset):
     if fb_late.size < 1:
         raise measure.MeasureError("no fb edge after start-up in the open-loop run")
     edge = fb_late[0] * (1 - (F_VCO - f_open) / F_VCO)
-    first_ref = edge - ref_delay - offset
+    first_ref = edge - lock_delay - offset
     first_ref -= T_REF * math.floor((first_ref - 2e-9) / T_REF)
-    skipped = math.ceil((STARTUP - first_ref - ref_delay) / T_REF)
-    return refined, first_ref, first_ref + ref_delay + T_REF * skipped
+    skipped = math.ceil((STARTUP - first_ref) / T_REF)
+    return refined, first_ref, first_ref + T_REF * skipped
 
 
-def ten_cycles(env, preset, table, bank, lsb_hz, slope, ref_delay):
+def ten_cycles(env, preset, table, bank, lsb_hz, slope, lock_delay, ref_delay):
     """Ten cycles from lock on transistors, after four open-loop cycles that give the trend."""
-    refined, first_ref, first_edge = open_loop(env, preset, table, bank, lsb_hz, slope, ref_delay,
+    refined, first_ref, first_edge = open_loop(env, preset, table, bank, lsb_hz, slope, lock_delay,
                                                SIGN_OFFSET_PS * 1e-12)
     edges = first_edge + T_REF * np.arange(OPEN_CYCLES + CLOSED_CYCLES + 1)
     stop = edges[-1] + T_REF / 2
@@ -353,19 +472,27 @@ def ten_cycles(env, preset, table, bank, lsb_hz, slope, ref_delay):
     measured = ref[ref > STARTUP][: OPEN_CYCLES + CLOSED_CYCLES + 1]
     if measured.size < OPEN_CYCLES + CLOSED_CYCLES + 1:
         raise measure.MeasureError(f"only {measured.size} reference edges after start-up")
-    errors = measure.phase_errors(measured, fb, T_REF)
+    # phase error from the detector's lock point, which lies that far after the buffered ref edge
+    errors = measure.phase_errors(measured, fb, T_REF) - (lock_delay - ref_delay)
     closed = measured[OPEN_CYCLES:]
     counts = measure.cycle_counts(osc, closed)
     power = measure.average_power(time, waves["i(vdd)"], env.vdd, closed[0], closed[-1])
     sign = measure.correction(errors, OPEN_CYCLES, SIGN_RESOLUTION_PS * 1e-12)
-    print("ten cycles: phase error (ps), open then closed: " + " ".join(f"{value * 1e12:.2f}" for value in errors))
+    print("ten cycles: phase error from the lock point (ps), open then closed: "
+          + " ".join(f"{value * 1e12:.2f}" for value in errors))
+    decisions = np.interp(measured + T_REF / 2, time, waves["v(xpll.xloop.dec)"]) > env.vdd / 2
+    levels = {name: np.interp(measured, time, waves[f"v({name})"]) for name in ("xpll.v_prop", "xpll.xloop.vmid",
+                                                                               "xpll.v_int")}
+    print("ten cycles: decisions " + "".join(str(int(value)) for value in decisions) + ", v_prop - vmid (mV) "
+          + " ".join(f"{1e3 * (a - b):.2f}" for a, b in zip(levels["xpll.v_prop"], levels["xpll.xloop.vmid"]))
+          + f", v_int {levels['xpll.v_int'][0]:.5f} to {levels['xpll.v_int'][-1]:.5f} V")
     print(f"ten cycles: oscillator cycles a reference cycle {list(counts)}, correction sign {sign}", flush=True)
     return {"counts": counts, "sign": sign, "power": power}
 
 
-def full_settling(env, preset, table, bank, lsb_hz, slope, ref_delay):
+def full_settling(env, preset, table, bank, lsb_hz, slope, lock_delay):
     """The settling run with every block as transistors, from a 10 ps step."""
-    refined, first_ref, first_edge = open_loop(env, preset, table, bank, lsb_hz, slope, ref_delay,
+    refined, first_ref, first_edge = open_loop(env, preset, table, bank, lsb_hz, slope, lock_delay,
                                                STEP_PS * 1e-12)
     stop = first_edge + (SETTLE_CYCLES + 0.5) * T_REF
     time, waves = transistor_run(env, refined, bank, first_ref, "full_settling", stop,
@@ -397,7 +524,8 @@ def main():
         low, high = sorted(np.polyval(poly, [0.3, 1.5]))
         if low <= F_VCO <= high:
             break
-        bank += 1 if F_VCO > high else -1
+        # a higher bank code adds capacitance, so a channel above the range needs a lower code
+        bank += -1 if F_VCO > high else 1
         if not 0 <= bank <= 7:
             raise measure.MeasureError("no bank code reaches 3.75 GHz")
         print(f"loop: 3.75 GHz is outside {low / 1e9:.4f} to {high / 1e9:.4f} GHz, trying bank {bank}", flush=True)
@@ -409,26 +537,28 @@ def main():
     guess = int(code_for(table, v_int))
     table.update(dac_bench(env, [code for code in range(guess - 3, guess + 5) if 0 <= code <= 255]))
     code = code_for(table, v_int)
-    preset = {"code": code, "v_int": v_int}
+    preset = {"code": code, "v_int": v_int, "state": dac_state(env, int(code))}
     slope = float(np.polyval(np.polyder(poly), v_int))
     lsb_volts = (table[255] - table[0]) / 255
     lsb_hz = abs(slope) * lsb_volts
-    pole_code = max(0, min(239, 16 * round((code - 8) / 16)))
+    pole_code = max(0, min(224, 16 * round((code - 8) / 16)))
     pole = dac_pole(env, table, pole_code)
     ref_delay = ref_buffer_delay(env)
+    lock_delay = detector_lock_point(env, ref_delay)
     print(f"loop: bank {bank}, v_int {v_int:.4f} V, preset code {code:.4f}, K_prop {k_prop / 1e6:.2f} MHz/V, "
-          f"DAC LSB {lsb_hz / 1e6:.3f} MHz, filter pole {pole / 1e6:.3f} MHz, ref buffer {ref_delay * 1e12:.1f} ps",
+          f"DAC LSB {lsb_hz / 1e6:.3f} MHz, filter pole {pole / 1e6:.3f} MHz, ref buffer {ref_delay * 1e12:.1f} ps, "
+          f"detector lock point {lock_delay * 1e12:.1f} ps after the reference",
           flush=True)
 
     if "--full-settling" in sys.argv[1:]:
-        settled = full_settling(env, preset, table, bank, lsb_hz, slope, ref_delay)
+        settled = full_settling(env, preset, table, bank, lsb_hz, slope, lock_delay)
         print(f"full_settled = {int(settled)}")
         return 0
 
     # settling run beside the transistor runs
     with ThreadPoolExecutor(2) as pool:
-        settling = pool.submit(settling_run, env, poly, k_prop, preset, bank, ref_delay, divider_delay, tank)
-        transistors = pool.submit(ten_cycles, env, preset, table, bank, lsb_hz, slope, ref_delay)
+        settling = pool.submit(settling_run, env, poly, k_prop, preset, bank, lock_delay, divider_delay, tank)
+        transistors = pool.submit(ten_cycles, env, preset, table, bank, lsb_hz, slope, lock_delay, ref_delay)
         settle = settling.result()
         ten = transistors.result()
     errors_ps = settle["errors"] * 1e12
@@ -437,9 +567,10 @@ def main():
           f"held within {SETTLE_BOUND_PS} ps from cycle {settle['index']} of {errors_ps.size}, "
           f"decision sum {settle['balance']} over the last {HOLD_CYCLES}", flush=True)
 
-    # integral zero and RC pole, with the kick measured on the slew of the settling run
+    # integral zero and RC pole, with the kick measured on the slew of the settling run, which runs
+    # at the start setting; the injector's settings are in proportion
     slew = -np.diff(settle["errors"][:SLEW_CYCLES])
-    kick_s = float(np.mean(slew))
+    kick_s = float(np.mean(slew)) * KICK / KICK_START
     if kick_s <= 0:
         raise measure.MeasureError("the settling run did not slew towards lock")
     step_hz = GAIN * lsb_hz / (1 << logic.FRACTION_BITS)

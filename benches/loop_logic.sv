@@ -8,14 +8,12 @@ module loop_logic (
 
     pll_ctrl_cosim cosim (.in_vec(in_vec), .out_vec(out_vec));
 
-    // Deposit the preset state just after reset instead of writing it over the
+    // Hold the preset state from time zero instead of writing it over the
     // register port: the writes take about 90 ns, and the DAC filter would move
-    // by a good part of a code in that time. Wait for the release of rst_n as
-    // ngspice delivers it, because its first value arrives after time zero and
-    // would reset a state deposited earlier.
+    // by a good part of a code in that time. The operating point then sees the
+    // preset code too. Release it only after rst_n rises as ngspice delivers it,
+    // because that first value arrives after time zero and would reset it.
     initial begin
-        @(posedge in_vec[25]);
-        #1;
         force cosim.logic_core.rst_sync         = 2'b11;
         force cosim.logic_core.ctrl_enable      = 1'b1;
         force cosim.logic_core.ctrl_rate        = `PRESET_RATE;
@@ -33,6 +31,7 @@ module loop_logic (
         force cosim.logic_core.acc              = `PRESET_INTEGRAL;
         force cosim.logic_core.ds_error         = 14'd0;
         force cosim.logic_core.dac              = `PRESET_INTEGRAL >> 14;
+        @(posedge in_vec[25]);
         #1;
         release cosim.logic_core.rst_sync;
         release cosim.logic_core.ctrl_enable;

@@ -54,10 +54,38 @@ XRK2in x2_i_n ct_i vss sky130_fd_pr__res_xhigh_po_0p35 l=15 $ 110 kohm, holds th
 * I varactors, frequency rises with v_int and v_prop
 XRIi v_int vi_i vss sky130_fd_pr__res_high_po_0p35 l=10 $ 11 kohm, keeps tank common mode off the DAC
 XRPi v_prop vp_i vss sky130_fd_pr__res_high_po_0p35 l=10 $ 11 kohm, 0.2 ns with the varactor
-XVIip d_i_p vi_i vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=40 $ 40 fingers through the model's own vm, 5.9 bank steps over 0.3 to 1.5 V, short gate for Q
 XVPip d_i_p vp_i vss sky130_fd_pr__cap_var_lvt w=1.5 l=0.25 vm=2 $ 2 fingers through the model's own vm, 22 MHz/V at 0.9 V
-XVIin d_i_n vi_i vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=40 $ 40 fingers through the model's own vm, 5.9 bank steps over 0.3 to 1.5 V, short gate for Q
 XVPin d_i_n vp_i vss sky130_fd_pr__cap_var_lvt w=1.5 l=0.25 vm=2 $ 2 fingers through the model's own vm, 22 MHz/V at 0.9 V
+
+* I integral groups, each coupled to the tank and biased from its own reference
+* The C-V steps of the four groups fall near v_int 0.25, 0.6, 1.0 and 1.4 V, so their sum
+* tunes almost linearly and keeps its range when the varactor threshold moves with the corner.
+* Note that a shift of the tap at start-up recharges the group nodes through the bias
+* resistors, which takes about 25 ns.
+XCI1ip d_i_p int1_i_p sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1 $ 355 fF, four times the group's largest capacitance
+XVI1ip int1_i_p vi_i vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=17 $ 17 fingers, steps near v_int 0.25 V
+XRI1ip int1_i_p ref1 vss sky130_fd_pr__res_high_po_0p35 l=21 $ 22 kohm, costs 5 % of swing at the slowest code
+XCI1in d_i_n int1_i_n sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1 $ 355 fF, four times the group's largest capacitance
+XVI1in int1_i_n vi_i vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=17 $ 17 fingers, steps near v_int 0.25 V
+XRI1in int1_i_n ref1 vss sky130_fd_pr__res_high_po_0p35 l=21 $ 22 kohm, costs 5 % of swing at the slowest code
+XCI2ip d_i_p int2_i_p sky130_fd_pr__cap_mim_m3_1 w=11.9 l=11.9 $ 292 fF, four times the group's largest capacitance
+XVI2ip int2_i_p vi_i vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=14 $ 14 fingers, steps near v_int 0.6 V
+XRI2ip int2_i_p ref2 vss sky130_fd_pr__res_high_po_0p35 l=21 $ 22 kohm, costs 5 % of swing at the slowest code
+XCI2in d_i_n int2_i_n sky130_fd_pr__cap_mim_m3_1 w=11.9 l=11.9 $ 292 fF, four times the group's largest capacitance
+XVI2in int2_i_n vi_i vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=14 $ 14 fingers, steps near v_int 0.6 V
+XRI2in int2_i_n ref2 vss sky130_fd_pr__res_high_po_0p35 l=21 $ 22 kohm, costs 5 % of swing at the slowest code
+XCI3ip d_i_p int3_i_p sky130_fd_pr__cap_mim_m3_1 w=11.9 l=11.9 $ 292 fF, four times the group's largest capacitance
+XVI3ip int3_i_p vi_i vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=14 $ 14 fingers, steps near v_int 1.0 V
+XRI3ip int3_i_p ref3 vss sky130_fd_pr__res_high_po_0p35 l=21 $ 22 kohm, costs 5 % of swing at the slowest code
+XCI3in d_i_n int3_i_n sky130_fd_pr__cap_mim_m3_1 w=11.9 l=11.9 $ 292 fF, four times the group's largest capacitance
+XVI3in int3_i_n vi_i vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=14 $ 14 fingers, steps near v_int 1.0 V
+XRI3in int3_i_n ref3 vss sky130_fd_pr__res_high_po_0p35 l=21 $ 22 kohm, costs 5 % of swing at the slowest code
+XCI4ip d_i_p int4_i_p sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1 $ 355 fF, four times the group's largest capacitance
+XVI4ip int4_i_p vi_i vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=17 $ 17 fingers, steps near v_int 1.4 V
+XRI4ip int4_i_p ref4 vss sky130_fd_pr__res_high_po_0p35 l=21 $ 22 kohm, costs 5 % of swing at the slowest code
+XCI4in d_i_n int4_i_n sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1 $ 355 fF, four times the group's largest capacitance
+XVI4in int4_i_n vi_i vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=17 $ 17 fingers, steps near v_int 1.4 V
+XRI4in int4_i_n ref4 vss sky130_fd_pr__res_high_po_0p35 l=21 $ 22 kohm, costs 5 % of swing at the slowest code
 
 * I winding switch
 XMWi sw_i_a band sw_i_b vss sky130_fd_pr__nfet_01v8_lvt w=240 l=0.15 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5 $ Ron 3 ohm, small against the 17 ohm loss of the winding
@@ -111,13 +139,44 @@ XRK2qn x2_q_n ct_q vss sky130_fd_pr__res_xhigh_po_0p35 l=15 $ 110 kohm, holds th
 * Q varactors, frequency rises with v_int and v_prop
 XRIq v_int vi_q vss sky130_fd_pr__res_high_po_0p35 l=10 $ 11 kohm, keeps tank common mode off the DAC
 XRPq v_prop vp_q vss sky130_fd_pr__res_high_po_0p35 l=10 $ 11 kohm, 0.2 ns with the varactor
-XVIqp d_q_p vi_q vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=40 $ 40 fingers through the model's own vm, 5.9 bank steps over 0.3 to 1.5 V, short gate for Q
 XVPqp d_q_p vp_q vss sky130_fd_pr__cap_var_lvt w=1.5 l=0.25 vm=2 $ 2 fingers through the model's own vm, 22 MHz/V at 0.9 V
-XVIqn d_q_n vi_q vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=40 $ 40 fingers through the model's own vm, 5.9 bank steps over 0.3 to 1.5 V, short gate for Q
 XVPqn d_q_n vp_q vss sky130_fd_pr__cap_var_lvt w=1.5 l=0.25 vm=2 $ 2 fingers through the model's own vm, 22 MHz/V at 0.9 V
+
+* Q integral groups, as in the I core
+XCI1qp d_q_p int1_q_p sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1 $ 355 fF, four times the group's largest capacitance
+XVI1qp int1_q_p vi_q vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=17 $ 17 fingers, steps near v_int 0.25 V
+XRI1qp int1_q_p ref1 vss sky130_fd_pr__res_high_po_0p35 l=21 $ 22 kohm, costs 5 % of swing at the slowest code
+XCI1qn d_q_n int1_q_n sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1 $ 355 fF, four times the group's largest capacitance
+XVI1qn int1_q_n vi_q vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=17 $ 17 fingers, steps near v_int 0.25 V
+XRI1qn int1_q_n ref1 vss sky130_fd_pr__res_high_po_0p35 l=21 $ 22 kohm, costs 5 % of swing at the slowest code
+XCI2qp d_q_p int2_q_p sky130_fd_pr__cap_mim_m3_1 w=11.9 l=11.9 $ 292 fF, four times the group's largest capacitance
+XVI2qp int2_q_p vi_q vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=14 $ 14 fingers, steps near v_int 0.6 V
+XRI2qp int2_q_p ref2 vss sky130_fd_pr__res_high_po_0p35 l=21 $ 22 kohm, costs 5 % of swing at the slowest code
+XCI2qn d_q_n int2_q_n sky130_fd_pr__cap_mim_m3_1 w=11.9 l=11.9 $ 292 fF, four times the group's largest capacitance
+XVI2qn int2_q_n vi_q vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=14 $ 14 fingers, steps near v_int 0.6 V
+XRI2qn int2_q_n ref2 vss sky130_fd_pr__res_high_po_0p35 l=21 $ 22 kohm, costs 5 % of swing at the slowest code
+XCI3qp d_q_p int3_q_p sky130_fd_pr__cap_mim_m3_1 w=11.9 l=11.9 $ 292 fF, four times the group's largest capacitance
+XVI3qp int3_q_p vi_q vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=14 $ 14 fingers, steps near v_int 1.0 V
+XRI3qp int3_q_p ref3 vss sky130_fd_pr__res_high_po_0p35 l=21 $ 22 kohm, costs 5 % of swing at the slowest code
+XCI3qn d_q_n int3_q_n sky130_fd_pr__cap_mim_m3_1 w=11.9 l=11.9 $ 292 fF, four times the group's largest capacitance
+XVI3qn int3_q_n vi_q vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=14 $ 14 fingers, steps near v_int 1.0 V
+XRI3qn int3_q_n ref3 vss sky130_fd_pr__res_high_po_0p35 l=21 $ 22 kohm, costs 5 % of swing at the slowest code
+XCI4qp d_q_p int4_q_p sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1 $ 355 fF, four times the group's largest capacitance
+XVI4qp int4_q_p vi_q vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=17 $ 17 fingers, steps near v_int 1.4 V
+XRI4qp int4_q_p ref4 vss sky130_fd_pr__res_high_po_0p35 l=21 $ 22 kohm, costs 5 % of swing at the slowest code
+XCI4qn d_q_n int4_q_n sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1 $ 355 fF, four times the group's largest capacitance
+XVI4qn int4_q_n vi_q vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=17 $ 17 fingers, steps near v_int 1.4 V
+XRI4qn int4_q_n ref4 vss sky130_fd_pr__res_high_po_0p35 l=21 $ 22 kohm, costs 5 % of swing at the slowest code
 
 * Q winding switch
 XMWq sw_q_a band sw_q_b vss sky130_fd_pr__nfet_01v8_lvt w=240 l=0.15 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5 $ Ron 3 ohm, small against the 17 ohm loss of the winding
 XRWAq sw_q_a vss vss sky130_fd_pr__res_high_po_0p35 l=20 $ 21 kohm, DC path for the floating winding
 XRWBq sw_q_b vss vss sky130_fd_pr__res_high_po_0p35 l=20 $ 21 kohm, DC path for the floating winding
+
+* group references from vdd
+XRD1 vdd ref4 vss sky130_fd_pr__res_high_po_0p69 l=1.84 $ 1.69 V, 81 uA keeps each reference near 3 kohm
+XRD2 ref4 ref3 vss sky130_fd_pr__res_high_po_0p69 l=8.9 $ 1.31 V
+XRD3 ref3 ref2 vss sky130_fd_pr__res_high_po_0p69 l=8.9 $ 0.93 V
+XRD4 ref2 ref1 vss sky130_fd_pr__res_high_po_0p69 l=8.9 $ 0.55 V
+XRD5 ref1 vss vss sky130_fd_pr__res_high_po_0p69 l=13.3 $ 6.8 kohm
 .ends qvco_core

@@ -19,6 +19,13 @@ FATAL = re.compile(
     r"too few parameters|fatal)",
     re.IGNORECASE | re.MULTILINE,
 )
+# The kit varactor (cap_var_lvt) evaluates cosh() of its bias, and while ngspice
+# steps gmin for the operating point it can try voltages that overflow it. The
+# solver recovers, so that message is let through before the transient starts;
+# anywhere else, or with any other error, the run fails.
+VARACTOR_OVERFLOW = re.compile(r"^Error: [-+0-9.eE]+ out of range for cosh\n\s+in line b\.\S*\.bcg\n",
+                               re.MULTILINE)
+TRANSIENT_START = "Initial Transient Solution"
 MEASURE_FAILED = re.compile(r"^\s*(\S+)\s*(?:=\s*)?failed", re.IGNORECASE | re.MULTILINE)
 
 
@@ -49,13 +56,21 @@ def run(deck_text, folder, name, timeout):
     print(f"spice: {name} took {time.time() - started:.0f} s", flush=True)
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exit {result.returncode}; see {log}")
+    check_log(text, f"{name} ({log})")
+    return text
+
+
+def check_log(text, name):
+    """Raise on an error or a failed measure in an ngspice log."""
+    start = text.find(TRANSIENT_START)
+    if start > 0:
+        text = VARACTOR_OVERFLOW.sub("", text[:start]) + text[start:]
     fatal = FATAL.search(text)
     if fatal:
-        raise SimulationError(f"{name}: {fatal.group(0).strip()} in {log}")
+        raise SimulationError(f"{name}: {fatal.group(0).strip()}")
     failed = MEASURE_FAILED.search(text)
     if failed:
-        raise SimulationError(f"{name}: measure {failed.group(1)} failed in {log}")
-    return text
+        raise SimulationError(f"{name}: measure {failed.group(1)} failed")
 
 
 def measures(text, names):

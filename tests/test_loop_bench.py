@@ -1,6 +1,7 @@
 # Loop bench function tests
 import importlib.util
 import os
+import re
 
 import numpy as np
 import pytest
@@ -46,7 +47,7 @@ def test_fit_tuning_gain_of_a_known_line():
 def test_control_load_copies_the_varactors(tmp_path):
     text = loop.control_load(ROOT)
     assert text.count("cap_var_lvt") >= 4
-    assert "d_i_p" not in text and "tank" in text
+    assert not re.search(r"\bd_[iq]_[pn]\b", text) and " tank " in text
     (tmp_path / "blocks").mkdir()
     (tmp_path / "blocks" / "qvco_core.sp").write_text("* empty core\n.subckt qvco_core a b\n.ends\n")
     with pytest.raises(measure.MeasureError):

@@ -28,11 +28,14 @@ Each block was simulated alone on its development deck in `benches/`, with real 
 
 | block | figure | tt | ss (1.71 V, 125 °C) | ff (1.89 V, -40 °C) | budget | deck |
 |---|---|---|---|---|---|---|
-| qvco | 3.125 GHz band, bank 7 at 0.3 V to bank 0 at 1.5 V | 2.807 to 3.497 GHz | 2.826 to 3.470 GHz | 2.774 to 3.513 GHz | channel inside | `qvco_dev` |
-| qvco | 3.75 GHz band | 3.409 to 4.128 GHz | 3.449 to 4.159 GHz | 3.366 to 4.099 GHz | channel inside | `qvco_dev` |
-| qvco | I leads Q, all 14 cases | 89.70 to 90.14° | 89.74 to 90.28° | 89.77 to 90.06° | 90° | `qvco_dev` |
-| qvco | supply, 3.125 / 3.75 GHz band | 5.9 / 9.0 mW | | | 15 mW | `qvco_dev` |
-| qvco | highest voltage across an lvt device | 1.70 V | 1.69 V | 1.69 V | 1.95 V | `qvco_dev` |
+| qvco | 3.125 GHz band, bank 7 at 0.3 V to bank 0 at 1.5 V | 2.758 to 3.319 GHz | 2.796 to 3.337 GHz | 2.718 to 3.272 GHz | channel inside | `qvco_dev` |
+| qvco | 3.75 GHz band | 3.368 to 3.975 GHz | 3.424 to 4.036 GHz | 3.312 to 3.892 GHz | channel inside | `qvco_dev` |
+| qvco | I leads Q, all cases | 89.85 to 89.99° | 89.85 to 90.05° | 89.89 to 89.99° | 90° | `qvco_dev` |
+| qvco | integral slope at v_int 0.45 / 0.75 / 1.05 / 1.35 V, bank 3 | 221 / 205 / 214 / 245 MHz/V | 209 / 222 / 253 / 165 MHz/V | 197 / 203 / 219 / 235 MHz/V | about 1 MHz a DAC code | `qvco_dev` |
+| qvco | integral range, 0.3 to 1.5 V, bank 3 | 5.30 bank steps | 4.72 bank steps | 5.43 bank steps | 4.5 bank steps | `qvco_dev` |
+| qvco | proportional gain | 17.9 MHz/V | 16.4 MHz/V | 19.2 MHz/V | 10 to 50 MHz/V | `qvco_dev` |
+| qvco | supply, 3.75 GHz band | 9.3 mW | | | 15 mW | `qvco_dev` |
+| qvco | highest voltage across an lvt device | 1.72 V | 1.64 V | 1.82 V | 1.95 V | `qvco_dev` |
 | cml_div2 | supply | 1.54 mW | 1.46 mW | 1.61 mW | 3.5 mW with the dummy | `cml_dev` |
 | div_dummy | supply | 1.37 mW | 1.30 mW | 1.40 mW | | `cml_dev` |
 | cml_div2 | divides, 0.3 V on the tank | 0.40 to 7.92 GHz | 0.40 to 6.15 GHz | 0.48 to 10.5 GHz | 2.85 to 4.1 GHz | `cml_dev` |
@@ -44,6 +47,11 @@ Each block was simulated alone on its development deck in `benches/`, with real 
 | tspc_div | highest toggle, ÷6 then ÷2 | 5.33 GHz | 3.74 GHz | 7.49 GHz | 2.35 GHz | `tspc_dev` |
 | tspc_div | supply at 1.875 GHz | 0.31 mW | 0.29 mW | 0.34 mW | 1.5 mW | `tspc_dev` |
 | tspc_div2 | supply | 0.015 mW | 0.014 mW | 0.016 mW | 0.1 mW | `tspc_dev` |
+| bbpd | lock point, fb crossing after the ref 50% crossing | 35.8 ps | 51.8 ps | 26.5 ps | | `bbpd_dev` |
+| bbpd | ref to dec, 1 ps from the lock point | 292 to 313 ps | 388 to 411 ps | 228 to 249 ps | | `bbpd_dev` |
+| prop_inj | kick, 0.1 ps setting, rising and falling | 0.1003 / -0.1006 ps | 0.143 ps | 0.069 ps | 0.1 ps | `bbpd_dev` |
+| prop_inj | reference feedthrough on v_prop, kick off | 0.50 mV | | | 2 mV | `bbpd_dev` |
+| retime | nearest output change to a clk_logic edge | 3.00 ns | 2.94 ns | 3.05 ns | 2 ns | `bbpd_dev` |
 | dac | LSB | 4.684 mV | 4.461 mV | 4.908 mV | | `dac_dev` |
 | dac | DNL | -0.18 to +0.01 LSB | -0.01 to +0.30 LSB | -0.37 to +0.02 LSB | ±0.5 LSB | `dac_dev` |
 | dac | INL | -0.12 to +0.17 LSB | -0.21 to +0.52 LSB | -0.35 to +0.28 LSB | ±2 LSB | `dac_dev` |
@@ -52,4 +60,4 @@ Each block was simulated alone on its development deck in `benches/`, with real 
 | bias | start-up from a 100 ns supply ramp | 101 ns | 105 ns | 99 ns | 1 µs | `bias_dev` |
 | bias | supply | 0.59 mW | 0.64 mW | 0.54 mW | 1 mW with the DAC | `bias_dev` |
 
-The ss and ff columns of the block decks use the kit's FET corners with nominal resistors and capacitors, except where a deck notes otherwise. The corners of `signoff run` also move R and C. The ref_b edge at ss (84 ps) misses its 80 ps budget.
+The ss and ff columns of the block decks use the kit's FET corners with nominal resistors and capacitors, except where a deck notes otherwise. The corners of `signoff run` also move R and C. The ref_b edge at ss (84 ps) misses its 80 ps budget, and the kick moves by +43% and -31% at ss and ff with the resistor and MIM corners.
