@@ -512,6 +512,15 @@ def edges_of(env, time, waves):
     return ref, fb, osc
 
 
+def integral_zero(step_hz, kick_s):
+    """Zero of the bang-bang loop: the integral path's frequency step a decision against the kick.
+
+    After n equal decisions the integral has moved the phase slope by n step/f_vco and the kick
+    gives kick f_ref, so the two meet after kick f_vco / step seconds.
+    """
+    return step_hz / (kick_s * F_VCO) / (2 * math.pi)
+
+
 def main():
     env = corners.from_environment()
     print(f"loop: corner {env.name}, {env.vdd} V, {env.temp} C", flush=True)
@@ -574,7 +583,7 @@ def main():
     if kick_s <= 0:
         raise measure.MeasureError("the settling run did not slew towards lock")
     step_hz = GAIN * lsb_hz / (1 << logic.FRACTION_BITS)
-    zero = step_hz / F_VCO * F_REF / kick_s / (2 * math.pi)
+    zero = integral_zero(step_hz, kick_s)
     print(f"loop: kick {kick_s * 1e12:.3f} ps a decision, integral {step_hz:.1f} Hz a decision, "
           f"zero {zero / 1e6:.4f} MHz", flush=True)
 

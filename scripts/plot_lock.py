@@ -30,7 +30,7 @@ def main():
     axis.plot(time_us, error_ps, lw=1.0, color="tab:blue")
     axis.axhline(np.mean(error_ps[-256:]), color="grey", lw=0.6, ls="--")
     axis.set_xlabel("time from the first reference edge (us)")
-    axis.set_ylabel("phase error (ps)")
+    axis.set_ylabel("phase error (ps)")  # from the detector lock point estimated before the run
     axis.set_title(arguments.label, fontsize=9)
     axis.grid(alpha=0.3)
     figure.tight_layout()

@@ -71,3 +71,10 @@ def test_host_rows_put_the_gain_write_in_bus_order():
     assert states[3:7] == [0, 0, 0, 1]
     assert states[7:] == [0, 0, 1, 0] + [0] * 10 + [1, 1]
     assert float(rows[3].split()[0]) == pytest.approx(62.8e-9)
+
+
+def test_integral_zero_of_the_nominal_loop():
+    # 165 Hz a decision against a 0.1 ps kick at 3.75 GHz puts the zero near 0.07 MHz
+    assert loop.integral_zero(165.0, 0.1e-12) == pytest.approx(70.0e3, rel=0.01)
+    assert loop.integral_zero(330.0, 0.1e-12) == pytest.approx(140.0e3, rel=0.01)
+    assert loop.integral_zero(165.0, 0.2e-12) == pytest.approx(35.0e3, rel=0.01)

@@ -20,7 +20,21 @@ After reset the logic runs at 12.5 Gb/s with the loop enabled. To run at 15 Gb/s
 
 ## Operating figures
 
-OPERATING_TABLE
+These come from the `loop` bench at tt (1.8 V, 27 °C), in the 3.75 GHz band at bank code 2.
+
+| figure | value | run |
+|---|---|---|
+| integral preset for 3.75 GHz | code 196.14, refined to 195.14 by the open-loop run | `loop`, oscillator copies and open-loop run |
+| open-loop frequency at the first preset | 3.7511 GHz | `loop`, open-loop run on transistors |
+| DAC step at the lock point | 1.108 MHz a code | `loop` |
+| proportional gain | 17.6 MHz/V | `loop`, oscillator copies |
+| DAC filter pole | 0.357 MHz | `loop`, DAC with the oscillator's varactor network |
+| detector lock point | fb crosses 40 ps after the buffered reference | `loop`, detector search |
+| proportional kick, 0.1 ps setting | 0.075 ps a decision | `loop`, settling run |
+| settling from a 10 ps step | held within ±2 ps from cycle 84 of 379 | `loop`, settling run |
+| supply power, logic excluded | 22.2 mW | `loop`, ten-cycle run |
+
+At the reset integral gain of 3 the zero lies at 0.116 MHz, above a quarter of the pole (0.089 MHz). A gain of 2 puts it at 0.077 MHz and a gain of 1 at 0.039 MHz; the reset value has not been changed yet and the item is listed in `signoff/pending`.
 
 ## Block figures
 
