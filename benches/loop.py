@@ -218,14 +218,19 @@ def fit_tuning(results):
     return poly, k_prop
 
 
-def dac_bench(env, codes):
-    """DAC output at each of codes at this corner, from operating points."""
-    text = ["* DAC transfer at one corner\n", header(env, "qpll_loop.sp"), supplies(env)]
+def dac_alone(env, title, levels):
+    """Deck head of the DAC alone, bit b held at levels[b] and the filter bypass open."""
+    text = [f"* {title}\n", header(env, "qpll_loop.sp"), supplies(env)]
     bits = " ".join(f"b{bit}" for bit in range(7, -1, -1))
     text.append(f"Xdac {bits} bypass_in v_int vdd vss dac\n")
-    for bit in range(8):
-        text.append(f"Vb{bit} b{bit} 0 0\n")
-    text.append("Vbypass bypass_in 0 0\n.control\n")
+    text += [f"Vb{bit} b{bit} 0 {level}\n" for bit, level in enumerate(levels)]
+    text.append("Vbypass bypass_in 0 0\n")
+    return "".join(text)
+
+
+def dac_bench(env, codes):
+    """DAC output at each of codes at this corner, from operating points."""
+    text = [dac_alone(env, "DAC transfer at one corner", [0] * 8), ".control\n"]
     for code in codes:
         for bit in range(8):
             text.append(f"alter vb{bit} dc = {env.vdd * ((code >> bit) & 1)}\n")
@@ -240,12 +245,8 @@ def dac_bench(env, codes):
 
 def dac_state(env, code):
     """Node voltages inside the DAC at one code, to start the loop decks from."""
-    text = ["* DAC state at one code\n", header(env, "qpll_loop.sp"), supplies(env)]
-    bits = " ".join(f"b{bit}" for bit in range(7, -1, -1))
-    text.append(f"Xdac {bits} bypass_in v_int vdd vss dac\n")
-    for bit in range(8):
-        text.append(f"Vb{bit} b{bit} 0 {env.vdd * ((code >> bit) & 1)}\n")
-    text.append("Vbypass bypass_in 0 0\n.control\nop\nprint all\n.endc\n.end\n")
+    levels = [env.vdd * ((code >> bit) & 1) for bit in range(8)]
+    text = [dac_alone(env, "DAC state at one code", levels), ".control\nop\nprint all\n.endc\n.end\n"]
     log = spice.run("".join(text), env.folder, "dac_state", timeout=300)
     state = {name: float(value) for name, value in
              re.findall(r"^xdac\.([a-z0-9_]+) = ([-+0-9.eE]+)$", log, re.MULTILINE)}
