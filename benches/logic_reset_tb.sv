@@ -210,22 +210,22 @@ module logic_reset_tb;
         check("100.25 pattern", codes[0] == 100 && codes[1] == 100 && codes[2] == 100
                                 && codes[3] == 101 && highs == 4);
 
-        $display("[logic_reset_tb] integration at the nominal gain of 3");
+        $display("[logic_reset_tb] integration at the reset gain of 2");
         dec_pair = 2'b01;
         preset(8'd128, 14'h0000, 1'b1, 3'd5);
         read_reg(ADDR_DAC, first_read);
         hold_decisions(2'b00, 64);
         read_reg(ADDR_DAC, last_read);
         $display("  two zeros for 64 edges: DAC register 0x%04h to 0x%04h", first_read, last_read);
-        check("zeros raise the code by 6/64 LSB", first_read == 16'h8000 && last_read == 16'h8006);
+        check("zeros raise the code by 4/256 LSB", first_read == 16'h8000 && last_read == 16'h8004);
         hold_decisions(2'b11, 128);
         read_reg(ADDR_DAC, last_read);
         $display("  two ones for 128 edges: DAC register 0x%04h", last_read);
-        check("ones lower the code by 12/64 LSB", last_read == 16'h7ffa);
+        check("ones lower the code by 8/256 LSB", last_read == 16'h7ffc);
         hold_decisions(2'b10, 64);
         read_reg(ADDR_DAC, first_read);
         $display("  one of each for 64 edges: DAC register 0x%04h", first_read);
-        check("mixed decisions hold the code", first_read == 16'h7ffa);
+        check("mixed decisions hold the code", first_read == 16'h7ffc);
 
         $display("[logic_reset_tb] saturation at both ends");
         write_reg(ADDR_GAIN, 16'h1fff);

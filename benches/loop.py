@@ -30,22 +30,25 @@ SIGN_OFFSET_PS = 40.0
 SIGN_RESOLUTION_PS = 0.5
 STARTUP = 20e-9
 OPEN_STOP = 48e-9
-OPEN_CYCLES = 4
+OPEN_CYCLES = 2
 CLOSED_CYCLES = 10
 SLEW_CYCLES = 30
 GAIN_ADDRESS = 0x1
-GAIN = 3
+GAIN = 2
 STEP_PS = 10.0
 HOLD_CYCLES = 256
 SETTLE_CYCLES = 380
 SETTLE_BOUND_PS = 2.0
-V_PROP_REST = 0.9
 V_INT_POINTS = [0.3, 0.6, 0.9, 1.2, 1.5]
-V_PROP_POINTS = [1.1]
+V_PROP_STEP = 0.2
 OSCILLATOR_STOP = 32e-9
 OSCILLATOR_WINDOW = 14e-9
 TANK_DC = 1.2
 SOURCE_EDGE = 150e-12
+# first steps for a transient that stops in its first picosecond, tried in turn
+FIRST_STEPS = (1e-12, 0.2e-12, 0.04e-12)
+DITHER_STOP = 1.2e-6
+DITHER_AVERAGE = 8
 
 TANK_NETS = re.compile(r"^d_[iq]_[pn]$")
 PASSIVE = re.compile(r"__(res_|cap_mim|cap_var)")
@@ -106,7 +109,7 @@ def filter_nets(root):
     return sorted(found)
 
 
-def control_ic(root, dac, core, v_int, state):
+def control_ic(root, dac, core, v_int, state, rest):
     """.ic values for the DAC, its filter and the varactor feeds.
 
     The logic's outputs reach the transistors only after time zero, so the
@@ -119,7 +122,7 @@ def control_ic(root, dac, core, v_int, state):
     values = [f"v({dac}.{net})={volts:.6f}" for net, volts in sorted(state.items()) if net not in chain]
     values += [f"v({dac}.{net})={v_int:.6f}" for net in chain]
     for net in sorted(set(re.findall(r"\b(v[ip]_[iq])\b", control_load(root)))):
-        values.append(f"v({core}.{net})={v_int if net.startswith('vi') else V_PROP_REST:.6f}")
+        values.append(f"v({core}.{net})={v_int if net.startswith('vi') else rest:.6f}")
     return " ".join(values)
 
 
@@ -127,6 +130,11 @@ def header(env, *tops):
     lines = [f".include {env.header}", f".include {env.netlist}", f".include {env.stdcells}"]
     lines += [f".include {os.path.join(env.root, 'top', name)}" for name in tops]
     return "\n".join(lines) + "\n"
+
+
+def prop_rest(env):
+    """Rest voltage of v_prop: the injector's leak ties it to vmid, half the supply by two equal resistors."""
+    return round(env.vdd / 2, 6)
 
 
 def supplies(env):
@@ -141,45 +149,54 @@ def reference(env, first_edge, name="ref_in"):
             f"Rreference ref_source {name} 50\nCpad {name} 0 300f\n")
 
 
-def oscillator_bench(env, bank):
-    """Tuning of the loaded oscillator at this corner, one copy a control point.
+def oscillator_copy(env, bank, index, v_int, v_prop):
+    """One copy of the loaded oscillator at one control point, in a deck of its own.
 
-    The first copy also carries the TSPC divider, for the delay from the tank to fb.
+    Copy 0 also carries the TSPC divider, for the delay from the tank to fb. Each copy
+    has its own bias: copies that share vbp pull one another through the heads.
     """
-    points = [(v_int, V_PROP_REST) for v_int in V_INT_POINTS] + [(0.9, v_prop) for v_prop in V_PROP_POINTS]
-    text = ["* oscillator tuning at one corner\n", header(env, "qpll_loop.sp", "qvco.sp", "qpll.sp"), supplies(env)]
+    name = f"oscillator{index}"
+    text = [f"* oscillator tuning at one corner, copy {index}\n", header(env, "qpll_loop.sp", "qvco.sp", "qpll.sp"),
+            supplies(env)]
     levels = {"band": BAND, "mode": RATE, "bank2": (bank >> 2) & 1, "bank1": (bank >> 1) & 1, "bank0": bank & 1}
-    for name, level in levels.items():
-        text.append(f"V{name} {name} 0 {env.vdd * level}\n")
-    for index, (v_int, v_prop) in enumerate(points):
-        # Each copy has its own bias: copies that share vbp pull one another through the heads.
-        text.append(f"Xbias{index} vbn{index} vbp{index} vmid{index} vdd vss bias\n")
-        text.append(f"Vint{index} vi{index} 0 {v_int}\nVprop{index} vp{index} 0 {v_prop}\n")
-        outputs = " ".join(f"ck{index}_{side}" for side in ("ip", "in", "qp", "qn"))
-        if index == 0:
-            text.append(f"Xchain{index} vi{index} vp{index} i{index}p i{index}n q{index}p q{index}n fb0 fbb0 "
-                        f"div{index} {outputs} vbn{index} vbp{index} band mode bank2 bank1 bank0 vdd vss oscillator_chain\n")
-            text.append("Cload_fb fb0 0 15f\nCload_fbb fbb0 0 15f\n")
-        else:
-            text.append(f"Xosc{index} vi{index} vp{index} i{index}p i{index}n q{index}p q{index}n "
-                        f"div{index} {outputs} vbn{index} vbp{index} band bank2 bank1 bank0 vdd vss oscillator\n")
-            text.append(f"Cload_div{index} div{index} 0 5f\n")
-        for side in ("ip", "in", "qp", "qn"):
-            text.append(f"Cload{index}_{side} ck{index}_{side} 0 100f\n")
-        text.append(f".ic v(i{index}p)={TANK_DC + 0.05} v(i{index}n)={TANK_DC - 0.05}\n")
-    stop = OSCILLATOR_STOP
+    for level_name, level in levels.items():
+        text.append(f"V{level_name} {level_name} 0 {env.vdd * level}\n")
+    text.append(f"Xbias{index} vbn{index} vbp{index} vmid{index} vdd vss bias\n")
+    text.append(f"Vint{index} vi{index} 0 {v_int}\nVprop{index} vp{index} 0 {v_prop}\n")
+    outputs = " ".join(f"ck{index}_{side}" for side in ("ip", "in", "qp", "qn"))
+    vectors = [f"v(i{index}p)", f"v(i{index}n)", f"v(q{index}p)", f"v(q{index}n)"]
+    if index == 0:
+        text.append(f"Xchain{index} vi{index} vp{index} i{index}p i{index}n q{index}p q{index}n fb0 fbb0 "
+                    f"div{index} {outputs} vbn{index} vbp{index} band mode bank2 bank1 bank0 vdd vss "
+                    "oscillator_chain\n")
+        text.append("Cload_fb fb0 0 15f\nCload_fbb fbb0 0 15f\n")
+        vectors = ["v(fb0)", "v(fbb0)"] + vectors
+    else:
+        text.append(f"Xosc{index} vi{index} vp{index} i{index}p i{index}n q{index}p q{index}n "
+                    f"div{index} {outputs} vbn{index} vbp{index} band bank2 bank1 bank0 vdd vss oscillator\n")
+        text.append(f"Cload_div{index} div{index} 0 5f\n")
+    for side in ("ip", "in", "qp", "qn"):
+        text.append(f"Cload{index}_{side} ck{index}_{side} 0 100f\n")
+    text.append(f".ic v(i{index}p)={TANK_DC + 0.05} v(i{index}n)={TANK_DC - 0.05}\n")
     step = 1 / (F_VCO * 50)
-    vectors = ["v(fb0)", "v(fbb0)"]
-    for index in range(len(points)):
-        vectors += [f"v(i{index}p)", f"v(i{index}n)", f"v(q{index}p)", f"v(q{index}n)"]
-    text.append(f".options method=trap klu\n.tran {step:.3e} {stop:g} 0 {step:.3e}\n")
-    text.append(".control\nrun\nwrdata oscillator.txt " + " ".join(vectors) + "\n.endc\n.end\n")
-    spice.run("".join(text), env.folder, "oscillator", timeout=1200)
-    time, waves = measure.read_wrdata(os.path.join(env.folder, "oscillator.txt"), vectors)
-    start = stop - OSCILLATOR_WINDOW
-    window = time >= start
+    text.append(f".options method=trap klu\n.tran {step:.3e} {OSCILLATOR_STOP:g} 0 {step:.3e}\n")
+    text.append(f".control\nrun\nwrdata {name}.txt " + " ".join(vectors) + "\n.endc\n.end\n")
+    spice.run_transient("".join(text), env.folder, name, 1200, FIRST_STEPS)
+    return measure.read_wrdata(os.path.join(env.folder, f"{name}.txt"), vectors)
+
+
+def oscillator_bench(env, bank):
+    """Tuning of the loaded oscillator at this corner, one copy a control point, the copies side by side."""
+    rest = prop_rest(env)
+    points = [(v_int, rest) for v_int in V_INT_POINTS] + [(0.9, rest + V_PROP_STEP)]
+    with ThreadPoolExecutor(len(points)) as pool:
+        runs = [pool.submit(oscillator_copy, env, bank, index, v_int, v_prop)
+                for index, (v_int, v_prop) in enumerate(points)]
+        copies = [run.result() for run in runs]
+    start = OSCILLATOR_STOP - OSCILLATOR_WINDOW
     results = []
-    for index, point in enumerate(points):
+    for index, (point, (time, waves)) in enumerate(zip(points, copies)):
+        window = time >= start
         i_diff = waves[f"v(i{index}p)"] - waves[f"v(i{index}n)"]
         q_diff = waves[f"v(q{index}p)"] - waves[f"v(q{index}n)"]
         frequency = measure.frequency(time[window], i_diff[window], 0.0)
@@ -193,6 +210,8 @@ def oscillator_bench(env, bank):
         print(f"oscillator: v_int {point[0]:.2f} V v_prop {point[1]:.2f} V: {frequency / 1e9:.5f} GHz, "
               f"Q lags I by {360.0 * lag * frequency:.1f} deg, amplitude {amplitude:.3f} V, tank at {common:.3f} V",
               flush=True)
+    time, waves = copies[0]
+    window = time >= start
     fb_edges = measure.crossings(time[window], (waves["v(fb0)"] - waves["v(fbb0)"])[window], 0.0)
     tank_edges = measure.crossings(time[window], (waves["v(i0p)"] - waves["v(i0n)"])[window], 0.0)
     if fb_edges.size < 1:
@@ -206,8 +225,11 @@ def oscillator_bench(env, bank):
     return results, delay
 
 
-def fit_tuning(results):
-    integral = [row for row in results if row["v_prop"] == V_PROP_REST]
+def fit_tuning(results, rest):
+    integral = [row for row in results if abs(row["v_prop"] - rest) < 1e-9]
+    if len(integral) < 4 or not any(row["v_int"] == 0.9 and row["v_prop"] != rest for row in results):
+        raise measure.MeasureError(f"the oscillator copies hold {len(integral)} integral points at "
+                                   f"{rest} V on v_prop and need four, and a proportional point")
     volts = np.array([row["v_int"] for row in integral])
     freqs = np.array([row["f"] for row in integral])
     poly = np.polyfit(volts, freqs, min(3, len(volts) - 1))
@@ -268,12 +290,65 @@ def dac_pole(env, table, code):
         text.append(f"Vb{bit} b{bit} 0 PWL(0 {low} 100n {low} 100.1n {high})\n")
     text.append("Vbypass bypass_in 0 0\n")
     text.append(control_load(env.root) + f"Xload v_int v_prop_rest tank vdd vss control_load\n"
-                f"Vtank tank 0 {TANK_DC}\nVprop v_prop_rest 0 {V_PROP_REST}\n.ic v(v_int)={volts[0]:.6f}\n")
+                f"Vtank tank 0 {TANK_DC}\nVprop v_prop_rest 0 {prop_rest(env)}\n.ic v(v_int)={volts[0]:.6f}\n")
     target = volts[0] + (1 - math.exp(-1)) * (volts[1] - volts[0])
     text.append(f".tran 1n 4u 0 5n\n.meas tran tau when v(v_int)={target:.6f} rise=1\n.end\n")
     log = spice.run("".join(text), env.folder, "dac_pole", timeout=600)
     tau = spice.measures(log, ["tau"])["tau"] - 100.05e-9
     return 1 / (2 * math.pi * tau)
+
+
+def filter_final(start, level, elapsed, pole):
+    """Final level of a one-pole filter that started at start and reads level after elapsed seconds."""
+    if not pole > 0 or not elapsed > 0:
+        raise measure.MeasureError(f"a pole of {pole} Hz and {elapsed} s elapsed give no final level")
+    decay = math.exp(-2 * math.pi * pole * elapsed)
+    return (level - start * decay) / (1 - decay)
+
+
+def dac_dither(env, table, code, pole):
+    """Level that v_int settles to while the modulator dithers a fractional code.
+
+    The DAC table comes from operating points at whole codes. In the loop the
+    first-order modulator moves between two codes every logic cycle, and the charge
+    and settling of the switches move the filtered mean off the line between them.
+    This run has the DAC with its kit buffers, the varactor load and the logic alone,
+    with the integral held (one decision of each kind every edge) and v_int started on
+    the table's value; the filter's pole then gives the level that it settles to.
+    """
+    folder = os.path.join(env.folder, "dac_dither")
+    os.makedirs(folder, exist_ok=True)
+    vvp = logic.build(env.root, folder, "dac_dither", BAND, BANK, code, 0, 0, RATE)
+    boundary = logic.deck_section(vvp, folder, env.vdd, DITHER_STOP, [], T_LOGIC)
+    start = volts_of(table, code)
+    rest = prop_rest(env)
+    buffers = "".join(f"Xbuffer_{net} {net} vss vss vdd vdd dac_{net[1:] if net != 'bypass' else 'bypass'} "
+                      "sky130_fd_sc_hd__buf_2\n" for net in [f"d{bit}" for bit in range(7, -1, -1)] + ["bypass"])
+    text = [
+        "* DAC under the modulator\n", header(env, "qpll_loop.sp"), supplies(env),
+        f"Vclock clk_logic 0 PULSE(0 {env.vdd} 5n 50p 50p {T_LOGIC / 2 - 50e-12:.6e} {T_LOGIC:.6e})\n",
+        f"Vpair1 dec_pair1 0 {env.vdd}\nVpair0 dec_pair0 0 0\nVfb fb 0 0\n",
+        buffers,
+        "Xdac dac_7 dac_6 dac_5 dac_4 dac_3 dac_2 dac_1 dac_0 dac_bypass v_int vdd vss dac\nCw_v_int v_int 0 30f\n",
+        control_load(env.root),
+        f"Xload v_int v_prop tank vdd vss control_load\nVtank tank 0 {TANK_DC}\nVprop v_prop 0 {rest}\n",
+        boundary,
+        f".ic v(v_int)={start:.6f} " + control_ic(env.root, "xdac", "xload", start, dac_state(env, int(code)), rest)
+        + "\n",
+        ".options method=trap klu\n",
+        f".tran 10p {DITHER_STOP:.6e} 0 200p\n",
+        ".control\nrun\nwrdata dac_dither.txt v(v_int)\n.endc\n.end\n",
+    ]
+    spice.run_transient("".join(text), folder, "dac_dither", 1200, FIRST_STEPS)
+    time, waves = measure.read_wrdata(os.path.join(folder, "dac_dither.txt"), ["v(v_int)"])
+    window = time >= DITHER_STOP - DITHER_AVERAGE * T_LOGIC
+    if np.count_nonzero(window) < 10:
+        raise measure.MeasureError("the DAC dither run has too few points at its end")
+    end = float(np.trapezoid(waves["v(v_int)"][window], time[window]) / (time[window][-1] - time[window][0]))
+    settled = filter_final(start, end, DITHER_STOP - DITHER_AVERAGE * T_LOGIC / 2, pole)
+    print(f"dac dither: code {code:.4f}, table {start:.5f} V, {end:.5f} V after {DITHER_STOP * 1e6:.1f} us, "
+          f"settles to {settled:.5f} V", flush=True)
+    return settled
 
 
 def code_for(table, target):
@@ -365,7 +440,7 @@ def settling_run(env, poly, k_prop, preset, bank, lock_delay, divider_delay, tan
     tuning = " + ".join(f"({value:.9e})*pow(v(v_int),{len(poly) - 1 - power})"
                         for power, value in enumerate(poly))
     argument = f"2*pi*({F_REF:.9e}*(time-{divider_delay:.6e})+v(phase)/{DIVIDE}-({phase_offset:.9f}))"
-    inner = control_ic(env.root, "xloop.xdac", "xload", preset["v_int"], preset["state"])
+    inner = control_ic(env.root, "xloop.xdac", "xload", preset["v_int"], preset["state"], prop_rest(env))
     text = [
         "* settling run, behavioural oscillator and dividers\n",
         header(env, "qpll_loop.sp"), supplies(env), reference(env, first_ref),
@@ -373,19 +448,20 @@ def settling_run(env, poly, k_prop, preset, bank, lock_delay, divider_delay, tan
         "kick1 kick0 d7 d6 d5 d4 d3 d2 d1 d0 bypass vdd vss qpll_loop\n",
         "* oscillator phase in excess cycles\n",
         "Cphase phase 0 1\nRphase phase 0 1e12\n",
-        f"Bphase 0 phase I=u(time)*({tuning} + ({k_prop:.6e})*(v(v_prop)-{V_PROP_REST}) - {F_VCO:.9e})\n",
+        f"Bphase 0 phase I=u(time)*({tuning} + ({k_prop:.6e})*(v(v_prop)-{prop_rest(env)}) - {F_VCO:.9e})\n",
         "* divided clock after the fitted divider delay\n",
         fb_sources(env, argument),
         "* oscillator varactors on the control nodes\n",
         control_load(env.root),
         f"Xload v_int v_prop tank vdd vss control_load\nVtank tank 0 {tank:.4f}\n",
         boundary,
-        f".ic v(v_int)={preset['v_int']:.6f} v(v_prop)={V_PROP_REST} v(phase)=0 {inner}\n",
+        f".ic v(v_int)={preset['v_int']:.6f} v(v_prop)={prop_rest(env)} v(phase)=0 {inner}\n",
         ".options method=trap klu\n",
+        # a largest step of 400 ps matched this at tt but slowed the kick's slew by a third at ff
         f".tran 5p {stop:.6e} 0 100p\n",
         ".control\nrun\nwrdata settling.txt v(phase) v(v_int) v(v_prop) v(xloop.dec)\n.endc\n.end\n",
     ]
-    spice.run("".join(text), env.folder, "settling", timeout=4800)
+    spice.run_transient("".join(text), env.folder, "settling", 4800, FIRST_STEPS)
     names = ["v(phase)", "v(v_int)", "v(v_prop)", "v(xloop.dec)"]
     time, waves = measure.read_wrdata(os.path.join(env.folder, "settling.txt"), names)
     # The fb edge leads the ideal one by the excess phase over the oscillator frequency.
@@ -422,20 +498,38 @@ def transistor_run(env, preset, bank, first_ref, name, stop, kick_on=None, kick=
         "kick1 kick0 d7 d6 d5 d4 d3 d2 d1 d0 bypass band mode bank2 bank1 bank0 vdd vss qpll\n",
         "Cload_i_p ck_i_p 0 100f\nCload_i_n ck_i_n 0 100f\nCload_q_p ck_q_p 0 100f\nCload_q_n ck_q_n 0 100f\n",
         boundary,
-        f".ic v(xpll.v_int)={preset['v_int']:.6f} v(xpll.v_prop)={V_PROP_REST} "
+        f".ic v(xpll.v_int)={preset['v_int']:.6f} v(xpll.v_prop)={prop_rest(env)} "
         f"v(xpll.i_p)={TANK_DC + 0.05} v(xpll.i_n)={TANK_DC - 0.05} "
         + control_ic(env.root, "xpll.xloop.xdac", "xpll.xchain.xoscillator.xqvco.xcore", preset["v_int"],
-                     preset["state"]) + "\n",
+                     preset["state"], prop_rest(env)) + "\n",
         ".options method=trap klu\n",
         f".tran {tmax:.3e} {stop:.6e} 0 {tmax:.3e}\n",
         f".control\nrun\nwrdata {name}.txt " + " ".join(TRANSISTOR_NAMES) + "\n.endc\n.end\n",
     ]
-    spice.run("".join(text), folder, name, timeout=timeout)
+    spice.run_transient("".join(text), folder, name, timeout, FIRST_STEPS)
     return measure.read_wrdata(os.path.join(folder, f"{name}.txt"), TRANSISTOR_NAMES)
 
 
+def place_reference(fb, lock_delay, offset):
+    """First reference source edge that puts the first fb edge after start-up offset behind the
+    detector's lock point, and the first reference source edge after start-up."""
+    fb_late = fb[fb > STARTUP]
+    if fb_late.size < 1:
+        raise measure.MeasureError("no fb edge after start-up")
+    first_ref = fb_late[0] - lock_delay - offset
+    first_ref -= T_REF * math.floor((first_ref - 2e-9) / T_REF)
+    skipped = math.ceil((STARTUP - first_ref) / T_REF)
+    return first_ref, first_ref + T_REF * skipped
+
+
 def open_loop(env, preset, table, bank, lsb_hz, slope, lock_delay, offset):
-    """Open-loop run for the refined preset, and the first reference edge that puts fb offset behind lock."""
+    """Open-loop run for the refined preset, then a probe at that preset that places the reference.
+
+    Where fb falls after the oscillator's start moves by whole oscillator cycles from one
+    preset to another, so the open-loop run's fb edge cannot place the reference for a
+    deck at the refined preset. The probe is that deck up to its first fb edge after
+    start-up; the reference's own placement moves that edge by a few picoseconds only.
+    """
     time, waves = transistor_run(env, preset, bank, 3e-9, "open_loop", OPEN_STOP)
     ref, fb, osc = edges_of(env, time, waves)
     late = osc[osc > STARTUP]
@@ -449,46 +543,67 @@ def open_loop(env, preset, table, bank, lsb_hz, slope, lock_delay, offset):
     print(f"open loop: {f_open / 1e9:.6f} GHz at code {preset['code']:.4f}, refined code {refined['code']:.4f}",
           flush=True)
 
-    # place the reference so that fb lags it by the offset once the preset has moved the frequency
-    fb_late = fb[fb > STARTUP]
-    if fb_late.size < 1:
-        raise measure.MeasureError("no fb edge after start-up in the open-loop run")
-    edge = fb_late[0] * (1 - (F_VCO - f_open) / F_VCO)
-    first_ref = edge - lock_delay - offset
-    first_ref -= T_REF * math.floor((first_ref - 2e-9) / T_REF)
-    skipped = math.ceil((STARTUP - first_ref) / T_REF)
-    return refined, first_ref, first_ref + T_REF * skipped
+    # a first placement from the open-loop run, as if the preset had moved the frequency from time zero
+    guess, _ = place_reference(fb * (1 - (F_VCO - f_open) / F_VCO), lock_delay, offset)
+    time, waves = transistor_run(env, refined, bank, guess, "probe", STARTUP + T_REF + 0.5e-9)
+    _, fb, _ = edges_of(env, time, waves)
+    first_ref, first_edge = place_reference(fb, lock_delay, offset)
+    print(f"open loop: the probe at the refined preset moves the first reference edge by "
+          f"{((first_ref - guess + T_REF / 2) % T_REF - T_REF / 2) * 1e12:.1f} ps", flush=True)
+    return refined, first_ref, first_edge
 
 
 def ten_cycles(env, preset, table, bank, lsb_hz, slope, lock_delay, ref_delay):
-    """Ten cycles from lock on transistors, after four open-loop cycles that give the trend."""
+    """Ten cycles from lock on transistors, beside a twin run in which the kick stays off.
+
+    The two decks are the same up to the kick's register write after OPEN_CYCLES, so the
+    oscillator's own settling after its start is the same in both and the difference
+    between them is the correction alone.
+    """
     refined, first_ref, first_edge = open_loop(env, preset, table, bank, lsb_hz, slope, lock_delay,
                                                SIGN_OFFSET_PS * 1e-12)
     edges = first_edge + T_REF * np.arange(OPEN_CYCLES + CLOSED_CYCLES + 1)
     stop = edges[-1] + T_REF / 2
-    kick_on = edges[OPEN_CYCLES] - T_LOGIC - 0.3e-9
-    time, waves = transistor_run(env, refined, bank, first_ref, "ten_cycles", stop, kick_on=kick_on,
-                                 kick=KICK_SIGN_RUN)
+    # the register write takes effect at the next logic clock edge, after edge OPEN_CYCLES
+    kick_on = edges[OPEN_CYCLES] + 0.3e-9
+    with ThreadPoolExecutor(2) as pool:
+        closed_run = pool.submit(transistor_run, env, refined, bank, first_ref, "ten_cycles", stop,
+                                 kick_on=kick_on, kick=KICK_SIGN_RUN)
+        twin_run = pool.submit(transistor_run, env, refined, bank, first_ref, "ten_cycles_twin", stop)
+        time, waves = closed_run.result()
+        twin_time, twin_waves = twin_run.result()
+    count = OPEN_CYCLES + CLOSED_CYCLES + 1
     ref, fb, osc = edges_of(env, time, waves)
-    measured = ref[ref > STARTUP][: OPEN_CYCLES + CLOSED_CYCLES + 1]
-    if measured.size < OPEN_CYCLES + CLOSED_CYCLES + 1:
-        raise measure.MeasureError(f"only {measured.size} reference edges after start-up")
+    measured = ref[ref > STARTUP][:count]
+    twin_ref, twin_fb, _ = edges_of(env, twin_time, twin_waves)
+    twin_measured = twin_ref[twin_ref > STARTUP][:count]
+    if min(measured.size, twin_measured.size) < count:
+        raise measure.MeasureError(f"only {min(measured.size, twin_measured.size)} reference edges after start-up")
     # phase error from the detector's lock point, which lies that far after the buffered ref edge
     errors = measure.phase_errors(measured, fb, T_REF) - (lock_delay - ref_delay)
+    twin_errors = measure.phase_errors(twin_measured, twin_fb, T_REF) - (lock_delay - ref_delay)
     closed = measured[OPEN_CYCLES:]
     counts = measure.cycle_counts(osc, closed)
     power = measure.average_power(time, waves["i(vdd)"], env.vdd, closed[0], closed[-1])
-    sign = measure.correction(errors, OPEN_CYCLES, SIGN_RESOLUTION_PS * 1e-12)
+    sign = measure.correction(errors, twin_errors, OPEN_CYCLES, SIGN_RESOLUTION_PS * 1e-12)
     print("ten cycles: phase error from the lock point (ps), open then closed: "
           + " ".join(f"{value * 1e12:.2f}" for value in errors))
+    print("ten cycles: the twin with the kick off (ps): " + " ".join(f"{value * 1e12:.2f}" for value in twin_errors))
     decisions = np.interp(measured + T_REF / 2, time, waves["v(xpll.xloop.dec)"]) > env.vdd / 2
     levels = {name: np.interp(measured, time, waves[f"v({name})"]) for name in ("xpll.v_prop", "xpll.xloop.vmid",
                                                                                "xpll.v_int")}
     print("ten cycles: decisions " + "".join(str(int(value)) for value in decisions) + ", v_prop - vmid (mV) "
           + " ".join(f"{1e3 * (a - b):.2f}" for a, b in zip(levels["xpll.v_prop"], levels["xpll.xloop.vmid"]))
           + f", v_int {levels['xpll.v_int'][0]:.5f} to {levels['xpll.v_int'][-1]:.5f} V")
-    print(f"ten cycles: oscillator cycles a reference cycle {list(counts)}, correction sign {sign}", flush=True)
-    return {"counts": counts, "sign": sign, "power": power}
+    print(f"ten cycles: oscillator cycles a reference cycle {list(counts)}, correction against the twin "
+          f"{(errors[-1] - twin_errors[-1]) * 1e12:.2f} ps, sign {sign}", flush=True)
+    # The run stands for the loop in lock only if it closes near the lock point: the placement
+    # aims at SIGN_OFFSET_PS, and as much again is allowed for its error.
+    in_lock = abs(errors[OPEN_CYCLES]) <= 2 * SIGN_OFFSET_PS * 1e-12
+    if not in_lock:
+        print(f"ten cycles: the loop closed {errors[OPEN_CYCLES] * 1e12:.1f} ps from the lock point, more than "
+              f"{2 * SIGN_OFFSET_PS:.0f} ps, so the run did not start in lock and counts for neither row", flush=True)
+    return {"counts": counts, "sign": sign, "power": power, "in_lock": in_lock}
 
 
 def full_settling(env, preset, table, bank, lsb_hz, slope, lock_delay):
@@ -530,7 +645,7 @@ def main():
     bank = BANK
     for _ in range(3):
         results, divider_delay = oscillator_bench(env, bank)
-        poly, k_prop = fit_tuning(results)
+        poly, k_prop = fit_tuning(results, prop_rest(env))
         low, high = sorted(np.polyval(poly, [0.3, 1.5]))
         if low <= F_VCO <= high:
             break
@@ -547,14 +662,19 @@ def main():
     guess = int(code_for(table, v_int))
     table.update(dac_bench(env, [code for code in range(guess - 3, guess + 5) if 0 <= code <= 255]))
     code = code_for(table, v_int)
-    preset = {"code": code, "v_int": v_int, "state": dac_state(env, int(code))}
     slope = float(np.polyval(np.polyder(poly), v_int))
     lsb_volts = (table[255] - table[0]) / 255
     lsb_hz = abs(slope) * lsb_volts
     pole_code = max(0, min(224, 16 * round((code - 8) / 16)))
     pole = dac_pole(env, table, pole_code)
-    ref_delay = ref_buffer_delay(env)
-    lock_delay = detector_lock_point(env, ref_delay)
+    with ThreadPoolExecutor(1) as pool:
+        dither = pool.submit(dac_dither, env, table, code, pole)
+        ref_delay = ref_buffer_delay(env)
+        lock_delay = detector_lock_point(env, ref_delay)
+        settled = dither.result()
+    # move the preset by what the modulator adds to the table's line at this code
+    code = code_for(table, v_int - (settled - volts_of(table, code)))
+    preset = {"code": code, "v_int": v_int, "state": dac_state(env, int(code))}
     print(f"loop: bank {bank}, v_int {v_int:.4f} V, preset code {code:.4f}, K_prop {k_prop / 1e6:.2f} MHz/V, "
           f"DAC LSB {lsb_hz / 1e6:.3f} MHz, filter pole {pole / 1e6:.3f} MHz, ref buffer {ref_delay * 1e12:.1f} ps, "
           f"detector lock point {lock_delay * 1e12:.1f} ps after the reference",
@@ -590,8 +710,8 @@ def main():
 
     print(f"settled = {int(settle['settled'])}")
     counts = ten["counts"]
-    print(f"count_right = {int(counts.size == CLOSED_CYCLES and all(count == DIVIDE for count in counts))}")
-    print(f"sign_right = {int(ten['sign'] == 1)}")
+    print(f"count_right = {int(ten['in_lock'] and counts.size == CLOSED_CYCLES and all(c == DIVIDE for c in counts))}")
+    print(f"sign_right = {int(ten['in_lock'] and ten['sign'] == 1)}")
     print(f"power_mw = {ten['power'] * 1e3:.3f}")
     print(f"dac_lsb_mhz = {lsb_hz / 1e6:.4f}")
     print(f"pole_mhz = {pole / 1e6:.4f}")

@@ -15,7 +15,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - 1
      - A 6-bit DAC over 2.5 bank steps (2.64 MHz a code) with 10 fractional bits puts the integral zero at 1.09 MHz, above the RC pole. Tracking rings with a damping of 0.2 to 0.3 and runs away for phase excursions above about 4 ps.
      - blocker
-     - 8-bit two-level string DAC (about 1 MHz a code), 14 fractional bits, nominal integral gain of 3 units of 2^-14 code a decision (about 165 Hz) for a zero near 0.07 MHz. No tracking gain may put the zero above a quarter of the pole, and there is no gain boost in tracking.
+     - 8-bit two-level string DAC (about 1 MHz a code), 14 fractional bits, integral gain at reset of 2 units of 2^-14 code a decision (about 135 Hz at 1.1 MHz a code) for a zero near 0.07 MHz. No tracking gain may put the zero above a quarter of the pole, and there is no gain boost in tracking. The first reset value of 3 put the zero at 0.10 to 0.12 MHz with the kick measured at tt, above a quarter of the 0.36 MHz pole, so it became 2.
      - The ``loop`` bench prints the DAC LSB, the measured RC pole, the zero and their ratio (``pole_to_zero``) at each corner. The model's critical phase amplitude is still to come.
    * - 2
      - The delta-sigma phase error was understated about 900 times. One 2.64 MHz code held for a 12.8 ns logic period is 9 ps, and after a 1 MHz pole it leaves 0.22 ps rms.
@@ -40,7 +40,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - 6
      - A transistor settling run of a 10 ps step plus the 256-decision lock window is 2.3 us with 550 to 650 devices, over 60 CPU minutes a corner. A preset code is off by up to half a code and trap at 50 steps a cycle runs the tank 0.13% slow.
      - blocker
-     - Two runs. The settling run has a behavioural oscillator and dividers fitted at the same corner, every other block as transistors and the logic through d_cosim. The ten-cycle run has every block as transistors and starts in lock, with its integral preset from an open-loop run of the same netlist at the same time step.
+     - Two runs. The settling run has a behavioural oscillator and dividers fitted at the same corner, every other block as transistors and the logic through d_cosim. The ten-cycle run has every block as transistors and starts in lock, with its integral preset from an open-loop run of the same netlist at the same time step. It judges the sign of the correction against a twin run of the same deck with the kick left off, so that the oscillator's own settling after its start does not count as correction.
      - The ``loop`` bench (``lock_typical_settling``, ``lock_typical_count``, ``lock_typical_sign``). The comparison with the model (``model_agreement``) is still to come.
    * - 7
      - If the oscillator never starts, a counter in the fb domain never closes its window and the sequencer waits forever. A late start at slow and cold flips the band decision.

@@ -103,25 +103,30 @@ def cycle_counts(osc_edges, ref_edges):
     return right - left
 
 
-def correction(errors, open_cycles, resolution):
-    """Sign of the phase correction after the loop closes, against its open-loop trend.
+def correction(closed, twin, open_cycles, resolution):
+    """Sign of the phase correction after the loop closes, against a twin run left open.
 
-    errors holds one phase error a reference cycle, the first open_cycles of them
-    with the proportional path off. Their straight-line trend is the open-loop
-    drift; the departure from it at the last cycle is the correction. Returns +1
-    when the correction opposes the error at closing (the right sign), -1 when it
-    follows it, and 0 when it is smaller than resolution.
+    closed and twin hold one phase error a reference cycle from two runs of the same
+    deck that differ only in the kick, written after open_cycles in closed and never in
+    twin. Up to the closing the two must agree; the difference at the last cycle is
+    the correction. Returns +1 when it opposes the error at closing (the right sign),
+    -1 when it follows it, and 0 when it is smaller than resolution.
     """
-    errors = np.asarray(errors, dtype=float)
-    if open_cycles < 2 or errors.size < open_cycles + 2:
-        raise MeasureError("need two open-loop cycles or more and two closed ones or more")
-    cycles = np.arange(errors.size)
-    slope, offset = np.polyfit(cycles[:open_cycles], errors[:open_cycles], 1)
-    departure = errors - (offset + slope * cycles)
-    closing = offset + slope * open_cycles
+    closed = np.asarray(closed, dtype=float)
+    twin = np.asarray(twin, dtype=float)
+    if closed.shape != twin.shape:
+        raise MeasureError(f"the closed run has {closed.size} cycles and its twin {twin.size}")
+    if open_cycles < 1 or closed.size < open_cycles + 2:
+        raise MeasureError("need one open cycle or more and two closed ones or more")
+    if not np.all(np.isfinite(closed)) or not np.all(np.isfinite(twin)):
+        raise MeasureError("a phase error is not a number")
+    apart = np.max(np.abs(closed[: open_cycles + 1] - twin[: open_cycles + 1]))
+    if apart >= resolution:
+        raise MeasureError(f"the runs part by {apart * 1e12:.3f} ps before the loop closes")
+    closing = closed[open_cycles]
     if abs(closing) < resolution:
         raise MeasureError("the phase error at closing is below the resolution, so no sign can be judged")
-    moved = departure[-1]
+    moved = closed[-1] - twin[-1]
     if abs(moved) < resolution:
         return 0
     return 1 if math.copysign(1.0, moved) != math.copysign(1.0, closing) else -1

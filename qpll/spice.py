@@ -2,6 +2,7 @@
 import os
 import re
 import subprocess
+import tempfile
 import time
 
 # XSPICE cuts trtol from 7 to 1 once a deck has an A device, which makes every
@@ -27,17 +28,46 @@ VARACTOR_OVERFLOW = re.compile(r"^Error: [-+0-9.eE]+ out of range for cosh\n\s+i
                                re.MULTILINE)
 TRANSIENT_START = "Initial Transient Solution"
 MEASURE_FAILED = re.compile(r"^\s*(\S+)\s*(?:=\s*)?failed", re.IGNORECASE | re.MULTILINE)
+# A transient that stops in its first picosecond has not simulated the circuit at all:
+# with the kit varactor, a deck whose operating point needed gmin stepping can start
+# from a charge state that the first steps cannot follow, and which decks do so moves
+# with the sixth digit of a preset. A smaller first step starts it again.
+STOPPED = re.compile(r"timestep too small; time = ([-+0-9.eE]+)", re.IGNORECASE)
+FIRST_PICOSECOND = 1e-12
+TRAN = re.compile(r"^\.tran (\S+) ", re.MULTILINE)
 
 
 class SimulationError(RuntimeError):
     """An ngspice run that failed, or whose log shows a failure."""
 
 
+class StartError(SimulationError):
+    """A transient that stopped within its first picosecond."""
+
+
+def stopped_at_start(text):
+    """True when the log shows the transient stopping on a too-small step within its first picosecond."""
+    found = STOPPED.search(text)
+    return bool(found) and float(found.group(1)) < FIRST_PICOSECOND
+
+
+def write_spiceinit(folder):
+    """Put .spiceinit in folder by an atomic rename: an ngspice starting beside it never reads half a file."""
+    target = os.path.join(folder, ".spiceinit")
+    if os.path.exists(target):
+        with open(target) as handle:
+            if handle.read() == SPICEINIT:
+                return
+    handle, temporary = tempfile.mkstemp(dir=folder, prefix=".spiceinit.")
+    with os.fdopen(handle, "w") as stream:
+        stream.write(SPICEINIT)
+    os.replace(temporary, target)
+
+
 def run(deck_text, folder, name, timeout):
     """Write deck_text to folder/name.sp, run ngspice in batch and return the log text."""
     os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(SPICEINIT)
+    write_spiceinit(folder)
     deck = os.path.join(folder, name + ".sp")
     log = os.path.join(folder, name + ".log")
     with open(deck, "w") as handle:
@@ -54,10 +84,39 @@ def run(deck_text, folder, name, timeout):
     text = open(log).read() if os.path.exists(log) else ""
     text += result.stdout + result.stderr
     print(f"spice: {name} took {time.time() - started:.0f} s", flush=True)
+    if stopped_at_start(text):
+        raise StartError(f"{name}: the transient stopped in its first picosecond; see {log}")
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exit {result.returncode}; see {log}")
     check_log(text, f"{name} ({log})")
     return text
+
+
+def with_first_step(deck_text, step):
+    """The deck with the print step of its one .tran line set to step."""
+    if len(TRAN.findall(deck_text)) != 1:
+        raise SimulationError("the deck needs exactly one .tran line")
+    return TRAN.sub(f".tran {step:.3e} ", deck_text, count=1)
+
+
+def run_transient(deck_text, folder, name, timeout, first_steps):
+    """run() a transient deck; if it stops in its first picosecond, again with each smaller first step.
+
+    The first step is the .tran line's print step, which sets the step that ngspice starts
+    with; the largest step and the stop time stay. Every try is printed.
+    """
+    with_first_step(deck_text, 1e-12)
+    try:
+        return run(deck_text, folder, name, timeout)
+    except StartError as error:
+        last = error
+    for step in first_steps:
+        print(f"spice: {name} stopped in its first picosecond; again with a first step of {step:.3g} s", flush=True)
+        try:
+            return run(with_first_step(deck_text, step), folder, name, timeout)
+        except StartError as error:
+            last = error
+    raise last
 
 
 def check_log(text, name):

@@ -83,7 +83,7 @@ module pll_ctrl (
             ctrl_rate        <= 1'b0;
             ctrl_auto_relock <= 1'b1;
             ctrl_manual      <= 1'b0;
-            gain             <= 12'd3;
+            gain             <= 12'd2;   // zero near 0.077 MHz at 1.1 MHz a code, a quarter of the 0.36 MHz pole at most
             kick_select      <= 2'd1;
             bypass           <= 1'b0;
             lock_sum_limit   <= 8'd16;

@@ -39,9 +39,21 @@ def test_volts_for_finds_the_channel_on_a_rising_and_a_falling_curve():
 def test_fit_tuning_gain_of_a_known_line():
     rows = [{"v_int": volts, "v_prop": 0.9, "f": 3.5e9 + 250e6 * volts} for volts in loop.V_INT_POINTS]
     rows.append({"v_int": 0.9, "v_prop": 1.1, "f": 3.5e9 + 250e6 * 0.9 + 0.2 * 20e6})
-    poly, k_prop = loop.fit_tuning(rows)
+    poly, k_prop = loop.fit_tuning(rows, 0.9)
     assert np.polyval(np.polyder(poly), 0.9) == pytest.approx(250e6, rel=1e-6)
     assert k_prop == pytest.approx(20e6, rel=1e-6)
+
+
+def test_fit_tuning_takes_the_integral_rows_at_the_corner_rest():
+    # at 1.71 V v_prop rests at 0.855 V; the proportional copy sits 0.2 V above it
+    rest = 0.855
+    rows = [{"v_int": volts, "v_prop": rest, "f": 3.5e9 + 250e6 * volts} for volts in loop.V_INT_POINTS]
+    rows.append({"v_int": 0.9, "v_prop": rest + 0.2, "f": 3.5e9 + 250e6 * 0.9 + 0.2 * 20e6})
+    poly, k_prop = loop.fit_tuning(rows, rest)
+    assert np.polyval(poly, 0.9) == pytest.approx(3.5e9 + 225e6, rel=1e-9)
+    assert k_prop == pytest.approx(20e6, rel=1e-6)
+    with pytest.raises(measure.MeasureError):
+        loop.fit_tuning(rows, 0.9)
 
 
 def test_control_load_copies_the_varactors(tmp_path):
@@ -78,3 +90,20 @@ def test_integral_zero_of_the_nominal_loop():
     assert loop.integral_zero(165.0, 0.1e-12) == pytest.approx(70.0e3, rel=0.01)
     assert loop.integral_zero(330.0, 0.1e-12) == pytest.approx(140.0e3, rel=0.01)
     assert loop.integral_zero(165.0, 0.2e-12) == pytest.approx(35.0e3, rel=0.01)
+
+
+def test_filter_final_of_a_known_exponential():
+    pole, start, final = 0.36e6, 1.2475, 1.2466
+    tau = 1 / (2 * np.pi * pole)
+    level = final + (start - final) * np.exp(-1.15e-6 / tau)
+    assert loop.filter_final(start, level, 1.15e-6, pole) == pytest.approx(final, abs=1e-7)
+    # a pole off by two misses the final level by more than a tenth of the step
+    assert abs(loop.filter_final(start, level, 1.15e-6, pole / 2) - final) > 1e-4
+    assert loop.filter_final(final, final, 1.15e-6, pole) == pytest.approx(final)
+
+
+def test_filter_final_needs_a_pole_and_a_time():
+    with pytest.raises(measure.MeasureError):
+        loop.filter_final(1.0, 1.1, 1e-6, 0.0)
+    with pytest.raises(measure.MeasureError):
+        loop.filter_final(1.0, 1.1, 0.0, 0.36e6)

@@ -101,37 +101,62 @@ def test_cycle_counts_need_a_span():
         measure.cycle_counts([5.0, 6.0], [1.0, 7.0])
 
 
-def trajectory(start, drift, pull, open_cycles=4, cycles=14):
-    """Phase error a cycle: open-loop drift, then a pull of pull a cycle once closed."""
+def twins(start, drift, curve, pull, open_cycles=4, cycles=14):
+    """Phase error a cycle of a run left open and of its twin closed after open_cycles.
+
+    Both drift along start + drift n + curve n^2; once closed the twin moves by pull a cycle.
+    """
     index = np.arange(cycles)
-    closed = np.clip(index - open_cycles, 0, None)
-    return start + drift * index + pull * closed
+    left_open = start + drift * index + curve * index ** 2
+    closed = left_open + pull * np.clip(index - open_cycles, 0, None)
+    return closed, left_open
 
 
 def test_correction_right_and_wrong_sign():
     late = 10e-12
-    assert measure.correction(trajectory(late, 0.3e-12, -0.2e-12), 4, 0.5e-12) == 1
-    assert measure.correction(trajectory(late, 0.3e-12, +0.2e-12), 4, 0.5e-12) == -1
-    assert measure.correction(trajectory(-late, -0.3e-12, +0.2e-12), 4, 0.5e-12) == 1
-    assert measure.correction(trajectory(-late, -0.3e-12, -0.2e-12), 4, 0.5e-12) == -1
+    assert measure.correction(*twins(late, 0.3e-12, 0.0, -0.2e-12), 4, 0.5e-12) == 1
+    assert measure.correction(*twins(late, 0.3e-12, 0.0, +0.2e-12), 4, 0.5e-12) == -1
+    assert measure.correction(*twins(-late, -0.3e-12, 0.0, +0.2e-12), 4, 0.5e-12) == 1
+    assert measure.correction(*twins(-late, -0.3e-12, 0.0, -0.2e-12), 4, 0.5e-12) == -1
 
 
-def test_correction_against_the_drift_not_the_raw_error():
-    # the raw error still grows, but slower than the open-loop trend: a right correction
-    assert measure.correction(trajectory(10e-12, 0.5e-12, -0.2e-12), 4, 0.5e-12) == 1
+def test_correction_against_a_curved_drift():
+    # the drift bends away from lock faster than any straight trend of the open cycles,
+    # so the raw error grows in both runs; only the twin shows the pull towards lock
+    closed, left_open = twins(10e-12, 0.1e-12, 0.08e-12, -0.15e-12)
+    assert closed[-1] > closed[4]
+    assert measure.correction(closed, left_open, 4, 0.5e-12) == 1
+    assert measure.correction(left_open, closed, 4, 0.5e-12) == -1
 
 
 def test_correction_below_resolution_is_no_sign():
-    assert measure.correction(trajectory(10e-12, 0.0, -0.01e-12), 4, 0.5e-12) == 0
+    assert measure.correction(*twins(10e-12, 0.0, 0.0, -0.01e-12), 4, 0.5e-12) == 0
 
 
-def test_correction_needs_open_and_closed_cycles():
+def test_correction_kick_of_known_size():
+    # 0.1 ps a cycle over the 9 cycles after closing is 0.9 ps: a sign at 0.5 ps, none at 1 ps
+    assert measure.correction(*twins(10e-12, 0.0, 0.0, -0.1e-12), 4, 0.5e-12) == 1
+    assert measure.correction(*twins(10e-12, 0.0, 0.0, -0.1e-12), 4, 1.0e-12) == 0
+
+
+def test_correction_needs_matching_runs():
+    closed, left_open = twins(10e-12, 0.0, 0.0, -0.2e-12)
     with pytest.raises(measure.MeasureError):
-        measure.correction(np.full(5, 10e-12), 4, 0.5e-12)
+        measure.correction(closed[:5], left_open[:5], 4, 0.5e-12)
     with pytest.raises(measure.MeasureError):
-        measure.correction(np.full(12, 10e-12), 1, 0.5e-12)
+        measure.correction(closed, left_open[:-1], 4, 0.5e-12)
     with pytest.raises(measure.MeasureError):
-        measure.correction(np.zeros(12), 4, 0.5e-12)
+        measure.correction(closed, left_open, 0, 0.5e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.correction(np.zeros(14), np.zeros(14), 4, 0.5e-12)
+    parted = left_open.copy()
+    parted[2] += 1e-12
+    with pytest.raises(measure.MeasureError):
+        measure.correction(closed, parted, 4, 0.5e-12)
+    garbled = closed.copy()
+    garbled[7] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.correction(garbled, left_open, 4, 0.5e-12)
 
 
 def test_average_power_of_a_known_current():

@@ -28,3 +28,41 @@ def test_measures_must_all_be_there():
     assert spice.measures("tau = 1.5e-06\n", ["tau"]) == {"tau": 1.5e-06}
     with pytest.raises(spice.SimulationError):
         spice.measures("tau = 1.5e-06\n", ["tau", "delay"])
+
+
+STOPPED_LOG = ("Initial Transient Solution\n"
+               "doAnalyses: TRAN:  Timestep too small; time = 1.25e-14, timestep = 1.25e-22: "
+               "trouble with node \"xload.xvpqn.p2\"\n")
+
+
+def test_a_transient_stopped_in_its_first_picosecond_is_a_start_failure():
+    assert spice.stopped_at_start(STOPPED_LOG)
+    assert not spice.stopped_at_start(STOPPED_LOG.replace("1.25e-14", "2.5e-09"))
+    assert not spice.stopped_at_start(STOPPED_LOG.replace("1.25e-14", "1e-12"))
+    assert not spice.stopped_at_start("Initial Transient Solution\nv(a) = 1\n")
+    # a stop later on is still a failed run for check_log
+    with pytest.raises(spice.SimulationError):
+        spice.check_log(STOPPED_LOG.replace("1.25e-14", "2.5e-09"), "case")
+
+
+def test_first_step_changes_only_the_print_step():
+    deck = "* x\nR1 a 0 1\n.tran 5p 2.4e-06 0 100p\n.end\n"
+    assert spice.with_first_step(deck, 0.2e-12) == "* x\nR1 a 0 1\n.tran 2.000e-13 2.4e-06 0 100p\n.end\n"
+
+
+def test_first_step_needs_one_tran_line():
+    with pytest.raises(spice.SimulationError):
+        spice.with_first_step("* x\nR1 a 0 1\n.op\n.end\n", 1e-12)
+    with pytest.raises(spice.SimulationError):
+        spice.with_first_step("* x\n.tran 1p 1n\n.tran 1p 2n\n.end\n", 1e-12)
+
+
+def test_spiceinit_is_written_whole_and_replaced_when_different(tmp_path):
+    spice.write_spiceinit(str(tmp_path))
+    target = tmp_path / ".spiceinit"
+    assert target.read_text() == spice.SPICEINIT
+    assert "ngbehavior=hsa" in target.read_text()
+    target.write_text("set num_threads=1\n")
+    spice.write_spiceinit(str(tmp_path))
+    assert target.read_text() == spice.SPICEINIT
+    assert [path.name for path in tmp_path.iterdir()] == [".spiceinit"]

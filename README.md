@@ -29,17 +29,17 @@ Every figure below names the run that made it and where it comes from. All come 
 
 | figure | value | limit | run | from |
 |---|---|---|---|---|
-| lock from a 10 ps phase step | reached at cycle 84 and held within ±2 ps of its mean for the remaining 295 reference cycles, decision sum +18 over the last 256 | reaches and holds lock | `loop` bench, settling run, tt | schematic, with the oscillator and dividers behavioural and fitted at tt |
+| lock from a 10 ps phase step | reached at cycle 85 and held within ±2 ps of its mean for the remaining 294 reference cycles, decision sum +16 over the last 256 | reaches and holds lock | `loop` bench, settling run, tt | schematic, with the oscillator and dividers behavioural and fitted at tt |
 | oscillator cycles in each of ten reference cycles | 24 in each of the ten | 24 | `loop` bench, ten-cycle run, tt | schematic, every block on transistors |
-| sign of the correction in those ten cycles | not shown: v_prop moved the right way, but the phase moved 10.5 ps further from the lock point in 15 cycles while the oscillator was still settling from its start (see `signoff/pending`) | opposes the phase error | `loop` bench, ten-cycle run, tt | schematic |
-| supply power, whole loop with output buffers into 100 fF | 22.2 mW | 40 mW | `loop` bench, ten-cycle run, tt | schematic; the logic itself is not simulated in transistors and is not included |
+| sign of the correction in those ten cycles | right: with fb 24.9 ps behind the lock point at closing, the phase ends 1.96 ps nearer lock than in the twin run with the kick off | opposes the phase error | `loop` bench, ten-cycle run and its twin, tt | schematic, every block on transistors |
+| supply power, whole loop with output buffers into 100 fF | 22.19 mW | 40 mW | `loop` bench, ten-cycle run, tt | schematic; the logic itself is not simulated in transistors and is not included |
 | DAC step at the lock point | 1.108 MHz a code | about 1 MHz | `loop` bench, tt | schematic |
 | DAC filter pole with the oscillator's varactors as its load | 0.357 MHz | about 0.3 MHz | `loop` bench, tt | schematic |
-| proportional kick, 0.1 ps setting | 0.075 ps a decision (half the slew of the 0.2 ps setting) | 0.1 ps | `loop` bench, settling run, tt | schematic |
-| integral zero at the reset gain of 3 | 0.116 MHz from 203 Hz a decision and the kick above, while a quarter of the pole is 0.089 MHz | at most a quarter of the pole | computed from the `loop` bench's DAC step and kick at tt | schematic |
+| proportional kick, 0.1 ps setting | 0.076 ps a decision (half the slew of the 0.2 ps setting) | 0.1 ps | `loop` bench, settling run, tt | schematic |
+| integral zero at the reset gain of 2 | 0.0753 MHz from 135 Hz a decision and the kick above; the pole is 4.74 times higher | at most a quarter of the pole | computed from the `loop` bench's DAC step and kick at tt | schematic |
 | I-to-Q phase, both bands | 89.85 to 89.99° (I leads) | 90° | `benches/qvco_dev.sp`, tt | schematic |
 
-The lock transient of that settling run is in `doc/plots/lock_transient.png`, drawn by `scripts/plot_lock.py` from the run's `settling_errors.txt`. Its phase error is counted from the detector's lock point as the bench estimated it before the run, so the loop settles about 5 ps below zero.
+The lock transient of that settling run is in `doc/plots/lock_transient.png`, drawn by `scripts/plot_lock.py` from the run's `settling_errors.txt`. Its phase error is counted from the detector's lock point as the bench estimated it before the run, so the loop settles about 6 ps below zero.
 
 Random jitter, the reference spur, the lock time and the temperature ramps need the phase-domain model and the spur bench, which are not built yet, so no figure is given for them. The whole loop on transistors from a 10 ps step (`make settle-full`) has not been run. At ss and ff the loop does not lock yet (see `signoff/pending`).
 

@@ -30,11 +30,13 @@ These come from the `loop` bench at tt (1.8 V, 27 °C), in the 3.75 GHz band at 
 | proportional gain | 17.6 MHz/V | `loop`, oscillator copies |
 | DAC filter pole | 0.357 MHz | `loop`, DAC with the oscillator's varactor network |
 | detector lock point | fb crosses 40 ps after the buffered reference | `loop`, detector search |
-| proportional kick, 0.1 ps setting | 0.075 ps a decision | `loop`, settling run |
-| settling from a 10 ps step | held within ±2 ps from cycle 84 of 379 | `loop`, settling run |
-| supply power, logic excluded | 22.2 mW | `loop`, ten-cycle run |
+| proportional kick, 0.1 ps setting | 0.076 ps a decision | `loop`, settling run |
+| settling from a 10 ps step | held within ±2 ps from cycle 85 of 379 | `loop`, settling run |
+| correction in ten cycles, kick at 0.2 ps | 1.96 ps towards lock against the twin run with the kick off | `loop`, ten-cycle run and its twin |
+| integral zero at the reset gain of 2 | 0.0753 MHz, 4.74 times below the pole | `loop`, from the DAC step and the kick |
+| supply power, logic excluded | 22.19 mW | `loop`, ten-cycle run |
 
-At the reset integral gain of 3 the zero lies at 0.116 MHz, above a quarter of the pole (0.089 MHz). A gain of 2 puts it at 0.077 MHz and a gain of 1 at 0.039 MHz; the reset value has not been changed yet and the item is listed in `signoff/pending`.
+The integral gain resets to 2, which puts the zero at 0.0753 MHz with the kick and DAC step measured at tt, below a quarter of the 0.357 MHz pole. A gain of 3 would put it at 0.113 MHz, above that quarter. The run is `make sim BENCH=loop CORNER=tt`, schematic.
 
 ## Block figures
 

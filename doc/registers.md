@@ -10,7 +10,7 @@ The control logic `pll_ctrl` holds a small register file on a port that is synch
 | | | 1 | rate (0 = 12.5 Gb/s, divide by 20; 1 = 15 Gb/s, divide by 24) | 0 | read/write |
 | | | 2 | auto-relock (no effect yet) | 1 | read/write |
 | | | 3 | manual mode (band and bank from OVR) | 0 | read/write |
-| 0x1 | GAIN | 11:0 | tracking integral gain, in 2^-14 DAC LSB per decision | 3 | read/write |
+| 0x1 | GAIN | 11:0 | tracking integral gain, in 2^-14 DAC LSB per decision | 2 | read/write |
 | | | 13:12 | kick select | 1 | read/write |
 | | | 14 | DAC filter bypass | 0 | read/write |
 | 0x2 | LOCK | 7:0 | lock window sum limit (not used yet) | 16 | read/write |
@@ -36,7 +36,7 @@ The integral preset 128.5 is written as OVR_INT_HI = 0x0080 and OVR_INT_LO = 0x2
 
 After reset the loop is enabled at 12.5 Gb/s. The accumulator starts at 128.0 and integrates from the first clk_logic edge after the reset synchroniser releases, which is two edges after `rst_n` rises. `rst_n` asserts asynchronously.
 
-Each rising edge in the tracking state adds the gain for every decision of `dec_pair` that is 0 and subtracts it for every decision that is 1, because a 1 means the divided oscillator leads and the frequency must fall. The accumulator holds 8 integer and 14 fractional bits and saturates at 0 and at 255 + 16383/16384. The nominal gain of 3 moves the frequency by about 180 Hz per decision at 1 MHz per DAC LSB.
+Each rising edge in the tracking state adds the gain for every decision of `dec_pair` that is 0 and subtracts it for every decision that is 1, because a 1 means the divided oscillator leads and the frequency must fall. The accumulator holds 8 integer and 14 fractional bits and saturates at 0 and at 255 + 16383/16384. The reset gain of 2 moves the frequency by about 135 Hz per decision at 1.1 MHz per DAC LSB.
 
 A first-order error-feedback modulator adds the 14 fractional bits to its held error on each edge and sends the integer part to `dac[7:0]`, saturated at 255. A preset of 128.5 with balanced decisions gives 128 and 129 on alternate cycles, and 100.25 gives 100, 100, 100, 101.
 
