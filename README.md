@@ -25,23 +25,23 @@ A StrongARM bang-bang detector compares the divided clock with the reference. It
 
 ## Results
 
-Every figure below names the run that made it and where it comes from. All come from schematics (no block is drawn yet) and none from the phase-domain model, which is not built yet. Rows of the specification that have no figure yet are listed in `signoff/pending`.
+Every figure below names the run that made it and where it comes from; the `loop` bench figures come from the whole sign-off run of `make test` on a clean clone. All come from schematics (no block is drawn yet) and none from the phase-domain model, which is not built yet. Rows of the specification that have no figure yet are listed in `signoff/pending`.
 
 | figure | value | limit | run | from |
 |---|---|---|---|---|
-| lock from a 10 ps phase step | reached at cycle 85 and held within ±2 ps of its mean for the remaining 294 reference cycles, decision sum +16 over the last 256 | reaches and holds lock | `loop` bench, settling run, tt | schematic, with the oscillator and dividers behavioural and fitted at tt |
+| lock from a 10 ps phase step | reached at cycle 82 and held within ±2 ps of its mean for the remaining 297 reference cycles, decision sum +20 over the last 256 | reaches and holds lock | `loop` bench, settling run, tt | schematic, with the oscillator and dividers behavioural and fitted at tt |
 | oscillator cycles in each of ten reference cycles | 24 in each of the ten | 24 | `loop` bench, ten-cycle run, tt | schematic, every block on transistors |
-| sign of the correction in those ten cycles | right: with fb 24.9 ps behind the lock point at closing, the phase ends 1.96 ps nearer lock than in the twin run with the kick off | opposes the phase error | `loop` bench, ten-cycle run and its twin, tt | schematic, every block on transistors |
+| sign of the correction in those ten cycles | right: with fb 33.3 ps behind the lock point at closing, the phase ends 2.05 ps nearer lock than in the twin run with the kick off | opposes the phase error | `loop` bench, ten-cycle run and its twin, tt | schematic, every block on transistors |
 | supply power, whole loop with output buffers into 100 fF | 22.19 mW | 40 mW | `loop` bench, ten-cycle run, tt | schematic; the logic itself is not simulated in transistors and is not included |
 | DAC step at the lock point | 1.108 MHz a code | about 1 MHz | `loop` bench, tt | schematic |
 | DAC filter pole with the oscillator's varactors as its load | 0.357 MHz | about 0.3 MHz | `loop` bench, tt | schematic |
-| proportional kick, 0.1 ps setting | 0.076 ps a decision (half the slew of the 0.2 ps setting) | 0.1 ps | `loop` bench, settling run, tt | schematic |
-| integral zero at the reset gain of 2 | 0.0753 MHz from 135 Hz a decision and the kick above; the pole is 4.74 times higher | at most a quarter of the pole | computed from the `loop` bench's DAC step and kick at tt | schematic |
+| proportional kick, 0.1 ps setting | 0.079 ps a decision (half the slew of the 0.2 ps setting) | 0.1 ps | `loop` bench, settling run, tt | schematic |
+| integral zero at the reset gain of 2 | 0.0723 MHz from 135 Hz a decision and the kick above; the pole is 4.94 times higher | at most a quarter of the pole | computed from the `loop` bench's DAC step and kick at tt | schematic |
 | I-to-Q phase, both bands | 89.85 to 89.99° (I leads) | 90° | `benches/qvco_dev.sp`, tt | schematic |
 
 The lock transient of that settling run is in `doc/plots/lock_transient.png`, drawn by `scripts/plot_lock.py` from the run's `settling_errors.txt`. Its phase error is counted from the detector's lock point as the bench estimated it before the run, so the loop settles about 6 ps below zero.
 
-Random jitter, the reference spur, the lock time and the temperature ramps need the phase-domain model and the spur bench, which are not built yet, so no figure is given for them. The whole loop on transistors from a 10 ps step (`make settle-full`) has not been run. At ss and ff the loop does not lock yet (see `signoff/pending`).
+Random jitter, the reference spur, the lock time and the temperature ramps need the phase-domain model and the spur bench, which are not built yet, so no figure is given for them. The whole loop on transistors from a 10 ps step (`make settle-full`) has not been run. At ss and ff the ten-cycle runs show the right count and a correction of the right sign (ss: 2.65 ps towards lock against the twin, ff: 1.40 ps), but the settling runs do not hold lock yet, and at ff the kick of 0.048 ps puts the integral zero above a quarter of the pole (see `signoff/pending`).
 
 ## Getting started
 
@@ -52,7 +52,7 @@ make loop     # set-up, logic build, then the closed loop at the typical corner 
 make test     # set-up, unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make test` is what CI runs (`.ci/run`), and it prints `signoff/pending` at the end. A whole CI run took 37 minutes on 8 cores, most of it the `loop` bench, which runs its three corners side by side at 54 to 60 CPU minutes each. While you design, `make sim BENCH=loop CORNER=tt` runs one bench at one corner. `make settle-full` runs the closed loop with every block on transistors from a 10 ps step, which takes hours a corner and is kept outside CI.
+`make test` is what CI runs (`.ci/run`), and it prints `signoff/pending` at the end. A whole CI run on a clean clone took 38 minutes on 8 cores, over the aim of 30, most of it the `loop` bench, which runs its three corners side by side; its ngspice runs took 82 to 91 minutes a corner while they shared the cores, and the settling run at ff alone 33 minutes. While you design, `make sim BENCH=loop CORNER=tt` runs one bench at one corner. `make settle-full` runs the closed loop with every block on transistors from a 10 ps step, which takes hours a corner and is kept outside CI.
 
 ## Sign-off
 

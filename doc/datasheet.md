@@ -20,7 +20,7 @@ After reset the logic runs at 12.5 Gb/s with the loop enabled. To run at 15 Gb/s
 
 ## Operating figures
 
-These come from the `loop` bench at tt (1.8 V, 27 °C), in the 3.75 GHz band at bank code 2.
+These come from the `loop` bench at tt (1.8 V, 27 °C) in the whole sign-off run of `make test`, in the 3.75 GHz band at bank code 2.
 
 | figure | value | run |
 |---|---|---|
@@ -30,13 +30,13 @@ These come from the `loop` bench at tt (1.8 V, 27 °C), in the 3.75 GHz band at 
 | proportional gain | 17.6 MHz/V | `loop`, oscillator copies |
 | DAC filter pole | 0.357 MHz | `loop`, DAC with the oscillator's varactor network |
 | detector lock point | fb crosses 40 ps after the buffered reference | `loop`, detector search |
-| proportional kick, 0.1 ps setting | 0.076 ps a decision | `loop`, settling run |
-| settling from a 10 ps step | held within ±2 ps from cycle 85 of 379 | `loop`, settling run |
-| correction in ten cycles, kick at 0.2 ps | 1.96 ps towards lock against the twin run with the kick off | `loop`, ten-cycle run and its twin |
-| integral zero at the reset gain of 2 | 0.0753 MHz, 4.74 times below the pole | `loop`, from the DAC step and the kick |
+| proportional kick, 0.1 ps setting | 0.079 ps a decision | `loop`, settling run |
+| settling from a 10 ps step | held within ±2 ps from cycle 82 of 379 | `loop`, settling run |
+| correction in ten cycles, kick at 0.2 ps | 2.05 ps towards lock against the twin run with the kick off | `loop`, ten-cycle run and its twin |
+| integral zero at the reset gain of 2 | 0.0723 MHz, 4.94 times below the pole | `loop`, from the DAC step and the kick |
 | supply power, logic excluded | 22.19 mW | `loop`, ten-cycle run |
 
-The integral gain resets to 2, which puts the zero at 0.0753 MHz with the kick and DAC step measured at tt, below a quarter of the 0.357 MHz pole. A gain of 3 would put it at 0.113 MHz, above that quarter. The run is `make sim BENCH=loop CORNER=tt`, schematic.
+The integral gain resets to 2, which puts the zero at 0.0723 MHz with the kick and DAC step measured at tt, below a quarter of the 0.357 MHz pole. A gain of 3 would put it at 0.108 MHz, above that quarter. At ff the kick at the 0.1 ps setting is only 0.048 ps, which puts the zero at 0.118 MHz, above a quarter of the 0.299 MHz pole; that stays open.
 
 ## Block figures
 
