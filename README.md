@@ -25,7 +25,7 @@ A StrongARM bang-bang detector compares the divided clock with the reference. It
 
 ## Results
 
-Every figure below names the run that made it and where it comes from; the `loop` bench figures come from the whole sign-off run of `make test` on a clean clone. All come from schematics (no block is drawn yet) and none from the phase-domain model, which is not built yet. Rows of the specification that have no figure yet are listed in `signoff/pending`.
+Every figure below names the run that made it and where it comes from; the `loop` bench figures come from the whole sign-off run of `make test` on a clean clone of commit 98f38c8. The runs are not repeatable to the last bit: a second run, of the next commit, held lock at tt from cycle 78 instead of 82, with the same verdict on every row. All come from schematics (no block is drawn yet) and none from the phase-domain model, which is not built yet. Rows of the specification that have no figure yet are listed in `signoff/pending`.
 
 | figure | value | limit | run | from |
 |---|---|---|---|---|
