@@ -41,7 +41,7 @@ Every figure below names the run that made it and where it comes from; the `loop
 
 The lock transient of that settling run is in `doc/plots/lock_transient.png`, drawn by `scripts/plot_lock.py` from the run's `settling_errors.txt`. Its phase error is counted from the detector's lock point as the bench estimated it before the run, so the loop settles about 6 ps below zero.
 
-Random jitter, the reference spur, the lock time and the temperature ramps need the phase-domain model and the spur bench, which are not built yet, so no figure is given for them. The whole loop on transistors from a 10 ps step (`make settle-full`) has not been run. At ss and ff the ten-cycle runs show the right count and a correction of the right sign (ss: 2.65 ps towards lock against the twin, ff: 1.40 ps), but the settling runs do not hold lock yet, and at ff the kick of 0.048 ps puts the integral zero above a quarter of the pole (see `signoff/pending`).
+Random jitter, the reference spur, the lock time and the temperature ramps need the phase-domain model and the spur bench, which are not built yet, so no figure is given for them. The whole loop on transistors from a 10 ps step (`make settle-full`) has not been run. At ss and ff the ten-cycle runs show the right count and a correction of the right sign (ss: 2.65 ps towards lock against the twin, ff: 1.40 ps), but the settling runs do not hold lock yet, and at ff the kick of 0.048 ps puts the integral zero above a quarter of the pole (see `signoff/pending`); these come from the same sign-off run of the `loop` bench at ss and ff, schematic.
 
 ## Getting started
 

@@ -36,7 +36,7 @@ These come from the `loop` bench at tt (1.8 V, 27 °C) in the whole sign-off run
 | integral zero at the reset gain of 2 | 0.0723 MHz, 4.94 times below the pole | `loop`, from the DAC step and the kick |
 | supply power, logic excluded | 22.19 mW | `loop`, ten-cycle run |
 
-The integral gain resets to 2, which puts the zero at 0.0723 MHz with the kick and DAC step measured at tt, below a quarter of the 0.357 MHz pole. A gain of 3 would put it at 0.108 MHz, above that quarter. At ff the kick at the 0.1 ps setting is only 0.048 ps, which puts the zero at 0.118 MHz, above a quarter of the 0.299 MHz pole; that stays open.
+The integral gain resets to 2, which puts the zero at 0.0723 MHz with the kick and DAC step measured at tt, below a quarter of the 0.357 MHz pole. A gain of 3 would put it at 0.108 MHz, above that quarter. At ff the kick at the 0.1 ps setting is only 0.048 ps, which puts the zero at 0.118 MHz, above a quarter of the 0.299 MHz pole (`loop` bench at ff in the same sign-off run, schematic); that stays open.
 
 ## Block figures
 
