@@ -306,7 +306,7 @@ def filter_final(start, level, elapsed, pole):
     return (level - start * decay) / (1 - decay)
 
 
-def dac_dither(env, table, code, pole):
+def dac_dither(env, table, code, pole, state):
     """Level that v_int settles to while the modulator dithers a fractional code.
 
     The DAC table comes from operating points at whole codes. In the loop the
@@ -315,6 +315,7 @@ def dac_dither(env, table, code, pole):
     This run has the DAC with its kit buffers, the varactor load and the logic alone,
     with the integral held (one decision of each kind every edge) and v_int started on
     the table's value; the filter's pole then gives the level that it settles to.
+    state holds the DAC's own nodes at the code's integer part.
     """
     folder = os.path.join(env.folder, "dac_dither")
     os.makedirs(folder, exist_ok=True)
@@ -322,8 +323,9 @@ def dac_dither(env, table, code, pole):
     boundary = logic.deck_section(vvp, folder, env.vdd, DITHER_STOP, [], T_LOGIC)
     start = volts_of(table, code)
     rest = prop_rest(env)
-    buffers = "".join(f"Xbuffer_{net} {net} vss vss vdd vdd dac_{net[1:] if net != 'bypass' else 'bypass'} "
-                      "sky130_fd_sc_hd__buf_2\n" for net in [f"d{bit}" for bit in range(7, -1, -1)] + ["bypass"])
+    # the kit buffers between the logic and the DAC, as in qpll_loop
+    nets = [(f"d{bit}", f"dac_{bit}") for bit in range(7, -1, -1)] + [("bypass", "dac_bypass")]
+    buffers = "".join(f"Xbuffer_{net} {net} vss vss vdd vdd {driven} sky130_fd_sc_hd__buf_2\n" for net, driven in nets)
     text = [
         "* DAC under the modulator\n", header(env, "qpll_loop.sp"), supplies(env),
         f"Vclock clk_logic 0 PULSE(0 {env.vdd} 5n 50p 50p {T_LOGIC / 2 - 50e-12:.6e} {T_LOGIC:.6e})\n",
@@ -333,7 +335,7 @@ def dac_dither(env, table, code, pole):
         control_load(env.root),
         f"Xload v_int v_prop tank vdd vss control_load\nVtank tank 0 {TANK_DC}\nVprop v_prop 0 {rest}\n",
         boundary,
-        f".ic v(v_int)={start:.6f} " + control_ic(env.root, "xdac", "xload", start, dac_state(env, int(code)), rest)
+        f".ic v(v_int)={start:.6f} " + control_ic(env.root, "xdac", "xload", start, state, rest)
         + "\n",
         ".options method=trap klu\n",
         f".tran 10p {DITHER_STOP:.6e} 0 200p\n",
@@ -667,14 +669,18 @@ def main():
     lsb_hz = abs(slope) * lsb_volts
     pole_code = max(0, min(224, 16 * round((code - 8) / 16)))
     pole = dac_pole(env, table, pole_code)
+    state = dac_state(env, int(code))
     with ThreadPoolExecutor(1) as pool:
-        dither = pool.submit(dac_dither, env, table, code, pole)
+        dither = pool.submit(dac_dither, env, table, code, pole, state)
         ref_delay = ref_buffer_delay(env)
         lock_delay = detector_lock_point(env, ref_delay)
         settled = dither.result()
     # move the preset by what the modulator adds to the table's line at this code
-    code = code_for(table, v_int - (settled - volts_of(table, code)))
-    preset = {"code": code, "v_int": v_int, "state": dac_state(env, int(code))}
+    moved = code_for(table, v_int - (settled - volts_of(table, code)))
+    if int(moved) != int(code):
+        state = dac_state(env, int(moved))
+    code = moved
+    preset = {"code": code, "v_int": v_int, "state": state}
     print(f"loop: bank {bank}, v_int {v_int:.4f} V, preset code {code:.4f}, K_prop {k_prop / 1e6:.2f} MHz/V, "
           f"DAC LSB {lsb_hz / 1e6:.3f} MHz, filter pole {pole / 1e6:.3f} MHz, ref buffer {ref_delay * 1e12:.1f} ps, "
           f"detector lock point {lock_delay * 1e12:.1f} ps after the reference",

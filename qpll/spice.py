@@ -105,15 +105,12 @@ def run_transient(deck_text, folder, name, timeout, first_steps):
     The first step is the .tran line's print step, which sets the step that ngspice starts
     with; the largest step and the stop time stay. Every try is printed.
     """
-    with_first_step(deck_text, 1e-12)
-    try:
-        return run(deck_text, folder, name, timeout)
-    except StartError as error:
-        last = error
-    for step in first_steps:
-        print(f"spice: {name} stopped in its first picosecond; again with a first step of {step:.3g} s", flush=True)
+    decks = [(None, deck_text)] + [(step, with_first_step(deck_text, step)) for step in first_steps]
+    for step, deck in decks:
+        if step is not None:
+            print(f"spice: {name} stopped in its first picosecond; again with a first step of {step:.3g} s", flush=True)
         try:
-            return run(with_first_step(deck_text, step), folder, name, timeout)
+            return run(deck, folder, name, timeout)
         except StartError as error:
             last = error
     raise last
