@@ -73,7 +73,8 @@ def control_load(root):
             elements.append((fields[0], nets, fields[model:]))
     kept, seen, frontier = [], set(), {"v_int", "v_prop"}
     while frontier:
-        net = frontier.pop()
+        net = min(frontier)  # in name order, so that the copy comes out the same in every process
+        frontier.discard(net)
         seen.add(net)
         for name, nets, rest in elements:
             if net in nets and name not in {entry[0] for entry in kept}:

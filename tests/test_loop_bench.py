@@ -107,3 +107,15 @@ def test_filter_final_needs_a_pole_and_a_time():
         loop.filter_final(1.0, 1.1, 1e-6, 0.0)
     with pytest.raises(measure.MeasureError):
         loop.filter_final(1.0, 1.1, 0.0, 0.36e6)
+
+
+def test_control_load_is_the_same_text_under_any_hash_seed():
+    import subprocess
+    import sys
+    script = ("import importlib.util, sys; "
+              f"spec = importlib.util.spec_from_file_location('loop_bench', {os.path.join(ROOT, 'benches', 'loop.py')!r}); "
+              "module = importlib.util.module_from_spec(spec); spec.loader.exec_module(module); "
+              f"sys.stdout.write(module.control_load({ROOT!r}))")
+    texts = [subprocess.run([sys.executable, "-c", script], cwd=ROOT, capture_output=True, text=True, check=True,
+                            env={**os.environ, "PYTHONHASHSEED": seed}).stdout for seed in ("1", "2", "3")]
+    assert texts[0] and texts[0] == texts[1] == texts[2]
