@@ -2,9 +2,12 @@
 PYTHON ?= python3
 CORNER ?= tt
 BENCH ?= loop
+DECK ?= qvco_dev
+DEV_BUILD ?= build/dev
+DEV_COPY_cosim_dev = $(RTL_COSIM_VVP) benches/cosim_dev.vec
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl loop sim unit signoff test settle-full clean
+.PHONY: all setup rtl loop sim unit signoff test settle-full clean dev
 
 all: loop
 
@@ -41,6 +44,11 @@ test: setup
 # whole loop on transistors from the 10 ps step, outside CI (hours a corner)
 settle-full: setup rtl
 	signoff sim signoff/qpll.toml loop_full --corner $(CORNER)
+
+# one development deck at one corner, in build/dev/DECK/CORNER
+dev: $(DEV_COPY_$(DECK))
+	$(PYTHON) scripts/dev.py $(DECK) $(CORNER) --out $(DEV_BUILD) $(if $(TEMP),--temp $(TEMP)) $(if $(VDD),--vdd $(VDD)) \
+	    $(addprefix --copy ,$(DEV_COPY_$(DECK)))
 
 clean:
 	rm -rf build

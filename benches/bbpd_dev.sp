@@ -1,11 +1,9 @@
 * Detector, retimer and injector testbench
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include corner.spice
+.include stdcells.spice
 .include ../blocks/bbpd.sp
 .include ../blocks/retime.sp
 .include ../blocks/prop_inj.sp
-.temp 27
-.param vsup=1.8
 .options method=trap noinit
 
 * set the stimulus timing at the sources

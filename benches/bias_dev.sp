@@ -1,9 +1,6 @@
 * bias development bench
 
-* Select the corner here and on the first control line
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vsup=1.8 tempc=27
-
+.include corner.spice
 .include ../blocks/bias.sp
 .options method=trap temp={tempc}
 .csparam vsup={vsup}
@@ -34,7 +31,6 @@ Vprop vprop 0 {vsup/2}
 XRL vmid vprop 0 sky130_fd_pr__res_high_po_1p41 l=42.3
 
 .control
-set corner = tt
 echo "bias_dev: corner $corner"
 
 * Create the result vectors in the constants plot

@@ -1,12 +1,10 @@
 * CML divider, dummy and I/Q buffer testbench
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include corner.spice
+.include stdcells.spice
 .include ../blocks/cml_div2.sp
 .include ../blocks/div_dummy.sp
 .include ../blocks/iq_buf.sp
 
-.param vdd=1.8
-.temp 27
 .options method=trap
 
 * Supply each block on its own

@@ -1,9 +1,7 @@
 * PLL control co-simulation link
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.param vsup=1.8
-.temp 27
+.include corner.spice
+.include stdcells.spice
 .options method=trap klu
 
 * power the cells

@@ -1,10 +1,7 @@
 * dac development bench
 
-* Select the corner here and on the first control line
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vsup=1.8 tempc=27
-
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include corner.spice
+.include stdcells.spice
 .include ../blocks/dac.sp
 .options method=trap temp={tempc}
 .csparam vsup={vsup}
@@ -53,7 +50,6 @@ CWIRE vint 0 50f
 .ic v(vint)={vic}
 
 .control
-set corner = tt
 echo "dac_dev: corner $corner"
 
 * Create the result vectors in the constants plot
@@ -133,7 +129,7 @@ end
 let inl = (table - table[0] - vector(256)*lsb)/lsb
 
 * Write the code table
-set tablefile = ../tests/cases/dac_codes_{$corner}.txt
+set tablefile = dac_codes_{$corner}.txt
 echo "# benches/dac_dev.sp at $corner, $&vsup V, $&tempc C: code, v_int in volts" > $tablefile
 let k = 0
 while k < 256

@@ -1,14 +1,13 @@
 * QVCO start-up, quadrature and tuning testbench
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include corner.spice
 .include ../blocks/qvco_core.sp
 .include ../blocks/coils.sp
 .include ../top/qvco.sp
 .options method=trap
-.temp 27
 
 * supply, and a mirror diode for vbp until the bias block exists
-VDD vdd 0 1.8
+VDD vdd 0 {vsup}
 XPB vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 IB vbp 0 20u
 

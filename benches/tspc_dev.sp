@@ -1,11 +1,9 @@
 * TSPC dividers and reference buffer
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include corner.spice
+.include stdcells.spice
 .include ../blocks/ref_buf.sp
 .include ../blocks/tspc_div2.sp
 .include ../blocks/tspc_div.sp
-.param vdd=1.8
-.temp 27
 .param fin=1.875e9 modeset=1
 
 * supply each block from its own source

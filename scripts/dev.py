@@ -1,0 +1,103 @@
+#!/usr/bin/env python3
+# Development deck runner
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import corner as corners  # noqa: E402
+from qpll import cpu, spice  # noqa: E402
+
+FAILED = re.compile(r"^(\S+:\s*)?FAIL\b", re.MULTILINE)
+STDCELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+def folder_name(corner, temp=None, vdd=None):
+    name = corner
+    if temp is not None:
+        name += f"_t{temp:g}"
+    if vdd is not None:
+        name += f"_v{vdd:g}"
+    return name
+
+
+def prepare(deck, corner, out, temp=None, vdd=None, copies=()):
+    folder = Path(out) / deck / folder_name(corner, temp, vdd)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+
+    # write the corner, the cell library and the start-up file
+    settings = corners.write(corner, folder / "corner.spice", temp, vdd)
+    kit = os.environ.get("PDK_ROOT", "/opt/pdk")
+    (folder / "stdcells.spice").write_text(f"* standard cells\n.include {kit}/{STDCELLS}\n")
+    (folder / ".spiceinit").write_text(spice.SPICEINIT + f"set corner = {corner}\n")
+
+    # copy what the deck reads from its run folder
+    for path in copies:
+        shutil.copy(path, folder)
+    return folder, settings
+
+
+def figures(deck, text):
+    """The deck's own report lines, which start with its name."""
+    return [line.rstrip() for line in text.splitlines() if line.startswith((deck + ":", "bench:", "FAIL"))]
+
+
+def run(deck, corner, out, temp=None, vdd=None, copies=()):
+    source = ROOT / "benches" / f"{deck}.sp"
+    if not source.is_file():
+        raise spice.SimulationError(f"no deck {source}")
+    folder, settings = prepare(deck, corner, out, temp, vdd, copies)
+    log = folder / f"{deck}.log"
+    print(f"dev: {deck} at {corner} ({settings['process']}, {settings['vdd']:g} V, {settings['temp']:g} C, "
+          f"{settings['passives']} R and C) in {folder}", flush=True)
+
+    # run the deck from its folder, so that it finds corner.spice there
+    start = cpu.child_seconds()
+    started = time.time()
+    with open(log, "w") as stream:
+        result = subprocess.run(["ngspice", "-b", str(source)], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    print(f"dev: {deck} took {time.time() - started:.0f} s", flush=True)
+    minutes = cpu.report(deck, start)
+
+    for line in figures(deck, text):
+        print(line, flush=True)
+    if result.returncode != 0:
+        raise spice.SimulationError(f"{deck}: ngspice exit {result.returncode}; see {log}")
+    spice.check_log(text, f"{deck} ({log})")
+    if FAILED.search(text):
+        raise spice.SimulationError(f"{deck}: the deck reports a failure; see {log}")
+    return text, minutes
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="run a development deck at a corner")
+    parser.add_argument("deck")
+    parser.add_argument("corner")
+    parser.add_argument("--out", default=str(ROOT / "build" / "dev"))
+    parser.add_argument("--temp", type=float)
+    parser.add_argument("--vdd", type=float)
+    parser.add_argument("--copy", action="append", default=[], help="a file that the deck reads from its folder")
+    args = parser.parse_args(argv)
+    try:
+        run(args.deck, args.corner, args.out, args.temp, args.vdd, args.copy)
+    except (corners.CornerError, spice.SimulationError, OSError) as error:
+        print(f"dev: FAILED: {error}", flush=True)
+        return 1
+    print(f"dev: {args.deck} at {args.corner} passed", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
