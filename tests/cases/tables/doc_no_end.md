@@ -1,0 +1,4 @@
+# Test document
+
+<!-- results: begin -->
+| old | table |

@@ -1,0 +1,5 @@
+# Test document
+
+| figure | value |
+|---|---|
+| pole over zero | 4.94 |
