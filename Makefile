@@ -5,9 +5,12 @@ BENCH ?= loop
 DECK ?= qvco_dev
 DEV_BUILD ?= build/dev
 DEV_COPY_cosim_dev = $(RTL_COSIM_VVP) benches/cosim_dev.vec
+TEMPS ?= -40,27,125
+CROSSINGS := slow_cold fast_hot ss_rclow ff_rchigh
+CROSSING_DECKS ?= bias_dev tspc_dev cml_dev dac_dev cosim_dev bbpd_dev qvco_dev
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl loop sim unit signoff test settle-full clean dev
+.PHONY: all setup rtl loop sim unit signoff test settle-full clean dev tables corners sweep-temp crossings
 
 all: loop
 
@@ -49,6 +52,27 @@ settle-full: setup rtl
 dev: $(DEV_COPY_$(DECK))
 	$(PYTHON) scripts/dev.py $(DECK) $(CORNER) --out $(DEV_BUILD) $(if $(TEMP),--temp $(TEMP)) $(if $(VDD),--vdd $(VDD)) \
 	    $(addprefix --copy ,$(DEV_COPY_$(DECK)))
+
+# result tables of the README and datasheet from sign-off values
+tables:
+	$(PYTHON) scripts/tables.py $(or $(VALUES),build/signoff/qpll/spec/values.csv) $(if $(COMMIT),--commit $(COMMIT))
+
+# one bench at tt, ss and ff in turn, recorded in doc/sweeps.md
+corners: rtl
+	$(PYTHON) scripts/sweeps.py corners --bench $(BENCH)
+
+# one bench over temperature at one corner, recorded in doc/sweeps.md
+sweep-temp: rtl
+	$(PYTHON) scripts/sweeps.py temp --bench $(BENCH) --corner $(CORNER) --temps=$(TEMPS)
+
+# every development deck at the crossed corners, outside CI; use make -j2 at most
+crossings: $(foreach deck,$(CROSSING_DECKS),$(foreach corner,$(CROSSINGS),crossing.$(deck).$(corner)))
+	@echo "crossings: outcomes in $(DEV_BUILD)/crossings.csv"
+
+# A failing run is recorded and the others go on.
+crossing.%: $(RTL_COSIM_VVP)
+	-$(PYTHON) scripts/dev.py $(word 1,$(subst ., ,$*)) $(word 2,$(subst ., ,$*)) --out $(DEV_BUILD) \
+	    --summary $(DEV_BUILD)/crossings.csv $(addprefix --copy ,$(DEV_COPY_$(word 1,$(subst ., ,$*))))
 
 clean:
 	rm -rf build

@@ -18,6 +18,12 @@ import corner as corners  # noqa: E402
 from qpll import cpu, spice  # noqa: E402
 
 FAILED = re.compile(r"^(\S+:\s*)?FAIL\b", re.MULTILINE)
+MEASURE_NOTE = re.compile(r"^(error: measure .*|\s*\S+\s*(=\s*)?failed.*)$", re.MULTILINE | re.IGNORECASE)
+CHATTER = re.compile(
+    r"^\s*(Reference value|No\. of Data Rows|Circuit:|option SCALE|Doing analysis|Using (SPARSE|KLU)|"
+    r"Reset re-loads|Note:|Warning|warning|Error: measure|binary raw|Total|Initial Transient|Transient|"
+    r"Index|-{5}|\*{5}|Trying|Supplies|Starting|Gmin|Source|Operating|Node|Device|Model|ngspice|"
+    r"Simulation|Temperature|Run)")
 STDCELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
@@ -48,9 +54,15 @@ def prepare(deck, corner, out, temp=None, vdd=None, copies=()):
     return folder, settings
 
 
-def figures(deck, text):
-    """The deck's own report lines, which start with its name."""
-    return [line.rstrip() for line in text.splitlines() if line.startswith((deck + ":", "bench:", "FAIL"))]
+def figures(text, count=40):
+    """The last lines that the deck itself printed, without the simulator's own messages."""
+    lines = [line.rstrip() for line in text.splitlines() if line.strip() and not CHATTER.search(line)]
+    return lines[-count:]
+
+
+def check(text, name):
+    """Raise on a simulator error. A failed measure is the deck's own to judge, so it is let through."""
+    spice.check_log(MEASURE_NOTE.sub("", text), name)
 
 
 def run(deck, corner, out, temp=None, vdd=None, copies=()):
@@ -71,11 +83,11 @@ def run(deck, corner, out, temp=None, vdd=None, copies=()):
     print(f"dev: {deck} took {time.time() - started:.0f} s", flush=True)
     minutes = cpu.report(deck, start)
 
-    for line in figures(deck, text):
+    for line in figures(text):
         print(line, flush=True)
     if result.returncode != 0:
         raise spice.SimulationError(f"{deck}: ngspice exit {result.returncode}; see {log}")
-    spice.check_log(text, f"{deck} ({log})")
+    check(text, f"{deck} ({log})")
     if FAILED.search(text):
         raise spice.SimulationError(f"{deck}: the deck reports a failure; see {log}")
     return text, minutes
@@ -89,14 +101,23 @@ def main(argv=None):
     parser.add_argument("--temp", type=float)
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--copy", action="append", default=[], help="a file that the deck reads from its folder")
+    parser.add_argument("--summary", help="a file to append the outcome to")
     args = parser.parse_args(argv)
+    outcome, start = "passed", cpu.child_seconds()
     try:
         run(args.deck, args.corner, args.out, args.temp, args.vdd, args.copy)
     except (corners.CornerError, spice.SimulationError, OSError) as error:
         print(f"dev: FAILED: {error}", flush=True)
-        return 1
-    print(f"dev: {args.deck} at {args.corner} passed", flush=True)
-    return 0
+        outcome = f"failed: {error}"
+    else:
+        print(f"dev: {args.deck} at {args.corner} passed", flush=True)
+
+    # record the outcome for the crossing runs
+    if args.summary:
+        with open(args.summary, "a") as stream:
+            minutes = (cpu.child_seconds() - start) / 60
+            stream.write(f"{args.deck},{folder_name(args.corner, args.temp, args.vdd)},{minutes:.2f},{outcome}\n")
+    return 0 if outcome == "passed" else 1
 
 
 if __name__ == "__main__":

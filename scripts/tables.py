@@ -28,6 +28,8 @@ class Row:
     about: str
     unit: str
     limit: str
+    low: float = None
+    high: float = None
 
 
 @dataclass
@@ -73,7 +75,7 @@ def read_config(path, seen=None):
         rows.update(read_config(ROOT / name if not Path(name).is_absolute() else name, seen))
     for spec in data.get("spec", []):
         rows[spec["name"]] = Row(spec["name"], spec.get("figure", ""), spec.get("about", spec["name"]),
-                                 spec.get("unit", ""), limit_text(spec))
+                                 spec.get("unit", ""), limit_text(spec), spec.get("min"), spec.get("max"))
     return rows
 
 
