@@ -70,9 +70,14 @@ crossings: $(foreach deck,$(CROSSING_DECKS),$(foreach corner,$(CROSSINGS),crossi
 	@echo "crossings: outcomes in $(DEV_BUILD)/crossings.csv"
 
 # A failing run is recorded and the others go on.
-crossing.%: $(RTL_COSIM_VVP)
-	-$(PYTHON) scripts/dev.py $(word 1,$(subst ., ,$*)) $(word 2,$(subst ., ,$*)) --out $(DEV_BUILD) \
-	    --summary $(DEV_BUILD)/crossings.csv $(addprefix --copy ,$(DEV_COPY_$(word 1,$(subst ., ,$*))))
+crossing_run = $(PYTHON) scripts/dev.py $(1) $(2) --out $(DEV_BUILD) --summary $(DEV_BUILD)/crossings.csv \
+    $(addprefix --copy ,$(DEV_COPY_$(1)))
+
+crossing.%:
+	-$(call crossing_run,$(word 1,$(subst ., ,$*)),$(word 2,$(subst ., ,$*)))
+
+crossing.cosim_dev.%: $(DEV_COPY_cosim_dev)
+	-$(call crossing_run,cosim_dev,$*)
 
 clean:
 	rm -rf build
