@@ -143,7 +143,7 @@ module logic_reset_tb;
         unknown_after_reset += count_unknown(outputs);
         $display("  unknown output bits while reset is asserted: %0d", count_unknown(outputs));
         reset_ok = (dac == 8'd128) && (band == 1'b0) && (bank == 3'd4) && (mode == 1'b0)
-                   && (kick == 2'd1) && (dac_bypass == 1'b0) && (rdata == 16'd0);
+                   && (kick == 2'd0) && (dac_bypass == 1'b1) && (rdata == 16'd0);
         check("reset values", reset_ok);
 
         $display("[logic_reset_tb] release with random inputs, no writes");
@@ -168,7 +168,7 @@ module logic_reset_tb;
             #($unsigned($random(seed)) % 5 + 1) rst_n = 1'b0;
             #1 unknown_after_reset += count_unknown(outputs);
             reset_ok = (dac == 8'd128) && (band == 1'b0) && (bank == 3'd4) && (mode == 1'b0)
-                       && (kick == 2'd1) && (dac_bypass == 1'b0);
+                       && (kick == 2'd0) && (dac_bypass == 1'b1);
             check($sformatf("asynchronous reset, round %0d", round), reset_ok);
             @(negedge clk_logic);
             we = 1'b0;
@@ -263,14 +263,14 @@ module logic_reset_tb;
         check("kick and bypass", kick == 2'd2 && dac_bypass == 1'b1);
         read_reg(ADDR_STATUS, status);
         $display("  STATUS 0x%04h", status);
-        check("status fields", status == 16'h0140);
+        check("status fields", status == 16'h2140);
         write_reg(ADDR_CTRL, 16'h0002);
         dec_pair = 2'b00;
         repeat (64) @(posedge clk_logic);
         read_reg(ADDR_DAC, last_read);
         read_reg(ADDR_STATUS, status);
         $display("  disabled: DAC register 0x%04h, STATUS 0x%04h", last_read, status);
-        check("disabled loop holds the preset", last_read == 16'h8c00 && status[9:8] == 2'd0);
+        check("disabled loop holds the preset", last_read == 16'h8c00 && status[11:8] == 4'd0);
         check("automatic band and bank", band == 1'b1 && bank == 3'd4);
         check("lock, lol and cal_fail low", {lock, lol, cal_fail} == 3'b000);
 

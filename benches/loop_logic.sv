@@ -1,6 +1,10 @@
 // Loop bench logic with a preset state
 `timescale 1ps / 1ps
 
+`ifndef PRESET_START
+`define PRESET_START 0
+`endif
+
 module loop_logic (
     input  logic [26:0] in_vec,
     output logic [26:0] out_vec
@@ -11,45 +15,66 @@ module loop_logic (
     // Hold the preset state from time zero instead of writing it over the
     // register port: the writes take about 90 ns, and the DAC filter would move
     // by a good part of a code in that time. The operating point then sees the
-    // preset code too. Release it only after rst_n rises as ngspice delivers it,
-    // because that first value arrives after time zero and would reset it.
+    // preset code too. The first rst_n value arrives from ngspice after time
+    // zero, so the state is held through that reset and released only once the
+    // reset synchroniser has let go, when every other flop holds its reset value.
     initial begin
-        force cosim.logic_core.rst_sync         = 2'b11;
         force cosim.logic_core.ctrl_enable      = 1'b1;
         force cosim.logic_core.ctrl_rate        = `PRESET_RATE;
         force cosim.logic_core.ctrl_manual      = 1'b1;
+        force cosim.logic_core.ctrl_start_gear  = `PRESET_START;
         force cosim.logic_core.ctrl_auto_relock = 1'b0;
         force cosim.logic_core.gain             = `PRESET_GAIN;
         force cosim.logic_core.kick_select      = `PRESET_KICK;
         force cosim.logic_core.bypass           = 1'b0;
         force cosim.logic_core.ovr_band         = `PRESET_BAND;
         force cosim.logic_core.ovr_bank         = `PRESET_BANK;
-        force cosim.logic_core.band             = `PRESET_BAND;
-        force cosim.logic_core.bank             = `PRESET_BANK;
         force cosim.logic_core.ovr_int_hi       = `PRESET_INTEGRAL >> 14;
         force cosim.logic_core.ovr_int_lo       = `PRESET_INTEGRAL & 14'h3fff;
+        force cosim.logic_core.band             = `PRESET_BAND;
+        force cosim.logic_core.bank_code        = `PRESET_BANK;
+        force cosim.logic_core.bank             = `PRESET_BANK;
         force cosim.logic_core.acc              = `PRESET_INTEGRAL;
         force cosim.logic_core.ds_error         = 14'd0;
         force cosim.logic_core.dac              = `PRESET_INTEGRAL >> 14;
-        @(posedge in_vec[25]);
+        force cosim.logic_core.state            = `PRESET_START ? cosim.logic_core.ST_GEAR : cosim.logic_core.ST_TRACK;
+        force cosim.logic_core.gear             = 2'd2;
+        force cosim.logic_core.landing          = 1'b1;
+        force cosim.logic_core.snap             = 1'b0;
+        force cosim.logic_core.wide_kick        = 1'b0;
+        force cosim.logic_core.lock             = 1'b0;
+        force cosim.logic_core.lol              = 1'b0;
+        force cosim.logic_core.cal_fail         = 1'b0;
+        force cosim.logic_core.rdata            = 16'd0;
+        @(posedge cosim.logic_core.rst_int_n);
         #1;
-        release cosim.logic_core.rst_sync;
         release cosim.logic_core.ctrl_enable;
         release cosim.logic_core.ctrl_rate;
         release cosim.logic_core.ctrl_manual;
+        release cosim.logic_core.ctrl_start_gear;
         release cosim.logic_core.ctrl_auto_relock;
         release cosim.logic_core.gain;
         release cosim.logic_core.kick_select;
         release cosim.logic_core.bypass;
         release cosim.logic_core.ovr_band;
         release cosim.logic_core.ovr_bank;
-        release cosim.logic_core.band;
-        release cosim.logic_core.bank;
         release cosim.logic_core.ovr_int_hi;
         release cosim.logic_core.ovr_int_lo;
+        release cosim.logic_core.band;
+        release cosim.logic_core.bank_code;
+        release cosim.logic_core.bank;
         release cosim.logic_core.acc;
         release cosim.logic_core.ds_error;
         release cosim.logic_core.dac;
+        release cosim.logic_core.state;
+        release cosim.logic_core.gear;
+        release cosim.logic_core.landing;
+        release cosim.logic_core.snap;
+        release cosim.logic_core.wide_kick;
+        release cosim.logic_core.lock;
+        release cosim.logic_core.lol;
+        release cosim.logic_core.cal_fail;
+        release cosim.logic_core.rdata;
     end
 
 endmodule

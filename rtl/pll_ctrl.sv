@@ -1,12 +1,16 @@
 // PLL control logic
 
-module pll_ctrl (
+module pll_ctrl #(
+    parameter int SECOND_GAIN_DROP = 1,
+    parameter int THIRD_GAIN_DROP  = 7,
+    parameter int STEER_FIRST_CODES  = 8,
+    parameter int STEER_SECOND_CODES = 4,
+    parameter int CRAWL             = 32
+) (
     input  logic        clk_logic,
     input  logic        rst_n,
     input  logic [1:0]  dec_pair,
-    /* verilator lint_off UNUSEDSIGNAL */
     input  logic        fb,
-    /* verilator lint_on UNUSEDSIGNAL */
     input  logic [3:0]  addr,
     input  logic [15:0] wdata,
     input  logic        we,
@@ -22,23 +26,65 @@ module pll_ctrl (
     output logic        cal_fail
 );
 
-    // name the register addresses
+    // register addresses
     localparam logic [3:0] ADDR_CTRL       = 4'h0;
     localparam logic [3:0] ADDR_GAIN       = 4'h1;
     localparam logic [3:0] ADDR_LOCK       = 4'h2;
     localparam logic [3:0] ADDR_OVR        = 4'h3;
     localparam logic [3:0] ADDR_OVR_INT_HI = 4'h4;
     localparam logic [3:0] ADDR_OVR_INT_LO = 4'h5;
+    localparam logic [3:0] ADDR_GEAR       = 4'h6;
+    localparam logic [3:0] ADDR_CAL        = 4'h7;
     localparam logic [3:0] ADDR_STATUS     = 4'h8;
     localparam logic [3:0] ADDR_DAC        = 4'h9;
-    localparam logic [3:0] ADDR_STEP       = 4'hA;
+    localparam logic [3:0] ADDR_STEP_UP    = 4'hA;
+    localparam logic [3:0] ADDR_STEP_DOWN  = 4'hB;
+
+    // sequence timing in logic cycles (12.8 ns)
+    localparam logic [8:0] BIAS_CYCLES      = 9'd40;
+    localparam logic [8:0] ALIVE_TIMEOUT    = 9'd313;
+    localparam logic [8:0] SHORT_WINDOW     = 9'd16;
+    localparam logic [8:0] LONG_WINDOW      = 9'd64;
+    localparam logic [8:0] SETTLE_CYCLES    = 9'd4;
+    localparam logic [8:0] GEAR_DWELL       = 9'd32;
+    localparam logic [8:0] MEAN_START       = 9'd16;
+    localparam logic [8:0] CAL_TIMEOUT      = 9'd160;
+    localparam logic [5:0] CALM_START       = 6'd16;
+    localparam logic [5:0] CRAWL_CYCLES     = 6'(CRAWL);
+    localparam logic [10:0] CALM_RUN        = 11'd16;
+    localparam logic [8:0] WIDE_KICK_CYCLES = 9'd78;
+
+    // counts of fb edges
+    localparam logic [8:0] ALIVE_COUNT     = 9'd29;
+    localparam logic [8:0] BAND_COUNT      = 9'd30;
+    localparam logic [8:0] TARGET_COUNT    = 9'd128;
+    localparam logic [8:0] CAL_MISS_LIMIT  = 9'd5;
 
     localparam logic [2:0] BANK_START = 3'd4;
+    localparam logic [7:0] DRIFT_LOW  = 8'd16;
+    localparam logic [7:0] DRIFT_HIGH = 8'd239;
+    localparam logic [21:0] MID_SCALE = {8'd128, 14'd0};
+    localparam logic [21:0] STEER_FIRST  = 22'(STEER_FIRST_CODES << 14);
+    localparam logic [21:0] STEER_SECOND = 22'(STEER_SECOND_CODES << 14);
 
-    typedef enum logic [1:0] {
-        ST_IDLE  = 2'd0,
-        ST_TRACK = 2'd1
+    typedef enum logic [3:0] {
+        ST_IDLE   = 4'd0,
+        ST_TRACK  = 4'd1,
+        ST_SETTLE = 4'd2,
+        ST_ALIVE  = 4'd3,
+        ST_BAND   = 4'd4,
+        ST_BANK   = 4'd5,
+        ST_GEAR   = 4'd6,
+        ST_CAL    = 4'd7,
+        ST_FAIL   = 4'd8
     } state_t;
+
+    // step calibration phases
+    typedef enum logic [1:0] {
+        CAL_UP   = 2'd0,
+        CAL_DOWN = 2'd1,
+        CAL_FAR  = 2'd2
+    } cal_t;
 
     // release reset on a clock edge
     logic [1:0] rst_sync;
@@ -51,11 +97,53 @@ module pll_ctrl (
 
     assign rst_int_n = rst_sync[1];
 
+    // count fb in its own domain
+    logic [8:0] fb_binary;
+    logic [8:0] fb_gray;
+
+    always_ff @(posedge fb or negedge rst_n) begin
+        if (!rst_n) begin
+            fb_binary <= 9'd0;
+            fb_gray   <= 9'd0;
+        end else begin
+            fb_binary <= fb_binary + 9'd1;
+            fb_gray   <= (fb_binary + 9'd1) ^ ((fb_binary + 9'd1) >> 1);
+        end
+    end
+
+    // bring the Gray count over to clk_logic
+    logic [8:0] gray_meta;
+    logic [8:0] gray_sync;
+    logic [8:0] fb_count;
+    logic [5:0] fb_count_last;
+
+    always_ff @(posedge clk_logic or negedge rst_int_n) begin
+        if (!rst_int_n) begin
+            gray_meta     <= 9'd0;
+            gray_sync     <= 9'd0;
+            fb_count_last <= 6'd0;
+        end else begin
+            gray_meta     <= fb_gray;
+            gray_sync     <= gray_meta;
+            fb_count_last <= fb_count[5:0];
+        end
+    end
+
+    function automatic logic [8:0] gray_to_binary(input logic [8:0] gray);
+        logic [8:0] binary;
+        binary[8] = gray[8];
+        for (int i = 7; i >= 0; i--) binary[i] = binary[i + 1] ^ gray[i];
+        return binary;
+    endfunction
+
+    assign fb_count = gray_to_binary(gray_sync);
+
     // hold the register file
     logic        ctrl_enable;
     logic        ctrl_rate;
     logic        ctrl_auto_relock;
     logic        ctrl_manual;
+    logic        ctrl_start_gear;
     logic [11:0] gain;
     logic [1:0]  kick_select;
     logic        bypass;
@@ -65,6 +153,10 @@ module pll_ctrl (
     logic [2:0]  ovr_bank;
     logic [7:0]  ovr_int_hi;
     logic [13:0] ovr_int_lo;
+    logic [3:0]  gear_prop [3];
+    logic [3:0]  gear_shift;
+    logic [6:0]  step_expected;
+    logic [7:0]  filter_cycles;
 
     logic write_ctrl;
     logic restart;
@@ -72,9 +164,10 @@ module pll_ctrl (
 
     assign write_ctrl = we && (addr == ADDR_CTRL);
 
-    // Restart only when enable or rate changes, so that a write of the other
-    // CTRL fields leaves a running loop alone.
-    assign restart  = write_ctrl && ((wdata[0] != ctrl_enable) || (wdata[1] != ctrl_rate));
+    // Restart only when enable, rate or manual mode changes, so that a write of
+    // the other CTRL fields leaves a running loop alone.
+    assign restart  = write_ctrl && ((wdata[0] != ctrl_enable) || (wdata[1] != ctrl_rate)
+                                     || (wdata[3] != ctrl_manual));
     assign int_load = we && (addr == ADDR_OVR) && wdata[15];
 
     always_ff @(posedge clk_logic or negedge rst_int_n) begin
@@ -83,15 +176,22 @@ module pll_ctrl (
             ctrl_rate        <= 1'b0;
             ctrl_auto_relock <= 1'b1;
             ctrl_manual      <= 1'b0;
-            gain             <= 12'd2;   // zero near 0.077 MHz at 1.1 MHz a code, a quarter of the 0.36 MHz pole at most
+            ctrl_start_gear  <= 1'b0;
+            gain             <= 12'd2;   // zero near 0.07 MHz at 1.1 MHz a code and a 0.08 ps kick
             kick_select      <= 2'd1;
             bypass           <= 1'b0;
-            lock_sum_limit   <= 8'd16;
+            lock_sum_limit   <= 8'd150;
             lol_run_limit    <= 8'd128;
             ovr_band         <= 1'b0;
             ovr_bank         <= BANK_START;
             ovr_int_hi       <= 8'd128;
             ovr_int_lo       <= 14'd0;
+            gear_prop[0]     <= 4'd9;
+            gear_prop[1]     <= 4'd5;
+            gear_prop[2]     <= 4'd0;
+            gear_shift       <= 4'd9;
+            step_expected    <= 7'd51;
+            filter_cycles    <= 8'd41;
         end else if (we) begin
             case (addr)
                 ADDR_CTRL: begin
@@ -99,6 +199,7 @@ module pll_ctrl (
                     ctrl_rate        <= wdata[1];
                     ctrl_auto_relock <= wdata[2];
                     ctrl_manual      <= wdata[3];
+                    ctrl_start_gear  <= wdata[4];
                 end
                 ADDR_GAIN: begin
                     gain        <= wdata[11:0];
@@ -115,70 +216,636 @@ module pll_ctrl (
                 end
                 ADDR_OVR_INT_HI: ovr_int_hi <= wdata[7:0];
                 ADDR_OVR_INT_LO: ovr_int_lo <= wdata[13:0];
+                ADDR_GEAR: begin
+                    gear_prop[0] <= wdata[3:0];
+                    gear_prop[1] <= wdata[7:4];
+                    gear_prop[2] <= wdata[11:8];
+                    gear_shift   <= wdata[15:12];
+                end
+                ADDR_CAL: begin
+                    step_expected <= wdata[6:0];
+                    filter_cycles <= wdata[15:8];
+                end
                 default: ;
             endcase
         end
     end
 
-    // step the sequencer
-    state_t state;
+    // decode the decision pair
+    logic [1:0] ones;
+    logic       pair_up;
+    logic       pair_down;
+    logic       dec_last;
+    logic       decision_changed;
+
+    assign ones      = {1'b0, dec_pair[0]} + {1'b0, dec_pair[1]};
+    assign pair_up   = (ones == 2'd0);
+    assign pair_down = (ones == 2'd2);
+    assign decision_changed = (dec_pair[1] != dec_pair[0]) || (dec_pair[1] != dec_last);
 
     always_ff @(posedge clk_logic or negedge rst_int_n) begin
-        if (!rst_int_n)                state <= ST_TRACK;
-        else if (restart && wdata[0])  state <= ST_TRACK;
-        else if (restart && !wdata[0]) state <= ST_IDLE;
+        if (!rst_int_n) dec_last <= 1'b1;
+        else            dec_last <= dec_pair[0];
     end
 
-    // select band and bank
+    // count equal decisions in a row
+    logic [10:0] run;
+
     always_ff @(posedge clk_logic or negedge rst_int_n) begin
-        if (!rst_int_n) begin
-            band <= 1'b0;
-            bank <= BANK_START;
-        end else if (restart) begin
-            band <= wdata[3] ? ovr_band : wdata[1];
-            bank <= wdata[3] ? ovr_bank : BANK_START;
-        end else if (ctrl_manual) begin
-            band <= ovr_band;
-            bank <= ovr_bank;
-        end
+        if (!rst_int_n)                     run <= 11'd0;
+        else if (dec_pair[1] != dec_pair[0]) run <= 11'd1;
+        else if (dec_pair[1] != dec_last)    run <= 11'd2;
+        else if (run < 11'h7fe)             run <= run + 11'd2;
+    end
+
+    // sequencer state
+    logic [5:0]  calm;
+    logic        wild;
+    logic        mean_ready;
+    logic [21:0] mean;
+    logic        gear_done;
+    state_t      state;
+    logic [2:0]  bank_code;
+    cal_t        cal_phase;
+    logic [1:0]  gear;
+    logic        landing;
+    logic [8:0]  timer;
+    logic [8:0]  alive_time;
+    logic        counting;
+    logic [8:0]  count_start;
+    logic [8:0]  window_count;
+    logic [8:0]  miss;
+    logic [1:0]  search_bit;
+    logic        search_last;
+    logic [2:0]  search_code;
+    logic [2:0]  best_code;
+    logic [8:0]  best_miss;
+    logic        wide_kick;
+    logic [2:0]  home_code;
+    logic        kept_up;
+    logic [21:0] home_integral;
+    logic [21:0] up_integral;
+    logic [21:0] down_integral;
+    logic [15:0] step_up;
+    logic [15:0] step_down;
+    logic [21:0] acc;
+    logic [21:0] acc_next;
+    logic [21:0] integral_gain;
+    logic [15:0] expected_step;
+
+    assign window_count  = fb_count - count_start;
+    assign miss          = (window_count >= TARGET_COUNT) ? window_count - TARGET_COUNT
+                                                          : TARGET_COUNT - window_count;
+    assign expected_step = {1'b0, step_expected, 8'd0};
+
+    // pick the integral gain of the running step
+    always_comb begin
+        case (state)
+            ST_GEAR, ST_CAL: integral_gain = 22'd1 << (gear_shift - ((gear == 2'd0) ? 4'd0 : (gear == 2'd1) ? 4'(SECOND_GAIN_DROP) : 4'(THIRD_GAIN_DROP)));
+            ST_TRACK:        integral_gain = {10'd0, gain};
+            default:         integral_gain = 22'd0;
+        endcase
     end
 
     // integrate the decisions (8 integer, 14 fractional bits)
-    logic [21:0] acc;
     logic [22:0] acc_up;
     logic [22:0] acc_down;
-    logic [1:0]  ones;
 
-    assign ones     = {1'b0, dec_pair[0]} + {1'b0, dec_pair[1]};
-    assign acc_up   = {1'b0, acc} + {10'd0, gain, 1'b0};
-    assign acc_down = {1'b0, acc} - {10'd0, gain, 1'b0};
+    assign acc_up   = {1'b0, acc} + {1'b0, integral_gain} + {1'b0, integral_gain};
+    assign acc_down = {1'b0, acc} - {1'b0, integral_gain} - {1'b0, integral_gain};
+
+    always_comb begin
+        acc_next = acc;
+        if (pair_up)   acc_next = acc_up[22] ? {22{1'b1}} : acc_up[21:0];
+        if (pair_down) acc_next = acc_down[22] ? 22'd0 : acc_down[21:0];
+    end
+
+    // add a signed step difference in 2^-8 codes, saturating at both rails
+    function automatic logic [21:0] add_step(input logic [21:0] base, input logic [15:0] difference);
+        logic [23:0] sum;
+        sum = {2'b00, base} + {{2{difference[15]}}, difference, 6'd0};
+        if (sum[23])      return 22'd0;
+        else if (sum[22]) return {22{1'b1}};
+        else              return sum[21:0];
+    endfunction
+
+    function automatic logic [15:0] difference_of(input logic [15:0] to, input logic [15:0] from);
+        return to - from;
+    endfunction
+
+    function automatic logic [21:0] distance(input logic [21:0] value);
+        return (value >= MID_SCALE) ? value - MID_SCALE : MID_SCALE - value;
+    endfunction
+
+    // choose among the home code and its neighbours
+    logic [21:0] up_value;
+    logic [21:0] down_value;
+    logic        up_valid;
+    logic        down_valid;
+    logic        keep_up;
+    logic        keep_down;
+    logic        up_bad;
+    logic        down_bad;
+    logic        up_usable_bad;
+    logic        down_usable_bad;
+    logic        cal_done;
+    logic [21:0] measured;
+    logic [21:0] estimate;
+
+    // A resettle that never holds its phase times out, and its code keeps
+    // the expected step instead of a measured one and is never kept.
+    assign cal_done        = gear_done || (timer == CAL_TIMEOUT);
+    assign estimate        = (cal_phase == CAL_UP)   ? add_step(home_integral, expected_step)
+                           : (cal_phase == CAL_DOWN) ? add_step(home_integral, -expected_step)
+                           : kept_up                 ? add_step(up_integral, expected_step)
+                           :                           add_step(down_integral, -expected_step);
+    assign measured        = gear_done ? mean : estimate;
+    assign up_usable_bad   = (cal_phase == CAL_UP) ? !gear_done : up_bad;
+    assign down_usable_bad = (cal_phase == CAL_DOWN) ? !gear_done : down_bad;
+
+    assign up_value   = (cal_phase == CAL_UP) ? measured : up_integral;
+    assign down_value = (cal_phase == CAL_DOWN) ? measured : down_integral;
+    assign up_valid   = (home_code != 3'd7);
+    assign down_valid = (home_code != 3'd0);
+    assign keep_up    = up_valid && !up_usable_bad && (distance(up_value) < distance(home_integral))
+                        && (!down_valid || distance(up_value) <= distance(down_value));
+    assign keep_down  = down_valid && !down_usable_bad && !keep_up
+                        && (distance(down_value) < distance(home_integral));
+
+    // request a drift step from the integer code
+    logic step_request_up;
+    logic step_request_down;
+
+    assign step_request_up   = !ctrl_manual && (acc[21:14] < DRIFT_LOW) && (bank_code != 3'd7);
+    assign step_request_down = !ctrl_manual && (acc[21:14] > DRIFT_HIGH) && (bank_code != 3'd0);
+
+    // hand over at the end of a gear
+
+    always_comb begin
+        case (gear)
+            2'd0, 2'd1: gear_done = decision_changed && mean_ready;
+            default:    gear_done = decision_changed && (timer >= GEAR_DWELL);
+        endcase
+    end
+
+    // average the DAC input over a window of the bypassed gears
+    logic        mean_running;
+    logic [5:0]  mean_count;
+    logic [27:0] mean_sum;
+    logic [21:0] dac_target;
+
+    assign mean = mean_sum[27:6];
 
     always_ff @(posedge clk_logic or negedge rst_int_n) begin
         if (!rst_int_n) begin
-            acc <= {8'd128, 14'd0};
-        end else if (restart || int_load) begin
+            mean_running <= 1'b0;
+            mean_ready   <= 1'b0;
+            mean_count   <= 6'd0;
+            mean_sum     <= 28'd0;
+        end else if (!(state == ST_GEAR || state == ST_CAL) || gear == 2'd2 || timer == 9'd0
+                     || gear_done || (mean_running && wild)) begin
+            mean_running <= 1'b0;
+            mean_ready   <= 1'b0;
+        end else if (!mean_running && !mean_ready && timer >= MEAN_START && calm >= CALM_START
+                     && decision_changed) begin
+            mean_running <= 1'b1;
+            mean_count   <= 6'd0;
+            mean_sum     <= {6'd0, dac_target};
+        end else if (mean_running) begin
+            mean_count <= mean_count + 6'd1;
+            mean_sum   <= mean_sum + {6'd0, dac_target};
+            if (mean_count == 6'd62) begin
+                mean_running <= 1'b0;
+                mean_ready   <= 1'b1;
+            end
+        end
+    end
+
+    // steer the integral on each cycle slip while acquiring
+    logic        acquiring;
+    logic [5:0]  fb_step;
+    logic [3:0]  gear_slip;
+    logic [3:0]  gear_slip_next;
+    logic        steer_up;
+    logic        steer_down;
+    logic [5:0]  crawl;
+    logic        crawl_up;
+    logic        crawl_down;
+    logic [21:0] steer;
+    logic [22:0] acc_raised;
+    logic [22:0] acc_lowered;
+    logic [21:0] acc_steered;
+
+    assign acquiring      = (state == ST_GEAR) || (state == ST_CAL);
+    assign fb_step        = fb_count[5:0] - fb_count_last;
+    assign gear_slip_next = gear_slip + fb_step[3:0] - 4'd2;
+    assign steer          = (gear == 2'd0) ? STEER_FIRST : (gear == 2'd1) ? STEER_SECOND : 22'd0;
+    assign crawl_up       = acquiring && (crawl == CRAWL_CYCLES) && pair_up;
+    assign crawl_down     = acquiring && (crawl == CRAWL_CYCLES) && pair_down;
+    assign steer_down     = (acquiring && !gear_slip_next[3] && (gear_slip_next != 4'd0)) || crawl_down;
+    assign steer_up       = (acquiring && gear_slip_next[3]) || crawl_up;
+    assign acc_raised     = {1'b0, acc_next} + {1'b0, steer};
+    assign acc_lowered    = {1'b0, acc_next} - {1'b0, steer};
+    assign acc_steered    = steer_up   ? (acc_raised[22] ? {22{1'b1}} : acc_raised[21:0])
+                          : steer_down ? (acc_lowered[22] ? 22'd0 : acc_lowered[21:0])
+                          : acc_next;
+
+    always_ff @(posedge clk_logic or negedge rst_int_n) begin
+        if (!rst_int_n)                                gear_slip <= 4'd0;
+        else if (!acquiring || steer_up || steer_down) gear_slip <= 4'd0;
+        else                                           gear_slip <= gear_slip_next;
+    end
+
+    // A long run of equal decisions without a slip means that the proportional
+    // term barely holds the frequency error, so that error gets a steer too.
+    always_ff @(posedge clk_logic or negedge rst_int_n) begin
+        if (!rst_int_n)                                       crawl <= 6'd0;
+        else if (!acquiring || decision_changed || steer_up || steer_down) crawl <= 6'd0;
+        else                                                  crawl <= crawl + 6'd1;
+    end
+
+    // count cycles since the last slip or long run of equal decisions
+
+    assign wild = !acquiring || steer_up || steer_down || (run > CALM_RUN);
+
+    always_ff @(posedge clk_logic or negedge rst_int_n) begin
+        if (!rst_int_n)         calm <= 6'd0;
+        else if (wild)          calm <= 6'd0;
+        else if (calm != 6'h3f) calm <= calm + 6'd1;
+    end
+
+    // step the sequencer
+    logic manual_start;
+    logic lock_lost;
+    logic relock;
+    logic snap;
+
+    assign manual_start = restart ? (wdata[0] && wdata[3]) : ctrl_manual;
+    assign relock       = lock_lost && ctrl_auto_relock;
+
+    always_ff @(posedge clk_logic or negedge rst_int_n) begin
+        if (!rst_int_n) begin
+            state         <= ST_SETTLE;
+            cal_phase     <= CAL_UP;
+            gear          <= 2'd0;
+            landing       <= 1'b0;
+            snap          <= 1'b0;
+            timer         <= 9'd0;
+            alive_time    <= 9'd0;
+            counting      <= 1'b0;
+            count_start   <= 9'd0;
+            search_bit    <= 2'd2;
+            search_last   <= 1'b0;
+            search_code   <= 3'd0;
+            best_code     <= BANK_START;
+            best_miss     <= 9'h1ff;
+            wide_kick     <= 1'b0;
+            band          <= 1'b0;
+            bank_code     <= BANK_START;
+            acc           <= MID_SCALE;
+            cal_fail      <= 1'b0;
+            home_code     <= BANK_START;
+            kept_up       <= 1'b0;
+            up_bad        <= 1'b0;
+            down_bad      <= 1'b0;
+            home_integral <= MID_SCALE;
+            up_integral   <= MID_SCALE;
+            down_integral <= MID_SCALE;
+            step_up       <= 16'd0;
+            step_down     <= 16'd0;
+        end else if (restart || relock) begin
+            timer     <= 9'd0;
+            counting  <= 1'b0;
+            wide_kick <= 1'b0;
+            snap      <= 1'b0;
+            cal_fail  <= 1'b0;
+            step_up   <= 16'd0;
+            step_down <= 16'd0;
+            if (manual_start) begin
+                if (restart ? wdata[4] : ctrl_start_gear) state <= ST_GEAR;
+                else                                      state <= ST_TRACK;
+                gear    <= 2'd2;
+                landing <= 1'b1;
+                band    <= ovr_band;
+                bank_code <= ovr_bank;
+                acc     <= {ovr_int_hi, ovr_int_lo};
+            end else begin
+                if (restart ? wdata[0] : ctrl_enable) state <= ST_SETTLE;
+                else                                  state <= ST_IDLE;
+                landing <= 1'b0;
+                band    <= restart ? wdata[1] : ctrl_rate;
+                bank_code <= BANK_START;
+                acc     <= {ovr_int_hi, ovr_int_lo};
+            end
+        end else if (int_load) begin
             acc <= {ovr_int_hi, ovr_int_lo};
-        end else if (state == ST_TRACK) begin
-            // Two zeros raise the frequency, two ones lower it.
-            case (ones)
-                2'd0:    acc <= acc_up[22] ? {22{1'b1}} : acc_up[21:0];
-                2'd2:    acc <= acc_down[22] ? 22'd0 : acc_down[21:0];
+        end else begin
+            timer <= timer + 9'd1;
+            if (ctrl_manual) begin
+                band <= ovr_band;
+                bank_code <= ovr_bank;
+            end
+
+            case (state)
+                ST_SETTLE: begin
+                    band <= ctrl_rate;
+                    bank_code <= BANK_START;
+                    acc  <= MID_SCALE;
+                    if (timer == BIAS_CYCLES) begin
+                        state       <= ST_ALIVE;
+                        timer       <= 9'd0;
+                        alive_time  <= 9'd0;
+                        count_start <= fb_count;
+                    end
+                end
+
+                // Count fb until a window reaches 90% of the expected count.
+                ST_ALIVE: begin
+                    alive_time <= alive_time + 9'd1;
+                    if (timer == SHORT_WINDOW) begin
+                        timer       <= 9'd0;
+                        count_start <= fb_count;
+                        if (window_count >= ALIVE_COUNT) begin
+                            state <= ST_BAND;
+                            band  <= 1'b0;
+                        end else if (alive_time >= ALIVE_TIMEOUT) begin
+                            state    <= ST_FAIL;
+                            cal_fail <= 1'b1;
+                        end
+                    end
+                end
+
+                // Close the winding switch when the open band counts slow.
+                ST_BAND: begin
+                    if (!counting && timer == SETTLE_CYCLES) begin
+                        counting    <= 1'b1;
+                        timer       <= 9'd0;
+                        count_start <= fb_count;
+                    end else if (counting && timer == SHORT_WINDOW) begin
+                        band        <= (window_count < BAND_COUNT);
+                        state       <= ST_BANK;
+                        counting    <= 1'b0;
+                        timer       <= 9'd0;
+                        search_bit  <= 2'd2;
+                        search_last <= 1'b0;
+                        search_code <= 3'd0;
+                        bank_code   <= 3'd4;
+                        best_miss   <= 9'h1ff;
+                    end
+                end
+
+                // Search the bank from its top bit. A set bank bit lowers the
+                // frequency, so a bit stays set while the count is still high.
+                ST_BANK: begin
+                    if (!counting && timer == SETTLE_CYCLES) begin
+                        counting    <= 1'b1;
+                        timer       <= 9'd0;
+                        count_start <= fb_count;
+                    end else if (counting && timer == LONG_WINDOW) begin
+                        counting <= 1'b0;
+                        timer    <= 9'd0;
+                        if (miss < best_miss) begin
+                            best_miss <= miss;
+                            best_code <= bank_code;
+                        end
+
+                        if (search_last) begin
+                            // keep the nearer code of the bracketing pair
+                            acc     <= MID_SCALE;
+                            gear    <= 2'd0;
+                            landing <= 1'b0;
+                            state   <= ST_GEAR;
+                            if (miss >= best_miss) bank_code <= best_code;
+                            if (((miss < best_miss) ? miss : best_miss) > CAL_MISS_LIMIT) begin
+                                state    <= ST_FAIL;
+                                cal_fail <= 1'b1;
+                            end
+                        end else if (search_bit == 2'd0) begin
+                            // measure the other code of the bracketing pair
+                            search_last <= 1'b1;
+                            if (window_count < TARGET_COUNT) bank_code <= search_code;
+                            else if (bank_code != 3'd7)           bank_code <= bank_code + 3'd1;
+                        end else begin
+                            if (window_count >= TARGET_COUNT) search_code <= bank_code;
+                            search_bit <= search_bit - 2'd1;
+                            bank_code <= ((window_count >= TARGET_COUNT) ? bank_code : search_code)
+                                    | (3'd1 << (search_bit - 2'd1));
+                        end
+                    end
+                end
+
+                // Acquisition gears. The bypassed gears end by loading their mean
+                // DAC input, which is the right code once the phase is held.
+                ST_GEAR: begin
+                    acc <= acc_steered;
+                    if (gear_done) begin
+                        timer <= 9'd0;
+                        if (gear == 2'd0) begin
+                            gear <= 2'd1;
+                            acc  <= mean;
+                        end else if (gear == 2'd2) begin
+                            state     <= ST_TRACK;
+                            wide_kick <= 1'b1;
+                        end else if (landing) begin
+                            gear <= 2'd2;
+                            snap <= 1'b1;
+                            acc  <= mean;
+                        end else begin
+                            // record the home code and try the code above it
+                            state         <= ST_CAL;
+                            home_code     <= bank_code;
+                            home_integral <= mean;
+                            up_bad        <= 1'b0;
+                            down_bad      <= 1'b0;
+                            up_integral   <= mean;
+                            down_integral <= mean;
+                            if (bank_code != 3'd7) begin
+                                cal_phase <= CAL_UP;
+                                bank_code <= bank_code + 3'd1;
+                                acc       <= add_step(mean, expected_step);
+                            end else begin
+                                cal_phase <= CAL_DOWN;
+                                bank_code <= bank_code - 3'd1;
+                                acc       <= add_step(mean, -expected_step);
+                            end
+                        end
+                    end
+                end
+
+                // Resettle after each calibration step and record the mean.
+                ST_CAL: begin
+                    acc <= acc_steered;
+                    if (cal_done) begin
+                        timer <= 9'd0;
+                        if (cal_phase == CAL_UP) begin
+                            up_integral <= measured;
+                            up_bad      <= !gear_done;
+                            step_up     <= difference_of(measured[21:6], home_integral[21:6]);
+                        end
+                        if (cal_phase == CAL_DOWN) begin
+                            down_integral <= measured;
+                            down_bad      <= !gear_done;
+                            step_down     <= difference_of(measured[21:6], home_integral[21:6]);
+                        end
+
+                        if (cal_phase == CAL_UP && down_valid) begin
+                            cal_phase <= CAL_DOWN;
+                            bank_code <= home_code - 3'd1;
+                            acc       <= add_step(home_integral, -expected_step);
+                        end else if (cal_phase == CAL_FAR) begin
+                            // land on the kept neighbour with its own two differences
+                            state   <= ST_GEAR;
+                            gear    <= 2'd2;
+                            landing <= 1'b1;
+                            snap    <= 1'b1;
+                            if (kept_up) begin
+                                bank_code <= home_code + 3'd1;
+                                acc       <= up_integral;
+                                step_up   <= difference_of(measured[21:6], up_integral[21:6]);
+                                step_down <= difference_of(home_integral[21:6], up_integral[21:6]);
+                            end else begin
+                                bank_code <= home_code - 3'd1;
+                                acc       <= down_integral;
+                                step_up   <= difference_of(home_integral[21:6], down_integral[21:6]);
+                                step_down <= difference_of(measured[21:6], down_integral[21:6]);
+                            end
+                        end else if (keep_up && home_code != 3'd6) begin
+                            cal_phase <= CAL_FAR;
+                            kept_up   <= 1'b1;
+                            bank_code <= home_code + 3'd2;
+                            acc       <= add_step(up_value, expected_step);
+                        end else if (keep_down && home_code != 3'd1) begin
+                            cal_phase <= CAL_FAR;
+                            kept_up   <= 1'b0;
+                            bank_code <= home_code - 3'd2;
+                            acc       <= add_step(down_value, -expected_step);
+                        end else begin
+                            // Land without a far measurement. At the end of the
+                            // bank the missing difference keeps its expected value.
+                            state   <= ST_GEAR;
+                            gear    <= 2'd2;
+                            landing <= 1'b1;
+                            snap    <= 1'b1;
+                            if (keep_up) begin
+                                bank_code <= home_code + 3'd1;
+                                acc       <= up_value;
+                                step_up   <= expected_step;
+                                step_down <= difference_of(home_integral[21:6], up_value[21:6]);
+                            end else if (keep_down) begin
+                                bank_code <= home_code - 3'd1;
+                                acc       <= down_value;
+                                step_up   <= difference_of(home_integral[21:6], down_value[21:6]);
+                                step_down <= -expected_step;
+                            end else begin
+                                bank_code <= home_code;
+                                acc  <= home_integral;
+                                if (!up_valid)   step_up   <= expected_step;
+                                if (!down_valid) step_down <= -expected_step;
+                            end
+                        end
+                    end
+                end
+
+                // Track, and step the bank when the integral nears a rail.
+                ST_TRACK: begin
+                    acc <= acc_next;
+                    if (wide_kick && timer == WIDE_KICK_CYCLES) wide_kick <= 1'b0;
+                    if (step_request_up || step_request_down) begin
+                        state     <= ST_GEAR;
+                        gear      <= 2'd1;
+                        landing   <= 1'b1;
+                        snap      <= 1'b0;
+                        timer     <= 9'd0;
+                        wide_kick <= 1'b0;
+                    end
+                    if (step_request_up) begin
+                        bank_code <= bank_code + 3'd1;
+                        acc       <= add_step(acc, step_up);
+                        step_down <= -step_up;
+                    end else if (step_request_down) begin
+                        bank_code <= bank_code - 3'd1;
+                        acc     <= add_step(acc, step_down);
+                        step_up <= -step_down;
+                    end
+                end
+
                 default: ;
             endcase
         end
     end
 
-    // truncate to the DAC by first-order error feedback
+    // The bank leaves a cycle late, together with the DAC code that the same
+    // edge computes from the new integral, so that a compensated step never
+    // shows the new bank with the old code.
+    always_ff @(posedge clk_logic or negedge rst_int_n) begin
+        if (!rst_int_n) bank <= BANK_START;
+        else            bank <= bank_code;
+    end
+
+    // drive the loop settings of each step
+    logic       gear_bypass;
+    logic [3:0] prop_code;
+    logic       snapping;
+
+    // The DAC filter stays bypassed for three cycles after the second gear, so
+    // that its capacitor starts from the rounded integral and not from a code
+    // with the proportional term. The capacitor then relaxes from the rounded
+    // code to the integral and costs phase, so the first of those cycles adds
+    // the rounding error times the filter time constant to lead that phase.
+    assign snapping    = (state == ST_GEAR) && (gear == 2'd2) && snap && (timer <= 9'd2);
+    assign gear_bypass = (gear != 2'd2) || snapping;
+    assign prop_code   = gear_prop[gear];
+    assign mode        = ctrl_rate;
+
+    always_comb begin
+        case (state)
+            ST_GEAR, ST_CAL: begin
+                dac_bypass = gear_bypass;
+                kick       = gear_bypass ? 2'd0 : 2'd2;
+            end
+            ST_TRACK: begin
+                dac_bypass = bypass;
+                kick       = wide_kick ? 2'd2 : kick_select;
+            end
+            ST_IDLE, ST_FAIL: begin
+                dac_bypass = bypass;
+                kick       = 2'd0;
+            end
+            default: begin
+                dac_bypass = 1'b1;
+                kick       = 2'd0;
+            end
+        endcase
+    end
+
+    // add the digital proportional term and truncate to the DAC
+    logic        prop_active;
+    logic [23:0] prop_sum;
     logic [13:0] ds_error;
     logic [22:0] ds_sum;
 
-    assign ds_sum = {1'b0, acc} + {9'd0, ds_error};
+    logic               snap_round;
+    logic signed [14:0] snap_fraction;
+    logic signed [9:0]  snap_codes;
+    logic signed [23:0] snap_lead;
+
+    assign snap_round    = snapping && (timer <= 9'd1);
+    assign snap_fraction = {acc[13], acc[13:0]};
+    assign snap_codes    = 10'((24'(snap_fraction) * $signed({1'b0, filter_cycles}) + 24'sd8192) >>> 14);
+    assign snap_lead     = (snapping && timer == 9'd0) ? {snap_codes, 14'd0} : 24'sd0;
+
+    assign prop_active = (state == ST_GEAR || state == ST_CAL) && !snapping && (pair_up || pair_down);
+    assign prop_sum    = !prop_active ? {2'b00, acc} + snap_lead
+                       : pair_up      ? {2'b00, acc} + {6'd0, prop_code, 14'd0}
+                       :                {2'b00, acc} - {6'd0, prop_code, 14'd0};
+    assign dac_target  = prop_sum[23] ? 22'd0 : prop_sum[22] ? {22{1'b1}} : prop_sum[21:0];
+    assign ds_sum      = {1'b0, dac_target} + {9'd0, snap_round ? 14'h2000 : ds_error};
 
     always_ff @(posedge clk_logic or negedge rst_int_n) begin
         if (!rst_int_n) begin
             ds_error <= 14'd0;
             dac      <= 8'd128;
-        end else if (restart || int_load) begin
+        end else if (restart || int_load || relock) begin
             ds_error <= 14'd0;
         end else begin
             ds_error <= ds_sum[13:0];
@@ -186,40 +853,112 @@ module pll_ctrl (
         end
     end
 
-    // drive the static outputs
-    assign mode       = ctrl_rate;
-    assign kick       = kick_select;
-    assign dac_bypass = bypass;
+    // judge lock over two windows of 128 reference cycles
+    logic        judging;
+    logic [5:0]  window_timer;
+    logic [8:0]  lock_count_start;
+    logic [21:0] lock_acc_start;
+    logic [8:0]  window_sum;
+    logic [8:0]  pair_sum;
+    logic        last_pass;
+    logic [8:0]  last_sum;
+    logic [8:0]  lock_count;
+    logic [21:0] acc_move;
+    logic        window_pass;
+    logic [9:0]  two_sums;
+    logic [9:0]  sum_size;
 
-    // Lock detection, loss of lock and calibration are not yet present, so
-    // their outputs stay low.
-    assign lock     = 1'b0;
-    assign lol      = 1'b0;
-    assign cal_fail = 1'b0;
+    assign judging     = (state == ST_TRACK) && !wide_kick;
+    assign pair_sum    = pair_up ? 9'd2 : pair_down ? -9'd2 : 9'd0;
+    assign lock_count  = fb_count - lock_count_start;
+    assign acc_move    = (acc >= lock_acc_start) ? acc - lock_acc_start : lock_acc_start - acc;
+    assign window_pass = (lock_count == TARGET_COUNT) && (acc_move < {8'd2, 14'd0});
+    assign two_sums    = {window_sum[8], window_sum} + {last_sum[8], last_sum} + {pair_sum[8], pair_sum};
+    assign sum_size    = two_sums[9] ? -two_sums : two_sums;
 
-    // flag an integer code outside the drift window
-    logic out_of_range;
+    // watch for loss of lock
+    logic [5:0]  slip;
+    logic [5:0]  slip_next;
+    logic        rail;
+
+    assign slip_next = slip + fb_step - 6'd2;
+    assign rail      = ((acc[21:14] == 8'd0) && (bank_code == 3'd7 || ctrl_manual))
+                       || ((acc[21:14] == 8'd255) && (bank_code == 3'd0 || ctrl_manual));
+    assign lock_lost = lock && (((slip_next[5] ? -slip_next : slip_next) >= 6'd2)
+                                || (run > {1'b0, lol_run_limit, 2'b00}) || rail);
 
     always_ff @(posedge clk_logic or negedge rst_int_n) begin
-        if (!rst_int_n) out_of_range <= 1'b0;
-        else            out_of_range <= (acc[21:14] < 8'd16) || (acc[21:14] > 8'd239);
+        if (!rst_int_n) begin
+            window_timer     <= 6'd0;
+            lock_count_start <= 9'd0;
+            lock_acc_start   <= MID_SCALE;
+            window_sum       <= 9'd0;
+            last_pass        <= 1'b0;
+            last_sum         <= 9'd0;
+            lock             <= 1'b0;
+            lol              <= 1'b0;
+            slip             <= 6'd0;
+        end else if (restart) begin
+            window_timer <= 6'd0;
+            last_pass    <= 1'b0;
+            lock         <= 1'b0;
+            lol          <= 1'b0;
+        end else begin
+            // accumulate fb against the reference since lock
+            slip <= lock ? slip_next : 6'd0;
+
+            if (lock_lost) begin
+                lock <= 1'b0;
+                lol  <= 1'b1;
+            end
+
+            if (!judging || lock_lost) begin
+                window_timer     <= 6'd0;
+                last_pass        <= 1'b0;
+                window_sum       <= 9'd0;
+                lock_count_start <= fb_count;
+                lock_acc_start   <= acc;
+            end else if (window_timer == 6'd63) begin
+                window_timer     <= 6'd0;
+                window_sum       <= 9'd0;
+                lock_count_start <= fb_count;
+                lock_acc_start   <= acc;
+                last_pass        <= window_pass;
+                last_sum         <= window_sum + pair_sum;
+                if (window_pass && last_pass && sum_size <= {2'b00, lock_sum_limit}) begin
+                    lock <= 1'b1;
+                    lol  <= 1'b0;
+                end
+            end else begin
+                window_timer <= window_timer + 6'd1;
+                window_sum   <= window_sum + pair_sum;
+            end
+        end
     end
 
     // return the addressed register
+    logic out_of_range;
+
+    assign out_of_range = (acc[21:14] < DRIFT_LOW) || (acc[21:14] > DRIFT_HIGH);
+
     always_ff @(posedge clk_logic or negedge rst_int_n) begin
         if (!rst_int_n) begin
             rdata <= 16'd0;
         end else begin
             case (addr)
-                ADDR_CTRL:       rdata <= {12'd0, ctrl_manual, ctrl_auto_relock, ctrl_rate, ctrl_enable};
+                ADDR_CTRL:       rdata <= {11'd0, ctrl_start_gear, ctrl_manual, ctrl_auto_relock,
+                                           ctrl_rate, ctrl_enable};
                 ADDR_GAIN:       rdata <= {1'b0, bypass, kick_select, gain};
                 ADDR_LOCK:       rdata <= {lol_run_limit, lock_sum_limit};
                 ADDR_OVR:        rdata <= {12'd0, ovr_bank, ovr_band};
                 ADDR_OVR_INT_HI: rdata <= {8'd0, ovr_int_hi};
                 ADDR_OVR_INT_LO: rdata <= {2'd0, ovr_int_lo};
-                ADDR_STATUS:     rdata <= {6'd0, state, bank, band, out_of_range, cal_fail, lol, lock};
+                ADDR_GEAR:       rdata <= {gear_shift, gear_prop[2], gear_prop[1], gear_prop[0]};
+                ADDR_CAL:        rdata <= {filter_cycles, 1'b0, step_expected};
+                ADDR_STATUS:     rdata <= {2'd0, gear, state, bank_code, band, out_of_range, cal_fail, lol, lock};
                 ADDR_DAC:        rdata <= acc[21:6];
-                ADDR_STEP:       rdata <= 16'd0;
+                ADDR_STEP_UP:    rdata <= step_up;
+                ADDR_STEP_DOWN:  rdata <= step_down;
                 default:         rdata <= 16'd0;
             endcase
         end

@@ -21,7 +21,7 @@ RTL_IVERILOG_FLAGS := -g2012 -Wall -Wno-timescale
 # check that the RTL lints and synthesises
 rtl-lint: $(RTL_SOURCES)
 	$(VERILATOR) --lint-only -Wall $(RTL_SOURCES)
-	$(YOSYS) -q -m slang -p "read_slang $(RTL_SOURCES); synth -top pll_ctrl; check -assert"
+	$(YOSYS) -q -p "read_slang $(RTL_SOURCES); synth -top pll_ctrl; check -assert"
 
 # build the d_cosim image
 rtl-cosim: $(RTL_COSIM_VVP)

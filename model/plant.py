@@ -1,0 +1,156 @@
+# Phase-domain plant of the loop
+import dataclasses
+import math
+
+import numpy as np
+
+
+@dataclasses.dataclass
+class PlantParameters:
+    """Nominal figures of the blocks around pll_ctrl, in SI units."""
+
+    reference_hz: float = 156.25e6
+    # oscillator at bank 3.5, DAC mid-scale and 27 C, switch open and closed
+    band_center_hz: tuple = (3.125e9, 3.75e9)
+    # frequency step of one bank code, as a fraction of f (a set bank bit lowers f)
+    bank_step: float = 0.015
+    # integral tuning range over the whole DAC, in bank steps
+    integral_range_steps: float = 5.0
+    dac_low_v: float = 0.3
+    dac_high_v: float = 1.5
+    dac_codes: int = 256
+    dac_pole_hz: float = 0.3e6
+    k_prop_hz_per_v: float = 18e6
+    v_prop_rest: float = 0.9
+    # phase moved by one decision at kick setting 1 (setting 2 doubles it)
+    kick_s: float = 0.1e-12
+    # fractional frequency change per kelvin
+    temperature_coeff: float = -60e-6
+    # fixed frequency offset added to the tuning law
+    offset_hz: float = 0.0
+    # rms noise at the detector input, Gaussian at each reference edge
+    detector_noise_s: float = 0.0
+    # rms random walk of the fb edge in each reference cycle
+    oscillator_walk_s: float = 0.0
+    # the oscillator runs from this time on (math.inf: never)
+    start_delay_s: float = 0.0
+    # where clk_logic samples the fb count, in reference periods after the
+    # detector's edge (an fb edge in lock then never straddles a count)
+    count_offset: float = 0.5
+
+    @property
+    def reference_period_s(self):
+        return 1.0 / self.reference_hz
+
+    @property
+    def dac_lsb_v(self):
+        return (self.dac_high_v - self.dac_low_v) / (self.dac_codes - 1)
+
+    def dac_volts(self, code):
+        return self.dac_low_v + code * self.dac_lsb_v
+
+
+def lc_tuning(params):
+    """Plain LC law: f = f_center / sqrt(C / C_center), each term a relative capacitance."""
+    mid_v = 0.5 * (params.dac_low_v + params.dac_high_v)
+    span_v = params.dac_high_v - params.dac_low_v
+
+    def tuning(band, bank, v_int, v_prop, temperature):
+        center = params.band_center_hz[band]
+        capacitance = (1.0 + 2.0 * params.bank_step * (bank - 3.5)
+                       - 2.0 * params.bank_step * params.integral_range_steps * (v_int - mid_v) / span_v
+                       - 2.0 * params.k_prop_hz_per_v / center * (v_prop - params.v_prop_rest))
+        return center / math.sqrt(capacitance) * (1.0 + params.temperature_coeff * (temperature - 27.0)) \
+            + params.offset_hz
+
+    return tuning
+
+
+class Plant:
+    """Oscillator, dividers, DAC filter and detector, stepped once a logic cycle."""
+
+    NOISE_BLOCK = 4096
+
+    def __init__(self, params=None, tuning=None, seed=1, temperature=27.0, phase_s=0.0, integral_v=None):
+        self.params = params or PlantParameters()
+        self.tuning = tuning or lc_tuning(self.params)
+        self.random = np.random.default_rng(seed)
+        self.temperature = temperature
+        self.period = self.params.reference_period_s
+        # fb phase against the reference, in reference cycles (fb early is positive)
+        self.phase = -phase_s / self.period
+        self.v_int = self.params.dac_volts(128) if integral_v is None else integral_v
+        self.time_s = 0.0
+        self.frequency_hz = 0.0
+        self.slips = 0
+        self.errors_s = (0.0, 0.0)
+        self.last_decision = 0
+        self.pole = 1.0 - math.exp(-2.0 * math.pi * self.params.dac_pole_hz * self.period)
+        self._noise = []
+
+    @property
+    def phase_s(self):
+        """Phase error at the last reference edge, fb late positive."""
+        return -self.phase * self.period
+
+    @phase_s.setter
+    def phase_s(self, value):
+        self.phase = -value / self.period
+
+    def _gaussian(self):
+        if not self._noise:
+            self._noise = self.random.standard_normal(self.NOISE_BLOCK).tolist()
+        return self._noise.pop()
+
+    def step(self, band, bank, mode, dac, dac_bypass, kick):
+        """Two reference cycles with the logic's outputs; returns (dec_pair, fb_edges)."""
+        params = self.params
+        ratio = 24 if mode else 20
+        v_dac = params.dac_volts(dac)
+        decisions = 0
+        edges = 0
+        errors = []
+        for _ in range(2):
+            # DAC filter
+            if dac_bypass:
+                self.v_int = v_dac
+            else:
+                self.v_int += self.pole * (v_dac - self.v_int)
+
+            # proportional kick from the previous decision
+            running = self.time_s >= params.start_delay_s
+            frequency = self.tuning(band, bank, self.v_int, params.v_prop_rest, self.temperature) if running else 0.0
+            if kick and running:
+                kick_v = kick * params.kick_s * frequency / (params.k_prop_hz_per_v * self.period)
+                v_prop = params.v_prop_rest + (-kick_v if self.last_decision else kick_v)
+                frequency = self.tuning(band, bank, self.v_int, v_prop, self.temperature)
+            self.frequency_hz = frequency
+
+            # divider and oscillator noise
+            advance = frequency * self.period / ratio
+            if running and params.oscillator_walk_s:
+                advance += params.oscillator_walk_s / self.period * self._gaussian()
+            before = self.phase
+            self.phase += advance - 1.0
+            offset = params.count_offset
+            edges += 1 + math.floor(self.phase + offset) - math.floor(before + offset) if running else 0
+            self.time_s += self.period
+
+            # detector at the reference edge
+            sampled = self.phase
+            if params.detector_noise_s:
+                sampled += params.detector_noise_s / self.period * self._gaussian()
+            wrapped = sampled - math.floor(sampled + 0.5)
+            decision = 1 if (running and wrapped >= 0.0) else 0
+            self.last_decision = decision
+            decisions = (decisions << 1) | decision
+            errors.append(self.phase_s)
+
+        self.slips = int(math.floor(self.phase + 0.5))
+        self.errors_s = tuple(errors)
+        return decisions, edges
+
+    def step_word(self, word):
+        """Step with the outputs packed in a harness word (model.rtl)."""
+        return self.step((word >> 34) & 1, (word >> 31) & 7, (word >> 30) & 1, (word >> 22) & 0xFF,
+                         (word >> 21) & 1, (word >> 19) & 3)
