@@ -86,6 +86,11 @@ class Plant:
         self.errors_s = (0.0, 0.0)
         self.last_decision = 0
         self.pole = 1.0 - math.exp(-2.0 * math.pi * self.params.dac_pole_hz * self.period)
+        self.dac_lsb_v = self.params.dac_lsb_v
+        # volts on v_prop that move the phase by kick_s in one reference period, per Hz of channel
+        self.kick_volts = self.params.kick_s / (self.params.k_prop_hz_per_v * self.period)
+        self.walk = self.params.oscillator_walk_s / self.period
+        self.detector_noise = self.params.detector_noise_s / self.period
         self._noise = []
 
     @property
@@ -105,50 +110,74 @@ class Plant:
     def step(self, band, bank, mode, dac, dac_bypass, kick):
         """Two reference cycles with the logic's outputs; returns (dec_pair, fb_edges)."""
         params = self.params
+        period = self.period
         ratio = 24 if mode else 20
-        v_dac = params.dac_volts(dac)
+        v_dac = params.dac_low_v + dac * self.dac_lsb_v
+        kick_v = kick * self.kick_volts * ratio * params.reference_hz
+        offset = params.count_offset
         decisions = 0
         edges = 0
-        errors = []
-        for _ in range(2):
+        phase = self.phase
+        first_error = 0.0
+        for half in range(2):
             # DAC filter
             if dac_bypass:
                 self.v_int = v_dac
             else:
                 self.v_int += self.pole * (v_dac - self.v_int)
 
-            # proportional kick from the previous decision
+            # oscillator with the proportional kick of the previous decision
             running = self.time_s >= params.start_delay_s
-            frequency = self.tuning(band, bank, self.v_int, params.v_prop_rest, self.temperature) if running else 0.0
-            if kick and running:
-                kick_v = kick * params.kick_s * frequency / (params.k_prop_hz_per_v * self.period)
-                v_prop = params.v_prop_rest + (-kick_v if self.last_decision else kick_v)
-                frequency = self.tuning(band, bank, self.v_int, v_prop, self.temperature)
+            self.time_s += period
+            if not running:
+                phase -= 1.0
+                decisions <<= 1
+                if half == 0:
+                    first_error = -phase * period
+                continue
+            v_prop = params.v_prop_rest
+            if kick:
+                v_prop += -kick_v if self.last_decision else kick_v
+            frequency = self.tuning(band, bank, self.v_int, v_prop, self.temperature)
             self.frequency_hz = frequency
 
-            # divider and oscillator noise
-            advance = frequency * self.period / ratio
-            if running and params.oscillator_walk_s:
-                advance += params.oscillator_walk_s / self.period * self._gaussian()
-            before = self.phase
-            self.phase += advance - 1.0
-            offset = params.count_offset
-            edges += 1 + math.floor(self.phase + offset) - math.floor(before + offset) if running else 0
-            self.time_s += self.period
+            # divider, oscillator noise and the fb edges before the count sample
+            before = phase
+            phase += frequency * period / ratio - 1.0
+            if self.walk:
+                phase += self.walk * self._gaussian()
+            edges += 1 + math.floor(phase + offset) - math.floor(before + offset)
 
             # detector at the reference edge
-            sampled = self.phase
-            if params.detector_noise_s:
-                sampled += params.detector_noise_s / self.period * self._gaussian()
-            wrapped = sampled - math.floor(sampled + 0.5)
-            decision = 1 if (running and wrapped >= 0.0) else 0
+            sampled = phase + self.detector_noise * self._gaussian() if self.detector_noise else phase
+            decision = 1 if sampled - math.floor(sampled + 0.5) >= 0.0 else 0
             self.last_decision = decision
             decisions = (decisions << 1) | decision
-            errors.append(self.phase_s)
+            if half == 0:
+                first_error = -phase * period
 
-        self.slips = int(math.floor(self.phase + 0.5))
-        self.errors_s = tuple(errors)
+        self.phase = phase
+        self.slips = int(math.floor(phase + 0.5))
+        self.errors_s = (first_error, -phase * period)
         return decisions, edges
+
+    def code_for(self, band, bank, frequency_hz):
+        """DAC code (with fraction) that tunes to frequency_hz, by bisection; None outside the DAC range."""
+        params = self.params
+
+        def error(code):
+            return self.tuning(band, bank, params.dac_volts(code), params.v_prop_rest, self.temperature) - frequency_hz
+
+        low, high = 0.0, params.dac_codes - 1.0
+        if error(low) > 0.0 or error(high) < 0.0:
+            return None
+        for _ in range(50):
+            middle = 0.5 * (low + high)
+            if error(middle) < 0.0:
+                low = middle
+            else:
+                high = middle
+        return 0.5 * (low + high)
 
     def step_word(self, word):
         """Step with the outputs packed in a harness word (model.rtl)."""

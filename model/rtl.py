@@ -41,14 +41,13 @@ def signed16(value):
     return value - 0x10000 if value & 0x8000 else value
 
 
-def build(folder=None, parameters=None):
+def build(folder=None):
     """Compile pll_ctrl and the shim into a shared library and return its path.
 
     The folder name carries a hash of the sources, so benches that run at the
     same time share one build and a changed source gets a new one.
     """
-    overrides = [f"-G{key}={value}" for key, value in sorted((parameters or {}).items())]
-    digest = hashlib.sha1(" ".join(overrides).encode())
+    digest = hashlib.sha1()
     for path in SOURCES:
         with open(path, "rb") as handle:
             digest.update(handle.read())
@@ -61,7 +60,7 @@ def build(folder=None, parameters=None):
     print(f"rtl: building pll_ctrl with Verilator in {folder}", flush=True)
     flags = "-fPIC -O2"
     try:
-        _compile(work, flags, overrides)
+        _compile(work, flags)
     except (OSError, subprocess.CalledProcessError):
         shutil.rmtree(work, ignore_errors=True)
         raise
@@ -73,9 +72,9 @@ def build(folder=None, parameters=None):
     return library
 
 
-def _compile(work, flags, overrides):
+def _compile(work, flags):
     subprocess.run(["verilator", "--cc", "-Wall", "-O3", "--top-module", "pll_ctrl", "--Mdir", work,
-                    "-CFLAGS", flags] + overrides + [SOURCES[0]], check=True, stdout=subprocess.DEVNULL)
+                    "-CFLAGS", flags, SOURCES[0]], check=True, stdout=subprocess.DEVNULL)
     subprocess.run(["make", "-s", "-C", work, "-f", "Vpll_ctrl.mk", f"OPT_FAST={flags}", f"OPT_SLOW={flags}",
                     f"OPT_GLOBAL={flags}", "Vpll_ctrl__ALL.a", "libverilated.a"],
                    check=True, stdout=subprocess.DEVNULL)

@@ -1,12 +1,6 @@
 // PLL control logic
 
-module pll_ctrl #(
-    parameter int SECOND_GAIN_DROP = 1,
-    parameter int THIRD_GAIN_DROP  = 7,
-    parameter int STEER_FIRST_CODES  = 8,
-    parameter int STEER_SECOND_CODES = 4,
-    parameter int CRAWL             = 32
-) (
+module pll_ctrl (
     input  logic        clk_logic,
     input  logic        rst_n,
     input  logic [1:0]  dec_pair,
@@ -39,6 +33,7 @@ module pll_ctrl #(
     localparam logic [3:0] ADDR_DAC        = 4'h9;
     localparam logic [3:0] ADDR_STEP_UP    = 4'hA;
     localparam logic [3:0] ADDR_STEP_DOWN  = 4'hB;
+    localparam logic [3:0] ADDR_COUNT      = 4'hC;
 
     // sequence timing in logic cycles (12.8 ns)
     localparam logic [8:0] BIAS_CYCLES      = 9'd40;
@@ -50,7 +45,7 @@ module pll_ctrl #(
     localparam logic [8:0] MEAN_START       = 9'd16;
     localparam logic [8:0] CAL_TIMEOUT      = 9'd160;
     localparam logic [5:0] CALM_START       = 6'd16;
-    localparam logic [5:0] CRAWL_CYCLES     = 6'(CRAWL);
+    localparam logic [5:0] CRAWL_CYCLES     = 6'd32;
     localparam logic [10:0] CALM_RUN        = 11'd16;
     localparam logic [8:0] WIDE_KICK_CYCLES = 9'd78;
 
@@ -64,8 +59,8 @@ module pll_ctrl #(
     localparam logic [7:0] DRIFT_LOW  = 8'd16;
     localparam logic [7:0] DRIFT_HIGH = 8'd239;
     localparam logic [21:0] MID_SCALE = {8'd128, 14'd0};
-    localparam logic [21:0] STEER_FIRST  = 22'(STEER_FIRST_CODES << 14);
-    localparam logic [21:0] STEER_SECOND = 22'(STEER_SECOND_CODES << 14);
+    localparam logic [21:0] STEER_FIRST  = {8'd8, 14'd0};
+    localparam logic [21:0] STEER_SECOND = {8'd4, 14'd0};
 
     typedef enum logic [3:0] {
         ST_IDLE   = 4'd0,
@@ -259,6 +254,7 @@ module pll_ctrl #(
     end
 
     // sequencer state
+    logic [8:0]  last_count;
     logic [5:0]  calm;
     logic        wild;
     logic        mean_ready;
@@ -301,7 +297,7 @@ module pll_ctrl #(
     // pick the integral gain of the running step
     always_comb begin
         case (state)
-            ST_GEAR, ST_CAL: integral_gain = 22'd1 << (gear_shift - ((gear == 2'd0) ? 4'd0 : (gear == 2'd1) ? 4'(SECOND_GAIN_DROP) : 4'(THIRD_GAIN_DROP)));
+            ST_GEAR, ST_CAL: integral_gain = 22'd1 << (gear_shift - ((gear == 2'd0) ? 4'd0 : (gear == 2'd1) ? 4'd1 : 4'd7));
             ST_TRACK:        integral_gain = {10'd0, gain};
             default:         integral_gain = 22'd0;
         endcase
@@ -314,11 +310,9 @@ module pll_ctrl #(
     assign acc_up   = {1'b0, acc} + {1'b0, integral_gain} + {1'b0, integral_gain};
     assign acc_down = {1'b0, acc} - {1'b0, integral_gain} - {1'b0, integral_gain};
 
-    always_comb begin
-        acc_next = acc;
-        if (pair_up)   acc_next = acc_up[22] ? {22{1'b1}} : acc_up[21:0];
-        if (pair_down) acc_next = acc_down[22] ? 22'd0 : acc_down[21:0];
-    end
+    assign acc_next = pair_up   ? (acc_up[22] ? {22{1'b1}} : acc_up[21:0])
+                    : pair_down ? (acc_down[22] ? 22'd0 : acc_down[21:0])
+                    : acc;
 
     // add a signed step difference in 2^-8 codes, saturating at both rails
     function automatic logic [21:0] add_step(input logic [21:0] base, input logic [15:0] difference);
@@ -499,6 +493,7 @@ module pll_ctrl #(
             search_code   <= 3'd0;
             best_code     <= BANK_START;
             best_miss     <= 9'h1ff;
+            last_count    <= 9'd0;
             wide_kick     <= 1'b0;
             band          <= 1'b0;
             bank_code     <= BANK_START;
@@ -562,7 +557,7 @@ module pll_ctrl #(
                 // Count fb until a window reaches 90% of the expected count.
                 ST_ALIVE: begin
                     alive_time <= alive_time + 9'd1;
-                    if (timer == SHORT_WINDOW) begin
+                    if (timer == SHORT_WINDOW - 9'd1) begin
                         timer       <= 9'd0;
                         count_start <= fb_count;
                         if (window_count >= ALIVE_COUNT) begin
@@ -581,7 +576,7 @@ module pll_ctrl #(
                         counting    <= 1'b1;
                         timer       <= 9'd0;
                         count_start <= fb_count;
-                    end else if (counting && timer == SHORT_WINDOW) begin
+                    end else if (counting && timer == SHORT_WINDOW - 9'd1) begin
                         band        <= (window_count < BAND_COUNT);
                         state       <= ST_BANK;
                         counting    <= 1'b0;
@@ -601,9 +596,10 @@ module pll_ctrl #(
                         counting    <= 1'b1;
                         timer       <= 9'd0;
                         count_start <= fb_count;
-                    end else if (counting && timer == LONG_WINDOW) begin
-                        counting <= 1'b0;
-                        timer    <= 9'd0;
+                    end else if (counting && timer == LONG_WINDOW - 9'd1) begin
+                        counting   <= 1'b0;
+                        timer      <= 9'd0;
+                        last_count <= window_count;
                         if (miss < best_miss) begin
                             best_miss <= miss;
                             best_code <= bank_code;
@@ -959,6 +955,7 @@ module pll_ctrl #(
                 ADDR_DAC:        rdata <= acc[21:6];
                 ADDR_STEP_UP:    rdata <= step_up;
                 ADDR_STEP_DOWN:  rdata <= step_down;
+                ADDR_COUNT:      rdata <= {7'd0, last_count};
                 default:         rdata <= 16'd0;
             endcase
         end

@@ -1,0 +1,391 @@
+#!/usr/bin/env python3
+# Self-checking bench of the control logic
+import math
+import multiprocessing
+import os
+import subprocess
+import sys
+import tempfile
+
+sys.path.insert(0, os.getcwd())
+sys.path.insert(0, os.path.join(os.getcwd(), "benches", "logic"))
+
+import checks  # noqa: E402
+from model import rtl  # noqa: E402
+from model.plant import Plant, PlantParameters  # noqa: E402
+from qpll import cpu  # noqa: E402
+
+WORKERS = 2
+LOCK_LIMIT_S = 20e-6
+RESET_CYCLES = 2
+SEARCH_CYCLES = 2500
+HOLD_CYCLES = 1500
+DETECTOR_NOISE_S = 0.3e-12
+STATE_GEAR = 6
+
+# step cases
+DRIFT_LOW_CODE = 15.0
+DRIFT_HIGH_CODE = 241.0
+PHASE_STEP_S = 10e-12
+FREQUENCY_STEP_HZ = 10e6
+LOL_WAIT_CYCLES = 400
+
+# start-up cases
+ALIVE_TIMEOUT_S = 5.0e-6
+LATE_START_S = 2.0e-6
+SLOW_BANDS = 0.97
+COLD_C = -40.0
+OUTSIDE_BANDS = 1.15
+RESIDUAL = 0.0074
+NOISE_SEEDS = (11, 12, 13, 14)
+NOISY_DETECTOR_S = 0.5e-12
+NOISY_WALK_S = 0.02e-12
+
+PRESET = {"PRESET_RATE": 1, "PRESET_GAIN": 2, "PRESET_KICK": 1, "PRESET_BAND": 1, "PRESET_BANK": 2,
+          "PRESET_INTEGRAL": 128 << 14}
+
+
+class Loop:
+    """pll_ctrl in Verilator closed around the phase-domain plant."""
+
+    def __init__(self, library, params, seed=1, rate=0, temperature=27.0):
+        self.plant = Plant(params, seed=seed, temperature=temperature)
+        self.logic = rtl.Logic(library)
+        self.word = self.logic.reset()
+        self.logic.select(rtl.ADDR_STATUS)
+        self.words = []
+        if rate:
+            self.write(rtl.ADDR_CTRL, 0x7)
+
+    @property
+    def channel_hz(self):
+        return (24 if checks.flag(self.word, 30) else 20) * self.plant.params.reference_hz
+
+    def step(self):
+        dec_pair, edges = self.plant.step_word(self.word)
+        self.word = self.logic.step(dec_pair, edges)
+        self.words.append(self.word)
+        return self.word
+
+    def write(self, address, data):
+        dec_pair, edges = self.plant.step_word(self.word)
+        self.word = self.logic.write(address, data, dec_pair, edges)
+        self.words.append(self.word)
+
+    def read(self, address):
+        """One plant-stepped cycle with addr set; the register shows on the next word."""
+        self.logic.select(address)
+        self.step()
+        value = self.step() & 0xFFFF
+        self.logic.select(rtl.ADDR_STATUS)
+        return value
+
+    def run(self, cycles, until_bit=None):
+        """Step up to cycles times; stop after the first word with until_bit set and return its index."""
+        for _ in range(cycles):
+            word = self.step()
+            if until_bit is not None and (word >> until_bit) & 1:
+                return len(self.words) - 1
+        return None
+
+
+def search_bank(words):
+    """Bank code held when the sequencer first enters the gears, from the STATUS reads."""
+    for word in words:
+        if (word >> 8) & 15 == STATE_GEAR:
+            return (word >> 5) & 7
+    return None
+
+
+def lock_checks(loop, label, start=0, limit_s=LOCK_LIMIT_S):
+    """Lock within the limit from cycle start, no cal_fail, then a hold with no loss of lock."""
+    index = loop.run(SEARCH_CYCLES, checks.LOCK_BIT)
+    time_s = checks.lock_time_s(loop.words, start)
+    if time_s is not None:
+        time_s += RESET_CYCLES * checks.LOGIC_PERIOD_S if start == 0 else 0.0
+    shown = "never" if time_s is None else f"{time_s * 1e6:.2f} us"
+    results = [(f"{label}: lock within {limit_s * 1e6:.0f} us", time_s is not None and time_s <= limit_s, shown),
+               (f"{label}: no cal_fail", checks.never_set(loop.words, checks.CAL_FAIL_BIT, start), "")]
+    if index is None:
+        return results, None
+    hold = len(loop.words)
+    loop.run(HOLD_CYCLES)
+    results.append((f"{label}: lock held {HOLD_CYCLES} cycles", checks.stays_set(loop.words, checks.LOCK_BIT, hold),
+                    ""))
+    results.append((f"{label}: no loss of lock in the hold", checks.never_set(loop.words, checks.LOL_BIT, hold), ""))
+    results.append((f"{label}: no bank step in the hold", not checks.bank_changes(loop.words, hold), ""))
+    return results, time_s
+
+
+def nominal(**changes):
+    params = PlantParameters(detector_noise_s=DETECTOR_NOISE_S)
+    for key, value in changes.items():
+        setattr(params, key, value)
+    return params
+
+
+def case_lock(library, rate):
+    loop = Loop(library, nominal(), seed=3, rate=rate)
+    results, _ = lock_checks(loop, f"rate {rate}")
+    results.append((f"rate {rate}: band and mode follow the rate",
+                    checks.flag(loop.word, checks.BAND_BIT) == rate and checks.flag(loop.word, 30) == rate, ""))
+    return results
+
+
+def case_outside_bands(library):
+    params = nominal()
+    params.band_center_hz = tuple(center * OUTSIDE_BANDS for center in params.band_center_hz)
+    loop = Loop(library, params)
+    loop.run(3 * SEARCH_CYCLES // 2)
+    index = checks.first_cycle(loop.words, checks.CAL_FAIL_BIT)
+    shown = "never" if index is None else f"{(index + 1) * checks.LOGIC_PERIOD_S * 1e6:.2f} us"
+    return [("outside bands: cal_fail", index is not None, shown),
+            ("outside bands: cal_fail stays", index is not None
+             and checks.stays_set(loop.words, checks.CAL_FAIL_BIT, index), ""),
+            ("outside bands: never locks", checks.never_set(loop.words, checks.LOCK_BIT), "")]
+
+
+def case_no_fb(library):
+    loop = Loop(library, nominal(start_delay_s=math.inf))
+    loop.run(SEARCH_CYCLES // 2)
+    index = checks.first_cycle(loop.words, checks.CAL_FAIL_BIT)
+    time_s = None if index is None else (index + 1 + RESET_CYCLES) * checks.LOGIC_PERIOD_S
+    shown = "never" if time_s is None else f"{time_s * 1e6:.2f} us"
+    return [(f"no fb: cal_fail within {ALIVE_TIMEOUT_S * 1e6:.1f} us", time_s is not None
+             and time_s <= ALIVE_TIMEOUT_S, shown),
+            ("no fb: never locks", checks.never_set(loop.words, checks.LOCK_BIT), "")]
+
+
+def case_late_start(library):
+    params = nominal(start_delay_s=LATE_START_S)
+    params.band_center_hz = tuple(center * SLOW_BANDS for center in params.band_center_hz)
+    loop = Loop(library, params, temperature=COLD_C)
+    results, _ = lock_checks(loop, "late start, slow and cold", limit_s=LOCK_LIMIT_S + LATE_START_S)
+    return results
+
+
+def case_residual(library, sign):
+    """Channel half a bank step (less a little) from the bank 4 code at mid-scale."""
+    params = nominal()
+    channel = 20 * params.reference_hz
+    scale = (1.0 + sign * RESIDUAL) * channel / params.band_center_hz[0] * math.sqrt(1.0 + params.bank_step)
+    params.band_center_hz = tuple(center * scale for center in params.band_center_hz)
+    loop = Loop(library, params)
+    label = f"search residual {'above' if sign > 0 else 'below'}"
+    results, _ = lock_checks(loop, label)
+    bank = search_bank(loop.words)
+    mid = 0.5 * (params.dac_low_v + params.dac_high_v)
+    if bank is None:
+        results.append((f"{label}: search ends", False, "never"))
+        return results
+    residual = loop.plant.tuning(0, bank, mid, params.v_prop_rest, 27.0) / channel - 1.0
+    limit = 0.5 * params.bank_step + 1.0 / 128
+    results.append((f"{label}: kept code within half a step and a count", abs(residual) <= limit,
+                    f"bank {bank}, {residual * 100:+.2f} %"))
+    integral = loop.read(rtl.ADDR_DAC) / 256.0
+    results.append((f"{label}: integral in codes 64 to 191", 64 <= integral <= 191, f"{integral:.2f}"))
+    return results
+
+
+def case_forced_step(library, direction):
+    loop = Loop(library, nominal(), seed=5)
+    label = f"forced step {direction}"
+    results, _ = lock_checks(loop, label)
+    if not checks.flag(loop.word, checks.LOCK_BIT):
+        return results
+    stored = rtl.signed16(loop.read(rtl.ADDR_STEP_UP if direction == "up" else rtl.ADDR_STEP_DOWN))
+    other = rtl.signed16(loop.read(rtl.ADDR_STEP_DOWN if direction == "up" else rtl.ADDR_STEP_UP))
+    bank = checks.bank_of(loop.word)
+    code = DRIFT_LOW_CODE if direction == "up" else DRIFT_HIGH_CODE
+
+    # move the oscillator so that the needed code is just outside the drift window
+    params = loop.plant.params
+    channel = loop.channel_hz
+    params.offset_hz = 0.0
+    params.offset_hz = channel - loop.plant.tuning(0, bank, params.dac_volts(code), params.v_prop_rest,
+                                                   loop.plant.temperature)
+    word = int(round(code * (1 << rtl.FRACTION_BITS)))
+    loop.write(rtl.ADDR_OVR_INT_HI, word >> rtl.FRACTION_BITS)
+    loop.write(rtl.ADDR_OVR_INT_LO, word & 0x3FFF)
+    loop.logic.select(rtl.ADDR_DAC)
+    loop.write(rtl.ADDR_OVR, 0x8000)
+    start = len(loop.words)
+    loop.run(40)
+    reads = [word & 0xFFFF for word in loop.words[start:]]
+    jump, _ = checks.largest_jump(reads)
+    loop.logic.select(rtl.ADDR_STATUS)
+    changes = checks.bank_changes(loop.words, start - 1)
+    expected_bank = bank + (1 if direction == "up" else -1)
+    results.append((f"{label}: one bank step the right way", len(changes) == 1 and changes[0][2] == expected_bank,
+                    f"bank {bank} to {[change[2] for change in changes]}"))
+    results.append((f"{label}: integral moves by the stored difference", jump == stored and jump != other,
+                    f"jump {jump / 256:+.3f}, stored {stored / 256:+.3f}, other {other / 256:+.3f} codes"))
+    after = len(loop.words)
+    loop.run(HOLD_CYCLES)
+    results.append((f"{label}: no loss of lock", checks.never_set(loop.words, checks.LOL_BIT, start), ""))
+    results.append((f"{label}: locked after the step", checks.stays_set(loop.words, checks.LOCK_BIT,
+                                                                       after + HOLD_CYCLES // 2), ""))
+    return results
+
+
+def case_phase_step(library):
+    loop = Loop(library, nominal(), seed=6)
+    results, _ = lock_checks(loop, "phase step")
+    if not checks.flag(loop.word, checks.LOCK_BIT):
+        return results
+    loop.plant.phase_s += PHASE_STEP_S
+    start = len(loop.words)
+    loop.run(HOLD_CYCLES)
+    settled = loop.plant.phase_s - round(loop.plant.phase_s / loop.plant.period) * loop.plant.period
+    results.append(("phase step: no loss of lock", checks.never_set(loop.words, checks.LOL_BIT, start), ""))
+    results.append(("phase step: lock held", checks.stays_set(loop.words, checks.LOCK_BIT, start), ""))
+    results.append(("phase step: phase returns within 2 ps", abs(settled) < 2e-12, f"{settled * 1e12:+.2f} ps"))
+    return results
+
+
+def case_frequency_step(library):
+    loop = Loop(library, nominal(), seed=7)
+    results, _ = lock_checks(loop, "frequency step")
+    if not checks.flag(loop.word, checks.LOCK_BIT):
+        return results
+    loop.plant.params.offset_hz += FREQUENCY_STEP_HZ
+    start = len(loop.words)
+    loop.run(LOL_WAIT_CYCLES)
+    index = checks.first_cycle(loop.words, checks.LOL_BIT, start)
+    shown = "never" if index is None else f"{(index - start + 1) * checks.LOGIC_PERIOD_S * 1e6:.2f} us"
+    results.append((f"frequency step: loss of lock within {LOL_WAIT_CYCLES} cycles", index is not None, shown))
+    return results
+
+
+def case_noise_seeds(library):
+    results = []
+    times = []
+    for number, seed in enumerate(NOISE_SEEDS):
+        params = nominal(detector_noise_s=NOISY_DETECTOR_S, oscillator_walk_s=NOISY_WALK_S)
+        loop = Loop(library, params, seed=seed, rate=number % 2)
+        found, time_s = lock_checks(loop, f"noise seed {seed}")
+        results += found
+        times.append(time_s)
+    worst = checks.worst_time(times)
+    results.append(("noise seeds: worst lock time within 20 us", worst is not None and worst <= LOCK_LIMIT_S,
+                    "never" if worst is None else f"{worst * 1e6:.2f} us"))
+    return results
+
+
+def case_rate_change(library):
+    loop = Loop(library, nominal(), seed=8)
+    results, _ = lock_checks(loop, "rate change, first rate")
+    loop.write(rtl.ADDR_CTRL, 0x7)
+    start = len(loop.words)
+    found, _ = lock_checks(loop, "rate change, second rate", start=start)
+    results += found
+    results.append(("rate change: band and mode follow", checks.flag(loop.word, checks.BAND_BIT) == 1
+                    and checks.flag(loop.word, 30) == 1, ""))
+    return results
+
+
+CASES = {
+    "lock at 12.5 Gb/s": (case_lock, 0),
+    "lock at 15 Gb/s": (case_lock, 1),
+    "channel outside every band": (case_outside_bands,),
+    "no fb": (case_no_fb,),
+    "late start, slow and cold": (case_late_start,),
+    "worst search residual above": (case_residual, 1),
+    "worst search residual below": (case_residual, -1),
+    "forced bank step up": (case_forced_step, "up"),
+    "forced bank step down": (case_forced_step, "down"),
+    "10 ps phase step": (case_phase_step,),
+    "10 MHz frequency step": (case_frequency_step,),
+    "noise seeds": (case_noise_seeds,),
+    "rate change": (case_rate_change,),
+}
+
+
+def run_case(job):
+    name, library = job
+    function, *arguments = CASES[name]
+    try:
+        return name, function(library, *arguments), None
+    except Exception as error:  # a crash counts as a failed case
+        return name, [], f"{type(error).__name__}: {error}"
+
+
+def first_line(text):
+    lines = text.strip().splitlines()
+    return lines[0] if lines else ""
+
+
+def tool_checks(folder):
+    """Lint, synthesis, the loop bench's preset in Icarus and the reset test."""
+    results = []
+    lint = subprocess.run(["verilator", "--lint-only", "-Wall", "rtl/pll_ctrl.sv"], capture_output=True, text=True)
+    results.append(("Verilator lint clean", lint.returncode == 0, first_line(lint.stderr)))
+    synthesis = subprocess.run(["yosys", "-q", "-p", "read_slang rtl/pll_ctrl.sv; synth -top pll_ctrl; check -assert"],
+                               capture_output=True, text=True)
+    results.append(("Yosys synthesis check", synthesis.returncode == 0, first_line(synthesis.stderr)))
+
+    for start in (0, 1):
+        image = os.path.join(folder, f"preset_{start}.vvp")
+        defines = [f"-D{key}={value}" for key, value in PRESET.items()] + [f"-DPRESET_START={start}"]
+        subprocess.run(["iverilog", "-g2012", "-s", "preset_tb", "-o", image] + defines
+                       + ["rtl/pll_ctrl.sv", "rtl/pll_ctrl_cosim.sv", "benches/loop_logic.sv",
+                          "benches/logic/preset_tb.sv"], check=True)
+        output = subprocess.run(["vvp", "-n", image], capture_output=True, text=True, timeout=600).stdout
+        for line in output.splitlines():
+            if line.startswith("[preset_tb]"):
+                print(f"logic: PRESET_START={start} " + line.split("]", 1)[1].strip(), flush=True)
+        try:
+            failed = checks.figure(output.replace("[preset_tb] ", ""), "failures")
+        except ValueError as error:
+            failed, output = 1, str(error)
+        results.append((f"loop preset, PRESET_START={start}", failed == 0, ""))
+
+    reset = subprocess.run([sys.executable, "benches/logic_reset.py"], capture_output=True, text=True,
+                           env=dict(os.environ, SIGNOFF_DIR=folder))
+    sys.stdout.write("".join(line + "\n" for line in reset.stdout.splitlines() if line.startswith("logic:")))
+    try:
+        unknown = int(checks.figure(reset.stdout, "unknown_outputs_after_reset"))
+    except ValueError:
+        unknown = None
+    results.append(("reset test passes", reset.returncode == 0 and unknown is not None, ""))
+    return results, unknown
+
+
+def main():
+    start = cpu.child_seconds()
+    folder = os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="logic_")
+    os.makedirs(folder, exist_ok=True)
+    print("logic: building pll_ctrl with Verilator", flush=True)
+    library = rtl.build()
+
+    results, unknown = tool_checks(folder)
+    crashed = []
+    context = multiprocessing.get_context("fork")
+    with context.Pool(WORKERS) as pool:
+        for name, found, error in pool.imap(run_case, [(name, library) for name in CASES]):
+            print(f"logic: case {name}", flush=True)
+            if error:
+                crashed.append(name)
+                results.append((f"{name}: runs", False, error))
+            for check, passed, detail in found:
+                print(f"logic:   {'pass' if passed else 'FAIL'} {check}" + (f" ({detail})" if detail else ""),
+                      flush=True)
+            results += found
+        pool.close()
+        pool.join()
+
+    failed = [(check, detail) for check, passed, detail in results if not passed]
+    for check, detail in failed:
+        print(f"logic: failed check: {check}" + (f" ({detail})" if detail else ""), flush=True)
+    print(f"logic: {len(results)} checks, {len(failed)} failed", flush=True)
+    print(f"failures = {len(failed)}")
+    if unknown is None:
+        print("logic: the reset test printed no count of unknown outputs", file=sys.stderr)
+    else:
+        print(f"unknown_outputs_after_reset = {unknown}")
+    cpu.report("logic", start)
+    return 1 if crashed or unknown is None else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
