@@ -36,31 +36,32 @@ module pll_ctrl (
     localparam logic [3:0] ADDR_COUNT      = 4'hC;
 
     // sequence timing in logic cycles (12.8 ns)
-    localparam logic [8:0] BIAS_CYCLES      = 9'd40;
-    localparam logic [8:0] ALIVE_TIMEOUT    = 9'd313;
-    localparam logic [8:0] SHORT_WINDOW     = 9'd16;
-    localparam logic [8:0] LONG_WINDOW      = 9'd64;
-    localparam logic [8:0] SETTLE_CYCLES    = 9'd4;
-    localparam logic [8:0] GEAR_DWELL       = 9'd32;
-    localparam logic [8:0] MEAN_START       = 9'd16;
-    localparam logic [8:0] CAL_TIMEOUT      = 9'd160;
-    localparam logic [5:0] CALM_START       = 6'd16;
-    localparam logic [5:0] CRAWL_CYCLES     = 6'd32;
-    localparam logic [10:0] CALM_RUN        = 11'd16;
-    localparam logic [8:0] WIDE_KICK_CYCLES = 9'd78;
+    localparam logic [8:0]  BIAS_CYCLES      = 9'd40;
+    localparam logic [8:0]  ALIVE_TIMEOUT    = 9'd313;
+    localparam logic [8:0]  SHORT_WINDOW     = 9'd16;
+    localparam logic [8:0]  LONG_WINDOW      = 9'd64;
+    localparam logic [8:0]  SETTLE_CYCLES    = 9'd4;
+    localparam logic [8:0]  MEAN_START       = 9'd16;
+    localparam logic [8:0]  GEAR_DWELL       = 9'd32;
+    localparam logic [8:0]  CAL_TIMEOUT      = 9'd160;
+    localparam logic [8:0]  WIDE_KICK_CYCLES = 9'd78;
+    localparam logic [5:0]  CALM_START       = 6'd16;
+    localparam logic [5:0]  CRAWL_CYCLES     = 6'd32;
+    localparam logic [10:0] CALM_RUN         = 11'd16;
 
     // counts of fb edges
-    localparam logic [8:0] ALIVE_COUNT     = 9'd29;
-    localparam logic [8:0] BAND_COUNT      = 9'd30;
-    localparam logic [8:0] TARGET_COUNT    = 9'd128;
-    localparam logic [8:0] CAL_MISS_LIMIT  = 9'd5;
+    localparam logic [8:0]  ALIVE_COUNT      = 9'd29;
+    localparam logic [8:0]  BAND_COUNT       = 9'd30;
+    localparam logic [8:0]  TARGET_COUNT     = 9'd128;
+    localparam logic [8:0]  CAL_MISS_LIMIT   = 9'd5;
 
-    localparam logic [2:0] BANK_START = 3'd4;
-    localparam logic [7:0] DRIFT_LOW  = 8'd16;
-    localparam logic [7:0] DRIFT_HIGH = 8'd239;
-    localparam logic [21:0] MID_SCALE = {8'd128, 14'd0};
-    localparam logic [21:0] STEER_FIRST  = {8'd8, 14'd0};
-    localparam logic [21:0] STEER_SECOND = {8'd4, 14'd0};
+    // codes
+    localparam logic [2:0]  BANK_START       = 3'd4;
+    localparam logic [7:0]  DRIFT_LOW        = 8'd16;
+    localparam logic [7:0]  DRIFT_HIGH       = 8'd239;
+    localparam logic [21:0] MID_SCALE        = {8'd128, 14'd0};
+    localparam logic [21:0] STEER_FIRST      = {8'd8, 14'd0};
+    localparam logic [21:0] STEER_SECOND     = {8'd4, 14'd0};
 
     typedef enum logic [3:0] {
         ST_IDLE   = 4'd0,
@@ -233,9 +234,9 @@ module pll_ctrl (
     logic       dec_last;
     logic       decision_changed;
 
-    assign ones      = {1'b0, dec_pair[0]} + {1'b0, dec_pair[1]};
-    assign pair_up   = (ones == 2'd0);
-    assign pair_down = (ones == 2'd2);
+    assign ones             = {1'b0, dec_pair[0]} + {1'b0, dec_pair[1]};
+    assign pair_up          = (ones == 2'd0);
+    assign pair_down        = (ones == 2'd2);
     assign decision_changed = (dec_pair[1] != dec_pair[0]) || (dec_pair[1] != dec_last);
 
     always_ff @(posedge clk_logic or negedge rst_int_n) begin
@@ -247,10 +248,10 @@ module pll_ctrl (
     logic [10:0] run;
 
     always_ff @(posedge clk_logic or negedge rst_int_n) begin
-        if (!rst_int_n)                     run <= 11'd0;
+        if (!rst_int_n)                      run <= 11'd0;
         else if (dec_pair[1] != dec_pair[0]) run <= 11'd1;
         else if (dec_pair[1] != dec_last)    run <= 11'd2;
-        else if (run < 11'h7fe)             run <= run + 11'd2;
+        else if (run < 11'h7fe)              run <= run + 11'd2;
     end
 
     // sequencer state
@@ -295,9 +296,13 @@ module pll_ctrl (
     assign expected_step = {1'b0, step_expected, 8'd0};
 
     // pick the integral gain of the running step
+    logic [3:0] gear_drop;
+
+    assign gear_drop = (gear == 2'd0) ? 4'd0 : (gear == 2'd1) ? 4'd1 : 4'd7;
+
     always_comb begin
         case (state)
-            ST_GEAR, ST_CAL: integral_gain = 22'd1 << (gear_shift - ((gear == 2'd0) ? 4'd0 : (gear == 2'd1) ? 4'd1 : 4'd7));
+            ST_GEAR, ST_CAL: integral_gain = 22'd1 << (gear_shift - gear_drop);
             ST_TRACK:        integral_gain = {10'd0, gain};
             default:         integral_gain = 22'd0;
         endcase
@@ -374,7 +379,6 @@ module pll_ctrl (
     assign step_request_down = !ctrl_manual && (acc[21:14] > DRIFT_HIGH) && (bank_code != 3'd0);
 
     // hand over at the end of a gear
-
     always_comb begin
         case (gear)
             2'd0, 2'd1: gear_done = decision_changed && mean_ready;
@@ -415,7 +419,7 @@ module pll_ctrl (
         end
     end
 
-    // steer the integral on each cycle slip while acquiring
+    // steer the integral by a fixed step on each cycle slip while acquiring
     logic        acquiring;
     logic [5:0]  fb_step;
     logic [3:0]  gear_slip;
@@ -453,13 +457,12 @@ module pll_ctrl (
     // A long run of equal decisions without a slip means that the proportional
     // term barely holds the frequency error, so that error gets a steer too.
     always_ff @(posedge clk_logic or negedge rst_int_n) begin
-        if (!rst_int_n)                                       crawl <= 6'd0;
+        if (!rst_int_n)                                                    crawl <= 6'd0;
         else if (!acquiring || decision_changed || steer_up || steer_down) crawl <= 6'd0;
-        else                                                  crawl <= crawl + 6'd1;
+        else                                                               crawl <= crawl + 6'd1;
     end
 
     // count cycles since the last slip or long run of equal decisions
-
     assign wild = !acquiring || steer_up || steer_down || (run > CALM_RUN);
 
     always_ff @(posedge clk_logic or negedge rst_int_n) begin
@@ -519,33 +522,33 @@ module pll_ctrl (
             if (manual_start) begin
                 if (restart ? wdata[4] : ctrl_start_gear) state <= ST_GEAR;
                 else                                      state <= ST_TRACK;
-                gear    <= 2'd2;
-                landing <= 1'b1;
-                band    <= ovr_band;
+                gear      <= 2'd2;
+                landing   <= 1'b1;
+                band      <= ovr_band;
                 bank_code <= ovr_bank;
-                acc     <= {ovr_int_hi, ovr_int_lo};
+                acc       <= {ovr_int_hi, ovr_int_lo};
             end else begin
                 if (restart ? wdata[0] : ctrl_enable) state <= ST_SETTLE;
                 else                                  state <= ST_IDLE;
-                landing <= 1'b0;
-                band    <= restart ? wdata[1] : ctrl_rate;
+                landing   <= 1'b0;
+                band      <= restart ? wdata[1] : ctrl_rate;
                 bank_code <= BANK_START;
-                acc     <= {ovr_int_hi, ovr_int_lo};
+                acc       <= {ovr_int_hi, ovr_int_lo};
             end
         end else if (int_load) begin
             acc <= {ovr_int_hi, ovr_int_lo};
         end else begin
             timer <= timer + 9'd1;
             if (ctrl_manual) begin
-                band <= ovr_band;
+                band      <= ovr_band;
                 bank_code <= ovr_bank;
             end
 
             case (state)
                 ST_SETTLE: begin
-                    band <= ctrl_rate;
+                    band      <= ctrl_rate;
                     bank_code <= BANK_START;
-                    acc  <= MID_SCALE;
+                    acc       <= MID_SCALE;
                     if (timer == BIAS_CYCLES) begin
                         state       <= ST_ALIVE;
                         timer       <= 9'd0;
@@ -624,7 +627,7 @@ module pll_ctrl (
                         end else begin
                             if (window_count >= TARGET_COUNT) search_code <= bank_code;
                             search_bit <= search_bit - 2'd1;
-                            bank_code <= ((window_count >= TARGET_COUNT) ? bank_code : search_code)
+                            bank_code  <= ((window_count >= TARGET_COUNT) ? bank_code : search_code)
                                     | (3'd1 << (search_bit - 2'd1));
                         end
                     end
@@ -734,7 +737,7 @@ module pll_ctrl (
                                 step_down <= -expected_step;
                             end else begin
                                 bank_code <= home_code;
-                                acc  <= home_integral;
+                                acc       <= home_integral;
                                 if (!up_valid)   step_up   <= expected_step;
                                 if (!down_valid) step_down <= -expected_step;
                             end
@@ -760,8 +763,8 @@ module pll_ctrl (
                         step_down <= -step_up;
                     end else if (step_request_down) begin
                         bank_code <= bank_code - 3'd1;
-                        acc     <= add_step(acc, step_down);
-                        step_up <= -step_down;
+                        acc       <= add_step(acc, step_down);
+                        step_up   <= -step_down;
                     end
                 end
 

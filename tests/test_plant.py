@@ -1,0 +1,109 @@
+# Tests of the phase-domain plant
+import math
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from model.plant import Plant, PlantParameters  # noqa: E402
+
+CHANNEL = 20 * 156.25e6
+
+
+def fixed_tuning(params, offset_hz=0.0):
+    """Oscillator on the channel plus offset, moved only by v_prop."""
+    def tuning(band, bank, v_int, v_prop, temperature):
+        return CHANNEL + offset_hz + params.k_prop_hz_per_v * (v_prop - params.v_prop_rest)
+    return tuning
+
+
+def test_code_for_inverts_the_tuning_law():
+    params = PlantParameters()
+    plant = Plant(params)
+    code = plant.code_for(0, 3, CHANNEL)
+    frequency = plant.tuning(0, 3, params.dac_volts(code), params.v_prop_rest, 27.0)
+    assert frequency == pytest.approx(CHANNEL, rel=1e-9)
+
+
+def test_code_for_is_none_outside_the_dac_range():
+    assert Plant(PlantParameters()).code_for(0, 3, 1.2 * CHANNEL) is None
+
+
+def test_bank_code_lowers_the_frequency_by_the_step():
+    params = PlantParameters()
+    plant = Plant(params)
+    mid = 0.9
+    ratio = plant.tuning(0, 4, mid, 0.9, 27.0) / plant.tuning(0, 3, mid, 0.9, 27.0)
+    assert ratio == pytest.approx(1 - params.bank_step, abs=0.001)
+
+
+def test_a_plant_on_channel_gives_two_edges_and_holds_its_phase():
+    params = PlantParameters()
+    plant = Plant(params, tuning=fixed_tuning(params), phase_s=1e-12)
+    for _ in range(10):
+        assert plant.step(0, 3, 0, 128, 1, 0) == (0, 2)
+    assert plant.phase_s == pytest.approx(1e-12, abs=1e-18)
+
+
+def test_fb_early_gives_ones_and_fb_late_gives_zeros():
+    params = PlantParameters()
+    assert Plant(params, tuning=fixed_tuning(params), phase_s=-1e-12).step(0, 3, 0, 128, 1, 0)[0] == 3
+    assert Plant(params, tuning=fixed_tuning(params), phase_s=1e-12).step(0, 3, 0, 128, 1, 0)[0] == 0
+
+
+def test_frequency_offset_moves_the_phase_at_the_known_rate():
+    params = PlantParameters()
+    offset = 1e6
+    plant = Plant(params, tuning=fixed_tuning(params, offset))
+    for _ in range(100):
+        plant.step(0, 3, 0, 128, 1, 0)
+    # fb early by offset / N of a reference period in each reference period
+    expected = -200 * offset / 20 * params.reference_period_s ** 2
+    assert plant.phase_s == pytest.approx(expected, rel=1e-9)
+
+
+def test_kick_moves_the_phase_by_its_setting_each_decision():
+    params = PlantParameters()
+    for setting in (1, 2):
+        plant = Plant(params, tuning=fixed_tuning(params), phase_s=-100e-12)
+        plant.last_decision = 1
+        for _ in range(10):
+            assert plant.step(0, 3, 0, 128, 1, setting)[0] == 3
+        # fb early, so every kick makes fb later by the setting's phase
+        assert plant.phase_s + 100e-12 == pytest.approx(20 * setting * params.kick_s, rel=1e-3)
+
+
+def test_dac_filter_follows_its_pole():
+    params = PlantParameters()
+    plant = Plant(params, integral_v=params.dac_volts(0))
+    steps = 20
+    for _ in range(steps):
+        plant.step(0, 3, 0, 255, 0, 0)
+    elapsed = 2 * steps * params.reference_period_s
+    expected = params.dac_volts(255) - (params.dac_volts(255) - params.dac_volts(0)) * math.exp(
+        -2 * math.pi * params.dac_pole_hz * elapsed)
+    assert plant.v_int == pytest.approx(expected, rel=1e-9)
+
+
+def test_bypass_puts_the_dac_voltage_on_at_once():
+    params = PlantParameters()
+    plant = Plant(params, integral_v=params.dac_volts(0))
+    plant.step(0, 3, 0, 200, 1, 0)
+    assert plant.v_int == pytest.approx(params.dac_volts(200))
+
+
+def test_a_dead_oscillator_gives_no_edges_and_late_decisions():
+    plant = Plant(PlantParameters(start_delay_s=math.inf))
+    for _ in range(5):
+        assert plant.step(0, 3, 0, 128, 1, 0) == (0, 0)
+
+
+def test_noise_repeats_with_the_seed_and_differs_between_seeds():
+    def run(seed):
+        plant = Plant(PlantParameters(detector_noise_s=1e-12, oscillator_walk_s=0.1e-12), seed=seed)
+        return [plant.step(0, 3, 0, 128, 1, 1) for _ in range(200)], plant.phase_s
+
+    assert run(4) == run(4)
+    assert run(4) != run(5)

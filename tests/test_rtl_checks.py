@@ -1,0 +1,86 @@
+# Tests of the logic bench's trace readers
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "logic"))
+
+import checks  # noqa: E402
+
+LOCK = 1 << checks.LOCK_BIT
+LOL = 1 << checks.LOL_BIT
+
+
+def bank_word(bank):
+    return bank << checks.BANK_SHIFT
+
+
+def test_lock_time_counts_from_the_start_cycle():
+    words = [0, 0, 0, LOCK, LOCK]
+    assert checks.lock_time_s(words) == pytest.approx(4 * 12.8e-9)
+    assert checks.lock_time_s(words, start=2) == pytest.approx(2 * 12.8e-9)
+
+
+def test_lock_time_is_none_when_lock_never_asserts():
+    assert checks.lock_time_s([0, LOL, 0]) is None
+
+
+def test_worst_time_picks_the_largest_in_either_order():
+    assert checks.worst_time([12e-6, 17e-6]) == 17e-6
+    assert checks.worst_time([17e-6, 12e-6]) == 17e-6
+
+
+def test_worst_time_treats_never_as_worst():
+    assert checks.worst_time([12e-6, None]) is None
+    assert checks.worst_time([None, 12e-6]) is None
+
+
+def test_worst_time_refuses_an_empty_list():
+    with pytest.raises(ValueError):
+        checks.worst_time([])
+
+
+def test_stays_set_and_never_set():
+    words = [0, LOCK, LOCK | LOL, LOCK]
+    assert checks.stays_set(words, checks.LOCK_BIT, 1)
+    assert not checks.stays_set(words, checks.LOCK_BIT, 0)
+    assert checks.never_set(words, checks.LOL_BIT, 3)
+    assert not checks.never_set(words, checks.LOL_BIT, 0)
+
+
+def test_empty_windows_are_refused():
+    with pytest.raises(ValueError):
+        checks.stays_set([LOCK], checks.LOCK_BIT, 5)
+    with pytest.raises(ValueError):
+        checks.never_set([], checks.LOL_BIT)
+
+
+def test_bank_changes_reports_each_step_with_its_direction():
+    words = [bank_word(4), bank_word(4), bank_word(5), bank_word(5), bank_word(3)]
+    assert checks.bank_changes(words) == [(2, 4, 5), (4, 5, 3)]
+    assert checks.bank_changes(words, start=3) == [(4, 5, 3)]
+
+
+def test_largest_jump_keeps_its_sign_in_either_order():
+    assert checks.largest_jump([100, 101, 150, 151]) == (49, 2)
+    assert checks.largest_jump([151, 150, 101, 100]) == (-49, 2)
+
+
+def test_largest_jump_needs_two_reads():
+    with pytest.raises(ValueError):
+        checks.largest_jump([100])
+
+
+def test_figure_reads_one_line():
+    assert checks.figure("x\nfailures = 3\n", "failures") == 3
+    assert checks.figure("unknown_outputs_after_reset = 0", "unknown_outputs_after_reset") == 0
+
+
+def test_figure_refuses_missing_duplicated_and_garbled_lines():
+    with pytest.raises(ValueError):
+        checks.figure("nothing here\n", "failures")
+    with pytest.raises(ValueError):
+        checks.figure("failures = 1\nfailures = 2\n", "failures")
+    with pytest.raises(ValueError):
+        checks.figure("failures = three\n", "failures")

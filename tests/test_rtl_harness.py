@@ -1,0 +1,69 @@
+# Tests of the Verilator harness of pll_ctrl
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from model import rtl  # noqa: E402
+
+
+@pytest.fixture(scope="module")
+def library():
+    return rtl.build()
+
+
+def test_decode_splits_a_known_word():
+    word = 0x1234 | 1 << 18 | 2 << 19 | 1 << 21 | 200 << 22 | 1 << 30 | 5 << 31 | 1 << 34
+    outputs = rtl.decode(word)
+    assert outputs == rtl.Outputs(0x1234, 0, 0, 1, 2, 1, 200, 1, 5, 1)
+
+
+def test_signed16_reads_both_signs():
+    assert rtl.signed16(0x3300) == 0x3300
+    assert rtl.signed16(0xCD00) == -0x3300
+
+
+def test_reset_values(library):
+    logic = rtl.Logic(library)
+    outputs = rtl.decode(logic.reset())
+    assert (outputs.dac, outputs.bank, outputs.band, outputs.dac_bypass, outputs.kick) == (128, 4, 0, 1, 0)
+    assert (outputs.lock, outputs.lol, outputs.cal_fail) == (0, 0, 0)
+
+
+def test_a_written_register_reads_back(library):
+    logic = rtl.Logic(library)
+    logic.reset()
+    logic.write(rtl.ADDR_GAIN, 0x2005)
+    assert logic.read(rtl.ADDR_GAIN) == 0x2005
+    assert logic.read(rtl.ADDR_LOCK) == 0x8096
+
+
+def test_preset_reaches_the_outputs(library):
+    logic = rtl.Logic(library)
+    logic.reset()
+    outputs = rtl.decode(logic.preset(1, 2, 140.0, rate=1))
+    assert (outputs.band, outputs.bank, outputs.mode, outputs.dac) == (1, 2, 1, 140)
+    assert logic.status()["state"] == "track"
+    logic.preset(0, 5, 100.0, start=1)
+    assert logic.status()["state"] == "gear"
+
+
+@pytest.mark.parametrize("pair, change", [(0b00, 4), (0b11, -4)])
+def test_tracking_integrates_at_the_reset_gain(library, pair, change):
+    logic = rtl.Logic(library)
+    logic.reset()
+    logic.preset(0, 3, 128.0)
+    before = logic.read(rtl.ADDR_DAC)
+    for _ in range(64):
+        logic.step(pair, 2)
+    # 128 decisions of 2 / 16384 code are 4 / 256 of a code
+    assert logic.read(rtl.ADDR_DAC) - before == change
+
+
+def test_preset_refuses_a_code_outside_the_dac(library):
+    logic = rtl.Logic(library)
+    logic.reset()
+    with pytest.raises(ValueError):
+        logic.preset(0, 3, 256.0)
