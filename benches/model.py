@@ -1,0 +1,404 @@
+#!/usr/bin/env python3
+# Phase-domain model bench
+import math
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import time as clock
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+sys.path.insert(0, os.getcwd())
+
+from model import blocks, noise, runs  # noqa: E402
+from model import tuning as tunings  # noqa: E402
+from qpll import corner as corners  # noqa: E402
+from qpll import cpu, spice  # noqa: E402
+
+F_REF = 156.25e6
+T_REF = 1 / F_REF
+CHANNELS = {1: 3.75e9, 0: 3.125e9}
+FRACTION_BITS = 14
+RESET_GAIN = 2
+FIRST_BANK = 2
+PROP_STEP = 25e-3
+KICK_CURRENT = 300e-6
+KICKS = 20
+MAIN_STEPS = 40
+OTHER_STEPS = 32
+TANK_DC = 1.2
+COLD, HOT = -40.0, 125.0
+SEEDS = (1, 2, 3)
+# the StrongARM integrates its input for about this long before it regenerates
+APERTURE = 30e-12
+JITTER_BAND = (10e3, 40e6)
+
+# the kit varactor overflows cosh() while ngspice steps gmin and recovers; anything else fails
+COSH = re.compile(r"^Error: [^\n]* out of range for [^\n]*\n(\s+in line b\.\S*\n)?", re.MULTILINE)
+FAILED = re.compile(r"(^\s*error\b|\berror:|failed|timestep too small|singular matrix|no such vector|"
+                    r"cannot open|unknown subckt|could not find)", re.IGNORECASE | re.MULTILINE)
+
+CORE_PORTS = ["d_i_p", "d_i_n", "d_q_p", "d_q_n", "g_i_p", "g_i_n", "g_q_p", "g_q_n", "sw_i_a", "sw_i_b",
+              "sw_q_a", "sw_q_b", "ct_i", "ct_q", "gt_i", "gt_q", "s_i_p", "s_i_n", "s_q_p", "s_q_n", "st_i",
+              "st_q", "vbp"]
+OSCILLATOR = ["v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)", "v(fb)", "v(fb_b)", "v(xchain.xfeedback.ck)", "v(div2)",
+              "v(v_int)", "v(v_prop)"]
+CORE = ["v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)"] + \
+       [f"v(xchain.xoscillator.xqvco.{port})" for port in CORE_PORTS[4:22]] + \
+       ["v(vbp)", "v(xchain.xoscillator.band_k)", "v(xchain.xoscillator.bank_2)", "v(xchain.xoscillator.bank_1)",
+        "v(xchain.xoscillator.bank_0)"]
+
+
+class BenchError(RuntimeError):
+    """A step of the bench that failed."""
+
+
+def own_seconds():
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime
+
+
+def corner_include(env):
+    lines = [f".include {env.header}", f".include {env.netlist}", f".include {env.stdcells}"]
+    lines += [f".include {os.path.join(env.root, 'top', name)}" for name in ("qpll_loop.sp", "qvco.sp", "qpll.sp")]
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(env, deck, name, inputs, timeout=1800):
+    """Run benches/model/DECK.sp in its own folder with the include files in inputs."""
+    folder = os.path.join(env.folder, name)
+    os.makedirs(folder, exist_ok=True)
+    spice.write_spiceinit(folder)
+    shutil.copy(os.path.join(env.root, "benches", "model", deck + ".sp"), os.path.join(folder, deck + ".sp"))
+    files = {"corner.inc": corner_include(env),
+             "control_load.inc": blocks.varactor_network(os.path.join(env.root, "blocks", "qvco_core.sp"))}
+    files.update(inputs)
+    for file_name, text in files.items():
+        with open(os.path.join(folder, file_name), "w") as handle:
+            handle.write(text)
+    log = os.path.join(folder, deck + ".log")
+    started = clock.time()
+    print(f"model: {name} started", flush=True)
+    try:
+        result = subprocess.run(["ngspice", "-b", "-o", log, deck + ".sp"], cwd=folder, timeout=timeout,
+                                capture_output=True, text=True)
+    except subprocess.TimeoutExpired as error:
+        raise BenchError(f"{name}: ngspice ran past {timeout} s") from error
+    text = (open(log).read() if os.path.exists(log) else "") + result.stdout + result.stderr
+    print(f"model: {name} took {clock.time() - started:.0f} s", flush=True)
+    if result.returncode != 0:
+        raise BenchError(f"{name}: ngspice exit {result.returncode}; see {log}")
+    found = FAILED.search(COSH.sub("", text))
+    if found:
+        raise BenchError(f"{name}: {found.group(0).strip()} in {log}")
+    return folder, text
+
+
+def read_waves(path, names):
+    from qpll import measure
+    try:
+        return measure.read_wrdata(path, names)
+    except measure.MeasureError as error:
+        raise BenchError(str(error)) from error
+
+
+def bits(bank):
+    return (bank >> 2) & 1, (bank >> 1) & 1, bank & 1
+
+
+def oscillator_inputs(temp, band, bank, rest, steps, kicks, stop):
+    channel = CHANNELS[band]
+    here, nxt = bits(bank), bits(bank + 1)
+    return {"oscillator.inc": (
+        f".temp {temp}\n"
+        f".param band={band} mode={band} b2={here[0]} b1={here[1]} b0={here[2]} "
+        f"u2={nxt[0]} u1={nxt[1]} u0={nxt[2]}\n"
+        f".param rest={rest} step={1 / (channel * steps):.4e} period={1 / channel:.4e} "
+        f"kick_current={KICK_CURRENT} kicks={kicks} stop={stop:.4e}\n")}
+
+
+def oscillator(env, name, temp, band, bank, steps, kicks, with_bank_step, core=False):
+    """One oscillator run and its tuning figures."""
+    timeline = blocks.Timeline(1 / CHANNELS[band], kicks)
+    stop = timeline.bank + 6e-9 if with_bank_step else timeline.ramp_end
+    folder, _ = run_deck(env, "oscillator", name,
+                         oscillator_inputs(temp, band, bank, rest(env), steps, kicks, stop))
+    time, waves = read_waves(os.path.join(folder, "oscillator.txt"), OSCILLATOR)
+    result = blocks.oscillator_run(time, waves, timeline, steps, PROP_STEP, with_bank_step)
+    result.update({"time": time, "waves": waves, "timeline": timeline, "temp": temp, "bank": bank})
+    if core:
+        result["core"] = read_waves(os.path.join(folder, "oscillator_core.txt"), CORE)
+    return result
+
+
+def rest(env):
+    return round(env.vdd / 2, 6)
+
+
+def band_fit(main, others, ratio=None):
+    """Band tuning from the main run and the runs at other temperatures.
+
+    The bank ratio is a ratio of capacitances, so a band without a bank step of its own takes
+    that of the other band.
+    """
+    if ratio is None:
+        ratio = tunings.bank_ratio(main["bank"], *main["bank_frequencies"])
+    temps, polys = [], []
+    for run in [main] + others:
+        scale = 1 / math.sqrt((1 + main["bank"] * ratio) / (1 + run["bank"] * ratio))
+        print(f"model: tuning at {run['temp']:g} C fitted within {run['worst'] / 1e6:.2f} MHz, "
+              f"{run['share'] * 100:.0f}% of a change of v_int reaching the varactors after {run['tau'] * 1e9:.1f} ns",
+              flush=True)
+        temps.append(run["temp"])
+        polys.append([value * scale for value in run["polynomial"]])
+    return tunings.Band(bank=main["bank"], ratio=ratio, temperatures=temps, polynomials=polys,
+                        k_prop=main["k_prop"], v_prop_rest=main["rest"])
+
+
+def core_noise_inputs(temp, main, band, bank, env):
+    """Port voltages at eight points of one cycle before the kicks, as selectable parameters."""
+    time, waves = main["core"]
+    names = dict(zip(CORE, ["d_i_p", "d_i_n", "d_q_p", "d_q_n"] + CORE_PORTS[4:22] +
+                     ["vbp", "band_k", "bank_2", "bank_1", "bank_0"]))
+    phases, points = blocks.cycle_points(time, waves, main["timeline"].kick)
+    lines = [f".temp {temp}", ".param ph=1"]
+    for vector, port in names.items():
+        if port in CORE_PORTS:
+            choice = " : ".join(f"ph=={index + 1} ? {value:.6f}" for index, value in enumerate(points[vector][:-1]))
+            lines.append(f".param hold_{port}={{{choice} : {points[vector][-1]:.6f}}}")
+    here = bits(bank)
+    lines.append(f".param band={band} b2={here[0]} b1={here[1]} b0={here[2]} v_int=0.9 v_prop={rest(env)}")
+    return phases, {"core_noise.inc": "\n".join(lines) + "\n"}
+
+
+def core_noise(env, main, band, bank):
+    phases, inputs = core_noise_inputs(env.temp, main, band, bank, env)
+    folder, _ = run_deck(env, "core_noise", "core_noise", inputs)
+    spectra = []
+    for point in range(1, 9):
+        frequencies, density = blocks.spectrum(os.path.join(folder, f"core_noise_{point}.txt"))
+        spectra.append(density)
+    return phases, frequencies, np.array(spectra)
+
+
+def dac(env, code):
+    inputs = {"dac.inc": f".temp {env.temp}\n.param lock={int(round(code))} code_step=16 tank={TANK_DC} "
+                         f"rest={rest(env)}\n"}
+    folder, _ = run_deck(env, "dac", "dac", inputs)
+    table = blocks.read_columns(os.path.join(folder, "dac_table.txt"), 2)
+    if np.any(np.diff(table[:, 1]) <= 0):
+        raise BenchError("the DAC transfer is not monotonic")
+    full = np.interp(np.arange(256), table[:, 0], table[:, 1])
+    step = blocks.read_columns(os.path.join(folder, "dac_step.txt"), 2)
+    pole = blocks.exponential_pole(step[:, 0], step[:, 1], 100.2e-9)
+    frequencies, density = blocks.spectrum(os.path.join(folder, "dac_noise.txt"))
+    return full, pole, (frequencies, density)
+
+
+def prop(env, v_int):
+    inputs = {"prop.inc": f".temp {env.temp}\n.param first=3n tank={TANK_DC} v_int={v_int:.4f} kick1=0 kick0=1\n"}
+    folder, text = run_deck(env, "prop", "prop", inputs)
+    values = spice.measures(text, ["early", "late"])
+    return (values["late"] - values["early"]) / 2, blocks.spectrum(os.path.join(folder, "prop_noise.txt"))
+
+
+def block_noise(env):
+    inputs = {"block_noise.inc": f".temp {env.temp}\n"}
+    folder, text = run_deck(env, "block_noise", "block_noise", inputs)
+    values = spice.measures(text, ["ref_slew"])
+    return {name: blocks.spectrum(os.path.join(folder, f"noise_{name}.txt"))
+            for name in ("ref", "divider", "detector")} | {"ref_slew": values["ref_slew"]}
+
+
+def input_jitter(spectra, fb_slew, clock_slew):
+    """Timing jitter of one edge of the reference path, the divider clock and the detector input."""
+    ref_f, ref_s = spectra["ref"]
+    div_f, div_s = spectra["divider"]
+    det_f, det_s = spectra["detector"]
+    bandwidth = 1 / (2 * APERTURE)
+    return {
+        "reference and ref_buf": noise.rms(ref_f, ref_s, ref_f[0], ref_f[-1]) / spectra["ref_slew"],
+        "dividers": noise.rms(div_f, div_s, div_f[0], div_f[-1]) / clock_slew,
+        "detector input": noise.rms(det_f, det_s, det_f[0], bandwidth) / fb_slew,
+    }
+
+
+def free_timing(frequencies, gain_hz_per_v, source_frequencies, density, f_vco):
+    """Free-running timing density from voltage noise on a tuning input."""
+    volts = np.exp(np.interp(np.log(frequencies), np.log(source_frequencies), np.log(np.maximum(density, 1e-300))))
+    return gain_hz_per_v ** 2 * volts / (f_vco ** 2 * (2 * math.pi * frequencies) ** 2)
+
+
+def modulator_timing(frequencies, lsb_hz, pole, f_vco):
+    """Free-running timing density of the first-order modulator's error through the RC."""
+    f_logic = F_REF / 2
+    shaped = np.abs(1 - np.exp(-2j * math.pi * frequencies / f_logic)) ** 2
+    hold = np.sinc(frequencies / f_logic) ** 2
+    filtered = 1 / (1 + (frequencies / pole) ** 2)
+    density = lsb_hz ** 2 * (2 / 12 / f_logic) * shaped * hold * filtered
+    return density / (f_vco ** 2 * (2 * math.pi * frequencies) ** 2)
+
+
+def write_phase_noise(path, frequencies, f_vco, free, output, corner):
+    """Phase noise by source in dBc/Hz for the plot script."""
+    def dbc(density):
+        return 10 * np.log10(np.maximum((2 * math.pi * f_vco) ** 2 * density / 2, 1e-300))
+
+    names = list(output)
+    with open(path, "w") as handle:
+        handle.write(f"# model estimate at corner {corner}, 3.75 GHz; dBc/Hz\n")
+        handle.write(",".join(["frequency_hz", "free-running oscillator", "total"] + names) + "\n")
+        total = dbc(sum(output.values()))
+        columns = [dbc(free), total] + [dbc(output[name]) for name in names]
+        for index, frequency in enumerate(frequencies):
+            handle.write(",".join([f"{frequency:.6e}"] + [f"{column[index]:.2f}" for column in columns]) + "\n")
+
+
+def main():
+    env = corners.from_environment()
+    start = cpu.child_seconds()
+    own_start = own_seconds()
+    print(f"model: corner {env.name}, {env.vdd} V, {env.temp} C", flush=True)
+    ends = [temp for temp in (COLD, HOT) if abs(temp - env.temp) > 1]
+
+    # block simulations at this corner, two at a time
+    with ThreadPoolExecutor(2) as pool:
+        main_run = pool.submit(oscillator, env, "oscillator_main", env.temp, 1, FIRST_BANK, MAIN_STEPS, KICKS,
+                               True, True)
+        dac_result = dac(env, 128)
+        kick_volts, prop_spectrum = prop(env, 0.9)
+        spectra = block_noise(env)
+        low_band = oscillator(env, "oscillator_band0", env.temp, 0, FIRST_BANK, OTHER_STEPS, 0, False)
+        main = main_run.result()
+    main["rest"] = rest(env)
+    table, pole, dac_spectrum = dac_result
+    band1 = band_fit(main, [])
+    low_band["rest"] = rest(env)
+    low_band["k_prop"] = main["k_prop"]
+    band0 = band_fit(low_band, [], band1.ratio)
+    law = tunings.Tuning(bands={0: band0, 1: band1})
+    bank, code, v_lock = tunings.kept_bank(law, 1, CHANNELS[1], table, env.temp)
+    print(f"model: 3.75 GHz at bank {bank}, v_int {v_lock:.4f} V, code {code:.2f}", flush=True)
+
+    # the other temperature ends at the kept bank, beside the core noise
+    with ThreadPoolExecutor(1) as pool:
+        end_runs = [pool.submit(oscillator, env, f"oscillator_{temp:+.0f}C", temp, 1, bank, OTHER_STEPS, 0, False)
+                    for temp in ends]
+        core = core_noise(env, main, 1, FIRST_BANK)
+        others = [run.result() for run in end_runs]
+    band1 = band_fit(main, others)
+    law = tunings.Tuning(bands={0: band0, 1: band1})
+    bank, code, v_lock = tunings.kept_bank(law, 1, CHANNELS[1], table, env.temp)
+    slope = law.slope(1, bank, v_lock, env.temp)
+    lsb_volts = float(np.interp(code + 0.5, np.arange(256), table) - np.interp(code - 0.5, np.arange(256), table))
+    lsb_hz = slope * lsb_volts
+    k_prop = main["k_prop"]
+    f_vco = CHANNELS[1]
+    kick = k_prop * kick_volts * T_REF / f_vco
+    drift = law(1, bank, v_lock, rest(env), HOT) - law(1, bank, v_lock, rest(env), COLD)
+    step_hz = abs(law(1, bank, v_lock, rest(env), env.temp) - law(1, bank + 1, v_lock, rest(env), env.temp))
+    range_hz = law(1, bank, table[-1], rest(env), env.temp) - law(1, bank, table[0], rest(env), env.temp)
+    print(f"model: K_prop {k_prop / 1e6:.2f} MHz/V, kick {kick * 1e12:.4f} ps ({kick_volts * 1e3:.3f} mV on v_prop), "
+          f"DAC LSB {lsb_hz / 1e6:.3f} MHz, pole {pole / 1e6:.3f} MHz, bank step {step_hz / 1e6:.1f} MHz, "
+          f"range {range_hz / step_hz:.2f} bank steps, drift {drift / 1e6:.1f} MHz from {COLD:g} to {HOT:g} C",
+          flush=True)
+    if not kick > 0:
+        raise BenchError(f"the proportional path moves the phase the wrong way ({kick * 1e12:.4f} ps)")
+
+    # oscillator noise from the impulse sensitivity and the core's noise over its cycle
+    timeline = main["timeline"]
+    charge = timeline.kick_charge(KICK_CURRENT)
+    isf_phases, isf = noise.impulse_sensitivity(main["crossings"], timeline.kick_times(), charge)
+    point_phases, core_frequencies, core_spectra = core
+    oscillator_noise = noise.oscillator_noise(f_vco, isf_phases, isf, point_phases, core_frequencies, core_spectra)
+    print(f"model: impulse sensitivity {np.sqrt(np.mean(isf ** 2)):.3g} s/C rms over {isf.size} kicks, "
+          f"free-running oscillator {oscillator_noise.phase_noise_dbc([1e6])[0]:.1f} dBc/Hz at 1 MHz (estimate)",
+          flush=True)
+
+    # slews from the main run for the edge jitter
+    time, waves = main["time"], main["waves"]
+    fb_slew = blocks.edge_slew(time, waves["v(fb)"] - waves["v(fb_b)"], 0.0)
+    clock_slew = blocks.edge_slew(time, waves["v(xchain.xfeedback.ck)"], env.vdd / 2)
+    edges = input_jitter(spectra, fb_slew, clock_slew)
+    for name, value in edges.items():
+        print(f"model: {name}: {value * 1e15:.1f} fs rms an edge (estimate)", flush=True)
+
+    # random jitter with the detector gain at its fixed point
+    frequencies = np.geomspace(1e3, F_REF / 2, 500)
+    integral_hz = RESET_GAIN * lsb_hz / (1 << FRACTION_BITS)
+    loop = noise.Loop(f_ref=F_REF, f_vco=f_vco, kick=kick, integral_hz=integral_hz, pole=pole)
+    prop_f, prop_s = prop_spectrum
+    dac_f, dac_s = dac_spectrum
+    sources = {name: ("input", 2 * value ** 2 / F_REF * np.ones_like(frequencies)) for name, value in edges.items()}
+    sources["oscillator"] = ("free", oscillator_noise.timing_density(frequencies))
+    sources["DAC and res_high_po string"] = ("free", free_timing(frequencies, slope, dac_f, dac_s, f_vco))
+    sources["prop_inj"] = ("free", free_timing(frequencies, k_prop, prop_f, prop_s, f_vco))
+    sources["delta-sigma"] = ("free", modulator_timing(frequencies, lsb_hz, pole, f_vco))
+    jitter, sigma, gain, output = noise.jitter_estimate(loop, frequencies, sources, *JITTER_BAND)
+    print(f"model: detector sees {sigma * 1e12:.3f} ps rms, K_bb {gain * 1e-12:.3f} /ps", flush=True)
+    for name, density in output.items():
+        print(f"model: jitter from {name}: {noise.rms(frequencies, density, *JITTER_BAND) * 1e12:.3f} ps rms "
+              "(estimate)", flush=True)
+    write_phase_noise(os.path.join(env.folder, "phase_noise.csv"), frequencies, f_vco,
+                      oscillator_noise.timing_density(frequencies), output, env.name)
+
+    # plant figures for the time-domain runs
+    input_sigma = math.sqrt(sum(value ** 2 for value in edges.values()))
+    params = runs.MeasuredParameters(
+        dac_low_v=float(table[0]), dac_high_v=float(table[-1]), dac_pole_hz=pole, k_prop_hz_per_v=k_prop,
+        v_prop_rest=rest(env), kick_s=kick, detector_noise_s=input_sigma,
+        oscillator_walk_s=math.sqrt(oscillator_noise.white * T_REF / 2), dac_table=tuple(float(v) for v in table))
+
+    # reset to lock, both rates and several seeds, the worst kept
+    times = []
+    for rate in (1, 0):
+        for seed in SEEDS:
+            locked, logic, plant = runs.lock_time(params, law, rate, seed, env.temp)
+            times.append(locked)
+            if locked is None:
+                print(f"model: rate {rate}, seed {seed}: no lock within 40 us", flush=True)
+            else:
+                print(f"model: rate {rate}, seed {seed}: lock {locked * 1e6:.2f} us after reset, "
+                      f"bank {logic.outputs.bank}, code {logic.outputs.dac}", flush=True)
+    worst = runs.worst_lock(times)
+
+    # temperature ramps
+    ramp = runs.temperature_ramps(params, law, SEEDS[0])
+    print(f"model: ramps kept the DAC code within {ramp.codes[0]} to {ramp.codes[1]}", flush=True)
+
+    # forced bank step and critical phase amplitude
+    hit, slips, before, after = runs.forced_step(params, law, SEEDS[0], env.temp)
+    print(f"model: forced bank step {before} -> {after}: phase hit {hit * 1e12:.1f} ps, {slips} slips", flush=True)
+    preset = {"band": 1, "bank": bank, "integral": code, "gain": RESET_GAIN, "kick": 1, "rate": 1, "start": 0}
+    critical = runs.critical_phase(params, law, preset, env.temp)
+    zero = integral_hz / (kick * f_vco) / (2 * math.pi)
+
+    print(f"random_jitter_ps = {jitter * 1e12:.4f}")
+    print(f"lock_time_us = {min(worst, 40e-6) * 1e6:.3f}")
+    print(f"ramp_cycle_slips = {ramp.slips}")
+    print(f"ramp_lock_losses = {ramp.lock_losses}")
+    print(f"ramp_peak_phase_error_ps = {ramp.peak_error * 1e12:.3f}")
+    print(f"ramp_bank_steps = {ramp.bank_steps}")
+    print(f"forced_step_phase_hit_ps = {hit * 1e12:.2f}")
+    print(f"critical_phase_ps = {critical * 1e12:.2f}")
+    print(f"pole_to_zero = {pole / zero:.3f}")
+    print(f"kick_ps = {kick * 1e12:.4f}")
+    print(f"drift_mhz = {drift / 1e6:.2f}")
+    print(f"range_bank_steps = {range_hz / step_hz:.3f}")
+    print(f"oscillator_pn_1mhz_dbc = {oscillator_noise.phase_noise_dbc([1e6])[0]:.2f}")
+    # the model runs in this process, so its own CPU time is counted beside the simulators'
+    cpu.report("model", start - (own_seconds() - own_start))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, blocks.BlockError, noise.NoiseError, tunings.TuningError, runs.RunError,
+            spice.SimulationError, corners.CornerError, OSError, ValueError) as error:
+        print(f"model: failed: {error}", file=sys.stderr)
+        sys.exit(1)

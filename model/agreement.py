@@ -1,0 +1,81 @@
+# Model run on the settling run's conditions
+import math
+
+import numpy as np
+
+from model import rtl
+from model.plant import Plant, PlantParameters
+
+RATES = {1: (24, 3.75e9), 0: (20, 3.125e9)}
+
+
+def check(name, value, low=None, high=None, nonzero=False):
+    if value is None or not math.isfinite(value):
+        raise ValueError(f"{name} must be a finite number, got {value!r}")
+    if low is not None and value < low or high is not None and value > high:
+        raise ValueError(f"{name} = {value!r} is outside {low} to {high}")
+    if nonzero and value == 0:
+        raise ValueError(f"{name} must not be zero")
+
+
+class LinearTuning:
+    """Oscillator linear about the lock point: the preset's integral gives the channel exactly."""
+
+    def __init__(self, f_lock, v_lock, slope, k_prop, v_prop_rest):
+        self.f_lock = f_lock
+        self.v_lock = v_lock
+        self.slope = slope
+        self.k_prop = k_prop
+        self.v_prop_rest = v_prop_rest
+
+    def __call__(self, band, bank, v_int, v_prop, temperature):
+        return self.f_lock + self.slope * (v_int - self.v_lock) + self.k_prop * (v_prop - self.v_prop_rest)
+
+
+def phase_errors(k_prop, slope, dac_step, pole, kick, band, bank, integral, gain, kick_setting, start,
+                 step=10e-12, decisions=100, rate=1, kick_after=None):
+    """Phase error (s, fb late positive) at each of `decisions` reference edges after a phase step.
+
+    The oscillator is linear about the preset's lock point with the measured slope and K_prop,
+    the DAC steps dac_step volts a code into a pole at `pole`, one decision at kick setting 1
+    moves the phase by `kick`, and pll_ctrl starts from the preset codes, in the last acquisition
+    gear (start 1) or in tracking (start 0). kick_after = (seconds, setting) writes GAIN later.
+    """
+    check("k_prop", k_prop, nonzero=True)
+    check("slope", slope, nonzero=True)
+    check("dac_step", dac_step, low=1e-6, high=0.1)
+    check("pole", pole, low=1e3, high=1e9)
+    check("kick", kick, low=1e-15, high=10e-12)
+    check("integral", integral, low=0, high=255.999)
+    check("step", step, low=-1e-9, high=1e-9)
+    for name, value, high in (("band", band, 1), ("bank", bank, 7), ("gain", gain, 4095),
+                              ("kick_setting", kick_setting, 3), ("start", start, 1), ("rate", rate, 1)):
+        if not isinstance(value, (int, np.integer)) or not 0 <= value <= high:
+            raise ValueError(f"{name} must be an integer from 0 to {high}, got {value!r}")
+    if not isinstance(decisions, (int, np.integer)) or decisions < 1:
+        raise ValueError(f"decisions must be a positive integer, got {decisions!r}")
+
+    # plant linear about the preset, with the DAC midpoint of the preset code at v_lock
+    ratio, f_vco = RATES[rate]
+    params = PlantParameters(dac_low_v=1.0 - math.floor(integral) * dac_step,
+                             dac_high_v=1.0 + (255 - math.floor(integral)) * dac_step,
+                             dac_pole_hz=pole, k_prop_hz_per_v=abs(k_prop), kick_s=kick)
+    v_lock = params.dac_volts(integral)
+    tuning = LinearTuning(f_vco, v_lock, slope, abs(k_prop), params.v_prop_rest)
+    plant = Plant(params, tuning=tuning, seed=1, phase_s=step, integral_v=v_lock)
+
+    # logic from the preset codes
+    logic = rtl.Logic()
+    logic.reset()
+    word = logic.preset(band, bank, integral, gain=gain, kick=kick_setting, rate=rate, start=start)
+    written = kick_after is None
+    errors = [step]
+    while len(errors) < decisions:
+        dec_pair, edges = plant.step_word(word)
+        if not written and plant.time_s >= kick_after[0]:
+            word = logic.write(rtl.ADDR_GAIN, (gain & 0xFFF) | (kick_after[1] & 3) << 12, dec_pair, edges)
+            written = True
+        else:
+            word = logic.step(dec_pair, edges)
+        errors.extend(plant.errors_s)
+    return np.array(errors[:decisions])

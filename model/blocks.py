@@ -1,0 +1,241 @@
+# Block measurements for the model
+import math
+import os
+import re
+
+import numpy as np
+
+PASSIVE_MODELS = ("sky130_fd_pr__res_", "sky130_fd_pr__cap_mim", "sky130_fd_pr__cap_var")
+TANK = re.compile(r"^d_[iq]_[pn]$")
+BOUNDARY = {"vdd", "vss", "tank"}
+
+
+class BlockError(ValueError):
+    """A block simulation that can't give the figure asked for."""
+
+
+def varactor_network(core_path):
+    """Subcircuit control_load: the passives of qvco_core reached from v_int and v_prop.
+
+    The tank nets become one node, tank, so that a deck can hold them at their DC level
+    without the core's transistors, which cost most of the run time of a load.
+    """
+    devices = []
+    with open(core_path) as handle:
+        for line in handle:
+            body = line.split("$")[0].split()
+            if not body or not body[0].upper().startswith("X"):
+                continue
+            models = [index for index, word in enumerate(body) if word.startswith(PASSIVE_MODELS)]
+            if not models:
+                continue
+            nets = ["tank" if TANK.match(net) else net for net in body[1:models[0]]]
+            devices.append((body[0], nets, body[models[0]:]))
+    kept = {}
+    reached = {"v_int", "v_prop"}
+    growing = True
+    while growing:
+        growing = False
+        for name, nets, rest in devices:
+            if name not in kept and reached.intersection(nets):
+                kept[name] = (nets, rest)
+                new = {net for net in nets if net not in BOUNDARY} - reached
+                if new:
+                    reached |= new
+                    growing = True
+    if not any("cap_var" in " ".join(rest) for nets, rest in kept.values()):
+        raise BlockError(f"{core_path} has no varactor on v_int or v_prop")
+    lines = [".subckt control_load v_int v_prop tank vdd vss"]
+    lines += [" ".join([name] + nets + rest) for name, (nets, rest) in kept.items()]
+    return "\n".join(lines + [".ends control_load"]) + "\n"
+
+
+def rising_crossings(time, value, level=0.0):
+    """Times at which value rises through level, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float) - level
+    index = np.nonzero((value[:-1] < 0) & (value[1:] >= 0))[0]
+    share = -value[index] / (value[index + 1] - value[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def trap_correction(steps_per_cycle):
+    """Factor that removes the frequency error of the trapezoidal rule on an LC tank.
+
+    The rule stretches the period of a resonator by (w h)^2 / 12 at step h, about 0.2 %
+    at 40 steps a cycle, so a run at that step reads the tank that much slow.
+    """
+    return 1 + (2 * math.pi / steps_per_cycle) ** 2 / 12
+
+
+def cycle_frequencies(crossings):
+    """Frequency of each cycle between successive crossings, at the middle of that cycle."""
+    crossings = np.asarray(crossings, dtype=float)
+    if crossings.size < 3:
+        raise BlockError("fewer than three crossings")
+    periods = np.diff(crossings)
+    return 0.5 * (crossings[1:] + crossings[:-1]), 1 / periods
+
+
+def window_mean(times, values, start, stop):
+    keep = (times >= start) & (times < stop)
+    if not np.any(keep):
+        raise BlockError(f"no cycle between {start:.3e} and {stop:.3e} s")
+    return float(np.mean(values[keep]))
+
+
+def square_response(times, frequencies, start, half, count, settle):
+    """Frequency change between the high and low halves of a square wave on a control input.
+
+    Each half's frequency is the mean over the cycles after `settle` into it; a line through
+    the halves of each kind removes the slow drift under the wave. Returns high minus low.
+    """
+    middles, levels, signs = [], [], []
+    for index in range(count):
+        low_edge = start + index * half
+        levels.append(window_mean(times, frequencies, low_edge + settle, low_edge + half))
+        middles.append(window_mean(times, times, low_edge + settle, low_edge + half))
+        signs.append(1.0 if index % 2 == 0 else -1.0)
+    middles, levels, signs = map(np.asarray, (middles, levels, signs))
+    design = np.column_stack([np.ones_like(middles), middles - middles.mean(), signs])
+    fitted, *_ = np.linalg.lstsq(design, levels, rcond=None)
+    return 2 * float(fitted[2])
+
+
+def lagged(time, volts, share, tau):
+    """Control voltage that the varactors see: a share of it follows through a lag of tau."""
+    filtered = np.empty_like(volts)
+    level = volts[0]
+    for index, value in enumerate(volts):
+        if index:
+            level += (value - level) * (1 - math.exp(-(time[index] - time[index - 1]) / tau))
+        filtered[index] = level
+    return (1 - share) * volts + share * filtered
+
+
+def lagged_tuning(middles, frequencies, time, volts, start, stop, degree=3):
+    """Frequency against v_int from ramps faster than the varactor groups' bias can follow.
+
+    The groups' bias nodes recover through their resistors, so a share of each change of v_int
+    reaches the varactors only with a time constant. The share and the time constant are found
+    with the polynomial, as the pair that lets one polynomial explain the rising and the falling
+    ramps. Returns (polynomial, share, tau, worst residual in Hz, the lagged voltage at middles).
+    """
+    keep = (middles >= start) & (middles < stop)
+    if np.count_nonzero(keep) < 4 * (degree + 2):
+        raise BlockError(f"too few cycles between {start:.3e} and {stop:.3e} s for the tuning fit")
+    best = None
+    for share in np.linspace(0.0, 0.4, 9):
+        for tau in np.geomspace(1e-9, 40e-9, 14):
+            seen = np.interp(middles, time, lagged(time, volts, share, tau))
+            coefficients = np.polyfit(seen[keep], frequencies[keep], degree)
+            residual = float(np.sqrt(np.mean((np.polyval(coefficients, seen[keep]) - frequencies[keep]) ** 2)))
+            if best is None or residual < best[0]:
+                best = (residual, coefficients, share, tau, seen)
+    residual, coefficients, share, tau, seen = best
+    worst = float(np.max(np.abs(np.polyval(coefficients, seen[keep]) - frequencies[keep])))
+    return [float(value) for value in coefficients], float(share), float(tau), worst, seen
+
+
+class Timeline:
+    """Segment times of benches/model/oscillator.sp, from the same parameters."""
+
+    def __init__(self, period, kicks):
+        self.period = period
+        self.kicks = kicks
+        self.spacing = 3.382
+        self.kick = 6e-9
+        self.square = self.kick + ((kicks * self.spacing + 12) * period if kicks > 0 else 0.0)
+        self.ramp = self.square + (4e-9 if kicks > 0 else 0.0)
+        self.top = self.ramp + 2.7e-9
+        self.bottom = self.ramp + 8e-9
+        self.ramp_end = self.ramp + 10.7e-9
+        self.bank = self.ramp + 14.7e-9
+
+    def kick_times(self):
+        """Charge centre of each kick: pulse delay, 10 ps rise, half of the 10 ps top."""
+        first = self.kick + 8 * self.period
+        return first + self.spacing * self.period * np.arange(self.kicks) + 15e-12
+
+    def kick_charges(self, current):
+        """Charge of each kick, alternately positive and negative."""
+        return current * 20e-12 * np.where(np.arange(self.kicks) % 2 == 0, 1.0, -1.0)
+
+
+def oscillator_run(time, waves, timeline, steps_per_cycle, prop_step=25e-3, bank_step=True):
+    """Tuning, proportional gain and bank step of one oscillator run."""
+    crossings = rising_crossings(time, waves["v(i_p)"] - waves["v(i_n)"])
+    middles, frequencies = cycle_frequencies(crossings)
+    frequencies = frequencies * trap_correction(steps_per_cycle)
+    result = {"crossings": crossings}
+    if timeline.kicks > 0:
+        result["k_prop"] = square_response(middles, frequencies, timeline.square, 1e-9, 4, 0.4e-9) / (2 * prop_step)
+    polynomial, share, tau, worst, seen = lagged_tuning(middles, frequencies, time, waves["v(v_int)"],
+                                                        timeline.ramp - 1e-9, timeline.bank)
+    result.update({"polynomial": polynomial, "share": share, "tau": tau, "worst": worst})
+    if bank_step:
+        window = (middles >= timeline.bank + 2e-9) & (middles < timeline.bank + 6e-9)
+        if np.count_nonzero(window) < 4:
+            raise BlockError("too few cycles after the bank step")
+        before = float(np.mean(np.polyval(polynomial, seen[window])))
+        result["bank_frequencies"] = (before, float(np.mean(frequencies[window])))
+    return result
+
+
+def edge_slew(time, value, level):
+    """Median slope of value where it rises through level."""
+    value = np.asarray(value, dtype=float)
+    index = np.nonzero((value[:-1] < level) & (value[1:] >= level))[0]
+    if index.size == 0:
+        raise BlockError("no rising edge to measure a slew on")
+    slopes = (value[index + 1] - value[index]) / (time[index + 1] - time[index])
+    return float(np.median(slopes))
+
+
+def cycle_points(time, waves, start, count=8):
+    """Voltages of every vector at count even points of the first I cycle after start.
+
+    Returns the phases (cycles from the rising crossing of i_p - i_n) and {name: values}.
+    """
+    crossings = rising_crossings(time, waves["v(i_p)"] - waves["v(i_n)"])
+    later = crossings[crossings > start]
+    if later.size < 2:
+        raise BlockError("no whole oscillator cycle after the start of the noise points")
+    first, period = later[0], later[1] - later[0]
+    phases = np.arange(count) / count
+    instants = first + phases * period
+    return phases, {name: np.interp(instants, time, values) for name, values in waves.items()}
+
+
+def exponential_pole(time, value, start):
+    """Pole in Hz of a one-pole step response after start, from the decay of its increments."""
+    keep = time > start
+    grid = np.linspace(time[keep][0], time[keep][-1], 400)
+    sampled = np.interp(grid, time, value)
+    increments = np.abs(np.diff(sampled))
+    usable = increments > increments.max() * 0.02
+    if np.count_nonzero(usable) < 20:
+        raise BlockError("the step response decays too fast or too little to fit its pole")
+    slope = np.polyfit(grid[1:][usable], np.log(increments[usable]), 1)[0]
+    if not slope < 0:
+        raise BlockError("the step response does not decay")
+    return -slope / (2 * math.pi)
+
+
+def read_columns(path, count):
+    """Numbers of a whitespace table with count columns."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BlockError(f"can't read {path}: {error}") from error
+    if table.shape[1] != count or table.shape[0] < 2 or not np.all(np.isfinite(table)):
+        raise BlockError(f"{path} holds a {table.shape} table, {count} finite columns expected")
+    return table
+
+
+def spectrum(path):
+    """Frequencies and one-sided power density from an ngspice noise wrdata file (V/sqrt(Hz))."""
+    table = read_columns(path, 2)
+    if np.any(np.diff(table[:, 0]) <= 0) or np.any(table[:, 1] < 0):
+        raise BlockError(f"{path} is not a noise spectrum")
+    return table[:, 0], table[:, 1] ** 2

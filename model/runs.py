@@ -1,0 +1,184 @@
+# Time-domain runs of the model with pll_ctrl in the loop
+import dataclasses
+import math
+
+from model import rtl
+from model.plant import Plant, PlantParameters
+
+LOGIC_PERIOD = 2 / 156.25e6
+RAMP_TIME = 20e-3
+COLD, HOT = -40.0, 125.0
+
+
+class RunError(RuntimeError):
+    """A model run that could not give its figure."""
+
+
+@dataclasses.dataclass
+class MeasuredParameters(PlantParameters):
+    """Plant figures with the DAC transfer measured code by code."""
+
+    dac_table: tuple = ()
+
+    def dac_volts(self, code):
+        if self.dac_table:
+            return self.dac_table[code]
+        return super().dac_volts(code)
+
+
+def enable(logic, rate):
+    """Start the sequencer from reset in automatic mode at a rate."""
+    logic.reset()
+    logic.write(rtl.ADDR_CTRL, 0x1 | (rate & 1) << 1)
+
+
+def lock_time(params, tuning, rate, seed, temperature, limit=40e-6):
+    """Reset to lock in seconds, band search included; None when it does not lock within limit."""
+    logic = rtl.Logic()
+    plant = Plant(params, tuning=tuning, seed=seed, temperature=temperature)
+    enable(logic, rate)
+    word = logic.word
+    for cycle in range(int(limit / LOGIC_PERIOD)):
+        dec_pair, edges = plant.step_word(word)
+        word = logic.step(dec_pair, edges)
+        if (word >> 18) & 1:
+            return (cycle + 1) * LOGIC_PERIOD, logic, plant
+    return None, logic, plant
+
+
+def worst_lock(times):
+    """Longest of several lock times in seconds; a run that never locked (None) is the worst."""
+    if not times:
+        raise RunError("no lock-time run to judge")
+    return max(math.inf if value is None else value for value in times)
+
+
+def settle_in_lock(logic, plant, cycles):
+    word = logic.word
+    for _ in range(cycles):
+        dec_pair, edges = plant.step_word(word)
+        word = logic.step(dec_pair, edges)
+    return word
+
+
+@dataclasses.dataclass
+class RampResult:
+    slips: int
+    lock_losses: int
+    peak_error: float
+    bank_steps: int
+    codes: tuple
+
+
+def temperature_ramps(params, tuning, seed, ramp_time=RAMP_TIME, cold=COLD, hot=HOT):
+    """Lock at the cold end, then ramp to the hot end and back, each in ramp_time."""
+    locked, logic, plant = lock_time(params, tuning, 1, seed, cold)
+    if locked is None:
+        raise RunError(f"no lock at {cold} C before the ramps")
+    word = settle_in_lock(logic, plant, 2000)
+    if not (word >> 18) & 1:
+        raise RunError("lock did not hold for 2000 cycles before the ramps")
+    cycles = int(round(ramp_time / LOGIC_PERIOD))
+    rate = (hot - cold) / cycles
+    step_word = plant.step_word
+    step_logic = logic.step
+    slips_before = plant.slips
+    bank = (word >> 31) & 7
+    was_locked = True
+    losses = 0
+    bank_steps = 0
+    peak = 0.0
+    low_code, high_code = 255, 0
+    for direction in (1, -1):
+        temperature = cold if direction == 1 else hot
+        for _ in range(cycles):
+            temperature += direction * rate
+            plant.temperature = temperature
+            dec_pair, edges = step_word(word)
+            word = step_logic(dec_pair, edges)
+            first, second = plant.errors_s
+            if abs(first) > peak or abs(second) > peak:
+                peak = max(abs(first), abs(second))
+            locked = (word >> 18) & 1
+            if was_locked and not locked:
+                losses += 1
+            was_locked = locked
+            if (word >> 31) & 7 != bank:
+                bank_steps += 1
+                bank = (word >> 31) & 7
+            code = (word >> 22) & 0xFF
+            if code < low_code:
+                low_code = code
+            if code > high_code:
+                high_code = code
+    return RampResult(slips=abs(plant.slips - slips_before), lock_losses=losses, peak_error=peak,
+                      bank_steps=bank_steps, codes=(low_code, high_code))
+
+
+def forced_step(params, tuning, seed, temperature, rate_hz_per_s=8e9, limit=20e-3, window=4000):
+    """Phase hit of a bank step that the drift tracker makes in lock.
+
+    A frequency offset is ramped slower than the integral path can follow, so that the
+    integral walks to the nearer trigger while the loop holds lock; the hit is the largest
+    phase error from the step on over window cycles.
+    """
+    locked, logic, plant = lock_time(params, tuning, 1, seed, temperature)
+    if locked is None:
+        raise RunError("no lock before the forced step")
+    word = settle_in_lock(logic, plant, 2000)
+    code = (word >> 22) & 0xFF
+    bank = (word >> 31) & 7
+    # a rising offset makes the integral fall toward code 16, a falling one toward 239
+    direction = 1.0 if code < 128 else -1.0
+    start_offset = tuning.offset
+    try:
+        for cycle in range(int(limit / LOGIC_PERIOD)):
+            tuning.offset += direction * rate_hz_per_s * LOGIC_PERIOD
+            dec_pair, edges = plant.step_word(word)
+            word = logic.step(dec_pair, edges)
+            if (word >> 31) & 7 != bank:
+                break
+        else:
+            raise RunError(f"no bank step within {limit * 1e3:.0f} ms of offset ramp")
+        before = plant.slips
+        peak = max(abs(value) for value in plant.errors_s)
+        for _ in range(window):
+            dec_pair, edges = plant.step_word(word)
+            word = logic.step(dec_pair, edges)
+            peak = max(peak, abs(plant.errors_s[0]), abs(plant.errors_s[1]))
+        return peak, plant.slips - before, bank, (word >> 31) & 7
+    finally:
+        tuning.offset = start_offset
+
+
+def recovers(params, tuning, preset, amplitude, temperature, cycles=4000, hold=1000, bound=5e-12):
+    """True when a tracking loop from preset codes comes back from a phase step of amplitude."""
+    logic = rtl.Logic()
+    logic.reset()
+    logic.preset(**preset)
+    plant = Plant(params, tuning=tuning, seed=1, temperature=temperature, phase_s=amplitude, integral_v=params.dac_volts(int(preset["integral"])))
+    word = logic.word
+    worst_tail = 0.0
+    for cycle in range(cycles):
+        dec_pair, edges = plant.step_word(word)
+        word = logic.step(dec_pair, edges)
+        if plant.slips:
+            return False
+        if cycle >= cycles - hold:
+            worst_tail = max(worst_tail, abs(plant.errors_s[0]), abs(plant.errors_s[1]))
+    return worst_tail <= bound
+
+
+def critical_phase(params, tuning, preset, temperature, low=1e-12, high=2e-9, resolution=0.02):
+    """Largest phase step from which the tracking loop recovers, by bisection on a log scale."""
+    if not recovers(params, tuning, preset, low, temperature):
+        return 0.0
+    if recovers(params, tuning, preset, high, temperature):
+        return high
+    while high / low > 1 + resolution:
+        middle = math.sqrt(low * high)
+        if recovers(params, tuning, preset, middle, temperature):
+            low = middle
+        else:
+            high = middle
+    return low

@@ -1,0 +1,118 @@
+# Oscillator tuning fitted from block simulations
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+
+class TuningError(ValueError):
+    """A fit that the measured points can't give."""
+
+
+def horner(coefficients, x):
+    value = 0.0
+    for coefficient in coefficients:
+        value = value * x + coefficient
+    return value
+
+
+def bank_ratio(bank, f_bank, f_next):
+    """Unit bank capacitance over the tank capacitance at code 0, from one step bank -> bank + 1."""
+    if not (f_bank > 0 and f_next > 0) or f_next >= f_bank:
+        raise TuningError(f"a higher bank code must lower the frequency ({f_bank:.6g} -> {f_next:.6g} Hz)")
+    squared = (f_bank / f_next) ** 2
+    return (squared - 1) / (bank + 1 - squared * bank)
+
+
+@dataclass
+class Band:
+    """One band at bank `bank`: frequency polynomials in v_int at several temperatures."""
+    bank: int
+    ratio: float
+    temperatures: list
+    polynomials: list
+    k_prop: float
+    v_prop_rest: float
+
+    def __post_init__(self):
+        if len(self.temperatures) != len(self.polynomials) or not self.temperatures:
+            raise TuningError("one polynomial a temperature is needed")
+        order = np.argsort(self.temperatures)
+        self.temperatures = [float(self.temperatures[index]) for index in order]
+        self.polynomials = [[float(value) for value in self.polynomials[index]] for index in order]
+        if not self.ratio > 0:
+            raise TuningError(f"bank ratio {self.ratio} must be positive")
+
+    def at_bank(self, bank):
+        """Frequency factor of a bank code against the fitted one (LC law, binary-weighted bank)."""
+        return math.sqrt((1 + self.bank * self.ratio) / (1 + bank * self.ratio))
+
+    def base(self, v_int, temperature):
+        """Frequency at the fitted bank, linear in temperature between the fitted ones."""
+        temps = self.temperatures
+        if len(temps) == 1:
+            return horner(self.polynomials[0], v_int)
+        high = 1
+        while high < len(temps) - 1 and temps[high] < temperature:
+            high += 1
+        low = high - 1
+        share = (temperature - temps[low]) / (temps[high] - temps[low])
+        return (1 - share) * horner(self.polynomials[low], v_int) + share * horner(self.polynomials[high], v_int)
+
+
+@dataclass
+class Tuning:
+    """Callable tuning law for the plant: f(band, bank, v_int, v_prop, temperature) in Hz."""
+    bands: dict
+    offset: float = 0.0
+
+    def __call__(self, band, bank, v_int, v_prop, temperature):
+        table = self.bands.get(band)
+        if table is None:
+            table = self.bands[max(self.bands)]
+        frequency = table.base(v_int, temperature) * table.at_bank(bank)
+        return frequency + table.k_prop * (v_prop - table.v_prop_rest) + self.offset
+
+    def slope(self, band, bank, v_int, temperature, delta=5e-3):
+        """df/dv_int at a point."""
+        return (self(band, bank, v_int + delta, self.bands[band].v_prop_rest, temperature)
+                - self(band, bank, v_int - delta, self.bands[band].v_prop_rest, temperature)) / (2 * delta)
+
+    def volts_for(self, band, bank, frequency, temperature, low=0.3, high=1.5):
+        """v_int that gives frequency, or None outside low to high."""
+        rest = self.bands[band].v_prop_rest
+        grid = np.linspace(low, high, 601)
+        values = np.array([self(band, bank, volts, rest, temperature) for volts in grid])
+        if not values.min() <= frequency <= values.max():
+            return None
+        order = np.argsort(values)
+        return float(np.interp(frequency, values[order], grid[order]))
+
+
+def fit_polynomial(volts, frequencies, degree=3):
+    volts = np.asarray(volts, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if volts.size < degree + 2 or not np.all(np.isfinite(frequencies)):
+        raise TuningError(f"{volts.size} points can't fit a polynomial of degree {degree}")
+    coefficients = np.polyfit(volts, frequencies, degree)
+    worst = float(np.max(np.abs(np.polyval(coefficients, volts) - frequencies)))
+    return [float(value) for value in coefficients], worst
+
+
+def kept_bank(law, band, channel, table, temperature):
+    """Bank whose lock point lies nearest mid-scale, as step calibration keeps it.
+
+    Returns (bank, fractional DAC code, v_int); table holds the DAC output of every code.
+    """
+    codes = np.arange(len(table))
+    best = None
+    for bank in range(8):
+        volts = law.volts_for(band, bank, channel, temperature, table[0], table[-1])
+        if volts is None:
+            continue
+        code = float(np.interp(volts, table, codes))
+        if best is None or abs(code - 127.5) < abs(best[1] - 127.5):
+            best = (bank, code, volts)
+    if best is None:
+        raise TuningError(f"no bank code reaches {channel / 1e9:.4f} GHz within the DAC range")
+    return best

@@ -1,0 +1,102 @@
+# Block measurement and tuning fit tests
+import math
+
+import numpy as np
+import pytest
+
+from model import blocks
+from model import tuning as tunings
+
+
+def test_cycle_frequencies_of_a_sine():
+    print("blocks: 1 GHz sine read cycle by cycle")
+    time = np.linspace(0, 20e-9, 8001)
+    middles, frequencies = blocks.cycle_frequencies(blocks.rising_crossings(time, np.sin(2 * math.pi * 1e9 * time)))
+    assert np.allclose(frequencies, 1e9, rtol=1e-4)
+    assert blocks.trap_correction(40) == pytest.approx(1.002056, rel=1e-5)
+
+
+def test_square_response_removes_drift_and_keeps_sign():
+    print("blocks: square wave of 2 MHz under a drift of 1 MHz/ns")
+    middles = np.arange(0, 8e-9, 0.27e-9)
+    drift = 3.7e9 - 1e15 * middles
+    high = (np.floor((middles - 2e-9) / 1e-9) % 2 == 0) & (middles >= 2e-9)
+    frequencies = drift + np.where(high, 1e6, -1e6)
+    assert blocks.square_response(middles, frequencies, 2e-9, 1e-9, 4, 0.2e-9) == pytest.approx(2e6, rel=0.02)
+    flipped = drift + np.where(high, -1e6, 1e6)
+    assert blocks.square_response(middles, flipped, 2e-9, 1e-9, 4, 0.2e-9) == pytest.approx(-2e6, rel=0.02)
+
+
+def test_exponential_pole_of_a_known_step():
+    print("blocks: pole of a 0.3 MHz step response")
+    time = np.linspace(0, 2.1e-6, 3000)
+    value = 0.9 + 0.075 * (1 - np.exp(-2 * math.pi * 0.3e6 * np.maximum(time - 100e-9, 0)))
+    assert blocks.exponential_pole(time, value, 100.2e-9) == pytest.approx(0.3e6, rel=0.02)
+
+
+def test_spectrum_refuses_missing_and_garbled_files(tmp_path):
+    print("blocks: missing and garbled noise files fail")
+    with pytest.raises(blocks.BlockError):
+        blocks.spectrum(tmp_path / "absent.txt")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("1e3 2e-9\n1e4 banana\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.spectrum(garbled)
+    backwards = tmp_path / "backwards.txt"
+    backwards.write_text("1e4 2e-9\n1e3 2e-9\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.spectrum(backwards)
+
+
+def test_varactor_network_needs_a_varactor(tmp_path):
+    print("blocks: control network copied from a core, refused without a varactor")
+    core = tmp_path / "core.sp"
+    core.write_text(".subckt qvco_core d_i_p v_int v_prop vss\n"
+                    "XR v_int node vss sky130_fd_pr__res_high_po_0p35 l=10 $ feed\n"
+                    "XV d_i_p node vss sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=2\n"
+                    "XM d_i_p v_int vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends qvco_core\n")
+    network = blocks.varactor_network(core)
+    assert "XV tank node vss" in network and "XM" not in network
+    core.write_text(".subckt qvco_core v_int vss\nXR v_int node vss sky130_fd_pr__res_high_po_0p35 l=10\n.ends\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.varactor_network(core)
+
+
+def lc_band(ratio=0.03):
+    # 3.7 GHz at bank 2 and 0.9 V, 100 MHz/V, warmer is slower
+    return tunings.Band(bank=2, ratio=ratio, temperatures=[-40.0, 125.0],
+                        polynomials=[[100e6, 3.7e9 - 90e6 + 5e6], [100e6, 3.7e9 - 90e6 - 5e6]],
+                        k_prop=20e6, v_prop_rest=0.9)
+
+
+def test_bank_ratio_of_an_lc_tank():
+    print("tuning: unit capacitance ratio from one bank step")
+    ratio = 0.03
+    f2, f3 = 1 / math.sqrt(1 + 2 * ratio), 1 / math.sqrt(1 + 3 * ratio)
+    assert tunings.bank_ratio(2, f2, f3) == pytest.approx(ratio, rel=1e-9)
+    with pytest.raises(tunings.TuningError):
+        tunings.bank_ratio(2, f3, f2)
+
+
+def test_tuning_law_interpolates_temperature_and_bank():
+    print("tuning: law between the temperature ends and across the bank")
+    law = tunings.Tuning(bands={1: lc_band()})
+    assert law(1, 2, 0.9, 0.9, 42.5) == pytest.approx(3.7e9, rel=1e-9)
+    assert law(1, 2, 0.9, 0.9, -40.0) - law(1, 2, 0.9, 0.9, 125.0) == pytest.approx(10e6, rel=1e-6)
+    assert law(1, 3, 0.9, 0.9, 42.5) < law(1, 2, 0.9, 0.9, 42.5)
+    assert law(1, 2, 0.9, 0.95, 42.5) - law(1, 2, 0.9, 0.9, 42.5) == pytest.approx(1e6, rel=1e-6)
+
+
+def test_kept_bank_is_nearest_mid_scale_in_either_order():
+    print("tuning: calibration keeps the bank with the code nearest mid-scale")
+    table = np.linspace(0.3, 1.5, 256)
+    law = tunings.Tuning(bands={1: lc_band()})
+    bank, code, volts = tunings.kept_bank(law, 1, 3.7e9, table, 42.5)
+    assert bank == 2 and code == pytest.approx(127.5, abs=0.5)
+    # the same channel seen from a law whose codes run the other way keeps the same answer
+    reverse = tunings.Tuning(bands={1: tunings.Band(bank=2, ratio=0.03, temperatures=[42.5],
+                                                    polynomials=[[-100e6, 3.7e9 + 90e6]], k_prop=20e6,
+                                                    v_prop_rest=0.9)})
+    assert tunings.kept_bank(reverse, 1, 3.7e9, table, 42.5)[0] == 2
+    with pytest.raises(tunings.TuningError):
+        tunings.kept_bank(law, 1, 9e9, table, 42.5)

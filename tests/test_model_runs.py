@@ -1,0 +1,56 @@
+# Model runs with pll_ctrl in the loop
+import math
+
+import numpy as np
+import pytest
+
+from model import agreement, runs
+from model import tuning as tunings
+
+SETTLING = dict(k_prop=20e6, slope=0.2e9, dac_step=4.7e-3, pole=0.3e6, kick=0.1e-12, band=1, bank=2,
+                integral=120.3, gain=2, kick_setting=1, start=0)
+
+
+def test_noiseless_loop_slews_at_its_kick():
+    print("runs: 10 ps step, 0.1 ps kick, tracking from preset codes")
+    errors = agreement.phase_errors(**SETTLING)
+    assert errors.size == 100 and errors[0] == pytest.approx(10e-12)
+    assert errors[0] - errors[20] == pytest.approx(20 * 0.1e-12, rel=0.1)
+    doubled = agreement.phase_errors(**dict(SETTLING, kick_setting=2))
+    assert doubled[0] - doubled[20] == pytest.approx(20 * 0.2e-12, rel=0.1)
+
+
+def test_agreement_refuses_garbled_conditions():
+    print("runs: non-finite, out-of-range and missing conditions fail")
+    with pytest.raises(ValueError):
+        agreement.phase_errors(**dict(SETTLING, k_prop=math.nan))
+    with pytest.raises(ValueError):
+        agreement.phase_errors(**dict(SETTLING, integral=300.0))
+    with pytest.raises(ValueError):
+        agreement.phase_errors(**dict(SETTLING, bank=2.5))
+    incomplete = dict(SETTLING)
+    del incomplete["pole"]
+    with pytest.raises(TypeError):
+        agreement.phase_errors(**incomplete)
+
+
+def test_worst_lock_in_either_order():
+    print("runs: the longest lock time is kept, and a run without lock is the worst")
+    assert runs.worst_lock([3e-6, 12e-6]) == 12e-6
+    assert runs.worst_lock([12e-6, 3e-6]) == 12e-6
+    assert runs.worst_lock([3e-6, None]) == math.inf
+    with pytest.raises(runs.RunError):
+        runs.worst_lock([])
+
+
+def test_ramp_without_drift_never_moves_the_bank():
+    print("runs: a temperature ramp with no drift, 0.2 ms each way")
+    table = tuple(float(value) for value in np.linspace(0.3, 1.5, 256))
+    law = tunings.Tuning(bands={band: tunings.Band(bank=3, ratio=0.03, temperatures=[27.0],
+                                                   polynomials=[[100e6, channel - 90e6]], k_prop=20e6,
+                                                   v_prop_rest=0.9)
+                                for band, channel in ((0, 3.125e9), (1, 3.75e9))})
+    params = runs.MeasuredParameters(dac_low_v=0.3, dac_high_v=1.5, k_prop_hz_per_v=20e6, kick_s=0.1e-12,
+                                     dac_table=table)
+    result = runs.temperature_ramps(params, law, seed=1, ramp_time=0.2e-3)
+    assert result.bank_steps == 0 and result.slips == 0 and result.lock_losses == 0
