@@ -46,7 +46,7 @@ module pll_ctrl (
     localparam logic [8:0]  CAL_TIMEOUT      = 9'd160;
     localparam logic [8:0]  WIDE_KICK_CYCLES = 9'd78;
     localparam logic [5:0]  CALM_START       = 6'd16;
-    localparam logic [5:0]  CRAWL_CYCLES     = 6'd32;
+    localparam logic [5:0]  CRAWL_CYCLES     = 6'd24;
     localparam logic [10:0] CALM_RUN         = 11'd16;
 
     // counts of fb edges
@@ -60,7 +60,7 @@ module pll_ctrl (
     localparam logic [7:0]  DRIFT_LOW        = 8'd16;
     localparam logic [7:0]  DRIFT_HIGH       = 8'd239;
     localparam logic [21:0] MID_SCALE        = {8'd128, 14'd0};
-    localparam logic [21:0] STEER_FIRST      = {8'd8, 14'd0};
+    localparam logic [21:0] STEER_FIRST      = {8'd16, 14'd0};
     localparam logic [21:0] STEER_SECOND     = {8'd4, 14'd0};
 
     typedef enum logic [3:0] {
@@ -93,11 +93,14 @@ module pll_ctrl (
 
     assign rst_int_n = rst_sync[1];
 
-    // count fb in its own domain
+    // The fb counter runs on the falling edge of fb. In lock the rising edge of
+    // fb sits on a reference edge, and so on a clk_logic edge, where the
+    // sampled count would flip between two values; the falling edge lies half
+    // a reference period away from both clk_logic edges.
     logic [8:0] fb_binary;
     logic [8:0] fb_gray;
 
-    always_ff @(posedge fb or negedge rst_n) begin
+    always_ff @(negedge fb or negedge rst_n) begin
         if (!rst_n) begin
             fb_binary <= 9'd0;
             fb_gray   <= 9'd0;
@@ -183,7 +186,7 @@ module pll_ctrl (
             ovr_int_hi       <= 8'd128;
             ovr_int_lo       <= 14'd0;
             gear_prop[0]     <= 4'd9;
-            gear_prop[1]     <= 4'd5;
+            gear_prop[1]     <= 4'd2;
             gear_prop[2]     <= 4'd0;
             gear_shift       <= 4'd9;
             step_expected    <= 7'd51;

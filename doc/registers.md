@@ -1,48 +1,130 @@
-# Control registers
+# Control logic
 
-The control logic `pll_ctrl` holds a small register file on a port that is synchronous to clk_logic (78.125 MHz). A write takes effect on the rising edge of clk_logic at which `we` is high. `rdata` is registered, so it shows the register that `addr` selected at the previous rising edge. Unused addresses read 0.
+The control logic `pll_ctrl` calibrates and runs the loop. The reference, not the oscillator, clocks it: clk_logic is the 156.25 MHz reference divided by two (78.125 MHz, 12.8 ns), so the sequencer keeps running when the oscillator has not started and can report a failed calibration. Every clk_logic edge brings `dec_pair[1:0]`, the two detector decisions of that logic cycle. A decision of 1 means that fb was early, so the frequency must fall. fb itself is counted by a free-running 9-bit Gray counter in the fb domain, which clk_logic samples through two flops, so a dead fb reads as a count of zero.
+
+The integral accumulator holds 8 integer and 14 fractional bits. A first-order error-feedback modulator truncates it to `dac[7:0]`. A set bank bit adds capacitance, so a higher bank code lowers the frequency and a higher DAC code raises it. The `bank` output changes one clk_logic edge after the internal bank code, on the same edge as the DAC code that was computed for the new bank, so that a compensated bank step never shows the new bank with the old code.
+
+## Start-up sequence
+
+After reset, and after every restart, the sequencer runs the steps below. A logic cycle is 12.8 ns and a count window of 16 logic cycles spans 32 reference cycles.
+
+| step | what happens | length |
+|---|---|---|
+| bias | band from CTRL.rate, bank 4, DAC code 128 with the filter bypassed | 40 cycles (0.51 µs) |
+| oscillator alive | fb is counted over windows of 16 cycles until one window holds at least 29 edges (90% of 32); after 313 cycles (4.0 µs) without one, cal_fail | 16 cycles or more |
+| band | winding switch open, bank 4, 4 cycles to settle, one 16-cycle count; fewer than 30 edges close the switch (band 1) | 20 cycles |
+| bank | successive approximation from the top bit, each trial a 4-cycle settle and a 64-cycle count (128 reference cycles) against the target of 128, a bit staying set while the count is 128 or more; a fourth count measures the other code of the bracketing pair, and the code with the count nearest 128 is kept | 272 cycles (3.5 µs) |
+| gear 1 | acquisition with the filter bypassed (see below) | about 1 to 4 µs |
+| gear 2 | acquisition with the filter bypassed | about 1 µs |
+| step calibration | the bank is stepped to b+1 and b-1 and the integral recorded at each | 2 or 3 resettles of about 1 µs |
+| gear 3 | filter and analog kick in | at least 32 cycles |
+| tracking | kick setting 2 (0.2 ps) for 78 cycles (1.0 µs), then GAIN.kick | until lock and beyond |
+
+If the count of the kept bank code misses 128 by more than 5 (half the largest bank step, 3.8 counts, plus two counts), the sequencer raises cal_fail and stops. cal_fail stays asserted, the DAC code is held and lock never asserts until you restart the sequence.
+
+### Acquisition gears
+
+In gears 1 and 2 the DAC filter is bypassed and a digital proportional term is added to the DAC input: the gear's code is added when both decisions of the pair are 0 and subtracted when both are 1. In gear 3 the filter and the analog kick (setting 2) are switched in.
+
+| gear | proportional term | integral gain a decision | slip steer | ends |
+|---|---|---|---|---|
+| 1 | GEAR[3:0], 9 codes (about 10 MHz) | 2^GEAR[15:12], 2^9 (1/32 code) | 16 codes | when its mean is ready, on a change of decision |
+| 2 | GEAR[7:4], 2 codes (about 2.5 MHz) | half of gear 1 | 4 codes | when its mean is ready, on a change of decision |
+| 3 | GEAR[11:8], 0 | gear 1 over 128 (4) | none | after 32 cycles, on a change of decision |
+
+A change of decision is a pair whose two decisions differ, or whose first decision differs from the last one of the previous pair.
+
+The bang-bang detector gives no frequency information by itself, so gears 1 and 2 steer the integral directly. Each cycle slip, seen as the fb count running ahead of or behind two edges a logic cycle, moves the integral by the gear's steer toward the slip. A run of 24 cycles of equal decisions with no slip, which means that the proportional term barely holds the error, moves it the same way.
+
+Once the phase is held, the mean of the DAC input over a window is the code that puts the oscillator on the channel, because the phase ends the window where it began. Gears 1 and 2 therefore average the DAC input over 64 cycles and load that mean into the integral when they end. A window opens on a change of decision at least 16 cycles into the gear, after 16 calm cycles (no slip, no steer and no run of more than 16 equal decisions), and any slip, steer or long run during the window discards it.
+
+Entering gear 3 from a bypassed gear, the filter stays bypassed for three cycles. The DAC gets the integral rounded to a whole code, so that the filter capacitor starts from it and not from a code that carries the proportional term. Because the capacitor then relaxes from the rounded code to the integral and costs phase, the first of the three cycles adds the rounding error times CAL[15:8] (the filter time constant in logic cycles, 41 for a 0.3 MHz pole) to lead that phase.
+
+### Step calibration
+
+The mean of gear 2 at the searched code b is recorded as its integral. The bank is then stepped to b+1 with the integral raised by the expected step (CAL[6:0], 51 codes), the loop resettles in gear 2 and its mean is recorded. The same follows for b-1 with the integral lowered by 51 codes. The code among b-1, b and b+1 whose integral lies nearest 128.0 is kept. When b+1 or b-1 is kept, its far neighbour (b+2 or b-2) is measured as well, so that both stored differences belong to the kept code. The loop then returns to the kept code with its recorded integral and enters gear 3.
+
+A resettle that has not ended after 160 cycles is abandoned: that code is never kept, and its difference takes the expected value. At the ends of the bank (codes 0 and 7) the missing difference also takes the expected value. The differences are read as STEP_UP and STEP_DOWN.
+
+## Tracking and drift
+
+In tracking, each decision of 0 adds GAIN[11:0] in units of 2^-14 DAC code and each decision of 1 subtracts it. The reset gain of 2 puts the integral zero near 0.07 MHz with the kick and DAC step of the loop bench at tt. No tracking setting raises it.
+
+When the integer code leaves 16 to 239 in automatic mode, the drift tracker steps the bank by one code and adds the stored difference on the same edge: below 16 the bank goes up and STEP_UP is added, above 239 the bank goes down and STEP_DOWN is added. The loop then re-enters gears 2 and 3 with the filter bypassed in gear 2. After a step the difference for the way back is the negative of the one used, and the other stays as measured. Such a step moves the frequency by about 55 MHz at once and costs phase. At bank 7 (or 0) no further step is possible in that direction.
+
+## Lock and loss of lock
+
+Lock is judged in tracking once the 0.2 ps kick has ended, over windows of 64 logic cycles (128 reference cycles). A window passes when it holds exactly 128 fb edges and the integral moves by less than 2 DAC codes across it. lock asserts at the end of the second of two successive passing windows when the sum of their 256 decisions, counted as +1 for a 0 and -1 for a 1, lies within ±LOCK[7:0] (150 by default, three times the spread that noise gives).
+
+While lock is asserted, any of these conditions raises lol and drops lock:
+
+- the fb count minus the reference count, accumulated since lock, reaches ±2,
+- more than 4 × LOCK[15:8] equal decisions in a row (512 by default),
+- the integer code at 0 with the bank at 7, or at 255 with the bank at 0 (in manual mode, either rail).
+
+lol clears when lock asserts again or the sequence restarts. With CTRL.auto_relock set, a loss of lock restarts the sequence at the bias step, or at the manual start in manual mode.
 
 ## Register map
+
+The register port is synchronous to clk_logic. A write takes effect on the rising edge at which `we` is high. `rdata` is registered, so it shows the register that `addr` selected at the previous rising edge. Unused addresses read 0.
 
 | address | name | bits | field | reset | access |
 |---|---|---|---|---|---|
 | 0x0 | CTRL | 0 | enable | 1 | read/write |
 | | | 1 | rate (0 = 12.5 Gb/s, divide by 20; 1 = 15 Gb/s, divide by 24) | 0 | read/write |
-| | | 2 | auto-relock (no effect yet) | 1 | read/write |
-| | | 3 | manual mode (band and bank from OVR) | 0 | read/write |
-| 0x1 | GAIN | 11:0 | tracking integral gain, in 2^-14 DAC LSB per decision | 2 | read/write |
-| | | 13:12 | kick select | 1 | read/write |
-| | | 14 | DAC filter bypass | 0 | read/write |
-| 0x2 | LOCK | 7:0 | lock window sum limit (not used yet) | 16 | read/write |
-| | | 15:8 | equal-decision run limit in units of 4 decisions (not used yet) | 128 | read/write |
+| | | 2 | auto-relock after a loss of lock | 1 | read/write |
+| | | 3 | manual mode (band, bank and integral from OVR) | 0 | read/write |
+| | | 4 | manual start in gear 3 instead of tracking | 0 | read/write |
+| 0x1 | GAIN | 11:0 | tracking integral gain, in 2^-14 code a decision | 2 | read/write |
+| | | 13:12 | tracking kick setting (0 off, 1 = 0.1 ps, 2 = 0.2 ps) | 1 | read/write |
+| | | 14 | DAC filter bypass in tracking | 0 | read/write |
+| 0x2 | LOCK | 7:0 | limit of the decision sum over two lock windows | 150 | read/write |
+| | | 15:8 | equal-decision run limit, in units of 4 decisions | 128 | read/write |
 | 0x3 | OVR | 0 | manual band | 0 | read/write |
 | | | 3:1 | manual bank | 4 | read/write |
-| | | 15 | load strobe: writing 1 loads the accumulator from OVR_INT_HI and OVR_INT_LO | 0 | write, reads 0 |
+| | | 15 | load strobe: writing 1 loads the integral from OVR_INT_HI and OVR_INT_LO | 0 | write, reads 0 |
 | 0x4 | OVR_INT_HI | 7:0 | integral preset, integer part | 128 | read/write |
 | 0x5 | OVR_INT_LO | 13:0 | integral preset, fraction in units of 2^-14 | 0 | read/write |
-| 0x8 | STATUS | 0 | lock (held at 0) | 0 | read only |
-| | | 1 | lol (held at 0) | 0 | read only |
-| | | 2 | cal_fail (held at 0) | 0 | read only |
+| 0x6 | GEAR | 3:0 | gear 1 proportional term, codes | 9 | read/write |
+| | | 7:4 | gear 2 proportional term, codes | 2 | read/write |
+| | | 11:8 | gear 3 proportional term, codes | 0 | read/write |
+| | | 15:12 | gear 1 integral gain exponent e (gains 2^e, 2^(e-1), 2^(e-7)) | 9 | read/write |
+| 0x7 | CAL | 6:0 | expected integral step between bank codes, codes | 51 | read/write |
+| | | 15:8 | DAC filter time constant, logic cycles | 41 | read/write |
+| 0x8 | STATUS | 0 | lock | 0 | read only |
+| | | 1 | lol | 0 | read only |
+| | | 2 | cal_fail | 0 | read only |
 | | | 3 | range: integer code outside 16 to 239 | 0 | read only |
 | | | 4 | band | 0 | read only |
-| | | 7:5 | bank | 4 | read only |
-| | | 9:8 | sequencer state (0 idle, 1 tracking) | 1 | read only |
-| 0x9 | DAC | 15:0 | accumulator bits 21:6 (integer code in 15:8) | 0x8000 | read only |
-| 0xA | STEP | 15:0 | recorded bank-step differences (reads 0 until the tracker lands) | 0 | read only |
+| | | 7:5 | bank (internal code, a cycle ahead of the output) | 4 | read only |
+| | | 11:8 | sequencer state (table below) | 2 | read only |
+| | | 13:12 | gear, 0 to 2 for gears 1 to 3 | 0 | read only |
+| 0x9 | DAC | 15:0 | integral bits 21:6 (integer code in 15:8) | 0x8000 | read only |
+| 0xA | STEP_UP | 15:0 | integral difference for a bank step up, signed, 2^-8 code | 0 | read only |
+| 0xB | STEP_DOWN | 15:0 | integral difference for a bank step down, signed, 2^-8 code | 0 | read only |
+| 0xC | COUNT | 8:0 | fb count of the last bank-search window | 0 | read only |
 
-The integral preset 128.5 is written as OVR_INT_HI = 0x0080 and OVR_INT_LO = 0x2000.
+| state | code |
+|---|---|
+| idle (enable 0) | 0 |
+| tracking | 1 |
+| bias | 2 |
+| oscillator alive | 3 |
+| band | 4 |
+| bank | 5 |
+| gear | 6 |
+| step calibration | 7 |
+| failed (cal_fail) | 8 |
 
-## Operation
+The integral preset 128.5 is written as OVR_INT_HI = 0x0080 and OVR_INT_LO = 0x2000. A STEP_UP of 0x3314 reads as +51.08 codes.
 
-After reset the loop is enabled at 12.5 Gb/s. The accumulator starts at 128.0 and integrates from the first clk_logic edge after the reset synchroniser releases, which is two edges after `rst_n` rises. `rst_n` asserts asynchronously.
+## Restarts and manual mode
 
-Each rising edge in the tracking state adds the gain for every decision of `dec_pair` that is 0 and subtracts it for every decision that is 1, because a 1 means the divided oscillator leads and the frequency must fall. The accumulator holds 8 integer and 14 fractional bits and saturates at 0 and at 255 + 16383/16384. The reset gain of 2 moves the frequency by about 135 Hz per decision at 1.1 MHz per DAC LSB.
+A CTRL write that changes enable, rate or manual mode restarts the sequence. A write that keeps all three changes only the other fields, so you can set auto-relock or the manual start without disturbing the loop. To restart at the same rate, write enable 0 and then enable 1. With enable 0 the sequencer idles and holds the DAC code.
 
-A first-order error-feedback modulator adds the 14 fractional bits to its held error on each edge and sends the integer part to `dac[7:0]`, saturated at 255. A preset of 128.5 with balanced decisions gives 128 and 129 on alternate cycles, and 100.25 gives 100, 100, 100, 101.
+In manual mode the band, bank and integral come from OVR, OVR_INT_HI and OVR_INT_LO at the restart, the search and step calibration are skipped, and the drift tracker never steps the bank. The loop starts in tracking with the GAIN settings, or in gear 3 when CTRL[4] is set, in which case it hands over to tracking as after calibration. The OVR load strobe reloads the integral at any time, in either mode, and clears the modulator's error.
 
-A CTRL write that changes enable or rate restarts the sequence. The accumulator is reloaded from the preset, the modulator error is cleared, and the sequencer enters tracking (enable 1) or idle (enable 0). A CTRL write that keeps enable and rate changes only the other fields, so you can toggle manual mode without disturbing the loop. To restart at the same rate, write enable 0 and then enable 1.
-
-In manual mode `band` and `bank` follow OVR on every edge. In automatic mode this version has no band search yet, so each restart sets `band` to the rate and `bank` to 4. `mode` is CTRL.rate, and `kick` and `dac_bypass` come straight from GAIN. `lock`, `lol` and `cal_fail` are held at 0, and `fb` is not used yet.
+`mode` is CTRL.rate. At reset the logic starts the sequence at 12.5 Gb/s. To run at 15 Gb/s you write CTRL = 0x0007, which restarts the sequence with the divide ratio of 24.
 
 ## Co-simulation wrapper
 
@@ -72,8 +154,18 @@ In manual mode `band` and `bank` follow OVR on every edge. In automatic mode thi
 | 18 | 8 | cal_fail |
 | 19 to 26 | 7:0 | rdata[15:8] when read_high is 1, else rdata[7:0] |
 
+## Presets for the loop bench
+
+`benches/loop_logic.sv` starts the logic from preset codes for the loop bench's transistor decks. It holds the state given by the defines PRESET_RATE, PRESET_GAIN, PRESET_KICK, PRESET_BAND, PRESET_BANK and PRESET_INTEGRAL (the 22-bit integral word) from time zero, through the reset that ngspice delivers, until the reset synchroniser lets go. The operating point therefore sees the preset codes. Manual mode is on and auto-relock is off.
+
+PRESET_START selects where the loop starts. With 0 (or undefined) it starts in tracking with PRESET_KICK and PRESET_GAIN. With 1 it starts in gear 3 (filter in, kick setting 2, integral gain 4), hands over to tracking at the first change of decision after 32 logic cycles, runs the 0.2 ps kick for 78 cycles and then PRESET_KICK. `benches/logic/preset_tb.sv` checks both in Icarus.
+
 ## Writing registers from a bench
 
 A bench plays the register bus from a `d_source` vector file that its deck names (`benches/cosim_dev.vec` for the link bench). Each line holds a time in seconds and 22 states, in the order `we`, `read_high`, `addr[3:0]`, `wdata[15:0]`, most significant bit first. Lines that begin with `*` are comments. Change the bus on the falling edge of clk_logic and hold `we` for exactly one rising edge. In the link bench the falling edges fall at 8.5 ns + k × 12.8 ns.
 
 The loop bench writes its own file of this kind with `host_rows` in `qpll/logic.py`, which adds `rst_n` as the first column because that bench drives reset from the same source.
+
+## Verification
+
+The `logic` bench (`benches/logic.py`) compiles `pll_ctrl` with Verilator and closes its loops around the phase-domain plant of `model/plant.py` with the plant's nominal figures (a model, not the schematic). It also runs Verilator lint, a Yosys synthesis check, the loop bench presets in Icarus and the reset test `benches/logic_reset_tb.sv`, which fails on any unknown output after reset. It prints `failures` (failed checks), `unknown_outputs_after_reset` and its CPU minutes. Its cases are lock from reset at both rates, a channel outside every band, no fb at all, a late oscillator start with slow and cold bands, the worst search residual on both sides, forced bank steps up and down in tracking, a 10 ps phase step and a 10 MHz frequency step in lock, lock over four noise seeds, and a rate change.
