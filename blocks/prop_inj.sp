@@ -89,20 +89,76 @@ XMV8N u1c u1b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 XMV7P plate1 u1a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XMU7P
 XMV8P plate1 u1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XMU7P
 
-* store the packet, bottom plates driven and top plates shared
-XCS0 top plate0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ 2.6 fF, 4.8 fC per 1.8 V plate step
-XCS1 top plate1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ first half of the double unit
-XCS2 top plate1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ second half of the double unit
-XCT top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ keeps the top node inside the rails on a plate step
+* Build every capacitor of the packet path from the 1 um unit, so that the kick
+* is a ratio of unit counts and the MIM area and edge corners cancel. A plate
+* step of Vdd on one unit leaves an area of Vdd T_ref / 587 under v_prop - vmid
+* (28 units on pack, 20 on top, one between), less a few percent for the
+* switch junctions.
+XCS0 pack plate0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ one unit, kick0
+XCS1 pack plate1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ first unit of kick1
+XCS2 pack plate1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ second unit of kick1
+XCC top pack sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ couples a share of the pack step to top
+XCA1 pack vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ divides the plate step, 24 units
+XCA2 pack vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
+XCA3 pack vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
+XCA4 pack vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
+XCA5 pack vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
+XCA6 pack vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
+XCA7 pack vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
+XCA8 pack vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
+XCA9 pack vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
+XCA10 pack vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
+XCA11 pack vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
+XCA12 pack vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
+XCA13 pack vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
+XCA14 pack vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
+XCA15 pack vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
+XCA16 pack vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
+XCA17 pack vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
+XCA18 pack vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
+XCA19 pack vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
+XCA20 pack vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
+XCA21 pack vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
+XCA22 pack vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
+XCA23 pack vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
+XCA24 pack vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
+XCT1 top vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ switched leak, 20 units
+XCT2 top vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
+XCT3 top vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
+XCT4 top vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
+XCT5 top vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
+XCT6 top vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
+XCT7 top vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
+XCT8 top vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
+XCT9 top vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
+XCT10 top vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
+XCT11 top vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
+XCT12 top vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
+XCT13 top vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
+XCT14 top vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
+XCT15 top vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
+XCT16 top vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
+XCT17 top vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
+XCT18 top vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
+XCT19 top vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
+XCT20 top vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
 
-* reset the top plate to vmid on ph1 and share it onto v_prop on ph2
-XMT1N top ph1 vmid vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ settles the top node in under 0.2 ns at mid-rail
-XMT1P top ph1_b vmid vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ equal width so the injected charges cancel
-XMT2N top ph2 v_prop vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ settles the top node in under 0.2 ns at mid-rail
-XMT2P top ph2_b v_prop vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ equal width so the injected charges cancel
+* reset pack and top to vmid on ph1
+XMR1N pack ph1 vmid vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ settles pack within ph1 at ss
+XMR1P pack ph1_b vmid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equal width so the injected charges cancel
+XMT1N top ph1 vmid vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ settles top within ph1 at ss
+XMT1P top ph1_b vmid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equal width so the injected charges cancel
 
-* hold v_prop and leak it to vmid
-XRL v_prop vmid vss sky130_fd_pr__res_high_po_0p35 l=3.1 $ R_leak near 4 kohm, sets q R_leak for 0.1 ps
-XCP v_prop vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, time constant near 4 ns
-XCM vmid vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ about 2 pF, absorbs the top plate reset charge
+* share top with v_prop on ph2
+XMT2N top ph2 v_prop vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ settles within ph2 at ss
+XMT2P top ph2_b v_prop vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equal width so the injected charges cancel
+
+* Take back the channel charge that the share switches leave on v_prop.
+* Their NMOS and PMOS charges do not cancel at mid-rail.
+XMD9N v_prop ph2_b v_prop vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half of XMT2N
+XMD9P v_prop ph2 v_prop vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half of XMT2P
+
+* hold v_prop between shares
+XCP v_prop vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 53 fF, so that 60 % of v_prop stays over each share
+XCM vmid vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ about 2 pF, absorbs the reset charge
 .ends prop_inj
