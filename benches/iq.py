@@ -1,0 +1,204 @@
+#!/usr/bin/env python3
+# I/Q accuracy bench
+import os
+import re
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.getcwd())
+
+from qpll import corner as corners  # noqa: E402
+from qpll import cpu, measure, spice  # noqa: E402
+
+DECKS = os.path.join("benches", "iq")
+BANDS = (("12g5", "band_12g5.sp"), ("15g", "band_15g.sp"))
+VECTORS = ["v(ck_i_p)", "v(ck_i_n)", "v(ck_q_p)", "v(ck_q_n)"]
+WAVES = "iq_waves.txt"
+WINDOW_CYCLES = 24
+STEPS_A_CYCLE = 50
+SETTLED_DEG = 0.5
+SETTLED_DB = 0.1
+TIMEOUT = 1800
+INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
+
+
+def run_deck(path, run_files):
+    """Text of a band deck ready to run in a signoff run folder.
+
+    Includes named in run_files go to the corner's files; every other relative
+    include is made absolute from the deck's own folder.
+    """
+    folder = os.path.dirname(os.path.abspath(path))
+    with open(path) as handle:
+        text = handle.read()
+    missing = [name for name in run_files if name not in INCLUDE.findall(text)]
+    if missing:
+        raise measure.MeasureError(f"{path} does not include {', '.join(missing)}")
+
+    def target(found):
+        name = found.group(1)
+        if name in run_files:
+            return f".include {run_files[name]}"
+        if os.path.isabs(name):
+            return found.group(0)
+        return f".include {os.path.normpath(os.path.join(folder, name))}"
+
+    return INCLUDE.sub(target, text)
+
+
+def last_cycles(time, i_diff, q_diff, cycles):
+    """Rising zero crossings of I that open and close its last cycles."""
+    if not (time.shape == i_diff.shape == q_diff.shape) or time.ndim != 1:
+        raise measure.MeasureError("time, I and Q must be equal one-dimensional arrays")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(i_diff)) and np.all(np.isfinite(q_diff))):
+        raise measure.MeasureError("a waveform holds a value that is not finite")
+    edges = measure.crossings(time, i_diff, 0.0, "rise")
+    if edges.size < cycles + 1:
+        raise measure.MeasureError(f"I crosses zero rising {edges.size} times, {cycles + 1} needed")
+    return edges[-(cycles + 1):]
+
+
+def phases(time, i_diff, q_diff, start):
+    """Lag of Q behind I in degrees at each I zero crossing after start, rising and falling.
+
+    Each lag is taken to the next Q crossing of the same direction and scaled by
+    the I period that the crossing opens, so 90 means I leads by a quarter cycle
+    and 270 means Q leads.
+    """
+    found = []
+    for edge in ("rise", "fall"):
+        i_edges = measure.crossings(time, i_diff, 0.0, edge)
+        q_edges = measure.crossings(time, q_diff, 0.0, edge)
+        i_edges = i_edges[i_edges >= start]
+        if i_edges.size < 2:
+            raise measure.MeasureError(f"fewer than two {edge} crossings of I in the window")
+        for now, after in zip(i_edges[:-1], i_edges[1:]):
+            later = q_edges[q_edges > now]
+            if later.size == 0 or later[0] >= after:
+                raise measure.MeasureError(f"no {edge} crossing of Q within the I cycle at {now:.4e} s")
+            found.append((now, 360.0 * (later[0] - now) / (after - now)))
+    found.sort()
+    return np.array([angle for _, angle in found])
+
+
+def amplitudes(time, value, start):
+    """Half the peak-to-peak of value over each cycle between its rising zero crossings after start."""
+    edges = measure.crossings(time, value, 0.0, "rise")
+    edges = edges[edges >= start]
+    if edges.size < 2:
+        raise measure.MeasureError("fewer than two rising crossings in the window")
+    found = []
+    for now, after in zip(edges[:-1], edges[1:]):
+        span = value[(time >= now) & (time < after)]
+        found.append(0.5 * (np.max(span) - np.min(span)))
+    found = np.array(found)
+    if np.any(found <= 0):
+        raise measure.MeasureError("a cycle with no swing")
+    return found
+
+
+def quadrature(time, i_diff, q_diff, cycles=WINDOW_CYCLES):
+    """Phase error and amplitude mismatch of differential I and Q over their last cycles.
+
+    The phase error is the largest distance of any edge's lag from 90 degrees, so
+    Q leading I reads near 180. The mismatch is the largest of 20 log10(A_I / A_Q)
+    over the cycles, taken by size. Both are also compared between the two halves
+    of the window, to show whether the run had settled.
+    """
+    time = np.asarray(time, dtype=float)
+    i_diff = np.asarray(i_diff, dtype=float)
+    q_diff = np.asarray(q_diff, dtype=float)
+    edges = last_cycles(time, i_diff, q_diff, cycles)
+    start = edges[0]
+    angles = phases(time, i_diff, q_diff, start)
+    i_amplitude = amplitudes(time, i_diff, start)
+    q_amplitude = amplitudes(time, q_diff, start)
+    count = min(i_amplitude.size, q_amplitude.size)
+    if abs(i_amplitude.size - q_amplitude.size) > 1 or count < cycles - 1:
+        raise measure.MeasureError(f"I has {i_amplitude.size} cycles in the window and Q {q_amplitude.size}")
+    ratio = 20 * np.log10(i_amplitude[:count] / q_amplitude[:count])
+    errors = angles - 90.0
+    half = errors.size // 2
+    return {
+        "phase_error_deg": float(np.max(np.abs(errors))),
+        "phase_deg": float(np.mean(angles)),
+        "phase_drift_deg": float(np.mean(errors[half:]) - np.mean(errors[:half])),
+        "amplitude_mismatch_db": float(np.max(np.abs(ratio))),
+        "amplitude_ratio_db": float(np.mean(ratio)),
+        "amplitude_drift_db": float(np.mean(ratio[count // 2:]) - np.mean(ratio[:count // 2])),
+        "i_amplitude": float(np.mean(i_amplitude)),
+        "q_amplitude": float(np.mean(q_amplitude)),
+        "frequency": float(cycles / (edges[-1] - start)),
+        "start": float(start),
+    }
+
+
+def worst(results, figure):
+    """Largest value of figure over the bands, with the band that gave it."""
+    if not results:
+        raise measure.MeasureError("no band was measured")
+    band = max(results, key=lambda name: results[name][figure])
+    return results[band][figure], band
+
+
+def check_run(time, result, name):
+    """Fail a run that took too few steps a cycle or had not settled by its window."""
+    steps = np.diff(time[time >= result["start"]])
+    per_cycle = 1.0 / (result["frequency"] * np.max(steps))
+    if per_cycle < STEPS_A_CYCLE * 0.999:
+        raise measure.MeasureError(f"{name}: {per_cycle:.1f} time steps a cycle, {STEPS_A_CYCLE} needed")
+    if abs(result["phase_drift_deg"]) > SETTLED_DEG or abs(result["amplitude_drift_db"]) > SETTLED_DB:
+        raise measure.MeasureError(
+            f"{name}: not settled, the phase moves {result['phase_drift_deg']:+.3f} deg and the ratio "
+            f"{result['amplitude_drift_db']:+.3f} dB across the window (limits {SETTLED_DEG} deg, {SETTLED_DB} dB)")
+
+
+def measure_band(env, band, deck):
+    """Run one band deck in its own folder and measure the clock outputs."""
+    folder = os.path.join(env.folder, band)
+    run_files = {"header.spice": env.header, "cells.spice": env.netlist, "sky130_fd_sc_hd.spice": env.stdcells}
+    text = run_deck(os.path.join(env.root, DECKS, deck), run_files)
+    spice.run(text, folder, os.path.splitext(deck)[0], TIMEOUT)
+    time, waves = measure.read_wrdata(os.path.join(folder, WAVES), VECTORS)
+    i_diff = waves["v(ck_i_p)"] - waves["v(ck_i_n)"]
+    q_diff = waves["v(ck_q_p)"] - waves["v(ck_q_n)"]
+    result = quadrature(time, i_diff, q_diff)
+    check_run(time, result, band)
+    leads = "I leads" if result["phase_deg"] < 180 else "Q leads"
+    print(f"iq: {band} band at {result['frequency'] / 1e9:.4f} GHz, {leads}, Q lags I by {result['phase_deg']:.3f} deg "
+          f"on average, worst error {result['phase_error_deg']:.3f} deg (drift {result['phase_drift_deg']:+.3f}), "
+          f"I {result['i_amplitude']:.4f} V and Q {result['q_amplitude']:.4f} V differential peak, worst mismatch "
+          f"{result['amplitude_mismatch_db']:.4f} dB over the last {WINDOW_CYCLES} cycles", flush=True)
+    return result
+
+
+def main():
+    start = cpu.child_seconds()
+    env = corners.from_environment()
+    seed = os.environ.get("SIGNOFF_SEED", "none")
+    print(f"iq: corner {env.name}, {env.vdd} V, {env.temp} C, mismatch seed {seed}", flush=True)
+
+    # each band in turn, one simulator at a time
+    results = {band: measure_band(env, band, deck) for band, deck in BANDS}
+
+    # worst of both bands
+    for band, result in results.items():
+        print(f"phase_error_{band}_deg = {result['phase_error_deg']:.4f}")
+        print(f"amplitude_mismatch_{band}_db = {result['amplitude_mismatch_db']:.4f}")
+    phase_error, phase_band = worst(results, "phase_error_deg")
+    mismatch, mismatch_band = worst(results, "amplitude_mismatch_db")
+    print(f"iq: worst phase error in the {phase_band} band, worst amplitude mismatch in the {mismatch_band} band",
+          flush=True)
+    print(f"phase_error_deg = {phase_error:.4f}")
+    print(f"amplitude_mismatch_db = {mismatch:.4f}")
+    cpu.report("iq", start)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (measure.MeasureError, spice.SimulationError, corners.CornerError, OSError, ValueError) as error:
+        print(f"iq: failed: {error}", file=sys.stderr)
+        sys.exit(1)

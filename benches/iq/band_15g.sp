@@ -1,0 +1,24 @@
+* I/Q accuracy, 3.75 GHz band at mid tuning
+* Signoff writes header.spice and cells.spice into each run folder of the iq
+* bench, and the bench leaves a copy of this deck there that runs as it stands.
+
+.include header.spice
+.include cells.spice
+.include sky130_fd_sc_hd.spice
+
+* switched winding shorted, divider at 6 then 2, middle bank code and v_int
+.param band=1
+.param mode=1
+.param bank=3
+.param v_int=0.9
+
+* 50 steps a cycle at 3.75 GHz
+.param step=5.33p
+.param stop=18n
+
+* running tank common mode at ss, and a start of 0.1 V a side
+.param tank_dc=1.365
+.param tank_kick=0.1
+
+.include oscillator.sp
+.end

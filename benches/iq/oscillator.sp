@@ -1,0 +1,50 @@
+* Loaded oscillator for the I/Q accuracy bench
+
+.include ../../top/qvco.sp
+.include ../../top/qpll.sp
+
+* supplies and bias
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Xbias vbn vbp vmid vdd vss bias
+
+* band, divider mode and bank code into the kit buffers
+Vband band 0 {vdd*band}
+Vmode mode 0 {vdd*mode}
+Vbank2 bank2 0 {vdd*floor(bank/4)}
+Vbank1 bank1 0 {vdd*(floor(bank/2)-2*floor(bank/4))}
+Vbank0 bank0 0 {vdd*(bank-2*floor(bank/2))}
+
+* integral tuning, and v_prop at the rest level of its leak
+Vint v_int 0 {v_int}
+Vprop v_prop 0 {vdd/2}
+
+* oscillator with the divider chain, the dummy and the output buffers
+Xchain v_int v_prop i_p i_n q_p q_n fb fb_b div2 ck_i_p ck_i_n ck_q_p ck_q_n
++ vbn vbp band mode bank2 bank1 bank0 vdd vss oscillator_chain
+
+* output pins and the detector inputs
+Cload_ip ck_i_p 0 100f
+Cload_in ck_i_n 0 100f
+Cload_qp ck_q_p 0 100f
+Cload_qn ck_q_n 0 100f
+Cload_fb fb 0 15f
+Cload_fbb fb_b 0 15f
+
+* Start both tanks at their running common mode, 45 degrees into a cycle of the
+* intended mode. Started from the operating point instead, the tap moves at
+* start-up and the varactor groups take about 25 ns to recharge through their
+* bias resistors, while the phase drifts with them. A larger start than about
+* 0.1 V a side drives tens of mA through the windings in the operating point,
+* which then fails to converge in some mismatch samples.
+.ic v(i_p)={tank_dc+tank_kick} v(i_n)={tank_dc-tank_kick} v(q_p)={tank_dc+tank_kick} v(q_n)={tank_dc-tank_kick}
+
+* Tie every node to ground through 1 Tohm. Without it the internal node of the
+* kit varactor leaves the operating point singular in some mismatch samples.
+.options method=trap klu rshunt=1e12
+.tran {step} {stop} 0 {step}
+
+.control
+run
+wrdata iq_waves.txt v(ck_i_p) v(ck_i_n) v(ck_q_p) v(ck_q_n)
+.endc

@@ -1,0 +1,172 @@
+# I/Q bench measurement tests
+import importlib.util
+import os
+
+import numpy as np
+import pytest
+
+from qpll import measure
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SPEC = importlib.util.spec_from_file_location("iq_bench", os.path.join(ROOT, "benches", "iq.py"))
+iq = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(iq)
+
+FREQUENCY = 3.5e9
+STEPS = 64
+
+
+def pair(lag_deg, i_peak=0.5, q_peak=0.5, cycles=40, frequency=FREQUENCY):
+    """Differential I and Q sampled STEPS times a cycle, Q lagging I by lag_deg."""
+    time = np.arange(cycles * STEPS + 1) / (STEPS * frequency)
+    angle = 2 * np.pi * frequency * time + 0.3
+    return time, i_peak * np.sin(angle), q_peak * np.sin(angle - np.radians(lag_deg))
+
+
+def test_known_phase_and_amplitude():
+    print("iq test: Q 93 deg behind I, Q at 0.45 V against 0.5 V")
+    time, i_diff, q_diff = pair(93.0, q_peak=0.45)
+    result = iq.quadrature(time, i_diff, q_diff)
+    assert result["phase_error_deg"] == pytest.approx(3.0, abs=0.01)
+    assert result["phase_deg"] == pytest.approx(93.0, abs=0.01)
+    assert result["amplitude_mismatch_db"] == pytest.approx(20 * np.log10(0.5 / 0.45), abs=0.01)
+    assert result["frequency"] == pytest.approx(FREQUENCY, rel=1e-6)
+
+
+def test_early_q_reads_as_error_too():
+    print("iq test: Q 87.5 deg behind I")
+    time, i_diff, q_diff = pair(87.5)
+    assert iq.quadrature(time, i_diff, q_diff)["phase_error_deg"] == pytest.approx(2.5, abs=0.01)
+
+
+def test_factor_of_two_is_six_db_either_way():
+    print("iq test: one output at twice the other")
+    for i_peak, q_peak in ((0.6, 0.3), (0.3, 0.6)):
+        time, i_diff, q_diff = pair(90.0, i_peak=i_peak, q_peak=q_peak)
+        result = iq.quadrature(time, i_diff, q_diff)
+        assert result["amplitude_mismatch_db"] == pytest.approx(6.02, abs=0.02)
+        assert result["phase_error_deg"] < 0.01
+
+
+def test_swapped_i_and_q_reads_as_the_wrong_mode():
+    print("iq test: I and Q swapped")
+    time, i_diff, q_diff = pair(90.0)
+    result = iq.quadrature(time, q_diff, i_diff)
+    assert result["phase_deg"] == pytest.approx(270.0, abs=0.01)
+    assert result["phase_error_deg"] == pytest.approx(180.0, abs=0.01)
+
+
+def test_a_swapped_differential_pair_reads_as_half_a_cycle():
+    print("iq test: Q pins swapped")
+    time, i_diff, q_diff = pair(90.0)
+    assert iq.quadrature(time, i_diff, -q_diff)["phase_error_deg"] == pytest.approx(180.0, abs=0.01)
+
+
+def test_worst_edge_is_taken_early_or_late():
+    print("iq test: the phase error moves across the window, in both directions")
+    time, i_diff, _ = pair(90.0)
+    angle = 2 * np.pi * FREQUENCY * time + 0.3
+    cycle = FREQUENCY * time
+    for ramp in (np.clip(cycle - 30, 0, 1), np.clip(31 - cycle, 0, 1)):
+        q_diff = 0.5 * np.sin(angle - np.radians(90.0 + 4.0 * ramp))
+        result = iq.quadrature(time, i_diff, q_diff)
+        assert result["phase_error_deg"] == pytest.approx(4.0, abs=0.05)
+
+
+def test_worst_cycle_amplitude_is_taken_early_or_late():
+    print("iq test: one short Q cycle, early and late in the window")
+    time, i_diff, q_diff = pair(90.0)
+    cycle = FREQUENCY * time
+    for low in (21, 35):
+        scaled = np.where((cycle > low) & (cycle < low + 2), 0.5 * q_diff, q_diff)
+        assert iq.quadrature(time, i_diff, scaled)["amplitude_mismatch_db"] == pytest.approx(6.02, abs=0.05)
+
+
+def test_worst_of_bands_in_both_orders():
+    print("iq test: worst of two bands, either one worse")
+    for first, second in ((1.2, 2.5), (2.5, 1.2)):
+        results = {"12g5": {"phase_error_deg": first}, "15g": {"phase_error_deg": second}}
+        value, band = iq.worst(results, "phase_error_deg")
+        assert value == 2.5
+        assert band == ("15g" if second > first else "12g5")
+
+
+def test_no_band_fails():
+    with pytest.raises(measure.MeasureError):
+        iq.worst({}, "phase_error_deg")
+
+
+def test_too_few_cycles_fail():
+    print("iq test: a run shorter than the window")
+    time, i_diff, q_diff = pair(90.0, cycles=10)
+    with pytest.raises(measure.MeasureError):
+        iq.quadrature(time, i_diff, q_diff)
+
+
+def test_a_flat_output_fails():
+    print("iq test: Q never moves")
+    time, i_diff, _ = pair(90.0)
+    with pytest.raises(measure.MeasureError):
+        iq.quadrature(time, i_diff, np.zeros_like(i_diff))
+
+
+def test_q_at_another_frequency_fails():
+    print("iq test: Q at two thirds of the I frequency")
+    time, i_diff, _ = pair(90.0)
+    q_diff = 0.5 * np.sin(2 * np.pi * FREQUENCY * 2 / 3 * time)
+    with pytest.raises(measure.MeasureError):
+        iq.quadrature(time, i_diff, q_diff)
+
+
+def test_garbled_waves_fail():
+    print("iq test: a value that is not a number, and unequal arrays")
+    time, i_diff, q_diff = pair(90.0)
+    broken = q_diff.copy()
+    broken[100] = np.nan
+    with pytest.raises(measure.MeasureError):
+        iq.quadrature(time, i_diff, broken)
+    with pytest.raises(measure.MeasureError):
+        iq.quadrature(time, i_diff, q_diff[:-5])
+
+
+def test_garbled_waves_file_fails():
+    print("iq test: a wrdata file with a row of text")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(os.path.join(ROOT, "tests", "cases", "wrdata_garbled.txt"), iq.VECTORS)
+
+
+def test_unsettled_run_fails():
+    print("iq test: a phase that still drifts by 1 deg across the window")
+    time, i_diff, _ = pair(90.0)
+    angle = 2 * np.pi * FREQUENCY * time + 0.3
+    drift = np.clip((FREQUENCY * time - 16) / 24, 0, 1)
+    q_diff = 0.5 * np.sin(angle - np.radians(90.0 + 2.0 * drift))
+    result = iq.quadrature(time, i_diff, q_diff)
+    assert result["phase_drift_deg"] > iq.SETTLED_DEG
+    with pytest.raises(measure.MeasureError):
+        iq.check_run(time, result, "test")
+
+
+def test_coarse_time_step_fails():
+    print("iq test: 32 steps a cycle")
+    time, i_diff, q_diff = pair(90.0)
+    coarse = slice(None, None, 2)
+    result = iq.quadrature(time[coarse], i_diff[coarse], q_diff[coarse])
+    with pytest.raises(measure.MeasureError):
+        iq.check_run(time[coarse], result, "test")
+    iq.check_run(time, iq.quadrature(time, i_diff, q_diff), "test")
+
+
+def test_run_deck_points_includes_at_the_run_files(tmp_path):
+    print("iq test: band deck includes")
+    files = {"header.spice": "/run/header.spice", "cells.spice": "/run/cells.spice",
+             "sky130_fd_sc_hd.spice": "/kit/cells.spice"}
+    for _, deck in iq.BANDS:
+        text = iq.run_deck(os.path.join(ROOT, iq.DECKS, deck), files)
+        includes = iq.INCLUDE.findall(text)
+        assert includes[:3] == ["/run/header.spice", "/run/cells.spice", "/kit/cells.spice"]
+        assert os.path.join(ROOT, iq.DECKS, "oscillator.sp") in includes
+    bare = tmp_path / "bare.sp"
+    bare.write_text("* no corner\n.include oscillator.sp\n.end\n")
+    with pytest.raises(measure.MeasureError):
+        iq.run_deck(str(bare), files)
