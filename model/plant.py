@@ -86,7 +86,6 @@ class Plant:
         self.errors_s = (0.0, 0.0)
         self.last_decision = 0
         self.pole = 1.0 - math.exp(-2.0 * math.pi * self.params.dac_pole_hz * self.period)
-        self.dac_lsb_v = self.params.dac_lsb_v
         # volts on v_prop that move the phase by kick_s in one reference period, per Hz of channel
         self.kick_volts = self.params.kick_s / (self.params.k_prop_hz_per_v * self.period)
         self.walk = self.params.oscillator_walk_s / self.period
@@ -112,7 +111,7 @@ class Plant:
         params = self.params
         period = self.period
         ratio = 24 if mode else 20
-        v_dac = params.dac_low_v + dac * self.dac_lsb_v
+        v_dac = params.dac_volts(dac)
         kick_v = kick * self.kick_volts * ratio * params.reference_hz
         offset = params.count_offset
         decisions = 0

@@ -433,6 +433,7 @@ module pll_ctrl (
     logic        crawl_up;
     logic        crawl_down;
     logic [21:0] steer;
+    logic [21:0] steer_size;
     logic [22:0] acc_raised;
     logic [22:0] acc_lowered;
     logic [21:0] acc_steered;
@@ -445,8 +446,9 @@ module pll_ctrl (
     assign crawl_down     = acquiring && (crawl == CRAWL_CYCLES) && pair_down;
     assign steer_down     = (acquiring && !gear_slip_next[3] && (gear_slip_next != 4'd0)) || crawl_down;
     assign steer_up       = (acquiring && gear_slip_next[3]) || crawl_up;
-    assign acc_raised     = {1'b0, acc_next} + {1'b0, steer};
-    assign acc_lowered    = {1'b0, acc_next} - {1'b0, steer};
+    assign steer_size     = (crawl_up || crawl_down) ? {2'b00, steer[21:2]} : steer;
+    assign acc_raised     = {1'b0, acc_next} + {1'b0, steer_size};
+    assign acc_lowered    = {1'b0, acc_next} - {1'b0, steer_size};
     assign acc_steered    = steer_up   ? (acc_raised[22] ? {22{1'b1}} : acc_raised[21:0])
                           : steer_down ? (acc_lowered[22] ? 22'd0 : acc_lowered[21:0])
                           : acc_next;
@@ -458,7 +460,9 @@ module pll_ctrl (
     end
 
     // A long run of equal decisions without a slip means that the proportional
-    // term barely holds the frequency error, so that error gets a steer too.
+    // term barely holds the frequency error, so that error gets a quarter steer.
+    // A run also comes from pulling in a large phase error, and a full steer
+    // there would overshoot.
     always_ff @(posedge clk_logic or negedge rst_int_n) begin
         if (!rst_int_n)                                                    crawl <= 6'd0;
         else if (!acquiring || decision_changed || steer_up || steer_down) crawl <= 6'd0;
@@ -541,7 +545,7 @@ module pll_ctrl (
         end else if (int_load) begin
             acc <= {ovr_int_hi, ovr_int_lo};
         end else begin
-            timer <= timer + 9'd1;
+            if (timer != 9'h1ff) timer <= timer + 9'd1;
             if (ctrl_manual) begin
                 band      <= ovr_band;
                 bank_code <= ovr_bank;
@@ -697,7 +701,7 @@ module pll_ctrl (
                         end else if (cal_phase == CAL_FAR) begin
                             // land on the kept neighbour with its own two differences
                             state   <= ST_GEAR;
-                            gear    <= 2'd2;
+                            gear    <= gear_done ? 2'd2 : 2'd0;
                             landing <= 1'b1;
                             snap    <= 1'b1;
                             if (kept_up) begin
@@ -724,8 +728,10 @@ module pll_ctrl (
                         end else begin
                             // Land without a far measurement. At the end of the
                             // bank the missing difference keeps its expected value.
+                            // After a resettle that timed out the phase is lost,
+                            // so the landing starts again from gear 1.
                             state   <= ST_GEAR;
-                            gear    <= 2'd2;
+                            gear    <= gear_done ? 2'd2 : 2'd0;
                             landing <= 1'b1;
                             snap    <= 1'b1;
                             if (keep_up) begin
