@@ -38,6 +38,10 @@ COLD_C = -40.0
 OUTSIDE_BANDS = 1.15
 RESIDUAL = 0.0074
 NOISE_SEEDS = (11, 12, 13, 14)
+# bank bits weighted 1, 2 and 3.4 units, so that the step from code 3 to 4 is 0.4 of a unit
+DNL_WEIGHTS = (1.0, 2.0, 3.4)
+DNL_SHIFT = -0.002
+STEP_TOLERANCE_CODES = 0.5
 NOISY_DETECTOR_S = 0.5e-12
 NOISY_WALK_S = 0.02e-12
 
@@ -187,6 +191,44 @@ def case_residual(library, sign):
     return results
 
 
+def dnl_tuning(params):
+    """LC law with a short step between bank codes 3 and 4."""
+    mid_v = 0.5 * (params.dac_low_v + params.dac_high_v)
+    span_v = params.dac_high_v - params.dac_low_v
+
+    def tuning(band, bank, v_int, v_prop, temperature):
+        units = sum(weight for bit, weight in enumerate(DNL_WEIGHTS) if (bank >> bit) & 1)
+        capacitance = (1.0 + 2.0 * params.bank_step * (units - 0.5 * sum(DNL_WEIGHTS))
+                       - 2.0 * params.bank_step * params.integral_range_steps * (v_int - mid_v) / span_v
+                       - 2.0 * params.k_prop_hz_per_v / params.band_center_hz[band] * (v_prop - params.v_prop_rest))
+        return params.band_center_hz[band] / math.sqrt(capacitance) + params.offset_hz
+
+    return tuning
+
+
+def case_kept_neighbour(library):
+    """A short bank step puts a neighbour of the searched code nearer mid-scale."""
+    params = nominal()
+    params.band_center_hz = tuple(center * (1.0 + DNL_SHIFT) for center in params.band_center_hz)
+    loop = Loop(library, params)
+    loop.plant.tuning = dnl_tuning(params)
+    results, _ = lock_checks(loop, "kept neighbour")
+    searched = search_bank(loop.words)
+    kept = checks.bank_of(loop.word)
+    results.append(("kept neighbour: calibration keeps a neighbour", searched is not None and abs(kept - searched) == 1,
+                    f"searched {searched}, kept {kept}"))
+    channel = loop.channel_hz
+    home = loop.plant.code_for(0, kept, channel)
+    for name, address, other in (("up", rtl.ADDR_STEP_UP, kept + 1), ("down", rtl.ADDR_STEP_DOWN, kept - 1)):
+        stored = rtl.signed16(loop.read(address)) / 256.0
+        code = loop.plant.code_for(0, other, channel) if 0 <= other <= 7 else None
+        true = None if code is None or home is None else code - home
+        results.append((f"kept neighbour: stored step {name} belongs to the kept code", true is not None
+                        and abs(stored - true) <= STEP_TOLERANCE_CODES,
+                        f"stored {stored:+.2f}, true {'none' if true is None else f'{true:+.2f}'} codes"))
+    return results
+
+
 def case_forced_step(library, direction):
     loop = Loop(library, nominal(), seed=5)
     label = f"forced step {direction}"
@@ -292,6 +334,7 @@ CASES = {
     "late start, slow and cold": (case_late_start,),
     "worst search residual above": (case_residual, 1),
     "worst search residual below": (case_residual, -1),
+    "kept neighbour": (case_kept_neighbour,),
     "forced bank step up": (case_forced_step, "up"),
     "forced bank step down": (case_forced_step, "down"),
     "10 ps phase step": (case_phase_step,),

@@ -43,7 +43,7 @@ module pll_ctrl (
     localparam logic [8:0]  SETTLE_CYCLES    = 9'd4;
     localparam logic [8:0]  MEAN_START       = 9'd16;
     localparam logic [8:0]  GEAR_DWELL       = 9'd32;
-    localparam logic [8:0]  CAL_TIMEOUT      = 9'd160;
+    localparam logic [8:0]  CAL_TIMEOUT      = 9'd320;
     localparam logic [8:0]  WIDE_KICK_CYCLES = 9'd78;
     localparam logic [5:0]  CALM_START       = 6'd16;
     localparam logic [5:0]  CRAWL_CYCLES     = 6'd24;
@@ -442,8 +442,8 @@ module pll_ctrl (
     assign fb_step        = fb_count[5:0] - fb_count_last;
     assign gear_slip_next = gear_slip + fb_step[3:0] - 4'd2;
     assign steer          = (gear == 2'd0) ? STEER_FIRST : (gear == 2'd1) ? STEER_SECOND : 22'd0;
-    assign crawl_up       = acquiring && (crawl == CRAWL_CYCLES) && pair_up;
-    assign crawl_down     = acquiring && (crawl == CRAWL_CYCLES) && pair_down;
+    assign crawl_up       = acquiring && (gear == 2'd0) && (crawl == CRAWL_CYCLES) && pair_up;
+    assign crawl_down     = acquiring && (gear == 2'd0) && (crawl == CRAWL_CYCLES) && pair_down;
     assign steer_down     = (acquiring && !gear_slip_next[3] && (gear_slip_next != 4'd0)) || crawl_down;
     assign steer_up       = (acquiring && gear_slip_next[3]) || crawl_up;
     assign steer_size     = (crawl_up || crawl_down) ? {2'b00, steer[21:2]} : steer;
@@ -657,8 +657,11 @@ module pll_ctrl (
                             snap <= 1'b1;
                             acc  <= mean;
                         end else begin
-                            // record the home code and try the code above it
+                            // Record the home code and try the code above it. A step
+                            // can miss by a whole bank-step mismatch, so each resettle
+                            // runs in the first gear.
                             state         <= ST_CAL;
+                            gear          <= 2'd0;
                             home_code     <= bank_code;
                             home_integral <= mean;
                             up_bad        <= 1'b0;
@@ -701,9 +704,8 @@ module pll_ctrl (
                         end else if (cal_phase == CAL_FAR) begin
                             // land on the kept neighbour with its own two differences
                             state   <= ST_GEAR;
-                            gear    <= gear_done ? 2'd2 : 2'd0;
+                            gear    <= gear_done ? 2'd1 : 2'd0;
                             landing <= 1'b1;
-                            snap    <= 1'b1;
                             if (kept_up) begin
                                 bank_code <= home_code + 3'd1;
                                 acc       <= up_integral;
@@ -728,12 +730,18 @@ module pll_ctrl (
                         end else begin
                             // Land without a far measurement. At the end of the
                             // bank the missing difference keeps its expected value.
-                            // After a resettle that timed out the phase is lost,
-                            // so the landing starts again from gear 1.
+                            // The home integral comes from gear 2 and goes straight to
+                            // gear 3. A neighbour's integral comes from gear 1 and is
+                            // refined in gear 2 first, and after a resettle that timed
+                            // out the phase is lost, so the landing starts in gear 1.
                             state   <= ST_GEAR;
-                            gear    <= gear_done ? 2'd2 : 2'd0;
                             landing <= 1'b1;
-                            snap    <= 1'b1;
+                            if (!gear_done)                gear <= 2'd0;
+                            else if (keep_up || keep_down) gear <= 2'd1;
+                            else begin
+                                gear <= 2'd2;
+                                snap <= 1'b1;
+                            end
                             if (keep_up) begin
                                 bank_code <= home_code + 3'd1;
                                 acc       <= up_value;

@@ -16,7 +16,7 @@ After reset, and after every restart, the sequencer runs the steps below. A logi
 | bank | successive approximation from the top bit, each trial a 4-cycle settle and a 64-cycle count (128 reference cycles) against the target of 128, a bit staying set while the count is 128 or more; a fourth count measures the other code of the bracketing pair, and the code with the count nearest 128 is kept | 272 cycles (3.5 µs) |
 | gear 1 | acquisition with the filter bypassed (see below) | about 1 to 4 µs |
 | gear 2 | acquisition with the filter bypassed | about 1 µs |
-| step calibration | the bank is stepped to b+1 and b-1 and the integral recorded at each | 2 or 3 resettles of about 1 µs |
+| step calibration | the bank is stepped to b+1 and b-1 and the integral recorded at each | 2 or 3 resettles of 1 to 2 µs |
 | gear 3 | filter and analog kick in | at least 32 cycles |
 | tracking | kick setting 2 (0.2 ps) for 78 cycles (1.0 µs), then GAIN.kick | until lock and beyond |
 
@@ -34,7 +34,7 @@ In gears 1 and 2 the DAC filter is bypassed and a digital proportional term is a
 
 A change of decision is a pair whose two decisions differ, or whose first decision differs from the last one of the previous pair.
 
-The bang-bang detector gives no frequency information by itself, so gears 1 and 2 steer the integral directly. Each cycle slip, seen as the fb count running ahead of or behind two edges a logic cycle, moves the integral by the gear's steer toward the slip. A run of 24 cycles of equal decisions with no slip, which means that the proportional term barely holds the error, moves it the same way.
+The bang-bang detector gives no frequency information by itself, so gears 1 and 2 steer the integral directly. Each cycle slip, seen as the fb count running ahead of or behind two edges a logic cycle, moves the integral by the gear's steer toward the slip. A run of 24 cycles of equal decisions with no slip, which means that the proportional term barely holds the error, moves it by a quarter of the steer. The smaller step avoids overshoot, because pulling in a large phase error also gives long runs.
 
 Once the phase is held, the mean of the DAC input over a window is the code that puts the oscillator on the channel, because the phase ends the window where it began. Gears 1 and 2 therefore average the DAC input over 64 cycles and load that mean into the integral when they end. A window opens on a change of decision at least 16 cycles into the gear, after 16 calm cycles (no slip, no steer and no run of more than 16 equal decisions), and any slip, steer or long run during the window discards it.
 
@@ -42,9 +42,9 @@ Entering gear 3 from a bypassed gear, the filter stays bypassed for three cycles
 
 ### Step calibration
 
-The mean of gear 2 at the searched code b is recorded as its integral. The bank is then stepped to b+1 with the integral raised by the expected step (CAL[6:0], 51 codes), the loop resettles in gear 2 and its mean is recorded. The same follows for b-1 with the integral lowered by 51 codes. The code among b-1, b and b+1 whose integral lies nearest 128.0 is kept. When b+1 or b-1 is kept, its far neighbour (b+2 or b-2) is measured as well, so that both stored differences belong to the kept code. The loop then returns to the kept code with its recorded integral and enters gear 3.
+The mean of gear 2 at the searched code b is recorded as its integral. The bank is then stepped to b+1 with the integral raised by the expected step (CAL[6:0], 51 codes), the loop resettles in gear 1, whose steer and larger proportional term pull in a step that misses by a whole bank-step mismatch, and the mean of gear 1 is recorded. The same follows for b-1 with the integral lowered by 51 codes. The code among b-1, b and b+1 whose integral lies nearest 128.0 is kept. When b+1 or b-1 is kept, its far neighbour (b+2 or b-2) is measured as well, so that both stored differences belong to the kept code. The loop then returns to the kept code with its recorded integral. For b it enters gear 3 at once. For a neighbour it runs gear 2 first, because that integral comes from the coarser mean of gear 1.
 
-A resettle that has not ended after 160 cycles is abandoned: that code is never kept, and its difference takes the expected value. At the ends of the bank (codes 0 and 7) the missing difference also takes the expected value. The differences are read as STEP_UP and STEP_DOWN.
+A resettle that has not ended after 320 cycles (4.1 µs) is abandoned: that code is never kept, its difference takes the expected value, and because the phase is lost, the return to the kept code starts again from gear 1. At the ends of the bank (codes 0 and 7) the missing difference also takes the expected value. The differences are read as STEP_UP and STEP_DOWN.
 
 ## Tracking and drift
 
@@ -168,4 +168,4 @@ The loop bench writes its own file of this kind with `host_rows` in `qpll/logic.
 
 ## Verification
 
-The `logic` bench (`benches/logic.py`) compiles `pll_ctrl` with Verilator and closes its loops around the phase-domain plant of `model/plant.py` with the plant's nominal figures (a model, not the schematic). It also runs Verilator lint, a Yosys synthesis check, the loop bench presets in Icarus and the reset test `benches/logic_reset_tb.sv`, which fails on any unknown output after reset. It prints `failures` (failed checks), `unknown_outputs_after_reset` and its CPU minutes. Its cases are lock from reset at both rates, a channel outside every band, no fb at all, a late oscillator start with slow and cold bands, the worst search residual on both sides, forced bank steps up and down in tracking, a 10 ps phase step and a 10 MHz frequency step in lock, lock over four noise seeds, and a rate change.
+The `logic` bench (`benches/logic.py`) compiles `pll_ctrl` with Verilator and closes its loops around the phase-domain plant of `model/plant.py` with the plant's nominal figures (a model, not the schematic). It also runs Verilator lint, a Yosys synthesis check, the loop bench presets in Icarus and the reset test `benches/logic_reset_tb.sv`, which fails on any unknown output after reset. It prints `failures` (failed checks), `unknown_outputs_after_reset` and its CPU minutes. Its cases are lock from reset at both rates, a channel outside every band, no fb at all, a late oscillator start with slow and cold bands, the worst search residual on both sides, a short bank step that makes calibration keep a neighbour, forced bank steps up and down in tracking, a 10 ps phase step and a 10 MHz frequency step in lock, lock over four noise seeds, and a rate change.
