@@ -263,7 +263,7 @@ module logic_reset_tb;
         check("kick and bypass", kick == 2'd2 && dac_bypass == 1'b1);
         read_reg(ADDR_STATUS, status);
         $display("  STATUS 0x%04h", status);
-        check("status fields", status == 16'h2140);
+        check("status fields", status == 16'h0140);
         write_reg(ADDR_CTRL, 16'h0002);
         dec_pair = 2'b00;
         repeat (64) @(posedge clk_logic);

@@ -971,7 +971,8 @@ module pll_ctrl (
                 ADDR_OVR_INT_LO: rdata <= {2'd0, ovr_int_lo};
                 ADDR_GEAR:       rdata <= {gear_shift, gear_prop[2], gear_prop[1], gear_prop[0]};
                 ADDR_CAL:        rdata <= {filter_cycles, 1'b0, step_expected};
-                ADDR_STATUS:     rdata <= {2'd0, gear, state, bank_code, band, out_of_range, cal_fail, lol, lock};
+                ADDR_STATUS:     rdata <= {2'd0, acquiring ? gear : 2'd0, state, bank_code, band, out_of_range,
+                                           cal_fail, lol, lock};
                 ADDR_DAC:        rdata <= acc[21:6];
                 ADDR_STEP_UP:    rdata <= step_up;
                 ADDR_STEP_DOWN:  rdata <= step_down;

@@ -98,7 +98,7 @@ The register port is synchronous to clk_logic. A write takes effect on the risin
 | | | 4 | band | 0 | read only |
 | | | 7:5 | bank (internal code, a cycle ahead of the output) | 4 | read only |
 | | | 11:8 | sequencer state (table below) | 2 | read only |
-| | | 13:12 | gear, 0 to 2 for gears 1 to 3 | 0 | read only |
+| | | 13:12 | gear, 0 to 2 for gears 1 to 3, while the state is gear or step calibration (else 0) | 0 | read only |
 | 0x9 | DAC | 15:0 | integral bits 21:6 (integer code in 15:8) | 0x8000 | read only |
 | 0xA | STEP_UP | 15:0 | integral difference for a bank step up, signed, 2^-8 code | 0 | read only |
 | 0xB | STEP_DOWN | 15:0 | integral difference for a bank step down, signed, 2^-8 code | 0 | read only |
