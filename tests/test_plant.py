@@ -20,6 +20,7 @@ def fixed_tuning(params, offset_hz=0.0):
 
 
 def test_code_for_inverts_the_tuning_law():
+    print("plant: code for inverts the tuning law")
     params = PlantParameters()
     plant = Plant(params)
     code = plant.code_for(0, 3, CHANNEL)
@@ -28,10 +29,12 @@ def test_code_for_inverts_the_tuning_law():
 
 
 def test_code_for_is_none_outside_the_dac_range():
+    print("plant: code for is none outside the dac range")
     assert Plant(PlantParameters()).code_for(0, 3, 1.2 * CHANNEL) is None
 
 
 def test_bank_code_lowers_the_frequency_by_the_step():
+    print("plant: bank code lowers the frequency by the step")
     params = PlantParameters()
     plant = Plant(params)
     mid = 0.9
@@ -40,6 +43,7 @@ def test_bank_code_lowers_the_frequency_by_the_step():
 
 
 def test_a_plant_on_channel_gives_two_edges_and_holds_its_phase():
+    print("plant: a plant on channel gives two edges and holds its phase")
     params = PlantParameters()
     plant = Plant(params, tuning=fixed_tuning(params), phase_s=1e-12)
     for _ in range(10):
@@ -48,12 +52,14 @@ def test_a_plant_on_channel_gives_two_edges_and_holds_its_phase():
 
 
 def test_fb_early_gives_ones_and_fb_late_gives_zeros():
+    print("plant: fb early gives ones and fb late gives zeros")
     params = PlantParameters()
     assert Plant(params, tuning=fixed_tuning(params), phase_s=-1e-12).step(0, 3, 0, 128, 1, 0)[0] == 3
     assert Plant(params, tuning=fixed_tuning(params), phase_s=1e-12).step(0, 3, 0, 128, 1, 0)[0] == 0
 
 
 def test_frequency_offset_moves_the_phase_at_the_known_rate():
+    print("plant: frequency offset moves the phase at the known rate")
     params = PlantParameters()
     offset = 1e6
     plant = Plant(params, tuning=fixed_tuning(params, offset))
@@ -65,6 +71,7 @@ def test_frequency_offset_moves_the_phase_at_the_known_rate():
 
 
 def test_kick_moves_the_phase_by_its_setting_each_decision():
+    print("plant: kick moves the phase by its setting each decision")
     params = PlantParameters()
     for setting in (1, 2):
         plant = Plant(params, tuning=fixed_tuning(params), phase_s=-100e-12)
@@ -76,6 +83,7 @@ def test_kick_moves_the_phase_by_its_setting_each_decision():
 
 
 def test_dac_filter_follows_its_pole():
+    print("plant: dac filter follows its pole")
     params = PlantParameters()
     plant = Plant(params, integral_v=params.dac_volts(0))
     steps = 20
@@ -88,6 +96,7 @@ def test_dac_filter_follows_its_pole():
 
 
 def test_bypass_puts_the_dac_voltage_on_at_once():
+    print("plant: bypass puts the dac voltage on at once")
     params = PlantParameters()
     plant = Plant(params, integral_v=params.dac_volts(0))
     plant.step(0, 3, 0, 200, 1, 0)
@@ -95,12 +104,14 @@ def test_bypass_puts_the_dac_voltage_on_at_once():
 
 
 def test_a_dead_oscillator_gives_no_edges_and_late_decisions():
+    print("plant: a dead oscillator gives no edges and late decisions")
     plant = Plant(PlantParameters(start_delay_s=math.inf))
     for _ in range(5):
         assert plant.step(0, 3, 0, 128, 1, 0) == (0, 0)
 
 
 def test_noise_repeats_with_the_seed_and_differs_between_seeds():
+    print("plant: noise repeats with the seed and differs between seeds")
     def run(seed):
         plant = Plant(PlantParameters(detector_noise_s=1e-12, oscillator_walk_s=0.1e-12), seed=seed)
         return [plant.step(0, 3, 0, 128, 1, 1) for _ in range(200)], plant.phase_s

@@ -17,31 +17,37 @@ def bank_word(bank):
 
 
 def test_lock_time_counts_from_the_start_cycle():
+    print("checks: lock time counts from the start cycle")
     words = [0, 0, 0, LOCK, LOCK]
     assert checks.lock_time_s(words) == pytest.approx(4 * 12.8e-9)
     assert checks.lock_time_s(words, start=2) == pytest.approx(2 * 12.8e-9)
 
 
 def test_lock_time_is_none_when_lock_never_asserts():
+    print("checks: lock time is none when lock never asserts")
     assert checks.lock_time_s([0, LOL, 0]) is None
 
 
 def test_worst_time_picks_the_largest_in_either_order():
+    print("checks: worst time picks the largest in either order")
     assert checks.worst_time([12e-6, 17e-6]) == 17e-6
     assert checks.worst_time([17e-6, 12e-6]) == 17e-6
 
 
 def test_worst_time_treats_never_as_worst():
+    print("checks: worst time treats never as worst")
     assert checks.worst_time([12e-6, None]) is None
     assert checks.worst_time([None, 12e-6]) is None
 
 
 def test_worst_time_refuses_an_empty_list():
+    print("checks: worst time refuses an empty list")
     with pytest.raises(ValueError):
         checks.worst_time([])
 
 
 def test_stays_set_and_never_set():
+    print("checks: stays set and never set")
     words = [0, LOCK, LOCK | LOL, LOCK]
     assert checks.stays_set(words, checks.LOCK_BIT, 1)
     assert not checks.stays_set(words, checks.LOCK_BIT, 0)
@@ -50,6 +56,7 @@ def test_stays_set_and_never_set():
 
 
 def test_empty_windows_are_refused():
+    print("checks: empty windows are refused")
     with pytest.raises(ValueError):
         checks.stays_set([LOCK], checks.LOCK_BIT, 5)
     with pytest.raises(ValueError):
@@ -57,27 +64,32 @@ def test_empty_windows_are_refused():
 
 
 def test_bank_changes_reports_each_step_with_its_direction():
+    print("checks: bank changes reports each step with its direction")
     words = [bank_word(4), bank_word(4), bank_word(5), bank_word(5), bank_word(3)]
     assert checks.bank_changes(words) == [(2, 4, 5), (4, 5, 3)]
     assert checks.bank_changes(words, start=3) == [(4, 5, 3)]
 
 
 def test_largest_jump_keeps_its_sign_in_either_order():
+    print("checks: largest jump keeps its sign in either order")
     assert checks.largest_jump([100, 101, 150, 151]) == (49, 2)
     assert checks.largest_jump([151, 150, 101, 100]) == (-49, 2)
 
 
 def test_largest_jump_needs_two_reads():
+    print("checks: largest jump needs two reads")
     with pytest.raises(ValueError):
         checks.largest_jump([100])
 
 
 def test_figure_reads_one_line():
+    print("checks: figure reads one line")
     assert checks.figure("x\nfailures = 3\n", "failures") == 3
     assert checks.figure("unknown_outputs_after_reset = 0", "unknown_outputs_after_reset") == 0
 
 
 def test_figure_refuses_missing_duplicated_and_garbled_lines():
+    print("checks: figure refuses missing duplicated and garbled lines")
     with pytest.raises(ValueError):
         checks.figure("nothing here\n", "failures")
     with pytest.raises(ValueError):

@@ -15,17 +15,20 @@ def library():
 
 
 def test_decode_splits_a_known_word():
+    print("harness: decode splits a known word")
     word = 0x1234 | 1 << 18 | 2 << 19 | 1 << 21 | 200 << 22 | 1 << 30 | 5 << 31 | 1 << 34
     outputs = rtl.decode(word)
     assert outputs == rtl.Outputs(0x1234, 0, 0, 1, 2, 1, 200, 1, 5, 1)
 
 
 def test_signed16_reads_both_signs():
+    print("harness: signed16 reads both signs")
     assert rtl.signed16(0x3300) == 0x3300
     assert rtl.signed16(0xCD00) == -0x3300
 
 
 def test_reset_values(library):
+    print("harness: reset values")
     logic = rtl.Logic(library)
     outputs = rtl.decode(logic.reset())
     assert (outputs.dac, outputs.bank, outputs.band, outputs.dac_bypass, outputs.kick) == (128, 4, 0, 1, 0)
@@ -33,6 +36,7 @@ def test_reset_values(library):
 
 
 def test_a_written_register_reads_back(library):
+    print("harness: a written register reads back")
     logic = rtl.Logic(library)
     logic.reset()
     logic.write(rtl.ADDR_GAIN, 0x2005)
@@ -41,6 +45,7 @@ def test_a_written_register_reads_back(library):
 
 
 def test_preset_reaches_the_outputs(library):
+    print("harness: preset reaches the outputs")
     logic = rtl.Logic(library)
     logic.reset()
     outputs = rtl.decode(logic.preset(1, 2, 140.0, rate=1))
@@ -52,6 +57,7 @@ def test_preset_reaches_the_outputs(library):
 
 @pytest.mark.parametrize("pair, change", [(0b00, 4), (0b11, -4)])
 def test_tracking_integrates_at_the_reset_gain(library, pair, change):
+    print("harness: tracking integrates at the reset gain")
     logic = rtl.Logic(library)
     logic.reset()
     logic.preset(0, 3, 128.0)
@@ -63,6 +69,7 @@ def test_tracking_integrates_at_the_reset_gain(library, pair, change):
 
 
 def test_preset_refuses_a_code_outside_the_dac(library):
+    print("harness: preset refuses a code outside the dac")
     logic = rtl.Logic(library)
     logic.reset()
     with pytest.raises(ValueError):
