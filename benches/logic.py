@@ -38,12 +38,13 @@ COLD_C = -40.0
 OUTSIDE_BANDS = 1.15
 RESIDUAL = 0.0074
 NOISE_SEEDS = (11, 12, 13, 14)
-# bank bits weighted 1, 2 and 3.4 units, so that the step from code 3 to 4 is 0.4 of a unit
+NOISY_DETECTOR_S = 0.5e-12
+NOISY_WALK_S = 0.02e-12
+
+# calibration case: bank bits weighted 1, 2 and 3.4 units, so that code 4 is only 0.4 of a unit above code 3
 DNL_WEIGHTS = (1.0, 2.0, 3.4)
 DNL_SHIFT = -0.002
 STEP_TOLERANCE_CODES = 0.5
-NOISY_DETECTOR_S = 0.5e-12
-NOISY_WALK_S = 0.02e-12
 
 PRESET = {"PRESET_RATE": 1, "PRESET_GAIN": 2, "PRESET_KICK": 1, "PRESET_BAND": 1, "PRESET_BANK": 2,
           "PRESET_INTEGRAL": 128 << 14}
@@ -63,7 +64,7 @@ class Loop:
 
     @property
     def channel_hz(self):
-        return (24 if checks.flag(self.word, 30) else 20) * self.plant.params.reference_hz
+        return (24 if checks.flag(self.word, checks.MODE_BIT) else 20) * self.plant.params.reference_hz
 
     def step(self):
         dec_pair, edges = self.plant.step_word(self.word)
@@ -132,7 +133,7 @@ def case_lock(library, rate):
     loop = Loop(library, nominal(), seed=3, rate=rate)
     results, _ = lock_checks(loop, f"rate {rate}")
     results.append((f"rate {rate}: band and mode follow the rate",
-                    checks.flag(loop.word, checks.BAND_BIT) == rate and checks.flag(loop.word, 30) == rate, ""))
+                    checks.flag(loop.word, checks.BAND_BIT) == rate and checks.flag(loop.word, checks.MODE_BIT) == rate, ""))
     return results
 
 
@@ -322,7 +323,7 @@ def case_rate_change(library):
     found, _ = lock_checks(loop, "rate change, second rate", start=start)
     results += found
     results.append(("rate change: band and mode follow", checks.flag(loop.word, checks.BAND_BIT) == 1
-                    and checks.flag(loop.word, 30) == 1, ""))
+                    and checks.flag(loop.word, checks.MODE_BIT) == 1, ""))
     return results
 
 
