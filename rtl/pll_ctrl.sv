@@ -630,12 +630,12 @@ module pll_ctrl (
                             // measure the other code of the bracketing pair
                             search_last <= 1'b1;
                             if (window_count < TARGET_COUNT) bank_code <= search_code;
-                            else if (bank_code != 3'd7)           bank_code <= bank_code + 3'd1;
+                            else if (bank_code != 3'd7)      bank_code <= bank_code + 3'd1;
                         end else begin
                             if (window_count >= TARGET_COUNT) search_code <= bank_code;
                             search_bit <= search_bit - 2'd1;
                             bank_code  <= ((window_count >= TARGET_COUNT) ? bank_code : search_code)
-                                    | (3'd1 << (search_bit - 2'd1));
+                                          | (3'd1 << (search_bit - 2'd1));
                         end
                     end
                 end
