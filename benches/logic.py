@@ -29,6 +29,8 @@ DRIFT_HIGH_CODE = 241.0
 PHASE_STEP_S = 10e-12
 FREQUENCY_STEP_HZ = 10e6
 LOL_WAIT_CYCLES = 400
+RUN_LIMIT_DEFAULT = 128
+RUN_LIMIT_SHORT = 64
 
 # start-up cases
 ALIVE_TIMEOUT_S = 5.0e-6
@@ -315,6 +317,57 @@ def case_noise_seeds(library):
     return results
 
 
+def locked_harness(library, integral=128.0):
+    """The logic alone in manual tracking, fed balanced decisions and an exact fb count until lock."""
+    logic = rtl.Logic(library)
+    logic.reset()
+    logic.preset(0, 3, integral)
+    for cycle in range(4 * 64):
+        if logic.step(0b01 if cycle % 2 else 0b10, 2) >> checks.LOCK_BIT & 1:
+            return logic
+    return None
+
+
+def cycles_to_lol(logic, pairs, edges, limit):
+    """Feed the pairs and edge counts in turn; the cycle at which lol first shows, or None."""
+    for cycle in range(limit):
+        word = logic.step(pairs[cycle % len(pairs)], edges[cycle % len(edges)])
+        if word >> checks.LOL_BIT & 1:
+            return cycle + 1
+    return None
+
+
+def case_loss_of_lock_rules(library):
+    """Each loss-of-lock rule on its own, with the logic driven directly."""
+    results = []
+    limits = ((RUN_LIMIT_DEFAULT, 258), (RUN_LIMIT_SHORT, 130))
+    for limit, expected in limits:
+        logic = locked_harness(library)
+        if logic is None:
+            return [("loss-of-lock rules: lock in manual tracking", False, "never")]
+        logic.write(rtl.ADDR_LOCK, limit << 8 | 150, 0b01, 2)
+        cycle = cycles_to_lol(logic, [0b00], [2], 2 * expected)
+        results.append((f"loss of lock after {4 * limit} equal decisions", cycle == expected,
+                        f"lol at cycle {cycle}, expected {expected}"))
+
+    logic = locked_harness(library)
+    cycle = cycles_to_lol(logic, [0b01, 0b10], [3] + [2] * 99, 100)
+    results.append(("one extra fb edge keeps lock", cycle is None, f"lol at cycle {cycle}"))
+    cycle = cycles_to_lol(logic, [0b01, 0b10], [3] + [2] * 9, 10)
+    results.append(("a second extra fb edge loses lock", cycle is not None, f"lol at cycle {cycle}"))
+
+    logic = locked_harness(library)
+    cycle = cycles_to_lol(logic, [0b01, 0b10], [1] + [2] * 9, 10)
+    results.append(("one missing fb edge keeps lock", cycle is None, f"lol at cycle {cycle}"))
+    cycle = cycles_to_lol(logic, [0b01, 0b10], [1] + [2] * 9, 10)
+    results.append(("a second missing fb edge loses lock", cycle is not None, f"lol at cycle {cycle}"))
+
+    logic = locked_harness(library, integral=0.5)
+    results.append(("DAC at the rail in manual mode loses lock", logic is not None
+                    and cycles_to_lol(logic, [0b01, 0b10], [2], 4) is not None, ""))
+    return results
+
+
 def case_rate_change(library):
     loop = Loop(library, nominal(), seed=8)
     results, _ = lock_checks(loop, "rate change, first rate")
@@ -342,6 +395,7 @@ CASES = {
     "10 MHz frequency step": (case_frequency_step,),
     "noise seeds": (case_noise_seeds,),
     "rate change": (case_rate_change,),
+    "loss-of-lock rules": (case_loss_of_lock_rules,),
 }
 
 

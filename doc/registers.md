@@ -168,4 +168,4 @@ The loop bench writes its own file of this kind with `host_rows` in `qpll/logic.
 
 ## Verification
 
-The `logic` bench (`benches/logic.py`) compiles `pll_ctrl` with Verilator and closes its loops around the phase-domain plant of `model/plant.py` with the plant's nominal figures (a model, not the schematic). It also runs Verilator lint, a Yosys synthesis check, the loop bench presets in Icarus and the reset test `benches/logic_reset_tb.sv`, which fails on any unknown output after reset. It prints `failures` (failed checks), `unknown_outputs_after_reset` and its CPU minutes. Its cases are lock from reset at both rates, a channel outside every band, no fb at all, a late oscillator start with slow and cold bands, the worst search residual on both sides, a short bank step that makes calibration keep a neighbour, forced bank steps up and down in tracking, a 10 ps phase step and a 10 MHz frequency step in lock, lock over four noise seeds, and a rate change.
+The `logic` bench (`benches/logic.py`) compiles `pll_ctrl` with Verilator and closes its loops around the phase-domain plant of `model/plant.py` with the plant's nominal figures (a model, not the schematic). It also runs Verilator lint, a Yosys synthesis check, the loop bench presets in Icarus and the reset test `benches/logic_reset_tb.sv`, which fails on any unknown output after reset. It prints `failures` (failed checks), `unknown_outputs_after_reset` and its CPU minutes. Its cases are lock from reset at both rates, a channel outside every band, no fb at all, a late oscillator start with slow and cold bands, the worst search residual on both sides, a short bank step that makes calibration keep a neighbour, forced bank steps up and down in tracking, a 10 ps phase step and a 10 MHz frequency step in lock, lock over four noise seeds, a rate change, and each loss-of-lock rule on the logic alone (a run of equal decisions at two register settings, one and two extra or missing fb edges, and the rail in manual mode).
