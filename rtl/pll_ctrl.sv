@@ -446,7 +446,7 @@ module pll_ctrl (
     assign crawl_down     = acquiring && (gear == 2'd0) && (crawl == CRAWL_CYCLES) && pair_down;
     assign steer_down     = (acquiring && !gear_slip_next[3] && (gear_slip_next != 4'd0)) || crawl_down;
     assign steer_up       = (acquiring && gear_slip_next[3]) || crawl_up;
-    assign steer_size     = (crawl_up || crawl_down) ? {2'b00, steer[21:2]} : steer;
+    assign steer_size     = (crawl_up || crawl_down) ? {1'b0, steer[21:1]} : steer;
     assign acc_raised     = {1'b0, acc_next} + {1'b0, steer_size};
     assign acc_lowered    = {1'b0, acc_next} - {1'b0, steer_size};
     assign acc_steered    = steer_up   ? (acc_raised[22] ? {22{1'b1}} : acc_raised[21:0])
@@ -460,7 +460,7 @@ module pll_ctrl (
     end
 
     // A long run of equal decisions without a slip means that the proportional
-    // term barely holds the frequency error, so that error gets a quarter steer.
+    // term barely holds the frequency error, so that error gets half a steer.
     // A run also comes from pulling in a large phase error, and a full steer
     // there would overshoot.
     always_ff @(posedge clk_logic or negedge rst_int_n) begin
@@ -884,7 +884,7 @@ module pll_ctrl (
     logic [9:0]  two_sums;
     logic [9:0]  sum_size;
 
-    assign judging     = (state == ST_TRACK) && !wide_kick;
+    assign judging     = (state == ST_TRACK);
     assign pair_sum    = pair_up ? 9'd2 : pair_down ? -9'd2 : 9'd0;
     assign lock_count  = fb_count - lock_count_start;
     assign acc_move    = (acc >= lock_acc_start) ? acc - lock_acc_start : lock_acc_start - acc;

@@ -34,7 +34,7 @@ In gears 1 and 2 the DAC filter is bypassed and a digital proportional term is a
 
 A change of decision is a pair whose two decisions differ, or whose first decision differs from the last one of the previous pair.
 
-The bang-bang detector gives no frequency information by itself, so gears 1 and 2 steer the integral directly. Each cycle slip, seen as the fb count running ahead of or behind two edges a logic cycle, moves the integral by the gear's steer toward the slip. A run of 24 cycles of equal decisions with no slip, which means that the proportional term barely holds the error, moves it by a quarter of the steer. The smaller step avoids overshoot, because pulling in a large phase error also gives long runs.
+The bang-bang detector gives no frequency information by itself, so gears 1 and 2 steer the integral directly. Each cycle slip, seen as the fb count running ahead of or behind two edges a logic cycle, moves the integral by the gear's steer toward the slip. A run of 24 cycles of equal decisions with no slip, which means that the proportional term barely holds the error, moves it by half the steer. The smaller step avoids overshoot, because pulling in a large phase error also gives long runs.
 
 Once the phase is held, the mean of the DAC input over a window is the code that puts the oscillator on the channel, because the phase ends the window where it began. Gears 1 and 2 therefore average the DAC input over 64 cycles and load that mean into the integral when they end. A window opens on a change of decision at least 16 cycles into the gear, after 16 calm cycles (no slip, no steer and no run of more than 16 equal decisions), and any slip, steer or long run during the window discards it.
 
@@ -54,7 +54,7 @@ When the integer code leaves 16 to 239 in automatic mode, the drift tracker step
 
 ## Lock and loss of lock
 
-Lock is judged in tracking once the 0.2 ps kick has ended, over windows of 64 logic cycles (128 reference cycles). A window passes when it holds exactly 128 fb edges and the integral moves by less than 2 DAC codes across it. lock asserts at the end of the second of two successive passing windows when the sum of their 256 decisions, counted as +1 for a 0 and -1 for a 1, lies within ±LOCK[7:0] (150 by default, three times the spread that noise gives).
+Lock is judged throughout tracking, the first microsecond at the 0.2 ps kick included, over windows of 64 logic cycles (128 reference cycles). A window passes when it holds exactly 128 fb edges and the integral moves by less than 2 DAC codes across it. lock asserts at the end of the second of two successive passing windows when the sum of their 256 decisions, counted as +1 for a 0 and -1 for a 1, lies within ±LOCK[7:0] (150 by default, three times the spread that noise gives).
 
 While lock is asserted, any of these conditions raises lol and drops lock:
 
