@@ -169,3 +169,18 @@ The loop bench writes its own file of this kind with `host_rows` in `qpll/logic.
 ## Verification
 
 The `logic` bench (`benches/logic.py`) compiles `pll_ctrl` with Verilator and closes its loops around the phase-domain plant of `model/plant.py` with the plant's nominal figures (a model, not the schematic). It also runs Verilator lint, a Yosys synthesis check, the loop bench presets in Icarus and the reset test `benches/logic_reset_tb.sv`, which fails on any unknown output after reset. It prints `failures` (failed checks), `unknown_outputs_after_reset` and its CPU minutes. Its cases are lock from reset at both rates, a channel outside every band, no fb at all, a late oscillator start with slow and cold bands, the worst search residual on both sides, a short bank step that makes calibration keep a neighbour, forced bank steps up and down in tracking, a 10 ps phase step and a 10 MHz frequency step in lock, lock over four noise seeds, a rate change, and each loss-of-lock rule on the logic alone (a run of equal decisions at two register settings, one and two extra or missing fb edges, and the rail in manual mode).
+
+The table gives the figures of `signoff sim signoff/qpll.toml logic` at the commit that added it. They come from the model (RTL in Verilator, nominal plant) and not from the schematic. The bench passed all 120 checks with `failures = 0` and `unknown_outputs_after_reset = 0`, in 0.2 to 0.6 CPU minutes.
+
+| case | figure |
+|---|---|
+| lock from reset, 12.5 and 15 Gb/s | 12.9 and 13.0 µs |
+| lock over four noise seeds (0.5 ps detector noise) | 12.8 to 13.0 µs |
+| worst search residual above and below (channel 0.74% from the kept code) | 15.0 and 12.9 µs |
+| short bank step, neighbour kept | 16.9 µs, stored steps +20.49 and -50.87 codes against +20.40 and -51.00 |
+| oscillator starting 2 µs late, bands 3% low, -40 °C | 14.7 µs |
+| channel outside every band | cal_fail at 4.5 µs, no lock |
+| no fb | cal_fail at 4.65 µs, no lock |
+| forced bank steps in tracking | integral moved by exactly STEP_UP (+51.02) and STEP_DOWN (-51.12), lock held |
+| 10 ps phase step in lock | back within 0.3 ps, lock held |
+| 10 MHz frequency step in lock | lol after 3.0 µs |
