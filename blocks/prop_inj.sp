@@ -153,10 +153,13 @@ XMT1P top ph1_b vmid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 XMT2N top ph2 v_prop vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ settles within ph2 at ss
 XMT2P top ph2_b v_prop vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equal width so the injected charges cancel
 
-* Take back the channel charge that the share switches leave on v_prop.
-* Their NMOS and PMOS charges do not cancel at mid-rail.
-XMD9N v_prop ph2_b v_prop vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half of XMT2N
+* Take back the channel charge that the share switches leave on v_prop, since
+* their NMOS and PMOS charges do not cancel at mid-rail. The NMOS dummy runs on
+* its own inverse of ph2, so that it turns on just after XMT2N turns off.
+XMD9N v_prop ph2_d v_prop vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half of XMT2N
 XMD9P v_prop ph2 v_prop vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half of XMT2P
+XMD10N ph2_d ph2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMD10P ph2_d ph2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the NMOS
 
 * hold v_prop between shares
 XCP v_prop vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 53 fF, so that 60 % of v_prop stays over each share
