@@ -4,6 +4,7 @@ import math
 import os
 import re
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -11,7 +12,11 @@ import numpy as np
 sys.path.insert(0, os.getcwd())
 
 from qpll import corner as corners  # noqa: E402
-from qpll import logic, measure, spice  # noqa: E402
+from qpll import cpu, logic, measure, spice  # noqa: E402
+
+DECKS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "loop")
+PARALLEL = 3
+SIMULATORS = threading.BoundedSemaphore(PARALLEL)
 
 F_REF = 156.25e6
 T_REF = 1 / F_REF
@@ -20,39 +25,59 @@ F_VCO = DIVIDE * F_REF
 T_LOGIC = 2 * T_REF
 RATE = 1
 BAND = 1
-BANK = 2
-KICK = 1
-KICK_START = 2
-KICK_START_TIME = 1e-6
-KICK_SIGN_RUN = 2
-KICK_PS = 0.1
-SIGN_OFFSET_PS = 40.0
-SIGN_RESOLUTION_PS = 0.5
-STARTUP = 20e-9
-OPEN_STOP = 48e-9
-OPEN_CYCLES = 2
-CLOSED_CYCLES = 10
-SLEW_CYCLES = 30
+FIRST_BANK = 1
+SOURCE_EDGE = 150e-12
+TANK_DC = 1.2
+STEPS_A_CYCLE = 50
+
+# tuning copies
+V_INT_POINTS = [0.3, 0.7, 1.1, 1.5]
+V_PROP_SWING = 0.025
+TUNING_STOP = 20e-9
+TUNING_WINDOW = 10e-9
+STARTUP = 10e-9
+PROP_STOP = 24e-9
+MID_SCALE = 127.5
+INTEGRAL_CODES = (64, 191)
+# A bank step is about 51 codes (1.5 % over a 1.1 MHz LSB), so a lock code within 25 codes of
+# mid-scale is the one that calibration keeps without tuning the neighbours.
+NEAR_MID_CODES = 25
+DAC_STEP = 15
+
+# settling run
+START = 1
 GAIN_ADDRESS = 0x1
 GAIN = 2
+KICK = 1
+KICK_START = 2
 STEP_PS = 10.0
-HOLD_CYCLES = 256
-SETTLE_CYCLES = 380
+SETTLE_CYCLES = 210
+HOLD_CYCLES = 128
 SETTLE_BOUND_PS = 2.0
-V_INT_POINTS = [0.3, 0.6, 0.9, 1.2, 1.5]
-V_PROP_STEP = 0.2
-OSCILLATOR_STOP = 32e-9
-OSCILLATOR_WINDOW = 14e-9
-TANK_DC = 1.2
-SOURCE_EDGE = 150e-12
+DRIFT_LIMIT_PS = 0.5
+LOCK_SUM_LIMIT = 150
+LOCK_SUM_WINDOW = 256
+MODEL_DECISIONS = 100
+
+# ten-cycle run
+OPEN_CYCLES = 2
+CLOSED_CYCLES = 10
+KICK_SIGN_RUN = 2
+SIGN_RESOLUTION_PS = 0.5
+START_OFFSET_PS = {"tt": 10.0, "ss": -10.0, "ff": 10.0}
+START_RANGE_PS = (3.0, 17.0)
+# reference cycles over which one packet of the switched leak settles
+PACKET_CYCLES = 4
+KICK_RATIO = (0.8, 1.25)
+
 # first steps for a transient that stops in its first picosecond, tried in turn
-FIRST_STEPS = (1e-12, 0.2e-12, 0.04e-12)
-DITHER_STOP = 1.2e-6
-DITHER_AVERAGE = 8
+FIRST_STEPS = (0.2e-12, 0.04e-12)
 
 TANK_NETS = re.compile(r"^d_[iq]_[pn]$")
 PASSIVE = re.compile(r"__(res_|cap_mim|cap_var)")
 STOPS = {"vdd", "vss", "tank"}
+NODE = re.compile(r"^v\((?:xchain\.)?xoscillator\.(xqvco\.(?:xcore\.|xcoils\.)?[a-z0-9_]+)\)$")
+OSCILLATOR = "xchain.xoscillator."
 
 
 def control_load(root):
@@ -73,7 +98,8 @@ def control_load(root):
             elements.append((fields[0], nets, fields[model:]))
     kept, seen, frontier = [], set(), {"v_int", "v_prop"}
     while frontier:
-        net = min(frontier)  # in name order, so that the copy comes out the same in every process
+        # in name order, so that the copy comes out the same in every process
+        net = min(frontier)
         frontier.discard(net)
         seen.add(net)
         for name, nets, rest in elements:
@@ -111,7 +137,7 @@ def filter_nets(root):
 
 
 def control_ic(root, dac, core, v_int, state, rest):
-    """.ic values for the DAC, its filter and the varactor feeds.
+    """.ic values for the DAC, its filter and the varactor feeds, as {node: volts}.
 
     The logic's outputs reach the transistors only after time zero, so the
     operating point sees code 0. Without these the string and the filter would
@@ -120,238 +146,124 @@ def control_ic(root, dac, core, v_int, state, rest):
     DAC's own nodes at the preset's integer code.
     """
     chain = filter_nets(root)
-    values = [f"v({dac}.{net})={volts:.6f}" for net, volts in sorted(state.items()) if net not in chain]
-    values += [f"v({dac}.{net})={v_int:.6f}" for net in chain]
+    values = {f"{dac}.{net}": volts for net, volts in sorted(state.items()) if net not in chain}
+    values.update({f"{dac}.{net}": v_int for net in chain})
     for net in sorted(set(re.findall(r"\b(v[ip]_[iq])\b", control_load(root)))):
-        values.append(f"v({core}.{net})={v_int if net.startswith('vi') else rest:.6f}")
-    return " ".join(values)
+        values[f"{core}.{net}"] = v_int if net.startswith("vi") else rest
+    return values
 
 
-def header(env, *tops):
-    lines = [f".include {env.header}", f".include {env.netlist}", f".include {env.stdcells}"]
-    lines += [f".include {os.path.join(env.root, 'top', name)}" for name in tops]
-    return "\n".join(lines) + "\n"
+def ic_lines(values):
+    """.ic card for {node: volts}, four nodes a line."""
+    items = [f"v({node})={volts:.6f}" for node, volts in values.items()]
+    if not items:
+        return ""
+    rows = [" ".join(items[index:index + 4]) for index in range(0, len(items), 4)]
+    return ".ic " + "\n+ ".join(rows) + "\n"
 
 
 def prop_rest(env):
-    """Rest voltage of v_prop: the injector's leak ties it to vmid, half the supply by two equal resistors."""
+    """Rest voltage of v_prop: the injector ties it to vmid, half the supply by two equal resistors."""
     return round(env.vdd / 2, 6)
 
 
-def supplies(env):
-    return f"Vdd vdd 0 {env.vdd}\nVss vss 0 0\n"
+def params(env, values, tops=(), extra=""):
+    """Text of params.sp: the corner's includes, the bench's tops, .param lines and extra cards."""
+    lines = [f"* parameters written by benches/loop.py at {env.name}",
+             f".include {env.header}", f".include {env.netlist}", f".include {env.stdcells}"]
+    lines += [f".include {os.path.join(env.root, 'top', name)}" for name in tops]
+    lines.append(".func bit(c, n) = floor(c/pow(2,n)+1e-6) - 2*floor(c/pow(2,n+1)+1e-6)")
+    lines.append(f".param vdd={env.vdd} t_ref={T_REF:.9e} f_ref={F_REF:.9e} edge={SOURCE_EDGE:g}")
+    for name, value in values.items():
+        lines.append(f".param {name}={value:.12g}")
+    return "\n".join(lines) + "\n" + extra
 
 
-def reference(env, first_edge, name="ref_in"):
-    """Reference source from 50 ohm and a pad; its 50% point crosses at first_edge."""
-    delay = first_edge - SOURCE_EDGE / 2
-    return (f"Vreference ref_source 0 PULSE(0 {env.vdd} {delay:.6e} {SOURCE_EDGE:g} {SOURCE_EDGE:g} "
-            f"{T_REF / 2 - SOURCE_EDGE:.6e} {T_REF:.6e})\n"
-            f"Rreference ref_source {name} 50\nCpad {name} 0 300f\n")
+def run(env, deck, name, values, tops=(), extra="", timeout=600, first_step=None):
+    """Run benches/loop/deck.sp in its own folder with its parameter file; return folder and log."""
+    folder = os.path.join(env.folder, name)
+    text = params(env, values, tops, extra)
+    steps = FIRST_STEPS if first_step is not None else ()
+    with SIMULATORS:
+        log = spice.run_deck(os.path.join(DECKS, deck + ".sp"), folder, text, timeout, first_step, steps)
+    return folder, log
 
 
-def oscillator_copy(env, bank, index, v_int, v_prop):
-    """One copy of the loaded oscillator at one control point, in a deck of its own.
+def vco_step():
+    return 1 / (F_VCO * STEPS_A_CYCLE)
 
-    Copy 0 also carries the TSPC divider, for the delay from the tank to fb. Each copy
-    has its own bias: copies that share vbp pull one another through the heads.
+
+def oscillator(env, name, bank, v_int, v_prop, stop, window_start, start_values, deck="tuning"):
+    """One run of the loaded oscillator at one control point; the oscillator deck adds the divider chain."""
+    values = {"band": BAND, "mode": RATE, "bank": bank, "v_int": v_int, "v_prop": v_prop, "stop": stop,
+              "window_start": window_start, "max_step": vco_step()}
+    folder, _ = run(env, deck, name, values, ("qpll_loop.sp", "qvco.sp", "qpll.sp"),
+                    ic_lines(start_values), 1200, first_step=1e-12)
+    waves = measure.read_raw(os.path.join(folder, deck + ".raw"))
+    time = waves["time"]
+    i_diff = waves["v(i_p)"] - waves["v(i_n)"]
+    q_diff = waves["v(q_p)"] - waves["v(q_n)"]
+    frequency = measure.frequency(time, i_diff, 0.0)
+    i_edges = measure.crossings(time, i_diff, 0.0)
+    q_edges = measure.crossings(time, q_diff, 0.0)
+    lag = float(np.median([q_edges[q_edges > edge][0] - edge for edge in i_edges[:-2]]))
+    amplitude = 0.5 * (np.max(i_diff) - np.min(i_diff))
+    print(f"oscillator {name}: bank {bank}, v_int {v_int:.4f} V, v_prop {v_prop:.4f} V: {frequency / 1e9:.6f} GHz, "
+          f"Q lags I by {360.0 * lag * frequency:.1f} deg, amplitude {amplitude:.3f} V", flush=True)
+    return {"v_int": v_int, "v_prop": v_prop, "f": frequency, "time": time, "waves": waves}
+
+
+def running_state(waves):
+    """Mean of every node of the QVCO's own netlists over the run, {path in the oscillator: volts}.
+
+    Started from these, the bias, tap and varactor feed nodes need no tens of
+    nanoseconds to settle. The mean across a coil is its DC current times its
+    resistance, so the operating point, where a coil is a short, keeps the running
+    currents too. The nodes inside kit devices are left out, because KLU can't hold
+    an .ic on them.
     """
-    name = f"oscillator{index}"
-    text = [f"* oscillator tuning at one corner, copy {index}\n", header(env, "qpll_loop.sp", "qvco.sp", "qpll.sp"),
-            supplies(env)]
-    levels = {"band": BAND, "mode": RATE, "bank2": (bank >> 2) & 1, "bank1": (bank >> 1) & 1, "bank0": bank & 1}
-    for level_name, level in levels.items():
-        text.append(f"V{level_name} {level_name} 0 {env.vdd * level}\n")
-    text.append(f"Xbias{index} vbn{index} vbp{index} vmid{index} vdd vss bias\n")
-    text.append(f"Vint{index} vi{index} 0 {v_int}\nVprop{index} vp{index} 0 {v_prop}\n")
-    outputs = " ".join(f"ck{index}_{side}" for side in ("ip", "in", "qp", "qn"))
-    vectors = [f"v(i{index}p)", f"v(i{index}n)", f"v(q{index}p)", f"v(q{index}n)"]
-    if index == 0:
-        text.append(f"Xchain{index} vi{index} vp{index} i{index}p i{index}n q{index}p q{index}n fb0 fbb0 "
-                    f"div{index} {outputs} vbn{index} vbp{index} band mode bank2 bank1 bank0 vdd vss "
-                    "oscillator_chain\n")
-        text.append("Cload_fb fb0 0 15f\nCload_fbb fbb0 0 15f\n")
-        vectors = ["v(fb0)", "v(fbb0)"] + vectors
-    else:
-        text.append(f"Xosc{index} vi{index} vp{index} i{index}p i{index}n q{index}p q{index}n "
-                    f"div{index} {outputs} vbn{index} vbp{index} band bank2 bank1 bank0 vdd vss oscillator\n")
-        text.append(f"Cload_div{index} div{index} 0 5f\n")
-    for side in ("ip", "in", "qp", "qn"):
-        text.append(f"Cload{index}_{side} ck{index}_{side} 0 100f\n")
-    text.append(f".ic v(i{index}p)={TANK_DC + 0.05} v(i{index}n)={TANK_DC - 0.05}\n")
-    step = 1 / (F_VCO * 50)
-    text.append(f".options method=trap klu\n.tran {step:.3e} {OSCILLATOR_STOP:g} 0 {step:.3e}\n")
-    text.append(f".control\nrun\nwrdata {name}.txt " + " ".join(vectors) + "\n.endc\n.end\n")
-    spice.run_transient("".join(text), env.folder, name, 1200, FIRST_STEPS)
-    return measure.read_wrdata(os.path.join(env.folder, f"{name}.txt"), vectors)
-
-
-def oscillator_bench(env, bank):
-    """Tuning of the loaded oscillator at this corner, one copy a control point, the copies side by side."""
-    rest = prop_rest(env)
-    points = [(v_int, rest) for v_int in V_INT_POINTS] + [(0.9, rest + V_PROP_STEP)]
-    with ThreadPoolExecutor(len(points)) as pool:
-        runs = [pool.submit(oscillator_copy, env, bank, index, v_int, v_prop)
-                for index, (v_int, v_prop) in enumerate(points)]
-        copies = [run.result() for run in runs]
-    start = OSCILLATOR_STOP - OSCILLATOR_WINDOW
-    results = []
-    for index, (point, (time, waves)) in enumerate(zip(points, copies)):
-        window = time >= start
-        i_diff = waves[f"v(i{index}p)"] - waves[f"v(i{index}n)"]
-        q_diff = waves[f"v(q{index}p)"] - waves[f"v(q{index}n)"]
-        frequency = measure.frequency(time[window], i_diff[window], 0.0)
-        i_edges = measure.crossings(time[window], i_diff[window], 0.0)
-        q_edges = measure.crossings(time[window], q_diff[window], 0.0)
-        lag = np.median([q_edges[q_edges > edge][0] - edge for edge in i_edges[:-2]])
-        amplitude = 0.5 * (np.max(i_diff[window]) - np.min(i_diff[window]))
-        common = float(np.mean((waves[f"v(i{index}p)"] + waves[f"v(i{index}n)"])[window]) / 2)
-        results.append({"v_int": point[0], "v_prop": point[1], "f": frequency, "iq_deg": 360.0 * lag * frequency,
-                        "amplitude": amplitude, "common": common})
-        print(f"oscillator: v_int {point[0]:.2f} V v_prop {point[1]:.2f} V: {frequency / 1e9:.5f} GHz, "
-              f"Q lags I by {360.0 * lag * frequency:.1f} deg, amplitude {amplitude:.3f} V, tank at {common:.3f} V",
-              flush=True)
-    time, waves = copies[0]
-    window = time >= start
-    fb_edges = measure.crossings(time[window], (waves["v(fb0)"] - waves["v(fbb0)"])[window], 0.0)
-    tank_edges = measure.crossings(time[window], (waves["v(i0p)"] - waves["v(i0n)"])[window], 0.0)
-    if fb_edges.size < 1:
-        raise measure.MeasureError("no fb edge in the oscillator bench window")
-    periods = np.diff(fb_edges) * results[0]["f"]
-    if periods.size and np.any(np.abs(periods - DIVIDE) > 0.01):
-        raise measure.MeasureError(f"fb periods of {periods} oscillator cycles, {DIVIDE} expected")
-    delays = [edge - tank_edges[tank_edges < edge][-1] for edge in fb_edges if np.any(tank_edges < edge)]
-    delay = float(np.median(delays)) if delays else 0.0
-    print(f"oscillator: fb follows a tank edge by {delay * 1e12:.1f} ps (modulo one oscillator cycle)", flush=True)
-    return results, delay
-
-
-def fit_tuning(results, rest):
-    integral = [row for row in results if abs(row["v_prop"] - rest) < 1e-9]
-    if len(integral) < 4 or not any(row["v_int"] == 0.9 and row["v_prop"] != rest for row in results):
-        raise measure.MeasureError(f"the oscillator copies hold {len(integral)} integral points at "
-                                   f"{rest} V on v_prop and need four, and a proportional point")
-    volts = np.array([row["v_int"] for row in integral])
-    freqs = np.array([row["f"] for row in integral])
-    poly = np.polyfit(volts, freqs, min(3, len(volts) - 1))
-    prop = [row for row in results if row["v_int"] == 0.9]
-    prop_volts = np.array([row["v_prop"] for row in prop])
-    prop_freqs = np.array([row["f"] for row in prop])
-    k_prop = float(np.polyfit(prop_volts, prop_freqs, 1)[0])
-    return poly, k_prop
-
-
-def dac_alone(env, title, levels):
-    """Deck head of the DAC alone, bit b held at levels[b] and the filter bypass open."""
-    text = [f"* {title}\n", header(env, "qpll_loop.sp"), supplies(env)]
-    bits = " ".join(f"b{bit}" for bit in range(7, -1, -1))
-    text.append(f"Xdac {bits} bypass_in v_int vdd vss dac\n")
-    text += [f"Vb{bit} b{bit} 0 {level}\n" for bit, level in enumerate(levels)]
-    text.append("Vbypass bypass_in 0 0\n")
-    return "".join(text)
-
-
-def dac_bench(env, codes):
-    """DAC output at each of codes at this corner, from operating points."""
-    text = [dac_alone(env, "DAC transfer at one corner", [0] * 8), ".control\n"]
-    for code in codes:
-        for bit in range(8):
-            text.append(f"alter vb{bit} dc = {env.vdd * ((code >> bit) & 1)}\n")
-        text.append("op\nprint v(v_int)\n")
-    text.append(".endc\n.end\n")
-    log = spice.run("".join(text), env.folder, "dac", timeout=600)
-    found = [float(value) for value in re.findall(r"^v\(v_int\) = ([-+0-9.eE]+)", log, re.MULTILINE)]
-    if len(found) != len(codes):
-        raise measure.MeasureError(f"DAC bench printed {len(found)} of {len(codes)} codes")
-    return dict(zip(codes, found))
-
-
-def dac_state(env, code):
-    """Node voltages inside the DAC at one code, to start the loop decks from."""
-    levels = [env.vdd * ((code >> bit) & 1) for bit in range(8)]
-    text = [dac_alone(env, "DAC state at one code", levels), ".control\nop\nprint all\n.endc\n.end\n"]
-    log = spice.run("".join(text), env.folder, "dac_state", timeout=300)
-    state = {name: float(value) for name, value in
-             re.findall(r"^xdac\.([a-z0-9_]+) = ([-+0-9.eE]+)$", log, re.MULTILINE)}
-    if len(state) < 10:
-        raise measure.MeasureError(f"the DAC state at code {code} has only {len(state)} nodes")
+    state = {}
+    for name, values in waves.items():
+        found = NODE.match(name)
+        if found:
+            state[found.group(1)] = float(np.mean(values))
+    if not state:
+        raise measure.MeasureError("the oscillator run holds no node of the QVCO")
     return state
 
 
-def dac_pole(env, table, code):
-    """Filter pole from the step response between two codes with the bypass open."""
-    text = ["* DAC filter step at one corner\n", header(env, "qpll_loop.sp"), supplies(env)]
-    bits = " ".join(f"b{bit}" for bit in range(7, -1, -1))
-    text.append(f"Xdac {bits} bypass_in v_int vdd vss dac\n")
-    upper = code + 16
-    volts = [table[code], table[upper]]
-    for bit in range(8):
-        low = env.vdd * ((code >> bit) & 1)
-        high = env.vdd * ((upper >> bit) & 1)
-        text.append(f"Vb{bit} b{bit} 0 PWL(0 {low} 100n {low} 100.1n {high})\n")
-    text.append("Vbypass bypass_in 0 0\n")
-    text.append(control_load(env.root) + f"Xload v_int v_prop_rest tank vdd vss control_load\n"
-                f"Vtank tank 0 {TANK_DC}\nVprop v_prop_rest 0 {prop_rest(env)}\n.ic v(v_int)={volts[0]:.6f}\n")
-    target = volts[0] + (1 - math.exp(-1)) * (volts[1] - volts[0])
-    text.append(f".tran 1n 4u 0 5n\n.meas tran tau when v(v_int)={target:.6f} rise=1\n.end\n")
-    log = spice.run("".join(text), env.folder, "dac_pole", timeout=600)
-    tau = spice.measures(log, ["tau"])["tau"] - 100.05e-9
-    return 1 / (2 * math.pi * tau)
+def kicked():
+    """Tank start: 0.1 V across the I tank about its DC level."""
+    return {"i_p": TANK_DC + 0.05, "i_n": TANK_DC - 0.05}
 
 
-def filter_final(start, level, elapsed, pole):
-    """Final level of a one-pole filter that started at start and reads level after elapsed seconds."""
-    if not pole > 0 or not elapsed > 0:
-        raise measure.MeasureError(f"a pole of {pole} Hz and {elapsed} s elapsed give no final level")
-    decay = math.exp(-2 * math.pi * pole * elapsed)
-    return (level - start * decay) / (1 - decay)
+def starts(quiet, v_int):
+    """.ic values for the deck with the divider chain and for the tuning deck from a running state.
 
-
-def dac_dither(env, table, code, pole, state):
-    """Level that v_int settles to while the modulator dithers a fractional code.
-
-    The DAC table comes from operating points at whole codes. In the loop the
-    first-order modulator moves between two codes every logic cycle, and the charge
-    and settling of the switches move the filtered mean off the line between them.
-    This run has the DAC with its kit buffers, the varactor load and the logic alone,
-    with the integral held (one decision of each kind every edge) and v_int started on
-    the table's value; the filter's pole then gives the level that it settles to.
-    state holds the DAC's own nodes at the code's integer part.
+    The varactor feeds follow the copy's own control voltages, so they are set to
+    v_int or left to the operating point.
     """
-    folder = os.path.join(env.folder, "dac_dither")
-    os.makedirs(folder, exist_ok=True)
-    vvp = logic.build(env.root, folder, "dac_dither", BAND, BANK, code, 0, 0, RATE)
-    boundary = logic.deck_section(vvp, folder, env.vdd, DITHER_STOP, [], T_LOGIC)
-    start = volts_of(table, code)
-    rest = prop_rest(env)
-    # the kit buffers between the logic and the DAC, as in qpll_loop
-    nets = [(f"d{bit}", f"dac_{bit}") for bit in range(7, -1, -1)] + [("bypass", "dac_bypass")]
-    buffers = "".join(f"Xbuffer_{net} {net} vss vss vdd vdd {driven} sky130_fd_sc_hd__buf_2\n" for net, driven in nets)
-    text = [
-        "* DAC under the modulator\n", header(env, "qpll_loop.sp"), supplies(env),
-        f"Vclock clk_logic 0 PULSE(0 {env.vdd} 5n 50p 50p {T_LOGIC / 2 - 50e-12:.6e} {T_LOGIC:.6e})\n",
-        f"Vpair1 dec_pair1 0 {env.vdd}\nVpair0 dec_pair0 0 0\nVfb fb 0 0\n",
-        buffers,
-        "Xdac dac_7 dac_6 dac_5 dac_4 dac_3 dac_2 dac_1 dac_0 dac_bypass v_int vdd vss dac\nCw_v_int v_int 0 30f\n",
-        control_load(env.root),
-        f"Xload v_int v_prop tank vdd vss control_load\nVtank tank 0 {TANK_DC}\nVprop v_prop 0 {rest}\n",
-        boundary,
-        f".ic v(v_int)={start:.6f} " + control_ic(env.root, "xdac", "xload", start, state, rest)
-        + "\n",
-        ".options method=trap klu\n",
-        f".tran 10p {DITHER_STOP:.6e} 0 200p\n",
-        ".control\nrun\nwrdata dac_dither.txt v(v_int)\n.endc\n.end\n",
-    ]
-    spice.run_transient("".join(text), folder, "dac_dither", 1200, FIRST_STEPS)
-    time, waves = measure.read_wrdata(os.path.join(folder, "dac_dither.txt"), ["v(v_int)"])
-    window = time >= DITHER_STOP - DITHER_AVERAGE * T_LOGIC
-    if np.count_nonzero(window) < 10:
-        raise measure.MeasureError("the DAC dither run has too few points at its end")
-    end = float(np.trapezoid(waves["v(v_int)"][window], time[window]) / (time[window][-1] - time[window][0]))
-    settled = filter_final(start, end, DITHER_STOP - DITHER_AVERAGE * T_LOGIC / 2, pole)
-    print(f"dac dither: code {code:.4f}, table {start:.5f} V, {end:.5f} V after {DITHER_STOP * 1e6:.1f} us, "
-          f"settles to {settled:.5f} V", flush=True)
-    return settled
+    quiet = {node: volts for node, volts in quiet.items() if "xcore.vp_" not in node}
+    quiet.update({"xqvco.xcore.vi_i": v_int, "xqvco.xcore.vi_q": v_int})
+    chain = dict({OSCILLATOR + node: volts for node, volts in quiet.items()}, **kicked())
+    plain = dict({"xoscillator." + node: volts for node, volts in quiet.items()}, **kicked())
+    return chain, plain
+
+
+def fit_tuning(rows):
+    """Cubic through the integral points about v_lock; returns the coefficients, highest power first."""
+    if len(rows) < 4:
+        raise measure.MeasureError(f"{len(rows)} tuning points, four needed")
+    volts = np.array([row["v_int"] for row in rows])
+    freqs = np.array([row["f"] for row in rows])
+    return np.polyfit(volts, freqs, 3)
+
+
+def fit_prop(low, high):
+    """K_prop from two runs at the same v_int, v_prop either side of its rest."""
+    if low["v_int"] != high["v_int"] or not high["v_prop"] > low["v_prop"]:
+        raise measure.MeasureError("the proportional runs need one v_int and two ordered v_prop points")
+    return (high["f"] - low["f"]) / (high["v_prop"] - low["v_prop"])
 
 
 def code_for(table, target):
@@ -381,136 +293,193 @@ def volts_for(poly, frequency, low=0.3, high=1.5):
         float(np.interp(frequency, freqs[::-1], grid[::-1]))
 
 
-def ref_buffer_delay(env):
-    """Delay from the reference pad to the buffered ref that clocks the detector."""
-    text = ["* reference buffer delay\n", header(env, "qpll_loop.sp"), supplies(env),
-            reference(env, 2e-9), "Xbuffer ref_in ref ref_b vdd vss ref_buf\n",
-            "Cload_ref ref 0 60f\nCload_ref_b ref_b 0 30f\n",
-            f".tran 1p 12n 0 2p\n.meas tran delay trig v(ref_in) val={env.vdd / 2} rise=2 "
-            f"targ v(ref) val={env.vdd / 2} rise=2\n.end\n"]
-    log = spice.run("".join(text), env.folder, "ref_buffer", timeout=300)
-    return spice.measures(log, ["delay"])["delay"]
+def next_bank(bank, code, slope):
+    """Bank that moves the lock code towards mid-scale.
+
+    A higher bank code adds capacitance and lowers the frequency, which the
+    integral then makes up in the direction of the tuning slope.
+    """
+    return bank - int(math.copysign(1, code - MID_SCALE) * math.copysign(1, slope))
 
 
-def fb_sources(env, argument):
-    """Behavioural divided clock pair: edges of about 60 ps, through the TSPC output resistance."""
-    return (f"Bfb fb_source 0 V={env.vdd / 2}*(1+tanh(sin({argument})/0.03))\n"
-            f"Bfb_b fb_b_source 0 V={env.vdd / 2}*(1-tanh(sin({argument})/0.03))\n"
-            "Rfb fb_source fb 400\nRfb_b fb_b_source fb_b 400\n")
+def keep_bank(candidates):
+    """Bank among {bank: lock code} that calibration keeps: codes 64 to 191, nearest mid-scale."""
+    inside = {bank: code for bank, code in candidates.items()
+              if code is not None and INTEGRAL_CODES[0] <= code <= INTEGRAL_CODES[1]}
+    if not inside:
+        raise measure.MeasureError(f"no bank puts the lock code within {INTEGRAL_CODES}: {candidates}")
+    return min(inside, key=lambda bank: (abs(inside[bank] - MID_SCALE), bank))
+
+
+def dac_run(env, name, first, last, step):
+    """DAC output and inner nodes at codes first to last by step, from operating points."""
+    values = {"code_from": first, "code_to": last, "code_step": step}
+    folder, _ = run(env, "dac", name, values, ("qpll_loop.sp",), timeout=600)
+    waves = measure.read_raw(os.path.join(folder, "dac.raw"))
+    codes = [int(code) for code in np.rint(waves["v(code)"])]
+    if codes != list(range(first, last + 1, step)):
+        raise measure.MeasureError(f"the DAC run holds codes {codes}, not {first} to {last} by {step}")
+    table = dict(zip(codes, (float(value) for value in waves["v(v_int)"])))
+    inner = {vector[len("v(xdac."):-1]: dict(zip(codes, values)) for vector, values in waves.items()
+             if vector.startswith("v(xdac.")}
+    if len(inner) < 10:
+        raise measure.MeasureError(f"the DAC run holds only {len(inner)} inner nodes")
+    return table, inner
+
+
+def dac_near(env, table, code):
+    """The DAC table with every code next to code added, and the inner nodes at its integer part."""
+    first, last = max(0, int(code) - 2), min(255, int(code) + 3)
+    near, inner = dac_run(env, "dac_near", first, last, 1)
+    table = {**table, **near}
+    return table, {net: float(values[int(code)]) for net, values in inner.items()}
+
+
+def dac_pole(env, table, code, upper):
+    """Filter pole from the step response between two codes with the bypass open."""
+    target = table[code] + (1 - math.exp(-1)) * (table[upper] - table[code])
+    values = {"code": code, "upper": upper, "v_start": table[code], "target": target, "tank": TANK_DC,
+              "rest": prop_rest(env)}
+    _, log = run(env, "dac_pole", "dac_pole", values, ("qpll_loop.sp",), control_load(env.root), 600)
+    tau = spice.measures(log, ["tau"])["tau"] - 100.05e-9
+    return 1 / (2 * math.pi * tau)
 
 
 def detector_decides_late(env, delay):
-    """Decision of the detector when fb rises delay after the reference source edge (True: fb early)."""
-    first_ref = 2e-9
-    argument = f"2*pi*({F_REF:.9e}*time-({(first_ref + delay) * F_REF:.9f}))"
-    text = ["* detector lock point\n", header(env, "qpll_loop.sp"), supplies(env), reference(env, first_ref),
-            "Xbuffer ref_in ref ref_b vdd vss ref_buf\n", "Cload_ref ref 0 45f\nCload_ref_b ref_b 0 15f\n",
-            fb_sources(env, argument), "Xdetector ref fb fb_b dec dec_b vdd vss bbpd\n",
-            "Cw_fb fb 0 15f\nCw_fb_b fb_b 0 15f\nCload_dec dec 0 20f\n",
-            f".options method=trap klu\n.tran 2p {first_ref + 3 * T_REF:.6e} 0 5p\n",
-            f".meas tran decision find v(dec) at={first_ref + 2.5 * T_REF:.6e}\n.end\n"]
-    log = spice.run("".join(text), env.folder, "detector", timeout=300)
-    return spice.measures(log, ["decision"])["decision"] > env.vdd / 2
+    """Detector decision, and the reference buffer delay, when fb rises delay after the reference source edge.
+
+    The decision is True when fb is early.
+    """
+    values = {"ref_first": 2e-9, "delay": delay, "tank": TANK_DC, "rest": prop_rest(env)}
+    _, log = run(env, "detector", "detector", values, ("qpll_loop.sp",), control_load(env.root), 300)
+    found = spice.measures(log, ["decision", "ref_delay"])
+    return found["decision"] > env.vdd / 2, found["ref_delay"]
 
 
-def detector_lock_point(env, ref_delay):
-    """Delay from the reference source edge to the fb edge at which the detector's decision flips."""
-    early, late = ref_delay - 60e-12, ref_delay + 160e-12
-    if not detector_decides_late(env, early) or detector_decides_late(env, late):
+def detector_lock_point(env):
+    """Delay from the reference source edge to the fb edge at which the detector's decision flips.
+
+    The detector runs inside the loop blocks, so the loads on ref, fb and dec are the
+    loop's own. Returns the lock point and the reference buffer delay.
+    """
+    early, late = 100e-12, 400e-12
+    if not detector_decides_late(env, early)[0] or detector_decides_late(env, late)[0]:
         raise measure.MeasureError("the detector does not flip between "
                                    f"{early * 1e12:.0f} and {late * 1e12:.0f} ps after the reference")
     while late - early > 0.5e-12:
         middle = (early + late) / 2
-        if detector_decides_late(env, middle):
+        decision, ref_delay = detector_decides_late(env, middle)
+        if decision:
             early = middle
         else:
             late = middle
-    return (early + late) / 2
+    return (early + late) / 2, ref_delay
 
 
-def settling_run(env, poly, k_prop, preset, bank, lock_delay, divider_delay, tank):
+def block_figures(env):
+    """DAC, reference buffer and detector at this corner, beside the tuning runs."""
+    table, _ = dac_run(env, "dac", 0, 255, DAC_STEP)
+    print(f"dac: {table[0]:.4f} V at code 0 to {table[255]:.4f} V at code 255", flush=True)
+    lock_delay, ref_delay = detector_lock_point(env)
+    return table, ref_delay, lock_delay
+
+
+def tuning(env, pool, bank):
+    """Integral tuning at one bank, four copies started from rest, side by side."""
+    runs = [pool.submit(oscillator, env, f"tuning_{bank}_{index}", bank, v_int, prop_rest(env), TUNING_STOP,
+                        TUNING_STOP - TUNING_WINDOW, kicked())
+            for index, v_int in enumerate(V_INT_POINTS)]
+    return [job.result() for job in runs]
+
+
+def lock_code(poly, table):
+    """Fractional DAC code at which the fitted curve reaches the channel, or None outside the ranges."""
+    try:
+        return code_for(table, volts_for(poly, F_VCO))
+    except measure.MeasureError as error:
+        print(f"loop: {error}", flush=True)
+        return None
+
+
+def choose_bank(env, pool, blocks):
+    """Tune at the first bank and its neighbours until calibration's choice is known."""
+    curves, codes = {}, {}
+    bank = FIRST_BANK
+    for _ in range(3):
+        curves[bank] = tuning(env, pool, bank)
+        poly = fit_tuning(curves[bank])
+        table = blocks.result()[0]
+        codes[bank] = lock_code(poly, table)
+        code = codes[bank]
+        print(f"loop: bank {bank} locks at code {'none' if code is None else f'{code:.2f}'}", flush=True)
+        if code is not None and abs(code - MID_SCALE) <= NEAR_MID_CODES:
+            break
+        if code is None:
+            # a higher bank code lowers the frequency
+            low, high = sorted(np.polyval(poly, [V_INT_POINTS[0], V_INT_POINTS[-1]]))
+            following = bank - 1 if F_VCO > high else bank + 1
+        else:
+            following = next_bank(bank, code, np.polyval(np.polyder(poly), volts_for(poly, F_VCO)))
+        if following in codes or not 0 <= following <= 7:
+            break
+        bank = following
+    kept = keep_bank(codes)
+    return kept, fit_tuning(curves[kept]), curves[kept]
+
+
+def write_logic(env, folder, code, kick, start, writes, stop, bank):
+    os.makedirs(folder, exist_ok=True)
+    logic.build(env.root, folder, BAND, bank, code, GAIN, kick, RATE, start)
+    logic.write_host(folder, writes, stop, T_LOGIC)
+
+
+def settling_run(env, poly, v_lock, k_prop, preset, bank, lock_delay, divider_delay, tank):
     """Behavioural oscillator and dividers fitted at this corner; every other block as transistors."""
-    cycles = SETTLE_CYCLES
     first_ref = 3e-9
-    stop = first_ref + cycles * T_REF
-    # tracking starts with the larger kick for its first microsecond, as the sequencer will
-    vvp = logic.build(env.root, env.folder, "settling", BAND, bank, preset["code"], GAIN, KICK_START, RATE)
-    writes = [(first_ref + KICK_START_TIME - T_LOGIC, GAIN_ADDRESS, (KICK << 12) | GAIN)]
-    boundary = logic.deck_section(vvp, env.folder, env.vdd, stop, writes, T_LOGIC)
+    stop = first_ref + SETTLE_CYCLES * T_REF
+    folder = os.path.join(env.folder, "settling")
+    # from the last acquisition gear the logic runs the larger kick for its first microsecond of tracking
+    write_logic(env, folder, preset["code"], KICK, START, [], stop, bank)
     # fb rises STEP_PS after the detector's lock point, so the loop starts 10 ps behind
     fb_first = first_ref + lock_delay + STEP_PS * 1e-12
-    phase_offset = (fb_first - divider_delay) * F_REF
-    tuning = " + ".join(f"({value:.9e})*pow(v(v_int),{len(poly) - 1 - power})"
-                        for power, value in enumerate(poly))
-    argument = f"2*pi*({F_REF:.9e}*(time-{divider_delay:.6e})+v(phase)/{DIVIDE}-({phase_offset:.9f}))"
-    inner = control_ic(env.root, "xloop.xdac", "xload", preset["v_int"], preset["state"], prop_rest(env))
-    text = [
-        "* settling run, behavioural oscillator and dividers\n",
-        header(env, "qpll_loop.sp"), supplies(env), reference(env, first_ref),
-        "Xloop ref_in fb fb_b v_int v_prop vbn vbp clk_logic dec_pair1 dec_pair0 "
-        "kick1 kick0 d7 d6 d5 d4 d3 d2 d1 d0 bypass vdd vss qpll_loop\n",
-        "* oscillator phase in excess cycles\n",
-        "Cphase phase 0 1\nRphase phase 0 1e12\n",
-        f"Bphase 0 phase I=u(time)*({tuning} + ({k_prop:.6e})*(v(v_prop)-{prop_rest(env)}) - {F_VCO:.9e})\n",
-        "* divided clock after the fitted divider delay\n",
-        fb_sources(env, argument),
-        "* oscillator varactors on the control nodes\n",
-        control_load(env.root),
-        f"Xload v_int v_prop tank vdd vss control_load\nVtank tank 0 {tank:.4f}\n",
-        boundary,
-        f".ic v(v_int)={preset['v_int']:.6f} v(v_prop)={prop_rest(env)} v(phase)=0 {inner}\n",
-        ".options method=trap klu\n",
-        # a largest step of 400 ps matched this at tt but slowed the kick's slew by a third at ff
-        f".tran 5p {stop:.6e} 0 100p\n",
-        ".control\nrun\nwrdata settling.txt v(phase) v(v_int) v(v_prop) v(xloop.dec)\n.endc\n.end\n",
-    ]
-    spice.run_transient("".join(text), env.folder, "settling", 4800, FIRST_STEPS)
-    names = ["v(phase)", "v(v_int)", "v(v_prop)", "v(xloop.dec)"]
-    time, waves = measure.read_wrdata(os.path.join(env.folder, "settling.txt"), names)
-    # The fb edge leads the ideal one by the excess phase over the oscillator frequency.
-    ref_edges = first_ref + lock_delay + T_REF * np.arange(cycles)
+    shifted = np.polyfit(np.array(V_INT_POINTS) - v_lock, np.polyval(poly, V_INT_POINTS), 3)
+    values = {"ref_first": first_ref, "stop": stop, "v_lock": v_lock, "a3": shifted[0], "a2": shifted[1],
+              "a1": shifted[2], "a0": shifted[3] - F_VCO, "k_prop": k_prop, "rest": prop_rest(env),
+              "divider_delay": divider_delay, "divide": DIVIDE,
+              "phase_offset": (fb_first - divider_delay) * F_REF, "tank": tank}
+    start = {"v_int": preset["v_int"], "v_prop": prop_rest(env), "phase": 0.0, "prop_phase": 0.0}
+    start.update(control_ic(env.root, "xloop.xdac", "xload", preset["v_int"], preset["state"], prop_rest(env)))
+    run(env, "settling", "settling", values, ("qpll_loop.sp",), control_load(env.root) + ic_lines(start),
+        3600, first_step=5e-12)
+    names = ["v(phase)", "v(prop_phase)", "v(v_int)", "v(v_prop)", "v(xloop.dec)", "v(kick1)", "v(kick0)"]
+    time, waves = measure.read_wrdata(os.path.join(folder, "settling.txt"), names)
+    # the fb edge leads the ideal one by the excess phase over the oscillator frequency
+    ref_edges = first_ref + lock_delay + T_REF * np.arange(SETTLE_CYCLES)
     ref_edges = ref_edges[ref_edges < time[-1] - T_REF]
     errors = STEP_PS * 1e-12 - np.interp(ref_edges, time, waves["v(phase)"]) / F_VCO
     decisions = np.interp(ref_edges + T_REF / 2, time, waves["v(xloop.dec)"]) > env.vdd / 2
-    settled, index = measure.settling(errors, HOLD_CYCLES, SETTLE_BOUND_PS * 1e-12)
-    balance = int(np.sum(np.where(decisions[-HOLD_CYCLES:], 1, -1)))
+    settings = 2 * (np.interp(ref_edges, time, waves["v(kick1)"]) > env.vdd / 2) + \
+        (np.interp(ref_edges, time, waves["v(kick0)"]) > env.vdd / 2)
+    packets = np.diff(np.interp(ref_edges, time, waves["v(prop_phase)"])) / F_VCO
+    verdict = measure.lock_verdict(errors, decisions.astype(int), HOLD_CYCLES, SETTLE_BOUND_PS * 1e-12,
+                                   DRIFT_LIMIT_PS * 1e-12, lock_sum_limit())
     with open(os.path.join(env.folder, "settling_errors.txt"), "w") as handle:
-        handle.write("# ref edge (s), phase error (ps), decision\n")
-        for edge, error, decision in zip(ref_edges, errors, decisions):
-            handle.write(f"{edge:.6e} {error * 1e12:.4f} {int(decision)}\n")
-    return {"errors": errors, "settled": settled, "index": index,
-            "balance": balance, "edges": ref_edges}
+        handle.write("# ref edge (s), phase error (ps), decision, kick setting\n")
+        for edge, error, decision, setting in zip(ref_edges, errors, decisions, settings):
+            handle.write(f"{edge:.6e} {error * 1e12:.4f} {int(decision)} {int(setting)}\n")
+    kicks = {}
+    for setting in (KICK, KICK_START):
+        try:
+            kicks[setting] = measure.kick_shares(packets, decisions[:-1].astype(int), settings[:-1] == setting,
+                                                 PACKET_CYCLES)
+        except measure.MeasureError as error:
+            print(f"settling: no kick at setting {setting}: {error}", flush=True)
+    return {"errors": errors, "decisions": decisions, "verdict": verdict, "kicks": kicks, "edges": ref_edges}
 
 
-TRANSISTOR_NAMES = ["v(xpll.xloop.ref)", "v(fb)", "v(xpll.fb_b)", "v(xpll.i_p)", "v(xpll.i_n)", "i(vdd)",
-                    "v(xpll.v_prop)", "v(xpll.xloop.vmid)", "v(xpll.xloop.dec)", "v(xpll.v_int)"]
-
-
-def transistor_run(env, preset, bank, first_ref, name, stop, kick_on=None, kick=0, timeout=2400):
-    """Every block as transistors from a preset state with the kick off; kick_on writes kick."""
-    vvp = logic.build(env.root, env.folder, name, BAND, bank, preset["code"], GAIN, 0, RATE)
-    folder = os.path.join(env.folder, name)
-    os.makedirs(folder, exist_ok=True)
-    writes = [] if kick_on is None else [(kick_on, GAIN_ADDRESS, (kick << 12) | GAIN)]
-    boundary = logic.deck_section(vvp, folder, env.vdd, stop, writes, T_LOGIC)
-    tmax = 1 / (F_VCO * 50)
-    text = [
-        f"* {name}, whole loop on transistors\n",
-        header(env, "qpll_loop.sp", "qvco.sp", "qpll.sp"), supplies(env), reference(env, first_ref),
-        "Xpll ref_in ck_i_p ck_i_n ck_q_p ck_q_n clk_logic dec_pair1 dec_pair0 fb "
-        "kick1 kick0 d7 d6 d5 d4 d3 d2 d1 d0 bypass band mode bank2 bank1 bank0 vdd vss qpll\n",
-        "Cload_i_p ck_i_p 0 100f\nCload_i_n ck_i_n 0 100f\nCload_q_p ck_q_p 0 100f\nCload_q_n ck_q_n 0 100f\n",
-        boundary,
-        f".ic v(xpll.v_int)={preset['v_int']:.6f} v(xpll.v_prop)={prop_rest(env)} "
-        f"v(xpll.i_p)={TANK_DC + 0.05} v(xpll.i_n)={TANK_DC - 0.05} "
-        + control_ic(env.root, "xpll.xloop.xdac", "xpll.xchain.xoscillator.xqvco.xcore", preset["v_int"],
-                     preset["state"], prop_rest(env)) + "\n",
-        ".options method=trap klu\n",
-        f".tran {tmax:.3e} {stop:.6e} 0 {tmax:.3e}\n",
-        f".control\nrun\nwrdata {name}.txt " + " ".join(TRANSISTOR_NAMES) + "\n.endc\n.end\n",
-    ]
-    spice.run_transient("".join(text), folder, name, timeout, FIRST_STEPS)
-    return measure.read_wrdata(os.path.join(folder, f"{name}.txt"), TRANSISTOR_NAMES)
+def lock_sum_limit():
+    """The lock detector's decision-sum limit scaled to the hold."""
+    return round(LOCK_SUM_LIMIT * HOLD_CYCLES / LOCK_SUM_WINDOW)
 
 
 def place_reference(fb, lock_delay, offset):
@@ -525,56 +494,88 @@ def place_reference(fb, lock_delay, offset):
     return first_ref, first_ref + T_REF * skipped
 
 
-def open_loop(env, preset, table, bank, lsb_hz, slope, lock_delay, offset):
-    """Open-loop run for the refined preset, then a probe at that preset that places the reference.
+TRANSISTOR_NAMES = ["v(xpll.xloop.ref)", "v(fb)", "v(xpll.fb_b)", "v(xpll.i_p)", "v(xpll.i_n)", "i(vdd)",
+                    "v(xpll.v_prop)", "v(xpll.xloop.vmid)", "v(xpll.xloop.dec)", "v(xpll.v_int)"]
 
-    Where fb falls after the oscillator's start moves by whole oscillator cycles from one
-    preset to another, so the open-loop run's fb edge cannot place the reference for a
-    deck at the refined preset. The probe is that deck up to its first fb edge after
-    start-up; the reference's own placement moves that edge by a few picoseconds only.
+
+def transistor_run(env, name, preset, bank, first_ref, stop, start_values, kick_on=None, timeout=3600):
+    """Every block as transistors from the preset state with the kick off; kick_on turns it on."""
+    folder = os.path.join(env.folder, name)
+    writes = [] if kick_on is None else [(kick_on, GAIN_ADDRESS, (KICK_SIGN_RUN << 12) | GAIN)]
+    write_logic(env, folder, preset["code"], 0, 0, writes, stop, bank)
+    start = {"xpll.v_int": preset["v_int"], "xpll.v_prop": prop_rest(env)}
+    start.update(start_values)
+    start.update(control_ic(env.root, "xpll.xloop.xdac", "xpll.xchain.xoscillator.xqvco.xcore", preset["v_int"],
+                            preset["state"], prop_rest(env)))
+    values = {"ref_first": first_ref, "stop": stop, "max_step": vco_step()}
+    run(env, "transistor", name, values, ("qpll_loop.sp", "qvco.sp", "qpll.sp"), ic_lines(start), timeout,
+        first_step=1e-12)
+    return measure.read_wrdata(os.path.join(folder, "transistor.txt"), TRANSISTOR_NAMES)
+
+
+def full_settling(env, preset, bank, lock_delay, fb, start_values):
+    """The settling run with every block as transistors, from the 10 ps step."""
+    first_ref, first_edge = place_reference(fb, lock_delay, STEP_PS * 1e-12)
+    stop = first_edge + (SETTLE_CYCLES + 0.5) * T_REF
+    time, waves = transistor_run(env, "full_settling", preset, bank, first_ref, stop, start_values,
+                                 kick_on=first_edge - T_LOGIC - 0.3e-9, timeout=48 * 3600)
+    ref, fb, _ = edges_of(env, time, waves)
+    measured = ref[ref > STARTUP]
+    measured = measured[measured < fb[-1] - T_REF / 2]
+    errors = measure.phase_errors(measured, fb, T_REF)
+    decisions = (np.interp(measured + T_REF / 2, time, waves["v(xpll.xloop.dec)"]) > env.vdd / 2).astype(int)
+    verdict = measure.lock_verdict(errors, decisions, HOLD_CYCLES, SETTLE_BOUND_PS * 1e-12, DRIFT_LIMIT_PS * 1e-12,
+                                   lock_sum_limit())
+    print(f"full settling: held within {SETTLE_BOUND_PS} ps from cycle {verdict['index']} of {errors.size}, "
+          f"drift {verdict['drift'] * 1e12:.3f} ps, decision sum {verdict['balance']}", flush=True)
+    for reason in verdict["reasons"]:
+        print(f"full settling: not settled: {reason}", flush=True)
+    return verdict["settled"]
+
+
+def probe_fb(env, preset, bank, first, lock_delay, start_values):
+    """fb edges of the loop deck up to its first edge after start-up, with the kick off.
+
+    The oscillator copy has ideal control voltages, and in the loop the start moves
+    v_int by some millivolts through the varactors, so the copy's fb edges can be tens
+    of picoseconds off. The reference placed from the copy moves fb by a few
+    picoseconds only.
     """
-    time, waves = transistor_run(env, preset, bank, 3e-9, "open_loop", OPEN_STOP)
-    ref, fb, osc = edges_of(env, time, waves)
-    late = osc[osc > STARTUP]
-    if late.size < 20:
-        raise measure.MeasureError("the oscillator did not start in the open-loop run")
-    f_open = (late.size - 1) / (late[-1] - late[0])
-    refined = {"code": preset["code"] + (F_VCO - f_open) / lsb_hz * math.copysign(1.0, slope)}
-    refined["v_int"] = volts_of(table, refined["code"])
-    refined["state"] = preset["state"] if int(refined["code"]) == int(preset["code"]) else \
-        dac_state(env, int(refined["code"]))
-    print(f"open loop: {f_open / 1e9:.6f} GHz at code {preset['code']:.4f}, refined code {refined['code']:.4f}",
-          flush=True)
+    copy_fb = measure.crossings(first["time"], first["waves"]["v(fb)"] - first["waves"]["v(fb_b)"], 0.0)
+    guess, _ = place_reference(copy_fb, lock_delay, 0.0)
+    stop = STARTUP + T_REF + 0.5e-9
+    time, waves = transistor_run(env, "probe", preset, bank, guess, stop, start_values)
+    fb = edges_of(env, time, waves)[1]
+    print(f"probe: fb at {fb[fb > STARTUP][0] * 1e9:.4f} ns in the loop, "
+          f"{copy_fb[copy_fb > STARTUP][0] * 1e9:.4f} ns in the copy", flush=True)
+    return fb
 
-    # a first placement from the open-loop run, as if the preset had moved the frequency from time zero
-    guess, _ = place_reference(fb * (1 - (F_VCO - f_open) / F_VCO), lock_delay, offset)
-    time, waves = transistor_run(env, refined, bank, guess, "probe", STARTUP + T_REF + 0.5e-9)
-    _, fb, _ = edges_of(env, time, waves)
+
+def edges_of(env, time, waves):
+    ref = measure.crossings(time, waves["v(xpll.xloop.ref)"], env.vdd / 2)
+    fb = measure.crossings(time, waves["v(fb)"] - waves["v(xpll.fb_b)"], 0.0)
+    osc = measure.crossings(time, waves["v(xpll.i_p)"] - waves["v(xpll.i_n)"], 0.0)
+    return ref, fb, osc
+
+
+def ten_cycles(env, preset, bank, lock_delay, ref_delay, fb, start_values, pool):
+    """Ten cycles near lock on transistors, beside a twin run in which the kick stays off.
+
+    Both decks start from the running state of the first lock copy, and the probe's fb
+    edges place the reference. They are the same up to the kick's register write after
+    OPEN_CYCLES, so the difference between them is the correction alone.
+    """
+    offset = START_OFFSET_PS.get(env.name, START_OFFSET_PS["tt"]) * 1e-12
     first_ref, first_edge = place_reference(fb, lock_delay, offset)
-    print(f"open loop: the probe at the refined preset moves the first reference edge by "
-          f"{((first_ref - guess + T_REF / 2) % T_REF - T_REF / 2) * 1e12:.1f} ps", flush=True)
-    return refined, first_ref, first_edge
-
-
-def ten_cycles(env, preset, table, bank, lsb_hz, slope, lock_delay, ref_delay):
-    """Ten cycles from lock on transistors, beside a twin run in which the kick stays off.
-
-    The two decks are the same up to the kick's register write after OPEN_CYCLES, so the
-    oscillator's own settling after its start is the same in both and the difference
-    between them is the correction alone.
-    """
-    refined, first_ref, first_edge = open_loop(env, preset, table, bank, lsb_hz, slope, lock_delay,
-                                               SIGN_OFFSET_PS * 1e-12)
     edges = first_edge + T_REF * np.arange(OPEN_CYCLES + CLOSED_CYCLES + 1)
-    stop = edges[-1] + T_REF / 2
+    stop = edges[-1] + 0.1 * T_REF
     # the register write takes effect at the next logic clock edge, after edge OPEN_CYCLES
     kick_on = edges[OPEN_CYCLES] + 0.3e-9
-    with ThreadPoolExecutor(2) as pool:
-        closed_run = pool.submit(transistor_run, env, refined, bank, first_ref, "ten_cycles", stop,
-                                 kick_on=kick_on, kick=KICK_SIGN_RUN)
-        twin_run = pool.submit(transistor_run, env, refined, bank, first_ref, "ten_cycles_twin", stop)
-        time, waves = closed_run.result()
-        twin_time, twin_waves = twin_run.result()
+    closed_run = pool.submit(transistor_run, env, "ten_cycles", preset, bank, first_ref, stop, start_values, kick_on)
+    twin_run = pool.submit(transistor_run, env, "ten_cycles_twin", preset, bank, first_ref, stop, start_values)
+    time, waves = closed_run.result()
+    twin_time, twin_waves = twin_run.result()
+
     count = OPEN_CYCLES + CLOSED_CYCLES + 1
     ref, fb, osc = edges_of(env, time, waves)
     measured = ref[ref > STARTUP][:count]
@@ -589,46 +590,24 @@ def ten_cycles(env, preset, table, bank, lsb_hz, slope, lock_delay, ref_delay):
     counts = measure.cycle_counts(osc, closed)
     power = measure.average_power(time, waves["i(vdd)"], env.vdd, closed[0], closed[-1])
     sign = measure.correction(errors, twin_errors, OPEN_CYCLES, SIGN_RESOLUTION_PS * 1e-12)
+    decisions = np.interp(measured + T_REF / 2, time, waves["v(xpll.xloop.dec)"]) > env.vdd / 2
+    # a 1 asks for a lower frequency, so its packet moves the phase error up
+    fired = measure.packet_cycles(time, waves["v(xpll.v_prop)"], twin_time, twin_waves["v(xpll.v_prop)"], closed)
+    print(f"ten cycles: v_prop parts from the twin from cycle {int(np.argmax(fired))} after the closing edge",
+          flush=True)
+    moved = errors[-1] - twin_errors[-1]
+    levels = {name: np.interp(measured, time, waves[f"v({name})"])
+              for name in ("xpll.v_prop", "xpll.xloop.vmid", "xpll.v_int")}
     print("ten cycles: phase error from the lock point (ps), open then closed: "
           + " ".join(f"{value * 1e12:.2f}" for value in errors))
     print("ten cycles: the twin with the kick off (ps): " + " ".join(f"{value * 1e12:.2f}" for value in twin_errors))
-    decisions = np.interp(measured + T_REF / 2, time, waves["v(xpll.xloop.dec)"]) > env.vdd / 2
-    levels = {name: np.interp(measured, time, waves[f"v({name})"]) for name in ("xpll.v_prop", "xpll.xloop.vmid",
-                                                                               "xpll.v_int")}
     print("ten cycles: decisions " + "".join(str(int(value)) for value in decisions) + ", v_prop - vmid (mV) "
           + " ".join(f"{1e3 * (a - b):.2f}" for a, b in zip(levels["xpll.v_prop"], levels["xpll.xloop.vmid"]))
           + f", v_int {levels['xpll.v_int'][0]:.5f} to {levels['xpll.v_int'][-1]:.5f} V")
-    print(f"ten cycles: oscillator cycles a reference cycle {list(counts)}, correction against the twin "
-          f"{(errors[-1] - twin_errors[-1]) * 1e12:.2f} ps, sign {sign}", flush=True)
-    # The run stands for the loop in lock only if it closes near the lock point: the placement
-    # aims at SIGN_OFFSET_PS, and as much again is allowed for its error.
-    in_lock = abs(errors[OPEN_CYCLES]) <= 2 * SIGN_OFFSET_PS * 1e-12
-    if not in_lock:
-        print(f"ten cycles: the loop closed {errors[OPEN_CYCLES] * 1e12:.1f} ps from the lock point, more than "
-              f"{2 * SIGN_OFFSET_PS:.0f} ps, so the run did not start in lock and counts for neither row", flush=True)
-    return {"counts": counts, "sign": sign, "power": power, "in_lock": in_lock}
-
-
-def full_settling(env, preset, table, bank, lsb_hz, slope, lock_delay):
-    """The settling run with every block as transistors, from a 10 ps step."""
-    refined, first_ref, first_edge = open_loop(env, preset, table, bank, lsb_hz, slope, lock_delay,
-                                               STEP_PS * 1e-12)
-    stop = first_edge + (SETTLE_CYCLES + 0.5) * T_REF
-    time, waves = transistor_run(env, refined, bank, first_ref, "full_settling", stop,
-                                 kick_on=first_edge - T_LOGIC - 0.3e-9, kick=KICK, timeout=48 * 3600)
-    ref, fb, _ = edges_of(env, time, waves)
-    measured = ref[ref > STARTUP]
-    errors = measure.phase_errors(measured[measured < fb[-1] - T_REF / 2], fb, T_REF)
-    settled, index = measure.settling(errors, HOLD_CYCLES, SETTLE_BOUND_PS * 1e-12)
-    print(f"full settling: held within {SETTLE_BOUND_PS} ps from cycle {index} of {errors.size}", flush=True)
-    return settled
-
-
-def edges_of(env, time, waves):
-    ref = measure.crossings(time, waves["v(xpll.xloop.ref)"], env.vdd / 2)
-    fb = measure.crossings(time, waves["v(fb)"] - waves["v(xpll.fb_b)"], 0.0)
-    osc = measure.crossings(time, waves["v(xpll.i_p)"] - waves["v(xpll.i_n)"], 0.0)
-    return ref, fb, osc
+    print(f"ten cycles: oscillator cycles a reference cycle {[int(count) for count in counts]}, correction against "
+          f"the twin {moved * 1e12:.2f} ps, sign {sign}", flush=True)
+    return {"counts": counts, "sign": sign, "power": power, "closing": errors[OPEN_CYCLES],
+            "moved": moved, "decisions": decisions[OPEN_CYCLES:-1], "fired": fired}
 
 
 def integral_zero(step_hz, kick_s):
@@ -640,91 +619,179 @@ def integral_zero(step_hz, kick_s):
     return step_hz / (kick_s * F_VCO) / (2 * math.pi)
 
 
-def main():
-    env = corners.from_environment()
-    print(f"loop: corner {env.name}, {env.vdd} V, {env.temp} C", flush=True)
+def model_error(settle, conditions):
+    """Largest difference over the first decisions between the model and the settling run, in % of the step."""
+    if conditions["kick"] is None:
+        print("loop: no kick at the 0.1 ps setting for the model, so model_error_pct is not printed", flush=True)
+        return None
+    try:
+        from model import agreement
+    except ImportError as error:
+        print(f"loop: no model to compare with ({error}), so model_error_pct is not printed", flush=True)
+        return None
+    modelled = agreement.phase_errors(**conditions)
+    print("model: phase error (ps) " + " ".join(f"{value * 1e12:.2f}" for value in modelled[:20]) + " ...",
+          flush=True)
+    return measure.model_difference(settle["errors"], modelled, MODEL_DECISIONS, STEP_PS * 1e-12)
 
-    # oscillator, DAC and reference buffer at this corner
-    bank = BANK
-    for _ in range(3):
-        results, divider_delay = oscillator_bench(env, bank)
-        poly, k_prop = fit_tuning(results, prop_rest(env))
-        low, high = sorted(np.polyval(poly, [0.3, 1.5]))
-        if low <= F_VCO <= high:
-            break
-        # a higher bank code adds capacitance, so a channel above the range needs a lower code
-        bank += -1 if F_VCO > high else 1
-        if not 0 <= bank <= 7:
-            raise measure.MeasureError("no bank code reaches 3.75 GHz")
-        print(f"loop: 3.75 GHz is outside {low / 1e9:.4f} to {high / 1e9:.4f} GHz, trying bank {bank}", flush=True)
-    else:
-        raise measure.MeasureError("no bank code within three tries reaches 3.75 GHz")
-    tank = float(np.median([row["common"] for row in results]))
-    v_int = volts_for(poly, F_VCO)
-    table = dac_bench(env, list(range(0, 256, 16)) + [255])
-    guess = int(code_for(table, v_int))
-    table.update(dac_bench(env, [code for code in range(guess - 3, guess + 5) if 0 <= code <= 255]))
-    code = code_for(table, v_int)
-    slope = float(np.polyval(np.polyder(poly), v_int))
+
+def main():
+    started = cpu.child_seconds()
+    env = corners.from_environment()
+    os.makedirs(env.folder, exist_ok=True)
+    print(f"loop: corner {env.name}, {env.vdd} V, {env.temp} C", flush=True)
+    rest = prop_rest(env)
+
+    # blocks and integral tuning, side by side
+    with ThreadPoolExecutor(PARALLEL) as pool, ThreadPoolExecutor(1) as side:
+        blocks = side.submit(block_figures, env)
+        bank, poly, curve = choose_bank(env, pool, blocks)
+        table, ref_delay, lock_delay = blocks.result()
+        guess = volts_for(poly, F_VCO)
+        pole_code = max(0, min(255 - DAC_STEP, DAC_STEP * round((code_for(table, guess) - DAC_STEP / 2) / DAC_STEP)))
+        pole = side.submit(dac_pole, env, table, pole_code, pole_code + DAC_STEP)
+
+        # The tuning copies run from rest without the divider chain, so one running copy
+        # with the chain moves the curve onto the frequency the loop will see.
+        nearest = min(curve, key=lambda row: abs(row["v_int"] - guess))
+        first = oscillator(env, "lock_first", bank, guess, rest, PROP_STOP, STARTUP,
+                           starts(running_state(nearest["waves"]), guess)[0], "oscillator")
+        poly = np.array(poly, dtype=float)
+        poly[-1] += first["f"] - np.polyval(poly, guess)
+        v_lock = volts_for(poly, F_VCO)
+        near = side.submit(dac_near, env, table, code_for(table, v_lock))
+
+        # proportional gain at the lock point, both copies from the running state of the first
+        chain_start, side_start = starts(running_state(first["waves"]), v_lock)
+        low, high = [pool.submit(oscillator, env, f"lock_{side}", bank, v_lock, rest + sign * V_PROP_SWING,
+                                 PROP_STOP, STARTUP, side_start) for side, sign in (("low", -1), ("high", 1))]
+        pole = pole.result()
+        table, state = near.result()
+        code = code_for(table, v_lock)
+        if int(code) not in table or int(code) + 1 not in table:
+            raise measure.MeasureError(f"code {code:.3f} moved off the DAC codes run next to it")
+        preset = {"code": code, "v_int": v_lock, "state": state}
+
+        # where fb falls in the loop after the start, from the loop deck itself
+        loop_start = {f"xpll.{node}": volts for node, volts in chain_start.items()}
+        probe = pool.submit(probe_fb, env, preset, bank, first, lock_delay, loop_start)
+        low, high, fb = low.result(), high.result(), probe.result()
+    k_prop = fit_prop(low, high)
+    divider_delay = fb_delay(first)
+    tank = float(np.mean([np.mean(first["waves"][f"v({net})"]) for net in ("i_p", "i_n")]))
+    slope = float(np.polyval(np.polyder(poly), v_lock))
     lsb_volts = (table[255] - table[0]) / 255
     lsb_hz = abs(slope) * lsb_volts
-    pole_code = max(0, min(224, 16 * round((code - 8) / 16)))
-    pole = dac_pole(env, table, pole_code)
-    state = dac_state(env, int(code))
-    with ThreadPoolExecutor(1) as pool:
-        dither = pool.submit(dac_dither, env, table, code, pole, state)
-        ref_delay = ref_buffer_delay(env)
-        lock_delay = detector_lock_point(env, ref_delay)
-        settled = dither.result()
-    # move the preset by what the modulator adds to the table's line at this code
-    moved = code_for(table, v_int - (settled - volts_of(table, code)))
-    if int(moved) != int(code):
-        state = dac_state(env, int(moved))
-    code = moved
-    preset = {"code": code, "v_int": v_int, "state": state}
-    print(f"loop: bank {bank}, v_int {v_int:.4f} V, preset code {code:.4f}, K_prop {k_prop / 1e6:.2f} MHz/V, "
-          f"DAC LSB {lsb_hz / 1e6:.3f} MHz, filter pole {pole / 1e6:.3f} MHz, ref buffer {ref_delay * 1e12:.1f} ps, "
-          f"detector lock point {lock_delay * 1e12:.1f} ps after the reference",
-          flush=True)
+    print(f"loop: bank {bank}, v_int {v_lock:.4f} V, preset code {code:.4f}, K_prop {k_prop / 1e6:.2f} MHz/V "
+          f"(+-{V_PROP_SWING * 1e3:.0f} mV about {rest} V), slope {slope / 1e6:.1f} MHz/V, DAC LSB "
+          f"{lsb_hz / 1e6:.3f} MHz, filter pole {pole / 1e6:.3f} MHz, ref buffer {ref_delay * 1e12:.1f} ps, "
+          f"detector lock point {lock_delay * 1e12:.1f} ps after the reference", flush=True)
 
+    # settling run beside the ten-cycle pair
     if "--full-settling" in sys.argv[1:]:
-        settled = full_settling(env, preset, table, bank, lsb_hz, slope, lock_delay)
+        settled = full_settling(env, preset, bank, lock_delay, fb, loop_start)
         print(f"full_settled = {int(settled)}")
+        cpu.report("loop_full", started)
         return 0
-
-    # settling run beside the transistor runs
-    with ThreadPoolExecutor(2) as pool:
-        settling = pool.submit(settling_run, env, poly, k_prop, preset, bank, lock_delay, divider_delay, tank)
-        transistors = pool.submit(ten_cycles, env, preset, table, bank, lsb_hz, slope, lock_delay, ref_delay)
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        settling = pool.submit(settling_run, env, poly, v_lock, k_prop, preset, bank, lock_delay, divider_delay,
+                               tank)
+        ten = ten_cycles(env, preset, bank, lock_delay, ref_delay, fb, loop_start, pool)
         settle = settling.result()
-        ten = transistors.result()
+    figures = {"lsb_hz": lsb_hz, "lsb_volts": lsb_volts, "pole": pole, "k_prop": k_prop, "bank": bank, "code": code,
+               "slope": slope}
+    return report(settle, ten, figures, started)
+
+
+def fb_delay(copy):
+    """Delay from a tank edge to the fb edge that follows it, modulo one oscillator cycle."""
+    time, waves = copy["time"], copy["waves"]
+    fb_edges = measure.crossings(time, waves["v(fb)"] - waves["v(fb_b)"], 0.0)
+    tank_edges = measure.crossings(time, waves["v(i_p)"] - waves["v(i_n)"], 0.0)
+    if fb_edges.size < 2:
+        raise measure.MeasureError("fewer than two fb edges in the oscillator copy")
+    periods = np.diff(fb_edges) * copy["f"]
+    if np.any(np.abs(periods - DIVIDE) > 0.01):
+        raise measure.MeasureError(f"fb periods of {periods} oscillator cycles, {DIVIDE} expected")
+    delays = [edge - tank_edges[tank_edges < edge][-1] for edge in fb_edges if np.any(tank_edges < edge)]
+    if not delays:
+        raise measure.MeasureError("no tank edge before an fb edge in the oscillator copy")
+    delay = float(np.median(delays))
+    print(f"oscillator: fb follows a tank edge by {delay * 1e12:.1f} ps (modulo one oscillator cycle)", flush=True)
+    return delay
+
+
+def report(settle, ten, figures, started):
+    verdict = settle["verdict"]
     errors_ps = settle["errors"] * 1e12
-    final = float(np.mean(errors_ps[-HOLD_CYCLES:]))
-    print(f"settling: first error {errors_ps[0] - final:.2f} ps from the final {final:.2f} ps, "
-          f"held within {SETTLE_BOUND_PS} ps from cycle {settle['index']} of {errors_ps.size}, "
-          f"decision sum {settle['balance']} over the last {HOLD_CYCLES}", flush=True)
+    print(f"settling: first error {errors_ps[0]:.2f} ps, held within {SETTLE_BOUND_PS} ps from cycle "
+          f"{verdict['index']} of {errors_ps.size}, drift {verdict['drift'] * 1e12:.3f} ps and decision sum "
+          f"{verdict['balance']} over the last {HOLD_CYCLES} (limit +-{lock_sum_limit()})", flush=True)
+    for reason in verdict["reasons"]:
+        print(f"settling: not settled: {reason}", flush=True)
+    kicks = settle["kicks"]
+    for setting, shares in sorted(kicks.items()):
+        print(f"settling: kick {sum(shares) * 1e12:.4f} ps a decision at setting {setting}, by reference cycle "
+              + " ".join(f"{share * 1e12:.4f}" for share in shares), flush=True)
+    kick = sum(kicks[KICK]) if KICK in kicks else None
+    if kick is None and KICK_START in kicks:
+        # the 0.2 ps setting drives two of the 0.1 ps setting's MIM units
+        kick = sum(kicks[KICK_START]) * KICK / KICK_START
+        print(f"settling: the run ends before the 0.1 ps setting, so its kick is taken as {KICK}/{KICK_START} of the "
+              f"{KICK_START} setting's", flush=True)
 
-    # integral zero and RC pole, with the kick measured on the slew of the settling run, which runs
-    # at the start setting; the injector's settings are in proportion
-    slew = -np.diff(settle["errors"][:SLEW_CYCLES])
-    kick_s = float(np.mean(slew)) * KICK / KICK_START
-    if kick_s <= 0:
-        raise measure.MeasureError("the settling run did not slew towards lock")
-    step_hz = GAIN * lsb_hz / (1 << logic.FRACTION_BITS)
-    zero = integral_zero(step_hz, kick_s)
-    print(f"loop: kick {kick_s * 1e12:.3f} ps a decision, integral {step_hz:.1f} Hz a decision, "
-          f"zero {zero / 1e6:.4f} MHz", flush=True)
-
-    print(f"settled = {int(settle['settled'])}")
+    # count and sign of the ten-cycle run, which counts only if it closed near lock
+    closing_ps = ten["closing"] * 1e12
+    near = START_RANGE_PS[0] <= abs(closing_ps) <= START_RANGE_PS[1]
+    if not near:
+        print(f"ten cycles: the loop closed {closing_ps:.1f} ps from the lock point, outside "
+              f"{START_RANGE_PS[0]:.0f} to {START_RANGE_PS[1]:.0f} ps, so the run counts for neither row", flush=True)
+    else:
+        print(f"ten cycles: the loop closed {closing_ps:.1f} ps from the lock point, fb "
+              f"{'late' if closing_ps > 0 else 'early'}", flush=True)
+    ratio_right = False
+    if KICK_SIGN_RUN not in kicks:
+        print("ten cycles: no kick to compare the correction with", flush=True)
+    else:
+        expected = measure.expected_correction(ten["decisions"], int(np.argmax(ten["fired"])), kicks[KICK_SIGN_RUN])
+        ratio = ten["moved"] / expected if expected else math.inf
+        ratio_right = KICK_RATIO[0] <= ratio <= KICK_RATIO[1]
+        print(f"ten cycles: {ten['moved'] * 1e12:.3f} ps against the twin, {expected * 1e12:.3f} ps from the "
+              f"settling run's kick a packet at the same setting, ratio {ratio:.3f}", flush=True)
+        if not ratio_right:
+            print(f"ten cycles: the correction is outside {KICK_RATIO[0]} to {KICK_RATIO[1]} times what the settling "
+                  "run's kick gives, so sign_right is 0", flush=True)
     counts = ten["counts"]
-    print(f"count_right = {int(ten['in_lock'] and counts.size == CLOSED_CYCLES and all(c == DIVIDE for c in counts))}")
-    print(f"sign_right = {int(ten['in_lock'] and ten['sign'] == 1)}")
+    print(f"settled = {int(verdict['settled'])}")
+    print(f"count_right = {int(near and counts.size == CLOSED_CYCLES and all(c == DIVIDE for c in counts))}")
+    print(f"sign_right = {int(near and ten['sign'] == 1 and ratio_right)}")
     print(f"power_mw = {ten['power'] * 1e3:.3f}")
-    print(f"dac_lsb_mhz = {lsb_hz / 1e6:.4f}")
+
+    # integral zero and RC pole at the reset gain and the 0.1 ps setting
+    step_hz = GAIN * figures["lsb_hz"] / (1 << logic.FRACTION_BITS)
+    pole = figures["pole"]
+    print(f"dac_lsb_mhz = {figures['lsb_hz'] / 1e6:.4f}")
     print(f"pole_mhz = {pole / 1e6:.4f}")
-    print(f"zero_mhz = {zero / 1e6:.4f}")
-    print(f"pole_to_zero = {pole / zero:.2f}")
-    print(f"kick_ps = {kick_s * 1e12:.4f}")
+    print(f"k_prop_mhz_per_v = {figures['k_prop'] / 1e6:.3f}")
+    print(f"bank = {figures['bank']}")
+    print(f"preset_code = {figures['code']:.3f}")
+    if kick is not None and kick > 0:
+        zero = integral_zero(step_hz, kick)
+        print(f"zero_mhz = {zero / 1e6:.4f}")
+        print(f"pole_to_zero = {pole / zero:.2f}")
+        print(f"kick_ps = {kick * 1e12:.4f}")
+    else:
+        print("loop: the settling run gives no kick of the right sign, so kick_ps and pole_to_zero are not printed")
+
+    conditions = {"k_prop": figures["k_prop"], "slope": figures["slope"], "dac_step": figures["lsb_volts"],
+                  "pole": pole, "kick": kick, "band": BAND, "bank": figures["bank"],
+                  "integral": figures["code"], "gain": GAIN, "kick_setting": KICK_START,
+                  "kick_after": None, "start": START,
+                  "step": STEP_PS * 1e-12, "decisions": MODEL_DECISIONS, "rate": RATE}
+    difference = model_error(settle, conditions)
+    if difference is not None:
+        print(f"model_error_pct = {difference:.2f}")
+    cpu.report("loop", started)
     return 0
 
 

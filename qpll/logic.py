@@ -23,16 +23,20 @@ def integral_word(integral):
     return min(raw, (1 << (8 + FRACTION_BITS)) - 1)
 
 
-def build(root, folder, name, band, bank, integral, gain, kick, rate):
-    """Compile pll_ctrl with the bench's preset state into folder/name.vvp and return its path."""
-    target = os.path.join(folder, name + ".vvp")
+def build(root, folder, band, bank, integral, gain, kick, rate, start=0):
+    """Compile pll_ctrl with the bench's preset state into folder/logic.vvp and return its path.
+
+    start 1 begins in the last acquisition gear, 0 in tracking.
+    """
+    target = os.path.join(folder, "logic.vvp")
     sources = [os.path.join(root, "rtl", "pll_ctrl.sv"), os.path.join(root, "rtl", "pll_ctrl_cosim.sv"),
                os.path.join(root, "benches", "loop_logic.sv")]
     defines = {"PRESET_RATE": rate, "PRESET_GAIN": gain, "PRESET_KICK": kick, "PRESET_BAND": band,
-               "PRESET_BANK": bank, "PRESET_INTEGRAL": integral_word(integral)}
+               "PRESET_BANK": bank, "PRESET_INTEGRAL": integral_word(integral), "PRESET_START": start}
     command = ["iverilog", "-g2012", "-s", "loop_logic", "-o", target] + \
               [f"-D{key}={value}" for key, value in defines.items()] + sources
-    print(f"logic: building {name} with Icarus, integral {integral:.5f}, kick {kick}, gain {gain}", flush=True)
+    print(f"logic: building {target} with Icarus, integral {integral:.5f}, kick {kick}, gain {gain}, start {start}",
+          flush=True)
     subprocess.run(command, check=True)
     return target
 
@@ -50,28 +54,7 @@ def host_rows(writes, stop, period):
     return "\n".join(rows) + "\n"
 
 
-def deck_section(vvp, folder, vdd, stop, writes=(), period=12.8e-9, edge=50e-12):
-    """Bridges and the d_cosim instance between the logic and the transistor nets.
-
-    The transistor side is the top level's logic nets: the SENSED names as inputs,
-    and the output names (band, d7, kick1 ...) as the inputs of its kit buffers.
-    """
-    host = os.path.join(folder, "host.txt")
-    with open(host, "w") as handle:
+def write_host(folder, writes, stop, period=12.8e-9):
+    """Write the host.txt that the decks' d_source reads."""
+    with open(os.path.join(folder, "host.txt"), "w") as handle:
         handle.write(host_rows(writes, stop, period))
-    inputs = " ".join(f"s_{name}" for name in INPUTS)
-    outputs = " ".join(f"o_{name}" for name in OUTPUTS)
-    lines = [
-        "* logic boundary",
-        f".model bridge_in adc_bridge(in_low={0.5 * vdd:.3f} in_high={0.5 * vdd:.3f} rise_delay=1p fall_delay=1p)",
-        f".model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise={edge:g} t_fall={edge:g})",
-        f".model pll_logic d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay=10p",
-        f".model host_source d_source(input_file=\"{host}\")",
-        "Ahost [" + " ".join(f"s_{name}" for name in HOST) + "] host_source",
-    ]
-    for name in SENSED:
-        lines.append(f"Ain_{name} [{name}] [s_{name}] bridge_in")
-    lines.append(f"Alogic [{inputs}] [{outputs}] pll_logic")
-    for name in OUTPUTS:
-        lines.append(f"Aout_{name} [o_{name}] [{name}] bridge_out")
-    return "\n".join(lines) + "\n"

@@ -34,6 +34,38 @@ def read_wrdata(path, names):
     return time, {name: table[:, 2 * index + 1] for index, name in enumerate(names)}
 
 
+def read_raw(path):
+    """Read a binary ngspice raw file of one real plot: {vector name: values}."""
+    try:
+        with open(path, "rb") as handle:
+            data = handle.read()
+    except OSError as error:
+        raise MeasureError(f"can't read {path}: {error}") from error
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path} is not a binary raw file")
+    header = data[:marker].decode("ascii", "replace").splitlines()
+    fields = dict(line.split(":", 1) for line in header if ":" in line and not line.startswith("\t"))
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError) as error:
+        raise MeasureError(f"{path} has no variable or point count") from error
+    if fields.get("Flags", "").strip() != "real":
+        raise MeasureError(f"{path} is not a real plot")
+    start = header.index("Variables:") + 1 if "Variables:" in header else -1
+    rows = [line.split() for line in header[start:start + count]] if start > 0 else []
+    if len(rows) != count or any(len(row) < 3 for row in rows):
+        raise MeasureError(f"{path} lists fewer than {count} variables")
+    body = np.frombuffer(data[marker + 8:], dtype="<f8")
+    if body.size != count * points or points < 1:
+        raise MeasureError(f"{path} holds {body.size} values, {count * points} expected")
+    table = body.reshape(points, count)
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    return {row[1]: table[:, index] for index, row in enumerate(rows)}
+
+
 def _is_number(text):
     try:
         float(text)
@@ -88,6 +120,127 @@ def settling(errors, hold, bound):
     outside = np.nonzero(np.abs(errors - centre) > bound)[0]
     index = 0 if outside.size == 0 else int(outside[-1]) + 1
     return errors.size - index >= hold, index
+
+
+def lock_verdict(errors, decisions, hold, bound, drift_limit, sum_limit):
+    """Whether the last hold cycles of a run read as lock.
+
+    Every error must lie within bound of their mean, the straight-line drift over
+    the hold must stay below drift_limit, both decision values must be there and
+    their sum (+1 for a 1, -1 for a 0) must stay within sum_limit. Returns a dict
+    with settled, the reasons it is not, index (first cycle of the final stretch
+    within bound), drift and balance.
+    """
+    errors = np.asarray(errors, dtype=float)
+    decisions = np.asarray(decisions)
+    if hold < 2:
+        raise MeasureError(f"a hold of {hold} cycles can't show a drift")
+    if errors.ndim != 1 or decisions.shape != errors.shape:
+        raise MeasureError(f"{errors.size} phase errors and {decisions.size} decisions do not pair")
+    if errors.size < hold:
+        raise MeasureError(f"{errors.size} cycles, fewer than the {hold} that lock must hold")
+    if not np.all(np.isfinite(errors)):
+        raise MeasureError("a phase error is not a number")
+    if not np.all((decisions == 0) | (decisions == 1)):
+        raise MeasureError("a decision is neither 0 nor 1")
+    settled, index = settling(errors, hold, bound)
+    held = errors[-hold:]
+    drift = float(np.polyfit(np.arange(hold), held, 1)[0] * (hold - 1))
+    ones = int(np.count_nonzero(decisions[-hold:]))
+    balance = 2 * ones - hold
+    reasons = []
+    if not settled:
+        reasons.append(f"an error lies more than {bound * 1e12:.2f} ps from the final mean within the hold")
+    if abs(drift) >= drift_limit:
+        reasons.append(f"the phase drifts {drift * 1e12:.2f} ps over the hold")
+    if ones in (0, hold):
+        reasons.append(f"every decision in the hold is {int(ones == hold)}")
+    if abs(balance) > sum_limit:
+        reasons.append(f"the decision sum {balance} is beyond +-{sum_limit}")
+    return {"settled": not reasons, "reasons": reasons, "index": index, "drift": drift, "balance": balance}
+
+
+def kick_shares(packets, decisions, selected, spread):
+    """Phase that one proportional packet moves in each of the spread cycles from its decision.
+
+    packets[k] is the phase that the proportional path added between decisions k
+    and k + 1 (seconds, positive when the oscillator gained phase). A packet settles
+    over several cycles, so each cycle is fitted as the sum of a[l] s[k - l] for l
+    below spread, plus a constant, with s = +1 for a 0 (fb late, speed up) and -1
+    for a 1. Returns the shares a; their sum is the kick, positive when the packets
+    push the right way. selected marks the cycles to fit.
+    """
+    packets = np.asarray(packets, dtype=float)
+    decisions = np.asarray(decisions)
+    selected = np.asarray(selected, dtype=bool)
+    if not packets.shape == decisions.shape == selected.shape or packets.ndim != 1:
+        raise MeasureError("packets, decisions and the selection must be equal arrays")
+    if not np.all(np.isfinite(packets)) or not np.all((decisions == 0) | (decisions == 1)):
+        raise MeasureError("a packet is not a number or a decision is neither 0 nor 1")
+    if spread < 1:
+        raise MeasureError(f"a packet must spread over one cycle or more, not {spread}")
+    pushes = np.where(decisions == 0, 1.0, -1.0)
+    usable = selected.copy()
+    usable[:spread - 1] = False
+    for lag in range(1, spread):
+        usable[lag:] &= selected[:-lag]
+    rows = np.nonzero(usable)[0]
+    if rows.size < 4 * spread or len(set(pushes[rows])) < 2:
+        raise MeasureError(f"{rows.size} selected cycles without both decisions, too few to fit a kick")
+    design = np.column_stack([pushes[rows - lag] for lag in range(spread)] + [np.ones(rows.size)])
+    fit, _, rank, _ = np.linalg.lstsq(design, packets[rows], rcond=None)
+    if rank < design.shape[1]:
+        raise MeasureError("the decisions in the selected cycles can't separate the shares of a packet")
+    return [float(share) for share in fit[:spread]]
+
+
+def expected_correction(decisions, first, shares):
+    """Phase error change at the last of len(decisions) + 1 edges from the packets from edge first on.
+
+    decisions[k] is the decision at edge k. A 1 (fb early) asks for a lower frequency,
+    so its packet raises the phase error by shares[l] in the l-th cycle after it.
+    """
+    decisions = np.asarray(decisions)
+    if decisions.ndim != 1 or not np.all((decisions == 0) | (decisions == 1)):
+        raise MeasureError("a decision is neither 0 nor 1")
+    if not 0 <= first < decisions.size:
+        raise MeasureError(f"the first packet at edge {first} is outside {decisions.size} decisions")
+    total = 0.0
+    for edge in range(first, decisions.size):
+        done = sum(shares[:decisions.size - edge])
+        total += done if decisions[edge] else -done
+    return total
+
+
+def model_difference(measured, modelled, count, step):
+    """Largest |measured - modelled| phase error over the first count cycles, in % of step."""
+    measured = np.asarray(measured, dtype=float)
+    modelled = np.asarray(modelled, dtype=float)
+    if measured.ndim != 1 or modelled.ndim != 1 or min(measured.size, modelled.size) < count:
+        raise MeasureError(f"{measured.size} measured and {modelled.size} modelled errors, {count} needed of each")
+    if not np.all(np.isfinite(measured[:count])) or not np.all(np.isfinite(modelled[:count])):
+        raise MeasureError("a phase error is not a number")
+    if not step > 0:
+        raise MeasureError(f"a step of {step} can't scale the difference")
+    return float(100 * np.max(np.abs(measured[:count] - modelled[:count])) / step)
+
+
+def packet_cycles(time, closed, twin_time, twin, edges, share=0.3):
+    """Cycles between successive edges in which closed parts from twin by a packet.
+
+    A cycle holds a packet when the largest |closed - twin| in it reaches share of
+    the largest in any cycle.
+    """
+    time = np.asarray(time, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2 or edges[0] < time[0] or edges[-1] > time[-1]:
+        raise MeasureError("the edges do not lie inside the run")
+    apart = np.abs(np.asarray(closed, dtype=float) - np.interp(time, twin_time, twin))
+    peaks = np.array([np.max(apart[(time >= start) & (time < end)], initial=0.0)
+                      for start, end in zip(edges[:-1], edges[1:])])
+    if not np.max(peaks) > 0:
+        raise MeasureError("the closed run never parts from its twin")
+    return peaks >= share * np.max(peaks)
 
 
 def cycle_counts(osc_edges, ref_edges):

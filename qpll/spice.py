@@ -34,7 +34,6 @@ MEASURE_FAILED = re.compile(r"^\s*(\S+)\s*(?:=\s*)?failed", re.IGNORECASE | re.M
 # with the sixth digit of a preset. A smaller first step starts it again.
 STOPPED = re.compile(r"timestep too small; time = ([-+0-9.eE]+)", re.IGNORECASE)
 FIRST_PICOSECOND = 1e-12
-TRAN = re.compile(r"^\.tran (\S+) ", re.MULTILINE)
 
 
 class SimulationError(RuntimeError):
@@ -92,25 +91,28 @@ def run(deck_text, folder, name, timeout):
     return text
 
 
-def with_first_step(deck_text, step):
-    """The deck with the print step of its one .tran line set to step."""
-    if len(TRAN.findall(deck_text)) != 1:
-        raise SimulationError("the deck needs exactly one .tran line")
-    return TRAN.sub(f".tran {step:.3e} ", deck_text, count=1)
+def run_deck(source, folder, params, timeout, first_step=None, smaller_steps=()):
+    """Run the deck source in folder beside params.sp, which holds params.
 
-
-def run_transient(deck_text, folder, name, timeout, first_steps):
-    """run() a transient deck; if it stops in its first picosecond, again with each smaller first step.
-
-    The first step is the .tran line's print step, which sets the step that ngspice starts
-    with; the largest step and the stop time stay. Every try is printed.
+    A transient deck starts with the print step first_step, a parameter that this
+    writes. If the transient stops in its first picosecond, it runs again with each
+    of smaller_steps in turn, and every try is printed. Returns the log text.
     """
-    decks = [(None, deck_text)] + [(step, with_first_step(deck_text, step)) for step in first_steps]
-    for step, deck in decks:
-        if step is not None:
+    name = os.path.splitext(os.path.basename(source))[0]
+    try:
+        with open(source) as handle:
+            deck_text = handle.read()
+    except OSError as error:
+        raise SimulationError(f"no deck {source}: {error}") from error
+    os.makedirs(folder, exist_ok=True)
+    steps = [first_step] + list(smaller_steps)
+    for index, step in enumerate(steps):
+        if index:
             print(f"spice: {name} stopped in its first picosecond; again with a first step of {step:.3g} s", flush=True)
+        with open(os.path.join(folder, "params.sp"), "w") as handle:
+            handle.write(params + ("" if step is None else f".param first_step={step:.3e}\n"))
         try:
-            return run(deck, folder, name, timeout)
+            return run(deck_text, folder, name, timeout)
         except StartError as error:
             last = error
     raise last

@@ -20,7 +20,7 @@ def main():
 
     # read the per-cycle phase error
     table = np.loadtxt(arguments.errors, comments="#")
-    if table.ndim != 2 or table.shape[1] != 3 or table.shape[0] < 10:
+    if table.ndim != 2 or table.shape[1] < 3 or table.shape[0] < 10:
         sys.exit(f"plot_lock: {arguments.errors} is not a settling error table")
     time_us = (table[:, 0] - table[0, 0]) * 1e6
     error_ps = table[:, 1]
@@ -28,7 +28,7 @@ def main():
     # draw it
     figure, axis = plt.subplots(figsize=(6.4, 3.2), dpi=100)
     axis.plot(time_us, error_ps, lw=1.0, color="tab:blue")
-    axis.axhline(np.mean(error_ps[-256:]), color="grey", lw=0.6, ls="--")
+    axis.axhline(np.mean(error_ps[-128:]), color="grey", lw=0.6, ls="--")
     axis.set_xlabel("time from the first reference edge (us)")
     axis.set_ylabel("phase error (ps)")  # from the detector lock point estimated before the run
     axis.set_title(arguments.label, fontsize=9)

@@ -36,24 +36,75 @@ def test_volts_for_finds_the_channel_on_a_rising_and_a_falling_curve():
         loop.volts_for(rising, 4.0e9)
 
 
-def test_fit_tuning_gain_of_a_known_line():
-    rows = [{"v_int": volts, "v_prop": 0.9, "f": 3.5e9 + 250e6 * volts} for volts in loop.V_INT_POINTS]
-    rows.append({"v_int": 0.9, "v_prop": 1.1, "f": 3.5e9 + 250e6 * 0.9 + 0.2 * 20e6})
-    poly, k_prop = loop.fit_tuning(rows, 0.9)
-    assert np.polyval(np.polyder(poly), 0.9) == pytest.approx(250e6, rel=1e-6)
-    assert k_prop == pytest.approx(20e6, rel=1e-6)
-
-
-def test_fit_tuning_takes_the_integral_rows_at_the_corner_rest():
-    # at 1.71 V v_prop rests at 0.855 V; the proportional copy sits 0.2 V above it
-    rest = 0.855
-    rows = [{"v_int": volts, "v_prop": rest, "f": 3.5e9 + 250e6 * volts} for volts in loop.V_INT_POINTS]
-    rows.append({"v_int": 0.9, "v_prop": rest + 0.2, "f": 3.5e9 + 250e6 * 0.9 + 0.2 * 20e6})
-    poly, k_prop = loop.fit_tuning(rows, rest)
-    assert np.polyval(poly, 0.9) == pytest.approx(3.5e9 + 225e6, rel=1e-9)
-    assert k_prop == pytest.approx(20e6, rel=1e-6)
+def test_fit_tuning_through_four_points():
+    rows = [{"v_int": volts, "f": 3.5e9 + 250e6 * volts + 40e6 * volts ** 2} for volts in loop.V_INT_POINTS]
+    poly = loop.fit_tuning(rows)
+    assert np.polyval(np.polyder(poly), 0.9) == pytest.approx(250e6 + 80e6 * 0.9, rel=1e-6)
     with pytest.raises(measure.MeasureError):
-        loop.fit_tuning(rows, 0.9)
+        loop.fit_tuning(rows[:3])
+
+
+def test_fit_prop_of_a_known_gain_in_either_order():
+    low = {"v_int": 1.0, "v_prop": 0.875, "f": 3.75e9 - 0.45e6}
+    high = {"v_int": 1.0, "v_prop": 0.925, "f": 3.75e9 + 0.45e6}
+    assert loop.fit_prop(low, high) == pytest.approx(18e6, rel=1e-6)
+    with pytest.raises(measure.MeasureError):
+        loop.fit_prop(high, low)
+    with pytest.raises(measure.MeasureError):
+        loop.fit_prop(low, dict(high, v_int=0.9))
+
+
+def test_keep_bank_takes_the_code_nearest_mid_scale():
+    assert loop.keep_bank({2: 196.0, 3: 140.0, 4: 90.0}) == 3
+    assert loop.keep_bank({4: 90.0, 3: 140.0, 2: 196.0}) == 3
+    assert loop.keep_bank({2: 196.0, 3: 70.0}) == 3
+    assert loop.keep_bank({2: None, 3: 100.0}) == 3
+    with pytest.raises(measure.MeasureError):
+        loop.keep_bank({2: 196.0, 3: 30.0, 1: None})
+
+
+def test_next_bank_moves_the_code_towards_mid_scale():
+    # rising tuning: a high code asks for more frequency from the bank, so a lower bank code
+    assert loop.next_bank(2, 196.0, 250e6) == 1
+    assert loop.next_bank(2, 40.0, 250e6) == 3
+    assert loop.next_bank(2, 196.0, -250e6) == 3
+
+
+def test_running_state_takes_the_mean_of_the_qvco_nodes():
+    time = np.linspace(0, 10e-9, 1001)
+    waves = {"time": time,
+             "v(xoscillator.xqvco.xcore.int1_i_p)": 0.7 + 0.2 * np.sin(2 * np.pi * 1e9 * time),
+             "v(xchain.xoscillator.xqvco.ct_q)": np.full_like(time, 1.1),
+             "v(xoscillator.xqvco.xcoils.xci.c1)": np.full_like(time, 0.3),
+             "v(xoscillator.xqvco.xcore.xvi1ip.cg_int1)": np.full_like(time, 0.1),
+             "v(xoscillator.xdivider.out_p)": np.full_like(time, 0.9),
+             "v(vi)": np.full_like(time, 1.0)}
+    state = loop.running_state(waves)
+    assert sorted(state) == ["xqvco.ct_q", "xqvco.xcore.int1_i_p"]
+    assert state["xqvco.xcore.int1_i_p"] == pytest.approx(0.7, abs=1e-3)
+    with pytest.raises(measure.MeasureError):
+        loop.running_state({"time": time, "v(vi)": waves["v(vi)"]})
+
+
+def test_ic_lines_continue_every_four_nodes():
+    text = loop.ic_lines({f"n{index}": 0.1 * index for index in range(6)})
+    lines = text.splitlines()
+    assert lines[0].startswith(".ic v(n0)=0.000000 ") and lines[1].startswith("+ v(n4)=0.400000")
+    assert loop.ic_lines({}) == ""
+
+
+def test_place_reference_puts_fb_behind_the_lock_point():
+    fb = 1.0e-9 + loop.T_REF * np.arange(5)
+    first_ref, first_edge = loop.place_reference(fb, 150e-12, 10e-12)
+    assert first_edge > loop.STARTUP
+    # the fb edge after the first measured reference edge sits 10 ps behind the lock point
+    assert np.min(np.abs(fb - (first_edge + 160e-12))) == pytest.approx(0.0, abs=1e-15)
+    with pytest.raises(measure.MeasureError):
+        loop.place_reference(fb[:1], 150e-12, 10e-12)
+
+
+def test_lock_sum_limit_scales_to_the_hold():
+    assert loop.lock_sum_limit() == round(150 * loop.HOLD_CYCLES / 256)
 
 
 def test_control_load_copies_the_varactors(tmp_path):
@@ -90,23 +141,6 @@ def test_integral_zero_of_the_nominal_loop():
     assert loop.integral_zero(165.0, 0.1e-12) == pytest.approx(70.0e3, rel=0.01)
     assert loop.integral_zero(330.0, 0.1e-12) == pytest.approx(140.0e3, rel=0.01)
     assert loop.integral_zero(165.0, 0.2e-12) == pytest.approx(35.0e3, rel=0.01)
-
-
-def test_filter_final_of_a_known_exponential():
-    pole, start, final = 0.36e6, 1.2475, 1.2466
-    tau = 1 / (2 * np.pi * pole)
-    level = final + (start - final) * np.exp(-1.15e-6 / tau)
-    assert loop.filter_final(start, level, 1.15e-6, pole) == pytest.approx(final, abs=1e-7)
-    # a pole off by two misses the final level by more than a tenth of the step
-    assert abs(loop.filter_final(start, level, 1.15e-6, pole / 2) - final) > 1e-4
-    assert loop.filter_final(final, final, 1.15e-6, pole) == pytest.approx(final)
-
-
-def test_filter_final_needs_a_pole_and_a_time():
-    with pytest.raises(measure.MeasureError):
-        loop.filter_final(1.0, 1.1, 1e-6, 0.0)
-    with pytest.raises(measure.MeasureError):
-        loop.filter_final(1.0, 1.1, 0.0, 0.36e6)
 
 
 def test_control_load_is_the_same_text_under_any_hash_seed():

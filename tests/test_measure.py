@@ -185,3 +185,173 @@ def test_read_wrdata_garbled_and_missing_fail(tmp_path):
         measure.read_wrdata(os.path.join(CASES, "wrdata_two.txt"), ["a", "b", "c"])
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(str(tmp_path / "absent.txt"), ["a"])
+
+
+def dither(count):
+    return np.arange(count) % 2
+
+
+def test_lock_verdict_of_a_dithering_loop():
+    errors = np.concatenate([np.linspace(10e-12, 0.0, 40), 0.2e-12 * (-1.0) ** np.arange(160)])
+    decisions = np.concatenate([np.zeros(40, dtype=int), dither(160)])
+    verdict = measure.lock_verdict(errors, decisions, 128, 2e-12, 0.5e-12, 75)
+    assert verdict["settled"] and not verdict["reasons"]
+    assert verdict["balance"] == 0 and abs(verdict["drift"]) < 0.01e-12
+    assert 30 <= verdict["index"] <= 40
+
+
+def test_lock_verdict_walk_with_equal_decisions_is_not_settled():
+    errors = 0.015e-12 * np.arange(200)
+    verdict = measure.lock_verdict(errors, np.ones(200, dtype=int), 128, 2e-12, 0.5e-12, 75)
+    assert not verdict["settled"]
+    # within 2 ps of the mean, so the old rule alone passed it
+    assert measure.settling(errors, 128, 2e-12)[0]
+    assert verdict["drift"] == pytest.approx(0.015e-12 * 127, rel=1e-6)
+    assert len(verdict["reasons"]) == 3
+
+
+def test_lock_verdict_each_condition_alone():
+    flat = 0.2e-12 * (-1.0) ** np.arange(200)
+    # a drift of 0.6 ps over the hold, decisions balanced
+    walk = flat + np.linspace(0, 0.6e-12 * 200 / 127, 200)
+    assert measure.lock_verdict(walk, dither(200), 128, 2e-12, 0.5e-12, 75)["reasons"] == [
+        f"the phase drifts {np.polyfit(np.arange(128), walk[-128:], 1)[0] * 127e12:.2f} ps over the hold"]
+    # a decision sum of 80, in either order of the decisions
+    skewed = np.concatenate([np.ones(104, dtype=int), np.zeros(24, dtype=int)])
+    for decisions in (skewed, skewed[::-1]):
+        verdict = measure.lock_verdict(flat[:128], decisions, 128, 2e-12, 0.5e-12, 75)
+        assert verdict["balance"] == 80 and not verdict["settled"]
+    # one late excursion beyond 2 ps
+    late = flat.copy()
+    late[190] = 3e-12
+    assert not measure.lock_verdict(late, dither(200), 128, 2e-12, 0.5e-12, 75)["settled"]
+    # every decision 0 with a flat phase
+    assert not measure.lock_verdict(flat, np.zeros(200, dtype=int), 128, 2e-12, 0.5e-12, 200)["settled"]
+
+
+def test_lock_verdict_garbled_input_fails():
+    errors = np.zeros(200)
+    with pytest.raises(measure.MeasureError):
+        measure.lock_verdict(errors, dither(199), 128, 2e-12, 0.5e-12, 75)
+    with pytest.raises(measure.MeasureError):
+        measure.lock_verdict(errors[:100], dither(100), 128, 2e-12, 0.5e-12, 75)
+    with pytest.raises(measure.MeasureError):
+        measure.lock_verdict(np.where(np.arange(200) == 5, np.nan, 0.0), dither(200), 128, 2e-12, 0.5e-12, 75)
+    with pytest.raises(measure.MeasureError):
+        measure.lock_verdict(errors, dither(200) * 2, 128, 2e-12, 0.5e-12, 75)
+
+
+def packets_of(decisions, shares, offset=0.0):
+    pushes = np.where(np.asarray(decisions) == 0, 1.0, -1.0)
+    packets = np.full(pushes.size, offset)
+    for lag, share in enumerate(shares):
+        packets[lag:] += share * pushes[:pushes.size - lag]
+    return packets
+
+
+def test_kick_shares_of_a_known_packet():
+    decisions = np.random.default_rng(1).integers(0, 2, 100)
+    selected = np.ones(100, dtype=bool)
+    shares = measure.kick_shares(packets_of(decisions, [0.1e-12]), decisions, selected, 1)
+    assert shares == [pytest.approx(0.1e-12, rel=1e-6)]
+    # a packet that settles over three cycles, over a constant leak offset
+    spread = [0.08e-12, 0.07e-12, 0.05e-12]
+    shares = measure.kick_shares(packets_of(decisions, spread, offset=0.05e-12), decisions, selected, 4)
+    assert shares == pytest.approx(spread + [0.0], abs=1e-18)
+    # packets of the wrong polarity come out negative
+    assert sum(measure.kick_shares(-packets_of(decisions, spread), decisions, selected, 4)) == \
+        pytest.approx(-0.2e-12, rel=1e-6)
+
+
+def test_kick_shares_fit_only_the_selected_cycles():
+    decisions = np.random.default_rng(2).integers(0, 2, 160)
+    packets = np.concatenate([packets_of(decisions[:80], [0.2e-12]), packets_of(decisions[80:], [0.1e-12])])
+    first = np.arange(160) < 80
+    assert sum(measure.kick_shares(packets, decisions, first, 2)) == pytest.approx(0.2e-12, rel=1e-6)
+    assert sum(measure.kick_shares(packets, decisions, ~first, 2)) == pytest.approx(0.1e-12, rel=1e-6)
+
+
+def test_kick_shares_need_both_decisions_and_clean_input():
+    selected = np.ones(50, dtype=bool)
+    with pytest.raises(measure.MeasureError):
+        measure.kick_shares(np.full(50, 0.1e-12), np.zeros(50, dtype=int), selected, 2)
+    with pytest.raises(measure.MeasureError):
+        measure.kick_shares(np.full(50, 0.1e-12), dither(49), selected, 2)
+    with pytest.raises(measure.MeasureError):
+        measure.kick_shares(np.full(50, np.nan), dither(50), selected, 2)
+    # strict alternation can't tell a packet's first cycle from its second
+    with pytest.raises(measure.MeasureError):
+        measure.kick_shares(packets_of(dither(50), [0.1e-12, 0.05e-12]), dither(50), selected, 3)
+
+
+def test_expected_correction_counts_the_settled_part_of_each_packet():
+    shares = [0.1e-12, 0.06e-12, 0.04e-12]
+    # ten decisions of 0 from the first edge: eight whole packets, one at 0.16 and one at 0.1
+    assert measure.expected_correction(np.zeros(10, dtype=int), 0, shares) == pytest.approx(-1.86e-12)
+    assert measure.expected_correction(np.ones(10, dtype=int), 0, shares) == pytest.approx(1.86e-12)
+    # packets only from edge 2, in either order of two mixed decisions
+    assert measure.expected_correction(np.array([0, 0, 1, 0]), 2, shares) == pytest.approx(0.16e-12 - 0.1e-12)
+    assert measure.expected_correction(np.array([0, 0, 0, 1]), 2, shares) == pytest.approx(-0.16e-12 + 0.1e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.expected_correction(np.array([0, 2]), 0, shares)
+    with pytest.raises(measure.MeasureError):
+        measure.expected_correction(np.zeros(4, dtype=int), 4, shares)
+
+
+def test_model_difference_in_either_order():
+    measured = np.linspace(10e-12, 0.0, 120)
+    modelled = measured.copy()
+    modelled[30] += 1.5e-12
+    modelled[110] += 5e-12
+    assert measure.model_difference(measured, modelled, 100, 10e-12) == pytest.approx(15.0)
+    assert measure.model_difference(modelled, measured, 100, 10e-12) == pytest.approx(15.0)
+
+
+def test_model_difference_garbled_input_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.model_difference(np.zeros(99), np.zeros(120), 100, 10e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.model_difference(np.full(100, np.nan), np.zeros(100), 100, 10e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.model_difference(np.zeros(100), np.zeros(100), 100, 0.0)
+
+
+def test_packet_cycles_find_where_the_runs_part():
+    time = np.linspace(0, 10e-9, 10001)
+    twin = np.full_like(time, 0.9)
+    closed = twin + np.where((time > 4.1e-9) & (time < 4.4e-9), 0.01, 0.0) \
+        + np.where((time > 6.1e-9) & (time < 6.4e-9), -0.01, 0.0)
+    fired = measure.packet_cycles(time, closed, time, twin, np.arange(1, 10) * 1e-9)
+    assert list(np.nonzero(fired)[0]) == [3, 5]
+    with pytest.raises(measure.MeasureError):
+        measure.packet_cycles(time, twin, time, twin, np.arange(1, 10) * 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.packet_cycles(time, closed, time, twin, np.arange(1, 12) * 1e-9)
+
+
+def write_raw(path, names, table, points=None):
+    lines = ["Title: * case", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(table) if points is None else points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + np.asarray(table, dtype="<f8").tobytes())
+
+
+def test_read_raw_of_a_written_case(tmp_path):
+    path = tmp_path / "case.raw"
+    write_raw(path, ["time", "v(a)", "v(xchain.b)"], [[0.0, 1.0, 0.5], [1e-9, 1.2, 0.25]])
+    waves = measure.read_raw(str(path))
+    assert list(waves) == ["time", "v(a)", "v(xchain.b)"]
+    assert list(waves["v(a)"]) == [1.0, 1.2] and list(waves["v(xchain.b)"]) == [0.5, 0.25]
+
+
+def test_read_raw_garbled_and_missing_fail(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(str(tmp_path / "none.raw"))
+    short = tmp_path / "short.raw"
+    write_raw(short, ["time", "v(a)"], [[0.0, 1.0], [1e-9, 1.2]], points=3)
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(str(short))
+    text = tmp_path / "text.raw"
+    text.write_text("Title: * case\nNo. Variables: 1\nValues:\n0 0\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(str(text))

@@ -1,4 +1,5 @@
 # ngspice log check tests
+import numpy as np
 import pytest
 
 from qpll import spice
@@ -45,16 +46,18 @@ def test_a_transient_stopped_in_its_first_picosecond_is_a_start_failure():
         spice.check_log(STOPPED_LOG.replace("1.25e-14", "2.5e-09"), "case")
 
 
-def test_first_step_changes_only_the_print_step():
-    deck = "* x\nR1 a 0 1\n.tran 5p 2.4e-06 0 100p\n.end\n"
-    assert spice.with_first_step(deck, 0.2e-12) == "* x\nR1 a 0 1\n.tran 2.000e-13 2.4e-06 0 100p\n.end\n"
+def test_run_deck_writes_the_first_step_beside_the_deck(tmp_path):
+    deck = tmp_path / "charge.sp"
+    deck.write_text("* charge\n.include params.sp\nV1 a 0 PULSE(0 {level} 0 1p 1p 10n 20n)\nR1 a b 1k\nC1 b 0 1p\n"
+                    ".tran {first_step} 2n 0 10p\n.meas tran final find v(b) at=2n\n.end\n")
+    log = spice.run_deck(str(deck), str(tmp_path / "run"), ".param level=1.5\n", 60, 1e-12)
+    assert spice.measures(log, ["final"])["final"] == pytest.approx(1.5 * (1 - np.exp(-2)), rel=1e-3)
+    assert (tmp_path / "run" / "params.sp").read_text() == ".param level=1.5\n.param first_step=1.000e-12\n"
 
 
-def test_first_step_needs_one_tran_line():
+def test_run_deck_needs_its_deck(tmp_path):
     with pytest.raises(spice.SimulationError):
-        spice.with_first_step("* x\nR1 a 0 1\n.op\n.end\n", 1e-12)
-    with pytest.raises(spice.SimulationError):
-        spice.with_first_step("* x\n.tran 1p 1n\n.tran 1p 2n\n.end\n", 1e-12)
+        spice.run_deck(str(tmp_path / "none.sp"), str(tmp_path / "run"), "", 60)
 
 
 def test_spiceinit_is_written_whole_and_replaced_when_different(tmp_path):
