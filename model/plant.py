@@ -16,15 +16,18 @@ class PlantParameters:
     bank_step: float = 0.015
     # integral tuning range over the whole DAC, in bank steps
     integral_range_steps: float = 5.0
+    # DAC output at code 0 and at the top code (a code is about 1.1 MHz at 3.75 GHz)
     dac_low_v: float = 0.3
     dac_high_v: float = 1.5
     dac_codes: int = 256
+    # pole of the DAC filter with its varactor load, bypassed by dac_bypass
     dac_pole_hz: float = 0.3e6
+    # proportional varactor gain and the rest voltage of v_prop
     k_prop_hz_per_v: float = 18e6
     v_prop_rest: float = 0.9
     # phase moved by one decision at kick setting 1 (setting 2 doubles it)
     kick_s: float = 0.1e-12
-    # fractional frequency change per kelvin
+    # fractional frequency change per kelvin (1% from -40 to 125 C)
     temperature_coeff: float = -60e-6
     # fixed frequency offset added to the tuning law
     offset_hz: float = 0.0
