@@ -21,7 +21,6 @@ RESET_CYCLES = 2
 SEARCH_CYCLES = 2500
 HOLD_CYCLES = 1500
 DETECTOR_NOISE_S = 0.3e-12
-STATE_GEAR = 6
 
 # step cases
 DRIFT_LOW_CODE = 15.0
@@ -94,14 +93,6 @@ class Loop:
             if until_bit is not None and (word >> until_bit) & 1:
                 return len(self.words) - 1
         return None
-
-
-def search_bank(words):
-    """Bank code held when the sequencer first enters the gears, from the STATUS reads."""
-    for word in words:
-        if (word >> 8) & 15 == STATE_GEAR:
-            return (word >> 5) & 7
-    return None
 
 
 def lock_checks(loop, label, start=0, limit_s=LOCK_LIMIT_S):
@@ -180,7 +171,7 @@ def case_residual(library, sign):
     loop = Loop(library, params)
     label = f"search residual {'above' if sign > 0 else 'below'}"
     results, _ = lock_checks(loop, label)
-    bank = search_bank(loop.words)
+    bank = checks.search_bank(loop.words)
     mid = 0.5 * (params.dac_low_v + params.dac_high_v)
     if bank is None:
         results.append((f"{label}: search ends", False, "never"))
@@ -216,7 +207,7 @@ def case_kept_neighbour(library):
     loop = Loop(library, params)
     loop.plant.tuning = dnl_tuning(params)
     results, _ = lock_checks(loop, "kept neighbour")
-    searched = search_bank(loop.words)
+    searched = checks.search_bank(loop.words)
     kept = checks.bank_of(loop.word)
     results.append(("kept neighbour: calibration keeps a neighbour", searched is not None and abs(kept - searched) == 1,
                     f"searched {searched}, kept {kept}"))

@@ -70,6 +70,21 @@ def test_bank_changes_reports_each_step_with_its_direction():
     assert checks.bank_changes(words, start=3) == [(4, 5, 3)]
 
 
+def status(state, bank):
+    return state << checks.STATE_SHIFT | bank << checks.STATUS_BANK_SHIFT
+
+
+def test_search_bank_reads_the_bank_at_the_first_gear():
+    print("checks: search bank reads the bank at the first gear")
+    words = [status(5, 4), status(5, 6), status(6, 5), status(7, 6), status(6, 4)]
+    assert checks.search_bank(words) == 5
+
+
+def test_search_bank_is_none_without_a_gear():
+    print("checks: search bank is none without a gear")
+    assert checks.search_bank([status(5, 4), status(8, 4)]) is None
+
+
 def test_largest_jump_keeps_its_sign_in_either_order():
     print("checks: largest jump keeps its sign in either order")
     assert checks.largest_jump([100, 101, 150, 151]) == (49, 2)

@@ -11,6 +11,11 @@ MODE_BIT = 30
 BANK_SHIFT = 31
 BAND_BIT = 34
 
+# STATUS in the low half of the word
+STATE_SHIFT = 8
+STATUS_BANK_SHIFT = 5
+STATE_GEAR = 6
+
 
 def flag(word, bit):
     return (word >> bit) & 1
@@ -66,6 +71,14 @@ def bank_changes(words, start=0):
         if old != new:
             changes.append((index, old, new))
     return changes
+
+
+def search_bank(words):
+    """Bank code held when the sequencer first enters the gears, from STATUS in the low half of each word."""
+    for word in words:
+        if (word >> STATE_SHIFT) & 15 == STATE_GEAR:
+            return (word >> STATUS_BANK_SHIFT) & 7
+    return None
 
 
 def largest_jump(reads):
