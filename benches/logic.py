@@ -125,8 +125,8 @@ def nominal(**changes):
 def case_lock(library, rate):
     loop = Loop(library, nominal(), seed=3, rate=rate)
     results, _ = lock_checks(loop, f"rate {rate}")
-    results.append((f"rate {rate}: band and mode follow the rate",
-                    checks.flag(loop.word, checks.BAND_BIT) == rate and checks.flag(loop.word, checks.MODE_BIT) == rate, ""))
+    follows = checks.flag(loop.word, checks.BAND_BIT) == rate and checks.flag(loop.word, checks.MODE_BIT) == rate
+    results.append((f"rate {rate}: band and mode follow the rate", follows, ""))
     return results
 
 
