@@ -33,14 +33,15 @@ OTHER_STEPS = 32
 TANK_DC = 1.2
 COLD, HOT = -40.0, 125.0
 SEEDS = (1, 2, 3)
-# the StrongARM integrates its input for about this long before it regenerates
-APERTURE = 30e-12
+# A clocked comparator has no DC operating point in evaluation, so .noise can't give the
+# detector's input noise; the bench uses the detector's budget in its place and says so.
+DETECTOR_BUDGET = 0.1e-12
 JITTER_BAND = (10e3, 40e6)
 
 # the kit varactor overflows cosh() while ngspice steps gmin and recovers; anything else fails
 COSH = re.compile(r"^Error: [^\n]* out of range for [^\n]*\n(\s+in line b\.\S*\n)?", re.MULTILINE)
-FAILED = re.compile(r"(^\s*error\b|\berror:|failed|timestep too small|singular matrix|no such vector|"
-                    r"cannot open|unknown subckt|could not find)", re.IGNORECASE | re.MULTILINE)
+FAILED = re.compile(r"(^\s*error\b|\berror:|failed!|simulation\(s\) aborted|timestep too small|singular matrix|"
+                    r"no such vector|cannot open|unknown subckt|could not find)", re.IGNORECASE | re.MULTILINE)
 
 CORE_PORTS = ["d_i_p", "d_i_n", "d_q_p", "d_q_n", "g_i_p", "g_i_n", "g_q_p", "g_q_n", "sw_i_a", "sw_i_b",
               "sw_q_a", "sw_q_b", "ct_i", "ct_q", "gt_i", "gt_q", "s_i_p", "s_i_n", "s_q_p", "s_q_n", "st_i",
@@ -150,8 +151,9 @@ def band_fit(main, others, ratio=None):
     temps, polys = [], []
     for run in [main] + others:
         scale = 1 / math.sqrt((1 + main["bank"] * ratio) / (1 + run["bank"] * ratio))
-        print(f"model: tuning at {run['temp']:g} C fitted within {run['worst'] / 1e6:.2f} MHz, "
-              f"{run['share'] * 100:.0f}% of a change of v_int reaching the varactors after {run['tau'] * 1e9:.1f} ns",
+        feed, group, share = run["lags"]
+        print(f"model: tuning at {run['temp']:g} C fitted within {run['worst'] / 1e6:.2f} MHz, v_int reaching the "
+              f"varactors through {feed * 1e9:.1f} ns and {share * 100:.0f}% of it through {group * 1e9:.1f} ns more",
               flush=True)
         temps.append(run["temp"])
         polys.append([value * scale for value in run["polynomial"]])
@@ -209,38 +211,19 @@ def prop(env, v_int):
 def block_noise(env):
     inputs = {"block_noise.inc": f".temp {env.temp}\n"}
     folder, text = run_deck(env, "block_noise", "block_noise", inputs)
-    values = spice.measures(text, ["ref_slew"])
+    values = spice.measures(text, ["pad_slew"])
     return {name: blocks.spectrum(os.path.join(folder, f"noise_{name}.txt"))
-            for name in ("ref", "divider", "detector")} | {"ref_slew": values["ref_slew"]}
+            for name in ("ref", "divider")} | {"pad_slew": values["pad_slew"]}
 
 
-def input_jitter(spectra, fb_slew, clock_slew):
-    """Timing jitter of one edge of the reference path, the divider clock and the detector input."""
-    ref_f, ref_s = spectra["ref"]
-    div_f, div_s = spectra["divider"]
-    det_f, det_s = spectra["detector"]
-    bandwidth = 1 / (2 * APERTURE)
+def input_jitter(spectra, div2_slew, vdd):
+    """Timing jitter of one edge of the reference path, the divider and the detector input."""
+    low = JITTER_BAND[0]
     return {
-        "reference and ref_buf": noise.rms(ref_f, ref_s, ref_f[0], ref_f[-1]) / spectra["ref_slew"],
-        "dividers": noise.rms(div_f, div_s, div_f[0], div_f[-1]) / clock_slew,
-        "detector input": noise.rms(det_f, det_s, det_f[0], bandwidth) / fb_slew,
+        "reference and ref_buf": noise.edge_noise(spectra["ref"], spectra["pad_slew"], vdd, low),
+        "dividers": noise.edge_noise(spectra["divider"], div2_slew, vdd, low),
+        "detector input (budget)": DETECTOR_BUDGET,
     }
-
-
-def free_timing(frequencies, gain_hz_per_v, source_frequencies, density, f_vco):
-    """Free-running timing density from voltage noise on a tuning input."""
-    volts = np.exp(np.interp(np.log(frequencies), np.log(source_frequencies), np.log(np.maximum(density, 1e-300))))
-    return gain_hz_per_v ** 2 * volts / (f_vco ** 2 * (2 * math.pi * frequencies) ** 2)
-
-
-def modulator_timing(frequencies, lsb_hz, pole, f_vco):
-    """Free-running timing density of the first-order modulator's error through the RC."""
-    f_logic = F_REF / 2
-    shaped = np.abs(1 - np.exp(-2j * math.pi * frequencies / f_logic)) ** 2
-    hold = np.sinc(frequencies / f_logic) ** 2
-    filtered = 1 / (1 + (frequencies / pole) ** 2)
-    density = lsb_hz ** 2 * (2 / 12 / f_logic) * shaped * hold * filtered
-    return density / (f_vco ** 2 * (2 * math.pi * frequencies) ** 2)
 
 
 def write_phase_noise(path, frequencies, f_vco, free, output, corner):
@@ -311,19 +294,20 @@ def main():
 
     # oscillator noise from the impulse sensitivity and the core's noise over its cycle
     timeline = main["timeline"]
-    charge = timeline.kick_charge(KICK_CURRENT)
-    isf_phases, isf = noise.impulse_sensitivity(main["crossings"], timeline.kick_times(), charge)
+    charges = timeline.kick_charges(KICK_CURRENT)
+    sensitivity, isf_phases = noise.impulse_sensitivity(main["crossings"], timeline.kick_times(), charges)
     point_phases, core_frequencies, core_spectra = core
-    oscillator_noise = noise.oscillator_noise(f_vco, isf_phases, isf, point_phases, core_frequencies, core_spectra)
-    print(f"model: impulse sensitivity {np.sqrt(np.mean(isf ** 2)):.3g} s/C rms over {isf.size} kicks, "
+    oscillator_noise = noise.oscillator_noise(f_vco, sensitivity, point_phases, core_frequencies, core_spectra)
+    isf = sensitivity(np.linspace(0, 1, 64, endpoint=False))
+    print(f"model: impulse sensitivity {np.sqrt(np.mean(isf ** 2)):.3g} s/C rms, {np.mean(isf):.3g} s/C mean, "
+          f"from {isf_phases.size} kicks, "
           f"free-running oscillator {oscillator_noise.phase_noise_dbc([1e6])[0]:.1f} dBc/Hz at 1 MHz (estimate)",
           flush=True)
 
-    # slews from the main run for the edge jitter
+    # edge jitter of the reference path and the divider
     time, waves = main["time"], main["waves"]
-    fb_slew = blocks.edge_slew(time, waves["v(fb)"] - waves["v(fb_b)"], 0.0)
-    clock_slew = blocks.edge_slew(time, waves["v(xchain.xfeedback.ck)"], env.vdd / 2)
-    edges = input_jitter(spectra, fb_slew, clock_slew)
+    div2_slew = blocks.edge_slew(time, waves["v(div2)"], env.vdd / 2)
+    edges = input_jitter(spectra, div2_slew, env.vdd)
     for name, value in edges.items():
         print(f"model: {name}: {value * 1e15:.1f} fs rms an edge (estimate)", flush=True)
 
@@ -335,9 +319,9 @@ def main():
     dac_f, dac_s = dac_spectrum
     sources = {name: ("input", 2 * value ** 2 / F_REF * np.ones_like(frequencies)) for name, value in edges.items()}
     sources["oscillator"] = ("free", oscillator_noise.timing_density(frequencies))
-    sources["DAC and res_high_po string"] = ("free", free_timing(frequencies, slope, dac_f, dac_s, f_vco))
-    sources["prop_inj"] = ("free", free_timing(frequencies, k_prop, prop_f, prop_s, f_vco))
-    sources["delta-sigma"] = ("free", modulator_timing(frequencies, lsb_hz, pole, f_vco))
+    sources["DAC and res_high_po string"] = ("free", noise.free_timing(frequencies, slope, dac_f, dac_s, f_vco))
+    sources["prop_inj"] = ("free", noise.free_timing(frequencies, k_prop, prop_f, prop_s, f_vco))
+    sources["delta-sigma"] = ("free", noise.modulator_timing(frequencies, lsb_hz, pole, f_vco, F_REF / 2))
     jitter, sigma, gain, output = noise.jitter_estimate(loop, frequencies, sources, *JITTER_BAND)
     print(f"model: detector sees {sigma * 1e12:.3f} ps rms, K_bb {gain * 1e-12:.3f} /ps", flush=True)
     for name, density in output.items():

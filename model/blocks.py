@@ -102,39 +102,47 @@ def square_response(times, frequencies, start, half, count, settle):
     return 2 * float(fitted[2])
 
 
-def lagged(time, volts, share, tau):
-    """Control voltage that the varactors see: a share of it follows through a lag of tau."""
+def low_pass(volts, step, tau):
+    """One-pole filter of a uniformly sampled voltage, settled at its first value."""
+    decay = math.exp(-step / tau)
     filtered = np.empty_like(volts)
     level = volts[0]
     for index, value in enumerate(volts):
-        if index:
-            level += (value - level) * (1 - math.exp(-(time[index] - time[index - 1]) / tau))
+        level = decay * level + (1 - decay) * value
         filtered[index] = level
-    return (1 - share) * volts + share * filtered
+    return filtered
 
 
-def lagged_tuning(middles, frequencies, time, volts, start, stop, degree=3):
-    """Frequency against v_int from ramps faster than the varactor groups' bias can follow.
+def lagged_tuning(middles, frequencies, time, volts, start, stop, degree=3, step=50e-12):
+    """Frequency against v_int from ramps faster than the varactors' bias can follow.
 
-    The groups' bias nodes recover through their resistors, so a share of each change of v_int
-    reaches the varactors only with a time constant. The share and the time constant are found
-    with the polynomial, as the pair that lets one polynomial explain the rising and the falling
-    ramps. Returns (polynomial, share, tau, worst residual in Hz, the lagged voltage at middles).
+    v_int reaches the varactors through the feed resistor of their common node, and a share of
+    each change reaches them only as the groups' own bias nodes recover through theirs. Both
+    time constants and the share are found with the polynomial, as the set that lets one
+    polynomial explain the rising and the falling ramps.
+    Returns (polynomial, worst residual in Hz, (feed tau, group tau, share), seen voltage at middles).
     """
     keep = (middles >= start) & (middles < stop)
     if np.count_nonzero(keep) < 4 * (degree + 2):
         raise BlockError(f"too few cycles between {start:.3e} and {stop:.3e} s for the tuning fit")
+    grid = np.arange(time[0], time[-1], step)
+    sampled = np.interp(grid, time, volts)
+    feeds = {tau: low_pass(sampled, step, tau) for tau in np.geomspace(0.2e-9, 20e-9, 12)}
+    groups = {tau: low_pass(sampled, step, tau) for tau in np.geomspace(2e-9, 60e-9, 10)}
     best = None
-    for share in np.linspace(0.0, 0.4, 9):
-        for tau in np.geomspace(1e-9, 40e-9, 14):
-            seen = np.interp(middles, time, lagged(time, volts, share, tau))
-            coefficients = np.polyfit(seen[keep], frequencies[keep], degree)
-            residual = float(np.sqrt(np.mean((np.polyval(coefficients, seen[keep]) - frequencies[keep]) ** 2)))
-            if best is None or residual < best[0]:
-                best = (residual, coefficients, share, tau, seen)
-    residual, coefficients, share, tau, seen = best
+    for feed_tau, feed in feeds.items():
+        for group_tau, group in groups.items():
+            for share in np.linspace(0.0, 1.0, 11):
+                seen = np.interp(middles[keep], grid, (1 - share) * feed + share * group)
+                coefficients = np.polyfit(seen, frequencies[keep], degree)
+                residual = float(np.sqrt(np.mean((np.polyval(coefficients, seen) - frequencies[keep]) ** 2)))
+                if best is None or residual < best[0]:
+                    best = (residual, coefficients, (feed_tau, group_tau, share))
+    _, coefficients, lags = best
+    feed_tau, group_tau, share = lags
+    seen = np.interp(middles, grid, (1 - share) * feeds[feed_tau] + share * groups[group_tau])
     worst = float(np.max(np.abs(np.polyval(coefficients, seen[keep]) - frequencies[keep])))
-    return [float(value) for value in coefficients], float(share), float(tau), worst, seen
+    return [float(value) for value in coefficients], worst, lags, seen
 
 
 class Timeline:
@@ -147,10 +155,10 @@ class Timeline:
         self.kick = 6e-9
         self.square = self.kick + ((kicks * self.spacing + 12) * period if kicks > 0 else 0.0)
         self.ramp = self.square + (4e-9 if kicks > 0 else 0.0)
-        self.top = self.ramp + 2.7e-9
-        self.bottom = self.ramp + 8e-9
-        self.ramp_end = self.ramp + 10.7e-9
-        self.bank = self.ramp + 14.7e-9
+        self.top = self.ramp + 6.5e-9
+        self.bottom = self.ramp + 15.5e-9
+        self.ramp_end = self.ramp + 17.5e-9
+        self.bank = self.ramp + 19.5e-9
 
     def kick_times(self):
         """Charge centre of each kick: pulse delay, 10 ps rise, half of the 10 ps top."""
@@ -170,9 +178,13 @@ def oscillator_run(time, waves, timeline, steps_per_cycle, prop_step=25e-3, bank
     result = {"crossings": crossings}
     if timeline.kicks > 0:
         result["k_prop"] = square_response(middles, frequencies, timeline.square, 1e-9, 4, 0.4e-9) / (2 * prop_step)
-    polynomial, share, tau, worst, seen = lagged_tuning(middles, frequencies, time, waves["v(v_int)"],
-                                                        timeline.ramp - 1e-9, timeline.bank)
-    result.update({"polynomial": polynomial, "share": share, "tau": tau, "worst": worst})
+    polynomial, worst, lags, seen = lagged_tuning(middles, frequencies, time, waves["v(v_int)"],
+                                                  timeline.ramp - 1e-9, timeline.bank)
+    kept = seen[(middles >= timeline.ramp - 1e-9) & (middles < timeline.bank)]
+    if kept.min() > 0.35 or kept.max() < 1.45:
+        raise BlockError(f"the varactors saw only {kept.min():.3f} to {kept.max():.3f} V of v_int, "
+                         "less than the DAC range")
+    result.update({"polynomial": polynomial, "worst": worst, "lags": lags})
     if bank_step:
         window = (middles >= timeline.bank + 2e-9) & (middles < timeline.bank + 6e-9)
         if np.count_nonzero(window) < 4:

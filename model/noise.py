@@ -40,11 +40,12 @@ def rms(frequencies, density, low, high):
     return math.sqrt(integrate(frequencies, density, low, high))
 
 
-def impulse_sensitivity(rising, kicks, charges, settle=1.5, degree=4, harmonics=3):
+def impulse_sensitivity(rising, kicks, charges, settle=1.5, degree=4, harmonics=2):
     """Timing shift a coulomb against the phase of a kick, from the oscillator's rising crossings.
 
     The crossing times are fitted at once by a slow polynomial in the cycle count and a step at each
-    kick, the step being the kick's charge times a Fourier series of its phase; crossings within
+    kick, the step being the kick's charge times a Fourier series of its phase, over the crossings
+    from three kick spacings before the first kick to two after the last; crossings within
     `settle` periods after a kick are left out while the tank's amplitude recovers. Kicks of one
     sign at even spacing would make the mean of the series a drift, so the charges must change sign.
     Returns a callable sensitivity(phase) in s/C and the phases (cycles from the rising crossing).
@@ -56,6 +57,8 @@ def impulse_sensitivity(rising, kicks, charges, settle=1.5, degree=4, harmonics=
     require(np.all(np.isfinite(charges)) and np.all(charges != 0), "every kick charge must be finite and not zero")
     require(np.any(charges > 0) and np.any(charges < 0), "the kick charges must change sign")
     require(np.all(np.diff(kicks) > 0), "the kicks must be in time order")
+    spacing = float(np.median(np.diff(kicks)))
+    rising = rising[(rising > kicks[0] - 3 * spacing) & (rising < kicks[-1] + 2 * spacing)]
     before = np.count_nonzero(rising < kicks[0])
     require(before >= 4, f"only {before} crossings before the first kick, four needed")
     require(np.count_nonzero(rising > kicks[-1]) >= 4, "fewer than four crossings after the last kick")
@@ -140,10 +143,33 @@ def oscillator_noise(f_vco, sensitivity, point_phases, frequencies, spectra, tan
                       flicker=np.maximum(flicker[keep], 1e-300))
 
 
-def edge_jitter(voltage_rms, slew):
-    """Timing jitter of an edge from the voltage noise at its crossing and its slew rate."""
+def edge_noise(spectrum, slew, vdd, low):
+    """Timing jitter of an edge from its input-referred noise over the band that the edge spans.
+
+    An edge of slew rate S crosses the supply in vdd/S, so noise above S/(2 vdd) averages out
+    while it passes; noise below `low` is wander that the loop follows and is left out.
+    """
     finite_positive("slew", slew)
-    return voltage_rms / slew
+    frequencies, density = spectrum
+    high = min(slew / (2 * vdd), frequencies[-1])
+    return rms(frequencies, density, low, high) / slew
+
+
+def free_timing(frequencies, gain_hz_per_v, source_frequencies, density, f_vco):
+    """Free-running timing density from voltage noise (V^2/Hz) on a tuning input of gain Hz/V."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    volts = np.exp(np.interp(np.log(frequencies), np.log(source_frequencies), np.log(np.maximum(density, 1e-300))))
+    return gain_hz_per_v ** 2 * volts / (f_vco ** 2 * (2 * math.pi * frequencies) ** 2)
+
+
+def modulator_timing(frequencies, lsb_hz, pole, f_vco, f_logic):
+    """Free-running timing density from a first-order modulator's error, held a logic cycle, through the RC."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    shaped = np.abs(1 - np.exp(-2j * math.pi * frequencies / f_logic)) ** 2
+    hold = np.sinc(frequencies / f_logic) ** 2
+    filtered = 1 / (1 + (frequencies / pole) ** 2)
+    density = lsb_hz ** 2 * (2 / 12 / f_logic) * shaped * hold * filtered
+    return density / (f_vco ** 2 * (2 * math.pi * frequencies) ** 2)
 
 
 @dataclass

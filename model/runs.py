@@ -83,6 +83,8 @@ def temperature_ramps(params, tuning, seed, ramp_time=RAMP_TIME, cold=COLD, hot=
     step_word = plant.step_word
     step_logic = logic.step
     slips_before = plant.slips
+    # acquisition slips whole cycles before lock, so errors count from the cycle held at lock
+    offset = slips_before * plant.period
     bank = (word >> 31) & 7
     was_locked = True
     losses = 0
@@ -97,8 +99,9 @@ def temperature_ramps(params, tuning, seed, ramp_time=RAMP_TIME, cold=COLD, hot=
             dec_pair, edges = step_word(word)
             word = step_logic(dec_pair, edges)
             first, second = plant.errors_s
-            if abs(first) > peak or abs(second) > peak:
-                peak = max(abs(first), abs(second))
+            first, second = abs(first + offset), abs(second + offset)
+            if first > peak or second > peak:
+                peak = max(first, second)
             locked = (word >> 18) & 1
             if was_locked and not locked:
                 losses += 1
@@ -141,11 +144,12 @@ def forced_step(params, tuning, seed, temperature, rate_hz_per_s=8e9, limit=20e-
         else:
             raise RunError(f"no bank step within {limit * 1e3:.0f} ms of offset ramp")
         before = plant.slips
-        peak = max(abs(value) for value in plant.errors_s)
+        offset = before * plant.period
+        peak = max(abs(value + offset) for value in plant.errors_s)
         for _ in range(window):
             dec_pair, edges = plant.step_word(word)
             word = logic.step(dec_pair, edges)
-            peak = max(peak, abs(plant.errors_s[0]), abs(plant.errors_s[1]))
+            peak = max(peak, abs(plant.errors_s[0] + offset), abs(plant.errors_s[1] + offset))
         return peak, plant.slips - before, bank, (word >> 31) & 7
     finally:
         tuning.offset = start_offset

@@ -84,3 +84,24 @@ def test_loop_passes_reference_noise_below_its_bandwidth():
     assert output["free"][0] < 1e-3
     with pytest.raises(noise.NoiseError):
         noise.closed_loop(loop, 1e12, frequencies, {"other": ("unknown", np.ones(2))})
+
+
+def test_edge_noise_of_white_input_noise():
+    print("noise: an edge of 20 V/ns through 10 nV/sqrt(Hz)")
+    frequencies = np.geomspace(1e3, 30e9, 50)
+    spectrum = (frequencies, np.full(50, (10e-9) ** 2))
+    high = 20e9 / (2 * 1.8)
+    expected = 10e-9 * math.sqrt(high - 10e3) / 20e9
+    assert noise.edge_noise(spectrum, 20e9, 1.8, 10e3) == pytest.approx(expected, rel=0.01)
+    with pytest.raises(noise.NoiseError):
+        noise.edge_noise(spectrum, 0.0, 1.8, 10e3)
+
+
+def test_tuning_input_noise_and_modulator():
+    print("noise: voltage noise on a tuning input and the modulator's shaped error")
+    frequencies = np.array([1e4, 1e6])
+    density = noise.free_timing(frequencies, 200e6, np.array([1e3, 1e9]), np.array([1e-14, 1e-14]), 3.75e9)
+    assert density[0] == pytest.approx((200e6) ** 2 * 1e-14 / (3.75e9 ** 2 * (2 * math.pi * 1e4) ** 2), rel=1e-3)
+    low = noise.modulator_timing(np.array([1e3]), 1e6, 0.3e6, 3.75e9, 78.125e6)[0]
+    shaped = (2 * math.pi * 1e3 / 78.125e6) ** 2 * 1e12 * 2 / 12 / 78.125e6
+    assert low == pytest.approx(shaped / (3.75e9 ** 2 * (2 * math.pi * 1e3) ** 2), rel=0.01)

@@ -1,4 +1,4 @@
-* model bench: noise of the reference path, divider clock and detector input
+* model bench: input noise of the reference buffer and the divider's clock buffer
 * block_noise.inc holds .temp
 
 .include corner.inc
@@ -18,19 +18,15 @@ Xref_buf ref_in ref ref_b vdd vss ref_buf
 Cw_ref ref 0 25f
 Cw_ref_b ref_b 0 10f
 Xlogic_clock ref clk_logic vdd vss tspc_div2
-Xref_load ref fb fb_b dec dec_b vdd vss bbpd
+Xref_load ref fb_level fb_b_level dec dec_b vdd vss bbpd
+Vfb_level fb_level 0 0
+Vfb_b_level fb_b_level 0 {vdd}
 
 * divider clock buffer from a mid-level input
 Vdivider div2 0 DC {vdd/2} AC 1
 Xdivider div2 vdd fb_d fb_b_d vdd vss tspc_div
 Cw_fb_d fb_d 0 15f
 Cw_fb_b_d fb_b_d 0 15f
-
-* detector inputs at the crossing of fb and fb_b, evaluating once the sweeps are done
-Vref_high ref_high 0 0
-Vfb fb 0 DC {vdd/2} AC 1
-Vfb_b fb_b 0 {vdd/2}
-Xdetector ref_high fb fb_b dec_eval dec_b_eval vdd vss bbpd
 
 .options sparse
 
@@ -45,25 +41,20 @@ meas dc clock_trip when v(xdivider.ck)=$&half cross=1
 set clock_level = "$&clock_trip"
 alter Vreference dc = $ref_level
 alter Vdivider dc = $clock_level
-alter Vref_high dc = $&supply
 
-* spectra at the crossings
+* input-referred spectra at the crossings
 noise v(ref) Vreference dec 5 1k 30g
 setplot previous
-wrdata noise_ref.txt onoise_spectrum
+wrdata noise_ref.txt inoise_spectrum
 setplot const
 noise v(xdivider.ck) Vdivider dec 5 1k 30g
 setplot previous
-wrdata noise_divider.txt onoise_spectrum
-setplot const
-noise v(xdetector.outp,xdetector.outn) Vfb dec 5 1k 30g
-setplot previous
-wrdata noise_detector.txt inoise_spectrum
+wrdata noise_divider.txt inoise_spectrum
 setplot const
 
-* slew of ref at its crossing
+* slew of the pad at its crossing
 tran 2p 9n 0 5p
-let slope = deriv(v(ref))
-meas tran ref_slew find slope when v(ref)=$&half rise=2
+let slope = deriv(v(ref_in))
+meas tran pad_slew find slope when v(ref_in)=$&half rise=2
 .endc
 .end

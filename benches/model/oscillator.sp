@@ -8,7 +8,7 @@
 
 * segment times
 .param spacing=3.382 t_kick=6n t_square={t_kick+(kicks>0)*(kicks*spacing+12)*period} t_ramp={t_square+(kicks>0)*4n}
-.param t_top={t_ramp+2.7n} t_bottom={t_ramp+8n} t_ramp_end={t_ramp+10.7n} t_bank={t_ramp+14.7n}
+.param t_top={t_ramp+6.5n} t_bottom={t_ramp+15.5n} t_ramp_end={t_ramp+17.5n} t_bank={t_ramp+19.5n}
 
 * supplies and logic levels
 Vdd vdd 0 {vdd}
@@ -22,9 +22,10 @@ Vbank0 bank0 0 PWL(0 {b0*vdd} {t_bank} {b0*vdd} {t_bank+0.1n} {u0*vdd})
 * bias of its own
 Xbias vbn vbp vmid vdd vss bias
 
-* control voltages: v_prop toggled by 25 mV each nanosecond, then v_int ramped up and down so that
-* the lag of the varactor groups cancels
-Vint v_int 0 PWL(0 0.9 {t_ramp} 0.9 {t_top} 1.5 {t_bottom} 0.3 {t_ramp_end} 0.9)
+* control voltages: v_prop toggled by 25 mV each nanosecond, then v_int driven to each rail and back,
+* so that the varactors, which follow it with a lag of some nanoseconds, see all of 0.3 to 1.5 V
+Vint v_int 0 PWL(0 0.9 {t_ramp} 0.9 {t_ramp+0.1n} {vdd} {t_top} {vdd} {t_top+0.1n} 0 {t_bottom} 0
++ {t_bottom+0.1n} 0.9)
 Vprop v_prop 0 PWL(0 {rest} {t_square} {rest}
 + {t_square+50p} {rest+25m} {t_square+1n} {rest+25m} {t_square+1n+50p} {rest-25m} {t_square+2n} {rest-25m}
 + {t_square+2n+50p} {rest+25m} {t_square+3n} {rest+25m} {t_square+3n+50p} {rest-25m} {t_square+4n} {rest-25m}
