@@ -4,6 +4,7 @@ import argparse
 import csv
 import os
 import sys
+import textwrap
 
 import matplotlib
 
@@ -50,13 +51,13 @@ def main():
         else:
             axis.semilogx(frequency, values[:, index], lw=1.0, label=name)
     axis.axvspan(10e3, 40e6, color="tab:green", alpha=0.06, label="jitter band, 10 kHz to 40 MHz")
-    top = np.nanmax(values[:, 1:])
-    axis.set_ylim(top - 90, top + 5)
+    total = values[:, names.index("total")]
+    axis.set_ylim(np.max(total) - 80, np.max(total) + 30)
     axis.set_xlabel("offset frequency (Hz)")
     axis.set_ylabel("phase noise at 3.75 GHz (dBc/Hz)")
-    axis.set_title(arguments.label, fontsize=9)
+    axis.set_title("\n".join(textwrap.wrap(arguments.label, 80)), fontsize=9)
     axis.grid(alpha=0.3, which="both")
-    axis.legend(fontsize=7, loc="lower left")
+    axis.legend(fontsize=7, loc="upper right")
     figure.tight_layout()
     figure.savefig(arguments.output)
     print(f"plot_phase_noise: wrote {os.path.basename(arguments.output)}")
