@@ -91,8 +91,8 @@ XMV8P plate1 u1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 
 * Build every capacitor of the packet path from the 1 um unit, so that the kick
 * is a ratio of unit counts and the MIM area and edge corners cancel. A plate
-* step of Vdd on one unit leaves an area of Vdd T_ref / 587 under v_prop - vmid
-* (28 units on pack, 20 on top, one between), less a few percent for the
+* step of Vdd on one unit leaves an area of Vdd T_ref / 643 under v_prop - vmid
+* (28 units on pack, 22 on top, one between), less a few percent for the
 * switch junctions.
 XCS0 pack plate0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ one unit, kick0
 XCS1 pack plate1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ first unit of kick1
@@ -122,7 +122,7 @@ XCA21 pack vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
 XCA22 pack vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
 XCA23 pack vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
 XCA24 pack vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
-XCT1 top vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ switched leak, 20 units
+XCT1 top vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ switched leak, 22 units
 XCT2 top vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
 XCT3 top vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
 XCT4 top vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
@@ -142,6 +142,8 @@ XCT17 top vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
 XCT18 top vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
 XCT19 top vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
 XCT20 top vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
+XCT21 top vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
+XCT22 top vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
 
 * reset pack and top to vmid on ph1
 XMR1N pack ph1 vmid vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ settles pack within ph1 at ss
