@@ -67,7 +67,7 @@ sweep-temp: rtl
 
 # every development deck at the crossed corners, outside CI; use make -j2 at most
 crossings: $(foreach deck,$(CROSSING_DECKS),$(foreach corner,$(CROSSINGS),crossing.$(deck).$(corner)))
-	@echo "crossings: outcomes in $(DEV_BUILD)/crossings.csv"
+	$(PYTHON) scripts/crossings.py --out $(DEV_BUILD)
 
 # A failing run is recorded and the others go on.
 crossing_run = $(PYTHON) scripts/dev.py $(1) $(2) --out $(DEV_BUILD) --summary $(DEV_BUILD)/crossings.csv \

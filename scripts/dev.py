@@ -2,6 +2,7 @@
 # Development deck runner
 
 import argparse
+import hashlib
 import os
 import re
 import shutil
@@ -54,6 +55,26 @@ def prepare(deck, corner, out, temp=None, vdd=None, copies=()):
     return folder, settings
 
 
+def blob(path):
+    """The object name that git gives the file's content."""
+    data = Path(path).read_bytes()
+    return hashlib.sha1(b"blob %d\0" % len(data) + data).hexdigest()
+
+
+def sources(deck):
+    """The deck and every file that it includes by a relative path, in include order."""
+    found, pending = [], [Path(deck)]
+    while pending:
+        path = pending.pop(0).resolve()
+        if path in found or not path.is_file():
+            continue
+        found.append(path)
+        for words in (line.split() for line in path.read_text().splitlines()):
+            if len(words) == 2 and words[0].lower() == ".include" and not Path(words[1]).is_absolute():
+                pending.append(path.parent / words[1])
+    return found
+
+
 def figures(text, count=40):
     """The last lines that the deck itself printed, without the simulator's own messages."""
     lines = [line.rstrip() for line in text.splitlines() if line.strip() and not CHATTER.search(line)]
@@ -71,6 +92,10 @@ def run(deck, corner, out, temp=None, vdd=None, copies=()):
         raise spice.SimulationError(f"no deck {source}")
     folder, settings = prepare(deck, corner, out, temp, vdd, copies)
     log = folder / f"{deck}.log"
+
+    # record what was simulated, so that a result can name its commit
+    lines = [f"{blob(path)} {path.relative_to(ROOT)}" for path in sources(source) if ROOT in path.parents]
+    (folder / "sources.txt").write_text("\n".join(lines) + "\n")
     print(f"dev: {deck} at {corner} ({settings['process']}, {settings['vdd']:g} V, {settings['temp']:g} C, "
           f"{settings['passives']} R and C) in {folder}", flush=True)
 
