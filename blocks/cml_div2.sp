@@ -46,10 +46,10 @@ C5 couple_p vss 1f $ wire
 C6 couple_n vss 1f $ wire
 XR5 amplified_p couple_p vss sky130_fd_pr__res_xhigh_po_0p35 l=12 $ 88 kohm, bias settles within 1 ns, corner far below 1.4 GHz
 XR6 amplified_n couple_n vss sky130_fd_pr__res_xhigh_po_0p35 l=12 $ as XR5
-XM15 amplified_p couple_p vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small, it idles at its threshold
-XM16 amplified_p couple_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ threshold near mid-supply
-XM17 amplified_n couple_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ loads slave_n like slave_p
-XM18 amplified_n couple_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XM17
+XM15 amplified_p couple_p vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small, it idles at its threshold; lvt keeps the gain at ss, 1.71 V and -40 C
+XM16 amplified_p couple_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ threshold near mid-supply; lvt needs l=0.35, so w=1.5
+XM17 amplified_n couple_n vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ loads slave_n like slave_p
+XM18 amplified_n couple_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XM17
 
 * Square up the edges
 XM19 square_p amplified_p vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ fan-out of 2 from the first stage
