@@ -354,26 +354,31 @@ def main():
     ramp = runs.temperature_ramps(params, law, SEEDS[0])
     print(f"model: ramps kept the DAC code within {ramp.codes[0]} to {ramp.codes[1]}", flush=True)
 
-    # forced bank step and critical phase amplitude
-    hit, slips, before, after = runs.forced_step(params, law, SEEDS[0], env.temp)
-    print(f"model: forced bank step {before} -> {after}: phase hit {hit * 1e12:.1f} ps, {slips} slips", flush=True)
-    preset = {"band": 1, "bank": bank, "integral": code, "gain": RESET_GAIN, "kick": 1, "rate": 1, "start": 0}
-    critical = runs.critical_phase(params, law, preset, env.temp)
-    zero = integral_hz / (kick * f_vco) / (2 * math.pi)
-
+    # figures of the specification's rows first
     print(f"random_jitter_ps = {jitter * 1e12:.4f}")
     print(f"lock_time_us = {min(worst, 40e-6) * 1e6:.3f}")
     print(f"ramp_cycle_slips = {ramp.slips}")
     print(f"ramp_lock_losses = {ramp.lock_losses}")
     print(f"ramp_peak_phase_error_ps = {ramp.peak_error * 1e12:.3f}")
-    print(f"ramp_bank_steps = {ramp.bank_steps}")
-    print(f"forced_step_phase_hit_ps = {hit * 1e12:.2f}")
+    print(f"ramp_bank_steps = {ramp.bank_steps}", flush=True)
+
+    # forced bank step and critical phase amplitude
+    try:
+        hit, slips, before, after = runs.forced_step(params, law, SEEDS[0], env.temp)
+        print(f"model: forced bank step {before} -> {after}: phase hit {hit * 1e12:.1f} ps, {slips} slips")
+        print(f"forced_step_phase_hit_ps = {hit * 1e12:.2f}", flush=True)
+    except runs.RunError as error:
+        print(f"model: no forced bank step: {error}", flush=True)
+    preset = {"band": 1, "bank": bank, "integral": code, "gain": RESET_GAIN, "kick": 1, "rate": 1, "start": 0}
+    critical = runs.critical_phase(params, law, preset, env.temp)
+    zero = integral_hz / (kick * f_vco) / (2 * math.pi)
     print(f"critical_phase_ps = {critical * 1e12:.2f}")
     print(f"pole_to_zero = {pole / zero:.3f}")
     print(f"kick_ps = {kick * 1e12:.4f}")
     print(f"drift_mhz = {drift / 1e6:.2f}")
     print(f"range_bank_steps = {range_hz / step_hz:.3f}")
     print(f"oscillator_pn_1mhz_dbc = {oscillator_noise.phase_noise_dbc([1e6])[0]:.2f}")
+
     # the model runs in this process, so its own CPU time is counted beside the simulators'
     cpu.report("model", start - (own_seconds() - own_start))
     return 0

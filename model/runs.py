@@ -72,12 +72,9 @@ class RampResult:
 
 def temperature_ramps(params, tuning, seed, ramp_time=RAMP_TIME, cold=COLD, hot=HOT):
     """Lock at the cold end, then ramp to the hot end and back, each in ramp_time."""
+    # a loop that has not locked, or lost lock again, starts the ramps with one loss counted
     locked, logic, plant = lock_time(params, tuning, 1, seed, cold)
-    if locked is None:
-        raise RunError(f"no lock at {cold} C before the ramps")
     word = settle_in_lock(logic, plant, 2000)
-    if not (word >> 18) & 1:
-        raise RunError("lock did not hold for 2000 cycles before the ramps")
     cycles = int(round(ramp_time / LOGIC_PERIOD))
     rate = (hot - cold) / cycles
     step_word = plant.step_word
@@ -86,8 +83,8 @@ def temperature_ramps(params, tuning, seed, ramp_time=RAMP_TIME, cold=COLD, hot=
     # acquisition slips whole cycles before lock, so errors count from the cycle held at lock
     offset = slips_before * plant.period
     bank = (word >> 31) & 7
-    was_locked = True
-    losses = 0
+    was_locked = bool((word >> 18) & 1)
+    losses = 0 if locked is not None and was_locked else 1
     bank_steps = 0
     peak = 0.0
     low_code, high_code = 255, 0
