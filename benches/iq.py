@@ -59,27 +59,25 @@ def last_cycles(time, i_diff, q_diff, cycles):
     return edges[-(cycles + 1):]
 
 
-def phases(time, i_diff, q_diff, start):
-    """Lag of Q behind I in degrees at each I zero crossing after start, rising and falling.
+def phases(time, i_diff, q_diff, start, edge):
+    """Lag of Q behind I in degrees at each I zero crossing of one direction after start.
 
     Each lag is taken to the next Q crossing of the same direction and scaled by
     the I period that the crossing opens, so 90 means I leads by a quarter cycle
     and 270 means Q leads.
     """
+    i_edges = measure.crossings(time, i_diff, 0.0, edge)
+    q_edges = measure.crossings(time, q_diff, 0.0, edge)
+    i_edges = i_edges[i_edges >= start]
+    if i_edges.size < 2:
+        raise measure.MeasureError(f"fewer than two {edge} crossings of I in the window")
     found = []
-    for edge in ("rise", "fall"):
-        i_edges = measure.crossings(time, i_diff, 0.0, edge)
-        q_edges = measure.crossings(time, q_diff, 0.0, edge)
-        i_edges = i_edges[i_edges >= start]
-        if i_edges.size < 2:
-            raise measure.MeasureError(f"fewer than two {edge} crossings of I in the window")
-        for now, after in zip(i_edges[:-1], i_edges[1:]):
-            later = q_edges[q_edges > now]
-            if later.size == 0 or later[0] >= after:
-                raise measure.MeasureError(f"no {edge} crossing of Q within the I cycle at {now:.4e} s")
-            found.append((now, 360.0 * (later[0] - now) / (after - now)))
-    found.sort()
-    return np.array([angle for _, angle in found])
+    for now, after in zip(i_edges[:-1], i_edges[1:]):
+        later = q_edges[q_edges > now]
+        if later.size == 0 or later[0] >= after:
+            raise measure.MeasureError(f"no {edge} crossing of Q within the I cycle at {now:.4e} s")
+        found.append(360.0 * (later[0] - now) / (after - now))
+    return i_edges[:-1], np.array(found)
 
 
 def amplitudes(time, value, start):
@@ -102,16 +100,20 @@ def quadrature(time, i_diff, q_diff, cycles=WINDOW_CYCLES):
     """Phase error and amplitude mismatch of differential I and Q over their last cycles.
 
     The phase error is the largest distance of any edge's lag from 90 degrees, so
-    Q leading I reads near 180. The mismatch is the largest of 20 log10(A_I / A_Q)
-    over the cycles, taken by size. Both are also compared between the two halves
-    of the window, to show whether the run had settled.
+    Q leading I reads near 180. Rising and falling crossings both count, because a
+    quarter-rate serializer uses all four edges. The mismatch is the largest size
+    of 20 log10(A_I / A_Q) over the cycles. Both are also compared between the two
+    halves of the window, to show whether the run had settled.
     """
     time = np.asarray(time, dtype=float)
     i_diff = np.asarray(i_diff, dtype=float)
     q_diff = np.asarray(q_diff, dtype=float)
     edges = last_cycles(time, i_diff, q_diff, cycles)
     start = edges[0]
-    angles = phases(time, i_diff, q_diff, start)
+    rising_times, rising = phases(time, i_diff, q_diff, start, "rise")
+    falling_times, falling = phases(time, i_diff, q_diff, start, "fall")
+    order = np.argsort(np.concatenate([rising_times, falling_times]))
+    angles = np.concatenate([rising, falling])[order]
     i_amplitude = amplitudes(time, i_diff, start)
     q_amplitude = amplitudes(time, q_diff, start)
     count = min(i_amplitude.size, q_amplitude.size)
@@ -123,9 +125,10 @@ def quadrature(time, i_diff, q_diff, cycles=WINDOW_CYCLES):
     return {
         "phase_error_deg": float(np.max(np.abs(errors))),
         "phase_deg": float(np.mean(angles)),
+        "rising_deg": float(np.mean(rising)),
+        "falling_deg": float(np.mean(falling)),
         "phase_drift_deg": float(np.mean(errors[half:]) - np.mean(errors[:half])),
         "amplitude_mismatch_db": float(np.max(np.abs(ratio))),
-        "amplitude_ratio_db": float(np.mean(ratio)),
         "amplitude_drift_db": float(np.mean(ratio[count // 2:]) - np.mean(ratio[:count // 2])),
         "i_amplitude": float(np.mean(i_amplitude)),
         "q_amplitude": float(np.mean(q_amplitude)),
@@ -166,10 +169,12 @@ def measure_band(env, band, deck):
     result = quadrature(time, i_diff, q_diff)
     check_run(time, result, band)
     leads = "I leads" if result["phase_deg"] < 180 else "Q leads"
-    print(f"iq: {band} band at {result['frequency'] / 1e9:.4f} GHz, {leads}, Q lags I by {result['phase_deg']:.3f} deg "
-          f"on average, worst error {result['phase_error_deg']:.3f} deg (drift {result['phase_drift_deg']:+.3f}), "
-          f"I {result['i_amplitude']:.4f} V and Q {result['q_amplitude']:.4f} V differential peak, worst mismatch "
-          f"{result['amplitude_mismatch_db']:.4f} dB over the last {WINDOW_CYCLES} cycles", flush=True)
+    print(f"iq: {band} band at {result['frequency'] / 1e9:.4f} GHz, {leads}, Q lags I by "
+          f"{result['rising_deg']:.3f} deg on rising and {result['falling_deg']:.3f} deg on falling crossings, "
+          f"worst error {result['phase_error_deg']:.3f} deg (drift {result['phase_drift_deg']:+.3f})", flush=True)
+    print(f"iq: {band} band, I {result['i_amplitude']:.4f} V and Q {result['q_amplitude']:.4f} V differential peak, "
+          f"worst mismatch {result['amplitude_mismatch_db']:.4f} dB (drift {result['amplitude_drift_db']:+.4f}) "
+          f"over the last {WINDOW_CYCLES} cycles", flush=True)
     return result
 
 

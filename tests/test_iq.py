@@ -73,6 +73,17 @@ def test_worst_edge_is_taken_early_or_late():
         assert result["phase_error_deg"] == pytest.approx(4.0, abs=0.05)
 
 
+def test_duty_error_shows_on_one_edge_either_way():
+    print("iq test: an offset on I moves its rising and falling crossings apart")
+    time, i_diff, q_diff = pair(90.0)
+    for offset in (0.02, -0.02):
+        result = iq.quadrature(time, i_diff + offset, q_diff)
+        split = np.degrees(np.arcsin(offset / 0.5))
+        assert result["rising_deg"] == pytest.approx(90.0 + split, abs=0.02)
+        assert result["falling_deg"] == pytest.approx(90.0 - split, abs=0.02)
+        assert result["phase_error_deg"] == pytest.approx(abs(split), abs=0.02)
+
+
 def test_worst_cycle_amplitude_is_taken_early_or_late():
     print("iq test: one short Q cycle, early and late in the window")
     time, i_diff, q_diff = pair(90.0)

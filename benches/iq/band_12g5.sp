@@ -6,15 +6,14 @@
 .include cells.spice
 .include sky130_fd_sc_hd.spice
 
-* switched winding open, divider at 5 then 2, middle bank code and v_int
+* switched winding open, middle bank code and v_int
 .param band=0
-.param mode=0
 .param bank=3
 .param v_int=0.9
 
 * 50 steps a cycle at 3.125 GHz
 .param step=6.4p
-.param stop=24n
+.param stop=22n
 
 * running tank common mode at ss, and a start of 0.1 V a side
 .param tank_dc=1.16

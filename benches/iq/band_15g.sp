@@ -6,15 +6,14 @@
 .include cells.spice
 .include sky130_fd_sc_hd.spice
 
-* switched winding shorted, divider at 6 then 2, middle bank code and v_int
+* switched winding shorted, middle bank code and v_int
 .param band=1
-.param mode=1
 .param bank=3
 .param v_int=0.9
 
 * 50 steps a cycle at 3.75 GHz
 .param step=5.33p
-.param stop=18n
+.param stop=16n
 
 * running tank common mode at ss, and a start of 0.1 V a side
 .param tank_dc=1.365

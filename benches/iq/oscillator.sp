@@ -8,9 +8,8 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 Xbias vbn vbp vmid vdd vss bias
 
-* band, divider mode and bank code into the kit buffers
+* band and bank code into the kit buffers
 Vband band 0 {vdd*band}
-Vmode mode 0 {vdd*mode}
 Vbank2 bank2 0 {vdd*floor(bank/4)}
 Vbank1 bank1 0 {vdd*(floor(bank/2)-2*floor(bank/4))}
 Vbank0 bank0 0 {vdd*(bank-2*floor(bank/2))}
@@ -19,29 +18,31 @@ Vbank0 bank0 0 {vdd*(bank-2*floor(bank/2))}
 Vint v_int 0 {v_int}
 Vprop v_prop 0 {vdd/2}
 
-* oscillator with the divider chain, the dummy and the output buffers
-Xchain v_int v_prop i_p i_n q_p q_n fb fb_b div2 ck_i_p ck_i_n ck_q_p ck_q_n
-+ vbn vbp band mode bank2 bank1 bank0 vdd vss oscillator_chain
+* oscillator with the first divider, the dummy and the output buffers
+Xosc v_int v_prop i_p i_n q_p q_n div2 ck_i_p ck_i_n ck_q_p ck_q_n
++ vbn vbp band bank2 bank1 bank0 vdd vss oscillator
 
-* output pins and the detector inputs
+* output pins
 Cload_ip ck_i_p 0 100f
 Cload_in ck_i_n 0 100f
 Cload_qp ck_q_p 0 100f
 Cload_qn ck_q_n 0 100f
-Cload_fb fb 0 15f
-Cload_fbb fb_b 0 15f
+
+* Load div2 with the input of tspc_div (2.4 fF) and its wire (10 fF) rather than
+* with the divider. The floating nodes of the TSPC stages keep the operating point
+* from converging in some mismatch samples, and the CML latches keep the divider
+* off the tank.
+Cload_div2 div2 0 12.4f
 
 * Start both tanks at their running common mode, 45 degrees into a cycle of the
 * intended mode. Started from the operating point instead, the tap moves at
 * start-up and the varactor groups take about 25 ns to recharge through their
-* bias resistors, while the phase drifts with them. A larger start than about
-* 0.1 V a side drives tens of mA through the windings in the operating point,
-* which then fails to converge in some mismatch samples.
+* bias resistors, while the phase drifts with them. Keep the start near 0.1 V
+* a side, because the operating point drives the difference through the
+* windings and tens of mA there keep it from converging.
 .ic v(i_p)={tank_dc+tank_kick} v(i_n)={tank_dc-tank_kick} v(q_p)={tank_dc+tank_kick} v(q_n)={tank_dc-tank_kick}
 
-* Tie every node to ground through 1 Tohm. Without it the internal node of the
-* kit varactor leaves the operating point singular in some mismatch samples.
-.options method=trap klu rshunt=1e12
+.options method=trap klu
 .tran {step} {stop} 0 {step}
 
 .control

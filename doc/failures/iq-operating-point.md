@@ -1,5 +1,7 @@
-# iq bench operating point singular in mismatch samples
+# iq bench operating point failing in mismatch samples
 
-The first `iq` decks forced each tank to ±0.325 V about its common mode with `.ic`, to start the oscillator near its running swing. At ss with the kit's mismatch on (sample 1), the operating point of the 3.125 GHz deck failed dynamic and true gmin stepping and finished by source stepping with a singular matrix at the internal node of an integral varactor (`xvi1ip.p2`). Because the project's log check treats that message as fatal, the sample failed. The forced differential voltage sits across the drain winding, whose DC path is two 8.4 ohm halves, so the operating point carried about 39 mA through each winding.
+The first `iq` decks forced each tank to ±0.325 V about its common mode with `.ic`, to start the oscillator near its running swing, and loaded div2 with the whole TSPC divider through the `oscillator_chain` subcircuit. At ss with the kit's mismatch on, the operating point of some samples failed dynamic and true gmin stepping and finished by source stepping with a singular matrix at the internal node of an integral varactor (`xvi1ip.p2`), which the project's log check treats as fatal. In one sample source stepping failed as well, and ngspice fell back to its transient operating point, which ran for over 9 CPU minutes without ending.
 
-Fix: the start is 0.1 V a side, and the decks tie every node to ground through 1 Tohm (`rshunt=1e12`), which leaves the circuit unchanged at its impedances. The 3.75 GHz deck of sample 1, which still needed source stepping at 0.1 V, then converges by true gmin stepping.
+Two things made the operating point hard. The forced differential voltage sits across the drain winding, whose DC path is two 8.4 ohm halves, so the operating point carried about 39 mA through each winding. The TSPC stages have dynamic nodes with no DC path, and their operating point came out differently with every change of the solver's settings. A shunt of 1 Tohm from every node (`rshunt=1e12`) helped one sample and broke another, and 1 Gohm moved the oscillator from 3.56 to 3.92 GHz, so neither was kept.
+
+Fix: the start is 0.1 V a side, and div2 is loaded with the input of tspc_div (2.4 fF) and its wire (10 fF) in place of the divider, through the `oscillator` subcircuit. The operating point of the sample that had failed every method then converges at the first Newton attempt.
