@@ -36,6 +36,7 @@ HARMONICS = 8
 V_PROP_STEP = 0.05
 OSCILLATOR_STOP = 16e-9
 OSCILLATOR_WINDOW = 8e-9
+FREQUENCY_TOLERANCE = 0.05
 WORKERS = 2
 # first steps for a transient that stops in its first picosecond, tried in turn
 FIRST_STEPS = (1e-12, 0.2e-12, 0.04e-12)
@@ -217,7 +218,7 @@ def held_runs(env, lock):
     grid = np.linspace(start, stop, WINDOW_CYCLES * 4000 + 1)
     names = ["v(v_prop)", "v(vmid)", "v(dec)", "v(xload.vp_i)"]
     waves = {}
-    for side, (log, folder) in runs.items():
+    for side, (_, folder) in runs.items():
         time, values = measure.read_wrdata(os.path.join(folder, "inject.txt"), names)
         levels = values["v(dec)"][time >= start]
         print(f"spur: fb {side}, dec between {levels.min():.3f} and {levels.max():.3f} V in the window", flush=True)
@@ -235,7 +236,8 @@ def oscillator_frequency(env, v_prop):
     levels = {"band_level": BAND, "bank2_level": (BANK >> 2) & 1, "bank1_level": (BANK >> 1) & 1,
               "bank0_level": BANK & 1}
     parameters = {name: env.vdd * level for name, level in levels.items()}
-    parameters.update({"v_int": V_INT, "v_prop": v_prop, "tank": TANK_DC, "max_step": step, "stop": OSCILLATOR_STOP})
+    parameters.update({"v_int": V_INT, "v_prop": v_prop, "tank": TANK_DC, "max_step": step,
+                       "stop": OSCILLATOR_STOP})
     spice.run_deck(os.path.join(DECKS, "oscillator.sp"), folder, parameters_text(env, parameters, oscillator=True),
                    900, step, (step / 5, step / 25))
     time, waves = measure.read_wrdata(os.path.join(folder, "oscillator.txt"), ["v(i_p)", "v(i_n)"])
@@ -253,6 +255,10 @@ def proportional_gain(env):
           f"{high / 1e9:.5f} GHz at {points[1]:.3f} V, K_prop {k_prop / 1e6:.2f} MHz/V", flush=True)
     if not k_prop > 0:
         raise measure.MeasureError("the oscillator does not rise in frequency with v_prop")
+    if abs((low + high) / 2 / F_VCO - 1) > FREQUENCY_TOLERANCE:
+        raise measure.MeasureError(f"the oscillator runs {((low + high) / 2 / F_VCO - 1) * 100:+.1f}% from "
+                                   f"{F_VCO / 1e9:.2f} GHz at bank {BANK} and v_int {V_INT} V, so its gain is not "
+                                   "the one at lock")
     return k_prop
 
 
