@@ -1,4 +1,7 @@
 * Detector and proportional path with the reference buffer
+
+* The spur bench writes params.sp beside the deck: the corner, the cells and
+* the value of every parameter below.
 .include params.sp
 
 * supplies

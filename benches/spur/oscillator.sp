@@ -1,4 +1,7 @@
 * Oscillator frequency at one v_prop
+
+* The spur bench writes params.sp beside the deck: the corner, the cells and
+* the value of every parameter below.
 .include params.sp
 
 * supplies and codes
