@@ -83,11 +83,16 @@ vkick1 kick1_src 0 {k1}
 xbuf0 kick0_src 0 0 vdd vdd kick0 sky130_fd_sc_hd__buf_2
 xbuf1 kick1_src 0 0 vdd vdd kick1 sky130_fd_sc_hd__buf_2
 
-* load v_prop with the proportional varactor and feed vmid
+* load v_prop with the oscillator's proportional feed, copied from qvco_core
 vtank tank 0 1.2
-xvar tank v_prop 0 sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xrpi v_prop vp_i 0 sky130_fd_pr__res_high_po_0p35 l=10
+xvpip tank vp_i 0 sky130_fd_pr__cap_var_lvt w=1.5 l=0.25 vm=2
+xvpin tank vp_i 0 sky130_fd_pr__cap_var_lvt w=1.5 l=0.25 vm=2
+xrpq v_prop vp_q 0 sky130_fd_pr__res_high_po_0p35 l=10
+xvpqp tank vp_q 0 sky130_fd_pr__cap_var_lvt w=1.5 l=0.25 vm=2
+xvpqn tank vp_q 0 sky130_fd_pr__cap_var_lvt w=1.5 l=0.25 vm=2
 cvprop v_prop 0 20f $ wire
-vmid0 vmid_src 0 0.9
+vmid0 vmid_src 0 {vsup/2}
 rmid vmid_src vmid 5k
 
 * drive a second flop pair for metastability, data mdel after the first ref fall
@@ -101,10 +106,13 @@ cmq0 mq0 0 15f
 
 * start latches in a known state
 .ic v(xbbpd.outn)={vsup} v(xbbpd.outp)=0 v(dec)=0 v(dec_b)={vsup} v(xprop.dl)=0 v(xprop.dl_b)={vsup} v(xprop.sel)=0 v(xprop.sel_b)={vsup}
-.nodeset v(v_prop)=0.9 v(vmid)=0.9 v(xvar.p2)=0.9 v(xprop.top)=0.9
+* v_prop has no DC path, since its leak is switched
+.ic v(v_prop)={vsup/2}
+.nodeset v(vmid)={vsup/2}
+.csparam vsup={vsup}
 
 .control
-set vs = 1.8
+set vs = "$&vsup"
 set failcount = 0
 set t1 = 3.5e-9
 set per = 6.4e-9
@@ -287,11 +295,13 @@ alterparam a1 = 1
 alterparam vtie = 0
 
 * Hold each decision for the injector. The window starts just before the
-* third ref fall after t1 and lasts one period. qR is the integral of v_prop - vmid
-* plus tau times the change of v_prop across the window.
+* ninth ref fall after t1 and lasts one period. Each share keeps a fraction a of
+* v_prop - vmid, so the integrals over the last three periods approach qR, the
+* area of one packet's response, geometrically. The kick takes K_prop as
+* 23.3 MHz/V, from the spur bench at tt.
 echo bench: held decisions, kick and feedthrough
-set tw0 = 19.3e-9
-set tw1 = 25.7e-9
+set tw0 = 57.7e-9
+set tw1 = 64.1e-9
 set tr4 = 16.3e-9
 foreach ks 00 01 10
   foreach dv 0 1
@@ -316,37 +326,35 @@ foreach ks 00 01 10
       alterparam poff = -500p
     end
     reset
-    tran 10p 25.8n 0 10p
+    tran 10p 64.2n 0 10p
     let vd = v(v_prop) - v(vmid)
+    let tw2 = $tw0 - $per
+    let tw3 = $tw0 - 2*$per
     let qint = 1e99
+    let qint2 = 1e99
+    let qint3 = 1e99
     meas tran qint integ vd from=$tw0 to=$tw1
-*   take tau from the decay rate of v_prop against v_prop - vmid, late in ph2
-    let ta = $tw0 + 2.0n
-    let tb = $tw0 + 3.0n
-    let tc = $tw0 + 2.5n
-    let da = 1e99
-    let db = 1e99
-    let dc = 1e99
-    meas tran da find v(v_prop) at=$&ta
-    meas tran db find v(v_prop) at=$&tb
-    meas tran dc find vd at=$&tc
-    let tau = 0
+    meas tran qint2 integ vd from=$&tw2 to=$tw0
+    meas tran qint3 integ vd from=$&tw3 to=$&tw2
+    let keep = 0
     if $ks <> 0
-      let tau = -dc*(tb - ta)/(db - da)
+      let keep = (qint - qint2)/(qint2 - qint3)
     end
-    let vp0 = 1e99
-    let vp1 = 1e99
     let decw = 1e99
-    meas tran vp0 find v(v_prop) at=$tw0
-    meas tran vp1 find v(v_prop) at=$tw1
     meas tran decw find v(dec) at=$tw0
+    let fdavg = 1e99
+    let fdmax = 1e99
+    let fdmin = 1e99
+    meas tran fdavg avg v(vp_i) from=$tw0 to=$tw1
+    meas tran fdmax max v(vp_i) from=$tw0 to=$tw1
+    meas tran fdmin min v(vp_i) from=$tw0 to=$tw1
     let vpavg = 1e99
     let vpmax = 1e99
     let vpmin = 1e99
     meas tran vpavg avg v(v_prop) from=$tw0 to=$tw1
     meas tran vpmax max v(v_prop) from=$tw0 to=$tw1
     meas tran vpmin min v(v_prop) from=$tw0 to=$tw1
-    if qint > 1e98 or vp1 > 1e98 or vpmin > 1e98 or db > 1e98
+    if qint > 1e98 or qint3 > 1e98 or vpmin > 1e98 or fdmin > 1e98 or keep < 0 or keep > 0.95
       echo FAIL injector measure
       let nf = $failcount + 1
       set failcount = "$&nf"
@@ -357,19 +365,20 @@ foreach ks 00 01 10
       let nf = $failcount + 1
       set failcount = "$&nf"
     end
-    let qr = qint + tau*(vp1 - vp0)
-    let kick_ps = 20e6*qr/3.75e9*1e12
+    let qr = qint + keep*(qint - qint2)/(1 - keep)
+    let kick_ps = 23.3e6*qr/3.75e9*1e12
     let ripple = 1e3*max(vpmax - vpavg, vpavg - vpmin)
-    let tau_ns = tau*1e9
+    let fdripple = 1e3*max(fdmax - fdavg, fdavg - fdmin)
     if $ks = 00
-      echo bench: no kick, dec $dv, v_prop peak $&ripple mV from its mean
-      if ripple > 2
+      set qr00 = "$&qr"
+      echo bench: no kick, dec $dv, peak from the mean $&ripple mV on v_prop, $&fdripple mV on the varactor feed
+      if fdripple > 2
         echo FAIL feedthrough above 2 mV
         let nf = $failcount + 1
         set failcount = "$&nf"
       end
     else
-      echo bench: kick $ks dec $dv qR $&qr Vs, kick $&kick_ps ps, tau $&tau_ns ns, v_prop peak $&ripple mV from its mean
+      echo bench: kick $ks dec $dv qR $&qr Vs, kick $&kick_ps ps, share keeps $&keep, peak from the mean $&ripple mV on v_prop, $&fdripple mV on the varactor feed
     end
     if $ks = 01
       if $dv = 0
@@ -426,9 +435,9 @@ foreach ks 00 01 10
       end
     end
 
-*   keep v_prop on a uniform grid for the even part
-    linearize v(v_prop)
-    let vpl = v(v_prop)
+*   keep the varactor feed on a uniform grid for the even part
+    linearize v(vp_i)
+    let vpl = v(vp_i)
     if $ks = 01
       if $dv = 0
         set plot01p = $curplot
@@ -446,11 +455,12 @@ foreach ks 00 01 10
   end
   end
 end
-let asym01 = 100*($qr01p + $qr01n)/(($qr01p - $qr01n)/2)
-let asym10 = 100*($qr10p + $qr10n)/(($qr10p - $qr10n)/2)
+* measure the asymmetry from the offset that the switches leave with no kick
+let asym01 = 100*($qr01p + $qr01n - 2*$qr00)/(($qr01p - $qr01n)/2)
+let asym10 = 100*($qr10p + $qr10n - 2*$qr00)/(($qr10p - $qr10n)/2)
 let ratio = ($qr10p - $qr10n)/($qr01p - $qr01n)
-let k01 = 20e6*($qr01p - $qr01n)/2/3.75e9*1e12
-let k10 = 20e6*($qr10p - $qr10n)/2/3.75e9*1e12
+let k01 = 23.3e6*($qr01p - $qr01n)/2/3.75e9*1e12
+let k10 = 23.3e6*($qr10p - $qr10n)/2/3.75e9*1e12
 echo bench: mean kick 01 $&k01 ps, 10 $&k10 ps, ratio $&ratio
 echo bench: sign asymmetry 01 $&asym01 %, 10 $&asym10 %
 if abs(k01 - 0.1) > 0.02 or $qr01p < 0
@@ -459,7 +469,7 @@ if abs(k01 - 0.1) > 0.02 or $qr01p < 0
   set failcount = "$&nf"
 end
 
-* average v_prop over both decisions to get the part that repeats every cycle
+* average the feed over both decisions to get the part that repeats every cycle
 let i0 = floor($tw0/10p)
 let i1 = floor($tw1/10p)
 foreach pair 01 10
@@ -470,7 +480,7 @@ foreach pair 01 10
   end
   let seg = evn[i0,i1]
   let evpk = 1e3*max(vecmax(seg) - mean(seg), mean(seg) - vecmin(seg))
-  echo bench: kick $pair even part of v_prop $&evpk mV peak
+  echo bench: kick $pair even part of the varactor feed $&evpk mV peak
   if evpk > 2
     echo FAIL reference feedthrough above 2 mV
     let nf = $failcount + 1
