@@ -5,6 +5,7 @@
 .include ../blocks/coils.sp
 .include ../top/qvco.sp
 .options method=trap
+.csparam vsup={vsup}
 
 * supply, and a mirror diode for vbp until the bias block exists
 VDD vdd 0 {vsup}
@@ -58,10 +59,10 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   reset
 
   * apply the codes and tuning voltages
-  let vband = $cband[$k]*1.8
-  let v2 = $cb2[$k]*1.8
-  let v1 = $cb1[$k]*1.8
-  let v0 = $cb0[$k]*1.8
+  let vband = $cband[$k]*vsup
+  let v2 = $cb2[$k]*vsup
+  let v1 = $cb1[$k]*vsup
+  let v0 = $cb0[$k]*vsup
   alter VBAND dc = $&vband
   alter VB2 dc = $&v2
   alter VB1 dc = $&v1

@@ -1,11 +1,11 @@
 * QVCO transformers and source chokes
 
-* One transformer per core. The drain winding L_D (8.45 nH differential) drives the gate
-* winding L_G (4.25 nH) of the other core with k1 = 0.75. The switched winding L_SW (8.45 nH)
-* couples with k2 = 0.65 to L_D and k3 = 0.25 to L_G, so shorting it lowers k_GD from 0.75
-* to about 0.59 and L_D by about 40 %. The two halves of a centre-tapped winding couple with
+* One transformer per core. The drain winding L_D (5.73 nH differential) drives the gate
+* winding L_G (2.9 nH) of the other core with k1 = 0.75. The switched winding L_SW (5.73 nH)
+* couples with k2 = 0.673 to L_D and k3 = 0.25 to L_G, so shorting it lowers k_GD from 0.75
+* to about 0.58 and L_D by about 45 %. The two halves of a centre-tapped winding couple with
 * kh = 0.4, and the common-mode coupling between L_D and L_G is kcm = 0.2.
-.subckt qvco_xfmr dp dn dct gp gn gct swa swb vss ld=8.45n lg=4.25n lsw=8.45n k1=0.75 k2=0.65 k3=0.25 kh=0.4 kcm=0.2 q=11
+.subckt qvco_xfmr dp dn dct gp gn gct swa swb vss ld=5.73n lg=2.895n lsw=5.73n k1=0.75 k2=0.673 k3=0.25 kh=0.4 kcm=0.2 q=11
 .param w0={2*3.14159265*3.5e9}
 .param ldh={ld/(2*(1+kh))} lgh={lg/(2*(1+kh))}
 .param rdh={w0*ldh*(1+kh)/q} rgh={w0*lgh*(1+kh)/q} rsw={w0*lsw/q}
@@ -55,8 +55,8 @@ CXsb swb xsb 15f $ narrower switched winding
 RXsb xsb vss 100 $ substrate loss
 .ends qvco_xfmr
 
-* Source choke, centre tapped, 5.6 nH a side. With the 0.98 pF source capacitors of the
-* core it resonates near 2.1 GHz, so the source side stays capacitive in both bands.
+* Source choke, centre tapped, 5.6 nH a side. With the 2 pF source capacitors of the core
+* it resonates near 1.5 GHz, so the source side stays capacitive in both bands.
 .subckt qvco_choke sp sn sct vss lc=5.6n q=11
 .param rc={2*3.14159265*3.5e9*lc/q}
 LC1 sp c1 {lc}

@@ -8,13 +8,13 @@ XMBP band_b band vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58
 XMBN band_b band vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic level only
 
 * I pair
-XMip d_i_p g_i_p s_i_p vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ gm 13 mS at 0.8 mA, starts at ss in the slowest code
-XMin d_i_n g_i_n s_i_n vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ gm 13 mS at 0.8 mA, starts at ss in the slowest code
+XMip d_i_p g_i_p s_i_p vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 $ carries 2 mA from a tap near 1.2 V, leaves the head in saturation at ss
+XMin d_i_n g_i_n s_i_n vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 $ carries 2 mA from a tap near 1.2 V, leaves the head in saturation at ss
 
 * I current head
-XMHi ct_i vbp vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=0.5 nf=45 ad=53.36 as=53.36 pd=381.3 ps=381.3 $ 90 mirror units, about 1.6 mA in the 3.125 GHz band
-XMBi hb_i vbp vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=25 ad=30.16 as=30.16 pd=215.5 ps=215.5 $ 50 more units, the switched winding costs tank Q
-XMSi ct_i band_b hb_i vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 $ 50 mV drop at 0.85 mA
+XMHi ct_i vbp vdd vdd sky130_fd_pr__pfet_01v8 w=600 l=0.5 nf=75 ad=88.16 as=88.16 pd=630.04 ps=630.04 $ 150 mirror units, about 2.7 mA, starts at the highest code
+XMBi hb_i vbp vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=40 ad=46.4 as=48.72 pd=331.6 ps=348.18 $ 80 more units, the switched winding costs tank Q
+XMSi ct_i band_b hb_i vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ 50 mV drop at 1.4 mA
 XCTi ct_i vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 1.9 pF, tap decoupling
 
 * I gate bias from its own tap
@@ -23,32 +23,34 @@ XRBi gb_i vss vss sky130_fd_pr__res_high_po_0p35 l=14 $ 14.9 kohm, 50 uA divider
 XRCi gb_i gt_i vss sky130_fd_pr__res_high_po_0p69 l=3.5 $ 2.2 kohm, damps gate common mode
 
 * I source network
-XCSip s_i_p vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pF, with the choke resonates near 2.1 GHz, below the band
-XCSin s_i_n vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pF, with the choke resonates near 2.1 GHz, below the band
-XRSi st_i vss vss sky130_fd_pr__res_high_po_5p73 l=0.5 $ 100 ohm, common-mode degeneration that steadies the tap loop
+XCSip s_i_p vss sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4 $ 2 pF, with the choke resonates near 1.5 GHz, well below the band
+XCSin s_i_n vss sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4 $ 2 pF, with the choke resonates near 1.5 GHz, well below the band
+XRSi st_i vss vss sky130_fd_pr__res_high_po_5p73 l=0.5 $ 100 ohm, three in parallel give 33 ohm of common-mode degeneration for the tap loop
+XRSi2 st_i vss vss sky130_fd_pr__res_high_po_5p73 l=0.5 $ as XRSi, 0.14 V at 4.1 mA
+XRSi3 st_i vss vss sky130_fd_pr__res_high_po_5p73 l=0.5 $ as XRSi
 
 * I gate capacitors
-XCGip g_i_p vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 0.2 pF, gate-side tank capacitance
-XCGin g_i_n vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 0.2 pF, gate-side tank capacitance
+XCGip g_i_p vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ 0.09 pF, gate-side tank capacitance beside the pair's own
+XCGin g_i_n vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ 0.09 pF, gate-side tank capacitance beside the pair's own
 
 * I bank, bit set connects its capacitor
-XCK0ip d_i_p x0_i_p sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 $ 24.5 fF, LSB near 1.5 % of f
-XMK0ip x0_i_p bank0 vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ Ron 72 ohm, Q above 25 on 24.5 fF
+XCK0ip d_i_p x0_i_p sky130_fd_pr__cap_mim_m3_1 w=3.88 l=3.88 $ 33.1 fF, LSB near 1.5 % of f
+XMK0ip x0_i_p bank0 vss vss sky130_fd_pr__nfet_01v8_lvt w=13.5 l=0.15 nf=2 ad=1.96 as=3.91 pd=14.08 ps=28.16 $ Ron 53 ohm, Q near 24 on 33.1 fF at 3.75 GHz
 XRK0ip x0_i_p ct_i vss sky130_fd_pr__res_xhigh_po_0p35 l=15 $ 110 kohm, holds the open switch at the tap level
-XCK0in d_i_n x0_i_n sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 $ 24.5 fF, LSB near 1.5 % of f
-XMK0in x0_i_n bank0 vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ Ron 72 ohm, Q above 25 on 24.5 fF
+XCK0in d_i_n x0_i_n sky130_fd_pr__cap_mim_m3_1 w=3.88 l=3.88 $ 33.1 fF, LSB near 1.5 % of f
+XMK0in x0_i_n bank0 vss vss sky130_fd_pr__nfet_01v8_lvt w=13.5 l=0.15 nf=2 ad=1.96 as=3.91 pd=14.08 ps=28.16 $ Ron 53 ohm, Q near 24 on 33.1 fF at 3.75 GHz
 XRK0in x0_i_n ct_i vss sky130_fd_pr__res_xhigh_po_0p35 l=15 $ 110 kohm, holds the open switch at the tap level
-XCK1ip d_i_p x1_i_p sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 $ 49 fF, twice the LSB
-XMK1ip x1_i_p bank1 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ Ron 36 ohm, scaled with its capacitor
+XCK1ip d_i_p x1_i_p sky130_fd_pr__cap_mim_m3_1 w=5.56 l=5.56 $ 66 fF, twice the LSB
+XMK1ip x1_i_p bank1 vss vss sky130_fd_pr__nfet_01v8_lvt w=27 l=0.15 nf=4 ad=3.91 as=5.87 pd=28.16 ps=42.24 $ Ron 27 ohm, scaled with its capacitor
 XRK1ip x1_i_p ct_i vss sky130_fd_pr__res_xhigh_po_0p35 l=15 $ 110 kohm, holds the open switch at the tap level
-XCK1in d_i_n x1_i_n sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 $ 49 fF, twice the LSB
-XMK1in x1_i_n bank1 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ Ron 36 ohm, scaled with its capacitor
+XCK1in d_i_n x1_i_n sky130_fd_pr__cap_mim_m3_1 w=5.56 l=5.56 $ 66 fF, twice the LSB
+XMK1in x1_i_n bank1 vss vss sky130_fd_pr__nfet_01v8_lvt w=27 l=0.15 nf=4 ad=3.91 as=5.87 pd=28.16 ps=42.24 $ Ron 27 ohm, scaled with its capacitor
 XRK1in x1_i_n ct_i vss sky130_fd_pr__res_xhigh_po_0p35 l=15 $ 110 kohm, holds the open switch at the tap level
-XCK2ip d_i_p x2_i_p sky130_fd_pr__cap_mim_m3_1 w=6.85 l=6.85 $ 98 fF, four times the LSB
-XMK2ip x2_i_p bank2 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ Ron 18 ohm, scaled with its capacitor
+XCK2ip d_i_p x2_i_p sky130_fd_pr__cap_mim_m3_1 w=7.95 l=7.95 $ 132 fF, four times the LSB
+XMK2ip x2_i_p bank2 vss vss sky130_fd_pr__nfet_01v8_lvt w=54 l=0.15 nf=8 ad=7.83 as=9.79 pd=56.32 ps=70.4 $ Ron 13 ohm, scaled with its capacitor
 XRK2ip x2_i_p ct_i vss sky130_fd_pr__res_xhigh_po_0p35 l=15 $ 110 kohm, holds the open switch at the tap level
-XCK2in d_i_n x2_i_n sky130_fd_pr__cap_mim_m3_1 w=6.85 l=6.85 $ 98 fF, four times the LSB
-XMK2in x2_i_n bank2 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ Ron 18 ohm, scaled with its capacitor
+XCK2in d_i_n x2_i_n sky130_fd_pr__cap_mim_m3_1 w=7.95 l=7.95 $ 132 fF, four times the LSB
+XMK2in x2_i_n bank2 vss vss sky130_fd_pr__nfet_01v8_lvt w=54 l=0.15 nf=8 ad=7.83 as=9.79 pd=56.32 ps=70.4 $ Ron 13 ohm, scaled with its capacitor
 XRK2in x2_i_n ct_i vss sky130_fd_pr__res_xhigh_po_0p35 l=15 $ 110 kohm, holds the open switch at the tap level
 
 * I varactors, frequency rises with v_int and v_prop
@@ -62,29 +64,29 @@ XVPin d_i_n vp_i vss sky130_fd_pr__cap_var_lvt w=1.5 l=0.25 vm=2 $ 2 fingers thr
 * tunes almost linearly and keeps its range when the varactor threshold moves with the corner.
 * Note that a shift of the tap at start-up recharges the group nodes through the bias
 * resistors, which takes about 25 ns.
-XCI1ip d_i_p int1_i_p sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1 $ 355 fF, four times the group's largest capacitance
-XVI1ip int1_i_p vi_i vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=17 $ 17 fingers, steps near v_int 0.25 V
+XCI1ip d_i_p int1_i_p sky130_fd_pr__cap_mim_m3_1 w=15.64 l=15.64 $ 501 fF, four times the group's largest capacitance
+XVI1ip int1_i_p vi_i vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=24 $ 24 fingers, steps near v_int 0.25 V
 XRI1ip int1_i_p ref1 vss sky130_fd_pr__res_high_po_0p35 l=21 $ 22 kohm, costs 5 % of swing at the slowest code
-XCI1in d_i_n int1_i_n sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1 $ 355 fF, four times the group's largest capacitance
-XVI1in int1_i_n vi_i vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=17 $ 17 fingers, steps near v_int 0.25 V
+XCI1in d_i_n int1_i_n sky130_fd_pr__cap_mim_m3_1 w=15.64 l=15.64 $ 501 fF, four times the group's largest capacitance
+XVI1in int1_i_n vi_i vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=24 $ 24 fingers, steps near v_int 0.25 V
 XRI1in int1_i_n ref1 vss sky130_fd_pr__res_high_po_0p35 l=21 $ 22 kohm, costs 5 % of swing at the slowest code
-XCI2ip d_i_p int2_i_p sky130_fd_pr__cap_mim_m3_1 w=11.9 l=11.9 $ 292 fF, four times the group's largest capacitance
-XVI2ip int2_i_p vi_i vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=14 $ 14 fingers, steps near v_int 0.6 V
+XCI2ip d_i_p int2_i_p sky130_fd_pr__cap_mim_m3_1 w=14.25 l=14.25 $ 417 fF, four times the group's largest capacitance
+XVI2ip int2_i_p vi_i vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=20 $ 20 fingers, steps near v_int 0.6 V
 XRI2ip int2_i_p ref2 vss sky130_fd_pr__res_high_po_0p35 l=21 $ 22 kohm, costs 5 % of swing at the slowest code
-XCI2in d_i_n int2_i_n sky130_fd_pr__cap_mim_m3_1 w=11.9 l=11.9 $ 292 fF, four times the group's largest capacitance
-XVI2in int2_i_n vi_i vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=14 $ 14 fingers, steps near v_int 0.6 V
+XCI2in d_i_n int2_i_n sky130_fd_pr__cap_mim_m3_1 w=14.25 l=14.25 $ 417 fF, four times the group's largest capacitance
+XVI2in int2_i_n vi_i vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=20 $ 20 fingers, steps near v_int 0.6 V
 XRI2in int2_i_n ref2 vss sky130_fd_pr__res_high_po_0p35 l=21 $ 22 kohm, costs 5 % of swing at the slowest code
-XCI3ip d_i_p int3_i_p sky130_fd_pr__cap_mim_m3_1 w=11.9 l=11.9 $ 292 fF, four times the group's largest capacitance
-XVI3ip int3_i_p vi_i vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=14 $ 14 fingers, steps near v_int 1.0 V
+XCI3ip d_i_p int3_i_p sky130_fd_pr__cap_mim_m3_1 w=14.25 l=14.25 $ 417 fF, four times the group's largest capacitance
+XVI3ip int3_i_p vi_i vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=20 $ 20 fingers, steps near v_int 1.0 V
 XRI3ip int3_i_p ref3 vss sky130_fd_pr__res_high_po_0p35 l=21 $ 22 kohm, costs 5 % of swing at the slowest code
-XCI3in d_i_n int3_i_n sky130_fd_pr__cap_mim_m3_1 w=11.9 l=11.9 $ 292 fF, four times the group's largest capacitance
-XVI3in int3_i_n vi_i vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=14 $ 14 fingers, steps near v_int 1.0 V
+XCI3in d_i_n int3_i_n sky130_fd_pr__cap_mim_m3_1 w=14.25 l=14.25 $ 417 fF, four times the group's largest capacitance
+XVI3in int3_i_n vi_i vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=20 $ 20 fingers, steps near v_int 1.0 V
 XRI3in int3_i_n ref3 vss sky130_fd_pr__res_high_po_0p35 l=21 $ 22 kohm, costs 5 % of swing at the slowest code
-XCI4ip d_i_p int4_i_p sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1 $ 355 fF, four times the group's largest capacitance
-XVI4ip int4_i_p vi_i vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=17 $ 17 fingers, steps near v_int 1.4 V
+XCI4ip d_i_p int4_i_p sky130_fd_pr__cap_mim_m3_1 w=15.64 l=15.64 $ 501 fF, four times the group's largest capacitance
+XVI4ip int4_i_p vi_i vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=24 $ 24 fingers, steps near v_int 1.4 V
 XRI4ip int4_i_p ref4 vss sky130_fd_pr__res_high_po_0p35 l=21 $ 22 kohm, costs 5 % of swing at the slowest code
-XCI4in d_i_n int4_i_n sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1 $ 355 fF, four times the group's largest capacitance
-XVI4in int4_i_n vi_i vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=17 $ 17 fingers, steps near v_int 1.4 V
+XCI4in d_i_n int4_i_n sky130_fd_pr__cap_mim_m3_1 w=15.64 l=15.64 $ 501 fF, four times the group's largest capacitance
+XVI4in int4_i_n vi_i vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=24 $ 24 fingers, steps near v_int 1.4 V
 XRI4in int4_i_n ref4 vss sky130_fd_pr__res_high_po_0p35 l=21 $ 22 kohm, costs 5 % of swing at the slowest code
 
 * I winding switch
@@ -93,13 +95,13 @@ XRWAi sw_i_a vss vss sky130_fd_pr__res_high_po_0p35 l=20 $ 21 kohm, DC path for 
 XRWBi sw_i_b vss vss sky130_fd_pr__res_high_po_0p35 l=20 $ 21 kohm, DC path for the floating winding
 
 * Q pair
-XMqp d_q_p g_q_p s_q_p vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ gm 13 mS at 0.8 mA, starts at ss in the slowest code
-XMqn d_q_n g_q_n s_q_n vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ gm 13 mS at 0.8 mA, starts at ss in the slowest code
+XMqp d_q_p g_q_p s_q_p vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 $ carries 2 mA from a tap near 1.2 V, leaves the head in saturation at ss
+XMqn d_q_n g_q_n s_q_n vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 $ carries 2 mA from a tap near 1.2 V, leaves the head in saturation at ss
 
 * Q current head
-XMHq ct_q vbp vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=0.5 nf=45 ad=53.36 as=53.36 pd=381.3 ps=381.3 $ 90 mirror units, about 1.6 mA in the 3.125 GHz band
-XMBq hb_q vbp vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=25 ad=30.16 as=30.16 pd=215.5 ps=215.5 $ 50 more units, the switched winding costs tank Q
-XMSq ct_q band_b hb_q vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 $ 50 mV drop at 0.85 mA
+XMHq ct_q vbp vdd vdd sky130_fd_pr__pfet_01v8 w=600 l=0.5 nf=75 ad=88.16 as=88.16 pd=630.04 ps=630.04 $ 150 mirror units, about 2.7 mA, starts at the highest code
+XMBq hb_q vbp vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=40 ad=46.4 as=48.72 pd=331.6 ps=348.18 $ 80 more units, the switched winding costs tank Q
+XMSq ct_q band_b hb_q vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ 50 mV drop at 1.4 mA
 XCTq ct_q vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 1.9 pF, tap decoupling
 
 * Q gate bias from its own tap
@@ -108,32 +110,34 @@ XRBq gb_q vss vss sky130_fd_pr__res_high_po_0p35 l=14 $ 14.9 kohm, 50 uA divider
 XRCq gb_q gt_q vss sky130_fd_pr__res_high_po_0p69 l=3.5 $ 2.2 kohm, damps gate common mode
 
 * Q source network
-XCSqp s_q_p vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pF, with the choke resonates near 2.1 GHz, below the band
-XCSqn s_q_n vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pF, with the choke resonates near 2.1 GHz, below the band
-XRSq st_q vss vss sky130_fd_pr__res_high_po_5p73 l=0.5 $ 100 ohm, common-mode degeneration that steadies the tap loop
+XCSqp s_q_p vss sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4 $ 2 pF, with the choke resonates near 1.5 GHz, well below the band
+XCSqn s_q_n vss sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4 $ 2 pF, with the choke resonates near 1.5 GHz, well below the band
+XRSq st_q vss vss sky130_fd_pr__res_high_po_5p73 l=0.5 $ 100 ohm, three in parallel give 33 ohm of common-mode degeneration for the tap loop
+XRSq2 st_q vss vss sky130_fd_pr__res_high_po_5p73 l=0.5 $ as XRSq, 0.14 V at 4.1 mA
+XRSq3 st_q vss vss sky130_fd_pr__res_high_po_5p73 l=0.5 $ as XRSq
 
 * Q gate capacitors
-XCGqp g_q_p vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 0.2 pF, gate-side tank capacitance
-XCGqn g_q_n vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 0.2 pF, gate-side tank capacitance
+XCGqp g_q_p vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ 0.09 pF, gate-side tank capacitance beside the pair's own
+XCGqn g_q_n vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ 0.09 pF, gate-side tank capacitance beside the pair's own
 
 * Q bank, bit set connects its capacitor
-XCK0qp d_q_p x0_q_p sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 $ 24.5 fF, LSB near 1.5 % of f
-XMK0qp x0_q_p bank0 vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ Ron 72 ohm, Q above 25 on 24.5 fF
+XCK0qp d_q_p x0_q_p sky130_fd_pr__cap_mim_m3_1 w=3.88 l=3.88 $ 33.1 fF, LSB near 1.5 % of f
+XMK0qp x0_q_p bank0 vss vss sky130_fd_pr__nfet_01v8_lvt w=13.5 l=0.15 nf=2 ad=1.96 as=3.91 pd=14.08 ps=28.16 $ Ron 53 ohm, Q near 24 on 33.1 fF at 3.75 GHz
 XRK0qp x0_q_p ct_q vss sky130_fd_pr__res_xhigh_po_0p35 l=15 $ 110 kohm, holds the open switch at the tap level
-XCK0qn d_q_n x0_q_n sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 $ 24.5 fF, LSB near 1.5 % of f
-XMK0qn x0_q_n bank0 vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ Ron 72 ohm, Q above 25 on 24.5 fF
+XCK0qn d_q_n x0_q_n sky130_fd_pr__cap_mim_m3_1 w=3.88 l=3.88 $ 33.1 fF, LSB near 1.5 % of f
+XMK0qn x0_q_n bank0 vss vss sky130_fd_pr__nfet_01v8_lvt w=13.5 l=0.15 nf=2 ad=1.96 as=3.91 pd=14.08 ps=28.16 $ Ron 53 ohm, Q near 24 on 33.1 fF at 3.75 GHz
 XRK0qn x0_q_n ct_q vss sky130_fd_pr__res_xhigh_po_0p35 l=15 $ 110 kohm, holds the open switch at the tap level
-XCK1qp d_q_p x1_q_p sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 $ 49 fF, twice the LSB
-XMK1qp x1_q_p bank1 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ Ron 36 ohm, scaled with its capacitor
+XCK1qp d_q_p x1_q_p sky130_fd_pr__cap_mim_m3_1 w=5.56 l=5.56 $ 66 fF, twice the LSB
+XMK1qp x1_q_p bank1 vss vss sky130_fd_pr__nfet_01v8_lvt w=27 l=0.15 nf=4 ad=3.91 as=5.87 pd=28.16 ps=42.24 $ Ron 27 ohm, scaled with its capacitor
 XRK1qp x1_q_p ct_q vss sky130_fd_pr__res_xhigh_po_0p35 l=15 $ 110 kohm, holds the open switch at the tap level
-XCK1qn d_q_n x1_q_n sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 $ 49 fF, twice the LSB
-XMK1qn x1_q_n bank1 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ Ron 36 ohm, scaled with its capacitor
+XCK1qn d_q_n x1_q_n sky130_fd_pr__cap_mim_m3_1 w=5.56 l=5.56 $ 66 fF, twice the LSB
+XMK1qn x1_q_n bank1 vss vss sky130_fd_pr__nfet_01v8_lvt w=27 l=0.15 nf=4 ad=3.91 as=5.87 pd=28.16 ps=42.24 $ Ron 27 ohm, scaled with its capacitor
 XRK1qn x1_q_n ct_q vss sky130_fd_pr__res_xhigh_po_0p35 l=15 $ 110 kohm, holds the open switch at the tap level
-XCK2qp d_q_p x2_q_p sky130_fd_pr__cap_mim_m3_1 w=6.85 l=6.85 $ 98 fF, four times the LSB
-XMK2qp x2_q_p bank2 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ Ron 18 ohm, scaled with its capacitor
+XCK2qp d_q_p x2_q_p sky130_fd_pr__cap_mim_m3_1 w=7.95 l=7.95 $ 132 fF, four times the LSB
+XMK2qp x2_q_p bank2 vss vss sky130_fd_pr__nfet_01v8_lvt w=54 l=0.15 nf=8 ad=7.83 as=9.79 pd=56.32 ps=70.4 $ Ron 13 ohm, scaled with its capacitor
 XRK2qp x2_q_p ct_q vss sky130_fd_pr__res_xhigh_po_0p35 l=15 $ 110 kohm, holds the open switch at the tap level
-XCK2qn d_q_n x2_q_n sky130_fd_pr__cap_mim_m3_1 w=6.85 l=6.85 $ 98 fF, four times the LSB
-XMK2qn x2_q_n bank2 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ Ron 18 ohm, scaled with its capacitor
+XCK2qn d_q_n x2_q_n sky130_fd_pr__cap_mim_m3_1 w=7.95 l=7.95 $ 132 fF, four times the LSB
+XMK2qn x2_q_n bank2 vss vss sky130_fd_pr__nfet_01v8_lvt w=54 l=0.15 nf=8 ad=7.83 as=9.79 pd=56.32 ps=70.4 $ Ron 13 ohm, scaled with its capacitor
 XRK2qn x2_q_n ct_q vss sky130_fd_pr__res_xhigh_po_0p35 l=15 $ 110 kohm, holds the open switch at the tap level
 
 * Q varactors, frequency rises with v_int and v_prop
@@ -143,29 +147,29 @@ XVPqp d_q_p vp_q vss sky130_fd_pr__cap_var_lvt w=1.5 l=0.25 vm=2 $ 2 fingers thr
 XVPqn d_q_n vp_q vss sky130_fd_pr__cap_var_lvt w=1.5 l=0.25 vm=2 $ 2 fingers through the model's own vm, 22 MHz/V at 0.9 V
 
 * Q integral groups, as in the I core
-XCI1qp d_q_p int1_q_p sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1 $ 355 fF, four times the group's largest capacitance
-XVI1qp int1_q_p vi_q vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=17 $ 17 fingers, steps near v_int 0.25 V
+XCI1qp d_q_p int1_q_p sky130_fd_pr__cap_mim_m3_1 w=15.64 l=15.64 $ 501 fF, four times the group's largest capacitance
+XVI1qp int1_q_p vi_q vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=24 $ 24 fingers, steps near v_int 0.25 V
 XRI1qp int1_q_p ref1 vss sky130_fd_pr__res_high_po_0p35 l=21 $ 22 kohm, costs 5 % of swing at the slowest code
-XCI1qn d_q_n int1_q_n sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1 $ 355 fF, four times the group's largest capacitance
-XVI1qn int1_q_n vi_q vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=17 $ 17 fingers, steps near v_int 0.25 V
+XCI1qn d_q_n int1_q_n sky130_fd_pr__cap_mim_m3_1 w=15.64 l=15.64 $ 501 fF, four times the group's largest capacitance
+XVI1qn int1_q_n vi_q vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=24 $ 24 fingers, steps near v_int 0.25 V
 XRI1qn int1_q_n ref1 vss sky130_fd_pr__res_high_po_0p35 l=21 $ 22 kohm, costs 5 % of swing at the slowest code
-XCI2qp d_q_p int2_q_p sky130_fd_pr__cap_mim_m3_1 w=11.9 l=11.9 $ 292 fF, four times the group's largest capacitance
-XVI2qp int2_q_p vi_q vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=14 $ 14 fingers, steps near v_int 0.6 V
+XCI2qp d_q_p int2_q_p sky130_fd_pr__cap_mim_m3_1 w=14.25 l=14.25 $ 417 fF, four times the group's largest capacitance
+XVI2qp int2_q_p vi_q vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=20 $ 20 fingers, steps near v_int 0.6 V
 XRI2qp int2_q_p ref2 vss sky130_fd_pr__res_high_po_0p35 l=21 $ 22 kohm, costs 5 % of swing at the slowest code
-XCI2qn d_q_n int2_q_n sky130_fd_pr__cap_mim_m3_1 w=11.9 l=11.9 $ 292 fF, four times the group's largest capacitance
-XVI2qn int2_q_n vi_q vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=14 $ 14 fingers, steps near v_int 0.6 V
+XCI2qn d_q_n int2_q_n sky130_fd_pr__cap_mim_m3_1 w=14.25 l=14.25 $ 417 fF, four times the group's largest capacitance
+XVI2qn int2_q_n vi_q vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=20 $ 20 fingers, steps near v_int 0.6 V
 XRI2qn int2_q_n ref2 vss sky130_fd_pr__res_high_po_0p35 l=21 $ 22 kohm, costs 5 % of swing at the slowest code
-XCI3qp d_q_p int3_q_p sky130_fd_pr__cap_mim_m3_1 w=11.9 l=11.9 $ 292 fF, four times the group's largest capacitance
-XVI3qp int3_q_p vi_q vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=14 $ 14 fingers, steps near v_int 1.0 V
+XCI3qp d_q_p int3_q_p sky130_fd_pr__cap_mim_m3_1 w=14.25 l=14.25 $ 417 fF, four times the group's largest capacitance
+XVI3qp int3_q_p vi_q vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=20 $ 20 fingers, steps near v_int 1.0 V
 XRI3qp int3_q_p ref3 vss sky130_fd_pr__res_high_po_0p35 l=21 $ 22 kohm, costs 5 % of swing at the slowest code
-XCI3qn d_q_n int3_q_n sky130_fd_pr__cap_mim_m3_1 w=11.9 l=11.9 $ 292 fF, four times the group's largest capacitance
-XVI3qn int3_q_n vi_q vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=14 $ 14 fingers, steps near v_int 1.0 V
+XCI3qn d_q_n int3_q_n sky130_fd_pr__cap_mim_m3_1 w=14.25 l=14.25 $ 417 fF, four times the group's largest capacitance
+XVI3qn int3_q_n vi_q vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=20 $ 20 fingers, steps near v_int 1.0 V
 XRI3qn int3_q_n ref3 vss sky130_fd_pr__res_high_po_0p35 l=21 $ 22 kohm, costs 5 % of swing at the slowest code
-XCI4qp d_q_p int4_q_p sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1 $ 355 fF, four times the group's largest capacitance
-XVI4qp int4_q_p vi_q vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=17 $ 17 fingers, steps near v_int 1.4 V
+XCI4qp d_q_p int4_q_p sky130_fd_pr__cap_mim_m3_1 w=15.64 l=15.64 $ 501 fF, four times the group's largest capacitance
+XVI4qp int4_q_p vi_q vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=24 $ 24 fingers, steps near v_int 1.4 V
 XRI4qp int4_q_p ref4 vss sky130_fd_pr__res_high_po_0p35 l=21 $ 22 kohm, costs 5 % of swing at the slowest code
-XCI4qn d_q_n int4_q_n sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1 $ 355 fF, four times the group's largest capacitance
-XVI4qn int4_q_n vi_q vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=17 $ 17 fingers, steps near v_int 1.4 V
+XCI4qn d_q_n int4_q_n sky130_fd_pr__cap_mim_m3_1 w=15.64 l=15.64 $ 501 fF, four times the group's largest capacitance
+XVI4qn int4_q_n vi_q vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=24 $ 24 fingers, steps near v_int 1.4 V
 XRI4qn int4_q_n ref4 vss sky130_fd_pr__res_high_po_0p35 l=21 $ 22 kohm, costs 5 % of swing at the slowest code
 
 * Q winding switch
