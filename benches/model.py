@@ -355,6 +355,8 @@ def main():
     print(f"model: ramps kept the DAC code within {ramp.codes[0]} to {ramp.codes[1]}", flush=True)
 
     # figures of the specification's rows first
+    print("model: random_jitter_ps is an estimate from the impulse sensitivity and .noise at points of the cycle, "
+          "because ngspice has no periodic noise analysis and its devices are silent in transient", flush=True)
     print(f"random_jitter_ps = {jitter * 1e12:.4f}")
     print(f"lock_time_us = {min(worst, 40e-6) * 1e6:.3f}")
     print(f"ramp_cycle_slips = {ramp.slips}")

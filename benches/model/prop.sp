@@ -7,11 +7,11 @@
 .include prop.inc
 
 .param period=6.4n edge=150p
-.csparam stop={first+8*period}
-.csparam early_from={first+2*period}
-.csparam early_to={first+4*period}
-.csparam late_from={first+6*period}
-.csparam late_to={first+8*period}
+.csparam stop={first+12*period}
+.csparam early_from={first+4*period}
+.csparam early_to={first+6*period}
+.csparam late_from={first+10*period}
+.csparam late_to={first+12*period}
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -28,9 +28,9 @@ Cw_ref_b ref_b 0 10f
 Xbias vbn vbp vmid vdd vss bias
 Cw_vmid vmid 0 15f
 
-* decisions from 500 ohm, moving 60 ps after the reference edge: four early (1), then four late (0)
-Vdec dec_source 0 AC 1 PWL(0 0 {first+60p} 0 {first+110p} {vdd} {first+4*period+60p} {vdd} {first+4*period+110p} 0)
-Vdec_b dec_b_source 0 PWL(0 {vdd} {first+60p} {vdd} {first+110p} 0 {first+4*period+60p} 0 {first+4*period+110p} {vdd})
+* decisions from 500 ohm, moving 60 ps after the reference edge: six early (1), then six late (0)
+Vdec dec_source 0 AC 1 PWL(0 0 {first+60p} 0 {first+110p} {vdd} {first+6*period+60p} {vdd} {first+6*period+110p} 0)
+Vdec_b dec_b_source 0 PWL(0 {vdd} {first+60p} {vdd} {first+110p} 0 {first+6*period+60p} 0 {first+6*period+110p} {vdd})
 Rdec dec_source dec 500
 Rdec_b dec_b_source dec_b 500
 Cw_dec dec 0 10f
@@ -43,6 +43,8 @@ Xinjector dec dec_b ref ref_b kick1 kick0 vmid v_prop vdd vss prop_inj
 Xload v_int v_prop tank vdd vss control_load
 Cw_v_prop v_prop 0 20f
 
+* the switched leak gives v_prop no DC path, so it starts at the rest level
+.ic v(v_prop)={vdd/2}
 .options method=trap sparse
 
 .control
