@@ -21,6 +21,10 @@ SETTLED_DEG = 0.5
 SETTLED_DB = 0.1
 TIMEOUT = 1800
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
+STOP = re.compile(r"^\.param stop=(\S+)\s*$", re.MULTILINE)
+STEP = re.compile(r"^\.param step=(\S+)\s*$", re.MULTILINE)
+ABORTED = re.compile(r"timestep too small; time = ([-+0-9.eE]+)", re.IGNORECASE)
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
 def run_deck(path, run_files):
@@ -45,6 +49,47 @@ def run_deck(path, run_files):
         return f".include {os.path.normpath(os.path.join(folder, name))}"
 
     return INCLUDE.sub(target, text)
+
+
+def seconds(text):
+    """A SPICE time such as 16n or 5.33p, in seconds."""
+    found = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([fpnum]?)s?", text.strip().lower())
+    if not found:
+        raise measure.MeasureError(f"{text!r} is not a time")
+    return float(found.group(1)) * SCALE[found.group(2)]
+
+
+def deck_time(text, pattern, name):
+    found = pattern.findall(text)
+    if len(found) != 1:
+        raise measure.MeasureError(f"the deck needs exactly one .param {name} line")
+    return seconds(found[0])
+
+
+def aborted_at_stop(log, text):
+    """True when the log shows the transient giving up on a too-small step at its stop time."""
+    found = ABORTED.search(log)
+    if not found:
+        return False
+    return abs(float(found.group(1)) - deck_time(text, STOP, "stop")) < 0.5 * deck_time(text, STEP, "step")
+
+
+def run_band(text, folder, name):
+    """Run a band deck, once more half a step longer if its transient gave up at the stop time.
+
+    ngspice can end a run with a last step of a few yoctoseconds, on which the kit
+    varactor overflows and the run aborts with every earlier point computed.
+    """
+    try:
+        return spice.run(text, folder, name, TIMEOUT)
+    except spice.SimulationError:
+        log_path = os.path.join(folder, name + ".log")
+        log = open(log_path).read() if os.path.exists(log_path) else ""
+        if not aborted_at_stop(log, text):
+            raise
+    longer = STOP.sub(lambda found: f".param stop={{{found.group(1)}+step/2}}", text)
+    print(f"iq: {name} gave up on its last step, run again half a step longer", flush=True)
+    return spice.run(longer, folder, name, TIMEOUT)
 
 
 def last_cycles(time, i_diff, q_diff, cycles):
@@ -162,7 +207,7 @@ def measure_band(env, band, deck):
     folder = os.path.join(env.folder, band)
     run_files = {"header.spice": env.header, "cells.spice": env.netlist, "sky130_fd_sc_hd.spice": env.stdcells}
     text = run_deck(os.path.join(env.root, DECKS, deck), run_files)
-    spice.run(text, folder, os.path.splitext(deck)[0], TIMEOUT)
+    run_band(text, folder, os.path.splitext(deck)[0])
     time, waves = measure.read_wrdata(os.path.join(folder, WAVES), VECTORS)
     i_diff = waves["v(ck_i_p)"] - waves["v(ck_i_n)"]
     q_diff = waves["v(ck_q_p)"] - waves["v(ck_q_n)"]

@@ -181,3 +181,26 @@ def test_run_deck_points_includes_at_the_run_files(tmp_path):
     bare.write_text("* no corner\n.include oscillator.sp\n.end\n")
     with pytest.raises(measure.MeasureError):
         iq.run_deck(str(bare), files)
+
+
+def test_spice_times():
+    print("iq test: SPICE times")
+    assert iq.seconds("16n") == pytest.approx(16e-9)
+    assert iq.seconds("5.33p") == pytest.approx(5.33e-12)
+    assert iq.seconds("2e-9") == pytest.approx(2e-9)
+    with pytest.raises(measure.MeasureError):
+        iq.seconds("16 ns later")
+
+
+DECK = "* band\n.param step=5.33p\n.param stop=16n\n.include oscillator.sp\n.end\n"
+
+
+def test_abort_at_the_stop_time_is_told_from_an_earlier_one():
+    print("iq test: a transient that gives up on its last step, and one that gives up halfway")
+    at_stop = "doAnalyses: TRAN:  Timestep too small; time = 1.6e-08, timestep = 6.6625e-24: trouble"
+    halfway = "doAnalyses: TRAN:  Timestep too small; time = 8.1e-09, timestep = 1e-20: trouble"
+    assert iq.aborted_at_stop(at_stop, DECK)
+    assert not iq.aborted_at_stop(halfway, DECK)
+    assert not iq.aborted_at_stop("No. of Data Rows : 3010", DECK)
+    with pytest.raises(measure.MeasureError):
+        iq.aborted_at_stop(at_stop, DECK.replace(".param stop=16n\n", ""))
