@@ -58,3 +58,14 @@ def test_page_holds_every_record(rows, tmp_path):
     text = page.read_text()
     assert text.count("| loop |") == 6
     assert "| 22.19 mW | at most 40 mW | schematic | met |" in text
+
+
+def test_printed_figures_are_kept_beside_the_rows(rows):
+    output = ("loop tt: kick_ps=0.1004, lock=yes, cpu_minutes=2.3\n"
+              "spur tt: kick_ps=9\n"
+              "row supply_power, met: 22.19 mW\n")
+    assert sweeps.printed("loop", output) == [("tt", "kick_ps", "0.1004"), ("tt", "cpu_minutes", "2.3")]
+    lines = sweeps.records("loop", "tt", CASES / "qpll", output, 0, rows)
+    shown = [line for line in lines if line["status"] == "shown"]
+    assert [line["figure"] for line in shown] == ["kick_ps", "cpu_minutes"]
+    assert all(line["from"] == "schematic" for line in shown)

@@ -1,0 +1,115 @@
+# Crossed corners
+
+The sign-off corners move process, supply, temperature and the passives together: ss is slow, hot, at low supply and with high R and C, and ff is the opposite. The specification's ranges also allow combinations that those three corners never reach, so each block's development deck is run once at the four crossings below. These runs are outside CI and are not sign-off runs. All of them simulate schematics with junction areas and estimated wire loads.
+
+| crossing | transistors | supply | temperature | R and C |
+|---|---|---|---|---|
+| slow_cold | ss | 1.71 V | -40 °C | high |
+| fast_hot | ff | 1.71 V | 125 °C | low |
+| ss_rclow | ss | 1.8 V | 27 °C | low |
+| ff_rchigh | ff | 1.8 V | 27 °C | high |
+
+## Running the crossings
+
+You run every deck at every crossing with `make -j2 crossings`, or one deck at one crossing with `make dev DECK=cml_dev CORNER=slow_cold`. Each run gets its own folder `build/dev/DECK/CROSSING` with the corner file, the log and `sources.txt`, which names the content of the deck and of every block that it includes. The corners are defined in `benches/corner/corners.csv`. After the runs, `scripts/crossings.py` reads the logs and rewrites the table below, and the commit column gives the newest commit that holds exactly the deck and blocks that were simulated. A figure that a log does not hold is listed as "no figure", never as met.
+
+The budgets are those of the blocks in the architecture and the checks that each deck makes of its own block. Figures without a budget are shown for their spread across the crossings. The DAC filter pole in `dac_dev` is the deck's own load, not the oscillator's varactors, so only its spread matters here. `cosim_dev` ran with the logic image built from `rtl/pll_ctrl.sv` as committed, because the logic does not enter its sources record.
+
+## Results
+
+<!-- crossings: begin -->
+| block | deck | crossing | figure | value | budget | commit | result |
+|---|---|---|---|---|---|---|---|
+| bias | `bias_dev` | slow_cold | start-up from a 100 ns supply ramp | 113 ns | at most 1000 ns | 5fc950d | met |
+| bias | `bias_dev` | slow_cold | supply | 0.4201 mW | at most 1 mW | 5fc950d | met |
+| bias | `bias_dev` | slow_cold | vmid impedance | 4.199 kΩ | at most 5 kΩ | 5fc950d | met |
+| bias | `bias_dev` | slow_cold | unit current from vbn | 13.36 µA | none, shown for its spread | 5fc950d | shown |
+| bias | `bias_dev` | fast_hot | start-up from a 100 ns supply ramp | 101.3 ns | at most 1000 ns | 5fc950d | met |
+| bias | `bias_dev` | fast_hot | supply | 0.7352 mW | at most 1 mW | 5fc950d | met |
+| bias | `bias_dev` | fast_hot | vmid impedance | 3.483 kΩ | at most 5 kΩ | 5fc950d | met |
+| bias | `bias_dev` | fast_hot | unit current from vbn | 30.06 µA | none, shown for its spread | 5fc950d | shown |
+| bias | `bias_dev` | ss_rclow | start-up from a 100 ns supply ramp | 103.2 ns | at most 1000 ns | 5fc950d | met |
+| bias | `bias_dev` | ss_rclow | supply | 0.7686 mW | at most 1 mW | 5fc950d | met |
+| bias | `bias_dev` | ss_rclow | vmid impedance | 3.236 kΩ | at most 5 kΩ | 5fc950d | met |
+| bias | `bias_dev` | ss_rclow | unit current from vbn | 27.06 µA | none, shown for its spread | 5fc950d | shown |
+| bias | `bias_dev` | ff_rchigh | start-up from a 100 ns supply ramp | 99.48 ns | at most 1000 ns | 5fc950d | met |
+| bias | `bias_dev` | ff_rchigh | supply | 0.4779 mW | at most 1 mW | 5fc950d | met |
+| bias | `bias_dev` | ff_rchigh | vmid impedance | 4.386 kΩ | at most 5 kΩ | 5fc950d | met |
+| bias | `bias_dev` | ff_rchigh | unit current from vbn | 16.05 µA | none, shown for its spread | 5fc950d | shown |
+| ref_buf | `tspc_dev` | slow_cold | worst edge, 10 to 90% | 70.11 ps | at most 80 ps | 43c1b43 | met |
+| ref_buf | `tspc_dev` | slow_cold | skew of ref and ref_b | 5.27 ps | at most 10 ps | 43c1b43 | met |
+| ref_buf | `tspc_dev` | slow_cold | supply | 0.09139 mW | at most 0.3 mW | 43c1b43 | met |
+| tspc_div2 | `tspc_dev` | slow_cold | supply | 0.01436 mW | at most 0.1 mW | 43c1b43 | met |
+| tspc_div | `tspc_dev` | slow_cold | highest toggle, ÷5 then ÷2 | 3.644 GHz | at least 2.35 GHz | 43c1b43 | met |
+| tspc_div | `tspc_dev` | slow_cold | highest toggle, ÷6 then ÷2 | 3.55 GHz | at least 2.35 GHz | 43c1b43 | met |
+| tspc_div | `tspc_dev` | slow_cold | supply at 1.875 GHz | 0.2714 mW | at most 1.5 mW | 43c1b43 | met |
+| ref_buf | `tspc_dev` | fast_hot | worst edge, 10 to 90% | 53.72 ps | at most 80 ps | 43c1b43 | met |
+| ref_buf | `tspc_dev` | fast_hot | skew of ref and ref_b | 5.57 ps | at most 10 ps | 43c1b43 | met |
+| ref_buf | `tspc_dev` | fast_hot | supply | 0.09391 mW | at most 0.3 mW | 43c1b43 | met |
+| tspc_div2 | `tspc_dev` | fast_hot | supply | 0.01319 mW | at most 0.1 mW | 43c1b43 | met |
+| tspc_div | `tspc_dev` | fast_hot | highest toggle, ÷5 then ÷2 | 5.706 GHz | at least 2.35 GHz | 43c1b43 | met |
+| tspc_div | `tspc_dev` | fast_hot | highest toggle, ÷6 then ÷2 | 5.612 GHz | at least 2.35 GHz | 43c1b43 | met |
+| tspc_div | `tspc_dev` | fast_hot | supply at 1.875 GHz | 0.298 mW | at most 1.5 mW | 43c1b43 | met |
+| ref_buf | `tspc_dev` | ss_rclow | worst edge, 10 to 90% | 52.57 ps | at most 80 ps | 43c1b43 | met |
+| ref_buf | `tspc_dev` | ss_rclow | skew of ref and ref_b | 4.06 ps | at most 10 ps | 43c1b43 | met |
+| ref_buf | `tspc_dev` | ss_rclow | supply | 0.09368 mW | at most 0.3 mW | 43c1b43 | met |
+| tspc_div2 | `tspc_dev` | ss_rclow | supply | 0.01372 mW | at most 0.1 mW | 43c1b43 | met |
+| tspc_div | `tspc_dev` | ss_rclow | highest toggle, ÷5 then ÷2 | 4.675 GHz | at least 2.35 GHz | 43c1b43 | met |
+| tspc_div | `tspc_dev` | ss_rclow | highest toggle, ÷6 then ÷2 | 4.581 GHz | at least 2.35 GHz | 43c1b43 | met |
+| tspc_div | `tspc_dev` | ss_rclow | supply at 1.875 GHz | 0.3096 mW | at most 1.5 mW | 43c1b43 | met |
+| ref_buf | `tspc_dev` | ff_rchigh | worst edge, 10 to 90% | 50.85 ps | at most 80 ps | 43c1b43 | met |
+| ref_buf | `tspc_dev` | ff_rchigh | skew of ref and ref_b | 2.24 ps | at most 10 ps | 43c1b43 | met |
+| ref_buf | `tspc_dev` | ff_rchigh | supply | 0.1049 mW | at most 0.3 mW | 43c1b43 | met |
+| tspc_div2 | `tspc_dev` | ff_rchigh | supply | 0.01617 mW | at most 0.1 mW | 43c1b43 | met |
+| tspc_div | `tspc_dev` | ff_rchigh | highest toggle, ÷5 then ÷2 | 5.894 GHz | at least 2.35 GHz | 43c1b43 | met |
+| tspc_div | `tspc_dev` | ff_rchigh | highest toggle, ÷6 then ÷2 | 5.8 GHz | at least 2.35 GHz | 43c1b43 | met |
+| tspc_div | `tspc_dev` | ff_rchigh | supply at 1.875 GHz | 0.3186 mW | at most 1.5 mW | 43c1b43 | met |
+| cml_div2 | `cml_dev` | slow_cold | failed division checks, 2.85 to 4.1 GHz at 0.3 and 0.6 V | 0 | at most 0 | c4e87f4 | met |
+| cml_div2 | `cml_dev` | slow_cold | supply with div_dummy | 2.783 mW | at most 3.5 mW | c4e87f4 | met |
+| div_dummy | `cml_dev` | slow_cold | difference of tank loads | 0.1494 % | at most 2 % | c4e87f4 | met |
+| iq_buf | `cml_dev` | slow_cold | output, differential peak into 100 fF | 0.637 V | at least 0.5 V | c4e87f4 | met |
+| iq_buf | `cml_dev` | slow_cold | supply | 7.692 mW | at most 9 mW | c4e87f4 | met |
+| cml_div2 | `cml_dev` | fast_hot | failed division checks, 2.85 to 4.1 GHz at 0.3 and 0.6 V | 0 | at most 0 | c4e87f4 | met |
+| cml_div2 | `cml_dev` | fast_hot | supply with div_dummy | 2.852 mW | at most 3.5 mW | c4e87f4 | met |
+| div_dummy | `cml_dev` | fast_hot | difference of tank loads | 0.2018 % | at most 2 % | c4e87f4 | met |
+| iq_buf | `cml_dev` | fast_hot | output, differential peak into 100 fF | 0.5307 V | at least 0.5 V | c4e87f4 | met |
+| iq_buf | `cml_dev` | fast_hot | supply | 7.582 mW | at most 9 mW | c4e87f4 | met |
+| cml_div2 | `cml_dev` | ss_rclow | failed division checks, 2.85 to 4.1 GHz at 0.3 and 0.6 V | 0 | at most 0 | c4e87f4 | met |
+| cml_div2 | `cml_dev` | ss_rclow | supply with div_dummy | 2.966 mW | at most 3.5 mW | c4e87f4 | met |
+| div_dummy | `cml_dev` | ss_rclow | difference of tank loads | 0.1603 % | at most 2 % | c4e87f4 | met |
+| iq_buf | `cml_dev` | ss_rclow | output, differential peak into 100 fF | 0.5665 V | at least 0.5 V | c4e87f4 | met |
+| iq_buf | `cml_dev` | ss_rclow | supply | 8.048 mW | at most 9 mW | c4e87f4 | met |
+| cml_div2 | `cml_dev` | ff_rchigh | failed division checks, 2.85 to 4.1 GHz at 0.3 and 0.6 V | 0 | at most 0 | c4e87f4 | met |
+| cml_div2 | `cml_dev` | ff_rchigh | supply with div_dummy | 2.971 mW | at most 3.5 mW | c4e87f4 | met |
+| div_dummy | `cml_dev` | ff_rchigh | difference of tank loads | 0.1267 % | at most 2 % | c4e87f4 | met |
+| iq_buf | `cml_dev` | ff_rchigh | output, differential peak into 100 fF | 0.6119 V | at least 0.5 V | c4e87f4 | met |
+| iq_buf | `cml_dev` | ff_rchigh | supply | 7.978 mW | at most 9 mW | c4e87f4 | met |
+| dac | `dac_dev` | slow_cold | DNL | -0.3549 to 0.4505 LSB | -0.5 to 0.5 LSB | 5fc950d | met |
+| dac | `dac_dev` | slow_cold | INL | -0.8225 to 0.2458 LSB | -2 to 2 LSB | 5fc950d | met |
+| dac | `dac_dev` | slow_cold | filter pole in the deck | 877.6 kHz | none, shown for its spread | 5fc950d | shown |
+| dac | `dac_dev` | fast_hot | DNL | -0.03605 to 0.3462 LSB | -0.5 to 0.5 LSB | 5fc950d | met |
+| dac | `dac_dev` | fast_hot | INL | -0.08462 to 1.599 LSB | -2 to 2 LSB | 5fc950d | met |
+| dac | `dac_dev` | fast_hot | filter pole in the deck | 1169 kHz | none, shown for its spread | 5fc950d | shown |
+| dac | `dac_dev` | ss_rclow | DNL | -0.136 to 0.0295 LSB | -0.5 to 0.5 LSB | 5fc950d | met |
+| dac | `dac_dev` | ss_rclow | INL | -0.1555 to 0.08119 LSB | -2 to 2 LSB | 5fc950d | met |
+| dac | `dac_dev` | ss_rclow | filter pole in the deck | 1356 kHz | none, shown for its spread | 5fc950d | shown |
+| dac | `dac_dev` | ff_rchigh | DNL | -0.2119 to 0.009385 LSB | -0.5 to 0.5 LSB | 5fc950d | met |
+| dac | `dac_dev` | ff_rchigh | INL | -0.1789 to 0.2021 LSB | -2 to 2 LSB | 5fc950d | met |
+| dac | `dac_dev` | ff_rchigh | filter pole in the deck | 785.3 kHz | none, shown for its spread | 5fc950d | shown |
+| pll_ctrl link | `cosim_dev` | slow_cold | failed checks | 0 | at most 0 | 5fc950d | met |
+| pll_ctrl link | `cosim_dev` | fast_hot | failed checks | 0 | at most 0 | 5fc950d | met |
+| pll_ctrl link | `cosim_dev` | ss_rclow | failed checks | 0 | at most 0 | 5fc950d | met |
+| pll_ctrl link | `cosim_dev` | ff_rchigh | failed checks | 0 | at most 0 | 5fc950d | met |
+<!-- crossings: end -->
+
+## Faults found and mended
+
+Three blocks missed a budget at a crossing and were mended. The failure notes give the cause and the fix, and the table above holds the figures of the mended blocks.
+
+| block | crossing | before | after | note |
+|---|---|---|---|---|
+| cml_div2 | slow_cold | div2 stuck between 0.63 and 1.77 V, so 3 of 10 division checks failed | every check passes, division from 0.27 to 5.66 GHz at 0.3 V | `doc/failures/crossing-cml_div2.md` |
+| ref_buf | slow_cold | ref_b rise of 83 ps (92 ps at ss) | 70 ps (72 ps at ss) | `doc/failures/crossing-ref_buf.md` |
+| iq_buf | fast_hot | 0.492 V differential peak | 0.531 V | `doc/failures/crossing-iq_buf.md` |
+
+## Open cases
