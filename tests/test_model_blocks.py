@@ -100,3 +100,18 @@ def test_kept_bank_is_nearest_mid_scale_in_either_order():
     assert tunings.kept_bank(reverse, 1, 3.7e9, table, 42.5)[0] == 2
     with pytest.raises(tunings.TuningError):
         tunings.kept_bank(law, 1, 9e9, table, 42.5)
+
+
+def test_lagged_tuning_recovers_a_curve_behind_its_lag():
+    print("blocks: tuning read from rail steps that the varactors follow through 3 ns and 4.3 ns")
+    time = np.arange(0, 30e-9, 10e-12)
+    volts = np.where(time < 5e-9, 0.9, np.where(time < 11.5e-9, 1.8, np.where(time < 20.5e-9, 0.0, 0.9)))
+    feed = blocks.low_pass(volts, 10e-12, 3e-9)
+    group = blocks.low_pass(volts, 10e-12, 4.3e-9)
+    seen = 0.7 * feed + 0.3 * group
+    middles = np.arange(1e-9, 29e-9, 0.27e-9)
+    frequencies = np.polyval([20e6, -50e6, 250e6, 3.5e9], np.interp(middles, time, seen))
+    polynomial, worst, lags, _ = blocks.lagged_tuning(middles, frequencies, time, volts, 4e-9, 29e-9)
+    grid = np.linspace(0.4, 1.4, 11)
+    assert np.max(np.abs(np.polyval(polynomial, grid) - np.polyval([20e6, -50e6, 250e6, 3.5e9], grid))) < 2e6
+    assert worst < 2e6
