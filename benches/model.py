@@ -129,7 +129,10 @@ def oscillator(env, name, temp, band, bank, steps, kicks, with_bank_step, core=F
     folder, _ = run_deck(env, "oscillator", name,
                          oscillator_inputs(temp, band, bank, rest(env), steps, kicks, stop))
     time, waves = read_waves(os.path.join(folder, "oscillator.txt"), OSCILLATOR)
-    result = blocks.oscillator_run(time, waves, timeline, steps, PROP_STEP, with_bank_step)
+    try:
+        result = blocks.oscillator_run(time, waves, timeline, steps, PROP_STEP, with_bank_step)
+    except blocks.BlockError as error:
+        raise BenchError(f"{name}: {error}") from error
     result.update({"time": time, "waves": waves, "timeline": timeline, "temp": temp, "bank": bank})
     if core:
         result["core"] = read_waves(os.path.join(folder, "oscillator_core.txt"), CORE)

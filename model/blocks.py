@@ -155,10 +155,10 @@ class Timeline:
         self.kick = 6e-9
         self.square = self.kick + ((kicks * self.spacing + 12) * period if kicks > 0 else 0.0)
         self.ramp = self.square + (4e-9 if kicks > 0 else 0.0)
-        self.top = self.ramp + 6.5e-9
-        self.bottom = self.ramp + 15.5e-9
-        self.ramp_end = self.ramp + 17.5e-9
-        self.bank = self.ramp + 19.5e-9
+        self.top = self.ramp + 9e-9
+        self.bottom = self.ramp + 20e-9
+        self.ramp_end = self.ramp + 22e-9
+        self.bank = self.ramp + 24e-9
 
     def kick_times(self):
         """Charge centre of each kick: pulse delay, 10 ps rise, half of the 10 ps top."""

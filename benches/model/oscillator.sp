@@ -8,7 +8,7 @@
 
 * segment times
 .param spacing=3.382 t_kick=6n t_square={t_kick+(kicks>0)*(kicks*spacing+12)*period} t_ramp={t_square+(kicks>0)*4n}
-.param t_top={t_ramp+6.5n} t_bottom={t_ramp+15.5n} t_ramp_end={t_ramp+17.5n} t_bank={t_ramp+19.5n}
+.param t_top={t_ramp+9n} t_bottom={t_ramp+20n} t_ramp_end={t_ramp+22n} t_bank={t_ramp+24n}
 
 * supplies and logic levels
 Vdd vdd 0 {vdd}

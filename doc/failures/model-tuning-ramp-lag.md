@@ -1,6 +1,6 @@
 # Model: oscillator tuning read from fast ramps
 
-The `model` bench reads the oscillator's tuning from one transient in which v_int ramps from 0.9 V up to 1.5 V, down to 0.3 V and back to 0.9 V, each leg in a few nanoseconds, because a settled point for each level would cost most of the bench's CPU budget.
+The `model` bench reads the oscillator's tuning from one transient in which v_int moves between levels faster than the varactors settle, because a settled point for each level would cost most of the bench's CPU budget.
 
 ## Cause
 
@@ -8,4 +8,4 @@ The first fit took the frequency of each cycle against v_int at the same instant
 
 ## Fix
 
-The bench now fits the polynomial against the voltage that the varactors see: v_int through a feed lag, with a share of it through a second lag. Both time constants and the share are searched with the polynomial, and the set that lets one cubic explain every leg is kept. On the tt run this gave a feed lag of 3.7 ns, 10% through a further 2.9 ns, and a residual of 0.47 MHz rms. The bench prints the fitted lags, so you can see when a change of the varactor network moves them. The bank step is read the same way, against the fitted curve at the lagged voltage of the cycles after the step.
+The bench now fits the polynomial against the voltage that the varactors see: v_int through a feed lag, with a share of it through a second lag. Both time constants and the share are searched with the polynomial, and the set that lets one cubic explain every part of the run is kept. A ramp within 0.3 to 1.5 V left the varactors seeing only 0.75 to 1.12 V, so the polynomial was extrapolated over most of the DAC range. v_int is now stepped to the supply for 9 ns, to ground for 11 ns and back to 0.9 V, and the bench fails when the lagged voltage does not cover 0.35 to 1.45 V. On the tt run the cubic then held every cycle within about 12 MHz. The bench prints the fitted lags, so you can see when a change of the varactor network moves them. The bank step is read the same way, against the fitted curve at the lagged voltage of the cycles after the step.
