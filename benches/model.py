@@ -151,16 +151,18 @@ def band_fit(main, others, ratio=None):
     """
     if ratio is None:
         ratio = tunings.bank_ratio(main["bank"], *main["bank_frequencies"])
-    temps, polys = [], []
+    temps, polys, spans = [], [], []
     for run in [main] + others:
         scale = 1 / math.sqrt((1 + main["bank"] * ratio) / (1 + run["bank"] * ratio))
         feed, group, share = run["lags"]
+        low, high = run["seen"]
         print(f"model: tuning at {run['temp']:g} C fitted within {run['worst'] / 1e6:.2f} MHz, v_int reaching the "
-              f"varactors through {feed * 1e9:.1f} ns and {share * 100:.0f}% of it through {group * 1e9:.1f} ns more",
-              flush=True)
+              f"varactors through {feed * 1e9:.1f} ns and {share * 100:.0f}% of it through {group * 1e9:.1f} ns more; "
+              f"they saw {low:.2f} to {high:.2f} V, and the curve goes on straight beyond", flush=True)
         temps.append(run["temp"])
         polys.append([value * scale for value in run["polynomial"]])
-    return tunings.Band(bank=main["bank"], ratio=ratio, temperatures=temps, polynomials=polys,
+        spans.append(run["seen"])
+    return tunings.Band(bank=main["bank"], ratio=ratio, temperatures=temps, polynomials=polys, spans=spans,
                         k_prop=main["k_prop"], v_prop_rest=main["rest"])
 
 

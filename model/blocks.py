@@ -181,10 +181,10 @@ def oscillator_run(time, waves, timeline, steps_per_cycle, prop_step=25e-3, bank
     polynomial, worst, lags, seen = lagged_tuning(middles, frequencies, time, waves["v(v_int)"],
                                                   timeline.ramp - 1e-9, timeline.bank)
     kept = seen[(middles >= timeline.ramp - 1e-9) & (middles < timeline.bank)]
-    if kept.min() > 0.35 or kept.max() < 1.45:
+    if kept.min() > 0.6 or kept.max() < 1.2:
         raise BlockError(f"the varactors saw only {kept.min():.3f} to {kept.max():.3f} V of v_int, "
-                         "less than the DAC range")
-    result.update({"polynomial": polynomial, "worst": worst, "lags": lags})
+                         "less than the middle of the DAC range")
+    result.update({"polynomial": polynomial, "worst": worst, "lags": lags, "seen": (kept.min(), kept.max())})
     if bank_step:
         window = (middles >= timeline.bank + 2e-9) & (middles < timeline.bank + 6e-9)
         if np.count_nonzero(window) < 4:

@@ -33,13 +33,17 @@ class Band:
     polynomials: list
     k_prop: float
     v_prop_rest: float
+    # v_int span that each polynomial was fitted over; beyond it the curve goes on straight
+    spans: list = None
 
     def __post_init__(self):
         if len(self.temperatures) != len(self.polynomials) or not self.temperatures:
             raise TuningError("one polynomial a temperature is needed")
         order = np.argsort(self.temperatures)
+        spans = self.spans or [(-math.inf, math.inf)] * len(self.temperatures)
         self.temperatures = [float(self.temperatures[index]) for index in order]
         self.polynomials = [[float(value) for value in self.polynomials[index]] for index in order]
+        self.spans = [spans[index] for index in order]
         if not self.ratio > 0:
             raise TuningError(f"bank ratio {self.ratio} must be positive")
 
@@ -47,17 +51,28 @@ class Band:
         """Frequency factor of a bank code against the fitted one (LC law, binary-weighted bank)."""
         return math.sqrt((1 + self.bank * self.ratio) / (1 + bank * self.ratio))
 
+    def curve(self, index, v_int):
+        """One fitted polynomial, continued straight from the ends of its span."""
+        coefficients = self.polynomials[index]
+        low, high = self.spans[index]
+        end = min(max(v_int, low), high)
+        if end == v_int:
+            return horner(coefficients, v_int)
+        degree = len(coefficients) - 1
+        slope = horner([value * (degree - power) for power, value in enumerate(coefficients[:-1])], end)
+        return horner(coefficients, end) + slope * (v_int - end)
+
     def base(self, v_int, temperature):
         """Frequency at the fitted bank, linear in temperature between the fitted ones."""
         temps = self.temperatures
         if len(temps) == 1:
-            return horner(self.polynomials[0], v_int)
+            return self.curve(0, v_int)
         high = 1
         while high < len(temps) - 1 and temps[high] < temperature:
             high += 1
         low = high - 1
         share = (temperature - temps[low]) / (temps[high] - temps[low])
-        return (1 - share) * horner(self.polynomials[low], v_int) + share * horner(self.polynomials[high], v_int)
+        return (1 - share) * self.curve(low, v_int) + share * self.curve(high, v_int)
 
 
 @dataclass

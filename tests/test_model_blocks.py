@@ -115,3 +115,12 @@ def test_lagged_tuning_recovers_a_curve_behind_its_lag():
     grid = np.linspace(0.4, 1.4, 11)
     assert np.max(np.abs(np.polyval(polynomial, grid) - np.polyval([20e6, -50e6, 250e6, 3.5e9], grid))) < 2e6
     assert worst < 2e6
+
+
+def test_tuning_goes_on_straight_beyond_its_span():
+    print("tuning: a curve fitted over 0.5 to 1.3 V is continued with its end slopes")
+    band = tunings.Band(bank=2, ratio=0.03, temperatures=[27.0], polynomials=[[-1e8, 0.0, 3.7e9]], k_prop=20e6,
+                        v_prop_rest=0.9, spans=[(0.5, 1.3)])
+    assert band.base(1.0, 27.0) == pytest.approx(3.7e9 - 1e8)
+    assert band.base(1.5, 27.0) == pytest.approx(3.7e9 - 1e8 * 1.69 - 2e8 * 1.3 * 0.2)
+    assert band.base(0.3, 27.0) == pytest.approx(3.7e9 - 1e8 * 0.25 + 2e8 * 0.5 * 0.2)

@@ -8,4 +8,4 @@ The first fit took the frequency of each cycle against v_int at the same instant
 
 ## Fix
 
-The bench now fits the polynomial against the voltage that the varactors see: v_int through a feed lag, with a share of it through a second lag. Both time constants and the share are searched with the polynomial, and the set that lets one cubic explain every part of the run is kept. A ramp within 0.3 to 1.5 V left the varactors seeing only 0.75 to 1.12 V, so the polynomial was extrapolated over most of the DAC range. v_int is now stepped to the supply for 9 ns, to ground for 11 ns and back to 0.9 V, and the bench fails when the lagged voltage does not cover 0.35 to 1.45 V. On the tt run the cubic then held every cycle within about 12 MHz. The bench prints the fitted lags, so you can see when a change of the varactor network moves them. The bank step is read the same way, against the fitted curve at the lagged voltage of the cycles after the step.
+The bench now fits the polynomial against the voltage that the varactors see: v_int through a feed lag, with a share of it through a second lag. Both time constants and the share are searched with the polynomial, and the set that lets one cubic explain every part of the run is kept. A ramp within 0.3 to 1.5 V left the varactors seeing only 0.75 to 1.12 V, so the polynomial was extrapolated over most of the DAC range. v_int is now stepped to the supply for 9 ns, to ground for 11 ns and back to 0.9 V, and the bench fails when the lagged voltage does not cover 0.6 to 1.2 V, where the loop locks. At ss the groups' bias recovers more slowly (about 13 to 19 ns), the varactors saw only about 0.45 to 1.35 V, so the model continues the curve straight from the ends of that span, which the bench prints. On the tt run the cubic then held every cycle within about 12 MHz. The bench prints the fitted lags, so you can see when a change of the varactor network moves them. The bank step is read the same way, against the fitted curve at the lagged voltage of the cycles after the step.
