@@ -111,9 +111,9 @@ def render(path=RESULTS, page=PAGE):
     page.write_text("\n".join(text) + "\n")
 
 
-def run(bench, sweep, arguments, rows, out):
+def run(bench, sweep, arguments, rows, out, cores):
     folder = Path(out) / bench / sweep
-    command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), bench, "--out", str(folder), *arguments]
+    command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), bench, "--out", str(folder), "-j", str(cores), *arguments]
     print("sweeps: " + " ".join(command), flush=True)
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M")
     version = commit()
@@ -135,6 +135,7 @@ def main(argv=None):
     parser.add_argument("--temps", default="-40,27,125")
     parser.add_argument("--corner", default="tt", help="the corner of a temperature sweep")
     parser.add_argument("--out", default=str(ROOT / "build" / "sweeps"))
+    parser.add_argument("--cores", type=int, default=2)
     args = parser.parse_args(argv)
     try:
         if args.what != "render":
@@ -145,10 +146,10 @@ def main(argv=None):
             if args.what == "corners":
                 # run the corners one after another, because they share the bench's folder names
                 for corner in args.corners.split(","):
-                    failures += bool(run(args.bench, corner, ["--corner", corner], rows, args.out))
+                    failures += bool(run(args.bench, corner, ["--corner", corner], rows, args.out, args.cores))
             else:
-                failures += bool(run(args.bench, f"{args.corner} temp", ["--corner", args.corner, "--at", f"temp={args.temps}"],
-                                     rows, args.out))
+                failures += bool(run(args.bench, f"{args.corner}_temp", ["--corner", args.corner, "--at", f"temp={args.temps}"],
+                                     rows, args.out, args.cores))
         render()
         print(f"sweeps: wrote {PAGE.relative_to(ROOT)}", flush=True)
     except tables.TableError as error:

@@ -33,3 +33,30 @@ Each line is one figure of a `signoff sim` run made by `make corners BENCH=...` 
 | 2026-12-21 04:26 | c18371c-dirty | spur | ff | ff |  | spur_harmonic | 1 |  | schematic | shown |  |
 | 2026-12-21 04:26 | c18371c-dirty | spur | ff | ff |  | reference_spur_dbc | -92.9 |  | schematic | shown |  |
 | 2026-12-21 04:26 | c18371c-dirty | spur | ff | ff |  | cpu_minutes | 2.407 |  | schematic | shown |  |
+| 2026-12-21 04:30 | 6df0bf0-dirty | spur | tt_temp | tt temp=-40.0 | reference_spur | spur.reference_spur_dbc | -93.82 dBc | at most -40 dBc | schematic | met |  |
+| 2026-12-21 04:30 | 6df0bf0-dirty | spur | tt_temp | tt temp=27.0 | reference_spur | spur.reference_spur_dbc | -95.62 dBc | at most -40 dBc | schematic | met |  |
+| 2026-12-21 04:30 | 6df0bf0-dirty | spur | tt_temp | tt temp=125.0 | reference_spur | spur.reference_spur_dbc | -92.62 dBc | at most -40 dBc | schematic | met |  |
+| 2026-12-21 04:30 | 6df0bf0-dirty | spur | tt_temp | tt temp=-40.0 | reference_spur_stretch | spur.reference_spur_dbc | -93.82 dBc | at most -45 dBc | schematic | met |  |
+| 2026-12-21 04:30 | 6df0bf0-dirty | spur | tt_temp | tt temp=27.0 | reference_spur_stretch | spur.reference_spur_dbc | -95.62 dBc | at most -45 dBc | schematic | met |  |
+| 2026-12-21 04:30 | 6df0bf0-dirty | spur | tt_temp | tt temp=125.0 | reference_spur_stretch | spur.reference_spur_dbc | -92.62 dBc | at most -45 dBc | schematic | met |  |
+| 2026-12-21 04:30 | 6df0bf0-dirty | spur | tt_temp | tt temp=-40.0 |  | k_prop_mhz_per_v | 20.827 |  | schematic | shown |  |
+| 2026-12-21 04:30 | 6df0bf0-dirty | spur | tt_temp | tt temp=-40.0 |  | kick_ps | 0.09304 |  | schematic | shown |  |
+| 2026-12-21 04:30 | 6df0bf0-dirty | spur | tt_temp | tt temp=-40.0 |  | feedthrough_mv | 2.7837 |  | schematic | shown |  |
+| 2026-12-21 04:30 | 6df0bf0-dirty | spur | tt_temp | tt temp=-40.0 |  | feedthrough_varactor_mv | 0.5332 |  | schematic | shown |  |
+| 2026-12-21 04:30 | 6df0bf0-dirty | spur | tt_temp | tt temp=-40.0 |  | spur_harmonic | 1 |  | schematic | shown |  |
+| 2026-12-21 04:30 | 6df0bf0-dirty | spur | tt_temp | tt temp=-40.0 |  | reference_spur_dbc | -93.82 |  | schematic | shown |  |
+| 2026-12-21 04:30 | 6df0bf0-dirty | spur | tt_temp | tt temp=-40.0 |  | cpu_minutes | 3.264 |  | schematic | shown |  |
+| 2026-12-21 04:30 | 6df0bf0-dirty | spur | tt_temp | tt temp=27.0 |  | k_prop_mhz_per_v | 19.394 |  | schematic | shown |  |
+| 2026-12-21 04:30 | 6df0bf0-dirty | spur | tt_temp | tt temp=27.0 |  | kick_ps | 0.0863 |  | schematic | shown |  |
+| 2026-12-21 04:30 | 6df0bf0-dirty | spur | tt_temp | tt temp=27.0 |  | feedthrough_mv | 2.4146 |  | schematic | shown |  |
+| 2026-12-21 04:30 | 6df0bf0-dirty | spur | tt_temp | tt temp=27.0 |  | feedthrough_varactor_mv | 0.6827 |  | schematic | shown |  |
+| 2026-12-21 04:30 | 6df0bf0-dirty | spur | tt_temp | tt temp=27.0 |  | spur_harmonic | 1 |  | schematic | shown |  |
+| 2026-12-21 04:30 | 6df0bf0-dirty | spur | tt_temp | tt temp=27.0 |  | reference_spur_dbc | -95.62 |  | schematic | shown |  |
+| 2026-12-21 04:30 | 6df0bf0-dirty | spur | tt_temp | tt temp=27.0 |  | cpu_minutes | 3.241 |  | schematic | shown |  |
+| 2026-12-21 04:30 | 6df0bf0-dirty | spur | tt_temp | tt temp=125.0 |  | k_prop_mhz_per_v | 18.048 |  | schematic | shown |  |
+| 2026-12-21 04:30 | 6df0bf0-dirty | spur | tt_temp | tt temp=125.0 |  | kick_ps | 0.08023 |  | schematic | shown |  |
+| 2026-12-21 04:30 | 6df0bf0-dirty | spur | tt_temp | tt temp=125.0 |  | feedthrough_mv | 3.461 |  | schematic | shown |  |
+| 2026-12-21 04:30 | 6df0bf0-dirty | spur | tt_temp | tt temp=125.0 |  | feedthrough_varactor_mv | 1.0854 |  | schematic | shown |  |
+| 2026-12-21 04:30 | 6df0bf0-dirty | spur | tt_temp | tt temp=125.0 |  | spur_harmonic | 1 |  | schematic | shown |  |
+| 2026-12-21 04:30 | 6df0bf0-dirty | spur | tt_temp | tt temp=125.0 |  | reference_spur_dbc | -92.62 |  | schematic | shown |  |
+| 2026-12-21 04:30 | 6df0bf0-dirty | spur | tt_temp | tt temp=125.0 |  | cpu_minutes | 2.58 |  | schematic | shown |  |
