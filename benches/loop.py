@@ -51,7 +51,7 @@ GAIN = 2
 KICK = 1
 KICK_START = 2
 STEP_PS = 10.0
-SETTLE_CYCLES = 210
+SETTLE_CYCLES = 250
 HOLD_CYCLES = 128
 SETTLE_BOUND_PS = 2.0
 DRIFT_LIMIT_PS = 0.5
@@ -59,8 +59,14 @@ LOCK_SUM_LIMIT = 150
 LOCK_SUM_WINDOW = 256
 MODEL_DECISIONS = 100
 
+# detector lock point, searched in the loop's own loads
+LOCK_POINT_RANGE = (150e-12, 400e-12)
+LOCK_POINT_RESOLUTION = 1e-12
+
 # ten-cycle run
-OPEN_CYCLES = 2
+# The logic takes register writes only once its reset synchroniser has let go, two logic clocks
+# after the reference starts, so the kick is written after the third measured edge.
+OPEN_CYCLES = 3
 CLOSED_CYCLES = 10
 KICK_SIGN_RUN = 2
 SIGN_RESOLUTION_PS = 0.5
@@ -328,11 +334,15 @@ def dac_run(env, name, first, last, step):
 
 
 def dac_near(env, table, code):
-    """The DAC table with every code next to code added, and the inner nodes at its integer part."""
+    """The DAC table with every code next to code added, and the inner nodes at the nearest whole code.
+
+    The modulator sends the nearest whole code most of the time, and a DAC started at the
+    other one pulls v_int away for a filter time constant.
+    """
     first, last = max(0, int(code) - 2), min(255, int(code) + 3)
     near, inner = dac_run(env, "dac_near", first, last, 1)
     table = {**table, **near}
-    return table, {net: float(values[int(code)]) for net, values in inner.items()}
+    return table, {net: float(values[int(round(code))]) for net, values in inner.items()}
 
 
 def dac_pole(env, table, code, upper):
@@ -350,7 +360,7 @@ def detector_decides_late(env, delay):
 
     The decision is True when fb is early.
     """
-    values = {"ref_first": 2e-9, "delay": delay, "tank": TANK_DC, "rest": prop_rest(env)}
+    values = {"ref_first": 2e-9, "delay": delay, "tank": TANK_DC, "rest": prop_rest(env), "v_int": 0.9}
     _, log = run(env, "detector", "detector", values, ("qpll_loop.sp",), control_load(env.root), 300)
     found = spice.measures(log, ["decision", "ref_delay"])
     return found["decision"] > env.vdd / 2, found["ref_delay"]
@@ -359,20 +369,23 @@ def detector_decides_late(env, delay):
 def detector_lock_point(env):
     """Delay from the reference source edge to the fb edge at which the detector's decision flips.
 
-    The detector runs inside the loop blocks, so the loads on ref, fb and dec are the
-    loop's own. Returns the lock point and the reference buffer delay.
+    The detector runs among the loop's blocks, so the loads on ref, fb and dec are the
+    loop's own. The ends of the search are run only if the search reaches them.
+    Returns the lock point and the reference buffer delay.
     """
-    early, late = 100e-12, 400e-12
-    if not detector_decides_late(env, early)[0] or detector_decides_late(env, late)[0]:
-        raise measure.MeasureError("the detector does not flip between "
-                                   f"{early * 1e12:.0f} and {late * 1e12:.0f} ps after the reference")
-    while late - early > 0.5e-12:
+    early, late = LOCK_POINT_RANGE
+    ref_delay = None
+    while late - early > LOCK_POINT_RESOLUTION:
         middle = (early + late) / 2
         decision, ref_delay = detector_decides_late(env, middle)
         if decision:
             early = middle
         else:
             late = middle
+    if (early == LOCK_POINT_RANGE[0] and not detector_decides_late(env, early)[0]) or \
+            (late == LOCK_POINT_RANGE[1] and detector_decides_late(env, late)[0]):
+        raise measure.MeasureError(f"the detector does not flip between {LOCK_POINT_RANGE[0] * 1e12:.0f} and "
+                                   f"{LOCK_POINT_RANGE[1] * 1e12:.0f} ps after the reference")
     return (early + late) / 2, ref_delay
 
 
@@ -785,7 +798,7 @@ def report(settle, ten, figures, started):
 
     conditions = {"k_prop": figures["k_prop"], "slope": figures["slope"], "dac_step": figures["lsb_volts"],
                   "pole": pole, "kick": kick, "band": BAND, "bank": figures["bank"],
-                  "integral": figures["code"], "gain": GAIN, "kick_setting": KICK_START,
+                  "integral": figures["code"], "gain": GAIN, "kick_setting": KICK,
                   "kick_after": None, "start": START,
                   "step": STEP_PS * 1e-12, "decisions": MODEL_DECISIONS, "rate": RATE}
     difference = model_error(settle, conditions)

@@ -1,4 +1,4 @@
-* Detector decision in the loop blocks with fb a set delay after the reference
+* Detector decision with fb a set delay after the reference
 .include params.sp
 
 Vdd vdd 0 {vdd}
@@ -9,20 +9,33 @@ Vreference ref_source 0 PULSE(0 {vdd} {ref_first-edge/2} {edge} {edge} {t_ref/2-
 Rreference ref_source ref_in 50
 Cpad ref_in 0 300f
 
-* loop blocks with the logic outputs held: mid-scale code, 0.2 ps kick
-Xloop ref_in fb fb_b v_int v_prop vbn vbp clk_logic dec_pair1 dec_pair0
-+ kick1 kick0 d7 d6 d5 d4 d3 d2 d1 d0 bypass vdd vss qpll_loop
-Vd7 d7 0 {vdd}
-Vd6 d6 0 0
-Vd5 d5 0 0
-Vd4 d4 0 0
-Vd3 d3 0 0
-Vd2 d2 0 0
-Vd1 d1 0 0
-Vd0 d0 0 0
-Vbypass bypass 0 0
+* The blocks and wire loads of qpll_loop around the detector, without the DAC,
+* so that ref, fb and dec carry the loads they have in the loop.
+Xbias vbn vbp vmid vdd vss bias
+Xref_buf ref_in ref ref_b vdd vss ref_buf
+Xlogic_clock ref clk_logic vdd vss tspc_div2
+Xdetector ref fb fb_b dec dec_b vdd vss bbpd
+Xretime dec ref clk_logic dec_pair1 dec_pair0 vdd vss retime
+Xinjector dec dec_b ref ref_b kick1 kick0 vmid v_prop vdd vss prop_inj
+Xsample_pair1 clk_logic dec_pair1 vss vss vdd vdd sampled_pair1 sky130_fd_sc_hd__dfxtp_1
+Xsample_pair0 clk_logic dec_pair0 vss vss vdd vdd sampled_pair0 sky130_fd_sc_hd__dfxtp_1
+Xsample_fb clk_logic fb vss vss vdd vdd sampled_fb sky130_fd_sc_hd__dfxtp_1
+Cw_ref ref vss 25f
+Cw_ref_b ref_b vss 10f
+Cw_fb fb vss 15f
+Cw_fb_b fb_b vss 15f
+Cw_dec dec vss 10f
+Cw_dec_b dec_b vss 8f
+Cw_clk clk_logic vss 30f
+Cw_v_prop v_prop vss 20f
+Cw_vmid vmid vss 15f
+Cw_vbn vbn vss 40f
+Cw_vbp vbp vss 40f
+
+* 0.2 ps kick, and the varactors on the control nodes
 Vkick1 kick1 0 {vdd}
 Vkick0 kick0 0 0
+Vint v_int 0 {v_int}
 Xload v_int v_prop tank vdd vss control_load
 Vtank tank 0 {tank}
 .ic v(v_prop)={rest}
@@ -32,10 +45,9 @@ Bfb fb_source 0 V={vdd/2}*(1+tanh(sin(2*pi*(time/t_ref-(ref_first+delay)/t_ref))
 Bfb_b fb_b_source 0 V={vdd/2}*(1-tanh(sin(2*pi*(time/t_ref-(ref_first+delay)/t_ref))/0.03))
 Rfb fb_source fb 400
 Rfb_b fb_b_source fb_b 400
-Xsample_fb clk_logic fb vss vss vdd vdd sampled_fb sky130_fd_sc_hd__dfxtp_1
 
 .options method=trap klu
-.tran 2p {ref_first+3*t_ref} 0 5p
-.meas tran decision find v(xloop.dec) at={ref_first+2.5*t_ref}
-.meas tran ref_delay trig v(ref_in) val={vdd/2} rise=2 targ v(xloop.ref) val={vdd/2} rise=2
+.tran 2p {ref_first+2*t_ref} 0 5p
+.meas tran decision find v(dec) at={ref_first+1.5*t_ref}
+.meas tran ref_delay trig v(ref_in) val={vdd/2} rise=2 targ v(ref) val={vdd/2} rise=2
 .end
