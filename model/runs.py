@@ -152,33 +152,48 @@ def forced_step(params, tuning, seed, temperature, rate_hz_per_s=8e9, limit=20e-
         tuning.offset = start_offset
 
 
-def recovers(params, tuning, preset, amplitude, temperature, cycles=4000, hold=1000, bound=5e-12):
-    """True when a tracking loop from preset codes comes back from a phase step of amplitude."""
+def tail_error(params, tuning, preset, amplitude, temperature, cycles=4000, hold=1000):
+    """Largest phase error over the last `hold` cycles after a phase step, or None after a cycle slip."""
     logic = rtl.Logic()
     logic.reset()
     logic.preset(**preset)
-    plant = Plant(params, tuning=tuning, seed=1, temperature=temperature, phase_s=amplitude, integral_v=params.dac_volts(int(preset["integral"])))
+    whole = int(preset["integral"])
+    share = preset["integral"] - whole
+    volts = (1 - share) * params.dac_volts(whole) + share * params.dac_volts(min(whole + 1, 255))
+    plant = Plant(params, tuning=tuning, seed=1, temperature=temperature, phase_s=amplitude, integral_v=volts)
     word = logic.word
-    worst_tail = 0.0
+    worst = 0.0
     for cycle in range(cycles):
         dec_pair, edges = plant.step_word(word)
         word = logic.step(dec_pair, edges)
         if plant.slips:
-            return False
+            return None
         if cycle >= cycles - hold:
-            worst_tail = max(worst_tail, abs(plant.errors_s[0]), abs(plant.errors_s[1]))
-    return worst_tail <= bound
+            worst = max(worst, abs(plant.errors_s[0]), abs(plant.errors_s[1]))
+    return worst
 
 
 def critical_phase(params, tuning, preset, temperature, low=1e-12, high=2e-9, resolution=0.02):
-    """Largest phase step from which the tracking loop recovers, by bisection on a log scale."""
-    if not recovers(params, tuning, preset, low, temperature):
+    """Largest phase step from which the noiseless tracking loop comes back, by bisection on a log scale.
+
+    Coming back means no cycle slip and a final limit cycle no larger than twice that after a step
+    of `low` plus 1 ps. Returns 0 when even `low` fails and `high` when nothing up to it fails.
+    """
+    quiet = dataclasses.replace(params, detector_noise_s=0.0, oscillator_walk_s=0.0)
+    base = tail_error(quiet, tuning, preset, low, temperature)
+    if base is None:
         return 0.0
-    if recovers(params, tuning, preset, high, temperature):
+    bound = 2 * base + 1e-12
+
+    def recovers(amplitude):
+        tail = tail_error(quiet, tuning, preset, amplitude, temperature)
+        return tail is not None and tail <= bound
+
+    if recovers(high):
         return high
     while high / low > 1 + resolution:
         middle = math.sqrt(low * high)
-        if recovers(params, tuning, preset, middle, temperature):
+        if recovers(middle):
             low = middle
         else:
             high = middle
