@@ -4,4 +4,4 @@ With the switched leak the first version held v_prop on about 80 fF and shared i
 
 First fix: half-size dummy transistors with drain and source on v_prop, driven by the opposite phases, take the charge back. The step between the phases fell to 0.3 mV, but a spike of about 100 ps remained at each rising edge of ref, 5.5 mV on v_prop and 2.6 mV at the varactor feed at ss. The NMOS dummy ran on ph2_b, which leads ph2 by an inverter, so it turned on before the main NMOS turned off and both moved v_prop the same way.
 
-Second fix: the NMOS dummy runs on its own inverter of ph2, so it turns on just after the main NMOS turns off. The peak at the varactor feed fell to 0.68 mV at tt, 1.13 mV at ss and 0.61 mV at ff, and the spur to -94, -91 and -91 dBc (`spur` bench, schematic). A spike of about 2.5 mV remains on v_prop itself for under 100 ps. The 11 kohm feed of the varactors filters it, so the spur bench reports the ripple at the varactor feed beside the one at v_prop.
+Second fix: the NMOS dummy runs on its own inverter of ph2, so it turns on just after the main NMOS turns off. The peak at the varactor feed fell to 0.69 mV at tt, 1.16 mV at ss and 0.61 mV at ff (`spur` bench, schematic, with the final leak of 18 units). A spike of 2.4 to 2.8 mV remains on v_prop itself for under 100 ps. The 11 kohm feed of the varactors filters it, so the spur bench reports the ripple at the varactor feed beside the one at v_prop.
