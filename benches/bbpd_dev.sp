@@ -298,7 +298,7 @@ alterparam vtie = 0
 * ninth ref fall after t1 and lasts one period. Each share keeps a fraction a of
 * v_prop - vmid, so the integrals over the last three periods approach qR, the
 * area of one packet's response, geometrically. The kick takes K_prop as
-* 23.3 MHz/V, from the spur bench at tt.
+* 19.3 MHz/V, from the spur bench at tt.
 echo bench: held decisions, kick and feedthrough
 set tw0 = 57.7e-9
 set tw1 = 64.1e-9
@@ -366,7 +366,7 @@ foreach ks 00 01 10
       set failcount = "$&nf"
     end
     let qr = qint + keep*(qint - qint2)/(1 - keep)
-    let kick_ps = 23.3e6*qr/3.75e9*1e12
+    let kick_ps = 19.3e6*qr/3.75e9*1e12
     let ripple = 1e3*max(vpmax - vpavg, vpavg - vpmin)
     let fdripple = 1e3*max(fdmax - fdavg, fdavg - fdmin)
     if $ks = 00
@@ -459,8 +459,8 @@ end
 let asym01 = 100*($qr01p + $qr01n - 2*$qr00)/(($qr01p - $qr01n)/2)
 let asym10 = 100*($qr10p + $qr10n - 2*$qr00)/(($qr10p - $qr10n)/2)
 let ratio = ($qr10p - $qr10n)/($qr01p - $qr01n)
-let k01 = 23.3e6*($qr01p - $qr01n)/2/3.75e9*1e12
-let k10 = 23.3e6*($qr10p - $qr10n)/2/3.75e9*1e12
+let k01 = 19.3e6*($qr01p - $qr01n)/2/3.75e9*1e12
+let k10 = 19.3e6*($qr10p - $qr10n)/2/3.75e9*1e12
 echo bench: mean kick 01 $&k01 ps, 10 $&k10 ps, ratio $&ratio
 echo bench: sign asymmetry 01 $&asym01 %, 10 $&asym10 %
 if abs(k01 - 0.1) > 0.02 or $qr01p < 0
