@@ -115,7 +115,7 @@ def temperature_ramps(params, tuning, seed, ramp_time=RAMP_TIME, cold=COLD, hot=
                       bank_steps=bank_steps, codes=(low_code, high_code))
 
 
-def forced_step(params, tuning, seed, temperature, rate_hz_per_s=8e9, limit=20e-3, window=4000):
+def forced_step(params, tuning, seed, temperature, rate_hz_per_s=12e9, limit=20e-3, window=4000):
     """Phase hit of a bank step that the drift tracker makes in lock.
 
     A frequency offset is ramped slower than the integral path can follow, so that the
