@@ -21,17 +21,17 @@ DAC_HIGH = 1.494 / 1.8
 
 # integral range and drift in the 3.75 GHz band, at the code that holds its channel near mid-scale at tt
 RANGE_BAND = "15g"
-LOCK_CODE = 3
+LOCK_CODE = 2
 
 # Every run starts from rest with a short impulse. The band edges and the start-up mode come
 # from the same runs, at 200 steps a cycle; the integral range runs use 50, because trap's
 # error cancels in the frequency differences that they give.
 EDGE_STEPS = 200
-EDGE_STOP = 12e-9
-EDGE_WINDOW = 5e-9
+EDGE_STOP = 11e-9
+EDGE_WINDOW = 4.5e-9
 RANGE_STEPS = 50
-RANGE_STOP = 10e-9
-RANGE_WINDOW = 4e-9
+RANGE_STOP = 9e-9
+RANGE_WINDOW = 3.6e-9
 KICK = 10e-3
 
 # intended mode
@@ -54,7 +54,7 @@ class Point:
         self.temp = temp
 
 
-def tank_frequency(time, value, minimum_cycles=5):
+def tank_frequency(time, value, minimum_cycles=4):
     """Mean frequency of value from its first to its last rising zero crossing."""
     edges = measure.crossings(time, value, 0.0, "rise")
     if edges.size < minimum_cycles + 1:
@@ -168,10 +168,13 @@ def simulate(env, point):
         handle.write(params_text(env, point, env.vdd))
     deck = open(os.path.join(env.root, "benches", "qvco", "oscillator.sp")).read()
     spice.run(deck, folder, "oscillator", TIMEOUT)
-    time, waves = measure.read_wrdata(os.path.join(folder, "oscillator.txt"), VECTORS)
-    i_diff = waves["v(i_p)"] - waves["v(i_n)"]
-    q_diff = waves["v(q_p)"] - waves["v(q_n)"]
-    return time, i_diff, q_diff
+    return waveforms(env, point)
+
+
+def waveforms(env, point):
+    """Time and the differential I and Q tank voltages that the run of point wrote."""
+    time, waves = measure.read_wrdata(os.path.join(env.folder, point.name, "oscillator.txt"), VECTORS)
+    return time, waves["v(i_p)"] - waves["v(i_n)"], waves["v(q_p)"] - waves["v(q_n)"]
 
 
 def run_all(env, points):

@@ -4,6 +4,7 @@ import argparse
 import importlib.util
 import os
 import sys
+import textwrap
 from concurrent.futures import ThreadPoolExecutor
 
 import matplotlib
@@ -30,6 +31,7 @@ def main():
     parser.add_argument("output", help="PNG to write")
     parser.add_argument("--label", required=True, help="run that made the data, printed on the plot")
     parser.add_argument("--vdd", type=float, default=1.8)
+    parser.add_argument("--reuse", action="store_true", help="measure the waveforms of an earlier call, simulate nothing")
     arguments = parser.parse_args()
 
     # set up the corner from the bench run
@@ -50,10 +52,11 @@ def main():
                 points.append(qvco.Point(f"{band_name}_code{code}_v{index}", band, code, v_int, STEPS,
                                          qvco.RANGE_STOP, qvco.RANGE_WINDOW, channel))
 
-    # simulate two at a time
+    # simulate two at a time, or read what an earlier call left
     print(f"plot_tuning: {len(points)} runs", flush=True)
+    simulate = qvco.waveforms if arguments.reuse else qvco.simulate
     with ThreadPoolExecutor(2) as pool:
-        runs = list(pool.map(lambda point: qvco.simulate(env, point), points))
+        runs = list(pool.map(lambda point: simulate(env, point), points))
     frequency = {}
     for point, (time, i_diff, q_diff) in zip(points, runs):
         flag, reason = qvco.intended_mode(time, i_diff, q_diff)
@@ -63,7 +66,7 @@ def main():
         print(f"plot_tuning: {point.name}: {frequency[point.name] / 1e9:.4f} GHz", flush=True)
 
     # draw both bands
-    figure, axes = plt.subplots(1, 2, figsize=(8.0, 3.6), dpi=100, sharey=False)
+    figure, axes = plt.subplots(1, 2, figsize=(8.0, 3.9), dpi=100, sharey=False)
     for axis, (band_name, (band, channel)) in zip(axes, qvco.CHANNELS.items()):
         for code in range(qvco.CODES):
             curve = [frequency[f"{band_name}_code{code}_v{index}"] / 1e9 for index in range(POINTS)]
@@ -74,7 +77,7 @@ def main():
         axis.set_title(f"{channel / 1e9:g} GHz band", fontsize=9)
         axis.grid(alpha=0.3)
     axes[1].legend(fontsize=7, ncol=2)
-    figure.suptitle(arguments.label, fontsize=8)
+    figure.suptitle(textwrap.fill(arguments.label, 120), fontsize=8)
     figure.tight_layout()
     figure.savefig(arguments.output)
     print(f"plot_tuning: wrote {os.path.basename(arguments.output)}", flush=True)

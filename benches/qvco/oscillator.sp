@@ -32,6 +32,7 @@ Cck_q_n ck_q_n 0 100f
 Ikick 0 i_p pulse(0 {kick} 0.1n 2p 2p 6p 1)
 
 .options method=trap
+.save v(i_p) v(i_n) v(q_p) v(q_n)
 .tran {step} {stop} {start} {step}
 .control
 run
