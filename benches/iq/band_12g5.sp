@@ -15,9 +15,9 @@
 .param step=6.4p
 .param stop=22n
 
-* running tank common mode at ss, and a start of 0.1 V a side
-.param tank_dc=1.16
-.param tank_kick=0.1
+* running tank common mode at ss, and the start kick
+.param tank_dc=1.075
+.param kick=2m
 
 .include oscillator.sp
 .end

@@ -15,9 +15,9 @@
 .param step=5.33p
 .param stop=16n
 
-* running tank common mode at ss, and a start of 0.1 V a side
-.param tank_dc=1.365
-.param tank_kick=0.1
+* running tank common mode at ss, and the start kick
+.param tank_dc=1.24
+.param kick=2m
 
 .include oscillator.sp
 .end

@@ -34,13 +34,16 @@ Cload_qn ck_q_n 0 100f
 * off the tank.
 Cload_div2 div2 0 12.4f
 
-* Start both tanks at their running common mode, 45 degrees into a cycle of the
-* intended mode. Started from the operating point instead, the tap moves at
-* start-up and the varactor groups take about 25 ns to recharge through their
-* bias resistors, while the phase drifts with them. Keep the start near 0.1 V
-* a side, because the operating point drives the difference through the
-* windings and tens of mA there keep it from converging.
-.ic v(i_p)={tank_dc+tank_kick} v(i_n)={tank_dc-tank_kick} v(q_p)={tank_dc+tank_kick} v(q_n)={tank_dc-tank_kick}
+* Start both tanks at their running common mode and kick each one differentially
+* for 60 ps, the same on both, so that neither mode is favoured and the intended
+* one grows on its own. Started from the operating point instead, the tap moves at
+* start-up and the varactor groups take about 25 ns to recharge through their bias
+* resistors, while the phase drifts with them. Note that the kick is a current,
+* because a differential .ic drives its voltage through the windings in the
+* operating point, which then fails in some mismatch samples.
+.ic v(i_p)={tank_dc} v(i_n)={tank_dc} v(q_p)={tank_dc} v(q_n)={tank_dc}
+Ikick_i i_n i_p PULSE(0 {kick} 0 20p 20p 40p 1)
+Ikick_q q_n q_p PULSE(0 {kick} 0 20p 20p 40p 1)
 
 .options method=trap klu
 .tran {step} {stop} 0 {step}

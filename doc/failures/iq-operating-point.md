@@ -4,4 +4,6 @@ The first `iq` decks forced each tank to ±0.325 V about its common mode with `.
 
 Two things made the operating point hard. The forced differential voltage sits across the drain winding, whose DC path is two 8.4 ohm halves, so the operating point carried about 39 mA through each winding. The TSPC stages have dynamic nodes with no DC path, and their operating point came out differently with every change of the solver's settings. A shunt of 1 Tohm from every node (`rshunt=1e12`) helped one sample and broke another, and 1 Gohm moved the oscillator from 3.56 to 3.92 GHz, so neither was kept.
 
-Fix: the start is 0.1 V a side, and div2 is loaded with the input of tspc_div (2.4 fF) and its wire (10 fF) in place of the divider, through the `oscillator` subcircuit. The operating point of the sample that had failed every method then converges at the first Newton attempt.
+A start of 0.1 V a side and div2 loaded with the input of tspc_div (2.4 fF) and its wire (10 fF) in place of the divider, through the `oscillator` subcircuit, brought 19 of 20 samples through. On the re-centred core, with the lower common mode of its 3.75 GHz band, one sample then gave up 18 ps into its transient on a step of 7e-24 s at the bias block, because the tanks leave the forced state with the winding currents of the operating point.
+
+Fix: the decks force only the common mode of the tanks with `.ic`, which puts no current in the windings, and start the oscillation with a differential current pulse of 2 mA for 60 ps on each tank. The operating point of every sample that had failed converges at the first Newton attempt, and div2 stays loaded by the divider's input capacitance.
