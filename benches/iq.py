@@ -229,10 +229,10 @@ def main():
     seed = os.environ.get("SIGNOFF_SEED", "none")
     print(f"iq: corner {env.name}, {env.vdd} V, {env.temp} C, mismatch seed {seed}", flush=True)
 
-    # each band in turn, one simulator at a time
+    # run each band in turn, one simulator at a time
     results = {band: measure_band(env, band, deck) for band, deck in BANDS}
 
-    # worst of both bands
+    # print each band, then the worst of both
     for band, result in results.items():
         print(f"phase_error_{band}_deg = {result['phase_error_deg']:.4f}")
         print(f"amplitude_mismatch_{band}_db = {result['amplitude_mismatch_db']:.4f}")

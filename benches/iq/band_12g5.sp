@@ -6,16 +6,16 @@
 .include cells.spice
 .include sky130_fd_sc_hd.spice
 
-* switched winding open, middle bank code and v_int
+* Open the switched winding, take the middle bank code and v_int
 .param band=0
 .param bank=3
 .param v_int=0.9
 
-* 50 steps a cycle at 3.125 GHz
+* Take 50 steps a cycle at 3.125 GHz
 .param step=6.4p
 .param stop=22n
 
-* running tank common mode at ss, and the start kick
+* Start at the running tank common mode at ss
 .param tank_dc=1.075
 .param kick=2m
 

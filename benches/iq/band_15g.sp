@@ -6,16 +6,16 @@
 .include cells.spice
 .include sky130_fd_sc_hd.spice
 
-* switched winding shorted, middle bank code and v_int
+* Short the switched winding, take the middle bank code and v_int
 .param band=1
 .param bank=3
 .param v_int=0.9
 
-* 50 steps a cycle at 3.75 GHz
+* Take 50 steps a cycle at 3.75 GHz
 .param step=5.33p
 .param stop=16n
 
-* running tank common mode at ss, and the start kick
+* Start at the running tank common mode at ss
 .param tank_dc=1.24
 .param kick=2m
 

@@ -3,26 +3,26 @@
 .include ../../top/qvco.sp
 .include ../../top/qpll.sp
 
-* supplies and bias
+* Power and bias the oscillator
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Xbias vbn vbp vmid vdd vss bias
 
-* band and bank code into the kit buffers
+* Drive the band and bank code through the kit buffers
 Vband band 0 {vdd*band}
 Vbank2 bank2 0 {vdd*floor(bank/4)}
 Vbank1 bank1 0 {vdd*(floor(bank/2)-2*floor(bank/4))}
 Vbank0 bank0 0 {vdd*(bank-2*floor(bank/2))}
 
-* integral tuning, and v_prop at the rest level of its leak
+* Hold v_int mid-range and v_prop at the rest level of its leak
 Vint v_int 0 {v_int}
 Vprop v_prop 0 {vdd/2}
 
-* oscillator with the first divider, the dummy and the output buffers
+* Place the oscillator with the first divider, the dummy and the output buffers
 Xosc v_int v_prop i_p i_n q_p q_n div2 ck_i_p ck_i_n ck_q_p ck_q_n
 + vbn vbp band bank2 bank1 bank0 vdd vss oscillator
 
-* output pins
+* Load each output pin
 Cload_ip ck_i_p 0 100f
 Cload_in ck_i_n 0 100f
 Cload_qp ck_q_p 0 100f
