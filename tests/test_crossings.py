@@ -73,3 +73,10 @@ def test_page_without_markers_fails(tmp_path):
 def test_run_without_source_record_fails(tmp_path):
     with pytest.raises(crossings.CrossingError):
         crossings.commit_of_run(tmp_path)
+
+
+def test_integral_range_just_below_its_budget_is_not_met():
+    range_figure, reader = figure("integral range")
+    assert reader(read("qvco_dev")) == [pytest.approx(4.49862)]
+    assert range_figure.judge(reader(read("qvco_dev"))) == "not met"
+    assert figure("proportional gain")[1](read("qvco_dev")) == [pytest.approx(12.3)]

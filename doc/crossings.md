@@ -13,7 +13,7 @@ The sign-off corners move process, supply, temperature and the passives together
 
 You run every deck at every crossing with `make -j2 crossings`, or one deck at one crossing with `make dev DECK=cml_dev CORNER=slow_cold`. Each run gets its own folder `build/dev/DECK/CROSSING` with the corner file, the log and `sources.txt`, which names the content of the deck and of every block that it includes. The corners are defined in `benches/corner/corners.csv`. After the runs, `scripts/crossings.py` reads the logs and rewrites the table below, and the commit column gives the newest commit that holds exactly the deck and blocks that were simulated. A figure that a log does not hold is listed as "no figure", never as met.
 
-The budgets are those of the blocks in the architecture and the checks that each deck makes of its own block. Figures without a budget are shown for their spread across the crossings. The DAC filter pole in `dac_dev` is the deck's own load, not the oscillator's varactors, so only its spread matters here. `cosim_dev` ran with the logic image built from `rtl/pll_ctrl.sv` as committed, because the logic does not enter its sources record.
+The budgets are those of the blocks in the architecture and the checks that each deck makes of its own block. Figures without a budget are shown for their spread across the crossings. The DAC filter pole in `dac_dev` is the deck's own load, not the oscillator's varactors, so only its spread matters here. `cosim_dev` ran with the logic image built from `rtl/pll_ctrl.sv` as committed, because the logic does not enter its sources record. `bbpd_dev` converts the injected charge into a kick with the oscillator gain of tt (19.3 MHz/V) at every crossing, so its kick figures compare the charge of one packet, and the spur bench gives the kick with the gain of its own corner. The runs of `qvco_dev` simulated qvco_core, coils and top/qvco.sp as committed in 79ee25b, and those of `bbpd_dev` simulated prop_inj as committed in 330bef8.
 
 ## Results
 
@@ -100,6 +100,42 @@ The budgets are those of the blocks in the architecture and the checks that each
 | pll_ctrl link | `cosim_dev` | fast_hot | failed checks | 0 | at most 0 | 5fc950d | met |
 | pll_ctrl link | `cosim_dev` | ss_rclow | failed checks | 0 | at most 0 | 5fc950d | met |
 | pll_ctrl link | `cosim_dev` | ff_rchigh | failed checks | 0 | at most 0 | 5fc950d | met |
+| bbpd, retime, prop_inj | `bbpd_dev` | slow_cold | failed checks | 2 | at most 0 | c3a0736 | not met |
+| prop_inj | `bbpd_dev` | slow_cold | kick at the 0.1 ps setting | 0.1002 ps | 0.08 to 0.12 ps | c3a0736 | met |
+| prop_inj | `bbpd_dev` | slow_cold | kick at the 0.2 ps setting | 0.2016 ps | 0.16 to 0.24 ps | c3a0736 | met |
+| bbpd, retime, prop_inj | `bbpd_dev` | fast_hot | failed checks | 0 | at most 0 | c3a0736 | met |
+| prop_inj | `bbpd_dev` | fast_hot | kick at the 0.1 ps setting | 0.08985 ps | 0.08 to 0.12 ps | c3a0736 | met |
+| prop_inj | `bbpd_dev` | fast_hot | kick at the 0.2 ps setting | 0.1793 ps | 0.16 to 0.24 ps | c3a0736 | met |
+| bbpd, retime, prop_inj | `bbpd_dev` | ss_rclow | failed checks | 0 | at most 0 | c3a0736 | met |
+| prop_inj | `bbpd_dev` | ss_rclow | kick at the 0.1 ps setting | 0.09377 ps | 0.08 to 0.12 ps | c3a0736 | met |
+| prop_inj | `bbpd_dev` | ss_rclow | kick at the 0.2 ps setting | 0.1868 ps | 0.16 to 0.24 ps | c3a0736 | met |
+| bbpd, retime, prop_inj | `bbpd_dev` | ff_rchigh | failed checks | 0 | at most 0 | c3a0736 | met |
+| prop_inj | `bbpd_dev` | ff_rchigh | kick at the 0.1 ps setting | 0.1014 ps | 0.08 to 0.12 ps | c3a0736 | met |
+| prop_inj | `bbpd_dev` | ff_rchigh | kick at the 0.2 ps setting | 0.202 ps | 0.16 to 0.24 ps | c3a0736 | met |
+| qvco_core | `qvco_dev` | slow_cold | margin of 3.125 GHz to the band edges, below and above | 11.65 to 10.62 % | at least 1.5 % | 79ee25b | met |
+| qvco_core | `qvco_dev` | slow_cold | margin of 3.75 GHz to the band edges, below and above | 10.4 to 8.542 % | at least 1.5 % | 79ee25b | met |
+| qvco_core | `qvco_dev` | slow_cold | integral range at bank code 3, 3.75 GHz band, v_int 0.3 to 1.5 V | 4.499 bank steps | at least 4.5 bank steps | 79ee25b | not met |
+| qvco_core | `qvco_dev` | slow_cold | proportional gain | 12.3 MHz/V | 10 to 50 MHz/V | 79ee25b | met |
+| qvco_core | `qvco_dev` | slow_cold | I-to-Q phase, I leading | 89.97 to 90.04 ° | 87 to 93 ° | 79ee25b | met |
+| qvco_core | `qvco_dev` | slow_cold | highest voltage across an lvt device | 1.572 V | at most 1.95 V | 79ee25b | met |
+| qvco_core | `qvco_dev` | fast_hot | margin of 3.125 GHz to the band edges, below and above | 10.45 to 9.818 % | at least 1.5 % | 79ee25b | met |
+| qvco_core | `qvco_dev` | fast_hot | margin of 3.75 GHz to the band edges, below and above | 7.688 to 11.34 % | at least 1.5 % | 79ee25b | met |
+| qvco_core | `qvco_dev` | fast_hot | integral range at bank code 3, 3.75 GHz band, v_int 0.3 to 1.5 V | 7.297 bank steps | at least 4.5 bank steps | 79ee25b | met |
+| qvco_core | `qvco_dev` | fast_hot | proportional gain | 17.8 MHz/V | 10 to 50 MHz/V | 79ee25b | met |
+| qvco_core | `qvco_dev` | fast_hot | I-to-Q phase, I leading | 89.97 to 90 ° | 87 to 93 ° | 79ee25b | met |
+| qvco_core | `qvco_dev` | fast_hot | highest voltage across an lvt device | 1.532 V | at most 1.95 V | 79ee25b | met |
+| qvco_core | `qvco_dev` | ss_rclow | margin of 3.125 GHz to the band edges, below and above | 5.512 to 14.23 % | at least 1.5 % | 79ee25b | met |
+| qvco_core | `qvco_dev` | ss_rclow | margin of 3.75 GHz to the band edges, below and above | 3.126 to 14.93 % | at least 1.5 % | 79ee25b | met |
+| qvco_core | `qvco_dev` | ss_rclow | integral range at bank code 3, 3.75 GHz band, v_int 0.3 to 1.5 V | 5.215 bank steps | at least 4.5 bank steps | 79ee25b | met |
+| qvco_core | `qvco_dev` | ss_rclow | proportional gain | 8.95 MHz/V | 10 to 50 MHz/V | 79ee25b | not met |
+| qvco_core | `qvco_dev` | ss_rclow | I-to-Q phase, I leading | 89.96 to 90.02 ° | 87 to 93 ° | 79ee25b | met |
+| qvco_core | `qvco_dev` | ss_rclow | highest voltage across an lvt device | 1.689 V | at most 1.95 V | 79ee25b | met |
+| qvco_core | `qvco_dev` | ff_rchigh | margin of 3.125 GHz to the band edges, below and above | 16.35 to 4.691 % | at least 1.5 % | 79ee25b | met |
+| qvco_core | `qvco_dev` | ff_rchigh | margin of 3.75 GHz to the band edges, below and above | 14.71 to 4.095 % | at least 1.5 % | 79ee25b | met |
+| qvco_core | `qvco_dev` | ff_rchigh | integral range at bank code 3, 3.75 GHz band, v_int 0.3 to 1.5 V | 6.095 bank steps | at least 4.5 bank steps | 79ee25b | met |
+| qvco_core | `qvco_dev` | ff_rchigh | proportional gain | 19.85 MHz/V | 10 to 50 MHz/V | 79ee25b | met |
+| qvco_core | `qvco_dev` | ff_rchigh | I-to-Q phase, I leading | 89.98 to 90 ° | 87 to 93 ° | 79ee25b | met |
+| qvco_core | `qvco_dev` | ff_rchigh | highest voltage across an lvt device | 1.602 V | at most 1.95 V | 79ee25b | met |
 <!-- crossings: end -->
 
 ## Faults found and mended
@@ -113,3 +149,17 @@ Three blocks missed a budget at a crossing and were mended. The failure notes gi
 | iq_buf | fast_hot | 0.492 V differential peak | 0.531 V | `doc/failures/crossing-iq_buf.md` |
 
 ## Open cases
+
+These misses stand in the table above and are not mended yet.
+
+| block | crossing | figure | value | budget |
+|---|---|---|---|---|
+| qvco_core | slow_cold | integral range at bank code 3 in the 3.75 GHz band | 4.499 bank steps (277.5 MHz with a 1.66% bank step) | at least 4.5 bank steps |
+| qvco_core | ss_rclow | proportional gain | 8.95 MHz/V | 10 to 50 MHz/V |
+| bbpd, retime | slow_cold | decisions 1 ps from the balance point, and the retime flop's resolution | 2 failed checks, no flop figure | no failed check |
+
+The bbpd case is described in `doc/failures/crossing-bbpd.md`. Note that `qvco_dev` tunes v_int over 0.3 to 1.5 V at every supply, while the DAC spans only 0.285 to 1.423 V at 1.71 V (`dac_dev` at slow_cold), so the integral range that the loop can use at slow_cold is smaller than the figure above.
+
+## What was not run
+
+The crossings were run on the development decks only. The `loop`, `qvco`, `iq`, `spur` and `model` benches were not run at the crossings. In `cml_dev` the tails of cml_div2 and iq_buf are set from a fixed 20 µA reference, while in the loop they follow the bias block, whose unit current runs from 13.4 µA at slow_cold to 30.1 µA at fast_hot (`bias_dev`). The output swing and supply of iq_buf with that spread have not been simulated.
