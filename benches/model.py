@@ -30,6 +30,7 @@ KICK_CURRENT = 300e-6
 KICKS = 20
 MAIN_STEPS = 32
 OTHER_STEPS = 32
+RETRY_STEPS = 40
 TANK_DC = 1.2
 COLD, HOT = -40.0, 125.0
 SEEDS = (1, 2, 3)
@@ -126,8 +127,17 @@ def oscillator(env, name, temp, band, bank, steps, kicks, with_bank_step, core=F
     """One oscillator run and its tuning figures."""
     timeline = blocks.Timeline(1 / CHANNELS[band], kicks)
     stop = timeline.bank + 6e-9 if with_bank_step else timeline.ramp_end
-    folder, _ = run_deck(env, "oscillator", name,
-                         oscillator_inputs(temp, band, bank, rest(env), steps, kicks, stop))
+    # a run that stops on a too-small step is tried once more at a finer step, which moves its breakpoints
+    try:
+        folder, _ = run_deck(env, "oscillator", name,
+                             oscillator_inputs(temp, band, bank, rest(env), steps, kicks, stop))
+    except BenchError as error:
+        if "exit" not in str(error) or steps >= RETRY_STEPS:
+            raise
+        print(f"model: {name} stopped; again at {RETRY_STEPS} steps a cycle", flush=True)
+        steps = RETRY_STEPS
+        folder, _ = run_deck(env, "oscillator", name,
+                             oscillator_inputs(temp, band, bank, rest(env), steps, kicks, stop))
     time, waves = read_waves(os.path.join(folder, "oscillator.txt"), OSCILLATOR)
     try:
         result = blocks.oscillator_run(time, waves, timeline, steps, PROP_STEP, with_bank_step)

@@ -161,13 +161,13 @@ class Timeline:
         self.bank = self.ramp + 24e-9
 
     def kick_times(self):
-        """Charge centre of each kick: pulse delay, 10 ps rise, half of the 10 ps top."""
+        """Charge centre of each kick: pulse delay, 20 ps rise, half of the 10 ps top."""
         first = self.kick + 8 * self.period
-        return first + self.spacing * self.period * np.arange(self.kicks) + 15e-12
+        return first + self.spacing * self.period * np.arange(self.kicks) + 25e-12
 
     def kick_charges(self, current):
         """Charge of each kick, alternately positive and negative."""
-        return current * 20e-12 * np.where(np.arange(self.kicks) % 2 == 0, 1.0, -1.0)
+        return current * 30e-12 * np.where(np.arange(self.kicks) % 2 == 0, 1.0, -1.0)
 
 
 def oscillator_run(time, waves, timeline, steps_per_cycle, prop_step=25e-3, bank_step=True):

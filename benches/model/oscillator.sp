@@ -43,8 +43,8 @@ Cload_q_n ck_q_n 0 100f
 
 * small charge kicks into i_p after eight free cycles, alternately positive and negative so that a
 * drift of the oscillator can't pass for the mean sensitivity; the spacing walks the phase round the cycle
-Vshape_up shape_up 0 PULSE(0 1 {t_kick+8*period+(kicks==0)} 10p 10p 10p {2*spacing*period} {kicks/2})
-Vshape_down shape_down 0 PULSE(0 1 {t_kick+(8+spacing)*period+(kicks==0)} 10p 10p 10p {2*spacing*period} {kicks/2})
+Vshape_up shape_up 0 PULSE(0 1 {t_kick+8*period+(kicks==0)} 20p 20p 10p {2*spacing*period} {kicks/2})
+Vshape_down shape_down 0 PULSE(0 1 {t_kick+(8+spacing)*period+(kicks==0)} 20p 20p 10p {2*spacing*period} {kicks/2})
 Rshape_up shape_up 0 1k
 Rshape_down shape_down 0 1k
 Bkick 0 i_p I={kick_current}*(v(shape_up)-v(shape_down))
