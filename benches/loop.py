@@ -361,7 +361,8 @@ def detector_decides_late(env, delay):
     The decision is True when fb is early.
     """
     values = {"ref_first": 2e-9, "delay": delay, "tank": TANK_DC, "rest": prop_rest(env), "v_int": 0.9}
-    _, log = run(env, "detector", "detector", values, ("qpll_loop.sp",), control_load(env.root), 300)
+    _, log = run(env, "detector", "detector", values, ("qpll_loop.sp",), control_load(env.root), 300,
+                 first_step=2e-12)
     found = spice.measures(log, ["decision", "ref_delay"])
     return found["decision"] > env.vdd / 2, found["ref_delay"]
 
@@ -429,8 +430,8 @@ def choose_bank(env, pool, blocks):
             break
         if code is None:
             # a higher bank code lowers the frequency
-            low, high = sorted(np.polyval(poly, [V_INT_POINTS[0], V_INT_POINTS[-1]]))
-            following = bank - 1 if F_VCO > high else bank + 1
+            highest = max(np.polyval(poly, [V_INT_POINTS[0], V_INT_POINTS[-1]]))
+            following = bank - 1 if F_VCO > highest else bank + 1
         else:
             following = next_bank(bank, code, np.polyval(np.polyder(poly), volts_for(poly, F_VCO)))
         if following in codes or not 0 <= following <= 7:
@@ -511,11 +512,12 @@ TRANSISTOR_NAMES = ["v(xpll.xloop.ref)", "v(fb)", "v(xpll.fb_b)", "v(xpll.i_p)",
                     "v(xpll.v_prop)", "v(xpll.xloop.vmid)", "v(xpll.xloop.dec)", "v(xpll.v_int)"]
 
 
-def transistor_run(env, name, preset, bank, first_ref, stop, start_values, kick_on=None, timeout=3600):
-    """Every block as transistors from the preset state with the kick off; kick_on turns it on."""
+def transistor_run(env, name, preset, bank, first_ref, stop, start_values, kick_on=None, timeout=3600,
+                   start=0, kick=0):
+    """Every block as transistors from the preset state; kick_on writes the ten-cycle run's kick setting."""
     folder = os.path.join(env.folder, name)
     writes = [] if kick_on is None else [(kick_on, GAIN_ADDRESS, (KICK_SIGN_RUN << 12) | GAIN)]
-    write_logic(env, folder, preset["code"], 0, 0, writes, stop, bank)
+    write_logic(env, folder, preset["code"], kick, start, writes, stop, bank)
     start = {"xpll.v_int": preset["v_int"], "xpll.v_prop": prop_rest(env)}
     start.update(start_values)
     start.update(control_ic(env.root, "xpll.xloop.xdac", "xpll.xchain.xoscillator.xqvco.xcore", preset["v_int"],
@@ -531,7 +533,7 @@ def full_settling(env, preset, bank, lock_delay, fb, start_values):
     first_ref, first_edge = place_reference(fb, lock_delay, STEP_PS * 1e-12)
     stop = first_edge + (SETTLE_CYCLES + 0.5) * T_REF
     time, waves = transistor_run(env, "full_settling", preset, bank, first_ref, stop, start_values,
-                                 kick_on=first_edge - T_LOGIC - 0.3e-9, timeout=48 * 3600)
+                                 timeout=48 * 3600, start=START, kick=KICK)
     ref, fb, _ = edges_of(env, time, waves)
     measured = ref[ref > STARTUP]
     measured = measured[measured < fb[-1] - T_REF / 2]

@@ -244,16 +244,20 @@ def packet_cycles(time, closed, twin_time, twin, edges, share=0.3):
 
 
 def cycle_counts(osc_edges, ref_edges):
-    """Oscillator edges in each interval between successive ref edges."""
+    """Whole oscillator cycles in each interval between successive ref edges.
+
+    The oscillator's phase at each ref edge is interpolated between its edges, so an
+    oscillator edge that lies close to a ref edge and drifts across it does not add a
+    cycle to one interval.
+    """
     osc_edges = np.asarray(osc_edges, dtype=float)
     ref_edges = np.asarray(ref_edges, dtype=float)
     if ref_edges.size < 2:
         raise MeasureError("fewer than two ref edges")
-    if osc_edges.size == 0 or osc_edges[0] > ref_edges[0] or osc_edges[-1] < ref_edges[-1]:
+    if osc_edges.size < 2 or osc_edges[0] > ref_edges[0] or osc_edges[-1] < ref_edges[-1]:
         raise MeasureError("the oscillator edges do not span the ref edges")
-    left = np.searchsorted(osc_edges, ref_edges[:-1], side="left")
-    right = np.searchsorted(osc_edges, ref_edges[1:], side="left")
-    return right - left
+    phase = np.interp(ref_edges, osc_edges, np.arange(osc_edges.size))
+    return np.rint(np.diff(phase)).astype(int)
 
 
 def correction(closed, twin, open_cycles, resolution):

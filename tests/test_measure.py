@@ -96,6 +96,17 @@ def test_cycle_counts_catch_a_divide_by_20():
     assert set(counts) == {20}
 
 
+def test_cycle_counts_with_an_edge_drifting_across_a_ref_edge():
+    period = 1 / 156.25e6
+    # an oscillator 0.5 MHz fast, with an edge 3 ps after the first ref edge
+    osc = period / 3 + 3e-12 + np.arange(300) / (3.75e9 + 0.5e6) - 2 / 3.75e9
+    ref = np.arange(11) * period + period / 3
+    assert list(measure.cycle_counts(osc, ref)) == [24] * 10
+    # counting the edges inside each interval finds one interval of 25
+    inside = [np.count_nonzero((osc >= a) & (osc < b)) for a, b in zip(ref[:-1], ref[1:])]
+    assert 25 in inside
+
+
 def test_cycle_counts_need_a_span():
     with pytest.raises(measure.MeasureError):
         measure.cycle_counts([5.0, 6.0], [1.0, 7.0])
