@@ -6,7 +6,7 @@ The model slews at the kick, 0.17 ps a cycle at the 0.2 ps setting. The settling
 
 | Attempt | Change | model_error_pct at tt |
 |---|---|---|
-| 1 | DAC inner nodes started from the state of the integer part of the preset code | 61 % in a run that ended before it was printed (the same slew) |
+| 1 | DAC inner nodes started from the state of the integer part of the preset code | not printed, because the run stopped later, but its settling run slewed the same way (9.4 ps after 20 cycles) |
 | 2 | DAC inner nodes started from the nearest whole code, which the modulator sends most of the time | 61.37 % |
 
 The DAC dither run, which measured this offset and moved the preset, was dropped to save CPU time. The fix left is to give the model the DAC's dithered mean at the preset, measured in a short run of the DAC under the modulator, or to bring that run back and move the preset by it.
