@@ -15,7 +15,10 @@ Vload vdd_load 0 {vdd}
 Vbias vdd_bias 0 {vdd}
 
 * Make vbn from the mirror reference
-Ibias vdd_bias vbn 20u
+* In the loop the reference is the bias block's unit current (in_ua of bias_dev),
+* 13.4 uA at slow_cold and 30.1 uA at fast_hot, so set iunit to that to see the spread.
+.param iunit=20u
+Ibias vdd_bias vbn {iunit}
 XMB vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Model the tanks as 1.2 V sines behind 300 ohm, I leading Q by 90 degrees

@@ -156,10 +156,14 @@ These misses stand in the table above and are not mended yet.
 |---|---|---|---|---|
 | qvco_core | slow_cold | integral range at bank code 3 in the 3.75 GHz band | 4.499 bank steps (277.5 MHz with a 1.66% bank step) | at least 4.5 bank steps |
 | qvco_core | ss_rclow | proportional gain | 8.95 MHz/V | 10 to 50 MHz/V |
+| iq_buf with the bias block's current | slow_cold | output, differential peak into 100 fF | 0.447 V | at least 0.5 V |
+| iq_buf with the bias block's current | fast_hot | supply | 10.95 mW | at most 9 mW |
 | bbpd, retime | slow_cold | decisions 1 ps from the balance point, and the retime flop's resolution | 2 failed checks, no flop figure | no failed check |
 
 The bbpd case is described in `doc/failures/crossing-bbpd.md`. Note that `qvco_dev` tunes v_int over 0.3 to 1.5 V at every supply, while the DAC spans only 0.285 to 1.423 V at 1.71 V (`dac_dev` at slow_cold), so the integral range that the loop can use at slow_cold is smaller than the figure above.
 
 ## What was not run
 
-The crossings were run on the development decks only. The `loop`, `qvco`, `iq`, `spur` and `model` benches were not run at the crossings. In `cml_dev` the tails of cml_div2 and iq_buf are set from a fixed 20 µA reference, while in the loop they follow the bias block, whose unit current runs from 13.4 µA at slow_cold to 30.1 µA at fast_hot (`bias_dev`). The output swing and supply of iq_buf with that spread have not been simulated.
+The crossings were run on the development decks only. The `loop`, `qvco`, `iq`, `spur` and `model` benches were not run at the crossings.
+
+In `cml_dev` the tails of cml_div2 and iq_buf are set from a fixed 20 µA reference (`iunit`), while in the loop they follow the bias block, whose unit current runs from 13.4 µA at slow_cold to 30.1 µA at fast_hot (`bias_dev`). The two iq_buf cases in the table above come from a reduced copy of the deck's iq_buf section with iunit set to those currents, not from a whole `cml_dev` run. The same check of cml_div2 at slow_cold with 13.4 µA still divided at 3.75 GHz with 0.32 V of latch swing. The iq_buf swing falls there because the bias block's current is a third lower, while at a fixed current the high R raises the swing by only 5% (0.637 V against 0.605 V at tt), so a mend needs a tail reference that tracks the load resistors.
