@@ -22,8 +22,8 @@ FAILED = re.compile(r"^(\S+:\s*)?FAIL\b", re.MULTILINE)
 MEASURE_NOTE = re.compile(r"^(error: measure .*|\s*\S+\s*(=\s*)?failed.*)$", re.MULTILINE | re.IGNORECASE)
 CHATTER = re.compile(
     r"^\s*(Reference value|No\. of Data Rows|Circuit:|option SCALE|Doing analysis|Using (SPARSE|KLU)|"
-    r"Reset re-loads|Note:|Warning|warning|Error: measure|binary raw|Total|Initial Transient|Transient|"
-    r"Index|-{5}|\*{5}|Trying|Supplies|Starting|Gmin|Source|Operating|Node|Device|Model|ngspice|"
+    r"Reset re-loads|Note:|Warning|Error: measure|binary raw|Total|Initial Transient|Transient|"
+    r"Index|-{4}|\*{5}|Trying|Supplies|Starting|Gmin|Source|Operating|Node|Device|Model|ngspice|"
     r"Simulation|Temperature|Run|\S+\s+[-+]?[0-9.]+(e[-+]?[0-9]+)?\s*$)", re.IGNORECASE)
 STDCELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
