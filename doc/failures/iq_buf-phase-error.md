@@ -15,7 +15,7 @@ The pair offset falls only with gate area, and every micrometre of pair width ad
 
 ## Attempts
 
-Each attempt was run first on the buffer alone at ss (1.71 V, 125 C) with 60 mismatch seeds, driven by quadrature sines of 0.21 V a side at 1.35 V behind 50 ohm at 3.66 GHz with 100 fF on every output. These runs are a screen only, because their seeds do not match the samples of the `iq` bench, and their deck is not kept among the benches. The two candidates were then run in the `iq` bench (`signoff sim signoff/qpll.toml iq --corner ss -j 2`, schematic, on the QVCO core of commit 79ee25b).
+Each attempt was run first on the buffer alone at ss (1.71 V, 125 C) with 60 mismatch seeds, driven by quadrature sines of 0.21 V a side at 1.35 V behind 50 ohm at 3.66 GHz with 100 fF on every output. These runs are a screen only, because their seeds do not match the samples of the `iq` bench, and their deck is not kept among the benches. The two candidates were then run in the `iq` bench at ss on the QVCO core of commit 79ee25b, with the earlier start of the tanks from a differential `.ic` of 0.1 V a side.
 
 | buffer | buffer alone, mean / worst of 60 | `iq` bench, worst of 20 | input C at tt |
 |---|---|---|---|
@@ -33,17 +33,20 @@ The tank drives each gate through a 133 fF MIM capacitor, and each gate takes it
 
 ## Results
 
-The `iq` bench at ss (schematic, 20 samples, QVCO core of commit 79ee25b) gave the figures below. The buffer alone was run with `make dev DECK=iq_buf_dev`.
+The `iq` bench was run at ss with 20 samples on the schematic (`signoff sim signoff/qpll.toml iq --corner ss -j 2`, bench of commit b3db51d, QVCO core of commit 79ee25b). The first buffer's figures on the same bench and core come from the run on commit 8c6b62a. The buffer alone was run with `make dev DECK=iq_buf_dev` at tt, ss and ff.
 
 | figure | first buffer | new buffer |
 |---|---|---|
-| `iq` bench, worst phase error | 3.83 deg (earlier core) | 1.35 deg (sample 3) |
-| `iq` bench, worst amplitude mismatch | 0.32 dB (earlier core) | 0.079 dB (sample 10) |
+| `iq` bench, worst phase error | 6.10 deg (sample 13), 5 samples over 3 deg | 1.28 deg (sample 3), mean 0.55 |
+| `iq` bench, worst amplitude mismatch | 0.207 dB | 0.075 dB |
+| `iq` bench, outputs, differential peak | 0.30 to 0.61 V | 0.29 to 0.83 V (0.29 to 0.59 V in the 3.75 GHz band) |
 | `iq_buf_dev`, output at tt / ss / ff | 0.619 / 0.562 / 0.592 V | 0.578 / 0.544 / 0.549 V |
 | `iq_buf_dev`, supply at tt / ss / ff | 8.29 / 7.75 / 8.61 mW | 8.38 / 8.00 / 8.72 mW |
 | `iq_buf_dev`, input C at tt, small signal | 17.4 fF | 26.6 fF |
 | `iq_buf_dev`, input G at tt, small signal | 48 uS | 122 uS |
 
-Note that the coupling capacitors pass 0.8 of the tank swing. In the loaded oscillator at ss the outputs reach 0.29 to 0.59 V differential peak over the 20 samples in the 3.75 GHz band and 0.45 to 0.83 V in the 3.125 GHz band. The first buffer gave 0.47 V in sample 10 of the earlier run. The 0.5 V output is met in `iq_buf_dev` with 0.3 V a side on the inputs, which is the condition that the datasheet states.
+In sample 16 the 3.75 GHz run stopped at its first time step, where the kit varactor model overflowed while the start-up kick rose at time zero. The same deck with the kick delayed by 10 ps ran and gave 0.14 degrees and 0.041 dB, and its 3.125 GHz run gave 0.07 degrees. The worst figures above cover the other 19 samples.
+
+Note that the coupling capacitors pass 0.8 of the tank swing, so the outputs in the loaded oscillator at ss stay below 0.5 V in the 3.75 GHz band, as they did with the first buffer, because the tank swing there is only about 0.42 V differential peak. The 0.5 V output is met in `iq_buf_dev` with 0.3 V a side on the inputs, which is the condition that the datasheet states.
 
 The new buffer adds about 9 fF and 74 uS to each tank node, so you must check the bands and the start-up with the `qvco` bench after this change.
