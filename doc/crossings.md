@@ -1,6 +1,6 @@
 # Crossed corners
 
-The sign-off corners move process, supply, temperature and the passives together: ss is slow, hot, at low supply and with high R and C, and ff is the opposite. The specification's ranges also allow combinations that those three corners never reach, so each block's development deck is run once at the four crossings below. These runs are outside CI and are not sign-off runs. All of them simulate schematics with junction areas and estimated wire loads.
+The sign-off corners move process, supply, temperature and the passives together. At ss the transistors are slow, the die is hot, the supply is low and R and C are high, and ff is the opposite. The specification's ranges also allow combinations that those three corners never reach, so each block's development deck is run once at the four crossings below. These runs are outside CI and are not sign-off runs. All of them simulate schematics with junction areas and estimated wire loads.
 
 | crossing | transistors | supply | temperature | R and C |
 |---|---|---|---|---|
@@ -150,7 +150,7 @@ Three blocks missed a budget at a crossing and were mended. The failure notes gi
 
 ## Open cases
 
-These misses stand in the table above and are not mended yet.
+These cases are not mended yet. The qvco_core and bbpd cases stand in the results table, and the two iq_buf cases come from the reduced check described under the next heading.
 
 | block | crossing | figure | value | budget |
 |---|---|---|---|---|
