@@ -80,9 +80,14 @@ def read_config(path, seen=None):
 
 
 def run_name(path):
-    """The run that left a values.csv, from its folder: build/signoff/NAME/spec/values.csv."""
-    name = Path(path).resolve().parent.parent.name
-    config, _, bench = name.partition(".sim.")
+    """The run that left a values.csv, from its folder (build/signoff/NAME/spec/values.csv), or else that folder."""
+    folder = Path(path).resolve().parent.parent
+    if folder.parent.name != "signoff":
+        try:
+            return str(folder.relative_to(ROOT))
+        except ValueError:
+            return str(folder)
+    config, _, bench = folder.name.partition(".sim.")
     return f"signoff sim {bench}" if bench else f"signoff run {config}"
 
 

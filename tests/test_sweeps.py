@@ -27,7 +27,7 @@ def test_status_against_upper_and_lower_limits(rows):
 
 
 def test_records_carry_each_value(rows):
-    lines = sweeps.records("loop", "tt", CASES / "qpll", "", 0, rows)
+    lines = sweeps.records("loop", "tt", CASES / "signoff" / "qpll", "", 0, rows)
     found = {(line["row"], line["where"]): line for line in lines}
     assert len(lines) == 4
     assert found[("supply_power", "ss")]["value"] == "20.5"
@@ -51,7 +51,7 @@ def test_a_garbled_results_file_fails_the_page(tmp_path):
 
 def test_page_holds_every_record(rows, tmp_path):
     results = tmp_path / "sweeps.csv"
-    sweeps.append(sweeps.records("loop", "tt", CASES / "qpll", "", 0, rows), results)
+    sweeps.append(sweeps.records("loop", "tt", CASES / "signoff" / "qpll", "", 0, rows), results)
     sweeps.append(sweeps.records("loop", "ss", tmp_path, "", 2, rows), results)
     page = tmp_path / "sweeps.md"
     sweeps.render(results, page)
@@ -65,7 +65,7 @@ def test_printed_figures_are_kept_beside_the_rows(rows):
               "spur tt: kick_ps=9\n"
               "row supply_power, met: 22.19 mW\n")
     assert sweeps.printed("loop", output) == [("tt", "kick_ps", "0.1004"), ("tt", "cpu_minutes", "2.3")]
-    lines = sweeps.records("loop", "tt", CASES / "qpll", output, 0, rows)
+    lines = sweeps.records("loop", "tt", CASES / "signoff" / "qpll", output, 0, rows)
     shown = [line for line in lines if line["status"] == "shown"]
     assert [line["figure"] for line in shown] == ["kick_ps", "cpu_minutes"]
     assert all(line["from"] == "schematic" for line in shown)

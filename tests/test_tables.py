@@ -9,8 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import tables  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases" / "tables"
-RUN = CASES / "qpll" / "spec" / "values.csv"
-SIM = CASES / "qpll.sim.qvco" / "spec" / "values.csv"
+RUN = CASES / "signoff" / "qpll" / "spec" / "values.csv"
+SIM = CASES / "signoff" / "qpll.sim.qvco" / "spec" / "values.csv"
 
 
 @pytest.fixture
@@ -96,3 +96,10 @@ def test_command_line_fails_on_missing_file(tmp_path):
     assert tables.main([str(CASES / "values_absent.csv"), "--config", str(CASES / "config.toml"),
                         "--docs", str(document)]) == 1
     assert tables.main([str(RUN), "--config", str(CASES / "config.toml"), "--docs", str(document)]) == 0
+
+
+def test_run_outside_the_signoff_folder_is_named_by_its_folder(tmp_path):
+    values = tmp_path / "sweeps" / "qvco" / "tt_temp" / "spec" / "values.csv"
+    assert tables.run_name(values).endswith("sweeps/qvco/tt_temp")
+    assert tables.run_name(RUN) == "signoff run qpll"
+    assert tables.run_name(SIM) == "signoff sim qvco"
