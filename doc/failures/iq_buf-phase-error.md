@@ -50,3 +50,17 @@ In sample 16 the 3.75 GHz run stopped at its first time step, where the kit vara
 Note that the coupling capacitors pass 0.8 of the tank swing, so the outputs in the loaded oscillator at ss stay below 0.5 V in the 3.75 GHz band, as they did with the first buffer, because the tank swing there is only about 0.42 V differential peak. The 0.5 V output is met in `iq_buf_dev` with 0.3 V a side on the inputs, which is the condition that the datasheet states.
 
 The new buffer adds about 9 fF and 74 uS to each tank node, so you must check the bands and the start-up with the `qvco` bench after this change.
+
+## Crossed corners
+
+`iq_buf_dev` takes its mirror reference from the bias block, whose current follows the resistor corner, so the tail current and the supply move with R. Both buffers miss at the same crossings.
+
+| crossing | first buffer, output / supply | new buffer, output / supply |
+|---|---|---|
+| slow_cold | 0.486 V / 5.46 mW | 0.453 V / 5.48 mW |
+| fast_hot | 0.592 V / 10.98 mW | 0.553 V / 11.17 mW |
+| ss_rclow | 0.641 V / 10.32 mW | 0.599 V / 11.16 mW |
+| ff_rchigh | 0.536 V / 6.59 mW | 0.500 V / 6.58 mW |
+
+The output at slow_cold and the supply at fast_hot and ss_rclow are outside the 0.5 V and 9 mW limits for both buffers. Longer loads (l=11.5) or larger coupling capacitors (9 by 9 um) raised the output at slow_cold only to 0.474 and 0.455 V, because the tail current there is 32 % below its value at tt. A reference current that holds over the resistor corners would mend both misses.
+
