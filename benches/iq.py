@@ -24,6 +24,9 @@ INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
 STOP = re.compile(r"^\.param stop=(\S+)\s*$", re.MULTILINE)
 STEP = re.compile(r"^\.param step=(\S+)\s*$", re.MULTILINE)
 ABORTED = re.compile(r"timestep too small; time = ([-+0-9.eE]+)", re.IGNORECASE)
+TRAN = re.compile(r"^\.tran \{step\} ", re.MULTILINE)
+# first steps, as shares of the time step, for a transient that stops in its first picosecond
+FIRST_SHARES = (5, 25)
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
@@ -74,6 +77,32 @@ def aborted_at_stop(log, text):
     return abs(float(found.group(1)) - deck_time(text, STOP, "stop")) < 0.5 * deck_time(text, STEP, "step")
 
 
+def with_first_share(text, share):
+    """The deck with its transient's print step, and so its first step, a share of the time step."""
+    if len(TRAN.findall(text)) != 1:
+        raise measure.MeasureError("the deck needs exactly one .tran line that starts with {step}")
+    return TRAN.sub(f".tran {{step/{share}}} ", text, count=1)
+
+
+def run_started(text, folder, name):
+    """Run a band deck, again with a smaller first step each time its transient stops in its first picosecond.
+
+    The kit varactor can overflow on the first steps from some operating points, and
+    which mismatch samples do so moves with the sixth digit of a wire estimate. The
+    largest step and the stop time stay, and every try is printed.
+    """
+    decks = [text] + [with_first_share(text, share) for share in FIRST_SHARES]
+    for index, deck in enumerate(decks):
+        if index:
+            print(f"iq: {name} stopped in its first picosecond, again with a first step of a "
+                  f"{FIRST_SHARES[index - 1]}th of the time step", flush=True)
+        try:
+            return spice.run(deck, folder, name, TIMEOUT)
+        except spice.StartError as error:
+            last = error
+    raise last
+
+
 def run_band(text, folder, name):
     """Run a band deck, once more half a step longer if its transient gave up at the stop time.
 
@@ -81,7 +110,9 @@ def run_band(text, folder, name):
     varactor overflows and the run aborts with every earlier point computed.
     """
     try:
-        return spice.run(text, folder, name, TIMEOUT)
+        return run_started(text, folder, name)
+    except spice.StartError:
+        raise
     except spice.SimulationError:
         log_path = os.path.join(folder, name + ".log")
         log = open(log_path).read() if os.path.exists(log_path) else ""
@@ -89,7 +120,7 @@ def run_band(text, folder, name):
             raise
     longer = STOP.sub(lambda found: f".param stop={{{found.group(1)}+step/2}}", text)
     print(f"iq: {name} gave up on its last step, run again half a step longer", flush=True)
-    return spice.run(longer, folder, name, TIMEOUT)
+    return run_started(longer, folder, name)
 
 
 def last_cycles(time, i_diff, q_diff, cycles):

@@ -204,3 +204,35 @@ def test_abort_at_the_stop_time_is_told_from_an_earlier_one():
     assert not iq.aborted_at_stop("No. of Data Rows : 3010", DECK)
     with pytest.raises(measure.MeasureError):
         iq.aborted_at_stop(at_stop, DECK.replace(".param stop=16n\n", ""))
+
+
+def test_first_step_share_changes_only_the_print_step():
+    deck = "* band\n.param step=5.33p\n.tran {step} {stop} 0 {step}\n.end\n"
+    assert ".tran {step/5} {stop} 0 {step}\n" in iq.with_first_share(deck, 5)
+    with pytest.raises(measure.MeasureError):
+        iq.with_first_share("* band\n.tran 1p 2n\n.end\n", 5)
+
+
+def test_a_stop_in_the_first_picosecond_runs_again_with_smaller_first_steps(monkeypatch, tmp_path):
+    decks = []
+
+    def fake_run(text, folder, name, timeout):
+        decks.append(text)
+        if len(decks) < 3:
+            raise iq.spice.StartError("stopped")
+        return "log"
+
+    monkeypatch.setattr(iq.spice, "run", fake_run)
+    deck = "* band\n.param step=5.33p\n.param stop=16n\n.tran {step} {stop} 0 {step}\n.end\n"
+    assert iq.run_band(deck, str(tmp_path), "band") == "log"
+    assert [".tran {step} " in decks[0], ".tran {step/5} " in decks[1], ".tran {step/25} " in decks[2]] == [True] * 3
+
+
+def test_a_start_that_never_recovers_fails(monkeypatch, tmp_path):
+    def fake_run(text, folder, name, timeout):
+        raise iq.spice.StartError("stopped")
+
+    monkeypatch.setattr(iq.spice, "run", fake_run)
+    deck = "* band\n.param step=5.33p\n.param stop=16n\n.tran {step} {stop} 0 {step}\n.end\n"
+    with pytest.raises(iq.spice.StartError):
+        iq.run_band(deck, str(tmp_path), "band")
