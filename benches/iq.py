@@ -24,7 +24,7 @@ INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
 STOP = re.compile(r"^\.param stop=(\S+)\s*$", re.MULTILINE)
 STEP = re.compile(r"^\.param step=(\S+)\s*$", re.MULTILINE)
 ABORTED = re.compile(r"timestep too small; time = ([-+0-9.eE]+)", re.IGNORECASE)
-TRAN = re.compile(r"^\.tran \{step\} ", re.MULTILINE)
+SHARE = re.compile(r"^\.param first_share=1\s*$", re.MULTILINE)
 # first steps, as shares of the time step, for a transient that stops in its first picosecond
 FIRST_SHARES = (5, 25)
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
@@ -78,10 +78,10 @@ def aborted_at_stop(log, text):
 
 
 def with_first_share(text, share):
-    """The deck with its transient's print step, and so its first step, a share of the time step."""
-    if len(TRAN.findall(text)) != 1:
-        raise measure.MeasureError("the deck needs exactly one .tran line that starts with {step}")
-    return TRAN.sub(f".tran {{step/{share}}} ", text, count=1)
+    """The band deck with its transient's print step, and so its first step, a share of the time step."""
+    if len(SHARE.findall(text)) != 1:
+        raise measure.MeasureError("the deck needs exactly one .param first_share=1 line")
+    return SHARE.sub(f".param first_share={share}", text, count=1)
 
 
 def run_started(text, folder, name):

@@ -207,10 +207,10 @@ def test_abort_at_the_stop_time_is_told_from_an_earlier_one():
 
 
 def test_first_step_share_changes_only_the_print_step():
-    deck = "* band\n.param step=5.33p\n.tran {step} {stop} 0 {step}\n.end\n"
-    assert ".tran {step/5} {stop} 0 {step}\n" in iq.with_first_share(deck, 5)
+    deck = "* band\n.param step=5.33p\n.param first_share=1\n.include oscillator.sp\n.end\n"
+    assert ".param first_share=5\n.include" in iq.with_first_share(deck, 5)
     with pytest.raises(measure.MeasureError):
-        iq.with_first_share("* band\n.tran 1p 2n\n.end\n", 5)
+        iq.with_first_share("* band\n.param step=5.33p\n.end\n", 5)
 
 
 def test_a_stop_in_the_first_picosecond_runs_again_with_smaller_first_steps(monkeypatch, tmp_path):
@@ -223,9 +223,9 @@ def test_a_stop_in_the_first_picosecond_runs_again_with_smaller_first_steps(monk
         return "log"
 
     monkeypatch.setattr(iq.spice, "run", fake_run)
-    deck = "* band\n.param step=5.33p\n.param stop=16n\n.tran {step} {stop} 0 {step}\n.end\n"
+    deck = "* band\n.param step=5.33p\n.param stop=16n\n.param first_share=1\n.end\n"
     assert iq.run_band(deck, str(tmp_path), "band") == "log"
-    assert [".tran {step} " in decks[0], ".tran {step/5} " in decks[1], ".tran {step/25} " in decks[2]] == [True] * 3
+    assert ["first_share=1\n" in decks[0], "first_share=5\n" in decks[1], "first_share=25\n" in decks[2]] == [True] * 3
 
 
 def test_a_start_that_never_recovers_fails(monkeypatch, tmp_path):
@@ -233,6 +233,6 @@ def test_a_start_that_never_recovers_fails(monkeypatch, tmp_path):
         raise iq.spice.StartError("stopped")
 
     monkeypatch.setattr(iq.spice, "run", fake_run)
-    deck = "* band\n.param step=5.33p\n.param stop=16n\n.tran {step} {stop} 0 {step}\n.end\n"
+    deck = "* band\n.param step=5.33p\n.param stop=16n\n.param first_share=1\n.end\n"
     with pytest.raises(iq.spice.StartError):
         iq.run_band(deck, str(tmp_path), "band")

@@ -14,6 +14,7 @@
 * Take 50 steps a cycle at 3.125 GHz
 .param step=6.4p
 .param stop=22n
+.param first_share=1
 
 * Start at the running tank common mode at ss
 .param tank_dc=1.075

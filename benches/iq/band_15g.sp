@@ -14,6 +14,7 @@
 * Take 50 steps a cycle at 3.75 GHz
 .param step=5.33p
 .param stop=16n
+.param first_share=1
 
 * Start at the running tank common mode at ss
 .param tank_dc=1.24

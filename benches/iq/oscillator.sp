@@ -46,7 +46,7 @@ Ikick_i i_n i_p PULSE(0 {kick} 0 20p 20p 40p 1)
 Ikick_q q_n q_p PULSE(0 {kick} 0 20p 20p 40p 1)
 
 .options method=trap klu
-.tran {step} {stop} 0 {step}
+.tran {step/first_share} {stop} 0 {step}
 
 .control
 run
