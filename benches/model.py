@@ -39,7 +39,7 @@ SEEDS = (1, 2, 3)
 DETECTOR_BUDGET = 0.1e-12
 JITTER_BAND = (10e3, 40e6)
 
-# the kit varactor overflows cosh() while ngspice steps gmin and recovers; anything else fails
+# the kit varactor's expressions overflow while ngspice steps gmin, and it recovers; anything else fails
 COSH = re.compile(r"^Error: [^\n]* out of range for [^\n]*\n(\s+in line b\.\S*\n)?", re.MULTILINE)
 FAILED = re.compile(r"(^\s*error\b|\berror:|failed!|simulation\(s\) aborted|timestep too small|singular matrix|"
                     r"no such vector|cannot open|unknown subckt|could not find)", re.IGNORECASE | re.MULTILINE)

@@ -1,6 +1,5 @@
 # Block measurements for the model
 import math
-import os
 import re
 
 import numpy as np
