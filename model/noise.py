@@ -224,35 +224,38 @@ def closed_loop(loop, gain, frequencies, sources):
     return output, error
 
 
-def jitter_estimate(loop, frequencies, sources, low=10e3, high=40e6, iterations=60, start=0.5e-12):
+def jitter_estimate(loop, frequencies, sources, low=10e3, high=40e6, iterations=80, span=(1e-15, 1e-9)):
     """Random jitter with the detector gain at its fixed point K_bb = sqrt(2/pi)/sigma.
 
     sources as for closed_loop, without the decision noise, which is added here with the
-    variance that the gain leaves. Returns (jitter between low and high, sigma at the
-    detector, gain, output densities by source).
+    variance that the gain leaves. The fixed point is found by bisection on a log scale of
+    sigma, between a gain so high that the loop's own noise exceeds sigma and one so low that
+    it falls short. Returns (jitter between low and high, sigma at the detector, gain, output
+    densities by source).
     """
     frequencies = np.asarray(frequencies, dtype=float)
     require(frequencies[-1] <= loop.f_ref / 2 * 1.0001, "the grid must stop at half the reference")
     require(sources, "no noise source given")
     decision = 2 * decision_noise_variance() / loop.f_ref * np.ones_like(frequencies)
-    sigma = start
-    for _ in range(iterations):
-        gain = math.sqrt(2 / math.pi) / sigma
-        everything = dict(sources)
-        everything["bang-bang decisions"] = ("decision", decision)
-        output, error = closed_loop(loop, gain, frequencies, everything)
-        total = sum(error.values())
-        new_sigma = rms(frequencies, total, frequencies[0], frequencies[-1])
-        finite_positive("detector jitter", new_sigma)
-        if abs(new_sigma - sigma) < 1e-4 * sigma:
-            sigma = new_sigma
-            break
-        sigma = math.sqrt(sigma * new_sigma)
-    else:
-        raise NoiseError(f"the detector gain did not settle in {iterations} iterations")
-    gain = math.sqrt(2 / math.pi) / sigma
     everything = dict(sources)
     everything["bang-bang decisions"] = ("decision", decision)
+
+    def excess(sigma):
+        _, error = closed_loop(loop, math.sqrt(2 / math.pi) / sigma, frequencies, everything)
+        found = rms(frequencies, sum(error.values()), frequencies[0], frequencies[-1])
+        require(math.isfinite(found), "the detector jitter is not finite")
+        return math.log(found / sigma)
+
+    lower, upper = span
+    require(excess(lower) > 0 > excess(upper), f"no fixed point of the detector gain for sigma within {span}")
+    for _ in range(iterations):
+        middle = math.sqrt(lower * upper)
+        if excess(middle) > 0:
+            lower = middle
+        else:
+            upper = middle
+    sigma = math.sqrt(lower * upper)
+    gain = math.sqrt(2 / math.pi) / sigma
     output, _ = closed_loop(loop, gain, frequencies, everything)
     jitter = rms(frequencies, sum(output.values()), low, high)
     return jitter, sigma, gain, output

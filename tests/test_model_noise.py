@@ -105,3 +105,16 @@ def test_tuning_input_noise_and_modulator():
     low = noise.modulator_timing(np.array([1e3]), 1e6, 0.3e6, 3.75e9, 78.125e6)[0]
     shaped = (2 * math.pi * 1e3 / 78.125e6) ** 2 * 1e12 * 2 / 12 / 78.125e6
     assert low == pytest.approx(shaped / (3.75e9 ** 2 * (2 * math.pi * 1e3) ** 2), rel=0.01)
+
+
+def test_detector_gain_settles_where_sigma_explains_itself():
+    print("noise: the detector gain's fixed point")
+    loop = noise.Loop(f_ref=156.25e6, f_vco=3.75e9, kick=0.1e-12, integral_hz=135.0, pole=0.3e6)
+    frequencies = np.geomspace(1e3, 78e6, 200)
+    sources = {"input": ("input", 2 * (0.3e-12) ** 2 / 156.25e6 * np.ones(200))}
+    jitter, sigma, gain, output = noise.jitter_estimate(loop, frequencies, sources)
+    assert gain == pytest.approx(math.sqrt(2 / math.pi) / sigma)
+    _, error = noise.closed_loop(loop, gain, frequencies, dict(sources, decisions=(
+        "decision", 2 * noise.decision_noise_variance() / 156.25e6 * np.ones(200))))
+    assert noise.rms(frequencies, sum(error.values()), frequencies[0], frequencies[-1]) == pytest.approx(sigma, rel=1e-3)
+    assert 0.2e-12 < sigma < 2e-12 and jitter > 0
