@@ -64,26 +64,26 @@ The budgets are those of the blocks in the architecture and the checks that each
 | tspc_div | `tspc_dev` | ff_rchigh | highest toggle, ÷5 then ÷2 | 5.894 GHz | at least 2.35 GHz | 43c1b43 | met |
 | tspc_div | `tspc_dev` | ff_rchigh | highest toggle, ÷6 then ÷2 | 5.8 GHz | at least 2.35 GHz | 43c1b43 | met |
 | tspc_div | `tspc_dev` | ff_rchigh | supply at 1.875 GHz | 0.3186 mW | at most 1.5 mW | 43c1b43 | met |
-| cml_div2 | `cml_dev` | slow_cold | failed division checks, 2.85 to 4.1 GHz at 0.3 and 0.6 V | 0 | at most 0 | c4e87f4 | met |
-| cml_div2 | `cml_dev` | slow_cold | supply with div_dummy | 2.783 mW | at most 3.5 mW | c4e87f4 | met |
-| div_dummy | `cml_dev` | slow_cold | difference of tank loads | 0.1494 % | at most 2 % | c4e87f4 | met |
-| iq_buf | `cml_dev` | slow_cold | output, differential peak into 100 fF | 0.637 V | at least 0.5 V | c4e87f4 | met |
-| iq_buf | `cml_dev` | slow_cold | supply | 7.692 mW | at most 9 mW | c4e87f4 | met |
-| cml_div2 | `cml_dev` | fast_hot | failed division checks, 2.85 to 4.1 GHz at 0.3 and 0.6 V | 0 | at most 0 | c4e87f4 | met |
-| cml_div2 | `cml_dev` | fast_hot | supply with div_dummy | 2.852 mW | at most 3.5 mW | c4e87f4 | met |
-| div_dummy | `cml_dev` | fast_hot | difference of tank loads | 0.2018 % | at most 2 % | c4e87f4 | met |
-| iq_buf | `cml_dev` | fast_hot | output, differential peak into 100 fF | 0.5307 V | at least 0.5 V | c4e87f4 | met |
-| iq_buf | `cml_dev` | fast_hot | supply | 7.582 mW | at most 9 mW | c4e87f4 | met |
-| cml_div2 | `cml_dev` | ss_rclow | failed division checks, 2.85 to 4.1 GHz at 0.3 and 0.6 V | 0 | at most 0 | c4e87f4 | met |
-| cml_div2 | `cml_dev` | ss_rclow | supply with div_dummy | 2.966 mW | at most 3.5 mW | c4e87f4 | met |
-| div_dummy | `cml_dev` | ss_rclow | difference of tank loads | 0.1603 % | at most 2 % | c4e87f4 | met |
-| iq_buf | `cml_dev` | ss_rclow | output, differential peak into 100 fF | 0.5665 V | at least 0.5 V | c4e87f4 | met |
-| iq_buf | `cml_dev` | ss_rclow | supply | 8.048 mW | at most 9 mW | c4e87f4 | met |
-| cml_div2 | `cml_dev` | ff_rchigh | failed division checks, 2.85 to 4.1 GHz at 0.3 and 0.6 V | 0 | at most 0 | c4e87f4 | met |
-| cml_div2 | `cml_dev` | ff_rchigh | supply with div_dummy | 2.971 mW | at most 3.5 mW | c4e87f4 | met |
-| div_dummy | `cml_dev` | ff_rchigh | difference of tank loads | 0.1267 % | at most 2 % | c4e87f4 | met |
-| iq_buf | `cml_dev` | ff_rchigh | output, differential peak into 100 fF | 0.6119 V | at least 0.5 V | c4e87f4 | met |
-| iq_buf | `cml_dev` | ff_rchigh | supply | 7.978 mW | at most 9 mW | c4e87f4 | met |
+| cml_div2 | `cml_dev` | slow_cold | failed division checks, 2.85 to 4.1 GHz at 0.3 and 0.6 V | 0 | at most 0 | 7c93929 | met |
+| cml_div2 | `cml_dev` | slow_cold | supply with div_dummy | 2.79 mW | at most 3.5 mW | 7c93929 | met |
+| div_dummy | `cml_dev` | slow_cold | difference of tank loads | 0.1313 % | at most 2 % | 7c93929 | met |
+| iq_buf | `cml_dev` | slow_cold | output, differential peak into 100 fF | 0.5975 V | at least 0.5 V | 7c93929 | met |
+| iq_buf | `cml_dev` | slow_cold | supply | 7.733 mW | at most 9 mW | 7c93929 | met |
+| cml_div2 | `cml_dev` | fast_hot | failed division checks, 2.85 to 4.1 GHz at 0.3 and 0.6 V | 0 | at most 0 | 7c93929 | met |
+| cml_div2 | `cml_dev` | fast_hot | supply with div_dummy | 2.855 mW | at most 3.5 mW | 7c93929 | met |
+| div_dummy | `cml_dev` | fast_hot | difference of tank loads | 0.1709 % | at most 2 % | 7c93929 | met |
+| iq_buf | `cml_dev` | fast_hot | output, differential peak into 100 fF | 0.4851 V | at least 0.5 V | 7c93929 | not met |
+| iq_buf | `cml_dev` | fast_hot | supply | 7.597 mW | at most 9 mW | 7c93929 | met |
+| cml_div2 | `cml_dev` | ss_rclow | failed division checks, 2.85 to 4.1 GHz at 0.3 and 0.6 V | 0 | at most 0 | 7c93929 | met |
+| cml_div2 | `cml_dev` | ss_rclow | supply with div_dummy | 2.972 mW | at most 3.5 mW | 7c93929 | met |
+| div_dummy | `cml_dev` | ss_rclow | difference of tank loads | 0.1411 % | at most 2 % | 7c93929 | met |
+| iq_buf | `cml_dev` | ss_rclow | output, differential peak into 100 fF | 0.5252 V | at least 0.5 V | 7c93929 | met |
+| iq_buf | `cml_dev` | ss_rclow | supply | 8.324 mW | at most 9 mW | 7c93929 | met |
+| cml_div2 | `cml_dev` | ff_rchigh | failed division checks, 2.85 to 4.1 GHz at 0.3 and 0.6 V | 0 | at most 0 | 7c93929 | met |
+| cml_div2 | `cml_dev` | ff_rchigh | supply with div_dummy | 2.976 mW | at most 3.5 mW | 7c93929 | met |
+| div_dummy | `cml_dev` | ff_rchigh | difference of tank loads | 0.1154 % | at most 2 % | 7c93929 | met |
+| iq_buf | `cml_dev` | ff_rchigh | output, differential peak into 100 fF | 0.5722 V | at least 0.5 V | 7c93929 | met |
+| iq_buf | `cml_dev` | ff_rchigh | supply | 7.971 mW | at most 9 mW | 7c93929 | met |
 | dac | `dac_dev` | slow_cold | DNL | -0.3549 to 0.4505 LSB | -0.5 to 0.5 LSB | 5fc950d | met |
 | dac | `dac_dev` | slow_cold | INL | -0.8225 to 0.2458 LSB | -2 to 2 LSB | 5fc950d | met |
 | dac | `dac_dev` | slow_cold | filter pole in the deck | 877.6 kHz | none, shown for its spread | 5fc950d | shown |
@@ -146,18 +146,20 @@ Three blocks missed a budget at a crossing and were mended. The failure notes gi
 |---|---|---|---|---|
 | cml_div2 | slow_cold | div2 stuck between 0.63 and 1.77 V, so 3 of 10 division checks failed | every check passes, division from 0.27 to 5.66 GHz at 0.3 V | `doc/failures/crossing-cml_div2.md` |
 | ref_buf | slow_cold | ref_b rise of 83 ps (92 ps at ss) | 70 ps (72 ps at ss) | `doc/failures/crossing-ref_buf.md` |
-| iq_buf | fast_hot | 0.492 V differential peak | 0.531 V | `doc/failures/crossing-iq_buf.md` |
+| iq_buf | fast_hot | 0.492 V differential peak | 0.531 V, until the buffer was replaced (see the open cases) | `doc/failures/crossing-iq_buf.md` |
 
 ## Open cases
 
-These cases are not mended yet. The qvco_core and bbpd cases stand in the results table, and the two iq_buf cases come from the reduced check described under the next heading.
+These cases are not mended yet. The qvco_core and bbpd cases and the iq_buf case in `cml_dev` stand in the results table, and all iq_buf cases are those of the AC-coupled buffer that replaced the one mended above (a836dcb). The three cases with the bias block's current come from that buffer's own deck `iq_buf_dev`, which takes its reference from the bias block (see `doc/failures/iq_buf-phase-error.md`).
 
 | block | crossing | figure | value | budget |
 |---|---|---|---|---|
 | qvco_core | slow_cold | integral range at bank code 3 in the 3.75 GHz band | 4.499 bank steps (277.5 MHz with a 1.66% bank step) | at least 4.5 bank steps |
 | qvco_core | ss_rclow | proportional gain | 8.95 MHz/V | 10 to 50 MHz/V |
-| iq_buf with the bias block's current | slow_cold | output, differential peak into 100 fF | 0.447 V | at least 0.5 V |
-| iq_buf with the bias block's current | fast_hot | supply | 10.95 mW | at most 9 mW |
+| iq_buf | fast_hot | output, differential peak into 100 fF, in `cml_dev` | 0.485 V | at least 0.5 V |
+| iq_buf with the bias block's current | slow_cold | output, differential peak into 100 fF | 0.453 V | at least 0.5 V |
+| iq_buf with the bias block's current | fast_hot | supply | 11.17 mW | at most 9 mW |
+| iq_buf with the bias block's current | ss_rclow | supply | 11.16 mW | at most 9 mW |
 | bbpd, retime | slow_cold | decisions 1 ps from the balance point, and the retime flop's resolution | 2 failed checks, no flop figure | no failed check |
 
 The bbpd case is described in `doc/failures/crossing-bbpd.md`. Note that `qvco_dev` tunes v_int over 0.3 to 1.5 V at every supply, while the DAC spans only 0.285 to 1.423 V at 1.71 V (`dac_dev` at slow_cold), so the integral range that the loop can use at slow_cold is smaller than the figure above.
@@ -166,4 +168,4 @@ The bbpd case is described in `doc/failures/crossing-bbpd.md`. Note that `qvco_d
 
 The crossings were run on the development decks only. The `loop`, `qvco`, `iq`, `spur` and `model` benches were not run at the crossings.
 
-In `cml_dev` the tails of cml_div2 and iq_buf are set from a fixed 20 µA reference (`iunit`), while in the loop they follow the bias block, whose unit current runs from 13.4 µA at slow_cold to 30.1 µA at fast_hot (`bias_dev`). The two iq_buf cases in the table above come from a reduced copy of the deck's iq_buf section with iunit set to those currents, not from a whole `cml_dev` run. The same check of cml_div2 at slow_cold with 13.4 µA still divided at 3.75 GHz with 0.32 V of latch swing. The iq_buf swing falls there because the bias block's current is a third lower, while at a fixed current the high R raises the swing by only 5% (0.637 V against 0.605 V at tt), so a mend needs a tail reference that tracks the load resistors.
+In `cml_dev` the tails of cml_div2 and iq_buf are set from a fixed 20 µA reference (`iunit`), while in the loop they follow the bias block, whose unit current runs from 13.4 µA at slow_cold to 30.1 µA at fast_hot (`bias_dev`). A reduced copy of the deck's iq_buf section with iunit set to those currents gave the same misses for the earlier buffer (0.447 V at slow_cold, 10.95 mW at fast_hot), and the same check of cml_div2 at slow_cold with 13.4 µA still divided at 3.75 GHz with 0.32 V of latch swing. The iq_buf swing falls at slow_cold because the bias block's current is a third lower, while at a fixed current the high R raises the swing by only 5% (0.637 V against 0.605 V at tt), so a mend needs a tail reference that tracks the load resistors.
