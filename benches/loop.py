@@ -528,9 +528,9 @@ def transistor_run(env, name, preset, bank, first_ref, stop, start_values, kick_
     return measure.read_wrdata(os.path.join(folder, "transistor.txt"), TRANSISTOR_NAMES)
 
 
-def full_settling(env, preset, bank, lock_delay, fb, start_values):
+def full_settling(env, preset, bank, lock_delay, probe, start_values):
     """The settling run with every block as transistors, from the 10 ps step."""
-    first_ref, first_edge = place_reference(fb, lock_delay, STEP_PS * 1e-12)
+    first_ref, first_edge = place_reference(probe["fb"], lock_delay, STEP_PS * 1e-12)
     stop = first_edge + (SETTLE_CYCLES + 0.5) * T_REF
     time, waves = transistor_run(env, "full_settling", preset, bank, first_ref, stop, start_values,
                                  timeout=48 * 3600, start=START, kick=KICK)
@@ -548,22 +548,30 @@ def full_settling(env, preset, bank, lock_delay, fb, start_values):
     return verdict["settled"]
 
 
-def probe_fb(env, preset, bank, first, lock_delay, start_values):
-    """fb edges of the loop deck up to its first edge after start-up, with the kick off.
+def probe_fb(env, preset, bank, first, lock_delay, ref_delay, start_values):
+    """The loop deck with the kick off, up to the ten-cycle run's closing edge.
 
     The oscillator copy has ideal control voltages, and in the loop the start moves
     v_int by some millivolts through the varactors, so the copy's fb edges can be tens
-    of picoseconds off. The reference placed from the copy moves fb by a few
-    picoseconds only.
+    of picoseconds off, and the phase walks on for some cycles after the start. The
+    probe runs the loop deck through the closing edge, so its phase error there places
+    the reference. With the kick off, a move of the reference moves that error by as
+    much, and the detector's decisions reach only the integral path, which moves it by
+    far less than a picosecond in three cycles.
     """
     copy_fb = measure.crossings(first["time"], first["waves"]["v(fb)"] - first["waves"]["v(fb_b)"], 0.0)
-    guess, _ = place_reference(copy_fb, lock_delay, 0.0)
-    stop = STARTUP + T_REF + 0.5e-9
-    time, waves = transistor_run(env, "probe", preset, bank, guess, stop, start_values)
-    fb = edges_of(env, time, waves)[1]
+    guess, first_edge = place_reference(copy_fb, lock_delay, 0.0)
+    closing = first_edge + OPEN_CYCLES * T_REF
+    time, waves = transistor_run(env, "probe", preset, bank, guess, closing + 0.5e-9, start_values)
+    ref, fb, _ = edges_of(env, time, waves)
+    measured = ref[ref > first_edge - T_REF / 2]
+    if measured.size < OPEN_CYCLES + 1:
+        raise measure.MeasureError(f"the probe has {measured.size} reference edges, {OPEN_CYCLES + 1} needed")
+    error = float(measure.phase_errors(measured[OPEN_CYCLES:OPEN_CYCLES + 1], fb, T_REF)[0] - (lock_delay - ref_delay))
     print(f"probe: fb at {fb[fb > STARTUP][0] * 1e9:.4f} ns in the loop, "
-          f"{copy_fb[copy_fb > STARTUP][0] * 1e9:.4f} ns in the copy", flush=True)
-    return fb
+          f"{copy_fb[copy_fb > STARTUP][0] * 1e9:.4f} ns in the copy, {error * 1e12:.2f} ps from the lock point "
+          f"at the closing edge", flush=True)
+    return {"fb": fb, "first_ref": guess, "first_edge": first_edge, "error": error}
 
 
 def edges_of(env, time, waves):
@@ -573,15 +581,16 @@ def edges_of(env, time, waves):
     return ref, fb, osc
 
 
-def ten_cycles(env, preset, bank, lock_delay, ref_delay, fb, start_values, pool):
+def ten_cycles(env, preset, bank, lock_delay, ref_delay, probe, start_values, pool):
     """Ten cycles near lock on transistors, beside a twin run in which the kick stays off.
 
-    Both decks start from the running state of the first lock copy, and the probe's fb
-    edges place the reference. They are the same up to the kick's register write after
-    OPEN_CYCLES, so the difference between them is the correction alone.
+    Both decks start from the running state of the first lock copy, and the probe's error
+    at the closing edge places the reference. They are the same up to the kick's register
+    write after OPEN_CYCLES, so the difference between them is the correction alone.
     """
     offset = START_OFFSET_PS.get(env.name, START_OFFSET_PS["tt"]) * 1e-12
-    first_ref, first_edge = place_reference(fb, lock_delay, offset)
+    shift = probe["error"] - offset
+    first_ref, first_edge = probe["first_ref"] + shift, probe["first_edge"] + shift
     edges = first_edge + T_REF * np.arange(OPEN_CYCLES + CLOSED_CYCLES + 1)
     stop = edges[-1] + 0.1 * T_REF
     # the register write takes effect at the next logic clock edge, after edge OPEN_CYCLES
@@ -593,9 +602,9 @@ def ten_cycles(env, preset, bank, lock_delay, ref_delay, fb, start_values, pool)
 
     count = OPEN_CYCLES + CLOSED_CYCLES + 1
     ref, fb, osc = edges_of(env, time, waves)
-    measured = ref[ref > STARTUP][:count]
+    measured = ref[ref > first_edge - T_REF / 2][:count]
     twin_ref, twin_fb, _ = edges_of(env, twin_time, twin_waves)
-    twin_measured = twin_ref[twin_ref > STARTUP][:count]
+    twin_measured = twin_ref[twin_ref > first_edge - T_REF / 2][:count]
     if min(measured.size, twin_measured.size) < count:
         raise measure.MeasureError(f"only {min(measured.size, twin_measured.size)} reference edges after start-up")
     # phase error from the detector's lock point, which lies that far after the buffered ref edge
@@ -689,8 +698,8 @@ def main():
 
         # where fb falls in the loop after the start, from the loop deck itself
         loop_start = {f"xpll.{node}": volts for node, volts in chain_start.items()}
-        probe = pool.submit(probe_fb, env, preset, bank, first, lock_delay, loop_start)
-        low, high, fb = low.result(), high.result(), probe.result()
+        probe = pool.submit(probe_fb, env, preset, bank, first, lock_delay, ref_delay, loop_start)
+        low, high, probe = low.result(), high.result(), probe.result()
     k_prop = fit_prop(low, high)
     divider_delay = fb_delay(first)
     tank = float(np.mean([np.mean(first["waves"][f"v({net})"]) for net in ("i_p", "i_n")]))
@@ -704,14 +713,14 @@ def main():
 
     # settling run beside the ten-cycle pair
     if "--full-settling" in sys.argv[1:]:
-        settled = full_settling(env, preset, bank, lock_delay, fb, loop_start)
+        settled = full_settling(env, preset, bank, lock_delay, probe, loop_start)
         print(f"full_settled = {int(settled)}")
         cpu.report("loop_full", started)
         return 0
     with ThreadPoolExecutor(PARALLEL) as pool:
         settling = pool.submit(settling_run, env, poly, v_lock, k_prop, preset, bank, lock_delay, divider_delay,
                                tank)
-        ten = ten_cycles(env, preset, bank, lock_delay, ref_delay, fb, loop_start, pool)
+        ten = ten_cycles(env, preset, bank, lock_delay, ref_delay, probe, loop_start, pool)
         settle = settling.result()
     figures = {"lsb_hz": lsb_hz, "lsb_volts": lsb_volts, "pole": pole, "k_prop": k_prop, "bank": bank, "code": code,
                "slope": slope}
