@@ -16,67 +16,67 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - A 6-bit DAC over 2.5 bank steps (2.64 MHz a code) with 10 fractional bits puts the integral zero at 1.09 MHz, above the RC pole. Tracking rings with a damping of 0.2 to 0.3 and runs away for phase excursions above about 4 ps.
      - blocker
      - 8-bit two-level string DAC (about 1 MHz a code), 14 fractional bits, integral gain at reset of 2 units of 2^-14 code a decision (about 135 Hz at 1.1 MHz a code) for a zero near 0.07 MHz. No tracking gain may put the zero above a quarter of the pole, and there is no gain boost in tracking. The first reset value of 3 put the zero at 0.10 to 0.12 MHz with the kick measured at tt, above a quarter of the 0.36 MHz pole, so it became 2.
-     - The ``loop`` bench prints the DAC LSB, the measured RC pole, the zero and their ratio (``pole_to_zero``) at each corner. The model's critical phase amplitude is still to come.
+     - The ``loop`` and ``model`` benches print the DAC LSB, the measured RC pole, the zero and their ratio (``pole_to_zero``) at each corner, and the ``model`` bench prints the loop's critical phase amplitude (``critical_phase_ps``).
    * - 2
      - The delta-sigma phase error was understated about 900 times. One 2.64 MHz code held for a 12.8 ns logic period is 9 ps, and after a 1 MHz pole it leaves 0.22 ps rms.
      - major
      - The 1 MHz code and a 0.3 MHz pole leave about 3 ps before the RC and below 0.05 ps rms after it.
-     - The modulator's line in the model's jitter table, still to come. The settling run simulates the modulator on transistors.
+     - The DAC and modulator line of the ``model`` bench's jitter estimate and of ``doc/plots/phase_noise.png``. The settling run simulates the modulator on transistors.
    * - 3
      - A 4-trial search ends up to one bank step low and one count in 128 adds 0.78%. At 15 Gb/s the integral then sits at code 7 of 63, the step calibration rails the DAC, and with one more count no code locks.
      - blocker
      - An integral range of at least 4.5 bank steps, the band decided by its own short count, a fourth count that keeps the nearer bracketing code, the final code chosen among b-1, b and b+1 by the integral nearest mid-scale, and ``cal_fail`` only beyond half the largest step plus two counts.
-     - Still to come: the range in bank steps from the ``qvco`` bench, logic bench cases at the worst residual on both sides, and the ``lock_time`` row.
+     - The range in bank steps (``range_bank_steps``) printed by the ``qvco`` bench at every corner and temperature end, the ``logic`` bench cases "worst search residual above" and "worst search residual below", and the ``lock_time`` row of the ``model`` bench.
    * - 4
      - A drift step of the bank during tracking moves the frequency by 67.5 MHz at once while its compensation reaches the varactor through the RC, so nanoseconds of phase pile up against a 10 ps limit. A difference measured at another code and temperature is off by several codes.
      - blocker
      - A range that meets 0.375 R >= D + 0.5 s at every corner, so that no lock point reaches a trigger during the ramps. The tracker stays as the fallback: one step on one edge with the RC bypassed, then the last acquisition gears.
-     - Still to come: bank steps counted in each model ramp (must be zero), the ``ramp_*`` rows, a forced step in the model and in the logic bench.
+     - ``ramp_bank_steps`` of the ``model`` bench (must be 0), the ``ramp_*`` rows, ``range_rule_margin`` of the ``qvco`` bench, the model's forced step (``forced_step_phase_hit_ps``), and the ``logic`` bench cases "forced bank step up" and "forced bank step down".
    * - 5
      - A digital proportional term of 4 codes moves the phase 18 to 36 ps a cycle, so acquisition ends in a limit cycle of up to 110 ps, and the 0.1 ps kick then needs up to 1,100 decisions. Reset to lock reaches 23.5 us.
      - major
      - Three acquisition gears handed over on a change of decision, RC and kick switched in before the last gear, a 0.2 ps kick for the first microsecond of tracking.
-     - Still to come: the ``lock_time`` row at every corner.
+     - The ``lock_time`` row of the ``model`` bench at every corner, band search included.
    * - 6
      - A transistor settling run of a 10 ps step plus the 256-decision lock window is 2.3 us with 550 to 650 devices, over 60 CPU minutes a corner. A preset code is off by up to half a code and trap at 50 steps a cycle runs the tank 0.13% slow.
      - blocker
-     - Two runs. The settling run has a behavioural oscillator and dividers fitted at the same corner, every other block as transistors and the logic through d_cosim. The ten-cycle run has every block as transistors and starts in lock, with its integral preset from an open-loop run of the same netlist at the same time step. It judges the sign of the correction against a twin run of the same deck with the kick left off, so that the oscillator's own settling after its start does not count as correction.
-     - The ``loop`` bench (``lock_typical_settling``, ``lock_typical_count``, ``lock_typical_sign``). The comparison with the model (``model_agreement``) is still to come.
+     - Two runs. The settling run has a behavioural oscillator and dividers fitted at the same corner, every other block as transistors and the logic through d_cosim. The ten-cycle run has every block as transistors and starts near the lock point, within 3 to 17 ps of it, with both tanks started running. It judges the sign of the correction against a twin run of the same deck with the kick left off, so that the oscillator's own settling after its start does not count as correction.
+     - The ``loop`` bench (``lock_typical_*`` and ``lock_*`` rows, and ``model_agreement``, the comparison with the model over the first 100 decisions).
    * - 7
      - If the oscillator never starts, a counter in the fb domain never closes its window and the sequencer waits forever. A late start at slow and cold flips the band decision.
      - major
      - An oscillator-alive check with a 4 us time-out to ``cal_fail``, and a free-running Gray counter in the fb domain sampled by ``clk_logic`` at each window edge.
-     - Still to come: logic bench cases with a late start and with no fb.
+     - The ``logic`` bench cases "no fb" and "late start, slow and cold".
    * - 8
      - Loss of lock on 64 equal decisions fires during the 100-decision correction of a 10 ps step and after every gear change.
      - major
      - Loss of lock from the window count, and from a run of equal decisions longer than a register (default 512).
-     - Still to come: a logic bench case with a 10 ps step in tracking, and the model's lock-time run.
+     - The ``logic`` bench cases "10 ps phase step" and "loss-of-lock rules", and the model's lock-time runs, which count any loss of lock.
    * - 9
      - Trap at 50 steps a cycle reads the tank 0.13% low, a tenth of the 1.5% margin.
      - minor
      - Band edges at 200 steps a cycle (0.008%), and presets from runs of the same netlist at the same step.
-     - The ``loop`` bench takes its preset from an open-loop run at the step of the ten-cycle run. The band edges of the ``qvco`` bench are still to come.
+     - The ``qvco`` bench measures the band edges at 200 steps a cycle. The ``loop`` bench places the ten-cycle run from a run of the loop deck itself at its own step.
    * - 10
      - The MIM capacitance moves -13.5% and +14.7% between its corners once the edge term is counted, not +-11.5%.
      - minor
      - Each band spans its channel +-8.7% at typical, with the bank LSB near 1.5%.
-     - Still to come: the ``band_margin_*`` rows at every corner and both temperatures.
+     - The ``band_margin_*`` rows of the ``qvco`` bench at every corner and both temperature ends.
    * - 11
      - A dummy divider without its tail current does not load the Q tank like the divider loads the I tank over the cycle.
      - minor
      - ``div_dummy`` copies the clock pairs of ``cml_div2`` with their tail current, and the power table carries it (35.2 mW of 40).
-     - The ``power`` row of the ``loop`` bench. The ``iq`` rows, which fail when the loads differ, are still to come.
+     - The ``power`` row of the ``loop`` bench, and the ``iq`` rows of the 20-sample mismatch run at ss.
    * - 12
      - CI came to 35 minutes before the loop run grew, and cocotb on Icarus steps a 40 ms ramp too slowly.
      - minor
      - The two-run loop bench, and the model's ramps stepped once a logic cycle.
-     - CI time is printed at the end of ``.ci/run``. The model is still to come.
+     - CI time is printed at the end of ``.ci/run``, and every bench prints the CPU minutes of its simulations. The model runs the RTL compiled by Verilator through a small C++ library called with ctypes, because cocotb on the same Verilator model stepped 3,300 logic cycles a second against the 52,000 that the ramps need (``doc/failures/pll_ctrl-harness-speed.md``).
 
 Second review
 -------------
 
-A second reading of the plan and the specification, with no simulation, gave three more cases. The parts that they concern are not built yet, so each rule below goes into that part's description and the case stands in ``signoff/pending`` until its test exists.
+A second reading of the plan and the specification, with no simulation, gave three more cases. Each rule below is now part of the logic.
 
 .. list-table::
    :header-rows: 1
@@ -91,14 +91,64 @@ A second reading of the plan and the specification, with no simulation, gave thr
      - With lock asserted at 3.75 GHz, a supply step moves the oscillator 10 MHz. The kick holds only 58.6 kHz, so the loop slips one fb cycle every 375 reference cycles. A 128-cycle window is off by 0 or 1 count, runs of equal decisions stay near 188 (below 512), and the DAC stays off its rails, so loss of lock never fires. The blind range is about 4 to 29 MHz.
      - major
      - While locked, the free-running fb count is compared with the reference count accumulated since lock, and a difference of two raises loss of lock.
-     - Not built yet: the lock detector, and a 10 MHz step case in the logic bench.
+     - The ``logic`` bench case "10 MHz frequency step", in which loss of lock must fire, and "loss-of-lock rules".
    * - 14
      - The budgeted 0.6 ps rms of oscillator jitter is a random walk of about 0.33 ps a reference cycle. The kicks cancel most of it, but the sum of 256 decisions then has a standard deviation near 45, so only about 28% of windows fall within +-16 and about a third of starts miss 20 us. The noiseless transistor run and a noiseless model both pass.
      - major
      - The sum limit is set from the estimated noise (about +-150 for a 256-decision window), and the model's lock-time run injects oscillator noise over several fixed seeds and reports the worst.
-     - Not built yet: the lock detector and the model's lock-time run.
+     - The LOCK register's reset sum limit, the ``logic`` bench case "noise seeds", and the ``lock_time`` row, the worst of both rates and several noise seeds in the ``model`` bench.
    * - 15
      - The search ends at bank 3 with the integral 0.6 step from mid-scale. Calibration measures 3 to 4 and 3 to 2 and keeps 4. Later drift calls for 5, a step that was never measured, so the tracker would apply a difference from another step.
      - major
      - When calibration keeps b-1 or b+1, it also measures that code's other neighbour before tracking, and stores both differences relative to the kept code. The logic bench forces steps in both directions.
-     - Not built yet: step calibration, drift tracking and their logic bench cases.
+     - The ``logic`` bench cases "kept neighbour", "forced bank step up" and "forced bank step down", and the logic fault ``tests/faults/logic_drift_difference_swap.patch``, which the bench catches.
+
+Review of the first loop
+------------------------
+
+The first loop that locked at typical was reviewed by reading its netlists, benches, logs and failure notes and by a whole sign-off run on a clean clone. It gave seven more cases. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - The proportional kick was the product of a 1 um MIM packet, a res_high_po leak and the varactor gain, so at the 0.1 ps setting it measured 0.047 ps at ff, 0.082 ps at tt and 0.173 ps at ss. At ff the integral zero then sat above a quarter of the pole and a 10 ps step took 210 decisions.
+     - major
+     - ``prop_inj`` leaks v_prop through a switched capacitor that is reset to vmid once a reference cycle, and every capacitor of the packet path is the same 1 um MIM unit, so the kick is a ratio of unit counts and only the varactor gain and the supply remain.
+     - ``kick_ps`` of the ``spur`` bench and of the ``loop`` bench, and ``pole_to_zero`` of the ``loop`` and ``model`` benches, at every corner.
+   * - 17
+     - The settled verdict only asked that every error stay within +-2 ps of the mean of the last cycles, so a steady walk of 0.015 ps a cycle with every decision equal read as settled.
+     - blocker
+     - Over a hold of at least 128 cycles the verdict also needs a fitted drift below 0.5 ps, both decision values and a decision sum within the lock detector's limit scaled to the hold.
+     - ``tests/test_measure.py``, whose walk of 0.015 ps a cycle with equal decisions must read as not settled.
+   * - 18
+     - The settling run took its proportional gain from a 0.2 V secant at v_int 0.9 V while the loop locked near 1.22 V, so the ten-cycle correction a packet was 1.09 to 1.55 times the settling run's kick.
+     - major
+     - K_prop from +-25 mV on v_prop at the preset's v_int, and the ten-cycle run fails its sign row when its correction a packet and the settling run's kick differ by more than 0.8 to 1.25.
+     - The ``lock_sign`` and ``lock_typical_sign`` rows of the ``loop`` bench.
+   * - 19
+     - The ten-cycle run aimed 40 ps from the lock point and accepted 80 ps, fb was always late, so every decision was 0 and a broken negative packet would still pass. Started from rest, its tanks moved v_int by 3 to 22 mV as their varactor groups settled.
+     - major
+     - Both tanks start running from ``.ic`` values of the bench's own oscillator copy, the run must close 3 to 17 ps from the lock point, and fb is late at one corner and early at another.
+     - The ``lock_count`` and ``lock_sign`` rows, which count only a run that closes within 3 to 17 ps.
+   * - 20
+     - Both bands sat 2.4 to 3.2% low with 10 fF of wire, so the 3.75 GHz band topped out only 3.8% above its channel at ff and -40 C before any extraction.
+     - major
+     - Both bands re-centred with an allowance of 5% of each tank's capacitance on every tank node in ``top/qvco.sp``, until the drawn core replaces it.
+     - The ``band_margin_*`` rows of the ``qvco`` bench at every corner and both temperature ends, and later the drawn core's own row.
+   * - 21
+     - The loop bench kept bank 2 whenever the channel lay inside 0.3 to 1.5 V, so it locked at DAC code 196 at tt and 215 at ss, near the drift trigger, where the tuning slope sags.
+     - major
+     - The bench takes the bank that calibration keeps, with the integral within codes 64 to 191 and nearest mid-scale.
+     - The ``loop`` bench prints the bank and the preset code at every corner.
+   * - 22
+     - The loop bench cost 37 to 41 CPU minutes a corner, which with the benches still to come would put the whole sign-off near 300 CPU minutes.
+     - major
+     - A settling hold of 128 cycles with the stricter verdict, a start that hands over from the last acquisition gear, tanks started running, and every bench printing its CPU minutes from ``getrusage``.
+     - ``cpu_minutes`` of every bench, and the CI time recorded in the README.

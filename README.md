@@ -4,7 +4,7 @@ scrim-quad is a quadrature clock PLL IP for the quarter-rate transmitter of a se
 
 The oscillator is a transformer-coupled quadrature VCO. The drain winding of each core drives the gate winding of the other core, with one crossing in the ring, so the two cores settle 90 degrees apart. A third winding on each transformer, shorted by a switch, lowers the effective coupling (k_GD = k1 - k2 k3) and the inductance and moves the tank from the 3.125 GHz band to the 3.75 GHz band. The technique follows M. Vigilante and P. Reynaert, "A Dual-Band E-Band Quadrature VCO with Switched Coupled Transformers in 28nm HPM bulk CMOS", IEEE RFIC 2015, sections II and III. A 3-bit MIM bank and two varactors complete the tuning.
 
-A StrongARM bang-bang detector compares the divided clock with the reference. Its latch drives a switched-charge proportional path onto one varactor at once, and a transistor flop pair hands each pair of decisions to the logic, which integrates them and drives a res_high_po string DAC onto the other varactor through a first-order delta-sigma modulator.
+A StrongARM bang-bang detector compares the divided clock with the reference. Its latch drives a switched-charge proportional path onto one varactor at once. The path's leak is a switched MIM capacitor reset to mid-supply once a reference cycle, so the kick is a ratio of MIM units and holds within a few percent over the corners. A transistor flop pair hands each pair of decisions to the logic, which integrates them and drives a res_high_po string DAC onto the other varactor through a first-order delta-sigma modulator. The logic also runs the start-up sequence: an oscillator-alive check, band and bank search by frequency count, three acquisition gears, step calibration of the neighbouring bank codes, tracking, drift steps of the bank, and lock and loss-of-lock detection (`doc/registers.md`).
 
 ```
  ref_in ─► ref_buf ─┬──────────────────────► bbpd (StrongARM + SR latch) ──┬──► prop_inj ──► v_prop ──┐
@@ -25,48 +25,62 @@ A StrongARM bang-bang detector compares the divided clock with the reference. It
 
 ## Results
 
-Every figure below names the run that made it and where it comes from; the `loop` bench figures come from the whole sign-off run of `make test` on a clean clone of commit 98f38c8. The runs are not repeatable to the last bit: a second run, of the next commit, held lock at tt from cycle 78 instead of 82, with the same verdict on every row. All come from schematics (no block is drawn yet) and none from the phase-domain model, which is not built yet. Rows of the specification that have no figure yet are listed in `signoff/pending`.
+The table below is written by `scripts/tables.py` from the `spec/values.csv` of a whole `signoff run`, so the README and the datasheet carry the same figures. Each line names its run and whether it comes from the schematic or the phase-domain model. No block is drawn yet, so nothing comes from an extracted layout, and the rows that the specification judges on the extracted QVCO are judged on its schematic until then. Random jitter is an estimate of the model from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The 20 samples of the I/Q rows are listed in the datasheet. What is still missed or not built stands in `signoff/pending` with its figure and reason.
 
-| figure | value | limit | run | from |
-|---|---|---|---|---|
-| lock from a 10 ps phase step | reached at cycle 82 and held within ±2 ps of its mean for the remaining 297 reference cycles, decision sum +20 over the last 256 | reaches and holds lock | `loop` bench, settling run, tt | schematic, with the oscillator and dividers behavioural and fitted at tt |
-| oscillator cycles in each of ten reference cycles | 24 in each of the ten | 24 | `loop` bench, ten-cycle run, tt | schematic, every block on transistors |
-| sign of the correction in those ten cycles | right: with fb 33.3 ps behind the lock point at closing, the phase ends 2.05 ps nearer lock than in the twin run with the kick off | opposes the phase error | `loop` bench, ten-cycle run and its twin, tt | schematic, every block on transistors |
-| supply power, whole loop with output buffers into 100 fF | 22.19 mW | 40 mW | `loop` bench, ten-cycle run, tt | schematic; the logic itself is not simulated in transistors and is not included |
-| DAC step at the lock point | 1.108 MHz a code | about 1 MHz | `loop` bench, tt | schematic |
-| DAC filter pole with the oscillator's varactors as its load | 0.357 MHz | about 0.3 MHz | `loop` bench, tt | schematic |
-| proportional kick, 0.1 ps setting | 0.079 ps a decision (half the slew of the 0.2 ps setting) | 0.1 ps | `loop` bench, settling run, tt | schematic |
-| integral zero at the reset gain of 2 | 0.0723 MHz from 135 Hz a decision and the kick above; the pole is 4.94 times higher | at most a quarter of the pole | computed from the `loop` bench's DAC step and kick at tt | schematic |
-| I-to-Q phase, both bands | 89.85 to 89.99° (I leads) | 90° | `benches/qvco_dev.sp`, tt | schematic |
+<!-- results: begin rows=band_*,startup_*,reference_spur*,random_jitter*,lock_*,ramp_*,model_agreement,power,logic_* -->
+<!-- results: end -->
 
-The lock transient of that settling run is in `doc/plots/lock_transient.png`, drawn by `scripts/plot_lock.py` from the run's `settling_errors.txt`. Its phase error is counted from the detector's lock point as the bench estimated it before the run, so the loop settles about 6 ps below zero.
-
-Random jitter, the reference spur, the lock time and the temperature ramps need the phase-domain model and the spur bench, which are not built yet, so no figure is given for them. The whole loop on transistors from a 10 ps step (`make settle-full`) has not been run. At ss and ff the ten-cycle runs show the right count and a correction of the right sign (ss: 2.65 ps towards lock against the twin, ff: 1.40 ps), but the settling runs do not hold lock yet, and at ff the kick of 0.048 ps puts the integral zero above a quarter of the pole (see `signoff/pending`); these come from the same sign-off run of the `loop` bench at ss and ff, schematic.
+The plots show the tuning curves of both bands at tt (`doc/plots/tuning.png`, qvco bench decks, schematic), the phase noise by source at tt (`doc/plots/phase_noise.png`, model bench, estimate) and the lock transient of the settling run at tt (`doc/plots/lock_transient.png`, loop bench, schematic with the oscillator and dividers behavioural). Each plot names its run in its title.
 
 ## Getting started
 
-You need ngspice 45 with its d_cosim Icarus shim, Icarus Verilog, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The set-up script installs the rest (apt and Python packages) and stops with a message when one of these tools is missing. On a fresh machine two commands do everything:
+You need ngspice 45 with its d_cosim Icarus shim, Icarus Verilog, Verilator 5, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The set-up script installs the rest (apt and Python packages) and stops with a message when one of these tools is missing. On a fresh machine two commands do everything:
 
 ```
 make loop     # set-up, logic build, then the closed loop at the typical corner with its figures
 make test     # set-up, unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make test` is what CI runs (`.ci/run`), and it prints `signoff/pending` at the end. A whole CI run on a clean clone took 38 minutes on 8 cores, over the aim of 30, most of it the `loop` bench, which runs its three corners side by side; its ngspice runs took 82 to 91 minutes a corner while they shared the cores, and the settling run at ff alone 33 minutes. While you design, `make sim BENCH=loop CORNER=tt` runs one bench at one corner. `make settle-full` runs the closed loop with every block on transistors from a 10 ps step, which takes hours a corner and is kept outside CI.
+`make loop` exits 0 when the loop bench runs through and prints its figures, whatever rows it misses, and `make test` is what CI runs (`.ci/run`), which prints `signoff/pending` at the end. While you design, these targets help:
+
+| target | what it runs |
+|---|---|
+| `make sim BENCH=qvco CORNER=ss` | one sign-off bench at one corner (`loop`, `qvco`, `iq`, `spur`, `model`, `logic`) |
+| `make dev DECK=qvco_dev CORNER=ss` | one development deck of `benches/` at one corner, in `build/dev/` |
+| `make corners BENCH=spur` | one bench at tt, ss and ff in turn, recorded in `doc/sweeps.md` |
+| `make sweep-temp BENCH=qvco CORNER=tt` | one bench at -40, 27 and 125 °C, recorded in `doc/sweeps.md` |
+| `make -j2 crossings` | every development deck at the crossed corners, recorded in `doc/crossings.md` |
+| `make tables VALUES=... COMMIT=...` | the result tables of this file and the datasheet from sign-off values |
+| `make settle-full CORNER=tt` | the closed loop with every block on transistors from a 10 ps step, hours a corner, outside CI |
+
+The logic runs in two simulators. ngspice co-simulates it with Icarus through d_cosim in the loop bench. The logic bench and the phase-domain model step it with Verilator through a small C++ library that Python calls with ctypes. The plan named cocotb for this, and cocotb 2.1 is installed, but on the same Verilator model it stepped 3,300 logic cycles a second against the 52,000 that the two 20 ms temperature ramps need within their CPU budget (`doc/failures/pll_ctrl-harness-speed.md`).
 
 ## Sign-off
 
 `signoff` is a tool that the project needs and does not contain. It runs the project's benches at the typical, slow and fast corners and holds each figure to the specification's limits, which live in `signoff/qpll.limits.toml`, a copy of the locked file. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, each row with its reason.
+
+| bench | what it simulates | rows |
+|---|---|---|
+| `loop` | the settling run (oscillator and dividers behavioural, fitted at the corner, every other block on transistors, the logic through d_cosim) and ten reference cycles with every block on transistors beside a twin with the kick off, then the model on the settling run's conditions | `lock_*`, `power`, `model_agreement` |
+| `qvco` | the loaded oscillator at 200 steps a cycle at both band edges, and its start from rest, at each corner and both temperature ends | `band_margin_*`, `startup_quadrature_*` |
+| `iq` | the loaded oscillator in both bands for each of 20 fixed-seed mismatch samples at ss | `iq_*` |
+| `spur` | bbpd and prop_inj on transistors in lock, with the oscillator's gain | `reference_spur` |
+| `model` | the blocks at the corner, then the phase-domain model with the logic in Verilator | `random_jitter`, `lock_time`, `ramp_*` |
+| `logic` | the logic around the model's plant in 15 cases, and the Icarus reset test | `logic_bench`, `logic_reset` |
+
+Three planted faults under `tests/faults/` check that the benches catch a designer's slip: the spur bench's hold capacitor tied to ref_b, a DAC filter resistor ten times too long for the model's ramps, and the drift tracker adding the wrong step difference for the logic bench.
 
 ## Repository
 
 | folder | contents |
 |---|---|
 | `blocks/` | one hand-written SPICE subcircuit a block, with the reason for each size beside the device |
-| `top/` | the assemblies above the blocks: `qvco` (core and coils), `qpll_loop` (the blocks around the oscillator), `qpll` (the whole IP) |
+| `top/` | the assemblies above the blocks: `qvco` (core, coils and the wiring allowance), `qpll_loop` (the blocks around the oscillator), `qpll` (the whole IP) |
 | `rtl/` | `pll_ctrl` and its d_cosim wrapper |
-| `benches/` | the loop bench (`loop.py`), the logic reset test and each block's development deck |
-| `qpll/` | measurement and deck code used by the benches |
-| `tests/` | unit tests of that code, with their inputs in `tests/cases/` |
+| `benches/` | the sign-off benches, each a Python runner with its plain decks in a folder of its own, and each block's development deck with its corner files in `benches/corner/` |
+| `model/` | the phase-domain model: plant, Verilator harness, block fits, noise, lock-time and ramp runs |
+| `qpll/` | measurement and deck code shared by the benches |
+| `scripts/` | the development runner, sweeps, crossings, result tables and plots |
+| `tests/` | unit tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `doc/` | the datasheet, the register map, the design review and the notes on design failures |
+| `doc/` | the datasheet, the register map, the design review, the crossings and sweeps, the plots and the notes on design failures |
