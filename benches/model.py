@@ -25,7 +25,8 @@ CHANNELS = {1: 3.75e9, 0: 3.125e9}
 FRACTION_BITS = 14
 RESET_GAIN = 2
 FIRST_BANK = 2
-PROP_STEP = 25e-3
+# v_prop toggles this far either side of its rest: 25 mV moved the frequency too little to read in 0.6 ns
+PROP_STEP = 0.1
 KICK_CURRENT = 300e-6
 KICKS = 20
 MAIN_STEPS = 32
@@ -120,7 +121,7 @@ def oscillator_inputs(temp, band, bank, rest, steps, kicks, stop):
         f".param band={band} mode={band} b2={here[0]} b1={here[1]} b0={here[2]} "
         f"u2={nxt[0]} u1={nxt[1]} u0={nxt[2]}\n"
         f".param rest={rest} step={1 / (channel * steps):.4e} period={1 / channel:.4e} "
-        f"kick_current={KICK_CURRENT} kicks={kicks} stop={stop:.4e}\n")}
+        f"kick_current={KICK_CURRENT} kicks={kicks} prop_step={PROP_STEP} stop={stop:.4e}\n")}
 
 
 def oscillator(env, name, temp, band, bank, steps, kicks, with_bank_step, core=False):

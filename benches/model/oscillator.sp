@@ -1,7 +1,7 @@
 * model bench: loaded oscillator tuning, proportional gain, bank step and impulse sensitivity
 * corner.inc holds the corner's header and cells, oscillator.inc the inputs of this run:
 * .temp, band, mode, bank bits (b2 b1 b0, then u2 u1 u0 for the step), v_prop rest, time step,
-* nominal period, kick current and count (kicks = 0 leaves the kicks out), stop
+* nominal period, kick current and count (kicks = 0 leaves the kicks out), prop_step, stop
 
 .include corner.inc
 .include oscillator.inc
@@ -22,13 +22,13 @@ Vbank0 bank0 0 PWL(0 {b0*vdd} {t_bank} {b0*vdd} {t_bank+0.1n} {u0*vdd})
 * bias of its own
 Xbias vbn vbp vmid vdd vss bias
 
-* control voltages: v_prop toggled by 25 mV each nanosecond, then v_int driven to each rail and back,
+* control voltages: v_prop toggled by prop_step each nanosecond, then v_int driven to each rail and back,
 * so that the varactors, which follow it with a lag of some nanoseconds, see all of 0.3 to 1.5 V
 Vint v_int 0 PWL(0 0.9 {t_ramp} 0.9 {t_ramp+0.1n} {vdd} {t_top} {vdd} {t_top+0.1n} 0 {t_bottom} 0
 + {t_bottom+0.1n} 0.9)
 Vprop v_prop 0 PWL(0 {rest} {t_square} {rest}
-+ {t_square+50p} {rest+25m} {t_square+1n} {rest+25m} {t_square+1n+50p} {rest-25m} {t_square+2n} {rest-25m}
-+ {t_square+2n+50p} {rest+25m} {t_square+3n} {rest+25m} {t_square+3n+50p} {rest-25m} {t_square+4n} {rest-25m}
++ {t_square+50p} {rest+prop_step} {t_square+1n} {rest+prop_step} {t_square+1n+50p} {rest-prop_step} {t_square+2n} {rest-prop_step}
++ {t_square+2n+50p} {rest+prop_step} {t_square+3n} {rest+prop_step} {t_square+3n+50p} {rest-prop_step} {t_square+4n} {rest-prop_step}
 + {t_square+4n+50p} {rest})
 
 * oscillator with its dividers and buffers, loaded as in the loop
