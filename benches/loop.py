@@ -562,7 +562,8 @@ def probe_fb(env, preset, bank, first, lock_delay, ref_delay, start_values):
     copy_fb = measure.crossings(first["time"], first["waves"]["v(fb)"] - first["waves"]["v(fb_b)"], 0.0)
     guess, first_edge = place_reference(copy_fb, lock_delay, 0.0)
     closing = first_edge + OPEN_CYCLES * T_REF
-    time, waves = transistor_run(env, "probe", preset, bank, guess, closing + 0.5e-9, start_values)
+    # run a whole reference cycle past the closing edge, because fb can fall up to half a cycle either side
+    time, waves = transistor_run(env, "probe", preset, bank, guess, closing + T_REF, start_values)
     ref, fb, _ = edges_of(env, time, waves)
     measured = ref[ref > first_edge - T_REF / 2]
     if measured.size < OPEN_CYCLES + 1:
