@@ -549,30 +549,35 @@ def full_settling(env, preset, bank, lock_delay, probe, start_values):
 
 
 def probe_fb(env, preset, bank, first, lock_delay, ref_delay, start_values):
-    """The loop deck with the kick off, up to the ten-cycle run's closing edge.
+    """The loop deck with the kick off, up to the ten-cycle run's closing edge, twice.
 
     The oscillator copy has ideal control voltages, and in the loop the start moves
-    v_int by some millivolts through the varactors, so the copy's fb edges can be tens
-    of picoseconds off, and the phase walks on for some cycles after the start. The
-    probe runs the loop deck through the closing edge, so its phase error there places
-    the reference. With the kick off, a move of the reference moves that error by as
-    much, and the detector's decisions reach only the integral path, which moves it by
-    far less than a picosecond in three cycles.
+    v_int by some millivolts through the varactors, so the copy's fb edges can be
+    hundreds of picoseconds off. The first probe runs the loop deck through the closing
+    edge from the copy's placement, and the reference moves by its error there. Near
+    lock the detector's kickback moves the fb crossing by several picoseconds more
+    than such a move predicts (8.7 ps at tt and ss), so a second probe from the moved
+    placement measures the error that the ten-cycle run will start from.
     """
     copy_fb = measure.crossings(first["time"], first["waves"]["v(fb)"] - first["waves"]["v(fb_b)"], 0.0)
-    guess, first_edge = place_reference(copy_fb, lock_delay, 0.0)
-    closing = first_edge + OPEN_CYCLES * T_REF
-    # run a whole reference cycle past the closing edge, because fb can fall up to half a cycle either side
-    time, waves = transistor_run(env, "probe", preset, bank, guess, closing + T_REF, start_values)
-    ref, fb, _ = edges_of(env, time, waves)
-    measured = ref[ref > first_edge - T_REF / 2]
-    if measured.size < OPEN_CYCLES + 1:
-        raise measure.MeasureError(f"the probe has {measured.size} reference edges, {OPEN_CYCLES + 1} needed")
-    error = float(measure.phase_errors(measured[OPEN_CYCLES:OPEN_CYCLES + 1], fb, T_REF)[0] - (lock_delay - ref_delay))
-    print(f"probe: fb at {fb[fb > STARTUP][0] * 1e9:.4f} ns in the loop, "
-          f"{copy_fb[copy_fb > STARTUP][0] * 1e9:.4f} ns in the copy, {error * 1e12:.2f} ps from the lock point "
-          f"at the closing edge", flush=True)
-    return {"fb": fb, "first_ref": guess, "first_edge": first_edge, "error": error}
+    first_ref, first_edge = place_reference(copy_fb, lock_delay, 0.0)
+    offset = START_OFFSET_PS.get(env.name, START_OFFSET_PS["tt"]) * 1e-12
+    for name in ("probe", "probe_near"):
+        closing = first_edge + OPEN_CYCLES * T_REF
+        # run a whole reference cycle past the closing edge, because fb can fall up to half a cycle either side
+        time, waves = transistor_run(env, name, preset, bank, first_ref, closing + T_REF, start_values)
+        ref, fb, _ = edges_of(env, time, waves)
+        measured = ref[ref > first_edge - T_REF / 2]
+        if measured.size < OPEN_CYCLES + 1:
+            raise measure.MeasureError(f"the {name} run has {measured.size} reference edges, {OPEN_CYCLES + 1} needed")
+        error = float(measure.phase_errors(measured[OPEN_CYCLES:OPEN_CYCLES + 1], fb, T_REF)[0]
+                      - (lock_delay - ref_delay))
+        print(f"{name}: fb at {fb[fb > STARTUP][0] * 1e9:.4f} ns in the loop, "
+              f"{copy_fb[copy_fb > STARTUP][0] * 1e9:.4f} ns in the copy, {error * 1e12:.2f} ps from the lock point "
+              f"at the closing edge", flush=True)
+        if name == "probe":
+            first_ref, first_edge = first_ref + error - offset, first_edge + error - offset
+    return {"fb": fb, "first_ref": first_ref, "first_edge": first_edge, "error": error}
 
 
 def edges_of(env, time, waves):
