@@ -555,9 +555,9 @@ def probe_fb(env, preset, bank, first, lock_delay, ref_delay, start_values):
     v_int by some millivolts through the varactors, so the copy's fb edges can be
     hundreds of picoseconds off. The first probe runs the loop deck through the closing
     edge from the copy's placement, and the reference moves by its error there. Near
-    lock the detector's kickback moves the fb crossing by several picoseconds more
-    than such a move predicts (8.7 ps at tt and ss), so a second probe from the moved
-    placement measures the error that the ten-cycle run will start from.
+    lock the error moved by several picoseconds more than such a move predicts (8.7 ps
+    at tt and ss), likely through the detector's kickback on fb, so a second probe from
+    the moved placement measures the error that the ten-cycle run will start from.
     """
     copy_fb = measure.crossings(first["time"], first["waves"]["v(fb)"] - first["waves"]["v(fb_b)"], 0.0)
     first_ref, first_edge = place_reference(copy_fb, lock_delay, 0.0)
