@@ -740,9 +740,13 @@ def fb_delay(copy):
     tank_edges = measure.crossings(time, waves["v(i_p)"] - waves["v(i_n)"], 0.0)
     if fb_edges.size < 2:
         raise measure.MeasureError("fewer than two fb edges in the oscillator copy")
-    periods = np.diff(fb_edges) * copy["f"]
-    if np.any(np.abs(periods - DIVIDE) > 0.01):
-        raise measure.MeasureError(f"fb periods of {periods} oscillator cycles, {DIVIDE} expected")
+    # count tank cycles between fb edges, because the copy's mean frequency drifts with its varactor groups
+    inside = fb_edges[(fb_edges > tank_edges[0]) & (fb_edges < tank_edges[-1])]
+    if inside.size < 2:
+        raise measure.MeasureError("fewer than two fb edges inside the oscillator copy's tank edges")
+    periods = measure.cycle_counts(tank_edges, inside)
+    if np.any(periods != DIVIDE):
+        raise measure.MeasureError(f"fb periods of {list(periods)} oscillator cycles, {DIVIDE} expected")
     delays = [edge - tank_edges[tank_edges < edge][-1] for edge in fb_edges if np.any(tank_edges < edge)]
     if not delays:
         raise measure.MeasureError("no tank edge before an fb edge in the oscillator copy")
