@@ -153,3 +153,22 @@ def test_control_load_is_the_same_text_under_any_hash_seed():
     texts = [subprocess.run([sys.executable, "-c", script], cwd=ROOT, capture_output=True, text=True, check=True,
                             env={**os.environ, "PYTHONHASHSEED": seed}).stdout for seed in ("1", "2", "3")]
     assert texts[0] and texts[0] == texts[1] == texts[2]
+
+
+def copy_with_fb(divide, drift=0.0, delay=40e-12):
+    """An oscillator copy whose tank runs near 3.75 GHz, drifting by drift over the run, with fb every divide cycles."""
+    time = np.linspace(0.0, 40e-9, 400001)
+    frequency = 3.75e9 * (1 + drift * time / time[-1])
+    phase = np.cumsum(frequency) * (time[1] - time[0])
+    tank = np.sin(2 * np.pi * phase)
+    fb = np.sin(2 * np.pi * (np.interp(time - delay, time, phase) / divide))
+    waves = {"v(fb)": fb, "v(fb_b)": -fb, "v(i_p)": tank / 2, "v(i_n)": -tank / 2}
+    return {"time": time, "waves": waves, "f": 3.75e9}
+
+
+def test_fb_delay_counts_cycles_through_a_drift():
+    assert 0 <= loop.fb_delay(copy_with_fb(24, drift=0.002)) < 1 / 3.75e9
+    with pytest.raises(measure.MeasureError):
+        loop.fb_delay(copy_with_fb(25))
+    with pytest.raises(measure.MeasureError):
+        loop.fb_delay(copy_with_fb(23, drift=0.002))
