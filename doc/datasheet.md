@@ -139,7 +139,7 @@ This table is written by `scripts/tables.py` from the `spec/values.csv` of a who
 
 The benches print more than the rows judge. The tables below come from the same whole sign-off run as the table above, on a clean clone of commit 5336b42, and are copied from each bench's log.
 
-The `loop` bench fits the oscillator and the DAC at its corner, runs the settling run (oscillator and dividers behavioural, every other block on transistors, the logic through d_cosim) from a 10 ps step with the last acquisition gear handing over to tracking, and runs ten reference cycles with every block on transistors beside a twin with the kick off (schematic). The ff column comes from a `signoff sim` run of the bench at commit 75741a2, whose settling run had not finished when this sheet was written, because in the sign-off run the bench stopped at ff on a check of the oscillator copy's divide ratio that read the mean frequency of a drifting copy. That check now counts tank cycles, and nothing else in the bench changed.
+The `loop` bench fits the oscillator and the DAC at its corner, runs the settling run (oscillator and dividers behavioural, every other block on transistors, the logic through d_cosim) from a 10 ps step with the last acquisition gear handing over to tracking, and runs ten reference cycles with every block on transistors beside a twin with the kick off (schematic). The ff column comes from a `signoff sim` run of the bench at commit 75741a2, because in the sign-off run the bench stopped at ff on a check of the oscillator copy's divide ratio that read the mean frequency of a drifting copy. That check now counts tank cycles, and nothing else in the bench changed.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -148,17 +148,17 @@ The `loop` bench fits the oscillator and the DAC at its corner, runs the settlin
 | K_prop, ±25 mV on v_prop at the lock point | 19.98 MHz/V | 21.68 MHz/V | 19.92 MHz/V |
 | tuning slope and DAC step at the lock point | 257.7 MHz/V, 1.207 MHz a code | 300.6 MHz/V, 1.340 MHz a code | 236.7 MHz/V, 1.163 MHz a code |
 | DAC filter pole with the varactor load | 0.219 MHz | 0.206 MHz | 0.219 MHz |
-| settling run: held within ±2 ps from cycle, of 249 | 41 | 49 | not finished when this sheet was written |
-| settling run: drift and decision sum over the 128-cycle hold | -0.33 ps, -2 | 0.08 ps, -10 | not finished when this sheet was written |
-| settling run: kick at the 0.2 ps setting | 0.180 ps | 0.190 ps | not finished when this sheet was written |
+| settling run: held within ±2 ps from cycle, of 249 | 41 | 49 | 85 |
+| settling run: drift and decision sum over the 128-cycle hold | -0.33 ps, -2 | 0.08 ps, -10 | -0.06 ps, -16 |
+| settling run: kick at the 0.2 ps setting | 0.180 ps | 0.190 ps | 0.174 ps |
 | ten-cycle run: closing error from the lock point | 9.7 ps, fb late | -10.7 ps, fb early | 9.7 ps, fb late |
-| ten-cycle run: correction against the twin, and its ratio to the settling run's kick | -1.40 ps, 1.03 | 1.19 ps, 0.83 | -1.59 ps, ratio not read |
+| ten-cycle run: correction against the twin, and its ratio to the settling run's kick | -1.40 ps, 1.03 | 1.19 ps, 0.83 | -1.59 ps, 1.08 |
 | ten-cycle run: oscillator cycles in each reference cycle | 24 in each of ten | 24 in each of ten | 24 in each of ten |
-| supply power, ten-cycle run, logic excluded | 28.42 mW | 27.93 mW | not finished when this sheet was written |
-| model against the settling run, first 100 decisions | 33.2% of the step | 50.2% of the step | not finished when this sheet was written |
-| CPU minutes of the bench | 47.7 | 47.3 | not finished when this sheet was written |
+| supply power, ten-cycle run, logic excluded | 28.42 mW | 27.93 mW | 29.01 mW |
+| model against the settling run, first 100 decisions | 33.2% of the step | 50.2% of the step | 58.0% of the step |
+| CPU minutes of the bench | 47.7 | 47.3 | 59.4 |
 
-In the ten-cycle runs the oscillator walks away from the reference by 2 to 8 ps a cycle at tt, because v_int climbs 34 mV through the run after the start, so the run shows the count and the sign of the kick against its twin but not a loop at rest. The settling run ends before the logic drops the kick to its 0.1 ps setting, so the bench reads the 0.1 ps kick from too few cycles, and the pole-to-zero ratio that it prints from that kick (1.72 at tt, 2.81 at ss) is uncertain. The `spur` bench below measures the kick directly.
+In the ten-cycle runs the oscillator walks away from the reference by 2 to 8 ps a cycle at tt, because v_int climbs 34 mV through the run after the start, so the run shows the count and the sign of the kick against its twin but not a loop at rest. The settling run ends before the logic drops the kick to its 0.1 ps setting, so the bench reads the 0.1 ps kick from too few cycles, and the pole-to-zero ratio that it prints from that kick (1.72 at tt, 2.81 at ss, 3.16 at ff) is uncertain. The `spur` bench below measures the kick directly.
 
 The `model` bench measures the blocks at its corner and runs the phase-domain model with the logic in Verilator. Its figures come from the model, with parameters from schematic simulations.
 
