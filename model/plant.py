@@ -1,4 +1,5 @@
 # Phase-domain plant of the loop
+import collections
 import dataclasses
 import math
 
@@ -27,6 +28,9 @@ class PlantParameters:
     v_prop_rest: float = 0.9
     # phase moved by one decision at kick setting 1 (setting 2 doubles it)
     kick_s: float = 0.1e-12
+    # phase that one decision moves in each reference cycle from its own on, by kick setting
+    # (None: the whole kick in the cycle after the decision)
+    kick_packets: dict = None
     # fractional frequency change per kelvin (1% from -40 to 125 C)
     temperature_coeff: float = -60e-6
     # fixed frequency offset added to the tuning law
@@ -88,9 +92,12 @@ class Plant:
         self.slips = 0
         self.errors_s = (0.0, 0.0)
         self.last_decision = 0
+        self.pushes = collections.deque()
         self.pole = 1.0 - math.exp(-2.0 * math.pi * self.params.dac_pole_hz * self.period)
-        # volts on v_prop that move the phase by kick_s in one reference period, per Hz of channel
-        self.kick_volts = self.params.kick_s / (self.params.k_prop_hz_per_v * self.period)
+        # volts on v_prop that move the phase by one second in one reference period, per Hz of channel
+        self.volts_per_second = 1.0 / (self.params.k_prop_hz_per_v * self.period)
+        self.packets = self.params.kick_packets or {setting: (setting * self.params.kick_s,) for setting in range(4)}
+        self.packet_length = max(len(shares) for shares in self.packets.values())
         self.walk = self.params.oscillator_walk_s / self.period
         self.detector_noise = self.params.detector_noise_s / self.period
         self._noise = []
@@ -115,7 +122,7 @@ class Plant:
         period = self.period
         ratio = 24 if mode else 20
         v_dac = params.dac_volts(dac)
-        kick_v = kick * self.kick_volts * ratio * params.reference_hz
+        packet_volts = self.volts_per_second * ratio * params.reference_hz
         offset = params.count_offset
         decisions = 0
         edges = 0
@@ -137,9 +144,7 @@ class Plant:
                 if half == 0:
                     first_error = -phase * period
                 continue
-            v_prop = params.v_prop_rest
-            if kick:
-                v_prop += -kick_v if self.last_decision else kick_v
+            v_prop = params.v_prop_rest + packet_volts * self.packet_offset(kick)
             frequency = self.tuning(band, bank, self.v_int, v_prop, self.temperature)
             self.frequency_hz = frequency
 
@@ -154,6 +159,9 @@ class Plant:
             sampled = phase + self.detector_noise * self._gaussian() if self.detector_noise else phase
             decision = 1 if sampled - math.floor(sampled + 0.5) >= 0.0 else 0
             self.last_decision = decision
+            self.pushes.appendleft((-1.0 if decision else 1.0, kick))
+            if len(self.pushes) > self.packet_length:
+                self.pushes.pop()
             decisions = (decisions << 1) | decision
             if half == 0:
                 first_error = -phase * period
@@ -162,6 +170,20 @@ class Plant:
         self.slips = int(math.floor(phase + 0.5))
         self.errors_s = (first_error, -phase * period)
         return decisions, edges
+
+    def packet_offset(self, kick):
+        """Phase in seconds that the packets of the past decisions add to this reference cycle.
+
+        A 1 (fb early) asks for a lower frequency. Until the plant has decided once,
+        last_decision stands in at the present setting.
+        """
+        pushes = self.pushes or [(-1.0 if self.last_decision else 1.0, kick)]
+        total = 0.0
+        for lag, (push, setting) in enumerate(pushes):
+            shares = self.packets.get(setting, ())
+            if lag < len(shares):
+                total += push * shares[lag]
+        return total
 
     def code_for(self, band, bank, frequency_hz):
         """DAC code (with fraction) that tunes to frequency_hz, by bisection; None outside the DAC range."""
