@@ -189,8 +189,8 @@ module pll_ctrl (
             gear_prop[1]     <= 4'd2;
             gear_prop[2]     <= 4'd0;
             gear_shift       <= 4'd9;
-            step_expected    <= 7'd51;
-            filter_cycles    <= 8'd41;
+            step_expected    <= 7'd36;
+            filter_cycles    <= 8'd21;
         end else if (we) begin
             case (addr)
                 ADDR_CTRL: begin
@@ -802,14 +802,17 @@ module pll_ctrl (
     logic       gear_bypass;
     logic [3:0] prop_code;
     logic       snapping;
+    logic       snap_hold;
 
-    // The DAC filter stays bypassed for three cycles after the second gear, so
+    // After the second gear the DAC filter stays bypassed for two cycles, so
     // that its capacitor starts from the rounded integral and not from a code
-    // with the proportional term. The capacitor then relaxes from the rounded
-    // code to the integral and costs phase, so the first of those cycles adds
-    // the rounding error times the filter time constant to lead that phase.
+    // with the proportional term. The first filtered cycle then drives the
+    // capacitor from the rounded code with the rounding error times the filter
+    // time constant, which charges it to the integral in one cycle instead of
+    // a slow relaxation that would cost phase.
     assign snapping    = (state == ST_GEAR) && (gear == 2'd2) && snap && (timer <= 9'd2);
-    assign gear_bypass = (gear != 2'd2) || snapping;
+    assign snap_hold   = snapping && (timer <= 9'd1);
+    assign gear_bypass = (gear != 2'd2) || snap_hold;
     assign prop_code   = gear_prop[gear];
     assign mode        = ctrl_rate;
 
@@ -840,22 +843,20 @@ module pll_ctrl (
     logic [13:0] ds_error;
     logic [22:0] ds_sum;
 
-    logic               snap_round;
     logic signed [14:0] snap_fraction;
-    logic signed [9:0]  snap_codes;
+    logic signed [9:0]  snap_gain;
     logic signed [23:0] snap_lead;
 
-    assign snap_round    = snapping && (timer <= 9'd1);
     assign snap_fraction = {acc[13], acc[13:0]};
-    assign snap_codes    = 10'((24'(snap_fraction) * $signed({1'b0, filter_cycles}) + 24'sd8192) >>> 14);
-    assign snap_lead     = (snapping && timer == 9'd0) ? {snap_codes, 14'd0} : 24'sd0;
+    assign snap_gain     = $signed({2'b00, filter_cycles}) - 10'sd1;
+    assign snap_lead     = (snapping && !snap_hold) ? 24'(snap_fraction) * 24'(snap_gain) : 24'sd0;
 
     assign prop_active = (state == ST_GEAR || state == ST_CAL) && !snapping && (pair_up || pair_down);
     assign prop_sum    = !prop_active ? {2'b00, acc} + snap_lead
                        : pair_up      ? {2'b00, acc} + {6'd0, prop_code, 14'd0}
                        :                {2'b00, acc} - {6'd0, prop_code, 14'd0};
     assign dac_target  = prop_sum[23] ? 22'd0 : prop_sum[22] ? {22{1'b1}} : prop_sum[21:0];
-    assign ds_sum      = {1'b0, dac_target} + {9'd0, snap_round ? 14'h2000 : ds_error};
+    assign ds_sum      = {1'b0, dac_target} + {9'd0, snapping ? 14'h2000 : ds_error};
 
     always_ff @(posedge clk_logic or negedge rst_int_n) begin
         if (!rst_int_n) begin
@@ -884,7 +885,9 @@ module pll_ctrl (
     logic [9:0]  two_sums;
     logic [9:0]  sum_size;
 
-    assign judging     = (state == ST_TRACK);
+    // Windows already run in gear 3, whose loop differs from tracking only in
+    // its integral gain, but lock asserts in tracking only.
+    assign judging     = (state == ST_TRACK) || ((state == ST_GEAR) && (gear == 2'd2) && !snapping);
     assign pair_sum    = pair_up ? 9'd2 : pair_down ? -9'd2 : 9'd0;
     assign lock_count  = fb_count - lock_count_start;
     assign acc_move    = (acc >= lock_acc_start) ? acc - lock_acc_start : lock_acc_start - acc;
@@ -941,7 +944,7 @@ module pll_ctrl (
                 lock_acc_start   <= acc;
                 last_pass        <= window_pass;
                 last_sum         <= window_sum + pair_sum;
-                if (window_pass && last_pass && sum_size <= {2'b00, lock_sum_limit}) begin
+                if (window_pass && last_pass && sum_size <= {2'b00, lock_sum_limit} && state == ST_TRACK) begin
                     lock <= 1'b1;
                     lol  <= 1'b0;
                 end

@@ -38,11 +38,11 @@ The bang-bang detector gives no frequency information by itself, so gears 1 and 
 
 Once the phase is held, the mean of the DAC input over a window is the code that puts the oscillator on the channel, because the phase ends the window where it began. Gears 1 and 2 therefore average the DAC input over 64 cycles and load that mean into the integral when they end. A window opens on a change of decision at least 16 cycles into the gear, after 16 calm cycles (no slip, no steer and no run of more than 16 equal decisions), and any slip, steer or long run during the window discards it.
 
-Entering gear 3 from a bypassed gear, the filter stays bypassed for three cycles. The DAC gets the integral rounded to a whole code, so that the filter capacitor starts from it and not from a code that carries the proportional term. Because the capacitor then relaxes from the rounded code to the integral and costs phase, the first of the three cycles adds the rounding error times CAL[15:8] (the filter time constant in logic cycles, 41 for a 0.3 MHz pole) to lead that phase.
+Entering gear 3 from gear 2, the filter stays bypassed for two cycles and the DAC gets the integral rounded to a whole code, so that the filter capacitor starts from it and not from a code that carries the proportional term. The first filtered cycle then drives the DAC from the rounded code by the rounding error times CAL[15:8], the filter time constant in logic cycles (21 for the pole of 0.59 to 0.64 MHz that the model bench finds at the three corners). This charges the capacitor to the integral within that cycle, so the loop sees no slow relaxation and its phase stays put. A register value 10% off the pole leaves a tenth of the rounding error, at most 0.05 code, to relax.
 
 ### Step calibration
 
-The mean of gear 2 at the searched code b is recorded as its integral. The bank is then stepped to b+1 with the integral raised by the expected step (CAL[6:0], 51 codes), the loop resettles in gear 1, whose steer and larger proportional term pull in a step that misses by a whole bank-step mismatch, and the mean of gear 1 is recorded. The same follows for b-1 with the integral lowered by 51 codes. The code among b-1, b and b+1 whose integral lies nearest 128.0 is kept. When b+1 or b-1 is kept, its far neighbour (b+2 or b-2) is measured as well, so that both stored differences belong to the kept code. The loop then returns to the kept code with its recorded integral. For b it enters gear 3 at once. For a neighbour it runs gear 2 first, because that integral comes from the coarser mean of gear 1.
+The mean of gear 2 at the searched code b is recorded as its integral. The bank is then stepped to b+1 with the integral raised by the expected step (CAL[6:0], 36 codes), the loop resettles in gear 1, whose steer and larger proportional term pull in a step that misses by a whole bank-step mismatch, and the mean of gear 1 is recorded. The same follows for b-1 with the integral lowered by 36 codes. The reset value of 36 lies within the 24 to 43 codes that one bank step spans near the lock points at the three corners of the model bench. The code among b-1, b and b+1 whose integral lies nearest 128.0 is kept. When b+1 or b-1 is kept, its far neighbour (b+2 or b-2) is measured as well, so that both stored differences belong to the kept code. The loop then returns to the kept code with its recorded integral. For b it enters gear 3 at once. For a neighbour it runs gear 2 first, because that integral comes from the coarser mean of gear 1.
 
 A resettle that has not ended after 320 cycles (4.1 µs) is abandoned: that code is never kept, its difference takes the expected value, and because the phase is lost, the return to the kept code starts again from gear 1. At the ends of the bank (codes 0 and 7) the missing difference also takes the expected value. The differences are read as STEP_UP and STEP_DOWN.
 
@@ -54,7 +54,7 @@ When the integer code leaves 16 to 239 in automatic mode, the drift tracker step
 
 ## Lock and loss of lock
 
-Lock is judged throughout tracking, the first microsecond at the 0.2 ps kick included, over windows of 64 logic cycles (128 reference cycles). A window passes when it holds exactly 128 fb edges and the integral moves by less than 2 DAC codes across it. lock asserts at the end of the second of two successive passing windows when the sum of their 256 decisions, counted as +1 for a 0 and -1 for a 1, lies within ±LOCK[7:0] (150 by default, three times the spread that noise gives).
+Lock is judged over windows of 64 logic cycles (128 reference cycles) that start as soon as the filter is switched in for gear 3 and run on through tracking, the first microsecond at the 0.2 ps kick included. A window passes when it holds exactly 128 fb edges and the integral moves by less than 2 DAC codes across it. lock asserts in tracking, at the end of the second of two successive passing windows, when the sum of their 256 decisions, counted as +1 for a 0 and -1 for a 1, lies within ±LOCK[7:0] (150 by default, three times the spread that noise gives).
 
 While lock is asserted, any of these conditions raises lol and drops lock:
 
@@ -89,8 +89,8 @@ The register port is synchronous to clk_logic. A write takes effect on the risin
 | | | 7:4 | gear 2 proportional term, codes | 2 | read/write |
 | | | 11:8 | gear 3 proportional term, codes | 0 | read/write |
 | | | 15:12 | gear 1 integral gain exponent e (gains 2^e, 2^(e-1), 2^(e-7)) | 9 | read/write |
-| 0x7 | CAL | 6:0 | expected integral step between bank codes, codes | 51 | read/write |
-| | | 15:8 | DAC filter time constant, logic cycles | 41 | read/write |
+| 0x7 | CAL | 6:0 | expected integral step between bank codes, codes | 36 | read/write |
+| | | 15:8 | DAC filter time constant, logic cycles | 21 | read/write |
 | 0x8 | STATUS | 0 | lock | 0 | read only |
 | | | 1 | lol | 0 | read only |
 | | | 2 | cal_fail | 0 | read only |
@@ -170,17 +170,17 @@ The loop bench writes its own file of this kind with `host_rows` in `qpll/logic.
 
 The `logic` bench (`benches/logic.py`) compiles `pll_ctrl` with Verilator and closes its loops around the phase-domain plant of `model/plant.py` with the plant's nominal figures (a model, not the schematic). It also runs Verilator lint, a Yosys synthesis check, the loop bench presets in Icarus and the reset test `benches/logic_reset_tb.sv`, which fails on any unknown output after reset. It prints `failures` (failed checks), `unknown_outputs_after_reset` and its CPU minutes. Its cases are lock from reset at both rates, a channel outside every band, no fb at all, a late oscillator start with slow and cold bands, the worst search residual on both sides, a short bank step that makes calibration keep a neighbour, forced bank steps up and down in tracking, a 10 ps phase step and a 10 MHz frequency step in lock, lock over four noise seeds, a rate change, and each loss-of-lock rule on the logic alone (a run of equal decisions at two register settings, one and two extra or missing fb edges, and the rail in manual mode).
 
-The table gives the figures of `signoff sim signoff/qpll.toml logic` at the commit that added it. They come from the model (RTL in Verilator, nominal plant) and not from the schematic. The bench passed all 120 checks with `failures = 0` and `unknown_outputs_after_reset = 0`, in 0.2 to 0.6 CPU minutes.
+The table gives the figures of `signoff sim signoff/qpll.toml logic` with the logic that shortened the lock time. They come from the model (RTL in Verilator, nominal plant) and not from the schematic. The bench passed all 120 checks with `failures = 0` and `unknown_outputs_after_reset = 0`, in 0.2 to 0.6 CPU minutes. Note that the nominal plant keeps the figures of the plan, a bank step of 51 codes and a 0.3 MHz pole, so the expected step and the filter time constant at their reset values (36 codes and 21 cycles) are 30% and a factor of 2 off there. The lock times include that mismatch.
 
 | case | figure |
 |---|---|
-| lock from reset, 12.5 and 15 Gb/s | 12.9 and 13.0 µs |
-| lock over four noise seeds (0.5 ps detector noise) | 12.8 to 13.0 µs |
-| worst search residual above and below (channel 0.74% from the kept code) | 15.0 and 12.9 µs |
-| short bank step, neighbour kept | 16.9 µs, stored steps +20.49 and -50.87 codes against +20.40 and -51.00 |
-| oscillator starting 2 µs late, bands 3% low, -40 °C | 14.7 µs |
+| lock from reset, 12.5 and 15 Gb/s | 13.9 and 13.9 µs |
+| lock over four noise seeds (0.5 ps detector noise) | 13.9 to 14.0 µs |
+| worst search residual above and below (channel 0.74% from the kept code) | 16.8 and 14.0 µs |
+| short bank step, neighbour kept | 16.5 µs, stored steps +20.41 and -51.07 codes against +20.40 and -51.00 |
+| oscillator starting 2 µs late, bands 3% low, -40 °C | 15.6 µs |
 | channel outside every band | cal_fail at 4.5 µs, no lock |
 | no fb | cal_fail at 4.65 µs, no lock |
-| forced bank steps in tracking | integral moved by exactly STEP_UP (+51.02) and STEP_DOWN (-51.12), lock held |
-| 10 ps phase step in lock | back within 0.3 ps, lock held |
+| forced bank steps in tracking | integral moved by exactly STEP_UP (+51.03) and STEP_DOWN (-51.01), lock held |
+| 10 ps phase step in lock | back within 0.2 ps, lock held |
 | 10 MHz frequency step in lock | lol after 3.0 µs |
