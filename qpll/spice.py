@@ -131,6 +131,36 @@ def check_log(text, name):
         raise SimulationError(f"{name}: measure {failed.group(1)} failed")
 
 
+def initial_solution(text):
+    """Node voltages of the Initial Transient Solution table in an ngspice log, as {node: volts}.
+
+    Branch currents (names with #) are left out.
+    """
+    start = text.find(TRANSIENT_START)
+    if start < 0:
+        raise SimulationError("the log holds no Initial Transient Solution")
+    solution = {}
+    for line in text[start:].splitlines()[1:]:
+        fields = line.split()
+        if not fields:
+            if solution:
+                break
+            continue
+        if fields == ["Node", "Voltage"] or all(set(field) == {"-"} for field in fields):
+            continue
+        try:
+            if len(fields) != 2:
+                raise ValueError("two fields expected")
+            value = float(fields[1])
+        except ValueError as error:
+            raise SimulationError(f"unreadable line in the Initial Transient Solution: {line.strip()!r}") from error
+        if "#" not in fields[0]:
+            solution[fields[0]] = value
+    if not solution:
+        raise SimulationError("the Initial Transient Solution holds no node")
+    return solution
+
+
 def measures(text, names):
     """Values of named measures (name = value) from an ngspice log; each must be there."""
     values = {}

@@ -1,4 +1,6 @@
 # ngspice log check tests
+import os
+
 import numpy as np
 import pytest
 
@@ -69,3 +71,33 @@ def test_spiceinit_is_written_whole_and_replaced_when_different(tmp_path):
     spice.write_spiceinit(str(tmp_path))
     assert target.read_text() == spice.SPICEINIT
     assert [path.name for path in tmp_path.iterdir()] == [".spiceinit"]
+
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+
+
+def test_initial_solution_reads_node_voltages_and_skips_branches():
+    with open(os.path.join(CASES, "initial_solution.log")) as handle:
+        solution = spice.initial_solution(handle.read())
+    assert len(solution) == 11
+    assert solution["vdd"] == 1.89
+    assert solution["xpll.xloop.xbias.b"] == pytest.approx(0.59205)
+    assert solution["xpll.xloop.xlogic_clock.f"] == pytest.approx(8.34483e-13)
+    assert solution["xpll.xchain.xoscillator.xqvco.xcore.hb_i"] == pytest.approx(1.18002)
+    assert not any("#" in node for node in solution)
+
+
+def test_initial_solution_stops_at_the_end_of_its_table():
+    text = "Initial Transient Solution\n\nNode  Voltage\n----  -------\na  1\nb  -0.5\n\nNo. of Data Rows : 3\nc 2\n"
+    assert spice.initial_solution(text) == {"a": 1.0, "b": -0.5}
+
+
+def test_initial_solution_missing_or_garbled_fails():
+    with pytest.raises(spice.SimulationError):
+        spice.initial_solution("Circuit: x\nNo. of Data Rows : 3\n")
+    with pytest.raises(spice.SimulationError):
+        spice.initial_solution("Initial Transient Solution\n\nNode  Voltage\n----  -------\na  1\nb  1.2.3\n")
+    with pytest.raises(spice.SimulationError):
+        spice.initial_solution("Initial Transient Solution\n\nNode  Voltage\n----  -------\na  1  2\n")
+    with pytest.raises(spice.SimulationError):
+        spice.initial_solution("Initial Transient Solution\n\nNode  Voltage\n----  -------\n\n")
