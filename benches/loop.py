@@ -25,7 +25,9 @@ F_VCO = DIVIDE * F_REF
 T_LOGIC = 2 * T_REF
 RATE = 1
 BAND = 1
-FIRST_BANK = 3
+# Bank tuned first, the one that calibration kept at each corner. Starting elsewhere
+# costs four tuning copies a bank on the way.
+FIRST_BANK = {"tt": 2, "ss": 1, "ff": 3}
 SOURCE_EDGE = 150e-12
 TANK_DC = 1.2
 STEPS_A_CYCLE = 50
@@ -71,6 +73,9 @@ CLOSED_CYCLES = 10
 KICK_SIGN_RUN = 2
 SIGN_RESOLUTION_PS = 0.5
 START_OFFSET_PS = {"tt": 10.0, "ss": -10.0, "ff": 10.0}
+# Near lock the detector's kickback on fb pulls the closing error this far below what a move of
+# the reference predicts from the probe, which closes far from lock, so the move aims that much higher.
+KICKBACK_LEAD_PS = {"tt": 8.7, "ss": 8.7, "ff": 7.3}
 START_RANGE_PS = (3.0, 17.0)
 # reference cycles over which one packet of the switched leak settles
 PACKET_CYCLES = 4
@@ -84,6 +89,8 @@ PASSIVE = re.compile(r"__(res_|cap_mim|cap_var)")
 STOPS = {"vdd", "vss", "tank"}
 NODE = re.compile(r"^v\((?:xchain\.)?xoscillator\.(xqvco\.(?:xcore\.|xcoils\.)?[a-z0-9_]+)\)$")
 OSCILLATOR = "xchain.xoscillator."
+# a later run may differ from the probe's operating point by the log's six printed digits
+SAME_START_VOLTS = 1e-4
 
 
 def control_load(root):
@@ -390,12 +397,11 @@ def detector_lock_point(env):
     return (early + late) / 2, ref_delay
 
 
-def block_figures(env):
-    """DAC, reference buffer and detector at this corner, beside the tuning runs."""
+def dac_table(env):
+    """DAC output at every DAC_STEP codes, beside the tuning runs."""
     table, _ = dac_run(env, "dac", 0, 255, DAC_STEP)
     print(f"dac: {table[0]:.4f} V at code 0 to {table[255]:.4f} V at code 255", flush=True)
-    lock_delay, ref_delay = detector_lock_point(env)
-    return table, ref_delay, lock_delay
+    return table
 
 
 def tuning(env, pool, bank):
@@ -415,14 +421,14 @@ def lock_code(poly, table):
         return None
 
 
-def choose_bank(env, pool, blocks):
+def choose_bank(env, pool, dac):
     """Tune at the first bank and its neighbours until calibration's choice is known."""
     curves, codes = {}, {}
-    bank = FIRST_BANK
+    bank = FIRST_BANK.get(env.name, FIRST_BANK["tt"])
     for _ in range(3):
         curves[bank] = tuning(env, pool, bank)
         poly = fit_tuning(curves[bank])
-        table = blocks.result()[0]
+        table = dac.result()
         codes[bank] = lock_code(poly, table)
         code = codes[bank]
         print(f"loop: bank {bank} locks at code {'none' if code is None else f'{code:.2f}'}", flush=True)
@@ -513,27 +519,64 @@ TRANSISTOR_NAMES = ["v(xpll.xloop.ref)", "v(fb)", "v(xpll.fb_b)", "v(xpll.i_p)",
 
 
 def transistor_run(env, name, preset, bank, first_ref, stop, start_values, kick_on=None, timeout=3600,
-                   start=0, kick=0):
-    """Every block as transistors from the preset state; kick_on writes the ten-cycle run's kick setting."""
+                   start=0, kick=0, held=None):
+    """Every block as transistors from the preset state; kick_on writes the ten-cycle run's kick setting.
+
+    held is an operating point of an earlier run of this deck whose loop nodes are set as well.
+    Returns time, waves and the run's own operating point.
+    """
     folder = os.path.join(env.folder, name)
     writes = [] if kick_on is None else [(kick_on, GAIN_ADDRESS, (KICK_SIGN_RUN << 12) | GAIN)]
     write_logic(env, folder, preset["code"], kick, start, writes, stop, bank)
-    start = {"xpll.v_int": preset["v_int"], "xpll.v_prop": prop_rest(env)}
-    start.update(start_values)
-    start.update(control_ic(env.root, "xpll.xloop.xdac", "xpll.xchain.xoscillator.xqvco.xcore", preset["v_int"],
-                            preset["state"], prop_rest(env)))
-    values = {"ref_first": first_ref, "stop": stop, "max_step": vco_step()}
-    run(env, "transistor", name, values, ("qpll_loop.sp", "qvco.sp", "qpll.sp"), ic_lines(start), timeout,
-        first_step=1e-12)
-    return measure.read_wrdata(os.path.join(folder, "transistor.txt"), TRANSISTOR_NAMES)
+    values = held_start(held) if held else {}
+    values.update({"xpll.v_int": preset["v_int"], "xpll.v_prop": prop_rest(env)})
+    values.update(start_values)
+    values.update(control_ic(env.root, "xpll.xloop.xdac", "xpll.xchain.xoscillator.xqvco.xcore", preset["v_int"],
+                             preset["state"], prop_rest(env)))
+    parameters = {"ref_first": first_ref, "stop": stop, "max_step": vco_step()}
+    _, log = run(env, "transistor", name, parameters, ("qpll_loop.sp", "qvco.sp", "qpll.sp"), ic_lines(values),
+                 timeout, first_step=1e-12)
+    solution = spice.initial_solution(log)
+    if held:
+        same_start(name, held, solution)
+    time, waves = measure.read_wrdata(os.path.join(folder, "transistor.txt"), TRANSISTOR_NAMES)
+    return time, waves, solution
+
+
+def held_start(solution):
+    """Loop nodes outside the oscillator from an operating point of the transistor deck.
+
+    Without them the direct Newton solve of the operating point fails on the latches and the
+    dynamic nodes of the dividers, and gmin stepping takes two minutes. Held at an earlier run's
+    own solution they let it converge in seconds. The oscillator stays free, because a held node
+    drops its current balance and would upset the coil currents.
+    """
+    held = {node: volts for node, volts in solution.items()
+            if node.startswith("xpll.") and not node.startswith("xpll." + OSCILLATOR)}
+    if not held:
+        raise measure.MeasureError("the operating point holds no loop node to start from")
+    return held
+
+
+def same_start(name, first, later):
+    """Fail unless a run started from the operating point first: every node within SAME_START_VOLTS."""
+    missing = sorted(set(first) ^ set(later))
+    if missing:
+        raise measure.MeasureError(f"{name}: its operating point and the probe's differ in nodes, {missing[:4]} ...")
+    node = max(first, key=lambda key: abs(first[key] - later[key]))
+    difference = abs(first[node] - later[node])
+    print(f"{name}: operating point within {difference * 1e6:.1f} uV of the probe's (largest at {node})", flush=True)
+    if difference > SAME_START_VOLTS:
+        raise measure.MeasureError(f"{name}: the operating point is {difference * 1e3:.3f} mV off the probe's at "
+                                   f"{node}, more than {SAME_START_VOLTS * 1e3:.1f} mV")
 
 
 def full_settling(env, preset, bank, lock_delay, probe, start_values):
     """The settling run with every block as transistors, from the 10 ps step."""
     first_ref, first_edge = place_reference(probe["fb"], lock_delay, STEP_PS * 1e-12)
     stop = first_edge + (SETTLE_CYCLES + 0.5) * T_REF
-    time, waves = transistor_run(env, "full_settling", preset, bank, first_ref, stop, start_values,
-                                 timeout=48 * 3600, start=START, kick=KICK)
+    time, waves, _ = transistor_run(env, "full_settling", preset, bank, first_ref, stop, start_values,
+                                    timeout=48 * 3600, start=START, kick=KICK)
     ref, fb, _ = edges_of(env, time, waves)
     measured = ref[ref > STARTUP]
     measured = measured[measured < fb[-1] - T_REF / 2]
@@ -549,35 +592,31 @@ def full_settling(env, preset, bank, lock_delay, probe, start_values):
 
 
 def probe_fb(env, preset, bank, first, lock_delay, ref_delay, start_values):
-    """The loop deck with the kick off, up to the ten-cycle run's closing edge, twice.
+    """The loop deck with the kick off through the ten-cycle run's closing edge.
 
     The oscillator copy has ideal control voltages, and in the loop the start moves
     v_int by some millivolts through the varactors, so the copy's fb edges can be
-    hundreds of picoseconds off. The first probe runs the loop deck through the closing
-    edge from the copy's placement, and the reference moves by its error there. Near
-    lock the error moved by several picoseconds more than such a move predicts (8.7 ps
-    at tt and ss), likely through the detector's kickback on fb, so a second probe from
-    the moved placement measures the error that the ten-cycle run will start from.
+    hundreds of picoseconds off. The probe runs the loop deck from the copy's placement,
+    and its error at the closing edge places the ten-cycle pair.
     """
     copy_fb = measure.crossings(first["time"], first["waves"]["v(fb)"] - first["waves"]["v(fb_b)"], 0.0)
     first_ref, first_edge = place_reference(copy_fb, lock_delay, 0.0)
-    offset = START_OFFSET_PS.get(env.name, START_OFFSET_PS["tt"]) * 1e-12
-    for name in ("probe", "probe_near"):
-        closing = first_edge + OPEN_CYCLES * T_REF
-        # run a whole reference cycle past the closing edge, because fb can fall up to half a cycle either side
-        time, waves = transistor_run(env, name, preset, bank, first_ref, closing + T_REF, start_values)
-        ref, fb, _ = edges_of(env, time, waves)
-        measured = ref[ref > first_edge - T_REF / 2]
-        if measured.size < OPEN_CYCLES + 1:
-            raise measure.MeasureError(f"the {name} run has {measured.size} reference edges, {OPEN_CYCLES + 1} needed")
-        error = float(measure.phase_errors(measured[OPEN_CYCLES:OPEN_CYCLES + 1], fb, T_REF)[0]
-                      - (lock_delay - ref_delay))
-        print(f"{name}: fb at {fb[fb > STARTUP][0] * 1e9:.4f} ns in the loop, "
-              f"{copy_fb[copy_fb > STARTUP][0] * 1e9:.4f} ns in the copy, {error * 1e12:.2f} ps from the lock point "
-              f"at the closing edge", flush=True)
-        if name == "probe":
-            first_ref, first_edge = first_ref + error - offset, first_edge + error - offset
-    return {"fb": fb, "first_ref": first_ref, "first_edge": first_edge, "error": error}
+    closing = first_edge + OPEN_CYCLES * T_REF
+    # run a whole reference cycle past the closing edge, because fb can fall up to half a cycle either side
+    time, waves, solution = transistor_run(env, "probe", preset, bank, first_ref, closing + T_REF, start_values)
+    ref, fb, _ = edges_of(env, time, waves)
+    error = closing_error(ref, fb, first_edge, lock_delay - ref_delay)
+    print(f"probe: fb at {fb[fb > STARTUP][0] * 1e9:.4f} ns in the loop, {copy_fb[copy_fb > STARTUP][0] * 1e9:.4f} ns "
+          f"in the copy, {error * 1e12:.2f} ps from the lock point at the closing edge", flush=True)
+    return {"fb": fb, "first_ref": first_ref, "first_edge": first_edge, "error": error, "solution": solution}
+
+
+def closing_error(ref, fb, first_edge, lock_offset):
+    """Phase error from the detector's lock point at the closing edge, OPEN_CYCLES after first_edge."""
+    measured = ref[ref > first_edge - T_REF / 2]
+    if measured.size < OPEN_CYCLES + 1:
+        raise measure.MeasureError(f"{measured.size} reference edges after start-up, {OPEN_CYCLES + 1} needed")
+    return float(measure.phase_errors(measured[OPEN_CYCLES:OPEN_CYCLES + 1], fb, T_REF)[0] - lock_offset)
 
 
 def edges_of(env, time, waves):
@@ -590,21 +629,26 @@ def edges_of(env, time, waves):
 def ten_cycles(env, preset, bank, lock_delay, ref_delay, probe, start_values, pool):
     """Ten cycles near lock on transistors, beside a twin run in which the kick stays off.
 
-    Both decks start from the running state of the first lock copy, and the probe's error
-    at the closing edge places the reference. They are the same up to the kick's register
-    write after OPEN_CYCLES, so the difference between them is the correction alone.
+    Both decks start from the running state of the first lock copy and from the probe's
+    operating point, and the probe's error at the closing edge places the reference. They
+    are the same up to the kick's register write after OPEN_CYCLES, so the difference
+    between them is the correction alone.
     """
     offset = START_OFFSET_PS.get(env.name, START_OFFSET_PS["tt"]) * 1e-12
-    shift = probe["error"] - offset
+    lead = KICKBACK_LEAD_PS.get(env.name, KICKBACK_LEAD_PS["tt"]) * 1e-12
+    shift = probe["error"] - offset - lead
     first_ref, first_edge = probe["first_ref"] + shift, probe["first_edge"] + shift
     edges = first_edge + T_REF * np.arange(OPEN_CYCLES + CLOSED_CYCLES + 1)
     stop = edges[-1] + 0.1 * T_REF
     # the register write takes effect at the next logic clock edge, after edge OPEN_CYCLES
     kick_on = edges[OPEN_CYCLES] + 0.3e-9
-    closed_run = pool.submit(transistor_run, env, "ten_cycles", preset, bank, first_ref, stop, start_values, kick_on)
-    twin_run = pool.submit(transistor_run, env, "ten_cycles_twin", preset, bank, first_ref, stop, start_values)
-    time, waves = closed_run.result()
-    twin_time, twin_waves = twin_run.result()
+    held = probe["solution"]
+    closed_run = pool.submit(transistor_run, env, "ten_cycles", preset, bank, first_ref, stop, start_values, kick_on,
+                             held=held)
+    twin_run = pool.submit(transistor_run, env, "ten_cycles_twin", preset, bank, first_ref, stop, start_values,
+                           held=held)
+    time, waves, _ = closed_run.result()
+    twin_time, twin_waves, _ = twin_run.result()
 
     count = OPEN_CYCLES + CLOSED_CYCLES + 1
     ref, fb, osc = edges_of(env, time, waves)
@@ -672,11 +716,12 @@ def main():
     print(f"loop: corner {env.name}, {env.vdd} V, {env.temp} C", flush=True)
     rest = prop_rest(env)
 
-    # blocks and integral tuning, side by side
-    with ThreadPoolExecutor(PARALLEL) as pool, ThreadPoolExecutor(1) as side:
-        blocks = side.submit(block_figures, env)
-        bank, poly, curve = choose_bank(env, pool, blocks)
-        table, ref_delay, lock_delay = blocks.result()
+    # DAC, detector and integral tuning, side by side
+    with ThreadPoolExecutor(PARALLEL) as pool, ThreadPoolExecutor(2) as side:
+        dac = side.submit(dac_table, env)
+        detector = side.submit(detector_lock_point, env)
+        bank, poly, curve = choose_bank(env, pool, dac)
+        table = dac.result()
         guess = volts_for(poly, F_VCO)
         pole_code = max(0, min(255 - DAC_STEP, DAC_STEP * round((code_for(table, guess) - DAC_STEP / 2) / DAC_STEP)))
         pole = side.submit(dac_pole, env, table, pole_code, pole_code + DAC_STEP)
@@ -703,30 +748,30 @@ def main():
         preset = {"code": code, "v_int": v_lock, "state": state}
 
         # where fb falls in the loop after the start, from the loop deck itself
+        lock_delay, ref_delay = detector.result()
         loop_start = {f"xpll.{node}": volts for node, volts in chain_start.items()}
         probe = pool.submit(probe_fb, env, preset, bank, first, lock_delay, ref_delay, loop_start)
-        low, high, probe = low.result(), high.result(), probe.result()
-    k_prop = fit_prop(low, high)
-    divider_delay = fb_delay(first)
-    tank = float(np.mean([np.mean(first["waves"][f"v({net})"]) for net in ("i_p", "i_n")]))
-    slope = float(np.polyval(np.polyder(poly), v_lock))
-    lsb_volts = (table[255] - table[0]) / 255
-    lsb_hz = abs(slope) * lsb_volts
-    print(f"loop: bank {bank}, v_int {v_lock:.4f} V, preset code {code:.4f}, K_prop {k_prop / 1e6:.2f} MHz/V "
-          f"(+-{V_PROP_SWING * 1e3:.0f} mV about {rest} V), slope {slope / 1e6:.1f} MHz/V, DAC LSB "
-          f"{lsb_hz / 1e6:.3f} MHz, filter pole {pole / 1e6:.3f} MHz, ref buffer {ref_delay * 1e12:.1f} ps, "
-          f"detector lock point {lock_delay * 1e12:.1f} ps after the reference", flush=True)
+        low, high = low.result(), high.result()
+        k_prop = fit_prop(low, high)
+        divider_delay = fb_delay(first)
+        tank = float(np.mean([np.mean(first["waves"][f"v({net})"]) for net in ("i_p", "i_n")]))
+        slope = float(np.polyval(np.polyder(poly), v_lock))
+        lsb_volts = (table[255] - table[0]) / 255
+        lsb_hz = abs(slope) * lsb_volts
+        print(f"loop: bank {bank}, v_int {v_lock:.4f} V, preset code {code:.4f}, K_prop {k_prop / 1e6:.2f} MHz/V "
+              f"(+-{V_PROP_SWING * 1e3:.0f} mV about {rest} V), slope {slope / 1e6:.1f} MHz/V, DAC LSB "
+              f"{lsb_hz / 1e6:.3f} MHz, filter pole {pole / 1e6:.3f} MHz, ref buffer {ref_delay * 1e12:.1f} ps, "
+              f"detector lock point {lock_delay * 1e12:.1f} ps after the reference", flush=True)
+        if "--full-settling" in sys.argv[1:]:
+            settled = full_settling(env, preset, bank, lock_delay, probe.result(), loop_start)
+            print(f"full_settled = {int(settled)}")
+            cpu.report("loop_full", started)
+            return 0
 
-    # settling run beside the ten-cycle pair
-    if "--full-settling" in sys.argv[1:]:
-        settled = full_settling(env, preset, bank, lock_delay, probe, loop_start)
-        print(f"full_settled = {int(settled)}")
-        cpu.report("loop_full", started)
-        return 0
-    with ThreadPoolExecutor(PARALLEL) as pool:
+        # settling run beside the probe and then the ten-cycle pair
         settling = pool.submit(settling_run, env, poly, v_lock, k_prop, preset, bank, lock_delay, divider_delay,
                                tank)
-        ten = ten_cycles(env, preset, bank, lock_delay, ref_delay, probe, loop_start, pool)
+        ten = ten_cycles(env, preset, bank, lock_delay, ref_delay, probe.result(), loop_start, pool)
         settle = settling.result()
     figures = {"lsb_hz": lsb_hz, "lsb_volts": lsb_volts, "pole": pole, "k_prop": k_prop, "bank": bank, "code": code,
                "slope": slope}
@@ -820,7 +865,7 @@ def report(settle, ten, figures, started):
     conditions = {"k_prop": figures["k_prop"], "slope": figures["slope"], "dac_step": figures["lsb_volts"],
                   "pole": pole, "kick": kick, "band": BAND, "bank": figures["bank"],
                   "integral": figures["code"], "gain": GAIN, "kick_setting": KICK,
-                  "kick_after": None, "start": START,
+                  "kick_after": None, "kick_shares": settle["kicks"], "start": START,
                   "step": STEP_PS * 1e-12, "decisions": MODEL_DECISIONS, "rate": RATE}
     difference = model_error(settle, conditions)
     if difference is not None:

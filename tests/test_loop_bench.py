@@ -172,3 +172,36 @@ def test_fb_delay_counts_cycles_through_a_drift():
         loop.fb_delay(copy_with_fb(25))
     with pytest.raises(measure.MeasureError):
         loop.fb_delay(copy_with_fb(23, drift=0.002))
+
+
+def test_held_start_keeps_the_loop_nodes_outside_the_oscillator():
+    solution = {"vdd": 1.8, "fb": 0.0, "xpll.xloop.xbias.a": 0.83, "xpll.xchain.xfeedback.u": 1.8,
+                "xpll.xchain.xoscillator.xqvco.ct_i": 1.04, "xpll.v_int": 0.88}
+    held = loop.held_start(solution)
+    assert sorted(held) == ["xpll.v_int", "xpll.xchain.xfeedback.u", "xpll.xloop.xbias.a"]
+    assert held["xpll.xloop.xbias.a"] == 0.83
+    with pytest.raises(measure.MeasureError):
+        loop.held_start({"vdd": 1.8, "xpll.xchain.xoscillator.xqvco.ct_i": 1.04})
+
+
+def test_same_start_takes_the_largest_difference_in_either_order():
+    first = {"a": 0.5, "b": 1.0, "c": 0.2}
+    loop.same_start("case", first, {"a": 0.50001, "b": 1.00003, "c": 0.2})
+    for near, far in ((0.50001, 1.0003), (0.5003, 1.00001)):
+        with pytest.raises(measure.MeasureError):
+            loop.same_start("case", first, {"a": near, "b": far, "c": 0.2})
+    with pytest.raises(measure.MeasureError):
+        loop.same_start("case", first, {"a": 0.5, "b": 1.0})
+    with pytest.raises(measure.MeasureError):
+        loop.same_start("case", first, dict(first, d=0.0))
+
+
+def test_closing_error_is_read_at_the_closing_edge():
+    first_edge = 12e-9
+    ref = first_edge + loop.T_REF * np.arange(6)
+    # fb 25 ps behind every reference edge, the closing one 40 ps
+    fb = ref + 25e-12
+    fb[loop.OPEN_CYCLES] = ref[loop.OPEN_CYCLES] + 40e-12
+    assert loop.closing_error(ref, fb, first_edge, 15e-12) == pytest.approx(25e-12, abs=1e-15)
+    with pytest.raises(measure.MeasureError):
+        loop.closing_error(ref[:loop.OPEN_CYCLES], fb, first_edge, 15e-12)

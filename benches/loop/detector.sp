@@ -47,7 +47,8 @@ Rfb fb_source fb 400
 Rfb_b fb_b_source fb_b 400
 
 .options method=trap klu
-.tran {first_step} {ref_first+2*t_ref} 0 5p
+* stop just past the decision
+.tran {first_step} {ref_first+1.6*t_ref} 0 5p
 .meas tran decision find v(dec) at={ref_first+1.5*t_ref}
 .meas tran ref_delay trig v(ref_in) val={vdd/2} rise=2 targ v(ref) val={vdd/2} rise=2
 .end

@@ -81,6 +81,12 @@ Aout_rdata2 [o_rdata2] [rdata2] bridge_out
 Aout_rdata1 [o_rdata1] [rdata1] bridge_out
 Aout_rdata0 [o_rdata0] [rdata0] bridge_out
 
+* With 100 ps steps the detector's decision near lock turned on where the time points fell.
+* The corners of this unconnected source, 150 to 330 ps after each reference edge, shorten the
+* steps around the decision.
+Vgrid grid 0 PULSE(0 1 {ref_first+150p} 20p 20p 140p {t_ref})
+Rgrid grid 0 1k
+
 .options method=trap klu
 * A largest step of 400 ps slowed the kick's slew by a third at ff.
 .tran {first_step} {stop} 0 100p
