@@ -118,29 +118,28 @@ set t1 = 3.5e-9
 set per = 6.4e-9
 echo bench: supply $vs V
 
-* Find the detector balance point by regula falsi on the signed weight
-* exp(-t/20 ps), where t is the time from the ref edge at t1 until the
-* comparator outputs are 1.2 V apart and the sign is that of the outcome.
-* The weight goes to zero exactly at the balance point. Offsets are at
-* the source, with fb periodic.
+* Find the detector balance point by bisection on the outcome at the ref
+* edge t1, with fb periodic at the same source offset. The bracket moves
+* by 16 ps until its ends decide differently. Bisection is used because
+* the split time grows as the log of the offset, which stalled a weighted
+* secant search on one side of the bracket at slow and cold.
 echo bench: balance point search
 set olo = 48e-12
 set ohi = 64e-12
-set dlo = 9
-set dhi = -9
-set side = 0
-set ot = 56e-12
+set slo = 0
+set shi = 0
+set found = 0
 let it = 0
-while it < 12
-  if it = 0
+while it < 16
+  if $slo = 0
     set ot = $olo
-  end
-  if it = 1
-    set ot = $ohi
-  end
-  if it > 1
-    let otn = ($olo*$dhi - $ohi*$dlo)/($dhi - $dlo)
-    set ot = "$&otn"
+  else
+    if $shi = 0
+      set ot = $ohi
+    else
+      let otn = ($olo + $ohi)/2
+      set ot = "$&otn"
+    end
   end
   alterparam off = $ot
   alterparam poff = $ot
@@ -155,79 +154,68 @@ while it < 12
   let tsplit = 1e99
   meas tran dlate find dreg at=$&tlate
   meas tran tsplit when dabs=1.2 cross=last
-  if dlate > 1e98 or tsplit > 1e98
+  if dlate > 1e98 or tref > 1e98
     echo FAIL balance search measure
     let nf = $failcount + 1
     set failcount = "$&nf"
     break
   end
-  let dm = exp(-(tsplit - tref)/20p)
-  if dlate < 0
-    let dm = -dm
-  end
+  let outcome = 2*(dlate gt 0) - 1
   let tsplit_ps = (tsplit - tref)*1e12
-  echo bench: offset $ot comparator split $&tsplit_ps ps, weight $&dm
-  if it = 0
-    set dlo = "$&dm"
-  end
-  if it = 1
-    set dhi = "$&dm"
+  if tsplit > 1e98
+    echo bench: offset $ot comparator not split by the end of the run, outcome $&outcome
+  else
+    echo bench: offset $ot comparator split $&tsplit_ps ps, outcome $&outcome
   end
 
-* widen the bracket by 16 ps until it holds the balance point
-  if it = 1 and $dlo > 0
-    set ohi = $olo
-    set dhi = $dlo
-    let w = $olo - 16e-12
-    set olo = "$&w"
-    let it = -1
-  end
-  if it = 1 and $dhi < 0
-    set olo = $ohi
-    set dlo = $dhi
-    let w = $ohi + 16e-12
-    set ohi = "$&w"
-    let it = 0
-  end
-  if it > 1
-    if dm < 0
-      set olo = $ot
-      set dlo = "$&dm"
-      if $side = -1
-        let h = $dhi/2
-        set dhi = "$&h"
-      end
-      set side = -1
+* move the bracket down or up, then halve it
+  if $slo = 0
+    if outcome > 0
+      set ohi = $olo
+      set shi = 1
+      let w = $olo - 16e-12
+      set olo = "$&w"
     else
-      set ohi = $ot
-      set dhi = "$&dm"
-      if $side = 1
-        let h = $dlo/2
-        set dlo = "$&h"
+      set slo = -1
+    end
+  else
+    if $shi = 0
+      if outcome < 0
+        set olo = $ohi
+        let w = $ohi + 16e-12
+        set ohi = "$&w"
+      else
+        set shi = 1
       end
-      set side = 1
+    else
+      if outcome < 0
+        set olo = $ot
+      else
+        set ohi = $ot
+      end
     end
-    if $ohi - $olo < 0.1e-12
-      break
-    end
+  end
+  if $slo <> 0 and $shi <> 0 and $ohi - $olo < 0.1e-12
+    set found = 1
+    break
   end
   let it = it + 1
 end
-if $dlo > 0 or $dhi < 0
-  echo FAIL balance point not bracketed
+if $found = 0
+  echo FAIL balance point not found within 0.1 ps
   let nf = $failcount + 1
   set failcount = "$&nf"
 end
 let omid = ($olo + $ohi)/2
-set ot = "$&omid"
-set otie = $ot
+set otie = "$&omid"
+echo bench: balance point at the source $otie s, bracket $olo to $ohi s
 
-* Decide 1 ps either side of the balance point, each time after a cycle
-* 5 ps on the other side, so that dec must change.
-echo bench: decisions 1 ps from the balance point
-foreach step 1 -1
+* Decide 1, 3 and 6 ps either side of the balance point, each time after
+* a cycle 5 ps on the other side, so that dec must change.
+echo bench: decisions 1, 3 and 6 ps from the balance point
+foreach step 1 -1 3 -3 6 -6
   let ostep = $otie + 1e-12*($step)
-  let oprev = $otie - 5e-12*($step)
+  let oprev = $otie - 5e-12*($step)/abs($step)
   alterparam poff = $&oprev
   alterparam off = $&ostep
   reset
@@ -245,15 +233,16 @@ foreach step 1 -1
   let delay = (tdec - tref)*1e12
   let want = $step lt 0
   let got = dfin gt 0.9
-  echo bench: fb crossing $&pin ps after ref, dec $&got expected $&want, ref to dec $&delay ps
+  echo bench: step $step ps, fb crossing $&pin ps after ref, dec $&got expected $&want, ref to dec $&delay ps
   if got <> want or tdec < tref or tfb > 1e98
-    echo FAIL decision at 1 ps
+    echo FAIL decision $step ps from the balance point
     let nf = $failcount + 1
     set failcount = "$&nf"
   end
-  if $step > 0
+  if $step = 1
     set pin_late = "$&pin"
-  else
+  end
+  if $step = -1
     set pin_early = "$&pin"
   end
 end
@@ -573,125 +562,101 @@ alterparam a1 = 1
 alterparam a2 = 0
 alterparam dclk = 200p
 
-* Find the metastability of flop A with the same signed weight on the time the
-* master pair takes to split by 1.2 V (35 ps scale). The difference of the
-* two bracketing runs grows as exp(t/tau) while both are still small,
-* which gives tau and the time to full swing from 0.01 ps off balance.
+* Find the balance of flop A by bisection on the master's outcome 2.1 ns
+* after ref falls. The difference of the two bracketing runs grows as
+* exp(t/tau) while both are still small, which gives tau and the time to
+* full swing from 0.01 ps off balance. The run lasts 2.6 ns because near
+* balance the master dwells for more than 1 ns at slow and cold.
 echo bench: flop metastability
 set mlo = 10e-12
 set mhi = 60e-12
-set dmlo = 9
-set dmhi = -9
-set side = 0
-set mt = 30e-12
+set slo = 0
+set shi = 0
+set found = 0
+set small_lo = 1e99
+set small_hi = 1e99
 let it = 0
-while it < 12
-  if it = 0
+while it < 20
+  if $slo = 0
     set mt = $mlo
-  end
-  if it = 1
-    set mt = $mhi
-  end
-  if it > 1
-    let mtn = ($mlo*$dmhi - $mhi*$dmlo)/($dmhi - $dmlo)
-    set mt = "$&mtn"
+  else
+    if $shi = 0
+      set mt = $mhi
+    else
+      let mtn = ($mlo + $mhi)/2
+      set mt = "$&mtn"
+    end
   end
   alterparam mdel = $mt
   reset
-  tran 1p 1.2n 0 5p
+  tran 1p 2.6n 0 5p
   let tfm = 1e99
   meas tran tfm when v(ref_m)=0.9 fall=1
   let dmas = v(xretm.ma) - v(xretm.ma_b)
   let dmabs = abs(dmas)
-  let tlate = tfm + 0.8n
+  let tlate = tfm + 2.1n
   let dlate = 1e99
-  let tsplit = 1e99
   let tsmall = 1e99
   meas tran dlate find dmas at=$&tlate
-  meas tran tsplit when dmabs=1.2 cross=last
-  meas tran tsmall when dmabs=0.6 cross=last
-
-* count 100 ps where the master never closes to 1.2 V, far from balance
-  if tsplit > 1e98
-    let tsplit = tfm + 100p
-  end
-  if tsmall > 1e98
-    let tsmall = tfm + 100p
-  end
+  meas tran tsmall when dmabs=0.6 rise=last
   if dlate > 1e98 or tfm > 1e98
     echo FAIL metastability measure
     let nf = $failcount + 1
     set failcount = "$&nf"
     break
   end
-  let dmv = exp(-(tsplit - tfm)/35p)
-  if dlate < 0
-    let dmv = -dmv
-  end
-  let tsplit_ps = (tsplit - tfm)*1e12
-  echo bench: data $mt after ref falls, master split $&tsplit_ps ps, weight $&dmv
-  if it = 0
-    set dmlo = "$&dmv"
-    set plotlo = $curplot
-    set small_lo = "$&tsmall"
-  end
-  if it = 1
-    set dmhi = "$&dmv"
-    set plothi = $curplot
-    set small_hi = "$&tsmall"
+  let outcome = 2*(dlate gt 0) - 1
+  let tsmall_ps = (tsmall - tfm)*1e12
+  if tsmall > 1e98
+    echo bench: data $mt after ref falls, master never regenerates through 0.6 V, outcome $&outcome
+  else
+    echo bench: data $mt after ref falls, master regenerates through 0.6 V $&tsmall_ps ps after ref falls, outcome $&outcome
   end
 
-* widen the bracket by 30 ps until it holds the balance point
-  if it = 1 and $dmlo < 0
-    set mhi = $mlo
-    set dmhi = $dmlo
-    set plothi = $plotlo
-    set small_hi = $small_lo
-    let w = $mlo - 30e-12
-    set mlo = "$&w"
-    let it = -1
-  end
-  if it = 1 and $dmhi > 0
-    set mlo = $mhi
-    set dmlo = $dmhi
-    set plotlo = $plothi
-    set small_lo = $small_hi
-    let w = $mhi + 30e-12
-    set mhi = "$&w"
-    let it = 0
-  end
-  if it > 1
-    if dmv > 0
-      set mlo = $mt
-      set dmlo = "$&dmv"
-      set plotlo = $curplot
-      set small_lo = "$&tsmall"
-      if $side = 1
-        let h = $dmhi/2
-        set dmhi = "$&h"
-      end
-      set side = 1
-    else
-      set mhi = $mt
-      set dmhi = "$&dmv"
+* move the bracket down or up, then halve it
+  if $slo = 0
+    if outcome < 0
+      set mhi = $mlo
+      set shi = -1
       set plothi = $curplot
       set small_hi = "$&tsmall"
-      if $side = -1
-        let h = $dmlo/2
-        set dmlo = "$&h"
-      end
-      set side = -1
+      let w = $mlo - 30e-12
+      set mlo = "$&w"
+    else
+      set slo = 1
+      set plotlo = $curplot
+      set small_lo = "$&tsmall"
     end
-    if $mhi - $mlo < 0.02e-12
-      break
+  else
+    if $shi = 0
+      if outcome > 0
+        set mlo = $mhi
+        set plotlo = $curplot
+        set small_lo = "$&tsmall"
+        let w = $mhi + 30e-12
+        set mhi = "$&w"
+      else
+        set shi = -1
+        set plothi = $curplot
+        set small_hi = "$&tsmall"
+      end
+    else
+      if outcome > 0
+        set mlo = $mt
+        set plotlo = $curplot
+        set small_lo = "$&tsmall"
+      else
+        set mhi = $mt
+        set plothi = $curplot
+        set small_hi = "$&tsmall"
+      end
     end
   end
+  if $slo <> 0 and $shi <> 0 and $mhi - $mlo < 0.02e-12
+    set found = 1
+    break
+  end
   let it = it + 1
-end
-if $dmlo < 0 or $dmhi > 0
-  echo FAIL flop balance not bracketed
-  let nf = $failcount + 1
-  set failcount = "$&nf"
 end
 
 * measure the growth of the difference between the two bracketing runs
@@ -699,34 +664,46 @@ set tb = $small_lo
 if $small_hi < $small_lo
   set tb = $small_hi
 end
-let tav = $tb - 40p
-set ta = "$&tav"
-setplot $plotlo
-let dmlo_a = 1e99
-let dmlo_b = 1e99
-meas tran dmlo_a find dmas at=$ta
-meas tran dmlo_b find dmas at=$tb
-set lo_a = "$&dmlo_a"
-set lo_b = "$&dmlo_b"
-setplot $plothi
-let dmhi_a = 1e99
-let dmhi_b = 1e99
-meas tran dmhi_a find dmas at=$ta
-meas tran dmhi_b find dmas at=$tb
-let grow_a = $lo_a - dmhi_a
-let grow_b = $lo_b - dmhi_b
-let taum = 40e-12/ln(grow_b/grow_a)
-let slope = grow_b/($mhi - $mlo)
-let tres = $tb - tfm + taum*ln(1.6/(slope*1e-14))
-let window = (1.6/slope)*exp(-(2e-9 - ($tb - tfm))/taum)
-let taum_ps = taum*1e12
-let tres_ps = tres*1e12
-echo bench: flop A tau $&taum_ps ps, full swing $&tres_ps ps after ref falls from 0.01 ps off balance
-echo bench: data window still unresolved 2 ns after ref falls $&window s
-if tres > 2e-9 or taum <= 0 or dmhi_b > 1e98
-  echo FAIL flop resolution above 2 ns
+if $found = 0 or $tb > 1e98
+  echo FAIL flop balance not found within 0.02 ps or not resolved in the run
   let nf = $failcount + 1
   set failcount = "$&nf"
+else
+  let tav = $tb - 40p
+  set ta = "$&tav"
+  setplot $plotlo
+  let dmlo_a = 1e99
+  let dmlo_b = 1e99
+  meas tran dmlo_a find dmas at=$ta
+  meas tran dmlo_b find dmas at=$tb
+  set lo_a = "$&dmlo_a"
+  set lo_b = "$&dmlo_b"
+  setplot $plothi
+  let dmhi_a = 1e99
+  let dmhi_b = 1e99
+  meas tran dmhi_a find dmas at=$ta
+  meas tran dmhi_b find dmas at=$tb
+  let grow_a = $lo_a - dmhi_a
+  let grow_b = $lo_b - dmhi_b
+  if grow_a <= 0 or grow_b <= grow_a or dmhi_b > 1e98 or $lo_b > 1e98
+    echo FAIL flop growth measure, difference $&grow_a V then $&grow_b V
+    let nf = $failcount + 1
+    set failcount = "$&nf"
+  else
+    let taum = 40e-12/ln(grow_b/grow_a)
+    let slope = grow_b/($mhi - $mlo)
+    let tres = $tb - tfm + taum*ln(1.6/(slope*1e-14))
+    let window = (1.6/slope)*exp(-(2e-9 - ($tb - tfm))/taum)
+    let taum_ps = taum*1e12
+    let tres_ps = tres*1e12
+    echo bench: flop A tau $&taum_ps ps, full swing $&tres_ps ps after ref falls from 0.01 ps off balance
+    echo bench: data window still unresolved 2 ns after ref falls $&window s
+    if tres > 2e-9
+      echo FAIL flop resolution above 2 ns
+      let nf = $failcount + 1
+      set failcount = "$&nf"
+    end
+  end
 end
 
 echo bench: failures $failcount
