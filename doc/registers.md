@@ -170,7 +170,7 @@ The loop bench writes its own file of this kind with `host_rows` in `qpll/logic.
 
 The `logic` bench (`benches/logic.py`) compiles `pll_ctrl` with Verilator and closes its loops around the phase-domain plant of `model/plant.py` with the plant's nominal figures (a model, not the schematic). It also runs Verilator lint, a Yosys synthesis check, the loop bench presets in Icarus and the reset test `benches/logic_reset_tb.sv`, which fails on any unknown output after reset. It prints `failures` (failed checks), `unknown_outputs_after_reset` and its CPU minutes. Its cases are lock from reset at both rates, a channel outside every band, no fb at all, a late oscillator start with slow and cold bands, the worst search residual on both sides, a short bank step that makes calibration keep a neighbour, forced bank steps up and down in tracking, a 10 ps phase step and a 10 MHz frequency step in lock, lock over four noise seeds, a rate change, and each loss-of-lock rule on the logic alone (a run of equal decisions at two register settings, one and two extra or missing fb edges, and the rail in manual mode).
 
-The table gives the figures of `signoff sim signoff/qpll.toml logic` with the logic that shortened the lock time. They come from the model (RTL in Verilator, nominal plant) and not from the schematic. The bench passed all 120 checks with `failures = 0` and `unknown_outputs_after_reset = 0`, in 0.2 to 0.6 CPU minutes. Note that the nominal plant keeps the figures of the plan, a bank step of 51 codes and a 0.3 MHz pole, so the expected step and the filter time constant at their reset values (36 codes and 21 cycles) are 30% and a factor of 2 off there. The lock times include that mismatch.
+The table gives the figures of `signoff sim signoff/qpll.toml logic` with the logic of b87fe73. They come from the model (RTL in Verilator, nominal plant) and not from the schematic. The bench passed all 120 checks with `failures = 0` and `unknown_outputs_after_reset = 0`, in 0.2 to 0.6 CPU minutes. Note that the nominal plant keeps the figures of the plan, a bank step of 51 codes and a 0.3 MHz pole, so the expected step and the filter time constant at their reset values (36 codes and 21 cycles) are 30% and a factor of 2 off there. The lock times include that mismatch.
 
 | case | figure |
 |---|---|
