@@ -2,7 +2,7 @@
 
 The model bench at 1d31720 gave 21.07 µs from reset to lock at tt, 20.84 µs at ss and 17.91 µs at ff, the worst of both rates and three noise seeds. With the filter pole moved to about 0.6 MHz (da41718), the same logic gave 20.54, 21.70 and 17.87 µs. The state times of those runs showed where the time went:
 
-| step | time at tt |
+| step | time at tt and ss |
 |---|---|
 | bias, oscillator alive, band and bank search | 4.5 µs in every run |
 | gear 1 from the search | 1.3 to 2.7 µs |
