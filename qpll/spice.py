@@ -31,8 +31,9 @@ MEASURE_FAILED = re.compile(r"^\s*(\S+)\s*(?:=\s*)?failed", re.IGNORECASE | re.M
 # A transient that stops in its first picosecond has not simulated the circuit at all:
 # with the kit varactor, a deck whose operating point needed gmin stepping can start
 # from a charge state that the first steps cannot follow, and which decks do so moves
-# with the sixth digit of a preset. A smaller first step starts it again.
-STOPPED = re.compile(r"timestep too small; time = ([-+0-9.eE]+)", re.IGNORECASE)
+# with the sixth digit of a preset. A smaller first step starts it again. A stop on the
+# very first step is logged as "initial timepoint" with no time.
+STOPPED = re.compile(r"timestep too small; (?:time = ([-+0-9.eE]+)|initial timepoint)", re.IGNORECASE)
 FIRST_PICOSECOND = 1e-12
 
 
@@ -47,7 +48,7 @@ class StartError(SimulationError):
 def stopped_at_start(text):
     """True when the log shows the transient stopping on a too-small step within its first picosecond."""
     found = STOPPED.search(text)
-    return bool(found) and float(found.group(1)) < FIRST_PICOSECOND
+    return bool(found) and (found.group(1) is None or float(found.group(1)) < FIRST_PICOSECOND)
 
 
 def write_spiceinit(folder):

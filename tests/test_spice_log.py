@@ -43,6 +43,8 @@ def test_a_transient_stopped_in_its_first_picosecond_is_a_start_failure():
     assert not spice.stopped_at_start(STOPPED_LOG.replace("1.25e-14", "2.5e-09"))
     assert not spice.stopped_at_start(STOPPED_LOG.replace("1.25e-14", "1e-12"))
     assert not spice.stopped_at_start("Initial Transient Solution\nv(a) = 1\n")
+    assert spice.stopped_at_start("Initial Transient Solution\ndoAnalyses: TRAN:  Timestep too small; "
+                                  "initial timepoint: trouble with node \"vss#branch\"\n")
     # a stop later on is still a failed run for check_log
     with pytest.raises(spice.SimulationError):
         spice.check_log(STOPPED_LOG.replace("1.25e-14", "2.5e-09"), "case")
