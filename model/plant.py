@@ -31,6 +31,8 @@ class PlantParameters:
     # phase that one decision moves in each reference cycle from its own on, by kick setting
     # (None: the whole kick in the cycle after the decision)
     kick_packets: dict = None
+    # share of the last listed packet share that the leak carries into each later cycle
+    kick_tail_ratio: float = 0.0
     # fractional frequency change per kelvin (1% from -40 to 125 C)
     temperature_coeff: float = -60e-6
     # fixed frequency offset added to the tuning law
@@ -93,6 +95,7 @@ class Plant:
         self.errors_s = (0.0, 0.0)
         self.last_decision = 0
         self.pushes = collections.deque()
+        self.tail_s = 0.0
         self.pole = 1.0 - math.exp(-2.0 * math.pi * self.params.dac_pole_hz * self.period)
         # volts on v_prop that move the phase by one second in one reference period, per Hz of channel
         self.volts_per_second = 1.0 / (self.params.k_prop_hz_per_v * self.period)
@@ -128,6 +131,8 @@ class Plant:
         edges = 0
         phase = self.phase
         first_error = 0.0
+        if not self.pushes:
+            self.pushes.append((-1.0 if self.last_decision else 1.0, self.packets.get(kick, ())))
         for half in range(2):
             # DAC filter
             if dac_bypass:
@@ -144,7 +149,7 @@ class Plant:
                 if half == 0:
                     first_error = -phase * period
                 continue
-            v_prop = params.v_prop_rest + packet_volts * self.packet_offset(kick)
+            v_prop = params.v_prop_rest + packet_volts * self.packet_offset()
             frequency = self.tuning(band, bank, self.v_int, v_prop, self.temperature)
             self.frequency_hz = frequency
 
@@ -159,7 +164,8 @@ class Plant:
             sampled = phase + self.detector_noise * self._gaussian() if self.detector_noise else phase
             decision = 1 if sampled - math.floor(sampled + 0.5) >= 0.0 else 0
             self.last_decision = decision
-            self.pushes.appendleft((-1.0 if decision else 1.0, kick))
+            self.carry_tail()
+            self.pushes.appendleft((-1.0 if decision else 1.0, self.packets.get(kick, ())))
             if len(self.pushes) > self.packet_length:
                 self.pushes.pop()
             decisions = (decisions << 1) | decision
@@ -171,19 +177,28 @@ class Plant:
         self.errors_s = (first_error, -phase * period)
         return decisions, edges
 
-    def packet_offset(self, kick):
+    def packet_offset(self):
         """Phase in seconds that the packets of the past decisions add to this reference cycle.
 
         A 1 (fb early) asks for a lower frequency. Until the plant has decided once,
-        last_decision stands in at the present setting.
+        last_decision stands in at the setting of the first step.
         """
-        pushes = self.pushes or [(-1.0 if self.last_decision else 1.0, kick)]
-        total = 0.0
-        for lag, (push, setting) in enumerate(pushes):
-            shares = self.packets.get(setting, ())
+        total = self.tail_s
+        for lag, (push, shares) in enumerate(self.pushes):
             if lag < len(shares):
                 total += push * shares[lag]
         return total
+
+    def carry_tail(self):
+        """Move the leak's geometric tail on by one cycle, taking in each packet past its listed shares."""
+        ratio = self.params.kick_tail_ratio
+        if not ratio:
+            return
+        entering = 0.0
+        for lag, (push, shares) in enumerate(self.pushes):
+            if lag == len(shares) - 1:
+                entering += push * shares[lag]
+        self.tail_s = ratio * (self.tail_s + entering)
 
     def code_for(self, band, bank, frequency_hz):
         """DAC code (with fraction) that tunes to frequency_hz, by bisection; None outside the DAC range."""

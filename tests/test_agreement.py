@@ -38,11 +38,11 @@ def settling_case(corner):
 def test_packets_keep_measured_shares_and_scale_the_rest():
     print("agreement: measured shares kept, other settings scaled, a single cycle without shares")
     plain = agreement.packets(0.1e-12, None)
-    assert plain[1] == (0.1e-12,) and plain[2] == pytest.approx((0.2e-12,)) and plain[0] == (0.0,)
+    assert plain[1] == (0.1e-12,) and plain[2] == pytest.approx((0.2e-12,), abs=1e-20) and plain[0] == (0.0,)
     measured = agreement.packets(0.1e-12, {2: [0.05e-12, 0.15e-12]})
     assert measured[2] == (0.05e-12, 0.15e-12)
-    assert measured[1] == pytest.approx((0.025e-12, 0.075e-12))
-    assert measured[3] == pytest.approx((0.075e-12, 0.225e-12))
+    assert measured[1] == pytest.approx((0.025e-12, 0.075e-12), abs=1e-20)
+    assert measured[3] == pytest.approx((0.075e-12, 0.225e-12), abs=1e-20)
     both = agreement.packets(0.1e-12, {1: [0.04e-12], 2: [0.3e-12]})
     assert both[1] == (0.04e-12,) and both[2] == (0.3e-12,)
 
@@ -56,20 +56,21 @@ def test_packets_refuse_garbled_shares():
 
 def test_spread_packet_slews_at_its_sum_after_its_length():
     print("agreement: a packet over two cycles slews at its sum once both shares are in")
-    spread = agreement.phase_errors(**dict(BASE, kick_shares={1: [0.02e-12, 0.08e-12]}, held=0))
-    single = agreement.phase_errors(**dict(BASE, held=0))
-    assert spread[0] - spread[1] == pytest.approx(0.02e-12, rel=0.05)
+    spread = agreement.phase_errors(**dict(BASE, kick_shares={1: [0.02e-12, 0.08e-12]}, held=0)) * 1e12
+    single = agreement.phase_errors(**dict(BASE, held=0)) * 1e12
+    assert spread[0] - spread[1] == pytest.approx(0.02, rel=0.05)
+    assert spread[1] - spread[2] == pytest.approx(0.10, rel=0.05)
     assert spread[10] - spread[30] == pytest.approx(single[10] - single[30], rel=0.05)
-    assert spread[10] - spread[30] == pytest.approx(20 * 0.1e-12, rel=0.1)
+    assert spread[10] - spread[30] == pytest.approx(20 * 0.1, rel=0.1)
 
 
 def test_held_whole_code_slows_the_oscillator_by_its_fraction():
     print("agreement: three logic cycles at the whole code of 120.75 put fb later by the known amount")
     fast = dict(BASE, integral=120.75, pole=1e9, kick=1e-15)
-    held = agreement.phase_errors(**dict(fast, held=3))
-    free = agreement.phase_errors(**dict(fast, held=0))
+    held = agreement.phase_errors(**dict(fast, held=3)) * 1e12
+    free = agreement.phase_errors(**dict(fast, held=0)) * 1e12
     # 0.75 of a 4.7 mV step at 0.2 GHz/V is 0.705 MHz, 1.203 ps in each reference cycle at 3.75 GHz
-    per_cycle = 0.75 * 4.7e-3 * 0.2e9 / 3.75e9 * 6.4e-9
+    per_cycle = 0.75 * 4.7e-3 * 0.2e9 / 3.75e9 * 6.4e-9 * 1e12
     assert held[6] - held[0] == pytest.approx(6 * per_cycle, rel=0.02)
     # without the hold the modulator starts at 121, a quarter of a code high
     assert free[6] - free[0] == pytest.approx(-6 * per_cycle / 3, rel=0.02)

@@ -13,11 +13,11 @@ SETTLING = dict(k_prop=20e6, slope=0.2e9, dac_step=4.7e-3, pole=0.3e6, kick=0.1e
 
 def test_noiseless_loop_slews_at_its_kick():
     print("runs: 10 ps step, 0.1 ps kick, tracking from preset codes")
-    errors = agreement.phase_errors(**SETTLING)
-    assert errors.size == 100 and errors[0] == pytest.approx(10e-12)
-    assert errors[0] - errors[20] == pytest.approx(20 * 0.1e-12, rel=0.1)
-    doubled = agreement.phase_errors(**dict(SETTLING, kick_setting=2))
-    assert doubled[0] - doubled[20] == pytest.approx(20 * 0.2e-12, rel=0.1)
+    errors = agreement.phase_errors(**dict(SETTLING, held=0)) * 1e12
+    assert errors.size == 100 and errors[0] == pytest.approx(10.0)
+    assert errors[0] - errors[20] == pytest.approx(20 * 0.1, rel=0.1)
+    doubled = agreement.phase_errors(**dict(SETTLING, kick_setting=2, held=0)) * 1e12
+    assert doubled[0] - doubled[20] == pytest.approx(20 * 0.2, rel=0.1)
 
 
 def test_agreement_refuses_garbled_conditions():

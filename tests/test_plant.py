@@ -3,6 +3,7 @@ import math
 import os
 import sys
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
@@ -67,7 +68,7 @@ def test_frequency_offset_moves_the_phase_at_the_known_rate():
         plant.step(0, 3, 0, 128, 1, 0)
     # fb early by offset / N of a reference period in each reference period
     expected = -200 * offset / 20 * params.reference_period_s ** 2
-    assert plant.phase_s == pytest.approx(expected, rel=1e-9)
+    assert plant.phase_s == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 def test_kick_moves_the_phase_by_its_setting_each_decision():
@@ -79,7 +80,7 @@ def test_kick_moves_the_phase_by_its_setting_each_decision():
         for _ in range(10):
             assert plant.step(0, 3, 0, 128, 1, setting)[0] == 3
         # fb early, so every kick makes fb later by the setting's phase
-        assert plant.phase_s + 100e-12 == pytest.approx(20 * setting * params.kick_s, rel=1e-3)
+        assert (plant.phase_s + 100e-12) * 1e12 == pytest.approx(20 * setting * params.kick_s * 1e12, rel=1e-3)
 
 
 def test_dac_filter_follows_its_pole():
@@ -118,3 +119,18 @@ def test_noise_repeats_with_the_seed_and_differs_between_seeds():
 
     assert run(4) == run(4)
     assert run(4) != run(5)
+
+
+def test_packet_tail_slews_at_the_whole_packet():
+    print("plant: a packet of 0.03 ps, then 0.02 ps decaying by 0.5 a cycle, slews 0.07 ps a decision")
+    params = PlantParameters(kick_packets={1: (0.03e-12, 0.02e-12)}, kick_tail_ratio=0.5)
+    plant = Plant(params, tuning=fixed_tuning(params), phase_s=-100e-12)
+    plant.last_decision = 1
+    errors = []
+    for _ in range(20):
+        plant.step(0, 3, 0, 128, 1, 1)
+        errors.extend(plant.errors_s)
+    # fb early, so each packet makes fb later
+    moved = np.diff([-100.0] + [error * 1e12 for error in errors])
+    assert moved[:3] == pytest.approx([0.03, 0.05, 0.06], rel=1e-6)
+    assert moved[-1] == pytest.approx(0.07, rel=1e-4)

@@ -1,14 +1,32 @@
 # Model against the settling run
 
-The settling run at tt (gear-3 start from the preset codes, 10 ps step) reaches lock at cycle 84 and holds it, but over its first 100 decisions it differs from the phase-domain model by 61 % of the step (`model_error_pct = 61.37`, limit 20 %). At ss (re-centred core) it holds lock from cycle 49 and differs by 50 % (`model_error_pct = 50.21`).
+The loop bench compares the phase-domain model with its settling run: a 10 ps step from the last acquisition gear at the preset codes, oscillator and dividers behavioural, every other block on transistors. `model_error_pct` is the largest difference over the first 100 decisions in percent of the step, with a limit of 20%. The model runs pll_ctrl itself and takes K_prop, the tuning slope, the DAC step, the RC pole and the kick from the bench at the same corner.
 
-The model slews at the kick, 0.17 ps a cycle at the 0.2 ps setting. The settling run slews at 0.05 to 0.08 ps a cycle for its first 40 cycles and reaches lock only after about 100. Its v_int falls 0.3 mV below the preset's table value within 20 cycles of the start and recovers over the filter's time constant (0.54 us), and 0.3 mV at 234 MHz/V is 0.07 MHz, which costs 0.12 ps a cycle against the kick. The DAC table comes from operating points at whole codes, and the modulator's switching moves the filtered mean off that line (see the note on the DAC dither offset).
+## Causes found
 
-| Attempt | Change | model_error_pct at tt |
-|---|---|---|
-| 1 | DAC inner nodes started from the state of the integer part of the preset code | not printed, because the run stopped later, but its settling run slewed the same way (9.4 ps after 20 cycles) |
-| 2 | DAC inner nodes started from the nearest whole code, which the modulator sends most of the time | 61.37 % |
+The settling run at tt reached lock at cycle 84 and held it, but over its first 100 decisions it differed from the model by 61% (attempts 1 and 2, with the detector's lock point then searched away from the loop's loads). In the sign-off run of 5336b42 it differed by 33% at tt and 50% at ss, and a run of 75741a2 gave 58% at ff. Those runs, replayed through the model offline, give the same figures (33.10, 50.19 and 58.02%). Three causes account for most of the difference.
 
-The DAC dither run, which measured this offset and moved the preset, was dropped to save CPU time. The fix left is to give the model the DAC's dithered mean at the preset, measured in a short run of the DAC under the modulator, or to bring that run back and move the preset by it.
+The bench's logic wrapper holds pll_ctrl's preset state until the reset synchroniser lets go, two logic clocks after the first reference edge, and the DAC register then holds the whole part of the preset code. The modulator starts from a zero error, so its first code is the whole code too. For three logic cycles the DAC sits up to one code below the preset, and v_int falls linearly by 0.15, 0.24 and 0.32 mV at tt, ss and ff (fractions of 0.44, 0.60 and 0.97 of a code) before it recovers through the filter. At ff this slowed the first 50 cycles to a third of the kick's slew. The model started with the modulator already running and v_int on the preset.
 
-At ss two things add up. The phase error first grows from 10.0 to 10.5 ps over ten cycles before the loop slews, as at tt, and the loop then settles about 3.5 ps above the lock point that the detector deck found, while the model settles at zero. The detector deck holds the blocks around the detector but not the DAC and the logic, and at ss the remaining difference in loading moves the lock point by a few picoseconds.
+The first 100 decisions run at the 0.2 ps setting, and the bench hands over the kick at the 0.1 ps setting. At tt that kick came from the locked part of the run, where the decisions alternate, and read 0.049 ps, while the 0.2 ps setting moved 0.180 ps a decision. One packet also spreads over four reference cycles (0.034, 0.068, 0.050 and 0.028 ps at tt), where the model put it all in the next cycle.
+
+At tt and ss the settling run settles 2.7 and 3.4 ps after the lock point that the detector deck finds, and near lock its decisions do not follow the phase error. The settling deck runs with a largest step of 100 ps, and the detector deck with 5 ps. With the detector deck of the tt run held for eight reference cycles, fb 2 ps after the lock point gave eight zeros at 5 ps and a mixed 0 0 1 0 1 0 0 1 at 100 ps. A source whose corners fall 150, 170, 310 and 330 ps after each reference edge, which makes ngspice cut its step there, gave eight zeros again at 100 ps. The model settles on the lock point, so this offset alone is 27 to 35% of the step. At ff the run settled 0.1 ps from the lock point.
+
+## Attempts
+
+| Attempt | Change | tt | ss | ff |
+|---|---|---|---|---|
+| 1 | DAC inner nodes started from the integer part of the preset code | not printed (run stopped) | | |
+| 2 | DAC inner nodes started from the nearest whole code | 61.37% | | |
+| | as 2, with the detector's lock point among the loop's loads (sign-off run of 5336b42, ff from 75741a2) | 33.16% | 50.21% | 58.02% |
+| 3 | model holds the DAC at the whole code for the wrapper's three logic cycles | 37.57% | 39.02% | 19.39% |
+| 4 | as 3, with the kick shares of each setting that the settling run measured | 33.83% | 40.28% | 15.49% |
+| 5 | as 4, against the settling deck with the breakpoint source, run by hand for 110 cycles | 9.30% | | |
+
+Attempts 3 and 4 are the model replayed offline on the settling runs of the sign-off run of 5336b42 (tt and ss) and of a run of 75741a2 (ff); the loop bench was not run for them. With attempt 4 the model follows the tt run within 0.20 ps over the first 50 decisions, until the run stops 2.7 ps short of the lock point.
+
+For attempt 5 the settling deck of the tt run of 5336b42 was run again by hand with the breakpoint source and a stop after 110 cycles (433 CPU seconds). Its errors match the first run within 0.01 ps up to cycle 48, and the loop then goes on to the lock point and holds within 0.56 ps of it on average. Without the kick shares the model differs from that run by 55.88%, because the bench hands over 0.049 ps at the 0.1 ps setting.
+
+The ss run also starts with three packets the wrong way, although the detector decides fb late from the first edge, and the model has no cause for that in its block figures.
+
+The row stays missed at tt and ss until the settling deck resolves the detector's decision near lock. The loop bench must pass the measured shares (`kick_shares`) for attempt 4.
