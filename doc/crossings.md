@@ -100,18 +100,18 @@ The budgets are those of the blocks in the architecture and the checks that each
 | pll_ctrl link | `cosim_dev` | fast_hot | failed checks | 0 | at most 0 | 5fc950d | met |
 | pll_ctrl link | `cosim_dev` | ss_rclow | failed checks | 0 | at most 0 | 5fc950d | met |
 | pll_ctrl link | `cosim_dev` | ff_rchigh | failed checks | 0 | at most 0 | 5fc950d | met |
-| bbpd, retime, prop_inj | `bbpd_dev` | slow_cold | failed checks | 2 | at most 0 | c3a0736 | not met |
-| prop_inj | `bbpd_dev` | slow_cold | kick at the 0.1 ps setting | 0.1002 ps | 0.08 to 0.12 ps | c3a0736 | met |
-| prop_inj | `bbpd_dev` | slow_cold | kick at the 0.2 ps setting | 0.2016 ps | 0.16 to 0.24 ps | c3a0736 | met |
-| bbpd, retime, prop_inj | `bbpd_dev` | fast_hot | failed checks | 0 | at most 0 | c3a0736 | met |
-| prop_inj | `bbpd_dev` | fast_hot | kick at the 0.1 ps setting | 0.08985 ps | 0.08 to 0.12 ps | c3a0736 | met |
-| prop_inj | `bbpd_dev` | fast_hot | kick at the 0.2 ps setting | 0.1793 ps | 0.16 to 0.24 ps | c3a0736 | met |
-| bbpd, retime, prop_inj | `bbpd_dev` | ss_rclow | failed checks | 0 | at most 0 | c3a0736 | met |
-| prop_inj | `bbpd_dev` | ss_rclow | kick at the 0.1 ps setting | 0.09377 ps | 0.08 to 0.12 ps | c3a0736 | met |
-| prop_inj | `bbpd_dev` | ss_rclow | kick at the 0.2 ps setting | 0.1868 ps | 0.16 to 0.24 ps | c3a0736 | met |
-| bbpd, retime, prop_inj | `bbpd_dev` | ff_rchigh | failed checks | 0 | at most 0 | c3a0736 | met |
-| prop_inj | `bbpd_dev` | ff_rchigh | kick at the 0.1 ps setting | 0.1014 ps | 0.08 to 0.12 ps | c3a0736 | met |
-| prop_inj | `bbpd_dev` | ff_rchigh | kick at the 0.2 ps setting | 0.202 ps | 0.16 to 0.24 ps | c3a0736 | met |
+| bbpd, retime, prop_inj | `bbpd_dev` | slow_cold | failed checks | 0 | at most 0 | 7a551f7 | met |
+| prop_inj | `bbpd_dev` | slow_cold | kick at the 0.1 ps setting | 0.1002 ps | 0.08 to 0.12 ps | 7a551f7 | met |
+| prop_inj | `bbpd_dev` | slow_cold | kick at the 0.2 ps setting | 0.2016 ps | 0.16 to 0.24 ps | 7a551f7 | met |
+| bbpd, retime, prop_inj | `bbpd_dev` | fast_hot | failed checks | 0 | at most 0 | 7a551f7 | met |
+| prop_inj | `bbpd_dev` | fast_hot | kick at the 0.1 ps setting | 0.08985 ps | 0.08 to 0.12 ps | 7a551f7 | met |
+| prop_inj | `bbpd_dev` | fast_hot | kick at the 0.2 ps setting | 0.1793 ps | 0.16 to 0.24 ps | 7a551f7 | met |
+| bbpd, retime, prop_inj | `bbpd_dev` | ss_rclow | failed checks | 0 | at most 0 | 7a551f7 | met |
+| prop_inj | `bbpd_dev` | ss_rclow | kick at the 0.1 ps setting | 0.09377 ps | 0.08 to 0.12 ps | 7a551f7 | met |
+| prop_inj | `bbpd_dev` | ss_rclow | kick at the 0.2 ps setting | 0.1868 ps | 0.16 to 0.24 ps | 7a551f7 | met |
+| bbpd, retime, prop_inj | `bbpd_dev` | ff_rchigh | failed checks | 0 | at most 0 | 7a551f7 | met |
+| prop_inj | `bbpd_dev` | ff_rchigh | kick at the 0.1 ps setting | 0.1014 ps | 0.08 to 0.12 ps | 7a551f7 | met |
+| prop_inj | `bbpd_dev` | ff_rchigh | kick at the 0.2 ps setting | 0.202 ps | 0.16 to 0.24 ps | 7a551f7 | met |
 | qvco_core | `qvco_dev` | slow_cold | margin of 3.125 GHz to the band edges, below and above | 11.65 to 10.62 % | at least 1.5 % | 79ee25b | met |
 | qvco_core | `qvco_dev` | slow_cold | margin of 3.75 GHz to the band edges, below and above | 10.4 to 8.542 % | at least 1.5 % | 79ee25b | met |
 | qvco_core | `qvco_dev` | slow_cold | integral range at bank code 3, 3.75 GHz band, v_int 0.3 to 1.5 V | 4.499 bank steps | at least 4.5 bank steps | 79ee25b | not met |
@@ -148,9 +148,11 @@ Three blocks missed a budget at a crossing and were mended. The failure notes gi
 | ref_buf | slow_cold | ref_b rise of 83 ps (92 ps at ss) | 70 ps (72 ps at ss) | `doc/failures/crossing-ref_buf.md` |
 | iq_buf | fast_hot | 0.492 V differential peak | 0.531 V, until the buffer was replaced (see the open cases) | `doc/failures/crossing-iq_buf.md` |
 
+The two failed checks of `bbpd_dev` at slow_cold came from the deck, not from the blocks. Its balance searches stopped on their run limit with the bracket still open, so the decisions were placed 5 to 7 ps early and the flop's time constant could not be taken. The deck now bisects to a fixed width, fails when it does not get there, and decides 1, 3 and 6 ps either side of the balance point. With it every check passes at the four crossings and at tt, ss and ff, and the flop resolves in 1.13 ns at slow_cold against 2 ns (`doc/failures/crossing-bbpd.md`).
+
 ## Open cases
 
-These cases are not mended yet. The qvco_core and bbpd cases and the iq_buf case in `cml_dev` stand in the results table, and all iq_buf cases are those of the AC-coupled buffer that replaced the one mended above (a836dcb). The three cases with the bias block's current come from that buffer's own deck `iq_buf_dev`, which takes its reference from the bias block (see `doc/failures/iq_buf-phase-error.md`).
+These cases are not mended yet. The qvco_core cases and the iq_buf case in `cml_dev` stand in the results table, and all iq_buf cases are those of the AC-coupled buffer that replaced the one mended above (a836dcb). The three cases with the bias block's current come from that buffer's own deck `iq_buf_dev`, which takes its reference from the bias block (see `doc/failures/iq_buf-phase-error.md`).
 
 | block | crossing | figure | value | budget |
 |---|---|---|---|---|
@@ -160,9 +162,8 @@ These cases are not mended yet. The qvco_core and bbpd cases and the iq_buf case
 | iq_buf with the bias block's current | slow_cold | output, differential peak into 100 fF | 0.453 V | at least 0.5 V |
 | iq_buf with the bias block's current | fast_hot | supply | 11.17 mW | at most 9 mW |
 | iq_buf with the bias block's current | ss_rclow | supply | 11.16 mW | at most 9 mW |
-| bbpd, retime | slow_cold | decisions 1 ps from the balance point, and the retime flop's resolution | 2 failed checks, no flop figure | no failed check |
 
-The bbpd case is described in `doc/failures/crossing-bbpd.md`. Note that `qvco_dev` tunes v_int over 0.3 to 1.5 V at every supply, while the DAC spans only 0.285 to 1.423 V at 1.71 V (`dac_dev` at slow_cold), so the integral range that the loop can use at slow_cold is smaller than the figure above.
+Note that `qvco_dev` tunes v_int over 0.3 to 1.5 V at every supply, while the DAC spans only 0.285 to 1.423 V at 1.71 V (`dac_dev` at slow_cold), so the integral range that the loop can use at slow_cold is smaller than the figure above.
 
 ## What was not run
 
