@@ -640,6 +640,11 @@ def ten_cycles(env, preset, bank, lock_delay, ref_delay, probe, start_values, po
     lead = KICKBACK_LEAD_PS.get(env.name, KICKBACK_LEAD_PS["tt"]) * 1e-12
     shift = probe["error"] - offset - lead
     first_ref, first_edge = probe["first_ref"] + shift, probe["first_edge"] + shift
+    # start the reference a cycle later rather than before time zero, where it would change the operating point
+    if first_ref < 1e-9:
+        first_ref += T_REF
+        print(f"ten cycles: the moved reference would start before 1 ns, so it starts a cycle later, at "
+              f"{first_ref * 1e9:.3f} ns", flush=True)
     edges = first_edge + T_REF * np.arange(OPEN_CYCLES + CLOSED_CYCLES + 1)
     stop = edges[-1] + 0.1 * T_REF
     # the register write takes effect at the next logic clock edge, after edge OPEN_CYCLES
