@@ -25,8 +25,11 @@ CHANNELS = {1: 3.75e9, 0: 3.125e9}
 FRACTION_BITS = 14
 RESET_GAIN = 2
 FIRST_BANK = 2
-# v_prop toggles this far either side of its rest: 25 mV moved the frequency too little to read in 0.6 ns
-PROP_STEP = 0.1
+# v_prop toggles this far either side of its rest. Over 100 mV the varactors' curve pulled the gain
+# below the slope at rest.
+PROP_STEP = 0.05
+# cycles each decision is held in the kick deck, so that the leak settles (it keeps 70% a cycle)
+PROP_HOLD = 16
 KICK_CURRENT = 300e-6
 KICKS = 20
 MAIN_STEPS = 32
@@ -141,7 +144,7 @@ def oscillator(env, name, temp, band, bank, steps, kicks, with_bank_step, core=F
                              oscillator_inputs(temp, band, bank, rest(env), steps, kicks, stop))
     time, waves = read_waves(os.path.join(folder, "oscillator.txt"), OSCILLATOR)
     try:
-        result = blocks.oscillator_run(time, waves, timeline, steps, PROP_STEP, with_bank_step)
+        result = blocks.oscillator_run(time, waves, timeline, steps, with_bank_step)
     except blocks.BlockError as error:
         raise BenchError(f"{name}: {error}") from error
     result.update({"time": time, "waves": waves, "timeline": timeline, "temp": temp, "bank": bank})
@@ -218,10 +221,23 @@ def dac(env, code):
 
 
 def prop(env, v_int):
-    inputs = {"prop.inc": f".temp {env.temp}\n.param first=3n tank={TANK_DC} v_int={v_int:.4f} kick1=0 kick0=1\n"}
-    folder, text = run_deck(env, "prop", "prop", inputs)
-    values = spice.measures(text, ["early", "late"])
-    return (values["late"] - values["early"]) / 2, blocks.spectrum(os.path.join(folder, "prop_noise.txt"))
+    """Packet of one decision on v_prop at the 0.1 ps setting (shares in volts, tail ratio, kick in volts)."""
+    first = 3e-9
+    inputs = {"prop.inc": f".temp {env.temp}\n.param first={first:g} hold={PROP_HOLD} tank={TANK_DC} "
+                          f"v_int={v_int:.4f} kick1=0 kick0=1\n"}
+    folder, _ = run_deck(env, "prop", "prop", inputs)
+    wave = blocks.read_columns(os.path.join(folder, "prop_wave.txt"), 4)
+    offset = wave[:, 1] - wave[:, 3]
+    means = blocks.cycle_means(wave[:, 0], offset, first, T_REF, 2 * PROP_HOLD)
+    print("model: v_prop offset by cycle (mV) " + " ".join(f"{value * 1e3:.3f}" for value in means), flush=True)
+    return blocks.packet(means, PROP_HOLD), blocks.spectrum(os.path.join(folder, "prop_noise.txt"))
+
+
+def packets(kick, first, ratio):
+    """Shares of a packet for each kick setting: the first cycle as measured, then a share that the
+    leak decays by ratio each cycle, sized so that the whole packet moves the measured kick."""
+    second = (kick - first) * (1 - ratio)
+    return {setting: (setting * first, setting * second) for setting in range(4)}
 
 
 def block_noise(env):
@@ -269,7 +285,7 @@ def main():
         main_run = pool.submit(oscillator, env, "oscillator_main", env.temp, 1, FIRST_BANK, MAIN_STEPS, KICKS,
                                True, True)
         dac_result = dac(env, 128)
-        kick_volts, prop_spectrum = prop(env, 0.9)
+        (share_volts, tail_ratio, kick_volts), prop_spectrum = prop(env, 0.9)
         spectra = block_noise(env)
         low_band = oscillator(env, "oscillator_band0", env.temp, 0, FIRST_BANK, OTHER_STEPS, 0, False)
         main = main_run.result()
@@ -298,9 +314,13 @@ def main():
     k_prop = main["k_prop"]
     f_vco = CHANNELS[1]
     kick = k_prop * kick_volts * T_REF / f_vco
+    first_share = k_prop * share_volts[0] * T_REF / f_vco
     drift = law(1, bank, v_lock, rest(env), HOT) - law(1, bank, v_lock, rest(env), COLD)
     step_hz = abs(law(1, bank, v_lock, rest(env), env.temp) - law(1, bank + 1, v_lock, rest(env), env.temp))
     range_hz = law(1, bank, table[-1], rest(env), env.temp) - law(1, bank, table[0], rest(env), env.temp)
+    print(f"model: {first_share / kick * 100:.0f}% of the kick in the first cycle and the rest decaying by "
+          f"{tail_ratio:.3f} a cycle; K_prop through a lag of {main['k_prop_lag'] * 1e9:.2f} ns under a drift, "
+          f"{main['k_prop_residual'] / 1e3:.0f} kHz rms left", flush=True)
     print(f"model: K_prop {k_prop / 1e6:.2f} MHz/V, kick {kick * 1e12:.4f} ps ({kick_volts * 1e3:.3f} mV on v_prop), "
           f"DAC LSB {lsb_hz / 1e6:.3f} MHz, pole {pole / 1e6:.3f} MHz, bank step {step_hz / 1e6:.1f} MHz, "
           f"range {range_hz / step_hz:.2f} bank steps, drift {drift / 1e6:.1f} MHz from {COLD:g} to {HOT:g} C",
@@ -350,7 +370,8 @@ def main():
     input_sigma = math.sqrt(sum(value ** 2 for value in edges.values()))
     params = runs.MeasuredParameters(
         dac_low_v=float(table[0]), dac_high_v=float(table[-1]), dac_pole_hz=pole, k_prop_hz_per_v=k_prop,
-        v_prop_rest=rest(env), kick_s=kick, detector_noise_s=input_sigma,
+        v_prop_rest=rest(env), kick_s=kick, kick_packets=packets(kick, first_share, tail_ratio),
+        kick_tail_ratio=tail_ratio, detector_noise_s=input_sigma,
         oscillator_walk_s=math.sqrt(oscillator_noise.white * T_REF / 2), dac_table=tuple(float(v) for v in table))
 
     # reset to lock, both rates and several seeds, the worst kept

@@ -101,6 +101,71 @@ def square_response(times, frequencies, start, half, count, settle):
     return 2 * float(fitted[2])
 
 
+def lagged_step_gain(middles, frequencies, time, control, rest, start, stop, drift_order=2, step=10e-12):
+    """Gain from a control's offset to the frequency, through a one-pole lag, under a slow drift.
+
+    Every cycle between start and stop is fitted as a polynomial drift of drift_order in time plus
+    the gain times the offset of the control from rest seen through the lag; the lag is the one that
+    fits best. Returns (gain in Hz/V, lag in s, rms residual in Hz).
+    """
+    keep = (middles >= start) & (middles < stop)
+    if np.count_nonzero(keep) < 8 * (drift_order + 2):
+        raise BlockError(f"too few cycles between {start:.3e} and {stop:.3e} s for the gain fit")
+    grid = np.arange(time[0], time[-1], step)
+    offset = np.interp(grid, time, control) - rest
+    elapsed = (middles[keep] - middles[keep].mean()) / (stop - start)
+    drift = np.column_stack([elapsed ** power for power in range(drift_order + 1)])
+    best = None
+    for tau in np.geomspace(0.05e-9, 4e-9, 25):
+        seen = np.interp(middles[keep], grid, low_pass(offset, step, tau))
+        design = np.column_stack([drift, seen])
+        fitted, *_ = np.linalg.lstsq(design, frequencies[keep], rcond=None)
+        residual = float(np.sqrt(np.mean((design @ fitted - frequencies[keep]) ** 2)))
+        if best is None or residual < best[2]:
+            best = (float(fitted[-1]), float(tau), residual)
+    return best
+
+
+def cycle_means(time, value, start, period, count):
+    """Mean of value over each of count whole periods from start, by the trapezoid rule."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    ends = start + period * np.arange(count + 1)
+    if ends[0] < time[0] or ends[-1] > time[-1]:
+        raise BlockError(f"{count} cycles from {start:.4g} s do not fit in the run")
+    grid = np.union1d(ends, time[(time > ends[0]) & (time < ends[-1])])
+    level = np.interp(grid, time, value)
+    area = np.concatenate([[0.0], np.cumsum(np.diff(grid) * (level[1:] + level[:-1]) / 2)])
+    return np.diff(np.interp(ends, grid, area)) / period
+
+
+def packet(means, switch, tail_from=2, tail_to=8):
+    """Shares of one packet by cycle, and the ratio its tail decays by, from the cycle means of a
+    proportional offset whose decisions flip at cycle switch after holding long enough to settle.
+
+    The flip moves the push by two, so each share is half the change of the mean in that cycle.
+    The leak keeps a fixed part of the offset each cycle, which the ratio of successive shares
+    from tail_from on gives. Returns (shares, ratio, kick), the kick being half the settled swing.
+    """
+    means = np.asarray(means, dtype=float)
+    before, after = means[:switch], means[switch - 1:]
+    if before.size < 4 or after.size < tail_to + 2:
+        raise BlockError(f"{before.size} cycles before and {after.size - 1} after the flip are too few")
+    shares = np.diff(after) / 2
+    kick = (np.mean(means[-2:]) - np.mean(before[-2:])) / 2
+    if not kick > 0:
+        raise BlockError(f"the packets move the offset the wrong way ({kick:.4g})")
+    if abs(shares[-1]) > 0.02 * kick or abs(before[-1] - before[-2]) > 0.02 * abs(kick):
+        raise BlockError("the offset had not settled before the flip or by the end of the run")
+    tail = shares[tail_from:tail_to]
+    if np.any(tail <= 0):
+        raise BlockError("the packet's tail does not decay steadily")
+    ratio = float(np.exp(np.polyfit(np.arange(tail.size), np.log(tail), 1)[0]))
+    if not 0 <= ratio < 0.95:
+        raise BlockError(f"the packet's tail decays by {ratio:.3f} a cycle")
+    return [float(share) for share in shares], ratio, float(kick)
+
+
 def low_pass(volts, step, tau):
     """One-pole filter of a uniformly sampled voltage, settled at its first value."""
     decay = math.exp(-step / tau)
@@ -153,7 +218,10 @@ class Timeline:
         self.spacing = 3.382
         self.kick = 6e-9
         self.square = self.kick + ((kicks * self.spacing + 12) * period if kicks > 0 else 0.0)
-        self.ramp = self.square + (4e-9 if kicks > 0 else 0.0)
+        # three halves of the v_prop square, each long beside the lag of v_prop and the oscillator's drift
+        self.half = 8e-9
+        self.halves = 3
+        self.ramp = self.square + (self.halves * self.half if kicks > 0 else 0.0)
         self.top = self.ramp + 9e-9
         self.bottom = self.ramp + 20e-9
         self.ramp_end = self.ramp + 22e-9
@@ -169,14 +237,16 @@ class Timeline:
         return current * 30e-12 * np.where(np.arange(self.kicks) % 2 == 0, 1.0, -1.0)
 
 
-def oscillator_run(time, waves, timeline, steps_per_cycle, prop_step=25e-3, bank_step=True):
+def oscillator_run(time, waves, timeline, steps_per_cycle, bank_step=True):
     """Tuning, proportional gain and bank step of one oscillator run."""
     crossings = rising_crossings(time, waves["v(i_p)"] - waves["v(i_n)"])
     middles, frequencies = cycle_frequencies(crossings)
     frequencies = frequencies * trap_correction(steps_per_cycle)
     result = {"crossings": crossings}
     if timeline.kicks > 0:
-        result["k_prop"] = square_response(middles, frequencies, timeline.square, 1e-9, 4, 0.4e-9) / (2 * prop_step)
+        # v_prop sits at its rest from the start of the run to the square
+        result["k_prop"], result["k_prop_lag"], result["k_prop_residual"] = lagged_step_gain(
+            middles, frequencies, time, waves["v(v_prop)"], waves["v(v_prop)"][0], timeline.square, timeline.ramp)
     polynomial, worst, lags, seen = lagged_tuning(middles, frequencies, time, waves["v(v_int)"],
                                                   timeline.ramp - 1e-9, timeline.bank)
     kept = seen[(middles >= timeline.ramp - 1e-9) & (middles < timeline.bank)]

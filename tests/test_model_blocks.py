@@ -124,3 +124,54 @@ def test_tuning_goes_on_straight_beyond_its_span():
     assert band.base(1.0, 27.0) == pytest.approx(3.7e9 - 1e8)
     assert band.base(1.5, 27.0) == pytest.approx(3.7e9 - 1e8 * 1.69 - 2e8 * 1.3 * 0.2)
     assert band.base(0.3, 27.0) == pytest.approx(3.7e9 - 1e8 * 0.25 + 2e8 * 0.5 * 0.2)
+
+
+def test_lagged_step_gain_under_a_curved_drift():
+    print("blocks: 20 MHz/V through a 0.3 ns lag under a drift that bends, in either sign")
+    time = np.arange(0, 30e-9, 5e-12)
+    control = 0.9 + 0.05 * np.where((time > 6e-9) & (time < 14e-9), 1.0, np.where(time >= 14e-9, -1.0, 0.0))
+    control[time >= 22e-9] = 0.95
+    seen = blocks.low_pass(control - 0.9, 5e-12, 0.3e-9)
+    middles = np.arange(1e-9, 29e-9, 0.267e-9)
+    drift = 3.75e9 - 0.3e15 * middles + 6e21 * middles ** 2
+    for gain in (20e6, -20e6):
+        frequencies = drift + gain * np.interp(middles, time, seen)
+        found, lag, residual = blocks.lagged_step_gain(middles, frequencies, time, control, 0.9, 6e-9, 30e-9)
+        assert found == pytest.approx(gain, rel=0.02)
+        assert lag == pytest.approx(0.3e-9, rel=0.25) and residual < 0.05e6
+    with pytest.raises(blocks.BlockError):
+        blocks.lagged_step_gain(middles, frequencies, time, control, 0.9, 6e-9, 7e-9)
+
+
+def test_cycle_means_of_a_ramp_and_a_sine():
+    print("blocks: cycle means of a ramp and of a whole-cycle sine")
+    time = np.linspace(0, 10e-9, 2001)
+    means = blocks.cycle_means(time, 1e9 * time + np.sin(2 * math.pi * 1e9 * time), 2e-9, 1e-9, 5)
+    assert np.allclose(means, [2.5, 3.5, 4.5, 5.5, 6.5], atol=1e-4)
+    with pytest.raises(blocks.BlockError):
+        blocks.cycle_means(time, time, 2e-9, 1e-9, 9)
+
+
+def synthetic_offsets(first, second, ratio, hold=16):
+    """Cycle means of a leak that keeps ratio a cycle: -1 pushes for hold cycles, then +1."""
+    shares = np.array([first, second] + [second * ratio ** lag for lag in range(1, 2 * hold)])
+    pushes = np.where(np.arange(2 * hold) < hold, -1.0, 1.0)
+    return np.array([sum(shares[lag] * pushes[cycle - lag] for lag in range(cycle + 1)) for cycle in range(2 * hold)])
+
+
+def test_packet_of_a_known_leak():
+    print("blocks: packet of 0.7 mV then 0.75 mV decaying by 0.7 a cycle")
+    shares, ratio, kick = blocks.packet(synthetic_offsets(0.7e-3, 0.75e-3, 0.7), 16)
+    assert ratio == pytest.approx(0.7, rel=1e-3)
+    assert shares[0] == pytest.approx(0.7e-3, rel=0.01) and shares[1] == pytest.approx(0.75e-3, rel=0.01)
+    assert kick == pytest.approx(0.7e-3 + 0.75e-3 / 0.3, rel=0.01)
+
+
+def test_packet_refuses_an_unsettled_or_reversed_offset():
+    print("blocks: an offset still moving at the flip, and one of the wrong sign, fail")
+    with pytest.raises(blocks.BlockError):
+        blocks.packet(synthetic_offsets(0.7e-3, 0.75e-3, 0.9), 16)
+    with pytest.raises(blocks.BlockError):
+        blocks.packet(-synthetic_offsets(0.7e-3, 0.75e-3, 0.7), 16)
+    with pytest.raises(blocks.BlockError):
+        blocks.packet(synthetic_offsets(0.7e-3, 0.75e-3, 0.7)[:20], 16)

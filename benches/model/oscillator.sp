@@ -7,7 +7,8 @@
 .include oscillator.inc
 
 * segment times
-.param spacing=3.382 t_kick=6n t_square={t_kick+(kicks>0)*(kicks*spacing+12)*period} t_ramp={t_square+(kicks>0)*4n}
+.param spacing=3.382 half=8n t_kick=6n t_square={t_kick+(kicks>0)*(kicks*spacing+12)*period}
+.param t_ramp={t_square+(kicks>0)*3*half}
 .param t_top={t_ramp+9n} t_bottom={t_ramp+20n} t_ramp_end={t_ramp+22n} t_bank={t_ramp+24n}
 
 * supplies and logic levels
@@ -22,14 +23,16 @@ Vbank0 bank0 0 PWL(0 {b0*vdd} {t_bank} {b0*vdd} {t_bank+0.1n} {u0*vdd})
 * bias of its own
 Xbias vbn vbp vmid vdd vss bias
 
-* control voltages: v_prop toggled by prop_step each nanosecond, then v_int driven to each rail and back,
-* so that the varactors, which follow it with a lag of some nanoseconds, see all of 0.3 to 1.5 V
+* control voltages: v_prop toggled by prop_step for three halves of 8 ns, each read over a whole reference
+* period once it settles, then v_int driven to each rail and back, so that the varactors, which follow it
+* with a lag of some nanoseconds, see all of 0.3 to 1.5 V
 Vint v_int 0 PWL(0 0.9 {t_ramp} 0.9 {t_ramp+0.1n} {vdd} {t_top} {vdd} {t_top+0.1n} 0 {t_bottom} 0
 + {t_bottom+0.1n} 0.9)
 Vprop v_prop 0 PWL(0 {rest} {t_square} {rest}
-+ {t_square+50p} {rest+prop_step} {t_square+1n} {rest+prop_step} {t_square+1n+50p} {rest-prop_step} {t_square+2n} {rest-prop_step}
-+ {t_square+2n+50p} {rest+prop_step} {t_square+3n} {rest+prop_step} {t_square+3n+50p} {rest-prop_step} {t_square+4n} {rest-prop_step}
-+ {t_square+4n+50p} {rest})
++ {t_square+50p} {rest+prop_step} {t_square+half} {rest+prop_step}
++ {t_square+half+50p} {rest-prop_step} {t_square+2*half} {rest-prop_step}
++ {t_square+2*half+50p} {rest+prop_step} {t_square+3*half} {rest+prop_step}
++ {t_square+3*half+50p} {rest})
 
 * oscillator with its dividers and buffers, loaded as in the loop
 Xchain v_int v_prop i_p i_n q_p q_n fb fb_b div2 ck_i_p ck_i_n ck_q_p ck_q_n vbn vbp band mode bank2 bank1 bank0

@@ -1,17 +1,13 @@
 * model bench: proportional kick and noise into the oscillator's control network
-* prop.inc holds the kick bits (kick1, kick0), the first reference edge (first), tank, v_int and .temp;
-* control_load.inc holds the varactor network of qvco_core
+* prop.inc holds the kick bits (kick1, kick0), the first reference edge (first), the cycles each
+* decision is held (hold), tank, v_int and .temp; control_load.inc holds the varactor network of qvco_core
 
 .include corner.inc
 .include control_load.inc
 .include prop.inc
 
 .param period=6.4n edge=150p
-.csparam stop={first+12*period}
-.csparam early_from={first+4*period}
-.csparam early_to={first+6*period}
-.csparam late_from={first+10*period}
-.csparam late_to={first+12*period}
+.csparam stop={first+2*hold*period}
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -28,9 +24,11 @@ Cw_ref_b ref_b 0 10f
 Xbias vbn vbp vmid vdd vss bias
 Cw_vmid vmid 0 15f
 
-* decisions from 500 ohm, moving 60 ps after the reference edge: six early (1), then six late (0)
-Vdec dec_source 0 AC 1 PWL(0 0 {first+60p} 0 {first+110p} {vdd} {first+6*period+60p} {vdd} {first+6*period+110p} 0)
-Vdec_b dec_b_source 0 PWL(0 {vdd} {first+60p} {vdd} {first+110p} 0 {first+6*period+60p} 0 {first+6*period+110p} {vdd})
+* decisions from 500 ohm, moving 60 ps after the reference edge: early (1) for hold cycles, then late (0)
+Vdec dec_source 0 AC 1 PWL(0 0 {first+60p} 0 {first+110p} {vdd} {first+hold*period+60p} {vdd}
++ {first+hold*period+110p} 0)
+Vdec_b dec_b_source 0 PWL(0 {vdd} {first+60p} {vdd} {first+110p} 0 {first+hold*period+60p} 0
++ {first+hold*period+110p} {vdd})
 Rdec dec_source dec 500
 Rdec_b dec_b_source dec_b 500
 Cw_dec dec 0 10f
@@ -55,10 +53,8 @@ setplot previous
 wrdata prop_noise.txt onoise_spectrum
 setplot const
 
-* mean offset of v_prop over the last two cycles of each pattern
-tran 5p $&stop 0 20p
-let offset = v(v_prop)-v(vmid)
-meas tran early avg offset from=$&early_from to=$&early_to
-meas tran late avg offset from=$&late_from to=$&late_to
+* v_prop and its rest through both runs of decisions
+tran 5p $&stop 0 100p
+wrdata prop_wave.txt v(v_prop) v(vmid)
 .endc
 .end
