@@ -65,7 +65,8 @@ def packets(kick, kick_shares):
 
 
 def phase_errors(k_prop, slope, dac_step, pole, kick, band, bank, integral, gain, kick_setting, start,
-                 step=10e-12, decisions=100, rate=1, kick_after=None, kick_shares=None, held=HELD_CYCLES):
+                 step=10e-12, decisions=100, rate=1, kick_after=None, kick_shares=None, held=HELD_CYCLES,
+                 dac_offset=0.0, start_offset=0.0):
     """Phase error (s, fb late positive) at each of `decisions` reference edges after a phase step.
 
     The oscillator is linear about the preset's lock point with the measured slope and K_prop,
@@ -73,7 +74,10 @@ def phase_errors(k_prop, slope, dac_step, pole, kick, band, bank, integral, gain
     moves the phase by `kick`, and pll_ctrl starts from the preset codes, in the last acquisition
     gear (start 1) or in tracking (start 0). kick_shares ({setting: seconds in each reference
     cycle from the decision on}) gives the packets' measured spread. The DAC sends the preset's
-    whole code for the first `held` logic cycles. kick_after = (seconds, setting) writes GAIN later.
+    whole code for the first `held` logic cycles. dac_offset is the DAC's filtered mean under the
+    modulator less its table value at the preset code, and start_offset v_int's start less that
+    table value (both volts; the tuning puts the channel on the table value). kick_after =
+    (seconds, setting) writes GAIN later.
     """
     check("k_prop", k_prop, nonzero=True)
     check("slope", slope, nonzero=True)
@@ -82,6 +86,8 @@ def phase_errors(k_prop, slope, dac_step, pole, kick, band, bank, integral, gain
     check("kick", kick, low=1e-15, high=10e-12)
     check("integral", integral, low=0, high=255.999)
     check("step", step, low=-1e-9, high=1e-9)
+    check("dac_offset", dac_offset, low=-0.05, high=0.05)
+    check("start_offset", start_offset, low=-0.05, high=0.05)
     for name, value, high in (("band", band, 1), ("bank", bank, 7), ("gain", gain, 4095),
                               ("kick_setting", kick_setting, 3), ("start", start, 1), ("rate", rate, 1),
                               ("held", held, 64)):
@@ -90,15 +96,16 @@ def phase_errors(k_prop, slope, dac_step, pole, kick, band, bank, integral, gain
     if not isinstance(decisions, (int, np.integer)) or decisions < 1:
         raise ValueError(f"decisions must be a positive integer, got {decisions!r}")
 
-    # plant linear about the preset, with the DAC midpoint of the preset code at v_lock
+    # plant linear about the preset, the table value of the preset code tuned to the channel
     ratio, f_vco = RATES[rate]
     whole = math.floor(integral)
     params = PlantParameters(dac_low_v=1.0 - whole * dac_step, dac_high_v=1.0 + (255 - whole) * dac_step,
                              dac_pole_hz=pole, k_prop_hz_per_v=abs(k_prop), kick_s=kick,
                              kick_packets=packets(kick, kick_shares))
-    v_lock = params.dac_volts(integral)
-    tuning = LinearTuning(f_vco, v_lock, slope, abs(k_prop), params.v_prop_rest)
-    plant = Plant(params, tuning=tuning, seed=1, phase_s=step, integral_v=v_lock)
+    # The plant's DAC is linear, so its mean sits on the table and the offsets move the channel instead.
+    v_table = params.dac_volts(integral)
+    tuning = LinearTuning(f_vco, v_table - dac_offset, slope, abs(k_prop), params.v_prop_rest)
+    plant = Plant(params, tuning=tuning, seed=1, phase_s=step, integral_v=v_table + start_offset - dac_offset)
 
     # logic from the preset codes
     logic = rtl.Logic()

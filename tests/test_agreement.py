@@ -76,6 +76,22 @@ def test_held_whole_code_slows_the_oscillator_by_its_fraction():
     assert free[6] - free[0] == pytest.approx(-6 * per_cycle / 3, rel=0.02)
 
 
+def test_dac_offset_moves_the_channel_and_the_start_sets_when():
+    print("agreement: a modulated mean 0.1 mV low slews fb late at once from it, and after the filter from the table")
+    quiet = dict(BASE, kick=1e-15, gain=0, held=0, pole=1e9)
+    per_cycle = 0.1e-3 * 0.2e9 / 3.75e9 * 6.4e-9 * 1e12
+    at_mean = agreement.phase_errors(**dict(quiet, dac_offset=-0.1e-3, start_offset=-0.1e-3)) * 1e12
+    # less the 0.001 ps kick of each decision
+    assert at_mean[10] - at_mean[0] == pytest.approx(10 * (per_cycle - 0.001), rel=0.005)
+    slow = dict(quiet, pole=0.05e6)
+    from_table = agreement.phase_errors(**dict(slow, dac_offset=-0.1e-3)) * 1e12
+    plain = agreement.phase_errors(**slow) * 1e12
+    assert from_table[2] - plain[2] == pytest.approx(0.0, abs=0.02 * per_cycle)
+    assert 0 < from_table[99] - plain[99] < 99 * per_cycle
+    with pytest.raises(ValueError):
+        agreement.phase_errors(**dict(quiet, dac_offset=math.nan))
+
+
 @pytest.mark.parametrize("corner, early, bound", [("tt", 50, 0.5e-12), ("ss", 100, 5e-12), ("ff", 100, 2e-12)])
 def test_model_follows_the_settling_runs(corner, early, bound):
     conditions, measured = settling_case(corner)
