@@ -85,6 +85,8 @@ KICK_RATIO = (0.8, 1.25)
 FIRST_STEPS = (0.2e-12, 0.04e-12)
 # The detector and settling decks start on the first step that ss and ff needed after
 # failed tries, each of which cost a whole operating point.
+DETECTOR_FIRST_STEP = 0.2e-12
+SETTLING_FIRST_STEP = 0.04e-12
 
 TANK_NETS = re.compile(r"^d_[iq]_[pn]$")
 PASSIVE = re.compile(r"__(res_|cap_mim|cap_var)")
@@ -371,7 +373,7 @@ def detector_decides_late(env, delay):
     """
     values = {"ref_first": 2e-9, "delay": delay, "tank": TANK_DC, "rest": prop_rest(env), "v_int": 0.9}
     _, log = run(env, "detector", "detector", values, ("qpll_loop.sp",), control_load(env.root), 300,
-                 first_step=2e-13)
+                 first_step=DETECTOR_FIRST_STEP)
     found = spice.measures(log, ["decision", "ref_delay"])
     return found["decision"] > env.vdd / 2, found["ref_delay"]
 
@@ -472,7 +474,7 @@ def settling_run(env, poly, v_lock, k_prop, preset, bank, lock_delay, divider_de
     start = {"v_int": preset["v_int"], "v_prop": prop_rest(env), "phase": 0.0, "prop_phase": 0.0}
     start.update(control_ic(env.root, "xloop.xdac", "xload", preset["v_int"], preset["state"], prop_rest(env)))
     run(env, "settling", "settling", values, ("qpll_loop.sp",), control_load(env.root) + ic_lines(start),
-        3600, first_step=4e-14)
+        3600, first_step=SETTLING_FIRST_STEP)
     names = ["v(phase)", "v(prop_phase)", "v(v_int)", "v(v_prop)", "v(xloop.dec)", "v(kick1)", "v(kick0)"]
     time, waves = measure.read_wrdata(os.path.join(folder, "settling.txt"), names)
     # the fb edge leads the ideal one by the excess phase over the oscillator frequency
