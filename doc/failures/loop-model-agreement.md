@@ -22,6 +22,7 @@ At tt and ss the settling run settles 2.7 and 3.4 ps after the lock point that t
 | 3 | model holds the DAC at the whole code for the wrapper's three logic cycles | 37.57% | 39.02% | 19.39% |
 | 4 | as 3, with the kick shares of each setting that the settling run measured | 33.83% | 40.28% | 15.49% |
 | 5 | as 4, against the settling deck with the breakpoint source, run by hand for 110 cycles | 9.30% | | |
+| 6 | loop bench with the breakpoint source and the kick shares, DAC filter of 165 kohm (pole 0.54 to 0.6 MHz) | 8.23%, 14.68% | 33.28% | 49.77% |
 
 Attempts 3 and 4 are the model replayed offline on the settling runs of the sign-off run of 5336b42 (tt and ss) and of a run of 75741a2 (ff); the loop bench was not run for them. With attempt 4 the model follows the tt run within 0.20 ps over the first 50 decisions, until the run stops 2.7 ps short of the lock point.
 
@@ -29,4 +30,6 @@ For attempt 5 the settling deck of the tt run of 5336b42 was run again by hand w
 
 The ss run also starts with three packets the wrong way, although the detector decides fb late from the first edge, and the model has no cause for that in its block figures.
 
-The row stays missed at tt and ss until the settling deck resolves the detector's decision near lock. The loop bench must pass the measured shares (`kick_shares`) for attempt 4.
+Attempt 6 is the loop bench itself (tt on 264255d before the logic of b87fe73 and on 6f789a2, ss on 264255d, ff on 6c1fc8e). With the faster filter the whole-code hold at the start pulls v_int down about three times faster. At ss v_int fell 0.67 mV in six cycles, twice what the hold gives through the 0.54 MHz pole in the model, and stayed 0.1 to 0.3 mV low for 50 cycles, so the phase first rose from 10 to 12 ps. The model, with no offset of the modulated mean, parts from the run there. The model takes that offset (`dac_offset`) and v_int's start (`start_offset`) as conditions, so a bench that measures the modulated mean can hand it over.
+
+The early drop is also likely faster in the settling run than in the oscillator it stands for. The 165 kohm resistor meets only the 0.2 pF filter MIM at v_int (about 33 ns), and the varactor groups (about 1.3 pF) sit behind their own 11 kohm feeds, while the behavioural oscillator of the settling deck reads v(v_int) itself. The model has one pole from the measured step response. The filter has since gone back to 0.53 Mohm (9f35adc), where the first time constant is 106 ns against 0.72 us in all.

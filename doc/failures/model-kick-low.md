@@ -22,4 +22,6 @@ The figures before are from the model bench in the sign-off run of 5336b42, thos
 
 ## The model fault
 
-With the kick read this way, the DAC filter resistor drawn ten times too long (pole 0.063 MHz, pole_to_zero 0.79 at ss) no longer failed a row: the ramps peaked at 6.8 ps, and the loop locked in 16.7 us. The larger kick holds the loop through a slow integral path. The fault patch now draws the resistor thirty times too long. At tt the pole falls to 0.018 MHz and the loop takes 26.6 us to lock against 13.4 us without the fault, so the fault fails `lock_time`. The ramp peak stayed at 2.6 ps, so `ramp_peak_phase_error` can no longer serve as its row. At ss, with the kick of an earlier reading of this bench (0.110 ps), the same patch gave a pole of 0.014 MHz, 26.9 us to lock and a ramp peak of 6.7 ps.
+With the kick read this way, one DAC filter resistor drawn ten times too long (pole 0.063 MHz, pole_to_zero 0.79 at ss with the 165 kohm filter of da41718) no longer failed a row: the ramps peaked at 6.8 ps, and the loop locked in 16.7 us. The larger kick holds the loop through a slow integral path. The fault now types the filter MIM w=99 l=99 for w=9.9 l=9.9. On 9f35adc at ss that gave a ramp peak of 2.3e8 ps, 35068 slips and 2222 losses of lock, and no lock within 40 us, so the fault fails `ramp_peak_phase_error` by its figure.
+
+Larger or smaller kicks made by a unit MIM of prop_inj typed w=10 l=10 gave no figure at all, so they were not used: a kick seventeen times larger leaves the jitter estimate without a fixed point of the detector gain, and a pack five times larger keeps the kick deck's offset from settling within its 16 cycles.
