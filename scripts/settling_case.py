@@ -40,6 +40,7 @@ def main():
     parser.add_argument("source", help="which run this was, for the case's first line")
     parser.add_argument("output")
     parser.add_argument("--edges", type=int, default=100)
+    parser.add_argument("--errors", help="phase errors (ps) of a rerun of the same settling deck, one an edge")
     arguments = parser.parse_args()
 
     print(f"settling_case: reading {arguments.folder}", flush=True)
@@ -48,6 +49,14 @@ def main():
     table = np.loadtxt(os.path.join(arguments.folder, "settling_errors.txt"), ndmin=2)
     if table.shape[0] < arguments.edges or table.shape[1] != 4:
         sys.exit(f"settling_case: settling_errors.txt holds a {table.shape} table")
+    if arguments.errors:
+        rerun = np.loadtxt(arguments.errors, ndmin=1)
+        if rerun.size < arguments.edges or not np.all(np.isfinite(rerun)):
+            sys.exit(f"settling_case: {arguments.errors} holds {rerun.size} errors, {arguments.edges} needed")
+        # the rerun's decisions are not kept, so only its errors replace the first run's
+        table = table[:arguments.edges].copy()
+        table[:, 1] = rerun[:arguments.edges]
+        table[:, 2] = -1
 
     with open(arguments.output, "w") as handle:
         handle.write(f"# {arguments.source}, written by scripts/settling_case.py\n")

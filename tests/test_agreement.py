@@ -100,3 +100,10 @@ def test_model_follows_the_settling_runs(corner, early, bound):
     print(f"agreement: {corner}: model_error_pct {difference:.2f}, "
           f"largest difference over the first {early} edges {np.max(np.abs(measured - modelled)[:early]) * 1e12:.2f} ps")
     assert np.max(np.abs(measured - modelled)[:early]) < bound
+
+
+def test_model_meets_the_row_against_the_settling_run_with_breakpoints():
+    conditions, measured = settling_case("tt_breakpoints")
+    difference = measure.model_difference(measured, agreement.phase_errors(**conditions), 100, 10e-12)
+    print(f"agreement: tt with the breakpoint source: model_error_pct {difference:.2f}")
+    assert difference < 20
