@@ -190,7 +190,7 @@ module pll_ctrl (
             gear_prop[2]     <= 4'd0;
             gear_shift       <= 4'd9;
             step_expected    <= 7'd36;
-            filter_cycles    <= 8'd21;
+            filter_cycles    <= 8'd56;
         end else if (we) begin
             case (addr)
                 ADDR_CTRL: begin
