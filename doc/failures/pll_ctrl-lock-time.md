@@ -45,6 +45,6 @@ At ss, attempt 4 gave 15.56 µs worst over the sweep and 16.05 µs at half kick,
 
 Attempt 4 stands. The balanced window of attempt 5 delays the handover when the kick is small, which makes the loop less robust. Attempt 7 is a little faster, but it changes the loop that the loop bench starts from (PRESET_START = 1) during the 100 decisions that the model is compared with, so it was left out.
 
-After gear 2, the filter stays bypassed for two cycles at the rounded integral, and the first filtered cycle drives the DAC from that code by the rounding error times CAL[15:8]. The capacitor then reaches the integral within the cycle and the phase no longer swings. CAL[15:8] now resets to 21, the filter time constant in logic cycles at the pole of 0.59 to 0.64 MHz, and CAL[6:0] to 36 codes. The lock windows start as soon as the filter is switched in for gear 3, and lock still asserts only in tracking. The lock rules themselves are unchanged.
+After gear 2, the filter stays bypassed for two cycles at the rounded integral, and the first filtered cycle drives the DAC from that code by the rounding error times CAL[15:8]. The capacitor then reaches the integral within the cycle and the phase no longer swings. CAL[15:8] was set to reset to 21, the filter time constant in logic cycles at the pole of 0.59 to 0.64 MHz, and CAL[6:0] to 36 codes. The filter then went back to its pole near 0.22 MHz (`dac-filter-pole.md`), so CAL[15:8] now resets to 56 cycles. The lock windows start as soon as the filter is switched in for gear 3, and lock still asserts only in tracking. The lock rules themselves are unchanged.
 
 With the logic of b87fe73 the model bench gave 16.54 µs at tt, 11.78 µs at ss and 13.84 µs at ff (model, not the schematic). Its ramps still showed no cycle slip, no loss of lock and no bank step, with peak phase errors of 3.2, 8.9 and 2.0 ps.
