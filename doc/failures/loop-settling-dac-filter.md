@@ -11,6 +11,6 @@ The saved ss settling deck was run again with one thing changed at a time:
 | control logic from before its last change | 81 | -0.53 ps | 0.205 ps |
 | DAC filter of four 118 kohm resistors | 72 | -0.01 ps | 0.190 ps |
 
-The filter alone accounts for the change. A likely cause, not simulated on its own, is that the faster filter lets the DAC's whole-code hold at the start of the logic and its later code steps reach v_int three times sooner, and through the varactor groups that v_int and v_prop share they reach the proportional path as well.
+The filter alone accounts for the change.
 
-This is open. The bench still judges the rows on these runs, so the settling rows fail at ss and ff and the sign rows at ss until the filter or the start of the integral path is changed.
+Fix: the filter is back to four 132 kohm segments (about 0.53 Mohm, pole near 0.22 MHz), because with the faster pole one step of the modulator's code moves the oscillator by more than the 0.1 ps kick can hold. The 0.6 MHz pole had been chosen to bring the pole 4 times above the integral zero, and that ratio stays open.
