@@ -9,7 +9,7 @@ The saved ss settling deck was run again with one thing changed at a time:
 | as run in the bench | 81 | -0.53 ps | 0.205 ps |
 | without the breakpoints around the decision | 241 | -2.22 ps | 0.202 ps |
 | control logic from before its last change | 81 | -0.53 ps | 0.205 ps |
-| DAC filter of four 118 kohm resistors | 72 | -0.01 ps | 0.190 ps |
+| DAC filter of four 132 kohm segments | 72 | -0.01 ps | 0.190 ps |
 
 The filter alone accounts for the change.
 
