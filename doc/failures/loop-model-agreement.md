@@ -6,7 +6,7 @@ The loop bench compares the phase-domain model with its settling run: a 10 ps st
 
 The settling run at tt reached lock at cycle 84 and held it, but over its first 100 decisions it differed from the model by 61% (attempts 1 and 2, with the detector's lock point then searched away from the loop's loads). In the sign-off run of 5336b42 it differed by 33% at tt and 50% at ss, and a run of 75741a2 gave 58% at ff. Those runs, replayed through the model offline, give the same figures (33.10, 50.19 and 58.02%). Three causes account for most of the difference.
 
-The bench's logic wrapper holds pll_ctrl's preset state until the reset synchroniser lets go, two logic clocks after the first reference edge, and the DAC register then holds the whole part of the preset code. The modulator starts from a zero error, so its first code is the whole code too. For three logic cycles the DAC sits up to one code below the preset, and v_int falls linearly by 0.15, 0.24 and 0.32 mV at tt, ss and ff (fractions of 0.44, 0.60 and 0.97 of a code) before it recovers through the filter. At ff this slowed the first 50 cycles to a third of the kick's slew. The model started with the modulator already running and v_int on the preset.
+The bench's logic wrapper holds pll_ctrl's preset state, with the DAC register at the whole part of the preset code, until the reset synchroniser lets go two logic clocks after the first reference edge. The modulator then starts from a zero error, so its first code is the whole code too. For three logic cycles the DAC sits up to one code below the preset, and v_int falls linearly by 0.15, 0.24 and 0.32 mV at tt, ss and ff (fractions of 0.44, 0.60 and 0.97 of a code) before it recovers through the filter. At ff this slowed the first 20 cycles to about a third of the kick's slew. The model started with the modulator already running and v_int on the preset.
 
 The first 100 decisions run at the 0.2 ps setting, and the bench hands over the kick at the 0.1 ps setting. At tt that kick came from the locked part of the run, where the decisions alternate, and read 0.049 ps, while the 0.2 ps setting moved 0.180 ps a decision. One packet also spreads over four reference cycles (0.034, 0.068, 0.050 and 0.028 ps at tt), where the model put it all in the next cycle.
 
@@ -22,7 +22,7 @@ At tt and ss the settling run settles 2.7 and 3.4 ps after the lock point that t
 | 3 | model holds the DAC at the whole code for the wrapper's three logic cycles | 37.57% | 39.02% | 19.39% |
 | 4 | as 3, with the kick shares of each setting that the settling run measured | 33.83% | 40.28% | 15.49% |
 | 5 | as 4, against the settling deck with the breakpoint source, run by hand for 110 cycles | 9.30% | | |
-| 6 | loop bench with the breakpoint source and the kick shares, DAC filter of 165 kohm (pole 0.54 to 0.6 MHz) | 8.23%, 14.68% | 33.28% | 49.77% |
+| 6 | loop bench with the breakpoint source and the kick shares, DAC filter of 165 kohm (pole 0.54 to 0.6 MHz) | 8.23%, 14.68% | 33.28% | 49.77%, 51.01% |
 
 Attempts 3 and 4 are the model replayed offline on the settling runs of the sign-off run of 5336b42 (tt and ss) and of a run of 75741a2 (ff); the loop bench was not run for them. With attempt 4 the model follows the tt run within 0.20 ps over the first 50 decisions, until the run stops 2.7 ps short of the lock point.
 
@@ -30,6 +30,8 @@ For attempt 5 the settling deck of the tt run of 5336b42 was run again by hand w
 
 The ss run also starts with three packets the wrong way, although the detector decides fb late from the first edge, and the model has no cause for that in its block figures.
 
-Attempt 6 is the loop bench itself (tt on 264255d before the logic of b87fe73 and on 6f789a2, ss on 264255d, ff on 6c1fc8e). With the faster filter the whole-code hold at the start pulls v_int down about three times faster. At ss v_int fell 0.67 mV in six cycles, twice what the hold gives through the 0.54 MHz pole in the model, and stayed 0.1 to 0.3 mV low for 50 cycles, so the phase first rose from 10 to 12 ps. The model, with no offset of the modulated mean, parts from the run there. The model takes that offset (`dac_offset`) and v_int's start (`start_offset`) as conditions, so a bench that measures the modulated mean can hand it over.
+Attempt 6 is the loop bench itself (tt on 264255d before the logic of b87fe73 and on 6f789a2, ss on 264255d, ff on 6c1fc8e and 6f789a2). With the faster filter the whole-code hold at the start pulls v_int down about three times faster. At ss v_int fell 0.67 mV in six cycles, twice what the hold gives through the 0.54 MHz pole in the model, and stayed 0.1 to 0.3 mV low for 50 cycles, so the phase first rose from 10 to 12 ps. The model, with no offset of the modulated mean, parts from the run there. The model takes that offset (`dac_offset`) and v_int's start (`start_offset`) as conditions, so a bench that measures the modulated mean can hand it over.
 
 The early drop is also likely faster in the settling run than in the oscillator it stands for. The 165 kohm resistor meets only the 0.2 pF filter MIM at v_int (about 33 ns), and the varactor groups (about 1.3 pF) sit behind their own 11 kohm feeds, while the behavioural oscillator of the settling deck reads v(v_int) itself. The model has one pole from the measured step response. The filter has since gone back to 0.53 Mohm (9f35adc), where the first time constant is 106 ns against 0.72 us in all.
+
+The row is met at tt and missed at ss and ff in these runs. With the filter back at 0.53 Mohm (9f35adc) the start's dip is about three times slower again, and the tt rerun with the breakpoint source on the slower filter agreed within 8.72% (a test case of the model). The loop bench had not been run at ss and ff on 9f35adc when this note was written.
