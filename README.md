@@ -14,7 +14,7 @@ A StrongARM bang-bang detector compares the divided clock with the reference. It
                        pll_ctrl (SystemVerilog, d_cosim) ◄─────────────────────────────────┘         │
                           │ band, bank[2:0]             │ dac[7:0], bypass                              │
                           ▼                             ▼                                               ▼
-                       qvco_core + coils ◄─ v_int ◄─ dac (string, RC 0.3 MHz)        (v_prop) ────────┘
+                       qvco_core + coils ◄─ v_int ◄─ dac (string, RC 0.22 MHz)       (v_prop) ────────┘
                           │ I ±                 │ Q ±
                           ├─► iq_buf ─► ck_i_p/n, ck_q_p/n
                           ▼                     ▼
@@ -140,7 +140,7 @@ The logic runs in two simulators. ngspice co-simulates it with Icarus through d_
 | `model` | the blocks at the corner, then the phase-domain model with the logic in Verilator | `random_jitter`, `lock_time`, `ramp_*` |
 | `logic` | the logic around the model's plant in 15 cases, and the Icarus reset test | `logic_bench`, `logic_reset` |
 
-Three planted faults under `tests/faults/` check that the benches catch a designer's slip: the spur bench's hold capacitor tied to ref_b, a DAC filter resistor ten times too long for the model's ramps, and the drift tracker adding the wrong step difference for the logic bench.
+Three planted faults under `tests/faults/` check that the benches catch a designer's slip: the spur bench's hold capacitor tied to ref_b, the DAC filter capacitor typed a hundred times its area for the model's ramps, and the drift tracker adding the wrong step difference for the logic bench.
 
 ## Repository
 

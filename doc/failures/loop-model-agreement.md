@@ -23,6 +23,7 @@ At tt and ss the settling run settles 2.7 and 3.4 ps after the lock point that t
 | 4 | as 3, with the kick shares of each setting that the settling run measured | 33.83% | 40.28% | 15.49% |
 | 5 | as 4, against the settling deck with the breakpoint source, run by hand for 110 cycles | 9.30% | | |
 | 6 | loop bench with the breakpoint source and the kick shares, DAC filter of 165 kohm (pole 0.54 to 0.6 MHz) | 8.23%, 14.68% | 33.28% | 49.77%, 51.01% |
+| 7 | as 6, DAC filter back to 0.53 Mohm (pole near 0.22 MHz), model kick from the settled offset, loop bench at d79717c by `signoff sim` | 8.83% | 19.35% | 32.75% |
 
 Attempts 3 and 4 are the model replayed offline on the settling runs of the sign-off run of 5336b42 (tt and ss) and of a run of 75741a2 (ff); the loop bench was not run for them. With attempt 4 the model follows the tt run within 0.20 ps over the first 50 decisions, until the run stops 2.7 ps short of the lock point.
 
