@@ -9,6 +9,7 @@ The loop bench must stay within 20 CPU minutes a corner (getrusage of its ngspic
 | 3 | detector without the DAC (eight runs of two reference cycles), a probe of the loop deck for the reference placement, settling run of 250 cycles, three open cycles before the kick | 54.6 CPU minutes; the probe and the ten-cycle pair took 45 minutes of wall time, the settling run 20, the six tuning copies 7 and the detector runs 3.4 |
 | 4 | one probe whose move aims past the detector's kickback, so that the twin of the ten-cycle pair stands in for the second probe, the pair started from the probe's operating point on every loop node outside the oscillator, the settling run beside the probe and the detector search beside the tuning copies | tt: 54.4 CPU minutes and 23.3 minutes of wall time at a load of 5 to 6 (three transistor runs 28.4 minutes, settling run 17.9, eleven tuning copies 4.8, eight detector runs 4.2) |
 | 5 | first bank by corner (the bank that calibration kept, tt 2, ss 1, ff 3), detector deck stopped at 1.6 reference cycles, detector and settling decks started on the first step that ss and ff needed, breakpoints around the settling run's decision | 49.7 (tt) and 59.1 (ff) CPU minutes, 20.1 and 25.9 minutes of wall time (6f789a2). ss ran at 264255d, which started the detector and settling decks on larger steps and retried them: 52.3 CPU minutes and 24.4 minutes of wall time, about one of those minutes in failed starts |
+| 6 | none to the bench, the DAC filter back to four 132 kohm segments (d79717c), the three corners side by side with the model bench beside them (load 9 to 12) | 49.7 (tt), 48.7 (ss) and 61.8 (ff) CPU minutes, 24.0, 23.4 and 30.8 minutes of wall time, every lock row met |
 
 At ss, with the re-centred core, attempt 3 took 53.2 CPU minutes, of which twelve tuning copies went on finding the bank (codes 3, 2 and 1 lock at DAC codes 232, 172 and 119). The second probe that followed brought a corner to 47 to 59 CPU minutes (59.4 at ff in a run of 75741a2, with the settling run starting only after both probes, about 35 minutes of wall time).
 
