@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 BEGIN = re.compile(r"^<!-- results: begin(?: rows=(\S+))? -->$")
 END = "<!-- results: end -->"
-SOURCES = {"schematic": "schematic", "layout": "extracted", "configured": "extracted"}
+SOURCES = {"schematic": "schematic", "layout": "extracted", "configured": "RTL"}
 
 
 class TableError(RuntimeError):

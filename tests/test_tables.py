@@ -103,3 +103,12 @@ def test_run_outside_the_signoff_folder_is_named_by_its_folder(tmp_path):
     assert tables.run_name(values).endswith("sweeps/qvco/tt_temp")
     assert tables.run_name(RUN) == "signoff run qpll"
     assert tables.run_name(SIM) == "signoff sim qvco"
+
+
+def test_configured_netlists_read_as_rtl_and_layouts_as_extracted(rows, tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nproportional_gain,tt,19.0,MHz/V,configured\n"
+                    "supply_power,tt,22.0,mW,layout\n")
+    values = tables.read_values(path, rows, commit="abc1234")
+    assert sorted((value.row, value.source) for value in values) == [("proportional_gain", "RTL"),
+                                                                    ("supply_power", "extracted")]

@@ -25,82 +25,94 @@ A StrongARM bang-bang detector compares the divided clock with the reference. It
 
 ## Results
 
-The table below is written by `scripts/tables.py` from the `spec/values.csv` of a whole `signoff run`, so the README and the datasheet carry the same figures. Each line names its run and whether it comes from the schematic or the phase-domain model. No block is drawn yet, so nothing comes from an extracted layout, and the rows that the specification judges on the extracted QVCO are judged on its schematic until then. Random jitter is an estimate of the model from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The 20 samples of the I/Q rows are listed in the datasheet. What is still missed or not built stands in `signoff/pending` with its figure and reason.
+The table below is written by `scripts/tables.py` from the `spec/values.csv` of a whole `signoff run`, so the README and the datasheet carry the same figures. Each line names its run and whether it comes from the schematic, the phase-domain model or the RTL (the logic rows). No block is drawn yet, so nothing comes from an extracted layout, and the rows that the specification judges on the extracted QVCO are judged on its schematic until then. Random jitter is an estimate of the model from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The 20 samples of the I/Q rows are listed in the datasheet. What is still missed or not built stands in `signoff/pending` with its figure and reason.
 
 <!-- results: begin rows=band_*,startup_*,reference_spur*,random_jitter*,lock_*,ramp_*,model_agreement,power,logic_* -->
 
 | row | figure | corner | value | limit | run | from |
 |---|---|---|---|---|---|---|
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | tt temp=-40 | 11.72 % | at least 1.5 % | `signoff run qpll at 5336b42` | schematic |
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | tt temp=125 | 12.43 % | at least 1.5 % | `signoff run qpll at 5336b42` | schematic |
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ss temp=-40 | 12.91 % | at least 1.5 % | `signoff run qpll at 5336b42` | schematic |
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ss temp=125 | 13.69 % | at least 1.5 % | `signoff run qpll at 5336b42` | schematic |
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ff temp=-40 | 10.11 % | at least 1.5 % | `signoff run qpll at 5336b42` | schematic |
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ff temp=125 | 11.35 % | at least 1.5 % | `signoff run qpll at 5336b42` | schematic |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | tt temp=-40 | 9.289 % | at least 1.5 % | `signoff run qpll at 5336b42` | schematic |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | tt temp=125 | 7.327 % | at least 1.5 % | `signoff run qpll at 5336b42` | schematic |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ss temp=-40 | 8.283 % | at least 1.5 % | `signoff run qpll at 5336b42` | schematic |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ss temp=125 | 7.029 % | at least 1.5 % | `signoff run qpll at 5336b42` | schematic |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ff temp=-40 | 10.24 % | at least 1.5 % | `signoff run qpll at 5336b42` | schematic |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ff temp=125 | 5.762 % | at least 1.5 % | `signoff run qpll at 5336b42` | schematic |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | tt temp=-40 | 9.519 % | at least 1.5 % | `signoff run qpll at 5336b42` | schematic |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | tt temp=125 | 10.25 % | at least 1.5 % | `signoff run qpll at 5336b42` | schematic |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ss temp=-40 | 11.03 % | at least 1.5 % | `signoff run qpll at 5336b42` | schematic |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ss temp=125 | 11.78 % | at least 1.5 % | `signoff run qpll at 5336b42` | schematic |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ff temp=-40 | 7.796 % | at least 1.5 % | `signoff run qpll at 5336b42` | schematic |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ff temp=125 | 8.558 % | at least 1.5 % | `signoff run qpll at 5336b42` | schematic |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | tt temp=-40 | 8.844 % | at least 1.5 % | `signoff run qpll at 5336b42` | schematic |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | tt temp=125 | 7.903 % | at least 1.5 % | `signoff run qpll at 5336b42` | schematic |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ss temp=-40 | 8.307 % | at least 1.5 % | `signoff run qpll at 5336b42` | schematic |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ss temp=125 | 7.473 % | at least 1.5 % | `signoff run qpll at 5336b42` | schematic |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ff temp=-40 | 9.339 % | at least 1.5 % | `signoff run qpll at 5336b42` | schematic |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ff temp=125 | 8.032 % | at least 1.5 % | `signoff run qpll at 5336b42` | schematic |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | tt temp=-40 | 1 | at least 1 | `signoff run qpll at 5336b42` | schematic |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | tt temp=125 | 1 | at least 1 | `signoff run qpll at 5336b42` | schematic |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ss temp=-40 | 1 | at least 1 | `signoff run qpll at 5336b42` | schematic |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ss temp=125 | 1 | at least 1 | `signoff run qpll at 5336b42` | schematic |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ff temp=-40 | 1 | at least 1 | `signoff run qpll at 5336b42` | schematic |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ff temp=125 | 1 | at least 1 | `signoff run qpll at 5336b42` | schematic |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | tt temp=-40 | 1 | at least 1 | `signoff run qpll at 5336b42` | schematic |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | tt temp=125 | 1 | at least 1 | `signoff run qpll at 5336b42` | schematic |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ss temp=-40 | 1 | at least 1 | `signoff run qpll at 5336b42` | schematic |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ss temp=125 | 1 | at least 1 | `signoff run qpll at 5336b42` | schematic |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ff temp=-40 | 1 | at least 1 | `signoff run qpll at 5336b42` | schematic |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ff temp=125 | 1 | at least 1 | `signoff run qpll at 5336b42` | schematic |
-| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | tt | -96.57 dBc | at most -40 dBc | `signoff run qpll at 5336b42` | schematic |
-| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | ss | -90.59 dBc | at most -40 dBc | `signoff run qpll at 5336b42` | schematic |
-| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | ff | -94.02 dBc | at most -40 dBc | `signoff run qpll at 5336b42` | schematic |
-| `reference_spur_stretch` | reference spur, stretch goal | tt | -96.57 dBc | at most -45 dBc | `signoff run qpll at 5336b42` | schematic |
-| `reference_spur_stretch` | reference spur, stretch goal | ss | -90.59 dBc | at most -45 dBc | `signoff run qpll at 5336b42` | schematic |
-| `reference_spur_stretch` | reference spur, stretch goal | ff | -94.02 dBc | at most -45 dBc | `signoff run qpll at 5336b42` | schematic |
-| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | tt | 0.3539 ps | at most 1.5 ps | `signoff run qpll at 5336b42` | model |
-| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | ss | 1.712 ps | at most 1.5 ps | `signoff run qpll at 5336b42` | model |
-| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | ff | 0.2352 ps | at most 1.5 ps | `signoff run qpll at 5336b42` | model |
-| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | tt | 0.3539 ps | at most 1.2 ps | `signoff run qpll at 5336b42` | model |
-| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | ss | 1.712 ps | at most 1.2 ps | `signoff run qpll at 5336b42` | model |
-| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | ff | 0.2352 ps | at most 1.2 ps | `signoff run qpll at 5336b42` | model |
-| `lock_time` | reset to lock, band search included (model) | tt | 21.07 us | at most 20 us | `signoff run qpll at 5336b42` | model |
-| `lock_time` | reset to lock, band search included (model) | ss | 20.84 us | at most 20 us | `signoff run qpll at 5336b42` | model |
-| `lock_time` | reset to lock, band search included (model) | ff | 17.91 us | at most 20 us | `signoff run qpll at 5336b42` | model |
-| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back (model) | tt | 0 | at most 0 | `signoff run qpll at 5336b42` | model |
-| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back (model) | ss | 0 | at most 0 | `signoff run qpll at 5336b42` | model |
-| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back (model) | ff | 0 | at most 0 | `signoff run qpll at 5336b42` | model |
-| `ramp_lock_losses` | loss-of-lock events through the temperature ramps (model) | tt | 0 | at most 0 | `signoff run qpll at 5336b42` | model |
-| `ramp_lock_losses` | loss-of-lock events through the temperature ramps (model) | ss | 0 | at most 0 | `signoff run qpll at 5336b42` | model |
-| `ramp_lock_losses` | loss-of-lock events through the temperature ramps (model) | ff | 0 | at most 0 | `signoff run qpll at 5336b42` | model |
-| `ramp_peak_phase_error` | peak phase error through the temperature ramps (model) | tt | 2.83 ps | at most 10 ps | `signoff run qpll at 5336b42` | model |
-| `ramp_peak_phase_error` | peak phase error through the temperature ramps (model) | ss | 9.323 ps | at most 10 ps | `signoff run qpll at 5336b42` | model |
-| `ramp_peak_phase_error` | peak phase error through the temperature ramps (model) | ff | 1.734 ps | at most 10 ps | `signoff run qpll at 5336b42` | model |
-| `lock_typical_settling` | settling run reaches and holds lock from a 10 ps phase step | tt | 1 | at least 1 | `signoff run qpll at 5336b42` | schematic |
-| `lock_typical_count` | ten reference cycles on transistors hold N oscillator cycles each | tt | 1 | at least 1 | `signoff run qpll at 5336b42` | schematic |
-| `lock_typical_sign` | ten reference cycles on transistors correct a phase offset with the right sign | tt | 1 | at least 1 | `signoff run qpll at 5336b42` | schematic |
-| `power` | whole loop with output buffers from the supply, ten-cycle transistor run | tt | 28.41 mW | at most 40 mW | `signoff run qpll at 5336b42` | schematic |
-| `logic_bench` | self-checking bench of the logic around the model, unable-to-calibrate case included | tt | 0 | at most 0 | `signoff run qpll at 5336b42` | extracted |
-| `logic_reset` | outputs unknown after reset in Icarus | tt | 0 | at most 0 | `signoff run qpll at 5336b42` | extracted |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | tt temp=-40 | 11.72 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | tt temp=125 | 12.43 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ss temp=-40 | 12.91 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ss temp=125 | 13.69 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ff temp=-40 | 10.11 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ff temp=125 | 11.35 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | tt temp=-40 | 9.289 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | tt temp=125 | 7.327 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ss temp=-40 | 8.283 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ss temp=125 | 7.029 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ff temp=-40 | 10.24 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ff temp=125 | 5.762 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | tt temp=-40 | 9.519 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | tt temp=125 | 10.25 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ss temp=-40 | 11.03 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ss temp=125 | 11.78 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ff temp=-40 | 7.796 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ff temp=125 | 8.558 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | tt temp=-40 | 8.844 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | tt temp=125 | 7.903 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ss temp=-40 | 8.307 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ss temp=125 | 7.473 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ff temp=-40 | 9.339 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ff temp=125 | 8.032 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | tt temp=-40 | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | tt temp=125 | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ss temp=-40 | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ss temp=125 | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ff temp=-40 | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ff temp=125 | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | tt temp=-40 | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | tt temp=125 | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ss temp=-40 | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ss temp=125 | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ff temp=-40 | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ff temp=125 | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
+| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | tt | -96.57 dBc | at most -40 dBc | `signoff run qpll at dbcc3bc` | schematic |
+| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | ss | -90.59 dBc | at most -40 dBc | `signoff run qpll at dbcc3bc` | schematic |
+| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | ff | -94.02 dBc | at most -40 dBc | `signoff run qpll at dbcc3bc` | schematic |
+| `reference_spur_stretch` | reference spur, stretch goal | tt | -96.57 dBc | at most -45 dBc | `signoff run qpll at dbcc3bc` | schematic |
+| `reference_spur_stretch` | reference spur, stretch goal | ss | -90.59 dBc | at most -45 dBc | `signoff run qpll at dbcc3bc` | schematic |
+| `reference_spur_stretch` | reference spur, stretch goal | ff | -94.02 dBc | at most -45 dBc | `signoff run qpll at dbcc3bc` | schematic |
+| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | tt | 0.2512 ps | at most 1.5 ps | `signoff run qpll at dbcc3bc` | model |
+| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | ss | 0.817 ps | at most 1.5 ps | `signoff run qpll at dbcc3bc` | model |
+| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | ff | 0.1749 ps | at most 1.5 ps | `signoff run qpll at dbcc3bc` | model |
+| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | tt | 0.2512 ps | at most 1.2 ps | `signoff run qpll at dbcc3bc` | model |
+| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | ss | 0.817 ps | at most 1.2 ps | `signoff run qpll at dbcc3bc` | model |
+| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | ff | 0.1749 ps | at most 1.2 ps | `signoff run qpll at dbcc3bc` | model |
+| `lock_time` | reset to lock, band search included (model) | tt | 13.39 us | at most 20 us | `signoff run qpll at dbcc3bc` | model |
+| `lock_time` | reset to lock, band search included (model) | ss | 11.02 us | at most 20 us | `signoff run qpll at dbcc3bc` | model |
+| `lock_time` | reset to lock, band search included (model) | ff | 11.46 us | at most 20 us | `signoff run qpll at dbcc3bc` | model |
+| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back (model) | tt | 0 | at most 0 | `signoff run qpll at dbcc3bc` | model |
+| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back (model) | ss | 0 | at most 0 | `signoff run qpll at dbcc3bc` | model |
+| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back (model) | ff | 0 | at most 0 | `signoff run qpll at dbcc3bc` | model |
+| `ramp_lock_losses` | loss-of-lock events through the temperature ramps (model) | tt | 0 | at most 0 | `signoff run qpll at dbcc3bc` | model |
+| `ramp_lock_losses` | loss-of-lock events through the temperature ramps (model) | ss | 0 | at most 0 | `signoff run qpll at dbcc3bc` | model |
+| `ramp_lock_losses` | loss-of-lock events through the temperature ramps (model) | ff | 0 | at most 0 | `signoff run qpll at dbcc3bc` | model |
+| `ramp_peak_phase_error` | peak phase error through the temperature ramps (model) | tt | 2.215 ps | at most 10 ps | `signoff run qpll at dbcc3bc` | model |
+| `ramp_peak_phase_error` | peak phase error through the temperature ramps (model) | ss | 7.069 ps | at most 10 ps | `signoff run qpll at dbcc3bc` | model |
+| `ramp_peak_phase_error` | peak phase error through the temperature ramps (model) | ff | 1.597 ps | at most 10 ps | `signoff run qpll at dbcc3bc` | model |
+| `lock_typical_settling` | settling run reaches and holds lock from a 10 ps phase step | tt | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
+| `lock_typical_count` | ten reference cycles on transistors hold N oscillator cycles each | tt | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
+| `lock_typical_sign` | ten reference cycles on transistors correct a phase offset with the right sign | tt | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
+| `lock_settling` | settling run reaches and holds lock from a 10 ps phase step, every corner | tt | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
+| `lock_settling` | settling run reaches and holds lock from a 10 ps phase step, every corner | ss | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
+| `lock_settling` | settling run reaches and holds lock from a 10 ps phase step, every corner | ff | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
+| `lock_count` | ten reference cycles on transistors hold N oscillator cycles each, every corner | tt | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
+| `lock_count` | ten reference cycles on transistors hold N oscillator cycles each, every corner | ss | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
+| `lock_count` | ten reference cycles on transistors hold N oscillator cycles each, every corner | ff | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
+| `lock_sign` | ten reference cycles on transistors correct a phase offset with the right sign, every corner | tt | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
+| `lock_sign` | ten reference cycles on transistors correct a phase offset with the right sign, every corner | ss | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
+| `lock_sign` | ten reference cycles on transistors correct a phase offset with the right sign, every corner | ff | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
+| `model_agreement` | model against the settling run over the first 100 decisions of a phase step | tt | 8.83 % | at most 20 % | `signoff run qpll at dbcc3bc` | schematic |
+| `model_agreement` | model against the settling run over the first 100 decisions of a phase step | ss | 19.35 % | at most 20 % | `signoff run qpll at dbcc3bc` | schematic |
+| `model_agreement` | model against the settling run over the first 100 decisions of a phase step | ff | 32.75 % | at most 20 % | `signoff run qpll at dbcc3bc` | schematic |
+| `power` | whole loop with output buffers from the supply, ten-cycle transistor run | tt | 28.41 mW | at most 40 mW | `signoff run qpll at dbcc3bc` | schematic |
+| `logic_bench` | self-checking bench of the logic around the model, unable-to-calibrate case included | tt | 0 | at most 0 | `signoff run qpll at dbcc3bc` | RTL |
+| `logic_reset` | outputs unknown after reset in Icarus | tt | 0 | at most 0 | `signoff run qpll at dbcc3bc` | RTL |
 
 <!-- results: end -->
 
-These figures come from the whole sign-off run of `make test` on a clean clone of commit 5336b42, which took 36.7 minutes on 8 cores (2204 s). In that run the `loop` bench stopped at ff on a check of its oscillator copy's divide ratio, which read the mean frequency of a copy that was still drifting, so the sign-off recorded no value for `lock_settling`, `lock_count`, `lock_sign` and `model_agreement` at any corner, and the table lacks them. The check now counts tank cycles (commit 75741a2). The bench's own log of that run gives settled, count_right and sign_right all 1 at tt and ss, and the datasheet gives its figures with those of a `signoff sim` run of the bench at ff.
+These figures come from the whole sign-off run of `make test` on a clean clone of commit dbcc3bc, which took 48 minutes on 8 cores (2882 s, of which 2194 s for the benches and 650 s for the three planted faults). `model_agreement` misses at ff, where v_int falls faster after the start of the settling run than the model's single pole gives, and it stands in `signoff/pending` with its attempts. The datasheet gives the other figures that each bench prints in the same run.
 
 The plots show the tuning curves of both bands at tt (`doc/plots/tuning.png`, qvco bench decks, schematic), the phase noise by source at tt (`doc/plots/phase_noise.png`, model bench, estimate) and the lock transient of the settling run at tt (`doc/plots/lock_transient.png`, loop bench, schematic with the oscillator and dividers behavioural). Each plot names its run in its title.
 

@@ -1,6 +1,6 @@
 # scrim-quad datasheet
 
-scrim-quad delivers I and Q clocks at 3.125 GHz or 3.75 GHz from a 156.25 MHz reference on SKY130, for a quarter-rate serializer at 12.5 or 15 Gb/s. Every figure in this sheet names the run that made it and says whether it comes from a schematic, simulated with junction areas and estimated wire loads, or from the phase-domain model. None comes from an extracted layout yet, because no block is drawn, so the rows that the specification judges on the extracted QVCO are shown on its schematic. Random jitter and phase noise are estimates of the model from simulated sensitivities and device noise.
+scrim-quad delivers I and Q clocks at 3.125 GHz or 3.75 GHz from a 156.25 MHz reference on SKY130, for a quarter-rate serializer at 12.5 or 15 Gb/s. Every figure in this sheet names the run that made it and says whether it comes from a schematic, simulated with junction areas and estimated wire loads, or from the phase-domain model, and the logic rows come from the RTL. None comes from an extracted layout yet, because no block is drawn, so the rows that the specification judges on the extracted QVCO are shown on its schematic. Random jitter and phase noise are estimates of the model from simulated sensitivities and device noise.
 
 ## Operation
 
@@ -26,156 +26,169 @@ This table is written by `scripts/tables.py` from the `spec/values.csv` of a who
 
 | row | figure | corner | value | limit | run | from |
 |---|---|---|---|---|---|---|
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | tt temp=-40 | 11.72 % | at least 1.5 % | `signoff run qpll at 5336b42` | schematic |
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | tt temp=125 | 12.43 % | at least 1.5 % | `signoff run qpll at 5336b42` | schematic |
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ss temp=-40 | 12.91 % | at least 1.5 % | `signoff run qpll at 5336b42` | schematic |
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ss temp=125 | 13.69 % | at least 1.5 % | `signoff run qpll at 5336b42` | schematic |
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ff temp=-40 | 10.11 % | at least 1.5 % | `signoff run qpll at 5336b42` | schematic |
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ff temp=125 | 11.35 % | at least 1.5 % | `signoff run qpll at 5336b42` | schematic |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | tt temp=-40 | 9.289 % | at least 1.5 % | `signoff run qpll at 5336b42` | schematic |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | tt temp=125 | 7.327 % | at least 1.5 % | `signoff run qpll at 5336b42` | schematic |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ss temp=-40 | 8.283 % | at least 1.5 % | `signoff run qpll at 5336b42` | schematic |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ss temp=125 | 7.029 % | at least 1.5 % | `signoff run qpll at 5336b42` | schematic |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ff temp=-40 | 10.24 % | at least 1.5 % | `signoff run qpll at 5336b42` | schematic |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ff temp=125 | 5.762 % | at least 1.5 % | `signoff run qpll at 5336b42` | schematic |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | tt temp=-40 | 9.519 % | at least 1.5 % | `signoff run qpll at 5336b42` | schematic |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | tt temp=125 | 10.25 % | at least 1.5 % | `signoff run qpll at 5336b42` | schematic |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ss temp=-40 | 11.03 % | at least 1.5 % | `signoff run qpll at 5336b42` | schematic |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ss temp=125 | 11.78 % | at least 1.5 % | `signoff run qpll at 5336b42` | schematic |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ff temp=-40 | 7.796 % | at least 1.5 % | `signoff run qpll at 5336b42` | schematic |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ff temp=125 | 8.558 % | at least 1.5 % | `signoff run qpll at 5336b42` | schematic |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | tt temp=-40 | 8.844 % | at least 1.5 % | `signoff run qpll at 5336b42` | schematic |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | tt temp=125 | 7.903 % | at least 1.5 % | `signoff run qpll at 5336b42` | schematic |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ss temp=-40 | 8.307 % | at least 1.5 % | `signoff run qpll at 5336b42` | schematic |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ss temp=125 | 7.473 % | at least 1.5 % | `signoff run qpll at 5336b42` | schematic |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ff temp=-40 | 9.339 % | at least 1.5 % | `signoff run qpll at 5336b42` | schematic |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ff temp=125 | 8.032 % | at least 1.5 % | `signoff run qpll at 5336b42` | schematic |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | tt temp=-40 | 1 | at least 1 | `signoff run qpll at 5336b42` | schematic |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | tt temp=125 | 1 | at least 1 | `signoff run qpll at 5336b42` | schematic |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ss temp=-40 | 1 | at least 1 | `signoff run qpll at 5336b42` | schematic |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ss temp=125 | 1 | at least 1 | `signoff run qpll at 5336b42` | schematic |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ff temp=-40 | 1 | at least 1 | `signoff run qpll at 5336b42` | schematic |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ff temp=125 | 1 | at least 1 | `signoff run qpll at 5336b42` | schematic |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | tt temp=-40 | 1 | at least 1 | `signoff run qpll at 5336b42` | schematic |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | tt temp=125 | 1 | at least 1 | `signoff run qpll at 5336b42` | schematic |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ss temp=-40 | 1 | at least 1 | `signoff run qpll at 5336b42` | schematic |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ss temp=125 | 1 | at least 1 | `signoff run qpll at 5336b42` | schematic |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ff temp=-40 | 1 | at least 1 | `signoff run qpll at 5336b42` | schematic |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ff temp=125 | 1 | at least 1 | `signoff run qpll at 5336b42` | schematic |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 1 | 0.3577 deg | at most 3 deg | `signoff run qpll at 5336b42` | schematic |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 2 | 0.4093 deg | at most 3 deg | `signoff run qpll at 5336b42` | schematic |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 3 | 1.28 deg | at most 3 deg | `signoff run qpll at 5336b42` | schematic |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 4 | 0.4658 deg | at most 3 deg | `signoff run qpll at 5336b42` | schematic |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 5 | 0.3356 deg | at most 3 deg | `signoff run qpll at 5336b42` | schematic |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 6 | 0.7914 deg | at most 3 deg | `signoff run qpll at 5336b42` | schematic |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 7 | 0.2149 deg | at most 3 deg | `signoff run qpll at 5336b42` | schematic |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 8 | 0.8498 deg | at most 3 deg | `signoff run qpll at 5336b42` | schematic |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 9 | 0.6711 deg | at most 3 deg | `signoff run qpll at 5336b42` | schematic |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 10 | 1.095 deg | at most 3 deg | `signoff run qpll at 5336b42` | schematic |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 11 | 0.9923 deg | at most 3 deg | `signoff run qpll at 5336b42` | schematic |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 12 | 0.7729 deg | at most 3 deg | `signoff run qpll at 5336b42` | schematic |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 13 | 0.2717 deg | at most 3 deg | `signoff run qpll at 5336b42` | schematic |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 14 | 0.3412 deg | at most 3 deg | `signoff run qpll at 5336b42` | schematic |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 15 | 0.5245 deg | at most 3 deg | `signoff run qpll at 5336b42` | schematic |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 16 | 0.1385 deg | at most 3 deg | `signoff run qpll at 5336b42` | schematic |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 17 | 0.4082 deg | at most 3 deg | `signoff run qpll at 5336b42` | schematic |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 18 | 0.2319 deg | at most 3 deg | `signoff run qpll at 5336b42` | schematic |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 19 | 0.0816 deg | at most 3 deg | `signoff run qpll at 5336b42` | schematic |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 20 | 0.4431 deg | at most 3 deg | `signoff run qpll at 5336b42` | schematic |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 1 | 0.0384 dB | at most 1 dB | `signoff run qpll at 5336b42` | schematic |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 2 | 0.0507 dB | at most 1 dB | `signoff run qpll at 5336b42` | schematic |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 3 | 0.0399 dB | at most 1 dB | `signoff run qpll at 5336b42` | schematic |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 4 | 0.021 dB | at most 1 dB | `signoff run qpll at 5336b42` | schematic |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 5 | 0.0552 dB | at most 1 dB | `signoff run qpll at 5336b42` | schematic |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 6 | 0.0056 dB | at most 1 dB | `signoff run qpll at 5336b42` | schematic |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 7 | 0.0536 dB | at most 1 dB | `signoff run qpll at 5336b42` | schematic |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 8 | 0.03 dB | at most 1 dB | `signoff run qpll at 5336b42` | schematic |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 9 | 0.0479 dB | at most 1 dB | `signoff run qpll at 5336b42` | schematic |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 10 | 0.0752 dB | at most 1 dB | `signoff run qpll at 5336b42` | schematic |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 11 | 0.0278 dB | at most 1 dB | `signoff run qpll at 5336b42` | schematic |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 12 | 0.0722 dB | at most 1 dB | `signoff run qpll at 5336b42` | schematic |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 13 | 0.0444 dB | at most 1 dB | `signoff run qpll at 5336b42` | schematic |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 14 | 0.0223 dB | at most 1 dB | `signoff run qpll at 5336b42` | schematic |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 15 | 0.0386 dB | at most 1 dB | `signoff run qpll at 5336b42` | schematic |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 16 | 0.048 dB | at most 1 dB | `signoff run qpll at 5336b42` | schematic |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 17 | 0.0312 dB | at most 1 dB | `signoff run qpll at 5336b42` | schematic |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 18 | 0.0262 dB | at most 1 dB | `signoff run qpll at 5336b42` | schematic |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 19 | 0.0262 dB | at most 1 dB | `signoff run qpll at 5336b42` | schematic |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 20 | 0.0345 dB | at most 1 dB | `signoff run qpll at 5336b42` | schematic |
-| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | tt | -96.57 dBc | at most -40 dBc | `signoff run qpll at 5336b42` | schematic |
-| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | ss | -90.59 dBc | at most -40 dBc | `signoff run qpll at 5336b42` | schematic |
-| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | ff | -94.02 dBc | at most -40 dBc | `signoff run qpll at 5336b42` | schematic |
-| `reference_spur_stretch` | reference spur, stretch goal | tt | -96.57 dBc | at most -45 dBc | `signoff run qpll at 5336b42` | schematic |
-| `reference_spur_stretch` | reference spur, stretch goal | ss | -90.59 dBc | at most -45 dBc | `signoff run qpll at 5336b42` | schematic |
-| `reference_spur_stretch` | reference spur, stretch goal | ff | -94.02 dBc | at most -45 dBc | `signoff run qpll at 5336b42` | schematic |
-| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | tt | 0.3539 ps | at most 1.5 ps | `signoff run qpll at 5336b42` | model |
-| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | ss | 1.712 ps | at most 1.5 ps | `signoff run qpll at 5336b42` | model |
-| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | ff | 0.2352 ps | at most 1.5 ps | `signoff run qpll at 5336b42` | model |
-| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | tt | 0.3539 ps | at most 1.2 ps | `signoff run qpll at 5336b42` | model |
-| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | ss | 1.712 ps | at most 1.2 ps | `signoff run qpll at 5336b42` | model |
-| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | ff | 0.2352 ps | at most 1.2 ps | `signoff run qpll at 5336b42` | model |
-| `lock_time` | reset to lock, band search included (model) | tt | 21.07 us | at most 20 us | `signoff run qpll at 5336b42` | model |
-| `lock_time` | reset to lock, band search included (model) | ss | 20.84 us | at most 20 us | `signoff run qpll at 5336b42` | model |
-| `lock_time` | reset to lock, band search included (model) | ff | 17.91 us | at most 20 us | `signoff run qpll at 5336b42` | model |
-| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back (model) | tt | 0 | at most 0 | `signoff run qpll at 5336b42` | model |
-| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back (model) | ss | 0 | at most 0 | `signoff run qpll at 5336b42` | model |
-| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back (model) | ff | 0 | at most 0 | `signoff run qpll at 5336b42` | model |
-| `ramp_lock_losses` | loss-of-lock events through the temperature ramps (model) | tt | 0 | at most 0 | `signoff run qpll at 5336b42` | model |
-| `ramp_lock_losses` | loss-of-lock events through the temperature ramps (model) | ss | 0 | at most 0 | `signoff run qpll at 5336b42` | model |
-| `ramp_lock_losses` | loss-of-lock events through the temperature ramps (model) | ff | 0 | at most 0 | `signoff run qpll at 5336b42` | model |
-| `ramp_peak_phase_error` | peak phase error through the temperature ramps (model) | tt | 2.83 ps | at most 10 ps | `signoff run qpll at 5336b42` | model |
-| `ramp_peak_phase_error` | peak phase error through the temperature ramps (model) | ss | 9.323 ps | at most 10 ps | `signoff run qpll at 5336b42` | model |
-| `ramp_peak_phase_error` | peak phase error through the temperature ramps (model) | ff | 1.734 ps | at most 10 ps | `signoff run qpll at 5336b42` | model |
-| `lock_typical_settling` | settling run reaches and holds lock from a 10 ps phase step | tt | 1 | at least 1 | `signoff run qpll at 5336b42` | schematic |
-| `lock_typical_count` | ten reference cycles on transistors hold N oscillator cycles each | tt | 1 | at least 1 | `signoff run qpll at 5336b42` | schematic |
-| `lock_typical_sign` | ten reference cycles on transistors correct a phase offset with the right sign | tt | 1 | at least 1 | `signoff run qpll at 5336b42` | schematic |
-| `power` | whole loop with output buffers from the supply, ten-cycle transistor run | tt | 28.41 mW | at most 40 mW | `signoff run qpll at 5336b42` | schematic |
-| `logic_bench` | self-checking bench of the logic around the model, unable-to-calibrate case included | tt | 0 | at most 0 | `signoff run qpll at 5336b42` | extracted |
-| `logic_reset` | outputs unknown after reset in Icarus | tt | 0 | at most 0 | `signoff run qpll at 5336b42` | extracted |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | tt temp=-40 | 11.72 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | tt temp=125 | 12.43 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ss temp=-40 | 12.91 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ss temp=125 | 13.69 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ff temp=-40 | 10.11 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ff temp=125 | 11.35 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | tt temp=-40 | 9.289 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | tt temp=125 | 7.327 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ss temp=-40 | 8.283 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ss temp=125 | 7.029 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ff temp=-40 | 10.24 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ff temp=125 | 5.762 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | tt temp=-40 | 9.519 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | tt temp=125 | 10.25 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ss temp=-40 | 11.03 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ss temp=125 | 11.78 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ff temp=-40 | 7.796 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ff temp=125 | 8.558 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | tt temp=-40 | 8.844 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | tt temp=125 | 7.903 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ss temp=-40 | 8.307 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ss temp=125 | 7.473 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ff temp=-40 | 9.339 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ff temp=125 | 8.032 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | tt temp=-40 | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | tt temp=125 | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ss temp=-40 | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ss temp=125 | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ff temp=-40 | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ff temp=125 | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | tt temp=-40 | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | tt temp=125 | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ss temp=-40 | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ss temp=125 | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ff temp=-40 | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ff temp=125 | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 1 | 0.3577 deg | at most 3 deg | `signoff run qpll at dbcc3bc` | schematic |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 2 | 0.4093 deg | at most 3 deg | `signoff run qpll at dbcc3bc` | schematic |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 3 | 1.28 deg | at most 3 deg | `signoff run qpll at dbcc3bc` | schematic |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 4 | 0.4658 deg | at most 3 deg | `signoff run qpll at dbcc3bc` | schematic |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 5 | 0.3356 deg | at most 3 deg | `signoff run qpll at dbcc3bc` | schematic |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 6 | 0.7914 deg | at most 3 deg | `signoff run qpll at dbcc3bc` | schematic |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 7 | 0.2149 deg | at most 3 deg | `signoff run qpll at dbcc3bc` | schematic |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 8 | 0.8498 deg | at most 3 deg | `signoff run qpll at dbcc3bc` | schematic |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 9 | 0.6711 deg | at most 3 deg | `signoff run qpll at dbcc3bc` | schematic |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 10 | 1.095 deg | at most 3 deg | `signoff run qpll at dbcc3bc` | schematic |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 11 | 0.9923 deg | at most 3 deg | `signoff run qpll at dbcc3bc` | schematic |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 12 | 0.7729 deg | at most 3 deg | `signoff run qpll at dbcc3bc` | schematic |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 13 | 0.2717 deg | at most 3 deg | `signoff run qpll at dbcc3bc` | schematic |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 14 | 0.3412 deg | at most 3 deg | `signoff run qpll at dbcc3bc` | schematic |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 15 | 0.5245 deg | at most 3 deg | `signoff run qpll at dbcc3bc` | schematic |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 16 | 0.1385 deg | at most 3 deg | `signoff run qpll at dbcc3bc` | schematic |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 17 | 0.4082 deg | at most 3 deg | `signoff run qpll at dbcc3bc` | schematic |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 18 | 0.2319 deg | at most 3 deg | `signoff run qpll at dbcc3bc` | schematic |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 19 | 0.0816 deg | at most 3 deg | `signoff run qpll at dbcc3bc` | schematic |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 20 | 0.4431 deg | at most 3 deg | `signoff run qpll at dbcc3bc` | schematic |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 1 | 0.0384 dB | at most 1 dB | `signoff run qpll at dbcc3bc` | schematic |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 2 | 0.0507 dB | at most 1 dB | `signoff run qpll at dbcc3bc` | schematic |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 3 | 0.0399 dB | at most 1 dB | `signoff run qpll at dbcc3bc` | schematic |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 4 | 0.021 dB | at most 1 dB | `signoff run qpll at dbcc3bc` | schematic |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 5 | 0.0552 dB | at most 1 dB | `signoff run qpll at dbcc3bc` | schematic |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 6 | 0.0056 dB | at most 1 dB | `signoff run qpll at dbcc3bc` | schematic |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 7 | 0.0536 dB | at most 1 dB | `signoff run qpll at dbcc3bc` | schematic |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 8 | 0.03 dB | at most 1 dB | `signoff run qpll at dbcc3bc` | schematic |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 9 | 0.0479 dB | at most 1 dB | `signoff run qpll at dbcc3bc` | schematic |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 10 | 0.0752 dB | at most 1 dB | `signoff run qpll at dbcc3bc` | schematic |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 11 | 0.0278 dB | at most 1 dB | `signoff run qpll at dbcc3bc` | schematic |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 12 | 0.0722 dB | at most 1 dB | `signoff run qpll at dbcc3bc` | schematic |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 13 | 0.0444 dB | at most 1 dB | `signoff run qpll at dbcc3bc` | schematic |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 14 | 0.0223 dB | at most 1 dB | `signoff run qpll at dbcc3bc` | schematic |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 15 | 0.0386 dB | at most 1 dB | `signoff run qpll at dbcc3bc` | schematic |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 16 | 0.048 dB | at most 1 dB | `signoff run qpll at dbcc3bc` | schematic |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 17 | 0.0312 dB | at most 1 dB | `signoff run qpll at dbcc3bc` | schematic |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 18 | 0.0262 dB | at most 1 dB | `signoff run qpll at dbcc3bc` | schematic |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 19 | 0.0262 dB | at most 1 dB | `signoff run qpll at dbcc3bc` | schematic |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 20 | 0.0345 dB | at most 1 dB | `signoff run qpll at dbcc3bc` | schematic |
+| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | tt | -96.57 dBc | at most -40 dBc | `signoff run qpll at dbcc3bc` | schematic |
+| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | ss | -90.59 dBc | at most -40 dBc | `signoff run qpll at dbcc3bc` | schematic |
+| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | ff | -94.02 dBc | at most -40 dBc | `signoff run qpll at dbcc3bc` | schematic |
+| `reference_spur_stretch` | reference spur, stretch goal | tt | -96.57 dBc | at most -45 dBc | `signoff run qpll at dbcc3bc` | schematic |
+| `reference_spur_stretch` | reference spur, stretch goal | ss | -90.59 dBc | at most -45 dBc | `signoff run qpll at dbcc3bc` | schematic |
+| `reference_spur_stretch` | reference spur, stretch goal | ff | -94.02 dBc | at most -45 dBc | `signoff run qpll at dbcc3bc` | schematic |
+| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | tt | 0.2512 ps | at most 1.5 ps | `signoff run qpll at dbcc3bc` | model |
+| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | ss | 0.817 ps | at most 1.5 ps | `signoff run qpll at dbcc3bc` | model |
+| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | ff | 0.1749 ps | at most 1.5 ps | `signoff run qpll at dbcc3bc` | model |
+| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | tt | 0.2512 ps | at most 1.2 ps | `signoff run qpll at dbcc3bc` | model |
+| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | ss | 0.817 ps | at most 1.2 ps | `signoff run qpll at dbcc3bc` | model |
+| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | ff | 0.1749 ps | at most 1.2 ps | `signoff run qpll at dbcc3bc` | model |
+| `lock_time` | reset to lock, band search included (model) | tt | 13.39 us | at most 20 us | `signoff run qpll at dbcc3bc` | model |
+| `lock_time` | reset to lock, band search included (model) | ss | 11.02 us | at most 20 us | `signoff run qpll at dbcc3bc` | model |
+| `lock_time` | reset to lock, band search included (model) | ff | 11.46 us | at most 20 us | `signoff run qpll at dbcc3bc` | model |
+| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back (model) | tt | 0 | at most 0 | `signoff run qpll at dbcc3bc` | model |
+| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back (model) | ss | 0 | at most 0 | `signoff run qpll at dbcc3bc` | model |
+| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back (model) | ff | 0 | at most 0 | `signoff run qpll at dbcc3bc` | model |
+| `ramp_lock_losses` | loss-of-lock events through the temperature ramps (model) | tt | 0 | at most 0 | `signoff run qpll at dbcc3bc` | model |
+| `ramp_lock_losses` | loss-of-lock events through the temperature ramps (model) | ss | 0 | at most 0 | `signoff run qpll at dbcc3bc` | model |
+| `ramp_lock_losses` | loss-of-lock events through the temperature ramps (model) | ff | 0 | at most 0 | `signoff run qpll at dbcc3bc` | model |
+| `ramp_peak_phase_error` | peak phase error through the temperature ramps (model) | tt | 2.215 ps | at most 10 ps | `signoff run qpll at dbcc3bc` | model |
+| `ramp_peak_phase_error` | peak phase error through the temperature ramps (model) | ss | 7.069 ps | at most 10 ps | `signoff run qpll at dbcc3bc` | model |
+| `ramp_peak_phase_error` | peak phase error through the temperature ramps (model) | ff | 1.597 ps | at most 10 ps | `signoff run qpll at dbcc3bc` | model |
+| `lock_typical_settling` | settling run reaches and holds lock from a 10 ps phase step | tt | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
+| `lock_typical_count` | ten reference cycles on transistors hold N oscillator cycles each | tt | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
+| `lock_typical_sign` | ten reference cycles on transistors correct a phase offset with the right sign | tt | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
+| `lock_settling` | settling run reaches and holds lock from a 10 ps phase step, every corner | tt | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
+| `lock_settling` | settling run reaches and holds lock from a 10 ps phase step, every corner | ss | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
+| `lock_settling` | settling run reaches and holds lock from a 10 ps phase step, every corner | ff | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
+| `lock_count` | ten reference cycles on transistors hold N oscillator cycles each, every corner | tt | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
+| `lock_count` | ten reference cycles on transistors hold N oscillator cycles each, every corner | ss | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
+| `lock_count` | ten reference cycles on transistors hold N oscillator cycles each, every corner | ff | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
+| `lock_sign` | ten reference cycles on transistors correct a phase offset with the right sign, every corner | tt | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
+| `lock_sign` | ten reference cycles on transistors correct a phase offset with the right sign, every corner | ss | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
+| `lock_sign` | ten reference cycles on transistors correct a phase offset with the right sign, every corner | ff | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
+| `model_agreement` | model against the settling run over the first 100 decisions of a phase step | tt | 8.83 % | at most 20 % | `signoff run qpll at dbcc3bc` | schematic |
+| `model_agreement` | model against the settling run over the first 100 decisions of a phase step | ss | 19.35 % | at most 20 % | `signoff run qpll at dbcc3bc` | schematic |
+| `model_agreement` | model against the settling run over the first 100 decisions of a phase step | ff | 32.75 % | at most 20 % | `signoff run qpll at dbcc3bc` | schematic |
+| `power` | whole loop with output buffers from the supply, ten-cycle transistor run | tt | 28.41 mW | at most 40 mW | `signoff run qpll at dbcc3bc` | schematic |
+| `logic_bench` | self-checking bench of the logic around the model, unable-to-calibrate case included | tt | 0 | at most 0 | `signoff run qpll at dbcc3bc` | RTL |
+| `logic_reset` | outputs unknown after reset in Icarus | tt | 0 | at most 0 | `signoff run qpll at dbcc3bc` | RTL |
 
 <!-- results: end -->
 
 ## Figures of the benches
 
-The benches print more than the rows judge. The tables below come from the same whole sign-off run as the table above, on a clean clone of commit 5336b42, and are copied from each bench's log.
+The benches print more than the rows judge. The tables below come from the same whole sign-off run as the table above, on a clean clone of commit dbcc3bc, and are copied from each bench's log.
 
-The `loop` bench fits the oscillator and the DAC at its corner, runs the settling run (oscillator and dividers behavioural, every other block on transistors, the logic through d_cosim) from a 10 ps step with the last acquisition gear handing over to tracking, and runs ten reference cycles with every block on transistors beside a twin with the kick off (schematic). The ff column comes from a `signoff sim` run of the bench at commit 75741a2, because in the sign-off run the bench stopped at ff on a check of the oscillator copy's divide ratio that read the mean frequency of a drifting copy. That check now counts tank cycles, and nothing else in the bench changed.
+The `loop` bench fits the oscillator and the DAC at its corner, runs the settling run (oscillator and dividers behavioural, every other block on transistors, the logic through d_cosim) from a 10 ps step with the last acquisition gear handing over to tracking, and runs ten reference cycles with every block on transistors beside a twin with the kick off (schematic). A breakpoint source cuts the settling run's time step around each decision of the detector, because with the 100 ps largest step the decision near lock depended on where the time points fell and the run stalled about 3 ps from the lock point (`doc/failures/loop-settling-decision-steps.md`).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | bank kept, integral within codes 64 to 191 nearest mid-scale | 2 | 1 | 3 |
 | preset DAC code at 3.75 GHz | 130.44 | 123.60 | 114.97 |
 | K_prop, ±25 mV on v_prop at the lock point | 19.98 MHz/V | 21.68 MHz/V | 19.92 MHz/V |
-| tuning slope and DAC step at the lock point | 257.7 MHz/V, 1.207 MHz a code | 300.6 MHz/V, 1.340 MHz a code | 236.7 MHz/V, 1.163 MHz a code |
-| DAC filter pole with the varactor load | 0.219 MHz | 0.206 MHz | 0.219 MHz |
-| settling run: held within ±2 ps from cycle, of 249 | 41 | 49 | 85 |
-| settling run: drift and decision sum over the 128-cycle hold | -0.33 ps, -2 | 0.08 ps, -10 | -0.06 ps, -16 |
-| settling run: kick at the 0.2 ps setting | 0.180 ps | 0.190 ps | 0.174 ps |
-| ten-cycle run: closing error from the lock point | 9.7 ps, fb late | -10.7 ps, fb early | 9.7 ps, fb late |
-| ten-cycle run: correction against the twin, and its ratio to the settling run's kick | -1.40 ps, 1.03 | 1.19 ps, 0.83 | -1.59 ps, 1.08 |
+| tuning slope and DAC step at the lock point | 257.7 MHz/V, 1.207 MHz a code | 300.6 MHz/V, 1.339 MHz a code | 236.7 MHz/V, 1.163 MHz a code |
+| DAC filter pole with the varactor load | 0.220 MHz | 0.206 MHz | 0.219 MHz |
+| settling run: held within ±2 ps from cycle, of 249 | 60 | 59 | 90 |
+| settling run: drift and decision sum over the 128-cycle hold | -0.26 ps, -2 | 0.02 ps, -10 | -0.24 ps, -18 |
+| settling run: kick at the 0.2 ps setting | 0.177 ps | 0.192 ps | 0.199 ps |
+| ten-cycle run: closing error from the lock point | 9.6 ps, fb late | -10.6 ps, fb early | 9.7 ps, fb late |
+| ten-cycle run: correction against the twin, and its ratio to the settling run's kick | -1.40 ps, 1.07 | 1.19 ps, 0.82 | -1.59 ps, 0.93 |
 | ten-cycle run: oscillator cycles in each reference cycle | 24 in each of ten | 24 in each of ten | 24 in each of ten |
 | supply power, ten-cycle run, logic excluded | 28.42 mW | 27.93 mW | 29.01 mW |
-| model against the settling run, first 100 decisions | 33.2% of the step | 50.2% of the step | 58.0% of the step |
-| CPU minutes of the bench | 47.7 | 47.3 | 59.4 |
+| model against the settling run, first 100 decisions | 8.8% of the step | 19.4% of the step | 32.8% of the step |
+| RC pole over the integral zero at the reset gain | 3.10 | 2.84 | 3.62 |
+| CPU minutes of the bench | 49.4 | 48.1 | 59.9 |
 
-In the ten-cycle runs the oscillator walks away from the reference by 2 to 8 ps a cycle at tt, because v_int climbs 34 mV through the run after the start, so the run shows the count and the sign of the kick against its twin but not a loop at rest. The settling run ends before the logic drops the kick to its 0.1 ps setting, so the bench reads the 0.1 ps kick from too few cycles, and the pole-to-zero ratio that it prints from that kick (1.72 at tt, 2.81 at ss, 3.16 at ff) is uncertain. The `spur` bench below measures the kick directly.
+In the ten-cycle runs the oscillator walks away from the reference by several picoseconds a cycle, because v_int climbs by tens of millivolts through the run after the start, so the run shows the count and the sign of the kick against its twin but not a loop at rest. The settling run ends before the logic drops the kick to its 0.1 ps setting, so the bench takes that kick as half the 0.2 ps setting's, and the pole-to-zero ratio above uses it. At ff the model parts from the settling run by a third of the step in the first decisions. There v_int falls faster after the start than the model's single pole gives, and the figure stands in `signoff/pending`.
 
 The `model` bench measures the blocks at its corner and runs the phase-domain model with the logic in Verilator. Its figures come from the model, with parameters from schematic simulations.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| random jitter, 10 kHz to 40 MHz at 3.75 GHz (estimate) | 0.354 ps | 1.712 ps | 0.235 ps |
-| reset to lock, worst of both rates and three noise seeds | 21.07 µs | 20.84 µs | 17.91 µs |
-| peak phase error through the two 20 ms temperature ramps | 2.83 ps | 9.32 ps | 1.73 ps |
+| random jitter, 10 kHz to 40 MHz at 3.75 GHz (estimate) | 0.251 ps | 0.817 ps | 0.175 ps |
+| reset to lock, worst of both rates and three noise seeds | 13.39 µs | 11.02 µs | 11.46 µs |
+| peak phase error through the two 20 ms temperature ramps | 2.22 ps | 7.07 ps | 1.60 ps |
 | cycle slips, losses of lock and bank steps in the ramps | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
-| drift from -40 to 125 °C at the lock point | -38.9 MHz | -54.0 MHz | -37.1 MHz |
-| phase hit of a forced bank step | 1560 ps | 536 ps | 1343 ps |
-| critical phase amplitude, noiseless | 270 ps | 236 ps | 270 ps |
-| kick at the 0.1 ps setting, from the model's own kick deck | 0.072 ps | 0.074 ps | 0.065 ps |
-| RC pole over the integral zero at the reset gain | 2.16 | 1.79 | 2.70 |
-| CPU minutes of the bench | 4.72 | 4.01 | 5.44 |
+| drift from -40 to 125 °C at the lock point | -37.6 MHz | -53.0 MHz | -34.8 MHz |
+| phase hit of a forced bank step | 7417 ps | 413 ps | 2047 ps |
+| critical phase amplitude, noiseless | 421 ps | 402 ps | 510 ps |
+| kick at the 0.1 ps setting, from the model's own kick deck | 0.095 ps | 0.104 ps | 0.107 ps |
+| RC pole over the integral zero at the reset gain | 3.34 | 2.52 | 4.23 |
+| CPU minutes of the bench | 7.60 | 6.95 | 8.30 |
 
-A forced bank step costs a nanosecond of phase or more, so the design keeps such steps out of the temperature ramps by its integral range, and the ramps show none. The model's kick deck reads the kick about 25% lower than the `spur` bench below, which measures it with the detector in the loop. That difference and the RC pole of the DAC at ss put the pole within 1.8 to 2.7 times the integral zero, below the factor of 4 that the loop's damping needs, and the loop then peaks near the zero, which sets the jitter estimate at ss. Both stand in `signoff/pending`.
+A forced bank step costs a nanosecond of phase or more, and at tt one cycle slip, so the design keeps such steps out of the temperature ramps by its integral range, and the ramps show none. The kick deck holds each decision for 16 reference cycles, so that v_prop's offset settles through the leak, and it fits K_prop over ±50 mV, which brings its kick within 10% of the `spur` bench's (`doc/failures/model-kick-low.md`). The RC pole lies only 2.5 to 4.2 times above the integral zero, below the factor of 4 that the design review asks for. A pole near 0.6 MHz met it in the model, but then the modulator's code steps moved the oscillator by more than the 0.1 ps kick holds and the settling runs at ss and ff stopped holding lock, so the filter went back to 0.53 Mohm. A tracking gain of 1 gives 5.05 at ss in the model with the other rows met, and it still has to run through the loop bench (`doc/failures/dac-filter-pole.md`). The model bench ran 0.3 CPU minutes over its budget of 8 at ff in the sign-off run, which shared the machine with every other bench.
 
 The `spur` bench holds the detector 10 ps either side of its lock point with the proportional path on transistors and takes the oscillator's gain from a short run at the same corner (schematic).
 
@@ -185,7 +198,7 @@ The `spur` bench holds the detector 10 ps either side of its lock point with the
 | kick at the 0.1 ps setting | 0.098 ps | 0.100 ps | 0.104 ps |
 | reference ripple on v_prop / at the varactor feed | 2.43 / 0.69 mV | 2.78 / 1.16 mV | 2.84 / 0.61 mV |
 | worst harmonic of the reference | 1 | 1 | 1 |
-| CPU minutes of the bench | 1.80 | 1.81 | 1.94 |
+| CPU minutes of the bench | 2.89 | 2.61 | 2.49 |
 
 The `qvco` bench also prints the integral range at the lock point of the 3.75 GHz band, and the margin of the drift rule 0.375 R - (D + 0.5 s), both in bank steps (schematic).
 
@@ -193,9 +206,9 @@ The `qvco` bench also prints the integral range at the lock point of the 3.75 GH
 |---|---|---|---|---|---|---|
 | integral range R | 6.09 | 6.25 | 4.67 | 4.76 | 7.28 | 7.75 |
 | 0.375 R - (D + 0.5 s) | 1.20 | 1.25 | 0.78 | 0.80 | 1.22 | 1.33 |
-| CPU minutes of the bench | 2.29 | 2.28 | 2.31 | 2.27 | 2.38 | 2.33 |
+| CPU minutes of the bench | 3.54 | 3.42 | 3.49 | 3.45 | 3.43 | 3.61 |
 
-The `iq` bench took 8.1 CPU minutes for its 20 samples, and the `logic` bench 0.12 CPU minutes with no failed check in its 15 cases.
+The `iq` bench took 12.0 CPU minutes for its 20 samples, and the `logic` bench 0.19 CPU minutes with no failed check in its 15 cases. The CPU minutes of this run are higher than in a run alone, because every bench shared the 8 cores with the three corners of the `loop` bench.
 
 ## Block figures
 
