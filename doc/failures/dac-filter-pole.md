@@ -29,7 +29,7 @@ The modulator's error reaches the oscillator through the pole, and its line grew
 
 The resistor's thermal noise below the pole falls with the resistance, and at ss, where the loop bandwidth is lowest, the DAC line fell from 1.25 to 0.84 ps. At tt and ff more of its noise now lies above the old pole, and the line is about the same.
 
-With bypass asserted the 260 ohm bypass switch shorts the resistor, so the bypass step after a bank change is as before (see the note on bypass settling). `dac_dev` at tt, with its own light load of one w=50 varactor, confirms it. Its 55-code bypass step settles in 18.2 ns (18.4 ns before), its pole rises from 1.02 to 3.05 MHz, and the ripple on v_int with d0 toggled every logic period rises from 199 to 785 uV peak to peak. Once the filter is switched back in, v_int settles with a time constant of about 0.27 us instead of 0.74 us at ss. The logic's lead on entering gear 3 uses the filter time constant in logic cycles (CAL[15:8]), which is now about 20 to 21 cycles, not 41.
+With bypass asserted the 260 ohm bypass switch shorts the resistor, so the bypass step after a bank change is as before (see the note on bypass settling). `dac_dev` at tt, with its own light load of one w=50 varactor, confirms it. Its 55-code bypass step settles in 18.2 ns (18.4 ns before), its pole rises from 1.02 to 3.05 MHz, and the ripple on v_int with d0 toggled every logic period rises from 199 to 785 uV peak to peak. Once the filter is switched back in, v_int settles with a time constant of about 0.27 us instead of 0.74 us at ss. The logic's lead on entering gear 3 uses the filter time constant in logic cycles (CAL[15:8]), which would have been about 20 to 21 cycles, not 41.
 
 The loop bench and the spur bench were not run with this change here. The spur bench drives v_int from a source and does not contain the DAC.
 
