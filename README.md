@@ -112,7 +112,7 @@ The table below is written by `scripts/tables.py` from the `spec/values.csv` of 
 
 <!-- results: end -->
 
-These figures come from the whole sign-off run of `make test` on a clean clone of commit dbcc3bc, which took 48 minutes on 8 cores (2882 s, of which 2194 s for the benches and 650 s for the three planted faults). `model_agreement` misses at ff, where v_int falls faster after the start of the settling run than the model's single pole gives, and it stands in `signoff/pending` with its attempts. The datasheet gives the other figures that each bench prints in the same run.
+These figures come from the whole sign-off run of `make test` on a clean clone of commit dbcc3bc, which took 48 minutes on 8 cores (2882 s, of which 2194 s for the benches and 650 s for the three planted faults). The same CI of the final commit 34e1712, with the same figures, took 31 minutes (1871 s) on a quiet machine. `model_agreement` misses at ff, where v_int falls faster after the start of the settling run than the model's single pole gives, and it stands in `signoff/pending` with its attempts. The datasheet gives the other figures that each bench prints in the same run.
 
 The plots show the tuning curves of both bands at tt (`doc/plots/tuning.png`, qvco bench decks, schematic), the phase noise by source at tt (`doc/plots/phase_noise.png`, model bench, estimate) and the lock transient of the settling run at tt (`doc/plots/lock_transient.png`, loop bench, schematic with the oscillator and dividers behavioural). Each plot names its run in its title.
 
