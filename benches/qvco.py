@@ -13,6 +13,9 @@ from qpll import corner, cpu, measure, spice  # noqa: E402
 CHANNELS = {"12g5": (0, 3.125e9), "15g": (1, 3.75e9)}
 CODES = 8
 LOAD_BLOCKS = ("bias", "iq_buf", "cml_div2", "div_dummy")
+# the drawn core's own configuration lists the core alone, so the rest of the oscillator comes from blocks/
+CORE_BLOCKS = ("qvco_bias", "coils")
+CORE_EDGE = ("15g", "high")
 TOPS = ("qvco.sp", "qpll.sp")
 
 # DAC ends as fractions of the supply, because the string divides it (0.3 V and 1.494 V at 1.8 V)
@@ -145,10 +148,11 @@ def range_figures(f_low, f_high, f_code, f_next, f_cold, f_hot):
     return span, drift, 0.375 * span - (drift + 0.5)
 
 
-def params_text(env, point, vdd):
+def params_text(env, point, vdd, core_only=False):
     """params.sp for one point: corner, cells, loads and the point's parameters."""
     lines = [f".include {env.header}", f".include {env.netlist}", f".include {env.stdcells}"]
-    lines += [f".include {os.path.join(env.root, 'blocks', name + '.sp')}" for name in LOAD_BLOCKS]
+    blocks = LOAD_BLOCKS + (CORE_BLOCKS if core_only else ())
+    lines += [f".include {os.path.join(env.root, 'blocks', name + '.sp')}" for name in blocks]
     lines += [f".include {os.path.join(env.root, 'top', name)}" for name in TOPS]
     bits = [(point.code >> shift) & 1 for shift in (2, 1, 0)]
     step = 1.0 / (point.f_guess * point.steps)
@@ -160,12 +164,12 @@ def params_text(env, point, vdd):
     return "\n".join(lines) + "\n"
 
 
-def simulate(env, point):
+def simulate(env, point, core_only=False):
     """Run the deck for one point in its own folder and return time and the tank waveforms."""
     folder = os.path.join(env.folder, point.name)
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "params.sp"), "w") as handle:
-        handle.write(params_text(env, point, env.vdd))
+        handle.write(params_text(env, point, env.vdd, core_only))
     deck = open(os.path.join(env.root, "benches", "qvco", "oscillator.sp")).read()
     spice.run(deck, folder, "oscillator", TIMEOUT)
     return waveforms(env, point)
@@ -196,14 +200,36 @@ def band_edges(vdd):
     return edges
 
 
+def core_margin(env):
+    """The top of the 3.75 GHz band on the drawn core alone, in the loaded oscillator."""
+    band_name, side, band, code, v_int, f_guess = next(edge for edge in band_edges(env.vdd) if edge[:2] == CORE_EDGE)
+    point = Point(f"edge_{band_name}_{side}", band, code, v_int, EDGE_STEPS, EDGE_STOP, EDGE_WINDOW, f_guess)
+    time, i_diff, q_diff = simulate(env, point, core_only=True)
+    flag, reason = intended_mode(time, i_diff, q_diff, point.f_guess)
+    print(f"core: {point.name}, code {code}, v_int {v_int:.3f} V: "
+          f"{'intended mode' if flag else 'not the intended mode'}, {reason}", flush=True)
+    if not flag:
+        raise measure.MeasureError(f"{point.name} does not run in the intended mode, so its margin is not measured")
+    f_high = tank_frequency(time, i_diff)
+    channel = CHANNELS[band_name][1]
+    print(f"core: {point.name}: {f_high / 1e9:.5f} GHz", flush=True)
+    print(f"margin_high_{band_name}_pct = {100.0 * (f_high - channel) / channel:.4f}", flush=True)
+
+
 def main():
     parser = argparse.ArgumentParser(description="QVCO band margins, start-up mode and integral range at one corner")
-    parser.parse_args()
+    parser.add_argument("--core", action="store_true",
+                        help="only the top of the 3.75 GHz band, with the core from the netlist and the rest from blocks/")
+    arguments = parser.parse_args()
     env = corner.from_environment()
     start = cpu.child_seconds()
     if shutil.which("ngspice") is None:
         raise SystemExit("qvco: ngspice is not on PATH")
     print(f"qvco: corner {env.name}, {env.vdd} V, {env.temp:g} C", flush=True)
+    if arguments.core:
+        core_margin(env)
+        cpu.report("core", start)
+        return
 
     # start each band edge from rest and measure it at 200 steps a cycle
     points = [Point(f"edge_{band_name}_{side}", band, code, v_int, EDGE_STEPS, EDGE_STOP, EDGE_WINDOW, f_guess)

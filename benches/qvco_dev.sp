@@ -2,6 +2,7 @@
 
 .include corner.spice
 .include ../blocks/qvco_core.sp
+.include ../blocks/qvco_bias.sp
 .include ../blocks/coils.sp
 .include ../top/qvco.sp
 .options method=trap

@@ -1,33 +1,17 @@
-* Dual-band QVCO active core
+* Dual-band QVCO active core, the drawn cell
+* The pairs, their source and gate MIMs, the bank, the varactor groups with their references and
+* the winding switches. The current heads and the bias dividers of the taps are in qvco_bias.
 
 .subckt qvco_core d_i_p d_i_n d_q_p d_q_n g_i_p g_i_n g_q_p g_q_n sw_i_a sw_i_b sw_q_a sw_q_b
-+ ct_i ct_q gt_i gt_q s_i_p s_i_n s_q_p s_q_n st_i st_q v_int v_prop band bank2 bank1 bank0 vbp vdd vss
-
-* band select inverse for the current boost
-XMBP band_b band vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic level only
-XMBN band_b band vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic level only
++ ct_i ct_q s_i_p s_i_n s_q_p s_q_n v_int v_prop band bank2 bank1 bank0 vdd vss
 
 * I pair
 XMip d_i_p g_i_p s_i_p vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 $ carries 2 mA from a tap near 1.2 V, leaves the head in saturation at ss
 XMin d_i_n g_i_n s_i_n vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 $ carries 2 mA from a tap near 1.2 V, leaves the head in saturation at ss
 
-* I current head
-XMHi ct_i vbp vdd vdd sky130_fd_pr__pfet_01v8 w=600 l=0.5 nf=75 ad=88.16 as=88.16 pd=630.04 ps=630.04 $ 150 mirror units, about 2.7 mA, starts at the highest code
-XMBi hb_i vbp vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=40 ad=46.4 as=48.72 pd=331.6 ps=348.18 $ 80 more units, the switched winding costs tank Q
-XMSi ct_i band_b hb_i vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ 50 mV drop at 1.4 mA
-XCTi ct_i vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 1.9 pF, tap decoupling
-
-* I gate bias from its own tap
-XRTi ct_i gb_i vss sky130_fd_pr__res_high_po_0p35 l=5 $ 5.9 kohm, with 14.9 kohm holds the tap near 1.1 V
-XRBi gb_i vss vss sky130_fd_pr__res_high_po_0p35 l=14 $ 14.9 kohm, 50 uA divider
-XRCi gb_i gt_i vss sky130_fd_pr__res_high_po_0p69 l=3.5 $ 2.2 kohm, damps gate common mode
-
-* I source network
+* I source capacitors
 XCSip s_i_p vss sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4 $ 2 pF, with the choke resonates near 1.5 GHz, well below the band
 XCSin s_i_n vss sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4 $ 2 pF, with the choke resonates near 1.5 GHz, well below the band
-XRSi st_i vss vss sky130_fd_pr__res_high_po_5p73 l=0.5 $ 100 ohm, three in parallel give 33 ohm of common-mode degeneration for the tap loop
-XRSi2 st_i vss vss sky130_fd_pr__res_high_po_5p73 l=0.5 $ as XRSi, 0.14 V at 4.1 mA
-XRSi3 st_i vss vss sky130_fd_pr__res_high_po_5p73 l=0.5 $ as XRSi
 
 * I gate capacitors
 XCGip g_i_p vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ 0.09 pF, gate-side tank capacitance beside the pair's own
@@ -98,23 +82,9 @@ XRWBi sw_i_b vss vss sky130_fd_pr__res_high_po_0p35 l=20 $ 21 kohm, DC path for 
 XMqp d_q_p g_q_p s_q_p vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 $ carries 2 mA from a tap near 1.2 V, leaves the head in saturation at ss
 XMqn d_q_n g_q_n s_q_n vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 $ carries 2 mA from a tap near 1.2 V, leaves the head in saturation at ss
 
-* Q current head
-XMHq ct_q vbp vdd vdd sky130_fd_pr__pfet_01v8 w=600 l=0.5 nf=75 ad=88.16 as=88.16 pd=630.04 ps=630.04 $ 150 mirror units, about 2.7 mA, starts at the highest code
-XMBq hb_q vbp vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=40 ad=46.4 as=48.72 pd=331.6 ps=348.18 $ 80 more units, the switched winding costs tank Q
-XMSq ct_q band_b hb_q vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ 50 mV drop at 1.4 mA
-XCTq ct_q vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 1.9 pF, tap decoupling
-
-* Q gate bias from its own tap
-XRTq ct_q gb_q vss sky130_fd_pr__res_high_po_0p35 l=5 $ 5.9 kohm, with 14.9 kohm holds the tap near 1.1 V
-XRBq gb_q vss vss sky130_fd_pr__res_high_po_0p35 l=14 $ 14.9 kohm, 50 uA divider
-XRCq gb_q gt_q vss sky130_fd_pr__res_high_po_0p69 l=3.5 $ 2.2 kohm, damps gate common mode
-
-* Q source network
+* Q source capacitors
 XCSqp s_q_p vss sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4 $ 2 pF, with the choke resonates near 1.5 GHz, well below the band
 XCSqn s_q_n vss sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4 $ 2 pF, with the choke resonates near 1.5 GHz, well below the band
-XRSq st_q vss vss sky130_fd_pr__res_high_po_5p73 l=0.5 $ 100 ohm, three in parallel give 33 ohm of common-mode degeneration for the tap loop
-XRSq2 st_q vss vss sky130_fd_pr__res_high_po_5p73 l=0.5 $ as XRSq, 0.14 V at 4.1 mA
-XRSq3 st_q vss vss sky130_fd_pr__res_high_po_5p73 l=0.5 $ as XRSq
 
 * Q gate capacitors
 XCGqp g_q_p vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ 0.09 pF, gate-side tank capacitance beside the pair's own

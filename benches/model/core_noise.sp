@@ -15,9 +15,10 @@ Vint v_int 0 {v_int}
 Vprop v_prop 0 {v_prop}
 Vvbp vbp 0 {hold_vbp}
 
-* core and coil set as in the qvco assembly
-Xcore d_i_p d_i_n d_q_p d_q_n g_i_p g_i_n g_q_p g_q_n sw_i_a sw_i_b sw_q_a sw_q_b ct_i ct_q gt_i gt_q
-+ s_i_p s_i_n s_q_p s_q_n st_i st_q v_int v_prop band bank2 bank1 bank0 vbp vdd vss qvco_core
+* core, heads and coil set as in the qvco assembly
+Xcore d_i_p d_i_n d_q_p d_q_n g_i_p g_i_n g_q_p g_q_n sw_i_a sw_i_b sw_q_a sw_q_b ct_i ct_q
++ s_i_p s_i_n s_q_p s_q_n v_int v_prop band bank2 bank1 bank0 vdd vss qvco_core
+Xbias ct_i ct_q gt_i gt_q st_i st_q band vbp vdd vss qvco_bias
 Xcoils d_i_p d_i_n ct_i d_q_p d_q_n ct_q g_i_p g_i_n gt_i g_q_p g_q_n gt_q sw_i_a sw_i_b sw_q_a sw_q_b
 + s_i_p s_i_n st_i s_q_p s_q_n st_q vss coils
 
