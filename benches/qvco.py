@@ -128,7 +128,14 @@ def margins(f_low_edge, f_high_edge, channel):
     """Percent by which channel lies above the low edge and below the high edge of its band."""
     if not 0 < f_low_edge < f_high_edge:
         raise measure.MeasureError(f"band edges {f_low_edge:.6g} and {f_high_edge:.6g} Hz are not in order")
-    return 100.0 * (channel - f_low_edge) / channel, 100.0 * (f_high_edge - channel) / channel
+    return 100.0 * (channel - f_low_edge) / channel, high_margin(f_high_edge, channel)
+
+
+def high_margin(f_high_edge, channel):
+    """Percent by which channel lies below the high edge of its band."""
+    if not f_high_edge > 0:
+        raise measure.MeasureError(f"band edge {f_high_edge:.6g} Hz is not a frequency")
+    return 100.0 * (f_high_edge - channel) / channel
 
 
 def range_figures(f_low, f_high, f_code, f_next, f_cold, f_hot):
@@ -213,7 +220,7 @@ def core_margin(env):
     f_high = tank_frequency(time, i_diff)
     channel = CHANNELS[band_name][1]
     print(f"core: {point.name}: {f_high / 1e9:.5f} GHz", flush=True)
-    print(f"margin_high_{band_name}_pct = {100.0 * (f_high - channel) / channel:.4f}", flush=True)
+    print(f"margin_high_{band_name}_pct = {high_margin(f_high, channel):.4f}", flush=True)
 
 
 def main():

@@ -82,6 +82,13 @@ def test_margins_from_known_edges():
     assert high == pytest.approx(8.8)
 
 
+def test_high_margin_alone_is_signed():
+    assert qvco.high_margin(3.9e9, 3.75e9) == pytest.approx(4.0)
+    assert qvco.high_margin(3.6e9, 3.75e9) == pytest.approx(-4.0)
+    with pytest.raises(qvco.measure.MeasureError):
+        qvco.high_margin(0.0, 3.75e9)
+
+
 def test_margins_reject_swapped_edges():
     with pytest.raises(measure.MeasureError):
         qvco.margins(3.4e9, 3.0e9, 3.125e9)
