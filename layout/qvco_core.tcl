@@ -5,13 +5,15 @@ set out [file join [file dirname [info script]] qvco_core]
 set column_width 42.0
 set core_gap 12.0
 set core_pitch [expr {2 * $column_width + $core_gap}]
+set bank_bits {2 45.5 7.95 8 1 56.5 5.56 4 0 67.5 3.88 2}
+set groups {1 84 15.64 6 2 111 14.25 5 3 138 14.25 5 4 165 15.64 6}
 
 proc rect {layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
 }
 
-# Metal squares from layer lo to hi with the vias between them
+# Paint metal from layer lo to hi over one box with the vias between them
 proc stack {x1 y1 x2 y2 lo hi} {
     set vias {- via1 via2 via3 via4}
     for {set m $lo} {$m <= $hi} {incr m} {
@@ -85,13 +87,13 @@ proc varactor_row {name x y w nf bar_left bus_right} {
     rect m2 [expr {$x + 0.5}] [expr {$y + 0.95}] $bus_right [expr {$y + $w + 0.53}]
 }
 
-# Square MIM capacitor, returns the top plate on metal4
+# Place a square MIM capacitor and return its top plate on metal4
 proc mim {name x y side} {
     place cap_mim_m3_1 $name $x $y w $side l $side wmax 40 lmax 40
     return [list [expr {$x + 0.395}] [expr {$y + 0.395}] [expr {$x + $side + 0.005}] [expr {$y + $side + 0.005}]]
 }
 
-# Vertical poly resistor, returns the bottom and top pad centres
+# Place a vertical poly resistor and return its bottom and top pad centres
 proc resistor {device name x y length} {
     place $device $name $x $y l $length
     set cx [expr {$x + ([string match *0p69 $device] ? 0.91 : 0.74)}]
@@ -105,17 +107,18 @@ proc pad_stack {cx cy hi} {
 
 # Build one tank column, drawn for the p side of the I core
 proc column {width} {
+    global bank_bits groups
     cellname create qvco_column
     load qvco_column
 
-    # source capacitor and its ground plate
+    # place the source capacitor and ground its bottom plate
     mim cs 4 0 31.4
     rect m4 36.76 0.06 $width 31.74
     rect m3 38.4 30.0 $width 44.2
     rect via3 38.6 30.2 39.8 31.5
     rect via2 38.6 43.2 39.8 44.0
 
-    # pair and gate capacitor
+    # place the pair and the gate capacitor, and join the gates to its top plate
     lassign [nmos pair 4 35.5 5 24 0.4 right] source drain tie
     mim cg 24 35.2 6.5
     rect m1 [lindex $tie 0] 37.9 19.7 39.5
@@ -124,7 +127,7 @@ proc column {width} {
     rect m4 31.86 40.4 $width 41.8
     rect via3 38.6 40.6 39.8 41.6
 
-    # pair source to its capacitor, drain up to the tank trunk
+    # take the pair source to its capacitor and the drain up to metal5
     stack 5.0 36.4 6.6 [lindex $source 3] 2 4
     rect m4 5.0 31.0 6.6 [lindex $source 3]
     stack 8.0 [lindex $drain 1] 10.4 [lindex $drain 3] 2 5
@@ -137,29 +140,27 @@ proc column {width} {
     rect mcon 6.3 42.15 6.7 42.45
     rect via1 6.1 43.2 6.9 44.0
 
-    # ground rail
+    # run the ground rail
     rect m2 0 43.0 $width 44.2
 
-    # bank bits, each a capacitor switched to ground with a bias resistor to ct
-    set bits {2 45.5 7.95 8 1 56.5 5.56 4 0 67.5 3.88 2}
+    # run ct and the ground spine through the bank
     rect m2 0.4 44.5 $width 45.2
     rect m3 0.6 44.5 1.6 73.5
     rect via2 0.7 44.6 1.5 45.1
     rect m3 24.0 43.4 25.0 73.0
     rect via2 24.1 43.5 24.9 44.1
-    set top_bank 0
-    foreach {bit base side fingers} $bits {
+    foreach {bit base side fingers} $bank_bits {
         rect m2 0 [expr {$base + 0.2}] $width [expr {$base + 0.9}]
         place res_xhigh_po_0p35 rk$bit 2.2 [expr {$base + 4.5}] l 15
         select cell rk$bit
         rotate 90
         set pad_y [expr {$base + 5.24}]
 
-        # bias resistor end to ct
+        # take the bias resistor to ct
         stack 3.0 [expr {$pad_y - 0.5}] 4.4 [expr {$pad_y + 0.5}] 1 3
         rect m3 0.6 [expr {$pad_y - 0.5}] 4.4 [expr {$pad_y + 0.5}]
 
-        # switch with its gate on the bank rail
+        # put the switch gate on the bank rail and its source on the ground spine
         lassign [nmos sk$bit 23.6 [expr {$base + 1.5}] 6.75 $fingers] source drain tie
         rect m1 22.45 [expr {$base + 0.2}] 23.15 [expr {$base + 0.9}]
         rect m1 22.6 [expr {$base + 0.2}] 23.0 [lindex $tie 3]
@@ -167,7 +168,7 @@ proc column {width} {
         rect m2 24.0 [lindex $source 1] [lindex $source 2] [lindex $source 3]
         rect via2 24.1 [expr {[lindex $source 1] + 0.1}] 24.9 [expr {[lindex $source 3] - 0.1}]
 
-        # switch drain to the resistor and the capacitor bottom plate
+        # join the switch drain, the resistor and the capacitor bottom plate
         stack 19.9 [expr {$pad_y - 0.5}] 21.5 [expr {$pad_y + 0.5}] 1 2
         rect m2 19.9 [expr {$pad_y - 0.5}] 21.5 [lindex $drain 3]
         rect m2 19.9 [lindex $drain 1] 29.7 [lindex $drain 3]
@@ -177,7 +178,7 @@ proc column {width} {
         lappend trunk_taps $plate
     }
 
-    # proportional varactor, gate on the tank, well to vp
+    # place the proportional varactor with its gates on the tank and its wells on vp
     varactor_row vp 20 79.5 1.5 2 20.5 25.2
     rect m1 21.0 81.9 33.4 82.13
     stack 31.0 80.5 33.4 82.9 1 5
@@ -185,8 +186,7 @@ proc column {width} {
     rect m3 0.4 80.45 1.0 192.0
     rect via2 0.5 80.6 0.9 81.4
 
-    # integral groups: varactor rows, coupling capacitor and bias resistor
-    set groups {1 84 15.64 6 2 111 14.25 5 3 138 14.25 5 4 165 15.64 6}
+    # build each integral group from four varactor rows, its coupling capacitor and bias resistor
     rect m3 18.4 85.0 19.0 194.3
     foreach {group base side fingers} $groups {
         for {set row 0} {$row < 4} {incr row} {
@@ -204,7 +204,7 @@ proc column {width} {
         set plate [mim ci$group 21.0 [expr {$base + 0.5}] $side]
         lappend trunk_taps $plate
 
-        # bias resistor from the group node to its reference rail
+        # take the bias resistor from the group node to its reference rail
         lassign [resistor res_high_po_0p35 ri$group 39.6 [expr {$base + 0.3}] 21] bx by tx ty
         pad_stack $bx $by 3
         rect m3 [expr {21.0 + $side}] [expr {$by - 0.6}] [expr {$bx + 0.5}] [expr {$by + 0.6}]
@@ -213,7 +213,8 @@ proc column {width} {
         rect m2 0 [expr {$ty - 0.7}] $width [expr {$ty + 0.7}]
     }
 
-    # tank trunk on metal5, tapped beside each top plate because via4 may not sit on the plate contacts
+    # Run the tank trunk on metal5 and tap each top plate beside the capacitor, because
+    # via4 may not overlap the plate contacts.
     rect m5 31.0 45.0 33.4 [expr {$base + 20.0}]
     foreach plate $trunk_taps {
         set edge [lindex $plate 3]
@@ -222,9 +223,9 @@ proc column {width} {
     }
 }
 
-# Winding switch, feed resistors and the rails above one core
+# Place the winding switch and feed resistors of one core above its columns
 proc core_strip {x0 y0} {
-    # vi and vp joined across the two columns
+    # join vi and vp across the two columns
     rect m2 [expr {$x0 + 9.5}] [expr {$y0 + 0.5}] [expr {$x0 + 65.6}] [expr {$y0 + 1.3}]
     rect m3 [expr {$x0 + 18.4}] [expr {$y0 - 3.0}] [expr {$x0 + 19.0}] [expr {$y0 + 1.3}]
     rect m3 [expr {$x0 + 65.0}] [expr {$y0 - 3.0}] [expr {$x0 + 65.6}] [expr {$y0 + 1.3}]
@@ -236,7 +237,7 @@ proc core_strip {x0 y0} {
     rect via2 [expr {$x0 + 0.45}] [expr {$y0 + 1.9}] [expr {$x0 + 0.95}] [expr {$y0 + 2.5}]
     rect via2 [expr {$x0 + 83.05}] [expr {$y0 + 1.9}] [expr {$x0 + 83.55}] [expr {$y0 + 2.5}]
 
-    # feed resistors from v_int and v_prop
+    # feed vi from v_int and vp from v_prop
     set feeds {ri 10.0 0.5 0.9 rp 14.0 1.8 2.2}
     foreach {name dx rail_low rail_high} $feeds {
         lassign [resistor res_high_po_0p35 f$name[expr {int($x0)}] [expr {$x0 + $dx}] [expr {$y0 + 4.0}] 10] bx by tx ty
@@ -252,7 +253,7 @@ proc core_strip {x0 y0} {
     rect m3 [expr {$px - 0.5}] $py [expr {$px + 0.5}] [expr {$y0 + 21.2}]
     rect via2 [expr {$px - 0.4}] [expr {$y0 + 20.5}] [expr {$px + 0.4}] [expr {$y0 + 21.1}]
 
-    # winding switch with its ground resistors
+    # place the winding switch with its ground resistors
     lassign [nmos mw[expr {int($x0)}] [expr {$x0 + 30.0}] [expr {$y0 + 4.0}] 10 24 0.4] source drain tie
     set sx [expr {$x0 + 46.0}]
     lassign [resistor res_high_po_0p35 wa[expr {int($x0)}] $sx [expr {$y0 + 4.0}] 20] ax ay atx aty
@@ -268,10 +269,9 @@ proc core_strip {x0 y0} {
     rect m1 [lindex $tie 0] [lindex $tie 1] [lindex $tie 2] [expr {$y0 + 22.8}]
     rect m1 [expr {[lindex $tie 0] - 0.15}] [expr {$y0 + 22.0}] [expr {[lindex $tie 2] + 0.15}] [expr {$y0 + 22.8}]
     rect via1 [expr {[lindex $tie 0] - 0.05}] [expr {$y0 + 22.1}] [expr {[lindex $tie 2] + 0.05}] [expr {$y0 + 22.7}]
-    return [list $source $drain $aty]
 }
 
-# Tank columns: I and Q are translated copies, p and n mirror about their shared edge
+# Place the tank columns. I and Q are translated copies, and p and n mirror about their shared edge.
 column $column_width
 cellname create qvco_build
 load qvco_build
@@ -284,20 +284,25 @@ foreach {x mirror} [list 0 0 $column_width 1 $core_pitch 0 [expr {$core_pitch + 
 }
 set right [expr {2 * $core_pitch - $core_gap}]
 
-# Bridge the shared rails across the gap between the cores
+# Bridge the ground, bank and reference rails across the gap between the cores
 set gap_left [expr {2 * $column_width}]
 set gap_right $core_pitch
-set rails {43.0 44.2 45.7 46.4 56.7 57.4 67.7 68.4}
-foreach base {84 111 138 165} {
+set rails {43.0 44.2}
+foreach {bit base side fingers} $bank_bits {
+    lappend rails [expr {$base + 0.2}] [expr {$base + 0.9}]
+}
+foreach {group base side fingers} $groups {
     lappend rails [expr {$base + 24.24}] [expr {$base + 25.64}]
+    set reference($group) [expr {$base + 24.94}]
 }
 foreach {low high} $rails {
     rect m2 $gap_left $low $gap_right $high
 }
 
-# Reference divider in the gap, each tap on its rail
-set divider {rd5 1.0 13.3 92.0 rd4 4.0 8.9 107.29 rd3 1.0 8.9 134.29 rd2 4.0 8.9 161.29 rd1 1.0 1.84 188.29}
-set next_rail {rd4 135.94 rd3 162.94 rd2 189.94}
+# Stack the reference divider in the gap, each resistor from one rail to the next
+set divider [list rd5 1.0 13.3 [expr {$reference(1) - 16.94}] rd4 4.0 8.9 [expr {$reference(1) - 1.65}] \
+    rd3 1.0 8.9 [expr {$reference(2) - 1.65}] rd2 4.0 8.9 [expr {$reference(3) - 1.65}] rd1 1.0 1.84 [expr {$reference(4) - 1.65}]]
+set next_rail [list rd4 $reference(2) rd3 $reference(3) rd2 $reference(4)]
 foreach {name dx length y} $divider {
     lassign [resistor res_high_po_0p69 $name [expr {$gap_left + $dx}] $y $length] bx by tx ty
     switch $name {
@@ -321,7 +326,7 @@ foreach {name dx length y} $divider {
     }
 }
 
-# Winding switches and feed resistors over each core, with the rails they share
+# Place the strips over both cores and the rails they share, with a ground spine in the gap
 set strip 197.0
 core_strip 0 $strip
 core_strip $core_pitch $strip
@@ -357,6 +362,8 @@ foreach {name y} [list bank2 46.05 bank1 57.05 bank0 68.05 vss 43.6 v_int [expr 
 }
 port_label vdd m1 {*}$vdd_pad
 
+# Fix the timestamp so that a rerun writes the same file
 property generator layout/qvco_core.tcl
+cellname timestamp qvco_core 1
 save $out
 quit -noprompt
