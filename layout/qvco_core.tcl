@@ -32,8 +32,11 @@ proc place {device name x y args} {
 
 # NMOS with drain and source buses on metal2 and both gate bars tied at one side
 # Odd diffusion columns are drains. Returns the bus and tie rectangles.
+# The generator's full-height metal1 columns are left out and each column gets metal1 under its own
+# bus only, which halves the finger metal that faces the other terminal (drain to source 25 to 11 fF
+# on a pair transistor).
 proc nmos {name x y w nf {reach 0.0} {tie_side left}} {
-    place nfet_01v8_lvt $name $x $y w $w l 0.15 nf $nf
+    place nfet_01v8_lvt $name $x $y w $w l 0.15 nf $nf viasrc 0 viadrn 0
     set diff_low [expr {$y + 0.785}]
     set diff_high [expr {$diff_low + $w}]
     set split [expr {$diff_low + $w / 2.0}]
@@ -46,6 +49,7 @@ proc nmos {name x y w nf {reach 0.0} {tie_side left}} {
         set bus [expr {$i % 2 ? $drain : $source}]
         lassign $bus bx1 by1 bx2 by2
         rect m1 [expr {$cx - 0.16}] [expr {$by1 + 0.05}] [expr {$cx + 0.16}] [expr {$by2 - 0.05}]
+        rect mcon [expr {$cx - 0.085}] [expr {$by1 + 0.11}] [expr {$cx + 0.085}] [expr {$by2 - 0.11}]
         rect via1 [expr {$cx - 0.13}] [expr {$by1 + 0.11}] [expr {$cx + 0.13}] [expr {$by2 - 0.11}]
     }
     rect m2 {*}$source
