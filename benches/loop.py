@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, os.getcwd())
 
 from qpll import corner as corners  # noqa: E402
-from qpll import cpu, logic, measure, spice  # noqa: E402
+from qpll import cpu, logic, measure, netlist, spice  # noqa: E402
 
 DECKS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "loop")
 PARALLEL = 3
@@ -128,7 +128,7 @@ def control_load(root):
     lines = [".subckt control_load v_int v_prop tank vdd vss"]
     lines += [" ".join([name] + nets + rest) for name, nets, rest in kept]
     lines.append(".ends control_load")
-    return "\n".join(lines) + "\n"
+    return netlist.merge_varactors("\n".join(lines) + "\n")[0]
 
 
 def filter_nets(root):

@@ -4,6 +4,8 @@ import re
 
 import numpy as np
 
+from qpll import netlist
+
 PASSIVE_MODELS = ("sky130_fd_pr__res_", "sky130_fd_pr__cap_mim", "sky130_fd_pr__cap_var")
 TANK = re.compile(r"^d_[iq]_[pn]$")
 BOUNDARY = {"vdd", "vss", "tank"}
@@ -46,7 +48,7 @@ def varactor_network(core_path):
         raise BlockError(f"{core_path} has no varactor on v_int or v_prop")
     lines = [".subckt control_load v_int v_prop tank vdd vss"]
     lines += [" ".join([name] + nets + rest) for name, (nets, rest) in kept.items()]
-    return "\n".join(lines + [".ends control_load"]) + "\n"
+    return netlist.merge_varactors("\n".join(lines + [".ends control_load"]) + "\n")[0]
 
 
 def rising_crossings(time, value, level=0.0):

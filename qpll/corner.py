@@ -2,6 +2,11 @@
 import os
 from dataclasses import dataclass
 
+from qpll import netlist
+
+# the drawn cells, whose extraction gives one instance a finger
+DRAWN = ("qvco_core",)
+
 
 class CornerError(RuntimeError):
     """A bench started without the settings that signoff gives it."""
@@ -37,7 +42,29 @@ def from_environment():
         vdd=float(os.environ["SIGNOFF_VDD"]),
         temp=float(os.environ["SIGNOFF_TEMP"]),
         header=os.environ["SIGNOFF_HEADER"],
-        netlist=os.environ["SIGNOFF_NETLIST"],
+        netlist=simulation_netlist(os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"]),
         folder=os.environ["SIGNOFF_DIR"],
         root=os.getcwd(),
     )
+
+
+def simulation_netlist(path, folder):
+    """A copy of the cells with the drawn core's fingers gathered into devices.
+
+    The extracted core holds one instance a finger. Its parallel varactor fingers
+    become one instance with vm fingers, and its transistor fingers one device with
+    nf fingers, as the schematic writes them, because the kit's varactor is a charge
+    expression that costs far more than a transistor, and 200 finger instances cost
+    several times the run of the schematic.
+    """
+    with open(path) as handle:
+        text = handle.read()
+    text, varactors = netlist.merge_varactors(text, cells=DRAWN)
+    text, fingers = netlist.merge_fingers(text, cells=DRAWN)
+    os.makedirs(folder, exist_ok=True)
+    merged = os.path.join(folder, "cells_merged.spice")
+    with open(merged, "w") as handle:
+        handle.write(text)
+    print(f"netlist: {varactors} varactor and {fingers} transistor instances of {', '.join(DRAWN)} gathered into "
+          f"their neighbours, in {merged}", flush=True)
+    return merged
