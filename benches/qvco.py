@@ -28,9 +28,10 @@ LOCK_CODE = 2
 
 # Every run starts from rest with a short impulse. The band edges and the start-up mode come
 # from the same runs, at 200 steps a cycle; the integral range runs use 50, because trap's
-# error cancels in the frequency differences that they give.
+# error cancels in the frequency differences that they give. At ss and 125 C the lowest edge
+# of the 3.75 GHz band takes about 13 ns to reach a steady swing, so the edge runs last 18 ns.
 EDGE_STEPS = 200
-EDGE_STOP = 11e-9
+EDGE_STOP = 18e-9
 EDGE_WINDOW = 4.5e-9
 RANGE_STEPS = 50
 RANGE_STOP = 9e-9

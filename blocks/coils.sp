@@ -1,11 +1,13 @@
 * QVCO transformers and source chokes
 
-* One transformer per core. The drain winding L_D (5.73 nH differential) drives the gate
-* winding L_G (2.9 nH) of the other core with k1 = 0.75. The switched winding L_SW (5.73 nH)
+* One transformer per core. The drain winding L_D (4.985 nH differential) drives the gate
+* winding L_G (2.52 nH) of the other core with k1 = 0.75. The switched winding L_SW (4.985 nH)
 * couples with k2 = 0.673 to L_D and k3 = 0.25 to L_G, so shorting it lowers k_GD from 0.75
 * to about 0.58 and L_D by about 45 %. The two halves of a centre-tapped winding couple with
 * kh = 0.4, and the common-mode coupling between L_D and L_G is kcm = 0.2.
-.subckt qvco_xfmr dp dn dct gp gn gct swa swb vss ld=5.73n lg=2.895n lsw=5.73n k1=0.75 k2=0.673 k3=0.25 kh=0.4 kcm=0.2 q=11
+* The windings are 0.87 of their first values, which had centred the bands on the schematic
+* with a 5 % wire allowance. The extracted core adds about 15 % of tank capacitance.
+.subckt qvco_xfmr dp dn dct gp gn gct swa swb vss ld=4.985n lg=2.519n lsw=4.985n k1=0.75 k2=0.673 k3=0.25 kh=0.4 kcm=0.2 q=11
 .param w0={2*3.14159265*3.5e9}
 .param ldh={ld/(2*(1+kh))} lgh={lg/(2*(1+kh))}
 .param rdh={w0*ldh*(1+kh)/q} rgh={w0*lgh*(1+kh)/q} rsw={w0*lsw/q}
