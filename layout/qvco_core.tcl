@@ -76,19 +76,22 @@ proc nmos {name x y w nf {reach 0.0} {tie_side left}} {
 }
 
 # Varactor row: gates joined by the top bar, wells through the shields to metal2
+# Returns the top bar and the metal2 bus rectangles.
 # The rows go without the generator's guard ring, because each well is grown by 0.15 um
-# past the gate contacts (varac.5) and would then reach the ring's tap.
+# past the gate contacts (varac.5) and would then reach the ring's tap. Each gate is
+# contacted at its top end only, which keeps the bottom pad's wiring off the group node.
 proc varactor_row {name x y w nf bar_left bus_right} {
-    place cap_var_lvt $name [expr {$x + 0.285}] [expr {$y + 0.285}] w $w l 0.25 nf $nf guard 0
-    set pad_end [expr {$x + 1.22 + 2.85 * ($nf - 1)}]
-    rect m1 $bar_left [expr {$y + $w + 0.9}] $pad_end [expr {$y + $w + 1.13}]
-    rect m1 [expr {$x + 0.93}] [expr {$y + 0.35}] $pad_end [expr {$y + 0.58}]
+    place cap_var_lvt $name [expr {$x + 0.285}] [expr {$y + 0.285}] w $w l 0.25 nf $nf guard 0 botc 0
+    set bar [list $bar_left [expr {$y + $w + 0.755}] [expr {$x + 1.22 + 2.85 * ($nf - 1)}] [expr {$y + $w + 0.985}]]
+    set bus [list [expr {$x + 0.5}] [expr {$y + 0.8}] $bus_right [expr {$y + $w + 0.39}]]
+    rect m1 {*}$bar
     for {set i 0} {$i < $nf} {incr i} {
         set fx [expr {$x + 2.85 * $i}]
-        rect via1 [expr {$fx + 0.7}] [expr {$y + 1.05}] [expr {$fx + 1.45}] [expr {$y + $w + 0.43}]
-        rect nwell [expr {$fx + 0.285}] [expr {$y + 0.135}] [expr {$fx + 1.865}] [expr {$y + $w + 1.345}]
+        rect via1 [expr {$fx + 0.7}] [expr {$y + 0.9}] [expr {$fx + 1.45}] [expr {$y + $w + 0.29}]
+        rect nwell [expr {$fx + 0.285}] [expr {$y + 0.2}] [expr {$fx + 1.865}] [expr {$y + $w + 1.2}]
     }
-    rect m2 [expr {$x + 0.5}] [expr {$y + 0.95}] $bus_right [expr {$y + $w + 0.53}]
+    rect m2 {*}$bus
+    return [list $bar $bus]
 }
 
 # Place a square MIM capacitor and return its top plate on metal4
@@ -183,22 +186,24 @@ proc column {width} {
     }
 
     # place the proportional varactor with its gates on the tank and its wells on vp
-    varactor_row vp 20 79.5 1.5 2 20.5 25.2
-    rect m1 21.0 81.9 33.4 82.13
+    lassign [varactor_row vp 20 79.5 1.5 2 20.5 25.2] bar bus
+    rect m1 21.0 [lindex $bar 1] 33.4 [lindex $bar 3]
     stack 31.0 80.5 33.4 82.9 1 5
-    rect m2 0.4 80.45 21.0 81.53
-    rect m3 0.4 80.45 1.0 192.0
-    rect via2 0.5 80.6 0.9 81.4
+    rect m2 0.4 [lindex $bus 1] 21.0 [lindex $bus 3]
+    rect m3 0.4 [lindex $bus 1] 1.0 192.0
+    rect via2 0.5 [expr {[lindex $bus 1] + 0.1}] 0.9 [expr {[lindex $bus 3] - 0.1}]
 
     # build each integral group from four varactor rows, its coupling capacitor and bias resistor
     rect m3 18.4 85.0 19.0 194.3
     foreach {group base side fingers} $groups {
         for {set row 0} {$row < 4} {incr row} {
             set row_y [expr {$base + 1.0 + 4.6 * $row}]
-            varactor_row vi${group}_$row 1.6 $row_y 2 $fingers 0.6 19.0
-            rect via2 18.45 [expr {$row_y + 1.1}] 18.95 [expr {$row_y + 2.4}]
+            lassign [varactor_row vi${group}_$row 1.6 $row_y 2 $fingers 0.6 19.0] bar bus
+            rect via2 18.45 [expr {[lindex $bus 1] + 0.15}] 18.95 [expr {[lindex $bus 3] - 0.15}]
+            lappend bars $bar
         }
-        rect m1 0.6 [expr {$base + 3.9}] 1.0 [expr {$base + 3.9 + 14.03}]
+        rect m1 0.6 [lindex $bars 0 1] 1.0 [lindex $bars end 3]
+        set bars {}
         set int_y [expr {$base + 4.3}]
         rect m1 0.45 $int_y 1.15 [expr {$int_y + 1.0}]
         rect via1 0.55 [expr {$int_y + 0.1}] 1.05 [expr {$int_y + 0.9}]
