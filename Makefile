@@ -10,7 +10,7 @@ CROSSINGS := slow_cold fast_hot ss_rclow ff_rchigh
 CROSSING_DECKS ?= bias_dev tspc_dev cml_dev dac_dev cosim_dev bbpd_dev qvco_dev
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl loop sim unit signoff test settle-full clean dev tables corners sweep-temp crossings
+.PHONY: all setup rtl loop sim unit signoff test settle-full clean dev tables corners sweep-temp crossings layout
 
 all: loop
 
@@ -31,6 +31,10 @@ loop: setup rtl
 	-signoff sim signoff/qpll.toml loop --corner $(CORNER)
 	@grep -q '^cpu_minutes = ' $(LOOP_LOG) || { echo "make: the loop bench stopped before its figures"; exit 1; }
 
+# the drawn QVCO core from its script
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/qvco_core.tcl
+
 # one bench at one corner while designing
 sim: rtl
 	signoff sim signoff/qpll.toml $(BENCH) --corner $(CORNER)
@@ -38,11 +42,24 @@ sim: rtl
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# The short configurations run beside the long one and print their logs when it ends.
+MAIN_CONFIG := signoff/qpll.toml
+SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
 signoff: rtl
-	@for config in $(CONFIGS); do \
-		echo "make: signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+	@mkdir -p build/signoff; status=0; pids=""; \
+	for config in $(SIDE_CONFIGS); do \
+		log=build/signoff/$$(basename $$config .toml).log; \
+		echo "make: signoff run $$config, beside $(MAIN_CONFIG), into $$log"; \
+		signoff run $$config > $$log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	echo "make: signoff run $(MAIN_CONFIG)"; \
+	signoff run $(MAIN_CONFIG) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIDE_CONFIGS); do \
+		echo "make: log of signoff run $$config"; \
+		cat build/signoff/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 # tests and the whole sign-off, as CI runs them
 test: setup
@@ -60,7 +77,8 @@ dev: $(DEV_COPY_$(DECK))
 
 # result tables of the README and datasheet from sign-off values
 tables:
-	$(PYTHON) scripts/tables.py $(or $(VALUES),build/signoff/qpll/spec/values.csv) $(if $(COMMIT),--commit $(COMMIT))
+	$(PYTHON) scripts/tables.py $(or $(VALUES),build/signoff/qpll/spec/values.csv build/signoff/qvco_core/spec/values.csv) \
+	    --config $(CONFIGS) $(if $(COMMIT),--commit $(COMMIT))
 
 # one bench at tt, ss and ff in turn, recorded in doc/sweeps.md
 corners: rtl

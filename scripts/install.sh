@@ -18,7 +18,7 @@ PIP_ROOT_USER_ACTION=ignore python3 -m pip install --quiet --disable-pip-version
 
 # tools that no registry serves
 missing=0
-for tool in ngspice iverilog signoff; do
+for tool in ngspice iverilog magic netgen klayout signoff; do
     if ! command -v "$tool" >/dev/null; then
         echo "install: $tool is not on PATH and no registry serves it" >&2
         missing=1

@@ -30,6 +30,7 @@ class Row:
     limit: str
     low: float = None
     high: float = None
+    drawn: tuple = ()
 
 
 @dataclass
@@ -58,25 +59,55 @@ def limit_text(spec):
     return ""
 
 
-def read_config(path, seen=None):
-    """Rows of a sign-off configuration and of the files that it includes, in file order."""
+def read_config(path):
+    """Rows of a sign-off configuration and of the files that it includes, in file order.
+
+    Each row also names the drawn cells that its bench simulates from their layout.
+    """
+    rows, benches, drawn = _read_config(path, set())
+    for row in rows.values():
+        bench = row.figure.partition(".")[0]
+        row.drawn = tuple(sorted(set(benches.get(bench, ())) & drawn))
+    return rows
+
+
+def _read_config(path, seen):
     path = Path(path)
-    seen = seen if seen is not None else set()
     if path.resolve() in seen:
-        return {}
+        return {}, {}, set()
     seen.add(path.resolve())
     try:
         data = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise TableError(f"can't read {path}: {error}") from error
-    rows = {}
+    rows, benches, drawn = {}, {}, set()
     included = data.get("include", [])
     for name in [included] if isinstance(included, str) else included:
-        rows.update(read_config(ROOT / name if not Path(name).is_absolute() else name, seen))
+        more_rows, more_benches, more_drawn = _read_config(ROOT / name if not Path(name).is_absolute() else name, seen)
+        rows.update(more_rows)
+        benches.update(more_benches)
+        drawn |= more_drawn
     for spec in data.get("spec", []):
         rows[spec["name"]] = Row(spec["name"], spec.get("figure", ""), spec.get("about", spec["name"]),
                                  spec.get("unit", ""), limit_text(spec), spec.get("min"), spec.get("max"))
-    return rows
+    for bench in data.get("bench", []):
+        cells = bench.get("cell", [])
+        benches[bench["name"]] = [cells] if isinstance(cells, str) else list(cells)
+    library = data.get("library", {})
+    if library.get("layout"):
+        drawn |= set(library.get("cells", []))
+    drawn |= {cell["name"] for cell in data.get("cell", []) if cell.get("layout")}
+    return rows, benches, drawn
+
+
+def source_of(row, netlist):
+    """Where a figure comes from: the model, the RTL, a schematic, an extracted layout, or a mix."""
+    extracted = f", {', '.join(row.drawn)} extracted" if row.drawn else ""
+    if row.figure.startswith("model."):
+        return "model" + extracted
+    if netlist == "schematic" and extracted:
+        return "schematic" + extracted
+    return SOURCES[netlist]
 
 
 def run_name(path):
@@ -114,8 +145,7 @@ def read_values(path, rows, commit=None):
             raise TableError(f"{path}:{number_}: value {value!r} is not a number") from error
         if netlist not in SOURCES:
             raise TableError(f"{path}:{number_}: netlist {netlist!r} is none of {', '.join(SOURCES)}")
-        source = "model" if rows[row].figure.startswith("model.") else SOURCES[netlist]
-        values.append(Value(row, corner, figure, unit, run, source))
+        values.append(Value(row, corner, figure, unit, run, source_of(rows[row], netlist)))
     return values
 
 
@@ -167,12 +197,15 @@ def rewrite(path, values, rows):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="rewrite the result tables of the documents from sign-off's values.csv")
     parser.add_argument("values", nargs="+", help="values.csv files, later ones after earlier ones")
-    parser.add_argument("--config", default=str(ROOT / "signoff" / "qpll.toml"))
+    parser.add_argument("--config", nargs="+", default=[str(ROOT / "signoff" / "qpll.toml")],
+                        help="configurations whose rows the values hold")
     parser.add_argument("--docs", nargs="+", default=[str(ROOT / "README.md"), str(ROOT / "doc" / "datasheet.md")])
     parser.add_argument("--commit", help="the commit that the runs were made at")
     args = parser.parse_args(argv)
     try:
-        rows = read_config(args.config)
+        rows = {}
+        for path in args.config:
+            rows.update(read_config(path))
         values = []
         for path in args.values:
             found = read_values(path, rows, args.commit)

@@ -112,3 +112,12 @@ def test_configured_netlists_read_as_rtl_and_layouts_as_extracted(rows, tmp_path
     values = tables.read_values(path, rows, commit="abc1234")
     assert sorted((value.row, value.source) for value in values) == [("proportional_gain", "RTL"),
                                                                     ("supply_power", "extracted")]
+
+
+def test_benches_that_simulate_a_drawn_cell_say_so():
+    rows = tables.read_config(CASES / "drawn.toml")
+    assert rows["supply_power"].drawn == ("core",)
+    assert rows["proportional_gain"].drawn == ()
+    sources = {(value.row, value.source) for value in tables.read_values(RUN, rows) + tables.read_values(SIM, rows)}
+    assert sources == {("supply_power", "schematic, core extracted"), ("random_jitter", "model, core extracted"),
+                       ("zero_to_pole", "schematic, core extracted"), ("proportional_gain", "extracted")}
