@@ -35,6 +35,9 @@ MEASURE_FAILED = re.compile(r"^\s*(\S+)\s*(?:=\s*)?failed", re.IGNORECASE | re.M
 # very first step is logged as "initial timepoint" with no time.
 STOPPED = re.compile(r"timestep too small; (?:time = ([-+0-9.eE]+)|initial timepoint)", re.IGNORECASE)
 FIRST_PICOSECOND = 1e-12
+# The last try tightens the Newton tolerance, which the extracted core's gathered varactors
+# need in some decks whatever the first step.
+START_OPTIONS = ".options reltol=1e-4\n"
 
 
 class SimulationError(RuntimeError):
@@ -97,7 +100,8 @@ def run_deck(source, folder, params, timeout, first_step=None, smaller_steps=())
 
     A transient deck starts with the print step first_step, a parameter that this
     writes. If the transient stops in its first picosecond, it runs again with each
-    of smaller_steps in turn, and every try is printed. Returns the log text.
+    of smaller_steps in turn, and then once more with the last step and a tighter
+    reltol, and every try is printed. Returns the log text.
     """
     name = os.path.splitext(os.path.basename(source))[0]
     try:
@@ -106,12 +110,14 @@ def run_deck(source, folder, params, timeout, first_step=None, smaller_steps=())
     except OSError as error:
         raise SimulationError(f"no deck {source}: {error}") from error
     os.makedirs(folder, exist_ok=True)
-    steps = [first_step] + list(smaller_steps)
-    for index, step in enumerate(steps):
+    tries = [(step, "") for step in [first_step] + list(smaller_steps)]
+    tries.append((tries[-1][0], START_OPTIONS))
+    for index, (step, options) in enumerate(tries):
         if index:
-            print(f"spice: {name} stopped in its first picosecond; again with a first step of {step:.3g} s", flush=True)
+            print(f"spice: {name} stopped in its first picosecond; again with a first step of {step:.3g} s"
+                  + (f" and {options.strip()}" if options else ""), flush=True)
         with open(os.path.join(folder, "params.sp"), "w") as handle:
-            handle.write(params + ("" if step is None else f".param first_step={step:.3e}\n"))
+            handle.write(params + ("" if step is None else f".param first_step={step:.3e}\n") + options)
         try:
             return run(deck_text, folder, name, timeout)
         except StartError as error:

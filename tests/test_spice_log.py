@@ -103,3 +103,27 @@ def test_initial_solution_missing_or_garbled_fails():
         spice.initial_solution("Initial Transient Solution\n\nNode  Voltage\n----  -------\na  1  2\n")
     with pytest.raises(spice.SimulationError):
         spice.initial_solution("Initial Transient Solution\n\nNode  Voltage\n----  -------\n\n")
+
+
+def test_run_deck_tries_smaller_steps_then_a_tighter_tolerance(tmp_path, monkeypatch):
+    deck = tmp_path / "start.sp"
+    deck.write_text("* start\n.include params.sp\n.end\n")
+    tries = []
+
+    def fake_run(text, folder, name, timeout):
+        params = (tmp_path / "run" / "params.sp").read_text()
+        tries.append(params)
+        if "reltol" not in params:
+            raise spice.StartError("stopped at 1e-15 s")
+        return "done"
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    assert spice.run_deck(str(deck), str(tmp_path / "run"), "", 60, 1e-12, (2e-13,)) == "done"
+    assert tries == [".param first_step=1.000e-12\n", ".param first_step=2.000e-13\n",
+                     ".param first_step=2.000e-13\n.options reltol=1e-4\n"]
+
+    tries.clear()
+    monkeypatch.setattr(spice, "START_OPTIONS", ".options gmin=1e-12\n")
+    with pytest.raises(spice.StartError):
+        spice.run_deck(str(deck), str(tmp_path / "run"), "", 60, 1e-12, (2e-13,))
+    assert len(tries) == 3
