@@ -95,6 +95,7 @@ proc varactor_row {name x y w nf bar_left bus_right} {
 }
 
 # Place a square MIM capacitor and return its top plate on metal4
+# The generator's size limit is raised from 30 um, because the source capacitors are 31.4 um.
 proc mim {name x y side} {
     place cap_mim_m3_1 $name $x $y w $side l $side wmax 40 lmax 40
     return [list [expr {$x + 0.395}] [expr {$y + 0.395}] [expr {$x + $side + 0.005}] [expr {$y + $side + 0.005}]]
