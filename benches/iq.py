@@ -256,7 +256,9 @@ def measure_band(env, band, deck):
 
 def main():
     start = cpu.child_seconds()
-    env = corners.from_environment()
+    # Keep the core's transistor fingers apart, because with them gathered into devices
+    # some mismatch samples at ss stop at the start of the 3.75 GHz run whatever the step.
+    env = corners.from_environment(gather_fingers=False)
     seed = os.environ.get("SIGNOFF_SEED", "none")
     print(f"iq: corner {env.name}, {env.vdd} V, {env.temp} C, mismatch seed {seed}", flush=True)
 

@@ -28,7 +28,7 @@ class Corner:
         return os.path.join(kit, "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 
 
-def from_environment():
+def from_environment(gather_fingers=True):
     """Read the corner that signoff sets for a command bench."""
     names = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
     missing = [name for name in names if not os.environ.get(name)]
@@ -42,25 +42,26 @@ def from_environment():
         vdd=float(os.environ["SIGNOFF_VDD"]),
         temp=float(os.environ["SIGNOFF_TEMP"]),
         header=os.environ["SIGNOFF_HEADER"],
-        netlist=simulation_netlist(os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"]),
+        netlist=simulation_netlist(os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"], gather_fingers),
         folder=os.environ["SIGNOFF_DIR"],
         root=os.getcwd(),
     )
 
 
-def simulation_netlist(path, folder):
+def simulation_netlist(path, folder, gather_fingers=True):
     """A copy of the cells with the drawn core's fingers gathered into devices.
 
     The extracted core holds one instance a finger. Its parallel varactor fingers
     become one instance with vm fingers, and its transistor fingers one device with
     nf fingers, as the schematic writes them, because the kit's varactor is a charge
     expression that costs far more than a transistor, and 200 finger instances cost
-    several times the run of the schematic.
+    several times the run of the schematic. With gather_fingers False the transistor
+    fingers stay apart.
     """
     with open(path) as handle:
         text = handle.read()
     text, varactors = netlist.merge_varactors(text, cells=DRAWN)
-    text, fingers = netlist.merge_fingers(text, cells=DRAWN)
+    text, fingers = netlist.merge_fingers(text, cells=DRAWN) if gather_fingers else (text, 0)
     os.makedirs(folder, exist_ok=True)
     merged = os.path.join(folder, "cells_merged.spice")
     with open(merged, "w") as handle:
