@@ -27,7 +27,7 @@ RATE = 1
 BAND = 1
 # Bank tuned first, the one that calibration kept at each corner. Starting elsewhere
 # costs four tuning copies a bank on the way.
-FIRST_BANK = {"tt": 2, "ss": 1, "ff": 3}
+FIRST_BANK = {"tt": 4, "ss": 2, "ff": 5}
 SOURCE_EDGE = 150e-12
 TANK_DC = 1.2
 STEPS_A_CYCLE = 50

@@ -25,7 +25,7 @@ A StrongARM bang-bang detector compares the divided clock with the reference. It
 
 ## Results
 
-The table below is written by `scripts/tables.py` from the `spec/values.csv` of a whole `signoff run`, so the README and the datasheet carry the same figures. Each line names its run and whether it comes from the schematic, the phase-domain model or the RTL (the logic rows). No block is drawn yet, so nothing comes from an extracted layout, and the rows that the specification judges on the extracted QVCO are judged on its schematic until then. Random jitter is an estimate of the model from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The 20 samples of the I/Q rows are listed in the datasheet. What is still missed or not built stands in `signoff/pending` with its figure and reason.
+The table below is written by `scripts/tables.py` from the `spec/values.csv` of a whole `signoff run`, so the README and the datasheet carry the same figures. Each line names its run and whether it comes from the schematic, the extracted layout, the phase-domain model or the RTL (the logic rows). The QVCO core is drawn (`layout/`, `doc/qvco_core_layout.md`), and every bench that simulates it takes its extraction with capacitance only, so their lines read "schematic, qvco_core extracted": the core is extracted and the other blocks are schematics with estimated wire loads. The `core` row of `signoff/qvco_core.toml` simulates the extracted core alone in the loaded oscillator. Random jitter is an estimate of the model from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The 20 samples of the I/Q rows are listed in the datasheet. What is still missed or not built stands in `signoff/pending` with its figure and reason.
 
 <!-- results: begin rows=band_*,startup_*,reference_spur*,random_jitter*,lock_*,ramp_*,model_agreement,power,logic_* -->
 
@@ -118,7 +118,7 @@ The plots show the tuning curves of both bands at tt (`doc/plots/tuning.png`, qv
 
 ## Getting started
 
-You need ngspice 45 with its d_cosim Icarus shim, Icarus Verilog, Verilator 5, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The set-up script installs the rest (apt and Python packages) and stops with a message when one of these tools is missing. On a fresh machine two commands do everything:
+You need ngspice 45 with its d_cosim Icarus shim, Icarus Verilog, Verilator 5, Magic, Netgen and KLayout, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The set-up script installs the rest (apt and Python packages) and stops with a message when one of these tools is missing. On a fresh machine two commands do everything:
 
 ```
 make loop     # set-up, logic build, then the closed loop at the typical corner with its figures
@@ -136,6 +136,7 @@ make test     # set-up, unit tests, then signoff run on every configuration in s
 | `make -j2 crossings` | every development deck at the crossed corners, recorded in `doc/crossings.md` |
 | `make tables VALUES=... COMMIT=...` | the result tables of this file and the datasheet from sign-off values |
 | `make settle-full CORNER=tt` | the closed loop with every block on transistors from a 10 ps step, hours a corner, outside CI |
+| `make layout` | the drawn QVCO core, `layout/qvco_core.mag`, from its Magic script |
 
 The logic runs in two simulators. ngspice co-simulates it with Icarus through d_cosim in the loop bench. The logic bench and the phase-domain model step it with Verilator through a small C++ library that Python calls with ctypes. The plan named cocotb for this, and cocotb 2.1 is installed, but on the same Verilator model it stepped 3,300 logic cycles a second against the 52,000 that the two 20 ms temperature ramps need within their CPU budget (`doc/failures/pll_ctrl-harness-speed.md`).
 
@@ -151,20 +152,22 @@ The logic runs in two simulators. ngspice co-simulates it with Icarus through d_
 | `spur` | bbpd and prop_inj on transistors in lock, with the oscillator's gain | `reference_spur` |
 | `model` | the blocks at the corner, then the phase-domain model with the logic in Verilator | `random_jitter`, `lock_time`, `ramp_*` |
 | `logic` | the logic around the model's plant in 15 cases, and the Icarus reset test | `logic_bench`, `logic_reset` |
+| `core` (`signoff/qvco_core.toml`) | the extracted QVCO core alone with the coils' pi model in the loaded oscillator, at the top of the 3.75 GHz band, at each corner and both temperature ends, beside DRC, LVS and extraction of the drawn cell | `band_margin_high_15g_core` |
 
-Three planted faults under `tests/faults/` check that the benches catch a designer's slip: the spur bench's hold capacitor tied to ref_b, the DAC filter capacitor typed a hundred times its area for the model's ramps, and the drift tracker adding the wrong step difference for the logic bench.
+Four planted faults under `tests/faults/` check that the benches catch a designer's slip: the spur bench's hold capacitor tied to ref_b, the DAC filter capacitor typed a hundred times its area for the model's ramps, the drift tracker adding the wrong step difference for the logic bench, and a via stack under the bank switches of the drawn core that stops at metal2 and leaves the bank capacitor plates open, which LVS catches.
 
 ## Repository
 
 | folder | contents |
 |---|---|
 | `blocks/` | one hand-written SPICE subcircuit a block, with the reason for each size beside the device |
-| `top/` | the assemblies above the blocks: `qvco` (core, coils and the wiring allowance), `qpll_loop` (the blocks around the oscillator), `qpll` (the whole IP) |
+| `top/` | the assemblies above the blocks: `qvco` (core, heads and coils), `qpll_loop` (the blocks around the oscillator), `qpll` (the whole IP) |
+| `layout/` | the Magic script of the drawn QVCO core and the cell that it writes |
 | `rtl/` | `pll_ctrl` and its d_cosim wrapper |
 | `benches/` | the sign-off benches, each a Python runner with its plain decks in a folder of its own, and each block's development deck with its corner files in `benches/corner/` |
 | `model/` | the phase-domain model: plant, Verilator harness, block fits, noise, lock-time and ramp runs |
 | `qpll/` | measurement and deck code shared by the benches |
 | `scripts/` | the development runner, sweeps, crossings, result tables and plots |
 | `tests/` | unit tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `signoff/` | the sign-off configurations (`qpll`, and `qvco_core` for the drawn core), the locked limits and the open items |
 | `doc/` | the datasheet, the register map, the design review, the crossings and sweeps, the plots and the notes on design failures |

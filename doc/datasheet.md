@@ -1,6 +1,6 @@
 # scrim-quad datasheet
 
-scrim-quad delivers I and Q clocks at 3.125 GHz or 3.75 GHz from a 156.25 MHz reference on SKY130, for a quarter-rate serializer at 12.5 or 15 Gb/s. Every figure in this sheet names the run that made it and says whether it comes from a schematic, simulated with junction areas and estimated wire loads, or from the phase-domain model, and the logic rows come from the RTL. None comes from an extracted layout yet, because no block is drawn, so the rows that the specification judges on the extracted QVCO are shown on its schematic. Random jitter and phase noise are estimates of the model from simulated sensitivities and device noise.
+scrim-quad delivers I and Q clocks at 3.125 GHz or 3.75 GHz from a 156.25 MHz reference on SKY130, for a quarter-rate serializer at 12.5 or 15 Gb/s. Every figure in this sheet names the run that made it and says whether it comes from a schematic, simulated with junction areas and estimated wire loads, from an extracted layout, or from the phase-domain model, and the logic rows come from the RTL. The QVCO core is the one drawn block. Every sign-off bench that simulates it takes its extraction with capacitance only, beside the other blocks as schematics, and says "schematic, qvco_core extracted". Random jitter and phase noise are estimates of the model from simulated sensitivities and device noise.
 
 ## Operation
 
@@ -209,6 +209,22 @@ The `qvco` bench also prints the integral range at the lock point of the 3.75 GH
 | CPU minutes of the bench | 3.54 | 3.42 | 3.49 | 3.45 | 3.43 | 3.61 |
 
 The `iq` bench took 12.0 CPU minutes for its 20 samples, and the `logic` bench 0.19 CPU minutes with no failed check in its 15 cases. The CPU minutes of this run are higher than in a run alone, because every bench shared the 8 cores with the three corners of the `loop` bench.
+
+## Drawn QVCO core
+
+The QVCO core is drawn in Magic by `layout/qvco_core.tcl`: the two lvt pairs with their source and gate MIMs, the 3-bit bank, the proportional varactors, the four integral varactor groups of each tank side with their references, and the winding switches. The current heads and the tap bias (`qvco_bias`) and the coils stay schematic. `doc/qvco_core_layout.md` gives the floor plan, the wiring on each tank net and how the benches simulate the extraction.
+
+![QVCO core layout](plots/qvco_core_layout.png)
+
+| figure | value | run |
+|---|---|---|
+| area | 40,770 µm² (180.0 by 226.5 µm) | `signoff run qvco_core` at c562207 |
+| wiring capacitance, extracted with capacitance only | 2,231 fF in the cell, 137 fF on each drain net | `signoff run qvco_core` at c562207 |
+| LVS | 455 devices and 26 ports match | `signoff run qvco_core` at c562207 |
+| DRC, kit KLayout deck | clean | `signoff run qvco_core` at c562207 |
+| DRC, Magic full rules | licon.16 on each of the 360 varactor gates, open in `signoff/pending` | `signoff run qvco_core` at c562207 |
+
+The extraction added about 15 % of tank capacitance where the schematic had carried an allowance of 5 %, and the bands fell 7.6 %. The coils were scaled to 0.87 of their inductance to re-centre them, so the figures in this sheet that come from a run before that (the block figures of `qvco_dev` below) describe the first coils.
 
 ## Block figures
 

@@ -2,7 +2,7 @@
 
 The drawn cell `qvco_core` holds what sets the tank: the two lvt pairs with their source and gate MIMs, the 3-bit MIM bank with its switches and bias resistors, the proportional varactors, the four integral varactor groups of each tank side with their references, and the winding switches. The current heads and the bias dividers of the coil taps sit in `qvco_bias`, a schematic with estimated wire loads. The coils stay a pi model outside the drawn cell.
 
-The cell is written by `layout/qvco_core.tcl` (see its first lines for the command), and the I and Q halves mirror each other, so both tanks see the same wiring.
+The cell is written by `layout/qvco_core.tcl` (`make layout`). The I and Q halves are translated copies of each other and the p and n sides of each half mirror about their shared edge, so both tanks see the same wiring. The cell measures 180.0 by 226.5 µm (40,770 µm²).
 
 ## Wiring estimate before drawing
 
@@ -16,4 +16,25 @@ Before the core was drawn, the wiring on each port net was estimated from the pl
 | s_i_p, s_i_n, s_q_p, s_q_n | source straps and the lead to the 2 pF MIM | 8 fF each | 2 pF | 0.4 % |
 | inner nets (bank switch nodes, integral group nodes) | local straps | 1 to 2 fF each, about 50 fF in all | | |
 
-That is about 200 fF of wiring in the cell. On the drain nets it is less than the allowance of 5 % of tank capacitance (29 fF) that the oscillator benches carried until the core was drawn, so both bands were expected to move up by about 0.4 % once the extracted core replaced the allowance. The comparison with the extraction is in the next section.
+That is about 200 fF of wiring in the cell. On the drain nets it is less than the allowance of 5 % of tank capacitance (29 fF) that the oscillator benches carried until the core was drawn, so both bands were expected to move up by about 0.4 % once the extracted core replaced the allowance.
+
+## Extracted wiring
+
+Magic's extraction with capacitance only (`signoff run signoff/qvco_core.toml`, figure `qvco_core.wiring_fF`) gives 2,231 fF of wiring in the cell at commit c562207, against about 200 fF estimated. The port nets carry the following, the same on all four sides.
+
+| net | extracted wiring | to vss | largest couplings | estimate |
+|---|---|---|---|---|
+| d_i_p, d_i_n, d_q_p, d_q_n | 137 fF | 22.3 fF | the four group nodes 84 fF, s 11.4 fF, bank nodes 13.5 fF, g 3.1 fF | 20 fF |
+| g_i_p, g_i_n, g_q_p, g_q_n | 17.1 fF | 10.8 fF | s 3.2 fF, d 3.1 fF | 6 fF |
+| s_i_p, s_i_n, s_q_p, s_q_n | 106 fF | 91.5 fF | d 11.4 fF | 8 fF |
+| sw_i_a, sw_i_b, sw_q_a, sw_q_b | 30 fF | 3.4 fF | the other end of the switch 21.8 fF, band 4.6 fF | 5 fF |
+
+The estimate missed two things. Magic counts the metal4 contact of each MIM top plate over its metal3 bottom plate, which puts 19 to 23 fF from each drain net to each group node beside the MIM, and the group nodes themselves carry about 24 fF each to ground and to the varactor well (MIM bottom plate, the kit varactor cell's own poly and local interconnect, gate bars and feeds). Behind a 501 fF coupling MIM that raises each group's series capacitance by about 20 fF. An AC run of the extracted core at tt put 487 fF on each drain node at v_int 0.9 V against 355 fF for the schematic (`doc/failures/qvco-core-layout-tank-capacitance.md`). The tank frequency fell 7.6 %, and the coils were scaled to 0.87 of their inductance to re-centre both bands (`doc/failures/qvco-core-extracted-band-low.md`).
+
+## Checks
+
+LVS matches (455 devices and 26 ports after parallel devices are merged) and the kit's KLayout deck finds nothing. Magic's full rules flag licon.16 once on the gate of each of the 360 varactor fingers, because the kit's technology file lists the varactor gate among the taps that must be contacted. The kit's own generator cell shows the same marker alone (`doc/failures/qvco-core-layout-varactor-tap-rule.md`), and the item stays open in `signoff/pending`.
+
+## Simulating the extracted core
+
+The extraction gives one instance a finger: 360 varactors and 200 transistor fingers. Before a bench includes the netlist, `qpll/corner.py` gathers the parallel varactor fingers of the core into one instance with the kit's own finger count `vm`, and the parallel transistor fingers into one device of total width with `nf` fingers and the summed junction areas, which is how the schematic writes them. The wiring capacitors are untouched. At tt and commit e1a98ea, the `core` bench gave the top of the 3.75 GHz band 0.04 % lower in frequency with the transistor fingers gathered than with each finger as its own instance (varactors gathered in both), and the run took a quarter of the CPU time. A run with every varactor finger as its own instance was stopped after 10 minutes of its first oscillator deck, which takes about 15 seconds gathered. In mismatch samples the gathered devices draw one mismatch value per device, with the kit's scaling by size.
