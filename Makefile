@@ -10,7 +10,7 @@ CROSSINGS := slow_cold fast_hot ss_rclow ff_rchigh
 CROSSING_DECKS ?= bias_dev tspc_dev cml_dev dac_dev cosim_dev bbpd_dev qvco_dev
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl loop sim unit signoff test settle-full clean dev tables corners sweep-temp crossings layout
+.PHONY: all setup rtl loop sim unit signoff test settle-full clean dev tables corners sweep-temp crossings layout drc-core
 
 all: loop
 
@@ -61,9 +61,15 @@ signoff: rtl
 	done; \
 	exit $$status
 
+# Magic's full rules flag each varactor gate of the drawn core (licon.16, an open item);
+# this fails on any other marker
+drc-core:
+	$(PYTHON) scripts/drc_core.py
+
 # tests and the whole sign-off, as CI runs them
 test: setup
 	$(MAKE) unit
+	$(MAKE) drc-core
 	$(MAKE) signoff
 
 # whole loop on transistors from the 10 ps step, outside CI (hours a corner)
