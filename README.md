@@ -154,6 +154,8 @@ The logic runs in two simulators. ngspice co-simulates it with Icarus through d_
 | `logic` | the logic around the model's plant in 15 cases, and the Icarus reset test | `logic_bench`, `logic_reset` |
 | `core` (`signoff/qvco_core.toml`) | the extracted QVCO core alone with the coils' pi model in the loaded oscillator, at the top of the 3.75 GHz band, at each corner and both temperature ends, beside DRC, LVS and extraction of the drawn cell | `band_margin_high_15g_core` |
 
+The drawn core's DRC in Magic's full rules stays open in `signoff/pending`, because the kit's technology file flags the gate of every varactor finger that its own generator draws (licon.16). `make drc-core`, which `make test` runs, checks in its place that these are the only markers.
+
 Four planted faults under `tests/faults/` check that the benches catch a designer's slip: the spur bench's hold capacitor tied to ref_b, the DAC filter capacitor typed a hundred times its area for the model's ramps, the drift tracker adding the wrong step difference for the logic bench, and a via stack under the bank switches of the drawn core that stops at metal2 and leaves the bank capacitor plates open, which LVS catches.
 
 ## Repository

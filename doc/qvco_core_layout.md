@@ -33,7 +33,7 @@ The estimate missed two things. Magic counts the metal4 contact of each MIM top 
 
 ## Checks
 
-LVS matches (455 devices and 26 ports after parallel devices are merged) and the kit's KLayout deck finds nothing. Magic's full rules flag licon.16 once on the gate of each of the 360 varactor fingers, because the kit's technology file lists the varactor gate among the taps that must be contacted. The kit's own generator cell shows the same marker alone (`doc/failures/qvco-core-layout-varactor-tap-rule.md`), and the item stays open in `signoff/pending`.
+LVS matches (455 devices and 26 ports after parallel devices are merged) and the kit's KLayout deck finds nothing. Magic's full rules flag licon.16 once on the gate of each of the 360 varactor fingers, because the kit's technology file lists the varactor gate among the taps that must be contacted. The kit's own generator cell shows the same marker alone (`doc/failures/qvco-core-layout-varactor-tap-rule.md`), and the item stays open in `signoff/pending`. In its place `make drc-core` (`scripts/drc_core.py`) runs Magic's full rules on the cell and fails on a marker of any other rule, on a licon.16 marker that does not lie on varactor paint, or unless there is exactly one marker a varactor finger. `make test` runs it before the sign-off.
 
 ## Simulating the extracted core
 
