@@ -25,6 +25,9 @@ STOP = re.compile(r"^\.param stop=(\S+)\s*$", re.MULTILINE)
 STEP = re.compile(r"^\.param step=(\S+)\s*$", re.MULTILINE)
 ABORTED = re.compile(r"timestep too small; time = ([-+0-9.eE]+)", re.IGNORECASE)
 SHARE = re.compile(r"^\.param first_share=1\s*$", re.MULTILINE)
+TANK_DC = re.compile(r"^\.param tank_dc=([-+0-9.eE]+)\s*$", re.MULTILINE)
+# starts a little off the running common mode, tried after the smaller first steps
+TANK_DC_NUDGES = (0.01, -0.01)
 # first steps, as shares of the time step, for a transient that stops in its first picosecond
 FIRST_SHARES = (5, 25)
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
@@ -84,18 +87,29 @@ def with_first_share(text, share):
     return SHARE.sub(f".param first_share={share}", text, count=1)
 
 
+def with_tank_dc(text, nudge):
+    """The band deck with the tanks' starting common mode moved by nudge volts."""
+    found = TANK_DC.findall(text)
+    if len(found) != 1:
+        raise measure.MeasureError("the deck needs exactly one .param tank_dc line")
+    return TANK_DC.sub(f".param tank_dc={float(found[0]) + nudge:.4f}", text, count=1)
+
+
 def run_started(text, folder, name):
-    """Run a band deck, again with a smaller first step each time its transient stops in its first picosecond.
+    """Run a band deck, again with a smaller first step and then a nudged start each time it stops at once.
 
     The kit varactor can overflow on the first steps from some operating points, and
     which mismatch samples do so moves with the sixth digit of a wire estimate. The
-    largest step and the stop time stay, and every try is printed.
+    largest step and the stop time stay, the figures come from the last cycles long
+    after the start, and every try is printed.
     """
-    decks = [text] + [with_first_share(text, share) for share in FIRST_SHARES]
-    for index, deck in enumerate(decks):
+    tries = [(text, "")]
+    tries += [(with_first_share(text, share), f"a first step of a {share}th of the time step") for share in FIRST_SHARES]
+    tries += [(with_tank_dc(text, nudge), f"the tanks started {nudge * 1e3:+.0f} mV off their common mode")
+              for nudge in TANK_DC_NUDGES]
+    for index, (deck, change) in enumerate(tries):
         if index:
-            print(f"iq: {name} stopped in its first picosecond, again with a first step of a "
-                  f"{FIRST_SHARES[index - 1]}th of the time step", flush=True)
+            print(f"iq: {name} stopped in its first picosecond, again with {change}", flush=True)
         try:
             return spice.run(deck, folder, name, TIMEOUT)
         except spice.StartError as error:

@@ -206,6 +206,14 @@ def test_abort_at_the_stop_time_is_told_from_an_earlier_one():
         iq.aborted_at_stop(at_stop, DECK.replace(".param stop=16n\n", ""))
 
 
+def test_tank_nudge_moves_only_the_starting_common_mode():
+    deck = "* band\n.param tank_dc=1.24\n.param first_share=1\n.end\n"
+    assert iq.with_tank_dc(deck, 0.01) == "* band\n.param tank_dc=1.2500\n.param first_share=1\n.end\n"
+    assert ".param tank_dc=1.2300\n" in iq.with_tank_dc(deck, -0.01)
+    with pytest.raises(iq.measure.MeasureError):
+        iq.with_tank_dc("* band\n.param first_share=1\n.end\n", 0.01)
+
+
 def test_first_step_share_changes_only_the_print_step():
     deck = "* band\n.param step=5.33p\n.param first_share=1\n.include oscillator.sp\n.end\n"
     assert ".param first_share=5\n.include" in iq.with_first_share(deck, 5)
@@ -223,16 +231,21 @@ def test_a_stop_in_the_first_picosecond_runs_again_with_smaller_first_steps(monk
         return "log"
 
     monkeypatch.setattr(iq.spice, "run", fake_run)
-    deck = "* band\n.param step=5.33p\n.param stop=16n\n.param first_share=1\n.end\n"
+    deck = "* band\n.param step=5.33p\n.param stop=16n\n.param tank_dc=1.24\n.param first_share=1\n.end\n"
     assert iq.run_band(deck, str(tmp_path), "band") == "log"
     assert ["first_share=1\n" in decks[0], "first_share=5\n" in decks[1], "first_share=25\n" in decks[2]] == [True] * 3
 
 
 def test_a_start_that_never_recovers_fails(monkeypatch, tmp_path):
+    decks = []
+
     def fake_run(text, folder, name, timeout):
+        decks.append(text)
         raise iq.spice.StartError("stopped")
 
     monkeypatch.setattr(iq.spice, "run", fake_run)
-    deck = "* band\n.param step=5.33p\n.param stop=16n\n.param first_share=1\n.end\n"
+    deck = "* band\n.param step=5.33p\n.param stop=16n\n.param tank_dc=1.24\n.param first_share=1\n.end\n"
     with pytest.raises(iq.spice.StartError):
         iq.run_band(deck, str(tmp_path), "band")
+    assert len(decks) == 5
+    assert ".param tank_dc=1.2500" in decks[3] and ".param tank_dc=1.2300" in decks[4]
