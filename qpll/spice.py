@@ -35,9 +35,9 @@ MEASURE_FAILED = re.compile(r"^\s*(\S+)\s*(?:=\s*)?failed", re.IGNORECASE | re.M
 # very first step is logged as "initial timepoint" with no time.
 STOPPED = re.compile(r"timestep too small; (?:time = ([-+0-9.eE]+)|initial timepoint)", re.IGNORECASE)
 FIRST_PICOSECOND = 1e-12
-# The last try tightens the Newton tolerance and gives every node 1e12 ohm to ground, which
-# the extracted core's varactors need in some decks whatever the first step.
-START_OPTIONS = ".options reltol=1e-4 rshunt=1e12\n"
+# The last try tightens the Newton tolerance, which the extracted core's varactors need in
+# some decks whatever the first step.
+START_OPTIONS = ".options reltol=1e-4\n"
 
 
 class SimulationError(RuntimeError):

@@ -120,7 +120,7 @@ def test_run_deck_tries_smaller_steps_then_a_tighter_tolerance(tmp_path, monkeyp
     monkeypatch.setattr(spice, "run", fake_run)
     assert spice.run_deck(str(deck), str(tmp_path / "run"), "", 60, 1e-12, (2e-13,)) == "done"
     assert tries == [".param first_step=1.000e-12\n", ".param first_step=2.000e-13\n",
-                     ".param first_step=2.000e-13\n.options reltol=1e-4 rshunt=1e12\n"]
+                     ".param first_step=2.000e-13\n.options reltol=1e-4\n"]
 
     tries.clear()
     monkeypatch.setattr(spice, "START_OPTIONS", ".options gmin=1e-12\n")

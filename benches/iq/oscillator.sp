@@ -45,10 +45,9 @@ Cload_div2 div2 0 12.4f
 Ikick_i i_n i_p PULSE(0 {kick} 0 20p 20p 40p 1)
 Ikick_q q_n q_p PULSE(0 {kick} 0 20p 20p 40p 1)
 
-* Tighten reltol and give every node 1e12 ohm to ground, because without them a varactor's
-* Newton step overshoots at the start or the end of the kick in some mismatch samples at ss on
-* the extracted core.
-.options method=trap klu reltol=1e-4 rshunt=1e12
+* Tighten reltol, because at the default a varactor's Newton step overshoots at the end of the
+* kick in some mismatch samples at ss on the extracted core.
+.options method=trap klu reltol=1e-4
 .tran {step/first_share} {stop} 0 {step}
 
 .control

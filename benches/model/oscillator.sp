@@ -53,9 +53,7 @@ Rshape_down shape_down 0 1k
 Bkick 0 i_p I={kick_current}*(v(shape_up)-v(shape_down))
 
 .ic v(i_p)=1.45 v(i_n)=0.95
-* Give every node 1e12 ohm to ground, because without it a varactor of the extracted core
-* overflowed its charge expression 78 ns into the run at ff.
-.options method=trap klu rshunt=1e12
+.options method=trap klu
 .tran {step} {stop} 0 {step}
 
 .control
