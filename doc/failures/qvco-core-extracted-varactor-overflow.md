@@ -1,0 +1,11 @@
+# The extracted core's varactors overflowed in several decks
+
+Once the benches simulated the extracted core, the kit varactor's charge expression overflowed (`out of range for cosh`) or the step fell to yoctoseconds in decks that had run on the schematic:
+
+- the loop bench's tuning copies at tt, ss and ff stopped in their first picosecond after every smaller first step (`signoff sim` at e495fae);
+- in the `iq` bench at ss, 15 of 20 mismatch samples stopped 60 ps into the 3.75 GHz run, and after a tighter reltol still 3 of 20 at its first time point;
+- the `model` bench's main oscillator run at ff stopped 78 ns in, and the loop bench's probe at ff did the same on transistors.
+
+Every case was a Newton step that put about 100 V across one varactor of the core. The same decks ran with every node given 1e12 ohm to ground (`rshunt`): the model run at ff and the I/Q samples tried by hand all went through. The sign-off configurations now set `rshunt=1e12` for every simulation. The start of a deck also gets a last try with reltol 1e-4 after its smaller first steps, and the I/Q bench tries the tanks 10 mV either side of their running common mode before it gives up, because some samples still stopped at the exact start value with rshunt alone.
+
+With the transistor fingers of the core gathered into multi-finger devices, three of the I/Q samples stopped at the start whatever the first step, and one of them ran with the fingers apart. The I/Q bench therefore keeps the fingers apart, which costs it about twice the CPU time, and the other benches, which run no mismatch, gather them.
