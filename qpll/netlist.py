@@ -32,17 +32,8 @@ def _varactor(fields):
     return tuple(fields[1:model]), fields[model], size, fingers
 
 
-def merge_varactors(text, cells=None):
-    """Write parallel kit varactors of equal size as one instance with the fingers in vm.
-
-    The kit's varactor scales its charge by vm and its mismatch by 1/sqrt(vm), so one
-    instance of vm fingers is the same device as that many instances of one, and it
-    costs one evaluation of the model's charge expression instead of vm. Only the
-    subcircuits named in cells are rewritten, or every one if cells is None. Returns
-    the new text and the number of instances removed.
-    """
-    lines = text.split("\n")
-    groups, order = {}, []
+def _instances(lines, cells):
+    """Index, subcircuit serial and fields of each one-line subcircuit instance in the named cells."""
     scope, serial = None, 0
     for index, line in enumerate(lines):
         fields = line.split("$")[0].split()
@@ -57,6 +48,21 @@ def merge_varactors(text, cells=None):
             continue
         if not head.startswith("x") or (index + 1 < len(lines) and lines[index + 1].lstrip().startswith("+")):
             continue
+        yield index, serial, fields
+
+
+def merge_varactors(text, cells=None):
+    """Write parallel kit varactors of equal size as one instance with the fingers in vm.
+
+    The kit's varactor scales its charge by vm and its mismatch by 1/sqrt(vm), so one
+    instance of vm fingers is the same device as that many instances of one, and it
+    costs one evaluation of the model's charge expression instead of vm. Only the
+    subcircuits named in cells are rewritten, or every one if cells is None. Returns
+    the new text and the number of instances removed.
+    """
+    lines = text.split("\n")
+    groups, order = {}, []
+    for index, serial, fields in _instances(lines, cells):
         device = _varactor(fields)
         if device is None:
             continue
@@ -113,20 +119,7 @@ def merge_fingers(text, cells=None):
     """
     lines = text.split("\n")
     groups, order = {}, []
-    scope, serial = None, 0
-    for index, line in enumerate(lines):
-        fields = line.split("$")[0].split()
-        if not fields:
-            continue
-        head = fields[0].lower()
-        if head in (".subckt", ".ends"):
-            serial += 1
-            scope = fields[1] if head == ".subckt" and len(fields) > 1 else None
-            continue
-        if cells is not None and scope not in cells:
-            continue
-        if not head.startswith("x") or (index + 1 < len(lines) and lines[index + 1].lstrip().startswith("+")):
-            continue
+    for index, serial, fields in _instances(lines, cells):
         finger = _finger(fields)
         if finger is None or finger == "skip":
             continue
