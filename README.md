@@ -31,90 +31,96 @@ The table below is written by `scripts/tables.py` from the `spec/values.csv` of 
 
 | row | figure | corner | value | limit | run | from |
 |---|---|---|---|---|---|---|
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | tt temp=-40 | 11.72 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | tt temp=125 | 12.43 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ss temp=-40 | 12.91 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ss temp=125 | 13.69 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ff temp=-40 | 10.11 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ff temp=125 | 11.35 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | tt temp=-40 | 9.289 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | tt temp=125 | 7.327 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ss temp=-40 | 8.283 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ss temp=125 | 7.029 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ff temp=-40 | 10.24 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ff temp=125 | 5.762 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | tt temp=-40 | 9.519 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | tt temp=125 | 10.25 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ss temp=-40 | 11.03 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ss temp=125 | 11.78 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ff temp=-40 | 7.796 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ff temp=125 | 8.558 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | tt temp=-40 | 8.844 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | tt temp=125 | 7.903 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ss temp=-40 | 8.307 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ss temp=125 | 7.473 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ff temp=-40 | 9.339 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ff temp=125 | 8.032 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | tt temp=-40 | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | tt temp=125 | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ss temp=-40 | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ss temp=125 | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ff temp=-40 | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ff temp=125 | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | tt temp=-40 | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | tt temp=125 | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ss temp=-40 | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ss temp=125 | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ff temp=-40 | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ff temp=125 | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
-| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | tt | -96.57 dBc | at most -40 dBc | `signoff run qpll at dbcc3bc` | schematic |
-| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | ss | -90.59 dBc | at most -40 dBc | `signoff run qpll at dbcc3bc` | schematic |
-| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | ff | -94.02 dBc | at most -40 dBc | `signoff run qpll at dbcc3bc` | schematic |
-| `reference_spur_stretch` | reference spur, stretch goal | tt | -96.57 dBc | at most -45 dBc | `signoff run qpll at dbcc3bc` | schematic |
-| `reference_spur_stretch` | reference spur, stretch goal | ss | -90.59 dBc | at most -45 dBc | `signoff run qpll at dbcc3bc` | schematic |
-| `reference_spur_stretch` | reference spur, stretch goal | ff | -94.02 dBc | at most -45 dBc | `signoff run qpll at dbcc3bc` | schematic |
-| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | tt | 0.2512 ps | at most 1.5 ps | `signoff run qpll at dbcc3bc` | model |
-| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | ss | 0.817 ps | at most 1.5 ps | `signoff run qpll at dbcc3bc` | model |
-| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | ff | 0.1749 ps | at most 1.5 ps | `signoff run qpll at dbcc3bc` | model |
-| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | tt | 0.2512 ps | at most 1.2 ps | `signoff run qpll at dbcc3bc` | model |
-| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | ss | 0.817 ps | at most 1.2 ps | `signoff run qpll at dbcc3bc` | model |
-| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | ff | 0.1749 ps | at most 1.2 ps | `signoff run qpll at dbcc3bc` | model |
-| `lock_time` | reset to lock, band search included (model) | tt | 13.39 us | at most 20 us | `signoff run qpll at dbcc3bc` | model |
-| `lock_time` | reset to lock, band search included (model) | ss | 11.02 us | at most 20 us | `signoff run qpll at dbcc3bc` | model |
-| `lock_time` | reset to lock, band search included (model) | ff | 11.46 us | at most 20 us | `signoff run qpll at dbcc3bc` | model |
-| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back (model) | tt | 0 | at most 0 | `signoff run qpll at dbcc3bc` | model |
-| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back (model) | ss | 0 | at most 0 | `signoff run qpll at dbcc3bc` | model |
-| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back (model) | ff | 0 | at most 0 | `signoff run qpll at dbcc3bc` | model |
-| `ramp_lock_losses` | loss-of-lock events through the temperature ramps (model) | tt | 0 | at most 0 | `signoff run qpll at dbcc3bc` | model |
-| `ramp_lock_losses` | loss-of-lock events through the temperature ramps (model) | ss | 0 | at most 0 | `signoff run qpll at dbcc3bc` | model |
-| `ramp_lock_losses` | loss-of-lock events through the temperature ramps (model) | ff | 0 | at most 0 | `signoff run qpll at dbcc3bc` | model |
-| `ramp_peak_phase_error` | peak phase error through the temperature ramps (model) | tt | 2.215 ps | at most 10 ps | `signoff run qpll at dbcc3bc` | model |
-| `ramp_peak_phase_error` | peak phase error through the temperature ramps (model) | ss | 7.069 ps | at most 10 ps | `signoff run qpll at dbcc3bc` | model |
-| `ramp_peak_phase_error` | peak phase error through the temperature ramps (model) | ff | 1.597 ps | at most 10 ps | `signoff run qpll at dbcc3bc` | model |
-| `lock_typical_settling` | settling run reaches and holds lock from a 10 ps phase step | tt | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
-| `lock_typical_count` | ten reference cycles on transistors hold N oscillator cycles each | tt | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
-| `lock_typical_sign` | ten reference cycles on transistors correct a phase offset with the right sign | tt | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
-| `lock_settling` | settling run reaches and holds lock from a 10 ps phase step, every corner | tt | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
-| `lock_settling` | settling run reaches and holds lock from a 10 ps phase step, every corner | ss | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
-| `lock_settling` | settling run reaches and holds lock from a 10 ps phase step, every corner | ff | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
-| `lock_count` | ten reference cycles on transistors hold N oscillator cycles each, every corner | tt | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
-| `lock_count` | ten reference cycles on transistors hold N oscillator cycles each, every corner | ss | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
-| `lock_count` | ten reference cycles on transistors hold N oscillator cycles each, every corner | ff | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
-| `lock_sign` | ten reference cycles on transistors correct a phase offset with the right sign, every corner | tt | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
-| `lock_sign` | ten reference cycles on transistors correct a phase offset with the right sign, every corner | ss | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
-| `lock_sign` | ten reference cycles on transistors correct a phase offset with the right sign, every corner | ff | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
-| `model_agreement` | model against the settling run over the first 100 decisions of a phase step | tt | 8.83 % | at most 20 % | `signoff run qpll at dbcc3bc` | schematic |
-| `model_agreement` | model against the settling run over the first 100 decisions of a phase step | ss | 19.35 % | at most 20 % | `signoff run qpll at dbcc3bc` | schematic |
-| `model_agreement` | model against the settling run over the first 100 decisions of a phase step | ff | 32.75 % | at most 20 % | `signoff run qpll at dbcc3bc` | schematic |
-| `power` | whole loop with output buffers from the supply, ten-cycle transistor run | tt | 28.41 mW | at most 40 mW | `signoff run qpll at dbcc3bc` | schematic |
-| `logic_bench` | self-checking bench of the logic around the model, unable-to-calibrate case included | tt | 0 | at most 0 | `signoff run qpll at dbcc3bc` | RTL |
-| `logic_reset` | outputs unknown after reset in Icarus | tt | 0 | at most 0 | `signoff run qpll at dbcc3bc` | RTL |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | tt temp=-40 | 9.985 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | tt temp=125 | 10.7 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ss temp=-40 | 11.39 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ss temp=125 | 12.09 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ff temp=-40 | 8.289 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ff temp=125 | 9.423 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | tt temp=-40 | 7.308 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | tt temp=125 | 5.806 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ss temp=-40 | 6.258 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ss temp=125 | 5.229 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ff temp=-40 | 8.477 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ff temp=125 | 5.103 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | tt temp=-40 | 6.532 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | tt temp=125 | 7.207 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ss temp=-40 | 8.163 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ss temp=125 | 8.949 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ff temp=-40 | 4.718 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ff temp=125 | 5.336 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | tt temp=-40 | 9.493 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | tt temp=125 | 8.61 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ss temp=-40 | 8.608 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ss temp=125 | 7.751 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ff temp=-40 | 10.18 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ff temp=125 | 9.379 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | tt temp=-40 | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | tt temp=125 | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ss temp=-40 | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ss temp=125 | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ff temp=-40 | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ff temp=125 | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | tt temp=-40 | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | tt temp=125 | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ss temp=-40 | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ss temp=125 | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ff temp=-40 | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ff temp=125 | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | tt | -92.4 dBc | at most -40 dBc | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | ss | -90.73 dBc | at most -40 dBc | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | ff | -92.09 dBc | at most -40 dBc | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `reference_spur_stretch` | reference spur, stretch goal | tt | -92.4 dBc | at most -45 dBc | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `reference_spur_stretch` | reference spur, stretch goal | ss | -90.73 dBc | at most -45 dBc | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `reference_spur_stretch` | reference spur, stretch goal | ff | -92.09 dBc | at most -45 dBc | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | tt | 0.2112 ps | at most 1.5 ps | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
+| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | ss | 0.5144 ps | at most 1.5 ps | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
+| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | ff | 0.2076 ps | at most 1.5 ps | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
+| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | tt | 0.2112 ps | at most 1.2 ps | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
+| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | ss | 0.5144 ps | at most 1.2 ps | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
+| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | ff | 0.2076 ps | at most 1.2 ps | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
+| `lock_time` | reset to lock, band search included (model) | tt | 14.02 us | at most 20 us | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
+| `lock_time` | reset to lock, band search included (model) | ss | 13.47 us | at most 20 us | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
+| `lock_time` | reset to lock, band search included (model) | ff | 16.41 us | at most 20 us | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
+| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back (model) | tt | 0 | at most 0 | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
+| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back (model) | ss | 0 | at most 0 | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
+| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back (model) | ff | 0 | at most 0 | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
+| `ramp_lock_losses` | loss-of-lock events through the temperature ramps (model) | tt | 0 | at most 0 | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
+| `ramp_lock_losses` | loss-of-lock events through the temperature ramps (model) | ss | 0 | at most 0 | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
+| `ramp_lock_losses` | loss-of-lock events through the temperature ramps (model) | ff | 0 | at most 0 | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
+| `ramp_peak_phase_error` | peak phase error through the temperature ramps (model) | tt | 1.974 ps | at most 10 ps | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
+| `ramp_peak_phase_error` | peak phase error through the temperature ramps (model) | ss | 5.215 ps | at most 10 ps | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
+| `ramp_peak_phase_error` | peak phase error through the temperature ramps (model) | ff | 1.995 ps | at most 10 ps | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
+| `lock_typical_settling` | settling run reaches and holds lock from a 10 ps phase step | tt | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `lock_typical_count` | ten reference cycles on transistors hold N oscillator cycles each | tt | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `lock_typical_sign` | ten reference cycles on transistors correct a phase offset with the right sign | tt | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `lock_settling` | settling run reaches and holds lock from a 10 ps phase step, every corner | tt | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `lock_settling` | settling run reaches and holds lock from a 10 ps phase step, every corner | ss | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `lock_settling` | settling run reaches and holds lock from a 10 ps phase step, every corner | ff | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `lock_count` | ten reference cycles on transistors hold N oscillator cycles each, every corner | tt | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `lock_count` | ten reference cycles on transistors hold N oscillator cycles each, every corner | ss | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `lock_count` | ten reference cycles on transistors hold N oscillator cycles each, every corner | ff | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `lock_sign` | ten reference cycles on transistors correct a phase offset with the right sign, every corner | tt | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `lock_sign` | ten reference cycles on transistors correct a phase offset with the right sign, every corner | ss | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `lock_sign` | ten reference cycles on transistors correct a phase offset with the right sign, every corner | ff | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `model_agreement` | model against the settling run over the first 100 decisions of a phase step | tt | 9.3 % | at most 20 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `model_agreement` | model against the settling run over the first 100 decisions of a phase step | ss | 17.89 % | at most 20 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `model_agreement` | model against the settling run over the first 100 decisions of a phase step | ff | 40.16 % | at most 20 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `power` | whole loop with output buffers from the supply, ten-cycle transistor run | tt | 28.39 mW | at most 40 mW | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `logic_bench` | self-checking bench of the logic around the model, unable-to-calibrate case included | tt | 0 | at most 0 | `signoff run qpll at 4f4f8c2` | RTL |
+| `logic_reset` | outputs unknown after reset in Icarus | tt | 0 | at most 0 | `signoff run qpll at 4f4f8c2` | RTL |
+| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | tt temp=-40 | 9.493 % | at least 1.5 % | `signoff run qvco_core at 4f4f8c2` | extracted |
+| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | tt temp=125 | 8.61 % | at least 1.5 % | `signoff run qvco_core at 4f4f8c2` | extracted |
+| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ss temp=-40 | 8.608 % | at least 1.5 % | `signoff run qvco_core at 4f4f8c2` | extracted |
+| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ss temp=125 | 7.751 % | at least 1.5 % | `signoff run qvco_core at 4f4f8c2` | extracted |
+| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ff temp=-40 | 10.18 % | at least 1.5 % | `signoff run qvco_core at 4f4f8c2` | extracted |
+| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ff temp=125 | 9.379 % | at least 1.5 % | `signoff run qvco_core at 4f4f8c2` | extracted |
 
 <!-- results: end -->
 
-These figures come from the whole sign-off run of `make test` on a clean clone of commit dbcc3bc, which took 48 minutes on 8 cores (2882 s, of which 2194 s for the benches and 650 s for the three planted faults). The same CI of the final commit 34e1712, with the same figures, took 31 minutes (1871 s) on a quiet machine. `model_agreement` misses at ff, where v_int falls faster after the start of the settling run than the model's single pole gives, and it stands in `signoff/pending` with its attempts. The datasheet gives the other figures that each bench prints in the same run.
+These figures come from the whole sign-off run of `make test` on a clean clone of commit 4f4f8c2, on an otherwise quiet 8-core machine. CI took 40 minutes (2404 s): 1966 s for the benches of `signoff/qpll.toml`, 411 s for its three planted faults, and `signoff/qvco_core.toml` with its layout fault beside them. The aim is 30 minutes, and the loop bench alone costs 130 CPU minutes over its three corners (`signoff/pending`). `model_agreement` misses at ff, where v_int falls faster after the start of the settling run than the model's single pole gives, and it stands in `signoff/pending` with its attempts. The datasheet gives the other figures that each bench prints in the same run.
 
-The plots show the tuning curves of both bands at tt (`doc/plots/tuning.png`, qvco bench decks, schematic), the phase noise by source at tt (`doc/plots/phase_noise.png`, model bench, estimate) and the lock transient of the settling run at tt (`doc/plots/lock_transient.png`, loop bench, schematic with the oscillator and dividers behavioural). Each plot names its run in its title.
+The plots show the layout of the drawn QVCO core (`doc/plots/qvco_core_layout.png`), the tuning curves of both bands at tt and 125 °C (`doc/plots/tuning.png`, qvco bench decks on the cells of the CI run of 4f4f8c2, qvco_core extracted), the phase noise by source at tt (`doc/plots/phase_noise.png`, model bench of the CI run of 4f4f8c2, estimate) and the lock transient of the settling run at tt (`doc/plots/lock_transient.png`, loop bench of the same run, schematic blocks with the qvco_core extracted, the oscillator and dividers behavioural). Each plot names its run in its title.
 
 ## Getting started
 

@@ -26,189 +26,195 @@ This table is written by `scripts/tables.py` from the `spec/values.csv` of a who
 
 | row | figure | corner | value | limit | run | from |
 |---|---|---|---|---|---|---|
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | tt temp=-40 | 11.72 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | tt temp=125 | 12.43 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ss temp=-40 | 12.91 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ss temp=125 | 13.69 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ff temp=-40 | 10.11 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ff temp=125 | 11.35 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | tt temp=-40 | 9.289 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | tt temp=125 | 7.327 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ss temp=-40 | 8.283 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ss temp=125 | 7.029 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ff temp=-40 | 10.24 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ff temp=125 | 5.762 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | tt temp=-40 | 9.519 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | tt temp=125 | 10.25 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ss temp=-40 | 11.03 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ss temp=125 | 11.78 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ff temp=-40 | 7.796 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ff temp=125 | 8.558 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | tt temp=-40 | 8.844 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | tt temp=125 | 7.903 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ss temp=-40 | 8.307 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ss temp=125 | 7.473 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ff temp=-40 | 9.339 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ff temp=125 | 8.032 % | at least 1.5 % | `signoff run qpll at dbcc3bc` | schematic |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | tt temp=-40 | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | tt temp=125 | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ss temp=-40 | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ss temp=125 | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ff temp=-40 | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ff temp=125 | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | tt temp=-40 | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | tt temp=125 | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ss temp=-40 | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ss temp=125 | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ff temp=-40 | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ff temp=125 | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 1 | 0.3577 deg | at most 3 deg | `signoff run qpll at dbcc3bc` | schematic |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 2 | 0.4093 deg | at most 3 deg | `signoff run qpll at dbcc3bc` | schematic |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 3 | 1.28 deg | at most 3 deg | `signoff run qpll at dbcc3bc` | schematic |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 4 | 0.4658 deg | at most 3 deg | `signoff run qpll at dbcc3bc` | schematic |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 5 | 0.3356 deg | at most 3 deg | `signoff run qpll at dbcc3bc` | schematic |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 6 | 0.7914 deg | at most 3 deg | `signoff run qpll at dbcc3bc` | schematic |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 7 | 0.2149 deg | at most 3 deg | `signoff run qpll at dbcc3bc` | schematic |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 8 | 0.8498 deg | at most 3 deg | `signoff run qpll at dbcc3bc` | schematic |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 9 | 0.6711 deg | at most 3 deg | `signoff run qpll at dbcc3bc` | schematic |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 10 | 1.095 deg | at most 3 deg | `signoff run qpll at dbcc3bc` | schematic |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 11 | 0.9923 deg | at most 3 deg | `signoff run qpll at dbcc3bc` | schematic |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 12 | 0.7729 deg | at most 3 deg | `signoff run qpll at dbcc3bc` | schematic |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 13 | 0.2717 deg | at most 3 deg | `signoff run qpll at dbcc3bc` | schematic |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 14 | 0.3412 deg | at most 3 deg | `signoff run qpll at dbcc3bc` | schematic |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 15 | 0.5245 deg | at most 3 deg | `signoff run qpll at dbcc3bc` | schematic |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 16 | 0.1385 deg | at most 3 deg | `signoff run qpll at dbcc3bc` | schematic |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 17 | 0.4082 deg | at most 3 deg | `signoff run qpll at dbcc3bc` | schematic |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 18 | 0.2319 deg | at most 3 deg | `signoff run qpll at dbcc3bc` | schematic |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 19 | 0.0816 deg | at most 3 deg | `signoff run qpll at dbcc3bc` | schematic |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 20 | 0.4431 deg | at most 3 deg | `signoff run qpll at dbcc3bc` | schematic |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 1 | 0.0384 dB | at most 1 dB | `signoff run qpll at dbcc3bc` | schematic |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 2 | 0.0507 dB | at most 1 dB | `signoff run qpll at dbcc3bc` | schematic |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 3 | 0.0399 dB | at most 1 dB | `signoff run qpll at dbcc3bc` | schematic |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 4 | 0.021 dB | at most 1 dB | `signoff run qpll at dbcc3bc` | schematic |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 5 | 0.0552 dB | at most 1 dB | `signoff run qpll at dbcc3bc` | schematic |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 6 | 0.0056 dB | at most 1 dB | `signoff run qpll at dbcc3bc` | schematic |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 7 | 0.0536 dB | at most 1 dB | `signoff run qpll at dbcc3bc` | schematic |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 8 | 0.03 dB | at most 1 dB | `signoff run qpll at dbcc3bc` | schematic |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 9 | 0.0479 dB | at most 1 dB | `signoff run qpll at dbcc3bc` | schematic |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 10 | 0.0752 dB | at most 1 dB | `signoff run qpll at dbcc3bc` | schematic |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 11 | 0.0278 dB | at most 1 dB | `signoff run qpll at dbcc3bc` | schematic |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 12 | 0.0722 dB | at most 1 dB | `signoff run qpll at dbcc3bc` | schematic |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 13 | 0.0444 dB | at most 1 dB | `signoff run qpll at dbcc3bc` | schematic |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 14 | 0.0223 dB | at most 1 dB | `signoff run qpll at dbcc3bc` | schematic |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 15 | 0.0386 dB | at most 1 dB | `signoff run qpll at dbcc3bc` | schematic |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 16 | 0.048 dB | at most 1 dB | `signoff run qpll at dbcc3bc` | schematic |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 17 | 0.0312 dB | at most 1 dB | `signoff run qpll at dbcc3bc` | schematic |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 18 | 0.0262 dB | at most 1 dB | `signoff run qpll at dbcc3bc` | schematic |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 19 | 0.0262 dB | at most 1 dB | `signoff run qpll at dbcc3bc` | schematic |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 20 | 0.0345 dB | at most 1 dB | `signoff run qpll at dbcc3bc` | schematic |
-| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | tt | -96.57 dBc | at most -40 dBc | `signoff run qpll at dbcc3bc` | schematic |
-| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | ss | -90.59 dBc | at most -40 dBc | `signoff run qpll at dbcc3bc` | schematic |
-| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | ff | -94.02 dBc | at most -40 dBc | `signoff run qpll at dbcc3bc` | schematic |
-| `reference_spur_stretch` | reference spur, stretch goal | tt | -96.57 dBc | at most -45 dBc | `signoff run qpll at dbcc3bc` | schematic |
-| `reference_spur_stretch` | reference spur, stretch goal | ss | -90.59 dBc | at most -45 dBc | `signoff run qpll at dbcc3bc` | schematic |
-| `reference_spur_stretch` | reference spur, stretch goal | ff | -94.02 dBc | at most -45 dBc | `signoff run qpll at dbcc3bc` | schematic |
-| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | tt | 0.2512 ps | at most 1.5 ps | `signoff run qpll at dbcc3bc` | model |
-| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | ss | 0.817 ps | at most 1.5 ps | `signoff run qpll at dbcc3bc` | model |
-| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | ff | 0.1749 ps | at most 1.5 ps | `signoff run qpll at dbcc3bc` | model |
-| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | tt | 0.2512 ps | at most 1.2 ps | `signoff run qpll at dbcc3bc` | model |
-| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | ss | 0.817 ps | at most 1.2 ps | `signoff run qpll at dbcc3bc` | model |
-| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | ff | 0.1749 ps | at most 1.2 ps | `signoff run qpll at dbcc3bc` | model |
-| `lock_time` | reset to lock, band search included (model) | tt | 13.39 us | at most 20 us | `signoff run qpll at dbcc3bc` | model |
-| `lock_time` | reset to lock, band search included (model) | ss | 11.02 us | at most 20 us | `signoff run qpll at dbcc3bc` | model |
-| `lock_time` | reset to lock, band search included (model) | ff | 11.46 us | at most 20 us | `signoff run qpll at dbcc3bc` | model |
-| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back (model) | tt | 0 | at most 0 | `signoff run qpll at dbcc3bc` | model |
-| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back (model) | ss | 0 | at most 0 | `signoff run qpll at dbcc3bc` | model |
-| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back (model) | ff | 0 | at most 0 | `signoff run qpll at dbcc3bc` | model |
-| `ramp_lock_losses` | loss-of-lock events through the temperature ramps (model) | tt | 0 | at most 0 | `signoff run qpll at dbcc3bc` | model |
-| `ramp_lock_losses` | loss-of-lock events through the temperature ramps (model) | ss | 0 | at most 0 | `signoff run qpll at dbcc3bc` | model |
-| `ramp_lock_losses` | loss-of-lock events through the temperature ramps (model) | ff | 0 | at most 0 | `signoff run qpll at dbcc3bc` | model |
-| `ramp_peak_phase_error` | peak phase error through the temperature ramps (model) | tt | 2.215 ps | at most 10 ps | `signoff run qpll at dbcc3bc` | model |
-| `ramp_peak_phase_error` | peak phase error through the temperature ramps (model) | ss | 7.069 ps | at most 10 ps | `signoff run qpll at dbcc3bc` | model |
-| `ramp_peak_phase_error` | peak phase error through the temperature ramps (model) | ff | 1.597 ps | at most 10 ps | `signoff run qpll at dbcc3bc` | model |
-| `lock_typical_settling` | settling run reaches and holds lock from a 10 ps phase step | tt | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
-| `lock_typical_count` | ten reference cycles on transistors hold N oscillator cycles each | tt | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
-| `lock_typical_sign` | ten reference cycles on transistors correct a phase offset with the right sign | tt | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
-| `lock_settling` | settling run reaches and holds lock from a 10 ps phase step, every corner | tt | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
-| `lock_settling` | settling run reaches and holds lock from a 10 ps phase step, every corner | ss | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
-| `lock_settling` | settling run reaches and holds lock from a 10 ps phase step, every corner | ff | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
-| `lock_count` | ten reference cycles on transistors hold N oscillator cycles each, every corner | tt | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
-| `lock_count` | ten reference cycles on transistors hold N oscillator cycles each, every corner | ss | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
-| `lock_count` | ten reference cycles on transistors hold N oscillator cycles each, every corner | ff | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
-| `lock_sign` | ten reference cycles on transistors correct a phase offset with the right sign, every corner | tt | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
-| `lock_sign` | ten reference cycles on transistors correct a phase offset with the right sign, every corner | ss | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
-| `lock_sign` | ten reference cycles on transistors correct a phase offset with the right sign, every corner | ff | 1 | at least 1 | `signoff run qpll at dbcc3bc` | schematic |
-| `model_agreement` | model against the settling run over the first 100 decisions of a phase step | tt | 8.83 % | at most 20 % | `signoff run qpll at dbcc3bc` | schematic |
-| `model_agreement` | model against the settling run over the first 100 decisions of a phase step | ss | 19.35 % | at most 20 % | `signoff run qpll at dbcc3bc` | schematic |
-| `model_agreement` | model against the settling run over the first 100 decisions of a phase step | ff | 32.75 % | at most 20 % | `signoff run qpll at dbcc3bc` | schematic |
-| `power` | whole loop with output buffers from the supply, ten-cycle transistor run | tt | 28.41 mW | at most 40 mW | `signoff run qpll at dbcc3bc` | schematic |
-| `logic_bench` | self-checking bench of the logic around the model, unable-to-calibrate case included | tt | 0 | at most 0 | `signoff run qpll at dbcc3bc` | RTL |
-| `logic_reset` | outputs unknown after reset in Icarus | tt | 0 | at most 0 | `signoff run qpll at dbcc3bc` | RTL |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | tt temp=-40 | 9.985 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | tt temp=125 | 10.7 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ss temp=-40 | 11.39 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ss temp=125 | 12.09 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ff temp=-40 | 8.289 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ff temp=125 | 9.423 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | tt temp=-40 | 7.308 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | tt temp=125 | 5.806 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ss temp=-40 | 6.258 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ss temp=125 | 5.229 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ff temp=-40 | 8.477 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ff temp=125 | 5.103 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | tt temp=-40 | 6.532 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | tt temp=125 | 7.207 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ss temp=-40 | 8.163 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ss temp=125 | 8.949 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ff temp=-40 | 4.718 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ff temp=125 | 5.336 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | tt temp=-40 | 9.493 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | tt temp=125 | 8.61 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ss temp=-40 | 8.608 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ss temp=125 | 7.751 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ff temp=-40 | 10.18 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ff temp=125 | 9.379 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | tt temp=-40 | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | tt temp=125 | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ss temp=-40 | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ss temp=125 | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ff temp=-40 | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ff temp=125 | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | tt temp=-40 | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | tt temp=125 | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ss temp=-40 | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ss temp=125 | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ff temp=-40 | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ff temp=125 | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 1 | 1.04 deg | at most 3 deg | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 2 | 0.5384 deg | at most 3 deg | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 3 | 0.7937 deg | at most 3 deg | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 4 | 0.191 deg | at most 3 deg | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 5 | 0.2697 deg | at most 3 deg | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 6 | 2.414 deg | at most 3 deg | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 7 | 0.5288 deg | at most 3 deg | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 8 | 1.871 deg | at most 3 deg | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 9 | 0.3791 deg | at most 3 deg | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 10 | 0.4444 deg | at most 3 deg | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 11 | 0.9974 deg | at most 3 deg | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 12 | 0.6508 deg | at most 3 deg | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 13 | 0.3259 deg | at most 3 deg | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 14 | 1.017 deg | at most 3 deg | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 15 | 0.8864 deg | at most 3 deg | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 16 | 1.64 deg | at most 3 deg | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 17 | 0.3544 deg | at most 3 deg | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 18 | 0.8625 deg | at most 3 deg | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 19 | 0.574 deg | at most 3 deg | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 20 | 0.9074 deg | at most 3 deg | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 1 | 0.054 dB | at most 1 dB | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 2 | 0.0411 dB | at most 1 dB | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 3 | 0.0647 dB | at most 1 dB | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 4 | 0.0373 dB | at most 1 dB | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 5 | 0.0365 dB | at most 1 dB | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 6 | 0.0736 dB | at most 1 dB | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 7 | 0.0637 dB | at most 1 dB | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 8 | 0.0359 dB | at most 1 dB | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 9 | 0.0215 dB | at most 1 dB | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 10 | 0.054 dB | at most 1 dB | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 11 | 0.0659 dB | at most 1 dB | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 12 | 0.0157 dB | at most 1 dB | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 13 | 0.0314 dB | at most 1 dB | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 14 | 0.071 dB | at most 1 dB | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 15 | 0.0229 dB | at most 1 dB | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 16 | 0.0952 dB | at most 1 dB | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 17 | 0.0241 dB | at most 1 dB | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 18 | 0.0153 dB | at most 1 dB | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 19 | 0.024 dB | at most 1 dB | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 20 | 0.0905 dB | at most 1 dB | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | tt | -92.4 dBc | at most -40 dBc | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | ss | -90.73 dBc | at most -40 dBc | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | ff | -92.09 dBc | at most -40 dBc | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `reference_spur_stretch` | reference spur, stretch goal | tt | -92.4 dBc | at most -45 dBc | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `reference_spur_stretch` | reference spur, stretch goal | ss | -90.73 dBc | at most -45 dBc | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `reference_spur_stretch` | reference spur, stretch goal | ff | -92.09 dBc | at most -45 dBc | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | tt | 0.2112 ps | at most 1.5 ps | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
+| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | ss | 0.5144 ps | at most 1.5 ps | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
+| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | ff | 0.2076 ps | at most 1.5 ps | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
+| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | tt | 0.2112 ps | at most 1.2 ps | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
+| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | ss | 0.5144 ps | at most 1.2 ps | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
+| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | ff | 0.2076 ps | at most 1.2 ps | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
+| `lock_time` | reset to lock, band search included (model) | tt | 14.02 us | at most 20 us | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
+| `lock_time` | reset to lock, band search included (model) | ss | 13.47 us | at most 20 us | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
+| `lock_time` | reset to lock, band search included (model) | ff | 16.41 us | at most 20 us | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
+| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back (model) | tt | 0 | at most 0 | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
+| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back (model) | ss | 0 | at most 0 | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
+| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back (model) | ff | 0 | at most 0 | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
+| `ramp_lock_losses` | loss-of-lock events through the temperature ramps (model) | tt | 0 | at most 0 | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
+| `ramp_lock_losses` | loss-of-lock events through the temperature ramps (model) | ss | 0 | at most 0 | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
+| `ramp_lock_losses` | loss-of-lock events through the temperature ramps (model) | ff | 0 | at most 0 | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
+| `ramp_peak_phase_error` | peak phase error through the temperature ramps (model) | tt | 1.974 ps | at most 10 ps | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
+| `ramp_peak_phase_error` | peak phase error through the temperature ramps (model) | ss | 5.215 ps | at most 10 ps | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
+| `ramp_peak_phase_error` | peak phase error through the temperature ramps (model) | ff | 1.995 ps | at most 10 ps | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
+| `lock_typical_settling` | settling run reaches and holds lock from a 10 ps phase step | tt | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `lock_typical_count` | ten reference cycles on transistors hold N oscillator cycles each | tt | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `lock_typical_sign` | ten reference cycles on transistors correct a phase offset with the right sign | tt | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `lock_settling` | settling run reaches and holds lock from a 10 ps phase step, every corner | tt | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `lock_settling` | settling run reaches and holds lock from a 10 ps phase step, every corner | ss | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `lock_settling` | settling run reaches and holds lock from a 10 ps phase step, every corner | ff | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `lock_count` | ten reference cycles on transistors hold N oscillator cycles each, every corner | tt | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `lock_count` | ten reference cycles on transistors hold N oscillator cycles each, every corner | ss | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `lock_count` | ten reference cycles on transistors hold N oscillator cycles each, every corner | ff | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `lock_sign` | ten reference cycles on transistors correct a phase offset with the right sign, every corner | tt | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `lock_sign` | ten reference cycles on transistors correct a phase offset with the right sign, every corner | ss | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `lock_sign` | ten reference cycles on transistors correct a phase offset with the right sign, every corner | ff | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `model_agreement` | model against the settling run over the first 100 decisions of a phase step | tt | 9.3 % | at most 20 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `model_agreement` | model against the settling run over the first 100 decisions of a phase step | ss | 17.89 % | at most 20 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `model_agreement` | model against the settling run over the first 100 decisions of a phase step | ff | 40.16 % | at most 20 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `power` | whole loop with output buffers from the supply, ten-cycle transistor run | tt | 28.39 mW | at most 40 mW | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
+| `logic_bench` | self-checking bench of the logic around the model, unable-to-calibrate case included | tt | 0 | at most 0 | `signoff run qpll at 4f4f8c2` | RTL |
+| `logic_reset` | outputs unknown after reset in Icarus | tt | 0 | at most 0 | `signoff run qpll at 4f4f8c2` | RTL |
+| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | tt temp=-40 | 9.493 % | at least 1.5 % | `signoff run qvco_core at 4f4f8c2` | extracted |
+| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | tt temp=125 | 8.61 % | at least 1.5 % | `signoff run qvco_core at 4f4f8c2` | extracted |
+| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ss temp=-40 | 8.608 % | at least 1.5 % | `signoff run qvco_core at 4f4f8c2` | extracted |
+| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ss temp=125 | 7.751 % | at least 1.5 % | `signoff run qvco_core at 4f4f8c2` | extracted |
+| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ff temp=-40 | 10.18 % | at least 1.5 % | `signoff run qvco_core at 4f4f8c2` | extracted |
+| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ff temp=125 | 9.379 % | at least 1.5 % | `signoff run qvco_core at 4f4f8c2` | extracted |
 
 <!-- results: end -->
 
 ## Figures of the benches
 
-The benches print more than the rows judge. The tables below come from the same whole sign-off run as the table above, on a clean clone of commit dbcc3bc, and are copied from each bench's log.
+The benches print more than the rows judge. The tables below come from the same whole sign-off run as the table above, on a clean clone of commit 4f4f8c2, and are copied from each bench's log. Every bench that simulates the oscillator takes the extracted QVCO core (capacitance only) beside the other blocks as schematics.
 
-The `loop` bench fits the oscillator and the DAC at its corner, runs the settling run (oscillator and dividers behavioural, every other block on transistors, the logic through d_cosim) from a 10 ps step with the last acquisition gear handing over to tracking, and runs ten reference cycles with every block on transistors beside a twin with the kick off (schematic). A breakpoint source cuts the settling run's time step around each decision of the detector, because with the 100 ps largest step the decision near lock depended on where the time points fell and the run stalled about 3 ps from the lock point (`doc/failures/loop-settling-decision-steps.md`).
+The `loop` bench fits the oscillator and the DAC at its corner, runs the settling run (oscillator and dividers behavioural, every other block on transistors, the logic through d_cosim) from a 10 ps step with the last acquisition gear handing over to tracking, and runs ten reference cycles with every block on transistors beside a twin with the kick off. A breakpoint source cuts the settling run's time step around each decision of the detector, because with the 100 ps largest step the decision near lock depended on where the time points fell and the run stalled about 3 ps from the lock point (`doc/failures/loop-settling-decision-steps.md`).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| bank kept, integral within codes 64 to 191 nearest mid-scale | 2 | 1 | 3 |
-| preset DAC code at 3.75 GHz | 130.44 | 123.60 | 114.97 |
-| K_prop, ±25 mV on v_prop at the lock point | 19.98 MHz/V | 21.68 MHz/V | 19.92 MHz/V |
-| tuning slope and DAC step at the lock point | 257.7 MHz/V, 1.207 MHz a code | 300.6 MHz/V, 1.339 MHz a code | 236.7 MHz/V, 1.163 MHz a code |
-| DAC filter pole with the varactor load | 0.220 MHz | 0.206 MHz | 0.219 MHz |
-| settling run: held within ±2 ps from cycle, of 249 | 60 | 59 | 90 |
-| settling run: drift and decision sum over the 128-cycle hold | -0.26 ps, -2 | 0.02 ps, -10 | -0.24 ps, -18 |
-| settling run: kick at the 0.2 ps setting | 0.177 ps | 0.192 ps | 0.199 ps |
-| ten-cycle run: closing error from the lock point | 9.6 ps, fb late | -10.6 ps, fb early | 9.7 ps, fb late |
-| ten-cycle run: correction against the twin, and its ratio to the settling run's kick | -1.40 ps, 1.07 | 1.19 ps, 0.82 | -1.59 ps, 0.93 |
+| bank kept, integral within codes 64 to 191 nearest mid-scale | 3 | 2 | 5 |
+| preset DAC code at 3.75 GHz | 103.08 | 126.61 | 111.10 |
+| K_prop, ±25 mV on v_prop at the lock point | 17.89 MHz/V | 18.94 MHz/V | 17.54 MHz/V |
+| tuning slope and DAC step at the lock point | 215.6 MHz/V, 1.010 MHz a code | 239.8 MHz/V, 1.069 MHz a code | 197.7 MHz/V, 0.971 MHz a code |
+| DAC filter pole with the varactor load | 0.208 MHz | 0.213 MHz | 0.219 MHz |
+| settling run: held within ±2 ps from cycle, of 249 | 57 | 59 | 98 |
+| settling run: drift and decision sum over the 128-cycle hold | -0.08 ps, -8 | -0.12 ps, 2 | -0.10 ps, -52 |
+| settling run: kick at the 0.2 ps setting | 0.145 ps | 0.172 ps | 0.155 ps |
+| ten-cycle run: closing error from the lock point | 9.5 ps, fb late | -10.2 ps, fb early | 10.0 ps, fb late |
+| ten-cycle run: correction against the twin, and its ratio to the settling run's kick | -1.08 ps, 1.16 | 0.95 ps, 0.86 | -1.10 ps, 0.93 |
 | ten-cycle run: oscillator cycles in each reference cycle | 24 in each of ten | 24 in each of ten | 24 in each of ten |
-| supply power, ten-cycle run, logic excluded | 28.42 mW | 27.93 mW | 29.01 mW |
-| model against the settling run, first 100 decisions | 8.8% of the step | 19.4% of the step | 32.8% of the step |
-| RC pole over the integral zero at the reset gain | 3.10 | 2.84 | 3.62 |
-| CPU minutes of the bench | 49.4 | 48.1 | 59.9 |
+| supply power, ten-cycle run, logic excluded | 28.39 mW | 27.89 mW | 28.98 mW |
+| model against the settling run, first 100 decisions | 9.3% of the step | 17.9% of the step | 40.2% of the step |
+| RC pole over the integral zero at the reset gain | 2.89 | 3.31 | 3.38 |
+| CPU minutes of the bench | 42.8 | 40.2 | 47.2 |
 
-In the ten-cycle runs the oscillator walks away from the reference by several picoseconds a cycle, because v_int climbs by tens of millivolts through the run after the start, so the run shows the count and the sign of the kick against its twin but not a loop at rest. The settling run ends before the logic drops the kick to its 0.1 ps setting, so the bench takes that kick as half the 0.2 ps setting's, and the pole-to-zero ratio above uses it. At ff the model parts from the settling run by a third of the step in the first decisions. There v_int falls faster after the start than the model's single pole gives, and the figure stands in `signoff/pending`.
+In the ten-cycle runs the oscillator walks away from the reference by several picoseconds a cycle, because v_int climbs by tens of millivolts through the run after the start, so the run shows the count and the sign of the kick against its twin but not a loop at rest. The settling run ends before the logic drops the kick to its 0.1 ps setting, so the bench takes that kick as half the 0.2 ps setting's (0.073, 0.086 and 0.078 ps), and the pole-to-zero ratio above uses it. With the extracted core the tank carries more fixed capacitance, so K_prop fell from about 20 to 18 MHz/V and the settling run's kick with it. The `spur` bench, which measures the 0.1 ps setting itself, gives 0.093 to 0.097 ps. At ff the model parts from the settling run by two fifths of the step in the first decisions. There v_int falls faster after the start than the model's single pole gives, and the figure stands in `signoff/pending`.
 
-The `model` bench measures the blocks at its corner and runs the phase-domain model with the logic in Verilator. Its figures come from the model, with parameters from schematic simulations.
+The `model` bench measures the blocks at its corner and runs the phase-domain model with the logic in Verilator. Its figures come from the model, with parameters from simulations of the schematic blocks and the extracted QVCO core.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| random jitter, 10 kHz to 40 MHz at 3.75 GHz (estimate) | 0.251 ps | 0.817 ps | 0.175 ps |
-| reset to lock, worst of both rates and three noise seeds | 13.39 µs | 11.02 µs | 11.46 µs |
-| peak phase error through the two 20 ms temperature ramps | 2.22 ps | 7.07 ps | 1.60 ps |
+| random jitter, 10 kHz to 40 MHz at 3.75 GHz (estimate) | 0.211 ps | 0.514 ps | 0.208 ps |
+| reset to lock, worst of both rates and three noise seeds | 14.02 µs | 13.47 µs | 16.41 µs |
+| peak phase error through the two 20 ms temperature ramps | 1.97 ps | 5.22 ps | 2.00 ps |
 | cycle slips, losses of lock and bank steps in the ramps | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
-| drift from -40 to 125 °C at the lock point | -37.6 MHz | -53.0 MHz | -34.8 MHz |
-| phase hit of a forced bank step | 7417 ps | 413 ps | 2047 ps |
-| critical phase amplitude, noiseless | 421 ps | 402 ps | 510 ps |
-| kick at the 0.1 ps setting, from the model's own kick deck | 0.095 ps | 0.104 ps | 0.107 ps |
-| RC pole over the integral zero at the reset gain | 3.34 | 2.52 | 4.23 |
-| CPU minutes of the bench | 7.60 | 6.95 | 8.30 |
+| drift from -40 to 125 °C at the lock point | -33.3 MHz | -39.1 MHz | -23.6 MHz |
+| phase hit of a forced bank step | 173 ps | 14072 ps | 8.6 ps |
+| critical phase amplitude, noiseless | 474 ps | 526 ps | 510 ps |
+| kick at the 0.1 ps setting, from the model's own kick deck | 0.099 ps | 0.109 ps | 0.104 ps |
+| RC pole over the integral zero at the reset gain | 4.80 | 4.71 | 5.35 |
+| CPU minutes of the bench | 6.17 | 5.60 | 6.62 |
 
-A forced bank step costs a nanosecond of phase or more, and at tt one cycle slip, so the design keeps such steps out of the temperature ramps by its integral range, and the ramps show none. The kick deck holds each decision for 16 reference cycles, so that v_prop's offset settles through the leak, and it fits K_prop over ±50 mV, which brings its kick within 10% of the `spur` bench's (`doc/failures/model-kick-low.md`). The RC pole lies only 2.5 to 4.2 times above the integral zero, below the factor of 4 that the design review asks for. A pole near 0.6 MHz met it in the model, but then the modulator's code steps moved the oscillator by more than the 0.1 ps kick holds and the settling runs at ss and ff stopped holding lock, so the filter went back to 0.53 Mohm. A tracking gain of 1 gives 5.05 at ss in the model with the other rows met, and it still has to run through the loop bench (`doc/failures/dac-filter-pole.md`). The model bench ran 0.3 CPU minutes over its budget of 8 at ff in the sign-off run, which shared the machine with every other bench.
+A forced bank step can cost a nanosecond of phase or more, so the design keeps such steps out of the temperature ramps by its integral range, and the ramps show none. The kick deck holds each decision for 16 reference cycles, so that v_prop's offset settles through the leak, and it fits K_prop over ±50 mV (`doc/failures/model-kick-low.md`). In the model the RC pole lies 4.7 to 5.4 times above the integral zero at the reset gain, because the extracted core's larger tank capacitance lowered the tuning slope and with it the integral zero. The loop bench, whose zero uses the settling run's kick, still gives 2.9 to 3.4 (`doc/failures/dac-filter-pole.md`).
 
-The `spur` bench holds the detector 10 ps either side of its lock point with the proportional path on transistors and takes the oscillator's gain from a short run at the same corner (schematic).
+The `spur` bench holds the detector 10 ps either side of its lock point with the proportional path on transistors and takes the oscillator's gain from a short run at the same corner.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| oscillator gain K_prop | 19.2 MHz/V | 19.7 MHz/V | 19.8 MHz/V |
-| kick at the 0.1 ps setting | 0.098 ps | 0.100 ps | 0.104 ps |
-| reference ripple on v_prop / at the varactor feed | 2.43 / 0.69 mV | 2.78 / 1.16 mV | 2.84 / 0.61 mV |
+| oscillator gain K_prop | 18.25 MHz/V | 18.40 MHz/V | 18.49 MHz/V |
+| kick at the 0.1 ps setting | 0.093 ps | 0.094 ps | 0.097 ps |
+| reference ripple on v_prop / at the varactor feed | 2.52 / 0.78 mV | 2.80 / 1.19 mV | 3.01 / 0.69 mV |
 | worst harmonic of the reference | 1 | 1 | 1 |
-| CPU minutes of the bench | 2.89 | 2.61 | 2.49 |
+| CPU minutes of the bench | 1.94 | 1.91 | 2.38 |
 
-The `qvco` bench also prints the integral range at the lock point of the 3.75 GHz band, and the margin of the drift rule 0.375 R - (D + 0.5 s), both in bank steps (schematic).
+The `qvco` bench also prints the integral range at the lock point of the 3.75 GHz band, and the margin of the drift rule 0.375 R - (D + 0.5 s), both in bank steps. Its band-edge runs last 18 ns, because at ss and 125 °C the lowest edge of the 3.75 GHz band takes about 13 ns to reach a steady swing on the re-centred coils.
 
 | figure | tt -40 °C | tt 125 °C | ss -40 °C | ss 125 °C | ff -40 °C | ff 125 °C |
 |---|---|---|---|---|---|---|
-| integral range R | 6.09 | 6.25 | 4.67 | 4.76 | 7.28 | 7.75 |
-| 0.375 R - (D + 0.5 s) | 1.20 | 1.25 | 0.78 | 0.80 | 1.22 | 1.33 |
-| CPU minutes of the bench | 3.54 | 3.42 | 3.49 | 3.45 | 3.43 | 3.61 |
+| integral range R | 6.43 | 6.43 | 4.84 | 4.82 | 7.93 | 8.15 |
+| 0.375 R - (D + 0.5 s) | 1.30 | 1.30 | 0.78 | 0.78 | 1.62 | 1.68 |
+| CPU minutes of the bench | 5.04 | 5.51 | 5.24 | 5.30 | 5.30 | 5.38 |
 
-The `iq` bench took 12.0 CPU minutes for its 20 samples, and the `logic` bench 0.19 CPU minutes with no failed check in its 15 cases. The CPU minutes of this run are higher than in a run alone, because every bench shared the 8 cores with the three corners of the `loop` bench.
+The `iq` bench took 33.5 CPU minutes for its 20 samples, with the core's transistor fingers kept apart (`doc/qvco_core_layout.md`), and the `logic` bench 0.14 CPU minutes with no failed check in its 15 cases. The `core` bench of `signoff/qvco_core.toml` ran beside them. The CPU minutes of this run are higher than in a run alone, because every bench shared the 8 cores with the three corners of the `loop` bench.
 
 ## Drawn QVCO core
 

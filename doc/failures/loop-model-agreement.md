@@ -36,3 +36,5 @@ Attempt 6 is the loop bench itself (tt on 264255d before the logic of b87fe73 an
 The early drop is also likely faster in the settling run than in the oscillator it stands for. The 165 kohm resistor meets only the 0.2 pF filter MIM at v_int (about 33 ns), and the varactor groups (about 1.3 pF) sit behind their own 11 kohm feeds, while the behavioural oscillator of the settling deck reads v(v_int) itself. The model has one pole from the measured step response. The filter has since gone back to 0.53 Mohm (9f35adc), where the first time constant is 106 ns against 0.72 us in all.
 
 The row is met at tt and missed at ss and ff in these runs. With the filter back at 0.53 Mohm (9f35adc) the start's dip is about three times slower again, and the tt rerun with the breakpoint source on the slower filter agreed within 8.72% (a test case of the model). The loop bench had not been run at ss and ff on 9f35adc when this note was written.
+
+With the extracted QVCO core in every oscillator bench (clean-clone CI of 4f4f8c2), the figures are 9.30% at tt, 17.89% at ss and 40.16% at ff. No change was made to the model or the settling run for this. The core's fixed capacitance lowered K_prop and the tuning slope at each corner, and the gap at ff grew from 32.75%.
