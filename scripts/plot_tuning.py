@@ -39,8 +39,9 @@ def main():
     for name in ("header.spice", "cells.spice"):
         if not os.path.isfile(os.path.join(folder, name)):
             sys.exit(f"plot_tuning: {folder} holds no {name}")
+    cells = corner.simulation_netlist(os.path.join(folder, "cells.spice"), os.path.join(folder, "tuning"))
     env = corner.Corner(name="tt", vdd=arguments.vdd, temp=27.0, header=os.path.join(folder, "header.spice"),
-                        netlist=os.path.join(folder, "cells.spice"), folder=os.path.join(folder, "tuning"), root=ROOT)
+                        netlist=cells, folder=os.path.join(folder, "tuning"), root=ROOT)
 
     # list every band, code and tuning point
     low, high = qvco.dac_ends(env.vdd)
