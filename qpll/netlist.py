@@ -11,17 +11,23 @@ class NetlistError(ValueError):
     """A netlist line that can't be read as the device it names."""
 
 
+def _parameters(fields, start, kind):
+    """The name=value fields from start on, by lower-case name."""
+    params = {}
+    for field in fields[start:]:
+        match = PARAMETER.match(field)
+        if not match:
+            raise NetlistError(f"{kind} {fields[0]}: can't read '{field}'")
+        params[match.group(1).lower()] = match.group(2)
+    return params
+
+
 def _varactor(fields):
     """Nets, model and w, l, vm of one varactor instance line, split into fields."""
     model = next((index for index, field in enumerate(fields) if field.startswith(VARACTOR)), None)
     if model is None:
         return None
-    params = {}
-    for field in fields[model + 1:]:
-        match = PARAMETER.match(field)
-        if not match:
-            raise NetlistError(f"varactor {fields[0]}: can't read '{field}'")
-        params[match.group(1).lower()] = match.group(2)
+    params = _parameters(fields, model + 1, "varactor")
     if set(params) - {"w", "l", "vm"} or not {"w", "l"} <= set(params):
         raise NetlistError(f"varactor {fields[0]}: parameters {sorted(params)}, w and l (and vm) expected")
     try:
@@ -92,12 +98,7 @@ def _finger(fields):
         return None
     if model != 5:
         raise NetlistError(f"transistor {fields[0]}: {model - 1} terminals, 4 expected")
-    params = {}
-    for field in fields[model + 1:]:
-        match = PARAMETER.match(field)
-        if not match:
-            raise NetlistError(f"transistor {fields[0]}: can't read '{field}'")
-        params[match.group(1).lower()] = match.group(2)
+    params = _parameters(fields, model + 1, "transistor")
     if set(params) != FINGER_KEYS:
         return "skip"
     try:
