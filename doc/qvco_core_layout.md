@@ -29,7 +29,7 @@ Magic's extraction with capacitance only (`signoff run signoff/qvco_core.toml`, 
 | s_i_p, s_i_n, s_q_p, s_q_n | 106 fF | 91.5 fF | d 11.4 fF | 8 fF |
 | sw_i_a, sw_i_b, sw_q_a, sw_q_b | 30 fF | 3.4 fF | the other end of the switch 21.8 fF, band 4.6 fF | 5 fF |
 
-The estimate missed two things. Magic counts the metal4 contact of each MIM top plate over its metal3 bottom plate, which puts 19 to 23 fF from each drain net to each group node beside the MIM, and the group nodes themselves carry about 24 fF each to ground and to the varactor well (MIM bottom plate, the kit varactor cell's own poly and local interconnect, gate bars and feeds). Behind a 501 fF coupling MIM that raises each group's series capacitance by about 20 fF. An AC run of the extracted core at tt put 487 fF on each drain node at v_int 0.9 V against 355 fF for the schematic (`doc/failures/qvco-core-layout-tank-capacitance.md`). The tank frequency fell 7.6 %, and the coils were scaled to 0.87 of their inductance to re-centre both bands (`doc/failures/qvco-core-extracted-band-low.md`).
+The estimate missed two things. Magic counts the metal4 contact of each MIM top plate over its metal3 bottom plate, which puts 19 to 23 fF from each drain net to each group node beside the MIM, and the group nodes themselves carry about 24 fF each to ground and to the varactor well (MIM bottom plate, the kit varactor cell's own poly and local interconnect, gate bars and feeds). Behind a 501 fF coupling MIM that raises each group's series capacitance by about 20 fF. An AC run of the extracted core of c562207 at tt put 487 fF on each drain node at v_int 0.9 V against 355 fF for the schematic (`doc/failures/qvco-core-layout-tank-capacitance.md`). The tank frequency fell 7.6 %, and the coils were scaled to 0.87 of their inductance to re-centre both bands (`doc/failures/qvco-core-extracted-band-low.md`).
 
 ## Checks
 
@@ -37,4 +37,4 @@ LVS matches (455 devices and 26 ports after parallel devices are merged) and the
 
 ## Simulating the extracted core
 
-The extraction gives one instance a finger: 360 varactors and 200 transistor fingers. Before a bench includes the netlist, `qpll/corner.py` gathers the parallel varactor fingers of the core into one instance with the kit's own finger count `vm`, and the parallel transistor fingers into one device of total width with `nf` fingers and the summed junction areas, which is how the schematic writes them. The wiring capacitors are untouched. At tt and commit e1a98ea, the `core` bench gave the top of the 3.75 GHz band 0.04 % lower in frequency with the transistor fingers gathered than with each finger as its own instance (varactors gathered in both), and the run took a quarter of the CPU time. A run with every varactor finger as its own instance was stopped after 10 minutes of its first oscillator deck, which takes about 15 seconds gathered. In mismatch samples the gathered devices draw one mismatch value per device, with the kit's scaling by size.
+The extraction gives one instance a finger: 360 varactors and 200 transistor fingers. Before a bench includes the netlist, `qpll/corner.py` gathers the parallel varactor fingers of the core into one instance with the kit's own finger count `vm`, and the parallel transistor fingers into one device of total width with `nf` fingers and the summed junction areas, which is how the schematic writes them. The wiring capacitors are untouched. At tt and commit e1a98ea, the `core` bench gave the top of the 3.75 GHz band 0.04 % lower in frequency with the transistor fingers gathered than with each finger as its own instance (varactors gathered in both), and the run took a quarter of the CPU time. A run with every varactor finger as its own instance was stopped after 10 minutes of its first oscillator deck, which takes about 15 seconds gathered. The `iq` bench, the one bench with mismatch samples, gathers only the varactors and keeps the transistor fingers apart, because with them gathered three samples at ss stopped at their start (`doc/failures/qvco-core-extracted-varactor-overflow.md`). Every simulation also gives each node 1e12 ohm to ground (`[spice]` in both configurations), because the kit varactor's charge expression overflowed in several decks on the extracted core without it.
