@@ -118,7 +118,7 @@ The table below is written by `scripts/tables.py` from the `spec/values.csv` of 
 
 <!-- results: end -->
 
-These figures come from the whole sign-off run of `make test` on a clean clone of commit 4f4f8c2, on an otherwise quiet 8-core machine. CI took 40 minutes (2404 s): 1966 s for the benches of `signoff/qpll.toml`, 411 s for its three planted faults, and `signoff/qvco_core.toml` with its layout fault beside them. The aim is 30 minutes, and the loop bench alone costs 130 CPU minutes over its three corners (`signoff/pending`). `model_agreement` misses at ff, where v_int falls faster after the start of the settling run than the model's single pole gives, and it stands in `signoff/pending` with its attempts. The datasheet gives the other figures that each bench prints in the same run.
+These figures come from the whole sign-off run of `make test` on a clean clone of commit 4f4f8c2, on an otherwise quiet 8-core machine. CI took 40 minutes (2404 s): 1966 s for the benches of `signoff/qpll.toml`, 411 s for its three planted faults, and `signoff/qvco_core.toml` with its layout fault beside them. The CI of the later commit c7e34f8 gave the same figures in 50 minutes (2980 s), with every bench's CPU minutes 15 to 40% higher. The aim is 30 minutes, and the loop bench alone costs 130 to 153 CPU minutes over its three corners (`signoff/pending`). `model_agreement` misses at ff, where v_int falls faster after the start of the settling run than the model's single pole gives, and it stands in `signoff/pending` with its attempts. The datasheet gives the other figures that each bench prints in the same run.
 
 The plots show the layout of the drawn QVCO core (`doc/plots/qvco_core_layout.png`), the tuning curves of both bands at tt and 125 °C (`doc/plots/tuning.png`, qvco bench decks on the cells of the CI run of 4f4f8c2, qvco_core extracted), the phase noise by source at tt (`doc/plots/phase_noise.png`, model bench of the CI run of 4f4f8c2, estimate) and the lock transient of the settling run at tt (`doc/plots/lock_transient.png`, loop bench of the same run, schematic blocks with the qvco_core extracted, the oscillator and dividers behavioural). Each plot names its run in its title.
 
