@@ -10,7 +10,7 @@ CROSSINGS := slow_cold fast_hot ss_rclow ff_rchigh
 CROSSING_DECKS ?= bias_dev tspc_dev cml_dev dac_dev cosim_dev bbpd_dev qvco_dev
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl loop sim unit signoff test settle-full clean dev tables corners sweep-temp crossings layout drc-core
+.PHONY: all setup rtl loop sim flow unit signoff test settle-full clean dev tables corners sweep-temp crossings layout drc-core
 
 all: loop
 
@@ -25,11 +25,11 @@ rtl: rtl-cosim $(RTL_RESET_VVP)
 # main job: the closed loop at one corner, with its figures
 # signoff sim also exits 1 when a row is missed, so the bench's last figure
 # decides whether the run went through.
-LOOP_LOG = build/signoff/qpll.sim.loop/spec/loop/$(CORNER)/command.log
+# The bench's own log is followed, so that each simulation shows as it starts and ends.
+bench_log = build/signoff/qpll.sim.$(1)/spec/$(1)/$(CORNER)/command.log
 loop: setup rtl
-	rm -f $(LOOP_LOG)
-	-signoff sim signoff/qpll.toml loop --corner $(CORNER)
-	@grep -q '^cpu_minutes = ' $(LOOP_LOG) || { echo "make: the loop bench stopped before its figures"; exit 1; }
+	-bash scripts/follow.sh $(call bench_log,loop) signoff sim signoff/qpll.toml loop --corner $(CORNER)
+	@grep -q '^cpu_minutes = ' $(call bench_log,loop) || { echo "make: the loop bench stopped before its figures"; exit 1; }
 
 # the drawn QVCO core from its script
 layout:
@@ -37,7 +37,11 @@ layout:
 
 # one bench at one corner while designing
 sim: rtl
-	signoff sim signoff/qpll.toml $(BENCH) --corner $(CORNER)
+	bash scripts/follow.sh $(call bench_log,$(BENCH)) signoff sim signoff/qpll.toml $(BENCH) --corner $(CORNER)
+
+# the logic through the stock OpenROAD flow, with its slack and violations
+flow:
+	bash scripts/follow.sh $(call bench_log,flow) signoff sim signoff/qpll.toml flow
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -74,7 +78,7 @@ test: setup
 
 # whole loop on transistors from the 10 ps step, outside CI (hours a corner)
 settle-full: setup rtl
-	signoff sim signoff/qpll.toml loop_full --corner $(CORNER)
+	bash scripts/follow.sh $(call bench_log,loop_full) signoff sim signoff/qpll.toml loop_full --corner $(CORNER)
 
 # one development deck at one corner, in build/dev/DECK/CORNER
 dev: $(DEV_COPY_$(DECK))

@@ -110,7 +110,15 @@ module pll_ctrl (
         end
     end
 
-    // bring the Gray count over to clk_logic
+    function automatic logic [8:0] gray_to_binary(input logic [8:0] gray);
+        logic [8:0] binary;
+        binary[8] = gray[8];
+        for (int i = 7; i >= 0; i--) binary[i] = binary[i + 1] ^ gray[i];
+        return binary;
+    endfunction
+
+    // Bring the Gray count over to clk_logic, and decode it in a third stage so
+    // that the decode stays out of the synchroniser and off the window arithmetic.
     logic [8:0] gray_meta;
     logic [8:0] gray_sync;
     logic [8:0] fb_count;
@@ -120,22 +128,15 @@ module pll_ctrl (
         if (!rst_int_n) begin
             gray_meta     <= 9'd0;
             gray_sync     <= 9'd0;
+            fb_count      <= 9'd0;
             fb_count_last <= 6'd0;
         end else begin
             gray_meta     <= fb_gray;
             gray_sync     <= gray_meta;
+            fb_count      <= gray_to_binary(gray_sync);
             fb_count_last <= fb_count[5:0];
         end
     end
-
-    function automatic logic [8:0] gray_to_binary(input logic [8:0] gray);
-        logic [8:0] binary;
-        binary[8] = gray[8];
-        for (int i = 7; i >= 0; i--) binary[i] = binary[i + 1] ^ gray[i];
-        return binary;
-    endfunction
-
-    assign fb_count = gray_to_binary(gray_sync);
 
     // hold the register file
     logic        ctrl_enable;
@@ -156,6 +157,7 @@ module pll_ctrl (
     logic [3:0]  gear_shift;
     logic [6:0]  step_expected;
     logic [7:0]  filter_cycles;
+    logic signed [9:0] snap_gain;
 
     logic write_ctrl;
     logic restart;
@@ -191,6 +193,7 @@ module pll_ctrl (
             gear_shift       <= 4'd9;
             step_expected    <= 7'd36;
             filter_cycles    <= 8'd56;
+            snap_gain        <= 10'sd55;
         end else if (we) begin
             case (addr)
                 ADDR_CTRL: begin
@@ -224,28 +227,43 @@ module pll_ctrl (
                 ADDR_CAL: begin
                     step_expected <= wdata[6:0];
                     filter_cycles <= wdata[15:8];
+                    snap_gain     <= $signed({2'b00, wdata[15:8]}) - 10'sd1;
                 end
                 default: ;
             endcase
         end
     end
 
-    // decode the decision pair
-    logic [1:0] ones;
-    logic       pair_up;
-    logic       pair_down;
-    logic       dec_last;
-    logic       decision_changed;
+    // The retimer moves dec_pair[1] only about 3 ns before each clk_logic edge.
+    // The integral, the DAC and the run count take the pair as it arrives, each
+    // through a last select in front of its flops, and the sequencer takes it
+    // from flops a cycle later.
+    logic       arriving_up;
+    logic       arriving_down;
+    logic [1:0] decision;
+    logic       decision_last;
 
-    assign ones             = {1'b0, dec_pair[0]} + {1'b0, dec_pair[1]};
-    assign pair_up          = (ones == 2'd0);
-    assign pair_down        = (ones == 2'd2);
-    assign decision_changed = (dec_pair[1] != dec_pair[0]) || (dec_pair[1] != dec_last);
+    assign arriving_up   = (dec_pair == 2'b00);
+    assign arriving_down = (dec_pair == 2'b11);
 
     always_ff @(posedge clk_logic or negedge rst_int_n) begin
-        if (!rst_int_n) dec_last <= 1'b1;
-        else            dec_last <= dec_pair[0];
+        if (!rst_int_n) begin
+            decision      <= 2'b11;
+            decision_last <= 1'b1;
+        end else begin
+            decision      <= dec_pair;
+            decision_last <= decision[0];
+        end
     end
+
+    // decode the captured pair
+    logic pair_up;
+    logic pair_down;
+    logic decision_changed;
+
+    assign pair_up          = (decision == 2'b00);
+    assign pair_down        = (decision == 2'b11);
+    assign decision_changed = (decision[1] != decision[0]) || (decision[1] != decision_last);
 
     // count equal decisions in a row
     logic [10:0] run;
@@ -253,7 +271,7 @@ module pll_ctrl (
     always_ff @(posedge clk_logic or negedge rst_int_n) begin
         if (!rst_int_n)                      run <= 11'd0;
         else if (dec_pair[1] != dec_pair[0]) run <= 11'd1;
-        else if (dec_pair[1] != dec_last)    run <= 11'd2;
+        else if (dec_pair[1] != decision[0]) run <= 11'd2;
         else if (run < 11'h7fe)              run <= run + 11'd2;
     end
 
@@ -262,6 +280,7 @@ module pll_ctrl (
     logic [5:0]  calm;
     logic        wild;
     logic        mean_ready;
+    logic        mean_valid;
     logic [21:0] mean;
     logic        gear_done;
     state_t      state;
@@ -289,7 +308,6 @@ module pll_ctrl (
     logic [15:0] step_up;
     logic [15:0] step_down;
     logic [21:0] acc;
-    logic [21:0] acc_next;
     logic [21:0] integral_gain;
     logic [15:0] expected_step;
 
@@ -310,17 +328,6 @@ module pll_ctrl (
             default:         integral_gain = 22'd0;
         endcase
     end
-
-    // integrate the decisions (8 integer, 14 fractional bits)
-    logic [22:0] acc_up;
-    logic [22:0] acc_down;
-
-    assign acc_up   = {1'b0, acc} + {1'b0, integral_gain} + {1'b0, integral_gain};
-    assign acc_down = {1'b0, acc} - {1'b0, integral_gain} - {1'b0, integral_gain};
-
-    assign acc_next = pair_up   ? (acc_up[22] ? {22{1'b1}} : acc_up[21:0])
-                    : pair_down ? (acc_down[22] ? 22'd0 : acc_down[21:0])
-                    : acc;
 
     // add a signed step difference in 2^-8 codes, saturating at both rails
     function automatic logic [21:0] add_step(input logic [21:0] base, input logic [15:0] difference);
@@ -348,31 +355,62 @@ module pll_ctrl (
     logic        keep_down;
     logic        up_bad;
     logic        down_bad;
-    logic        up_usable_bad;
-    logic        down_usable_bad;
     logic        cal_done;
     logic [21:0] measured;
     logic [21:0] estimate;
 
     // A resettle that never holds its phase times out, and its code keeps
     // the expected step instead of a measured one and is never kept.
-    assign cal_done        = gear_done || (timer == CAL_TIMEOUT);
-    assign estimate        = (cal_phase == CAL_UP)   ? add_step(home_integral, expected_step)
+    logic [21:0] estimate_next;
+
+    assign estimate_next   = (cal_phase == CAL_UP)   ? add_step(home_integral, expected_step)
                            : (cal_phase == CAL_DOWN) ? add_step(home_integral, -expected_step)
                            : kept_up                 ? add_step(up_integral, expected_step)
                            :                           add_step(down_integral, -expected_step);
+    assign cal_done        = gear_done || (timer == CAL_TIMEOUT);
     assign measured        = gear_done ? mean : estimate;
-    assign up_usable_bad   = (cal_phase == CAL_UP) ? !gear_done : up_bad;
-    assign down_usable_bad = (cal_phase == CAL_DOWN) ? !gear_done : down_bad;
+    assign up_value        = (cal_phase == CAL_UP) ? measured : up_integral;
+    assign down_value      = (cal_phase == CAL_DOWN) ? measured : down_integral;
+    assign up_valid        = (home_code != 3'd7);
+    assign down_valid      = (home_code != 3'd0);
 
-    assign up_value   = (cal_phase == CAL_UP) ? measured : up_integral;
-    assign down_value = (cal_phase == CAL_DOWN) ? measured : down_integral;
-    assign up_valid   = (home_code != 3'd7);
-    assign down_valid = (home_code != 3'd0);
-    assign keep_up    = up_valid && !up_usable_bad && (distance(up_value) < distance(home_integral))
-                        && (!down_valid || distance(up_value) <= distance(down_value));
-    assign keep_down  = down_valid && !down_usable_bad && !keep_up
-                        && (distance(down_value) < distance(home_integral));
+    // Choose among the neighbours one cycle ahead, once for a resettle that
+    // holds and once for one that times out, so that only the choice between
+    // the two waits for the hand-over. The integrals, the estimate and the
+    // mean stand still for at least a cycle before either can end a step.
+    function automatic logic [1:0] choose(input logic [21:0] up, input logic [21:0] down,
+                                          input logic up_bad_now, input logic down_bad_now);
+        logic up_kept;
+        logic down_kept;
+        up_kept   = up_valid && !up_bad_now && (distance(up) < distance(home_integral))
+                    && (!down_valid || distance(up) <= distance(down));
+        down_kept = down_valid && !down_bad_now && !up_kept && (distance(down) < distance(home_integral));
+        return {up_kept, down_kept};
+    endfunction
+
+    logic [1:0] keep_held;
+    logic [1:0] keep_timed_out;
+
+    always_ff @(posedge clk_logic or negedge rst_int_n) begin
+        if (!rst_int_n) begin
+            estimate       <= MID_SCALE;
+            keep_held      <= 2'b00;
+            keep_timed_out <= 2'b00;
+        end else begin
+            estimate       <= estimate_next;
+            keep_held      <= choose((cal_phase == CAL_UP) ? mean : up_integral,
+                                     (cal_phase == CAL_DOWN) ? mean : down_integral,
+                                     (cal_phase == CAL_UP) ? 1'b0 : up_bad,
+                                     (cal_phase == CAL_DOWN) ? 1'b0 : down_bad);
+            keep_timed_out <= choose((cal_phase == CAL_UP) ? estimate : up_integral,
+                                     (cal_phase == CAL_DOWN) ? estimate : down_integral,
+                                     (cal_phase == CAL_UP) ? 1'b1 : up_bad,
+                                     (cal_phase == CAL_DOWN) ? 1'b1 : down_bad);
+        end
+    end
+
+    assign keep_up   = gear_done ? keep_held[1] : keep_timed_out[1];
+    assign keep_down = gear_done ? keep_held[0] : keep_timed_out[0];
 
     // request a drift step from the integer code
     logic step_request_up;
@@ -384,7 +422,7 @@ module pll_ctrl (
     // hand over at the end of a gear
     always_comb begin
         case (gear)
-            2'd0, 2'd1: gear_done = decision_changed && mean_ready;
+            2'd0, 2'd1: gear_done = decision_changed && mean_valid;
             default:    gear_done = decision_changed && (timer >= GEAR_DWELL);
         endcase
     end
@@ -394,8 +432,12 @@ module pll_ctrl (
     logic [5:0]  mean_count;
     logic [27:0] mean_sum;
     logic [21:0] dac_target;
+    logic [21:0] target_last;
+    logic        mean_clear;
 
-    assign mean = mean_sum[27:6];
+    assign mean       = mean_sum[27:6];
+    assign mean_clear = !(state == ST_GEAR || state == ST_CAL) || gear == 2'd2 || timer == 9'd0
+                        || gear_done || (mean_running && wild);
 
     always_ff @(posedge clk_logic or negedge rst_int_n) begin
         if (!rst_int_n) begin
@@ -403,23 +445,29 @@ module pll_ctrl (
             mean_ready   <= 1'b0;
             mean_count   <= 6'd0;
             mean_sum     <= 28'd0;
-        end else if (!(state == ST_GEAR || state == ST_CAL) || gear == 2'd2 || timer == 9'd0
-                     || gear_done || (mean_running && wild)) begin
+        end else if (mean_clear) begin
             mean_running <= 1'b0;
             mean_ready   <= 1'b0;
         end else if (!mean_running && !mean_ready && timer >= MEAN_START && calm >= CALM_START
                      && decision_changed) begin
             mean_running <= 1'b1;
             mean_count   <= 6'd0;
-            mean_sum     <= {6'd0, dac_target};
+            mean_sum     <= {6'd0, target_last};
         end else if (mean_running) begin
             mean_count <= mean_count + 6'd1;
-            mean_sum   <= mean_sum + {6'd0, dac_target};
+            mean_sum   <= mean_sum + {6'd0, target_last};
             if (mean_count == 6'd62) begin
                 mean_running <= 1'b0;
                 mean_ready   <= 1'b1;
             end
         end
+    end
+
+    // The mean serves a gear's end one cycle after its last sample, so that
+    // the choice among the neighbours has already seen it.
+    always_ff @(posedge clk_logic or negedge rst_int_n) begin
+        if (!rst_int_n) mean_valid <= 1'b0;
+        else            mean_valid <= mean_ready && !mean_clear;
     end
 
     // steer the integral by a fixed step on each cycle slip while acquiring
@@ -434,8 +482,7 @@ module pll_ctrl (
     logic        crawl_down;
     logic [21:0] steer;
     logic [21:0] steer_size;
-    logic [22:0] acc_raised;
-    logic [22:0] acc_lowered;
+    logic [23:0] steered;
     logic [21:0] acc_steered;
 
     assign acquiring      = (state == ST_GEAR) || (state == ST_CAL);
@@ -447,11 +494,31 @@ module pll_ctrl (
     assign steer_down     = (acquiring && !gear_slip_next[3] && (gear_slip_next != 4'd0)) || crawl_down;
     assign steer_up       = (acquiring && gear_slip_next[3]) || crawl_up;
     assign steer_size     = (crawl_up || crawl_down) ? {1'b0, steer[21:1]} : steer;
-    assign acc_raised     = {1'b0, acc_next} + {1'b0, steer_size};
-    assign acc_lowered    = {1'b0, acc_next} - {1'b0, steer_size};
-    assign acc_steered    = steer_up   ? (acc_raised[22] ? {22{1'b1}} : acc_raised[21:0])
-                          : steer_down ? (acc_lowered[22] ? 22'd0 : acc_lowered[21:0])
-                          : acc_next;
+    assign steered        = steer_up   ? {2'b00, acc} + {2'b00, steer_size}
+                          : steer_down ? {2'b00, acc} - {2'b00, steer_size}
+                          :              {2'b00, acc};
+
+    // integrate the arriving pair (8 integer, 14 fractional bits), saturating at both rails
+    function automatic logic [21:0] clamp(input logic [23:0] sum);
+        if (sum[23])      return 22'd0;
+        else if (sum[22]) return {22{1'b1}};
+        else              return sum[21:0];
+    endfunction
+
+    // Select by AND and OR, so that synthesis keeps an adder for each case
+    // instead of sharing one behind a multiplexer of the late pair.
+    function automatic logic [22:0] pick(input logic up, input logic down, input logic [22:0] when_up,
+                                         input logic [22:0] when_down, input logic [22:0] otherwise);
+        return ({23{up}} & when_up) | ({23{down}} & when_down) | ({23{!up && !down}} & otherwise);
+    endfunction
+
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [22:0] steered_pick;
+    /* verilator lint_on UNUSEDSIGNAL */
+
+    assign steered_pick = pick(arriving_up, arriving_down, {1'b0, clamp(steered + {1'b0, integral_gain, 1'b0})},
+                               {1'b0, clamp(steered - {1'b0, integral_gain, 1'b0})}, {1'b0, clamp(steered)});
+    assign acc_steered  = steered_pick[21:0];
 
     always_ff @(posedge clk_logic or negedge rst_int_n) begin
         if (!rst_int_n)                                gear_slip <= 4'd0;
@@ -483,6 +550,11 @@ module pll_ctrl (
     logic lock_lost;
     logic relock;
     logic snap;
+    logic snapping;
+    logic snap_hold;
+
+    assign snapping  = (state == ST_GEAR) && (gear == 2'd2) && snap && (timer <= 9'd2);
+    assign snap_hold = snapping && (timer <= 9'd1);
 
     assign manual_start = restart ? (wdata[0] && wdata[3]) : ctrl_manual;
     assign relock       = lock_lost && ctrl_auto_relock;
@@ -642,8 +714,10 @@ module pll_ctrl (
 
                 // Acquisition gears. The bypassed gears end by loading their mean
                 // DAC input, which is the right code once the phase is held.
+                // The integral holds while the snap holds, so that the lead
+                // multiplied out over the hold belongs to the integral it leads.
                 ST_GEAR: begin
-                    acc <= acc_steered;
+                    if (!snap_hold) acc <= acc_steered;
                     if (gear_done) begin
                         timer <= 9'd0;
                         if (gear == 2'd0) begin
@@ -764,7 +838,7 @@ module pll_ctrl (
 
                 // Track, and step the bank when the integral nears a rail.
                 ST_TRACK: begin
-                    acc <= acc_next;
+                    acc <= acc_steered;
                     if (wide_kick && timer == WIDE_KICK_CYCLES) wide_kick <= 1'b0;
                     if (step_request_up || step_request_down) begin
                         state     <= ST_GEAR;
@@ -801,8 +875,6 @@ module pll_ctrl (
     // drive the loop settings of each step
     logic       gear_bypass;
     logic [3:0] prop_code;
-    logic       snapping;
-    logic       snap_hold;
 
     // After the second gear the DAC filter stays bypassed for two cycles, so
     // that its capacitor starts from the rounded integral and not from a code
@@ -810,8 +882,6 @@ module pll_ctrl (
     // capacitor from the rounded code with the rounding error times the filter
     // time constant, which charges it to the integral in one cycle instead of
     // a slow relaxation that would cost phase.
-    assign snapping    = (state == ST_GEAR) && (gear == 2'd2) && snap && (timer <= 9'd2);
-    assign snap_hold   = snapping && (timer <= 9'd1);
     assign gear_bypass = (gear != 2'd2) || snap_hold;
     assign prop_code   = gear_prop[gear];
     assign mode        = ctrl_rate;
@@ -838,25 +908,46 @@ module pll_ctrl (
     end
 
     // add the digital proportional term and truncate to the DAC
-    logic        prop_active;
-    logic [23:0] prop_sum;
+    logic        prop_allowed;
     logic [13:0] ds_error;
+    logic [13:0] ds_carry;
+    logic [21:0] target_hold;
+    logic [21:0] target_up;
+    logic [21:0] target_down;
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [22:0] target_pick;
+    /* verilator lint_on UNUSEDSIGNAL */
     logic [22:0] ds_sum;
 
     logic signed [14:0] snap_fraction;
-    logic signed [9:0]  snap_gain;
+    logic signed [23:0] snap_product;
     logic signed [23:0] snap_lead;
 
     assign snap_fraction = {acc[13], acc[13:0]};
-    assign snap_gain     = $signed({2'b00, filter_cycles}) - 10'sd1;
-    assign snap_lead     = (snapping && !snap_hold) ? 24'(snap_fraction) * 24'(snap_gain) : 24'sd0;
+    assign snap_lead     = (snapping && !snap_hold) ? snap_product : 24'sd0;
 
-    assign prop_active = (state == ST_GEAR || state == ST_CAL) && !snapping && (pair_up || pair_down);
-    assign prop_sum    = !prop_active ? {2'b00, acc} + snap_lead
-                       : pair_up      ? {2'b00, acc} + {6'd0, prop_code, 14'd0}
-                       :                {2'b00, acc} - {6'd0, prop_code, 14'd0};
-    assign dac_target  = prop_sum[23] ? 22'd0 : prop_sum[22] ? {22{1'b1}} : prop_sum[21:0];
-    assign ds_sum      = {1'b0, dac_target} + {9'd0, snapping ? 14'h2000 : ds_error};
+    always_ff @(posedge clk_logic or negedge rst_int_n) begin
+        if (!rst_int_n) snap_product <= 24'sd0;
+        else            snap_product <= 24'(snap_fraction) * 24'(snap_gain);
+    end
+
+    assign prop_allowed = (state == ST_GEAR || state == ST_CAL) && !snapping;
+    assign ds_carry     = snapping ? 14'h2000 : ds_error;
+    assign target_hold  = clamp({2'b00, acc} + snap_lead);
+    assign target_up    = clamp({2'b00, acc} + {6'd0, prop_code, 14'd0});
+    assign target_down  = clamp({2'b00, acc} - {6'd0, prop_code, 14'd0});
+    assign target_pick  = pick(prop_allowed && arriving_up, prop_allowed && arriving_down, {1'b0, target_up},
+                               {1'b0, target_down}, {1'b0, target_hold});
+    assign dac_target   = target_pick[21:0];
+    assign ds_sum       = pick(prop_allowed && arriving_up, prop_allowed && arriving_down,
+                               {1'b0, target_up} + {9'd0, ds_carry}, {1'b0, target_down} + {9'd0, ds_carry},
+                               {1'b0, target_hold} + {9'd0, ds_carry});
+
+    // the DAC input of the cycle before, for the mean of the bypassed gears
+    always_ff @(posedge clk_logic or negedge rst_int_n) begin
+        if (!rst_int_n) target_last <= MID_SCALE;
+        else            target_last <= dac_target;
+    end
 
     always_ff @(posedge clk_logic or negedge rst_int_n) begin
         if (!rst_int_n) begin
@@ -882,8 +973,9 @@ module pll_ctrl (
     logic [8:0]  lock_count;
     logic [21:0] acc_move;
     logic        window_pass;
+    logic [9:0]  both_sums;
     logic [9:0]  two_sums;
-    logic [9:0]  sum_size;
+    logic        sum_inside;
 
     // Windows already run in gear 3, whose loop differs from tracking only in
     // its integral gain, but lock asserts in tracking only.
@@ -892,8 +984,9 @@ module pll_ctrl (
     assign lock_count  = fb_count - lock_count_start;
     assign acc_move    = (acc >= lock_acc_start) ? acc - lock_acc_start : lock_acc_start - acc;
     assign window_pass = (lock_count == TARGET_COUNT) && (acc_move < {8'd2, 14'd0});
-    assign two_sums    = {window_sum[8], window_sum} + {last_sum[8], last_sum} + {pair_sum[8], pair_sum};
-    assign sum_size    = two_sums[9] ? -two_sums : two_sums;
+    assign two_sums    = both_sums + {pair_sum[8], pair_sum};
+    assign sum_inside  = ($signed(two_sums) <= $signed({2'b00, lock_sum_limit}))
+                         && ($signed(two_sums) >= -$signed({2'b00, lock_sum_limit}));
 
     // watch for loss of lock
     logic [5:0]  slip;
@@ -914,6 +1007,7 @@ module pll_ctrl (
             window_sum       <= 9'd0;
             last_pass        <= 1'b0;
             last_sum         <= 9'd0;
+            both_sums        <= 10'd0;
             lock             <= 1'b0;
             lol              <= 1'b0;
             slip             <= 6'd0;
@@ -931,10 +1025,13 @@ module pll_ctrl (
                 lol  <= 1'b1;
             end
 
+            // both_sums keeps window_sum plus last_sum, so that the lock test
+            // adds only the newest pair
             if (!judging || lock_lost) begin
                 window_timer     <= 6'd0;
                 last_pass        <= 1'b0;
                 window_sum       <= 9'd0;
+                both_sums        <= {last_sum[8], last_sum};
                 lock_count_start <= fb_count;
                 lock_acc_start   <= acc;
             end else if (window_timer == 6'd63) begin
@@ -944,13 +1041,15 @@ module pll_ctrl (
                 lock_acc_start   <= acc;
                 last_pass        <= window_pass;
                 last_sum         <= window_sum + pair_sum;
-                if (window_pass && last_pass && sum_size <= {2'b00, lock_sum_limit} && state == ST_TRACK) begin
+                both_sums        <= {window_sum[8], window_sum} + {pair_sum[8], pair_sum};
+                if (window_pass && last_pass && sum_inside && state == ST_TRACK) begin
                     lock <= 1'b1;
                     lol  <= 1'b0;
                 end
             end else begin
                 window_timer <= window_timer + 6'd1;
                 window_sum   <= window_sum + pair_sum;
+                both_sums    <= both_sums + {pair_sum[8], pair_sum};
             end
         end
     end

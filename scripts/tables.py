@@ -101,10 +101,13 @@ def _read_config(path, seen):
 
 
 def source_of(row, netlist):
-    """Where a figure comes from: the model, the RTL, a schematic, an extracted layout, or a mix."""
+    """Where a figure comes from: the model, the RTL, the logic's routed layout, a schematic, an extracted layout,
+    or a mix."""
     extracted = f", {', '.join(row.drawn)} extracted" if row.drawn else ""
     if row.figure.startswith("model."):
         return "model" + extracted
+    if row.figure.startswith("flow."):
+        return "routed layout of the logic"
     if netlist == "schematic" and extracted:
         return "schematic" + extracted
     return SOURCES[netlist]

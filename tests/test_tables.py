@@ -121,3 +121,10 @@ def test_benches_that_simulate_a_drawn_cell_say_so():
     sources = {(value.row, value.source) for value in tables.read_values(RUN, rows) + tables.read_values(SIM, rows)}
     assert sources == {("supply_power", "schematic, core extracted"), ("random_jitter", "model, core extracted"),
                        ("zero_to_pole", "schematic, core extracted"), ("proportional_gain", "extracted")}
+
+
+def test_flow_figures_read_as_the_routed_layout_of_the_logic():
+    row = tables.Row("logic_setup_slack", "flow.setup_slack_ns", "worst setup slack", "ns", "at least 0 ns", 0, None)
+    assert tables.source_of(row, "configured") == "routed layout of the logic"
+    model = tables.Row("random_jitter", "model.random_jitter_ps", "jitter", "ps", "at most 1.5 ps", None, 1.5)
+    assert tables.source_of(model, "configured") == "model"

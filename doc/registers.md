@@ -2,6 +2,8 @@
 
 The control logic `pll_ctrl` calibrates and runs the loop. The reference, not the oscillator, clocks it: clk_logic is the 156.25 MHz reference divided by two (78.125 MHz, 12.8 ns), so the sequencer keeps running when the oscillator has not started and can report a failed calibration. Every clk_logic edge brings `dec_pair[1:0]`, the two detector decisions of that logic cycle. A decision of 1 means that fb was early, so the frequency must fall. fb itself is counted by a free-running 9-bit Gray counter in the fb domain, which clk_logic samples through two flops, so a dead fb reads as a count of zero.
 
+The retimer changes `dec_pair[1]` only about 3 ns before each clk_logic edge. The integral, the DAC path and the count of equal decisions therefore take the pair on the edge at which it arrives, each through a last select in front of its flops, and the sequencer (gear hand-overs, calibration, the means of the gears and the lock windows) takes it from a pair of flops one edge later. The Gray count is decoded to binary in a third flop stage behind the two synchroniser flops, so the counts reach the sequencer one edge later as well. `flow/constraint.sdc` holds these timings, and the logic meets them at the kit's slow and fast corners with a 5% derate (the `flow` bench).
+
 The integral accumulator holds 8 integer and 14 fractional bits. A first-order error-feedback modulator truncates it to `dac[7:0]`. A set bank bit adds capacitance, so a higher bank code lowers the frequency and a higher DAC code raises it. The `bank` output changes one clk_logic edge after the internal bank code, on the same edge as the DAC code that was computed for the new bank, so that a compensated bank step never shows the new bank with the old code.
 
 ## Start-up sequence
@@ -38,7 +40,7 @@ The bang-bang detector gives no frequency information by itself, so gears 1 and 
 
 Once the phase is held, the mean of the DAC input over a window is the code that puts the oscillator on the channel, because the phase ends the window where it began. Gears 1 and 2 therefore average the DAC input over 64 cycles and load that mean into the integral when they end. A window opens on a change of decision at least 16 cycles into the gear, after 16 calm cycles (no slip, no steer and no run of more than 16 equal decisions), and any slip, steer or long run during the window discards it.
 
-Entering gear 3 from gear 2, the filter stays bypassed for two cycles and the DAC gets the integral rounded to a whole code, so that the filter capacitor starts from it and not from a code that carries the proportional term. The first filtered cycle then drives the DAC from the rounded code by the rounding error times CAL[15:8], the filter time constant in logic cycles (56 for the pole of 0.215 to 0.230 MHz that the model bench finds at the three corners). This charges the capacitor to the integral within that cycle, so the loop sees no slow relaxation and its phase stays put. A register value 10% off the pole leaves a tenth of the rounding error, at most 0.05 code, to relax.
+Entering gear 3 from gear 2, the filter stays bypassed for two cycles, the integral holds, and the DAC gets the integral rounded to a whole code, so that the filter capacitor starts from it and not from a code that carries the proportional term. The first filtered cycle then drives the DAC from the rounded code by the rounding error times CAL[15:8], the filter time constant in logic cycles (56 for the pole of 0.215 to 0.230 MHz that the model bench finds at the three corners). This charges the capacitor to the integral within that cycle, so the loop sees no slow relaxation and its phase stays put. A register value 10% off the pole leaves a tenth of the rounding error, at most 0.05 code, to relax.
 
 ### Step calibration
 
