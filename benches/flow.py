@@ -15,7 +15,6 @@ LIBERTY = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.
 CORNERS = {"slow": "sky130_fd_sc_hd__ss_100C_1v60.lib", "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib",
            "typical": "sky130_fd_sc_hd__tt_025C_1v80.lib"}
 REPORT_MINUTES = 5
-LOGIC_PERIOD_NS = 12.8
 
 
 def run_flow(work, cores):
@@ -39,25 +38,20 @@ def run_flow(work, cores):
         raise RuntimeError(f"the flow stopped with exit {status}, see {work}/flow.log")
 
 
-def simulate_activity(work):
-    """Run the RTL in tracking in Icarus and write each net's activity as annotate commands."""
+def simulate_activity(work, results):
+    """Run the routed netlist in tracking in Icarus, with the kit's cell models, and return its VCD."""
+    cells = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref", "sky130_fd_sc_hd", "verilog")
     image = os.path.join(work, "activity_tb.vvp")
-    subprocess.run(["iverilog", "-g2012", "-o", image, os.path.join(ROOT, "flow", "activity_tb.sv"),
-                    os.path.join(ROOT, "rtl", "pll_ctrl.sv")], check=True)
+    subprocess.run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-s", "activity_tb", "-o", image,
+                    os.path.join(ROOT, "flow", "activity_tb.sv"), os.path.join(results, "6_final.v"),
+                    os.path.join(cells, "primitives.v"), os.path.join(cells, "sky130_fd_sc_hd.v")], check=True)
     result = subprocess.run(["vvp", "-n", image], cwd=work, capture_output=True, text=True,
                             timeout=REPORT_MINUTES * 60)
     summary = [line for line in result.stdout.splitlines() if line.startswith("activity:")]
     if result.returncode != 0 or len(summary) != 1:
         raise RuntimeError(f"the activity simulation stopped with exit {result.returncode} and no summary")
-    print("flow: " + summary[0], flush=True)
-    with open(os.path.join(work, "activity.vcd")) as handle:
-        activity = flow.vcd_activity(handle.read(), LOGIC_PERIOD_NS)
-    script = os.path.join(work, "activity.tcl")
-    with open(script, "w") as handle:
-        handle.write("# activity of each RTL net in tracking, written by benches/flow.py\n")
-        for name, value in sorted(activity.items()):
-            handle.write(f"annotate {{{name}}} {value:.6f}\n")
-    return script
+    print("flow: routed netlist in Icarus, " + summary[0], flush=True)
+    return os.path.join(work, "activity.vcd")
 
 
 def report_corner(work, results, corner, activity=None):
@@ -65,15 +59,17 @@ def report_corner(work, results, corner, activity=None):
     env = dict(os.environ, REPORT_LIBERTY=os.path.join(LIBERTY, CORNERS[corner]), RESULTS=results,
                SDC=os.path.join(ROOT, "flow", "constraint.sdc"))
     if activity:
-        env.update(ACTIVITY=activity, ACTIVITY_VCD=os.path.join(work, "activity.vcd"),
-                   ACTIVITY_SCOPE="activity_tb/dut")
+        env.update(ACTIVITY_VCD=activity, ACTIVITY_SCOPE="activity_tb/dut")
     result = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", os.path.join(ROOT, "flow", "report.tcl")],
                             capture_output=True, text=True, env=env, timeout=REPORT_MINUTES * 60)
     with open(os.path.join(work, f"report_{corner}.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0:
         raise RuntimeError(f"the {corner} report stopped with exit {result.returncode}")
-    return flow.corner_report(result.stdout)
+    figures = flow.corner_report(result.stdout)
+    if activity:
+        figures["annotated_pins"] = flow.annotated_pins(result.stdout)
+    return figures
 
 
 def main():
@@ -89,7 +85,7 @@ def main():
         violations = flow.route_violations(json.load(handle))
 
     # time each corner alone, and take the power at typical from the activity in tracking
-    activity = simulate_activity(work)
+    activity = simulate_activity(work, results)
     reports = {}
     for corner in CORNERS:
         print(f"flow: timing and power at the {corner} corner", flush=True)
@@ -101,10 +97,14 @@ def main():
     setup, setup_corner = flow.worst(timed, "setup_slack_ns")
     hold, hold_corner = flow.worst(timed, "hold_slack_ns")
     typical = reports["typical"]
+    if typical["annotated_pins"] < typical["cells"]:
+        raise RuntimeError(f"the gate-level run annotated only {typical['annotated_pins']} pins of "
+                           f"{typical['cells']} cells, so its power would be the tool's guess")
     print(f"flow: worst setup slack at the {setup_corner} corner, worst hold slack at the {hold_corner} corner")
     print(f"flow: {typical['cells']} cells, {typical['cell_area_um2']:.0f} um2 of cells on a die of "
           f"{typical['die_area_um2']:.0f} um2, {typical['power_mw']:.3f} mW at typical with the "
-          "activity of the RTL in tracking (estimate)", flush=True)
+          f"activity of the routed netlist in tracking, {typical['annotated_pins']} pins annotated (estimate)",
+          flush=True)
 
     print(f"route_violations = {violations}")
     print(f"setup_slack_ns = {setup:.4f}")

@@ -13,12 +13,16 @@ from qpll import cpu, measure, spice  # noqa: E402
 
 DECKS = os.path.join("benches", "iq")
 BANDS = (("12g5", "band_12g5.sp"), ("15g", "band_15g.sp"))
-VECTORS = ["v(ck_i_p)", "v(ck_i_n)", "v(ck_q_p)", "v(ck_q_n)"]
+VECTORS = ["v(ck_i_p)", "v(ck_i_n)", "v(ck_q_p)", "v(ck_q_n)", "v(div2)", "v(i_p)", "v(i_n)"]
 WAVES = "iq_waves.txt"
 WINDOW_CYCLES = 24
 STEPS_A_CYCLE = 50
 SETTLED_DEG = 0.5
 SETTLED_DB = 0.1
+# div2 counts an edge only when it rises from below 0.4 vdd to above 0.6 vdd, so that
+# a stalled divider resting at its inverters' threshold does not count its ripple
+DIVIDER_LOW = 0.4
+DIVIDER_HIGH = 0.6
 TIMEOUT = 1800
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
 STOP = re.compile(r"^\.param stop=(\S+)\s*$", re.MULTILINE)
@@ -210,6 +214,7 @@ def quadrature(time, i_diff, q_diff, cycles=WINDOW_CYCLES):
     if abs(i_amplitude.size - q_amplitude.size) > 1 or count < cycles - 1:
         raise measure.MeasureError(f"I has {i_amplitude.size} cycles in the window and Q {q_amplitude.size}")
     ratio = 20 * np.log10(i_amplitude[:count] / q_amplitude[:count])
+    swing, swing_output, swing_sign = measure.smallest_swing(time, {"I": i_diff, "Q": q_diff}, start)
     errors = angles - 90.0
     half = errors.size // 2
     return {
@@ -222,6 +227,8 @@ def quadrature(time, i_diff, q_diff, cycles=WINDOW_CYCLES):
         "amplitude_drift_db": float(np.mean(ratio[count // 2:]) - np.mean(ratio[:count // 2])),
         "i_amplitude": float(np.mean(i_amplitude)),
         "q_amplitude": float(np.mean(q_amplitude)),
+        "clock_swing": swing,
+        "clock_swing_output": f"{swing_output} {swing_sign}",
         "frequency": float(cycles / (edges[-1] - start)),
         "start": float(start),
     }
@@ -233,6 +240,20 @@ def worst(results, figure):
         raise measure.MeasureError("no band was measured")
     band = max(results, key=lambda name: results[name][figure])
     return results[band][figure], band
+
+
+def least(results, figure):
+    """Smallest value of figure over the bands, with the band that gave it."""
+    if not results:
+        raise measure.MeasureError("no band was measured")
+    band = min(results, key=lambda name: results[name][figure])
+    return results[band][figure], band
+
+
+def divider(time, tank, divided, vdd, start):
+    """Rising div2 edges and tank cycles from start to the end of the run, and 1 when div2 halves the tank, else 0."""
+    edges, cycles = measure.divider_edges(time, tank, divided, DIVIDER_LOW * vdd, DIVIDER_HIGH * vdd, start)
+    return edges, cycles, measure.halves(edges, cycles)
 
 
 def check_run(time, result, name):
@@ -258,6 +279,8 @@ def measure_band(env, band, deck):
     q_diff = waves["v(ck_q_p)"] - waves["v(ck_q_n)"]
     result = quadrature(time, i_diff, q_diff)
     check_run(time, result, band)
+    tank = waves["v(i_p)"] - waves["v(i_n)"]
+    edges, cycles, result["divider_follows"] = divider(time, tank, waves["v(div2)"], env.vdd, result["start"])
     leads = "I leads" if result["phase_deg"] < 180 else "Q leads"
     print(f"iq: {band} band at {result['frequency'] / 1e9:.4f} GHz, {leads}, Q lags I by "
           f"{result['rising_deg']:.3f} deg on rising and {result['falling_deg']:.3f} deg on falling crossings, "
@@ -265,6 +288,9 @@ def measure_band(env, band, deck):
     print(f"iq: {band} band, I {result['i_amplitude']:.4f} V and Q {result['q_amplitude']:.4f} V differential peak, "
           f"worst mismatch {result['amplitude_mismatch_db']:.4f} dB (drift {result['amplitude_drift_db']:+.4f}) "
           f"over the last {WINDOW_CYCLES} cycles", flush=True)
+    print(f"iq: {band} band, smallest clock peak {result['clock_swing']:.4f} V ({result['clock_swing_output']}), "
+          f"div2 rises {edges} times in {cycles} tank cycles: "
+          f"{'half the tank frequency' if result['divider_follows'] else 'not half the tank frequency'}", flush=True)
     return result
 
 
@@ -289,6 +315,16 @@ def main():
           flush=True)
     print(f"phase_error_deg = {phase_error:.4f}")
     print(f"amplitude_mismatch_db = {mismatch:.4f}")
+
+    # print the clock peak and the divider of each band, then over both
+    for band, result in results.items():
+        print(f"clock_swing_{band}_v = {result['clock_swing']:.4f}")
+        print(f"divider_follows_{band} = {result['divider_follows']}")
+    swing, swing_band = least(results, "clock_swing")
+    follows, _ = least(results, "divider_follows")
+    print(f"iq: smallest clock peak in the {swing_band} band", flush=True)
+    print(f"clock_swing_v = {swing:.4f}")
+    print(f"divider_follows = {follows}")
     cpu.report("iq", start)
     return 0
 

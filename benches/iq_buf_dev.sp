@@ -3,12 +3,17 @@
 .include ../blocks/bias.sp
 .include ../blocks/iq_buf.sp
 
-.param frequency=3.75e9 tank_dc=1.2 tank_amplitude=0.3
+.param frequency=3.75e9 tank_dc=1.2 tank_amplitude=0.3 small_amplitude=0.25
+.csparam vsup={vdd}
+.csparam frequency={frequency}
+.csparam tank_dc={tank_dc}
+.csparam small_amplitude={small_amplitude}
 .options method=trap
 
 * Supply the buffer on its own
-Vbuf vdd_buf 0 {vdd}
-Vbias vdd_bias 0 {vdd}
+* The PWL tables hold the supplies steady until the start-up check ramps them.
+Vbuf vdd_buf 0 DC {vdd} PWL(0 {vdd} 1 {vdd})
+Vbias vdd_bias 0 DC {vdd} PWL(0 {vdd} 1 {vdd})
 Xbias vbn vbp vmid vdd_bias 0 bias
 
 * Model the tanks as sines behind 300 ohm, I leading Q by 90 degrees
@@ -39,6 +44,10 @@ XCL4 ck_q_n 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 set noaskquit
 echo "iq_buf_dev: corner $corner"
 
+* Keep the idle tail current for the start-up check
+* Only the constants plot outlives an analysis, so the vector is made there.
+let tail_idle = 0
+
 * Report the quiescent current
 op
 let idle_ma = -1e3*i(Vbuf)
@@ -46,6 +55,25 @@ let vbn_v = v(vbn)
 let tail_i_v = v(xbuf.i_tail)
 let tail_q_v = v(xbuf.q_tail)
 print idle_ma vbn_v tail_i_v tail_q_v
+
+* Report the reference and the tail currents
+let reference_ua = 1e6*@m.xbuf.xm8.msky130_fd_pr__nfet_01v8[id]
+let tail_i_ma = 1e3*@m.xbuf.xm1.msky130_fd_pr__nfet_01v8[id]
+let tail_q_ma = 1e3*@m.xbuf.xm4.msky130_fd_pr__nfet_01v8[id]
+let tail_bias_v = v(xbuf.tail_bias)
+let replica_error_mv = 1e3*(v(xbuf.replica_load) - v(xbuf.set_point))
+print reference_ua tail_i_ma tail_q_ma tail_bias_v replica_error_mv
+
+* Check that the pair and the tails are saturated
+let pair_margin_v = @m.xbuf.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xbuf.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let tail_margin_v = @m.xbuf.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xbuf.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+let tail_vdsat_v = @m.xbuf.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+let output_idle_v = v(ck_i_p)
+print pair_margin_v tail_margin_v tail_vdsat_v output_idle_v
+let const.tail_idle = 1e-3*tail_i_ma
+if pair_margin_v < 0 or tail_margin_v < 0
+  echo "iq_buf_dev: FAIL pair or tail out of saturation at the operating point"
+end
 destroy all
 
 * Measure the small-signal input admittance at 3.75 GHz
@@ -112,6 +140,16 @@ let swing_v = min(swing_v, -vecmax(i_trough))
 let swing_v = min(swing_v, -vecmax(q_trough))
 print i_peak i_trough q_peak q_trough swing_v
 
+* Report the output levels and the lowest tail node
+let out_low = 0
+let out_high = 0
+let tail_low = 0
+meas tran out_low min v(ck_i_p) from=$&start to=$&stop
+meas tran out_high max v(ck_i_p) from=$&start to=$&stop
+meas tran tail_low min v(xbuf.i_tail) from=$&start to=$&stop
+let out_common_v = (out_low + out_high)/2
+print out_low out_high out_common_v tail_low
+
 * Check the lag of Q behind I on both edges
 let i_rise = 0
 let i_fall = 0
@@ -134,6 +172,59 @@ if power_mw > 9
 end
 if abs(lag_rise_deg - 90) > 1 or abs(lag_fall_deg - 90) > 1
   echo "iq_buf_dev: FAIL lag more than 1 degree from 90 without mismatch"
+end
+
+* Repeat the transient with a smaller tank swing
+echo "iq_buf_dev: transient at 3.75 GHz, $&small_amplitude V a side"
+alter @VIP[sin] = [ $&tank_dc $&small_amplitude $&frequency 0 0 90 ]
+alter @VIN[sin] = [ $&tank_dc $&small_amplitude $&frequency 0 0 270 ]
+alter @VQP[sin] = [ $&tank_dc $&small_amplitude $&frequency 0 0 0 ]
+alter @VQN[sin] = [ $&tank_dc $&small_amplitude $&frequency 0 0 180 ]
+destroy all
+tran $&step $&stop 0 $&step
+let out_i = v(ck_i_p) - v(ck_i_n)
+let out_q = v(ck_q_p) - v(ck_q_n)
+let i_peak = 0
+let i_trough = 0
+let q_peak = 0
+let q_trough = 0
+meas tran i_peak max out_i from=$&start to=$&stop
+meas tran i_trough min out_i from=$&start to=$&stop
+meas tran q_peak max out_q from=$&start to=$&stop
+meas tran q_trough min out_q from=$&start to=$&stop
+let small_swing_v = min(vecmin(i_peak), vecmin(q_peak))
+let small_swing_v = min(small_swing_v, -vecmax(i_trough))
+let small_swing_v = min(small_swing_v, -vecmax(q_trough))
+print small_swing_v
+
+* Ramp both supplies from zero with the tanks quiet
+* The DC values go to zero as well, so that the transient starts from a dead circuit.
+echo "iq_buf_dev: start-up from a supply ramp of 100 ns"
+alter @VIP[sin] = [ $&tank_dc 0 $&frequency 0 0 90 ]
+alter @VIN[sin] = [ $&tank_dc 0 $&frequency 0 0 270 ]
+alter @VQP[sin] = [ $&tank_dc 0 $&frequency 0 0 0 ]
+alter @VQN[sin] = [ $&tank_dc 0 $&frequency 0 0 180 ]
+alter vbuf dc = 0
+alter vbias dc = 0
+alter @vbuf[pwl] = [ 0 0 10n 0 110n $&vsup ]
+alter @vbias[pwl] = [ 0 0 10n 0 110n $&vsup ]
+destroy all
+save v(vdd_buf) v(xbuf.tail_bias) @m.xbuf.xm1.msky130_fd_pr__nfet_01v8[id]
+tran 0.5n 1.5u 0 0.5n
+let tail_current = @m.xbuf.xm1.msky130_fd_pr__nfet_01v8[id]
+let settled = 0
+let tail_top = 0
+let tail_bottom = 0
+let start_level = 0.99*tail_idle
+meas tran settled when tail_current=$&start_level cross=last
+meas tran tail_top max tail_current from=1.2u to=1.5u
+meas tran tail_bottom min tail_current from=1.2u to=1.5u
+let start_ns = 1e9*(settled - 10n)
+let start_error_pct = 100*(tail_top/tail_idle - 1)
+let start_ripple_pct = 100*(tail_top - tail_bottom)/tail_top
+print start_ns start_error_pct start_ripple_pct
+if start_ns < 0 or start_ns > 1000 or abs(start_error_pct) > 1 or start_ripple_pct > 0.1
+  echo "iq_buf_dev: FAIL reference did not start and settle from the supply ramp"
 end
 echo "iq_buf_dev: done"
 .endc

@@ -157,14 +157,13 @@ def rest(env):
     return round(env.vdd / 2, 6)
 
 
-def band_fit(main, others, ratio=None):
-    """Band tuning from the main run and the runs at other temperatures.
+def band_fit(main, others):
+    """Band tuning from the main run, with its own bank step, and the runs at other temperatures.
 
-    The bank ratio is a ratio of capacitances, so a band without a bank step of its own takes
-    that of the other band.
+    Each band takes its own bank ratio, because in the 3.125 GHz band the open switched
+    winding compresses the bank step as well as the varactors' range.
     """
-    if ratio is None:
-        ratio = tunings.bank_ratio(main["bank"], *main["bank_frequencies"])
+    ratio = tunings.bank_ratio(main["bank"], *main["bank_frequencies"])
     temps, polys, spans = [], [], []
     for run in [main] + others:
         scale = 1 / math.sqrt((1 + main["bank"] * ratio) / (1 + run["bank"] * ratio))
@@ -273,8 +272,31 @@ def write_phase_noise(path, frequencies, f_vco, free, output, corner):
             handle.write(",".join([f"{frequency:.6e}"] + [f"{column[index]:.2f}" for column in columns]) + "\n")
 
 
+def free_running(env, band):
+    """Free-running phase noise of the oscillator alone in one band, from its kicks and core noise."""
+    start = cpu.child_seconds()
+    print(f"model: corner {env.name}, {env.vdd} V, {env.temp} C, free-running oscillator in the "
+          f"{CHANNELS[band] / 1e9:g} GHz band", flush=True)
+    run = oscillator(env, f"oscillator_free_{band}", env.temp, band, FIRST_BANK, MAIN_STEPS, KICKS, False, True)
+    phases, frequencies, spectra = core_noise(env, run, band, FIRST_BANK)
+    timeline = run["timeline"]
+    sensitivity, _ = noise.impulse_sensitivity(run["crossings"], timeline.kick_times(),
+                                               timeline.kick_charges(KICK_CURRENT))
+    free = noise.oscillator_noise(CHANNELS[band], sensitivity, phases, frequencies, spectra)
+    value = free.phase_noise_dbc([1e6])[0]
+    print(f"model: free-running oscillator in the {CHANNELS[band] / 1e9:g} GHz band, bank {FIRST_BANK}: "
+          f"{value:.1f} dBc/Hz at 1 MHz (estimate)", flush=True)
+    print(f"oscillator_pn_1mhz_dbc = {value:.2f}")
+    cpu.report("model", start)
+    return 0
+
+
 def main():
     env = corners.from_environment()
+    if len(sys.argv) == 3 and sys.argv[1] == "--free-running":
+        return free_running(env, int(sys.argv[2]))
+    if len(sys.argv) != 1:
+        raise BenchError("usage: model.py [--free-running BAND]")
     start = cpu.child_seconds()
     own_start = own_seconds()
     print(f"model: corner {env.name}, {env.vdd} V, {env.temp} C", flush=True)
@@ -287,14 +309,14 @@ def main():
         dac_result = dac(env, 128)
         (share_volts, tail_ratio, kick_volts), prop_spectrum = prop(env, 0.9)
         spectra = block_noise(env)
-        low_band = oscillator(env, "oscillator_band0", env.temp, 0, FIRST_BANK, OTHER_STEPS, 0, False)
+        low_band = oscillator(env, "oscillator_band0", env.temp, 0, FIRST_BANK, OTHER_STEPS, 0, True)
         main = main_run.result()
     main["rest"] = rest(env)
     table, pole, dac_spectrum = dac_result
     band1 = band_fit(main, [])
     low_band["rest"] = rest(env)
     low_band["k_prop"] = main["k_prop"]
-    band0 = band_fit(low_band, [], band1.ratio)
+    band0 = band_fit(low_band, [])
     law = tunings.Tuning(bands={0: band0, 1: band1})
     bank, code, v_lock = tunings.kept_bank(law, 1, CHANNELS[1], table, env.temp)
     print(f"model: 3.75 GHz at bank {bank}, v_int {v_lock:.4f} V, code {code:.2f}", flush=True)

@@ -30,6 +30,7 @@ LOCK_CODE = 2
 # from the same runs, at 200 steps a cycle; the integral range runs use 50, because trap's
 # error cancels in the frequency differences that they give. At ss and 125 C the lowest edge
 # of the 3.75 GHz band takes about 13 ns to reach a steady swing, so the edge runs last 18 ns.
+# The runs with the tank loss across each tank take the same length.
 EDGE_STEPS = 200
 EDGE_STOP = 18e-9
 EDGE_WINDOW = 4.5e-9
@@ -44,18 +45,22 @@ AMPLITUDE_FLOOR = 0.1
 AMPLITUDE_STEADY = 0.1
 FREQUENCY_AGREEMENT = 0.1
 
-VECTORS = ["v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)"]
+# clock outputs, each differential across its 100 fF loads
+CLOCKS = {"ck_i": ("v(ck_i_p)", "v(ck_i_n)"), "ck_q": ("v(ck_q_p)", "v(ck_q_n)")}
+VECTORS = ["v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)"] + [name for pair in CLOCKS.values() for name in pair]
+# the AC sweep writes the I tank voltage for one ampere in, as its real and imaginary parts
+LOSS_VECTORS = ["real", "imaginary"]
 TEMPERATURE_ENDS = (-40.0, 125.0)
 TIMEOUT = 900
 
 
 class Point:
-    """One oscillator run: band, bank code, v_int, time step and length."""
+    """One oscillator run: band, bank code, v_int, time step and length, and a resistor across each tank if any."""
 
-    def __init__(self, name, band, code, v_int, steps, stop, window, f_guess, temp=None):
+    def __init__(self, name, band, code, v_int, steps, stop, window, f_guess, temp=None, shunt=None):
         self.name, self.band, self.code, self.v_int = name, band, code, v_int
         self.steps, self.stop, self.window, self.f_guess = steps, stop, window, f_guess
-        self.temp = temp
+        self.temp, self.shunt = temp, shunt
 
 
 def tank_frequency(time, value, minimum_cycles=4):
@@ -139,6 +144,32 @@ def high_margin(f_high_edge, channel):
     return 100.0 * (f_high_edge - channel) / channel
 
 
+def smallest_clock(swings):
+    """Smallest clock peak over runs, from {run: (volts, output, sign)}, as (volts, run, output, sign)."""
+    if not swings:
+        raise measure.MeasureError("no run to take a clock swing from")
+    name = min(swings, key=lambda run: swings[run][0])
+    return (swings[name][0], name) + tuple(swings[name][1:])
+
+
+def tank_resistance(frequency, real, imaginary, f_tank):
+    """Differential parallel resistance 1 / Re(I/V) at f_tank, from the tank voltage V of I = 1 A."""
+    frequency = np.asarray(frequency, dtype=float)
+    voltage = np.asarray(real, dtype=float) + 1j * np.asarray(imaginary, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != voltage.shape or frequency.size < 2:
+        raise measure.MeasureError("the sweep needs two frequencies or more, each with its voltage")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(voltage))) or np.any(np.diff(frequency) <= 0):
+        raise measure.MeasureError("the sweep holds a value that is not finite or a frequency out of order")
+    if not frequency[0] <= f_tank <= frequency[-1]:
+        raise measure.MeasureError(f"{f_tank / 1e9:.4f} GHz lies outside the sweep")
+    if np.any(voltage == 0):
+        raise measure.MeasureError("the tank voltage is zero")
+    conductance = np.interp(f_tank, frequency, np.real(1.0 / voltage))
+    if not conductance > 0:
+        raise measure.MeasureError(f"the tank's parallel conductance is {conductance:.4g} S, not a loss")
+    return float(1.0 / conductance)
+
+
 def range_figures(f_low, f_high, f_code, f_next, f_cold, f_hot):
     """Integral range R, drift D and the rule margin 0.375 R - (D + 0.5), all in bank steps.
 
@@ -169,6 +200,9 @@ def params_text(env, point, vdd, core_only=False):
     lines.append(f".param step={step:.4e} stop={point.stop:.4e} start={point.stop - point.window:.4e}")
     if point.temp is not None:
         lines.append(f".temp {point.temp:g}")
+    if point.shunt is not None:
+        lines.append(f"Rshunt_i i_p i_n {point.shunt:.6e}")
+        lines.append(f"Rshunt_q q_p q_n {point.shunt:.6e}")
     return "\n".join(lines) + "\n"
 
 
@@ -187,6 +221,43 @@ def waveforms(env, point):
     """Time and the differential I and Q tank voltages that the run of point wrote."""
     time, waves = measure.read_wrdata(os.path.join(env.folder, point.name, "oscillator.txt"), VECTORS)
     return time, waves["v(i_p)"] - waves["v(i_n)"], waves["v(q_p)"] - waves["v(q_n)"]
+
+
+def clock_outputs(env, point):
+    """Time and the differential clock outputs that the run of point wrote, as {output: volts}."""
+    time, waves = measure.read_wrdata(os.path.join(env.folder, point.name, "oscillator.txt"), VECTORS)
+    return time, {output: waves[positive] - waves[negative] for output, (positive, negative) in CLOCKS.items()}
+
+
+def tank_loss(env, point, f_tank):
+    """Parallel resistance of the I tank at f_tank with the heads off, at the codes and v_int of point."""
+    folder = os.path.join(env.folder, point.name)
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "params.sp"), "w") as handle:
+        handle.write(params_text(env, point, env.vdd) + f".param f_tank={f_tank:.6e}\n")
+    deck = open(os.path.join(env.root, "benches", "qvco", "tank_loss.sp")).read()
+    spice.run(deck, folder, "tank_loss", TIMEOUT)
+    frequency, waves = measure.read_wrdata(os.path.join(folder, "tank_loss.txt"), LOSS_VECTORS)
+    return tank_resistance(frequency, waves["real"], waves["imaginary"], f_tank)
+
+
+def shunt_start(env, band_name, f_low_edge):
+    """Tank loss at the low edge of a band, then a start from rest with that loss across each tank.
+
+    Returns (resistance, flag, reason). Starting in the intended mode with the tank's
+    own loss added shows a small-signal loop gain of 2 or more.
+    """
+    _, _, band, code, v_int, f_guess = next(edge for edge in band_edges(env.vdd) if edge[:2] == (band_name, "low"))
+    common = dict(steps=EDGE_STEPS, stop=EDGE_STOP, window=EDGE_WINDOW, f_guess=f_guess)
+    resistance = tank_loss(env, Point(f"loss_{band_name}", band, code, v_int, **common), f_low_edge)
+    print(f"qvco: loss_{band_name}, code {code}, v_int {v_int:.3f} V, heads off: "
+          f"{resistance:.1f} ohm across the I tank at {f_low_edge / 1e9:.5f} GHz", flush=True)
+    point = Point(f"shunt_{band_name}", band, code, v_int, shunt=resistance, **common)
+    time, i_diff, q_diff = simulate(env, point)
+    flag, reason = intended_mode(time, i_diff, q_diff, f_low_edge)
+    print(f"qvco: {point.name}, code {code}, v_int {v_int:.3f} V, {resistance:.1f} ohm across each tank, "
+          f"started from rest: {'intended mode' if flag else 'not the intended mode'}, {reason}", flush=True)
+    return resistance, flag, reason
 
 
 def run_all(env, points):
@@ -255,6 +326,28 @@ def main():
         f_edge[point.name] = tank_frequency(time, i_diff)
         print(f"qvco: {point.name}: {f_edge[point.name] / 1e9:.5f} GHz", flush=True)
 
+    # find the smallest clock peak of each band edge, cycle by cycle over its window
+    swings = {}
+    for point in points:
+        time, outputs = clock_outputs(env, point)
+        swings[point.name] = measure.smallest_swing(time, outputs)
+        volts, output, sign = swings[point.name]
+        print(f"qvco: {point.name}: smallest clock peak {volts:.4f} V ({output}, {sign})", flush=True)
+    clock_swing, swing_run, swing_output, swing_sign = smallest_clock(swings)
+    print(f"qvco: smallest clock peak in {swing_run} on {swing_output} ({swing_sign})", flush=True)
+
+    # measure the tank loss at the low edge of each band, then start again with it across each tank
+    shunts = {}
+    for band_name in CHANNELS:
+        f_low_edge = f_edge.get(f"edge_{band_name}_low")
+        if f_low_edge is None:
+            print(f"qvco: shunt_{band_name}: not started, because edge_{band_name}_low gave no frequency "
+                  f"to take the tank loss at", flush=True)
+            shunts[band_name] = (None, 0)
+            continue
+        resistance, flag, _ = shunt_start(env, band_name, f_low_edge)
+        shunts[band_name] = (resistance, flag)
+
     # integral range, bank step and drift at the lock code
     low, high = dac_ends(env.vdd)
     middle = 0.5 * (low + high)
@@ -292,6 +385,11 @@ def main():
         figures[f"margin_high_{band_name}_pct"] = high_margin
     figures["range_bank_steps"] = span
     figures["range_rule_margin"] = rule
+    figures["clock_swing_v"] = clock_swing
+    for band_name, (resistance, flag) in shunts.items():
+        if resistance is not None:
+            figures[f"tank_loss_ohm_{band_name}"] = resistance
+        figures[f"shunt_start_{band_name}"] = flag
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}", flush=True)
     cpu.report("qvco", start)

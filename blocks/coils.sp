@@ -1,13 +1,16 @@
 * QVCO transformers and source chokes
 
-* One transformer per core. The drain winding L_D (4.985 nH differential) drives the gate
-* winding L_G (2.52 nH) of the other core with k1 = 0.75. The switched winding L_SW (4.985 nH)
-* couples with k2 = 0.673 to L_D and k3 = 0.25 to L_G, so shorting it lowers k_GD from 0.75
-* to about 0.58 and L_D by about 45 %. The two halves of a centre-tapped winding couple with
-* kh = 0.4, and the common-mode coupling between L_D and L_G is kcm = 0.2.
-* The windings are 0.87 of their first values, which had centred the bands on the schematic
-* with a 5 % wire allowance. The extracted core adds about 15 % of tank capacitance.
-.subckt qvco_xfmr dp dn dct gp gn gct swa swb vss ld=4.985n lg=2.519n lsw=4.985n k1=0.75 k2=0.673 k3=0.25 kh=0.4 kcm=0.2 q=11
+* One transformer per core. The drain winding L_D (3.82 nH differential) drives the gate
+* winding L_G (2.76 nH) of the other core with k1 = 0.9, stacked windings for a strong gate drive.
+* The switched winding L_SW (9.96 nH) couples with k2 = 0.46 to L_D and k3 = 0.45 to L_G, so
+* shorting it moves k_GD = k1 - k2 k3 from 0.9 to 0.69 and lowers L_D by about 20 %. k2 is
+* held at 0.46 because the shorted winding's loss reflects into L_D as k2^2/Q_SW: the drain
+* winding keeps a Q of 7.2 at 3.75 GHz with the winding shorted (9.6 at 3.125 GHz open).
+* Note that the open winding resonates with the winding switch's 110 fF near 5 GHz, above
+* both bands, and so adds about 10 % to L_D in the 3.125 GHz band, which gives the rest of
+* the 1.2 band ratio. The two halves of a centre-tapped winding couple with kh = 0.4, and
+* the common-mode coupling between L_D and L_G is kcm = 0.2.
+.subckt qvco_xfmr dp dn dct gp gn gct swa swb vss ld=3.82n lg=2.759n lsw=9.962n k1=0.9 k2=0.46 k3=0.45 kh=0.4 kcm=0.2 q=11
 .param w0={2*3.14159265*3.5e9}
 .param ldh={ld/(2*(1+kh))} lgh={lg/(2*(1+kh))}
 .param rdh={w0*ldh*(1+kh)/q} rgh={w0*lgh*(1+kh)/q} rsw={w0*lsw/q}

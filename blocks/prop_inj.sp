@@ -91,14 +91,14 @@ XMV8P plate1 u1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 
 * Build every capacitor of the packet path from the 1 um unit, so that the kick
 * is a ratio of unit counts and the MIM area and edge corners cancel. A plate
-* step of Vdd on one unit leaves an area of Vdd T_ref / 547 under v_prop - vmid
-* (27 units on pack, 18 on top, one between, and the wire on each), less a few
+* step of Vdd on one unit leaves an area of Vdd T_ref / 466 under v_prop - vmid
+* (23 units on pack, 18 on top, one between, and the wire on each), less a few
 * percent for the switch junctions.
 XCS0 pack plate0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ one unit, kick0
 XCS1 pack plate1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ first unit of kick1
 XCS2 pack plate1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ second unit of kick1
 XCC top pack sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ couples a share of the pack step to top
-XCA1 pack vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ divides the plate step, 23 units
+XCA1 pack vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ divides the plate step, 19 units
 XCA2 pack vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
 XCA3 pack vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
 XCA4 pack vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
@@ -117,10 +117,6 @@ XCA16 pack vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
 XCA17 pack vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
 XCA18 pack vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
 XCA19 pack vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
-XCA20 pack vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
-XCA21 pack vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
-XCA22 pack vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
-XCA23 pack vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
 XCT1 top vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ switched leak, 18 units
 XCT2 top vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit
 XCT3 top vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ unit

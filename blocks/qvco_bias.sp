@@ -9,9 +9,9 @@ XMBP band_b band vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58
 XMBN band_b band vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic level only
 
 * I current head
-XMHi ct_i vbp vdd vdd sky130_fd_pr__pfet_01v8 w=600 l=0.5 nf=75 ad=88.16 as=88.16 pd=630.04 ps=630.04 $ 150 mirror units, about 2.7 mA, starts at the highest code
-XMBi hb_i vbp vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=40 ad=46.4 as=48.72 pd=331.6 ps=348.18 $ 80 more units, the switched winding costs tank Q
-XMSi ct_i band_b hb_i vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ 50 mV drop at 1.4 mA
+XMHi ct_i vbp vdd vdd sky130_fd_pr__pfet_01v8 w=720 l=0.5 nf=90 ad=104.4 as=106.72 pd=746.1 ps=762.68 $ 180 mirror units, about 3.3 mA, starts at the highest code at ss with mismatch
+XMBi hb_i vbp vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=0.5 nf=45 ad=53.36 as=53.36 pd=381.34 ps=381.34 $ 90 more units, the 3.75 GHz band has the lower tank resistance and gate drive
+XMSi ct_i band_b hb_i vdd sky130_fd_pr__pfet_01v8 w=180 l=0.15 nf=18 ad=26.1 as=29 pd=185.22 ps=205.8 $ 50 mV drop at 1.6 mA
 XCTi ct_i vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 1.9 pF, tap decoupling
 
 * I gate bias from its own tap
@@ -25,9 +25,9 @@ XRSi2 st_i vss vss sky130_fd_pr__res_high_po_5p73 l=0.5 $ as XRSi, 0.14 V at 4.1
 XRSi3 st_i vss vss sky130_fd_pr__res_high_po_5p73 l=0.5 $ as XRSi
 
 * Q current head
-XMHq ct_q vbp vdd vdd sky130_fd_pr__pfet_01v8 w=600 l=0.5 nf=75 ad=88.16 as=88.16 pd=630.04 ps=630.04 $ 150 mirror units, about 2.7 mA, starts at the highest code
-XMBq hb_q vbp vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=40 ad=46.4 as=48.72 pd=331.6 ps=348.18 $ 80 more units, the switched winding costs tank Q
-XMSq ct_q band_b hb_q vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ 50 mV drop at 1.4 mA
+XMHq ct_q vbp vdd vdd sky130_fd_pr__pfet_01v8 w=720 l=0.5 nf=90 ad=104.4 as=106.72 pd=746.1 ps=762.68 $ as XMHi
+XMBq hb_q vbp vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=0.5 nf=45 ad=53.36 as=53.36 pd=381.34 ps=381.34 $ as XMBi
+XMSq ct_q band_b hb_q vdd sky130_fd_pr__pfet_01v8 w=180 l=0.15 nf=18 ad=26.1 as=29 pd=185.22 ps=205.8 $ as XMSi
 XCTq ct_q vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 1.9 pF, tap decoupling
 
 * Q gate bias from its own tap

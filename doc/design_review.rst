@@ -152,3 +152,23 @@ The first loop that locked at typical was reviewed by reading its netlists, benc
      - major
      - A settling hold of 128 cycles with the stricter verdict, a start that hands over from the last acquisition gear, tanks started running, and every bench printing its CPU minutes from ``getrusage``.
      - ``cpu_minutes`` of every bench, and the CI time recorded in the README.
+
+Review of the drawn core
+------------------------
+
+The landing with the drawn QVCO core was reviewed by reading its netlists, benches, logs and failure notes, by short reruns of the I/Q deck and of the coils alone, and by a whole sign-off run on a clean clone. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - Shorting the third winding (k2 = 0.673, Q 11) dropped the drain winding's Q from 9.4 to 4.0, so the 3.75 GHz band's tank kept about a third of its parallel resistance. At ss and 125 C the clock outputs of the 20 mismatch samples reached 0.137 to 0.517 V differential peak, and in one sample cml_div2 toggled every 1.6 to 2.7 ns instead of every 0.27 ns. The start-up row counted 0.1 V as started and the I/Q rows judged only ratios.
+     - blocker
+     - k2 of 0.46, which keeps the shorted drain winding's Q at 7.2, k3 of 0.45 and an open switched winding that resonates near 5 GHz with the switch, which together give the 1.2 band ratio, k1 of 0.9 for the gate drive, 270 and 180 head units a core in the two bands, and an iq_buf tail that tracks its load resistors (``doc/failures/qvco-high-band-tank.md``, ``doc/failures/iq_buf-tail-reference.md``). A loop gain of 2 with the tank's own loss across each tank is not reached at every corner and stays open.
+     - The ``clock_swing`` row of the ``qvco`` bench at every corner and both temperature ends, the ``clock_swing_mismatch`` and ``divider_follows`` rows of the ``iq`` bench, and the ``qvco`` bench's start with the tank's own loss across each tank (``shunt_start_12g5`` and ``shunt_start_15g``, open as ``review_loop_gain_2``).

@@ -26,22 +26,8 @@ puts "report: cells $logic_cells"
 puts "report: cell_area_um2 [format %.1f $logic_area]"
 puts "report: die_um [format %.2f [ord::dbu_to_microns [$die dx]]] [format %.2f [ord::dbu_to_microns [$die dy]]]"
 
-# Set the activity of each net that the RTL simulation names, on its driver.
-# Nets that synthesis renamed or removed keep the activity that the tool propagates.
-proc annotate {net activity} {
-    global annotated
-    foreach pin [get_pins -quiet -of_objects [get_nets -quiet $net]] {
-        if {[get_property $pin direction] == "output"} {
-            set_power_activity -pins $pin -activity $activity -clock [get_clocks clk_logic]
-            incr annotated
-        }
-    }
-}
-
+# take the switching activity of a gate-level run in tracking for the power
 if {[info exists ::env(ACTIVITY_VCD)]} {
-    set annotated 0
     read_vcd -scope $::env(ACTIVITY_SCOPE) $::env(ACTIVITY_VCD)
-    source $::env(ACTIVITY)
-    puts "report: annotated $annotated driver pins from the RTL simulation"
 }
 report_power -digits 6

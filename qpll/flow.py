@@ -47,61 +47,7 @@ def worst(reports, key):
     return reports[corner][key], corner
 
 
-TIME_UNITS_PS = {"fs": 1e-3, "ps": 1.0, "ns": 1e3, "us": 1e6}
 
-
-def _declarations(text):
-    """Identifier of each VCD signal and the bit names it carries, most significant first."""
-    bits = {}
-    for width, code, name, index in re.findall(
-            r"^\$var\s+\w+\s+(\d+)\s+(\S+)\s+(\S+)\s*(\[\d+(?::\d+)?\])?\s*\$end", text, re.MULTILINE):
-        if int(width) == 1:
-            bits[code] = [f"{name}{index}"]
-            continue
-        if not index:
-            index = f"[{int(width) - 1}:0]"
-        high, low = (int(value) for value in index.strip("[]").split(":"))
-        step = -1 if high >= low else 1
-        bits[code] = [f"{name}[{bit}]" for bit in range(high, low + step, step)]
-    if not bits:
-        raise ValueError("the VCD declares no signals")
-    return bits
-
-
-def vcd_activity(text, period_ns):
-    """Transitions between 0 and 1 of every bit of a VCD, per clock period, by net name."""
-    scale = re.search(r"\$timescale\s+(\d+)\s*(fs|ps|ns|us)\s+\$end", text)
-    if not scale or "$enddefinitions" not in text:
-        raise ValueError("the VCD has no timescale or no end of its definitions")
-    unit_ps = int(scale.group(1)) * TIME_UNITS_PS[scale.group(2)]
-    bits = _declarations(text)
-
-    values = {}
-    transitions = dict.fromkeys((name for names in bits.values() for name in names), 0)
-    times = []
-    body = text[text.index("$enddefinitions"):].split("\n")[1:]
-    for line in (row.strip() for row in body):
-        if not line or line.startswith("$"):
-            continue
-        if line.startswith("#"):
-            times.append(int(line[1:]))
-            continue
-        if line[0] in "bB":
-            vector, code = line[1:].split()
-        elif line[0] in "01xXzZ":
-            vector, code = line[0], line[1:]
-        else:
-            raise ValueError(f"the VCD holds a line that cannot be read: {line!r}")
-        if code not in bits or not re.fullmatch(r"[01xXzZ]+", vector):
-            raise ValueError(f"the VCD holds a change that cannot be read: {line!r}")
-        names = bits[code]
-        vector = vector.lower()
-        padded = vector.rjust(len(names), "x" if vector[0] in "xz" else "0")[-len(names):]
-        for name, new in zip(names, padded):
-            if {values.get(name), new} == {"0", "1"}:
-                transitions[name] += 1
-            values[name] = new
-    if len(times) < 2 or times[-1] <= times[0]:
-        raise ValueError("the VCD spans no time")
-    periods = (times[-1] - times[0]) * unit_ps / (period_ns * 1e3)
-    return {name: count / periods for name, count in transitions.items()}
+def annotated_pins(text):
+    """Pins whose switching activity read_vcd took from a simulation, from its one line of report."""
+    return int(_one(r"^Annotated (\d+) pin activities\.\s*$", text, "annotated pins"))

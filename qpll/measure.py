@@ -308,3 +308,99 @@ def frequency(time, value, level, start=None):
     if edges.size < 3:
         raise MeasureError("fewer than three rising edges")
     return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def _finite_pair(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value must be equal one-dimensional arrays of two points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("a waveform holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not increase")
+    return time, value
+
+
+def cycle_peaks(time, value, start=None):
+    """Positive and negative peak of a differential output over each of its cycles after start.
+
+    A cycle runs from one rising zero crossing to the next. An output with fewer than
+    two rising crossings after start is taken as one span to the end of the run, so
+    an oscillator that has stopped reads as a small swing rather than as no figure.
+    A peak on the wrong side of zero counts as no swing. Returns two arrays in volts.
+    """
+    time, value = _finite_pair(time, value)
+    if start is None:
+        start = time[0]
+    inside = time >= start
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"fewer than two samples after {start:.6g} s")
+    edges = crossings(time, value, 0.0, "rise")
+    edges = edges[edges >= start]
+    if edges.size >= 2:
+        parts = [value[(time >= now) & (time < after)] for now, after in zip(edges[:-1], edges[1:])]
+    else:
+        parts = [value[inside]]
+    if any(part.size == 0 for part in parts):
+        raise MeasureError("a cycle holds no sample")
+    positive = np.array([max(0.0, float(np.max(part))) for part in parts])
+    negative = np.array([max(0.0, -float(np.min(part))) for part in parts])
+    return positive, negative
+
+
+def smallest_swing(time, outputs, start=None):
+    """Smallest cycle peak of any differential output in outputs, in either polarity.
+
+    outputs maps a name to its differential voltage. Returns (volts, name, sign),
+    with sign "+" for a positive peak and "-" for a negative one.
+    """
+    if not outputs:
+        raise MeasureError("no output to measure")
+    found = []
+    for name, value in outputs.items():
+        positive, negative = cycle_peaks(time, value, start)
+        found.append((float(np.min(positive)), name, "+"))
+        found.append((float(np.min(negative)), name, "-"))
+    return min(found, key=lambda item: item[0])
+
+
+def schmitt_rises(time, value, low, high):
+    """Times at which value reaches high after it was last at or below low, interpolated at high."""
+    time, value = _finite_pair(time, value)
+    if not low < high:
+        raise MeasureError(f"the low threshold {low:g} must lie below the high one {high:g}")
+    state = np.where(value >= high, 1, np.where(value <= low, 0, -1))
+    known = np.where(state >= 0, np.arange(state.size), -1)
+    last = np.maximum.accumulate(known)
+    held = np.where(last >= 0, state[np.maximum(last, 0)], -1)
+    index = np.nonzero((held[:-1] == 0) & (held[1:] == 1))[0]
+    first, second = value[index], value[index + 1]
+    share = (high - first) / (second - first)
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def divider_edges(time, tank, divided, low, high, start=None, minimum_cycles=8):
+    """Rising edges of a divider output over whole cycles of its differential input.
+
+    The cycles run from the first to the last rising zero crossing of tank after
+    start, and the divider's edges are counted with hysteresis between low and high
+    within them. Returns (divider edges, tank cycles).
+    """
+    time, tank = _finite_pair(time, tank)
+    time, divided = _finite_pair(time, divided)
+    edges = crossings(time, tank, 0.0, "rise")
+    if start is not None:
+        edges = edges[edges >= start]
+    if edges.size < minimum_cycles + 1:
+        raise MeasureError(f"the tank has {max(edges.size - 1, 0)} cycles, {minimum_cycles} needed to judge a divider")
+    rises = schmitt_rises(time, divided, low, high)
+    counted = np.count_nonzero((rises >= edges[0]) & (rises < edges[-1]))
+    return int(counted), int(edges.size - 1)
+
+
+def halves(divider_count, tank_cycles, tolerance=1):
+    """1 when a divider gave half as many rising edges as its input cycles, within tolerance edges, else 0."""
+    if tank_cycles < 1 or divider_count < 0:
+        raise MeasureError(f"{divider_count} divider edges over {tank_cycles} tank cycles can't be judged")
+    return int(abs(divider_count - 0.5 * tank_cycles) <= tolerance)

@@ -191,7 +191,7 @@ module pll_ctrl (
             gear_prop[1]     <= 4'd2;
             gear_prop[2]     <= 4'd0;
             gear_shift       <= 4'd9;
-            step_expected    <= 7'd36;
+            step_expected    <= 7'd47;
             filter_cycles    <= 8'd56;
             snap_gain        <= 10'sd55;
         end else if (we) begin

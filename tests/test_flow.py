@@ -72,27 +72,12 @@ def test_route_violations_that_are_not_counts_fail():
         flow.route_violations({flow.ROUTE_ERRORS: "ERR", flow.ANTENNA_NETS: 0})
 
 
-def test_activity_counts_transitions_per_period():
-    activity = flow.vcd_activity(read("activity.vcd"), 10.0)
-    assert activity["clk"] == pytest.approx(2.0)
-    assert activity["count[0]"] == pytest.approx(2.0)
-    assert activity["count[1]"] == pytest.approx(1.0)
-    assert activity["held"] == pytest.approx(0.0)
+
+def test_annotated_pins_are_read():
+    text = read("report_slow.log") + "Annotated 31614 pin activities.\n"
+    assert flow.annotated_pins(text) == 31614
 
 
-def test_activity_scales_with_the_period():
-    assert flow.vcd_activity(read("activity.vcd"), 20.0)["clk"] == pytest.approx(4.0)
-
-
-def test_activity_keeps_bit_order():
-    text = read("activity.vcd").replace("b1 \"", "b10 \"").replace("b11 \"", "b10 \"")
-    activity = flow.vcd_activity(text, 10.0)
-    assert activity["count[0]"] == pytest.approx(0.0)
-    assert activity["count[1]"] == pytest.approx(1.0)
-
-
-@pytest.mark.parametrize("old, new", [("1ps", "1 parsec"), ("b11 \"", "b12 \""), ("0!", "0?"),
-                                      ("$enddefinitions $end", "")])
-def test_a_garbled_vcd_fails(old, new):
+def test_a_report_without_annotation_fails():
     with pytest.raises(ValueError):
-        flow.vcd_activity(read("activity.vcd").replace(old, new, 1), 10.0)
+        flow.annotated_pins(read("report_slow.log"))

@@ -249,3 +249,102 @@ def test_a_start_that_never_recovers_fails(monkeypatch, tmp_path):
         iq.run_band(deck, str(tmp_path), "band")
     assert len(decks) == 5
     assert ".param tank_dc=1.2500" in decks[3] and ".param tank_dc=1.2300" in decks[4]
+
+
+def test_clock_swing_of_the_smaller_output_in_both_orders():
+    print("iq test: clock swing with I smaller than Q, then Q smaller than I")
+    for i_peak, q_peak in ((0.42, 0.55), (0.55, 0.42)):
+        time, i_diff, q_diff = pair(90.0, i_peak=i_peak, q_peak=q_peak)
+        result = iq.quadrature(time, i_diff, q_diff)
+        assert result["clock_swing"] == pytest.approx(0.42, abs=1e-3)
+        assert result["clock_swing_output"][0] == ("I" if i_peak < q_peak else "Q")
+
+
+def test_clock_swing_takes_the_lower_side_of_an_offset():
+    print("iq test: an offset on Q, of either sign")
+    time, i_diff, q_diff = pair(90.0)
+    for offset, side in ((0.04, "Q -"), (-0.04, "Q +")):
+        result = iq.quadrature(time, i_diff, q_diff + offset)
+        assert result["clock_swing"] == pytest.approx(0.46, abs=1e-3)
+        assert result["clock_swing_output"] == side
+
+
+def test_clock_swing_finds_one_short_cycle_in_the_window_only():
+    print("iq test: one short I cycle inside and one before the last 24 cycles")
+    time, i_diff, q_diff = pair(90.0)
+    cycle = FREQUENCY * time
+    inside = np.where((cycle > 30) & (cycle < 31), 0.5 * i_diff, i_diff)
+    assert iq.quadrature(time, inside, q_diff)["clock_swing"] == pytest.approx(0.25, abs=0.01)
+    before = np.where((cycle > 5) & (cycle < 6), 0.5 * i_diff, i_diff)
+    assert iq.quadrature(time, before, q_diff)["clock_swing"] == pytest.approx(0.5, abs=0.01)
+
+
+def test_least_of_bands_in_both_orders():
+    print("iq test: smallest of two bands, either one smaller")
+    for first, second in ((0.31, 0.58), (0.58, 0.31)):
+        results = {"12g5": {"clock_swing": first}, "15g": {"clock_swing": second}}
+        value, band = iq.least(results, "clock_swing")
+        assert value == 0.31
+        assert band == ("12g5" if first < second else "15g")
+    with pytest.raises(measure.MeasureError):
+        iq.least({}, "clock_swing")
+
+
+def divider_run(ratio, cycles=40, vdd=1.8):
+    """Tank and a CMOS div2 at ratio times the tank frequency, or resting at mid-supply for 0."""
+    time, tank, _ = pair(90.0, cycles=cycles)
+    if ratio:
+        phase = np.mod(ratio * FREQUENCY * time + 0.1, 1.0)
+        divided = np.where(phase < 0.5, vdd, 0.0)
+    else:
+        divided = 0.5 * vdd + 0.05 * np.sin(2 * np.pi * FREQUENCY * time)
+    return time, tank, divided
+
+
+def test_divider_at_half_the_tank_frequency_follows():
+    print("iq test: div2 at half the tank frequency over the last 24 cycles")
+    time, tank, divided = divider_run(0.5)
+    start = iq.last_cycles(time, tank, tank, 24)[0]
+    edges, cycles, follows = iq.divider(time, tank, divided, 1.8, start)
+    assert cycles == 24
+    assert edges == 12
+    assert follows == 1
+
+
+def test_divider_that_toggles_every_cycle_or_stalls_reads_0():
+    print("iq test: div2 at the tank frequency, at a third of it, and stalled at mid-supply")
+    for ratio in (1.0, 1 / 3, 0):
+        time, tank, divided = divider_run(ratio)
+        start = iq.last_cycles(time, tank, tank, 24)[0]
+        assert iq.divider(time, tank, divided, 1.8, start)[2] == 0, ratio
+
+
+def test_divider_that_stops_in_the_window_reads_0():
+    print("iq test: div2 that stops halfway through the window, high and low")
+    time, tank, divided = divider_run(0.5)
+    start = iq.last_cycles(time, tank, tank, 24)[0]
+    for level in (1.8, 0.0):
+        stopped = np.where(time > start + 12 / FREQUENCY, level, divided)
+        assert iq.divider(time, tank, stopped, 1.8, start)[2] == 0
+
+
+def test_divider_of_garbled_waves_fails():
+    print("iq test: a divider wave with a value that is not a number, and a dead tank")
+    time, tank, divided = divider_run(0.5)
+    start = iq.last_cycles(time, tank, tank, 24)[0]
+    broken = divided.copy()
+    broken[-10] = np.nan
+    with pytest.raises(measure.MeasureError):
+        iq.divider(time, tank, broken, 1.8, start)
+    with pytest.raises(measure.MeasureError):
+        iq.divider(time, np.zeros_like(tank), divided, 1.8, start)
+
+
+def test_waves_file_without_the_divider_fails(tmp_path):
+    print("iq test: a wrdata file with the clock outputs alone")
+    time, i_diff, q_diff = pair(90.0)
+    columns = [time, 0.9 + i_diff / 2, time, 0.9 - i_diff / 2, time, 0.9 + q_diff / 2, time, 0.9 - q_diff / 2]
+    path = tmp_path / iq.WAVES
+    np.savetxt(path, np.column_stack(columns))
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(str(path), iq.VECTORS)

@@ -366,3 +366,138 @@ def test_read_raw_garbled_and_missing_fail(tmp_path):
     text.write_text("Title: * case\nNo. Variables: 1\nValues:\n0 0\n")
     with pytest.raises(measure.MeasureError):
         measure.read_raw(str(text))
+
+
+def tone(peak=0.6, offset=0.0, cycles=20, frequency=3.75e9, steps=100):
+    time = np.arange(cycles * steps + 1) / (steps * frequency)
+    return time, offset + peak * np.sin(2 * np.pi * frequency * time + 0.2)
+
+
+def test_cycle_peaks_of_a_known_tone_with_an_offset():
+    print("measure test: 0.6 V peak on a 0.1 V offset")
+    time, value = tone(offset=0.1)
+    positive, negative = measure.cycle_peaks(time, value)
+    assert positive.size == 19
+    assert np.allclose(positive, 0.7, atol=1e-3)
+    assert np.allclose(negative, 0.5, atol=1e-3)
+
+
+def test_cycle_peaks_start_after_the_given_time():
+    time, value = tone()
+    value = np.where(time < 2.5e-9, 0.1 * value, value)
+    positive, _ = measure.cycle_peaks(time, value, start=3e-9)
+    assert np.min(positive) == pytest.approx(0.6, abs=1e-3)
+    assert np.min(measure.cycle_peaks(time, value)[0]) == pytest.approx(0.06, abs=1e-3)
+
+
+def test_smallest_swing_takes_either_output_and_either_sign():
+    print("measure test: I smaller than Q, then Q smaller than I, each with an offset of either sign")
+    time, large = tone(peak=0.6)
+    _, small = tone(peak=0.4)
+    volts, name, _ = measure.smallest_swing(time, {"I": small, "Q": large})
+    assert (volts, name) == (pytest.approx(0.4, abs=1e-3), "I")
+    volts, name, _ = measure.smallest_swing(time, {"I": large, "Q": small})
+    assert (volts, name) == (pytest.approx(0.4, abs=1e-3), "Q")
+    volts, name, sign = measure.smallest_swing(time, {"I": large, "Q": small + 0.05})
+    assert (volts, name, sign) == (pytest.approx(0.35, abs=1e-3), "Q", "-")
+    volts, name, sign = measure.smallest_swing(time, {"I": large, "Q": small - 0.05})
+    assert (volts, name, sign) == (pytest.approx(0.35, abs=1e-3), "Q", "+")
+
+
+def test_smallest_swing_finds_one_short_cycle_early_or_late():
+    print("measure test: one cycle at half the peak, early and late")
+    time, value = tone()
+    cycle = 3.75e9 * time
+    for low in (3, 16):
+        short = np.where((cycle > low) & (cycle < low + 1.5), 0.5 * value, value)
+        assert measure.smallest_swing(time, {"I": short})[0] == pytest.approx(0.3, abs=0.01)
+
+
+def test_a_stopped_output_reads_as_a_small_swing():
+    print("measure test: outputs that do not oscillate")
+    time, value = tone()
+    assert measure.smallest_swing(time, {"I": np.full_like(time, 0.2)})[0] == 0.0
+    assert measure.smallest_swing(time, {"I": 1e-3 * value})[0] == pytest.approx(6e-4, abs=1e-5)
+    assert measure.smallest_swing(time, {"I": value, "Q": np.full_like(time, -0.05)})[:2] == (0.0, "Q")
+
+
+def test_clock_peaks_of_garbled_input_fail():
+    print("measure test: not a number, unequal arrays, no output, a start past the end")
+    time, value = tone()
+    broken = value.copy()
+    broken[50] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.smallest_swing(time, {"I": broken})
+    with pytest.raises(measure.MeasureError):
+        measure.smallest_swing(time, {"I": value[:-3]})
+    with pytest.raises(measure.MeasureError):
+        measure.smallest_swing(time, {})
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_peaks(time, value, start=1.0)
+
+
+def halving(frequency=3.75e9, cycles=30, ratio=0.5, steps=64, delay=30e-12):
+    """Differential tank and a CMOS divider output at ratio times its frequency, 1.8 V supply."""
+    time = np.arange(cycles * steps + 1) / (steps * frequency)
+    tank = 0.6 * np.sin(2 * np.pi * frequency * time + 0.3)
+    divided = square(time, ratio * frequency, delay=delay) if ratio else np.full_like(time, 1.8)
+    return time, tank, divided
+
+
+def test_schmitt_rises_of_a_clock_and_of_ripple():
+    print("measure test: rising edges with hysteresis")
+    time = np.linspace(0, 4e-9, 4001)
+    clock = square(time, 1e9)
+    rises = measure.schmitt_rises(time, clock, 0.72, 1.08)
+    assert rises.size == 4
+    assert np.allclose(np.diff(rises), 1e-9, rtol=1e-3)
+    ripple = 0.9 + 0.15 * np.sin(2 * np.pi * 7e9 * time)
+    assert measure.schmitt_rises(time, ripple, 0.72, 1.08).size == 0
+    # the first rise is not counted, because the ripple starts between the thresholds
+    assert measure.schmitt_rises(time, ripple, 0.8, 1.0).size == 27
+    with pytest.raises(measure.MeasureError):
+        measure.schmitt_rises(time, clock, 1.08, 0.72)
+
+
+def test_divider_at_half_the_tank_follows():
+    print("measure test: div2 at half, at the full and at a third of the tank frequency, and stalled")
+    time, tank, divided = halving()
+    edges, cycles = measure.divider_edges(time, tank, divided, 0.72, 1.08)
+    assert cycles == 29
+    assert abs(edges - 14.5) <= 1
+    assert measure.halves(edges, cycles) == 1
+    for ratio in (1.0, 1 / 3, 0):
+        time, tank, divided = halving(ratio=ratio)
+        edges, cycles = measure.divider_edges(time, tank, divided, 0.72, 1.08)
+        assert measure.halves(edges, cycles) == 0, ratio
+    time, tank, _ = halving()
+    resting = 0.9 + 0.1 * np.sin(2 * np.pi * 3.75e9 * time)
+    assert measure.divider_edges(time, tank, resting, 0.72, 1.08)[0] == 0
+
+
+def test_divider_edges_count_from_start():
+    time, tank, divided = halving()
+    stalled = np.where(time < 4e-9, 1.8, divided)
+    edges, cycles = measure.divider_edges(time, tank, stalled, 0.72, 1.08, start=4.1e-9)
+    assert measure.halves(edges, cycles) == 1
+    edges, cycles = measure.divider_edges(time, tank, stalled, 0.72, 1.08)
+    assert measure.halves(edges, cycles) == 0
+
+
+def test_halves_tolerates_one_edge():
+    assert [measure.halves(count, 24) for count in (10, 11, 12, 13, 14, 24, 0)] == [0, 1, 1, 1, 0, 0, 0]
+    with pytest.raises(measure.MeasureError):
+        measure.halves(12, 0)
+
+
+def test_divider_edges_of_garbled_input_fail():
+    print("measure test: a dead tank, not a number, unequal arrays")
+    time, tank, divided = halving()
+    with pytest.raises(measure.MeasureError):
+        measure.divider_edges(time, np.zeros_like(tank), divided, 0.72, 1.08)
+    broken = divided.copy()
+    broken[10] = np.inf
+    with pytest.raises(measure.MeasureError):
+        measure.divider_edges(time, tank, broken, 0.72, 1.08)
+    with pytest.raises(measure.MeasureError):
+        measure.divider_edges(time, tank, divided[:-1], 0.72, 1.08)

@@ -52,5 +52,5 @@ Ikick_q q_n q_p PULSE(0 {kick} 0 20p 20p 40p 1)
 
 .control
 run
-wrdata iq_waves.txt v(ck_i_p) v(ck_i_n) v(ck_q_p) v(ck_q_n)
+wrdata iq_waves.txt v(ck_i_p) v(ck_i_n) v(ck_q_p) v(ck_q_n) v(div2) v(i_p) v(i_n)
 .endc

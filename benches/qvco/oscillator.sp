@@ -1,7 +1,7 @@
 * QVCO at one band, bank code and tuning point
 
 * Corner, cells and the values of this run. qvco.py writes params.sp beside the deck
-* (header, netlist, load blocks, .param lines, and .ic or .temp when used).
+* (header, netlist, load blocks, .param lines, and .ic, .temp or the tank shunts when used).
 .include params.sp
 
 * supply and bias
@@ -32,10 +32,10 @@ Cck_q_n ck_q_n 0 100f
 Ikick 0 i_p pulse(0 {kick} 0.1n 2p 2p 6p 1)
 
 .options method=trap
-.save v(i_p) v(i_n) v(q_p) v(q_n)
+.save v(i_p) v(i_n) v(q_p) v(q_n) v(ck_i_p) v(ck_i_n) v(ck_q_p) v(ck_q_n)
 .tran {step} {stop} {start} {step}
 .control
 run
-wrdata oscillator.txt v(i_p) v(i_n) v(q_p) v(q_n)
+wrdata oscillator.txt v(i_p) v(i_n) v(q_p) v(q_n) v(ck_i_p) v(ck_i_n) v(ck_q_p) v(ck_q_n)
 .endc
 .end

@@ -124,18 +124,20 @@ The plots show the layout of the drawn QVCO core (`doc/plots/qvco_core_layout.pn
 
 ## Getting started
 
-You need ngspice 45 with its d_cosim Icarus shim, Icarus Verilog, Verilator 5, Magic, Netgen and KLayout, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The set-up script installs the rest (apt and Python packages) and stops with a message when one of these tools is missing. On a fresh machine two commands do everything:
+You need ngspice 45 with its d_cosim Icarus shim, Icarus Verilog, Verilator 5, Magic, Netgen, KLayout, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The set-up script installs the rest (apt and Python packages) and stops with a message when one of these tools is missing. On a fresh machine two commands do everything:
 
 ```
 make loop     # set-up, logic build, then the closed loop at the typical corner with its figures
 make test     # set-up, unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make loop` exits 0 when the loop bench runs through and prints its figures, whatever rows it misses, and `make test` is what CI runs (`.ci/run`), which prints `signoff/pending` at the end. While you design, these targets help:
+`make loop` shows the bench's own log as it runs and exits 0 when the loop bench runs through and prints its figures, whatever rows it misses, and `make test` is what CI runs (`.ci/run`), which prints `signoff/pending` at the end. While you design, these targets help:
 
 | target | what it runs |
 |---|---|
-| `make sim BENCH=qvco CORNER=ss` | one sign-off bench at one corner (`loop`, `qvco`, `iq`, `spur`, `model`, `logic`) |
+| `make sim BENCH=qvco CORNER=ss` | one sign-off bench at one corner (`loop`, `qvco`, `iq`, `spur`, `model`, `logic`, `flow`), following its log |
+| `make flow` | the logic through the stock OpenROAD flow, with its slack, violations, area and power |
+| `make sim BENCH=noise_15g CORNER=tt` | the free-running oscillator's phase noise in one band (`noise_12g5`, `noise_15g`), outside CI |
 | `make dev DECK=qvco_dev CORNER=ss` | one development deck of `benches/` at one corner, in `build/dev/` |
 | `make corners BENCH=spur` | one bench at tt, ss and ff in turn, recorded in `doc/sweeps.md` |
 | `make sweep-temp BENCH=qvco CORNER=tt` | one bench at -40, 27 and 125 °C, recorded in `doc/sweeps.md` |
@@ -158,6 +160,7 @@ The logic runs in two simulators. ngspice co-simulates it with Icarus through d_
 | `spur` | bbpd and prop_inj on transistors in lock, with the oscillator's gain | `reference_spur` |
 | `model` | the blocks at the corner, then the phase-domain model with the logic in Verilator | `random_jitter`, `lock_time`, `ramp_*` |
 | `logic` | the logic around the model's plant in 15 cases, and the Icarus reset test | `logic_bench`, `logic_reset` |
+| `flow` | the logic through the stock OpenROAD flow on sky130hd, each corner's slack timed alone with a 5% derate, and its power from a gate-level run of the routed netlist in tracking | `logic_route`, `logic_setup_slack`, `logic_hold_slack` |
 | `core` (`signoff/qvco_core.toml`) | the extracted QVCO core alone with the coils' pi model in the loaded oscillator, at the top of the 3.75 GHz band, at each corner and both temperature ends, beside DRC, LVS and extraction of the drawn cell | `band_margin_high_15g_core` |
 
 The drawn core's DRC in Magic's full rules stays open in `signoff/pending`, because the kit's technology file flags the gate of every varactor finger that its own generator draws (licon.16). `make drc-core`, which `make test` runs, checks in its place that these are the only markers.

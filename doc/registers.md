@@ -44,7 +44,7 @@ Entering gear 3 from gear 2, the filter stays bypassed for two cycles, the integ
 
 ### Step calibration
 
-The mean of gear 2 at the searched code b is recorded as its integral. The bank is then stepped to b+1 with the integral raised by the expected step (CAL[6:0], 36 codes), the loop resettles in gear 1, whose steer and larger proportional term pull in a step that misses by a whole bank-step mismatch, and the mean of gear 1 is recorded. The same follows for b-1 with the integral lowered by 36 codes. The reset value of 36 lies within the 24 to 43 codes that one bank step spans near the lock points at the three corners of the model bench. The code among b-1, b and b+1 whose integral lies nearest 128.0 is kept. When b+1 or b-1 is kept, its far neighbour (b+2 or b-2) is measured as well, so that both stored differences belong to the kept code. The loop then returns to the kept code with its recorded integral. For b it enters gear 3 at once. For a neighbour it runs gear 2 first, because that integral comes from the coarser mean of gear 1.
+The mean of gear 2 at the searched code b is recorded as its integral. The bank is then stepped to b+1 with the integral raised by the expected step (CAL[6:0], 47 codes), the loop resettles in gear 1, whose steer and larger proportional term pull in a step that misses by a whole bank-step mismatch, and the mean of gear 1 is recorded. The same follows for b-1 with the integral lowered by 47 codes. The reset value of 47 lies within the 43 to 52 codes that one bank step spans near the lock points at the three corners of the model bench. The code among b-1, b and b+1 whose integral lies nearest 128.0 is kept. When b+1 or b-1 is kept, its far neighbour (b+2 or b-2) is measured as well, so that both stored differences belong to the kept code. The loop then returns to the kept code with its recorded integral. For b it enters gear 3 at once. For a neighbour it runs gear 2 first, because that integral comes from the coarser mean of gear 1.
 
 A resettle that has not ended after 320 cycles (4.1 µs) is abandoned: that code is never kept, its difference takes the expected value, and because the phase is lost, the return to the kept code starts again from gear 1. At the ends of the bank (codes 0 and 7) the missing difference also takes the expected value. The differences are read as STEP_UP and STEP_DOWN.
 
@@ -91,7 +91,7 @@ The register port is synchronous to clk_logic. A write takes effect on the risin
 | | | 7:4 | gear 2 proportional term, codes | 2 | read/write |
 | | | 11:8 | gear 3 proportional term, codes | 0 | read/write |
 | | | 15:12 | gear 1 integral gain exponent e (gains 2^e, 2^(e-1), 2^(e-7)) | 9 | read/write |
-| 0x7 | CAL | 6:0 | expected integral step between bank codes, codes | 36 | read/write |
+| 0x7 | CAL | 6:0 | expected integral step between bank codes, codes | 47 | read/write |
 | | | 15:8 | DAC filter time constant, logic cycles | 56 | read/write |
 | 0x8 | STATUS | 0 | lock | 0 | read only |
 | | | 1 | lol | 0 | read only |
