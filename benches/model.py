@@ -277,7 +277,18 @@ def free_running(env, band):
     start = cpu.child_seconds()
     print(f"model: corner {env.name}, {env.vdd} V, {env.temp} C, free-running oscillator in the "
           f"{CHANNELS[band] / 1e9:g} GHz band", flush=True)
-    run = oscillator(env, f"oscillator_free_{band}", env.temp, band, FIRST_BANK, MAIN_STEPS, KICKS, False, True)
+    name = f"oscillator_free_{band}"
+    try:
+        run = oscillator(env, name, env.temp, band, FIRST_BANK, MAIN_STEPS, KICKS, False, True)
+    except BenchError as error:
+        # with the core's transistor fingers gathered into devices the kit varactor's charge
+        # overflowed at ss in the 3.125 GHz band at both step sizes; the same core with its
+        # fingers apart is the extraction as drawn, at about twice the CPU time
+        if "exit" not in str(error):
+            raise
+        print(f"model: {name} stopped with the fingers gathered ({error}); again with them apart", flush=True)
+        env = corners.from_environment(gather_fingers=False)
+        run = oscillator(env, name, env.temp, band, FIRST_BANK, MAIN_STEPS, KICKS, False, True)
     phases, frequencies, spectra = core_noise(env, run, band, FIRST_BANK)
     timeline = run["timeline"]
     sensitivity, _ = noise.impulse_sensitivity(run["crossings"], timeline.kick_times(),

@@ -27,100 +27,109 @@ A StrongARM bang-bang detector compares the divided clock with the reference. It
 
 The table below is written by `scripts/tables.py` from the `spec/values.csv` of a whole `signoff run`, so the README and the datasheet carry the same figures. Each line names its run and whether it comes from the schematic, the extracted layout, the phase-domain model or the RTL (the logic rows). The QVCO core is drawn (`layout/`, `doc/qvco_core_layout.md`), and every bench that simulates it takes its extraction with capacitance only, so their lines read "schematic, qvco_core extracted": the core is extracted and the other blocks are schematics with estimated wire loads. The `core` row of `signoff/qvco_core.toml` simulates the extracted core alone in the loaded oscillator. Random jitter is an estimate of the model from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The 20 samples of the I/Q rows are listed in the datasheet. What is still missed or not built stands in `signoff/pending` with its figure and reason.
 
-<!-- results: begin rows=band_*,startup_*,reference_spur*,random_jitter*,lock_*,ramp_*,model_agreement,power,logic_* -->
+<!-- results: begin rows=band_*,startup_*,clock_swing,reference_spur*,random_jitter*,lock_*,ramp_*,model_agreement,power,logic_* -->
 
 | row | figure | corner | value | limit | run | from |
 |---|---|---|---|---|---|---|
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | tt temp=-40 | 9.985 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | tt temp=125 | 10.7 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ss temp=-40 | 11.39 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ss temp=125 | 12.09 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ff temp=-40 | 8.289 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ff temp=125 | 9.423 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | tt temp=-40 | 7.308 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | tt temp=125 | 5.806 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ss temp=-40 | 6.258 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ss temp=125 | 5.229 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ff temp=-40 | 8.477 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ff temp=125 | 5.103 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | tt temp=-40 | 6.532 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | tt temp=125 | 7.207 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ss temp=-40 | 8.163 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ss temp=125 | 8.949 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ff temp=-40 | 4.718 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ff temp=125 | 5.336 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | tt temp=-40 | 9.493 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | tt temp=125 | 8.61 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ss temp=-40 | 8.608 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ss temp=125 | 7.751 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ff temp=-40 | 10.18 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ff temp=125 | 9.379 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | tt temp=-40 | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | tt temp=125 | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ss temp=-40 | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ss temp=125 | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ff temp=-40 | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ff temp=125 | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | tt temp=-40 | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | tt temp=125 | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ss temp=-40 | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ss temp=125 | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ff temp=-40 | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ff temp=125 | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | tt | -92.4 dBc | at most -40 dBc | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | ss | -90.73 dBc | at most -40 dBc | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | ff | -92.09 dBc | at most -40 dBc | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `reference_spur_stretch` | reference spur, stretch goal | tt | -92.4 dBc | at most -45 dBc | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `reference_spur_stretch` | reference spur, stretch goal | ss | -90.73 dBc | at most -45 dBc | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `reference_spur_stretch` | reference spur, stretch goal | ff | -92.09 dBc | at most -45 dBc | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | tt | 0.2112 ps | at most 1.5 ps | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
-| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | ss | 0.5144 ps | at most 1.5 ps | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
-| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | ff | 0.2076 ps | at most 1.5 ps | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
-| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | tt | 0.2112 ps | at most 1.2 ps | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
-| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | ss | 0.5144 ps | at most 1.2 ps | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
-| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | ff | 0.2076 ps | at most 1.2 ps | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
-| `lock_time` | reset to lock, band search included (model) | tt | 14.02 us | at most 20 us | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
-| `lock_time` | reset to lock, band search included (model) | ss | 13.47 us | at most 20 us | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
-| `lock_time` | reset to lock, band search included (model) | ff | 16.41 us | at most 20 us | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
-| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back (model) | tt | 0 | at most 0 | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
-| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back (model) | ss | 0 | at most 0 | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
-| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back (model) | ff | 0 | at most 0 | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
-| `ramp_lock_losses` | loss-of-lock events through the temperature ramps (model) | tt | 0 | at most 0 | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
-| `ramp_lock_losses` | loss-of-lock events through the temperature ramps (model) | ss | 0 | at most 0 | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
-| `ramp_lock_losses` | loss-of-lock events through the temperature ramps (model) | ff | 0 | at most 0 | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
-| `ramp_peak_phase_error` | peak phase error through the temperature ramps (model) | tt | 1.974 ps | at most 10 ps | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
-| `ramp_peak_phase_error` | peak phase error through the temperature ramps (model) | ss | 5.215 ps | at most 10 ps | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
-| `ramp_peak_phase_error` | peak phase error through the temperature ramps (model) | ff | 1.995 ps | at most 10 ps | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
-| `lock_typical_settling` | settling run reaches and holds lock from a 10 ps phase step | tt | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `lock_typical_count` | ten reference cycles on transistors hold N oscillator cycles each | tt | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `lock_typical_sign` | ten reference cycles on transistors correct a phase offset with the right sign | tt | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `lock_settling` | settling run reaches and holds lock from a 10 ps phase step, every corner | tt | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `lock_settling` | settling run reaches and holds lock from a 10 ps phase step, every corner | ss | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `lock_settling` | settling run reaches and holds lock from a 10 ps phase step, every corner | ff | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `lock_count` | ten reference cycles on transistors hold N oscillator cycles each, every corner | tt | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `lock_count` | ten reference cycles on transistors hold N oscillator cycles each, every corner | ss | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `lock_count` | ten reference cycles on transistors hold N oscillator cycles each, every corner | ff | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `lock_sign` | ten reference cycles on transistors correct a phase offset with the right sign, every corner | tt | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `lock_sign` | ten reference cycles on transistors correct a phase offset with the right sign, every corner | ss | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `lock_sign` | ten reference cycles on transistors correct a phase offset with the right sign, every corner | ff | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `model_agreement` | model against the settling run over the first 100 decisions of a phase step | tt | 9.3 % | at most 20 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `model_agreement` | model against the settling run over the first 100 decisions of a phase step | ss | 17.89 % | at most 20 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `model_agreement` | model against the settling run over the first 100 decisions of a phase step | ff | 40.16 % | at most 20 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `power` | whole loop with output buffers from the supply, ten-cycle transistor run | tt | 28.39 mW | at most 40 mW | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `logic_bench` | self-checking bench of the logic around the model, unable-to-calibrate case included | tt | 0 | at most 0 | `signoff run qpll at 4f4f8c2` | RTL |
-| `logic_reset` | outputs unknown after reset in Icarus | tt | 0 | at most 0 | `signoff run qpll at 4f4f8c2` | RTL |
-| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | tt temp=-40 | 9.493 % | at least 1.5 % | `signoff run qvco_core at 4f4f8c2` | extracted |
-| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | tt temp=125 | 8.61 % | at least 1.5 % | `signoff run qvco_core at 4f4f8c2` | extracted |
-| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ss temp=-40 | 8.608 % | at least 1.5 % | `signoff run qvco_core at 4f4f8c2` | extracted |
-| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ss temp=125 | 7.751 % | at least 1.5 % | `signoff run qvco_core at 4f4f8c2` | extracted |
-| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ff temp=-40 | 10.18 % | at least 1.5 % | `signoff run qvco_core at 4f4f8c2` | extracted |
-| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ff temp=125 | 9.379 % | at least 1.5 % | `signoff run qvco_core at 4f4f8c2` | extracted |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | tt temp=-40 | 4.562 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | tt temp=125 | 6.196 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ss temp=-40 | 6.66 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ss temp=125 | 7.727 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ff temp=-40 | 2.57 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ff temp=125 | 5.579 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | tt temp=-40 | 8.915 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | tt temp=125 | 5.793 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ss temp=-40 | 6.888 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ss temp=125 | 4.972 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ff temp=-40 | 9.938 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ff temp=125 | 5.415 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | tt temp=-40 | 7.498 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | tt temp=125 | 8.436 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ss temp=-40 | 9.317 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ss temp=125 | 10.17 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ff temp=-40 | 5.387 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ff temp=125 | 6.716 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | tt temp=-40 | 9.331 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | tt temp=125 | 7.806 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ss temp=-40 | 7.916 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ss temp=125 | 6.903 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ff temp=-40 | 10.77 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ff temp=125 | 7.992 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | tt temp=-40 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | tt temp=125 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ss temp=-40 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ss temp=125 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ff temp=-40 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ff temp=125 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | tt temp=-40 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | tt temp=125 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ss temp=-40 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ss temp=125 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ff temp=-40 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ff temp=125 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `clock_swing` | smallest differential peak of the four clock outputs, both bands | tt temp=-40 | 0.7114 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `clock_swing` | smallest differential peak of the four clock outputs, both bands | tt temp=125 | 0.7242 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `clock_swing` | smallest differential peak of the four clock outputs, both bands | ss temp=-40 | 0.5949 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `clock_swing` | smallest differential peak of the four clock outputs, both bands | ss temp=125 | 0.6149 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `clock_swing` | smallest differential peak of the four clock outputs, both bands | ff temp=-40 | 0.8412 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `clock_swing` | smallest differential peak of the four clock outputs, both bands | ff temp=125 | 0.8408 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | tt | -94.03 dBc | at most -40 dBc | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | ss | -93.1 dBc | at most -40 dBc | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | ff | -93.25 dBc | at most -40 dBc | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `reference_spur_stretch` | reference spur, stretch goal | tt | -94.03 dBc | at most -45 dBc | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `reference_spur_stretch` | reference spur, stretch goal | ss | -93.1 dBc | at most -45 dBc | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `reference_spur_stretch` | reference spur, stretch goal | ff | -93.25 dBc | at most -45 dBc | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | tt | 0.2254 ps | at most 1.5 ps | `signoff run qpll at 60d852e` | model, qvco_core extracted |
+| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | ss | 0.3958 ps | at most 1.5 ps | `signoff run qpll at 60d852e` | model, qvco_core extracted |
+| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | ff | 0.1675 ps | at most 1.5 ps | `signoff run qpll at 60d852e` | model, qvco_core extracted |
+| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | tt | 0.2254 ps | at most 1.2 ps | `signoff run qpll at 60d852e` | model, qvco_core extracted |
+| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | ss | 0.3958 ps | at most 1.2 ps | `signoff run qpll at 60d852e` | model, qvco_core extracted |
+| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | ff | 0.1675 ps | at most 1.2 ps | `signoff run qpll at 60d852e` | model, qvco_core extracted |
+| `lock_time` | reset to lock, band search included (model) | tt | 16.59 us | at most 20 us | `signoff run qpll at 60d852e` | model, qvco_core extracted |
+| `lock_time` | reset to lock, band search included (model) | ss | 15.14 us | at most 20 us | `signoff run qpll at 60d852e` | model, qvco_core extracted |
+| `lock_time` | reset to lock, band search included (model) | ff | 15.07 us | at most 20 us | `signoff run qpll at 60d852e` | model, qvco_core extracted |
+| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back (model) | tt | 0 | at most 0 | `signoff run qpll at 60d852e` | model, qvco_core extracted |
+| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back (model) | ss | 0 | at most 0 | `signoff run qpll at 60d852e` | model, qvco_core extracted |
+| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back (model) | ff | 0 | at most 0 | `signoff run qpll at 60d852e` | model, qvco_core extracted |
+| `ramp_lock_losses` | loss-of-lock events through the temperature ramps (model) | tt | 0 | at most 0 | `signoff run qpll at 60d852e` | model, qvco_core extracted |
+| `ramp_lock_losses` | loss-of-lock events through the temperature ramps (model) | ss | 0 | at most 0 | `signoff run qpll at 60d852e` | model, qvco_core extracted |
+| `ramp_lock_losses` | loss-of-lock events through the temperature ramps (model) | ff | 0 | at most 0 | `signoff run qpll at 60d852e` | model, qvco_core extracted |
+| `ramp_peak_phase_error` | peak phase error through the temperature ramps (model) | tt | 2.171 ps | at most 10 ps | `signoff run qpll at 60d852e` | model, qvco_core extracted |
+| `ramp_peak_phase_error` | peak phase error through the temperature ramps (model) | ss | 3.303 ps | at most 10 ps | `signoff run qpll at 60d852e` | model, qvco_core extracted |
+| `ramp_peak_phase_error` | peak phase error through the temperature ramps (model) | ff | 1.814 ps | at most 10 ps | `signoff run qpll at 60d852e` | model, qvco_core extracted |
+| `lock_typical_settling` | settling run reaches and holds lock from a 10 ps phase step | tt | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `lock_typical_count` | ten reference cycles on transistors hold N oscillator cycles each | tt | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `lock_typical_sign` | ten reference cycles on transistors correct a phase offset with the right sign | tt | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `lock_settling` | settling run reaches and holds lock from a 10 ps phase step, every corner | tt | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `lock_settling` | settling run reaches and holds lock from a 10 ps phase step, every corner | ss | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `lock_settling` | settling run reaches and holds lock from a 10 ps phase step, every corner | ff | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `lock_count` | ten reference cycles on transistors hold N oscillator cycles each, every corner | tt | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `lock_count` | ten reference cycles on transistors hold N oscillator cycles each, every corner | ss | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `lock_count` | ten reference cycles on transistors hold N oscillator cycles each, every corner | ff | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `lock_sign` | ten reference cycles on transistors correct a phase offset with the right sign, every corner | tt | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `lock_sign` | ten reference cycles on transistors correct a phase offset with the right sign, every corner | ss | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `lock_sign` | ten reference cycles on transistors correct a phase offset with the right sign, every corner | ff | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `model_agreement` | model against the settling run over the first 100 decisions of a phase step | tt | 10.46 % | at most 20 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `model_agreement` | model against the settling run over the first 100 decisions of a phase step | ss | 25.85 % | at most 20 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `model_agreement` | model against the settling run over the first 100 decisions of a phase step | ff | 25.86 % | at most 20 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `power` | whole loop with output buffers from the supply, ten-cycle transistor run | tt | 31.59 mW | at most 40 mW | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `logic_bench` | self-checking bench of the logic around the model, unable-to-calibrate case included | tt | 0 | at most 0 | `signoff run qpll at 60d852e` | RTL |
+| `logic_reset` | outputs unknown after reset in Icarus | tt | 0 | at most 0 | `signoff run qpll at 60d852e` | RTL |
+| `logic_route` | violations of the routed logic in the stock OpenROAD flow | tt | 0 | at most 0 | `signoff run qpll at 60d852e` | routed layout of the logic |
+| `logic_setup_slack` | worst setup slack, slow and fast corners, 5% derate | tt | 0.3264 ns | at least 0 ns | `signoff run qpll at 60d852e` | routed layout of the logic |
+| `logic_hold_slack` | worst hold slack, slow and fast corners, 5% derate | tt | 0.1698 ns | at least 0 ns | `signoff run qpll at 60d852e` | routed layout of the logic |
+| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | tt temp=-40 | 9.331 % | at least 1.5 % | `signoff run qvco_core at 60d852e` | extracted |
+| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | tt temp=125 | 7.806 % | at least 1.5 % | `signoff run qvco_core at 60d852e` | extracted |
+| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ss temp=-40 | 7.916 % | at least 1.5 % | `signoff run qvco_core at 60d852e` | extracted |
+| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ss temp=125 | 6.903 % | at least 1.5 % | `signoff run qvco_core at 60d852e` | extracted |
+| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ff temp=-40 | 10.77 % | at least 1.5 % | `signoff run qvco_core at 60d852e` | extracted |
+| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ff temp=125 | 7.992 % | at least 1.5 % | `signoff run qvco_core at 60d852e` | extracted |
 
 <!-- results: end -->
 
-These figures come from the whole sign-off run of `make test` on a clean clone of commit 4f4f8c2, on an otherwise quiet 8-core machine. CI took 40 minutes (2404 s): 1966 s for the benches of `signoff/qpll.toml`, 411 s for its three planted faults, and `signoff/qvco_core.toml` with its layout fault beside them. The CI of the later commit c7e34f8 gave the same figures in 50 minutes (2980 s), with every bench's CPU minutes 15 to 40% higher. The aim is 30 minutes, and the loop bench alone costs 130 to 153 CPU minutes over its three corners (`signoff/pending`). `model_agreement` misses at ff, where v_int falls faster after the start of the settling run than the model's single pole gives, and it stands in `signoff/pending` with its attempts. The datasheet gives the other figures that each bench prints in the same run.
+These figures come from the whole sign-off run of `make test` on a clean clone of commit 60d852e, on an otherwise quiet 8-core machine. CI took 29 minutes (1745 s): 1495 s for the benches of `signoff/qpll.toml`, 226 s for its three planted faults, and `signoff/qvco_core.toml` with its layout fault beside them. The benches printed 151.6 CPU minutes, the faults 10.1 and the drawn core's row 4.4, 166 in all against the plan's 200; the loop bench took 19.4 to 21.5 a corner against 20 and the flow bench 44.2 against 12 (`signoff/pending`). `model_agreement` misses at ss and ff, by a quarter of the step, and `drift_step_slips` is not built yet, as the forced bank step of the model slips cycles at tt and ss; both stand in `signoff/pending`, with the review rows on the loop bench's kick and pole-to-zero ratio and on the oscillator's loop gain. The datasheet gives the other figures that each bench prints in the same run, the phase noise and jitter before and after the re-balanced tank, the logic's flow figures and the power budget.
 
-The plots show the layout of the drawn QVCO core (`doc/plots/qvco_core_layout.png`), the tuning curves of both bands at tt and 125 °C (`doc/plots/tuning.png`, qvco bench decks on the cells of the CI run of 4f4f8c2, qvco_core extracted), the phase noise by source at tt (`doc/plots/phase_noise.png`, model bench of the CI run of 4f4f8c2, estimate) and the lock transient of the settling run at tt (`doc/plots/lock_transient.png`, loop bench of the same run, schematic blocks with the qvco_core extracted, the oscillator and dividers behavioural). Each plot names its run in its title.
+The plots show the layout of the drawn QVCO core (`doc/plots/qvco_core_layout.png`), the tuning curves of both bands at tt and 125 °C (`doc/plots/tuning.png`, qvco bench decks on the cells of the CI run of 60d852e, qvco_core extracted), the phase noise by source at tt (`doc/plots/phase_noise.png`, model bench of the CI run of 60d852e, estimate) and the lock transient of the settling run at tt (`doc/plots/lock_transient.png`, loop bench of the same run, schematic blocks with the qvco_core extracted, the oscillator and dividers behavioural). Each plot names its run in its title.
 
 ## Getting started
 

@@ -13,7 +13,7 @@ The sign-off corners move process, supply, temperature and the passives together
 
 You run every deck at every crossing with `make -j2 crossings`, or one deck at one crossing with `make dev DECK=cml_dev CORNER=slow_cold`. Each run gets its own folder `build/dev/DECK/CROSSING` with the corner file, the log and `sources.txt`, which names the content of the deck and of every block that it includes. The corners are defined in `benches/corner/corners.csv`. After the runs, `scripts/crossings.py` reads the logs and rewrites the table below, and the commit column gives the newest commit that holds exactly the deck and blocks that were simulated. A figure that a log does not hold is listed as "no figure", never as met.
 
-The budgets are those of the blocks in the architecture and the checks that each deck makes of its own block. Figures without a budget are shown for their spread across the crossings. The DAC filter pole in `dac_dev` is the deck's own load, not the oscillator's varactors, so only its spread matters here. `cosim_dev` ran with the logic image built from `rtl/pll_ctrl.sv` as committed, because the logic does not enter its sources record. `bbpd_dev` converts the injected charge into a kick with the oscillator gain of tt (19.3 MHz/V) at every crossing, so its kick figures compare the charge of one packet, and the spur bench gives the kick with the gain of its own corner. The runs of `qvco_dev` simulated qvco_core, coils and top/qvco.sp as committed in 79ee25b, and those of `bbpd_dev` simulated prop_inj as committed in 330bef8.
+The budgets are those of the blocks in the architecture and the checks that each deck makes of its own block. Figures without a budget are shown for their spread across the crossings. The DAC filter pole in `dac_dev` is the deck's own load, not the oscillator's varactors, so only its spread matters here. `cosim_dev` ran with the logic image built from `rtl/pll_ctrl.sv` as committed, because the logic does not enter its sources record. `bbpd_dev` converts the injected charge into a kick with the oscillator gain of tt (19.3 MHz/V) at every crossing, so its kick figures compare the charge of one packet, and the spur bench gives the kick with the gain of its own corner. The runs of `bbpd_dev` simulated prop_inj as committed in 330bef8. The runs of `qvco_dev` on the coils and heads of 60d852e were stopped after 65 CPU minutes, in which they had finished 2 of their 16 transients, because the deck simulates the schematic core, which writes each varactor finger as its own instance; the ff_rchigh run was not started. Their rows read "no figure", and the figures of the last whole run, on the first coils of 79ee25b, stand under Open cases.
 
 ## Results
 
@@ -64,38 +64,38 @@ The budgets are those of the blocks in the architecture and the checks that each
 | tspc_div | `tspc_dev` | ff_rchigh | highest toggle, ÷5 then ÷2 | 5.894 GHz | at least 2.35 GHz | 43c1b43 | met |
 | tspc_div | `tspc_dev` | ff_rchigh | highest toggle, ÷6 then ÷2 | 5.8 GHz | at least 2.35 GHz | 43c1b43 | met |
 | tspc_div | `tspc_dev` | ff_rchigh | supply at 1.875 GHz | 0.3186 mW | at most 1.5 mW | 43c1b43 | met |
-| cml_div2 | `cml_dev` | slow_cold | failed division checks, 2.85 to 4.1 GHz at 0.3 and 0.6 V | 0 | at most 0 | 7c93929 | met |
-| cml_div2 | `cml_dev` | slow_cold | supply with div_dummy | 2.79 mW | at most 3.5 mW | 7c93929 | met |
-| div_dummy | `cml_dev` | slow_cold | difference of tank loads | 0.1313 % | at most 2 % | 7c93929 | met |
-| iq_buf | `cml_dev` | slow_cold | output, differential peak into 100 fF | 0.5975 V | at least 0.5 V | 7c93929 | met |
-| iq_buf | `cml_dev` | slow_cold | supply | 7.733 mW | at most 9 mW | 7c93929 | met |
-| cml_div2 | `cml_dev` | fast_hot | failed division checks, 2.85 to 4.1 GHz at 0.3 and 0.6 V | 0 | at most 0 | 7c93929 | met |
-| cml_div2 | `cml_dev` | fast_hot | supply with div_dummy | 2.855 mW | at most 3.5 mW | 7c93929 | met |
-| div_dummy | `cml_dev` | fast_hot | difference of tank loads | 0.1709 % | at most 2 % | 7c93929 | met |
-| iq_buf | `cml_dev` | fast_hot | output, differential peak into 100 fF | 0.4851 V | at least 0.5 V | 7c93929 | not met |
-| iq_buf | `cml_dev` | fast_hot | supply | 7.597 mW | at most 9 mW | 7c93929 | met |
-| cml_div2 | `cml_dev` | ss_rclow | failed division checks, 2.85 to 4.1 GHz at 0.3 and 0.6 V | 0 | at most 0 | 7c93929 | met |
-| cml_div2 | `cml_dev` | ss_rclow | supply with div_dummy | 2.972 mW | at most 3.5 mW | 7c93929 | met |
-| div_dummy | `cml_dev` | ss_rclow | difference of tank loads | 0.1411 % | at most 2 % | 7c93929 | met |
-| iq_buf | `cml_dev` | ss_rclow | output, differential peak into 100 fF | 0.5252 V | at least 0.5 V | 7c93929 | met |
-| iq_buf | `cml_dev` | ss_rclow | supply | 8.324 mW | at most 9 mW | 7c93929 | met |
-| cml_div2 | `cml_dev` | ff_rchigh | failed division checks, 2.85 to 4.1 GHz at 0.3 and 0.6 V | 0 | at most 0 | 7c93929 | met |
-| cml_div2 | `cml_dev` | ff_rchigh | supply with div_dummy | 2.976 mW | at most 3.5 mW | 7c93929 | met |
-| div_dummy | `cml_dev` | ff_rchigh | difference of tank loads | 0.1154 % | at most 2 % | 7c93929 | met |
-| iq_buf | `cml_dev` | ff_rchigh | output, differential peak into 100 fF | 0.5722 V | at least 0.5 V | 7c93929 | met |
-| iq_buf | `cml_dev` | ff_rchigh | supply | 7.971 mW | at most 9 mW | 7c93929 | met |
-| dac | `dac_dev` | slow_cold | DNL | -0.3549 to 0.4505 LSB | -0.5 to 0.5 LSB | 5fc950d | met |
-| dac | `dac_dev` | slow_cold | INL | -0.8225 to 0.2458 LSB | -2 to 2 LSB | 5fc950d | met |
-| dac | `dac_dev` | slow_cold | filter pole in the deck | 877.6 kHz | none, shown for its spread | 5fc950d | shown |
-| dac | `dac_dev` | fast_hot | DNL | -0.03605 to 0.3462 LSB | -0.5 to 0.5 LSB | 5fc950d | met |
-| dac | `dac_dev` | fast_hot | INL | -0.08462 to 1.599 LSB | -2 to 2 LSB | 5fc950d | met |
-| dac | `dac_dev` | fast_hot | filter pole in the deck | 1169 kHz | none, shown for its spread | 5fc950d | shown |
-| dac | `dac_dev` | ss_rclow | DNL | -0.136 to 0.0295 LSB | -0.5 to 0.5 LSB | 5fc950d | met |
-| dac | `dac_dev` | ss_rclow | INL | -0.1555 to 0.08119 LSB | -2 to 2 LSB | 5fc950d | met |
-| dac | `dac_dev` | ss_rclow | filter pole in the deck | 1356 kHz | none, shown for its spread | 5fc950d | shown |
-| dac | `dac_dev` | ff_rchigh | DNL | -0.2119 to 0.009385 LSB | -0.5 to 0.5 LSB | 5fc950d | met |
-| dac | `dac_dev` | ff_rchigh | INL | -0.1789 to 0.2021 LSB | -2 to 2 LSB | 5fc950d | met |
-| dac | `dac_dev` | ff_rchigh | filter pole in the deck | 785.3 kHz | none, shown for its spread | 5fc950d | shown |
+| cml_div2 | `cml_dev` | slow_cold | failed division checks, 2.85 to 4.1 GHz at 0.3 and 0.6 V | 0 | at most 0 | 60d852e | met |
+| cml_div2 | `cml_dev` | slow_cold | supply with div_dummy | 2.783 mW | at most 3.5 mW | 60d852e | met |
+| div_dummy | `cml_dev` | slow_cold | difference of tank loads | 0.1289 % | at most 2 % | 60d852e | met |
+| iq_buf | `cml_dev` | slow_cold | output, differential peak into 100 fF | 0.6704 V | at least 0.5 V | 60d852e | met |
+| iq_buf | `cml_dev` | slow_cold | supply | 7.231 mW | at most 9 mW | 60d852e | met |
+| cml_div2 | `cml_dev` | fast_hot | failed division checks, 2.85 to 4.1 GHz at 0.3 and 0.6 V | 0 | at most 0 | 60d852e | met |
+| cml_div2 | `cml_dev` | fast_hot | supply with div_dummy | 2.852 mW | at most 3.5 mW | 60d852e | met |
+| div_dummy | `cml_dev` | fast_hot | difference of tank loads | 0.1692 % | at most 2 % | 60d852e | met |
+| iq_buf | `cml_dev` | fast_hot | output, differential peak into 100 fF | 0.6422 V | at least 0.5 V | 60d852e | met |
+| iq_buf | `cml_dev` | fast_hot | supply | 8.552 mW | at most 9 mW | 60d852e | met |
+| cml_div2 | `cml_dev` | ss_rclow | failed division checks, 2.85 to 4.1 GHz at 0.3 and 0.6 V | 0 | at most 0 | 60d852e | met |
+| cml_div2 | `cml_dev` | ss_rclow | supply with div_dummy | 2.967 mW | at most 3.5 mW | 60d852e | met |
+| div_dummy | `cml_dev` | ss_rclow | difference of tank loads | 0.1391 % | at most 2 % | 60d852e | met |
+| iq_buf | `cml_dev` | ss_rclow | output, differential peak into 100 fF | 0.7418 V | at least 0.5 V | 60d852e | met |
+| iq_buf | `cml_dev` | ss_rclow | supply | 10.18 mW | at most 9 mW | 60d852e | not met |
+| cml_div2 | `cml_dev` | ff_rchigh | failed division checks, 2.85 to 4.1 GHz at 0.3 and 0.6 V | 0 | at most 0 | 60d852e | met |
+| cml_div2 | `cml_dev` | ff_rchigh | supply with div_dummy | 2.969 mW | at most 3.5 mW | 60d852e | met |
+| div_dummy | `cml_dev` | ff_rchigh | difference of tank loads | 0.1121 % | at most 2 % | 60d852e | met |
+| iq_buf | `cml_dev` | ff_rchigh | output, differential peak into 100 fF | 0.6426 V | at least 0.5 V | 60d852e | met |
+| iq_buf | `cml_dev` | ff_rchigh | supply | 7.613 mW | at most 9 mW | 60d852e | met |
+| dac | `dac_dev` | slow_cold | DNL | -0.3549 to 0.4505 LSB | -0.5 to 0.5 LSB | 9f35adc | met |
+| dac | `dac_dev` | slow_cold | INL | -0.8225 to 0.2458 LSB | -2 to 2 LSB | 9f35adc | met |
+| dac | `dac_dev` | slow_cold | filter pole in the deck | 877.6 kHz | none, shown for its spread | 9f35adc | shown |
+| dac | `dac_dev` | fast_hot | DNL | -0.03605 to 0.3462 LSB | -0.5 to 0.5 LSB | 9f35adc | met |
+| dac | `dac_dev` | fast_hot | INL | -0.08462 to 1.599 LSB | -2 to 2 LSB | 9f35adc | met |
+| dac | `dac_dev` | fast_hot | filter pole in the deck | 1169 kHz | none, shown for its spread | 9f35adc | shown |
+| dac | `dac_dev` | ss_rclow | DNL | -0.136 to 0.0295 LSB | -0.5 to 0.5 LSB | 9f35adc | met |
+| dac | `dac_dev` | ss_rclow | INL | -0.1555 to 0.08119 LSB | -2 to 2 LSB | 9f35adc | met |
+| dac | `dac_dev` | ss_rclow | filter pole in the deck | 1356 kHz | none, shown for its spread | 9f35adc | shown |
+| dac | `dac_dev` | ff_rchigh | DNL | -0.2119 to 0.009385 LSB | -0.5 to 0.5 LSB | 9f35adc | met |
+| dac | `dac_dev` | ff_rchigh | INL | -0.1789 to 0.2021 LSB | -2 to 2 LSB | 9f35adc | met |
+| dac | `dac_dev` | ff_rchigh | filter pole in the deck | 785.3 kHz | none, shown for its spread | 9f35adc | shown |
 | pll_ctrl link | `cosim_dev` | slow_cold | failed checks | 0 | at most 0 | 5fc950d | met |
 | pll_ctrl link | `cosim_dev` | fast_hot | failed checks | 0 | at most 0 | 5fc950d | met |
 | pll_ctrl link | `cosim_dev` | ss_rclow | failed checks | 0 | at most 0 | 5fc950d | met |
@@ -112,30 +112,24 @@ The budgets are those of the blocks in the architecture and the checks that each
 | bbpd, retime, prop_inj | `bbpd_dev` | ff_rchigh | failed checks | 0 | at most 0 | 7a551f7 | met |
 | prop_inj | `bbpd_dev` | ff_rchigh | kick at the 0.1 ps setting | 0.1014 ps | 0.08 to 0.12 ps | 7a551f7 | met |
 | prop_inj | `bbpd_dev` | ff_rchigh | kick at the 0.2 ps setting | 0.202 ps | 0.16 to 0.24 ps | 7a551f7 | met |
-| qvco_core | `qvco_dev` | slow_cold | margin of 3.125 GHz to the band edges, below and above | 11.65 to 10.62 % | at least 1.5 % | 79ee25b | met |
-| qvco_core | `qvco_dev` | slow_cold | margin of 3.75 GHz to the band edges, below and above | 10.4 to 8.542 % | at least 1.5 % | 79ee25b | met |
-| qvco_core | `qvco_dev` | slow_cold | integral range at bank code 3, 3.75 GHz band, v_int 0.3 to 1.5 V | 4.499 bank steps | at least 4.5 bank steps | 79ee25b | not met |
-| qvco_core | `qvco_dev` | slow_cold | proportional gain | 12.3 MHz/V | 10 to 50 MHz/V | 79ee25b | met |
-| qvco_core | `qvco_dev` | slow_cold | I-to-Q phase, I leading | 89.97 to 90.04 ° | 87 to 93 ° | 79ee25b | met |
-| qvco_core | `qvco_dev` | slow_cold | highest voltage across an lvt device | 1.572 V | at most 1.95 V | 79ee25b | met |
-| qvco_core | `qvco_dev` | fast_hot | margin of 3.125 GHz to the band edges, below and above | 10.45 to 9.818 % | at least 1.5 % | 79ee25b | met |
-| qvco_core | `qvco_dev` | fast_hot | margin of 3.75 GHz to the band edges, below and above | 7.688 to 11.34 % | at least 1.5 % | 79ee25b | met |
-| qvco_core | `qvco_dev` | fast_hot | integral range at bank code 3, 3.75 GHz band, v_int 0.3 to 1.5 V | 7.297 bank steps | at least 4.5 bank steps | 79ee25b | met |
-| qvco_core | `qvco_dev` | fast_hot | proportional gain | 17.8 MHz/V | 10 to 50 MHz/V | 79ee25b | met |
-| qvco_core | `qvco_dev` | fast_hot | I-to-Q phase, I leading | 89.97 to 90 ° | 87 to 93 ° | 79ee25b | met |
-| qvco_core | `qvco_dev` | fast_hot | highest voltage across an lvt device | 1.532 V | at most 1.95 V | 79ee25b | met |
-| qvco_core | `qvco_dev` | ss_rclow | margin of 3.125 GHz to the band edges, below and above | 5.512 to 14.23 % | at least 1.5 % | 79ee25b | met |
-| qvco_core | `qvco_dev` | ss_rclow | margin of 3.75 GHz to the band edges, below and above | 3.126 to 14.93 % | at least 1.5 % | 79ee25b | met |
-| qvco_core | `qvco_dev` | ss_rclow | integral range at bank code 3, 3.75 GHz band, v_int 0.3 to 1.5 V | 5.215 bank steps | at least 4.5 bank steps | 79ee25b | met |
-| qvco_core | `qvco_dev` | ss_rclow | proportional gain | 8.95 MHz/V | 10 to 50 MHz/V | 79ee25b | not met |
-| qvco_core | `qvco_dev` | ss_rclow | I-to-Q phase, I leading | 89.96 to 90.02 ° | 87 to 93 ° | 79ee25b | met |
-| qvco_core | `qvco_dev` | ss_rclow | highest voltage across an lvt device | 1.689 V | at most 1.95 V | 79ee25b | met |
-| qvco_core | `qvco_dev` | ff_rchigh | margin of 3.125 GHz to the band edges, below and above | 16.35 to 4.691 % | at least 1.5 % | 79ee25b | met |
-| qvco_core | `qvco_dev` | ff_rchigh | margin of 3.75 GHz to the band edges, below and above | 14.71 to 4.095 % | at least 1.5 % | 79ee25b | met |
-| qvco_core | `qvco_dev` | ff_rchigh | integral range at bank code 3, 3.75 GHz band, v_int 0.3 to 1.5 V | 6.095 bank steps | at least 4.5 bank steps | 79ee25b | met |
-| qvco_core | `qvco_dev` | ff_rchigh | proportional gain | 19.85 MHz/V | 10 to 50 MHz/V | 79ee25b | met |
-| qvco_core | `qvco_dev` | ff_rchigh | I-to-Q phase, I leading | 89.98 to 90 ° | 87 to 93 ° | 79ee25b | met |
-| qvco_core | `qvco_dev` | ff_rchigh | highest voltage across an lvt device | 1.602 V | at most 1.95 V | 79ee25b | met |
+| qvco_core | `qvco_dev` | slow_cold | margin of 3.125 GHz to the band edges, below and above | none | at least 1.5 % | 60d852e | no figure |
+| qvco_core | `qvco_dev` | slow_cold | margin of 3.75 GHz to the band edges, below and above | none | at least 1.5 % | 60d852e | no figure |
+| qvco_core | `qvco_dev` | slow_cold | integral range at bank code 3, 3.75 GHz band, v_int 0.3 to 1.5 V | none | at least 4.5 bank steps | 60d852e | no figure |
+| qvco_core | `qvco_dev` | slow_cold | proportional gain | none | 10 to 50 MHz/V | 60d852e | no figure |
+| qvco_core | `qvco_dev` | slow_cold | I-to-Q phase, I leading | none | 87 to 93 ° | 60d852e | no figure |
+| qvco_core | `qvco_dev` | slow_cold | highest voltage across an lvt device | none | at most 1.95 V | 60d852e | no figure |
+| qvco_core | `qvco_dev` | fast_hot | margin of 3.125 GHz to the band edges, below and above | none | at least 1.5 % | 60d852e | no figure |
+| qvco_core | `qvco_dev` | fast_hot | margin of 3.75 GHz to the band edges, below and above | none | at least 1.5 % | 60d852e | no figure |
+| qvco_core | `qvco_dev` | fast_hot | integral range at bank code 3, 3.75 GHz band, v_int 0.3 to 1.5 V | none | at least 4.5 bank steps | 60d852e | no figure |
+| qvco_core | `qvco_dev` | fast_hot | proportional gain | none | 10 to 50 MHz/V | 60d852e | no figure |
+| qvco_core | `qvco_dev` | fast_hot | I-to-Q phase, I leading | none | 87 to 93 ° | 60d852e | no figure |
+| qvco_core | `qvco_dev` | fast_hot | highest voltage across an lvt device | none | at most 1.95 V | 60d852e | no figure |
+| qvco_core | `qvco_dev` | ss_rclow | margin of 3.125 GHz to the band edges, below and above | none | at least 1.5 % | 60d852e | no figure |
+| qvco_core | `qvco_dev` | ss_rclow | margin of 3.75 GHz to the band edges, below and above | none | at least 1.5 % | 60d852e | no figure |
+| qvco_core | `qvco_dev` | ss_rclow | integral range at bank code 3, 3.75 GHz band, v_int 0.3 to 1.5 V | none | at least 4.5 bank steps | 60d852e | no figure |
+| qvco_core | `qvco_dev` | ss_rclow | proportional gain | none | 10 to 50 MHz/V | 60d852e | no figure |
+| qvco_core | `qvco_dev` | ss_rclow | I-to-Q phase, I leading | none | 87 to 93 ° | 60d852e | no figure |
+| qvco_core | `qvco_dev` | ss_rclow | highest voltage across an lvt device | none | at most 1.95 V | 60d852e | no figure |
 <!-- crossings: end -->
 
 ## Faults found and mended
@@ -152,16 +146,16 @@ The two failed checks of `bbpd_dev` at slow_cold came from the deck, not from th
 
 ## Open cases
 
-These cases are not mended yet. The qvco_core cases and the iq_buf case in `cml_dev` stand in the results table, and all iq_buf cases are those of the AC-coupled buffer that replaced the one mended above (a836dcb). The three cases with the bias block's current come from that buffer's own deck `iq_buf_dev`, which takes its reference from the bias block (see `doc/failures/iq_buf-phase-error.md`).
+These cases are not mended yet. The iq_buf cases come from `cml_dev` in the results table and from the buffer's own deck `iq_buf_dev`, which takes its tail from a replica of its loads since 60d852e and its amplifier's bias from the bias block (`doc/failures/iq_buf-tail-reference.md`). The qvco_core cases come from the last whole run of `qvco_dev`, on the first coils of 79ee25b, and were not rerun on the coils of 60d852e (see above); the `qvco` bench, which simulates the extracted core, gives 4.70 bank steps of integral range at ss and -40 °C, and the `spur` bench 15.2 to 17.0 MHz/V of proportional gain at tt, ss and ff, in the clean-clone CI of 60d852e.
 
 | block | crossing | figure | value | budget |
 |---|---|---|---|---|
-| qvco_core | slow_cold | integral range at bank code 3 in the 3.75 GHz band | 4.499 bank steps (277.5 MHz with a 1.66% bank step) | at least 4.5 bank steps |
-| qvco_core | ss_rclow | proportional gain | 8.95 MHz/V | 10 to 50 MHz/V |
-| iq_buf | fast_hot | output, differential peak into 100 fF, in `cml_dev` | 0.485 V | at least 0.5 V |
-| iq_buf with the bias block's current | slow_cold | output, differential peak into 100 fF | 0.453 V | at least 0.5 V |
-| iq_buf with the bias block's current | fast_hot | supply | 11.17 mW | at most 9 mW |
-| iq_buf with the bias block's current | ss_rclow | supply | 11.16 mW | at most 9 mW |
+| qvco_core (79ee25b) | slow_cold | integral range at bank code 3 in the 3.75 GHz band | 4.499 bank steps (277.5 MHz with a 1.66% bank step) | at least 4.5 bank steps |
+| qvco_core (79ee25b) | ss_rclow | proportional gain | 8.95 MHz/V | 10 to 50 MHz/V |
+| iq_buf, in `cml_dev` | ss_rclow | supply | 10.18 mW | at most 9 mW |
+| iq_buf, in `iq_buf_dev` | ss_rclow | supply | 10.21 mW | at most 9 mW |
+
+The iq_buf output now reaches 0.64 to 0.74 V in `cml_dev` and 0.647 to 0.750 V in `iq_buf_dev` at the four crossings, so the swing cases of the earlier buffers are closed. Its supply rises where R is low, because the tail now tracks the loads, and it is also over its budget at ff (11.43 mW at -40 °C, 10.51 mW at 125 °C) in `iq_buf_dev`.
 
 Note that `qvco_dev` tunes v_int over 0.3 to 1.5 V at every supply, while the DAC spans only 0.285 to 1.423 V at 1.71 V (`dac_dev` at slow_cold), so the integral range that the loop can use at slow_cold is smaller than the figure above.
 
@@ -169,4 +163,4 @@ Note that `qvco_dev` tunes v_int over 0.3 to 1.5 V at every supply, while the DA
 
 The crossings were run on the development decks only. The `loop`, `qvco`, `iq`, `spur` and `model` benches were not run at the crossings.
 
-In `cml_dev` the tails of cml_div2 and iq_buf are set from a fixed 20 µA reference (`iunit`), while in the loop they follow the bias block, whose unit current runs from 13.4 µA at slow_cold to 30.1 µA at fast_hot (`bias_dev`). A reduced copy of the deck's iq_buf section with iunit set to those currents gave the same misses for the earlier buffer (0.447 V at slow_cold, 10.95 mW at fast_hot), and the same check of cml_div2 at slow_cold with 13.4 µA still divided at 3.75 GHz with 0.32 V of latch swing. The iq_buf swing falls at slow_cold because the bias block's current is a third lower, while at a fixed current the high R raises the swing by only 5% (0.637 V against 0.605 V at tt), so a mend needs a tail reference that tracks the load resistors.
+In `cml_dev` the tail of cml_div2 is set from a fixed 20 µA reference (`iunit`), while in the loop it follows the bias block, whose unit current runs from 13.4 µA at slow_cold to 30.1 µA at fast_hot (`bias_dev`). The same check of cml_div2 at slow_cold with 13.4 µA still divided at 3.75 GHz with 0.32 V of latch swing. The iq_buf tail comes from its own replica of the loads since 60d852e, so the deck's fixed reference biases only its amplifier, not its tails.

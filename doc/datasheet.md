@@ -26,195 +26,305 @@ This table is written by `scripts/tables.py` from the `spec/values.csv` of a who
 
 | row | figure | corner | value | limit | run | from |
 |---|---|---|---|---|---|---|
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | tt temp=-40 | 9.985 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | tt temp=125 | 10.7 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ss temp=-40 | 11.39 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ss temp=125 | 12.09 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ff temp=-40 | 8.289 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ff temp=125 | 9.423 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | tt temp=-40 | 7.308 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | tt temp=125 | 5.806 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ss temp=-40 | 6.258 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ss temp=125 | 5.229 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ff temp=-40 | 8.477 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ff temp=125 | 5.103 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | tt temp=-40 | 6.532 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | tt temp=125 | 7.207 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ss temp=-40 | 8.163 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ss temp=125 | 8.949 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ff temp=-40 | 4.718 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ff temp=125 | 5.336 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | tt temp=-40 | 9.493 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | tt temp=125 | 8.61 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ss temp=-40 | 8.608 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ss temp=125 | 7.751 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ff temp=-40 | 10.18 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ff temp=125 | 9.379 % | at least 1.5 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | tt temp=-40 | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | tt temp=125 | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ss temp=-40 | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ss temp=125 | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ff temp=-40 | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ff temp=125 | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | tt temp=-40 | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | tt temp=125 | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ss temp=-40 | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ss temp=125 | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ff temp=-40 | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ff temp=125 | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 1 | 1.04 deg | at most 3 deg | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 2 | 0.5384 deg | at most 3 deg | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 3 | 0.7937 deg | at most 3 deg | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 4 | 0.191 deg | at most 3 deg | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 5 | 0.2697 deg | at most 3 deg | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 6 | 2.414 deg | at most 3 deg | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 7 | 0.5288 deg | at most 3 deg | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 8 | 1.871 deg | at most 3 deg | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 9 | 0.3791 deg | at most 3 deg | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 10 | 0.4444 deg | at most 3 deg | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 11 | 0.9974 deg | at most 3 deg | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 12 | 0.6508 deg | at most 3 deg | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 13 | 0.3259 deg | at most 3 deg | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 14 | 1.017 deg | at most 3 deg | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 15 | 0.8864 deg | at most 3 deg | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 16 | 1.64 deg | at most 3 deg | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 17 | 0.3544 deg | at most 3 deg | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 18 | 0.8625 deg | at most 3 deg | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 19 | 0.574 deg | at most 3 deg | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 20 | 0.9074 deg | at most 3 deg | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 1 | 0.054 dB | at most 1 dB | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 2 | 0.0411 dB | at most 1 dB | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 3 | 0.0647 dB | at most 1 dB | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 4 | 0.0373 dB | at most 1 dB | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 5 | 0.0365 dB | at most 1 dB | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 6 | 0.0736 dB | at most 1 dB | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 7 | 0.0637 dB | at most 1 dB | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 8 | 0.0359 dB | at most 1 dB | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 9 | 0.0215 dB | at most 1 dB | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 10 | 0.054 dB | at most 1 dB | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 11 | 0.0659 dB | at most 1 dB | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 12 | 0.0157 dB | at most 1 dB | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 13 | 0.0314 dB | at most 1 dB | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 14 | 0.071 dB | at most 1 dB | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 15 | 0.0229 dB | at most 1 dB | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 16 | 0.0952 dB | at most 1 dB | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 17 | 0.0241 dB | at most 1 dB | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 18 | 0.0153 dB | at most 1 dB | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 19 | 0.024 dB | at most 1 dB | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 20 | 0.0905 dB | at most 1 dB | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | tt | -92.4 dBc | at most -40 dBc | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | ss | -90.73 dBc | at most -40 dBc | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | ff | -92.09 dBc | at most -40 dBc | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `reference_spur_stretch` | reference spur, stretch goal | tt | -92.4 dBc | at most -45 dBc | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `reference_spur_stretch` | reference spur, stretch goal | ss | -90.73 dBc | at most -45 dBc | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `reference_spur_stretch` | reference spur, stretch goal | ff | -92.09 dBc | at most -45 dBc | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | tt | 0.2112 ps | at most 1.5 ps | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
-| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | ss | 0.5144 ps | at most 1.5 ps | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
-| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | ff | 0.2076 ps | at most 1.5 ps | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
-| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | tt | 0.2112 ps | at most 1.2 ps | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
-| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | ss | 0.5144 ps | at most 1.2 ps | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
-| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | ff | 0.2076 ps | at most 1.2 ps | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
-| `lock_time` | reset to lock, band search included (model) | tt | 14.02 us | at most 20 us | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
-| `lock_time` | reset to lock, band search included (model) | ss | 13.47 us | at most 20 us | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
-| `lock_time` | reset to lock, band search included (model) | ff | 16.41 us | at most 20 us | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
-| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back (model) | tt | 0 | at most 0 | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
-| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back (model) | ss | 0 | at most 0 | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
-| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back (model) | ff | 0 | at most 0 | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
-| `ramp_lock_losses` | loss-of-lock events through the temperature ramps (model) | tt | 0 | at most 0 | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
-| `ramp_lock_losses` | loss-of-lock events through the temperature ramps (model) | ss | 0 | at most 0 | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
-| `ramp_lock_losses` | loss-of-lock events through the temperature ramps (model) | ff | 0 | at most 0 | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
-| `ramp_peak_phase_error` | peak phase error through the temperature ramps (model) | tt | 1.974 ps | at most 10 ps | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
-| `ramp_peak_phase_error` | peak phase error through the temperature ramps (model) | ss | 5.215 ps | at most 10 ps | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
-| `ramp_peak_phase_error` | peak phase error through the temperature ramps (model) | ff | 1.995 ps | at most 10 ps | `signoff run qpll at 4f4f8c2` | model, qvco_core extracted |
-| `lock_typical_settling` | settling run reaches and holds lock from a 10 ps phase step | tt | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `lock_typical_count` | ten reference cycles on transistors hold N oscillator cycles each | tt | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `lock_typical_sign` | ten reference cycles on transistors correct a phase offset with the right sign | tt | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `lock_settling` | settling run reaches and holds lock from a 10 ps phase step, every corner | tt | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `lock_settling` | settling run reaches and holds lock from a 10 ps phase step, every corner | ss | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `lock_settling` | settling run reaches and holds lock from a 10 ps phase step, every corner | ff | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `lock_count` | ten reference cycles on transistors hold N oscillator cycles each, every corner | tt | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `lock_count` | ten reference cycles on transistors hold N oscillator cycles each, every corner | ss | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `lock_count` | ten reference cycles on transistors hold N oscillator cycles each, every corner | ff | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `lock_sign` | ten reference cycles on transistors correct a phase offset with the right sign, every corner | tt | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `lock_sign` | ten reference cycles on transistors correct a phase offset with the right sign, every corner | ss | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `lock_sign` | ten reference cycles on transistors correct a phase offset with the right sign, every corner | ff | 1 | at least 1 | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `model_agreement` | model against the settling run over the first 100 decisions of a phase step | tt | 9.3 % | at most 20 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `model_agreement` | model against the settling run over the first 100 decisions of a phase step | ss | 17.89 % | at most 20 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `model_agreement` | model against the settling run over the first 100 decisions of a phase step | ff | 40.16 % | at most 20 % | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `power` | whole loop with output buffers from the supply, ten-cycle transistor run | tt | 28.39 mW | at most 40 mW | `signoff run qpll at 4f4f8c2` | schematic, qvco_core extracted |
-| `logic_bench` | self-checking bench of the logic around the model, unable-to-calibrate case included | tt | 0 | at most 0 | `signoff run qpll at 4f4f8c2` | RTL |
-| `logic_reset` | outputs unknown after reset in Icarus | tt | 0 | at most 0 | `signoff run qpll at 4f4f8c2` | RTL |
-| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | tt temp=-40 | 9.493 % | at least 1.5 % | `signoff run qvco_core at 4f4f8c2` | extracted |
-| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | tt temp=125 | 8.61 % | at least 1.5 % | `signoff run qvco_core at 4f4f8c2` | extracted |
-| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ss temp=-40 | 8.608 % | at least 1.5 % | `signoff run qvco_core at 4f4f8c2` | extracted |
-| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ss temp=125 | 7.751 % | at least 1.5 % | `signoff run qvco_core at 4f4f8c2` | extracted |
-| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ff temp=-40 | 10.18 % | at least 1.5 % | `signoff run qvco_core at 4f4f8c2` | extracted |
-| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ff temp=125 | 9.379 % | at least 1.5 % | `signoff run qvco_core at 4f4f8c2` | extracted |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | tt temp=-40 | 4.562 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | tt temp=125 | 6.196 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ss temp=-40 | 6.66 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ss temp=125 | 7.727 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ff temp=-40 | 2.57 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ff temp=125 | 5.579 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | tt temp=-40 | 8.915 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | tt temp=125 | 5.793 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ss temp=-40 | 6.888 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ss temp=125 | 4.972 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ff temp=-40 | 9.938 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ff temp=125 | 5.415 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | tt temp=-40 | 7.498 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | tt temp=125 | 8.436 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ss temp=-40 | 9.317 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ss temp=125 | 10.17 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ff temp=-40 | 5.387 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ff temp=125 | 6.716 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | tt temp=-40 | 9.331 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | tt temp=125 | 7.806 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ss temp=-40 | 7.916 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ss temp=125 | 6.903 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ff temp=-40 | 10.77 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ff temp=125 | 7.992 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | tt temp=-40 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | tt temp=125 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ss temp=-40 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ss temp=125 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ff temp=-40 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ff temp=125 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | tt temp=-40 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | tt temp=125 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ss temp=-40 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ss temp=125 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ff temp=-40 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ff temp=125 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `clock_swing` | smallest differential peak of the four clock outputs, both bands | tt temp=-40 | 0.7114 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `clock_swing` | smallest differential peak of the four clock outputs, both bands | tt temp=125 | 0.7242 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `clock_swing` | smallest differential peak of the four clock outputs, both bands | ss temp=-40 | 0.5949 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `clock_swing` | smallest differential peak of the four clock outputs, both bands | ss temp=125 | 0.6149 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `clock_swing` | smallest differential peak of the four clock outputs, both bands | ff temp=-40 | 0.8412 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `clock_swing` | smallest differential peak of the four clock outputs, both bands | ff temp=125 | 0.8408 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 1 | 0.5874 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 2 | 0.6036 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 3 | 0.5678 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 4 | 0.6377 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 5 | 0.6516 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 6 | 0.5381 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 7 | 0.6502 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 8 | 0.6023 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 9 | 0.6087 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 10 | 0.5656 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 11 | 0.6316 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 12 | 0.6274 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 13 | 0.5205 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 14 | 0.6591 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 15 | 0.6884 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 16 | 0.5821 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 17 | 0.6438 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 18 | 0.6074 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 19 | 0.6455 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 20 | 0.6376 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 1 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 2 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 3 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 4 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 5 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 6 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 7 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 8 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 9 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 10 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 11 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 12 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 13 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 14 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 15 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 16 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 17 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 18 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 19 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 20 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 1 | 0.6435 deg | at most 3 deg | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 2 | 0.4068 deg | at most 3 deg | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 3 | 0.3993 deg | at most 3 deg | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 4 | 0.1923 deg | at most 3 deg | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 5 | 0.2479 deg | at most 3 deg | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 6 | 0.7598 deg | at most 3 deg | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 7 | 0.4502 deg | at most 3 deg | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 8 | 1.065 deg | at most 3 deg | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 9 | 0.2708 deg | at most 3 deg | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 10 | 0.17 deg | at most 3 deg | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 11 | 0.6615 deg | at most 3 deg | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 12 | 0.3007 deg | at most 3 deg | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 13 | 0.1823 deg | at most 3 deg | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 14 | 0.7569 deg | at most 3 deg | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 15 | 0.6843 deg | at most 3 deg | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 16 | 0.8834 deg | at most 3 deg | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 17 | 0.2387 deg | at most 3 deg | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 18 | 0.4742 deg | at most 3 deg | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 19 | 0.3742 deg | at most 3 deg | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 20 | 0.6792 deg | at most 3 deg | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 1 | 0.0587 dB | at most 1 dB | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 2 | 0.043 dB | at most 1 dB | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 3 | 0.0898 dB | at most 1 dB | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 4 | 0.0243 dB | at most 1 dB | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 5 | 0.0558 dB | at most 1 dB | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 6 | 0.0799 dB | at most 1 dB | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 7 | 0.0715 dB | at most 1 dB | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 8 | 0.0235 dB | at most 1 dB | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 9 | 0.0285 dB | at most 1 dB | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 10 | 0.0624 dB | at most 1 dB | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 11 | 0.0566 dB | at most 1 dB | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 12 | 0.0485 dB | at most 1 dB | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 13 | 0.0179 dB | at most 1 dB | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 14 | 0.095 dB | at most 1 dB | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 15 | 0.0199 dB | at most 1 dB | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 16 | 0.0839 dB | at most 1 dB | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 17 | 0.0703 dB | at most 1 dB | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 18 | 0.0132 dB | at most 1 dB | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 19 | 0.0121 dB | at most 1 dB | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 20 | 0.0765 dB | at most 1 dB | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | tt | -94.03 dBc | at most -40 dBc | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | ss | -93.1 dBc | at most -40 dBc | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | ff | -93.25 dBc | at most -40 dBc | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `reference_spur_stretch` | reference spur, stretch goal | tt | -94.03 dBc | at most -45 dBc | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `reference_spur_stretch` | reference spur, stretch goal | ss | -93.1 dBc | at most -45 dBc | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `reference_spur_stretch` | reference spur, stretch goal | ff | -93.25 dBc | at most -45 dBc | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | tt | 0.2254 ps | at most 1.5 ps | `signoff run qpll at 60d852e` | model, qvco_core extracted |
+| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | ss | 0.3958 ps | at most 1.5 ps | `signoff run qpll at 60d852e` | model, qvco_core extracted |
+| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | ff | 0.1675 ps | at most 1.5 ps | `signoff run qpll at 60d852e` | model, qvco_core extracted |
+| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | tt | 0.2254 ps | at most 1.2 ps | `signoff run qpll at 60d852e` | model, qvco_core extracted |
+| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | ss | 0.3958 ps | at most 1.2 ps | `signoff run qpll at 60d852e` | model, qvco_core extracted |
+| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | ff | 0.1675 ps | at most 1.2 ps | `signoff run qpll at 60d852e` | model, qvco_core extracted |
+| `lock_time` | reset to lock, band search included (model) | tt | 16.59 us | at most 20 us | `signoff run qpll at 60d852e` | model, qvco_core extracted |
+| `lock_time` | reset to lock, band search included (model) | ss | 15.14 us | at most 20 us | `signoff run qpll at 60d852e` | model, qvco_core extracted |
+| `lock_time` | reset to lock, band search included (model) | ff | 15.07 us | at most 20 us | `signoff run qpll at 60d852e` | model, qvco_core extracted |
+| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back (model) | tt | 0 | at most 0 | `signoff run qpll at 60d852e` | model, qvco_core extracted |
+| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back (model) | ss | 0 | at most 0 | `signoff run qpll at 60d852e` | model, qvco_core extracted |
+| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back (model) | ff | 0 | at most 0 | `signoff run qpll at 60d852e` | model, qvco_core extracted |
+| `ramp_lock_losses` | loss-of-lock events through the temperature ramps (model) | tt | 0 | at most 0 | `signoff run qpll at 60d852e` | model, qvco_core extracted |
+| `ramp_lock_losses` | loss-of-lock events through the temperature ramps (model) | ss | 0 | at most 0 | `signoff run qpll at 60d852e` | model, qvco_core extracted |
+| `ramp_lock_losses` | loss-of-lock events through the temperature ramps (model) | ff | 0 | at most 0 | `signoff run qpll at 60d852e` | model, qvco_core extracted |
+| `ramp_peak_phase_error` | peak phase error through the temperature ramps (model) | tt | 2.171 ps | at most 10 ps | `signoff run qpll at 60d852e` | model, qvco_core extracted |
+| `ramp_peak_phase_error` | peak phase error through the temperature ramps (model) | ss | 3.303 ps | at most 10 ps | `signoff run qpll at 60d852e` | model, qvco_core extracted |
+| `ramp_peak_phase_error` | peak phase error through the temperature ramps (model) | ff | 1.814 ps | at most 10 ps | `signoff run qpll at 60d852e` | model, qvco_core extracted |
+| `lock_typical_settling` | settling run reaches and holds lock from a 10 ps phase step | tt | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `lock_typical_count` | ten reference cycles on transistors hold N oscillator cycles each | tt | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `lock_typical_sign` | ten reference cycles on transistors correct a phase offset with the right sign | tt | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `lock_settling` | settling run reaches and holds lock from a 10 ps phase step, every corner | tt | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `lock_settling` | settling run reaches and holds lock from a 10 ps phase step, every corner | ss | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `lock_settling` | settling run reaches and holds lock from a 10 ps phase step, every corner | ff | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `lock_count` | ten reference cycles on transistors hold N oscillator cycles each, every corner | tt | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `lock_count` | ten reference cycles on transistors hold N oscillator cycles each, every corner | ss | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `lock_count` | ten reference cycles on transistors hold N oscillator cycles each, every corner | ff | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `lock_sign` | ten reference cycles on transistors correct a phase offset with the right sign, every corner | tt | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `lock_sign` | ten reference cycles on transistors correct a phase offset with the right sign, every corner | ss | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `lock_sign` | ten reference cycles on transistors correct a phase offset with the right sign, every corner | ff | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `model_agreement` | model against the settling run over the first 100 decisions of a phase step | tt | 10.46 % | at most 20 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `model_agreement` | model against the settling run over the first 100 decisions of a phase step | ss | 25.85 % | at most 20 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `model_agreement` | model against the settling run over the first 100 decisions of a phase step | ff | 25.86 % | at most 20 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `power` | whole loop with output buffers from the supply, ten-cycle transistor run | tt | 31.59 mW | at most 40 mW | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
+| `logic_bench` | self-checking bench of the logic around the model, unable-to-calibrate case included | tt | 0 | at most 0 | `signoff run qpll at 60d852e` | RTL |
+| `logic_reset` | outputs unknown after reset in Icarus | tt | 0 | at most 0 | `signoff run qpll at 60d852e` | RTL |
+| `logic_route` | violations of the routed logic in the stock OpenROAD flow | tt | 0 | at most 0 | `signoff run qpll at 60d852e` | routed layout of the logic |
+| `logic_setup_slack` | worst setup slack, slow and fast corners, 5% derate | tt | 0.3264 ns | at least 0 ns | `signoff run qpll at 60d852e` | routed layout of the logic |
+| `logic_hold_slack` | worst hold slack, slow and fast corners, 5% derate | tt | 0.1698 ns | at least 0 ns | `signoff run qpll at 60d852e` | routed layout of the logic |
+| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | tt temp=-40 | 9.331 % | at least 1.5 % | `signoff run qvco_core at 60d852e` | extracted |
+| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | tt temp=125 | 7.806 % | at least 1.5 % | `signoff run qvco_core at 60d852e` | extracted |
+| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ss temp=-40 | 7.916 % | at least 1.5 % | `signoff run qvco_core at 60d852e` | extracted |
+| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ss temp=125 | 6.903 % | at least 1.5 % | `signoff run qvco_core at 60d852e` | extracted |
+| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ff temp=-40 | 10.77 % | at least 1.5 % | `signoff run qvco_core at 60d852e` | extracted |
+| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ff temp=125 | 7.992 % | at least 1.5 % | `signoff run qvco_core at 60d852e` | extracted |
 
 <!-- results: end -->
 
 ## Figures of the benches
 
-The benches print more than the rows judge. The tables below come from the same whole sign-off run as the table above, on a clean clone of commit 4f4f8c2, and are copied from each bench's log. Every bench that simulates the oscillator takes the extracted QVCO core (capacitance only) beside the other blocks as schematics.
+The benches print more than the rows judge. The tables below come from the same whole sign-off run as the table above, on a clean clone of commit 60d852e, and are copied from each bench's log. Every bench that simulates the oscillator takes the extracted QVCO core (capacitance only) beside the other blocks as schematics, with the coils of `blocks/coils.sp` and the current heads of `blocks/qvco_bias.sp` as schematics.
 
 The `loop` bench fits the oscillator and the DAC at its corner, runs the settling run (oscillator and dividers behavioural, every other block on transistors, the logic through d_cosim) from a 10 ps step with the last acquisition gear handing over to tracking, and runs ten reference cycles with every block on transistors beside a twin with the kick off. A breakpoint source cuts the settling run's time step around each decision of the detector, because with the 100 ps largest step the decision near lock depended on where the time points fell and the run stalled about 3 ps from the lock point (`doc/failures/loop-settling-decision-steps.md`).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| bank kept, integral within codes 64 to 191 nearest mid-scale | 3 | 2 | 5 |
-| preset DAC code at 3.75 GHz | 103.08 | 126.61 | 111.10 |
-| K_prop, ±25 mV on v_prop at the lock point | 17.89 MHz/V | 18.94 MHz/V | 17.54 MHz/V |
-| tuning slope and DAC step at the lock point | 215.6 MHz/V, 1.010 MHz a code | 239.8 MHz/V, 1.069 MHz a code | 197.7 MHz/V, 0.971 MHz a code |
-| DAC filter pole with the varactor load | 0.208 MHz | 0.213 MHz | 0.219 MHz |
-| settling run: held within ±2 ps from cycle, of 249 | 57 | 59 | 98 |
-| settling run: drift and decision sum over the 128-cycle hold | -0.08 ps, -8 | -0.12 ps, 2 | -0.10 ps, -52 |
-| settling run: kick at the 0.2 ps setting | 0.145 ps | 0.172 ps | 0.155 ps |
-| ten-cycle run: closing error from the lock point | 9.5 ps, fb late | -10.2 ps, fb early | 10.0 ps, fb late |
-| ten-cycle run: correction against the twin, and its ratio to the settling run's kick | -1.08 ps, 1.16 | 0.95 ps, 0.86 | -1.10 ps, 0.93 |
+| bank kept, integral within codes 64 to 191 nearest mid-scale | 3 | 1 | 5 |
+| preset DAC code at 3.75 GHz | 132.05 | 107.65 | 125.94 |
+| K_prop, ±25 mV on v_prop at the lock point | 16.16 MHz/V | 16.26 MHz/V | 15.99 MHz/V |
+| tuning slope and DAC step at the lock point | 228.6 MHz/V, 1.071 MHz a code | 267.2 MHz/V, 1.190 MHz a code | 217.3 MHz/V, 1.067 MHz a code |
+| DAC filter pole with the varactor load | 0.219 MHz | 0.201 MHz | 0.227 MHz |
+| settling run: held within ±2 ps from cycle, of 249 | 52 | 70 | 83 |
+| settling run: drift and decision sum over the 128-cycle hold | -0.21 ps, -6 | -0.33 ps, -6 | -0.11 ps, -14 |
+| settling run: kick at the 0.2 ps setting | 0.157 ps | 0.177 ps | 0.186 ps |
+| settling run: kick at the 0.1 ps setting | 0.050 ps, fitted on the few decisions after the drop | half the 0.2 ps setting's, 0.088 ps | half the 0.2 ps setting's, 0.093 ps |
+| ten-cycle run: closing error from the lock point | 10.1 ps, fb late | -10.5 ps, fb early | 10.4 ps, fb late |
+| ten-cycle run: correction against the twin, and its ratio to the settling run's kick | -1.18 ps, 1.17 | 1.01 ps, 0.88 | -1.23 ps, 0.87 |
 | ten-cycle run: oscillator cycles in each reference cycle | 24 in each of ten | 24 in each of ten | 24 in each of ten |
-| supply power, ten-cycle run, logic excluded | 28.39 mW | 27.89 mW | 28.98 mW |
-| model against the settling run, first 100 decisions | 9.3% of the step | 17.9% of the step | 40.2% of the step |
-| RC pole over the integral zero at the reset gain | 2.89 | 3.31 | 3.38 |
-| CPU minutes of the bench | 42.8 | 40.2 | 47.2 |
+| supply power, ten-cycle run, logic excluded | 31.60 mW | 29.30 mW | 34.61 mW |
+| model against the settling run, first 100 decisions | 10.5% of the step | 25.9% of the step | 25.9% of the step |
+| RC pole over the integral zero at the reset gain | 1.97 | 2.87 | 3.83 |
+| CPU minutes of the bench | 20.3 | 19.4 | 21.5 |
 
-In the ten-cycle runs the oscillator walks away from the reference by several picoseconds a cycle, because v_int climbs by tens of millivolts through the run after the start, so the run shows the count and the sign of the kick against its twin but not a loop at rest. The settling run ends before the logic drops the kick to its 0.1 ps setting, so the bench takes that kick as half the 0.2 ps setting's (0.073, 0.086 and 0.078 ps), and the pole-to-zero ratio above uses it. With the extracted core the tank carries more fixed capacitance, so K_prop fell from about 20 to 18 MHz/V and the settling run's kick with it. The `spur` bench, which measures the 0.1 ps setting itself, gives 0.093 to 0.097 ps. At ff the model parts from the settling run by two fifths of the step in the first decisions. There v_int falls faster after the start than the model's single pole gives, and the figure stands in `signoff/pending`.
+In the ten-cycle runs the oscillator walks away from the reference by several picoseconds a cycle, because v_int climbs by tens of millivolts through the run after the start, so the run shows the count and the sign of the kick against its twin but not a loop at rest. The bench fits each packet over four reference cycles, while the packet's tail goes on decaying after them, so its kicks read low against the `spur` bench, which gives 0.090 to 0.103 ps at the 0.1 ps setting in the same run. At tt the settling run reaches the 0.1 ps setting for a few decisions and the bench fits it there, at ss and ff it takes half the 0.2 ps setting's, and the pole-to-zero ratio above uses that kick. The model parts from the settling run by a quarter of the step at ss and ff. The kick, the ratio and the agreement stand in `signoff/pending`.
 
 The `model` bench measures the blocks at its corner and runs the phase-domain model with the logic in Verilator. Its figures come from the model, with parameters from simulations of the schematic blocks and the extracted QVCO core.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| random jitter, 10 kHz to 40 MHz at 3.75 GHz (estimate) | 0.211 ps | 0.514 ps | 0.208 ps |
-| reset to lock, worst of both rates and three noise seeds | 14.02 µs | 13.47 µs | 16.41 µs |
-| peak phase error through the two 20 ms temperature ramps | 1.97 ps | 5.22 ps | 2.00 ps |
+| random jitter, 10 kHz to 40 MHz at 3.75 GHz (estimate) | 0.225 ps | 0.396 ps | 0.168 ps |
+| free-running oscillator at 1 MHz in the 3.75 GHz band (estimate) | -102.7 dBc/Hz | -100.4 dBc/Hz | -105.0 dBc/Hz |
+| reset to lock, worst of both rates and three noise seeds | 16.59 µs | 15.14 µs | 15.07 µs |
+| peak phase error through the two 20 ms temperature ramps | 2.17 ps | 3.30 ps | 1.81 ps |
 | cycle slips, losses of lock and bank steps in the ramps | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
-| drift from -40 to 125 °C at the lock point | -33.3 MHz | -39.1 MHz | -23.6 MHz |
-| phase hit of a forced bank step | 173 ps | 14072 ps | 8.6 ps |
-| critical phase amplitude, noiseless | 474 ps | 526 ps | 510 ps |
-| kick at the 0.1 ps setting, from the model's own kick deck | 0.099 ps | 0.109 ps | 0.104 ps |
-| RC pole over the integral zero at the reset gain | 4.80 | 4.71 | 5.35 |
-| CPU minutes of the bench | 6.17 | 5.60 | 6.62 |
+| drift from -40 to 125 °C at the lock point | -48.6 MHz | -58.3 MHz | -60.4 MHz |
+| integral range at the lock point | 5.20 bank steps | 5.04 bank steps | 6.85 bank steps |
+| phase hit of a forced bank step, and its cycle slips (signed) | 9447 ps, -1 | 26382 ps, -4 | 2471 ps, 0 |
+| critical phase amplitude, noiseless | 534 ps | 510 ps | 534 ps |
+| kick at the 0.1 ps setting, from the model's own kick deck | 0.110 ps | 0.109 ps | 0.109 ps |
+| RC pole over the integral zero at the reset gain | 5.04 | 3.88 | 5.32 |
+| CPU minutes of the bench | 3.17 | 2.94 | 3.22 |
 
-A forced bank step can cost a nanosecond of phase or more, so the design keeps such steps out of the temperature ramps by its integral range, and the ramps show none. The kick deck holds each decision for 16 reference cycles, so that v_prop's offset settles through the leak, and it fits K_prop over ±50 mV (`doc/failures/model-kick-low.md`). In the model the RC pole lies 4.7 to 5.4 times above the integral zero at the reset gain, because the extracted core's larger tank capacitance lowered the tuning slope and with it the integral zero. The loop bench, whose zero uses the settling run's kick, still gives 2.9 to 3.4 (`doc/failures/dac-filter-pole.md`).
+A forced bank step costs a nanosecond of phase or more and slips cycles at tt and ss, so the design keeps such steps out of the temperature ramps by its integral range, and the ramps show none. The slips are read from the bench's log; the bench does not yet print them as a figure, and `drift_step_slips` stands in `signoff/pending`. The kick deck holds each decision for 16 reference cycles, so that v_prop's offset settles through the leak, and it fits K_prop over ±50 mV (`doc/failures/model-kick-low.md`).
 
 The `spur` bench holds the detector 10 ps either side of its lock point with the proportional path on transistors and takes the oscillator's gain from a short run at the same corner.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| oscillator gain K_prop | 18.25 MHz/V | 18.40 MHz/V | 18.49 MHz/V |
-| kick at the 0.1 ps setting | 0.093 ps | 0.094 ps | 0.097 ps |
-| reference ripple on v_prop / at the varactor feed | 2.52 / 0.78 mV | 2.80 / 1.19 mV | 3.01 / 0.69 mV |
+| oscillator gain K_prop | 16.14 MHz/V | 15.18 MHz/V | 16.97 MHz/V |
+| kick at the 0.1 ps setting | 0.096 ps | 0.090 ps | 0.103 ps |
+| reference ripple on v_prop / at the varactor feed | 2.49 / 0.76 mV | 2.77 / 1.15 mV | 2.98 / 0.66 mV |
 | worst harmonic of the reference | 1 | 1 | 1 |
-| CPU minutes of the bench | 1.94 | 1.91 | 2.38 |
+| reference spur | -94.0 dBc | -93.1 dBc | -93.3 dBc |
+| CPU minutes of the bench | 1.02 | 1.02 | 1.15 |
 
-The `qvco` bench also prints the integral range at the lock point of the 3.75 GHz band, and the margin of the drift rule 0.375 R - (D + 0.5 s), both in bank steps. Its band-edge runs last 18 ns, because at ss and 125 °C the lowest edge of the 3.75 GHz band takes about 13 ns to reach a steady swing on the re-centred coils.
+The `qvco` bench starts both edges of both bands from rest, and also prints the integral range at the lock point of the 3.75 GHz band and the margin of the drift rule 0.375 R - (D + 0.5 s), both in bank steps, the smallest differential peak of the four clock outputs over the band-edge runs, and the tank's own loss at the low edge of each band (the parallel resistance of the I tank in an AC run with the heads off). It then starts that edge again from rest with a resistor of that value across each tank: a start there shows a small-signal loop gain of at least 2.
 
 | figure | tt -40 °C | tt 125 °C | ss -40 °C | ss 125 °C | ff -40 °C | ff 125 °C |
 |---|---|---|---|---|---|---|
-| integral range R | 6.43 | 6.43 | 4.84 | 4.82 | 7.93 | 8.15 |
-| 0.375 R - (D + 0.5 s) | 1.30 | 1.30 | 0.78 | 0.78 | 1.62 | 1.68 |
-| CPU minutes of the bench | 5.04 | 5.51 | 5.24 | 5.30 | 5.30 | 5.38 |
+| smallest clock peak, differential | 0.711 V | 0.724 V | 0.595 V | 0.615 V | 0.841 V | 0.841 V |
+| tank loss at the low edge, 3.125 GHz band | 661 Ω | 603 Ω | 636 Ω | 582 Ω | 697 Ω | 634 Ω |
+| starts with that loss across each tank, 3.125 GHz band | yes | yes | yes | no | yes | yes |
+| tank loss at the low edge, 3.75 GHz band | 423 Ω | 388 Ω | 409 Ω | 374 Ω | 447 Ω | 411 Ω |
+| starts with that loss across each tank, 3.75 GHz band | yes | no | no | no | yes | yes |
+| integral range R | 6.31 | 6.23 | 4.70 | 4.71 | 7.89 | 7.74 |
+| 0.375 R - (D + 0.5 s) | 0.93 | 0.87 | 0.68 | 0.68 | 0.51 | 0.27 |
+| CPU minutes of the bench | 3.61 | 3.57 | 3.47 | 3.65 | 3.60 | 3.66 |
 
-The `iq` bench took 33.5 CPU minutes for its 20 samples, with the core's transistor fingers kept apart (`doc/qvco_core_layout.md`), and the `logic` bench 0.14 CPU minutes with no failed check in its 15 cases. The `core` bench of `signoff/qvco_core.toml` ran beside them. The CPU minutes of this run are higher than in a run alone, because every bench shared the 8 cores with the three corners of the `loop` bench.
+Where a band does not start with its own loss added, its small-signal loop gain lies between 1 and 2; that review row stands in `signoff/pending` with its three attempts (`doc/failures/qvco-high-band-tank.md`). Every clock output still reaches 0.5 V.
+
+The `iq` bench runs the 20 mismatch samples at ss and 125 °C in both bands. Their smallest clock peaks are 0.521 to 0.688 V in the 3.75 GHz band and 0.604 to 0.799 V in the 3.125 GHz band, cml_div2 toggles at half the tank frequency in every sample and band, the phase error is at most 1.06° and the amplitude mismatch at most 0.095 dB. The bench took 12.0 CPU minutes for its 20 samples, with the core's transistor fingers kept apart (`doc/qvco_core_layout.md`), and the `logic` bench 0.12 CPU minutes with no failed check in its cases. The `core` bench of `signoff/qvco_core.toml` ran beside them, and every bench shared the 8 cores with the others.
+
+## Oscillator phase noise and jitter
+
+The 3.75 GHz band's tank was re-balanced so that most of the band ratio comes from the gate-drain coupling, and its shorted-state Q went from 4.0 to 7.2 (`doc/failures/qvco-high-band-tank.md`). The free-running oscillator's phase noise at 1 MHz, before and after, is an estimate of the model from the impulse sensitivity of 20 kicks in one transient and the `.noise` spectra of the core at the cycle's bias points. Each band is one run of `signoff sim signoff/qpll.toml noise_12g5` or `noise_15g` (`python3 benches/model.py --free-running BAND`), except the 3.75 GHz band after the change, which the `model` bench of the clean-clone CI of 60d852e printed. "Before" is the oscillator of 7afe79a (coils, heads and core of 4f4f8c2) run by the benches of this commit. The 3.125 GHz band at ss stopped with the core's transistor fingers gathered into devices, as the iq bench's samples did (`doc/failures/qvco-core-extracted-varactor-overflow.md`), so the bench ran it again with the fingers apart, the extraction as drawn, in both columns.
+
+| band, corner | before, dBc/Hz | after, dBc/Hz |
+|---|---|---|
+| 3.75 GHz, tt | -103.5 | -102.7 |
+| 3.75 GHz, ss | -98.4 | -100.4 |
+| 3.75 GHz, ff | -103.2 | -105.0 |
+| 3.125 GHz, tt | -98.0 | -94.4 |
+| 3.125 GHz, ss (fingers apart) | -98.0 | -103.6 |
+| 3.125 GHz, ff | -97.5 | -101.3 |
+
+| random jitter, 10 kHz to 40 MHz at 3.75 GHz (model estimate) | tt | ss | ff |
+|---|---|---|---|
+| before, `model` bench of the clean-clone CI of 4f4f8c2 | 0.211 ps | 0.514 ps | 0.208 ps |
+| after, `model` bench of the clean-clone CI of 60d852e | 0.225 ps | 0.396 ps | 0.168 ps |
+
+At ss, where the old tank was weakest, the 3.75 GHz band gained 2 dB and the jitter fell by a quarter. At tt the 3.125 GHz band lost 3.6 dB; that band now carries the open switched winding's loss at 180 head units a core, and the cause of the loss at tt alone was not looked into. Neither band's phase noise is a row of the specification, and the jitter row at 3.75 GHz holds with a wide margin.
+
+## Control logic
+
+The `flow` bench takes `rtl/pll_ctrl.sv` through the stock OpenROAD flow in `$FLOW_HOME` for sky130hd, with `flow/config.mk` and `flow/constraint.sdc`: clk_logic at 12.8 ns, the fb domain at 6.4 ns, the fb count's Gray crossing and the reset as the synchronisers they are, and a ±5% derate. It times the routed design at the kit's slow (ss, 100 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V) Liberty corners and at typical, and takes the power at typical from a gate-level run of the routed netlist in tracking. The flow's own LVS is not run, because it fails as installed on sky130hd. The figures come from the routed layout of the logic, in the clean-clone CI of 60d852e.
+
+| figure | value |
+|---|---|
+| routing violations after detailed routing | 0 |
+| worst setup slack, slow corner | 0.326 ns |
+| worst hold slack, fast corner | 0.170 ns |
+| setup and hold slack at typical | 1.582 ns, 0.231 ns |
+| standard cells | 9,100 |
+| cell area | 71,144 µm² |
+| die | 208,520 µm² (456.6 µm square, 30% core utilisation) |
+| power at typical, with the activity of the routed netlist in tracking (estimate) | 5.29 mW |
+| CPU minutes of the bench | 44.2 |
+
+## Power
+
+The specification holds the whole loop to 40 mW at tt. The `power` row measures the supply of every analog block in the ten-cycle transistor run, and the logic adds the flow's estimate.
+
+| share | budget | figure | run, source |
+|---|---|---|---|
+| QVCO, two cores, 3.75 GHz band | 18.0 mW | 18.1 mW (12.3 mW in the 3.125 GHz band) | operating point of the loaded oscillator at tt, `signoff sim` of the qvco bench at 60d852e outside CI, schematic heads |
+| iq_buf | 8.4 mW | 8.69 mW | `iq_buf_dev` at 60d852e, schematic |
+| every analog block, ten-cycle run | 33.2 mW | 31.60 mW | `loop` bench, clean-clone CI of 60d852e, schematic, qvco_core extracted |
+| logic | 2.0 mW | 5.29 mW (estimate) | `flow` bench, clean-clone CI of 60d852e, routed layout |
+| whole loop | 40 mW | 36.89 mW | sum of the two lines above |
+
+The QVCO went from 15.1 to 18.1 mW when its 3.75 GHz band's heads went to 270 units a core for the clock swing at ss with mismatch, 0.1 mW over its share (`signoff/pending`). The logic takes 3.3 mW more than its plan; its power was not broken down by block. The whole loop keeps 3.1 mW of the specification's 40 mW.
 
 ## Drawn QVCO core
 
@@ -230,7 +340,7 @@ The QVCO core is drawn in Magic by `layout/qvco_core.tcl`: the two lvt pairs wit
 | DRC, kit KLayout deck | clean | `signoff run qvco_core` at c562207 |
 | DRC, Magic full rules | licon.16 on each of the 360 varactor gates, open in `signoff/pending` | `signoff run qvco_core` at c562207 |
 
-The extraction added about 15 % of tank capacitance where the schematic had carried an allowance of 5 %, and the bands fell 7.6 %. The coils were scaled to 0.87 of their inductance to re-centre them, so the figures in this sheet that come from a run before that (the block figures of `qvco_dev` below) describe the first coils.
+The extraction added about 15 % of tank capacitance where the schematic had carried an allowance of 5 %, and the bands fell 7.6 %. The coils were scaled to 0.87 of their inductance to re-centre them, and at 60d852e re-balanced for the 3.75 GHz band's Q (see Oscillator phase noise and jitter), so the block figures of `qvco_dev` below, from a run before both, describe the first coils. The drawn core itself did not change.
 
 ## Block figures
 
@@ -248,9 +358,9 @@ Each block was simulated alone on its development deck in `benches/` (`make dev 
 | cml_div2 | divides, 0.3 V on the tank | 0.56 to 8.14 GHz | 0.34 to 6.47 GHz | 0.57 to 10.0 GHz | 2.85 to 4.1 GHz | `cml_dev`, 43c1b43 |
 | div_dummy | supply | 1.37 mW | 1.30 mW | 1.40 mW | | `cml_dev`, f15994b |
 | cml_div2, div_dummy | difference of tank loads | 0.18% | | | 2% | `cml_dev`, f15994b |
-| iq_buf | output, differential peak into 100 fF, 0.3 V a side at 3.75 GHz | 0.578 V | 0.544 V | 0.549 V | 0.5 V | `iq_buf_dev`, a836dcb |
-| iq_buf | supply | 8.38 mW | 8.00 mW | 8.72 mW | 9 mW | `iq_buf_dev`, a836dcb |
-| iq_buf | input capacitance a tank node | 26.6 fF | | | | `iq_buf_dev`, a836dcb |
+| iq_buf | output, differential peak into 100 fF, 0.3 V a side at 3.75 GHz | 0.719 V | 0.559 V | 0.824 V | 0.5 V | `iq_buf_dev`, 60d852e |
+| iq_buf | supply | 8.69 mW | 6.58 mW | 11.43 mW | 9 mW | `iq_buf_dev`, 60d852e |
+| iq_buf | input capacitance a tank node | 26.7 fF | | | | `iq_buf_dev`, 60d852e |
 | ref_buf | worst edge, 10 to 90% | 51 ps | 72 ps | 38 ps | 80 ps | `tspc_dev`, 43c1b43 |
 | ref_buf | skew of ref and ref_b | 1.8 ps | 2.6 ps | 3.0 ps | 10 ps | `tspc_dev`, 43c1b43 |
 | ref_buf | supply | 0.099 mW | 0.097 mW | 0.101 mW | 0.3 mW | `tspc_dev`, 43c1b43 |
@@ -271,4 +381,4 @@ Each block was simulated alone on its development deck in `benches/` (`make dev 
 | bias | start-up from a 100 ns supply ramp | 101 ns | 105 ns | 99 ns | 1 µs | `bias_dev`, f15994b |
 | bias | supply | 0.59 mW | 0.64 mW | 0.54 mW | 1 mW with the DAC | `bias_dev`, f15994b |
 
-The QVCO's band edges at ss and ff, and at both temperature ends, are the `band_margin_*` rows of the table above. The QVCO draws 15.1 mW in the 3.75 GHz band, 0.1 mW over its share of the power budget, because the head current was raised so that the band starts at ss and 125 °C. The ripple on v_prop itself is a spike of under 100 ps at each rising reference edge, above the 2 mV aim, but the series resistor of the varactor feed filters it to about 1 mV and the spur stays below -90 dBc. The iq_buf output of 0.5 V holds into 100 fF with 0.3 V a side on its input, but in the loaded oscillator at ss the tank swings only about 0.42 V differential in the 3.75 GHz band, and the outputs of the 20 mismatch samples then reach 0.29 to 0.59 V.
+The QVCO's band edges at ss and ff, and at both temperature ends, are the `band_margin_*` rows of the table above. The qvco rows of this table come from `qvco_dev` on the first coils and heads; the coils and heads of 60d852e draw 18.1 mW in the 3.75 GHz band (see Power), and `qvco_dev` was not rerun on them, because it simulates the schematic core one varactor finger an instance (`signoff/pending`). The ripple on v_prop itself is a spike of under 100 ps at each rising reference edge, above the 2 mV aim, but the series resistor of the varactor feed filters it to about 1 mV and the spur stays below -90 dBc. The iq_buf's tail now comes from a replica of its loads, so its output holds 0.5 V where R is high and its supply rises where R is low, to 11.43 mW at ff and 10.21 mW at ss with low R and C (`doc/failures/iq_buf-tail-reference.md`). In the loaded oscillator its outputs reach 0.52 V or more in every mismatch sample at ss (the `iq` bench above).
