@@ -223,14 +223,31 @@ def case_kept_neighbour(library):
     return results
 
 
-def case_forced_step(library, direction):
+def step_error_tuning(tuning, bank, error_codes, hz_per_code):
+    """The law with every bank code away from `bank` moved so that a step from it needs error_codes more.
+
+    A step up lands lower in frequency, so it needs a higher code; a step down needs a lower one.
+    """
+    def moved(band, code_bank, v_int, v_prop, temperature):
+        return tuning(band, code_bank, v_int, v_prop, temperature) - (code_bank - bank) * error_codes * hz_per_code
+    return moved
+
+
+def case_forced_step(library, direction, error_codes=0.0, name=None, relock=False):
+    """A drift step from lock, with the law needing error_codes more than the stored difference gives.
+
+    The error is the law's difference at the trigger less the stored one that the step adds, as the
+    model bench finds it at a corner; a whole bank step off must end in a new lock, not a stuck loop.
+    """
     loop = Loop(library, nominal(), seed=5)
-    label = f"forced step {direction}"
+    label = name or f"forced step {direction}"
     results, _ = lock_checks(loop, label)
     if not checks.flag(loop.word, checks.LOCK_BIT):
         return results
-    stored = rtl.signed16(loop.read(rtl.ADDR_STEP_UP if direction == "up" else rtl.ADDR_STEP_DOWN))
-    other = rtl.signed16(loop.read(rtl.ADDR_STEP_DOWN if direction == "up" else rtl.ADDR_STEP_UP))
+    step_up = rtl.signed16(loop.read(rtl.ADDR_STEP_UP))
+    step_down = rtl.signed16(loop.read(rtl.ADDR_STEP_DOWN))
+    # a step up adds -STEP_DOWN and a step down -STEP_UP (doc/registers.md)
+    added = -step_down if direction == "up" else -step_up
     bank = checks.bank_of(loop.word)
     code = DRIFT_LOW_CODE if direction == "up" else DRIFT_HIGH_CODE
 
@@ -240,24 +257,40 @@ def case_forced_step(library, direction):
     params.offset_hz = 0.0
     params.offset_hz = channel - loop.plant.tuning(0, bank, params.dac_volts(code), params.v_prop_rest,
                                                    loop.plant.temperature)
+    hz_per_code = (loop.plant.tuning(0, bank, params.dac_volts(code + 1), params.v_prop_rest, loop.plant.temperature)
+                   - loop.plant.tuning(0, bank, params.dac_volts(code), params.v_prop_rest, loop.plant.temperature))
+    sign = 1.0 if direction == "up" else -1.0
+    loop.plant.tuning = step_error_tuning(loop.plant.tuning, bank, sign * error_codes, hz_per_code)
     word = int(round(code * (1 << rtl.FRACTION_BITS)))
     loop.write(rtl.ADDR_OVR_INT_HI, word >> rtl.FRACTION_BITS)
     loop.write(rtl.ADDR_OVR_INT_LO, word & 0x3FFF)
     loop.logic.select(rtl.ADDR_DAC)
     loop.write(rtl.ADDR_OVR, 0x8000)
     start = len(loop.words)
+    slips = loop.plant.slips
     loop.run(40)
     reads = [word & 0xFFFF for word in loop.words[start:]]
     jump, _ = checks.largest_jump(reads)
     loop.logic.select(rtl.ADDR_STATUS)
     changes = checks.bank_changes(loop.words, start - 1)
     expected_bank = bank + (1 if direction == "up" else -1)
-    results.append((f"{label}: one bank step the right way", len(changes) == 1 and changes[0][2] == expected_bank,
+    results.append((f"{label}: a bank step the right way", len(changes) >= 1 and changes[0][2] == expected_bank,
                     f"bank {bank} to {[change[2] for change in changes]}"))
-    results.append((f"{label}: integral moves by the stored difference", jump == stored and jump != other,
-                    f"jump {jump / 256:+.3f}, stored {stored / 256:+.3f}, other {other / 256:+.3f} codes"))
+    results.append((f"{label}: integral moves by the difference measured on that side", jump == added,
+                    f"jump {jump / 256:+.3f}, -STEP_DOWN {-step_down / 256:+.3f}, -STEP_UP {-step_up / 256:+.3f} "
+                    "codes"))
     after = len(loop.words)
+    if relock:
+        # the loop may slip and relock, but it must not stay unlocked or stuck
+        loop.run(SEARCH_CYCLES)
+        lost = not checks.never_set(loop.words, checks.LOL_BIT, start)
+        results.append((f"{label}: locked and holding {SEARCH_CYCLES} cycles after the step",
+                        checks.stays_set(loop.words, checks.LOCK_BIT, len(loop.words) - HOLD_CYCLES // 3),
+                        f"lol {'raised' if lost else 'never raised'}, {loop.plant.slips - slips} slips"))
+        results.append((f"{label}: no cal_fail", checks.never_set(loop.words, checks.CAL_FAIL_BIT, start), ""))
+        return results
     loop.run(HOLD_CYCLES)
+    results.append((f"{label}: no cycle slip", loop.plant.slips == slips, f"{loop.plant.slips - slips} slips"))
     results.append((f"{label}: no loss of lock", checks.never_set(loop.words, checks.LOL_BIT, start), ""))
     results.append((f"{label}: locked after the step", checks.stays_set(loop.words, checks.LOCK_BIT,
                                                                        after + HOLD_CYCLES // 2), ""))
@@ -382,12 +415,25 @@ CASES = {
     "kept neighbour": (case_kept_neighbour,),
     "forced bank step up": (case_forced_step, "up"),
     "forced bank step down": (case_forced_step, "down"),
+}
+# Each corner's error of the stored difference at the trigger, the law's difference less the one
+# added, in DAC codes, as the model bench printed them (forced_step_*_difference_error_codes of
+# signoff sim at tt, ss and ff on the logic and model of this design, outside CI).
+CORNER_STEP_ERRORS = {"tt": {"up": -0.38, "down": 5.38}, "ss": {"up": 11.24, "down": -1.42},
+                      "ff": {"up": -5.49, "down": 4.57}}
+WHOLE_STEP_OFF_CODES = 47.0
+CASES.update({f"forced bank step {direction}, {corner} difference": (case_forced_step, direction, error,
+                                                                    f"forced step {direction} at {corner}")
+              for corner, errors in CORNER_STEP_ERRORS.items() for direction, error in errors.items()})
+CASES.update({
+    "forced bank step up, a whole bank step off": (case_forced_step, "up", WHOLE_STEP_OFF_CODES,
+                                                   "forced step up a whole bank step off", True),
     "10 ps phase step": (case_phase_step,),
     "10 MHz frequency step": (case_frequency_step,),
     "noise seeds": (case_noise_seeds,),
     "rate change": (case_rate_change,),
     "loss-of-lock rules": (case_loss_of_lock_rules,),
-}
+})
 
 
 def run_case(job):

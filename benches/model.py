@@ -160,23 +160,23 @@ def rest(env):
 def band_fit(main, others):
     """Band tuning from the main run, with its own bank step, and the runs at other temperatures.
 
-    Each band takes its own bank ratio, because in the 3.125 GHz band the open switched
+    Each band takes its own bank unit, because in the 3.125 GHz band the open switched
     winding compresses the bank step as well as the varactors' range.
     """
-    ratio = tunings.bank_ratio(main["bank"], *main["bank_frequencies"])
-    temps, polys, spans = [], [], []
+    unit = tunings.bank_unit(*main["bank_frequencies"])
+    temps, polys, spans, banks = [], [], [], []
     for run in [main] + others:
-        scale = 1 / math.sqrt((1 + main["bank"] * ratio) / (1 + run["bank"] * ratio))
         feed, group, share = run["lags"]
         low, high = run["seen"]
         print(f"model: tuning at {run['temp']:g} C fitted within {run['worst'] / 1e6:.2f} MHz, v_int reaching the "
               f"varactors through {feed * 1e9:.1f} ns and {share * 100:.0f}% of it through {group * 1e9:.1f} ns more; "
               f"they saw {low:.2f} to {high:.2f} V, and the curve goes on straight beyond", flush=True)
         temps.append(run["temp"])
-        polys.append([value * scale for value in run["polynomial"]])
+        polys.append(run["polynomial"])
         spans.append(run["seen"])
-    return tunings.Band(bank=main["bank"], ratio=ratio, temperatures=temps, polynomials=polys, spans=spans,
-                        k_prop=main["k_prop"], v_prop_rest=main["rest"])
+        banks.append(run["bank"])
+    return tunings.Band(bank=main["bank"], unit=unit, temperatures=temps, polynomials=polys, spans=spans,
+                        banks=banks, k_prop=main["k_prop"], v_prop_rest=main["rest"])
 
 
 def core_noise_inputs(temp, main, band, bank, env):
@@ -405,7 +405,8 @@ def main():
         dac_low_v=float(table[0]), dac_high_v=float(table[-1]), dac_pole_hz=pole, k_prop_hz_per_v=k_prop,
         v_prop_rest=rest(env), kick_s=kick, kick_packets=packets(kick, first_share, tail_ratio),
         kick_tail_ratio=tail_ratio, detector_noise_s=input_sigma,
-        oscillator_walk_s=math.sqrt(oscillator_noise.white * T_REF / 2), dac_table=tuple(float(v) for v in table))
+        oscillator_walk_s=math.sqrt(oscillator_noise.white * T_REF / 2), dac_table=tuple(float(v) for v in table),
+        varactor_lags=tuple(float(value) for value in main["lags"]))
 
     # reset to lock, both rates and several seeds, the worst kept
     times = []
@@ -434,13 +435,29 @@ def main():
     print(f"ramp_peak_phase_error_ps = {ramp.peak_error * 1e12:.3f}")
     print(f"ramp_bank_steps = {ramp.bank_steps}", flush=True)
 
-    # forced bank step and critical phase amplitude
-    try:
-        hit, slips, before, after = runs.forced_step(params, law, SEEDS[0], env.temp)
-        print(f"model: forced bank step {before} -> {after}: phase hit {hit * 1e12:.1f} ps, {slips} slips")
-        print(f"forced_step_phase_hit_ps = {hit * 1e12:.2f}", flush=True)
-    except runs.RunError as error:
-        print(f"model: no forced bank step: {error}", flush=True)
+    # forced bank steps both ways, each from lock at this corner
+    # (a step that can't be made prints no figure, so that its rows fail for want of one)
+    hits, slips = {}, {}
+    for name, direction in (("up", 1), ("down", -1)):
+        try:
+            step = runs.forced_step(params, law, SEEDS[0], env.temp, direction)
+        except runs.RunError as error:
+            print(f"model: no forced bank step {name}: {error}", flush=True)
+            continue
+        hits[name], slips[name] = step.hit, step.slips
+        # a step up adds -STEP_DOWN and a step down -STEP_UP (doc/registers.md)
+        applied = -step.stored[1] if direction == 1 else -step.stored[0]
+        print(f"model: forced bank step {name}, {step.bank_before} -> {step.bank_after} at DAC code {step.code}: "
+              f"the law needs {step.needed:+.2f} codes there and the logic added {applied:+.2f} "
+              f"(STEP_UP {step.stored[0]:+.2f}, STEP_DOWN {step.stored[1]:+.2f}); "
+              f"phase hit {step.hit * 1e12:.1f} ps, {step.slips} cycle slips", flush=True)
+        print(f"forced_step_{name}_phase_hit_ps = {step.hit * 1e12:.2f}")
+        print(f"forced_step_{name}_slips = {abs(step.slips)}")
+        print(f"forced_step_{name}_difference_error_codes = {step.needed - applied:.2f}", flush=True)
+    if len(hits) == 2:
+        print(f"forced_step_phase_hit_ps = {max(hits.values()) * 1e12:.2f}")
+        print(f"forced_step_slips = {max(abs(value) for value in slips.values())}", flush=True)
+
     preset = {"band": 1, "bank": bank, "integral": code, "gain": RESET_GAIN, "kick": 1, "rate": 1, "start": 0}
     critical = runs.critical_phase(params, law, preset, env.temp)
     zero = integral_hz / (kick * f_vco) / (2 * math.pi)

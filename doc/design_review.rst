@@ -172,3 +172,8 @@ The landing with the drawn QVCO core was reviewed by reading its netlists, bench
      - blocker
      - k2 of 0.46, which keeps the shorted drain winding's Q at 7.2, k3 of 0.45 and an open switched winding that resonates near 5 GHz with the switch, which together give the 1.2 band ratio, k1 of 0.9 for the gate drive, 270 and 180 head units a core in the two bands, and an iq_buf tail that tracks its load resistors (``doc/failures/qvco-high-band-tank.md``, ``doc/failures/iq_buf-tail-reference.md``). A loop gain of 2 with the tank's own loss across each tank is not reached at every corner and stays open.
      - The ``clock_swing`` row of the ``qvco`` bench at every corner and both temperature ends, the ``clock_swing_mismatch`` and ``divider_follows`` rows of the ``iq`` bench, and the ``qvco`` bench's start with the tank's own loss across each tank (``shunt_start_12g5`` and ``shunt_start_15g``, open as ``review_loop_gain_2``).
+   * - 24
+     - The model's forced bank step cost 14,072 ps and two cycle slips at ss and 173 ps at tt in the clean-clone CI of b4c7316, and 26,382 ps and four slips at ss and 9,447 ps and one slip at tt in that of 60d852e. The drift tracker added, at a trigger near one end of the DAC, the difference measured near the other side of the lock point, where the tuning slope differs by up to 40%; the model's bank law scaled the frequency instead of adding a fixed capacitance, and its varactors followed v_int at once.
+     - blocker
+     - Each step adds the difference measured on its own side of the kept code, lands in the first gear, and holds the bank output a logic cycle behind the DAC code to match the varactors' feed; the model's bank adds a fixed rise of 1/f^2 and its varactors see v_int through the fitted feed lags (``doc/failures/drift-step-difference.md``). The ramp's 10 ps is not reached and stays open.
+     - ``drift_step_slips`` of the ``model`` bench at tt, ss and ff, for a step up and a step down, with each step's hit printed beside it (``forced_step_up_phase_hit_ps``, ``forced_step_down_phase_hit_ps``, open as ``review_drift_step_10ps``); the logic bench's forced steps with each corner's error of the difference in both directions and one a whole bank step off; the planted bug ``tests/faults/logic_drift_difference_swap.patch``.

@@ -46,6 +46,10 @@ class PlantParameters:
     # where clk_logic samples the fb count, in reference periods after the
     # detector's edge (an fb edge in lock then never straddles a count)
     count_offset: float = 0.5
+    # v_int reaches the varactors through their feed resistors: (feed tau, group tau, share),
+    # the varactors seeing (1 - share) of v_int through the feed's pole and share through the
+    # groups' (None: at once); the bank switches act at once
+    varactor_lags: tuple = None
 
     @property
     def reference_period_s(self):
@@ -89,6 +93,8 @@ class Plant:
         # fb phase against the reference, in reference cycles (fb early is positive)
         self.phase = -phase_s / self.period
         self.v_int = self.params.dac_volts(128) if integral_v is None else integral_v
+        # the two lagged copies of v_int that the varactors see
+        self.lagged = [self.v_int, self.v_int]
         self.time_s = 0.0
         self.frequency_hz = 0.0
         self.slips = 0
@@ -150,7 +156,7 @@ class Plant:
                     first_error = -phase * period
                 continue
             v_prop = params.v_prop_rest + packet_volts * self.packet_offset()
-            frequency = self.tuning(band, bank, self.v_int, v_prop, self.temperature)
+            frequency = self.tuning(band, bank, self.varactor_volts(), v_prop, self.temperature)
             self.frequency_hz = frequency
 
             # divider, oscillator noise and the fb edges before the count sample
@@ -176,6 +182,24 @@ class Plant:
         self.slips = int(math.floor(phase + 0.5))
         self.errors_s = (first_error, -phase * period)
         return decisions, edges
+
+    def varactor_volts(self):
+        """Mean voltage that the varactors see over this reference cycle, v_int being held across it.
+
+        Each lagged copy approaches v_int exponentially, so its mean over a period T is
+        v + (x0 - v) tau / T (1 - exp(-T / tau)); the copies end the cycle where they have got to.
+        """
+        lags = self.params.varactor_lags
+        if not lags:
+            return self.v_int
+        feed_tau, group_tau, share = lags
+        seen = 0.0
+        for index, (tau, weight) in enumerate(((feed_tau, 1.0 - share), (group_tau, share))):
+            start = self.lagged[index]
+            decay = math.exp(-self.period / tau)
+            seen += weight * (self.v_int + (start - self.v_int) * tau / self.period * (1.0 - decay))
+            self.lagged[index] = self.v_int + (start - self.v_int) * decay
+        return seen
 
     def packet_offset(self):
         """Phase in seconds that the packets of the past decisions add to this reference cycle.

@@ -1,4 +1,5 @@
 # Time-domain runs of the model with pll_ctrl in the loop
+import collections
 import dataclasses
 import math
 
@@ -115,31 +116,64 @@ def temperature_ramps(params, tuning, seed, ramp_time=RAMP_TIME, cold=COLD, hot=
                       bank_steps=bank_steps, codes=(low_code, high_code))
 
 
-def forced_step(params, tuning, seed, temperature, rate_hz_per_s=12e9, limit=20e-3, window=4000):
-    """Phase hit of a bank step that the drift tracker makes in lock.
+@dataclasses.dataclass
+class ForcedStep:
+    hit: float
+    slips: int
+    bank_before: int
+    bank_after: int
+    code: int
+    needed: float
+    stored: tuple
+
+
+def code_for(params, tuning, band, bank, frequency, temperature):
+    """DAC code, with fraction, at which the law gives frequency at a bank code; None outside the DAC."""
+    volts = [params.dac_volts(code) for code in range(params.dac_codes)]
+    values = [tuning(band, bank, value, params.v_prop_rest, temperature) for value in volts]
+    for code in range(params.dac_codes - 1):
+        low, high = values[code], values[code + 1]
+        if min(low, high) <= frequency <= max(low, high) and high != low:
+            return code + (frequency - low) / (high - low)
+    return None
+
+
+def forced_step(params, tuning, seed, temperature, direction, rate_hz_per_s=12e9, limit=20e-3, window=4000):
+    """Phase hit and cycle slips of a bank step that the drift tracker makes in lock.
 
     A frequency offset is ramped slower than the integral path can follow, so that the
-    integral walks to the nearer trigger while the loop holds lock; the hit is the largest
-    phase error from the step on over window cycles.
+    integral walks to a trigger while the loop holds lock: a rising offset (direction 1)
+    lowers the integral to the low trigger, where the bank steps up, and a falling one
+    (direction -1) raises it to the high trigger, where the bank steps down. The hit is the
+    largest phase error from the step on over window cycles, and the slips are counted over
+    the same cycles. The result also gives the DAC code at the step, the integral difference
+    that the law needs there, and the stored differences (STEP_UP, STEP_DOWN) read afterwards.
     """
+    if direction not in (1, -1):
+        raise RunError(f"direction {direction} is neither 1 nor -1")
     locked, logic, plant = lock_time(params, tuning, 1, seed, temperature)
     if locked is None:
         raise RunError("no lock before the forced step")
     word = settle_in_lock(logic, plant, 2000)
-    code = (word >> 22) & 0xFF
     bank = (word >> 31) & 7
-    # a rising offset makes the integral fall toward code 16, a falling one toward 239
-    direction = 1.0 if code < 128 else -1.0
     start_offset = tuning.offset
     try:
+        codes = collections.deque([(word >> 22) & 0xFF], maxlen=4)
         for cycle in range(int(limit / LOGIC_PERIOD)):
             tuning.offset += direction * rate_hz_per_s * LOGIC_PERIOD
             dec_pair, edges = plant.step_word(word)
             word = logic.step(dec_pair, edges)
+            codes.append((word >> 22) & 0xFF)
             if (word >> 31) & 7 != bank:
                 break
         else:
             raise RunError(f"no bank step within {limit * 1e3:.0f} ms of offset ramp")
+        after = (word >> 31) & 7
+        # the DAC code may lead the bank, so the code at the step is the one before the largest jump
+        pairs = list(zip(codes, list(codes)[1:]))
+        code = max(pairs, key=lambda pair: abs(pair[1] - pair[0]))[0]
+        frequency = tuning((word >> 34) & 1, bank, params.dac_volts(code), params.v_prop_rest, temperature)
+        landing = code_for(params, tuning, (word >> 34) & 1, after, frequency, temperature)
         before = plant.slips
         offset = before * plant.period
         peak = max(abs(value + offset) for value in plant.errors_s)
@@ -147,7 +181,11 @@ def forced_step(params, tuning, seed, temperature, rate_hz_per_s=12e9, limit=20e
             dec_pair, edges = plant.step_word(word)
             word = logic.step(dec_pair, edges)
             peak = max(peak, abs(plant.errors_s[0] + offset), abs(plant.errors_s[1] + offset))
-        return peak, plant.slips - before, bank, (word >> 31) & 7
+        slips = plant.slips - before
+        stored = (rtl.signed16(logic.read(rtl.ADDR_STEP_UP)) / 256.0,
+                  rtl.signed16(logic.read(rtl.ADDR_STEP_DOWN)) / 256.0)
+        needed = math.nan if landing is None else landing - code
+        return ForcedStep(peak, slips, bank, after, code, needed, stored)
     finally:
         tuning.offset = start_offset
 

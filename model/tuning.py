@@ -16,40 +16,52 @@ def horner(coefficients, x):
     return value
 
 
-def bank_ratio(bank, f_bank, f_next):
-    """Unit bank capacitance over the tank capacitance at code 0, from one step bank -> bank + 1."""
+def bank_unit(f_bank, f_next):
+    """Rise of 1/f^2 for one bank code, from one step bank -> bank + 1.
+
+    The bank adds a fixed capacitance a code to the tank, so 1/f^2, which is
+    proportional to L times the whole capacitance, rises by the same amount for each
+    code wherever the varactors sit.
+    """
     if not (f_bank > 0 and f_next > 0) or f_next >= f_bank:
         raise TuningError(f"a higher bank code must lower the frequency ({f_bank:.6g} -> {f_next:.6g} Hz)")
-    squared = (f_bank / f_next) ** 2
-    return (squared - 1) / (bank + 1 - squared * bank)
+    return 1 / f_next ** 2 - 1 / f_bank ** 2
 
 
 @dataclass
 class Band:
-    """One band at bank `bank`: frequency polynomials in v_int at several temperatures."""
+    """One band: frequency polynomials in v_int at several temperatures, each at its own bank code.
+
+    unit is the rise of 1/f^2 for one bank code (bank_unit); banks gives the bank code of
+    each polynomial, and all of them default to `bank`.
+    """
     bank: int
-    ratio: float
+    unit: float
     temperatures: list
     polynomials: list
     k_prop: float
     v_prop_rest: float
     # v_int span that each polynomial was fitted over; beyond it the curve goes on straight
     spans: list = None
+    banks: list = None
 
     def __post_init__(self):
         if len(self.temperatures) != len(self.polynomials) or not self.temperatures:
             raise TuningError("one polynomial a temperature is needed")
         order = np.argsort(self.temperatures)
         spans = self.spans or [(-math.inf, math.inf)] * len(self.temperatures)
+        banks = self.banks or [self.bank] * len(self.temperatures)
         self.temperatures = [float(self.temperatures[index]) for index in order]
         self.polynomials = [[float(value) for value in self.polynomials[index]] for index in order]
         self.spans = [spans[index] for index in order]
-        if not self.ratio > 0:
-            raise TuningError(f"bank ratio {self.ratio} must be positive")
+        self.banks = [int(banks[index]) for index in order]
+        if not self.unit > 0:
+            raise TuningError(f"bank unit {self.unit} must be positive")
 
-    def at_bank(self, bank):
-        """Frequency factor of a bank code against the fitted one (LC law, binary-weighted bank)."""
-        return math.sqrt((1 + self.bank * self.ratio) / (1 + bank * self.ratio))
+    def at_bank(self, frequency, bank, fitted=None):
+        """Frequency at a bank code from one at the fitted code (LC law, binary-weighted bank)."""
+        fitted = self.bank if fitted is None else fitted
+        return 1 / math.sqrt(1 / frequency ** 2 + (bank - fitted) * self.unit)
 
     def curve(self, index, v_int):
         """One fitted polynomial, continued straight from the ends of its span."""
@@ -62,17 +74,21 @@ class Band:
         slope = horner([value * (degree - power) for power, value in enumerate(coefficients[:-1])], end)
         return horner(coefficients, end) + slope * (v_int - end)
 
+    def at(self, index, v_int):
+        """One fitted curve, moved to the band's own bank code."""
+        return self.at_bank(self.curve(index, v_int), self.bank, self.banks[index])
+
     def base(self, v_int, temperature):
-        """Frequency at the fitted bank, linear in temperature between the fitted ones."""
+        """Frequency at the band's bank code, linear in temperature between the fitted ones."""
         temps = self.temperatures
         if len(temps) == 1:
-            return self.curve(0, v_int)
+            return self.at(0, v_int)
         high = 1
         while high < len(temps) - 1 and temps[high] < temperature:
             high += 1
         low = high - 1
         share = (temperature - temps[low]) / (temps[high] - temps[low])
-        return (1 - share) * self.curve(low, v_int) + share * self.curve(high, v_int)
+        return (1 - share) * self.at(low, v_int) + share * self.at(high, v_int)
 
 
 @dataclass
@@ -85,7 +101,7 @@ class Tuning:
         table = self.bands.get(band)
         if table is None:
             table = self.bands[max(self.bands)]
-        frequency = table.base(v_int, temperature) * table.at_bank(bank)
+        frequency = table.at_bank(table.base(v_int, temperature), bank)
         return frequency + table.k_prop * (v_prop - table.v_prop_rest) + self.offset
 
     def slope(self, band, bank, v_int, temperature, delta=5e-3):

@@ -329,13 +329,25 @@ module pll_ctrl (
         endcase
     end
 
-    // add a signed step difference in 2^-8 codes, saturating at both rails
-    function automatic logic [21:0] add_step(input logic [21:0] base, input logic [15:0] difference);
-        logic [23:0] sum;
-        sum = {2'b00, base} + {{2{difference[15]}}, difference, 6'd0};
+    // a 24-bit sum of the integral and a step, held at both rails
+    function automatic logic [21:0] saturate(input logic [23:0] sum);
         if (sum[23])      return 22'd0;
         else if (sum[22]) return {22{1'b1}};
         else              return sum[21:0];
+    endfunction
+
+    // a signed step difference in 2^-8 codes, widened to the integral's 24-bit sum
+    function automatic logic [23:0] widen(input logic [15:0] difference);
+        return {{2{difference[15]}}, difference, 6'd0};
+    endfunction
+
+    // add or subtract a signed step difference, saturating at both rails
+    function automatic logic [21:0] add_step(input logic [21:0] base, input logic [15:0] difference);
+        return saturate({2'b00, base} + widen(difference));
+    endfunction
+
+    function automatic logic [21:0] sub_step(input logic [21:0] base, input logic [15:0] difference);
+        return saturate({2'b00, base} - widen(difference));
     endfunction
 
     function automatic logic [15:0] difference_of(input logic [15:0] to, input logic [15:0] from);
@@ -836,13 +848,19 @@ module pll_ctrl (
                     end
                 end
 
-                // Track, and step the bank when the integral nears a rail.
+                // Track, and step the bank when the integral nears a rail. The
+                // integral difference of a bank step depends on where the
+                // varactors sit, so a step up, made near the bottom of the DAC,
+                // takes the difference measured between the kept code and the
+                // one below it, and a step down the one measured above it. The
+                // loop lands in the first gear, whose steer and proportional term
+                // pull in what the difference still misses without a cycle slip.
                 ST_TRACK: begin
                     acc <= acc_steered;
                     if (wide_kick && timer == WIDE_KICK_CYCLES) wide_kick <= 1'b0;
                     if (step_request_up || step_request_down) begin
                         state     <= ST_GEAR;
-                        gear      <= 2'd1;
+                        gear      <= 2'd0;
                         landing   <= 1'b1;
                         snap      <= 1'b0;
                         timer     <= 9'd0;
@@ -850,12 +868,10 @@ module pll_ctrl (
                     end
                     if (step_request_up) begin
                         bank_code <= bank_code + 3'd1;
-                        acc       <= add_step(acc, step_up);
-                        step_down <= -step_up;
+                        acc       <= sub_step(acc, step_down);
                     end else if (step_request_down) begin
                         bank_code <= bank_code - 3'd1;
-                        acc       <= add_step(acc, step_down);
-                        step_up   <= -step_down;
+                        acc       <= sub_step(acc, step_up);
                     end
                 end
 
@@ -867,9 +883,22 @@ module pll_ctrl (
     // The bank leaves a cycle late, together with the DAC code that the same
     // edge computes from the new integral, so that a compensated step never
     // shows the new bank with the old code.
+    //
+    // A drift step holds the bank one cycle more, so that the new DAC code
+    // leads it by a logic cycle (12.8 ns): v_int reaches the varactors through
+    // their feed resistors in 8 to 13 ns at the three corners of the model
+    // bench, while the bank switches act within a nanosecond, so the two halves
+    // of the step then reach the tank together instead of 8 to 13 ns apart.
+    logic drift_hold;
+
     always_ff @(posedge clk_logic or negedge rst_int_n) begin
-        if (!rst_int_n) bank <= BANK_START;
-        else            bank <= bank_code;
+        if (!rst_int_n) drift_hold <= 1'b0;
+        else            drift_hold <= (state == ST_TRACK) && (step_request_up || step_request_down);
+    end
+
+    always_ff @(posedge clk_logic or negedge rst_int_n) begin
+        if (!rst_int_n)       bank <= BANK_START;
+        else if (!drift_hold) bank <= bank_code;
     end
 
     // drive the loop settings of each step

@@ -62,20 +62,39 @@ def test_varactor_network_needs_a_varactor(tmp_path):
         blocks.varactor_network(core)
 
 
-def lc_band(ratio=0.03):
+UNIT = 0.03 / 3.7e9 ** 2
+
+
+def lc_band(unit=UNIT):
     # 3.7 GHz at bank 2 and 0.9 V, 100 MHz/V, warmer is slower
-    return tunings.Band(bank=2, ratio=ratio, temperatures=[-40.0, 125.0],
+    return tunings.Band(bank=2, unit=unit, temperatures=[-40.0, 125.0],
                         polynomials=[[100e6, 3.7e9 - 90e6 + 5e6], [100e6, 3.7e9 - 90e6 - 5e6]],
                         k_prop=20e6, v_prop_rest=0.9)
 
 
-def test_bank_ratio_of_an_lc_tank():
-    print("tuning: unit capacitance ratio from one bank step")
-    ratio = 0.03
-    f2, f3 = 1 / math.sqrt(1 + 2 * ratio), 1 / math.sqrt(1 + 3 * ratio)
-    assert tunings.bank_ratio(2, f2, f3) == pytest.approx(ratio, rel=1e-9)
+def test_bank_unit_of_an_lc_tank():
+    print("tuning: rise of 1/f^2 a bank code from one bank step")
+    unit = 0.03
+    f2, f3 = 1 / math.sqrt(1 + 2 * unit), 1 / math.sqrt(1 + 3 * unit)
+    assert tunings.bank_unit(f2, f3) == pytest.approx(unit, rel=1e-9)
     with pytest.raises(tunings.TuningError):
-        tunings.bank_ratio(2, f3, f2)
+        tunings.bank_unit(f3, f2)
+
+
+def test_bank_adds_a_fixed_capacitance_wherever_the_varactors_sit():
+    print("tuning: a bank code moves 1/f^2 by its unit at either end of the curve, so its step in Hz goes as f^3")
+    law = tunings.Tuning(bands={1: lc_band()})
+    for volts in (0.3, 1.5):
+        here, below = law(1, 2, volts, 0.9, 42.5), law(1, 3, volts, 0.9, 42.5)
+        assert 1 / below ** 2 - 1 / here ** 2 == pytest.approx(UNIT, rel=1e-6)
+    low_step = law(1, 2, 0.3, 0.9, 42.5) - law(1, 3, 0.3, 0.9, 42.5)
+    high_step = law(1, 2, 1.5, 0.9, 42.5) - law(1, 3, 1.5, 0.9, 42.5)
+    ratio = law(1, 2, 1.5, 0.9, 42.5) / law(1, 2, 0.3, 0.9, 42.5)
+    assert high_step / low_step == pytest.approx(ratio ** 3, rel=0.01)
+    # a curve fitted at another bank code is moved to the band's own by the same unit
+    moved = tunings.Band(bank=2, unit=UNIT, temperatures=[27.0], polynomials=[[law(1, 4, 0.9, 0.9, 42.5)]],
+                         banks=[4], k_prop=20e6, v_prop_rest=0.9)
+    assert moved.base(0.9, 27.0) == pytest.approx(law(1, 2, 0.9, 0.9, 42.5), rel=1e-9)
 
 
 def test_tuning_law_interpolates_temperature_and_bank():
@@ -94,7 +113,7 @@ def test_kept_bank_is_nearest_mid_scale_in_either_order():
     bank, code, volts = tunings.kept_bank(law, 1, 3.7e9, table, 42.5)
     assert bank == 2 and code == pytest.approx(127.5, abs=0.5)
     # the same channel seen from a law whose codes run the other way keeps the same answer
-    reverse = tunings.Tuning(bands={1: tunings.Band(bank=2, ratio=0.03, temperatures=[42.5],
+    reverse = tunings.Tuning(bands={1: tunings.Band(bank=2, unit=UNIT, temperatures=[42.5],
                                                     polynomials=[[-100e6, 3.7e9 + 90e6]], k_prop=20e6,
                                                     v_prop_rest=0.9)})
     assert tunings.kept_bank(reverse, 1, 3.7e9, table, 42.5)[0] == 2
@@ -119,7 +138,7 @@ def test_lagged_tuning_recovers_a_curve_behind_its_lag():
 
 def test_tuning_goes_on_straight_beyond_its_span():
     print("tuning: a curve fitted over 0.5 to 1.3 V is continued with its end slopes")
-    band = tunings.Band(bank=2, ratio=0.03, temperatures=[27.0], polynomials=[[-1e8, 0.0, 3.7e9]], k_prop=20e6,
+    band = tunings.Band(bank=2, unit=UNIT, temperatures=[27.0], polynomials=[[-1e8, 0.0, 3.7e9]], k_prop=20e6,
                         v_prop_rest=0.9, spans=[(0.5, 1.3)])
     assert band.base(1.0, 27.0) == pytest.approx(3.7e9 - 1e8)
     assert band.base(1.5, 27.0) == pytest.approx(3.7e9 - 1e8 * 1.69 - 2e8 * 1.3 * 0.2)

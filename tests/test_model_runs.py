@@ -46,7 +46,7 @@ def test_worst_lock_in_either_order():
 def test_ramp_without_drift_never_moves_the_bank():
     print("runs: a temperature ramp with no drift, 0.2 ms each way")
     table = tuple(float(value) for value in np.linspace(0.3, 1.5, 256))
-    law = tunings.Tuning(bands={band: tunings.Band(bank=3, ratio=0.03, temperatures=[27.0],
+    law = tunings.Tuning(bands={band: tunings.Band(bank=3, unit=0.03 / channel ** 2, temperatures=[27.0],
                                                    polynomials=[[100e6, channel - 90e6]], k_prop=20e6,
                                                    v_prop_rest=0.9)
                                 for band, channel in ((0, 3.125e9), (1, 3.75e9))})
@@ -54,3 +54,26 @@ def test_ramp_without_drift_never_moves_the_bank():
                                      dac_table=table)
     result = runs.temperature_ramps(params, law, seed=1, ramp_time=0.2e-3)
     assert result.bank_steps == 0 and result.slips == 0 and result.lock_losses == 0
+
+
+def test_code_for_reads_the_dac_table_between_codes():
+    print("runs: the code that a law linear in code gives, and None outside the DAC")
+    table = tuple(float(value) for value in np.linspace(0.3, 1.5, 256))
+    params = runs.MeasuredParameters(dac_low_v=0.3, dac_high_v=1.5, dac_table=table)
+
+    def law(band, bank, v_int, v_prop, temperature):
+        return 3.7e9 + 100e6 * (v_int - 0.9) - 50e6 * bank
+
+    slope = 100e6 * 1.2 / 255
+    target = law(1, 2, 0.3 + 10.25 * 1.2 / 255, 0.9, 27.0)
+    assert runs.code_for(params, law, 1, 2, target, 27.0) == pytest.approx(10.25, abs=1e-6)
+    # one bank code lower is 50 MHz higher, so the same frequency needs 50 MHz more of v_int
+    here = runs.code_for(params, law, 1, 2, 3.6e9, 27.0)
+    assert runs.code_for(params, law, 1, 3, 3.6e9, 27.0) - here == pytest.approx(50e6 / slope, rel=1e-6)
+    assert runs.code_for(params, law, 1, 2, 4.5e9, 27.0) is None
+
+
+def test_forced_step_refuses_a_direction_that_is_neither_way():
+    print("runs: a forced step is 1 or -1")
+    with pytest.raises(runs.RunError):
+        runs.forced_step(runs.MeasuredParameters(), None, 1, 27.0, 0)

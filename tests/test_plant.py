@@ -134,3 +134,39 @@ def test_packet_tail_slews_at_the_whole_packet():
     moved = np.diff([-100.0] + [error * 1e12 for error in errors])
     assert moved[:3] == pytest.approx([0.03, 0.05, 0.06], rel=1e-6)
     assert moved[-1] == pytest.approx(0.07, rel=1e-4)
+
+
+def seen_by_varactors(lags, cycles=2):
+    """Frequencies that a law linear in v_int gives over the first cycles after a bypassed DAC step."""
+    params = PlantParameters(varactor_lags=lags)
+    plant = Plant(params, integral_v=params.dac_volts(0))
+
+    def tuning(band, bank, v_int, v_prop, temperature):
+        return CHANNEL + 1e9 * v_int
+    plant.tuning = tuning
+    seen = []
+    for _ in range(cycles):
+        plant.step(0, 3, 0, 255, 1, 0)
+        seen.append((plant.frequency_hz - CHANNEL) / 1e9)
+    return params, seen
+
+
+def test_varactors_see_a_bypassed_step_through_their_feed():
+    print("plant: the mean of a 6.4 ns lag over each 6.4 ns cycle after a step of v_int")
+    params, seen = seen_by_varactors((6.4e-9, 50e-9, 0.0), cycles=2)
+    low, high = params.dac_volts(0), params.dac_volts(255)
+    # a step holds two reference cycles and shows the second; the mean of an exponential over one
+    # time constant that starts at x0 is v + (x0 - v)(1 - 1/e), and x0 falls by 1/e a cycle
+    first = high - (high - low) * math.exp(-1) * (1 - math.exp(-1))
+    second = high - (high - low) * math.exp(-3) * (1 - math.exp(-1))
+    assert plant_pair(seen) == pytest.approx((first, second), rel=1e-9)
+    # the share goes to the second lag: all of it through 6.4 ns is the same answer
+    _, shared = seen_by_varactors((50e-9, 6.4e-9, 1.0), cycles=2)
+    assert plant_pair(shared) == pytest.approx((first, second), rel=1e-9)
+    # without lags the varactors see the step at once
+    _, at_once = seen_by_varactors(None, cycles=1)
+    assert at_once[0] == pytest.approx(high, rel=1e-12)
+
+
+def plant_pair(seen):
+    return seen[0], seen[1]

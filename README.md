@@ -167,8 +167,8 @@ The logic runs in two simulators. ngspice co-simulates it with Icarus through d_
 | `qvco` | the loaded oscillator at 200 steps a cycle at both band edges, and its start from rest, at each corner and both temperature ends | `band_margin_*`, `startup_quadrature_*` |
 | `iq` | the loaded oscillator in both bands for each of 20 fixed-seed mismatch samples at ss | `iq_*` |
 | `spur` | bbpd and prop_inj on transistors in lock, with the oscillator's gain | `reference_spur` |
-| `model` | the blocks at the corner, then the phase-domain model with the logic in Verilator | `random_jitter`, `lock_time`, `ramp_*` |
-| `logic` | the logic around the model's plant in 15 cases, and the Icarus reset test | `logic_bench`, `logic_reset` |
+| `model` | the blocks at the corner, then the phase-domain model with the logic in Verilator, its temperature ramps and a forced bank step each way | `random_jitter`, `lock_time`, `ramp_*`, `drift_step_slips` |
+| `logic` | the logic around the model's plant in 22 cases, forced bank steps with each corner's error of the step difference among them, and the Icarus reset test | `logic_bench`, `logic_reset` |
 | `flow` | the logic through the stock OpenROAD flow on sky130hd, each corner's slack timed alone with a 5% derate, and its power from a gate-level run of the routed netlist in tracking | `logic_route`, `logic_setup_slack`, `logic_hold_slack` |
 | `core` (`signoff/qvco_core.toml`) | the extracted QVCO core alone with the coils' pi model in the loaded oscillator, at the top of the 3.75 GHz band, at each corner and both temperature ends, beside DRC, LVS and extraction of the drawn cell | `band_margin_high_15g_core` |
 

@@ -4,7 +4,7 @@ The control logic `pll_ctrl` calibrates and runs the loop. The reference, not th
 
 The retimer changes `dec_pair[1]` only about 3 ns before each clk_logic edge. The integral, the DAC path and the count of equal decisions therefore take the pair on the edge at which it arrives, each through a last select in front of its flops, and the sequencer (gear hand-overs, calibration, the means of the gears and the lock windows) takes it from a pair of flops one edge later. The Gray count is decoded to binary in a third flop stage behind the two synchroniser flops, so the counts reach the sequencer one edge later as well. `flow/constraint.sdc` holds these timings, and the logic meets them at the kit's slow and fast corners with a 5% derate (the `flow` bench).
 
-The integral accumulator holds 8 integer and 14 fractional bits. A first-order error-feedback modulator truncates it to `dac[7:0]`. A set bank bit adds capacitance, so a higher bank code lowers the frequency and a higher DAC code raises it. The `bank` output changes one clk_logic edge after the internal bank code, on the same edge as the DAC code that was computed for the new bank, so that a compensated bank step never shows the new bank with the old code.
+The integral accumulator holds 8 integer and 14 fractional bits. A first-order error-feedback modulator truncates it to `dac[7:0]`. A set bank bit adds capacitance, so a higher bank code lowers the frequency and a higher DAC code raises it. The `bank` output changes one clk_logic edge after the internal bank code, on the same edge as the DAC code that was computed for the new bank, so that a compensated bank step never shows the new bank with the old code. A drift step holds the bank output one edge more, so that the DAC code leads it by a logic cycle (see Tracking and drift).
 
 ## Start-up sequence
 
@@ -52,7 +52,7 @@ A resettle that has not ended after 320 cycles (4.1 µs) is abandoned: that code
 
 In tracking, each decision of 0 adds GAIN[11:0] in units of 2^-14 DAC code and each decision of 1 subtracts it. The reset gain of 2 puts the integral zero near 0.07 MHz with the kick and DAC step of the loop bench at tt. No tracking setting raises it.
 
-When the integer code leaves 16 to 239 in automatic mode, the drift tracker steps the bank by one code and adds the stored difference on the same edge: below 16 the bank goes up and STEP_UP is added, above 239 the bank goes down and STEP_DOWN is added. The loop then re-enters gears 2 and 3 with the filter bypassed in gear 2. After a step the difference for the way back is the negative of the one used, and the other stays as measured. Such a step moves the frequency by about 55 MHz at once and costs phase. At bank 7 (or 0) no further step is possible in that direction.
+When the integer code leaves 16 to 239 in automatic mode, the drift tracker steps the bank by one code and moves the integral by the difference measured on that side of the kept code: below 16 the bank goes up and the integral rises by -STEP_DOWN, the difference measured between the kept code and the one below it, and above 239 the bank goes down and the integral falls by STEP_UP, the one measured above it. The integral difference of a bank step is the bank's fixed step of 1/f^2 over the tuning slope where the varactors sit, so it belongs to the DAC codes and not to the bank, and the side nearer the trigger gives the nearer figure; both differences stay as measured after a step. The DAC code takes the new integral on the edge after the request and the bank output on the edge after that, because v_int reaches the varactors through their feed resistors in 8 to 13 ns while the bank switches act within a nanosecond. The loop then re-enters the first gear, with the filter bypassed, whose steer and proportional term pull in what the difference still misses, and goes on through gears 2 and 3 as after calibration. In the model such a step costs 62 to 318 ps and no cycle slip at the three corners (`doc/failures/drift-step-difference.md`). At bank 7 (or 0) no further step is possible in that direction.
 
 ## Lock and loss of lock
 
@@ -170,7 +170,7 @@ The loop bench writes its own file of this kind with `host_rows` in `qpll/logic.
 
 ## Verification
 
-The `logic` bench (`benches/logic.py`) compiles `pll_ctrl` with Verilator and closes its loops around the phase-domain plant of `model/plant.py` with the plant's nominal figures (a model, not the schematic). It also runs Verilator lint, a Yosys synthesis check, the loop bench presets in Icarus and the reset test `benches/logic_reset_tb.sv`, which fails on any unknown output after reset. It prints `failures` (failed checks), `unknown_outputs_after_reset` and its CPU minutes. Its cases are lock from reset at both rates, a channel outside every band, no fb at all, a late oscillator start with slow and cold bands, the worst search residual on both sides, a short bank step that makes calibration keep a neighbour, forced bank steps up and down in tracking, a 10 ps phase step and a 10 MHz frequency step in lock, lock over four noise seeds, a rate change, and each loss-of-lock rule on the logic alone (a run of equal decisions at two register settings, one and two extra or missing fb edges, and the rail in manual mode).
+The `logic` bench (`benches/logic.py`) compiles `pll_ctrl` with Verilator and closes its loops around the phase-domain plant of `model/plant.py` with the plant's nominal figures (a model, not the schematic). It also runs Verilator lint, a Yosys synthesis check, the loop bench presets in Icarus and the reset test `benches/logic_reset_tb.sv`, which fails on any unknown output after reset. It prints `failures` (failed checks), `unknown_outputs_after_reset` and its CPU minutes. Its cases are lock from reset at both rates, a channel outside every band, no fb at all, a late oscillator start with slow and cold bands, the worst search residual on both sides, a short bank step that makes calibration keep a neighbour, forced bank steps up and down in tracking, the same steps with the plant's law needing each corner's error of the step difference at the trigger as the model bench prints it (`forced_step_up_difference_error_codes` and `forced_step_down_difference_error_codes` at tt, ss and ff), in both directions, and a step up with the difference a whole bank step (47 codes) off, which must end locked and not stuck, a 10 ps phase step and a 10 MHz frequency step in lock, lock over four noise seeds, a rate change, and each loss-of-lock rule on the logic alone (a run of equal decisions at two register settings, one and two extra or missing fb edges, and the rail in manual mode).
 
 The table gives the figures of `signoff sim signoff/qpll.toml logic` with the logic of b87fe73. They come from the model (RTL in Verilator, nominal plant) and not from the schematic. The bench passed all 120 checks with `failures = 0` and `unknown_outputs_after_reset = 0`, in 0.2 to 0.6 CPU minutes. Note that the nominal plant keeps the figures of the plan, a bank step of 51 codes and a 0.3 MHz pole, so the expected step and the filter time constant at their reset values (36 codes and 56 cycles) are 30% and 35% off there. The lock times include that mismatch. With the reset value of CAL[15:8] raised from 21 to 56 cycles, to follow the DAC filter back to its pole near 0.22 MHz, the bench gave the same figures within 0.1 µs except the late start, which locked at 14.81 µs.
 
