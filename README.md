@@ -31,103 +31,103 @@ The table below is written by `scripts/tables.py` from the `spec/values.csv` of 
 
 | row | figure | corner | value | limit | run | from |
 |---|---|---|---|---|---|---|
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | tt temp=-40 | 4.562 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | tt temp=125 | 6.196 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ss temp=-40 | 6.66 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ss temp=125 | 7.727 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ff temp=-40 | 2.57 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ff temp=125 | 5.579 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | tt temp=-40 | 8.915 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | tt temp=125 | 5.793 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ss temp=-40 | 6.888 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ss temp=125 | 4.972 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ff temp=-40 | 9.938 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ff temp=125 | 5.415 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | tt temp=-40 | 7.498 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | tt temp=125 | 8.436 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ss temp=-40 | 9.317 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ss temp=125 | 10.17 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ff temp=-40 | 5.387 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ff temp=125 | 6.716 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | tt temp=-40 | 9.331 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | tt temp=125 | 7.806 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ss temp=-40 | 7.916 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ss temp=125 | 6.903 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ff temp=-40 | 10.77 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ff temp=125 | 7.992 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | tt temp=-40 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | tt temp=125 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ss temp=-40 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ss temp=125 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ff temp=-40 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ff temp=125 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | tt temp=-40 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | tt temp=125 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ss temp=-40 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ss temp=125 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ff temp=-40 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ff temp=125 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `clock_swing` | smallest differential peak of the four clock outputs, both bands | tt temp=-40 | 0.7114 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `clock_swing` | smallest differential peak of the four clock outputs, both bands | tt temp=125 | 0.7242 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `clock_swing` | smallest differential peak of the four clock outputs, both bands | ss temp=-40 | 0.5949 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `clock_swing` | smallest differential peak of the four clock outputs, both bands | ss temp=125 | 0.6149 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `clock_swing` | smallest differential peak of the four clock outputs, both bands | ff temp=-40 | 0.8412 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `clock_swing` | smallest differential peak of the four clock outputs, both bands | ff temp=125 | 0.8408 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | tt | -94.03 dBc | at most -40 dBc | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | ss | -93.1 dBc | at most -40 dBc | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | ff | -93.25 dBc | at most -40 dBc | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `reference_spur_stretch` | reference spur, stretch goal | tt | -94.03 dBc | at most -45 dBc | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `reference_spur_stretch` | reference spur, stretch goal | ss | -93.1 dBc | at most -45 dBc | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `reference_spur_stretch` | reference spur, stretch goal | ff | -93.25 dBc | at most -45 dBc | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | tt | 0.2254 ps | at most 1.5 ps | `signoff run qpll at 60d852e` | model, qvco_core extracted |
-| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | ss | 0.3958 ps | at most 1.5 ps | `signoff run qpll at 60d852e` | model, qvco_core extracted |
-| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | ff | 0.1675 ps | at most 1.5 ps | `signoff run qpll at 60d852e` | model, qvco_core extracted |
-| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | tt | 0.2254 ps | at most 1.2 ps | `signoff run qpll at 60d852e` | model, qvco_core extracted |
-| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | ss | 0.3958 ps | at most 1.2 ps | `signoff run qpll at 60d852e` | model, qvco_core extracted |
-| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | ff | 0.1675 ps | at most 1.2 ps | `signoff run qpll at 60d852e` | model, qvco_core extracted |
-| `lock_time` | reset to lock, band search included (model) | tt | 16.59 us | at most 20 us | `signoff run qpll at 60d852e` | model, qvco_core extracted |
-| `lock_time` | reset to lock, band search included (model) | ss | 15.14 us | at most 20 us | `signoff run qpll at 60d852e` | model, qvco_core extracted |
-| `lock_time` | reset to lock, band search included (model) | ff | 15.07 us | at most 20 us | `signoff run qpll at 60d852e` | model, qvco_core extracted |
-| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back (model) | tt | 0 | at most 0 | `signoff run qpll at 60d852e` | model, qvco_core extracted |
-| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back (model) | ss | 0 | at most 0 | `signoff run qpll at 60d852e` | model, qvco_core extracted |
-| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back (model) | ff | 0 | at most 0 | `signoff run qpll at 60d852e` | model, qvco_core extracted |
-| `ramp_lock_losses` | loss-of-lock events through the temperature ramps (model) | tt | 0 | at most 0 | `signoff run qpll at 60d852e` | model, qvco_core extracted |
-| `ramp_lock_losses` | loss-of-lock events through the temperature ramps (model) | ss | 0 | at most 0 | `signoff run qpll at 60d852e` | model, qvco_core extracted |
-| `ramp_lock_losses` | loss-of-lock events through the temperature ramps (model) | ff | 0 | at most 0 | `signoff run qpll at 60d852e` | model, qvco_core extracted |
-| `ramp_peak_phase_error` | peak phase error through the temperature ramps (model) | tt | 2.171 ps | at most 10 ps | `signoff run qpll at 60d852e` | model, qvco_core extracted |
-| `ramp_peak_phase_error` | peak phase error through the temperature ramps (model) | ss | 3.303 ps | at most 10 ps | `signoff run qpll at 60d852e` | model, qvco_core extracted |
-| `ramp_peak_phase_error` | peak phase error through the temperature ramps (model) | ff | 1.814 ps | at most 10 ps | `signoff run qpll at 60d852e` | model, qvco_core extracted |
-| `lock_typical_settling` | settling run reaches and holds lock from a 10 ps phase step | tt | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `lock_typical_count` | ten reference cycles on transistors hold N oscillator cycles each | tt | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `lock_typical_sign` | ten reference cycles on transistors correct a phase offset with the right sign | tt | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `lock_settling` | settling run reaches and holds lock from a 10 ps phase step, every corner | tt | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `lock_settling` | settling run reaches and holds lock from a 10 ps phase step, every corner | ss | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `lock_settling` | settling run reaches and holds lock from a 10 ps phase step, every corner | ff | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `lock_count` | ten reference cycles on transistors hold N oscillator cycles each, every corner | tt | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `lock_count` | ten reference cycles on transistors hold N oscillator cycles each, every corner | ss | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `lock_count` | ten reference cycles on transistors hold N oscillator cycles each, every corner | ff | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `lock_sign` | ten reference cycles on transistors correct a phase offset with the right sign, every corner | tt | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `lock_sign` | ten reference cycles on transistors correct a phase offset with the right sign, every corner | ss | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `lock_sign` | ten reference cycles on transistors correct a phase offset with the right sign, every corner | ff | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `model_agreement` | model against the settling run over the first 100 decisions of a phase step | tt | 10.46 % | at most 20 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `model_agreement` | model against the settling run over the first 100 decisions of a phase step | ss | 25.85 % | at most 20 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `model_agreement` | model against the settling run over the first 100 decisions of a phase step | ff | 25.86 % | at most 20 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `power` | whole loop with output buffers from the supply, ten-cycle transistor run | tt | 31.59 mW | at most 40 mW | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `logic_bench` | self-checking bench of the logic around the model, unable-to-calibrate case included | tt | 0 | at most 0 | `signoff run qpll at 60d852e` | RTL |
-| `logic_reset` | outputs unknown after reset in Icarus | tt | 0 | at most 0 | `signoff run qpll at 60d852e` | RTL |
-| `logic_route` | violations of the routed logic in the stock OpenROAD flow | tt | 0 | at most 0 | `signoff run qpll at 60d852e` | routed layout of the logic |
-| `logic_setup_slack` | worst setup slack, slow and fast corners, 5% derate | tt | 0.3264 ns | at least 0 ns | `signoff run qpll at 60d852e` | routed layout of the logic |
-| `logic_hold_slack` | worst hold slack, slow and fast corners, 5% derate | tt | 0.1698 ns | at least 0 ns | `signoff run qpll at 60d852e` | routed layout of the logic |
-| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | tt temp=-40 | 9.331 % | at least 1.5 % | `signoff run qvco_core at 60d852e` | extracted |
-| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | tt temp=125 | 7.806 % | at least 1.5 % | `signoff run qvco_core at 60d852e` | extracted |
-| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ss temp=-40 | 7.916 % | at least 1.5 % | `signoff run qvco_core at 60d852e` | extracted |
-| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ss temp=125 | 6.903 % | at least 1.5 % | `signoff run qvco_core at 60d852e` | extracted |
-| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ff temp=-40 | 10.77 % | at least 1.5 % | `signoff run qvco_core at 60d852e` | extracted |
-| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ff temp=125 | 7.992 % | at least 1.5 % | `signoff run qvco_core at 60d852e` | extracted |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | tt temp=-40 | 4.562 % | at least 1.5 % | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | tt temp=125 | 6.196 % | at least 1.5 % | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ss temp=-40 | 6.66 % | at least 1.5 % | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ss temp=125 | 7.727 % | at least 1.5 % | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ff temp=-40 | 2.57 % | at least 1.5 % | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ff temp=125 | 5.579 % | at least 1.5 % | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | tt temp=-40 | 8.915 % | at least 1.5 % | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | tt temp=125 | 5.793 % | at least 1.5 % | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ss temp=-40 | 6.888 % | at least 1.5 % | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ss temp=125 | 4.972 % | at least 1.5 % | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ff temp=-40 | 9.938 % | at least 1.5 % | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ff temp=125 | 5.415 % | at least 1.5 % | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | tt temp=-40 | 7.498 % | at least 1.5 % | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | tt temp=125 | 8.436 % | at least 1.5 % | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ss temp=-40 | 9.317 % | at least 1.5 % | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ss temp=125 | 10.17 % | at least 1.5 % | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ff temp=-40 | 5.387 % | at least 1.5 % | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ff temp=125 | 6.716 % | at least 1.5 % | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | tt temp=-40 | 9.331 % | at least 1.5 % | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | tt temp=125 | 7.806 % | at least 1.5 % | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ss temp=-40 | 7.916 % | at least 1.5 % | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ss temp=125 | 6.903 % | at least 1.5 % | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ff temp=-40 | 10.77 % | at least 1.5 % | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ff temp=125 | 7.992 % | at least 1.5 % | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | tt temp=-40 | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | tt temp=125 | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ss temp=-40 | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ss temp=125 | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ff temp=-40 | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ff temp=125 | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | tt temp=-40 | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | tt temp=125 | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ss temp=-40 | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ss temp=125 | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ff temp=-40 | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ff temp=125 | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `clock_swing` | smallest differential peak of the four clock outputs, both bands | tt temp=-40 | 0.7114 V | at least 0.5 V | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `clock_swing` | smallest differential peak of the four clock outputs, both bands | tt temp=125 | 0.7242 V | at least 0.5 V | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `clock_swing` | smallest differential peak of the four clock outputs, both bands | ss temp=-40 | 0.5949 V | at least 0.5 V | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `clock_swing` | smallest differential peak of the four clock outputs, both bands | ss temp=125 | 0.6149 V | at least 0.5 V | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `clock_swing` | smallest differential peak of the four clock outputs, both bands | ff temp=-40 | 0.8412 V | at least 0.5 V | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `clock_swing` | smallest differential peak of the four clock outputs, both bands | ff temp=125 | 0.8408 V | at least 0.5 V | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | tt | -94.03 dBc | at most -40 dBc | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | ss | -93.1 dBc | at most -40 dBc | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | ff | -93.25 dBc | at most -40 dBc | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `reference_spur_stretch` | reference spur, stretch goal | tt | -94.03 dBc | at most -45 dBc | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `reference_spur_stretch` | reference spur, stretch goal | ss | -93.1 dBc | at most -45 dBc | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `reference_spur_stretch` | reference spur, stretch goal | ff | -93.25 dBc | at most -45 dBc | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | tt | 0.2248 ps | at most 1.5 ps | `signoff run qpll at 7447cf3` | model, qvco_core extracted |
+| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | ss | 0.3997 ps | at most 1.5 ps | `signoff run qpll at 7447cf3` | model, qvco_core extracted |
+| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | ff | 0.1666 ps | at most 1.5 ps | `signoff run qpll at 7447cf3` | model, qvco_core extracted |
+| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | tt | 0.2248 ps | at most 1.2 ps | `signoff run qpll at 7447cf3` | model, qvco_core extracted |
+| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | ss | 0.3997 ps | at most 1.2 ps | `signoff run qpll at 7447cf3` | model, qvco_core extracted |
+| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | ff | 0.1666 ps | at most 1.2 ps | `signoff run qpll at 7447cf3` | model, qvco_core extracted |
+| `lock_time` | reset to lock, band search included (model) | tt | 17.97 us | at most 20 us | `signoff run qpll at 7447cf3` | model, qvco_core extracted |
+| `lock_time` | reset to lock, band search included (model) | ss | 19.52 us | at most 20 us | `signoff run qpll at 7447cf3` | model, qvco_core extracted |
+| `lock_time` | reset to lock, band search included (model) | ff | 16.36 us | at most 20 us | `signoff run qpll at 7447cf3` | model, qvco_core extracted |
+| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back (model) | tt | 0 | at most 0 | `signoff run qpll at 7447cf3` | model, qvco_core extracted |
+| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back (model) | ss | 0 | at most 0 | `signoff run qpll at 7447cf3` | model, qvco_core extracted |
+| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back (model) | ff | 0 | at most 0 | `signoff run qpll at 7447cf3` | model, qvco_core extracted |
+| `ramp_lock_losses` | loss-of-lock events through the temperature ramps (model) | tt | 0 | at most 0 | `signoff run qpll at 7447cf3` | model, qvco_core extracted |
+| `ramp_lock_losses` | loss-of-lock events through the temperature ramps (model) | ss | 0 | at most 0 | `signoff run qpll at 7447cf3` | model, qvco_core extracted |
+| `ramp_lock_losses` | loss-of-lock events through the temperature ramps (model) | ff | 0 | at most 0 | `signoff run qpll at 7447cf3` | model, qvco_core extracted |
+| `ramp_peak_phase_error` | peak phase error through the temperature ramps (model) | tt | 2.219 ps | at most 10 ps | `signoff run qpll at 7447cf3` | model, qvco_core extracted |
+| `ramp_peak_phase_error` | peak phase error through the temperature ramps (model) | ss | 3.556 ps | at most 10 ps | `signoff run qpll at 7447cf3` | model, qvco_core extracted |
+| `ramp_peak_phase_error` | peak phase error through the temperature ramps (model) | ff | 1.596 ps | at most 10 ps | `signoff run qpll at 7447cf3` | model, qvco_core extracted |
+| `lock_typical_settling` | settling run reaches and holds lock from a 10 ps phase step | tt | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `lock_typical_count` | ten reference cycles on transistors hold N oscillator cycles each | tt | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `lock_typical_sign` | ten reference cycles on transistors correct a phase offset with the right sign | tt | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `lock_settling` | settling run reaches and holds lock from a 10 ps phase step, every corner | tt | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `lock_settling` | settling run reaches and holds lock from a 10 ps phase step, every corner | ss | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `lock_settling` | settling run reaches and holds lock from a 10 ps phase step, every corner | ff | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `lock_count` | ten reference cycles on transistors hold N oscillator cycles each, every corner | tt | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `lock_count` | ten reference cycles on transistors hold N oscillator cycles each, every corner | ss | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `lock_count` | ten reference cycles on transistors hold N oscillator cycles each, every corner | ff | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `lock_sign` | ten reference cycles on transistors correct a phase offset with the right sign, every corner | tt | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `lock_sign` | ten reference cycles on transistors correct a phase offset with the right sign, every corner | ss | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `lock_sign` | ten reference cycles on transistors correct a phase offset with the right sign, every corner | ff | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `model_agreement` | model against the settling run over the first 100 decisions of a phase step | tt | 10.46 % | at most 20 % | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `model_agreement` | model against the settling run over the first 100 decisions of a phase step | ss | 25.85 % | at most 20 % | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `model_agreement` | model against the settling run over the first 100 decisions of a phase step | ff | 25.86 % | at most 20 % | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `power` | whole loop with output buffers from the supply, ten-cycle transistor run | tt | 31.59 mW | at most 40 mW | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `logic_bench` | self-checking bench of the logic around the model, unable-to-calibrate case included | tt | 0 | at most 0 | `signoff run qpll at 7447cf3` | RTL |
+| `logic_reset` | outputs unknown after reset in Icarus | tt | 0 | at most 0 | `signoff run qpll at 7447cf3` | RTL |
+| `logic_route` | violations of the routed logic in the stock OpenROAD flow | tt | 0 | at most 0 | `signoff run qpll at 7447cf3` | routed layout of the logic |
+| `logic_setup_slack` | worst setup slack, slow and fast corners, 5% derate | tt | 0.2906 ns | at least 0 ns | `signoff run qpll at 7447cf3` | routed layout of the logic |
+| `logic_hold_slack` | worst hold slack, slow and fast corners, 5% derate | tt | 0.1614 ns | at least 0 ns | `signoff run qpll at 7447cf3` | routed layout of the logic |
+| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | tt temp=-40 | 9.331 % | at least 1.5 % | `signoff run qvco_core at 7447cf3` | extracted |
+| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | tt temp=125 | 7.806 % | at least 1.5 % | `signoff run qvco_core at 7447cf3` | extracted |
+| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ss temp=-40 | 7.916 % | at least 1.5 % | `signoff run qvco_core at 7447cf3` | extracted |
+| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ss temp=125 | 6.903 % | at least 1.5 % | `signoff run qvco_core at 7447cf3` | extracted |
+| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ff temp=-40 | 10.77 % | at least 1.5 % | `signoff run qvco_core at 7447cf3` | extracted |
+| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ff temp=125 | 7.992 % | at least 1.5 % | `signoff run qvco_core at 7447cf3` | extracted |
 
 <!-- results: end -->
 
-These figures come from the whole sign-off run of `make test` on a clean clone of commit 60d852e, on an otherwise quiet 8-core machine. CI took 29 minutes (1745 s): 1495 s for the benches of `signoff/qpll.toml`, 226 s for its three planted faults, and `signoff/qvco_core.toml` with its layout fault beside them. The benches printed 151.6 CPU minutes, the faults 10.1 and the drawn core's row 4.4, 166 in all against the plan's 200; the loop bench took 19.4 to 21.5 a corner against 20 and the flow bench 44.2 against 12 (`signoff/pending`). `model_agreement` misses at ss and ff, by a quarter of the step, and `drift_step_slips` is not built yet, as the forced bank step of the model slips cycles at tt and ss; both stand in `signoff/pending`, with the review rows on the loop bench's kick and pole-to-zero ratio and on the oscillator's loop gain. The datasheet gives the other figures that each bench prints in the same run, the phase noise and jitter before and after the re-balanced tank, the logic's flow figures and the power budget.
+These figures come from the whole sign-off run of `make test` on a clean clone of commit 7447cf3, on an otherwise quiet 8-core machine. CI took 28 minutes (1669 s): 1364 s for the benches of `signoff/qpll.toml`, 286 s for its three planted faults, and `signoff/qvco_core.toml` with its layout fault beside them. The benches printed 144.7 CPU minutes, the faults 12.5 and the drawn core's row 4.2, 161 in all against the plan's 200; the loop bench took 18.7 to 22.0 a corner against 20 and the flow bench 39.5 against 12 (`signoff/pending`). The clean-clone CI of 60d852e, the commit before the drift step's repair, gave the same figures for the loop, qvco, iq and spur benches in 1745 s. `model_agreement` misses at ss and ff, by a quarter of the step, and stands in `signoff/pending`, with the review rows on the loop bench's kick and pole-to-zero ratio, on the oscillator's loop gain and on the drift step's 10 ps aim. The datasheet gives the other figures that each bench prints, the phase noise and jitter before and after the re-balanced tank, the logic's flow figures and the power budget.
 
 The plots show the layout of the drawn QVCO core (`doc/plots/qvco_core_layout.png`), the tuning curves of both bands at tt and 125 °C (`doc/plots/tuning.png`, qvco bench decks on the cells of the CI run of 60d852e, qvco_core extracted), the phase noise by source at tt (`doc/plots/phase_noise.png`, model bench of the CI run of 60d852e, estimate) and the lock transient of the settling run at tt (`doc/plots/lock_transient.png`, loop bench of the same run, schematic blocks with the qvco_core extracted, the oscillator and dividers behavioural). Each plot names its run in its title.
 
@@ -164,8 +164,8 @@ The logic runs in two simulators. ngspice co-simulates it with Icarus through d_
 | bench | what it simulates | rows |
 |---|---|---|
 | `loop` | the settling run (oscillator and dividers behavioural, fitted at the corner, every other block on transistors, the logic through d_cosim) and ten reference cycles with every block on transistors beside a twin with the kick off, then the model on the settling run's conditions | `lock_*`, `power`, `model_agreement` |
-| `qvco` | the loaded oscillator at 200 steps a cycle at both band edges, and its start from rest, at each corner and both temperature ends | `band_margin_*`, `startup_quadrature_*` |
-| `iq` | the loaded oscillator in both bands for each of 20 fixed-seed mismatch samples at ss | `iq_*` |
+| `qvco` | the loaded oscillator at 200 steps a cycle at both band edges, and its start from rest, at each corner and both temperature ends, then the low edge of each band again with the tank's own loss across each tank | `band_margin_*`, `startup_quadrature_*`, `clock_swing` |
+| `iq` | the loaded oscillator in both bands for each of 20 fixed-seed mismatch samples at ss | `iq_*`, `clock_swing_mismatch`, `divider_follows` |
 | `spur` | bbpd and prop_inj on transistors in lock, with the oscillator's gain | `reference_spur` |
 | `model` | the blocks at the corner, then the phase-domain model with the logic in Verilator, its temperature ramps and a forced bank step each way | `random_jitter`, `lock_time`, `ramp_*`, `drift_step_slips` |
 | `logic` | the logic around the model's plant in 22 cases, forced bank steps with each corner's error of the step difference among them, and the Icarus reset test | `logic_bench`, `logic_reset` |
@@ -173,6 +173,8 @@ The logic runs in two simulators. ngspice co-simulates it with Icarus through d_
 | `core` (`signoff/qvco_core.toml`) | the extracted QVCO core alone with the coils' pi model in the loaded oscillator, at the top of the 3.75 GHz band, at each corner and both temperature ends, beside DRC, LVS and extraction of the drawn cell | `band_margin_high_15g_core` |
 
 The drawn core's DRC in Magic's full rules stays open in `signoff/pending`, because the kit's technology file flags the gate of every varactor finger that its own generator draws (licon.16). `make drc-core`, which `make test` runs, checks in its place that these are the only markers.
+
+`signoff run --release` holds the release bars, under which nothing may stand open. It was tried once, on a clean clone of 5a45861 with the tools installed by `scripts/install.sh`: it refused `signoff/qpll.toml` (SIGNOFF FAIL) for `drift_step_slips`, which that commit did not yet print, and for `model_agreement`, and `signoff/qvco_core.toml` for the licon.16 row of Magic's DRC, the three items that stood in `signoff/pending` then; every other check passed as in the ordinary run. No release is cut while a row of the specification stands open.
 
 Four planted faults under `tests/faults/` check that the benches catch a designer's slip: the spur bench's hold capacitor tied to ref_b, the DAC filter capacitor typed a hundred times its area for the model's ramps, the drift tracker adding the wrong step difference for the logic bench, and a via stack under the bank switches of the drawn core that stops at metal2 and leaves the bank capacitor plates open, which LVS catches.
 

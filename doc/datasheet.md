@@ -26,185 +26,188 @@ This table is written by `scripts/tables.py` from the `spec/values.csv` of a who
 
 | row | figure | corner | value | limit | run | from |
 |---|---|---|---|---|---|---|
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | tt temp=-40 | 4.562 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | tt temp=125 | 6.196 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ss temp=-40 | 6.66 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ss temp=125 | 7.727 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ff temp=-40 | 2.57 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ff temp=125 | 5.579 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | tt temp=-40 | 8.915 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | tt temp=125 | 5.793 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ss temp=-40 | 6.888 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ss temp=125 | 4.972 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ff temp=-40 | 9.938 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ff temp=125 | 5.415 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | tt temp=-40 | 7.498 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | tt temp=125 | 8.436 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ss temp=-40 | 9.317 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ss temp=125 | 10.17 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ff temp=-40 | 5.387 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ff temp=125 | 6.716 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | tt temp=-40 | 9.331 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | tt temp=125 | 7.806 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ss temp=-40 | 7.916 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ss temp=125 | 6.903 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ff temp=-40 | 10.77 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ff temp=125 | 7.992 % | at least 1.5 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | tt temp=-40 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | tt temp=125 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ss temp=-40 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ss temp=125 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ff temp=-40 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ff temp=125 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | tt temp=-40 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | tt temp=125 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ss temp=-40 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ss temp=125 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ff temp=-40 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ff temp=125 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `clock_swing` | smallest differential peak of the four clock outputs, both bands | tt temp=-40 | 0.7114 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `clock_swing` | smallest differential peak of the four clock outputs, both bands | tt temp=125 | 0.7242 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `clock_swing` | smallest differential peak of the four clock outputs, both bands | ss temp=-40 | 0.5949 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `clock_swing` | smallest differential peak of the four clock outputs, both bands | ss temp=125 | 0.6149 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `clock_swing` | smallest differential peak of the four clock outputs, both bands | ff temp=-40 | 0.8412 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `clock_swing` | smallest differential peak of the four clock outputs, both bands | ff temp=125 | 0.8408 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 1 | 0.5874 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 2 | 0.6036 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 3 | 0.5678 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 4 | 0.6377 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 5 | 0.6516 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 6 | 0.5381 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 7 | 0.6502 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 8 | 0.6023 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 9 | 0.6087 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 10 | 0.5656 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 11 | 0.6316 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 12 | 0.6274 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 13 | 0.5205 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 14 | 0.6591 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 15 | 0.6884 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 16 | 0.5821 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 17 | 0.6438 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 18 | 0.6074 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 19 | 0.6455 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 20 | 0.6376 V | at least 0.5 V | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 1 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 2 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 3 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 4 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 5 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 6 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 7 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 8 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 9 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 10 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 11 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 12 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 13 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 14 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 15 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 16 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 17 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 18 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 19 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 20 | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 1 | 0.6435 deg | at most 3 deg | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 2 | 0.4068 deg | at most 3 deg | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 3 | 0.3993 deg | at most 3 deg | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 4 | 0.1923 deg | at most 3 deg | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 5 | 0.2479 deg | at most 3 deg | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 6 | 0.7598 deg | at most 3 deg | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 7 | 0.4502 deg | at most 3 deg | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 8 | 1.065 deg | at most 3 deg | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 9 | 0.2708 deg | at most 3 deg | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 10 | 0.17 deg | at most 3 deg | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 11 | 0.6615 deg | at most 3 deg | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 12 | 0.3007 deg | at most 3 deg | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 13 | 0.1823 deg | at most 3 deg | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 14 | 0.7569 deg | at most 3 deg | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 15 | 0.6843 deg | at most 3 deg | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 16 | 0.8834 deg | at most 3 deg | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 17 | 0.2387 deg | at most 3 deg | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 18 | 0.4742 deg | at most 3 deg | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 19 | 0.3742 deg | at most 3 deg | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 20 | 0.6792 deg | at most 3 deg | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 1 | 0.0587 dB | at most 1 dB | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 2 | 0.043 dB | at most 1 dB | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 3 | 0.0898 dB | at most 1 dB | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 4 | 0.0243 dB | at most 1 dB | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 5 | 0.0558 dB | at most 1 dB | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 6 | 0.0799 dB | at most 1 dB | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 7 | 0.0715 dB | at most 1 dB | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 8 | 0.0235 dB | at most 1 dB | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 9 | 0.0285 dB | at most 1 dB | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 10 | 0.0624 dB | at most 1 dB | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 11 | 0.0566 dB | at most 1 dB | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 12 | 0.0485 dB | at most 1 dB | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 13 | 0.0179 dB | at most 1 dB | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 14 | 0.095 dB | at most 1 dB | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 15 | 0.0199 dB | at most 1 dB | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 16 | 0.0839 dB | at most 1 dB | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 17 | 0.0703 dB | at most 1 dB | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 18 | 0.0132 dB | at most 1 dB | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 19 | 0.0121 dB | at most 1 dB | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 20 | 0.0765 dB | at most 1 dB | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | tt | -94.03 dBc | at most -40 dBc | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | ss | -93.1 dBc | at most -40 dBc | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | ff | -93.25 dBc | at most -40 dBc | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `reference_spur_stretch` | reference spur, stretch goal | tt | -94.03 dBc | at most -45 dBc | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `reference_spur_stretch` | reference spur, stretch goal | ss | -93.1 dBc | at most -45 dBc | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `reference_spur_stretch` | reference spur, stretch goal | ff | -93.25 dBc | at most -45 dBc | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | tt | 0.2254 ps | at most 1.5 ps | `signoff run qpll at 60d852e` | model, qvco_core extracted |
-| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | ss | 0.3958 ps | at most 1.5 ps | `signoff run qpll at 60d852e` | model, qvco_core extracted |
-| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | ff | 0.1675 ps | at most 1.5 ps | `signoff run qpll at 60d852e` | model, qvco_core extracted |
-| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | tt | 0.2254 ps | at most 1.2 ps | `signoff run qpll at 60d852e` | model, qvco_core extracted |
-| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | ss | 0.3958 ps | at most 1.2 ps | `signoff run qpll at 60d852e` | model, qvco_core extracted |
-| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | ff | 0.1675 ps | at most 1.2 ps | `signoff run qpll at 60d852e` | model, qvco_core extracted |
-| `lock_time` | reset to lock, band search included (model) | tt | 16.59 us | at most 20 us | `signoff run qpll at 60d852e` | model, qvco_core extracted |
-| `lock_time` | reset to lock, band search included (model) | ss | 15.14 us | at most 20 us | `signoff run qpll at 60d852e` | model, qvco_core extracted |
-| `lock_time` | reset to lock, band search included (model) | ff | 15.07 us | at most 20 us | `signoff run qpll at 60d852e` | model, qvco_core extracted |
-| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back (model) | tt | 0 | at most 0 | `signoff run qpll at 60d852e` | model, qvco_core extracted |
-| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back (model) | ss | 0 | at most 0 | `signoff run qpll at 60d852e` | model, qvco_core extracted |
-| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back (model) | ff | 0 | at most 0 | `signoff run qpll at 60d852e` | model, qvco_core extracted |
-| `ramp_lock_losses` | loss-of-lock events through the temperature ramps (model) | tt | 0 | at most 0 | `signoff run qpll at 60d852e` | model, qvco_core extracted |
-| `ramp_lock_losses` | loss-of-lock events through the temperature ramps (model) | ss | 0 | at most 0 | `signoff run qpll at 60d852e` | model, qvco_core extracted |
-| `ramp_lock_losses` | loss-of-lock events through the temperature ramps (model) | ff | 0 | at most 0 | `signoff run qpll at 60d852e` | model, qvco_core extracted |
-| `ramp_peak_phase_error` | peak phase error through the temperature ramps (model) | tt | 2.171 ps | at most 10 ps | `signoff run qpll at 60d852e` | model, qvco_core extracted |
-| `ramp_peak_phase_error` | peak phase error through the temperature ramps (model) | ss | 3.303 ps | at most 10 ps | `signoff run qpll at 60d852e` | model, qvco_core extracted |
-| `ramp_peak_phase_error` | peak phase error through the temperature ramps (model) | ff | 1.814 ps | at most 10 ps | `signoff run qpll at 60d852e` | model, qvco_core extracted |
-| `lock_typical_settling` | settling run reaches and holds lock from a 10 ps phase step | tt | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `lock_typical_count` | ten reference cycles on transistors hold N oscillator cycles each | tt | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `lock_typical_sign` | ten reference cycles on transistors correct a phase offset with the right sign | tt | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `lock_settling` | settling run reaches and holds lock from a 10 ps phase step, every corner | tt | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `lock_settling` | settling run reaches and holds lock from a 10 ps phase step, every corner | ss | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `lock_settling` | settling run reaches and holds lock from a 10 ps phase step, every corner | ff | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `lock_count` | ten reference cycles on transistors hold N oscillator cycles each, every corner | tt | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `lock_count` | ten reference cycles on transistors hold N oscillator cycles each, every corner | ss | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `lock_count` | ten reference cycles on transistors hold N oscillator cycles each, every corner | ff | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `lock_sign` | ten reference cycles on transistors correct a phase offset with the right sign, every corner | tt | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `lock_sign` | ten reference cycles on transistors correct a phase offset with the right sign, every corner | ss | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `lock_sign` | ten reference cycles on transistors correct a phase offset with the right sign, every corner | ff | 1 | at least 1 | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `model_agreement` | model against the settling run over the first 100 decisions of a phase step | tt | 10.46 % | at most 20 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `model_agreement` | model against the settling run over the first 100 decisions of a phase step | ss | 25.85 % | at most 20 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `model_agreement` | model against the settling run over the first 100 decisions of a phase step | ff | 25.86 % | at most 20 % | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `power` | whole loop with output buffers from the supply, ten-cycle transistor run | tt | 31.59 mW | at most 40 mW | `signoff run qpll at 60d852e` | schematic, qvco_core extracted |
-| `logic_bench` | self-checking bench of the logic around the model, unable-to-calibrate case included | tt | 0 | at most 0 | `signoff run qpll at 60d852e` | RTL |
-| `logic_reset` | outputs unknown after reset in Icarus | tt | 0 | at most 0 | `signoff run qpll at 60d852e` | RTL |
-| `logic_route` | violations of the routed logic in the stock OpenROAD flow | tt | 0 | at most 0 | `signoff run qpll at 60d852e` | routed layout of the logic |
-| `logic_setup_slack` | worst setup slack, slow and fast corners, 5% derate | tt | 0.3264 ns | at least 0 ns | `signoff run qpll at 60d852e` | routed layout of the logic |
-| `logic_hold_slack` | worst hold slack, slow and fast corners, 5% derate | tt | 0.1698 ns | at least 0 ns | `signoff run qpll at 60d852e` | routed layout of the logic |
-| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | tt temp=-40 | 9.331 % | at least 1.5 % | `signoff run qvco_core at 60d852e` | extracted |
-| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | tt temp=125 | 7.806 % | at least 1.5 % | `signoff run qvco_core at 60d852e` | extracted |
-| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ss temp=-40 | 7.916 % | at least 1.5 % | `signoff run qvco_core at 60d852e` | extracted |
-| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ss temp=125 | 6.903 % | at least 1.5 % | `signoff run qvco_core at 60d852e` | extracted |
-| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ff temp=-40 | 10.77 % | at least 1.5 % | `signoff run qvco_core at 60d852e` | extracted |
-| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ff temp=125 | 7.992 % | at least 1.5 % | `signoff run qvco_core at 60d852e` | extracted |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | tt temp=-40 | 4.562 % | at least 1.5 % | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | tt temp=125 | 6.196 % | at least 1.5 % | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ss temp=-40 | 6.66 % | at least 1.5 % | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ss temp=125 | 7.727 % | at least 1.5 % | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ff temp=-40 | 2.57 % | at least 1.5 % | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ff temp=125 | 5.579 % | at least 1.5 % | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | tt temp=-40 | 8.915 % | at least 1.5 % | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | tt temp=125 | 5.793 % | at least 1.5 % | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ss temp=-40 | 6.888 % | at least 1.5 % | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ss temp=125 | 4.972 % | at least 1.5 % | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ff temp=-40 | 9.938 % | at least 1.5 % | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ff temp=125 | 5.415 % | at least 1.5 % | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | tt temp=-40 | 7.498 % | at least 1.5 % | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | tt temp=125 | 8.436 % | at least 1.5 % | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ss temp=-40 | 9.317 % | at least 1.5 % | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ss temp=125 | 10.17 % | at least 1.5 % | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ff temp=-40 | 5.387 % | at least 1.5 % | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ff temp=125 | 6.716 % | at least 1.5 % | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | tt temp=-40 | 9.331 % | at least 1.5 % | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | tt temp=125 | 7.806 % | at least 1.5 % | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ss temp=-40 | 7.916 % | at least 1.5 % | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ss temp=125 | 6.903 % | at least 1.5 % | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ff temp=-40 | 10.77 % | at least 1.5 % | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ff temp=125 | 7.992 % | at least 1.5 % | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | tt temp=-40 | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | tt temp=125 | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ss temp=-40 | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ss temp=125 | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ff temp=-40 | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ff temp=125 | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | tt temp=-40 | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | tt temp=125 | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ss temp=-40 | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ss temp=125 | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ff temp=-40 | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ff temp=125 | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `clock_swing` | smallest differential peak of the four clock outputs, both bands | tt temp=-40 | 0.7114 V | at least 0.5 V | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `clock_swing` | smallest differential peak of the four clock outputs, both bands | tt temp=125 | 0.7242 V | at least 0.5 V | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `clock_swing` | smallest differential peak of the four clock outputs, both bands | ss temp=-40 | 0.5949 V | at least 0.5 V | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `clock_swing` | smallest differential peak of the four clock outputs, both bands | ss temp=125 | 0.6149 V | at least 0.5 V | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `clock_swing` | smallest differential peak of the four clock outputs, both bands | ff temp=-40 | 0.8412 V | at least 0.5 V | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `clock_swing` | smallest differential peak of the four clock outputs, both bands | ff temp=125 | 0.8408 V | at least 0.5 V | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 1 | 0.5874 V | at least 0.5 V | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 2 | 0.6036 V | at least 0.5 V | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 3 | 0.5678 V | at least 0.5 V | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 4 | 0.6377 V | at least 0.5 V | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 5 | 0.6516 V | at least 0.5 V | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 6 | 0.5381 V | at least 0.5 V | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 7 | 0.6502 V | at least 0.5 V | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 8 | 0.6023 V | at least 0.5 V | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 9 | 0.6087 V | at least 0.5 V | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 10 | 0.5656 V | at least 0.5 V | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 11 | 0.6316 V | at least 0.5 V | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 12 | 0.6274 V | at least 0.5 V | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 13 | 0.5205 V | at least 0.5 V | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 14 | 0.6591 V | at least 0.5 V | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 15 | 0.6884 V | at least 0.5 V | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 16 | 0.5821 V | at least 0.5 V | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 17 | 0.6438 V | at least 0.5 V | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 18 | 0.6074 V | at least 0.5 V | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 19 | 0.6455 V | at least 0.5 V | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 20 | 0.6376 V | at least 0.5 V | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 1 | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 2 | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 3 | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 4 | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 5 | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 6 | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 7 | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 8 | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 9 | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 10 | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 11 | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 12 | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 13 | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 14 | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 15 | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 16 | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 17 | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 18 | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 19 | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 20 | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 1 | 0.6435 deg | at most 3 deg | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 2 | 0.4068 deg | at most 3 deg | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 3 | 0.3993 deg | at most 3 deg | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 4 | 0.1923 deg | at most 3 deg | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 5 | 0.2479 deg | at most 3 deg | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 6 | 0.7598 deg | at most 3 deg | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 7 | 0.4502 deg | at most 3 deg | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 8 | 1.065 deg | at most 3 deg | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 9 | 0.2708 deg | at most 3 deg | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 10 | 0.17 deg | at most 3 deg | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 11 | 0.6615 deg | at most 3 deg | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 12 | 0.3007 deg | at most 3 deg | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 13 | 0.1823 deg | at most 3 deg | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 14 | 0.7569 deg | at most 3 deg | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 15 | 0.6843 deg | at most 3 deg | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 16 | 0.8834 deg | at most 3 deg | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 17 | 0.2387 deg | at most 3 deg | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 18 | 0.4742 deg | at most 3 deg | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 19 | 0.3742 deg | at most 3 deg | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 20 | 0.6792 deg | at most 3 deg | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 1 | 0.0587 dB | at most 1 dB | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 2 | 0.043 dB | at most 1 dB | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 3 | 0.0898 dB | at most 1 dB | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 4 | 0.0243 dB | at most 1 dB | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 5 | 0.0558 dB | at most 1 dB | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 6 | 0.0799 dB | at most 1 dB | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 7 | 0.0715 dB | at most 1 dB | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 8 | 0.0235 dB | at most 1 dB | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 9 | 0.0285 dB | at most 1 dB | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 10 | 0.0624 dB | at most 1 dB | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 11 | 0.0566 dB | at most 1 dB | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 12 | 0.0485 dB | at most 1 dB | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 13 | 0.0179 dB | at most 1 dB | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 14 | 0.095 dB | at most 1 dB | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 15 | 0.0199 dB | at most 1 dB | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 16 | 0.0839 dB | at most 1 dB | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 17 | 0.0703 dB | at most 1 dB | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 18 | 0.0132 dB | at most 1 dB | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 19 | 0.0121 dB | at most 1 dB | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 20 | 0.0765 dB | at most 1 dB | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | tt | -94.03 dBc | at most -40 dBc | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | ss | -93.1 dBc | at most -40 dBc | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | ff | -93.25 dBc | at most -40 dBc | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `reference_spur_stretch` | reference spur, stretch goal | tt | -94.03 dBc | at most -45 dBc | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `reference_spur_stretch` | reference spur, stretch goal | ss | -93.1 dBc | at most -45 dBc | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `reference_spur_stretch` | reference spur, stretch goal | ff | -93.25 dBc | at most -45 dBc | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | tt | 0.2248 ps | at most 1.5 ps | `signoff run qpll at 7447cf3` | model, qvco_core extracted |
+| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | ss | 0.3997 ps | at most 1.5 ps | `signoff run qpll at 7447cf3` | model, qvco_core extracted |
+| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | ff | 0.1666 ps | at most 1.5 ps | `signoff run qpll at 7447cf3` | model, qvco_core extracted |
+| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | tt | 0.2248 ps | at most 1.2 ps | `signoff run qpll at 7447cf3` | model, qvco_core extracted |
+| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | ss | 0.3997 ps | at most 1.2 ps | `signoff run qpll at 7447cf3` | model, qvco_core extracted |
+| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | ff | 0.1666 ps | at most 1.2 ps | `signoff run qpll at 7447cf3` | model, qvco_core extracted |
+| `lock_time` | reset to lock, band search included (model) | tt | 17.97 us | at most 20 us | `signoff run qpll at 7447cf3` | model, qvco_core extracted |
+| `lock_time` | reset to lock, band search included (model) | ss | 19.52 us | at most 20 us | `signoff run qpll at 7447cf3` | model, qvco_core extracted |
+| `lock_time` | reset to lock, band search included (model) | ff | 16.36 us | at most 20 us | `signoff run qpll at 7447cf3` | model, qvco_core extracted |
+| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back (model) | tt | 0 | at most 0 | `signoff run qpll at 7447cf3` | model, qvco_core extracted |
+| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back (model) | ss | 0 | at most 0 | `signoff run qpll at 7447cf3` | model, qvco_core extracted |
+| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back (model) | ff | 0 | at most 0 | `signoff run qpll at 7447cf3` | model, qvco_core extracted |
+| `ramp_lock_losses` | loss-of-lock events through the temperature ramps (model) | tt | 0 | at most 0 | `signoff run qpll at 7447cf3` | model, qvco_core extracted |
+| `ramp_lock_losses` | loss-of-lock events through the temperature ramps (model) | ss | 0 | at most 0 | `signoff run qpll at 7447cf3` | model, qvco_core extracted |
+| `ramp_lock_losses` | loss-of-lock events through the temperature ramps (model) | ff | 0 | at most 0 | `signoff run qpll at 7447cf3` | model, qvco_core extracted |
+| `ramp_peak_phase_error` | peak phase error through the temperature ramps (model) | tt | 2.219 ps | at most 10 ps | `signoff run qpll at 7447cf3` | model, qvco_core extracted |
+| `ramp_peak_phase_error` | peak phase error through the temperature ramps (model) | ss | 3.556 ps | at most 10 ps | `signoff run qpll at 7447cf3` | model, qvco_core extracted |
+| `ramp_peak_phase_error` | peak phase error through the temperature ramps (model) | ff | 1.596 ps | at most 10 ps | `signoff run qpll at 7447cf3` | model, qvco_core extracted |
+| `drift_step_slips` | cycle slips of a forced bank step by the drift tracker in lock (model) | tt | 0 | at most 0 | `signoff run qpll at 7447cf3` | model, qvco_core extracted |
+| `drift_step_slips` | cycle slips of a forced bank step by the drift tracker in lock (model) | ss | 0 | at most 0 | `signoff run qpll at 7447cf3` | model, qvco_core extracted |
+| `drift_step_slips` | cycle slips of a forced bank step by the drift tracker in lock (model) | ff | 0 | at most 0 | `signoff run qpll at 7447cf3` | model, qvco_core extracted |
+| `lock_typical_settling` | settling run reaches and holds lock from a 10 ps phase step | tt | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `lock_typical_count` | ten reference cycles on transistors hold N oscillator cycles each | tt | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `lock_typical_sign` | ten reference cycles on transistors correct a phase offset with the right sign | tt | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `lock_settling` | settling run reaches and holds lock from a 10 ps phase step, every corner | tt | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `lock_settling` | settling run reaches and holds lock from a 10 ps phase step, every corner | ss | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `lock_settling` | settling run reaches and holds lock from a 10 ps phase step, every corner | ff | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `lock_count` | ten reference cycles on transistors hold N oscillator cycles each, every corner | tt | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `lock_count` | ten reference cycles on transistors hold N oscillator cycles each, every corner | ss | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `lock_count` | ten reference cycles on transistors hold N oscillator cycles each, every corner | ff | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `lock_sign` | ten reference cycles on transistors correct a phase offset with the right sign, every corner | tt | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `lock_sign` | ten reference cycles on transistors correct a phase offset with the right sign, every corner | ss | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `lock_sign` | ten reference cycles on transistors correct a phase offset with the right sign, every corner | ff | 1 | at least 1 | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `model_agreement` | model against the settling run over the first 100 decisions of a phase step | tt | 10.46 % | at most 20 % | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `model_agreement` | model against the settling run over the first 100 decisions of a phase step | ss | 25.85 % | at most 20 % | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `model_agreement` | model against the settling run over the first 100 decisions of a phase step | ff | 25.86 % | at most 20 % | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `power` | whole loop with output buffers from the supply, ten-cycle transistor run | tt | 31.59 mW | at most 40 mW | `signoff run qpll at 7447cf3` | schematic, qvco_core extracted |
+| `logic_bench` | self-checking bench of the logic around the model, unable-to-calibrate case included | tt | 0 | at most 0 | `signoff run qpll at 7447cf3` | RTL |
+| `logic_reset` | outputs unknown after reset in Icarus | tt | 0 | at most 0 | `signoff run qpll at 7447cf3` | RTL |
+| `logic_route` | violations of the routed logic in the stock OpenROAD flow | tt | 0 | at most 0 | `signoff run qpll at 7447cf3` | routed layout of the logic |
+| `logic_setup_slack` | worst setup slack, slow and fast corners, 5% derate | tt | 0.2906 ns | at least 0 ns | `signoff run qpll at 7447cf3` | routed layout of the logic |
+| `logic_hold_slack` | worst hold slack, slow and fast corners, 5% derate | tt | 0.1614 ns | at least 0 ns | `signoff run qpll at 7447cf3` | routed layout of the logic |
+| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | tt temp=-40 | 9.331 % | at least 1.5 % | `signoff run qvco_core at 7447cf3` | extracted |
+| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | tt temp=125 | 7.806 % | at least 1.5 % | `signoff run qvco_core at 7447cf3` | extracted |
+| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ss temp=-40 | 7.916 % | at least 1.5 % | `signoff run qvco_core at 7447cf3` | extracted |
+| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ss temp=125 | 6.903 % | at least 1.5 % | `signoff run qvco_core at 7447cf3` | extracted |
+| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ff temp=-40 | 10.77 % | at least 1.5 % | `signoff run qvco_core at 7447cf3` | extracted |
+| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ff temp=125 | 7.992 % | at least 1.5 % | `signoff run qvco_core at 7447cf3` | extracted |
 
 <!-- results: end -->
 
 ## Figures of the benches
 
-The benches print more than the rows judge. The tables below come from the same whole sign-off run as the table above, on a clean clone of commit 60d852e, and are copied from each bench's log. Every bench that simulates the oscillator takes the extracted QVCO core (capacitance only) beside the other blocks as schematics, with the coils of `blocks/coils.sp` and the current heads of `blocks/qvco_bias.sp` as schematics.
+The benches print more than the rows judge. The tables of the `loop`, `spur`, `qvco` and `iq` benches below come from the whole sign-off run on a clean clone of commit 60d852e, and those of the `model` and `flow` benches from the run of the table above, on a clean clone of 7447cf3, which gave the same figures for the other four benches apart from their CPU minutes. Each is copied from the bench's log. Every bench that simulates the oscillator takes the extracted QVCO core (capacitance only) beside the other blocks as schematics, with the coils of `blocks/coils.sp` and the current heads of `blocks/qvco_bias.sp` as schematics.
 
 The `loop` bench fits the oscillator and the DAC at its corner, runs the settling run (oscillator and dividers behavioural, every other block on transistors, the logic through d_cosim) from a 10 ps step with the last acquisition gear handing over to tracking, and runs ten reference cycles with every block on transistors beside a twin with the kick off. A breakpoint source cuts the settling run's time step around each decision of the detector, because with the 100 ps largest step the decision near lock depended on where the time points fell and the run stalled about 3 ps from the lock point (`doc/failures/loop-settling-decision-steps.md`).
 
@@ -233,20 +236,22 @@ The `model` bench measures the blocks at its corner and runs the phase-domain mo
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| random jitter, 10 kHz to 40 MHz at 3.75 GHz (estimate) | 0.225 ps | 0.396 ps | 0.168 ps |
+| random jitter, 10 kHz to 40 MHz at 3.75 GHz (estimate) | 0.225 ps | 0.400 ps | 0.167 ps |
 | free-running oscillator at 1 MHz in the 3.75 GHz band (estimate) | -102.7 dBc/Hz | -100.4 dBc/Hz | -105.0 dBc/Hz |
-| reset to lock, worst of both rates and three noise seeds | 16.59 µs | 15.14 µs | 15.07 µs |
-| peak phase error through the two 20 ms temperature ramps | 2.17 ps | 3.30 ps | 1.81 ps |
+| reset to lock, worst of both rates and three noise seeds | 17.97 µs | 19.52 µs | 16.36 µs |
+| peak phase error through the two 20 ms temperature ramps | 2.22 ps | 3.56 ps | 1.60 ps |
 | cycle slips, losses of lock and bank steps in the ramps | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
-| drift from -40 to 125 °C at the lock point | -48.6 MHz | -58.3 MHz | -60.4 MHz |
-| integral range at the lock point | 5.20 bank steps | 5.04 bank steps | 6.85 bank steps |
-| phase hit of a forced bank step, and its cycle slips (signed) | 9447 ps, -1 | 26382 ps, -4 | 2471 ps, 0 |
-| critical phase amplitude, noiseless | 534 ps | 510 ps | 534 ps |
+| drift from -40 to 125 °C at the lock point | -48.5 MHz | -58.0 MHz | -57.0 MHz |
+| integral range at the lock point | 4.92 bank steps | 5.18 bank steps | 6.20 bank steps |
+| forced bank step up: phase hit, cycle slips | 72.6 ps, 0 | 318.3 ps, 0 | 62.5 ps, 0 |
+| forced bank step down: phase hit, cycle slips | 92.9 ps, 0 | 106.8 ps, 0 | 70.9 ps, 0 |
+| law's difference at the trigger less the one added, up / down | -0.38 / +5.38 codes | +11.24 / -1.42 codes | -5.49 / +4.57 codes |
+| critical phase amplitude, noiseless | 534 ps | 510 ps | 526 ps |
 | kick at the 0.1 ps setting, from the model's own kick deck | 0.110 ps | 0.109 ps | 0.109 ps |
-| RC pole over the integral zero at the reset gain | 5.04 | 3.88 | 5.32 |
-| CPU minutes of the bench | 3.17 | 2.94 | 3.22 |
+| RC pole over the integral zero at the reset gain | 4.94 | 3.76 | 5.10 |
+| CPU minutes of the bench | 3.30 | 3.19 | 3.33 |
 
-A forced bank step costs a nanosecond of phase or more and slips cycles at tt and ss, so the design keeps such steps out of the temperature ramps by its integral range, and the ramps show none. The slips are read from the bench's log; the bench does not yet print them as a figure, and `drift_step_slips` stands in `signoff/pending`. The kick deck holds each decision for 16 reference cycles, so that v_prop's offset settles through the leak, and it fits K_prop over ±50 mV (`doc/failures/model-kick-low.md`).
+The model's bank adds a fixed rise of 1/f^2 a code, as the loop bench's static tuning points show, and its varactors see v_int through the feed and group lags that the bench fits from its tuning run, 8 to 13 ns. A forced bank step ramps a frequency offset until the integral reaches a trigger, in each direction. Each step keeps lock with no cycle slip at every corner, and costs 62 to 318 ps, far from the ramp's 10 ps (`review_drift_step_10ps` in `signoff/pending`): the first gear, in which the loop lands, has a limit cycle of about 30 ps, and at ss the step up adds 11.2 codes less than the law needs at code 16, where the model's curve runs on straight below the 0.48 V that its run reached (`doc/failures/drift-step-difference.md`). The ramps stay within the integral range and make no step. With the varactors' lag, reset to lock at ss takes 19.52 µs of the 20 µs allowed; the same law without the lag gave 14.95 µs (the model's runs on the states of that bench, outside CI). The kick deck holds each decision for 16 reference cycles, so that v_prop's offset settles through the leak, and it fits K_prop over ±50 mV (`doc/failures/model-kick-low.md`).
 
 The `spur` bench holds the detector 10 ps either side of its lock point with the proportional path on transistors and takes the oscillator's gain from a short run at the same corner.
 
@@ -274,7 +279,7 @@ The `qvco` bench starts both edges of both bands from rest, and also prints the 
 
 Where a band does not start with its own loss added, its small-signal loop gain lies between 1 and 2; that review row stands in `signoff/pending` with its three attempts (`doc/failures/qvco-high-band-tank.md`). Every clock output still reaches 0.5 V.
 
-The `iq` bench runs the 20 mismatch samples at ss and 125 °C in both bands. Their smallest clock peaks are 0.521 to 0.688 V in the 3.75 GHz band and 0.604 to 0.799 V in the 3.125 GHz band, cml_div2 toggles at half the tank frequency in every sample and band, the phase error is at most 1.06° and the amplitude mismatch at most 0.095 dB. The bench took 12.0 CPU minutes for its 20 samples, with the core's transistor fingers kept apart (`doc/qvco_core_layout.md`), and the `logic` bench 0.12 CPU minutes with no failed check in its cases. The `core` bench of `signoff/qvco_core.toml` ran beside them, and every bench shared the 8 cores with the others.
+The `iq` bench runs the 20 mismatch samples at ss and 125 °C in both bands. Their smallest clock peaks are 0.521 to 0.688 V in the 3.75 GHz band and 0.604 to 0.799 V in the 3.125 GHz band, cml_div2 toggles at half the tank frequency in every sample and band, the phase error is at most 1.06° and the amplitude mismatch at most 0.095 dB. The bench took 12.0 CPU minutes for its 20 samples, with the core's transistor fingers kept apart (`doc/qvco_core_layout.md`), and the `logic` bench 0.12 CPU minutes with no failed check in its cases (0.11 minutes and none of 191 checks failed in the run of 7447cf3, whose 22 cases hold the forced steps with each corner's error of the step difference). The `core` bench of `signoff/qvco_core.toml` ran beside them, and every bench shared the 8 cores with the others.
 
 ## Oscillator phase noise and jitter
 
@@ -298,19 +303,19 @@ At ss, where the old tank was weakest, the 3.75 GHz band gained 2 dB and the jit
 
 ## Control logic
 
-The `flow` bench takes `rtl/pll_ctrl.sv` through the stock OpenROAD flow in `$FLOW_HOME` for sky130hd, with `flow/config.mk` and `flow/constraint.sdc`: clk_logic at 12.8 ns, the fb domain at 6.4 ns, the fb count's Gray crossing and the reset as the synchronisers they are, and a ±5% derate. It times the routed design at the kit's slow (ss, 100 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V) Liberty corners and at typical, and takes the power at typical from a gate-level run of the routed netlist in tracking. The flow's own LVS is not run, because it fails as installed on sky130hd. The figures come from the routed layout of the logic, in the clean-clone CI of 60d852e.
+The `flow` bench takes `rtl/pll_ctrl.sv` through the stock OpenROAD flow in `$FLOW_HOME` for sky130hd, with `flow/config.mk` and `flow/constraint.sdc`: clk_logic at 12.8 ns, the fb domain at 6.4 ns, the fb count's Gray crossing and the reset as the synchronisers they are, and a ±5% derate. It times the routed design at the kit's slow (ss, 100 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V) Liberty corners and at typical, and takes the power at typical from a gate-level run of the routed netlist in tracking. The flow's own LVS is not run, because it fails as installed on sky130hd. The figures come from the routed layout of the logic, in the clean-clone CI of 7447cf3 (60d852e gave 9,100 cells, 0.326 ns and 0.170 ns of slack and 5.29 mW).
 
 | figure | value |
 |---|---|
 | routing violations after detailed routing | 0 |
-| worst setup slack, slow corner | 0.326 ns |
-| worst hold slack, fast corner | 0.170 ns |
-| setup and hold slack at typical | 1.582 ns, 0.231 ns |
-| standard cells | 9,100 |
-| cell area | 71,144 µm² |
-| die | 208,520 µm² (456.6 µm square, 30% core utilisation) |
-| power at typical, with the activity of the routed netlist in tracking (estimate) | 5.29 mW |
-| CPU minutes of the bench | 44.2 |
+| worst setup slack, slow corner | 0.291 ns |
+| worst hold slack, fast corner | 0.161 ns |
+| setup and hold slack at typical | 1.590 ns, 0.221 ns |
+| standard cells | 8,898 |
+| cell area | 70,583 µm² |
+| die | 204,440 µm² (452.1 µm square, 30% core utilisation) |
+| power at typical, with the activity of the routed netlist in tracking (estimate) | 5.30 mW |
+| CPU minutes of the bench | 39.5 |
 
 ## Power
 
@@ -320,9 +325,9 @@ The specification holds the whole loop to 40 mW at tt. The `power` row measures 
 |---|---|---|---|
 | QVCO, two cores, 3.75 GHz band | 18.0 mW | 18.1 mW (12.3 mW in the 3.125 GHz band) | operating point of the loaded oscillator at tt, `signoff sim` of the qvco bench at 60d852e outside CI, schematic heads |
 | iq_buf | 8.4 mW | 8.69 mW | `iq_buf_dev` at 60d852e, schematic |
-| every analog block, ten-cycle run | 33.2 mW | 31.60 mW | `loop` bench, clean-clone CI of 60d852e, schematic, qvco_core extracted |
-| logic | 2.0 mW | 5.29 mW (estimate) | `flow` bench, clean-clone CI of 60d852e, routed layout |
-| whole loop | 40 mW | 36.89 mW | sum of the two lines above |
+| every analog block, ten-cycle run | 33.2 mW | 31.60 mW | `loop` bench, clean-clone CIs of 60d852e and 7447cf3, schematic, qvco_core extracted |
+| logic | 2.0 mW | 5.30 mW (estimate) | `flow` bench, clean-clone CI of 7447cf3, routed layout |
+| whole loop | 40 mW | 36.90 mW | sum of the two lines above |
 
 The QVCO went from 15.1 to 18.1 mW when its 3.75 GHz band's heads went to 270 units a core for the clock swing at ss with mismatch, 0.1 mW over its share (`signoff/pending`). The logic takes 3.3 mW more than its plan; its power was not broken down by block. The whole loop keeps 3.1 mW of the specification's 40 mW.
 

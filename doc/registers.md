@@ -172,7 +172,7 @@ The loop bench writes its own file of this kind with `host_rows` in `qpll/logic.
 
 The `logic` bench (`benches/logic.py`) compiles `pll_ctrl` with Verilator and closes its loops around the phase-domain plant of `model/plant.py` with the plant's nominal figures (a model, not the schematic). It also runs Verilator lint, a Yosys synthesis check, the loop bench presets in Icarus and the reset test `benches/logic_reset_tb.sv`, which fails on any unknown output after reset. It prints `failures` (failed checks), `unknown_outputs_after_reset` and its CPU minutes. Its cases are lock from reset at both rates, a channel outside every band, no fb at all, a late oscillator start with slow and cold bands, the worst search residual on both sides, a short bank step that makes calibration keep a neighbour, forced bank steps up and down in tracking, the same steps with the plant's law needing each corner's error of the step difference at the trigger as the model bench prints it (`forced_step_up_difference_error_codes` and `forced_step_down_difference_error_codes` at tt, ss and ff), in both directions, and a step up with the difference a whole bank step (47 codes) off, which must end locked and not stuck, a 10 ps phase step and a 10 MHz frequency step in lock, lock over four noise seeds, a rate change, and each loss-of-lock rule on the logic alone (a run of equal decisions at two register settings, one and two extra or missing fb edges, and the rail in manual mode).
 
-The table gives the figures of `signoff sim signoff/qpll.toml logic` with the logic of b87fe73. They come from the model (RTL in Verilator, nominal plant) and not from the schematic. The bench passed all 120 checks with `failures = 0` and `unknown_outputs_after_reset = 0`, in 0.2 to 0.6 CPU minutes. Note that the nominal plant keeps the figures of the plan, a bank step of 51 codes and a 0.3 MHz pole, so the expected step and the filter time constant at their reset values (36 codes and 56 cycles) are 30% and 35% off there. The lock times include that mismatch. With the reset value of CAL[15:8] raised from 21 to 56 cycles, to follow the DAC filter back to its pole near 0.22 MHz, the bench gave the same figures within 0.1 µs except the late start, which locked at 14.81 µs.
+The table gives the figures of `signoff sim signoff/qpll.toml logic` with the logic of b87fe73, except the forced steps, whose row comes from the clean-clone CI of 7447cf3, where all 191 checks of the 22 cases passed. They come from the model (RTL in Verilator, nominal plant) and not from the schematic. The bench passed all 120 checks with `failures = 0` and `unknown_outputs_after_reset = 0`, in 0.2 to 0.6 CPU minutes. Note that the nominal plant keeps the figures of the plan, a bank step of 51 codes and a 0.3 MHz pole, so the expected step and the filter time constant at their reset values (36 codes and 56 cycles) are 30% and 35% off there. The lock times include that mismatch. With the reset value of CAL[15:8] raised from 21 to 56 cycles, to follow the DAC filter back to its pole near 0.22 MHz, the bench gave the same figures within 0.1 µs except the late start, which locked at 14.81 µs.
 
 | case | figure |
 |---|---|
@@ -183,6 +183,6 @@ The table gives the figures of `signoff sim signoff/qpll.toml logic` with the lo
 | oscillator starting 2 µs late, bands 3% low, -40 °C | 15.6 µs |
 | channel outside every band | cal_fail at 4.5 µs, no lock |
 | no fb | cal_fail at 4.65 µs, no lock |
-| forced bank steps in tracking | integral moved by exactly STEP_UP (+51.03) and STEP_DOWN (-51.01), lock held |
+| forced bank steps in tracking, logic of 7447cf3 (`signoff run qpll`, clean clone) | integral moved by exactly -STEP_DOWN (+51.055) on a step up and by -STEP_UP (-51.047) on a step down; no cycle slip and lock held with the errors of tt, ss and ff (-0.38 to +11.24 codes); a whole bank step (47 codes) off: one cycle slip, lol not raised, lock held |
 | 10 ps phase step in lock | back within 0.2 ps, lock held |
 | 10 MHz frequency step in lock | lol after 3.0 µs |

@@ -21,7 +21,7 @@ Two faults of the model lay under the figures. Its bank law scaled the frequency
 
 ## Attempts and what they gave
 
-Each row is the model's forced step with the logic of this commit's working tree in Verilator, on the states of the model bench at the three corners (outside CI); hit and cycle slips, step up / step down.
+The first row is the model bench in the clean-clone CI of 60d852e and the last that of 7447cf3; the others are the model's forced step with the logic of 7447cf3 before its commit in Verilator, on the states that the model bench reached at the three corners (outside CI). Hit and cycle slips, step up / step down.
 
 | attempt | tt | ss | ff |
 |---|---|---|---|
@@ -29,6 +29,7 @@ Each row is the model's forced step with the logic of this commit's working tree
 | differences measured on the step's side, first-gear landing, varactors at once | 26.9 / 44.0 ps, 0 | 214.9 / 50.5 ps, 0 | 36.5 / 36.5 ps, 0 |
 | the same with the varactors behind their feed | 99.6 / 102.6 ps, 0 | 399.4 / 216.1 ps, 0 | 67.5 / 90.2 ps, 0 |
 | and the DAC code leading the bank by a logic cycle | 70.9 / 91.2 ps, 0 | 317.9 / 82.0 ps, 0 | 62.6 / 67.9 ps, 0 |
+| the same, model bench in the clean-clone CI of 7447cf3 | 72.6 / 92.9 ps, 0 | 318.3 / 106.8 ps, 0 | 62.5 / 70.9 ps, 0 |
 
 The first gear alone, with the exact difference and the varactors at once, costs 30 to 34 ps, its limit cycle; with 10 codes off it stays under 100 ps and with 20 codes off near 1 ns, and no step slips up to 20 codes. The step up at ss still misses by 11.2 codes, because the model's curve at ss continues below the 0.48 V that its run reached in a straight line, while the difference it adds was measured above 56 codes. The whole-step-off case of the logic bench (47 codes) slips one cycle and keeps lock.
 

@@ -17,4 +17,4 @@ Detailed routing of 9,100 cells on a 456.6 µm square die takes two thirds of th
 
 ## Attempts
 
-None is recorded yet. The open item is `bench_cpu_time` in `signoff/pending`. The whole sign-off stays within its 200 CPU minutes (166 in that run), and CI took 1745 s.
+None is recorded yet. The open item is `bench_cpu_time` in `signoff/pending`. The clean-clone CI of 7447cf3 gave 39.5 CPU minutes for the flow bench. The whole sign-off stays within its 200 CPU minutes (166 and 161 in the two runs), and CI took 1745 s and 1669 s.
