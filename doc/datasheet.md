@@ -329,7 +329,7 @@ The specification holds the whole loop to 40 mW at tt. The `power` row measures 
 | logic | 2.0 mW | 5.30 mW (estimate) | `flow` bench, clean-clone CI of 7447cf3, routed layout |
 | whole loop | 40 mW | 36.90 mW | sum of the two lines above |
 
-The QVCO went from 15.1 to 18.1 mW when its 3.75 GHz band's heads went to 270 units a core for the clock swing at ss with mismatch, 0.1 mW over its share (`signoff/pending`). The logic takes 3.3 mW more than its plan; its power was not broken down by block. The whole loop keeps 3.1 mW of the specification's 40 mW.
+The QVCO went from 15.1 to 18.1 mW when its 3.75 GHz band's heads went to 270 units a core for the clock swing at ss with mismatch, 0.1 mW over its share (`signoff/pending`). The logic takes 3.3 mW more than its plan: the flow's typical report of that run gives 2.53 mW to the clock tree, 2.07 mW to the flops and 0.71 mW to the combinational logic, so most of it goes with the clock that reaches every flop each cycle. The whole loop keeps 3.1 mW of the specification's 40 mW.
 
 ## Drawn QVCO core
 

@@ -17,4 +17,13 @@ Detailed routing of 9,100 cells on a 456.6 µm square die takes two thirds of th
 
 ## Attempts
 
-None is recorded yet. The open item is `bench_cpu_time` in `signoff/pending`. The clean-clone CI of 7447cf3 gave 39.5 CPU minutes for the flow bench. The whole sign-off stays within its 200 CPU minutes (166 and 161 in the two runs), and CI took 1745 s and 1669 s.
+Each attempt is one `signoff sim signoff/qpll.toml flow` on a copy of the logic of 7447cf3 with one setting changed, outside CI, two at a time on the 8-core machine. The clean-clone CI of 7447cf3 is the reference: 39.5 CPU minutes, 1739 s of it in detailed routing.
+
+| attempt | CPU minutes | detailed routing, user CPU and wall | slack, setup and hold | die |
+|---|---|---|---|---|
+| core utilisation 45% and placement density 0.6 in place of 30% and 0.5, 4 threads | 36.9 | 1620 s, 8 min 20 s | 0.302 ns, 0.111 ns | 136,567 µm² |
+| the flow's own global routing layer adjustments in place of `flow/fastroute.tcl`, 4 threads | 39.1 | 1777 s, 8 min 29 s | 0.245 ns, 0.164 ns | 204,440 µm² |
+| as committed, 2 threads (`FLOW_CORES=2`) | 34.8 | 1508 s, 13 min 8 s | 0.291 ns, 0.161 ns | 204,440 µm² |
+| utilisation 45% and density 0.6, 2 threads | 39.2 | 1738 s, 15 min 34 s | 0.302 ns, 0.111 ns | 136,567 µm² |
+
+Every attempt closed with no routing violation. None comes near the 12 minutes: detailed routing alone needs 25 to 30 CPU minutes for this netlist on any of these floor plans, and its first three iterations start from 3,888 violations in the CI run. Two threads save a tenth of the CPU time but add five minutes of wall time, so the committed settings stay. The budget of 12 minutes for the logic bench and the flow together does not hold for a flow that routes 8,900 cells; the whole sign-off stays within its 200 CPU minutes (166 and 161 in the clean-clone CIs of 60d852e and 7447cf3), and CI took 1745 s and 1669 s. The open item is `bench_cpu_time` in `signoff/pending`.
