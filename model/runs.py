@@ -22,9 +22,14 @@ class MeasuredParameters(PlantParameters):
     dac_table: tuple = ()
 
     def dac_volts(self, code):
-        if self.dac_table:
+        """DAC output at a code, read straight from the table at whole codes and between its entries otherwise."""
+        if not self.dac_table:
+            return super().dac_volts(code)
+        try:
             return self.dac_table[code]
-        return super().dac_volts(code)
+        except TypeError:
+            low = min(int(math.floor(code)), len(self.dac_table) - 2)
+            return self.dac_table[low] + (code - low) * (self.dac_table[low + 1] - self.dac_table[low])
 
 
 def enable(logic, rate):
@@ -127,17 +132,6 @@ class ForcedStep:
     stored: tuple
 
 
-def code_for(params, tuning, band, bank, frequency, temperature):
-    """DAC code, with fraction, at which the law gives frequency at a bank code; None outside the DAC."""
-    volts = [params.dac_volts(code) for code in range(params.dac_codes)]
-    values = [tuning(band, bank, value, params.v_prop_rest, temperature) for value in volts]
-    for code in range(params.dac_codes - 1):
-        low, high = values[code], values[code + 1]
-        if min(low, high) <= frequency <= max(low, high) and high != low:
-            return code + (frequency - low) / (high - low)
-    return None
-
-
 def forced_step(params, tuning, seed, temperature, direction, rate_hz_per_s=12e9, limit=20e-3, window=4000):
     """Phase hit and cycle slips of a bank step that the drift tracker makes in lock.
 
@@ -169,11 +163,11 @@ def forced_step(params, tuning, seed, temperature, direction, rate_hz_per_s=12e9
         else:
             raise RunError(f"no bank step within {limit * 1e3:.0f} ms of offset ramp")
         after = (word >> 31) & 7
-        # the DAC code may lead the bank, so the code at the step is the one before the largest jump
+        # the DAC code may change a cycle before the bank, so the code at the step is the one before the largest jump
         pairs = list(zip(codes, list(codes)[1:]))
         code = max(pairs, key=lambda pair: abs(pair[1] - pair[0]))[0]
         frequency = tuning((word >> 34) & 1, bank, params.dac_volts(code), params.v_prop_rest, temperature)
-        landing = code_for(params, tuning, (word >> 34) & 1, after, frequency, temperature)
+        landing = plant.code_for((word >> 34) & 1, after, frequency)
         before = plant.slips
         offset = before * plant.period
         peak = max(abs(value + offset) for value in plant.errors_s)

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from model import agreement, runs
+from model.plant import Plant
 from model import tuning as tunings
 
 SETTLING = dict(k_prop=20e6, slope=0.2e9, dac_step=4.7e-3, pole=0.3e6, kick=0.1e-12, band=1, bank=2,
@@ -56,21 +57,25 @@ def test_ramp_without_drift_never_moves_the_bank():
     assert result.bank_steps == 0 and result.slips == 0 and result.lock_losses == 0
 
 
-def test_code_for_reads_the_dac_table_between_codes():
-    print("runs: the code that a law linear in code gives, and None outside the DAC")
-    table = tuple(float(value) for value in np.linspace(0.3, 1.5, 256))
+def test_plant_finds_codes_between_the_entries_of_a_measured_dac_table():
+    print("runs: a measured DAC table read between codes, and the plant's code for a frequency through it")
+    table = tuple(float(value) for value in np.linspace(0.3, 1.5, 256) ** 1.1)
     params = runs.MeasuredParameters(dac_low_v=0.3, dac_high_v=1.5, dac_table=table)
+    assert params.dac_volts(10) == table[10]
+    assert params.dac_volts(10.25) == pytest.approx(0.75 * table[10] + 0.25 * table[11], rel=1e-12)
+    assert params.dac_volts(255.0) == pytest.approx(table[255], rel=1e-12)
 
     def law(band, bank, v_int, v_prop, temperature):
         return 3.7e9 + 100e6 * (v_int - 0.9) - 50e6 * bank
 
-    slope = 100e6 * 1.2 / 255
-    target = law(1, 2, 0.3 + 10.25 * 1.2 / 255, 0.9, 27.0)
-    assert runs.code_for(params, law, 1, 2, target, 27.0) == pytest.approx(10.25, abs=1e-6)
-    # one bank code lower is 50 MHz higher, so the same frequency needs 50 MHz more of v_int
-    here = runs.code_for(params, law, 1, 2, 3.6e9, 27.0)
-    assert runs.code_for(params, law, 1, 3, 3.6e9, 27.0) - here == pytest.approx(50e6 / slope, rel=1e-6)
-    assert runs.code_for(params, law, 1, 2, 4.5e9, 27.0) is None
+    plant = Plant(params, tuning=law)
+    target = law(1, 2, params.dac_volts(10.25), 0.9, 27.0)
+    assert plant.code_for(1, 2, target) == pytest.approx(10.25, abs=1e-6)
+    # one bank code lower is 50 MHz higher, so the same frequency needs 0.5 V more of v_int
+    here = plant.code_for(1, 2, 3.6e9)
+    there = plant.code_for(1, 3, 3.6e9)
+    assert params.dac_volts(there) - params.dac_volts(here) == pytest.approx(0.5, rel=1e-6)
+    assert plant.code_for(1, 2, 4.5e9) is None
 
 
 def test_forced_step_refuses_a_direction_that_is_neither_way():
