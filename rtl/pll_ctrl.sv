@@ -726,8 +726,8 @@ module pll_ctrl (
 
                 // Acquisition gears. The bypassed gears end by loading their mean
                 // DAC input, which is the right code once the phase is held.
-                // The integral holds while the snap holds, so that the lead
-                // multiplied out over the hold belongs to the integral it leads.
+                // The integral holds while the snap holds, so that the correction
+                // multiplied out over the hold belongs to the integral it corrects.
                 ST_GEAR: begin
                     if (!snap_hold) acc <= acc_steered;
                     if (gear_done) begin

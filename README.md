@@ -127,7 +127,7 @@ The table below is written by `scripts/tables.py` from the `spec/values.csv` of 
 
 <!-- results: end -->
 
-These figures come from the whole sign-off run of `make test` on a clean clone of commit 7447cf3, on an otherwise quiet 8-core machine. CI took 28 minutes (1669 s): 1364 s for the benches of `signoff/qpll.toml`, 286 s for its three planted faults, and `signoff/qvco_core.toml` with its layout fault beside them. The benches printed 144.7 CPU minutes, the faults 12.5 and the drawn core's row 4.2, 161 in all against the plan's 200; the loop bench took 18.7 to 22.0 a corner against 20 and the flow bench 39.5 against 12 (`signoff/pending`). The clean-clone CI of 60d852e, the commit before the drift step's repair, gave the same figures for the loop, qvco, iq and spur benches in 1745 s. `model_agreement` misses at ss and ff, by a quarter of the step, and stands in `signoff/pending`, with the review rows on the loop bench's kick and pole-to-zero ratio, on the oscillator's loop gain and on the drift step's 10 ps aim. The datasheet gives the other figures that each bench prints, the phase noise and jitter before and after the re-balanced tank, the logic's flow figures and the power budget.
+These figures come from the whole sign-off run of `make test` on a clean clone of commit 7447cf3, on an otherwise quiet 8-core machine. CI took 28 minutes (1669 s): 1364 s for the benches of `signoff/qpll.toml`, 286 s for its three planted faults, and `signoff/qvco_core.toml` with its layout fault beside them. The benches printed 144.7 CPU minutes, the faults 12.5 and the drawn core's row 4.2, 161 in all against the plan's 200; the loop bench took 18.7 to 22.0 a corner against 20 and the flow bench 39.5 against 12 (`signoff/pending`). The clean-clone CI of 60d852e, the commit before the drift step's repair, gave the same figures for the loop, qvco, iq and spur benches in 1745 s, and that of 7e77868, which changed only documents and open items, gave the same figures and verdicts in 1773 s (165.7 CPU minutes). `model_agreement` misses at ss and ff, by a quarter of the step, and stands in `signoff/pending`, with the review rows on the loop bench's kick and pole-to-zero ratio, on the oscillator's loop gain and on the drift step's 10 ps aim. The datasheet gives the other figures that each bench prints, the phase noise and jitter before and after the re-balanced tank, the logic's flow figures and the power budget.
 
 The plots show the layout of the drawn QVCO core (`doc/plots/qvco_core_layout.png`), the tuning curves of both bands at tt and 125 °C (`doc/plots/tuning.png`, qvco bench decks on the cells of the CI run of 60d852e, qvco_core extracted), the phase noise by source at tt (`doc/plots/phase_noise.png`, model bench of the CI run of 60d852e, estimate) and the lock transient of the settling run at tt (`doc/plots/lock_transient.png`, loop bench of the same run, schematic blocks with the qvco_core extracted, the oscillator and dividers behavioural). Each plot names its run in its title.
 

@@ -3,7 +3,7 @@
 The first run of `pll_ctrl` through the stock flow closed at -18.9 ns of setup slack against the 12.8 ns clk_logic period, with the kit's slow library at 1.60 V and -40 °C and 311 failing endpoints. The logic had been written for simulation only. Three causes stacked up:
 
 - The kit's full-adder map built every adder as a ripple chain, at about 1 ns a bit at the slow corner.
-- The snap lead multiplied the integral's fraction by the filter register in the same cycle that added it to the integral, rounded it and fed it to the modulator.
+- The snap correction multiplied the integral's fraction by the filter register in the same cycle that added it to the integral, rounded it and fed it to the modulator.
 - The decision pair ran through the whole sequencer in the cycle that it arrived: gear hand-over, the choice among the bank neighbours with its distances and comparisons, then the integral load. The retimer changes `dec_pair[1]` only about 3 ns before the clk_logic edge, so none of that fits however fast the adders are.
 
 Fix, with the slack of each step from the placed design at the slow corner (ss, 1.60 V, 100 °C, the corner that the sign-off takes for sky130hd):
@@ -11,7 +11,7 @@ Fix, with the slack of each step from the placed design at the slow corner (ss, 
 | step | setup slack |
 |---|---|
 | adders left to the flow's Kogge-Stone carry tree | -8.4 ns |
-| Gray decode in a third flop stage, snap product from a register (the integral holds during the two-cycle snap, so the product belongs to the integral that it leads) | -2.7 ns |
+| Gray decode in a third flop stage, snap product from a register (the integral holds during the two-cycle snap, so the product belongs to the integral that it corrects) | -2.7 ns |
 | the choice among the neighbours one cycle ahead for both endings of a resettle, the mean handed over one cycle after its last sample, and the lock window's two sums kept as one running sum | -1.1 ns |
 | the decision pair captured in flops for the sequencer, and taken as it arrives by the integral, the DAC and the run count through a last AND-OR select of adders that synthesis may not share | -1.6 ns, with the input timed as it really arrives |
 
