@@ -248,6 +248,7 @@ def case_forced_step(library, direction, error_codes=0.0, name=None, relock=Fals
     step_down = rtl.signed16(loop.read(rtl.ADDR_STEP_DOWN))
     # a step up adds -STEP_DOWN and a step down -STEP_UP (doc/registers.md)
     added = -step_down if direction == "up" else -step_up
+    other = step_up if direction == "up" else step_down
     bank = checks.bank_of(loop.word)
     code = DRIFT_LOW_CODE if direction == "up" else DRIFT_HIGH_CODE
 
@@ -274,9 +275,10 @@ def case_forced_step(library, direction, error_codes=0.0, name=None, relock=Fals
     loop.logic.select(rtl.ADDR_STATUS)
     changes = checks.bank_changes(loop.words, start - 1)
     expected_bank = bank + (1 if direction == "up" else -1)
-    results.append((f"{label}: a bank step the right way", len(changes) >= 1 and changes[0][2] == expected_bank,
+    results.append((f"{label}: one bank step the right way", len(changes) == 1 and changes[0][2] == expected_bank,
                     f"bank {bank} to {[change[2] for change in changes]}"))
-    results.append((f"{label}: integral moves by the difference measured on that side", jump == added,
+    results.append((f"{label}: integral moves by the difference measured on that side",
+                    jump == added and jump != other,
                     f"jump {jump / 256:+.3f}, -STEP_DOWN {-step_down / 256:+.3f}, -STEP_UP {-step_up / 256:+.3f} "
                     "codes"))
     after = len(loop.words)
