@@ -294,16 +294,26 @@ def measure_band(env, band, deck):
     return result
 
 
+def measure_bands(env):
+    """Run each band in turn, one simulator at a time."""
+    return {band: measure_band(env, band, deck) for band, deck in BANDS}
+
+
 def main():
     start = cpu.child_seconds()
-    # Keep the core's transistor fingers apart, because with them gathered into devices
-    # some mismatch samples at ss stop at the start of the 3.75 GHz run whatever the step.
-    env = corners.from_environment(gather_fingers=False)
+    env = corners.from_environment()
     seed = os.environ.get("SIGNOFF_SEED", "none")
     print(f"iq: corner {env.name}, {env.vdd} V, {env.temp} C, mismatch seed {seed}", flush=True)
 
-    # run each band in turn, one simulator at a time
-    results = {band: measure_band(env, band, deck) for band, deck in BANDS}
+    # run both bands with the core's fingers gathered
+    # A sample whose band will not start with the transistor fingers gathered into devices, as
+    # three at ss did before the node shunts, runs again with them apart, at about twice the CPU time.
+    try:
+        results = measure_bands(env)
+    except spice.StartError as error:
+        print(f"iq: stopped at the start with the core's fingers gathered ({error}); "
+              f"both bands again with them apart", flush=True)
+        results = measure_bands(corners.from_environment(gather_fingers=False))
 
     # print each band, then the worst of both
     for band, result in results.items():

@@ -28,8 +28,9 @@ DRIFT_HIGH_CODE = 241.0
 PHASE_STEP_S = 10e-12
 FREQUENCY_STEP_HZ = 10e6
 LOL_WAIT_CYCLES = 400
-RUN_LIMIT_DEFAULT = 128
+RUN_LIMIT_RESET = 255
 RUN_LIMIT_SHORT = 64
+LOCK_SUM_RESET = 128
 
 # start-up cases
 ALIVE_TIMEOUT_S = 5.0e-6
@@ -47,8 +48,8 @@ DNL_WEIGHTS = (1.0, 2.0, 3.4)
 DNL_SHIFT = -0.002
 STEP_TOLERANCE_CODES = 0.5
 
-PRESET = {"PRESET_RATE": 1, "PRESET_GAIN": 2, "PRESET_KICK": 1, "PRESET_BAND": 1, "PRESET_BANK": 2,
-          "PRESET_INTEGRAL": 128 << 14}
+PRESET = {"PRESET_RATE": 1, "PRESET_GAIN": 1, "PRESET_KICK": 1, "PRESET_BAND": 1, "PRESET_BANK": 2,
+          "PRESET_INTEGRAL": (128 << 14) + (1 << 13)}
 
 
 class Loop:
@@ -366,12 +367,12 @@ def cycles_to_lol(logic, pairs, edges, limit):
 def case_loss_of_lock_rules(library):
     """Each loss-of-lock rule on its own, with the logic driven directly."""
     results = []
-    limits = ((RUN_LIMIT_DEFAULT, 258), (RUN_LIMIT_SHORT, 130))
+    limits = ((RUN_LIMIT_RESET, 512), (RUN_LIMIT_SHORT, 130))
     for limit, expected in limits:
         logic = locked_harness(library)
         if logic is None:
             return [("loss-of-lock rules: lock in manual tracking", False, "never")]
-        logic.write(rtl.ADDR_LOCK, limit << 8 | 150, 0b01, 2)
+        logic.write(rtl.ADDR_LOCK, limit << 8 | LOCK_SUM_RESET, 0b01, 2)
         cycle = cycles_to_lol(logic, [0b00], [2], 2 * expected)
         results.append((f"loss of lock after {4 * limit} equal decisions", cycle == expected,
                         f"lol at cycle {cycle}, expected {expected}"))
@@ -461,21 +462,23 @@ def tool_checks(folder):
                                capture_output=True, text=True)
     results.append(("Yosys synthesis check", synthesis.returncode == 0, first_line(synthesis.stderr)))
 
-    for start in (0, 1):
-        image = os.path.join(folder, f"preset_{start}.vvp")
-        defines = [f"-D{key}={value}" for key, value in PRESET.items()] + [f"-DPRESET_START={start}"]
+    for start, running in ((0, 0), (1, 0), (1, 1)):
+        image = os.path.join(folder, f"preset_{start}_{running}.vvp")
+        defines = [f"-D{key}={value}" for key, value in PRESET.items()] + [f"-DPRESET_START={start}",
+                                                                            f"-DPRESET_RUNNING={running}"]
         subprocess.run(["iverilog", "-g2012", "-s", "preset_tb", "-o", image] + defines
                        + ["rtl/pll_ctrl.sv", "rtl/pll_ctrl_cosim.sv", "benches/loop_logic.sv",
                           "benches/logic/preset_tb.sv"], check=True)
         output = subprocess.run(["vvp", "-n", image], capture_output=True, text=True, timeout=600).stdout
         for line in output.splitlines():
             if line.startswith("[preset_tb]"):
-                print(f"logic: PRESET_START={start} " + line.split("]", 1)[1].strip(), flush=True)
+                print(f"logic: PRESET_START={start} PRESET_RUNNING={running} " + line.split("]", 1)[1].strip(),
+                      flush=True)
         try:
             failed = checks.figure(output.replace("[preset_tb] ", ""), "failures")
         except ValueError as error:
             failed, output = 1, str(error)
-        results.append((f"loop preset, PRESET_START={start}", failed == 0, ""))
+        results.append((f"loop preset, PRESET_START={start}, PRESET_RUNNING={running}", failed == 0, ""))
 
     reset = subprocess.run([sys.executable, "benches/logic_reset.py"], capture_output=True, text=True,
                            env=dict(os.environ, SIGNOFF_DIR=folder))

@@ -8,6 +8,7 @@ module logic_reset_tb;
 
     localparam logic [3:0] ADDR_CTRL       = 4'h0;
     localparam logic [3:0] ADDR_GAIN       = 4'h1;
+    localparam logic [3:0] ADDR_LOCK       = 4'h2;
     localparam logic [3:0] ADDR_OVR        = 4'h3;
     localparam logic [3:0] ADDR_OVR_INT_HI = 4'h4;
     localparam logic [3:0] ADDR_OVR_INT_LO = 4'h5;
@@ -180,6 +181,13 @@ module logic_reset_tb;
         $display("unknown_outputs_after_reset = %0d", unknown_after_reset);
         if (unknown_after_reset != 0) $fatal(1, "outputs unknown after reset");
 
+        $display("[logic_reset_tb] register reset values");
+        read_reg(ADDR_GAIN, first_read);
+        read_reg(ADDR_LOCK, last_read);
+        $display("  GAIN 0x%04h, LOCK 0x%04h", first_read, last_read);
+        check("GAIN resets to gain 1 at kick setting 1", first_read == 16'h1001);
+        check("LOCK resets to a sum limit of 128 and a run limit of 255", last_read == 16'hff80);
+
         $display("[logic_reset_tb] preset 128.5 with balanced decisions");
         we = 1'b0;
         dec_pair = 2'b01;
@@ -210,22 +218,22 @@ module logic_reset_tb;
         check("100.25 pattern", codes[0] == 100 && codes[1] == 100 && codes[2] == 100
                                 && codes[3] == 101 && highs == 4);
 
-        $display("[logic_reset_tb] integration at the reset gain of 2");
+        $display("[logic_reset_tb] integration at the reset gain of 1");
         dec_pair = 2'b01;
         preset(8'd128, 14'h0000, 1'b1, 3'd5);
         read_reg(ADDR_DAC, first_read);
         hold_decisions(2'b00, 64);
         read_reg(ADDR_DAC, last_read);
         $display("  two zeros for 64 edges: DAC register 0x%04h to 0x%04h", first_read, last_read);
-        check("zeros raise the code by 4/256 LSB", first_read == 16'h8000 && last_read == 16'h8004);
+        check("zeros raise the code by 2/256 LSB", first_read == 16'h8000 && last_read == 16'h8002);
         hold_decisions(2'b11, 128);
         read_reg(ADDR_DAC, last_read);
         $display("  two ones for 128 edges: DAC register 0x%04h", last_read);
-        check("ones lower the code by 8/256 LSB", last_read == 16'h7ffc);
+        check("ones lower the code by 4/256 LSB", last_read == 16'h7ffe);
         hold_decisions(2'b10, 64);
         read_reg(ADDR_DAC, first_read);
         $display("  one of each for 64 edges: DAC register 0x%04h", first_read);
-        check("mixed decisions hold the code", first_read == 16'h7ffc);
+        check("mixed decisions hold the code", first_read == 16'h7ffe);
 
         $display("[logic_reset_tb] saturation at both ends");
         write_reg(ADDR_GAIN, 16'h1fff);

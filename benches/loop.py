@@ -39,6 +39,10 @@ TUNING_STOP = 20e-9
 TUNING_WINDOW = 10e-9
 STARTUP = 10e-9
 PROP_STOP = 24e-9
+# The first lock copy runs on until the varactor groups' bias nodes, knocked by the tanks' start,
+# have come back (time constant near 30 ns), because its frequency sets the lock point.
+LOCK_COPY_STOP = 110e-9
+LOCK_COPY_WINDOW = 30e-9
 MID_SCALE = 127.5
 INTEGRAL_CODES = (64, 191)
 # A bank step is about 51 codes (1.5 % over a 1.1 MHz LSB), so a lock code within 25 codes of
@@ -46,19 +50,28 @@ INTEGRAL_CODES = (64, 191)
 NEAR_MID_CODES = 25
 DAC_STEP = 15
 
+# modulated DAC mean: run length and the logic cycles averaged at its end
+DAC_MEAN_STOP = 0.6e-6
+DAC_MEAN_FROM = 0.1e-6
+DAC_MEAN_TANK_STEP = 0.015
+
 # settling run
 START = 1
 GAIN_ADDRESS = 0x1
-GAIN = 2
+GAIN = 1
 KICK = 1
 KICK_START = 2
 STEP_PS = 10.0
-SETTLE_CYCLES = 250
+# The run ends before tracking drops to the 0.1 ps kick, 113 logic cycles in, because the injector's
+# rest and the detector's lock point move by about a picosecond at that switch.
+SETTLE_CYCLES = 220
 HOLD_CYCLES = 128
+# reference cycles over which v_int's start is read, after the DAC filter's first section has moved
+EARLY_CYCLES = (2, 12)
 SETTLE_BOUND_PS = 2.0
 DRIFT_LIMIT_PS = 0.5
-LOCK_SUM_LIMIT = 150
-LOCK_SUM_WINDOW = 256
+# The run is noiseless, so a settled limit cycle sums to near zero over the hold.
+SETTLED_SUM_LIMIT = 16
 MODEL_DECISIONS = 100
 
 # detector lock point, searched in the loop's own loads
@@ -66,9 +79,11 @@ LOCK_POINT_RANGE = (150e-12, 400e-12)
 LOCK_POINT_RESOLUTION = 1e-12
 
 # ten-cycle run
-# The logic takes register writes only once its reset synchroniser has let go, two logic clocks
-# after the reference starts, so the kick is written after the third measured edge.
-OPEN_CYCLES = 3
+# v_int and v_prop stay clamped through the open cycles, because the tanks' start knocks the varactor
+# groups' bias nodes by about 0.1 V, and their 22 kohm bias brings them back with a time constant near
+# 30 ns, moving v_int through the varactors and the frequency with them. Twelve cycles leave a few
+# percent of it when the loop closes.
+OPEN_CYCLES = 12
 CLOSED_CYCLES = 10
 KICK_SIGN_RUN = 2
 SIGN_RESOLUTION_PS = 0.5
@@ -77,9 +92,17 @@ START_OFFSET_PS = {"tt": 10.0, "ss": -10.0, "ff": 10.0}
 # the reference predicts from the probe, which closes far from lock, so the move aims that much higher.
 KICKBACK_LEAD_PS = {"tt": 8.7, "ss": 8.7, "ff": 7.3}
 START_RANGE_PS = (3.0, 17.0)
-# reference cycles over which one packet of the switched leak settles
-PACKET_CYCLES = 4
+# drift of the twin's phase error a reference cycle, fitted after closing, for the pair to count
+TWIN_WALK_PS = 1.0
+# cycles of a packet fitted one by one, and the history over which its geometric tail is fitted
+PACKET_SPREAD = 3
+PACKET_DEPTH = 24
 KICK_RATIO = (0.8, 1.25)
+
+# injector rest: cycles run, the even count averaged at the end, fb either side of the lock point
+REST_CYCLES = 30
+REST_AVERAGE = 16
+REST_SWING = 40e-12
 
 # first steps for a transient that stops in its first picosecond, tried in turn
 FIRST_STEPS = (0.2e-12, 0.04e-12)
@@ -249,21 +272,33 @@ def running_state(waves):
     return state
 
 
-def kicked():
+def kicked(level=TANK_DC):
     """Tank start: 0.1 V across the I tank about its DC level."""
-    return {"i_p": TANK_DC + 0.05, "i_n": TANK_DC - 0.05}
+    return {"i_p": level + 0.05, "i_n": level - 0.05}
 
 
-def starts(quiet, v_int):
+def tank_level(waves):
+    """Mean common mode of the I tank over the second half of a run."""
+    time = waves["time"]
+    late = time >= 0.5 * (time[0] + time[-1])
+    if np.count_nonzero(late) < 10:
+        raise measure.MeasureError("the run is too short to read the tank's level")
+    return float(np.mean(0.5 * (waves["v(i_p)"][late] + waves["v(i_n)"][late])))
+
+
+def starts(quiet, v_int, level):
     """.ic values for the deck with the divider chain and for the tuning deck from a running state.
 
     The varactor feeds follow the copy's own control voltages, so they are set to
-    v_int or left to the operating point.
+    v_int or left to the operating point. The tank is kicked about its running level:
+    a start from a higher level steps its common mode down, the MIM capacitors carry
+    the step onto the varactor groups, and their 22 kohm bias takes some 40 ns to
+    bring it back, moving v_int through the varactors all that time.
     """
     quiet = {node: volts for node, volts in quiet.items() if "xcore.vp_" not in node}
     quiet.update({"xqvco.xcore.vi_i": v_int, "xqvco.xcore.vi_q": v_int})
-    chain = dict({OSCILLATOR + node: volts for node, volts in quiet.items()}, **kicked())
-    plain = dict({"xoscillator." + node: volts for node, volts in quiet.items()}, **kicked())
+    chain = dict({OSCILLATOR + node: volts for node, volts in quiet.items()}, **kicked(level))
+    plain = dict({"xoscillator." + node: volts for node, volts in quiet.items()}, **kicked(level))
     return chain, plain
 
 
@@ -352,8 +387,53 @@ def dac_near(env, table, code):
     """
     first, last = max(0, int(code) - 2), min(255, int(code) + 3)
     near, inner = dac_run(env, "dac_near", first, last, 1)
-    table = {**table, **near}
-    return table, {net: float(values[int(round(code))]) for net, values in inner.items()}
+    return {**table, **near}, inner
+
+
+def dac_state(inner, code):
+    """The DAC's inner nodes at the whole code nearest code."""
+    whole = int(round(code))
+    if any(whole not in values for values in inner.values()):
+        raise measure.MeasureError(f"code {code:.3f} moved off the DAC codes run next to it")
+    return {net: float(values[whole]) for net, values in inner.items()}
+
+
+def dac_mean(env, table, code, state, tank, pole):
+    """Level that v_int settles to while the modulator dithers a fractional code, less the table's.
+
+    The table comes from operating points at whole codes, but the modulator moves between two
+    codes every logic cycle, and the charge and settling of the switches move the filtered mean
+    off the line between them. The DAC runs with its buffers, the varactor load and the logic
+    alone at gain 0, from the table's value. Part of the offset appears within 50 ns, through
+    the filter's first section, and the rest follows the filter's pole, so the level is fitted
+    from DAC_MEAN_FROM on as an exponential with the measured pole's time constant.
+    """
+    folder = os.path.join(env.folder, "dac_mean")
+    os.makedirs(folder, exist_ok=True)
+    logic.build(env.root, folder, BAND, FIRST_BANK.get(env.name, FIRST_BANK["tt"]), code, 0, 0, RATE, 0, True)
+    logic.write_host(folder, [], DAC_MEAN_STOP, T_LOGIC, reset=False)
+    start = volts_of(table, code)
+    initial = dict({"v_int": start}, **control_ic(env.root, "xdac", "xload", start, state, prop_rest(env)))
+    # The kit varactor's charge overflowed at the start for some tank levels (1.264 V at ss, 1.2 V at ff),
+    # and a level 15 mV off ran, so the run tries the levels either side; the varactors' far side
+    # carries no DC, so the level leaves the DAC's mean alone.
+    for level in (tank, tank - DAC_MEAN_TANK_STEP, tank + DAC_MEAN_TANK_STEP):
+        values = {"stop": DAC_MEAN_STOP, "tank": level, "rest": prop_rest(env)}
+        try:
+            run(env, "dac_mean", "dac_mean", values, ("qpll_loop.sp",), control_load(env.root) + ic_lines(initial),
+                1200, first_step=SETTLING_FIRST_STEP)
+            break
+        except spice.StartError as error:
+            print(f"dac mean: stopped at its start with the tank at {level:.4f} V ({error})", flush=True)
+    else:
+        raise measure.MeasureError("the modulated-mean run stopped at its start at every tank level tried")
+    time, waves = measure.read_wrdata(os.path.join(folder, "dac_mean.txt"),
+                                      ["v(v_int)"] + [f"v(d{bit})" for bit in range(7, -1, -1)])
+    level = measure.settle_level(time, waves["v(v_int)"], DAC_MEAN_FROM, 1 / (2 * math.pi * pole))
+    end = measure.mean_between(time, waves["v(v_int)"], time[-1] - 8 * T_LOGIC, time[-1])
+    print(f"dac mean: code {code:.4f}, table {start:.6f} V, {end:.6f} V at {DAC_MEAN_STOP * 1e6:.2f} us, settling "
+          f"to {level:.6f} V, {(level - start) * 1e6:+.1f} uV from the table", flush=True)
+    return level - start
 
 
 def dac_pole(env, table, code, upper):
@@ -376,6 +456,31 @@ def detector_decides_late(env, delay):
                  first_step=DETECTOR_FIRST_STEP)
     found = spice.measures(log, ["decision", "ref_delay"])
     return found["decision"] > env.vdd / 2, found["ref_delay"]
+
+
+def injector_rest(env, lock_delay):
+    """v_prop's mean, less its static rest, with the decisions alternating at kick setting 2.
+
+    The switched leak's charge moves the level that v_prop rests at by a millivolt or so, which
+    the oscillator copies, driven from an ideal source at the static rest, do not see.
+    """
+    stop = 2e-9 + REST_CYCLES * T_REF
+    values = {"ref_first": 2e-9, "lock": lock_delay, "swing": REST_SWING, "stop": stop, "tank": TANK_DC,
+              "rest": prop_rest(env), "v_int": 0.9}
+    folder, _ = run(env, "prop_rest", "prop_rest", values, ("qpll_loop.sp",), control_load(env.root), 600,
+                    first_step=DETECTOR_FIRST_STEP)
+    time, waves = measure.read_wrdata(os.path.join(folder, "prop_rest.txt"), ["v(v_prop)", "v(dec)", "v(ref)"])
+    edges = measure.crossings(time, waves["v(ref)"], env.vdd / 2)
+    edges = edges[edges < time[-1] - T_REF / 2][-REST_AVERAGE - 1:]
+    if edges.size < REST_AVERAGE + 1:
+        raise measure.MeasureError(f"{edges.size} reference edges in the rest run, {REST_AVERAGE + 1} needed")
+    decisions = np.interp(edges[:-1] + T_REF / 2, time, waves["v(dec)"]) > env.vdd / 2
+    if np.any(decisions[1:] == decisions[:-1]):
+        raise measure.MeasureError("the decisions of the rest run do not alternate")
+    offset = measure.mean_between(time, waves["v(v_prop)"], edges[0], edges[-1]) - prop_rest(env)
+    print(f"injector: v_prop rests {offset * 1e3:+.3f} mV from {prop_rest(env)} V with the decisions alternating "
+          f"at the 0.2 ps setting", flush=True)
+    return offset
 
 
 def detector_lock_point(env):
@@ -451,19 +556,20 @@ def choose_bank(env, pool, dac):
     return kept, fit_tuning(curves[kept]), curves[kept]
 
 
-def write_logic(env, folder, code, kick, start, writes, stop, bank):
+def write_logic(env, folder, code, kick, start, writes, stop, bank, running=False):
     os.makedirs(folder, exist_ok=True)
-    logic.build(env.root, folder, BAND, bank, code, GAIN, kick, RATE, start)
-    logic.write_host(folder, writes, stop, T_LOGIC)
+    logic.build(env.root, folder, BAND, bank, code, GAIN, kick, RATE, start, running)
+    logic.write_host(folder, writes, stop, T_LOGIC, reset=not running)
 
 
-def settling_run(env, poly, v_lock, k_prop, preset, bank, lock_delay, divider_delay, tank):
+def settling_run(env, poly, v_lock, k_prop, preset, bank, lock_delay, divider_delay, tank, table):
     """Behavioural oscillator and dividers fitted at this corner; every other block as transistors."""
     first_ref = 3e-9
     stop = first_ref + SETTLE_CYCLES * T_REF
     folder = os.path.join(env.folder, "settling")
-    # from the last acquisition gear the logic runs the larger kick for its first microsecond of tracking
-    write_logic(env, folder, preset["code"], KICK, START, [], stop, bank)
+    # from the last acquisition gear the logic runs the larger kick for its first microsecond of tracking,
+    # its reset let go before the step so that the modulator runs from the first logic clock
+    write_logic(env, folder, preset["code"], KICK, START, [], stop, bank, running=True)
     # fb rises STEP_PS after the detector's lock point, so the loop starts 10 ps behind
     fb_first = first_ref + lock_delay + STEP_PS * 1e-12
     shifted = np.polyfit(np.array(V_INT_POINTS) - v_lock, np.polyval(poly, V_INT_POINTS), 3)
@@ -475,7 +581,8 @@ def settling_run(env, poly, v_lock, k_prop, preset, bank, lock_delay, divider_de
     start.update(control_ic(env.root, "xloop.xdac", "xload", preset["v_int"], preset["state"], prop_rest(env)))
     run(env, "settling", "settling", values, ("qpll_loop.sp",), control_load(env.root) + ic_lines(start),
         3600, first_step=SETTLING_FIRST_STEP)
-    names = ["v(phase)", "v(prop_phase)", "v(v_int)", "v(v_prop)", "v(xloop.dec)", "v(kick1)", "v(kick0)"]
+    names = ["v(phase)", "v(prop_phase)", "v(v_int)", "v(v_prop)", "v(xloop.dec)", "v(kick1)", "v(kick0)"] + \
+        [f"v(d{bit})" for bit in range(7, -1, -1)]
     time, waves = measure.read_wrdata(os.path.join(folder, "settling.txt"), names)
     # the fb edge leads the ideal one by the excess phase over the oscillator frequency
     ref_edges = first_ref + lock_delay + T_REF * np.arange(SETTLE_CYCLES)
@@ -486,7 +593,7 @@ def settling_run(env, poly, v_lock, k_prop, preset, bank, lock_delay, divider_de
         (np.interp(ref_edges, time, waves["v(kick0)"]) > env.vdd / 2)
     packets = np.diff(np.interp(ref_edges, time, waves["v(prop_phase)"])) / F_VCO
     verdict = measure.lock_verdict(errors, decisions.astype(int), HOLD_CYCLES, SETTLE_BOUND_PS * 1e-12,
-                                   DRIFT_LIMIT_PS * 1e-12, lock_sum_limit())
+                                   DRIFT_LIMIT_PS * 1e-12, SETTLED_SUM_LIMIT)
     with open(os.path.join(env.folder, "settling_errors.txt"), "w") as handle:
         handle.write("# ref edge (s), phase error (ps), decision, kick setting\n")
         for edge, error, decision, setting in zip(ref_edges, errors, decisions, settings):
@@ -494,16 +601,29 @@ def settling_run(env, poly, v_lock, k_prop, preset, bank, lock_delay, divider_de
     kicks = {}
     for setting in (KICK, KICK_START):
         try:
-            kicks[setting] = measure.kick_shares(packets, decisions[:-1].astype(int), settings[:-1] == setting,
-                                                 PACKET_CYCLES)
+            kicks[setting] = measure.kick_packet(packets, decisions[:-1].astype(int), settings[:-1] == setting,
+                                                 PACKET_SPREAD, PACKET_DEPTH)
         except measure.MeasureError as error:
             print(f"settling: no kick at setting {setting}: {error}", flush=True)
-    return {"errors": errors, "decisions": decisions, "verdict": verdict, "kicks": kicks, "edges": ref_edges}
 
+    # DAC's filtered mean under the modulator over the hold, against the table at its mean code
+    held = ref_edges[-HOLD_CYCLES:]
+    codes = sum((np.interp(held + T_REF / 2, time, waves[f"v(d{bit})"]) > env.vdd / 2) * (1 << bit)
+                for bit in range(8))
+    mean_code = float(np.mean(codes))
+    mean_volts = measure.mean_between(time, waves["v(v_int)"], held[0], held[-1])
+    offset = mean_volts - volts_of(table, mean_code)
+    print(f"settling: v_int {mean_volts:.6f} V over the hold at a mean code of {mean_code:.4f}, "
+          f"{offset * 1e6:+.1f} uV from the DAC table", flush=True)
 
-def lock_sum_limit():
-    """The lock detector's decision-sum limit scaled to the hold."""
-    return round(LOCK_SUM_LIMIT * HOLD_CYCLES / LOCK_SUM_WINDOW)
+    # v_int's start once the filter's first section has taken the modulated code
+    early = measure.mean_between(time, waves["v(v_int)"], ref_edges[EARLY_CYCLES[0]], ref_edges[EARLY_CYCLES[1]])
+    print(f"settling: v_int {(early - v_lock) * 1e6:+.1f} uV from the preset over cycles {EARLY_CYCLES[0]} to "
+          f"{EARLY_CYCLES[1]}", flush=True)
+    # the DAC's mean at the preset code, from v_lock
+    dac_mean_volts = volts_of(table, preset["code"]) + offset - v_lock
+    return {"errors": errors, "decisions": decisions, "verdict": verdict, "kicks": kicks, "edges": ref_edges,
+            "dac_mean": dac_mean_volts, "start": early - v_lock}
 
 
 def place_reference(fb, lock_delay, offset):
@@ -522,22 +642,25 @@ TRANSISTOR_NAMES = ["v(xpll.xloop.ref)", "v(fb)", "v(xpll.fb_b)", "v(xpll.i_p)",
                     "v(xpll.v_prop)", "v(xpll.xloop.vmid)", "v(xpll.xloop.dec)", "v(xpll.v_int)"]
 
 
-def transistor_run(env, name, preset, bank, first_ref, stop, start_values, kick_on=None, timeout=3600,
+def transistor_run(env, name, preset, bank, first_ref, stop, start_values, release, kick_on=None, timeout=3600,
                    start=0, kick=0, held=None):
     """Every block as transistors from the preset state; kick_on writes the ten-cycle run's kick setting.
 
-    held is an operating point of an earlier run of this deck whose loop nodes are set as well.
-    Returns time, waves and the run's own operating point.
+    v_int and v_prop are clamped to the preset and the injector's mid bias until release, while the
+    tanks settle from their start, so that the charge that the varactors move then does not stay on the
+    DAC filter. held is an operating point of an earlier run of this deck whose loop nodes are set as
+    well. Returns time, waves and the run's own operating point.
     """
     folder = os.path.join(env.folder, name)
     writes = [] if kick_on is None else [(kick_on, GAIN_ADDRESS, (KICK_SIGN_RUN << 12) | GAIN)]
-    write_logic(env, folder, preset["code"], kick, start, writes, stop, bank)
+    write_logic(env, folder, preset["code"], kick, start, writes, stop, bank, running=True)
     values = held_start(held) if held else {}
     values.update({"xpll.v_int": preset["v_int"], "xpll.v_prop": prop_rest(env)})
     values.update(start_values)
     values.update(control_ic(env.root, "xpll.xloop.xdac", "xpll.xchain.xoscillator.xqvco.xcore", preset["v_int"],
                              preset["state"], prop_rest(env)))
-    parameters = {"ref_first": first_ref, "stop": stop, "max_step": vco_step()}
+    parameters = {"ref_first": first_ref, "stop": stop, "max_step": vco_step(), "release": release,
+                  "v_int_hold": preset["v_int"]}
     _, log = run(env, "transistor", name, parameters, ("qpll_loop.sp", "qvco.sp", "qpll.sp"), ic_lines(values),
                  timeout, first_step=1e-12)
     solution = spice.initial_solution(log)
@@ -579,7 +702,7 @@ def full_settling(env, preset, bank, lock_delay, probe, start_values):
     """The settling run with every block as transistors, from the 10 ps step."""
     first_ref, first_edge = place_reference(probe["fb"], lock_delay, STEP_PS * 1e-12)
     stop = first_edge + (SETTLE_CYCLES + 0.5) * T_REF
-    time, waves, _ = transistor_run(env, "full_settling", preset, bank, first_ref, stop, start_values,
+    time, waves, _ = transistor_run(env, "full_settling", preset, bank, first_ref, stop, start_values, first_edge,
                                     timeout=48 * 3600, start=START, kick=KICK)
     ref, fb, _ = edges_of(env, time, waves)
     measured = ref[ref > STARTUP]
@@ -587,7 +710,7 @@ def full_settling(env, preset, bank, lock_delay, probe, start_values):
     errors = measure.phase_errors(measured, fb, T_REF)
     decisions = (np.interp(measured + T_REF / 2, time, waves["v(xpll.xloop.dec)"]) > env.vdd / 2).astype(int)
     verdict = measure.lock_verdict(errors, decisions, HOLD_CYCLES, SETTLE_BOUND_PS * 1e-12, DRIFT_LIMIT_PS * 1e-12,
-                                   lock_sum_limit())
+                                   SETTLED_SUM_LIMIT)
     print(f"full settling: held within {SETTLE_BOUND_PS} ps from cycle {verdict['index']} of {errors.size}, "
           f"drift {verdict['drift'] * 1e12:.3f} ps, decision sum {verdict['balance']}", flush=True)
     for reason in verdict["reasons"]:
@@ -607,7 +730,8 @@ def probe_fb(env, preset, bank, first, lock_delay, ref_delay, start_values):
     first_ref, first_edge = place_reference(copy_fb, lock_delay, 0.0)
     closing = first_edge + OPEN_CYCLES * T_REF
     # run a whole reference cycle past the closing edge, because fb can fall up to half a cycle either side
-    time, waves, solution = transistor_run(env, "probe", preset, bank, first_ref, closing + T_REF, start_values)
+    time, waves, solution = transistor_run(env, "probe", preset, bank, first_ref, closing + T_REF, start_values,
+                                           closing)
     ref, fb, _ = edges_of(env, time, waves)
     error = closing_error(ref, fb, first_edge, lock_delay - ref_delay)
     print(f"probe: fb at {fb[fb > STARTUP][0] * 1e9:.4f} ns in the loop, {copy_fb[copy_fb > STARTUP][0] * 1e9:.4f} ns "
@@ -652,10 +776,11 @@ def ten_cycles(env, preset, bank, lock_delay, ref_delay, probe, start_values, po
     # the register write takes effect at the next logic clock edge, after edge OPEN_CYCLES
     kick_on = edges[OPEN_CYCLES] + 0.3e-9
     held = probe["solution"]
-    closed_run = pool.submit(transistor_run, env, "ten_cycles", preset, bank, first_ref, stop, start_values, kick_on,
-                             held=held)
+    closing = edges[OPEN_CYCLES]
+    closed_run = pool.submit(transistor_run, env, "ten_cycles", preset, bank, first_ref, stop, start_values, closing,
+                             kick_on, held=held)
     twin_run = pool.submit(transistor_run, env, "ten_cycles_twin", preset, bank, first_ref, stop, start_values,
-                           held=held)
+                           closing, held=held)
     time, waves, _ = closed_run.result()
     twin_time, twin_waves, _ = twin_run.result()
 
@@ -690,7 +815,8 @@ def ten_cycles(env, preset, bank, lock_delay, ref_delay, probe, start_values, po
     print(f"ten cycles: oscillator cycles a reference cycle {[int(count) for count in counts]}, correction against "
           f"the twin {moved * 1e12:.2f} ps, sign {sign}", flush=True)
     return {"counts": counts, "sign": sign, "power": power, "closing": errors[OPEN_CYCLES],
-            "moved": moved, "decisions": decisions[OPEN_CYCLES:-1], "fired": fired}
+            "moved": moved, "decisions": decisions[OPEN_CYCLES:-1], "fired": fired,
+            "twin_walk": measure.walk_rate(twin_errors[OPEN_CYCLES:])}
 
 
 def integral_zero(step_hz, kick_s):
@@ -738,30 +864,39 @@ def main():
         # The tuning copies run from rest without the divider chain, so one running copy
         # with the chain moves the curve onto the frequency the loop will see.
         nearest = min(curve, key=lambda row: abs(row["v_int"] - guess))
-        first = oscillator(env, "lock_first", bank, guess, rest, PROP_STOP, STARTUP,
-                           starts(running_state(nearest["waves"]), guess)[0], "oscillator")
+        first = oscillator(env, "lock_first", bank, guess, rest, LOCK_COPY_STOP, LOCK_COPY_STOP - LOCK_COPY_WINDOW,
+                           starts(running_state(nearest["waves"]), guess, tank_level(nearest["waves"]))[0],
+                           "oscillator")
         poly = np.array(poly, dtype=float)
         poly[-1] += first["f"] - np.polyval(poly, guess)
         v_lock = volts_for(poly, F_VCO)
         near = side.submit(dac_near, env, table, code_for(table, v_lock))
 
         # proportional gain at the lock point, both copies from the running state of the first
-        chain_start, side_start = starts(running_state(first["waves"]), v_lock)
+        chain_start, side_start = starts(running_state(first["waves"]), v_lock, tank_level(first["waves"]))
         low, high = [pool.submit(oscillator, env, f"lock_{side}", bank, v_lock, rest + sign * V_PROP_SWING,
                                  PROP_STOP, STARTUP, side_start) for side, sign in (("low", -1), ("high", 1))]
         pole = pole.result()
-        table, state = near.result()
-        code = code_for(table, v_lock)
-        if int(code) not in table or int(code) + 1 not in table:
-            raise measure.MeasureError(f"code {code:.3f} moved off the DAC codes run next to it")
-        preset = {"code": code, "v_int": v_lock, "state": state}
+        table, inner = near.result()
 
-        # where fb falls in the loop after the start, from the loop deck itself
+        # The integral starts where the loop will hold it: the oscillator at v_lock with v_prop on its
+        # running rest, from the code whose modulated mean, not its table value, gives that.
         lock_delay, ref_delay = detector.result()
-        loop_start = {f"xpll.{node}": volts for node, volts in chain_start.items()}
-        probe = pool.submit(probe_fb, env, preset, bank, first, lock_delay, ref_delay, loop_start)
+        rest_shift = injector_rest(env, lock_delay)
         low, high = low.result(), high.result()
         k_prop = fit_prop(low, high)
+        v_lock -= k_prop * rest_shift / float(np.polyval(np.polyder(poly), v_lock))
+        first_code = code_for(table, v_lock)
+        tank = tank_level(first["waves"])
+        offset = dac_mean(env, table, first_code, dac_state(inner, first_code), tank, pole)
+        code = code_for(table, v_lock - offset)
+        if int(code) not in table or int(code) + 1 not in table:
+            raise measure.MeasureError(f"code {code:.3f} moved off the DAC codes run next to it")
+        preset = {"code": code, "v_int": v_lock, "state": dac_state(inner, code)}
+
+        # where fb falls in the loop after the start, from the loop deck itself
+        loop_start = {f"xpll.{node}": volts for node, volts in chain_start.items()}
+        probe = pool.submit(probe_fb, env, preset, bank, first, lock_delay, ref_delay, loop_start)
         divider_delay = fb_delay(first)
         tank = float(np.mean([np.mean(first["waves"][f"v({net})"]) for net in ("i_p", "i_n")]))
         slope = float(np.polyval(np.polyder(poly), v_lock))
@@ -779,11 +914,11 @@ def main():
 
         # settling run beside the probe and then the ten-cycle pair
         settling = pool.submit(settling_run, env, poly, v_lock, k_prop, preset, bank, lock_delay, divider_delay,
-                               tank)
+                               tank, table)
         ten = ten_cycles(env, preset, bank, lock_delay, ref_delay, probe.result(), loop_start, pool)
         settle = settling.result()
     figures = {"lsb_hz": lsb_hz, "lsb_volts": lsb_volts, "pole": pole, "k_prop": k_prop, "bank": bank, "code": code,
-               "slope": slope}
+               "slope": slope, "rest_hz": k_prop * rest_shift}
     return report(settle, ten, figures, started)
 
 
@@ -814,17 +949,19 @@ def report(settle, ten, figures, started):
     errors_ps = settle["errors"] * 1e12
     print(f"settling: first error {errors_ps[0]:.2f} ps, held within {SETTLE_BOUND_PS} ps from cycle "
           f"{verdict['index']} of {errors_ps.size}, drift {verdict['drift'] * 1e12:.3f} ps and decision sum "
-          f"{verdict['balance']} over the last {HOLD_CYCLES} (limit +-{lock_sum_limit()})", flush=True)
+          f"{verdict['balance']} over the last {HOLD_CYCLES} (limit +-{SETTLED_SUM_LIMIT})", flush=True)
     for reason in verdict["reasons"]:
         print(f"settling: not settled: {reason}", flush=True)
     kicks = settle["kicks"]
-    for setting, shares in sorted(kicks.items()):
-        print(f"settling: kick {sum(shares) * 1e12:.4f} ps a decision at setting {setting}, by reference cycle "
-              + " ".join(f"{share * 1e12:.4f}" for share in shares), flush=True)
-    kick = sum(kicks[KICK]) if KICK in kicks else None
+    for setting, (shares, ratio, constant) in sorted(kicks.items()):
+        print(f"settling: kick {measure.packet_total(shares, ratio) * 1e12:.4f} ps a decision at setting {setting}, "
+              "by reference cycle " + " ".join(f"{share * 1e12:.4f}" for share in shares)
+              + f", then a tail falling by {ratio:.2f} a cycle; {constant * 1e12:+.4f} ps a cycle at no net push",
+              flush=True)
+    kick = measure.packet_total(*kicks[KICK][:2]) if KICK in kicks else None
     if kick is None and KICK_START in kicks:
         # the 0.2 ps setting drives two of the 0.1 ps setting's MIM units
-        kick = sum(kicks[KICK_START]) * KICK / KICK_START
+        kick = measure.packet_total(*kicks[KICK_START][:2]) * KICK / KICK_START
         print(f"settling: the run ends before the 0.1 ps setting, so its kick is taken as {KICK}/{KICK_START} of the "
               f"{KICK_START} setting's", flush=True)
 
@@ -837,11 +974,17 @@ def report(settle, ten, figures, started):
     else:
         print(f"ten cycles: the loop closed {closing_ps:.1f} ps from the lock point, fb "
               f"{'late' if closing_ps > 0 else 'early'}", flush=True)
+    walk_ps = ten["twin_walk"] * 1e12
+    still = abs(walk_ps) < TWIN_WALK_PS
+    print(f"ten cycles: the twin walks {walk_ps:+.2f} ps a reference cycle after closing (straight-line fit)"
+          + ("" if still else f", {TWIN_WALK_PS:.0f} ps or more, so the pair counts for neither row"), flush=True)
+    near = near and still
     ratio_right = False
     if KICK_SIGN_RUN not in kicks:
         print("ten cycles: no kick to compare the correction with", flush=True)
     else:
-        expected = measure.expected_correction(ten["decisions"], int(np.argmax(ten["fired"])), kicks[KICK_SIGN_RUN])
+        series = measure.packet_series(*kicks[KICK_SIGN_RUN][:2], CLOSED_CYCLES + 1)
+        expected = measure.expected_correction(ten["decisions"], int(np.argmax(ten["fired"])), series)
         ratio = ten["moved"] / expected if expected else math.inf
         ratio_right = KICK_RATIO[0] <= ratio <= KICK_RATIO[1]
         print(f"ten cycles: {ten['moved'] * 1e12:.3f} ps against the twin, {expected * 1e12:.3f} ps from the "
@@ -871,11 +1014,22 @@ def report(settle, ten, figures, started):
     else:
         print("loop: the settling run gives no kick of the right sign, so kick_ps and pole_to_zero are not printed")
 
+    # The model gets the whole packets and a logic running from time zero. The injector's rest off the
+    # fitted oscillator's moves the channel, the modulated mean moves the DAC, and v_int starts where the
+    # filter's first section took it.
+    shares = {setting: packet[0] for setting, packet in kicks.items()}
+    fitted = kicks.get(KICK_START) or kicks.get(KICK)
+    tail, rest_hz = (fitted[1], fitted[2] * F_VCO / T_REF) if fitted else (0.0, 0.0)
+    channel = -(rest_hz - figures["rest_hz"]) / figures["slope"]
+    print(f"model: the injector's rest moves the oscillator by {rest_hz / 1e3:+.1f} kHz in the run, "
+          f"{figures['rest_hz'] / 1e3:+.1f} kHz of it in the preset, so the channel by {channel * 1e6:+.1f} uV of v_int",
+          flush=True)
     conditions = {"k_prop": figures["k_prop"], "slope": figures["slope"], "dac_step": figures["lsb_volts"],
                   "pole": pole, "kick": kick, "band": BAND, "bank": figures["bank"],
                   "integral": figures["code"], "gain": GAIN, "kick_setting": KICK,
-                  "kick_after": None, "kick_shares": settle["kicks"], "start": START,
-                  "step": STEP_PS * 1e-12, "decisions": MODEL_DECISIONS, "rate": RATE}
+                  "kick_after": None, "kick_shares": shares, "tail_ratio": tail, "start": START,
+                  "step": STEP_PS * 1e-12, "decisions": MODEL_DECISIONS, "rate": RATE, "held": 0,
+                  "dac_offset": settle["dac_mean"] - channel, "start_offset": settle["start"] - channel}
     difference = model_error(settle, conditions)
     if difference is not None:
         print(f"model_error_pct = {difference:.2f}")

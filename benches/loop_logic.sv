@@ -5,6 +5,10 @@
 `define PRESET_START 0
 `endif
 
+`ifndef PRESET_RUNNING
+`define PRESET_RUNNING 0
+`endif
+
 module loop_logic (
     input  logic [26:0] in_vec,
     output logic [26:0] out_vec
@@ -18,7 +22,12 @@ module loop_logic (
     // preset code too. The first rst_n value arrives from ngspice after time
     // zero, so the state is held through that reset and released only once the
     // reset synchroniser has let go, when every other flop holds its reset value.
+    // With PRESET_RUNNING the host never asserts rst_n, so a reset pulse of 1 ps
+    // at time zero clears the flops outside the preset and the state lets go
+    // just after it: the modulator then dithers the DAC from the first logic
+    // clock instead of holding the whole code for three.
     initial begin
+        if (`PRESET_RUNNING) force cosim.logic_core.rst_n = 1'b0;
         force cosim.logic_core.ctrl_enable      = 1'b1;
         force cosim.logic_core.ctrl_rate        = `PRESET_RATE;
         force cosim.logic_core.ctrl_manual      = 1'b1;
@@ -46,8 +55,17 @@ module loop_logic (
         force cosim.logic_core.lol              = 1'b0;
         force cosim.logic_core.cal_fail         = 1'b0;
         force cosim.logic_core.rdata            = 16'd0;
-        @(posedge cosim.logic_core.rst_int_n);
-        #1;
+        if (`PRESET_RUNNING) begin
+            #1;
+            force cosim.logic_core.rst_n = 1'b1;
+            force cosim.logic_core.rst_sync = 2'b11;
+            #1;
+            release cosim.logic_core.rst_n;
+            release cosim.logic_core.rst_sync;
+        end else begin
+            @(posedge cosim.logic_core.rst_int_n);
+            #1;
+        end
         release cosim.logic_core.ctrl_enable;
         release cosim.logic_core.ctrl_rate;
         release cosim.logic_core.ctrl_manual;

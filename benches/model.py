@@ -14,7 +14,7 @@ import numpy as np
 
 sys.path.insert(0, os.getcwd())
 
-from model import blocks, noise, runs  # noqa: E402
+from model import blocks, noise, rtl, runs  # noqa: E402
 from model import tuning as tunings  # noqa: E402
 from qpll import corner as corners  # noqa: E402
 from qpll import cpu, spice  # noqa: E402
@@ -23,7 +23,7 @@ F_REF = 156.25e6
 T_REF = 1 / F_REF
 CHANNELS = {1: 3.75e9, 0: 3.125e9}
 FRACTION_BITS = 14
-RESET_GAIN = 2
+RESET_GAIN = 1
 FIRST_BANK = 2
 # v_prop toggles this far either side of its rest. Over 100 mV the varactors' curve pulled the gain
 # below the slope at rest.
@@ -38,6 +38,10 @@ RETRY_STEPS = 40
 TANK_DC = 1.2
 COLD, HOT = -40.0, 125.0
 SEEDS = (1, 2, 3)
+# logic cycles run on after each lock for the decision sums (52 us, 63 sums a run)
+LOCK_HOLD = 4096
+# logic cycles of the traced run kept after its lock (2 us)
+TRACE_AFTER = 156
 # A clocked comparator has no DC operating point in evaluation, so .noise can't give the
 # detector's input noise; the bench uses the detector's budget in its place and says so.
 DETECTOR_BUDGET = 0.1e-12
@@ -408,18 +412,38 @@ def main():
         oscillator_walk_s=math.sqrt(oscillator_noise.white * T_REF / 2), dac_table=tuple(float(v) for v in table),
         varactor_lags=tuple(float(value) for value in main["lags"]))
 
-    # reset to lock, both rates and several seeds, the worst kept
-    times = []
+    # reset to lock, both rates and several seeds, the worst kept, each run then held in lock
+    times, sums, steady, by_run, locked_runs, losses = [], [], [], [], 0, 0
+    trace = runs.Trace(CHANNELS[1], TRACE_AFTER)
     for rate in (1, 0):
         for seed in SEEDS:
-            locked, logic, plant = runs.lock_time(params, law, rate, seed, env.temp)
-            times.append(locked)
-            if locked is None:
-                print(f"model: rate {rate}, seed {seed}: no lock within 40 us", flush=True)
+            record = trace if (rate, seed) == (1, SEEDS[0]) else None
+            run = runs.lock_and_hold(params, law, rate, seed, env.temp, LOCK_HOLD, record=record)
+            times.append(run.locked)
+            if run.locked is None:
+                print(f"model: rate {rate}, seed {seed}: no lock within 40 us, so no decision sums", flush=True)
+                continue
+            outputs = run.logic.outputs
+            found = runs.decision_sums(run.pairs)
+            sums += found
+            by_run.append(found)
+            locked_runs += 1
+            if run.lost is None:
+                steady += found
             else:
-                print(f"model: rate {rate}, seed {seed}: lock {locked * 1e6:.2f} us after reset, "
-                      f"bank {logic.outputs.bank}, code {logic.outputs.dac}", flush=True)
+                losses += 1
+            held_text = "lock held" if run.lost is None else f"lock lost {run.lost} cycles after lock"
+            sums_text = "{} decision sums, {:.1f} rms, up to {}".format(len(found), *runs.sum_figures(found)) \
+                if found else "no decision sum"
+            print(f"model: rate {rate}, seed {seed}: lock {run.locked * 1e6:.2f} us after reset; {LOCK_HOLD} "
+                  f"cycles on, bank {outputs.bank}, code {outputs.dac}, {held_text}, {sums_text}", flush=True)
     worst = runs.worst_lock(times)
+
+    # the first run's trace from reset
+    path = os.path.join(env.folder, "lock_from_reset.txt")
+    rows = trace.write(path, f"lock from reset at 15 Gb/s (rate 1, seed {SEEDS[0]}), corner {env.name}, "
+                             f"{env.vdd} V, {env.temp} C, phase-domain model with pll_ctrl in Verilator")
+    print(f"model: wrote {rows} cycles of the rate 1, seed {SEEDS[0]} run to {os.path.basename(path)}", flush=True)
 
     # temperature ramps
     ramp = runs.temperature_ramps(params, law, SEEDS[0])
@@ -430,19 +454,50 @@ def main():
           "because ngspice has no periodic noise analysis and its devices are silent in transient", flush=True)
     print(f"random_jitter_ps = {jitter * 1e12:.4f}")
     print(f"lock_time_us = {min(worst, 40e-6) * 1e6:.3f}")
+    # a bench without decision sums goes on to its other figures and then fails
+    try:
+        sum_rms, sum_peak = runs.sum_figures(sums)
+    except runs.RunError as error:
+        sum_rms = None
+        print(f"model: failed: {error} from any of {len(times)} runs", flush=True)
+    else:
+        print(f"model: decision sums over two lock windows (256 decisions) at every window end in lock: "
+              f"{len(sums)} sums from {locked_runs} of {len(times)} runs, {LOCK_HOLD} cycles after each lock",
+              flush=True)
+        if steady and len(steady) < len(sums):
+            print("model: runs that held lock throughout: {} sums, {:.2f} rms, up to {}".format(
+                len(steady), *runs.sum_figures(steady)), flush=True)
+        # how often the lock test at the reset limit would refuse a loop that is in lock
+        limit_logic = rtl.Logic()
+        limit_logic.reset()
+        limit = limit_logic.read(rtl.ADDR_LOCK) & 0xFF
+        outside, total, longest = runs.refusals(by_run, limit)
+        print(f"model: at the LOCK[7:0] reset value of {limit}, {outside} of {total} sums in lock lie outside, "
+              f"at most {longest} window ends in a row", flush=True)
+        print(f"lock_sum_rms = {sum_rms:.2f}")
+        print(f"lock_sum_peak = {sum_peak}", flush=True)
+    print(f"lock_hold_losses = {losses}", flush=True)
     print(f"ramp_cycle_slips = {ramp.slips}")
     print(f"ramp_lock_losses = {ramp.lock_losses}")
     print(f"ramp_peak_phase_error_ps = {ramp.peak_error * 1e12:.3f}")
     print(f"ramp_bank_steps = {ramp.bank_steps}", flush=True)
 
     # forced bank steps both ways, each from lock at this corner
-    # (a step that can't be made prints no figure, so that its rows fail for want of one)
+    # (a step that can't be made in lock prints no figure, so that its rows fail for want of one)
     hits, slips = {}, {}
+    step_start = own_seconds()
+    print(f"model: forced steps ramp the oscillator offset by {runs.FORCED_RAMP_HZ_PER_S / 1e9:g} GHz/s for at most "
+          f"{runs.FORCED_RAMP_LIMIT_S * 1e3:g} ms", flush=True)
     for name, direction in (("up", 1), ("down", -1)):
         try:
             step = runs.forced_step(params, law, SEEDS[0], env.temp, direction)
         except runs.RunError as error:
             print(f"model: no forced bank step {name}: {error}", flush=True)
+            continue
+        print(f"model: forced bank step {name} after {step.ramp_s * 1e3:.1f} ms of ramp, "
+              f"{step.lock_losses} losses of lock on the way", flush=True)
+        if step.lock_losses:
+            print(f"model: no forced bank step {name} in lock", flush=True)
             continue
         hits[name], slips[name] = step.hit, step.slips
         # a step up adds -STEP_DOWN and a step down -STEP_UP (doc/registers.md)
@@ -457,6 +512,7 @@ def main():
     if len(hits) == 2:
         print(f"forced_step_phase_hit_ps = {max(hits.values()) * 1e12:.2f}")
         print(f"forced_step_slips = {max(abs(value) for value in slips.values())}", flush=True)
+    print(f"model: forced steps took {(own_seconds() - step_start) / 60:.2f} CPU minutes", flush=True)
 
     preset = {"band": 1, "bank": bank, "integral": code, "gain": RESET_GAIN, "kick": 1, "rate": 1, "start": 0}
     critical = runs.critical_phase(params, law, preset, env.temp)
@@ -470,7 +526,7 @@ def main():
 
     # the model runs in this process, so its own CPU time is counted beside the simulators'
     cpu.report("model", start - (own_seconds() - own_start))
-    return 0
+    return 1 if sum_rms is None else 0
 
 
 if __name__ == "__main__":

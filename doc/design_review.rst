@@ -15,7 +15,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - 1
      - A 6-bit DAC over 2.5 bank steps (2.64 MHz a code) with 10 fractional bits puts the integral zero at 1.09 MHz, above the RC pole. Tracking rings with a damping of 0.2 to 0.3 and runs away for phase excursions above about 4 ps.
      - blocker
-     - 8-bit two-level string DAC (about 1 MHz a code), 14 fractional bits, integral gain at reset of 2 units of 2^-14 code a decision (about 135 Hz at 1.1 MHz a code) for a zero near 0.07 MHz. No tracking gain may put the zero above a quarter of the pole, and there is no gain boost in tracking. The first reset value of 3 put the zero at 0.10 to 0.12 MHz with the kick measured at tt, above a quarter of the 0.36 MHz pole, so it became 2.
+     - 8-bit two-level string DAC (about 1 MHz a code), 14 fractional bits, integral gain at reset of 2 units of 2^-14 code a decision (about 135 Hz at 1.1 MHz a code) for a zero near 0.07 MHz. No tracking gain may put the zero above a quarter of the pole, and there is no gain boost in tracking. The first reset value of 3 put the zero at 0.10 to 0.12 MHz with the kick measured at tt, above a quarter of the 0.36 MHz pole, so it became 2. With the whole packet read by the loop bench, 2 still left the pole only 3.70 to 3.94 times above the zero at tt, so it is now 1 (case 25).
      - The ``loop`` and ``model`` benches print the DAC LSB, the measured RC pole, the zero and their ratio (``pole_to_zero``) at each corner, and the ``model`` bench prints the loop's critical phase amplitude (``critical_phase_ps``).
    * - 2
      - The delta-sigma phase error was understated about 900 times. One 2.64 MHz code held for a 12.8 ns logic period is 9 ps, and after a 1 MHz pole it leaves 0.22 ps rms.
@@ -177,3 +177,18 @@ The landing with the drawn QVCO core was reviewed by reading its netlists, bench
      - blocker
      - Each step adds the difference measured on its own side of the kept code, lands in the first gear, and holds the bank output a logic cycle behind the DAC code to match the varactors' feed; the model's bank adds a fixed rise of 1/f^2 and its varactors see v_int through the fitted feed lags (``doc/failures/drift-step-difference.md``). The ramp's 10 ps is not reached and stays open.
      - ``drift_step_slips`` of the ``model`` bench at tt, ss and ff, for a step up and a step down, with each step's hit printed beside it (``forced_step_up_phase_hit_ps``, ``forced_step_down_phase_hit_ps``, open as ``review_drift_step_10ps``); the logic bench's forced steps with each corner's error of the difference in both directions and one a whole bank step off; the planted bug ``tests/faults/logic_drift_difference_swap.patch``.
+   * - 25
+     - The loop bench fitted each packet over four reference cycles, while the packet's tail decays by about 0.7 a cycle, so it read 75% of the kick (0.073 ps for the 0.1 ps setting, against 0.090 to 0.103 ps in the ``spur`` bench). With the whole packet the integral zero still sat less than a quarter of the DAC pole below it at tt (3.70 to 3.94).
+     - major
+     - The bench fits the whole packet: the shares of the first cycles, a tail that decays by a fitted ratio, summed to its end (``measure.kick_packet``). The tracking integral gain resets to 1 instead of 2 (``doc/failures/loop-kick-whole-packet.md``, ``doc/failures/tracking-gain-one.md``).
+     - The unit test of ``kick_packet`` on a synthetic packet whose tail decays by 0.7, which must come back within 5%; ``kick_ps`` and ``pole_to_zero`` of the ``loop`` and ``model`` benches at tt, ss and ff.
+   * - 26
+     - The model parted from the settling run by 40% of the step at ff: that run ended its hold with a decision sum of -52 of 128 with no noise, started with the DAC held at its whole code for three logic cycles, which the product never does, and the bench handed the model neither the modulated mean of the DAC nor the whole packet. The feed resistors behind v_int explain at most 0.24 ps.
+     - major
+     - The settling run releases the logic's reset before the step, so that the modulator runs from the first clock; the bench measures the DAC's modulated mean at the preset code (``dac_mean.sp``) and the proportional path's rest level (``prop_rest.sp``), and hands the model the modulated mean, the start offset and the whole packet (``doc/failures/loop-model-agreement.md``).
+     - ``model_agreement`` of the ``loop`` bench at tt, ss and ff; the logic bench's preset run with the modulator running, which checks that the DAC leaves the whole code within three cycles.
+   * - 27
+     - The settled verdict took the lock detector's 150 per 256 as 75 per 128, more than three times the noise spread, so a loop that still pumped its integral passed; the ten-cycle pair started while v_int still moved, and in one CI run the ff twin walked from 6 to 88 ps in 14 cycles while ``lock_count`` passed.
+     - major
+     - A settled decision sum within ±16 per 128 in the noiseless settling run; the lock detector's default limit set to 128 per 256, four times the largest rms sum of the model's noisy locked runs; the ten-cycle pair started with the v_int network running beside the DAC under the modulator; a pair counted only where its twin walks less than 1 ps a reference cycle (``doc/failures/loop-settled-verdict-walk.md``, ``doc/failures/loop-ten-cycle-twin-walk.md``).
+     - The unit tests of the verdict, among them a loop that still pumps (sum -52 of 128), which must read as not settled; ``lock_sum_rms`` and ``lock_sum_peak`` of the ``model`` bench; the twin's walk printed by the ``loop`` bench at every corner.

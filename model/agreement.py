@@ -66,14 +66,15 @@ def packets(kick, kick_shares):
 
 def phase_errors(k_prop, slope, dac_step, pole, kick, band, bank, integral, gain, kick_setting, start,
                  step=10e-12, decisions=100, rate=1, kick_after=None, kick_shares=None, held=HELD_CYCLES,
-                 dac_offset=0.0, start_offset=0.0):
+                 dac_offset=0.0, start_offset=0.0, tail_ratio=0.0):
     """Phase error (s, fb late positive) at each of `decisions` reference edges after a phase step.
 
     The oscillator is linear about the preset's lock point with the measured slope and K_prop,
     the DAC steps dac_step volts a code into a pole at `pole`, one decision at kick setting 1
     moves the phase by `kick`, and pll_ctrl starts from the preset codes, in the last acquisition
     gear (start 1) or in tracking (start 0). kick_shares ({setting: seconds in each reference
-    cycle from the decision on}) gives the packets' measured spread. The DAC sends the preset's
+    cycle from the decision on}) gives the packets' measured spread, and tail_ratio the share of the
+    last listed share that the leak carries into each later cycle. The DAC sends the preset's
     whole code for the first `held` logic cycles. dac_offset is the DAC's filtered mean under the
     modulator less its table value at the preset code, and start_offset v_int's start less that
     table value (both volts; the tuning puts the channel on the table value). kick_after =
@@ -88,6 +89,7 @@ def phase_errors(k_prop, slope, dac_step, pole, kick, band, bank, integral, gain
     check("step", step, low=-1e-9, high=1e-9)
     check("dac_offset", dac_offset, low=-0.05, high=0.05)
     check("start_offset", start_offset, low=-0.05, high=0.05)
+    check("tail_ratio", tail_ratio, low=0.0, high=0.95)
     for name, value, high in (("band", band, 1), ("bank", bank, 7), ("gain", gain, 4095),
                               ("kick_setting", kick_setting, 3), ("start", start, 1), ("rate", rate, 1),
                               ("held", held, 64)):
@@ -101,7 +103,7 @@ def phase_errors(k_prop, slope, dac_step, pole, kick, band, bank, integral, gain
     whole = math.floor(integral)
     params = PlantParameters(dac_low_v=1.0 - whole * dac_step, dac_high_v=1.0 + (255 - whole) * dac_step,
                              dac_pole_hz=pole, k_prop_hz_per_v=abs(k_prop), kick_s=kick,
-                             kick_packets=packets(kick, kick_shares))
+                             kick_packets=packets(kick, kick_shares), kick_tail_ratio=tail_ratio)
     # The plant's DAC is linear, so its mean sits on the table and the offsets move the channel instead.
     v_table = params.dac_volts(integral)
     tuning = LinearTuning(f_vco, v_table - dac_offset, slope, abs(k_prop), params.v_prop_rest)

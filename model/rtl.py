@@ -155,7 +155,7 @@ class Logic:
                 "range": (value >> 3) & 1, "band": (value >> 4) & 1, "bank": (value >> 5) & 7,
                 "state": STATES.get((value >> 8) & 15, "unknown")}
 
-    def preset(self, band, bank, integral, gain=2, kick=1, rate=0, start=0):
+    def preset(self, band, bank, integral, gain=1, kick=1, rate=0, start=0):
         """Start in manual mode from preset codes, in tracking (start 0) or the last gear (start 1)."""
         if not 0 <= integral < 256:
             raise ValueError(f"integral code {integral} is outside 0 to 255")

@@ -3,12 +3,19 @@ import collections
 import dataclasses
 import math
 
+import numpy as np
+
 from model import rtl
 from model.plant import Plant, PlantParameters
 
 LOGIC_PERIOD = 2 / 156.25e6
+LOCK_WINDOW = 64
 RAMP_TIME = 20e-3
 COLD, HOT = -40.0, 125.0
+# The forced step's offset ramp stays well below the 9 to 11 GHz/s that the tracking integral
+# reaches at GAIN 1 with every decision alike, so that the loop holds lock on the way to a trigger.
+FORCED_RAMP_HZ_PER_S = 4e9
+FORCED_RAMP_LIMIT_S = 60e-3
 
 
 class RunError(RuntimeError):
@@ -40,6 +47,26 @@ def enable(logic, rate):
 
 def lock_time(params, tuning, rate, seed, temperature, limit=40e-6):
     """Reset to lock in seconds, band search included; None when it does not lock within limit."""
+    run = lock_and_hold(params, tuning, rate, seed, temperature, 0, limit)
+    return run.locked, run.logic, run.plant
+
+
+@dataclasses.dataclass
+class LockedRun:
+    locked: float
+    logic: rtl.Logic
+    plant: Plant
+    # dec_pair of each cycle in lock, from the cycle at which lock asserted on
+    pairs: list
+    # cycles from the lock cycle to the first cycle without lock in the hold (None: held throughout)
+    lost: int
+
+
+def lock_and_hold(params, tuning, rate, seed, temperature, hold, limit=40e-6, record=None):
+    """Lock from reset as lock_time does, then run on for hold cycles, keeping the decisions while lock holds.
+
+    record, when given, is called with (word, plant) after every logic cycle of both parts.
+    """
     logic = rtl.Logic()
     plant = Plant(params, tuning=tuning, seed=seed, temperature=temperature)
     enable(logic, rate)
@@ -47,9 +74,143 @@ def lock_time(params, tuning, rate, seed, temperature, limit=40e-6):
     for cycle in range(int(limit / LOGIC_PERIOD)):
         dec_pair, edges = plant.step_word(word)
         word = logic.step(dec_pair, edges)
+        if record is not None:
+            record(word, plant)
         if (word >> 18) & 1:
-            return (cycle + 1) * LOGIC_PERIOD, logic, plant
-    return None, logic, plant
+            locked = (cycle + 1) * LOGIC_PERIOD
+            break
+    else:
+        return LockedRun(None, logic, plant, [], None)
+
+    # hold in lock
+    pairs = [dec_pair]
+    lost = None
+    for cycle in range(1, hold + 1):
+        dec_pair, edges = plant.step_word(word)
+        word = logic.step(dec_pair, edges)
+        if record is not None:
+            record(word, plant)
+        if lost is None and not (word >> 18) & 1:
+            lost = cycle
+        if lost is None:
+            pairs.append(dec_pair)
+    return LockedRun(locked, logic, plant, pairs, lost)
+
+
+def decision_sums(pairs, window=LOCK_WINDOW):
+    """Sums of 256 decisions (+1 for a 0, -1 for a 1) over two successive lock windows, at every window end.
+
+    pairs holds one dec_pair a logic cycle, from the cycle at which lock asserted on. The detector
+    takes each pair one edge late, so the window judged on the lock cycle ends with the pair of the
+    cycle before, and the next window starts with the lock cycle's own pair: the first sum covers
+    pairs[0:2 * window] and each later one starts `window` cycles on. An incomplete window gives no sum.
+    """
+    values = []
+    for pair in pairs:
+        if isinstance(pair, bool) or not isinstance(pair, (int, np.integer)) or not 0 <= pair <= 3:
+            raise RunError(f"decision pair {pair!r} is not a two-bit code")
+        values.append(2 - 2 * bin(int(pair)).count("1"))
+    windows = [sum(values[start:start + window]) for start in range(0, len(values) - window + 1, window)]
+    return [first + second for first, second in zip(windows, windows[1:])]
+
+
+def sum_figures(sums):
+    """Rms and largest magnitude of decision sums; no sum at all is an error, never a zero."""
+    if not len(sums):
+        raise RunError("no decision sum in lock")
+    return math.sqrt(sum(value * value for value in sums) / len(sums)), max(abs(value) for value in sums)
+
+
+def refusals(sums_by_run, limit):
+    """How often the lock test would refuse runs in lock: (sums outside +-limit, all sums, longest run of them).
+
+    sums_by_run holds the decision sums of each run, one at every window end. The longest run counts
+    successive refused window ends within one run. A run list without any sum, a limit that is not a
+    positive whole number or a sum that is not a whole number is an error.
+    """
+    if isinstance(limit, bool) or not isinstance(limit, (int, np.integer)) or limit <= 0:
+        raise RunError(f"lock sum limit {limit!r} is not a positive whole number")
+    outside = total = longest = 0
+    for sums in sums_by_run:
+        streak = 0
+        for value in sums:
+            if isinstance(value, bool) or not isinstance(value, (int, np.integer)):
+                raise RunError(f"decision sum {value!r} is not a whole number")
+            total += 1
+            streak = streak + 1 if abs(value) > limit else 0
+            outside += streak > 0
+            longest = max(longest, streak)
+    if not total:
+        raise RunError("no decision sum to judge against the lock limit")
+    return outside, total, longest
+
+
+def wrap_phase(error_s, period_s):
+    """Phase error wrapped to within half a period either side of zero."""
+    return error_s - period_s * math.floor(error_s / period_s + 0.5)
+
+
+def sequencer_step(status, lock):
+    """Start-up step from the STATUS register and the lock output."""
+    state = rtl.STATES.get((status >> 8) & 15)
+    gear = (status >> 12) & 3
+    if state in ("settle", "alive", "band"):
+        return "oscillator"
+    if state == "gear":
+        return "gear_3" if gear == 2 else "gears_1_2"
+    if state == "track":
+        return "locked" if lock else "tracking"
+    names = {"bank": "bank_search", "cal": "calibration", "idle": "idle", "fail": "failed"}
+    if state not in names:
+        raise RunError(f"STATUS 0x{status:04x} holds no sequencer state")
+    return names[state]
+
+
+class Trace:
+    """One row a logic cycle of a run from reset, kept until `after` cycles past the lock cycle."""
+
+    COLUMNS = ("time_s", "frequency_error_hz", "phase_error_s", "band", "bank", "dac", "kick", "bypass", "lock",
+               "step")
+
+    def __init__(self, channel_hz, after):
+        self.channel_hz = channel_hz
+        self.after = after
+        self.samples = []
+        self.lock_row = None
+
+    def __call__(self, word, plant):
+        # keep one cycle more, whose rdata gives the state of the last row
+        if self.lock_row is not None and len(self.samples) > self.lock_row + self.after + 1:
+            return
+        if self.lock_row is None and (word >> 18) & 1:
+            self.lock_row = len(self.samples)
+        self.samples.append((plant.time_s, plant.frequency_hz - self.channel_hz,
+                             wrap_phase(plant.errors_s[1], plant.period), word))
+
+    def rows(self):
+        """Table rows; the state of a row comes from the next cycle's rdata, which lags the outputs by one edge."""
+        end = len(self.samples) if self.lock_row is None else min(len(self.samples), self.lock_row + self.after + 1)
+        rows = []
+        for index in range(end):
+            time_s, frequency, phase, word = self.samples[index]
+            status = self.samples[min(index + 1, len(self.samples) - 1)][3] & 0xFFFF
+            outputs = rtl.decode(word)
+            rows.append((time_s, frequency, phase, outputs.band, outputs.bank, outputs.dac, outputs.kick,
+                         outputs.dac_bypass, outputs.lock, sequencer_step(status, outputs.lock)))
+        return rows
+
+    def write(self, path, title):
+        """Write the rows as a table of whitespace-separated columns under a comment title."""
+        rows = self.rows()
+        if not rows:
+            raise RunError("the trace holds no cycle")
+        with open(path, "w") as handle:
+            handle.write(f"# {title}\n")
+            handle.write(" ".join(self.COLUMNS) + "\n")
+            for row in rows:
+                numbers = f"{row[0]:.5e} {row[1]:.6e} {row[2]:.5e}"
+                handle.write(" ".join([numbers] + [str(value) for value in row[3:]]) + "\n")
+        return len(rows)
 
 
 def worst_lock(times):
@@ -130,9 +291,14 @@ class ForcedStep:
     code: int
     needed: float
     stored: tuple
+    # time from the start of the offset ramp to the bank step
+    ramp_s: float
+    # losses of lock on the way to the trigger
+    lock_losses: int
 
 
-def forced_step(params, tuning, seed, temperature, direction, rate_hz_per_s=12e9, limit=20e-3, window=4000):
+def forced_step(params, tuning, seed, temperature, direction, rate_hz_per_s=FORCED_RAMP_HZ_PER_S,
+                limit=FORCED_RAMP_LIMIT_S, window=4000):
     """Phase hit and cycle slips of a bank step that the drift tracker makes in lock.
 
     A frequency offset is ramped slower than the integral path can follow, so that the
@@ -141,7 +307,9 @@ def forced_step(params, tuning, seed, temperature, direction, rate_hz_per_s=12e9
     (direction -1) raises it to the high trigger, where the bank steps down. The hit is the
     largest phase error from the step on over window cycles, and the slips are counted over
     the same cycles. The result also gives the DAC code at the step, the integral difference
-    that the law needs there, and the stored differences (STEP_UP, STEP_DOWN) read afterwards.
+    that the law needs there, the stored differences (STEP_UP, STEP_DOWN) read afterwards, the
+    time that the ramp took to reach the trigger and the losses of lock on the way, which the
+    caller must see as zero for the step to count as one made in lock.
     """
     if direction not in (1, -1):
         raise RunError(f"direction {direction} is neither 1 nor -1")
@@ -151,6 +319,8 @@ def forced_step(params, tuning, seed, temperature, direction, rate_hz_per_s=12e9
     word = settle_in_lock(logic, plant, 2000)
     bank = (word >> 31) & 7
     start_offset = tuning.offset
+    was_locked = (word >> 18) & 1
+    losses = 0 if was_locked else 1
     try:
         codes = collections.deque([(word >> 22) & 0xFF], maxlen=4)
         for cycle in range(int(limit / LOGIC_PERIOD)):
@@ -160,8 +330,13 @@ def forced_step(params, tuning, seed, temperature, direction, rate_hz_per_s=12e9
             codes.append((word >> 22) & 0xFF)
             if (word >> 31) & 7 != bank:
                 break
+            locked = (word >> 18) & 1
+            if was_locked and not locked:
+                losses += 1
+            was_locked = locked
         else:
             raise RunError(f"no bank step within {limit * 1e3:.0f} ms of offset ramp")
+        ramp_s = (cycle + 1) * LOGIC_PERIOD
         after = (word >> 31) & 7
         # the DAC code may change a cycle before the bank, so the code at the step is the one before the largest jump
         pairs = list(zip(codes, list(codes)[1:]))
@@ -179,7 +354,7 @@ def forced_step(params, tuning, seed, temperature, direction, rate_hz_per_s=12e9
         stored = (rtl.signed16(logic.read(rtl.ADDR_STEP_UP)) / 256.0,
                   rtl.signed16(logic.read(rtl.ADDR_STEP_DOWN)) / 256.0)
         needed = math.nan if landing is None else landing - code
-        return ForcedStep(peak, slips, bank, after, code, needed, stored)
+        return ForcedStep(peak, slips, bank, after, code, needed, stored, ramp_s, losses)
     finally:
         tuning.offset = start_offset
 

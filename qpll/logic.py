@@ -23,28 +23,30 @@ def integral_word(integral):
     return min(raw, (1 << (8 + FRACTION_BITS)) - 1)
 
 
-def build(root, folder, band, bank, integral, gain, kick, rate, start=0):
+def build(root, folder, band, bank, integral, gain, kick, rate, start=0, running=False):
     """Compile pll_ctrl with the bench's preset state into folder/logic.vvp and return its path.
 
-    start 1 begins in the last acquisition gear, 0 in tracking.
+    start 1 begins in the last acquisition gear, 0 in tracking. running lets the logic
+    go just after time zero, for a host that never asserts rst_n.
     """
     target = os.path.join(folder, "logic.vvp")
     sources = [os.path.join(root, "rtl", "pll_ctrl.sv"), os.path.join(root, "rtl", "pll_ctrl_cosim.sv"),
                os.path.join(root, "benches", "loop_logic.sv")]
     defines = {"PRESET_RATE": rate, "PRESET_GAIN": gain, "PRESET_KICK": kick, "PRESET_BAND": band,
-               "PRESET_BANK": bank, "PRESET_INTEGRAL": integral_word(integral), "PRESET_START": start}
+               "PRESET_BANK": bank, "PRESET_INTEGRAL": integral_word(integral), "PRESET_START": start,
+               "PRESET_RUNNING": int(running)}
     command = ["iverilog", "-g2012", "-s", "loop_logic", "-o", target] + \
               [f"-D{key}={value}" for key, value in defines.items()] + sources
-    print(f"logic: building {target} with Icarus, integral {integral:.5f}, kick {kick}, gain {gain}, start {start}",
-          flush=True)
+    print(f"logic: building {target} with Icarus, integral {integral:.5f}, kick {kick}, gain {gain}, start {start}"
+          f"{', running' if running else ''}", flush=True)
     subprocess.run(command, check=True)
     return target
 
 
-def host_rows(writes, stop, period):
-    """d_source rows: reset released at once, then each (time, address, data) write held one logic period."""
+def host_rows(writes, stop, period, reset=True):
+    """d_source rows: reset for 1 ns (or none), then each (time, address, data) write held one logic period."""
     idle = " ".join("0s" for _ in HOST[1:])
-    rows = [f"0 0s {idle}", f"1e-9 1s {idle}"]
+    rows = [f"0 0s {idle}", f"1e-9 1s {idle}"] if reset else [f"0 1s {idle}"]
     for time, address, data in sorted(writes):
         bits = [1, 0] + [(address >> bit) & 1 for bit in range(3, -1, -1)] + \
                [(data >> bit) & 1 for bit in range(15, -1, -1)]
@@ -54,7 +56,7 @@ def host_rows(writes, stop, period):
     return "\n".join(rows) + "\n"
 
 
-def write_host(folder, writes, stop, period=12.8e-9):
+def write_host(folder, writes, stop, period=12.8e-9, reset=True):
     """Write the host.txt that the decks' d_source reads."""
     with open(os.path.join(folder, "host.txt"), "w") as handle:
-        handle.write(host_rows(writes, stop, period))
+        handle.write(host_rows(writes, stop, period, reset))

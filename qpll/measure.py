@@ -160,15 +160,20 @@ def lock_verdict(errors, decisions, hold, bound, drift_limit, sum_limit):
     return {"settled": not reasons, "reasons": reasons, "index": index, "drift": drift, "balance": balance}
 
 
-def kick_shares(packets, decisions, selected, spread):
-    """Phase that one proportional packet moves in each of the spread cycles from its decision.
+def kick_packet(packets, decisions, selected, spread, depth=24, ratios=np.arange(0.0, 0.951, 0.01)):
+    """Shares of one proportional packet, the first spread cycles from its decision and then a geometric tail.
 
     packets[k] is the phase that the proportional path added between decisions k
-    and k + 1 (seconds, positive when the oscillator gained phase). A packet settles
-    over several cycles, so each cycle is fitted as the sum of a[l] s[k - l] for l
-    below spread, plus a constant, with s = +1 for a 0 (fb late, speed up) and -1
-    for a 1. Returns the shares a; their sum is the kick, positive when the packets
-    push the right way. selected marks the cycles to fit.
+    and k + 1 (seconds, positive when the oscillator gained phase). Each cycle is
+    fitted as the sum of a[l] s[k - l] plus a constant, with s = +1 for a 0 (fb late,
+    speed up) and -1 for a 1, where a[l] for l from spread - 1 on is a[spread - 1]
+    r^(l - spread + 1): the leak carries a packet on and loses a share each cycle.
+    Decisions before the first cycle count as none. The tail ratio r is the one of
+    ratios with the least residual. Returns the spread shares, r and the constant,
+    the phase that the path adds in a cycle with no net push (its rest off the
+    oscillator's); packet_total gives the kick, positive when the packets push the
+    right way. selected marks the cycles whose packets and history, depth cycles
+    back, belong to the setting.
     """
     packets = np.asarray(packets, dtype=float)
     decisions = np.asarray(decisions)
@@ -177,21 +182,46 @@ def kick_shares(packets, decisions, selected, spread):
         raise MeasureError("packets, decisions and the selection must be equal arrays")
     if not np.all(np.isfinite(packets)) or not np.all((decisions == 0) | (decisions == 1)):
         raise MeasureError("a packet is not a number or a decision is neither 0 nor 1")
-    if spread < 1:
-        raise MeasureError(f"a packet must spread over one cycle or more, not {spread}")
+    if not 1 <= spread <= depth:
+        raise MeasureError(f"a packet must spread over 1 to {depth} cycles before its tail, not {spread}")
+
+    # rows whose history lies within the selection or before the run
     pushes = np.where(decisions == 0, 1.0, -1.0)
     usable = selected.copy()
-    usable[:spread - 1] = False
-    for lag in range(1, spread):
+    for lag in range(1, depth):
         usable[lag:] &= selected[:-lag]
     rows = np.nonzero(usable)[0]
     if rows.size < 4 * spread or len(set(pushes[rows])) < 2:
         raise MeasureError(f"{rows.size} selected cycles without both decisions, too few to fit a kick")
-    design = np.column_stack([pushes[rows - lag] for lag in range(spread)] + [np.ones(rows.size)])
-    fit, _, rank, _ = np.linalg.lstsq(design, packets[rows], rcond=None)
-    if rank < design.shape[1]:
-        raise MeasureError("the decisions in the selected cycles can't separate the shares of a packet")
-    return [float(share) for share in fit[:spread]]
+    history = np.column_stack([np.where(rows - lag >= 0, pushes[np.maximum(rows - lag, 0)], 0.0)
+                               for lag in range(depth)])
+
+    # least residual over the tail ratios
+    best = None
+    for ratio in ratios:
+        tail = history[:, spread - 1:] @ ratio ** np.arange(depth - spread + 1)
+        design = np.column_stack([history[:, :spread - 1], tail, np.ones(rows.size)])
+        fit, _, rank, _ = np.linalg.lstsq(design, packets[rows], rcond=None)
+        if rank < design.shape[1]:
+            raise MeasureError("the decisions in the selected cycles can't separate the shares of a packet")
+        residual = float(np.sum((design @ fit - packets[rows]) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, [float(share) for share in fit[:spread]], float(ratio), float(fit[-1]))
+    return best[1], best[2], best[3]
+
+
+def packet_total(shares, ratio):
+    """Whole phase of one packet: its listed shares and the geometric tail after the last."""
+    if not shares or not 0 <= ratio < 1:
+        raise MeasureError(f"a packet needs shares and a tail ratio in 0 to 1, got {shares!r} and {ratio!r}")
+    return float(sum(shares[:-1]) + shares[-1] / (1 - ratio))
+
+
+def packet_series(shares, ratio, length):
+    """Shares of one packet in each of length cycles from its decision, the tail included."""
+    packet_total(shares, ratio)
+    return [shares[lag] if lag < len(shares) else shares[-1] * ratio ** (lag - len(shares) + 1)
+            for lag in range(length)]
 
 
 def expected_correction(decisions, first, shares):
@@ -210,6 +240,44 @@ def expected_correction(decisions, first, shares):
         done = sum(shares[:decisions.size - edge])
         total += done if decisions[edge] else -done
     return total
+
+
+def settle_level(time, values, start, tau, grid=1e-9):
+    """Level that a waveform approaches, fitted as a + b exp(-(t - start) / tau) from start to its end.
+
+    The waveform is read on an even grid, so that the solver's time steps do not weight the fit.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.shape != values.shape or time.ndim != 1 or not np.all(np.isfinite(values)):
+        raise MeasureError("a waveform needs equal, finite time and value arrays")
+    if not tau > 0 or not time[0] <= start < time[-1] - 10 * grid:
+        raise MeasureError(f"a time constant of {tau} s from {start:.4g} s can't be fitted to this run")
+    points = np.arange(start, time[-1], grid)
+    design = np.column_stack([np.ones(points.size), np.exp(-(points - start) / tau)])
+    fit, _, _, _ = np.linalg.lstsq(design, np.interp(points, time, values), rcond=None)
+    return float(fit[0])
+
+
+def mean_between(time, values, start, stop):
+    """Time-weighted mean of a waveform from start to stop, its points joined by straight lines."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.shape != values.shape or time.ndim != 1 or not np.all(np.isfinite(values)):
+        raise MeasureError("a waveform needs equal, finite time and value arrays")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"{start:.4g} to {stop:.4g} s is not a span inside the run")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    return float(np.trapezoid(np.interp(grid, time, values), grid) / (stop - start))
+
+
+def walk_rate(errors):
+    """Straight-line drift of a phase error a reference edge, fitted over every edge given."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 3 or not np.all(np.isfinite(errors)):
+        raise MeasureError("a walk needs three or more finite phase errors")
+    return float(np.polyfit(np.arange(errors.size), errors, 1)[0])
 
 
 def model_difference(measured, modelled, count, step):

@@ -49,6 +49,9 @@ module pll_ctrl (
     localparam logic [5:0]  CRAWL_CYCLES     = 6'd24;
     localparam logic [10:0] CALM_RUN         = 11'd16;
 
+    // decision sum of one lock window (128 decisions) that lets gear 3 hand over
+    localparam logic [8:0]  QUIET_SUM        = 9'd32;
+
     // counts of fb edges
     localparam logic [8:0]  ALIVE_COUNT      = 9'd29;
     localparam logic [8:0]  BAND_COUNT       = 9'd30;
@@ -178,11 +181,11 @@ module pll_ctrl (
             ctrl_auto_relock <= 1'b1;
             ctrl_manual      <= 1'b0;
             ctrl_start_gear  <= 1'b0;
-            gain             <= 12'd2;   // zero near 0.07 MHz at 1.1 MHz a code and a 0.08 ps kick
+            gain             <= 12'd1;   // zero near 0.03 MHz at 1.1 MHz a code and a 0.1 ps kick
             kick_select      <= 2'd1;
             bypass           <= 1'b0;
-            lock_sum_limit   <= 8'd150;
-            lol_run_limit    <= 8'd128;
+            lock_sum_limit   <= 8'd128;
+            lol_run_limit    <= 8'd255;
             ovr_band         <= 1'b0;
             ovr_bank         <= BANK_START;
             ovr_int_hi       <= 8'd128;
@@ -283,11 +286,13 @@ module pll_ctrl (
     logic        mean_valid;
     logic [21:0] mean;
     logic        gear_done;
+    logic        settled;
     state_t      state;
     logic [2:0]  bank_code;
     cal_t        cal_phase;
     logic [1:0]  gear;
     logic        landing;
+    logic        homing;
     logic [8:0]  timer;
     logic [8:0]  alive_time;
     logic        counting;
@@ -305,6 +310,7 @@ module pll_ctrl (
     logic [21:0] home_integral;
     logic [21:0] up_integral;
     logic [21:0] down_integral;
+    logic [21:0] home_average;
     logic [15:0] step_up;
     logic [15:0] step_down;
     logic [21:0] acc;
@@ -312,11 +318,14 @@ module pll_ctrl (
     logic [15:0] expected_step;
 
     assign window_count  = fb_count - count_start;
+    assign home_average  = 22'(({1'b0, mean} + {1'b0, home_integral}) >> 1);
     assign miss          = (window_count >= TARGET_COUNT) ? window_count - TARGET_COUNT
                                                           : TARGET_COUNT - window_count;
     assign expected_step = {1'b0, step_expected, 8'd0};
 
     // pick the integral gain of the running step
+    // Tracking's first microsecond at the 0.2 ps kick runs at twice GAIN, which
+    // keeps the integral zero where GAIN puts it with the 0.1 ps kick.
     logic [3:0] gear_drop;
 
     assign gear_drop = (gear == 2'd0) ? 4'd0 : (gear == 2'd1) ? 4'd1 : 4'd7;
@@ -324,7 +333,7 @@ module pll_ctrl (
     always_comb begin
         case (state)
             ST_GEAR, ST_CAL: integral_gain = 22'd1 << (gear_shift - gear_drop);
-            ST_TRACK:        integral_gain = {10'd0, gain};
+            ST_TRACK:        integral_gain = wide_kick ? {9'd0, gain, 1'b0} : {10'd0, gain};
             default:         integral_gain = 22'd0;
         endcase
     end
@@ -431,11 +440,17 @@ module pll_ctrl (
     assign step_request_up   = !ctrl_manual && (acc[21:14] < DRIFT_LOW) && (bank_code != 3'd7);
     assign step_request_down = !ctrl_manual && (acc[21:14] > DRIFT_HIGH) && (bank_code != 3'd0);
 
-    // hand over at the end of a gear
+    // Hand over at the end of a gear. In automatic mode gear 3 also waits for a
+    // lock window whose decision sum shows that its integral has taken up the
+    // error of the bypassed gears' mean, up to about 80 kHz, which the 0.1 ps
+    // kick of tracking can't hold and the tracking gain takes microseconds to
+    // remove. A preset start keeps the plain dwell, because its integral is
+    // written and the loop bench starts from it.
     always_comb begin
         case (gear)
             2'd0, 2'd1: gear_done = decision_changed && mean_valid;
-            default:    gear_done = decision_changed && (timer >= GEAR_DWELL);
+            default:    gear_done = decision_changed && (timer >= GEAR_DWELL)
+                                    && (ctrl_manual || settled || timer == 9'h1ff);
         endcase
     end
 
@@ -577,6 +592,7 @@ module pll_ctrl (
             cal_phase     <= CAL_UP;
             gear          <= 2'd0;
             landing       <= 1'b0;
+            homing        <= 1'b0;
             snap          <= 1'b0;
             timer         <= 9'd0;
             alive_time    <= 9'd0;
@@ -607,6 +623,7 @@ module pll_ctrl (
             counting  <= 1'b0;
             wide_kick <= 1'b0;
             snap      <= 1'b0;
+            homing    <= 1'b0;
             cal_fail  <= 1'b0;
             step_up   <= 16'd0;
             step_down <= 16'd0;
@@ -739,9 +756,10 @@ module pll_ctrl (
                             state     <= ST_TRACK;
                             wide_kick <= 1'b1;
                         end else if (landing) begin
-                            gear <= 2'd2;
-                            snap <= 1'b1;
-                            acc  <= mean;
+                            gear   <= 2'd2;
+                            snap   <= 1'b1;
+                            homing <= 1'b0;
+                            acc    <= homing ? home_average : mean;
                         end else begin
                             // Record the home code and try the code above it. A step
                             // can miss by a whole bank-step mismatch, so each resettle
@@ -816,18 +834,16 @@ module pll_ctrl (
                         end else begin
                             // Land without a far measurement. At the end of the
                             // bank the missing difference keeps its expected value.
-                            // The home integral comes from gear 2 and goes straight to
-                            // gear 3. A neighbour's integral comes from gear 1 and is
-                            // refined in gear 2 first, and after a resettle that timed
-                            // out the phase is lost, so the landing starts in gear 1.
+                            // Every landing runs gear 2, whose proportional term pulls
+                            // in the 60 to 200 ps that the bank step costs, and after
+                            // a resettle that timed out the phase is lost, so the
+                            // landing starts in gear 1. Back on the home code, gear 2
+                            // ends with the average of its mean and the home integral,
+                            // two means of the same code.
                             state   <= ST_GEAR;
                             landing <= 1'b1;
-                            if (!gear_done)                gear <= 2'd0;
-                            else if (keep_up || keep_down) gear <= 2'd1;
-                            else begin
-                                gear <= 2'd2;
-                                snap <= 1'b1;
-                            end
+                            homing  <= !keep_up && !keep_down;
+                            gear    <= gear_done ? 2'd1 : 2'd0;
                             if (keep_up) begin
                                 bank_code <= home_code + 3'd1;
                                 acc       <= up_value;
@@ -1005,6 +1021,8 @@ module pll_ctrl (
     logic [9:0]  both_sums;
     logic [9:0]  two_sums;
     logic        sum_inside;
+    logic [8:0]  closing_sum;
+    logic        window_quiet;
 
     // Windows already run in gear 3, whose loop differs from tracking only in
     // its integral gain, but lock asserts in tracking only.
@@ -1014,6 +1032,9 @@ module pll_ctrl (
     assign acc_move    = (acc >= lock_acc_start) ? acc - lock_acc_start : lock_acc_start - acc;
     assign window_pass = (lock_count == TARGET_COUNT) && (acc_move < {8'd2, 14'd0});
     assign two_sums    = both_sums + {pair_sum[8], pair_sum};
+    assign closing_sum = window_sum + pair_sum;
+    assign window_quiet = window_pass && ($signed(closing_sum) <= $signed(QUIET_SUM))
+                          && ($signed(closing_sum) >= -$signed(QUIET_SUM));
     assign sum_inside  = ($signed(two_sums) <= $signed({2'b00, lock_sum_limit}))
                          && ($signed(two_sums) >= -$signed({2'b00, lock_sum_limit}));
 
@@ -1035,6 +1056,7 @@ module pll_ctrl (
             lock_acc_start   <= MID_SCALE;
             window_sum       <= 9'd0;
             last_pass        <= 1'b0;
+            settled          <= 1'b0;
             last_sum         <= 9'd0;
             both_sums        <= 10'd0;
             lock             <= 1'b0;
@@ -1043,6 +1065,7 @@ module pll_ctrl (
         end else if (restart) begin
             window_timer <= 6'd0;
             last_pass    <= 1'b0;
+            settled      <= 1'b0;
             lock         <= 1'b0;
             lol          <= 1'b0;
         end else begin
@@ -1059,6 +1082,7 @@ module pll_ctrl (
             if (!judging || lock_lost) begin
                 window_timer     <= 6'd0;
                 last_pass        <= 1'b0;
+                settled          <= 1'b0;
                 window_sum       <= 9'd0;
                 both_sums        <= {last_sum[8], last_sum};
                 lock_count_start <= fb_count;
@@ -1069,7 +1093,8 @@ module pll_ctrl (
                 lock_count_start <= fb_count;
                 lock_acc_start   <= acc;
                 last_pass        <= window_pass;
-                last_sum         <= window_sum + pair_sum;
+                settled          <= window_quiet;
+                last_sum         <= closing_sum;
                 both_sums        <= {window_sum[8], window_sum} + {pair_sum[8], pair_sum};
                 if (window_pass && last_pass && sum_inside && state == ST_TRACK) begin
                     lock <= 1'b1;

@@ -64,6 +64,18 @@ def test_spread_packet_slews_at_its_sum_after_its_length():
     assert spread[10] - spread[30] == pytest.approx(20 * 0.1, rel=0.1)
 
 
+def test_packet_tail_slews_at_the_whole_packet():
+    print("agreement: two shares and a tail halving each cycle slew at the whole packet, 0.08 ps a cycle")
+    tailed = agreement.phase_errors(**dict(BASE, kick_shares={1: [0.02e-12, 0.03e-12]}, tail_ratio=0.5, held=0))
+    whole = agreement.phase_errors(**dict(BASE, kick_shares={1: [0.08e-12]}, held=0))
+    assert (tailed[20] - tailed[40]) * 1e12 == pytest.approx(20 * 0.08, rel=0.05)
+    assert (tailed[20] - tailed[40]) == pytest.approx(whole[20] - whole[40], rel=0.05)
+    # the first cycles hold only the listed shares
+    assert (tailed[1] - tailed[2]) * 1e12 == pytest.approx(0.05, rel=0.05)
+    with pytest.raises(ValueError):
+        agreement.phase_errors(**dict(BASE, tail_ratio=1.0))
+
+
 def test_held_whole_code_slows_the_oscillator_by_its_fraction():
     print("agreement: three logic cycles at the whole code of 120.75 put fb later by the known amount")
     fast = dict(BASE, integral=120.75, pole=1e9, kick=1e-15)

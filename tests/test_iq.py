@@ -251,6 +251,64 @@ def test_a_start_that_never_recovers_fails(monkeypatch, tmp_path):
     assert ".param tank_dc=1.2500" in decks[3] and ".param tank_dc=1.2300" in decks[4]
 
 
+def fake_bench(monkeypatch, stops):
+    """Run main on fake bands, each result a band's phase error, with the bands in stops stopping when gathered."""
+    forms, measured = [], []
+
+    class Env:
+        name, vdd, temp = "ss", 1.71, 27.0
+
+    def fake_environment(gather_fingers=True):
+        forms.append(gather_fingers)
+        env = Env()
+        env.gathered = gather_fingers
+        return env
+
+    def fake_measure(env, band, deck):
+        measured.append((band, env.gathered))
+        if env.gathered and band in stops:
+            raise iq.spice.StartError(f"{band} stopped in its first picosecond")
+        error = {"12g5": 0.4, "15g": 0.7}[band] + (0.0 if env.gathered else 0.05)
+        return {"phase_error_deg": error, "amplitude_mismatch_db": 0.05, "clock_swing": 0.6, "divider_follows": 1}
+
+    monkeypatch.setattr(iq.corners, "from_environment", fake_environment)
+    monkeypatch.setattr(iq, "measure_band", fake_measure)
+    monkeypatch.setattr(iq.cpu, "report", lambda bench, start: 0.0)
+    return forms, measured
+
+
+def test_both_bands_run_with_the_fingers_gathered(monkeypatch, capsys):
+    forms, measured = fake_bench(monkeypatch, stops=())
+    assert iq.main() == 0
+    assert forms == [True]
+    assert measured == [("12g5", True), ("15g", True)]
+    assert "phase_error_deg = 0.7000" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("stops", [("12g5",), ("15g",)])
+def test_a_band_that_stops_gathered_runs_both_bands_apart(monkeypatch, capsys, stops):
+    forms, measured = fake_bench(monkeypatch, stops)
+    assert iq.main() == 0
+    assert forms == [True, False]
+    assert measured[-2:] == [("12g5", False), ("15g", False)]
+    out = capsys.readouterr().out
+    assert "both bands again with them apart" in out
+    assert "phase_error_12g5_deg = 0.4500" in out and "phase_error_deg = 0.7500" in out
+
+
+def test_a_band_that_fails_later_is_not_run_again(monkeypatch):
+    forms, measured = fake_bench(monkeypatch, stops=())
+
+    def broken(env, band, deck):
+        measured.append(band)
+        raise iq.spice.SimulationError("ngspice exited 1")
+
+    monkeypatch.setattr(iq, "measure_band", broken)
+    with pytest.raises(iq.spice.SimulationError):
+        iq.main()
+    assert forms == [True] and measured == ["12g5"]
+
+
 def test_clock_swing_of_the_smaller_output_in_both_orders():
     print("iq test: clock swing with I smaller than Q, then Q smaller than I")
     for i_peak, q_peak in ((0.42, 0.55), (0.55, 0.42)):

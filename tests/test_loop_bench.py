@@ -103,8 +103,19 @@ def test_place_reference_puts_fb_behind_the_lock_point():
         loop.place_reference(fb[:1], 150e-12, 10e-12)
 
 
-def test_lock_sum_limit_scales_to_the_hold():
-    assert loop.lock_sum_limit() == round(150 * loop.HOLD_CYCLES / 256)
+def test_a_loop_that_still_pumps_is_not_settled():
+    print("loop: a hold with a decision sum of -52 of 128 still pumps its integral; +-16 passes")
+    hold = loop.HOLD_CYCLES
+    errors = 0.3e-12 * np.sin(np.arange(hold) * 2.1)
+    pumping = np.array([1] * 38 + [0] * 90)[np.random.default_rng(4).permutation(hold)]
+    verdict = measure.lock_verdict(errors, pumping, hold, loop.SETTLE_BOUND_PS * 1e-12, loop.DRIFT_LIMIT_PS * 1e-12,
+                                   loop.SETTLED_SUM_LIMIT)
+    assert verdict["balance"] == -52 and not verdict["settled"]
+    # the same hold the other way, and a sum of 16 either way, which passes
+    assert not measure.lock_verdict(errors, 1 - pumping, hold, 2e-12, 0.5e-12, loop.SETTLED_SUM_LIMIT)["settled"]
+    for ones in (56, 72):
+        near = np.array([1] * ones + [0] * (hold - ones))[np.random.default_rng(5).permutation(hold)]
+        assert measure.lock_verdict(errors, near, hold, 2e-12, 0.5e-12, loop.SETTLED_SUM_LIMIT)["settled"]
 
 
 def test_control_load_copies_the_varactors(tmp_path):
@@ -198,7 +209,7 @@ def test_same_start_takes_the_largest_difference_in_either_order():
 
 def test_closing_error_is_read_at_the_closing_edge():
     first_edge = 12e-9
-    ref = first_edge + loop.T_REF * np.arange(6)
+    ref = first_edge + loop.T_REF * np.arange(loop.OPEN_CYCLES + 3)
     # fb 25 ps behind every reference edge, the closing one 40 ps
     fb = ref + 25e-12
     fb[loop.OPEN_CYCLES] = ref[loop.OPEN_CYCLES] + 40e-12

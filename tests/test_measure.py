@@ -260,39 +260,64 @@ def packets_of(decisions, shares, offset=0.0):
     return packets
 
 
-def test_kick_shares_of_a_known_packet():
+def test_kick_packet_of_a_short_packet():
     decisions = np.random.default_rng(1).integers(0, 2, 100)
     selected = np.ones(100, dtype=bool)
-    shares = measure.kick_shares(packets_of(decisions, [0.1e-12]), decisions, selected, 1)
-    assert shares == [pytest.approx(0.1e-12, rel=1e-6)]
+    shares, ratio, _ = measure.kick_packet(packets_of(decisions, [0.1e-12]), decisions, selected, 1)
+    assert measure.packet_total(shares, ratio) == pytest.approx(0.1e-12, rel=1e-6)
     # a packet that settles over three cycles, over a constant leak offset
     spread = [0.08e-12, 0.07e-12, 0.05e-12]
-    shares = measure.kick_shares(packets_of(decisions, spread, offset=0.05e-12), decisions, selected, 4)
-    assert shares == pytest.approx(spread + [0.0], abs=1e-18)
+    shares, ratio, constant = measure.kick_packet(packets_of(decisions, spread, offset=0.05e-12), decisions, selected,
+                                                  3)
+    assert shares == pytest.approx(spread, abs=1e-18) and ratio == 0.0
+    assert constant == pytest.approx(0.05e-12, abs=1e-18)
     # packets of the wrong polarity come out negative
-    assert sum(measure.kick_shares(-packets_of(decisions, spread), decisions, selected, 4)) == \
-        pytest.approx(-0.2e-12, rel=1e-6)
+    shares, ratio, _ = measure.kick_packet(-packets_of(decisions, spread, offset=-0.02e-12), decisions, selected, 3)
+    assert measure.packet_total(shares, ratio) == pytest.approx(-0.2e-12, rel=1e-6)
 
 
-def test_kick_shares_fit_only_the_selected_cycles():
+def test_kick_packet_takes_the_whole_tail():
+    print("measure: a packet whose tail decays by 0.7 a cycle comes back whole")
+    decisions = np.random.default_rng(3).integers(0, 2, 240)
+    selected = np.ones(240, dtype=bool)
+    # shares in mV of v_prop as a 0.1 ps setting spreads them, 3.03 in all
+    shares = [0.749, 0.728, 0.470] + [0.470 * 0.7 ** lag for lag in range(1, 40)]
+    whole = sum(shares)
+    packets = packets_of(decisions, [share * 1e-13 / whole for share in shares], offset=0.01e-12)
+    fitted, ratio, constant = measure.kick_packet(packets, decisions, selected, 3)
+    assert constant == pytest.approx(0.01e-12, rel=0.05)
+    assert measure.packet_total(fitted, ratio) == pytest.approx(0.1e-12, rel=0.05)
+    assert ratio == pytest.approx(0.7, abs=0.02)
+    # the first four cycles alone hold three quarters of it
+    assert sum(measure.packet_series(fitted, ratio, 4)) == pytest.approx(0.1e-12 * 2.746 / whole, rel=0.05)
+
+
+def test_kick_packet_fits_only_the_selected_cycles():
     decisions = np.random.default_rng(2).integers(0, 2, 160)
     packets = np.concatenate([packets_of(decisions[:80], [0.2e-12]), packets_of(decisions[80:], [0.1e-12])])
     first = np.arange(160) < 80
-    assert sum(measure.kick_shares(packets, decisions, first, 2)) == pytest.approx(0.2e-12, rel=1e-6)
-    assert sum(measure.kick_shares(packets, decisions, ~first, 2)) == pytest.approx(0.1e-12, rel=1e-6)
+    assert measure.packet_total(*measure.kick_packet(packets, decisions, first, 2, depth=4)[:2]) == \
+        pytest.approx(0.2e-12, rel=1e-6)
+    assert measure.packet_total(*measure.kick_packet(packets, decisions, ~first, 2, depth=4)[:2]) == \
+        pytest.approx(0.1e-12, rel=1e-6)
 
 
-def test_kick_shares_need_both_decisions_and_clean_input():
+def test_kick_packet_needs_both_decisions_and_clean_input():
     selected = np.ones(50, dtype=bool)
     with pytest.raises(measure.MeasureError):
-        measure.kick_shares(np.full(50, 0.1e-12), np.zeros(50, dtype=int), selected, 2)
+        measure.kick_packet(np.full(50, 0.1e-12), np.zeros(50, dtype=int), selected, 2)
     with pytest.raises(measure.MeasureError):
-        measure.kick_shares(np.full(50, 0.1e-12), dither(49), selected, 2)
+        measure.kick_packet(np.full(50, 0.1e-12), dither(49), selected, 2)
     with pytest.raises(measure.MeasureError):
-        measure.kick_shares(np.full(50, np.nan), dither(50), selected, 2)
-    # strict alternation can't tell a packet's first cycle from its second
+        measure.kick_packet(np.full(50, np.nan), dither(50), selected, 2)
+    # strict alternation, away from the run's start, can't tell a packet's first cycle from its second
+    later = np.arange(50) >= 2
     with pytest.raises(measure.MeasureError):
-        measure.kick_shares(packets_of(dither(50), [0.1e-12, 0.05e-12]), dither(50), selected, 3)
+        measure.kick_packet(packets_of(dither(50), [0.1e-12, 0.05e-12]), dither(50), later, 3, depth=4)
+    with pytest.raises(measure.MeasureError):
+        measure.packet_total([], 0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.packet_total([0.1e-12], 1.0)
 
 
 def test_expected_correction_counts_the_settled_part_of_each_packet():
@@ -501,3 +526,47 @@ def test_divider_edges_of_garbled_input_fail():
         measure.divider_edges(time, tank, broken, 0.72, 1.08)
     with pytest.raises(measure.MeasureError):
         measure.divider_edges(time, tank, divided[:-1], 0.72, 1.08)
+
+
+def test_walk_rate_either_way_through_dither():
+    print("measure: a 1 ps a cycle walk with 0.4 ps of alternating dither, rising and falling")
+    dither = 0.4e-12 * (np.arange(12) % 2)
+    assert measure.walk_rate(1e-12 * np.arange(12) + dither) == pytest.approx(1e-12, rel=0.05)
+    assert measure.walk_rate(-1e-12 * np.arange(12) + dither) == pytest.approx(-1e-12, rel=0.05)
+    assert measure.walk_rate(np.full(12, 5e-12)) == pytest.approx(0.0, abs=1e-18)
+    for garbled in (np.array([1e-12, 2e-12]), np.array([1e-12, np.nan, 3e-12]), np.zeros((3, 3))):
+        with pytest.raises(measure.MeasureError):
+            measure.walk_rate(garbled)
+
+
+def test_mean_between_weights_by_time():
+    print("measure: a ramp's mean over a span, uneven points, and spans outside the run")
+    time = np.array([0.0, 1.0, 1.5, 4.0, 10.0])
+    values = 2.0 * time + 1.0
+    assert measure.mean_between(time, values, 1.0, 4.0) == pytest.approx(6.0)
+    assert measure.mean_between(time, values, 0.5, 2.0) == pytest.approx(3.5)
+    step = np.where(time < 4.0, 0.0, 1.0)
+    assert measure.mean_between(time, step, 0.0, 1.0) == pytest.approx(0.0)
+    for start, stop in ((-1.0, 2.0), (3.0, 11.0), (2.0, 2.0)):
+        with pytest.raises(measure.MeasureError):
+            measure.mean_between(time, values, start, stop)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_between(time, values[:4], 1.0, 2.0)
+
+
+
+def test_settle_level_of_a_known_exponential():
+    print("measure: the level that a rising, a falling and a flat exponential approach")
+    time = np.linspace(0.0, 0.6e-6, 3001)
+    tau = 0.75e-6
+    for final, start_value in ((0.7588, 0.7586), (0.9797, 0.9800), (1.0, 1.0)):
+        values = final + (start_value - final) * np.exp(-time / tau)
+        assert measure.settle_level(time, values, 0.1e-6, tau) == pytest.approx(final, abs=1e-7)
+    # a wrong time constant, half the true one, misses the level
+    rising = 0.7588 - 2e-4 * np.exp(-time / tau)
+    assert abs(measure.settle_level(time, rising, 0.1e-6, tau / 2) - 0.7588) > 2e-5
+    for start, bad_tau in ((0.59e-6, tau), (0.1e-6, 0.0), (-1e-9, tau)):
+        with pytest.raises(measure.MeasureError):
+            measure.settle_level(time, rising, start, bad_tau)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_level(time, np.full(time.size, np.nan), 0.1e-6, tau)

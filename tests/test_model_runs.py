@@ -82,3 +82,68 @@ def test_forced_step_refuses_a_direction_that_is_neither_way():
     print("runs: a forced step is 1 or -1")
     with pytest.raises(runs.RunError):
         runs.forced_step(runs.MeasuredParameters(), None, 1, 27.0, 0)
+
+
+class ScriptedLogic:
+    """Harness words from a script: lock low over `unlocked` cycles, bank 3 until `step`, then 4."""
+
+    def __init__(self, unlocked, step):
+        self.unlocked, self.step_at, self.cycle = unlocked, step, 0
+
+    def word(self, cycle):
+        locked = 0 if cycle in self.unlocked else 1
+        bank = 3 if cycle < self.step_at else 4
+        code = 20 if cycle < self.step_at - 1 else 70
+        return locked << 18 | code << 22 | bank << 31 | 1 << 34
+
+    def step(self, dec_pair, edges):
+        self.cycle += 1
+        return self.word(self.cycle)
+
+    def read(self, address):
+        return 0
+
+
+class QuietPlant:
+    period = 6.4e-9
+    slips = 0
+    errors_s = (1e-12, -2e-12)
+
+    def step_word(self, word):
+        return 0b01, 2
+
+    def code_for(self, band, bank, frequency):
+        return 66.0
+
+
+class OffsetLaw:
+    offset = 0.0
+
+    def __call__(self, band, bank, v_int, v_prop, temperature):
+        return 3.75e9 + 1e8 * v_int + self.offset
+
+
+@pytest.mark.parametrize("unlocked, first, losses", [(range(10, 20), 1, 1), ((), 1, 0), ((5, 30), 1, 2),
+                                                     ((), 0, 1)])
+def test_forced_step_times_its_ramp_and_counts_losses_on_the_way(monkeypatch, unlocked, first, losses):
+    print(f"runs: a scripted bank step on cycle 100, lock low over {list(unlocked)}, locked at the start {first}")
+    logic = ScriptedLogic(set(unlocked), 100)
+    start = logic.word(0) & ~(1 << 18) | first << 18
+    monkeypatch.setattr(runs, "lock_time", lambda *args: (1e-6, logic, QuietPlant()))
+    monkeypatch.setattr(runs, "settle_in_lock", lambda *args: start)
+    law = OffsetLaw()
+    step = runs.forced_step(runs.MeasuredParameters(), law, 1, 27.0, 1, window=10)
+    assert step.ramp_s == pytest.approx(100 * runs.LOGIC_PERIOD)
+    assert step.lock_losses == losses
+    assert (step.bank_before, step.bank_after, step.code) == (3, 4, 20)
+    assert step.needed == pytest.approx(46.0)
+    assert step.hit == pytest.approx(2e-12)
+    assert law.offset == 0.0
+
+
+def test_forced_step_fails_when_the_ramp_never_reaches_a_trigger(monkeypatch):
+    print("runs: no bank step within the ramp's limit is an error")
+    monkeypatch.setattr(runs, "lock_time", lambda *args: (1e-6, ScriptedLogic(set(), 10 ** 9), QuietPlant()))
+    monkeypatch.setattr(runs, "settle_in_lock", lambda *args: ScriptedLogic(set(), 10 ** 9).word(0))
+    with pytest.raises(runs.RunError):
+        runs.forced_step(runs.MeasuredParameters(), OffsetLaw(), 1, 27.0, -1, limit=200 * runs.LOGIC_PERIOD)

@@ -41,7 +41,7 @@ def test_a_written_register_reads_back(library):
     logic.reset()
     logic.write(rtl.ADDR_GAIN, 0x2005)
     assert logic.read(rtl.ADDR_GAIN) == 0x2005
-    assert logic.read(rtl.ADDR_LOCK) == 0x8096
+    assert logic.read(rtl.ADDR_LOCK) == 0xFF80
 
 
 def test_preset_reaches_the_outputs(library):
@@ -55,7 +55,7 @@ def test_preset_reaches_the_outputs(library):
     assert logic.status()["state"] == "gear"
 
 
-@pytest.mark.parametrize("pair, change", [(0b00, 4), (0b11, -4)])
+@pytest.mark.parametrize("pair, change", [(0b00, 2), (0b11, -2)])
 def test_tracking_integrates_at_the_reset_gain(library, pair, change):
     print("harness: tracking integrates at the reset gain")
     logic = rtl.Logic(library)
@@ -64,7 +64,7 @@ def test_tracking_integrates_at_the_reset_gain(library, pair, change):
     before = logic.read(rtl.ADDR_DAC)
     for _ in range(64):
         logic.step(pair, 2)
-    # 128 decisions of 2 / 16384 code are 4 / 256 of a code
+    # 128 decisions of 1 / 16384 code are 2 / 256 of a code
     assert logic.read(rtl.ADDR_DAC) - before == change
 
 

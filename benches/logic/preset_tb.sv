@@ -20,6 +20,7 @@ module preset_tb;
     integer handover;
     integer first_track;
     integer unknown;
+    integer first_change;
 
     task automatic check(input string name, input logic condition);
         if (condition !== 1'b1) begin
@@ -47,9 +48,9 @@ module preset_tb;
         check("preset DAC code at time zero", dac_of(out_vec) == (`PRESET_INTEGRAL >> 14));
         check("preset bank at time zero", out_vec[25:23] == `PRESET_BANK && out_vec[26] == `PRESET_BAND);
 
-        // reset as the loop bench's host file plays it
+        // reset as the loop bench's host file plays it, or none for a running start
         #9;
-        rst_n     = 1'b0;
+        rst_n     = `PRESET_RUNNING ? 1'b1 : 1'b0;
         clk_logic = 1'b0;
         dec_pair  = 2'b01;
         #990;
@@ -57,16 +58,20 @@ module preset_tb;
 
         handover = -1;
         first_track = -1;
+        first_change = -1;
         for (cycle = 0; cycle < 400; cycle++) begin
             #(PERIOD / 2) clk_logic = 1'b1;
             #(PERIOD / 2) clk_logic = 1'b0;
+            if (dac_of(out_vec) != (`PRESET_INTEGRAL >> 14) && first_change < 0) first_change = cycle;
             // alternate the decision pairs so that every pair is a change
             dec_pair = (cycle % 2) ? 2'b01 : 2'b10;
             if (dut.cosim.logic_core.state == 4'd1 && first_track < 0) first_track = cycle;
             if (out_vec[12:11] == `PRESET_KICK && handover < 0 && first_track >= 0) handover = cycle;
         end
-        $display("[preset_tb] tracking from cycle %0d, kick setting %0d from cycle %0d", first_track,
-                 `PRESET_KICK, handover);
+        $display("[preset_tb] tracking from cycle %0d, kick setting %0d from cycle %0d, DAC off the whole code from %0d",
+                 first_track, `PRESET_KICK, handover, first_change);
+        if (`PRESET_RUNNING && (`PRESET_INTEGRAL & 14'h3fff) >= 14'h1000)
+            check("modulator dithers from the first clock", first_change >= 0 && first_change <= 3);
         check("bank held", out_vec[25:23] == `PRESET_BANK);
         check("DAC near the preset", dac_of(out_vec) >= (`PRESET_INTEGRAL >> 14) - 1
                                      && dac_of(out_vec) <= (`PRESET_INTEGRAL >> 14) + 1);

@@ -93,5 +93,6 @@ Rgrid grid 0 1k
 .control
 run
 wrdata settling.txt v(phase) v(prop_phase) v(v_int) v(v_prop) v(xloop.dec) v(kick1) v(kick0)
++ v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 .endc
 .end

@@ -17,6 +17,11 @@ Cload_i_n ck_i_n 0 100f
 Cload_q_p ck_q_p 0 100f
 Cload_q_n ck_q_n 0 100f
 
+* v_int and v_prop held through 100 ohm while the tanks settle from their start, let go over 1 ns
+Vclamp clamp 0 PWL(0 1 {release} 1 {release+1n} 0)
+Bhold_int xpll.v_int 0 I={v(clamp)*(v(xpll.v_int)-v_int_hold)/100}
+Bhold_prop xpll.v_prop 0 I={v(clamp)*(v(xpll.v_prop)-v(xpll.xloop.vmid))/100}
+
 * logic through d_cosim
 .model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 .model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p)

@@ -37,4 +37,4 @@ LVS matches (455 devices and 26 ports after parallel devices are merged) and the
 
 ## Simulating the extracted core
 
-The extraction gives one instance a finger: 360 varactors and 200 transistor fingers. Before a bench includes the netlist, `qpll/corner.py` gathers the parallel varactor fingers of the core into one instance with the kit's own finger count `vm`, and the parallel transistor fingers into one device of total width with `nf` fingers and the summed junction areas, which is how the schematic writes them. The wiring capacitors are untouched. At tt and commit e1a98ea, the `core` bench gave the top of the 3.75 GHz band 0.04 % lower in frequency with the transistor fingers gathered than with each finger as its own instance (varactors gathered in both), and the run took a quarter of the CPU time. A run with every varactor finger as its own instance was stopped after 10 minutes of its first oscillator deck, which takes about 15 seconds gathered. The `iq` bench, the one bench with mismatch samples, gathers only the varactors and keeps the transistor fingers apart, because with them gathered three samples at ss stopped at their start (`doc/failures/qvco-core-extracted-varactor-overflow.md`). Every simulation also gives each node 1e12 ohm to ground (`[spice]` in both configurations), because the kit varactor's charge expression overflowed in several decks on the extracted core without it.
+The extraction gives one instance a finger: 360 varactors and 200 transistor fingers. Before a bench includes the netlist, `qpll/corner.py` gathers the parallel varactor fingers of the core into one instance with the kit's own finger count `vm`, and the parallel transistor fingers into one device of total width with `nf` fingers and the summed junction areas, which is how the schematic writes them. The wiring capacitors are untouched. At tt and commit e1a98ea, the `core` bench gave the top of the 3.75 GHz band 0.04 % lower in frequency with the transistor fingers gathered than with each finger as its own instance (varactors gathered in both), and the run took a quarter of the CPU time. A run with every varactor finger as its own instance was stopped after 10 minutes of its first oscillator deck, which takes about 15 seconds gathered. The `iq` bench, the one bench with mismatch samples, gathers them as well since the node shunts came in. All 20 samples at ss ran with the fingers gathered in 4.5 CPU minutes against 10.3 with them apart, on the working tree of 2026-12-22, and a sample that still stops at its start runs again with the fingers apart (`doc/failures/qvco-core-extracted-varactor-overflow.md`). Every simulation also gives each node 1e12 ohm to ground (`[spice]` in both configurations), because the kit varactor's charge expression overflowed in several decks on the extracted core without it.

@@ -19,7 +19,7 @@ After reset, and after every restart, the sequencer runs the steps below. A logi
 | gear 1 | acquisition with the filter bypassed (see below) | about 1 to 4 µs |
 | gear 2 | acquisition with the filter bypassed | about 1 µs |
 | step calibration | the bank is stepped to b+1 and b-1 and the integral recorded at each | 2 or 3 resettles of 1 to 2 µs |
-| gear 3 | filter and analog kick in | at least 32 cycles |
+| gear 3 | filter and analog kick in, until a lock window shows a balanced decision sum (see below) | 0.85 to 3.4 µs |
 | tracking | kick setting 2 (0.2 ps) for 78 cycles (1.0 µs), then GAIN.kick | until lock and beyond |
 
 If the count of the kept bank code misses 128 by more than 5 (half the largest bank step, 3.8 counts, plus two counts), the sequencer raises cal_fail and stops. cal_fail stays asserted, the DAC code is held and lock never asserts until you restart the sequence.
@@ -32,7 +32,7 @@ In gears 1 and 2 the DAC filter is bypassed and a digital proportional term is a
 |---|---|---|---|---|
 | 1 | GEAR[3:0], 9 codes (about 10 MHz) | 2^GEAR[15:12], 2^9 (1/32 code) | 16 codes | when its mean is ready, on a change of decision |
 | 2 | GEAR[7:4], 2 codes (about 2.5 MHz) | half of gear 1 | 4 codes | when its mean is ready, on a change of decision |
-| 3 | GEAR[11:8], 0 | gear 1 over 128 (4) | none | after 32 cycles, on a change of decision |
+| 3 | GEAR[11:8], 0 | gear 1 over 128 (4) | none | after a quiet lock window, on a change of decision |
 
 A change of decision is a pair whose two decisions differ, or whose first decision differs from the last one of the previous pair.
 
@@ -40,28 +40,32 @@ The bang-bang detector gives no frequency information by itself, so gears 1 and 
 
 Once the phase is held, the mean of the DAC input over a window is the code that puts the oscillator on the channel, because the phase ends the window where it began. Gears 1 and 2 therefore average the DAC input over 64 cycles and load that mean into the integral when they end. A window opens on a change of decision at least 16 cycles into the gear, after 16 calm cycles (no slip, no steer and no run of more than 16 equal decisions), and any slip, steer or long run during the window discards it.
 
+Gear 3 ends at the first change of decision after a lock window (see Lock and loss of lock) that passes and whose sum of 128 decisions lies within ±32. At the 0.2 ps kick of gear 3 a sum of 32 means a frequency error of about 30 kHz, which the 0.1 ps kick of tracking holds with margin. The mean of a bypassed gear misses by up to about 80 kHz, because the window ends anywhere in the ±20 ps limit cycle of the proportional term. The 0.1 ps kick of tracking can't hold that much, and the reset gain would take several microseconds to remove it, so gear 3 removes it at four times the rate first. If no window is quiet, gear 3 ends after 511 cycles (6.5 µs). After a manual start in gear 3, gear 3 ends after 32 cycles at a change of decision, because the integral there is the one that you wrote.
+
 Entering gear 3 from gear 2, the filter stays bypassed for two cycles, the integral holds, and the DAC gets the integral rounded to a whole code, so that the filter capacitor starts from it and not from a code that carries the proportional term. The first filtered cycle then drives the DAC from the rounded code by the rounding error times CAL[15:8], the filter time constant in logic cycles (56 for the pole of 0.215 to 0.230 MHz that the model bench finds at the three corners). This charges the capacitor to the integral within that cycle, so the loop sees no slow relaxation and its phase stays put. A register value 10% off the pole leaves a tenth of the rounding error, at most 0.05 code, to relax.
 
 ### Step calibration
 
-The mean of gear 2 at the searched code b is recorded as its integral. The bank is then stepped to b+1 with the integral raised by the expected step (CAL[6:0], 47 codes), the loop resettles in gear 1, whose steer and larger proportional term pull in a step that misses by a whole bank-step mismatch, and the mean of gear 1 is recorded. The same follows for b-1 with the integral lowered by 47 codes. The reset value of 47 lies within the 43 to 52 codes that one bank step spans near the lock points at the three corners of the model bench. The code among b-1, b and b+1 whose integral lies nearest 128.0 is kept. When b+1 or b-1 is kept, its far neighbour (b+2 or b-2) is measured as well, so that both stored differences belong to the kept code. The loop then returns to the kept code with its recorded integral. For b it enters gear 3 at once. For a neighbour it runs gear 2 first, because that integral comes from the coarser mean of gear 1.
+The mean of gear 2 at the searched code b is recorded as its integral. The bank is then stepped to b+1 with the integral raised by the expected step (CAL[6:0], 47 codes), the loop resettles in gear 1, whose steer and larger proportional term pull in a step that misses by a whole bank-step mismatch, and the mean of gear 1 is recorded. The same follows for b-1 with the integral lowered by 47 codes. The reset value of 47 lies within the 43 to 52 codes that one bank step spans near the lock points at the three corners of the model bench. The code among b-1, b and b+1 whose integral lies nearest 128.0 is kept. When b+1 or b-1 is kept, its far neighbour (b+2 or b-2) is measured as well, so that both stored differences belong to the kept code. The loop then returns to the kept code with its recorded integral and runs gear 2 before gear 3. The bank step back costs the phase 60 to 200 ps, which the proportional term of gear 2 pulls in within a few hundred nanoseconds, while the 0.2 ps kick of gear 3 alone would need 2 to 6 µs and leave the integral wound up. Back on b, gear 2 ends with the average of its own mean and the integral recorded for b at the start of calibration. The two means of the same code have independent errors, so the average narrows what gear 3 must remove. A neighbour's integral comes from the coarser mean of gear 1 and is replaced by the mean of gear 2.
 
 A resettle that has not ended after 320 cycles (4.1 µs) is abandoned: that code is never kept, its difference takes the expected value, and because the phase is lost, the return to the kept code starts again from gear 1. At the ends of the bank (codes 0 and 7) the missing difference also takes the expected value. The differences are read as STEP_UP and STEP_DOWN.
 
 ## Tracking and drift
 
-In tracking, each decision of 0 adds GAIN[11:0] in units of 2^-14 DAC code and each decision of 1 subtracts it. The reset gain of 2 puts the integral zero near 0.07 MHz with the kick and DAC step of the loop bench at tt. No tracking setting raises it.
+In tracking, each decision of 0 adds GAIN[11:0] in units of 2^-14 DAC code and each decision of 1 subtracts it. The reset gain of 1 puts the integral zero near 0.03 MHz with the 0.1 ps kick and a DAC step of 1.1 MHz, at least four times below the filter pole at every corner. No tracking setting raises it.
 
-When the integer code leaves 16 to 239 in automatic mode, the drift tracker steps the bank by one code and moves the integral by the difference measured on that side of the kept code: below 16 the bank goes up and the integral rises by -STEP_DOWN, the difference measured between the kept code and the one below it, and above 239 the bank goes down and the integral falls by STEP_UP, the one measured above it. The integral difference of a bank step is the bank's fixed step of 1/f^2 over the tuning slope where the varactors sit, so it belongs to the DAC codes and not to the bank, and the side nearer the trigger gives the nearer figure; both differences stay as measured after a step. The DAC code takes the new integral on the edge after the request and the bank output on the edge after that, because v_int reaches the varactors through their feed resistors in 8 to 13 ns while the bank switches act within a nanosecond. The loop then re-enters the first gear, with the filter bypassed, whose steer and proportional term pull in what the difference still misses, and goes on through gears 2 and 3 as after calibration. In the model such a step costs 62 to 318 ps and no cycle slip at the three corners (`doc/failures/drift-step-difference.md`). At bank 7 (or 0) no further step is possible in that direction.
+When the integer code leaves 16 to 239 in automatic mode, the drift tracker steps the bank by one code and moves the integral by the difference measured on that side of the kept code: below 16 the bank goes up and the integral rises by -STEP_DOWN, the difference measured between the kept code and the one below it, and above 239 the bank goes down and the integral falls by STEP_UP, the one measured above it. The integral difference of a bank step is the bank's fixed step of 1/f^2 over the tuning slope where the varactors sit, so it belongs to the DAC codes and not to the bank, and the side nearer the trigger gives the nearer figure; both differences stay as measured after a step. The DAC code takes the new integral on the edge after the request and the bank output on the edge after that, because v_int reaches the varactors through their feed resistors in 8 to 13 ns while the bank switches act within a nanosecond. The loop then re-enters the first gear, with the filter bypassed, whose steer and proportional term pull in what the difference still misses, and goes on through gears 2 and 3 as after calibration. In the model such a step, made under an oscillator drift of 4 GHz/s, costs 62 to 318 ps and no cycle slip at the three corners, and the loop holds lock on the way to the trigger (model bench, `benches/model.py`, working tree of 22 December 2026, and `doc/failures/drift-step-difference.md`). That drift is twice the specification's 1% over the 20 ms temperature ramp and under half of the 9 to 11 GHz/s that the integral follows at the reset gain. At bank 7 (or 0) no further step is possible in that direction.
 
 ## Lock and loss of lock
 
-Lock is judged over windows of 64 logic cycles (128 reference cycles) that start as soon as the filter is switched in for gear 3 and run on through tracking, the first microsecond at the 0.2 ps kick included. A window passes when it holds exactly 128 fb edges and the integral moves by less than 2 DAC codes across it. lock asserts in tracking, at the end of the second of two successive passing windows, when the sum of their 256 decisions, counted as +1 for a 0 and -1 for a 1, lies within ±LOCK[7:0] (150 by default, three times the spread that noise gives).
+Lock is judged over windows of 64 logic cycles (128 reference cycles) that start as soon as the filter is switched in for gear 3 and run on through tracking, the first microsecond at the 0.2 ps kick included. A window passes when it holds exactly 128 fb edges and the integral moves by less than 2 DAC codes across it. lock asserts in tracking, at the end of the second of two successive passing windows, when the sum of their 256 decisions, counted as +1 for a 0 and -1 for a 1, lies within ±LOCK[7:0]. Because gear 3 ends after a quiet window, lock can assert at the first window end of tracking, about 0.8 µs after the hand-over.
+
+LOCK[7:0] resets to 128, four times the largest rms sum that the model bench finds in lock. Over 4,096 cycles after each of its six noisy lock runs (both rates, seeds 1 to 3), the rms sum was 32.2 at tt, 30.9 at ss and 23.1 at ff, and the largest sum 124, 84 and 82, so no sum of those runs lies outside the limit (model bench, working tree of 22 December 2026). Over seeds 1 to 8 at the same corners, 8 of 3,024 sums lay outside, at most three window ends in a row (2.5 µs).
 
 While lock is asserted, any of these conditions raises lol and drops lock:
 
 - the fb count minus the reference count, accumulated since lock, reaches ±2,
-- more than 4 × LOCK[15:8] equal decisions in a row (512 by default),
+- more than 4 × LOCK[15:8] equal decisions in a row (1,020 by default, above the 875 decisions in which the reset gain takes over the 58.6 kHz that the 0.1 ps kick holds),
 - the integer code at 0 with the bank at 7, or at 255 with the bank at 0 (in manual mode, either rail).
 
 lol clears when lock asserts again or the sequence restarts. With CTRL.auto_relock set, a loss of lock restarts the sequence at the bias step, or at the manual start in manual mode.
@@ -77,11 +81,11 @@ The register port is synchronous to clk_logic. A write takes effect on the risin
 | | | 2 | auto-relock after a loss of lock | 1 | read/write |
 | | | 3 | manual mode (band, bank and integral from OVR) | 0 | read/write |
 | | | 4 | manual start in gear 3 instead of tracking | 0 | read/write |
-| 0x1 | GAIN | 11:0 | tracking integral gain, in 2^-14 code a decision | 2 | read/write |
+| 0x1 | GAIN | 11:0 | tracking integral gain, in 2^-14 code a decision | 1 | read/write |
 | | | 13:12 | tracking kick setting (0 off, 1 = 0.1 ps, 2 = 0.2 ps) | 1 | read/write |
 | | | 14 | DAC filter bypass in tracking | 0 | read/write |
-| 0x2 | LOCK | 7:0 | limit of the decision sum over two lock windows | 150 | read/write |
-| | | 15:8 | equal-decision run limit, in units of 4 decisions | 128 | read/write |
+| 0x2 | LOCK | 7:0 | limit of the decision sum over two lock windows | 128 | read/write |
+| | | 15:8 | equal-decision run limit, in units of 4 decisions | 255 | read/write |
 | 0x3 | OVR | 0 | manual band | 0 | read/write |
 | | | 3:1 | manual bank | 4 | read/write |
 | | | 15 | load strobe: writing 1 loads the integral from OVR_INT_HI and OVR_INT_LO | 0 | write, reads 0 |
@@ -160,7 +164,9 @@ In manual mode the band, bank and integral come from OVR, OVR_INT_HI and OVR_INT
 
 `benches/loop_logic.sv` starts the logic from preset codes for the loop bench's transistor decks. It holds the state given by the defines PRESET_RATE, PRESET_GAIN, PRESET_KICK, PRESET_BAND, PRESET_BANK and PRESET_INTEGRAL (the 22-bit integral word) from time zero, through the reset that ngspice delivers, until the reset synchroniser lets go. The operating point therefore sees the preset codes. Manual mode is on and auto-relock is off.
 
-PRESET_START selects where the loop starts. With 0 (or undefined) it starts in tracking with PRESET_KICK and PRESET_GAIN. With 1 it starts in gear 3 (filter in, kick setting 2, integral gain 4), hands over to tracking at the first change of decision after 32 logic cycles, runs the 0.2 ps kick for 78 cycles and then PRESET_KICK. `benches/logic/preset_tb.sv` checks both in Icarus.
+With PRESET_RUNNING set to 1 the host never asserts rst_n: a reset of 1 ps at time zero clears every flop outside the preset, and the preset lets go just after it, so the modulator dithers the DAC from the first logic clock. The settling run of the loop bench starts this way, because the product never holds the DAC at the whole code after a reset.
+
+PRESET_START selects where the loop starts. With 0 (or undefined) it starts in tracking with PRESET_KICK and PRESET_GAIN. With 1 it starts in gear 3 (filter in, kick setting 2, integral gain 4), hands over to tracking at the first change of decision after 32 logic cycles, runs the 0.2 ps kick for 78 cycles and then PRESET_KICK. `benches/logic/preset_tb.sv` checks both in Icarus, and the gear-3 start once more with PRESET_RUNNING, where the DAC must leave the whole code within three logic cycles.
 
 ## Writing registers from a bench
 
@@ -172,17 +178,18 @@ The loop bench writes its own file of this kind with `host_rows` in `qpll/logic.
 
 The `logic` bench (`benches/logic.py`) compiles `pll_ctrl` with Verilator and closes its loops around the phase-domain plant of `model/plant.py` with the plant's nominal figures (a model, not the schematic). It also runs Verilator lint, a Yosys synthesis check, the loop bench presets in Icarus and the reset test `benches/logic_reset_tb.sv`, which fails on any unknown output after reset. It prints `failures` (failed checks), `unknown_outputs_after_reset` and its CPU minutes. Its cases are lock from reset at both rates, a channel outside every band, no fb at all, a late oscillator start with slow and cold bands, the worst search residual on both sides, a short bank step that makes calibration keep a neighbour, forced bank steps up and down in tracking, the same steps with the plant's law needing each corner's error of the step difference at the trigger as the model bench prints it (`forced_step_up_difference_error_codes` and `forced_step_down_difference_error_codes` at tt, ss and ff), in both directions, and a step up with the difference a whole bank step (47 codes) off, which must end locked and not stuck, a 10 ps phase step and a 10 MHz frequency step in lock, lock over four noise seeds, a rate change, and each loss-of-lock rule on the logic alone (a run of equal decisions at two register settings, one and two extra or missing fb edges, and the rail in manual mode).
 
-The table gives the figures of `signoff sim signoff/qpll.toml logic` with the logic of b87fe73, except the forced steps, whose row comes from the clean-clone CI of 7447cf3, where all 191 checks of the 22 cases passed. They come from the model (RTL in Verilator, nominal plant) and not from the schematic. The bench passed all 120 checks with `failures = 0` and `unknown_outputs_after_reset = 0`, in 0.2 to 0.6 CPU minutes. Note that the nominal plant keeps the figures of the plan, a bank step of 51 codes and a 0.3 MHz pole, so the expected step and the filter time constant at their reset values (36 codes and 56 cycles) are 30% and 35% off there. The lock times include that mismatch. With the reset value of CAL[15:8] raised from 21 to 56 cycles, to follow the DAC filter back to its pole near 0.22 MHz, the bench gave the same figures within 0.1 µs except the late start, which locked at 14.81 µs.
+The table gives the figures of `signoff sim signoff/qpll.toml logic` with the logic of the working tree of 22 December 2026, where all 192 checks of the 22 cases passed with `failures = 0` and `unknown_outputs_after_reset = 0`, in 0.06 CPU minutes. They come from the model (RTL in Verilator, nominal plant) and not from the schematic. Note that the nominal plant keeps the figures of the plan, a bank step of 51 codes and a 0.3 MHz pole, so the expected step and the filter time constant at their reset values (47 codes and 56 cycles) are 8% and 35% off there. The lock times include that mismatch.
 
 | case | figure |
 |---|---|
-| lock from reset, 12.5 and 15 Gb/s | 13.9 and 13.9 µs |
-| lock over four noise seeds (0.5 ps detector noise) | 13.9 to 14.0 µs |
-| worst search residual above and below (channel 0.74% from the kept code) | 16.8 and 14.0 µs |
-| short bank step, neighbour kept | 16.5 µs, stored steps +20.41 and -51.07 codes against +20.40 and -51.00 |
-| oscillator starting 2 µs late, bands 3% low, -40 °C | 15.6 µs |
-| channel outside every band | cal_fail at 4.5 µs, no lock |
+| lock from reset, 12.5 and 15 Gb/s | 14.48 and 13.70 µs |
+| lock over four noise seeds (0.5 ps detector noise) | 13.63 to 14.53 µs |
+| worst search residual above and below (channel 0.74% from the kept code) | 14.59 and 14.50 µs |
+| short bank step, neighbour kept | 16.44 µs, stored steps +20.35 and -50.92 codes against +20.40 and -51.00 |
+| oscillator starting 2 µs late, bands 3% low, -40 °C | 15.01 µs |
+| channel outside every band | cal_fail at 4.53 µs, no lock |
 | no fb | cal_fail at 4.65 µs, no lock |
-| forced bank steps in tracking, logic of 7447cf3 (`signoff run qpll`, clean clone) | integral moved by exactly -STEP_DOWN (+51.055) on a step up and by -STEP_UP (-51.047) on a step down; no cycle slip and lock held with the errors of tt, ss and ff (-0.38 to +11.24 codes); a whole bank step (47 codes) off: one cycle slip, lol not raised, lock held |
-| 10 ps phase step in lock | back within 0.2 ps, lock held |
-| 10 MHz frequency step in lock | lol after 3.0 µs |
+| forced bank steps in tracking | integral moved by exactly -STEP_DOWN (+51.055) on a step up and by -STEP_UP (-51.047) on a step down; no cycle slip and lock held with the errors of tt, ss and ff (-5.49 to +11.24 codes); a whole bank step (47 codes) off: one cycle slip, lol not raised, lock held |
+| 10 ps phase step in lock | back within 0.1 ps, lock held |
+| 10 MHz frequency step in lock | lol after 3.05 µs |
+| equal decisions in lock, run limit 255 and 64 | lol after 512 and 130 cycles, as expected |

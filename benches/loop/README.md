@@ -10,7 +10,9 @@ The bench runs each deck in a folder of its own under `$SIGNOFF_DIR`, where it l
 | `oscillator.sp` | the same with the feedback divider, for the lock point and the fb timing |
 | `dac.sp` | DAC output and inner nodes over a sweep of codes |
 | `dac_pole.sp` | DAC filter step into the varactor load |
+| `dac_mean.sp` | DAC under the modulator at the preset code, with the logic at gain 0 |
 | `ref_buffer.sp` | reference buffer delay |
 | `detector.sp` | detector decision for one fb delay |
+| `prop_rest.sp` | detector and proportional injector with fb alternating about the lock point, for the rest level of v_prop |
 | `settling.sp` | settling run, behavioural oscillator and dividers, every other block on transistors |
 | `transistor.sp` | whole loop on transistors (ten-cycle run, its twin and the full settling run) |

@@ -34,3 +34,56 @@ The bench misses the budget by about 30 CPU minutes at tt. The three transistor 
 - The settling deck needs 6.4 Newton iterations an accepted point (7,770 for 1,206 points in a 10-cycle copy at ff, 182 points rejected). The total stayed within 10 % without the logic and its bridges, without the behavioural phase and fb sources, without the varactor copy on v_int and v_prop, with gear integration, with `itl4=30`, with `abstol=1e-10` and with a largest step of 50 ps. Without prop_inj it fell to 4.9 a point. The DAC adds no iterations, but it takes about half the load time of every iteration and the varactor copy about a quarter. Neither can leave a deck that runs every block but the oscillator on transistors.
 - `.options bypass=1` cut the settling copy by a quarter but moved its phase errors by up to 4 ps in ten cycles, so it is not used.
 - The settling run can't be shortened, because the verdict needs 128 cycles after the settling index and the index reached 118 at ff.
+
+## CPU of the whole sign-off
+
+The whole sign-off must stay below 200 CPU minutes, because CI stops at 120 minutes and a machine may have only 2 cores. Every command bench prints its `cpu_minutes` (getrusage of its child processes), and `python3 scripts/cpu_sum.py` adds them up over `build/signoff`. CI runs it after `make test` and fails when a bench that ran left no readable figure, when the tree holds no bench log, or when the total reaches 200 minutes. The script reads these logs:
+
+| Runs | Log |
+|---|---|
+| benches of a configuration (`qpll`, `qvco_core`) | `build/signoff/CONFIG/spec/BENCH/POINT/command.log` |
+| a planted fault's rerun of its row's bench | `build/signoff/CONFIG/faults/FAULT/run/spec/BENCH/POINT/command.log` |
+| `signoff sim` while designing | `build/signoff/CONFIG.sim.BENCH/`, left out of the sum |
+
+On the build tree of the clean-clone CI of acfd234 it gives 122.55 CPU minutes for the benches of `qpll`, 9.48 for the planted faults and 3.65 for the `core` bench of `qvco_core`, 135.68 in all.
+
+| Change | CPU before | CPU after | Runs that gave the figures |
+|---|---|---|---|
+| `iq` bench with the core's transistor fingers gathered (kept) | 10.30 CPU minutes for the 20 samples at ss, 0.81 for samples 1 and 2 | 4.48 for the 20 samples, 0.44 for samples 1 and 2 | `signoff sim signoff/qpll.toml iq --corner ss -j 3` on copies of the working tree of 2026-12-22 with `benches/iq.py` in each form, and `--samples 2 -j 1` for both forms side by side, extracted core |
+| `qvco` band-edge runs started at the running common mode (not kept) | 18.3 and 22.2 CPU seconds a run (18 ns from a kick) | 11.3 and 13.4 CPU seconds a run (9 ns), edges moved by -0.36 % and -0.30 % | the `oscillator.sp` deck of `signoff sim signoff/qpll.toml qvco --corner tt`, working tree of 2026-12-22, run by hand at tt and -40 C (3.125 GHz band, low edge) and at tt and 125 C (3.75 GHz band, low edge), extracted core |
+
+### I/Q bench with the fingers gathered
+
+The `iq` bench had kept the core's transistor fingers apart since three mismatch samples at ss stopped at the start of the 3.75 GHz run with them gathered (`qvco-core-extracted-varactor-overflow.md`). With the node shunts of every simulation, all 20 samples ran with the fingers gathered, none of them needing a second try, and every row stayed met:
+
+| Row | Fingers apart | Fingers gathered | Limit |
+|---|---|---|---|
+| `clock_swing_mismatch` | 0.5205 V (sample 13) | 0.5301 V (sample 13) | at least 0.5 V |
+| `divider_follows` | 1 in every sample | 1 in every sample | at least 1 |
+| `iq_phase_error` | 1.0648 deg (sample 8) | 0.9643 deg (sample 11) | at most 3 deg |
+| `iq_amplitude_mismatch` | 0.095 dB (sample 14) | 0.1032 dB (sample 14) | at most 1 dB |
+
+The fingers-apart column matches the clean-clone CI of acfd234. A single sample's phase error moves by up to 0.65 degrees between the two forms, because the kit draws mismatch for each instance. A gathered device gets one draw where its fingers got one each, with the same spread for its total area, since the kit scales each draw by 1/sqrt(l w mult). The clock swing of a sample moves by at most 0.036 V, so most of its spread comes from the other blocks, whose draws are the same in both forms.
+
+The 20-sample runs were taken at different machine loads (about 4.5 gathered and 11 apart), so use the pair of samples 1 and 2, which ran side by side, for the saving (46 %). The bench now gathers the fingers. A sample whose band still stops in its first picosecond after every retry of `run_started` runs both bands again with the fingers apart, and its log says so.
+
+### QVCO band edges from a running start
+
+The four band-edge runs of the `qvco` bench are also its start-up runs. The `startup_quadrature_*` rows and the `clock_swing` row are read from the same runs, so they must keep starting from rest with a kick. Band edges from a separate run started near the running swing would add to the bench's CPU, not take from it.
+
+A separate edge run was tried all the same. Its four tank nodes were given `.ic` at the running common mode of the kicked run (0.982 V and 1.216 V), and I then Q got a differential 8 mA kick of 60 ps a quarter cycle apart, so that the tanks started near their running swing in the intended mode. Note that a differential `.ic` is not used, because it drives its voltage through the windings in the operating point. The 9 ns runs, measured over their last 4.5 ns, gave 2.97156 GHz against 2.98242 GHz and 3.42350 GHz against 3.43365 GHz, far outside 0.05 %.
+
+The kicked runs are not settled to 0.05 % either. Run for 30 ns, they give the bench's figures exactly in its window of 13.5 to 18 ns, but 0.06 % to 0.12 % lower in the window of 25.5 to 30 ns, and up to 0.06 % off with the window moved by 4.5 ns either way. At -40 C the tank common mode of the 3.125 GHz band rings with a period of about 5 ns, still 0.07 to 0.09 V peak to peak after 10 ns, and at 125 C the low edge of the 3.75 GHz band drifts by 0.07 % from 12 to 30 ns. A band-edge figure therefore depends on the window's place in the run at the 0.1 % level, which is far below the smallest margin of that CI (2.57 %), but it means that no other start can hold the figures within 0.05 %. The `core` bench of `qvco_core` runs the same deck at the top of the 3.75 GHz band and was not tried.
+
+### Planted faults
+
+Each `[[fault]]` reruns its row's bench at every corner of the row. The clean-clone CI of acfd234 gave:
+
+| Fault | Row | Bench and corners | CPU minutes |
+|---|---|---|---|
+| `logic_drift_difference_swap` | `logic_bench` | `logic` at tt | 0.20 |
+| `spur_hold_on_ref_b` | `reference_spur` | `spur` at tt, ss and ff | 2.02 |
+| `model_dac_filter_cap` | `ramp_peak_phase_error` | `model` at tt, ss and ff | 7.26 |
+| `layout_bank_plate_open` (`qvco_core`) | `lvs` | none, LVS alone (4 s) | 0 |
+
+None can be aimed at a shorter bench. The logic fault already runs the shortest bench at one corner. The `spur` bench is the shortest one that holds `prop_inj` (0.8 CPU minutes a corner against about 3 for `model`). The DAC is simulated only by the `model` and `loop` benches, and every row of the `model` bench holds at all three corners, so the DAC filter fault could run at one corner only through a new row in the locked limits.

@@ -38,3 +38,25 @@ The early drop is also likely faster in the settling run than in the oscillator 
 The row is met at tt and missed at ss and ff in these runs. With the filter back at 0.53 Mohm (9f35adc) the start's dip is about three times slower again, and the tt rerun with the breakpoint source on the slower filter agreed within 8.72% (a test case of the model). The loop bench had not been run at ss and ff on 9f35adc when this note was written.
 
 With the extracted QVCO core in every oscillator bench (clean-clone CI of 4f4f8c2), the figures are 9.30% at tt, 17.89% at ss and 40.16% at ff. No change was made to the model or the settling run for this. The core's fixed capacitance lowered K_prop and the tuning slope at each corner, and the gap at ff grew from 32.75%.
+
+## Causes found after the drawn core
+
+In the clean-clone CI of acfd234 the figures were 10.46%, 25.85% and 25.86%. Replayed offline on that run's settling data, three more causes account for most of the gap at ss and ff.
+
+The bench handed the model only the first four cycles of each packet, about three quarters of it (`loop-kick-whole-packet.md`), so the model's kick and its slew were too small, and the constant that the fit leaves over was dropped. That constant is the phase that the proportional path adds with no net push, because the injector's rest is 0.6 to 1.3 mV off the half supply at which the behavioural oscillator's v_prop term is zero. It slows the run by 10 to 19 kHz (0.017 to 0.032 ps a cycle) against a model that has no such term.
+
+The logic held the DAC at the whole code for three logic cycles, which the product never does, and the model copied the hold. The settling run now compiles the logic with PRESET_RUNNING, so the host never asserts rst_n and a 1 ps reset at time zero clears every flop outside the preset: the modulator dithers the DAC from the first logic clock.
+
+The DAC's filtered mean under the modulator is not the table's line between two whole codes, and the first section of the filter takes v_int to it within some 50 ns. A DAC run with its buffers, the varactor load and the logic alone at gain 0 (`dac_mean`) finds 84 to 139 uV below the table, and the bench presets the code whose modulated mean gives the lock point. In the settling run itself v_int lies 76 to 160 uV below the preset over cycles 2 to 12 and 51 to 188 uV below the table over the hold.
+
+## Attempt 8
+
+The model now gets the whole packet (the shares of the first three cycles and the tail ratio), a logic that runs from time zero, the channel moved by the injector's rest (the fit's constant over the tuning slope), the DAC's modulated mean from the hold (v_int against the table at the mean code of the d-bits) and v_int's start from cycles 2 to 12. The settling run ends at cycle 220, before tracking drops to the 0.1 ps kick, so its hold runs at one setting.
+
+| Run | tt | ss | ff |
+|---|---|---|---|
+| offline replay of the CI of acfd234 with the whole packet and the rest | 9.22% | 26.18% | 18.83% |
+| the same with the modulated mean and the start from the run | 7.47% | 17.21% | 7.35% |
+| loop bench, `signoff sim` on the working tree of 2026-12-22 | 10.97% | 16.73% | 4.76% |
+
+At ss the run still settles 1.3 to 1.6 ps after the detector deck's lock point, where the model settles on it, and its first packets go the wrong way for two or three cycles while the injector leaves its operating point. Both are in the remaining 1.7 ps.

@@ -8,6 +8,6 @@ Once the benches simulated the extracted core, the kit varactor's charge express
 
 Every case was a Newton step that put about 100 V across one varactor of the core. The same decks ran with every node given 1e12 ohm to ground (`rshunt`): the model run at ff and the I/Q samples tried by hand all went through. The sign-off configurations now set `rshunt=1e12` for every simulation. The start of a deck also gets a last try with reltol 1e-4 after its smaller first steps, and the I/Q bench tries the tanks 10 mV either side of their running common mode before it gives up, because some samples still stopped at the exact start value with rshunt alone.
 
-With the transistor fingers of the core gathered into multi-finger devices, three of the I/Q samples stopped at the start whatever the first step, and one of them ran with the fingers apart. The I/Q bench therefore keeps the fingers apart, which costs it about twice the CPU time, and the other benches, which run no mismatch, gather them.
+With the transistor fingers of the core gathered into multi-finger devices, three of the I/Q samples stopped at the start whatever the first step, and one of them ran with the fingers apart. The I/Q bench therefore kept the fingers apart, which cost it about twice the CPU time, and the other benches, which run no mismatch, gathered them. Since every node got its 1e12 ohm shunt, all 20 samples at ss run with the fingers gathered (`iq` bench on the working tree of 2026-12-22, 4.5 CPU minutes against 10.3), so the bench gathers them too and runs a sample again with the fingers apart only if a band still stops at its start.
 
 The free-running run of the 3.125 GHz band at ss (`benches/model.py --free-running 0`, the `noise_12g5` bench outside CI) stopped the same way, at both step sizes, with the fingers gathered, on the oscillator of 7afe79a and on that of 60d852e. The free-running mode now tries that run once more with the transistor fingers apart when ngspice stops, and both ran through: -98.0 dBc/Hz at 1 MHz before and -103.6 dBc/Hz after (estimates, in the datasheet).

@@ -1,0 +1,21 @@
+# Ten-cycle twin walked several picoseconds a cycle
+
+The ten-cycle pair shows the count of oscillator cycles and the sign of the correction against a twin run with the kick off. A correction means little while the twin itself walks, so a pair now counts only where its twin moves less than 1 ps in every reference cycle after closing. In the clean-clone CI of acfd234 the twin walked up to 8.9 ps a cycle at tt and 17.9 ps at ff, while v_int rose 22 and 60 mV over the 14 cycles and v_prop started 52 to 61 mV above its rest, and `lock_count` and `lock_sign` still passed.
+
+## Causes
+
+The tanks start from their DC levels with 0.1 V across the I tank. As the swing builds in the first nanoseconds, the MIM capacitors carry it onto the varactor groups' bias nodes, whose mean falls by about 0.1 V, and their 22 kohm bias resistors bring it back with a time constant near 30 ns. Through the varactors this moved v_int, which the DAC filter holds only through 0.53 Mohm, by tens of millivolts, and the groups' own bias moved the frequency directly. The same start knocked v_prop.
+
+The oscillator copies that fit the lock point ran 24 ns from the same start, so they read the frequency while the bias nodes were still off. Run for 110 ns, the first lock copy at tt gave 3.7378 GHz where the 24 ns copy gave 3.7472 GHz at the same v_int, so the preset lay about 9 MHz from the running oscillator's channel.
+
+## Fix
+
+| Change | Result (loop bench, `signoff sim` on the working tree of 2026-12-22) |
+|---|---|
+| v_int and v_prop clamped through 100 ohm to the preset and the injector's mid bias until the closing edge, three open cycles | v_int and v_prop held, but the twin still walked 16.0, 3.3 and 22.8 ps a cycle at tt, ss and ff |
+| the tanks kicked about their running common mode instead of 1.2 V | no change at the bias nodes (their knock comes from the swing, not the common mode) |
+| eight open cycles | walk at closing about a third lower, still well over 1 ps |
+| first lock copy run for 110 ns, frequency read over its last 30 ns, twelve open cycles | twin walk 1.17, 0.48 and 1.39 ps a cycle at tt, ss and ff |
+| the pair's logic released at time zero as in the settling run | see the datasheet for the figures of the clean-clone CI |
+
+The clamp and the longer start cost about 4 CPU minutes a corner. A corner whose twin still walks 1 ps or more reads `count_right` and `sign_right` as 0 with the walk printed.
