@@ -131,6 +131,8 @@ These figures come from the whole sign-off run of `make test` on a clean clone o
 
 The plots show the layout of the drawn QVCO core (`doc/plots/qvco_core_layout.png`), the tuning curves of both bands at tt and 125 °C (`doc/plots/tuning.png`, qvco bench decks on the cells of the CI run of 60d852e, qvco_core extracted), the phase noise by source at tt (`doc/plots/phase_noise.png`, model bench of the CI run of 60d852e, estimate) and the lock transient of the settling run at tt (`doc/plots/lock_transient.png`, loop bench of the same run, schematic blocks with the qvco_core extracted, the oscillator and dividers behavioural). Each plot names its run in its title.
 
+The commit that fits the whole packet, resets the tracking gain to 1 and runs the settling run with the logic released (ae8c3f0) was run bench by bench with `signoff sim` at tt, ss and ff: the loop bench gave `model_agreement` figures of 8.01%, 14.30% and 5.32% and `pole_to_zero` of 7.50, 6.21 and 7.77, the model bench 9.88, 7.53 and 10.20, and every settling run settled within ±16 per 128; at ff the ten-cycle pair's twin walked +1.04 ps a cycle, so `lock_count` and `lock_sign` stand open there. Those runs took 72.0, 69.6 and 82.9 CPU minutes for the loop bench and 9.5 to 10.9 for the model bench on a machine slower than that of the CI above, so the whole sign-off's CPU sum, which `.ci/run` now prints at its end through `scripts/cpu_sum.py`, is listed as open in `signoff/pending` (`sign_off_cpu_total`, from those figures; the clean-clone CI of ae8c3f0 had not ended when this was written). The lock from reset of the model at tt, ss and ff is drawn in `doc/plots/lock_from_reset.png` (the datasheet's section Lock from reset).
+
 ## Getting started
 
 You need ngspice 45 with its d_cosim Icarus shim, Icarus Verilog, Verilator 5, Magic, Netgen, KLayout, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The set-up script installs the rest (apt and Python packages) and stops with a message when one of these tools is missing. On a fresh machine two commands do everything:

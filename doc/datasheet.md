@@ -281,6 +281,12 @@ Where a band does not start with its own loss added, its small-signal loop gain 
 
 The `iq` bench runs the 20 mismatch samples at ss and 125 °C in both bands. Their smallest clock peaks are 0.521 to 0.688 V in the 3.75 GHz band and 0.604 to 0.799 V in the 3.125 GHz band, cml_div2 toggles at half the tank frequency in every sample and band, the phase error is at most 1.06° and the amplitude mismatch at most 0.095 dB. The bench took 12.0 CPU minutes for its 20 samples, with the core's transistor fingers kept apart (`doc/qvco_core_layout.md`), and the `logic` bench 0.12 CPU minutes with no failed check in its cases (0.11 minutes and none of 191 checks failed in the run of 7447cf3, whose 22 cases hold the forced steps with each corner's error of the step difference). The `core` bench of `signoff/qvco_core.toml` ran beside them, and every bench shared the 8 cores with the others.
 
+## Lock from reset
+
+![Lock from reset at tt, ss and ff](plots/lock_from_reset.png)
+
+`doc/plots/lock_from_reset.png` shows the phase-domain model's lock from reset at 15 Gb/s (rate 1, seed 1) at tt, ss and ff: the frequency and phase error of the divided clock against the reference, with the oscillator check and band decision, the bank search, gears 1 and 2, the step calibration, gear 3, tracking and lock marked below. The traces come from the `model` bench run by `signoff sim signoff/qpll.toml model --corner C` at each corner on ae8c3f0 (`lock_from_reset.txt` in each corner's folder, drawn by `scripts/plot_lock.py --reset`), with the blocks fitted to that run's simulations of the schematic blocks and the extracted QVCO core. In those runs lock came 14.13, 15.53 and 18.00 µs after reset in the traced run, and the worst of the six runs a corner (both rates, three seeds) 17.65, 17.77 and 18.00 µs. Held 4,096 cycles after each lock, the decision sums over two lock windows had an rms of 30.99, 30.64 and 22.46 over each corner's six runs (39.7 in the noisiest single run, tt) and reached 114, 84 and 76 at most, with no loss of lock; the LOCK[7:0] reset value of 128 is about four times the largest rms (`doc/registers.md` gives the runs that set it). These are figures of the model, with its random jitter an estimate.
+
 ## Oscillator phase noise and jitter
 
 The 3.75 GHz band's tank was re-balanced so that most of the band ratio comes from the gate-drain coupling, and its shorted-state Q went from 4.0 to 7.2 (`doc/failures/qvco-high-band-tank.md`). The free-running oscillator's phase noise at 1 MHz, before and after, is an estimate of the model from the impulse sensitivity of 20 kicks in one transient and the `.noise` spectra of the core at the cycle's bias points. Each band is one run of `signoff sim signoff/qpll.toml noise_12g5` or `noise_15g` (`python3 benches/model.py --free-running BAND`), except the 3.75 GHz band after the change, which the `model` bench of the clean-clone CI of 60d852e printed. "Before" is the oscillator of 7afe79a (coils, heads and core of 4f4f8c2) run by the benches of this commit. The 3.125 GHz band at ss stopped with the core's transistor fingers gathered into devices, as the iq bench's samples did (`doc/failures/qvco-core-extracted-varactor-overflow.md`), so the bench ran it again with the fingers apart, the extraction as drawn, in both columns.

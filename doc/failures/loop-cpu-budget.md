@@ -87,3 +87,9 @@ Each `[[fault]]` reruns its row's bench at every corner of the row. The clean-cl
 | `layout_bank_plate_open` (`qvco_core`) | `lvs` | none, LVS alone (4 s) | 0 |
 
 None can be aimed at a shorter bench. The logic fault already runs the shortest bench at one corner. The `spur` bench is the shortest one that holds `prop_inj` (0.8 CPU minutes a corner against about 3 for `model`). The DAC is simulated only by the `model` and `loop` benches, and every row of the `model` bench holds at all three corners, so the DAC filter fault could run at one corner only through a new row in the locked limits.
+
+## On a slower machine, with the longer start of the ten-cycle pair
+
+The corner runs of the working tree of ae8c3f0 (`signoff sim signoff/qpll.toml loop --corner C` at tt, ss and ff side by side, with the model bench beside them, load 7 to 8 on 8 cores) took 72.0, 69.6 and 82.9 CPU minutes. At tt the settling run took 713 s, the probe 759 s and the ten-cycle pair 986 and 1010 s: the probe now runs 93 ns and each run of the pair 152 ns, because twelve open cycles with v_int and v_prop clamped let the tanks settle from their start (`doc/failures/loop-ten-cycle-twin-walk.md`), against about 36 and 93 ns with three. Each run steps at 5.3 ps, 28,790 points for the pair, about 35 ms a point. The clamp and the running logic cost nothing measurable: 25 ns of the pair's deck took 180, 178 and 175 CPU seconds with the deck as it is, without the clamp's two sources, and with the logic held at its whole code (run by hand side by side). The machine itself is slower on these decks: the `spur` bench took 1.51 CPU minutes alone here against 1.02 in the clean-clone CI of 7447cf3 beside every other bench, while a detector deck took 11.3 s alone against 14 s before.
+
+So the loop bench misses its 25 minutes a corner, the model bench its 8, and the whole sign-off the 200 (`loop_cpu_time`, `model_cpu_time` and `sign_off_cpu_total` in `signoff/pending`). `scripts/cpu_sum.py` fails CI on a total of 200 or more unless `sign_off_cpu_total` stands in `signoff/pending` with its reason, and prints the total either way. Fewer open cycles with the tanks started from a running solution, rather than from their DC levels, is the next attempt.

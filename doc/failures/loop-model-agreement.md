@@ -58,5 +58,6 @@ The model now gets the whole packet (the shares of the first three cycles and th
 | offline replay of the CI of acfd234 with the whole packet and the rest | 9.22% | 26.18% | 18.83% |
 | the same with the modulated mean and the start from the run | 7.47% | 17.21% | 7.35% |
 | loop bench, `signoff sim` on the working tree of 2026-12-22 | 10.97% | 16.73% | 4.76% |
+| loop bench, `signoff sim` of each corner on the working tree of ae8c3f0 (twelve open cycles, injector rest in the preset, walk fitted) | 8.01% | 14.30% | 5.32% |
 
 At ss the run still settles 1.3 to 1.6 ps after the detector deck's lock point, where the model settles on it, and its first packets go the wrong way for two or three cycles while the injector leaves its operating point. Both are in the remaining 1.7 ps.

@@ -16,6 +16,6 @@ The oscillator copies that fit the lock point ran 24 ns from the same start, so 
 | the tanks kicked about their running common mode instead of 1.2 V | no change at the bias nodes (their knock comes from the swing, not the common mode) |
 | eight open cycles | walk at closing about a third lower, still well over 1 ps |
 | first lock copy run for 110 ns, frequency read over its last 30 ns, twelve open cycles | twin walk 1.17, 0.48 and 1.39 ps a cycle at tt, ss and ff |
-| the pair's logic released at time zero as in the settling run | see the datasheet for the figures of the clean-clone CI |
+| the pair's logic released at time zero as in the settling run, the walk a straight-line fit over the cycles after closing | twin walk +0.89, +0.14 and +1.04 ps a cycle at tt, ss and ff (`signoff sim` of each corner on the working tree of ae8c3f0, run side by side); ff is not counted, and `lock_count` and `lock_sign` stand open at ff in `signoff/pending` |
 
-The clamp and the longer start cost about 4 CPU minutes a corner. A corner whose twin still walks 1 ps or more reads `count_right` and `sign_right` as 0 with the walk printed.
+The twelve open cycles make the probe 93 ns and each run of the pair 152 ns of 5.3 ps steps; on the machine of these runs the three took 759, 986 and 1010 s at tt, most of the loop bench's 72 CPU minutes there (`doc/failures/loop-cpu-budget.md`). A corner whose twin still walks 1 ps or more reads `count_right` and `sign_right` as 0 with the walk printed.
