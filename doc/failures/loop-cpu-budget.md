@@ -93,3 +93,5 @@ None can be aimed at a shorter bench. The logic fault already runs the shortest 
 The corner runs of the working tree of ae8c3f0 (`signoff sim signoff/qpll.toml loop --corner C` at tt, ss and ff side by side, with the model bench beside them, load 7 to 8 on 8 cores) took 72.0, 69.6 and 82.9 CPU minutes. At tt the settling run took 713 s, the probe 759 s and the ten-cycle pair 986 and 1010 s: the probe now runs 93 ns and each run of the pair 152 ns, because twelve open cycles with v_int and v_prop clamped let the tanks settle from their start (`doc/failures/loop-ten-cycle-twin-walk.md`), against about 36 and 93 ns with three. Each run steps at 5.3 ps, 28,790 points for the pair, about 35 ms a point. The clamp and the running logic cost nothing measurable: 25 ns of the pair's deck took 180, 178 and 175 CPU seconds with the deck as it is, without the clamp's two sources, and with the logic held at its whole code (run by hand side by side). The machine itself is slower on these decks: the `spur` bench took 1.51 CPU minutes alone here against 1.02 in the clean-clone CI of 7447cf3 beside every other bench, while a detector deck took 11.3 s alone against 14 s before.
 
 So the loop bench misses its 25 minutes a corner, the model bench its 8, and the whole sign-off the 200 (`loop_cpu_time`, `model_cpu_time` and `sign_off_cpu_total` in `signoff/pending`). `scripts/cpu_sum.py` fails CI on a total of 200 or more unless `sign_off_cpu_total` stands in `signoff/pending` with its reason, and prints the total either way. Fewer open cycles with the tanks started from a running solution, rather than from their DC levels, is the next attempt.
+
+In the clean-clone CI of ae8c3f0, while it ran, the benches whose decks did not change took about three times their earlier CPU minutes: `qvco` 11.2 to 12.2 a corner and temperature end against 3.47 to 3.66 in the clean-clone CI of 7447cf3, `spur` 2.7 to 3.2 against 1.02 to 1.15, and `iq` 21.3 for its 20 samples against 4.48 from `signoff sim` on the earlier machine. The budget of 200 minutes is therefore missed on this machine by the benches that stayed as they were as well as by the loop bench's longer start.
