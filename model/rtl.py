@@ -23,6 +23,10 @@ ADDR_STATUS = 0x8
 ADDR_DAC = 0x9
 ADDR_STEP_UP = 0xA
 ADDR_STEP_DOWN = 0xB
+ADDR_COUNT = 0xC
+ADDR_TRIGGER_LOW = 0xD
+ADDR_TRIGGER_HIGH = 0xE
+ADDR_CAL_LOW = 0xF
 
 # sequencer states in STATUS bits 11:8
 STATES = {0: "idle", 1: "track", 2: "settle", 3: "alive", 4: "band", 5: "bank", 6: "gear", 7: "cal", 8: "fail"}

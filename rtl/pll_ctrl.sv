@@ -34,6 +34,9 @@ module pll_ctrl (
     localparam logic [3:0] ADDR_STEP_UP    = 4'hA;
     localparam logic [3:0] ADDR_STEP_DOWN  = 4'hB;
     localparam logic [3:0] ADDR_COUNT      = 4'hC;
+    localparam logic [3:0] ADDR_TRIGGER_LOW  = 4'hD;
+    localparam logic [3:0] ADDR_TRIGGER_HIGH = 4'hE;
+    localparam logic [3:0] ADDR_CAL_LOW      = 4'hF;
 
     // sequence timing in logic cycles (12.8 ns)
     localparam logic [8:0]  BIAS_CYCLES      = 9'd40;
@@ -46,7 +49,7 @@ module pll_ctrl (
     localparam logic [8:0]  CAL_TIMEOUT      = 9'd320;
     localparam logic [8:0]  WIDE_KICK_CYCLES = 9'd78;
     localparam logic [5:0]  CALM_START       = 6'd16;
-    localparam logic [5:0]  CRAWL_CYCLES     = 6'd24;
+    localparam logic [5:0]  CRAWL_CYCLES     = 6'd16;
     localparam logic [10:0] CALM_RUN         = 11'd16;
 
     // decision sum of one lock window (128 decisions) that lets gear 3 hand over
@@ -159,6 +162,7 @@ module pll_ctrl (
     logic [3:0]  gear_prop [3];
     logic [3:0]  gear_shift;
     logic [6:0]  step_expected;
+    logic [6:0]  step_expected_low;
     logic [7:0]  filter_cycles;
     logic signed [9:0] snap_gain;
 
@@ -195,6 +199,7 @@ module pll_ctrl (
             gear_prop[2]     <= 4'd0;
             gear_shift       <= 4'd9;
             step_expected    <= 7'd47;
+            step_expected_low <= 7'd66;
             filter_cycles    <= 8'd56;
             snap_gain        <= 10'sd55;
         end else if (we) begin
@@ -232,6 +237,7 @@ module pll_ctrl (
                     filter_cycles <= wdata[15:8];
                     snap_gain     <= $signed({2'b00, wdata[15:8]}) - 10'sd1;
                 end
+                ADDR_CAL_LOW: step_expected_low <= wdata[6:0];
                 default: ;
             endcase
         end
@@ -280,6 +286,11 @@ module pll_ctrl (
 
     // sequencer state
     logic [8:0]  last_count;
+    logic [2:0]  last_code;
+    logic        predicting;
+    logic        predict_valid;
+    logic [8:0]  predict_count;
+    logic signed [9:0] predict_span;
     logic [5:0]  calm;
     logic        wild;
     logic        mean_ready;
@@ -313,6 +324,16 @@ module pll_ctrl (
     logic [21:0] home_average;
     logic [15:0] step_up;
     logic [15:0] step_down;
+    logic [15:0] trigger_low;
+    logic [15:0] trigger_high;
+    logic        scale_request;
+    logic        scale_measured;
+    logic        rehomed;
+    logic        known_up;
+    logic        known_down;
+    logic [21:0] known_integral;
+    logic [15:0] kept_integral;
+    logic        step_toggle;
     logic [21:0] acc;
     logic [21:0] integral_gain;
     logic [15:0] expected_step;
@@ -321,14 +342,17 @@ module pll_ctrl (
     assign home_average  = 22'(({1'b0, mean} + {1'b0, home_integral}) >> 1);
     assign miss          = (window_count >= TARGET_COUNT) ? window_count - TARGET_COUNT
                                                           : TARGET_COUNT - window_count;
-    assign expected_step = {1'b0, step_expected, 8'd0};
+    assign expected_step = {1'b0, band ? step_expected : step_expected_low, 8'd0};
 
     // pick the integral gain of the running step
     // Tracking's first microsecond at the 0.2 ps kick runs at twice GAIN, which
-    // keeps the integral zero where GAIN puts it with the 0.1 ps kick.
+    // keeps the integral zero where GAIN puts it with the 0.1 ps kick. Gear 3
+    // runs at twice its manual-start gain in automatic mode, which halves the
+    // time that it takes to remove the error of gear 2's mean; a manual start
+    // keeps the gain that the loop bench starts from.
     logic [3:0] gear_drop;
 
-    assign gear_drop = (gear == 2'd0) ? 4'd0 : (gear == 2'd1) ? 4'd1 : 4'd7;
+    assign gear_drop = (gear == 2'd0) ? 4'd0 : (gear == 2'd1) ? 4'd1 : ctrl_manual ? 4'd7 : 4'd6;
 
     always_comb begin
         case (state)
@@ -399,13 +423,20 @@ module pll_ctrl (
     // holds and once for one that times out, so that only the choice between
     // the two waits for the hand-over. The integrals, the estimate and the
     // mean stand still for at least a cycle before either can end a step.
+    // A neighbour is kept only when it lies nearer mid-scale by a sixteenth of
+    // a step, so that a near tie does not cost the far code's measurement.
+    logic [21:0] keep_margin;
+
+    assign keep_margin = {4'b0000, expected_step, 2'd0};
+
     function automatic logic [1:0] choose(input logic [21:0] up, input logic [21:0] down,
                                           input logic up_bad_now, input logic down_bad_now);
         logic up_kept;
         logic down_kept;
-        up_kept   = up_valid && !up_bad_now && (distance(up) < distance(home_integral))
+        up_kept   = up_valid && !up_bad_now && (distance(up) + keep_margin < distance(home_integral))
                     && (!down_valid || distance(up) <= distance(down));
-        down_kept = down_valid && !down_bad_now && !up_kept && (distance(down) < distance(home_integral));
+        down_kept = down_valid && !down_bad_now && !up_kept
+                    && (distance(down) + keep_margin < distance(home_integral));
         return {up_kept, down_kept};
     endfunction
 
@@ -432,6 +463,57 @@ module pll_ctrl (
 
     assign keep_up   = gear_done ? keep_held[1] : keep_timed_out[1];
     assign keep_down = gear_done ? keep_held[0] : keep_timed_out[0];
+
+    // Predict the integral of the kept code from the search. The channel lies
+    // between the bracketing codes where their counts put it, and one bank
+    // step moves the integral by the expected step, so gear 1 starts from mid
+    // scale less the expected step times the kept code's count excess over the
+    // pair's count difference. Both are limited to 7 counts, and a pair that
+    // is not two neighbours, or whose counts do not fall, leaves mid scale.
+    logic [21:0] prediction;
+    logic [2:0]  predict_excess;
+    logic [2:0]  predict_divisor;
+    logic [8:0]  predict_reciprocal;
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [17:0] predict_move;
+    /* verilator lint_on UNUSEDSIGNAL */
+    logic signed [9:0] predict_offset;
+
+    assign predict_offset  = $signed({1'b0, predict_count}) - $signed({1'b0, TARGET_COUNT});
+    assign predict_divisor = (predict_span > 10'sd7) ? 3'd7 : predict_span[2:0];
+    assign predict_excess  = predict_offset[9] ? ((-predict_offset > $signed({7'd0, predict_divisor}))
+                                                  ? predict_divisor : 3'(-predict_offset))
+                                               : ((predict_offset > $signed({7'd0, predict_divisor}))
+                                                  ? predict_divisor : 3'(predict_offset));
+
+    always_comb begin
+        case (predict_divisor)
+            3'd1:    predict_reciprocal = 9'd256;
+            3'd2:    predict_reciprocal = 9'd128;
+            3'd3:    predict_reciprocal = 9'd85;
+            3'd4:    predict_reciprocal = 9'd64;
+            3'd5:    predict_reciprocal = 9'd51;
+            3'd6:    predict_reciprocal = 9'd43;
+            default: predict_reciprocal = 9'd37;
+        endcase
+    end
+
+    // at most 127 codes times 256, so the move fits 16 bits
+    assign predict_move = 18'(expected_step[14:8] * predict_excess) * 18'(predict_reciprocal);
+    assign prediction   = (!predict_valid || predict_span <= 10'sd0) ? MID_SCALE
+                        : predict_offset[9] ? MID_SCALE + {predict_move[15:0], 6'd0}
+                        :                     MID_SCALE - {predict_move[15:0], 6'd0};
+
+    // Move the home code when the first mean lies over five eighths of a step
+    // from mid-scale. The search's counts resolve about half a bank step, so
+    // it often keeps the farther code of the pair.
+    logic        rehome_up;
+    logic        rehome_down;
+    logic [21:0] rehome_reach;
+
+    assign rehome_reach = {1'b0, expected_step, 5'd0} + {3'b000, expected_step, 3'd0};
+    assign rehome_down  = (mean > MID_SCALE + rehome_reach) && (bank_code != 3'd0);
+    assign rehome_up    = (mean + rehome_reach < MID_SCALE) && (bank_code != 3'd7);
 
     // request a drift step from the integer code
     logic step_request_up;
@@ -604,6 +686,11 @@ module pll_ctrl (
             best_code     <= BANK_START;
             best_miss     <= 9'h1ff;
             last_count    <= 9'd0;
+            last_code     <= BANK_START;
+            predicting    <= 1'b0;
+            predict_valid <= 1'b0;
+            predict_count <= TARGET_COUNT;
+            predict_span  <= 10'sd0;
             wide_kick     <= 1'b0;
             band          <= 1'b0;
             bank_code     <= BANK_START;
@@ -618,15 +705,28 @@ module pll_ctrl (
             down_integral <= MID_SCALE;
             step_up       <= 16'd0;
             step_down     <= 16'd0;
+            scale_request <= 1'b0;
+            scale_measured <= 1'b0;
+            rehomed       <= 1'b0;
+            known_up      <= 1'b0;
+            known_down    <= 1'b0;
+            known_integral <= MID_SCALE;
+            kept_integral <= MID_SCALE[21:6];
+            step_toggle   <= 1'b0;
         end else if (restart || relock) begin
             timer     <= 9'd0;
             counting  <= 1'b0;
             wide_kick <= 1'b0;
             snap      <= 1'b0;
             homing    <= 1'b0;
+            predicting <= 1'b0;
             cal_fail  <= 1'b0;
             step_up   <= 16'd0;
             step_down <= 16'd0;
+            scale_request <= 1'b0;
+            rehomed   <= 1'b0;
+            known_up  <= 1'b0;
+            known_down <= 1'b0;
             if (manual_start) begin
                 if (restart ? wdata[4] : ctrl_start_gear) state <= ST_GEAR;
                 else                                      state <= ST_TRACK;
@@ -647,6 +747,7 @@ module pll_ctrl (
             acc <= {ovr_int_hi, ovr_int_lo};
         end else begin
             if (timer != 9'h1ff) timer <= timer + 9'd1;
+            scale_request <= 1'b0;
             if (ctrl_manual) begin
                 band      <= ovr_band;
                 bank_code <= ovr_bank;
@@ -711,17 +812,32 @@ module pll_ctrl (
                         counting   <= 1'b0;
                         timer      <= 9'd0;
                         last_count <= window_count;
+                        last_code  <= bank_code;
                         if (miss < best_miss) begin
                             best_miss <= miss;
                             best_code <= bank_code;
                         end
 
                         if (search_last) begin
-                            // keep the nearer code of the bracketing pair
-                            acc     <= MID_SCALE;
-                            gear    <= 2'd0;
-                            landing <= 1'b0;
-                            state   <= ST_GEAR;
+                            // Keep the nearer code of the bracketing pair, and hand
+                            // its count and the pair's count difference to the
+                            // prediction of its integral.
+                            acc        <= MID_SCALE;
+                            gear       <= 2'd0;
+                            landing    <= 1'b0;
+                            state      <= ST_GEAR;
+                            predicting <= 1'b1;
+                            rehomed    <= 1'b0;
+                            known_up   <= 1'b0;
+                            known_down <= 1'b0;
+                            predict_valid <= (miss < best_miss) || (best_code == last_code);
+                            predict_count <= (miss < best_miss) ? window_count : last_count;
+                            if (last_code + 3'd1 == bank_code)
+                                predict_span <= $signed({1'b0, last_count}) - $signed({1'b0, window_count});
+                            else if (bank_code + 3'd1 == last_code)
+                                predict_span <= $signed({1'b0, window_count}) - $signed({1'b0, last_count});
+                            else
+                                predict_span <= 10'sd0;
                             if (miss >= best_miss) bank_code <= best_code;
                             if (((miss < best_miss) ? miss : best_miss) > CAL_MISS_LIMIT) begin
                                 state    <= ST_FAIL;
@@ -747,9 +863,28 @@ module pll_ctrl (
                 // multiplied out over the hold belongs to the integral it corrects.
                 ST_GEAR: begin
                     if (!snap_hold) acc <= acc_steered;
+                    if (predicting) begin
+                        predicting <= 1'b0;
+                        acc        <= prediction;
+                    end
                     if (gear_done) begin
                         timer <= 9'd0;
-                        if (gear == 2'd0) begin
+                        if (gear == 2'd0 && !landing && !rehomed && rehome_down) begin
+                            // The searched code lies far from mid-scale, so its
+                            // neighbour becomes the home code, and the searched code's
+                            // mean serves as that neighbour's measured integral.
+                            rehomed        <= 1'b1;
+                            known_up       <= 1'b1;
+                            known_integral <= mean;
+                            bank_code      <= bank_code - 3'd1;
+                            acc            <= add_step(mean, -expected_step);
+                        end else if (gear == 2'd0 && !landing && !rehomed && rehome_up) begin
+                            rehomed        <= 1'b1;
+                            known_down     <= 1'b1;
+                            known_integral <= mean;
+                            bank_code      <= bank_code + 3'd1;
+                            acc            <= add_step(mean, expected_step);
+                        end else if (gear == 2'd0) begin
                             gear <= 2'd1;
                             acc  <= mean;
                         end else if (gear == 2'd2) begin
@@ -772,7 +907,23 @@ module pll_ctrl (
                             down_bad      <= 1'b0;
                             up_integral   <= mean;
                             down_integral <= mean;
-                            if (bank_code != 3'd7) begin
+                            known_up      <= 1'b0;
+                            known_down    <= known_down && (bank_code != 3'd7);
+                            if (known_down && bank_code != 3'd7) begin
+                                // the code below was the searched one
+                                down_integral <= known_integral;
+                                step_down     <= difference_of(known_integral[21:6], mean[21:6]);
+                                cal_phase     <= CAL_UP;
+                                bank_code     <= bank_code + 3'd1;
+                                acc           <= add_step(mean, expected_step);
+                            end else if (known_up && bank_code != 3'd0) begin
+                                // the code above was the searched one
+                                up_integral <= known_integral;
+                                step_up     <= difference_of(known_integral[21:6], mean[21:6]);
+                                cal_phase   <= CAL_DOWN;
+                                bank_code   <= bank_code - 3'd1;
+                                acc         <= add_step(mean, -expected_step);
+                            end else if (bank_code != 3'd7) begin
                                 cal_phase <= CAL_UP;
                                 bank_code <= bank_code + 3'd1;
                                 acc       <= add_step(mean, expected_step);
@@ -801,15 +952,18 @@ module pll_ctrl (
                             step_down     <= difference_of(measured[21:6], home_integral[21:6]);
                         end
 
-                        if (cal_phase == CAL_UP && down_valid) begin
+                        if (cal_phase == CAL_UP && down_valid && !known_down) begin
                             cal_phase <= CAL_DOWN;
                             bank_code <= home_code - 3'd1;
                             acc       <= add_step(home_integral, -expected_step);
                         end else if (cal_phase == CAL_FAR) begin
                             // land on the kept neighbour with its own two differences
-                            state   <= ST_GEAR;
-                            gear    <= gear_done ? 2'd1 : 2'd0;
-                            landing <= 1'b1;
+                            state          <= ST_GEAR;
+                            gear           <= gear_done ? 2'd1 : 2'd0;
+                            landing        <= 1'b1;
+                            scale_request  <= 1'b1;
+                            scale_measured <= gear_done;
+                            kept_integral  <= kept_up ? up_integral[21:6] : down_integral[21:6];
                             if (kept_up) begin
                                 bank_code <= home_code + 3'd1;
                                 acc       <= up_integral;
@@ -844,6 +998,12 @@ module pll_ctrl (
                             landing <= 1'b1;
                             homing  <= !keep_up && !keep_down;
                             gear    <= gear_done ? 2'd1 : 2'd0;
+                            scale_request  <= 1'b1;
+                            scale_measured <= !keep_up && !keep_down && up_valid && down_valid
+                                              && !((cal_phase == CAL_UP) ? !gear_done : up_bad)
+                                              && !((cal_phase == CAL_DOWN) ? !gear_done : down_bad);
+                            kept_integral  <= keep_up ? up_value[21:6] : keep_down ? down_value[21:6]
+                                                                               : home_integral[21:6];
                             if (keep_up) begin
                                 bank_code <= home_code + 3'd1;
                                 acc       <= up_value;
@@ -868,9 +1028,10 @@ module pll_ctrl (
                 // integral difference of a bank step depends on where the
                 // varactors sit, so a step up, made near the bottom of the DAC,
                 // takes the difference measured between the kept code and the
-                // one below it, and a step down the one measured above it. The
-                // loop lands in the first gear, whose steer and proportional term
-                // pull in what the difference still misses without a cycle slip.
+                // one below it, and a step down the one measured above it, each
+                // scaled to the slope at its trigger. The loop lands in the first
+                // gear, whose steer and proportional term pull in what the
+                // difference still misses without a cycle slip.
                 ST_TRACK: begin
                     acc <= acc_steered;
                     if (wide_kick && timer == WIDE_KICK_CYCLES) wide_kick <= 1'b0;
@@ -882,17 +1043,107 @@ module pll_ctrl (
                         timer     <= 9'd0;
                         wide_kick <= 1'b0;
                     end
+                    if (step_request_up || step_request_down) step_toggle <= !step_toggle;
                     if (step_request_up) begin
                         bank_code <= bank_code + 3'd1;
-                        acc       <= sub_step(acc, step_down);
+                        acc       <= add_step(acc, trigger_low);
                     end else if (step_request_down) begin
                         bank_code <= bank_code - 3'd1;
-                        acc       <= sub_step(acc, step_up);
+                        acc       <= add_step(acc, trigger_high);
                     end
                 end
 
                 default: ;
             endcase
+        end
+    end
+
+    // Scale the stored differences to the slope at each trigger. A bank step
+    // spans more DAC codes where the varactors' slope is low, and the two
+    // stored differences, measured across the codes below and above the kept
+    // one, give how the span changes along the DAC. The span at a trigger is
+    // the nearer difference moved by their difference times the distance from
+    // its far end to the trigger over their sum, half the straight-line trend,
+    // because the slope curve bends back toward the DAC's ends. The move is
+    // limited to a quarter of the difference, and a difference that was not
+    // measured is applied as it stands.
+    logic        scale_busy;
+    logic        scale_ready;
+    logic [3:0]  scale_bits;
+    logic [16:0] scale_sum;
+    logic signed [16:0] scale_trend;
+    logic [16:0] scale_remainder;
+    logic [17:0] scale_shifted;
+    logic [9:0]  scale_quotient;
+    logic signed [10:0] scale_ratio;
+    logic        scale_negative;
+
+    assign scale_sum     = {step_up[15], step_up} - {step_down[15], step_down};
+    assign scale_trend   = $signed({step_up[15], step_up}) + $signed({step_down[15], step_down});
+    assign scale_shifted = {scale_remainder, 1'b0};
+    assign scale_ratio   = scale_negative ? -$signed({1'b0, scale_quotient}) : $signed({1'b0, scale_quotient});
+
+    // move a difference toward a trigger by the ratio times the distance, limited to a quarter of it
+    function automatic logic [15:0] scaled(input logic [15:0] span, input logic signed [10:0] ratio,
+                                           input logic signed [17:0] reach);
+        logic signed [28:0] product;
+        logic signed [17:0] move;
+        logic signed [17:0] limit;
+        product = 29'(ratio) * 29'(reach);
+        move    = 18'(product >>> 10);
+        limit   = $signed({4'b0000, span[15:2]});
+        if (move > limit)       move = limit;
+        else if (move < -limit) move = -limit;
+        return 16'($signed({2'b00, span}) + move);
+    endfunction
+
+    always_ff @(posedge clk_logic or negedge rst_int_n) begin
+        if (!rst_int_n) begin
+            scale_busy      <= 1'b0;
+            scale_ready     <= 1'b0;
+            scale_bits      <= 4'd0;
+            scale_remainder <= 17'd0;
+            scale_quotient  <= 10'd0;
+            scale_negative  <= 1'b0;
+            trigger_low     <= 16'd0;
+            trigger_high    <= 16'd0;
+        end else if (restart || relock) begin
+            scale_busy   <= 1'b0;
+            scale_ready  <= 1'b0;
+            trigger_low  <= 16'd0;
+            trigger_high <= 16'd0;
+        end else if (scale_request) begin
+            // the unscaled differences stand until the ratio is ready
+            trigger_low     <= -step_down;
+            trigger_high    <= -step_up;
+            scale_busy      <= scale_measured && !step_up[15] && step_down[15] && (step_up != 16'd0);
+            scale_ready     <= 1'b0;
+            scale_bits      <= 4'd0;
+            scale_negative  <= scale_trend[16];
+            scale_remainder <= scale_trend[16] ? 17'(-scale_trend) : 17'(scale_trend);
+            scale_quotient  <= 10'd0;
+        end else if (scale_busy) begin
+            // one quotient bit a cycle, 10 bits of the trend over the sum
+            if (scale_shifted >= {1'b0, scale_sum}) begin
+                scale_remainder <= 17'(scale_shifted - {1'b0, scale_sum});
+                scale_quotient  <= {scale_quotient[8:0], 1'b1};
+            end else begin
+                scale_remainder <= scale_shifted[16:0];
+                scale_quotient  <= {scale_quotient[8:0], 1'b0};
+            end
+            scale_bits <= scale_bits + 4'd1;
+            if (scale_bits == 4'd9) begin
+                scale_busy  <= 1'b0;
+                scale_ready <= 1'b1;
+            end
+        end else if (scale_ready) begin
+            scale_ready  <= 1'b0;
+            trigger_low  <= scaled(-step_down, scale_ratio,
+                                   $signed({2'b00, DRIFT_LOW, 8'd0}) - $signed({2'b00, kept_integral})
+                                   - $signed({{2{step_down[15]}}, step_down}));
+            trigger_high <= -scaled(step_up, scale_ratio,
+                                    $signed({2'b00, DRIFT_HIGH, 8'd0}) - $signed({2'b00, kept_integral})
+                                    - $signed({{2{step_up[15]}}, step_up}));
         end
     end
 
@@ -1127,12 +1378,16 @@ module pll_ctrl (
                 ADDR_OVR_INT_LO: rdata <= {2'd0, ovr_int_lo};
                 ADDR_GEAR:       rdata <= {gear_shift, gear_prop[2], gear_prop[1], gear_prop[0]};
                 ADDR_CAL:        rdata <= {filter_cycles, 1'b0, step_expected};
-                ADDR_STATUS:     rdata <= {2'd0, acquiring ? gear : 2'd0, state, bank_code, band, out_of_range,
+                ADDR_STATUS:     rdata <= {1'b0, step_toggle, acquiring ? gear : 2'd0, state, bank_code, band,
+                                           out_of_range,
                                            cal_fail, lol, lock};
                 ADDR_DAC:        rdata <= acc[21:6];
                 ADDR_STEP_UP:    rdata <= step_up;
                 ADDR_STEP_DOWN:  rdata <= step_down;
                 ADDR_COUNT:      rdata <= {7'd0, last_count};
+                ADDR_TRIGGER_LOW:  rdata <= trigger_low;
+                ADDR_TRIGGER_HIGH: rdata <= trigger_high;
+                ADDR_CAL_LOW:      rdata <= {9'd0, step_expected_low};
                 default:         rdata <= 16'd0;
             endcase
         end
