@@ -22,6 +22,7 @@ from qpll import cpu, spice  # noqa: E402
 F_REF = 156.25e6
 T_REF = 1 / F_REF
 CHANNELS = {1: 3.75e9, 0: 3.125e9}
+RATES = {1: "15 Gb/s", 0: "12.5 Gb/s"}
 FRACTION_BITS = 14
 RESET_GAIN = 1
 FIRST_BANK = 2
@@ -42,6 +43,8 @@ SEEDS = (1, 2, 3)
 LOCK_HOLD = 4096
 # logic cycles of the traced run kept after its lock (2 us)
 TRACE_AFTER = 156
+# lock from reset across one bank step about each channel
+SWEEP_POINTS = 9
 # A clocked comparator has no DC operating point in evaluation, so .noise can't give the
 # detector's input noise; the bench uses the detector's budget in its place and says so.
 DETECTOR_BUDGET = 0.1e-12
@@ -159,6 +162,14 @@ def oscillator(env, name, temp, band, bank, steps, kicks, with_bank_step, core=F
 
 def rest(env):
     return round(env.vdd / 2, 6)
+
+
+def bank_step_hz(law, band, table, temperature):
+    """Frequency step from the kept bank code to the next one, at the kept code's lock point."""
+    bank, _, volts = tunings.kept_bank(law, band, CHANNELS[band], table, temperature)
+    other = bank + 1 if bank < 7 else bank - 1
+    rest_v = law.bands[band].v_prop_rest
+    return abs(law(band, bank, volts, rest_v, temperature) - law(band, other, volts, rest_v, temperature))
 
 
 def band_fit(main, others):
@@ -445,8 +456,58 @@ def main():
                              f"{env.vdd} V, {env.temp} C, phase-domain model with pll_ctrl in Verilator")
     print(f"model: wrote {rows} cycles of the rate 1, seed {SEEDS[0]} run to {os.path.basename(path)}", flush=True)
 
-    # temperature ramps
-    ramp = runs.temperature_ramps(params, law, SEEDS[0])
+    # lock from reset with the oscillator swept across one bank step about each channel
+    sweep, traces = [], {}
+    sweep_start = own_seconds()
+    for rate in (1, 0):
+        step_hz = bank_step_hz(law, rate, table, env.temp)
+        offsets = runs.channel_offsets(step_hz, SWEEP_POINTS)
+        print(f"model: channel sweep at {RATES[rate]}: bank step {step_hz / 1e6:.1f} MHz, {len(offsets)} offsets "
+              f"from {offsets[0] / 1e6:+.1f} to {offsets[-1] / 1e6:+.1f} MHz, seeds {SEEDS[0]} to {SEEDS[-1]}",
+              flush=True)
+        for seed in SEEDS:
+            for offset in offsets:
+                trace = runs.Trace(CHANNELS[rate], TRACE_AFTER)
+                law.offset = offset
+                try:
+                    run = runs.lock_and_hold(params, law, rate, seed, env.temp, TRACE_AFTER + 2, record=trace)
+                    integral = None
+                    if run.locked is not None:
+                        integral = runs.read_in_loop(run.logic, run.plant, rtl.ADDR_DAC) / 256.0
+                finally:
+                    law.offset = 0.0
+                item = runs.SweepRun(rate, offset, offset / step_hz, seed, run.locked, integral, run)
+                sweep.append(item)
+                traces[id(item)] = trace
+                shown = "no lock within 40 us" if run.locked is None else \
+                    f"lock {run.locked * 1e6:.2f} us, bank {run.logic.outputs.bank}, integral {integral:.1f}"
+                print(f"model: rate {rate}, seed {seed}, oscillator {offset / 1e6:+.1f} MHz "
+                      f"({offset / step_hz:+.3f} bank step) from its channel: {shown}", flush=True)
+    worst_run = runs.worst_sweep(sweep)
+    worst_any = math.inf if worst_run.locked is None else worst_run.locked
+    print(f"model: channel sweep took {(own_seconds() - sweep_start) / 60:.2f} CPU minutes for {len(sweep)} runs",
+          flush=True)
+    print(f"model: worst lock from reset over the sweep: rate {worst_run.rate} ({RATES[worst_run.rate]}), "
+          f"oscillator {worst_run.offset_hz / 1e6:+.1f} MHz ({worst_run.share:+.3f} bank step) from its channel, "
+          f"seed {worst_run.seed}: {min(worst_any, 40e-6) * 1e6:.2f} us", flush=True)
+    path = os.path.join(env.folder, "lock_from_reset_worst.txt")
+    rows = traces[id(worst_run)].write(
+        path, f"worst lock from reset over the channel sweep at {RATES[worst_run.rate]} (rate {worst_run.rate}, "
+              f"seed {worst_run.seed}), oscillator {worst_run.offset_hz / 1e6:+.1f} MHz from its channel, "
+              f"corner {env.name}, {env.vdd} V, {env.temp} C, phase-domain model with pll_ctrl in Verilator")
+    print(f"model: wrote {rows} cycles of the worst sweep run to {os.path.basename(path)}", flush=True)
+
+    # temperature ramps from the sweep's lock whose integral lies furthest from mid-scale
+    start_run = runs.furthest_from_mid(sweep)
+    print(f"model: ramps start from the sweep's lock furthest from mid-scale: rate {start_run.rate}, seed "
+          f"{start_run.seed}, oscillator {start_run.offset_hz / 1e6:+.1f} MHz from its channel, integral "
+          f"{start_run.integral:.1f}, taken from {env.temp:g} to {COLD:g} C at the ramps' rate first", flush=True)
+    law.offset = start_run.offset_hz
+    try:
+        ramp = runs.temperature_ramps(params, law, start_run.seed, start=start_run.run)
+    finally:
+        law.offset = 0.0
+    sweep, traces = None, None
     print(f"model: ramps kept the DAC code within {ramp.codes[0]} to {ramp.codes[1]}", flush=True)
 
     # figures of the specification's rows first
@@ -454,6 +515,7 @@ def main():
           "because ngspice has no periodic noise analysis and its devices are silent in transient", flush=True)
     print(f"random_jitter_ps = {jitter * 1e12:.4f}")
     print(f"lock_time_us = {min(worst, 40e-6) * 1e6:.3f}")
+    print(f"lock_time_worst_us = {min(worst_any, 40e-6) * 1e6:.3f}")
     # a bench without decision sums goes on to its other figures and then fails
     try:
         sum_rms, sum_peak = runs.sum_figures(sums)
@@ -500,12 +562,14 @@ def main():
             print(f"model: no forced bank step {name} in lock", flush=True)
             continue
         hits[name], slips[name] = step.hit, step.slips
-        # a step up adds -STEP_DOWN and a step down -STEP_UP (doc/registers.md)
-        applied = -step.stored[1] if direction == 1 else -step.stored[0]
+        # a step up adds TRIGGER_LOW and a step down TRIGGER_HIGH (doc/registers.md)
+        applied = step.applied[0] if direction == 1 else step.applied[1]
+        unscaled = -step.stored[1] if direction == 1 else -step.stored[0]
         print(f"model: forced bank step {name}, {step.bank_before} -> {step.bank_after} at DAC code {step.code}: "
-              f"the law needs {step.needed:+.2f} codes there and the logic added {applied:+.2f} "
-              f"(STEP_UP {step.stored[0]:+.2f}, STEP_DOWN {step.stored[1]:+.2f}); "
-              f"phase hit {step.hit * 1e12:.1f} ps, {step.slips} cycle slips", flush=True)
+              f"the law needs {step.needed:+.2f} codes there and the logic added {applied:+.2f}, scaled from "
+              f"{unscaled:+.2f} (STEP_UP {step.stored[0]:+.2f}, STEP_DOWN {step.stored[1]:+.2f}), which would "
+              f"have missed by {step.needed - unscaled:+.2f}; phase hit {step.hit * 1e12:.1f} ps, "
+              f"{step.slips} cycle slips", flush=True)
         print(f"forced_step_{name}_phase_hit_ps = {step.hit * 1e12:.2f}")
         print(f"forced_step_{name}_slips = {abs(step.slips)}")
         print(f"forced_step_{name}_difference_error_codes = {step.needed - applied:.2f}", flush=True)

@@ -213,11 +213,60 @@ class Trace:
         return len(rows)
 
 
+def read_in_loop(logic, plant, address):
+    """A register read with the plant stepped through it, so that the loop stays closed."""
+    logic.select(address)
+    word = settle_in_lock(logic, plant, 2)
+    logic.select(rtl.ADDR_STATUS)
+    return word & 0xFFFF
+
+
 def worst_lock(times):
     """Longest of several lock times in seconds; a run that never locked (None) is the worst."""
     if not times:
         raise RunError("no lock-time run to judge")
     return max(math.inf if value is None else value for value in times)
+
+
+def channel_offsets(step_hz, count=9):
+    """Oscillator offsets evenly spaced from half a bank step below its channel to half a step above."""
+    if isinstance(count, bool) or not isinstance(count, int) or count < 2:
+        raise RunError(f"an offset sweep needs at least two points, not {count!r}")
+    if not isinstance(step_hz, (int, float)) or not math.isfinite(step_hz) or step_hz <= 0:
+        raise RunError(f"bank step {step_hz!r} Hz is not a positive number")
+    return [step_hz * (index / (count - 1) - 0.5) for index in range(count)]
+
+
+@dataclasses.dataclass
+class SweepRun:
+    rate: int
+    offset_hz: float
+    # offset as a share of the bank step at the channel
+    share: float
+    seed: int
+    # seconds from reset to lock (None: no lock)
+    locked: float
+    # integral code with fraction at the end of the run (None: no lock)
+    integral: float
+    run: LockedRun = None
+
+
+def worst_sweep(sweep):
+    """The sweep run that locked last; a run that never locked is the worst, and the first of equals is kept."""
+    if not sweep:
+        raise RunError("no sweep run to judge")
+    return max(sweep, key=lambda item: math.inf if item.locked is None else item.locked)
+
+
+def furthest_from_mid(sweep, mid=127.5):
+    """The locked sweep run whose integral lies furthest from mid-scale; the first of equals is kept."""
+    locked = [item for item in sweep if item.locked is not None]
+    if not locked:
+        raise RunError("no sweep run locked, so none can start the ramps")
+    for item in locked:
+        if not isinstance(item.integral, (int, float)) or not math.isfinite(item.integral):
+            raise RunError(f"sweep run at {item.offset_hz:+.0f} Hz has no integral code ({item.integral!r})")
+    return max(locked, key=lambda item: abs(item.integral - mid))
 
 
 def settle_in_lock(logic, plant, cycles):
@@ -237,13 +286,22 @@ class RampResult:
     codes: tuple
 
 
-def temperature_ramps(params, tuning, seed, ramp_time=RAMP_TIME, cold=COLD, hot=HOT):
-    """Lock at the cold end, then ramp to the hot end and back, each in ramp_time."""
+def temperature_ramps(params, tuning, seed, ramp_time=RAMP_TIME, cold=COLD, hot=HOT, start=None):
+    """Ramp from the cold end to the hot end and back, each in ramp_time.
+
+    Without start the loop locks at the cold end at 15 Gb/s. start, a LockedRun, hands over a loop
+    already locked at its plant's temperature, which is first taken to the cold end at the ramps'
+    rate; the figures count from the hand-over.
+    """
     # a loop that has not locked, or lost lock again, starts the ramps with one loss counted
-    locked, logic, plant = lock_time(params, tuning, 1, seed, cold)
+    if start is None:
+        locked, logic, plant = lock_time(params, tuning, 1, seed, cold)
+    else:
+        locked, logic, plant = start.locked, start.logic, start.plant
     word = settle_in_lock(logic, plant, 2000)
     cycles = int(round(ramp_time / LOGIC_PERIOD))
     rate = (hot - cold) / cycles
+    lead = int(round(abs(plant.temperature - cold) / rate))
     step_word = plant.step_word
     step_logic = logic.step
     slips_before = plant.slips
@@ -255,9 +313,8 @@ def temperature_ramps(params, tuning, seed, ramp_time=RAMP_TIME, cold=COLD, hot=
     bank_steps = 0
     peak = 0.0
     low_code, high_code = 255, 0
-    for direction in (1, -1):
-        temperature = cold if direction == 1 else hot
-        for _ in range(cycles):
+    for temperature, direction, length in ((plant.temperature, -1, lead), (cold, 1, cycles), (hot, -1, cycles)):
+        for _ in range(length):
             temperature += direction * rate
             plant.temperature = temperature
             dec_pair, edges = step_word(word)
@@ -291,6 +348,8 @@ class ForcedStep:
     code: int
     needed: float
     stored: tuple
+    # differences added at the low and high triggers (TRIGGER_LOW, TRIGGER_HIGH)
+    applied: tuple
     # time from the start of the offset ramp to the bank step
     ramp_s: float
     # losses of lock on the way to the trigger
@@ -307,8 +366,8 @@ def forced_step(params, tuning, seed, temperature, direction, rate_hz_per_s=FORC
     (direction -1) raises it to the high trigger, where the bank steps down. The hit is the
     largest phase error from the step on over window cycles, and the slips are counted over
     the same cycles. The result also gives the DAC code at the step, the integral difference
-    that the law needs there, the stored differences (STEP_UP, STEP_DOWN) read afterwards, the
-    time that the ramp took to reach the trigger and the losses of lock on the way, which the
+    that the law needs there, the stored differences (STEP_UP, STEP_DOWN) and those scaled to the
+    triggers (TRIGGER_LOW, TRIGGER_HIGH) read afterwards, the time that the ramp took to reach the trigger and the losses of lock on the way, which the
     caller must see as zero for the step to count as one made in lock.
     """
     if direction not in (1, -1):
@@ -353,8 +412,10 @@ def forced_step(params, tuning, seed, temperature, direction, rate_hz_per_s=FORC
         slips = plant.slips - before
         stored = (rtl.signed16(logic.read(rtl.ADDR_STEP_UP)) / 256.0,
                   rtl.signed16(logic.read(rtl.ADDR_STEP_DOWN)) / 256.0)
+        applied = (rtl.signed16(logic.read(rtl.ADDR_TRIGGER_LOW)) / 256.0,
+                   rtl.signed16(logic.read(rtl.ADDR_TRIGGER_HIGH)) / 256.0)
         needed = math.nan if landing is None else landing - code
-        return ForcedStep(peak, slips, bank, after, code, needed, stored, ramp_s, losses)
+        return ForcedStep(peak, slips, bank, after, code, needed, stored, applied, ramp_s, losses)
     finally:
         tuning.offset = start_offset
 

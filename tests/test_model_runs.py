@@ -44,6 +44,58 @@ def test_worst_lock_in_either_order():
         runs.worst_lock([])
 
 
+def test_channel_offsets_span_one_bank_step():
+    print("runs: nine offsets from half a 48 MHz step below the channel to half a step above")
+    offsets = runs.channel_offsets(48e6, 9)
+    assert len(offsets) == 9
+    assert offsets[0] == pytest.approx(-24e6) and offsets[-1] == pytest.approx(24e6)
+    assert offsets[4] == pytest.approx(0.0) and offsets[5] == pytest.approx(6e6)
+    assert np.all(np.diff(offsets) > 0)
+
+
+@pytest.mark.parametrize("step, count", [(0.0, 9), (-48e6, 9), (math.nan, 9), ("48e6", 9), (48e6, 1), (48e6, 8.5)])
+def test_channel_offsets_refuse_a_garbled_step_or_count(step, count):
+    print(f"runs: a sweep of {count!r} points over a {step!r} Hz step fails")
+    with pytest.raises(runs.RunError):
+        runs.channel_offsets(step, count)
+
+
+def sweep_run(locked, integral, offset=0.0):
+    return runs.SweepRun(rate=1, offset_hz=offset, share=0.0, seed=1, locked=locked, integral=integral)
+
+
+def test_worst_sweep_in_either_order():
+    print("runs: the sweep run that locked last is the worst, and one that never locked is worse")
+    early, late = sweep_run(12e-6, 130.0, -1e6), sweep_run(17e-6, 120.0, 1e6)
+    assert runs.worst_sweep([early, late]) is late
+    assert runs.worst_sweep([late, early]) is late
+    never = sweep_run(None, None)
+    assert runs.worst_sweep([late, never, early]) is never
+    with pytest.raises(runs.RunError):
+        runs.worst_sweep([])
+
+
+def test_furthest_from_mid_in_either_order():
+    print("runs: the lock whose integral lies furthest from mid-scale starts the ramps, on either side")
+    near, low, high = sweep_run(12e-6, 130.0), sweep_run(13e-6, 90.0), sweep_run(14e-6, 160.0)
+    assert runs.furthest_from_mid([near, low]) is low
+    assert runs.furthest_from_mid([low, near]) is low
+    assert runs.furthest_from_mid([high, low]) is low
+    assert runs.furthest_from_mid([near, high]) is high
+    assert runs.furthest_from_mid([high, near]) is high
+    assert runs.furthest_from_mid([sweep_run(None, None), near]) is near
+
+
+def test_furthest_from_mid_refuses_a_sweep_without_lock_or_integral():
+    print("runs: no locked run, or a locked run without an integral, fails")
+    with pytest.raises(runs.RunError):
+        runs.furthest_from_mid([sweep_run(None, None)])
+    with pytest.raises(runs.RunError):
+        runs.furthest_from_mid([sweep_run(12e-6, None)])
+    with pytest.raises(runs.RunError):
+        runs.furthest_from_mid([sweep_run(12e-6, math.nan)])
+
+
 def test_ramp_without_drift_never_moves_the_bank():
     print("runs: a temperature ramp with no drift, 0.2 ms each way")
     table = tuple(float(value) for value in np.linspace(0.3, 1.5, 256))
