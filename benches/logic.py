@@ -47,6 +47,10 @@ NOISY_WALK_S = 0.02e-12
 DNL_WEIGHTS = (1.0, 2.0, 3.4)
 DNL_SHIFT = -0.002
 STEP_TOLERANCE_CODES = 0.5
+TRIGGER_TOLERANCE_CODES = 0.25
+
+# scaled step case: the varactors' slope falls by this share toward the bottom of the DAC
+SLOPE_TILT = 0.25
 
 PRESET = {"PRESET_RATE": 1, "PRESET_GAIN": 1, "PRESET_KICK": 1, "PRESET_BAND": 1, "PRESET_BANK": 2,
           "PRESET_INTEGRAL": (128 << 14) + (1 << 13)}
@@ -247,9 +251,15 @@ def case_forced_step(library, direction, error_codes=0.0, name=None, relock=Fals
         return results
     step_up = rtl.signed16(loop.read(rtl.ADDR_STEP_UP))
     step_down = rtl.signed16(loop.read(rtl.ADDR_STEP_DOWN))
-    # a step up adds -STEP_DOWN and a step down -STEP_UP (doc/registers.md)
-    added = -step_down if direction == "up" else -step_up
-    other = step_up if direction == "up" else step_down
+    trigger_low = rtl.signed16(loop.read(rtl.ADDR_TRIGGER_LOW))
+    trigger_high = rtl.signed16(loop.read(rtl.ADDR_TRIGGER_HIGH))
+    integral = loop.read(rtl.ADDR_DAC) / 256.0
+    # a step up adds TRIGGER_LOW and a step down TRIGGER_HIGH (doc/registers.md)
+    added = trigger_low if direction == "up" else trigger_high
+    other = -trigger_high if direction == "up" else -trigger_low
+    rule = checks.trigger_difference(step_up / 256.0, step_down / 256.0, integral, direction)
+    results.append((f"{label}: difference at the trigger follows the stored ones", abs(added / 256.0 - rule)
+                    <= TRIGGER_TOLERANCE_CODES, f"{added / 256.0:+.3f} against {rule:+.3f} codes"))
     bank = checks.bank_of(loop.word)
     code = DRIFT_LOW_CODE if direction == "up" else DRIFT_HIGH_CODE
 
@@ -263,6 +273,7 @@ def case_forced_step(library, direction, error_codes=0.0, name=None, relock=Fals
                    - loop.plant.tuning(0, bank, params.dac_volts(code), params.v_prop_rest, loop.plant.temperature))
     sign = 1.0 if direction == "up" else -1.0
     loop.plant.tuning = step_error_tuning(loop.plant.tuning, bank, sign * error_codes, hz_per_code)
+    flag_before = checks.flag(loop.read(rtl.ADDR_STATUS), checks.STEP_FLAG_BIT)
     word = int(round(code * (1 << rtl.FRACTION_BITS)))
     loop.write(rtl.ADDR_OVR_INT_HI, word >> rtl.FRACTION_BITS)
     loop.write(rtl.ADDR_OVR_INT_LO, word & 0x3FFF)
@@ -278,10 +289,13 @@ def case_forced_step(library, direction, error_codes=0.0, name=None, relock=Fals
     expected_bank = bank + (1 if direction == "up" else -1)
     results.append((f"{label}: one bank step the right way", len(changes) == 1 and changes[0][2] == expected_bank,
                     f"bank {bank} to {[change[2] for change in changes]}"))
-    results.append((f"{label}: integral moves by the difference measured on that side",
+    results.append((f"{label}: integral moves by the difference for that trigger",
                     jump == added and jump != other,
-                    f"jump {jump / 256:+.3f}, -STEP_DOWN {-step_down / 256:+.3f}, -STEP_UP {-step_up / 256:+.3f} "
-                    "codes"))
+                    f"jump {jump / 256:+.3f}, TRIGGER_LOW {trigger_low / 256:+.3f}, TRIGGER_HIGH "
+                    f"{trigger_high / 256:+.3f}, STEP_DOWN {step_down / 256:+.3f}, STEP_UP {step_up / 256:+.3f} codes"))
+    flag_after = checks.flag(loop.read(rtl.ADDR_STATUS), checks.STEP_FLAG_BIT)
+    results.append((f"{label}: STATUS step flag toggled", flag_after != flag_before,
+                    f"{flag_before} before, {flag_after} after"))
     after = len(loop.words)
     if relock:
         # the loop may slip and relock, but it must not stay unlocked or stuck
@@ -297,6 +311,90 @@ def case_forced_step(library, direction, error_codes=0.0, name=None, relock=Fals
     results.append((f"{label}: no loss of lock", checks.never_set(loop.words, checks.LOL_BIT, start), ""))
     results.append((f"{label}: locked after the step", checks.stays_set(loop.words, checks.LOCK_BIT,
                                                                        after + HOLD_CYCLES // 2), ""))
+    return results
+
+
+def bank_step_hz(tuning, params, band, channel):
+    """Frequency step between the bank codes around the channel at mid-scale."""
+    mid = 0.5 * (params.dac_low_v + params.dac_high_v)
+    steps = [tuning(band, bank, mid, params.v_prop_rest, 27.0) - tuning(band, bank + 1, mid, params.v_prop_rest, 27.0)
+             for bank in range(7)]
+    frequencies = [tuning(band, bank, mid, params.v_prop_rest, 27.0) for bank in range(8)]
+    nearest = min(range(7), key=lambda bank: abs(frequencies[bank] - channel))
+    return steps[nearest]
+
+
+def case_channel_end(library, sign):
+    """The oscillator half a bank step from its channel, at both rates: the ends of the model's sweep."""
+    results = []
+    for rate in (0, 1):
+        params = nominal()
+        channel = (24 if rate else 20) * params.reference_hz
+        params.offset_hz = 0.5 * sign * bank_step_hz(Plant(params).tuning, params, rate, channel)
+        loop = Loop(library, params, seed=9 + rate, rate=rate)
+        label = f"channel {'above' if sign > 0 else 'below'} by half a step, rate {rate}"
+        found, _ = lock_checks(loop, label)
+        results += found
+        integral = loop.read(rtl.ADDR_DAC) / 256.0
+        results.append((f"{label}: integral in codes 64 to 191", 64 <= integral <= 191,
+                        f"offset {params.offset_hz / 1e6:+.1f} MHz, integral {integral:.2f}"))
+    return results
+
+
+def tilted_tuning(params):
+    """LC law whose varactors lose SLOPE_TILT of their slope toward the bottom of the DAC."""
+    mid_v = 0.5 * (params.dac_low_v + params.dac_high_v)
+    half = 0.5 * (params.dac_high_v - params.dac_low_v)
+
+    def tuning(band, bank, v_int, v_prop, temperature):
+        x = (v_int - mid_v) / half
+        swing = x + 0.5 * SLOPE_TILT * (x * x - 1.0 / 3.0)
+        capacitance = (1.0 + 2.0 * params.bank_step * (bank - 3.5)
+                       - params.bank_step * params.integral_range_steps * swing
+                       - 2.0 * params.k_prop_hz_per_v / params.band_center_hz[band] * (v_prop - params.v_prop_rest))
+        return params.band_center_hz[band] / math.sqrt(capacitance) + params.offset_hz
+
+    return tuning
+
+
+def case_scaled_step(library):
+    """A drift step up where the varactors' slope at the trigger is lower than at the kept code."""
+    params = nominal()
+    loop = Loop(library, params, seed=5)
+    loop.plant.tuning = tilted_tuning(params)
+    label = "scaled step"
+    results, _ = lock_checks(loop, label)
+    if not checks.flag(loop.word, checks.LOCK_BIT):
+        return results
+    step_down = rtl.signed16(loop.read(rtl.ADDR_STEP_DOWN)) / 256.0
+    trigger_low = rtl.signed16(loop.read(rtl.ADDR_TRIGGER_LOW)) / 256.0
+    bank = checks.bank_of(loop.word)
+    code = DRIFT_LOW_CODE
+    channel = loop.channel_hz
+    frequency = loop.plant.tuning(0, bank, params.dac_volts(code), params.v_prop_rest, 27.0)
+    landing = loop.plant.code_for(0, bank + 1, frequency)
+    needed = None if landing is None else landing - code
+    results.append((f"{label}: scaled difference nearer the law's at the trigger", needed is not None
+                    and abs(needed - trigger_low) < abs(needed + step_down),
+                    f"needed {'none' if needed is None else f'{needed:+.2f}'}, TRIGGER_LOW {trigger_low:+.2f}, "
+                    f"-STEP_DOWN {-step_down:+.2f} codes"))
+
+    # move the oscillator so that the trigger is just crossed, then watch the step
+    params.offset_hz = channel - frequency
+    word = int(round(code * (1 << rtl.FRACTION_BITS)))
+    loop.write(rtl.ADDR_OVR_INT_HI, word >> rtl.FRACTION_BITS)
+    loop.write(rtl.ADDR_OVR_INT_LO, word & 0x3FFF)
+    loop.write(rtl.ADDR_OVR, 0x8000)
+    start = len(loop.words)
+    slips = loop.plant.slips
+    loop.run(HOLD_CYCLES)
+    changes = checks.bank_changes(loop.words, start - 1)
+    results.append((f"{label}: one bank step up", len(changes) == 1 and changes[0][2] == bank + 1,
+                    f"bank {bank} to {[change[2] for change in changes]}"))
+    results.append((f"{label}: no cycle slip", loop.plant.slips == slips, f"{loop.plant.slips - slips} slips"))
+    results.append((f"{label}: no loss of lock", checks.never_set(loop.words, checks.LOL_BIT, start), ""))
+    results.append((f"{label}: locked after the step", checks.stays_set(loop.words, checks.LOCK_BIT,
+                                                                       start + HOLD_CYCLES // 2), ""))
     return results
 
 
@@ -416,6 +514,9 @@ CASES = {
     "worst search residual above": (case_residual, 1),
     "worst search residual below": (case_residual, -1),
     "kept neighbour": (case_kept_neighbour,),
+    "channel half a step below": (case_channel_end, -1),
+    "channel half a step above": (case_channel_end, 1),
+    "drift step scaled for its trigger": (case_scaled_step,),
     "forced bank step up": (case_forced_step, "up"),
     "forced bank step down": (case_forced_step, "down"),
 }

@@ -111,3 +111,28 @@ def test_figure_refuses_missing_duplicated_and_garbled_lines():
         checks.figure("failures = 1\nfailures = 2\n", "failures")
     with pytest.raises(ValueError):
         checks.figure("failures = three\n", "failures")
+
+
+def test_trigger_difference_follows_the_trend_of_the_stored_ones():
+    print("checks: spans of 60 below and 40 above a kept code at 128, moved toward each trigger")
+    # ratio (40 - 60) / 100 = -0.2; below: far end at 68, 52 codes above the low trigger at 16
+    assert checks.trigger_difference(40.0, -60.0, 128.0, "up") == pytest.approx(60.0 + 0.2 * 52.0)
+    # above, kept at 180: far end at 220, 19 codes below the high trigger at 239
+    assert checks.trigger_difference(40.0, -60.0, 180.0, "down") == pytest.approx(-(40.0 - 0.2 * 19.0))
+    # equal spans leave both as measured
+    assert checks.trigger_difference(50.0, -50.0, 128.0, "up") == pytest.approx(50.0)
+    assert checks.trigger_difference(50.0, -50.0, 128.0, "down") == pytest.approx(-50.0)
+
+
+def test_trigger_difference_is_limited_to_a_quarter_of_its_span():
+    print("checks: a steep trend moves a span by at most a quarter")
+    assert checks.trigger_difference(20.0, -80.0, 200.0, "up") == pytest.approx(100.0)
+    assert checks.trigger_difference(80.0, -20.0, 40.0, "down") == pytest.approx(-100.0)
+
+
+@pytest.mark.parametrize("step_up, step_down, direction", [(-40.0, -60.0, "up"), (40.0, 60.0, "down"),
+                                                           (0.0, -50.0, "up"), (40.0, -60.0, "sideways")])
+def test_trigger_difference_refuses_garbled_differences(step_up, step_down, direction):
+    print(f"checks: stored differences {step_up} and {step_down}, direction {direction}, fail")
+    with pytest.raises(ValueError):
+        checks.trigger_difference(step_up, step_down, 128.0, direction)

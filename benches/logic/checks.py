@@ -15,6 +15,11 @@ BAND_BIT = 34
 STATE_SHIFT = 8
 STATUS_BANK_SHIFT = 5
 STATE_GEAR = 6
+STEP_FLAG_BIT = 14
+
+# drift triggers, whole DAC codes
+TRIGGER_LOW = 16
+TRIGGER_HIGH = 239
 
 
 def flag(word, bit):
@@ -99,3 +104,24 @@ def figure(text, name):
     if len(found) != 1:
         raise ValueError(f"expected one line '{name} = number', found {len(found)}")
     return float(found[0])
+
+
+def trigger_difference(step_up, step_down, integral, direction):
+    """Integral difference that a drift step adds at its trigger, in codes, from the stored differences.
+
+    step_up and step_down are STEP_UP and STEP_DOWN in codes and integral the kept code's integral.
+    A step up adds the span below the kept code, a step down subtracts the span above it, each moved
+    by the spans' difference times the distance from the span's far end to the trigger over their
+    sum, and by at most a quarter of the span.
+    """
+    below, above = -step_down, step_up
+    if not (below > 0 and above > 0):
+        raise ValueError(f"stored differences {step_up:+.3f} and {step_down:+.3f} do not straddle the kept code")
+    if direction not in ("up", "down"):
+        raise ValueError(f"direction {direction!r} is neither up nor down")
+    ratio = (above - below) / (above + below)
+    if direction == "up":
+        move = ratio * (TRIGGER_LOW - (integral + step_down))
+        return below + max(-below / 4, min(below / 4, move))
+    move = ratio * (TRIGGER_HIGH - (integral + step_up))
+    return -(above + max(-above / 4, min(above / 4, move)))
