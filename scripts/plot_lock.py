@@ -33,7 +33,10 @@ class TableError(ValueError):
 
 
 def read_reset_table(path):
-    """Corner name, numeric columns and step names of a lock_from_reset.txt table."""
+    """Run name, numeric columns and step names of a lock_from_reset.txt table.
+
+    The run name is the corner, followed by "worst" for the worst run of the model's channel sweep.
+    """
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
@@ -66,7 +69,8 @@ def read_reset_table(path):
     table = np.array(numbers)
     if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
         raise TableError(f"{path}: times do not rise or a value is not finite")
-    return found.group(1), table, steps
+    name = found.group(1) + (" worst" if re.search(r"\bworst\b", " ".join(titles)) else "")
+    return name, table, steps
 
 
 def spans(time_us, steps):
@@ -84,12 +88,13 @@ def plot_reset(paths, output, label):
 
     # one trace a corner
     for row, (corner, table, steps) in enumerate(runs):
-        color = CORNER_COLORS.get(corner, f"C{row}")
+        color = CORNER_COLORS.get(corner.split()[0], f"C{row}")
+        style = ":" if corner.endswith("worst") else "-"
         time_us = table[:, 0] * 1e6
         locked = np.flatnonzero(table[:, 8] == 1)
         note = f"lock at {time_us[locked[0]]:.2f} us" if locked.size else "no lock"
-        frequency_axis.plot(time_us, table[:, 1] / 1e6, lw=0.8, color=color, label=f"{corner}, {note}")
-        phase_axis.plot(time_us, table[:, 2] * 1e12, lw=0.8, color=color)
+        frequency_axis.plot(time_us, table[:, 1] / 1e6, lw=0.8, ls=style, color=color, label=f"{corner}, {note}")
+        phase_axis.plot(time_us, table[:, 2] * 1e12, lw=0.8, ls=style, color=color)
         for axis in (frequency_axis, phase_axis):
             if locked.size:
                 axis.axvline(time_us[locked[0]], color=color, lw=0.6, ls="--")

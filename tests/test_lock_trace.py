@@ -88,6 +88,24 @@ def test_reader_takes_the_committed_case():
     assert corner == "tt" and table.shape == (30, 9) and steps[-1] == "locked"
 
 
+def test_reader_marks_the_worst_run_of_the_sweep(tmp_path):
+    print("trace: a table of the sweep's worst run reads as that corner's worst")
+    path = tmp_path / "lock_from_reset_worst.txt"
+    path.write_text((CASES / "good.txt").read_text().replace("corner tt", "corner ff, worst lock over the sweep", 1)
+                    .replace("# ", "# worst lock from reset over the channel sweep, ", 1))
+    corner, table, steps = plot_lock.read_reset_table(path)
+    assert corner == "ff worst" and table.shape == (30, 9)
+
+
+def test_plot_of_corners_and_their_worst_runs(tmp_path):
+    print("trace: a plot of a corner's run beside its worst sweep run")
+    worst = tmp_path / "worst.txt"
+    worst.write_text((CASES / "good.txt").read_text().replace("# ", "# worst lock over the sweep, ", 1))
+    output = tmp_path / "lock.png"
+    plot_lock.plot_reset([CASES / "good.txt", worst], output, "test")
+    assert output.stat().st_size > 10000
+
+
 @pytest.mark.parametrize("name", ["missing.txt", "no_corner.txt", "missing_column.txt", "bad_number.txt",
                                   "unknown_step.txt", "short_row.txt", "time_backwards.txt", "few_rows.txt"])
 def test_reader_fails_on_a_missing_or_garbled_table(name):
