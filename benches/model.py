@@ -497,9 +497,10 @@ def main():
               f"corner {env.name}, {env.vdd} V, {env.temp} C, phase-domain model with pll_ctrl in Verilator")
     print(f"model: wrote {rows} cycles of the worst sweep run to {os.path.basename(path)}", flush=True)
 
-    # temperature ramps from the sweep's lock whose integral lies furthest from mid-scale
-    start_run = runs.furthest_from_mid(sweep)
-    print(f"model: ramps start from the sweep's lock furthest from mid-scale: rate {start_run.rate}, seed "
+    # Start the temperature ramps from the 15 Gb/s sweep lock whose integral lies furthest from
+    # mid-scale. Only the 3.75 GHz band carries a drift fitted at both temperature ends.
+    start_run = runs.furthest_from_mid([item for item in sweep if item.rate == 1])
+    print(f"model: ramps start from the 15 Gb/s sweep lock furthest from mid-scale: rate {start_run.rate}, seed "
           f"{start_run.seed}, oscillator {start_run.offset_hz / 1e6:+.1f} MHz from its channel, integral "
           f"{start_run.integral:.1f}, taken from {env.temp:g} to {COLD:g} C at the ramps' rate first", flush=True)
     law.offset = start_run.offset_hz
