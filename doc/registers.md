@@ -15,14 +15,31 @@ After reset, and after every restart, the sequencer runs the steps below. A logi
 | bias | band from CTRL.rate, bank 4, DAC code 128 with the filter bypassed | 40 cycles (0.51 µs) |
 | oscillator alive | fb is counted over windows of 16 cycles until one window holds at least 29 edges (90% of 32); after 313 cycles (4.0 µs) without one, cal_fail | 16 cycles or more |
 | band | winding switch open, bank 4, 4 cycles to settle, one 16-cycle count; fewer than 30 edges close the switch (band 1) | 20 cycles |
-| bank | successive approximation from the top bit, each trial a 4-cycle settle and a 64-cycle count (128 reference cycles) against the target of 128, a bit staying set while the count is 128 or more; a fourth count measures the other code of the bracketing pair, and the code with the count nearest 128 is kept | 272 cycles (3.5 µs) |
-| gear 1 | acquisition with the filter bypassed (see below) | about 1 to 4 µs |
+| bank | successive approximation from the top bit, each trial a 4-cycle settle and a 64-cycle count (128 reference cycles) against the target of 128, a bit staying set while the count is 128 or more; a fourth count measures the other code of the bracketing pair, and the code with the count nearest 128 is kept, and its count and the pair's count difference predict its integral | 272 cycles (3.5 µs) |
+| gear 1 | acquisition with the filter bypassed, from the predicted integral, once more on the neighbour when the searched code lies far from mid-scale (see below) | about 1 to 5 µs |
 | gear 2 | acquisition with the filter bypassed | about 1 µs |
-| step calibration | the bank is stepped to b+1 and b-1 and the integral recorded at each | 2 or 3 resettles of 1 to 2 µs |
+| step calibration | the bank is stepped to b+1 and b-1 and the integral recorded at each, unless one of them is the searched code already measured | 1 to 3 resettles of 1 to 2 µs |
 | gear 3 | filter and analog kick in, until a lock window shows a balanced decision sum (see below) | 0.85 to 3.4 µs |
 | tracking | kick setting 2 (0.2 ps) for 78 cycles (1.0 µs), then GAIN.kick | until lock and beyond |
 
 If the count of the kept bank code misses 128 by more than 5 (half the largest bank step, 3.8 counts, plus two counts), the sequencer raises cal_fail and stops. cal_fail stays asserted, the DAC code is held and lock never asserts until you restart the sequence.
+
+### Time budget
+
+Lock from reset must take at most 20 µs wherever the channel falls inside a bank step, because that position differs from die to die and with the temperature at reset. The model bench therefore sweeps the oscillator across one bank step about its channel (nine offsets from half a step below to half a step above, both rates, seeds 1 to 3) and reports the worst run as `lock_time_worst_us`. The table gives the steps of the worst run at each corner, from its trace `lock_from_reset_worst.txt` (model bench, `signoff sim signoff/qpll.toml model` at each corner, working tree of 23 December 2026, model and not the schematic). All three worst runs are at 12.5 Gb/s with the oscillator half a step above its channel.
+
+| step | tt | ss | ff |
+|---|---|---|---|
+| bias, oscillator alive and band | 0.97 µs | 0.97 µs | 0.97 µs |
+| bank search | 3.53 µs | 3.53 µs | 3.53 µs |
+| gears 1 and 2 on the home code, home hand-over included | 5.06 µs | 6.49 µs | 7.03 µs |
+| step calibration | 2.59 µs | 3.38 µs | 1.31 µs |
+| gear 2 on the kept code | 1.38 µs | 1.52 µs | 1.38 µs |
+| gear 3 | 2.51 µs | 0.87 µs | 2.51 µs |
+| tracking until lock | 0.81 µs | 0.81 µs | 0.81 µs |
+| reset to lock | 16.86 µs | 17.59 µs | 17.55 µs |
+
+The first swing of gear 1, about 4 µs for 30 to 45 codes, and the wait of gear 3 for a quiet window are the largest steps, and the aim of 15 µs is not reached. When the home code moves, the hand-over adds a second gear 1 but saves a calibration resettle, so a long acquisition comes with a short calibration (ff). With the oscillator on its channel the same bench gives 15.81, 16.01 and 17.49 µs (`lock_time_us`, seeds 1 to 3 at both rates).
 
 ### Acquisition gears
 
@@ -32,21 +49,29 @@ In gears 1 and 2 the DAC filter is bypassed and a digital proportional term is a
 |---|---|---|---|---|
 | 1 | GEAR[3:0], 9 codes (about 10 MHz) | 2^GEAR[15:12], 2^9 (1/32 code) | 16 codes | when its mean is ready, on a change of decision |
 | 2 | GEAR[7:4], 2 codes (about 2.5 MHz) | half of gear 1 | 4 codes | when its mean is ready, on a change of decision |
-| 3 | GEAR[11:8], 0 | gear 1 over 128 (4) | none | after a quiet lock window, on a change of decision |
+| 3 | GEAR[11:8], 0 | gear 1 over 64 (8), or over 128 (4) after a manual start | none | after a quiet lock window, on a change of decision |
 
 A change of decision is a pair whose two decisions differ, or whose first decision differs from the last one of the previous pair.
 
-The bang-bang detector gives no frequency information by itself, so gears 1 and 2 steer the integral directly. Each cycle slip, seen as the fb count running ahead of or behind two edges a logic cycle, moves the integral by the gear's steer toward the slip. A run of 24 cycles of equal decisions with no slip, which means that the proportional term barely holds the error, moves it by half the steer. The smaller step avoids overshoot, because pulling in a large phase error also gives long runs.
+The bang-bang detector gives no frequency information by itself, so gears 1 and 2 steer the integral directly. Each cycle slip, seen as the fb count running ahead of or behind two edges a logic cycle, moves the integral by the gear's steer toward the slip. A run of 16 cycles of equal decisions with no slip, which means that the proportional term barely holds the error, moves it by half the steer. The smaller step avoids overshoot, because pulling in a large phase error also gives long runs.
 
 Once the phase is held, the mean of the DAC input over a window is the code that puts the oscillator on the channel, because the phase ends the window where it began. Gears 1 and 2 therefore average the DAC input over 64 cycles and load that mean into the integral when they end. A window opens on a change of decision at least 16 cycles into the gear, after 16 calm cycles (no slip, no steer and no run of more than 16 equal decisions), and any slip, steer or long run during the window discards it.
 
-Gear 3 ends at the first change of decision after a lock window (see Lock and loss of lock) that passes and whose sum of 128 decisions lies within ±32. At the 0.2 ps kick of gear 3 a sum of 32 means a frequency error of about 30 kHz, which the 0.1 ps kick of tracking holds with margin. The mean of a bypassed gear misses by up to about 80 kHz, because the window ends anywhere in the ±20 ps limit cycle of the proportional term. The 0.1 ps kick of tracking can't hold that much, and the reset gain would take several microseconds to remove it, so gear 3 removes it at four times the rate first. If no window is quiet, gear 3 ends after 511 cycles (6.5 µs). After a manual start in gear 3, gear 3 ends after 32 cycles at a change of decision, because the integral there is the one that you wrote.
+Gear 3 ends at the first change of decision after a lock window (see Lock and loss of lock) that passes and whose sum of 128 decisions lies within ±32. At the 0.2 ps kick of gear 3 a sum of 32 means a frequency error of about 30 kHz, which the 0.1 ps kick of tracking holds with margin. The mean of a bypassed gear misses by up to about 80 kHz, because the window ends anywhere in the ±20 ps limit cycle of the proportional term. The 0.1 ps kick of tracking can't hold that much, and the reset gain would take several microseconds to remove it, so gear 3 removes it at eight times the rate first (four times after a manual start). If no window is quiet, gear 3 ends after 511 cycles (6.5 µs). After a manual start in gear 3, gear 3 ends after 32 cycles at a change of decision, because the integral there is the one that you wrote.
+
+### Predicted start of gear 1
+
+A count of 128 reference cycles resolves 0.78% of the frequency, about half a bank step, so the search alone leaves the lock point anywhere within about a bank step of mid-scale. Gear 1 therefore starts from the integral that the bracketing pair predicts. With c the kept code's count and d the count of the lower code of the pair less that of the upper one, the start is 128 - E (c - 128) / d codes, where E is the expected step of the band (CAL[6:0] in the 3.75 GHz band, CAL_LOW[6:0] in the 3.125 GHz band). Both c - 128 and d are limited to 7 counts. A pair that is not two neighbouring codes, or whose counts do not fall, leaves the start at mid-scale.
+
+Where the pair's counts differ by only one or two, the prediction still misses by up to half a step. When the mean that ends gear 1 lies more than 5E/8 from mid-scale, the neighbour toward mid-scale becomes the home code. Gear 1 runs again there from that mean moved by E, and the searched code's mean serves as the neighbour's measured integral in step calibration, so that calibration measures only the other neighbour. The home code moves once at most.
+
+### Filter switch-in
 
 Entering gear 3 from gear 2, the filter stays bypassed for two cycles, the integral holds, and the DAC gets the integral rounded to a whole code, so that the filter capacitor starts from it and not from a code that carries the proportional term. The first filtered cycle then drives the DAC from the rounded code by the rounding error times CAL[15:8], the filter time constant in logic cycles (56 for the pole of 0.215 to 0.230 MHz that the model bench finds at the three corners). This charges the capacitor to the integral within that cycle, so the loop sees no slow relaxation and its phase stays put. A register value 10% off the pole leaves a tenth of the rounding error, at most 0.05 code, to relax.
 
 ### Step calibration
 
-The mean of gear 2 at the searched code b is recorded as its integral. The bank is then stepped to b+1 with the integral raised by the expected step (CAL[6:0], 47 codes), the loop resettles in gear 1, whose steer and larger proportional term pull in a step that misses by a whole bank-step mismatch, and the mean of gear 1 is recorded. The same follows for b-1 with the integral lowered by 47 codes. The reset value of 47 lies within the 43 to 52 codes that one bank step spans near the lock points at the three corners of the model bench. The code among b-1, b and b+1 whose integral lies nearest 128.0 is kept. When b+1 or b-1 is kept, its far neighbour (b+2 or b-2) is measured as well, so that both stored differences belong to the kept code. The loop then returns to the kept code with its recorded integral and runs gear 2 before gear 3. The bank step back costs the phase 60 to 200 ps, which the proportional term of gear 2 pulls in within a few hundred nanoseconds, while the 0.2 ps kick of gear 3 alone would need 2 to 6 µs and leave the integral wound up. Back on b, gear 2 ends with the average of its own mean and the integral recorded for b at the start of calibration. The two means of the same code have independent errors, so the average narrows what gear 3 must remove. A neighbour's integral comes from the coarser mean of gear 1 and is replaced by the mean of gear 2.
+The mean of gear 2 at the searched code b is recorded as its integral. The bank is then stepped to b+1 with the integral raised by the expected step E, the loop resettles in gear 1, whose steer and larger proportional term pull in a step that misses by a whole bank-step mismatch, and the mean of gear 1 is recorded. The same follows for b-1 with the integral lowered by E. A neighbour that the search measured before the home code moved is not measured again. In the 3.75 GHz band E is CAL[6:0], whose reset value of 47 lies within the 43 to 57 codes that one bank step spans near the lock points at the three corners of the model bench. In the 3.125 GHz band, where the open winding compresses the varactors' range, a bank step spans 57 to 81 codes there, and E is CAL_LOW[6:0] with a reset value of 66. A neighbour is kept when its integral lies nearer 128.0 than that of b by more than E/16, so that a near tie does not cost the far measurement. When b+1 or b-1 is kept, its far neighbour (b+2 or b-2) is measured as well, so that both stored differences belong to the kept code. The loop then returns to the kept code with its recorded integral and runs gear 2 before gear 3. The bank step back costs the phase 60 to 200 ps, which the proportional term of gear 2 pulls in within a few hundred nanoseconds, while the 0.2 ps kick of gear 3 alone would need 2 to 6 µs and leave the integral wound up. Back on b, gear 2 ends with the average of its own mean and the integral recorded for b at the start of calibration. The two means of the same code have independent errors, so the average narrows what gear 3 must remove. A neighbour's integral comes from the coarser mean of gear 1 and is replaced by the mean of gear 2.
 
 A resettle that has not ended after 320 cycles (4.1 µs) is abandoned: that code is never kept, its difference takes the expected value, and because the phase is lost, the return to the kept code starts again from gear 1. At the ends of the bank (codes 0 and 7) the missing difference also takes the expected value. The differences are read as STEP_UP and STEP_DOWN.
 
@@ -54,7 +79,14 @@ A resettle that has not ended after 320 cycles (4.1 µs) is abandoned: that code
 
 In tracking, each decision of 0 adds GAIN[11:0] in units of 2^-14 DAC code and each decision of 1 subtracts it. The reset gain of 1 puts the integral zero near 0.03 MHz with the 0.1 ps kick and a DAC step of 1.1 MHz, at least four times below the filter pole at every corner. No tracking setting raises it.
 
-When the integer code leaves 16 to 239 in automatic mode, the drift tracker steps the bank by one code and moves the integral by the difference measured on that side of the kept code: below 16 the bank goes up and the integral rises by -STEP_DOWN, the difference measured between the kept code and the one below it, and above 239 the bank goes down and the integral falls by STEP_UP, the one measured above it. The integral difference of a bank step is the bank's fixed step of 1/f^2 over the tuning slope where the varactors sit, so it belongs to the DAC codes and not to the bank, and the side nearer the trigger gives the nearer figure; both differences stay as measured after a step. The DAC code takes the new integral on the edge after the request and the bank output on the edge after that, because v_int reaches the varactors through their feed resistors in 8 to 13 ns while the bank switches act within a nanosecond. The loop then re-enters the first gear, with the filter bypassed, whose steer and proportional term pull in what the difference still misses, and goes on through gears 2 and 3 as after calibration. In the model such a step, made under an oscillator drift of 4 GHz/s, costs 62 to 318 ps and no cycle slip at the three corners, and the loop holds lock on the way to the trigger (model bench, `benches/model.py`, working tree of 22 December 2026, and `doc/failures/drift-step-difference.md`). That drift is twice the specification's 1% over the 20 ms temperature ramp and under half of the 9 to 11 GHz/s that the integral follows at the reset gain. At bank 7 (or 0) no further step is possible in that direction.
+When the integer code leaves 16 to 239 in automatic mode, the drift tracker steps the bank by one code and adds the difference scaled for that trigger: below 16 the bank goes up and the integral rises by TRIGGER_LOW, and above 239 the bank goes down and the integral changes by TRIGGER_HIGH, which is negative. Each drift step toggles STATUS[14].
+
+The integral difference of a bank step is the bank's fixed step of 1/f^2 over the tuning slope where the varactors sit, so it belongs to the DAC codes that the step spans and not to the bank. The stored differences span the codes below the kept code (g_d = -STEP_DOWN) and above it (g_u = STEP_UP), and the triggers lie beyond both. With I the kept code's integral at the landing, the logic sets
+
+- TRIGGER_LOW = g_d + (g_u - g_d) (16 - (I - g_d)) / (g_u + g_d),
+- TRIGGER_HIGH = -(g_u + (g_u - g_d) (239 - (I + g_u)) / (g_u + g_d)),
+
+each move limited to a quarter of its difference. This carries half the straight-line trend of the two spans from the far end of the nearer one to the trigger, because the model's tuning laws bend back toward the DAC's ends and the whole trend overshoots there (`doc/failures/drift-step-trigger-slope.md`). The ratio (g_u - g_d) / (g_u + g_d) is divided out to 10 bits in 10 logic cycles after the landing, and until then, or when a difference was not measured, the differences apply unscaled. Both stored differences and both trigger differences stay as they are after a step. The DAC code takes the new integral on the edge after the request and the bank output on the edge after that, because v_int reaches the varactors through their feed resistors in 8 to 13 ns while the bank switches act within a nanosecond. The loop then re-enters the first gear, with the filter bypassed, whose steer and proportional term pull in what the difference still misses, and goes on through gears 2 and 3 as after calibration. In the model such a step, made under an oscillator drift of 4 GHz/s, costs 63 to 154 ps and no cycle slip at the three corners, with the scaled difference 3.8 to 8.5 codes from the law's, and the loop holds lock on the way to the trigger (model bench at tt, ss and ff, working tree of 23 December 2026, and `doc/failures/drift-step-trigger-slope.md`). That drift is twice the specification's 1% over the 20 ms temperature ramp and under half of the 9 to 11 GHz/s that the integral follows at the reset gain. At bank 7 (or 0) no further step is possible in that direction.
 
 ## Lock and loss of lock
 
@@ -95,7 +127,7 @@ The register port is synchronous to clk_logic. A write takes effect on the risin
 | | | 7:4 | gear 2 proportional term, codes | 2 | read/write |
 | | | 11:8 | gear 3 proportional term, codes | 0 | read/write |
 | | | 15:12 | gear 1 integral gain exponent e (gains 2^e, 2^(e-1), 2^(e-7)) | 9 | read/write |
-| 0x7 | CAL | 6:0 | expected integral step between bank codes, codes | 47 | read/write |
+| 0x7 | CAL | 6:0 | expected integral step between bank codes in the 3.75 GHz band, codes | 47 | read/write |
 | | | 15:8 | DAC filter time constant, logic cycles | 56 | read/write |
 | 0x8 | STATUS | 0 | lock | 0 | read only |
 | | | 1 | lol | 0 | read only |
@@ -105,10 +137,14 @@ The register port is synchronous to clk_logic. A write takes effect on the risin
 | | | 7:5 | bank (internal code, a cycle ahead of the output) | 4 | read only |
 | | | 11:8 | sequencer state (table below) | 2 | read only |
 | | | 13:12 | gear, 0 to 2 for gears 1 to 3, while the state is gear or step calibration (else 0) | 0 | read only |
+| | | 14 | toggles at each drift step | 0 | read only |
 | 0x9 | DAC | 15:0 | integral bits 21:6 (integer code in 15:8) | 0x8000 | read only |
 | 0xA | STEP_UP | 15:0 | integral difference for a bank step up, signed, 2^-8 code | 0 | read only |
 | 0xB | STEP_DOWN | 15:0 | integral difference for a bank step down, signed, 2^-8 code | 0 | read only |
 | 0xC | COUNT | 8:0 | fb count of the last bank-search window | 0 | read only |
+| 0xD | TRIGGER_LOW | 15:0 | integral difference added by a drift step up at the low trigger, signed, 2^-8 code | 0 | read only |
+| 0xE | TRIGGER_HIGH | 15:0 | integral difference added by a drift step down at the high trigger, signed, 2^-8 code | 0 | read only |
+| 0xF | CAL_LOW | 6:0 | expected integral step between bank codes in the 3.125 GHz band, codes | 66 | read/write |
 
 | state | code |
 |---|---|
@@ -176,20 +212,23 @@ The loop bench writes its own file of this kind with `host_rows` in `qpll/logic.
 
 ## Verification
 
-The `logic` bench (`benches/logic.py`) compiles `pll_ctrl` with Verilator and closes its loops around the phase-domain plant of `model/plant.py` with the plant's nominal figures (a model, not the schematic). It also runs Verilator lint, a Yosys synthesis check, the loop bench presets in Icarus and the reset test `benches/logic_reset_tb.sv`, which fails on any unknown output after reset. It prints `failures` (failed checks), `unknown_outputs_after_reset` and its CPU minutes. Its cases are lock from reset at both rates, a channel outside every band, no fb at all, a late oscillator start with slow and cold bands, the worst search residual on both sides, a short bank step that makes calibration keep a neighbour, forced bank steps up and down in tracking, the same steps with the plant's law needing each corner's error of the step difference at the trigger as the model bench prints it (`forced_step_up_difference_error_codes` and `forced_step_down_difference_error_codes` at tt, ss and ff), in both directions, and a step up with the difference a whole bank step (47 codes) off, which must end locked and not stuck, a 10 ps phase step and a 10 MHz frequency step in lock, lock over four noise seeds, a rate change, and each loss-of-lock rule on the logic alone (a run of equal decisions at two register settings, one and two extra or missing fb edges, and the rail in manual mode).
+The `logic` bench (`benches/logic.py`) compiles `pll_ctrl` with Verilator and closes its loops around the phase-domain plant of `model/plant.py` with the plant's nominal figures (a model, not the schematic). It also runs Verilator lint, a Yosys synthesis check, the loop bench presets in Icarus and the reset test `benches/logic_reset_tb.sv`, which fails on any unknown output after reset. It prints `failures` (failed checks), `unknown_outputs_after_reset` and its CPU minutes. Its cases are lock from reset at both rates, a channel outside every band, no fb at all, a late oscillator start with slow and cold bands, the worst search residual on both sides, a short bank step that makes calibration keep a neighbour, the oscillator half a bank step below and above its channel at both rates (the ends of the model bench's sweep), forced bank steps up and down in tracking, each checking the difference added against TRIGGER_LOW or TRIGGER_HIGH, those against the rule from STEP_UP, STEP_DOWN and the integral, and the toggle of STATUS[14], the same steps with the plant's law needing each corner's error of the step difference at the trigger as the model bench prints it (`forced_step_up_difference_error_codes` and `forced_step_down_difference_error_codes` at tt, ss and ff), in both directions, a step up with the difference a whole bank step (47 codes) off, which must end locked and not stuck, a step up where the varactors' slope falls by a quarter toward the bottom of the DAC, whose scaled difference must lie nearer the law's than the unscaled one, a 10 ps phase step and a 10 MHz frequency step in lock, lock over four noise seeds, a rate change, and each loss-of-lock rule on the logic alone (a run of equal decisions at two register settings, one and two extra or missing fb edges, and the rail in manual mode).
 
-The table gives the figures of `signoff sim signoff/qpll.toml logic` with the logic of the working tree of 22 December 2026, where all 192 checks of the 22 cases passed with `failures = 0` and `unknown_outputs_after_reset = 0`, in 0.06 CPU minutes. They come from the model (RTL in Verilator, nominal plant) and not from the schematic. Note that the nominal plant keeps the figures of the plan, a bank step of 51 codes and a 0.3 MHz pole, so the expected step and the filter time constant at their reset values (47 codes and 56 cycles) are 8% and 35% off there. The lock times include that mismatch.
+The table gives the figures of `signoff sim signoff/qpll.toml logic` with the logic of the working tree of 23 December 2026, where all 244 checks of the 25 cases passed with `failures = 0` and `unknown_outputs_after_reset = 0`, in 0.12 CPU minutes. They come from the model (RTL in Verilator, nominal plant) and not from the schematic. Note that the nominal plant keeps the figures of the plan, a bank step of 51 codes and a 0.3 MHz pole, so the expected steps and the filter time constant at their reset values (47 and 66 codes and 56 cycles) are 8%, 29% and 35% off there. The lock times include that mismatch.
 
 | case | figure |
 |---|---|
-| lock from reset, 12.5 and 15 Gb/s | 14.48 and 13.70 µs |
-| lock over four noise seeds (0.5 ps detector noise) | 13.63 to 14.53 µs |
-| worst search residual above and below (channel 0.74% from the kept code) | 14.59 and 14.50 µs |
-| short bank step, neighbour kept | 16.44 µs, stored steps +20.35 and -50.92 codes against +20.40 and -51.00 |
-| oscillator starting 2 µs late, bands 3% low, -40 °C | 15.01 µs |
+| lock from reset, 12.5 and 15 Gb/s | 14.91 and 13.04 µs |
+| lock over four noise seeds (0.5 ps detector noise) | 13.04 to 14.09 µs |
+| worst search residual above and below (channel 0.74% from the kept code) | 14.12 and 14.09 µs |
+| oscillator half a bank step below its channel, 12.5 and 15 Gb/s | 12.79 and 12.58 µs, integral 126.14 |
+| oscillator half a bank step above its channel, 12.5 and 15 Gb/s | 13.57 and 12.89 µs, integral 128.34 |
+| short bank step, neighbour kept | 18.80 µs, stored steps +20.50 and -50.87 codes against +20.40 and -51.00 |
+| oscillator starting 2 µs late, bands 3% low, -40 °C | 16.41 µs |
 | channel outside every band | cal_fail at 4.53 µs, no lock |
 | no fb | cal_fail at 4.65 µs, no lock |
-| forced bank steps in tracking | integral moved by exactly -STEP_DOWN (+51.055) on a step up and by -STEP_UP (-51.047) on a step down; no cycle slip and lock held with the errors of tt, ss and ff (-5.49 to +11.24 codes); a whole bank step (47 codes) off: one cycle slip, lol not raised, lock held |
+| forced bank steps in tracking | integral moved by exactly TRIGGER_LOW (+50.855, from STEP_DOWN -50.941) on a step up and by TRIGGER_HIGH (-51.160, from STEP_UP +51.129) on a step down, STATUS[14] toggled; no cycle slip and lock held with the errors of tt, ss and ff (-7.81 to +8.48 codes); a whole bank step (47 codes) off: two cycle slips, lol raised, locked again and held |
+| step up with the slope a quarter lower at the bottom of the DAC | TRIGGER_LOW +58.48 codes against -STEP_DOWN +56.54 and the law's +60.79; no cycle slip, lock held |
 | 10 ps phase step in lock | back within 0.1 ps, lock held |
 | 10 MHz frequency step in lock | lol after 3.05 µs |
 | equal decisions in lock, run limit 255 and 64 | lol after 512 and 130 cycles, as expected |
