@@ -287,7 +287,8 @@ module pll_ctrl (
     // sequencer state
     logic [8:0]  last_count;
     logic [2:0]  last_code;
-    logic        predicting;
+    logic [1:0]  predicting;
+    logic [21:0] prediction_held;
     logic        predict_valid;
     logic [8:0]  predict_count;
     logic signed [9:0] predict_span;
@@ -515,6 +516,12 @@ module pll_ctrl (
     assign rehome_down  = (mean > MID_SCALE + rehome_reach) && (bank_code != 3'd0);
     assign rehome_up    = (mean + rehome_reach < MID_SCALE) && (bank_code != 3'd7);
 
+    // hold the prediction a cycle, so that its products stay off the integral's inputs
+    always_ff @(posedge clk_logic or negedge rst_int_n) begin
+        if (!rst_int_n) prediction_held <= MID_SCALE;
+        else            prediction_held <= prediction;
+    end
+
     // request a drift step from the integer code
     logic step_request_up;
     logic step_request_down;
@@ -687,7 +694,7 @@ module pll_ctrl (
             best_miss     <= 9'h1ff;
             last_count    <= 9'd0;
             last_code     <= BANK_START;
-            predicting    <= 1'b0;
+            predicting    <= 2'd0;
             predict_valid <= 1'b0;
             predict_count <= TARGET_COUNT;
             predict_span  <= 10'sd0;
@@ -719,7 +726,7 @@ module pll_ctrl (
             wide_kick <= 1'b0;
             snap      <= 1'b0;
             homing    <= 1'b0;
-            predicting <= 1'b0;
+            predicting <= 2'd0;
             cal_fail  <= 1'b0;
             step_up   <= 16'd0;
             step_down <= 16'd0;
@@ -826,7 +833,7 @@ module pll_ctrl (
                             gear       <= 2'd0;
                             landing    <= 1'b0;
                             state      <= ST_GEAR;
-                            predicting <= 1'b1;
+                            predicting <= 2'd2;
                             rehomed    <= 1'b0;
                             known_up   <= 1'b0;
                             known_down <= 1'b0;
@@ -863,10 +870,8 @@ module pll_ctrl (
                 // multiplied out over the hold belongs to the integral it corrects.
                 ST_GEAR: begin
                     if (!snap_hold) acc <= acc_steered;
-                    if (predicting) begin
-                        predicting <= 1'b0;
-                        acc        <= prediction;
-                    end
+                    if (predicting != 2'd0) predicting <= predicting - 2'd1;
+                    if (predicting == 2'd1) acc <= prediction_held;
                     if (gear_done) begin
                         timer <= 9'd0;
                         if (gear == 2'd0 && !landing && !rehomed && rehome_down) begin
@@ -1074,37 +1079,44 @@ module pll_ctrl (
     logic signed [16:0] scale_trend;
     logic [16:0] scale_remainder;
     logic [17:0] scale_shifted;
-    logic [9:0]  scale_quotient;
-    logic signed [10:0] scale_ratio;
+    logic        scale_bit;
     logic        scale_negative;
+    logic signed [17:0] reach_low;
+    logic signed [17:0] reach_high;
+    logic signed [27:0] product_low;
+    logic signed [27:0] product_high;
 
     assign scale_sum     = {step_up[15], step_up} - {step_down[15], step_down};
     assign scale_trend   = $signed({step_up[15], step_up}) + $signed({step_down[15], step_down});
     assign scale_shifted = {scale_remainder, 1'b0};
-    assign scale_ratio   = scale_negative ? -$signed({1'b0, scale_quotient}) : $signed({1'b0, scale_quotient});
+    assign scale_bit     = scale_shifted >= {1'b0, scale_sum};
 
-    // move a difference toward a trigger by the ratio times the distance, limited to a quarter of it
-    function automatic logic [15:0] scaled(input logic [15:0] span, input logic signed [10:0] ratio,
-                                           input logic signed [17:0] reach);
-        logic signed [28:0] product;
+    // move a difference by a product in 2^-18 code, limited to a quarter of the difference
+    function automatic logic [15:0] moved(input logic [15:0] span, input logic negative,
+                                          input logic signed [27:0] product);
         logic signed [17:0] move;
         logic signed [17:0] limit;
-        product = 29'(ratio) * 29'(reach);
-        move    = 18'(product >>> 10);
-        limit   = $signed({4'b0000, span[15:2]});
+        move  = 18'((negative ? -product : product) >>> 10);
+        limit = $signed({4'b0000, span[15:2]});
         if (move > limit)       move = limit;
         else if (move < -limit) move = -limit;
         return 16'($signed({2'b00, span}) + move);
     endfunction
 
+    // Divide the trend by the sum one quotient bit a cycle, and multiply each
+    // trigger's reach by the quotient as its bits come, so that no multiplier
+    // or divider sits between two flops.
     always_ff @(posedge clk_logic or negedge rst_int_n) begin
         if (!rst_int_n) begin
             scale_busy      <= 1'b0;
             scale_ready     <= 1'b0;
             scale_bits      <= 4'd0;
             scale_remainder <= 17'd0;
-            scale_quotient  <= 10'd0;
             scale_negative  <= 1'b0;
+            reach_low       <= 18'sd0;
+            reach_high      <= 18'sd0;
+            product_low     <= 28'sd0;
+            product_high    <= 28'sd0;
             trigger_low     <= 16'd0;
             trigger_high    <= 16'd0;
         end else if (restart || relock) begin
@@ -1113,7 +1125,7 @@ module pll_ctrl (
             trigger_low  <= 16'd0;
             trigger_high <= 16'd0;
         end else if (scale_request) begin
-            // the unscaled differences stand until the ratio is ready
+            // the unscaled differences stand until the products are ready
             trigger_low     <= -step_down;
             trigger_high    <= -step_up;
             scale_busy      <= scale_measured && !step_up[15] && step_down[15] && (step_up != 16'd0);
@@ -1121,29 +1133,26 @@ module pll_ctrl (
             scale_bits      <= 4'd0;
             scale_negative  <= scale_trend[16];
             scale_remainder <= scale_trend[16] ? 17'(-scale_trend) : 17'(scale_trend);
-            scale_quotient  <= 10'd0;
+            reach_low       <= $signed({2'b00, DRIFT_LOW, 8'd0}) - $signed({2'b00, kept_integral})
+                               - $signed({{2{step_down[15]}}, step_down});
+            reach_high      <= $signed({2'b00, DRIFT_HIGH, 8'd0}) - $signed({2'b00, kept_integral})
+                               - $signed({{2{step_up[15]}}, step_up});
+            product_low     <= 28'sd0;
+            product_high    <= 28'sd0;
         end else if (scale_busy) begin
-            // one quotient bit a cycle, 10 bits of the trend over the sum
-            if (scale_shifted >= {1'b0, scale_sum}) begin
-                scale_remainder <= 17'(scale_shifted - {1'b0, scale_sum});
-                scale_quotient  <= {scale_quotient[8:0], 1'b1};
-            end else begin
-                scale_remainder <= scale_shifted[16:0];
-                scale_quotient  <= {scale_quotient[8:0], 1'b0};
-            end
-            scale_bits <= scale_bits + 4'd1;
+            // 10 quotient bits of the trend over the sum, most significant first
+            scale_remainder <= scale_bit ? 17'(scale_shifted - {1'b0, scale_sum}) : scale_shifted[16:0];
+            product_low     <= (product_low <<< 1) + (scale_bit ? 28'(reach_low) : 28'sd0);
+            product_high    <= (product_high <<< 1) + (scale_bit ? 28'(reach_high) : 28'sd0);
+            scale_bits      <= scale_bits + 4'd1;
             if (scale_bits == 4'd9) begin
                 scale_busy  <= 1'b0;
                 scale_ready <= 1'b1;
             end
         end else if (scale_ready) begin
             scale_ready  <= 1'b0;
-            trigger_low  <= scaled(-step_down, scale_ratio,
-                                   $signed({2'b00, DRIFT_LOW, 8'd0}) - $signed({2'b00, kept_integral})
-                                   - $signed({{2{step_down[15]}}, step_down}));
-            trigger_high <= -scaled(step_up, scale_ratio,
-                                    $signed({2'b00, DRIFT_HIGH, 8'd0}) - $signed({2'b00, kept_integral})
-                                    - $signed({{2{step_up[15]}}, step_up}));
+            trigger_low  <= moved(-step_down, scale_negative, product_low);
+            trigger_high <= -moved(step_up, scale_negative, product_high);
         end
     end
 
