@@ -22,15 +22,15 @@ In the 3.125 GHz band R1, R2 and D gave at most 0.5, 0.7 and 0.6 codes at tt, 17
 
 | forced step | law needs | added, rule D | error, logic of 3427949 / rule D | phase hit, logic of 3427949 / rule D | slips |
 |---|---|---|---|---|---|
-| tt up | +56.05 | +60.40 | -0.38 / -4.34 | 71.2 / 102.5 ps | 0 |
-| tt down | -45.66 | -49.46 | +5.38 / +3.80 | 109.2 / 122.7 ps | 0 |
-| ss up | +65.15 | +56.66 | +11.24 / +8.48 | 291.2 / 147.2 ps | 0 |
-| ss down | -47.23 | -39.41 | -1.42 / -7.81 | 84.1 / 154.4 ps | 0 |
-| ff up | +39.18 | +45.16 | -5.49 / -5.98 | 77.2 / 62.8 ps | 0 |
-| ff down | -38.22 | -42.75 | +4.57 / +4.54 | 69.9 / 70.3 ps | 0 |
+| tt up | +56.05 | +59.74 | -0.38 / -3.69 | 71.2 / 76.5 ps | 0 |
+| tt down | -45.66 | -49.46 | +5.38 / +3.81 | 109.2 / 106.8 ps | 0 |
+| ss up | +65.15 | +56.40 | +11.24 / +8.75 | 291.2 / 152.7 ps | 0 |
+| ss down | -47.23 | -39.77 | -1.42 / -7.46 | 84.1 / 145.7 ps | 0 |
+| ff up | +39.18 | +47.17 | -5.49 / -7.98 | 77.2 / 81.0 ps | 0 |
+| ff down | -38.22 | -41.42 | +4.57 / +3.20 | 69.9 / 85.9 ps | 0 |
 
 The logic of 3427949 was run by the same command on a clean copy of that commit on this machine.
 
 ## Fix
 
-Rule D stands: the largest error falls from 11.24 to 8.48 codes and the largest hit from 291.2 to 154.4 ps, with no slip at any corner, though three of the six steps land a little further off. The logic bench's step up a whole bank step (47 codes) off now slips two cycles, raises lol and locks again, where it slipped one cycle and held lock before; it must end locked and does. Each drift step also toggles STATUS[14]. The ramp's 10 ps stays an aim. The first gear's limit cycle costs about 30 ps by itself, and two differences measured near mid-scale can't give the span at the DAC's ends to better than a few codes.
+Rule D stands: the largest error falls from 11.24 to 8.75 codes and the largest hit from 291.2 to 152.7 ps, with no slip at any corner, though three of the six steps land further off. The logic bench's step up a whole bank step (47 codes) off now slips two cycles, raises lol and locks again, where it slipped one cycle and held lock before; it must end locked and does. Each drift step also toggles STATUS[14]. The ramp's 10 ps stays an aim. The first gear's limit cycle costs about 30 ps by itself, and two differences measured near mid-scale can't give the span at the DAC's ends to better than a few codes.

@@ -31,4 +31,4 @@ Attempt 3 of the model bench (`signoff sim signoff/qpll.toml model` at each corn
 
 ## Fix
 
-Attempt 5 stands. The model bench (`signoff sim signoff/qpll.toml model` at each corner, working tree of 23 December 2026, model and not the schematic) gives `lock_time_worst_us` of 16.86, 17.59 and 17.55 µs and `lock_time_us` of 15.81, 16.01 and 17.49 µs at tt, ss and ff, in 3.73, 3.84 and 3.78 CPU minutes with the sweep's 54 runs taking 0.02 CPU minutes a corner. Its prediction gains little where the pair's counts differ by only one or two, which is most of the time, and the first swing of gear 1 (about 4 µs for 30 to 45 codes) and the wait of gear 3 for a quiet window (up to 2.5 µs) are now the largest steps. The aim of 15 µs is not reached. The manual start in gear 3 runs exactly as before, because the prediction, the home hand-over and the doubled gear 3 gain act only in automatic mode.
+Attempt 5 stands, with its products later moved off single-cycle paths (`pll_ctrl-trigger-scaling-timing.md`), which starts gear 1 a cycle later. The model bench with that logic (`signoff sim signoff/qpll.toml model` at each corner, working tree of 23 December 2026, model and not the schematic) gives `lock_time_worst_us` of 17.28, 18.41 and 17.42 µs and `lock_time_us` of 14.95, 17.63 and 17.42 µs at tt, ss and ff, in 4.07, 4.26 and 4.06 CPU minutes (runs side by side), the sweep's 54 runs taking 0.02 CPU minutes a corner. Its prediction gains little where the pair's counts differ by only one or two, which is most of the time, and the first swing of gear 1 (about 4 µs for 30 to 45 codes) and the wait of gear 3 for a quiet window (up to 2.5 µs) are now the largest steps. The aim of 15 µs is not reached. The manual start in gear 3 runs exactly as before, because the prediction, the home hand-over and the doubled gear 3 gain act only in automatic mode.
