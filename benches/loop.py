@@ -27,7 +27,7 @@ RATE = 1
 BAND = 1
 # Bank tuned first, the one that calibration kept at each corner. Starting elsewhere
 # costs four tuning copies a bank on the way.
-FIRST_BANK = {"tt": 4, "ss": 2, "ff": 5}
+FIRST_BANK = {"tt": 3, "ss": 1, "ff": 5}
 SOURCE_EDGE = 150e-12
 TANK_DC = 1.2
 STEPS_A_CYCLE = 50
@@ -39,10 +39,14 @@ TUNING_STOP = 20e-9
 TUNING_WINDOW = 10e-9
 STARTUP = 10e-9
 PROP_STOP = 24e-9
-# The first lock copy runs on until the varactor groups' bias nodes, knocked by the tanks' start,
-# have come back (time constant near 30 ns), because its frequency sets the lock point.
-LOCK_COPY_STOP = 110e-9
-LOCK_COPY_WINDOW = 30e-9
+# Slow nodes of the core: the varactor groups, their references, the integral varactors' wells and the
+# bank's open switches. They settle through 11 to 110 kohm, tens of nanoseconds, so the copies near
+# lock start them where the building swing will leave them at their operating point.
+SLOW = re.compile(r"^xqvco\.xcore\.(int\d_[iq]_[pn]|ref\d|vi_[iq]|x\d_[iq]_[pn])$")
+WELL = re.compile(r"^xqvco\.xcore\.vi_[iq]$")
+KNOCK_STOP = 12e-9
+# after the swing and the tank's common mode have built, before the slow nodes have moved much
+KNOCK_WINDOW = (4.2e-9, 6.6e-9)
 MID_SCALE = 127.5
 INTEGRAL_CODES = (64, 191)
 # A bank step is about 51 codes (1.5 % over a 1.1 MHz LSB), so a lock code within 25 codes of
@@ -56,14 +60,19 @@ DAC_MEAN_FROM = 0.1e-6
 DAC_MEAN_TANK_STEP = 0.015
 
 # settling run
-START = 1
+# The sequencer hands the calibrated loop to tracking, which starts at the 0.2 ps kick. Started in
+# the last gear instead, the step wound that gear's integral (four times the tracking gain) by about
+# 15 kHz, which the hold at ff then showed as a decision sum of up to 20 of 128 and a drift of up to
+# 1.2 ps that came and went with the run's length.
+START = 0
 GAIN_ADDRESS = 0x1
 GAIN = 1
 KICK = 1
 KICK_START = 2
 STEP_PS = 10.0
-# The run ends before tracking drops to the 0.1 ps kick, 113 logic cycles in, because the injector's
-# rest and the detector's lock point move by about a picosecond at that switch.
+# The kick setting stays at 0.2 ps through the run, because the injector's rest and the detector's
+# lock point move by about a picosecond where tracking would drop to 0.1 ps (78 logic cycles in).
+SETTLE_KICK = KICK_START
 SETTLE_CYCLES = 220
 HOLD_CYCLES = 128
 # reference cycles over which v_int's start is read, after the DAC filter's first section has moved
@@ -79,12 +88,13 @@ LOCK_POINT_RANGE = (150e-12, 400e-12)
 LOCK_POINT_RESOLUTION = 1e-12
 
 # ten-cycle run
-# v_int and v_prop stay clamped through the open cycles, because the tanks' start knocks the varactor
-# groups' bias nodes by about 0.1 V, and their 22 kohm bias brings them back with a time constant near
-# 30 ns, moving v_int through the varactors and the frequency with them. Twelve cycles leave a few
-# percent of it when the loop closes.
-OPEN_CYCLES = 12
+# v_int and v_prop stay clamped through the open cycles while the tanks' swing builds and the
+# divider chain starts; the slow nodes of the core start where the swing leaves them settled.
+OPEN_CYCLES = 3
 CLOSED_CYCLES = 10
+# The first lock copy is read over the reference cycles in which the ten-cycle pair runs closed.
+LOCK_COPY_STOP = STARTUP + (OPEN_CYCLES + CLOSED_CYCLES) * T_REF
+LOCK_COPY_WINDOW = CLOSED_CYCLES * T_REF
 KICK_SIGN_RUN = 2
 SIGN_RESOLUTION_PS = 0.5
 START_OFFSET_PS = {"tt": 10.0, "ss": -10.0, "ff": 10.0}
@@ -92,6 +102,8 @@ START_OFFSET_PS = {"tt": 10.0, "ss": -10.0, "ff": 10.0}
 # the reference predicts from the probe, which closes far from lock, so the move aims that much higher.
 KICKBACK_LEAD_PS = {"tt": 8.7, "ss": 8.7, "ff": 7.3}
 START_RANGE_PS = (3.0, 17.0)
+# The probe closes this far behind the lock point, where the detector's kickback does not reach fb.
+PROBE_OFFSET_PS = 150.0
 # drift of the twin's phase error a reference cycle, fitted after closing, for the pair to count
 TWIN_WALK_PS = 1.0
 # cycles of a packet fitted one by one, and the history over which its geometric tail is fitted
@@ -219,13 +231,13 @@ def params(env, values, tops=(), extra=""):
     return "\n".join(lines) + "\n" + extra
 
 
-def run(env, deck, name, values, tops=(), extra="", timeout=600, first_step=None):
+def run(env, deck, name, values, tops=(), extra="", timeout=600, first_step=None, init=spice.SPICEINIT):
     """Run benches/loop/deck.sp in its own folder with its parameter file; return folder and log."""
     folder = os.path.join(env.folder, name)
     text = params(env, values, tops, extra)
     steps = FIRST_STEPS if first_step is not None else ()
     with SIMULATORS:
-        log = spice.run_deck(os.path.join(DECKS, deck + ".sp"), folder, text, timeout, first_step, steps)
+        log = spice.run_deck(os.path.join(DECKS, deck + ".sp"), folder, text, timeout, first_step, steps, init)
     return folder, log
 
 
@@ -233,8 +245,11 @@ def vco_step():
     return 1 / (F_VCO * STEPS_A_CYCLE)
 
 
-def oscillator(env, name, bank, v_int, v_prop, stop, window_start, start_values, deck="tuning"):
-    """One run of the loaded oscillator at one control point; the oscillator deck adds the divider chain."""
+def oscillator(env, name, bank, v_int, v_prop, stop, window_start, start_values, deck="tuning", read_from=None):
+    """One run of the loaded oscillator at one control point; the oscillator deck adds the divider chain.
+
+    The run is saved from window_start, and its frequency is read from read_from on.
+    """
     values = {"band": BAND, "mode": RATE, "bank": bank, "v_int": v_int, "v_prop": v_prop, "stop": stop,
               "window_start": window_start, "max_step": vco_step()}
     folder, _ = run(env, deck, name, values, ("qpll_loop.sp", "qvco.sp", "qpll.sp"),
@@ -243,7 +258,7 @@ def oscillator(env, name, bank, v_int, v_prop, stop, window_start, start_values,
     time = waves["time"]
     i_diff = waves["v(i_p)"] - waves["v(i_n)"]
     q_diff = waves["v(q_p)"] - waves["v(q_n)"]
-    frequency = measure.frequency(time, i_diff, 0.0)
+    frequency = measure.frequency(time, i_diff, 0.0, read_from)
     i_edges = measure.crossings(time, i_diff, 0.0)
     q_edges = measure.crossings(time, q_diff, 0.0)
     lag = float(np.median([q_edges[q_edges > edge][0] - edge for edge in i_edges[:-2]]))
@@ -251,6 +266,16 @@ def oscillator(env, name, bank, v_int, v_prop, stop, window_start, start_values,
     print(f"oscillator {name}: bank {bank}, v_int {v_int:.4f} V, v_prop {v_prop:.4f} V: {frequency / 1e9:.6f} GHz, "
           f"Q lags I by {360.0 * lag * frequency:.1f} deg, amplitude {amplitude:.3f} V", flush=True)
     return {"v_int": v_int, "v_prop": v_prop, "f": frequency, "time": time, "waves": waves}
+
+
+def frequency_between(copy, start, stop):
+    """Mean frequency of an oscillator copy's I tank over its rising crossings from start to stop."""
+    waves = copy["waves"]
+    edges = measure.crossings(copy["time"], waves["v(i_p)"] - waves["v(i_n)"], 0.0)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 3:
+        raise measure.MeasureError(f"fewer than three tank edges from {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
+    return (edges.size - 1) / (edges[-1] - edges[0])
 
 
 def running_state(waves):
@@ -286,20 +311,62 @@ def tank_level(waves):
     return float(np.mean(0.5 * (waves["v(i_p)"][late] + waves["v(i_n)"][late])))
 
 
-def starts(quiet, v_int, level):
+def starts(quiet, v_int, level, knock=None):
     """.ic values for the deck with the divider chain and for the tuning deck from a running state.
 
-    The varactor feeds follow the copy's own control voltages, so they are set to
-    v_int or left to the operating point. The tank is kicked about its running level:
-    a start from a higher level steps its common mode down, the MIM capacitors carry
-    the step onto the varactor groups, and their 22 kohm bias takes some 40 ns to
-    bring it back, moving v_int through the varactors all that time.
+    The proportional varactors' wells follow v_prop within 0.2 ns and are left to the
+    operating point. The slow nodes of the core start at knock's values, moved with
+    v_int for the integral varactors' wells, or at their operating point without knock.
+    The tank is kicked about its running level.
     """
-    quiet = {node: volts for node, volts in quiet.items() if "xcore.vp_" not in node}
-    quiet.update({"xqvco.xcore.vi_i": v_int, "xqvco.xcore.vi_q": v_int})
+    quiet = {node: volts for node, volts in quiet.items() if "xcore.vp_" not in node and not SLOW.match(node)}
+    if knock is not None:
+        quiet.update(slow_start(knock, v_int))
     chain = dict({OSCILLATOR + node: volts for node, volts in quiet.items()}, **kicked(level))
     plain = dict({"xoscillator." + node: volts for node, volts in quiet.items()}, **kicked(level))
     return chain, plain
+
+
+def knock_of(waves, window=KNOCK_WINDOW):
+    """The slow nodes' operating point and how far the building swing moves each, {node: (volts, shift)}.
+
+    waves is a kicked start with no .ic on the slow nodes, saved from time zero, so its
+    first point is their operating point. The shift is the mean over window less it.
+    """
+    time = waves["time"]
+    inside = (time >= window[0]) & (time < window[1])
+    if time[0] > 0 or np.count_nonzero(inside) < 10:
+        raise measure.MeasureError("the knock run must be saved from time zero through its window")
+    knock = {}
+    for name, values in waves.items():
+        found = NODE.match(name)
+        if found and SLOW.match(found.group(1)):
+            knock[found.group(1)] = (float(values[0]), float(np.mean(values[inside])) - float(values[0]))
+    if not any(WELL.match(node) for node in knock) or len(knock) < 8:
+        raise measure.MeasureError(f"the knock run holds {len(knock)} slow nodes of the core, wells included")
+    return knock
+
+
+def slow_start(knock, v_int):
+    """Start of each slow node that the building swing moves onto its operating point.
+
+    The wells' operating point is v_int itself, and the other nodes' does not depend on it.
+    """
+    return {node: (v_int if WELL.match(node) else volts) - shift for node, (volts, shift) in knock.items()}
+
+
+def knock_run(env, bank, v_int, state, level):
+    """The loaded oscillator from a kicked start with its slow nodes at their operating point."""
+    values = {"band": BAND, "mode": RATE, "bank": bank, "v_int": v_int, "v_prop": prop_rest(env),
+              "stop": KNOCK_STOP, "window_start": 0.0, "max_step": vco_step()}
+    folder, _ = run(env, "oscillator", "knock", values, ("qpll_loop.sp", "qvco.sp", "qpll.sp"),
+                    ic_lines(starts(state, v_int, level)[0]), 600, first_step=1e-12)
+    knock = knock_of(measure.read_raw(os.path.join(folder, "oscillator.raw")))
+    largest = max(knock, key=lambda node: abs(knock[node][1]))
+    print(f"knock: the building swing moves {len(knock)} slow nodes of the core by up to "
+          f"{knock[largest][1] * 1e3:+.1f} mV ({largest}), so the copies near lock start them that far the "
+          "other side", flush=True)
+    return knock
 
 
 def fit_tuning(rows):
@@ -567,9 +634,8 @@ def settling_run(env, poly, v_lock, k_prop, preset, bank, lock_delay, divider_de
     first_ref = 3e-9
     stop = first_ref + SETTLE_CYCLES * T_REF
     folder = os.path.join(env.folder, "settling")
-    # from the last acquisition gear the logic runs the larger kick for its first microsecond of tracking,
-    # its reset let go before the step so that the modulator runs from the first logic clock
-    write_logic(env, folder, preset["code"], KICK, START, [], stop, bank, running=True)
+    # the logic's reset is let go before the step, so that the modulator runs from the first logic clock
+    write_logic(env, folder, preset["code"], SETTLE_KICK, START, [], stop, bank, running=True)
     # fb rises STEP_PS after the detector's lock point, so the loop starts 10 ps behind
     fb_first = first_ref + lock_delay + STEP_PS * 1e-12
     shifted = np.polyfit(np.array(V_INT_POINTS) - v_lock, np.polyval(poly, V_INT_POINTS), 3)
@@ -580,7 +646,7 @@ def settling_run(env, poly, v_lock, k_prop, preset, bank, lock_delay, divider_de
     start = {"v_int": preset["v_int"], "v_prop": prop_rest(env), "phase": 0.0, "prop_phase": 0.0}
     start.update(control_ic(env.root, "xloop.xdac", "xload", preset["v_int"], preset["state"], prop_rest(env)))
     run(env, "settling", "settling", values, ("qpll_loop.sp",), control_load(env.root) + ic_lines(start),
-        3600, first_step=SETTLING_FIRST_STEP)
+        3600, first_step=SETTLING_FIRST_STEP, init=spice.ACCURATE_SPICEINIT)
     names = ["v(phase)", "v(prop_phase)", "v(v_int)", "v(v_prop)", "v(xloop.dec)", "v(kick1)", "v(kick0)"] + \
         [f"v(d{bit})" for bit in range(7, -1, -1)]
     time, waves = measure.read_wrdata(os.path.join(folder, "settling.txt"), names)
@@ -656,9 +722,10 @@ def transistor_run(env, name, preset, bank, first_ref, stop, start_values, relea
     write_logic(env, folder, preset["code"], kick, start, writes, stop, bank, running=True)
     values = held_start(held) if held else {}
     values.update({"xpll.v_int": preset["v_int"], "xpll.v_prop": prop_rest(env)})
-    values.update(start_values)
     values.update(control_ic(env.root, "xpll.xloop.xdac", "xpll.xchain.xoscillator.xqvco.xcore", preset["v_int"],
                              preset["state"], prop_rest(env)))
+    # the integral varactors' wells start where the swing's knock leaves them at v_int
+    values.update(start_values)
     parameters = {"ref_first": first_ref, "stop": stop, "max_step": vco_step(), "release": release,
                   "v_int_hold": preset["v_int"]}
     _, log = run(env, "transistor", name, parameters, ("qpll_loop.sp", "qvco.sp", "qpll.sp"), ic_lines(values),
@@ -703,7 +770,7 @@ def full_settling(env, preset, bank, lock_delay, probe, start_values):
     first_ref, first_edge = place_reference(probe["fb"], lock_delay, STEP_PS * 1e-12)
     stop = first_edge + (SETTLE_CYCLES + 0.5) * T_REF
     time, waves, _ = transistor_run(env, "full_settling", preset, bank, first_ref, stop, start_values, first_edge,
-                                    timeout=48 * 3600, start=START, kick=KICK)
+                                    timeout=48 * 3600, start=START, kick=SETTLE_KICK)
     ref, fb, _ = edges_of(env, time, waves)
     measured = ref[ref > STARTUP]
     measured = measured[measured < fb[-1] - T_REF / 2]
@@ -727,7 +794,7 @@ def probe_fb(env, preset, bank, first, lock_delay, ref_delay, start_values):
     and its error at the closing edge places the ten-cycle pair.
     """
     copy_fb = measure.crossings(first["time"], first["waves"]["v(fb)"] - first["waves"]["v(fb_b)"], 0.0)
-    first_ref, first_edge = place_reference(copy_fb, lock_delay, 0.0)
+    first_ref, first_edge = place_reference(copy_fb, lock_delay, PROBE_OFFSET_PS * 1e-12)
     closing = first_edge + OPEN_CYCLES * T_REF
     # run a whole reference cycle past the closing edge, because fb can fall up to half a cycle either side
     time, waves, solution = transistor_run(env, "probe", preset, bank, first_ref, closing + T_REF, start_values,
@@ -757,8 +824,8 @@ def edges_of(env, time, waves):
 def ten_cycles(env, preset, bank, lock_delay, ref_delay, probe, start_values, pool):
     """Ten cycles near lock on transistors, beside a twin run in which the kick stays off.
 
-    Both decks start from the running state of the first lock copy and from the probe's
-    operating point, and the probe's error at the closing edge places the reference. They
+    Both decks start from the state of the copies near lock and from the probe's operating
+    point, and the probe's error at the closing edge places the reference. They
     are the same up to the kick's register write after OPEN_CYCLES, so the difference
     between them is the correction alone.
     """
@@ -861,31 +928,43 @@ def main():
         pole_code = max(0, min(255 - DAC_STEP, DAC_STEP * round((code_for(table, guess) - DAC_STEP / 2) / DAC_STEP)))
         pole = side.submit(dac_pole, env, table, pole_code, pole_code + DAC_STEP)
 
-        # The tuning copies run from rest without the divider chain, so one running copy
-        # with the chain moves the curve onto the frequency the loop will see.
+        # The tuning copies run from rest without the divider chain, so one running copy with the chain
+        # moves the curve onto the frequency the loop will see. Every copy near lock starts from the
+        # nearest tuning copy's running state, with the slow nodes of the core where the building swing
+        # leaves them settled.
         nearest = min(curve, key=lambda row: abs(row["v_int"] - guess))
-        first = oscillator(env, "lock_first", bank, guess, rest, LOCK_COPY_STOP, LOCK_COPY_STOP - LOCK_COPY_WINDOW,
-                           starts(running_state(nearest["waves"]), guess, tank_level(nearest["waves"]))[0],
-                           "oscillator")
+        state, level = running_state(nearest["waves"]), tank_level(nearest["waves"])
+        knock = knock_run(env, bank, guess, state, level)
+        first = oscillator(env, "lock_first", bank, guess, rest, LOCK_COPY_STOP, STARTUP,
+                           starts(state, guess, level, knock)[0], "oscillator", LOCK_COPY_STOP - LOCK_COPY_WINDOW)
         poly = np.array(poly, dtype=float)
         poly[-1] += first["f"] - np.polyval(poly, guess)
         v_lock = volts_for(poly, F_VCO)
-        near = side.submit(dac_near, env, table, code_for(table, v_lock))
 
-        # proportional gain at the lock point, both copies from the running state of the first
-        chain_start, side_start = starts(running_state(first["waves"]), v_lock, tank_level(first["waves"]))
+        # proportional gain at the lock point
+        side_start = starts(state, v_lock, level, knock)[1]
         low, high = [pool.submit(oscillator, env, f"lock_{side}", bank, v_lock, rest + sign * V_PROP_SWING,
                                  PROP_STOP, STARTUP, side_start) for side, sign in (("low", -1), ("high", 1))]
         pole = pole.result()
-        table, inner = near.result()
-
-        # The integral starts where the loop will hold it: the oscillator at v_lock with v_prop on its
-        # running rest, from the code whose modulated mean, not its table value, gives that.
         lock_delay, ref_delay = detector.result()
         rest_shift = injector_rest(env, lock_delay)
         low, high = low.result(), high.result()
         k_prop = fit_prop(low, high)
+
+        # The proportional copies read the curve at v_lock itself, but earlier in the run than the
+        # pair closes, so the first copy's own drift between the two windows carries them over.
+        drift = first["f"] - frequency_between(first, STARTUP, PROP_STOP)
+        missed = 0.5 * (low["f"] + high["f"]) + drift - F_VCO
+        poly[-1] += missed
+        v_lock = volts_for(poly, F_VCO)
+        print(f"loop: the copies at v_lock run {missed / 1e6:+.3f} MHz from the channel over the pair's closed "
+              f"cycles ({drift / 1e6:+.3f} MHz of drift after {PROP_STOP * 1e9:.0f} ns), so v_lock moves to "
+              f"{v_lock:.4f} V", flush=True)
+
+        # The integral starts where the loop will hold it: the oscillator at v_lock with v_prop on its
+        # running rest, from the code whose modulated mean, not its table value, gives that.
         v_lock -= k_prop * rest_shift / float(np.polyval(np.polyder(poly), v_lock))
+        table, inner = dac_near(env, table, code_for(table, v_lock))
         first_code = code_for(table, v_lock)
         tank = tank_level(first["waves"])
         offset = dac_mean(env, table, first_code, dac_state(inner, first_code), tank, pole)
@@ -895,7 +974,7 @@ def main():
         preset = {"code": code, "v_int": v_lock, "state": dac_state(inner, code)}
 
         # where fb falls in the loop after the start, from the loop deck itself
-        loop_start = {f"xpll.{node}": volts for node, volts in chain_start.items()}
+        loop_start = {f"xpll.{node}": volts for node, volts in starts(state, v_lock, level, knock)[0].items()}
         probe = pool.submit(probe_fb, env, preset, bank, first, lock_delay, ref_delay, loop_start)
         divider_delay = fb_delay(first)
         tank = float(np.mean([np.mean(first["waves"][f"v({net})"]) for net in ("i_p", "i_n")]))
@@ -962,7 +1041,7 @@ def report(settle, ten, figures, started):
     if kick is None and KICK_START in kicks:
         # the 0.2 ps setting drives two of the 0.1 ps setting's MIM units
         kick = measure.packet_total(*kicks[KICK_START][:2]) * KICK / KICK_START
-        print(f"settling: the run ends before the 0.1 ps setting, so its kick is taken as {KICK}/{KICK_START} of the "
+        print(f"settling: the run holds the 0.2 ps setting, so the 0.1 ps kick is taken as {KICK}/{KICK_START} of the "
               f"{KICK_START} setting's", flush=True)
 
     # count and sign of the ten-cycle run, which counts only if it closed near lock
@@ -1026,7 +1105,7 @@ def report(settle, ten, figures, started):
           flush=True)
     conditions = {"k_prop": figures["k_prop"], "slope": figures["slope"], "dac_step": figures["lsb_volts"],
                   "pole": pole, "kick": kick, "band": BAND, "bank": figures["bank"],
-                  "integral": figures["code"], "gain": GAIN, "kick_setting": KICK,
+                  "integral": figures["code"], "gain": GAIN, "kick_setting": SETTLE_KICK,
                   "kick_after": None, "kick_shares": shares, "tail_ratio": tail, "start": START,
                   "step": STEP_PS * 1e-12, "decisions": MODEL_DECISIONS, "rate": RATE, "held": 0,
                   "dac_offset": settle["dac_mean"] - channel, "start_offset": settle["start"] - channel}

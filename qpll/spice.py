@@ -13,6 +13,14 @@ set ngbehavior=hsa
 set ng_nomodcheck
 set xtrtol=7
 """
+# A deck whose judged phase integrates the loop's own decisions keeps XSPICE's tighter tolerance:
+# at 7 the settling run's phase drifted a picosecond over its hold at ff with a settled loop. Its
+# finer time points need ten digits in wrdata, or two of them print as the same time.
+ACCURATE_SPICEINIT = """set num_threads=1
+set ngbehavior=hsa
+set ng_nomodcheck
+set numdgt=10
+"""
 
 FATAL = re.compile(
     r"(^\s*error\b|\berror:|simulation interrupted|timestep too small|singular matrix|"
@@ -54,23 +62,23 @@ def stopped_at_start(text):
     return bool(found) and (found.group(1) is None or float(found.group(1)) < FIRST_PICOSECOND)
 
 
-def write_spiceinit(folder):
+def write_spiceinit(folder, text=SPICEINIT):
     """Put .spiceinit in folder by an atomic rename: an ngspice starting beside it never reads half a file."""
     target = os.path.join(folder, ".spiceinit")
     if os.path.exists(target):
         with open(target) as handle:
-            if handle.read() == SPICEINIT:
+            if handle.read() == text:
                 return
     handle, temporary = tempfile.mkstemp(dir=folder, prefix=".spiceinit.")
     with os.fdopen(handle, "w") as stream:
-        stream.write(SPICEINIT)
+        stream.write(text)
     os.replace(temporary, target)
 
 
-def run(deck_text, folder, name, timeout):
+def run(deck_text, folder, name, timeout, init=SPICEINIT):
     """Write deck_text to folder/name.sp, run ngspice in batch and return the log text."""
     os.makedirs(folder, exist_ok=True)
-    write_spiceinit(folder)
+    write_spiceinit(folder, init)
     deck = os.path.join(folder, name + ".sp")
     log = os.path.join(folder, name + ".log")
     with open(deck, "w") as handle:
@@ -95,7 +103,7 @@ def run(deck_text, folder, name, timeout):
     return text
 
 
-def run_deck(source, folder, params, timeout, first_step=None, smaller_steps=()):
+def run_deck(source, folder, params, timeout, first_step=None, smaller_steps=(), init=SPICEINIT):
     """Run the deck source in folder beside params.sp, which holds params.
 
     A transient deck starts with the print step first_step, a parameter that this
@@ -119,7 +127,7 @@ def run_deck(source, folder, params, timeout, first_step=None, smaller_steps=())
         with open(os.path.join(folder, "params.sp"), "w") as handle:
             handle.write(params + ("" if step is None else f".param first_step={step:.3e}\n") + options)
         try:
-            return run(deck_text, folder, name, timeout)
+            return run(deck_text, folder, name, timeout, init)
         except StartError as error:
             last = error
     raise last

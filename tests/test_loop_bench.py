@@ -86,6 +86,60 @@ def test_running_state_takes_the_mean_of_the_qvco_nodes():
         loop.running_state({"time": time, "v(vi)": waves["v(vi)"]})
 
 
+def knock_waves(start=0.0):
+    """A kicked start whose swing moves the slow nodes by known steps after 2 ns."""
+    time = np.linspace(start, start + 12e-9, 2401)
+    built = time >= 2e-9
+    waves = {"time": time, "v(xchain.xoscillator.xqvco.ct_i)": np.full_like(time, 1.14),
+             "v(xchain.xoscillator.xqvco.xcore.vp_i)": np.full_like(time, 0.9)}
+    steps = {"vi_i": (0.93, 0.002), "vi_q": (0.93, 0.001), "ref1": (0.547, -0.004), "x2_i_p": (1.14, -0.025)}
+    steps.update({f"int{group}_i_{side}": (0.15 + 0.4 * group, -0.03 if side == "p" else 0.02)
+                  for group in (1, 2) for side in "pn"})
+    for node, (volts, shift) in steps.items():
+        swing = 0.1 * np.sin(2 * np.pi * 3.75e9 * time) * built
+        waves[f"v(xchain.xoscillator.xqvco.xcore.{node})"] = volts + shift * built + swing
+    return waves, steps
+
+
+def test_knock_reads_each_slow_node_from_its_operating_point():
+    waves, steps = knock_waves()
+    knock = loop.knock_of(waves)
+    assert sorted(knock) == sorted(f"xqvco.xcore.{node}" for node in steps)
+    for node, (volts, shift) in steps.items():
+        assert knock[f"xqvco.xcore.{node}"][0] == pytest.approx(volts, abs=1e-9)
+        assert knock[f"xqvco.xcore.{node}"][1] == pytest.approx(shift, abs=2e-3)
+
+
+def test_knock_needs_a_run_from_time_zero_with_the_wells():
+    with pytest.raises(measure.MeasureError):
+        loop.knock_of(knock_waves(1e-9)[0])
+    waves = {name: values for name, values in knock_waves()[0].items() if "vi_" not in name}
+    with pytest.raises(measure.MeasureError):
+        loop.knock_of(waves)
+
+
+def test_slow_start_sits_the_other_side_of_the_operating_point():
+    knock = {"xqvco.xcore.int1_i_p": (0.547, -0.03), "xqvco.xcore.int1_i_n": (0.547, 0.02),
+             "xqvco.xcore.vi_i": (0.93, 0.002)}
+    start = loop.slow_start(knock, 1.0)
+    assert start["xqvco.xcore.int1_i_p"] == pytest.approx(0.577)
+    assert start["xqvco.xcore.int1_i_n"] == pytest.approx(0.527)
+    # the wells follow the copy's own v_int
+    assert start["xqvco.xcore.vi_i"] == pytest.approx(0.998)
+
+
+def test_starts_put_the_slow_nodes_at_their_start_or_operating_point():
+    quiet = {"xqvco.ct_i": 1.14, "xqvco.xcore.vp_i": 0.9, "xqvco.xcore.int1_i_p": 0.5, "xqvco.xcore.vi_i": 0.93}
+    knock = {"xqvco.xcore.int1_i_p": (0.547, -0.03), "xqvco.xcore.vi_i": (0.93, 0.002)}
+    chain, plain = loop.starts(quiet, 1.0, 1.13, knock)
+    assert chain[loop.OSCILLATOR + "xqvco.xcore.int1_i_p"] == pytest.approx(0.577)
+    assert plain["xoscillator.xqvco.xcore.vi_i"] == pytest.approx(0.998)
+    assert loop.OSCILLATOR + "xqvco.xcore.vp_i" not in chain
+    assert chain["i_p"] - chain["i_n"] == pytest.approx(0.1)
+    bare, _ = loop.starts(quiet, 1.0, 1.13)
+    assert sorted(bare) == sorted([loop.OSCILLATOR + "xqvco.ct_i", "i_p", "i_n"])
+
+
 def test_ic_lines_continue_every_four_nodes():
     text = loop.ic_lines({f"n{index}": 0.1 * index for index in range(6)})
     lines = text.splitlines()

@@ -110,7 +110,8 @@ def test_run_deck_tries_smaller_steps_then_a_tighter_tolerance(tmp_path, monkeyp
     deck.write_text("* start\n.include params.sp\n.end\n")
     tries = []
 
-    def fake_run(text, folder, name, timeout):
+    def fake_run(text, folder, name, timeout, init):
+        assert init == spice.SPICEINIT
         params = (tmp_path / "run" / "params.sp").read_text()
         tries.append(params)
         if "reltol" not in params:
@@ -127,3 +128,15 @@ def test_run_deck_tries_smaller_steps_then_a_tighter_tolerance(tmp_path, monkeyp
     with pytest.raises(spice.StartError):
         spice.run_deck(str(deck), str(tmp_path / "run"), "", 60, 1e-12, (2e-13,))
     assert len(tries) == 3
+
+
+def test_run_deck_hands_its_spiceinit_to_the_run(tmp_path, monkeypatch):
+    deck = tmp_path / "plain.sp"
+    deck.write_text("* plain\n.include params.sp\n.end\n")
+    seen = []
+    monkeypatch.setattr(spice, "run", lambda text, folder, name, timeout, init: seen.append(init) or "done")
+    spice.run_deck(str(deck), str(tmp_path / "run"), "", 60, init=spice.ACCURATE_SPICEINIT)
+    assert seen == [spice.ACCURATE_SPICEINIT]
+    assert "xtrtol" not in spice.ACCURATE_SPICEINIT and "xtrtol=7" in spice.SPICEINIT
+    spice.write_spiceinit(str(tmp_path), spice.ACCURATE_SPICEINIT)
+    assert (tmp_path / ".spiceinit").read_text() == spice.ACCURATE_SPICEINIT

@@ -88,10 +88,20 @@ Each `[[fault]]` reruns its row's bench at every corner of the row. The clean-cl
 
 None can be aimed at a shorter bench. The logic fault already runs the shortest bench at one corner. The `spur` bench is the shortest one that holds `prop_inj` (0.8 CPU minutes a corner against about 3 for `model`). The DAC is simulated only by the `model` and `loop` benches, and every row of the `model` bench holds at all three corners, so the DAC filter fault could run at one corner only through a new row in the locked limits.
 
-## On a slower machine, with the longer start of the ten-cycle pair
+## The longer start of the ten-cycle pair
 
-The corner runs of the working tree of ae8c3f0 (`signoff sim signoff/qpll.toml loop --corner C` at tt, ss and ff side by side, with the model bench beside them, load 7 to 8 on 8 cores) took 72.0, 69.6 and 82.9 CPU minutes. At tt the settling run took 713 s, the probe 759 s and the ten-cycle pair 986 and 1010 s: the probe now runs 93 ns and each run of the pair 152 ns, because twelve open cycles with v_int and v_prop clamped let the tanks settle from their start (`doc/failures/loop-ten-cycle-twin-walk.md`), against about 36 and 93 ns with three. Each run steps at 5.3 ps, 28,790 points for the pair, about 35 ms a point. The clamp and the running logic cost nothing measurable: 25 ns of the pair's deck took 180, 178 and 175 CPU seconds with the deck as it is, without the clamp's two sources, and with the logic held at its whole code (run by hand side by side). The machine itself is slower on these decks: the `spur` bench took 1.51 CPU minutes alone here against 1.02 in the clean-clone CI of 7447cf3 beside every other bench, while a detector deck took 11.3 s alone against 14 s before.
+The working tree of ae8c3f0 started the probe and the pair with twelve open cycles, v_int and v_prop clamped, so that the tanks' knock on the slow nodes of the core could die away (`doc/failures/loop-ten-cycle-twin-walk.md`). The probe then ran 93 ns and each run of the pair 152 ns of 5.3 ps steps. In the clean-clone CI of 3427949 on a quiet 8-core machine (1935 s, 197.6 CPU minutes in all) the loop bench took 29.0, 27.8 and 32.9 CPU minutes at tt, ss and ff, the probes 304 to 317 s. Runs of ae8c3f0 side by side with the model bench had given 72.0, 69.6 and 82.9, and the clean-clone CI of ae8c3f0 run while other work shared its machine gave about three times the earlier figures for the unchanged `qvco`, `spur` and `iq` benches. That CI of 3427949 shows those were the load of the machine, not a slower one, and none of them sets a verdict.
 
-So the loop bench misses its 25 minutes a corner, the model bench its 8, and the whole sign-off the 200 (`loop_cpu_time`, `model_cpu_time` and `sign_off_cpu_total` in `signoff/pending`). `scripts/cpu_sum.py` fails CI on a total of 200 or more unless `sign_off_cpu_total` stands in `signoff/pending` with its reason, and prints the total either way. Fewer open cycles with the tanks started from a running solution, rather than from their DC levels, is the next attempt.
+## Slow nodes started settled, three open cycles
 
-In the clean-clone CI of ae8c3f0, while it ran, the benches whose decks did not change took about three times their earlier CPU minutes: `qvco` 11.2 to 12.2 a corner and temperature end against 3.47 to 3.66 in the clean-clone CI of 7447cf3, `spur` 2.7 to 3.2 against 1.02 to 1.15, and `iq` 21.3 for its 20 samples against 4.48 from `signoff sim` on the earlier machine. The budget of 200 minutes is therefore missed on this machine by the benches that stayed as they were as well as by the loop bench's longer start.
+The copies near lock, the probe and the pair now start the core's slow nodes where the building swing leaves them at their operating point, measured in a 12 ns copy, and the lock point is read over the pair's closed cycles (`doc/failures/loop-ten-cycle-twin-walk.md`). The pair then needs three open cycles: the probe runs 36 ns and each run of the pair 100 ns. The first bank tried is the one that calibration kept in these runs (tt 3, ss 1, ff 5), which saves four tuning copies at tt and ss. The settling deck runs with XSPICE's own truncation tolerance, which costs it about a fifth more (`doc/failures/loop-settling-gear-three-windup.md`).
+
+| Runs at tt, seconds of one ngspice thread | before (working tree of 3427949, one other simulation beside it) | after (beside two other loop benches and a model bench) |
+|---|---|---|
+| probe and the ten-cycle pair | 298 + 2 x 490 | 875 for the three, at a load of 7 to 9 |
+| settling run | 249 | 240 (xtrtol 7) |
+| tuning copies | 8 copies, 80 | 4 copies and the two proportional copies |
+| lock copy | 73 (110 ns) | 64 (93 ns) and the 12 ns knock copy |
+| loop bench, CPU minutes | 24.2 | 20.1 to 25.3 a corner |
+
+Every figure of this table comes from runs side by side on one machine and sets no verdict; the clean-clone CI that lands this work gives the bench's CPU minutes in `signoff/pending` (`loop_cpu_time`) and in the README.

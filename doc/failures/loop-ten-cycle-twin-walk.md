@@ -19,3 +19,17 @@ The oscillator copies that fit the lock point ran 24 ns from the same start, so 
 | the pair's logic released at time zero as in the settling run, the walk a straight-line fit over the cycles after closing | twin walk +0.89, +0.14 and +1.04 ps a cycle at tt, ss and ff (`signoff sim` of each corner on the working tree of ae8c3f0, run side by side); ff is not counted, and `lock_count` and `lock_sign` stand open at ff in `signoff/pending` |
 
 The twelve open cycles make the probe 93 ns and each run of the pair 152 ns of 5.3 ps steps; on the machine of these runs the three took 759, 986 and 1010 s at tt, most of the loop bench's 72 CPU minutes there (`doc/failures/loop-cpu-budget.md`). A corner whose twin still walks 1 ps or more reads `count_right` and `sign_right` as 0 with the walk printed.
+
+## Slow nodes started settled
+
+The knock does not come from the swing alone. The copies started their slow nodes (the varactor groups, their references, the integral varactors' wells and the bank's open switch nodes) at the means of a 20 ns tuning copy, which still held that copy's own knock, so every later copy started 30 to 60 mV off and relaxed for over 100 ns. Started at their operating point instead, the lock copy at tt drifted 0.4 MHz between 8 and 15 ns, against 12 MHz between 5 and 107 ns before.
+
+The bench now runs a 12 ns copy (`knock`) from a kicked start with no `.ic` on the slow nodes, so that its first point is their operating point, and reads how far the building swing has moved each of them over 4.2 to 6.6 ns (up to 35 mV, the I tank's groups most, because the kick itself crosses their MIM capacitors). Every copy near lock, the probe and the pair then start each slow node that far on the other side of its operating point, and the integral varactors' wells that far from their own v_int. Started this way, the lock copy at tt drifted 0.44 MHz from 7 to 55 ns, against 1.1 MHz over its last 32 ns before. The lock copy is read over the same reference cycles as the pair's closed cycles, and the two proportional copies at v_lock, carried over by the lock copy's own drift between their windows, move v_lock by what they still miss (+0.37, -0.19 and +0.23 MHz at tt, ss and ff). The pair needs three open cycles instead of twelve.
+
+| Start | Twin walk after closing, tt / ss / ff (ps a reference cycle) |
+|---|---|
+| twelve open cycles, slow nodes at the tuning copy's means (working tree of ae8c3f0) | +0.89 / +0.14 / +1.04 |
+| three open cycles, slow nodes started settled, v_lock from the lock copy | -1.13 / +0.96 / -0.79 |
+| the same with v_lock moved by the proportional copies | -0.43 / +0.71 / -0.35 |
+
+The last row counts at every corner, so `lock_count` and `lock_sign` hold at tt, ss and ff (`signoff sim` of each corner on the working tree of 23 December 2026, run side by side).
