@@ -104,4 +104,4 @@ The copies near lock, the probe and the pair now start the core's slow nodes whe
 | lock copy | 73 (110 ns) | 64 (93 ns) and the 12 ns knock copy |
 | loop bench, CPU minutes | 24.2 | 20.1 to 25.3 a corner |
 
-Every figure of this table comes from runs side by side on one machine and sets no verdict; the clean-clone CI that lands this work gives the bench's CPU minutes in `signoff/pending` (`loop_cpu_time`) and in the README.
+Every figure of this table comes from runs side by side on one machine and sets no verdict. The clean-clone CI of f0c7c9f (2630 s on 8 cores, nothing else running) then gave 41.8, 37.3 and 41.4 CPU minutes at tt, ss and ff. In that CI every unchanged bench ran at about 1.4 times its CPU in the CI of 3427949 (the flow 59.8 against 42.4, `qvco` 4.8 to 5.0 against 3.6 to 3.8), and the settling run with the tighter tolerance took 1012 s of wall time at tt against 240 s with `xtrtol=7` side by side, so the three open cycles did not show as a saving there. The budget of 20, and the 25 a corner aimed at, stay missed (`loop_cpu_time`). A settling run at `xtrtol=3` was 7% faster than at 7 but wrote two time points with the same printed time, and was not judged.
