@@ -269,13 +269,9 @@ def oscillator(env, name, bank, v_int, v_prop, stop, window_start, start_values,
 
 
 def frequency_between(copy, start, stop):
-    """Mean frequency of an oscillator copy's I tank over its rising crossings from start to stop."""
+    """Mean frequency of an oscillator copy's I tank from start to stop."""
     waves = copy["waves"]
-    edges = measure.crossings(copy["time"], waves["v(i_p)"] - waves["v(i_n)"], 0.0)
-    edges = edges[(edges >= start) & (edges <= stop)]
-    if edges.size < 3:
-        raise measure.MeasureError(f"fewer than three tank edges from {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
-    return (edges.size - 1) / (edges[-1] - edges[0])
+    return measure.frequency(copy["time"], waves["v(i_p)"] - waves["v(i_n)"], 0.0, start, stop)
 
 
 def running_state(waves):

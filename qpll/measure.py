@@ -368,11 +368,13 @@ def average_power(time, current, vdd, start, stop):
     return float(vdd * np.trapezoid(drawn, grid) / (stop - start))
 
 
-def frequency(time, value, level, start=None):
-    """Mean frequency from rising crossings after start."""
+def frequency(time, value, level, start=None, stop=None):
+    """Mean frequency from the rising crossings from start to stop."""
     edges = crossings(time, value, level, "rise")
     if start is not None:
         edges = edges[edges >= start]
+    if stop is not None:
+        edges = edges[edges <= stop]
     if edges.size < 3:
         raise MeasureError("fewer than three rising edges")
     return (edges.size - 1) / (edges[-1] - edges[0])

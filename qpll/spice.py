@@ -5,22 +5,17 @@ import subprocess
 import tempfile
 import time
 
-# XSPICE cuts trtol from 7 to 1 once a deck has an A device, which makes every
-# co-simulated run three times slower. The phase that the loop bench judges is
-# integrated on its own node, so the default truncation tolerance is kept.
-SPICEINIT = """set num_threads=1
+# XSPICE cuts trtol from 7 to 1 once a deck has an A device, which slows every
+# co-simulated run, so the decks keep 7 unless they ask for the tighter tolerance.
+SPICEINIT_COMMON = """set num_threads=1
 set ngbehavior=hsa
 set ng_nomodcheck
-set xtrtol=7
 """
+SPICEINIT = SPICEINIT_COMMON + "set xtrtol=7\n"
 # A deck whose judged phase integrates the loop's own decisions keeps XSPICE's tighter tolerance:
 # at 7 the settling run's phase drifted a picosecond over its hold at ff with a settled loop. Its
 # finer time points need ten digits in wrdata, or two of them print as the same time.
-ACCURATE_SPICEINIT = """set num_threads=1
-set ngbehavior=hsa
-set ng_nomodcheck
-set numdgt=10
-"""
+ACCURATE_SPICEINIT = SPICEINIT_COMMON + "set numdgt=10\n"
 
 FATAL = re.compile(
     r"(^\s*error\b|\berror:|simulation interrupted|timestep too small|singular matrix|"

@@ -34,6 +34,17 @@ def test_frequency_of_a_known_clock():
     assert measure.frequency(time, value, 0.9) == pytest.approx(3.75e9, rel=1e-4)
 
 
+def test_frequency_between_two_times_of_a_chirp():
+    # 3.7 GHz for 10 ns, then 3.8 GHz; each window must read its own half
+    time = np.linspace(0, 20e-9, 400001)
+    phase = np.where(time < 10e-9, 3.7e9 * time, 37.0 + 3.8e9 * (time - 10e-9))
+    value = np.sin(2 * np.pi * phase)
+    assert measure.frequency(time, value, 0.0, 1e-9, 9e-9) == pytest.approx(3.7e9, rel=1e-4)
+    assert measure.frequency(time, value, 0.0, 11e-9, 19e-9) == pytest.approx(3.8e9, rel=1e-4)
+    with pytest.raises(measure.MeasureError):
+        measure.frequency(time, value, 0.0, 5e-9, 5.3e-9)
+
+
 def test_phase_errors_sign_follows_fb_lag():
     period = 6.4e-9
     ref = np.arange(10) * period
