@@ -325,6 +325,12 @@ module pll_ctrl (
     logic [21:0] home_average;
     logic [15:0] step_up;
     logic [15:0] step_down;
+    // The sequencer records each difference's two ends, and the difference
+    // follows a cycle later, so that no subtraction sits behind its input select.
+    logic [15:0] step_up_to;
+    logic [15:0] step_up_from;
+    logic [15:0] step_down_to;
+    logic [15:0] step_down_from;
     logic [15:0] trigger_low;
     logic [15:0] trigger_high;
     logic        scale_request;
@@ -382,10 +388,6 @@ module pll_ctrl (
 
     function automatic logic [21:0] sub_step(input logic [21:0] base, input logic [15:0] difference);
         return saturate({2'b00, base} - widen(difference));
-    endfunction
-
-    function automatic logic [15:0] difference_of(input logic [15:0] to, input logic [15:0] from);
-        return to - from;
     endfunction
 
     function automatic logic [21:0] distance(input logic [21:0] value);
@@ -475,9 +477,6 @@ module pll_ctrl (
     logic [2:0]  predict_excess;
     logic [2:0]  predict_divisor;
     logic [8:0]  predict_reciprocal;
-    /* verilator lint_off UNUSEDSIGNAL */
-    logic [17:0] predict_move;
-    /* verilator lint_on UNUSEDSIGNAL */
     logic signed [9:0] predict_offset;
 
     assign predict_offset  = $signed({1'b0, predict_count}) - $signed({1'b0, TARGET_COUNT});
@@ -499,11 +498,35 @@ module pll_ctrl (
         endcase
     end
 
-    // at most 127 codes times 256, so the move fits 16 bits
-    assign predict_move = 18'(expected_step[14:8] * predict_excess) * 18'(predict_reciprocal);
-    assign prediction   = (!predict_valid || predict_span <= 10'sd0) ? MID_SCALE
-                        : predict_offset[9] ? MID_SCALE + {predict_move[15:0], 6'd0}
-                        :                     MID_SCALE - {predict_move[15:0], 6'd0};
+    // The two products take a cycle each: the expected step times the count
+    // excess is held with the reciprocal and the direction, and the move
+    // follows a cycle later. At most 127 codes times 256, so the move fits 16 bits.
+    logic [9:0]  predict_scaled;
+    logic [8:0]  predict_scale;
+    logic        predict_lower;
+    logic        predict_used;
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [18:0] predict_move;
+    /* verilator lint_on UNUSEDSIGNAL */
+
+    always_ff @(posedge clk_logic or negedge rst_int_n) begin
+        if (!rst_int_n) begin
+            predict_scaled <= 10'd0;
+            predict_scale  <= 9'd0;
+            predict_lower  <= 1'b0;
+            predict_used   <= 1'b0;
+        end else begin
+            predict_scaled <= 10'(expected_step[14:8] * predict_excess);
+            predict_scale  <= predict_reciprocal;
+            predict_lower  <= !predict_offset[9];
+            predict_used   <= predict_valid && (predict_span > 10'sd0);
+        end
+    end
+
+    assign predict_move = 19'(predict_scaled * predict_scale);
+    assign prediction   = !predict_used  ? MID_SCALE
+                        : predict_lower ? MID_SCALE - {predict_move[15:0], 6'd0}
+                        :                 MID_SCALE + {predict_move[15:0], 6'd0};
 
     // Move the home code when the first mean lies over five eighths of a step
     // from mid-scale. The search's counts resolve about half a bank step, so
@@ -516,7 +539,7 @@ module pll_ctrl (
     assign rehome_down  = (mean > MID_SCALE + rehome_reach) && (bank_code != 3'd0);
     assign rehome_up    = (mean + rehome_reach < MID_SCALE) && (bank_code != 3'd7);
 
-    // hold the prediction a cycle, so that its products stay off the integral's inputs
+    // hold the prediction a cycle, so that its second product stays off the integral's inputs
     always_ff @(posedge clk_logic or negedge rst_int_n) begin
         if (!rst_int_n) prediction_held <= MID_SCALE;
         else            prediction_held <= prediction;
@@ -528,6 +551,7 @@ module pll_ctrl (
 
     assign step_request_up   = !ctrl_manual && (acc[21:14] < DRIFT_LOW) && (bank_code != 3'd7);
     assign step_request_down = !ctrl_manual && (acc[21:14] > DRIFT_HIGH) && (bank_code != 3'd0);
+
 
     // Hand over at the end of a gear. In automatic mode gear 3 also waits for a
     // lock window whose decision sum shows that its integral has taken up the
@@ -710,8 +734,8 @@ module pll_ctrl (
             home_integral <= MID_SCALE;
             up_integral   <= MID_SCALE;
             down_integral <= MID_SCALE;
-            step_up       <= 16'd0;
-            step_down     <= 16'd0;
+            {step_up_to, step_up_from}     <= 32'd0;
+            {step_down_to, step_down_from} <= 32'd0;
             scale_request <= 1'b0;
             scale_measured <= 1'b0;
             rehomed       <= 1'b0;
@@ -728,8 +752,8 @@ module pll_ctrl (
             homing    <= 1'b0;
             predicting <= 2'd0;
             cal_fail  <= 1'b0;
-            step_up   <= 16'd0;
-            step_down <= 16'd0;
+            {step_up_to, step_up_from}   <= 32'd0;
+            {step_down_to, step_down_from} <= 32'd0;
             scale_request <= 1'b0;
             rehomed   <= 1'b0;
             known_up  <= 1'b0;
@@ -833,7 +857,7 @@ module pll_ctrl (
                             gear       <= 2'd0;
                             landing    <= 1'b0;
                             state      <= ST_GEAR;
-                            predicting <= 2'd2;
+                            predicting <= 2'd3;
                             rehomed    <= 1'b0;
                             known_up   <= 1'b0;
                             known_down <= 1'b0;
@@ -917,14 +941,14 @@ module pll_ctrl (
                             if (known_down && bank_code != 3'd7) begin
                                 // the code below was the searched one
                                 down_integral <= known_integral;
-                                step_down     <= difference_of(known_integral[21:6], mean[21:6]);
+                                {step_down_to, step_down_from} <= {known_integral[21:6], mean[21:6]};
                                 cal_phase     <= CAL_UP;
                                 bank_code     <= bank_code + 3'd1;
                                 acc           <= add_step(mean, expected_step);
                             end else if (known_up && bank_code != 3'd0) begin
                                 // the code above was the searched one
                                 up_integral <= known_integral;
-                                step_up     <= difference_of(known_integral[21:6], mean[21:6]);
+                                {step_up_to, step_up_from} <= {known_integral[21:6], mean[21:6]};
                                 cal_phase   <= CAL_DOWN;
                                 bank_code   <= bank_code - 3'd1;
                                 acc         <= add_step(mean, -expected_step);
@@ -949,12 +973,12 @@ module pll_ctrl (
                         if (cal_phase == CAL_UP) begin
                             up_integral <= measured;
                             up_bad      <= !gear_done;
-                            step_up     <= difference_of(measured[21:6], home_integral[21:6]);
+                            {step_up_to, step_up_from} <= {measured[21:6], home_integral[21:6]};
                         end
                         if (cal_phase == CAL_DOWN) begin
                             down_integral <= measured;
                             down_bad      <= !gear_done;
-                            step_down     <= difference_of(measured[21:6], home_integral[21:6]);
+                            {step_down_to, step_down_from} <= {measured[21:6], home_integral[21:6]};
                         end
 
                         if (cal_phase == CAL_UP && down_valid && !known_down) begin
@@ -972,13 +996,13 @@ module pll_ctrl (
                             if (kept_up) begin
                                 bank_code <= home_code + 3'd1;
                                 acc       <= up_integral;
-                                step_up   <= difference_of(measured[21:6], up_integral[21:6]);
-                                step_down <= difference_of(home_integral[21:6], up_integral[21:6]);
+                                {step_up_to, step_up_from}   <= {measured[21:6], up_integral[21:6]};
+                                {step_down_to, step_down_from} <= {home_integral[21:6], up_integral[21:6]};
                             end else begin
                                 bank_code <= home_code - 3'd1;
                                 acc       <= down_integral;
-                                step_up   <= difference_of(home_integral[21:6], down_integral[21:6]);
-                                step_down <= difference_of(measured[21:6], down_integral[21:6]);
+                                {step_up_to, step_up_from}   <= {home_integral[21:6], down_integral[21:6]};
+                                {step_down_to, step_down_from} <= {measured[21:6], down_integral[21:6]};
                             end
                         end else if (keep_up && home_code != 3'd6) begin
                             cal_phase <= CAL_FAR;
@@ -1012,18 +1036,18 @@ module pll_ctrl (
                             if (keep_up) begin
                                 bank_code <= home_code + 3'd1;
                                 acc       <= up_value;
-                                step_up   <= expected_step;
-                                step_down <= difference_of(home_integral[21:6], up_value[21:6]);
+                                {step_up_to, step_up_from}   <= {expected_step, 16'd0};
+                                {step_down_to, step_down_from} <= {home_integral[21:6], up_value[21:6]};
                             end else if (keep_down) begin
                                 bank_code <= home_code - 3'd1;
                                 acc       <= down_value;
-                                step_up   <= difference_of(home_integral[21:6], down_value[21:6]);
-                                step_down <= -expected_step;
+                                {step_up_to, step_up_from}   <= {home_integral[21:6], down_value[21:6]};
+                                {step_down_to, step_down_from} <= {16'd0, expected_step};
                             end else begin
                                 bank_code <= home_code;
                                 acc       <= home_integral;
-                                if (!up_valid)   step_up   <= expected_step;
-                                if (!down_valid) step_down <= -expected_step;
+                                if (!up_valid)   {step_up_to, step_up_from}   <= {expected_step, 16'd0};
+                                if (!down_valid) {step_down_to, step_down_from} <= {16'd0, expected_step};
                             end
                         end
                     end
@@ -1063,6 +1087,22 @@ module pll_ctrl (
         end
     end
 
+    // Each difference a cycle after its ends, and the scaling a cycle after the
+    // request, once the differences it reads have followed.
+    logic scale_go;
+
+    always_ff @(posedge clk_logic or negedge rst_int_n) begin
+        if (!rst_int_n) begin
+            step_up   <= 16'd0;
+            step_down <= 16'd0;
+            scale_go  <= 1'b0;
+        end else begin
+            step_up   <= step_up_to - step_up_from;
+            step_down <= step_down_to - step_down_from;
+            scale_go  <= scale_request && !(restart || relock);
+        end
+    end
+
     // Scale the stored differences to the slope at each trigger. A bank step
     // spans more DAC codes where the varactors' slope is low, and the two
     // stored differences, measured across the codes below and above the kept
@@ -1085,52 +1125,78 @@ module pll_ctrl (
     logic signed [17:0] reach_high;
     logic signed [27:0] product_low;
     logic signed [27:0] product_high;
+    logic [16:0]        scale_divisor;
+    logic               scale_pending;
+    logic               scale_quotient;
+    logic               scale_apply;
+    logic [15:0]        span_low;
+    logic [15:0]        span_high;
+    logic signed [17:0] move_low;
+    logic signed [17:0] move_high;
 
     assign scale_sum     = {step_up[15], step_up} - {step_down[15], step_down};
     assign scale_trend   = $signed({step_up[15], step_up}) + $signed({step_down[15], step_down});
     assign scale_shifted = {scale_remainder, 1'b0};
-    assign scale_bit     = scale_shifted >= {1'b0, scale_sum};
+    assign scale_bit     = scale_shifted >= {1'b0, scale_divisor};
 
-    // move a difference by a product in 2^-18 code, limited to a quarter of the difference
-    function automatic logic [15:0] moved(input logic [15:0] span, input logic negative,
-                                          input logic signed [27:0] product);
+    // the move of a difference by a product in 2^-18 code, limited to a quarter of the difference
+    function automatic logic signed [17:0] limited_move(input logic [13:0] quarter, input logic negative,
+                                                        input logic signed [27:0] product);
         logic signed [17:0] move;
         logic signed [17:0] limit;
         move  = 18'((negative ? -product : product) >>> 10);
-        limit = $signed({4'b0000, span[15:2]});
+        limit = $signed({4'b0000, quarter});
         if (move > limit)       move = limit;
         else if (move < -limit) move = -limit;
-        return 16'($signed({2'b00, span}) + move);
+        return move;
     endfunction
 
     // Divide the trend by the sum one quotient bit a cycle, and multiply each
-    // trigger's reach by the quotient as its bits come, so that no multiplier
-    // or divider sits between two flops.
+    // trigger's reach by the quotient as its bits come, each bit a cycle after
+    // the division gives it, so that no multiplier or divider sits between two
+    // flops. The limited moves are registered before they are added, so that a
+    // trigger's difference is ready 13 cycles after the request.
+
     always_ff @(posedge clk_logic or negedge rst_int_n) begin
         if (!rst_int_n) begin
             scale_busy      <= 1'b0;
             scale_ready     <= 1'b0;
+            scale_apply     <= 1'b0;
+            scale_pending   <= 1'b0;
+            scale_quotient  <= 1'b0;
             scale_bits      <= 4'd0;
             scale_remainder <= 17'd0;
+            scale_divisor   <= 17'd0;
             scale_negative  <= 1'b0;
             reach_low       <= 18'sd0;
             reach_high      <= 18'sd0;
             product_low     <= 28'sd0;
             product_high    <= 28'sd0;
+            span_low        <= 16'd0;
+            span_high       <= 16'd0;
+            move_low        <= 18'sd0;
+            move_high       <= 18'sd0;
             trigger_low     <= 16'd0;
             trigger_high    <= 16'd0;
         end else if (restart || relock) begin
-            scale_busy   <= 1'b0;
-            scale_ready  <= 1'b0;
-            trigger_low  <= 16'd0;
-            trigger_high <= 16'd0;
-        end else if (scale_request) begin
+            scale_busy    <= 1'b0;
+            scale_ready   <= 1'b0;
+            scale_apply   <= 1'b0;
+            scale_pending <= 1'b0;
+            trigger_low   <= 16'd0;
+            trigger_high  <= 16'd0;
+        end else if (scale_go) begin
             // the unscaled differences stand until the products are ready
             trigger_low     <= -step_down;
             trigger_high    <= -step_up;
+            span_low        <= -step_down;
+            span_high       <= step_up;
             scale_busy      <= scale_measured && !step_up[15] && step_down[15] && (step_up != 16'd0);
             scale_ready     <= 1'b0;
+            scale_apply     <= 1'b0;
+            scale_pending   <= 1'b0;
             scale_bits      <= 4'd0;
+            scale_divisor   <= scale_sum;
             scale_negative  <= scale_trend[16];
             scale_remainder <= scale_trend[16] ? 17'(-scale_trend) : 17'(scale_trend);
             reach_low       <= $signed({2'b00, DRIFT_LOW, 8'd0}) - $signed({2'b00, kept_integral})
@@ -1139,20 +1205,33 @@ module pll_ctrl (
                                - $signed({{2{step_up[15]}}, step_up});
             product_low     <= 28'sd0;
             product_high    <= 28'sd0;
-        end else if (scale_busy) begin
-            // 10 quotient bits of the trend over the sum, most significant first
-            scale_remainder <= scale_bit ? 17'(scale_shifted - {1'b0, scale_sum}) : scale_shifted[16:0];
-            product_low     <= (product_low <<< 1) + (scale_bit ? 28'(reach_low) : 28'sd0);
-            product_high    <= (product_high <<< 1) + (scale_bit ? 28'(reach_high) : 28'sd0);
-            scale_bits      <= scale_bits + 4'd1;
-            if (scale_bits == 4'd9) begin
-                scale_busy  <= 1'b0;
-                scale_ready <= 1'b1;
+        end else begin
+            if (scale_busy) begin
+                // 10 quotient bits of the trend over the sum, most significant first
+                scale_remainder <= scale_bit ? 17'(scale_shifted - {1'b0, scale_divisor}) : scale_shifted[16:0];
+                scale_quotient  <= scale_bit;
+                scale_pending   <= 1'b1;
+                scale_bits      <= scale_bits + 4'd1;
+                if (scale_bits == 4'd9) scale_busy <= 1'b0;
+            end else begin
+                scale_pending <= 1'b0;
             end
-        end else if (scale_ready) begin
-            scale_ready  <= 1'b0;
-            trigger_low  <= moved(-step_down, scale_negative, product_low);
-            trigger_high <= -moved(step_up, scale_negative, product_high);
+            if (scale_pending) begin
+                product_low  <= (product_low <<< 1) + (scale_quotient ? 28'(reach_low) : 28'sd0);
+                product_high <= (product_high <<< 1) + (scale_quotient ? 28'(reach_high) : 28'sd0);
+                if (!scale_busy) scale_ready <= 1'b1;
+            end
+            if (scale_ready) begin
+                scale_ready <= 1'b0;
+                scale_apply <= 1'b1;
+                move_low    <= limited_move(span_low[15:2], scale_negative, product_low);
+                move_high   <= limited_move(span_high[15:2], scale_negative, product_high);
+            end
+            if (scale_apply) begin
+                scale_apply  <= 1'b0;
+                trigger_low  <= 16'($signed({2'b00, span_low}) + move_low);
+                trigger_high <= 16'(-($signed({2'b00, span_high}) + move_high));
+            end
         end
     end
 
