@@ -75,7 +75,8 @@ def report_corner(work, results, corner, activity=None):
 def main():
     start = cpu.child_seconds()
     work = os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="flow_")
-    cores = int(os.environ.get("FLOW_CORES", min(4, os.cpu_count() or 1)))
+    # Two threads route with about a tenth less CPU time than four (doc/failures/flow-cpu-budget.md).
+    cores = int(os.environ.get("FLOW_CORES", min(2, os.cpu_count() or 1)))
     run_flow(work, cores)
     results = os.path.join(work, "results", "sky130hd", "pll_ctrl", "base")
     logs = os.path.join(work, "logs", "sky130hd", "pll_ctrl", "base")

@@ -73,7 +73,9 @@ STEP_PS = 10.0
 # The kick setting stays at 0.2 ps through the run, because the injector's rest and the detector's
 # lock point move by about a picosecond where tracking would drop to 0.1 ps (78 logic cycles in).
 SETTLE_KICK = KICK_START
-SETTLE_CYCLES = 220
+# The phase entered its 2 ps band at cycles 48, 51 and 49 at tt, ss and ff (clean-clone CI of
+# d5a1064), so 192 cycles leave a dozen beyond the hold of 128.
+SETTLE_CYCLES = 192
 HOLD_CYCLES = 128
 # reference cycles over which v_int's start is read, after the DAC filter's first section has moved
 EARLY_CYCLES = (2, 12)

@@ -518,6 +518,7 @@ def main():
     critical = runs.critical_phase(params, law, preset, env.temp)
     zero = integral_hz / (kick * f_vco) / (2 * math.pi)
     print(f"critical_phase_ps = {critical * 1e12:.2f}")
+    print(f"dac_pole_mhz = {pole / 1e6:.4f}")
     print(f"pole_to_zero = {pole / zero:.3f}")
     print(f"kick_ps = {kick * 1e12:.4f}")
     print(f"drift_mhz = {drift / 1e6:.2f}")

@@ -178,7 +178,7 @@ The drawn core's DRC in Magic's full rules stays open in `signoff/pending`, beca
 
 `signoff run --release` holds the release bars, under which nothing may stand open. It was tried once, on a clean clone of 5a45861 with the tools installed by `scripts/install.sh`: it refused `signoff/qpll.toml` (SIGNOFF FAIL) for `drift_step_slips`, which that commit did not yet print, and for `model_agreement`, and `signoff/qvco_core.toml` for the licon.16 row of Magic's DRC, the three items that stood in `signoff/pending` then; every other check passed as in the ordinary run. No release is cut while a row of the specification stands open.
 
-Four planted faults under `tests/faults/` check that the benches catch a designer's slip: the spur bench's hold capacitor tied to ref_b, the DAC filter capacitor typed a hundred times its area for the model's ramps, the drift tracker adding the wrong step difference for the logic bench, and a via stack under the bank switches of the drawn core that stops at metal2 and leaves the bank capacitor plates open, which LVS catches.
+Four planted faults under `tests/faults/` check that the benches catch a designer's slip: the spur bench's hold capacitor tied to ref_b, the DAC filter capacitor typed a hundred times its area, which the model bench's row of the DAC filter pole at typical (`dac_filter_pole`) catches, the drift tracker adding the wrong step difference for the logic bench, and a via stack under the bank switches of the drawn core that stops at metal2 and leaves the bank capacitor plates open, which LVS catches.
 
 ## Repository
 

@@ -27,3 +27,15 @@ Each attempt is one `signoff sim signoff/qpll.toml flow` on a copy of the logic 
 | utilisation 45% and density 0.6, 2 threads | 39.2 | 1738 s, 15 min 34 s | 0.302 ns, 0.111 ns | 136,567 µm² |
 
 Every attempt closed with no routing violation. None comes near the 12 minutes: detailed routing alone needs 25 to 30 CPU minutes for this netlist on any of these floor plans, and its first three iterations start from 3,888 violations in the CI run. Two threads save a tenth of the CPU time but add five minutes of wall time, so the committed settings stay. The budget of 12 minutes for the logic bench and the flow together does not hold for a flow that routes 8,900 cells; the whole sign-off stays within its 200 CPU minutes (166 and 161 in the clean-clone CIs of 60d852e and 7447cf3), and CI took 1745 s and 1669 s. The open item is `bench_cpu_time` in `signoff/pending`.
+
+## Later attempts
+
+In the clean-clone CI of d5a1064 the flow took 48.9 CPU minutes on 4 threads, 2121 s of them in detailed routing, whose first pass starts from 4,400 violations, 2,301 of them shorts on met1. Each attempt below is one `signoff sim signoff/qpll.toml flow` on a copy of d5a1064, run beside another flow and a `model` bench, so its CPU figures set no verdict.
+
+| attempt | result |
+|---|---|
+| `MIN_ROUTING_LAYER = met2` | the first pass of detailed routing started from 27,746 violations, 16,733 of them shorts on met2, and took 18 min 51 s of CPU; stopped |
+| met2 as the lowest routing layer, core utilisation 45% and placement density 0.65 | stopped with the one above, before detailed routing |
+| met1 kept for half as much global routing again (adjustment 0.8 for 0.5, met2 0.4 for 0.3) | the first pass started from 2,498 violations and took 11 min of CPU against 19 min in that CI, but the antenna repair then needed a third pass of routing, so detailed routing took 2147 s in all; setup slack 0.302 ns, hold slack 0.162 ns, 9,343 cells, 5.35 mW; not kept |
+
+The flow bench now runs the flow on two threads, from the attempt above that took a tenth less CPU time with them.

@@ -105,3 +105,17 @@ The copies near lock, the probe and the pair now start the core's slow nodes whe
 | loop bench, CPU minutes | 24.2 | 20.1 to 25.3 a corner |
 
 Every figure of this table comes from runs side by side on one machine and sets no verdict. The clean-clone CI of f0c7c9f (2630 s on 8 cores, nothing else running) then gave 41.8, 37.3 and 41.4 CPU minutes at tt, ss and ff. In that CI every unchanged bench ran at about 1.4 times its CPU in the CI of 3427949 (the flow 59.8 against 42.4, `qvco` 4.8 to 5.0 against 3.6 to 3.8), and the settling run with the tighter tolerance took 1012 s of wall time at tt against 240 s with `xtrtol=7` side by side, so the three open cycles did not show as a saving there. The budget of 20, and the 25 a corner aimed at, stay missed (`loop_cpu_time`). A settling run at `xtrtol=3` was 7% faster than at 7 but wrote two time points with the same printed time, and was not judged.
+
+## The clean-clone CI of d5a1064, and the cuts after it
+
+The clean-clone CI of d5a1064 (2208 s on 8 cores, nothing else running, exit 0) printed 213.34 CPU minutes: 190.55 for the benches of `qpll`, 18.26 for the planted faults and 4.53 for the drawn core's bench. The `loop` bench took 32.5, 29.1 and 31.0 at tt, ss and ff, the flow 48.9, the `qvco` bench 3.9 to 4.2 a point and the `model` bench 4.5 to 4.7 a corner. The same `qvco` bench run alone at tt beside one other simulation took 3.48 and 3.49 a point, so about a sixth of each figure in CI is the load that CI puts on its own machine, and the CI of f0c7c9f ran on a machine about a third slower still.
+
+Of the loop bench's runs at tt in that CI the three transistor runs took 1333 s of wall time, the settling run 764 s and all the others 560 s. The cuts that followed, each with what it saves on the figures of that CI:
+
+| Change | Saving, estimated from that CI | How it was checked |
+|---|---|---|
+| settling run of 192 reference cycles instead of 220: the phase entered its 2 ps band at cycles 48, 51 and 49, so a dozen cycles stay beyond the hold of 128 | an eighth of the settling run, about 1.2 CPU minutes a corner | the verdict recomputed on the first 191 errors of each corner's `settling_errors.txt` of that CI (the deck's time steps do not depend on its stop, since its largest step is fixed at 100 ps): settled at every corner, drift +0.18, -0.12 and -0.04 ps and decision sums 0, 4 and 6 at tt, ss and ff, against -0.13, +0.31 and -0.06 ps and 0, 4 and 6 over 219 |
+| the DAC filter fault judged by a row of the DAC's pole at typical (`dac_filter_pole`, 0.15 to 0.6 MHz about the plan's 0.3 MHz) instead of `ramp_peak_phase_error` at three corners | two of the three `model` reruns, about 10 CPU minutes | `signoff sim signoff/qpll.toml model --corner tt` gave 0.2205 MHz, beside two flow runs |
+| the flow on two threads instead of four | about a tenth of the flow (`flow-cpu-budget.md`) | the attempts of that note |
+
+A settling run at `xtrtol=3` instead of XSPICE's own tolerance took 318 s of user time against 399 s at ff, side by side on the same deck of that CI, but its phase errors parted from the CI's by up to 1.26 ps and its drift over the hold read +0.23 ps against -0.06 ps, so it was not kept.
