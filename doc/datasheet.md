@@ -26,202 +26,203 @@ This table is written by `scripts/tables.py` from the `spec/values.csv` of a who
 
 | row | figure | corner | value | limit | run | from |
 |---|---|---|---|---|---|---|
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | tt temp=-40 | 4.562 % | at least 1.5 % | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | tt temp=125 | 6.196 % | at least 1.5 % | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ss temp=-40 | 6.66 % | at least 1.5 % | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ss temp=125 | 7.727 % | at least 1.5 % | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ff temp=-40 | 2.57 % | at least 1.5 % | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ff temp=125 | 5.579 % | at least 1.5 % | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | tt temp=-40 | 8.915 % | at least 1.5 % | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | tt temp=125 | 5.793 % | at least 1.5 % | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ss temp=-40 | 6.888 % | at least 1.5 % | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ss temp=125 | 4.972 % | at least 1.5 % | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ff temp=-40 | 9.938 % | at least 1.5 % | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ff temp=125 | 5.415 % | at least 1.5 % | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | tt temp=-40 | 7.498 % | at least 1.5 % | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | tt temp=125 | 8.436 % | at least 1.5 % | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ss temp=-40 | 9.317 % | at least 1.5 % | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ss temp=125 | 10.17 % | at least 1.5 % | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ff temp=-40 | 5.387 % | at least 1.5 % | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ff temp=125 | 6.716 % | at least 1.5 % | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | tt temp=-40 | 9.331 % | at least 1.5 % | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | tt temp=125 | 7.806 % | at least 1.5 % | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ss temp=-40 | 7.916 % | at least 1.5 % | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ss temp=125 | 6.903 % | at least 1.5 % | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ff temp=-40 | 10.77 % | at least 1.5 % | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ff temp=125 | 7.992 % | at least 1.5 % | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | tt temp=-40 | 1 | at least 1 | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | tt temp=125 | 1 | at least 1 | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ss temp=-40 | 1 | at least 1 | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ss temp=125 | 1 | at least 1 | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ff temp=-40 | 1 | at least 1 | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ff temp=125 | 1 | at least 1 | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | tt temp=-40 | 1 | at least 1 | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | tt temp=125 | 1 | at least 1 | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ss temp=-40 | 1 | at least 1 | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ss temp=125 | 1 | at least 1 | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ff temp=-40 | 1 | at least 1 | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ff temp=125 | 1 | at least 1 | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `start_margin_12g5` | 3.125 GHz band starts with the tank's own loss across each tank (loop gain of at least 2) | tt temp=-40 | 1 | at least 1 | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `start_margin_12g5` | 3.125 GHz band starts with the tank's own loss across each tank (loop gain of at least 2) | tt temp=125 | 1 | at least 1 | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `start_margin_12g5` | 3.125 GHz band starts with the tank's own loss across each tank (loop gain of at least 2) | ss temp=-40 | 1 | at least 1 | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `start_margin_12g5` | 3.125 GHz band starts with the tank's own loss across each tank (loop gain of at least 2) | ss temp=125 | 0 | at least 1 | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `start_margin_12g5` | 3.125 GHz band starts with the tank's own loss across each tank (loop gain of at least 2) | ff temp=-40 | 1 | at least 1 | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `start_margin_12g5` | 3.125 GHz band starts with the tank's own loss across each tank (loop gain of at least 2) | ff temp=125 | 1 | at least 1 | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `start_margin_15g` | 3.75 GHz band starts with the tank's own loss across each tank (loop gain of at least 2) | tt temp=-40 | 1 | at least 1 | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `start_margin_15g` | 3.75 GHz band starts with the tank's own loss across each tank (loop gain of at least 2) | tt temp=125 | 0 | at least 1 | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `start_margin_15g` | 3.75 GHz band starts with the tank's own loss across each tank (loop gain of at least 2) | ss temp=-40 | 0 | at least 1 | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `start_margin_15g` | 3.75 GHz band starts with the tank's own loss across each tank (loop gain of at least 2) | ss temp=125 | 0 | at least 1 | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `start_margin_15g` | 3.75 GHz band starts with the tank's own loss across each tank (loop gain of at least 2) | ff temp=-40 | 1 | at least 1 | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `start_margin_15g` | 3.75 GHz band starts with the tank's own loss across each tank (loop gain of at least 2) | ff temp=125 | 1 | at least 1 | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `clock_swing` | smallest differential peak of the four clock outputs, both bands | tt temp=-40 | 0.7114 V | at least 0.5 V | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `clock_swing` | smallest differential peak of the four clock outputs, both bands | tt temp=125 | 0.7242 V | at least 0.5 V | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `clock_swing` | smallest differential peak of the four clock outputs, both bands | ss temp=-40 | 0.5949 V | at least 0.5 V | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `clock_swing` | smallest differential peak of the four clock outputs, both bands | ss temp=125 | 0.6149 V | at least 0.5 V | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `clock_swing` | smallest differential peak of the four clock outputs, both bands | ff temp=-40 | 0.8412 V | at least 0.5 V | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `clock_swing` | smallest differential peak of the four clock outputs, both bands | ff temp=125 | 0.8408 V | at least 0.5 V | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 1 | 0.5936 V | at least 0.5 V | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 2 | 0.6044 V | at least 0.5 V | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 3 | 0.5671 V | at least 0.5 V | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 4 | 0.6169 V | at least 0.5 V | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 5 | 0.642 V | at least 0.5 V | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 6 | 0.5385 V | at least 0.5 V | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 7 | 0.6288 V | at least 0.5 V | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 8 | 0.6134 V | at least 0.5 V | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 9 | 0.599 V | at least 0.5 V | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 10 | 0.565 V | at least 0.5 V | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 11 | 0.6176 V | at least 0.5 V | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 12 | 0.6328 V | at least 0.5 V | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 13 | 0.5301 V | at least 0.5 V | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 14 | 0.6527 V | at least 0.5 V | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 15 | 0.6873 V | at least 0.5 V | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 16 | 0.5888 V | at least 0.5 V | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 17 | 0.6802 V | at least 0.5 V | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 18 | 0.6134 V | at least 0.5 V | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 19 | 0.6622 V | at least 0.5 V | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 20 | 0.6513 V | at least 0.5 V | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 1 | 1 | at least 1 | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 2 | 1 | at least 1 | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 3 | 1 | at least 1 | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 4 | 1 | at least 1 | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 5 | 1 | at least 1 | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 6 | 1 | at least 1 | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 7 | 1 | at least 1 | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 8 | 1 | at least 1 | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 9 | 1 | at least 1 | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 10 | 1 | at least 1 | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 11 | 1 | at least 1 | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 12 | 1 | at least 1 | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 13 | 1 | at least 1 | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 14 | 1 | at least 1 | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 15 | 1 | at least 1 | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 16 | 1 | at least 1 | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 17 | 1 | at least 1 | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 18 | 1 | at least 1 | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 19 | 1 | at least 1 | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 20 | 1 | at least 1 | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 1 | 0.2287 deg | at most 3 deg | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 2 | 0.3955 deg | at most 3 deg | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 3 | 0.7029 deg | at most 3 deg | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 4 | 0.3979 deg | at most 3 deg | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 5 | 0.2984 deg | at most 3 deg | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 6 | 0.4882 deg | at most 3 deg | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 7 | 0.2871 deg | at most 3 deg | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 8 | 0.6917 deg | at most 3 deg | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 9 | 0.7478 deg | at most 3 deg | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 10 | 0.7211 deg | at most 3 deg | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 11 | 0.9643 deg | at most 3 deg | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 12 | 0.391 deg | at most 3 deg | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 13 | 0.3423 deg | at most 3 deg | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 14 | 0.5408 deg | at most 3 deg | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 15 | 0.2858 deg | at most 3 deg | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 16 | 0.2307 deg | at most 3 deg | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 17 | 0.3276 deg | at most 3 deg | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 18 | 0.2217 deg | at most 3 deg | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 19 | 0.1434 deg | at most 3 deg | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 20 | 0.4136 deg | at most 3 deg | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 1 | 0.0588 dB | at most 1 dB | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 2 | 0.0262 dB | at most 1 dB | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 3 | 0.0228 dB | at most 1 dB | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 4 | 0.0249 dB | at most 1 dB | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 5 | 0.0408 dB | at most 1 dB | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 6 | 0.0209 dB | at most 1 dB | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 7 | 0.0538 dB | at most 1 dB | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 8 | 0.0283 dB | at most 1 dB | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 9 | 0.0637 dB | at most 1 dB | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 10 | 0.015 dB | at most 1 dB | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 11 | 0.0634 dB | at most 1 dB | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 12 | 0.0359 dB | at most 1 dB | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 13 | 0.0448 dB | at most 1 dB | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 14 | 0.1032 dB | at most 1 dB | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 15 | 0.0164 dB | at most 1 dB | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 16 | 0.0489 dB | at most 1 dB | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 17 | 0.0354 dB | at most 1 dB | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 18 | 0.0229 dB | at most 1 dB | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 19 | 0.0285 dB | at most 1 dB | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 20 | 0.0434 dB | at most 1 dB | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | tt | -94.03 dBc | at most -40 dBc | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | ss | -93.1 dBc | at most -40 dBc | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | ff | -93.25 dBc | at most -40 dBc | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `reference_spur_stretch` | reference spur, stretch goal | tt | -94.03 dBc | at most -45 dBc | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `reference_spur_stretch` | reference spur, stretch goal | ss | -93.1 dBc | at most -45 dBc | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `reference_spur_stretch` | reference spur, stretch goal | ff | -93.25 dBc | at most -45 dBc | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | tt | 0.2246 ps | at most 1.5 ps | `signoff run qpll at f0c7c9f` | model, qvco_core extracted |
-| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | ss | 0.3982 ps | at most 1.5 ps | `signoff run qpll at f0c7c9f` | model, qvco_core extracted |
-| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | ff | 0.1664 ps | at most 1.5 ps | `signoff run qpll at f0c7c9f` | model, qvco_core extracted |
-| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | tt | 0.2246 ps | at most 1.2 ps | `signoff run qpll at f0c7c9f` | model, qvco_core extracted |
-| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | ss | 0.3982 ps | at most 1.2 ps | `signoff run qpll at f0c7c9f` | model, qvco_core extracted |
-| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | ff | 0.1664 ps | at most 1.2 ps | `signoff run qpll at f0c7c9f` | model, qvco_core extracted |
-| `lock_time` | reset to lock, band search included (model) | tt | 17.65 us | at most 20 us | `signoff run qpll at f0c7c9f` | model, qvco_core extracted |
-| `lock_time` | reset to lock, band search included (model) | ss | 17.77 us | at most 20 us | `signoff run qpll at f0c7c9f` | model, qvco_core extracted |
-| `lock_time` | reset to lock, band search included (model) | ff | 18 us | at most 20 us | `signoff run qpll at f0c7c9f` | model, qvco_core extracted |
-| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back (model) | tt | 0 | at most 0 | `signoff run qpll at f0c7c9f` | model, qvco_core extracted |
-| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back (model) | ss | 0 | at most 0 | `signoff run qpll at f0c7c9f` | model, qvco_core extracted |
-| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back (model) | ff | 0 | at most 0 | `signoff run qpll at f0c7c9f` | model, qvco_core extracted |
-| `ramp_lock_losses` | loss-of-lock events through the temperature ramps (model) | tt | 0 | at most 0 | `signoff run qpll at f0c7c9f` | model, qvco_core extracted |
-| `ramp_lock_losses` | loss-of-lock events through the temperature ramps (model) | ss | 0 | at most 0 | `signoff run qpll at f0c7c9f` | model, qvco_core extracted |
-| `ramp_lock_losses` | loss-of-lock events through the temperature ramps (model) | ff | 0 | at most 0 | `signoff run qpll at f0c7c9f` | model, qvco_core extracted |
-| `ramp_peak_phase_error` | peak phase error through the temperature ramps (model) | tt | 3.18 ps | at most 10 ps | `signoff run qpll at f0c7c9f` | model, qvco_core extracted |
-| `ramp_peak_phase_error` | peak phase error through the temperature ramps (model) | ss | 3.642 ps | at most 10 ps | `signoff run qpll at f0c7c9f` | model, qvco_core extracted |
-| `ramp_peak_phase_error` | peak phase error through the temperature ramps (model) | ff | 1.944 ps | at most 10 ps | `signoff run qpll at f0c7c9f` | model, qvco_core extracted |
-| `drift_step_slips` | cycle slips of a forced bank step by the drift tracker in lock (model) | tt | 0 | at most 0 | `signoff run qpll at f0c7c9f` | model, qvco_core extracted |
-| `drift_step_slips` | cycle slips of a forced bank step by the drift tracker in lock (model) | ss | 0 | at most 0 | `signoff run qpll at f0c7c9f` | model, qvco_core extracted |
-| `drift_step_slips` | cycle slips of a forced bank step by the drift tracker in lock (model) | ff | 0 | at most 0 | `signoff run qpll at f0c7c9f` | model, qvco_core extracted |
-| `lock_typical_settling` | settling run reaches and holds lock from a 10 ps phase step | tt | 1 | at least 1 | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `lock_typical_count` | ten reference cycles on transistors hold N oscillator cycles each | tt | 1 | at least 1 | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `lock_typical_sign` | ten reference cycles on transistors correct a phase offset with the right sign | tt | 1 | at least 1 | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `lock_settling` | settling run reaches and holds lock from a 10 ps phase step, every corner | tt | 1 | at least 1 | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `lock_settling` | settling run reaches and holds lock from a 10 ps phase step, every corner | ss | 1 | at least 1 | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `lock_settling` | settling run reaches and holds lock from a 10 ps phase step, every corner | ff | 1 | at least 1 | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `lock_count` | ten reference cycles on transistors hold N oscillator cycles each, every corner | tt | 1 | at least 1 | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `lock_count` | ten reference cycles on transistors hold N oscillator cycles each, every corner | ss | 1 | at least 1 | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `lock_count` | ten reference cycles on transistors hold N oscillator cycles each, every corner | ff | 1 | at least 1 | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `lock_sign` | ten reference cycles on transistors correct a phase offset with the right sign, every corner | tt | 1 | at least 1 | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `lock_sign` | ten reference cycles on transistors correct a phase offset with the right sign, every corner | ss | 1 | at least 1 | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `lock_sign` | ten reference cycles on transistors correct a phase offset with the right sign, every corner | ff | 1 | at least 1 | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `model_agreement` | model against the settling run over the first 100 decisions of a phase step | tt | 6.42 % | at most 20 % | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `model_agreement` | model against the settling run over the first 100 decisions of a phase step | ss | 6.79 % | at most 20 % | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `model_agreement` | model against the settling run over the first 100 decisions of a phase step | ff | 4.96 % | at most 20 % | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `power` | whole loop with output buffers from the supply, ten-cycle transistor run | tt | 31.59 mW | at most 40 mW | `signoff run qpll at f0c7c9f` | schematic, qvco_core extracted |
-| `logic_bench` | self-checking bench of the logic around the model, unable-to-calibrate case included | tt | 0 | at most 0 | `signoff run qpll at f0c7c9f` | RTL |
-| `logic_reset` | outputs unknown after reset in Icarus | tt | 0 | at most 0 | `signoff run qpll at f0c7c9f` | RTL |
-| `logic_route` | violations of the routed logic in the stock OpenROAD flow | tt | 0 | at most 0 | `signoff run qpll at f0c7c9f` | routed layout of the logic |
-| `logic_setup_slack` | worst setup slack, slow and fast corners, 5% derate | tt | 0.162 ns | at least 0 ns | `signoff run qpll at f0c7c9f` | routed layout of the logic |
-| `logic_hold_slack` | worst hold slack, slow and fast corners, 5% derate | tt | 0.1835 ns | at least 0 ns | `signoff run qpll at f0c7c9f` | routed layout of the logic |
-| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | tt temp=-40 | 9.331 % | at least 1.5 % | `signoff run qvco_core at f0c7c9f` | extracted |
-| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | tt temp=125 | 7.806 % | at least 1.5 % | `signoff run qvco_core at f0c7c9f` | extracted |
-| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ss temp=-40 | 7.916 % | at least 1.5 % | `signoff run qvco_core at f0c7c9f` | extracted |
-| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ss temp=125 | 6.903 % | at least 1.5 % | `signoff run qvco_core at f0c7c9f` | extracted |
-| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ff temp=-40 | 10.77 % | at least 1.5 % | `signoff run qvco_core at f0c7c9f` | extracted |
-| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ff temp=125 | 7.992 % | at least 1.5 % | `signoff run qvco_core at f0c7c9f` | extracted |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | tt temp=-40 | 4.562 % | at least 1.5 % | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | tt temp=125 | 6.196 % | at least 1.5 % | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ss temp=-40 | 6.66 % | at least 1.5 % | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ss temp=125 | 7.727 % | at least 1.5 % | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ff temp=-40 | 2.57 % | at least 1.5 % | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ff temp=125 | 5.579 % | at least 1.5 % | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | tt temp=-40 | 8.915 % | at least 1.5 % | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | tt temp=125 | 5.793 % | at least 1.5 % | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ss temp=-40 | 6.888 % | at least 1.5 % | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ss temp=125 | 4.972 % | at least 1.5 % | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ff temp=-40 | 9.938 % | at least 1.5 % | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ff temp=125 | 5.415 % | at least 1.5 % | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | tt temp=-40 | 7.498 % | at least 1.5 % | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | tt temp=125 | 8.436 % | at least 1.5 % | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ss temp=-40 | 9.317 % | at least 1.5 % | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ss temp=125 | 10.17 % | at least 1.5 % | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ff temp=-40 | 5.387 % | at least 1.5 % | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ff temp=125 | 6.716 % | at least 1.5 % | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | tt temp=-40 | 9.331 % | at least 1.5 % | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | tt temp=125 | 7.806 % | at least 1.5 % | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ss temp=-40 | 7.916 % | at least 1.5 % | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ss temp=125 | 6.903 % | at least 1.5 % | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ff temp=-40 | 10.77 % | at least 1.5 % | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ff temp=125 | 7.992 % | at least 1.5 % | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | tt temp=-40 | 1 | at least 1 | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | tt temp=125 | 1 | at least 1 | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ss temp=-40 | 1 | at least 1 | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ss temp=125 | 1 | at least 1 | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ff temp=-40 | 1 | at least 1 | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ff temp=125 | 1 | at least 1 | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | tt temp=-40 | 1 | at least 1 | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | tt temp=125 | 1 | at least 1 | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ss temp=-40 | 1 | at least 1 | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ss temp=125 | 1 | at least 1 | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ff temp=-40 | 1 | at least 1 | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ff temp=125 | 1 | at least 1 | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `start_margin_12g5` | 3.125 GHz band starts with the tank's own loss across each tank (loop gain of at least 2) | tt temp=-40 | 1 | at least 1 | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `start_margin_12g5` | 3.125 GHz band starts with the tank's own loss across each tank (loop gain of at least 2) | tt temp=125 | 1 | at least 1 | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `start_margin_12g5` | 3.125 GHz band starts with the tank's own loss across each tank (loop gain of at least 2) | ss temp=-40 | 1 | at least 1 | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `start_margin_12g5` | 3.125 GHz band starts with the tank's own loss across each tank (loop gain of at least 2) | ss temp=125 | 0 | at least 1 | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `start_margin_12g5` | 3.125 GHz band starts with the tank's own loss across each tank (loop gain of at least 2) | ff temp=-40 | 1 | at least 1 | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `start_margin_12g5` | 3.125 GHz band starts with the tank's own loss across each tank (loop gain of at least 2) | ff temp=125 | 1 | at least 1 | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `start_margin_15g` | 3.75 GHz band starts with the tank's own loss across each tank (loop gain of at least 2) | tt temp=-40 | 1 | at least 1 | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `start_margin_15g` | 3.75 GHz band starts with the tank's own loss across each tank (loop gain of at least 2) | tt temp=125 | 0 | at least 1 | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `start_margin_15g` | 3.75 GHz band starts with the tank's own loss across each tank (loop gain of at least 2) | ss temp=-40 | 0 | at least 1 | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `start_margin_15g` | 3.75 GHz band starts with the tank's own loss across each tank (loop gain of at least 2) | ss temp=125 | 0 | at least 1 | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `start_margin_15g` | 3.75 GHz band starts with the tank's own loss across each tank (loop gain of at least 2) | ff temp=-40 | 1 | at least 1 | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `start_margin_15g` | 3.75 GHz band starts with the tank's own loss across each tank (loop gain of at least 2) | ff temp=125 | 1 | at least 1 | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `clock_swing` | smallest differential peak of the four clock outputs, both bands | tt temp=-40 | 0.7114 V | at least 0.5 V | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `clock_swing` | smallest differential peak of the four clock outputs, both bands | tt temp=125 | 0.7242 V | at least 0.5 V | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `clock_swing` | smallest differential peak of the four clock outputs, both bands | ss temp=-40 | 0.5949 V | at least 0.5 V | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `clock_swing` | smallest differential peak of the four clock outputs, both bands | ss temp=125 | 0.6149 V | at least 0.5 V | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `clock_swing` | smallest differential peak of the four clock outputs, both bands | ff temp=-40 | 0.8412 V | at least 0.5 V | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `clock_swing` | smallest differential peak of the four clock outputs, both bands | ff temp=125 | 0.8408 V | at least 0.5 V | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 1 | 0.5936 V | at least 0.5 V | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 2 | 0.6044 V | at least 0.5 V | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 3 | 0.5671 V | at least 0.5 V | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 4 | 0.6169 V | at least 0.5 V | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 5 | 0.642 V | at least 0.5 V | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 6 | 0.5385 V | at least 0.5 V | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 7 | 0.6288 V | at least 0.5 V | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 8 | 0.6134 V | at least 0.5 V | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 9 | 0.599 V | at least 0.5 V | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 10 | 0.565 V | at least 0.5 V | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 11 | 0.6176 V | at least 0.5 V | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 12 | 0.6328 V | at least 0.5 V | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 13 | 0.5301 V | at least 0.5 V | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 14 | 0.6527 V | at least 0.5 V | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 15 | 0.6873 V | at least 0.5 V | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 16 | 0.5888 V | at least 0.5 V | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 17 | 0.6802 V | at least 0.5 V | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 18 | 0.6134 V | at least 0.5 V | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 19 | 0.6622 V | at least 0.5 V | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 20 | 0.6513 V | at least 0.5 V | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 1 | 1 | at least 1 | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 2 | 1 | at least 1 | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 3 | 1 | at least 1 | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 4 | 1 | at least 1 | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 5 | 1 | at least 1 | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 6 | 1 | at least 1 | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 7 | 1 | at least 1 | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 8 | 1 | at least 1 | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 9 | 1 | at least 1 | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 10 | 1 | at least 1 | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 11 | 1 | at least 1 | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 12 | 1 | at least 1 | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 13 | 1 | at least 1 | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 14 | 1 | at least 1 | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 15 | 1 | at least 1 | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 16 | 1 | at least 1 | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 17 | 1 | at least 1 | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 18 | 1 | at least 1 | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 19 | 1 | at least 1 | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 20 | 1 | at least 1 | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 1 | 0.2287 deg | at most 3 deg | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 2 | 0.3955 deg | at most 3 deg | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 3 | 0.7029 deg | at most 3 deg | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 4 | 0.3979 deg | at most 3 deg | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 5 | 0.2984 deg | at most 3 deg | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 6 | 0.4882 deg | at most 3 deg | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 7 | 0.2871 deg | at most 3 deg | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 8 | 0.6917 deg | at most 3 deg | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 9 | 0.7478 deg | at most 3 deg | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 10 | 0.7211 deg | at most 3 deg | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 11 | 0.9643 deg | at most 3 deg | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 12 | 0.391 deg | at most 3 deg | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 13 | 0.3423 deg | at most 3 deg | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 14 | 0.5408 deg | at most 3 deg | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 15 | 0.2858 deg | at most 3 deg | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 16 | 0.2307 deg | at most 3 deg | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 17 | 0.3276 deg | at most 3 deg | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 18 | 0.2217 deg | at most 3 deg | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 19 | 0.1434 deg | at most 3 deg | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 20 | 0.4136 deg | at most 3 deg | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 1 | 0.0588 dB | at most 1 dB | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 2 | 0.0262 dB | at most 1 dB | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 3 | 0.0228 dB | at most 1 dB | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 4 | 0.0249 dB | at most 1 dB | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 5 | 0.0408 dB | at most 1 dB | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 6 | 0.0209 dB | at most 1 dB | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 7 | 0.0538 dB | at most 1 dB | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 8 | 0.0283 dB | at most 1 dB | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 9 | 0.0637 dB | at most 1 dB | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 10 | 0.015 dB | at most 1 dB | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 11 | 0.0634 dB | at most 1 dB | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 12 | 0.0359 dB | at most 1 dB | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 13 | 0.0448 dB | at most 1 dB | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 14 | 0.1032 dB | at most 1 dB | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 15 | 0.0164 dB | at most 1 dB | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 16 | 0.0489 dB | at most 1 dB | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 17 | 0.0354 dB | at most 1 dB | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 18 | 0.0229 dB | at most 1 dB | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 19 | 0.0285 dB | at most 1 dB | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 20 | 0.0434 dB | at most 1 dB | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | tt | -94.03 dBc | at most -40 dBc | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | ss | -93.1 dBc | at most -40 dBc | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | ff | -93.25 dBc | at most -40 dBc | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `reference_spur_stretch` | reference spur, stretch goal | tt | -94.03 dBc | at most -45 dBc | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `reference_spur_stretch` | reference spur, stretch goal | ss | -93.1 dBc | at most -45 dBc | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `reference_spur_stretch` | reference spur, stretch goal | ff | -93.25 dBc | at most -45 dBc | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | tt | 0.2246 ps | at most 1.5 ps | `signoff run qpll at 8899140` | model, qvco_core extracted |
+| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | ss | 0.3982 ps | at most 1.5 ps | `signoff run qpll at 8899140` | model, qvco_core extracted |
+| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | ff | 0.1664 ps | at most 1.5 ps | `signoff run qpll at 8899140` | model, qvco_core extracted |
+| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | tt | 0.2246 ps | at most 1.2 ps | `signoff run qpll at 8899140` | model, qvco_core extracted |
+| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | ss | 0.3982 ps | at most 1.2 ps | `signoff run qpll at 8899140` | model, qvco_core extracted |
+| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | ff | 0.1664 ps | at most 1.2 ps | `signoff run qpll at 8899140` | model, qvco_core extracted |
+| `lock_time` | reset to lock, band search included (model) | tt | 17.65 us | at most 20 us | `signoff run qpll at 8899140` | model, qvco_core extracted |
+| `lock_time` | reset to lock, band search included (model) | ss | 17.77 us | at most 20 us | `signoff run qpll at 8899140` | model, qvco_core extracted |
+| `lock_time` | reset to lock, band search included (model) | ff | 18 us | at most 20 us | `signoff run qpll at 8899140` | model, qvco_core extracted |
+| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back (model) | tt | 0 | at most 0 | `signoff run qpll at 8899140` | model, qvco_core extracted |
+| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back (model) | ss | 0 | at most 0 | `signoff run qpll at 8899140` | model, qvco_core extracted |
+| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back (model) | ff | 0 | at most 0 | `signoff run qpll at 8899140` | model, qvco_core extracted |
+| `ramp_lock_losses` | loss-of-lock events through the temperature ramps (model) | tt | 0 | at most 0 | `signoff run qpll at 8899140` | model, qvco_core extracted |
+| `ramp_lock_losses` | loss-of-lock events through the temperature ramps (model) | ss | 0 | at most 0 | `signoff run qpll at 8899140` | model, qvco_core extracted |
+| `ramp_lock_losses` | loss-of-lock events through the temperature ramps (model) | ff | 0 | at most 0 | `signoff run qpll at 8899140` | model, qvco_core extracted |
+| `ramp_peak_phase_error` | peak phase error through the temperature ramps (model) | tt | 3.18 ps | at most 10 ps | `signoff run qpll at 8899140` | model, qvco_core extracted |
+| `ramp_peak_phase_error` | peak phase error through the temperature ramps (model) | ss | 3.642 ps | at most 10 ps | `signoff run qpll at 8899140` | model, qvco_core extracted |
+| `ramp_peak_phase_error` | peak phase error through the temperature ramps (model) | ff | 1.944 ps | at most 10 ps | `signoff run qpll at 8899140` | model, qvco_core extracted |
+| `drift_step_slips` | cycle slips of a forced bank step by the drift tracker in lock (model) | tt | 0 | at most 0 | `signoff run qpll at 8899140` | model, qvco_core extracted |
+| `drift_step_slips` | cycle slips of a forced bank step by the drift tracker in lock (model) | ss | 0 | at most 0 | `signoff run qpll at 8899140` | model, qvco_core extracted |
+| `drift_step_slips` | cycle slips of a forced bank step by the drift tracker in lock (model) | ff | 0 | at most 0 | `signoff run qpll at 8899140` | model, qvco_core extracted |
+| `lock_typical_settling` | settling run reaches and holds lock from a 10 ps phase step | tt | 1 | at least 1 | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `lock_typical_count` | ten reference cycles on transistors hold N oscillator cycles each | tt | 1 | at least 1 | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `lock_typical_sign` | ten reference cycles on transistors correct a phase offset with the right sign | tt | 1 | at least 1 | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `lock_settling` | settling run reaches and holds lock from a 10 ps phase step, every corner | tt | 1 | at least 1 | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `lock_settling` | settling run reaches and holds lock from a 10 ps phase step, every corner | ss | 1 | at least 1 | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `lock_settling` | settling run reaches and holds lock from a 10 ps phase step, every corner | ff | 1 | at least 1 | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `lock_count` | ten reference cycles on transistors hold N oscillator cycles each, every corner | tt | 1 | at least 1 | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `lock_count` | ten reference cycles on transistors hold N oscillator cycles each, every corner | ss | 1 | at least 1 | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `lock_count` | ten reference cycles on transistors hold N oscillator cycles each, every corner | ff | 1 | at least 1 | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `lock_sign` | ten reference cycles on transistors correct a phase offset with the right sign, every corner | tt | 1 | at least 1 | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `lock_sign` | ten reference cycles on transistors correct a phase offset with the right sign, every corner | ss | 1 | at least 1 | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `lock_sign` | ten reference cycles on transistors correct a phase offset with the right sign, every corner | ff | 1 | at least 1 | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `model_agreement` | model against the settling run over the first 100 decisions of a phase step | tt | 6.7 % | at most 20 % | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `model_agreement` | model against the settling run over the first 100 decisions of a phase step | ss | 6.2 % | at most 20 % | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `model_agreement` | model against the settling run over the first 100 decisions of a phase step | ff | 5.32 % | at most 20 % | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `power` | whole loop with output buffers from the supply, ten-cycle transistor run | tt | 31.59 mW | at most 40 mW | `signoff run qpll at 8899140` | schematic, qvco_core extracted |
+| `logic_bench` | self-checking bench of the logic around the model, unable-to-calibrate case included | tt | 0 | at most 0 | `signoff run qpll at 8899140` | RTL |
+| `logic_reset` | outputs unknown after reset in Icarus | tt | 0 | at most 0 | `signoff run qpll at 8899140` | RTL |
+| `logic_route` | violations of the routed logic in the stock OpenROAD flow | tt | 0 | at most 0 | `signoff run qpll at 8899140` | routed layout of the logic |
+| `logic_setup_slack` | worst setup slack, slow and fast corners, 5% derate | tt | 0.162 ns | at least 0 ns | `signoff run qpll at 8899140` | routed layout of the logic |
+| `logic_hold_slack` | worst hold slack, slow and fast corners, 5% derate | tt | 0.1835 ns | at least 0 ns | `signoff run qpll at 8899140` | routed layout of the logic |
+| `dac_filter_pole` | the DAC's RC filter pole from its step response on transistors (model bench) | tt | 0.2205 MHz | 0.15 to 0.6 MHz | `signoff run qpll at 8899140` | model, qvco_core extracted |
+| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | tt temp=-40 | 9.331 % | at least 1.5 % | `signoff run qvco_core at 8899140` | extracted |
+| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | tt temp=125 | 7.806 % | at least 1.5 % | `signoff run qvco_core at 8899140` | extracted |
+| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ss temp=-40 | 7.916 % | at least 1.5 % | `signoff run qvco_core at 8899140` | extracted |
+| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ss temp=125 | 6.903 % | at least 1.5 % | `signoff run qvco_core at 8899140` | extracted |
+| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ff temp=-40 | 10.77 % | at least 1.5 % | `signoff run qvco_core at 8899140` | extracted |
+| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ff temp=125 | 7.992 % | at least 1.5 % | `signoff run qvco_core at 8899140` | extracted |
 
 <!-- results: end -->
 
 ## Figures of the benches
 
-The benches print more than the rows judge. The table of the `loop` bench below comes from the whole sign-off run on a clean clone of f0c7c9f, the tables of the `spur`, `qvco` and `iq` benches from that of commit 60d852e, and those of the `model` and `flow` benches from the run of the table above, on a clean clone of 7447cf3, which gave the same figures for the other four benches apart from their CPU minutes. Each is copied from the bench's log. Every bench that simulates the oscillator takes the extracted QVCO core (capacitance only) beside the other blocks as schematics, with the coils of `blocks/coils.sp` and the current heads of `blocks/qvco_bias.sp` as schematics.
+The benches print more than the rows judge. The table of the `loop` bench below comes from the whole sign-off run on a clean clone of 8899140, the tables of the `spur`, `qvco` and `iq` benches from that of commit 60d852e, and those of the `model` and `flow` benches from the run of the table above, on a clean clone of 7447cf3, which gave the same figures for the other four benches apart from their CPU minutes. Each is copied from the bench's log. Every bench that simulates the oscillator takes the extracted QVCO core (capacitance only) beside the other blocks as schematics, with the coils of `blocks/coils.sp` and the current heads of `blocks/qvco_bias.sp` as schematics.
 
-The `loop` bench fits the oscillator and the DAC at its corner, runs the settling run (oscillator and dividers behavioural, every other block on transistors, the logic through d_cosim) from a 10 ps step handed over in tracking at the 0.2 ps kick, and runs ten reference cycles with every block on transistors beside a twin with the kick off, after three open cycles with the core's slow nodes started settled. The figures below come from the whole sign-off run on a clean clone of f0c7c9f (schematic blocks, qvco_core extracted).
+The `loop` bench fits the oscillator and the DAC at its corner, runs the settling run (oscillator and dividers behavioural, every other block on transistors, the logic through d_cosim) from a 10 ps step handed over in tracking at the 0.2 ps kick, and runs ten reference cycles with every block on transistors beside a twin with the kick off, after three open cycles with the core's slow nodes started settled. The figures below come from the whole sign-off run on a clean clone of 8899140 (schematic blocks, qvco_core extracted).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -230,20 +231,20 @@ The `loop` bench fits the oscillator and the DAC at its corner, runs the settlin
 | K_prop, ±25 mV on v_prop at the lock point | 16.12 MHz/V | 16.34 MHz/V | 15.88 MHz/V |
 | tuning slope and DAC step at the lock point | 231.7 MHz/V, 1.085 MHz a code | 266.8 MHz/V, 1.189 MHz a code | 221.6 MHz/V, 1.089 MHz a code |
 | DAC filter pole with the varactor load | 0.219 MHz | 0.201 MHz | 0.227 MHz |
-| settling run: held within ±2 ps from cycle, of 219 | 48 | 51 | 49 |
-| settling run: drift and decision sum over the 128-cycle hold | -0.13 ps, 0 | +0.31 ps, 4 | -0.06 ps, 6 |
-| settling run: whole packet at the 0.2 ps setting, tail ratio | 0.193 ps, 0.78 | 0.191 ps, 0.74 | 0.193 ps, 0.71 |
+| settling run: held within ±2 ps from cycle, of 191 | 48 | 51 | 49 |
+| settling run: drift and decision sum over the 128-cycle hold | +0.18 ps, 0 | -0.12 ps, 4 | -0.04 ps, 6 |
+| settling run: whole packet at the 0.2 ps setting, tail ratio | 0.193 ps, 0.78 | 0.192 ps, 0.75 | 0.193 ps, 0.71 |
 | kick at the 0.1 ps setting, half the 0.2 ps setting's | 0.096 ps | 0.096 ps | 0.097 ps |
 | ten-cycle run: closing error from the lock point | 10.1 ps, fb late | -10.5 ps, fb early | 10.0 ps, fb late |
 | ten-cycle run: the twin's walk after closing | -0.43 ps a cycle | +0.71 ps a cycle | -0.35 ps a cycle |
-| ten-cycle run: correction against the twin, and its ratio to the settling run's kick | -1.32 ps, 1.04 | 0.97 ps, 1.02 | -1.17 ps, 0.99 |
+| ten-cycle run: correction against the twin, and its ratio to the settling run's kick | -1.32 ps, 1.04 | 0.97 ps, 1.03 | -1.17 ps, 0.99 |
 | ten-cycle run: oscillator cycles in each reference cycle | 24 in each of ten | 24 in each of ten | 24 in each of ten |
 | supply power, ten-cycle run, logic excluded | 31.59 mW | 29.29 mW | 34.62 mW |
-| model against the settling run, first 100 decisions | 6.42% of the step | 6.79% of the step | 4.96% of the step |
-| RC pole over the integral zero at the reset gain | 7.51 | 6.22 | 7.79 |
-| CPU minutes of the bench | 41.8 | 37.3 | 41.4 |
+| model against the settling run, first 100 decisions | 6.70% of the step | 6.20% of the step | 5.32% of the step |
+| RC pole over the integral zero at the reset gain | 7.52 | 6.25 | 7.79 |
+| CPU minutes of the bench | 36.4 | 33.5 | 34.2 |
 
-A pair counts only where its twin walks less than 1 ps a reference cycle, so the run shows the count and the sign of the kick on a loop that starts at lock. The CPU minutes of that run are about 1.4 times what the unchanged benches took in the clean-clone CI of 3427949, and stay over the plan's 20 (`signoff/pending`).
+A pair counts only where its twin walks less than 1 ps a reference cycle, so the run shows the count and the sign of the kick on a loop that starts at lock. The CPU minutes of that run stay over the plan's 20 (`signoff/pending`); in that CI the unchanged `qvco` and `model` benches also took about an eighth more than in the clean-clone CI of d5a1064 the same day.
 
 The `model` bench measures the blocks at its corner and runs the phase-domain model with the logic in Verilator. Its figures come from the model, with parameters from simulations of the schematic blocks and the extracted QVCO core.
 

@@ -119,3 +119,5 @@ Of the loop bench's runs at tt in that CI the three transistor runs took 1333 s 
 | the flow on two threads instead of four | about a tenth of the flow (`flow-cpu-budget.md`) | the attempts of that note |
 
 A settling run at `xtrtol=3` instead of XSPICE's own tolerance took 318 s of user time against 399 s at ff, side by side on the same deck of that CI, but its phase errors parted from the CI's by up to 1.26 ps and its drift over the hold read +0.23 ps against -0.06 ps, so it was not kept.
+
+The clean-clone CI of 8899140, with these three cuts, took 2580 s and exited 0, and printed 223.12 CPU minutes: 209.04 for the benches, 8.65 for the faults (18.26 before) and 5.42 for the drawn core. The faults came down as estimated, but the benches went up: the `loop` bench took 36.4, 33.5 and 34.2 CPU minutes at tt, ss and ff, the flow on two threads 49.1, and the unchanged `qvco` and `model` benches 4.5 to 4.9 and 5.0 to 5.3 a point against 3.9 to 4.2 and 4.5 to 4.7 in the CI of d5a1064, which ran on the same machine an hour before. The settling verdicts came out as recomputed from that CI (held from cycles 48, 51 and 49, drift +0.18, -0.12 and -0.04 ps, sums 0, 4 and 6). The machine's own speed thus moves the total by more than these cuts, and the budget of 200 needs a cut of a fifth or more of the whole, which only the flow, with a smaller logic, and the transistor runs of this bench are large enough to give.
