@@ -523,8 +523,8 @@ CASES = {
 # Each corner's error of the stored difference at the trigger, the law's difference less the one
 # added, in DAC codes, as the model bench printed them (forced_step_*_difference_error_codes of
 # signoff sim at tt, ss and ff on the logic and model of this design, outside CI).
-CORNER_STEP_ERRORS = {"tt": {"up": -3.69, "down": 3.81}, "ss": {"up": 8.75, "down": -7.46},
-                      "ff": {"up": -7.98, "down": 3.20}}
+CORNER_STEP_ERRORS = {"tt": {"up": -4.14, "down": 3.79}, "ss": {"up": 9.16, "down": -6.97},
+                      "ff": {"up": -6.91, "down": 3.89}}
 WHOLE_STEP_OFF_CODES = 47.0
 CASES.update({f"forced bank step {direction}, {corner} difference": (case_forced_step, direction, error,
                                                                     f"forced step {direction} at {corner}")

@@ -30,16 +30,16 @@ Lock from reset must take at most 20 µs wherever the channel falls inside a ban
 
 | step | tt | ss | ff |
 |---|---|---|---|
-| bias, oscillator alive and band | 0.97 µs | 0.97 µs | 0.99 µs |
+| bias, oscillator alive and band | 0.97 µs | 0.97 µs | 0.97 µs |
 | bank search | 3.53 µs | 3.53 µs | 3.53 µs |
-| gears 1 and 2 on the home code, home hand-over included | 6.30 µs | 6.50 µs | 4.97 µs |
-| step calibration | 2.59 µs | 3.39 µs | 3.33 µs |
-| gear 2 on the kept code | 1.38 µs | 1.50 µs | 1.28 µs |
-| gear 3 | 1.69 µs | 1.72 µs | 2.51 µs |
-| tracking until lock | 0.81 µs | 0.78 µs | 0.81 µs |
-| reset to lock | 17.28 µs | 18.41 µs | 17.42 µs |
+| gears 1 and 2 on the home code, home hand-over included | 4.97 µs | 6.46 µs | 7.03 µs |
+| step calibration | 2.62 µs | 3.48 µs | 1.29 µs |
+| gear 2 on the kept code | 1.41 µs | 1.51 µs | 1.36 µs |
+| gear 3 | 3.33 µs | 1.69 µs | 2.53 µs |
+| tracking until lock | 0.81 µs | 0.81 µs | 0.78 µs |
+| reset to lock | 17.65 µs | 18.47 µs | 17.51 µs |
 
-The worst runs are at 12.5 Gb/s with the oscillator 14.5 MHz below its channel (tt, seed 1) and 21.8 MHz above it (ss, seed 3), and at 15 Gb/s on the channel (ff, seed 1). The first swing of gear 1, about 4 µs for 30 to 45 codes, and the wait of gear 3 for a quiet window are the largest steps, and the aim of 15 µs is not reached. When the home code moves, the hand-over adds a second gear 1 but saves a calibration resettle. With the oscillator on its channel the same bench gives 14.95, 17.63 and 17.42 µs (`lock_time_us`, seeds 1 to 3 at both rates).
+The worst runs are all at 12.5 Gb/s: with the oscillator 9.6 MHz below its channel (a quarter of a bank step, tt, seed 3), and half a step above it, 21.8 MHz at ss and 16.1 MHz at ff (seed 2). The first swing of gear 1, about 4 µs for 30 to 45 codes, and the wait of gear 3 for a quiet window are the largest steps, and the aim of 15 µs is not reached. When the home code moves, the hand-over adds a second gear 1 but saves a calibration resettle, as at ff. With the oscillator on its channel the same bench gives 15.23, 16.74 and 17.29 µs (`lock_time_us`, seeds 1 to 3 at both rates).
 
 ### Acquisition gears
 
@@ -86,7 +86,7 @@ The integral difference of a bank step is the bank's fixed step of 1/f^2 over th
 - TRIGGER_LOW = g_d + (g_u - g_d) (16 - (I - g_d)) / (g_u + g_d),
 - TRIGGER_HIGH = -(g_u + (g_u - g_d) (239 - (I + g_u)) / (g_u + g_d)),
 
-each move limited to a quarter of its difference. This carries half the straight-line trend of the two spans from the far end of the nearer one to the trigger, because the model's tuning laws bend back toward the DAC's ends and the whole trend overshoots there (`doc/failures/drift-step-trigger-slope.md`). The ratio (g_u - g_d) / (g_u + g_d) is divided out to 10 bits in 10 logic cycles after the landing, each quotient bit adding each trigger's distance into its product as it comes, and until then, or when a difference was not measured, the differences apply unscaled. Both stored differences and both trigger differences stay as they are after a step. The DAC code takes the new integral on the edge after the request and the bank output on the edge after that, because v_int reaches the varactors through their feed resistors in 8 to 13 ns while the bank switches act within a nanosecond. The loop then re-enters the first gear, with the filter bypassed, whose steer and proportional term pull in what the difference still misses, and goes on through gears 2 and 3 as after calibration. In the model such a step, made under an oscillator drift of 4 GHz/s, costs 77 to 153 ps and no cycle slip at the three corners, with the scaled difference 3.2 to 8.8 codes from the law's, and the loop holds lock on the way to the trigger (model bench at tt, ss and ff, working tree of 23 December 2026, and `doc/failures/drift-step-trigger-slope.md`). That drift is twice the specification's 1% over the 20 ms temperature ramp and under half of the 9 to 11 GHz/s that the integral follows at the reset gain. At bank 7 (or 0) no further step is possible in that direction.
+each move limited to a quarter of its difference. This carries half the straight-line trend of the two spans from the far end of the nearer one to the trigger, because the model's tuning laws bend back toward the DAC's ends and the whole trend overshoots there (`doc/failures/drift-step-trigger-slope.md`). The ratio (g_u - g_d) / (g_u + g_d) is divided out to 10 bits, one bit a logic cycle, each quotient bit adding each trigger's distance into its product on the cycle after it comes, and the limited moves are registered before they are added, so that the triggers are scaled 15 logic cycles (0.19 µs) after the landing. Until then, or when a difference was not measured, the differences apply unscaled. Both stored differences and both trigger differences stay as they are after a step. The DAC code takes the new integral on the edge after the request and the bank output on the edge after that, because v_int reaches the varactors through their feed resistors in 8 to 13 ns while the bank switches act within a nanosecond. The loop then re-enters the first gear, with the filter bypassed, whose steer and proportional term pull in what the difference still misses, and goes on through gears 2 and 3 as after calibration. In the model such a step, made under an oscillator drift of 4 GHz/s, costs 63 to 164 ps and no cycle slip at the three corners, with the scaled difference 3.8 to 9.2 codes from the law's, and the loop holds lock on the way to the trigger (model bench at tt, ss and ff, working tree of 23 December 2026, and `doc/failures/drift-step-trigger-slope.md`). That drift is twice the specification's 1% over the 20 ms temperature ramp and under half of the 9 to 11 GHz/s that the integral follows at the reset gain. At bank 7 (or 0) no further step is possible in that direction.
 
 ## Lock and loss of lock
 
@@ -214,21 +214,21 @@ The loop bench writes its own file of this kind with `host_rows` in `qpll/logic.
 
 The `logic` bench (`benches/logic.py`) compiles `pll_ctrl` with Verilator and closes its loops around the phase-domain plant of `model/plant.py` with the plant's nominal figures (a model, not the schematic). It also runs Verilator lint, a Yosys synthesis check, the loop bench presets in Icarus and the reset test `benches/logic_reset_tb.sv`, which fails on any unknown output after reset. It prints `failures` (failed checks), `unknown_outputs_after_reset` and its CPU minutes. Its cases are lock from reset at both rates, a channel outside every band, no fb at all, a late oscillator start with slow and cold bands, the worst search residual on both sides, a short bank step that makes calibration keep a neighbour, the oscillator half a bank step below and above its channel at both rates (the ends of the model bench's sweep), forced bank steps up and down in tracking, each checking the difference added against TRIGGER_LOW or TRIGGER_HIGH, those against the rule from STEP_UP, STEP_DOWN and the integral, and the toggle of STATUS[14], the same steps with the plant's law needing each corner's error of the step difference at the trigger as the model bench prints it (`forced_step_up_difference_error_codes` and `forced_step_down_difference_error_codes` at tt, ss and ff), in both directions, a step up with the difference a whole bank step (47 codes) off, which must end locked and not stuck, a step up where the varactors' slope falls by a quarter toward the bottom of the DAC, whose scaled difference must lie nearer the law's than the unscaled one, a 10 ps phase step and a 10 MHz frequency step in lock, lock over four noise seeds, a rate change, and each loss-of-lock rule on the logic alone (a run of equal decisions at two register settings, one and two extra or missing fb edges, and the rail in manual mode).
 
-The table gives the figures of `signoff sim signoff/qpll.toml logic` with the logic of the working tree of 23 December 2026, where all 244 checks of the 25 cases passed with `failures = 0` and `unknown_outputs_after_reset = 0`, in 0.16 CPU minutes. They come from the model (RTL in Verilator, nominal plant) and not from the schematic. Note that the nominal plant keeps the figures of the plan, a bank step of 51 codes and a 0.3 MHz pole, so the expected steps and the filter time constant at their reset values (47 and 66 codes and 56 cycles) are 8%, 29% and 35% off there. The lock times include that mismatch.
+The table gives the figures of `signoff sim signoff/qpll.toml logic` with the logic of the working tree of 23 December 2026 that registers each stored difference, the scaling's quotient bits and moves, and the prediction's products, where all 244 checks of the 25 cases passed with `failures = 0` and `unknown_outputs_after_reset = 0`, in 0.12 CPU minutes. They come from the model (RTL in Verilator, nominal plant) and not from the schematic. Note that the nominal plant keeps the figures of the plan, a bank step of 51 codes and a 0.3 MHz pole, so the expected steps and the filter time constant at their reset values (47 and 66 codes and 56 cycles) are 8%, 29% and 35% off there. The lock times include that mismatch.
 
 | case | figure |
 |---|---|
-| lock from reset, 12.5 and 15 Gb/s | 14.90 and 13.07 µs |
-| lock over four noise seeds (0.5 ps detector noise) | 13.03 to 14.11 µs |
-| worst search residual above and below (channel 0.74% from the kept code) | 14.21 and 14.13 µs |
-| oscillator half a bank step below its channel, 12.5 and 15 Gb/s | 12.76 and 12.62 µs, integral 126.14 |
-| oscillator half a bank step above its channel, 12.5 and 15 Gb/s | 13.58 and 12.92 µs, integral 128.34 |
-| short bank step, neighbour kept | 18.06 µs, stored steps +20.57 and -50.82 codes against +20.40 and -51.00 |
-| oscillator starting 2 µs late, bands 3% low, -40 °C | 15.69 µs |
+| lock from reset, 12.5 and 15 Gb/s | 14.95 and 13.06 µs |
+| lock over four noise seeds (0.5 ps detector noise) | 13.06 to 14.13 µs |
+| worst search residual above and below (channel 0.74% from the kept code) | 14.91 and 14.90 µs |
+| oscillator half a bank step below its channel, 12.5 and 15 Gb/s | 13.58 and 11.75 µs, integral 126.14 |
+| oscillator half a bank step above its channel, 12.5 and 15 Gb/s | 13.58 and 12.89 µs, integral 128.34 |
+| short bank step, neighbour kept | 18.06 µs, stored steps +20.64 and -50.85 codes against +20.40 and -51.00 |
+| oscillator starting 2 µs late, bands 3% low, -40 °C | 15.64 µs |
 | channel outside every band | cal_fail at 4.53 µs, no lock |
 | no fb | cal_fail at 4.65 µs, no lock |
-| forced bank steps in tracking | integral moved by exactly TRIGGER_LOW (+50.754, from STEP_DOWN -50.840) on a step up and by TRIGGER_HIGH (-51.039, from STEP_UP +51.008) on a step down, STATUS[14] toggled; no cycle slip and lock held with the errors of tt, ss and ff (-7.98 to +8.75 codes); a whole bank step (47 codes) off: two cycle slips, lol raised, locked again and held |
-| step up with the slope a quarter lower at the bottom of the DAC | TRIGGER_LOW +58.38 codes against -STEP_DOWN +56.43 and the law's +60.79; no cycle slip, lock held |
-| 10 ps phase step in lock | back within 0.1 ps, lock held |
+| forced bank steps in tracking | integral moved by exactly TRIGGER_LOW (+51.082, from STEP_DOWN -51.000) on a step up and by TRIGGER_HIGH (-50.801, from STEP_UP +50.836) on a step down, STATUS[14] toggled; no cycle slip and lock held with the errors of tt, ss and ff (-6.97 to +9.16 codes); a whole bank step (47 codes) off: two cycle slips, lol raised, locked again and held |
+| step up with the slope a quarter lower at the bottom of the DAC | TRIGGER_LOW +58.25 codes against -STEP_DOWN +56.40 and the law's +60.79; no cycle slip, lock held |
+| 10 ps phase step in lock | back within 0.1 ps (-0.03 ps), lock held |
 | 10 MHz frequency step in lock | lol after 3.05 µs |
 | equal decisions in lock, run limit 255 and 64 | lol after 512 and 130 cycles, as expected |
