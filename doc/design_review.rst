@@ -192,3 +192,33 @@ The landing with the drawn QVCO core was reviewed by reading its netlists, bench
      - major
      - A settled decision sum within ±16 per 128 in the noiseless settling run; the lock detector's default limit set to 128 per 256, four times the largest rms sum of the model's noisy locked runs; the ten-cycle pair started with the v_int network running beside the DAC under the modulator; a pair counted only where its twin walks less than 1 ps a reference cycle (``doc/failures/loop-settled-verdict-walk.md``, ``doc/failures/loop-ten-cycle-twin-walk.md``).
      - The unit tests of the verdict, among them a loop that still pumps (sum -52 of 128), which must read as not settled; ``lock_sum_rms`` and ``lock_sum_peak`` of the ``model`` bench; the twin's walk printed by the ``loop`` bench at every corner.
+
+Review of the re-balanced coils, the drift step and the loop figures
+--------------------------------------------------------------------
+
+Three faults of that review bear on lock from reset and the drift step. The rows below give what was built for them; the others (the twin's walk, the coils and the start margin, the oscillator's noise and the CPU bound) are answered elsewhere or stand open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - ``lock_time`` was judged with the oscillator at the corner's own channel, while a bank step is 40 to 57 MHz wide, so where the channel falls inside it differs from die to die and with the temperature at reset. The model's sweep of ±40 MHz locked in 24.8 to 27.2 µs at tt and ss with the oscillator 30 MHz low at 12.5 Gb/s; gear 1 always started from mid-scale, and the step calibration and the landing took 4.1 to 5.1 µs.
+     - blocker
+     - Gear 1 starts from the integral that the search's bracketing counts predict; when the first mean lies more than five eighths of a step from mid-scale the neighbour toward mid-scale becomes the home code, and the searched code's mean serves as that neighbour's measurement; lock from reset is judged over nine offsets across one bank step, both rates and three seeds (``doc/failures/pll_ctrl-lock-off-channel.md``, the time budget in ``doc/registers.md``). The aim of 15 µs is not reached.
+     - ``lock_time_any_channel`` on ``model.lock_time_worst_us`` at tt, ss and ff (17.65, 18.47 and 17.51 µs in the clean-clone CI of 6234abc); the logic bench's locks from half a bank step below and above the channel at both rates.
+   * - 29
+     - The step up at ss missed the law by 11.2 codes, because the difference measured about the kept code was applied at the DAC's end, where the tuning slope differs by about 20%; even an exact difference lands in gear 1, whose limit cycle costs about 30 ps, and no status showed a step.
+     - major
+     - The stored differences are scaled to the slope at each trigger (half the straight-line trend of the two spans, each move limited to a quarter of its difference), divided out bit by bit with each stage registered, and STATUS[14] toggles at each drift step; the calibration stays at start-up, inside the worst lock time (``doc/failures/drift-step-trigger-slope.md``, ``doc/failures/pll_ctrl-trigger-scaling-timing.md``).
+     - ``drift_step_slips`` of the ``model`` bench at tt, ss and ff with each step's hit printed (63 to 164 ps in the clean-clone CI of 6234abc; the ramp's 10 ps stays open as ``review_drift_step_10ps``); the ramps started from the sweep's lock furthest from mid-scale, with ``ramp_bank_steps`` printed; the logic bench's scaled step and its STATUS flag checks.
+   * - 30
+     - Open items and documents misstated the runs that they named: CPU figures from other runs, open items that had already left the list, and the QVCO's 18.1 mW credited to a bench that prints no power.
+     - minor
+     - The reasons in ``signoff/pending`` and the README's results now name the clean-clone CI that gave each figure. The ``qvco`` bench still prints no supply power, so ``qvco_power`` keeps its figure from an operating point outside CI and says so.
+     - The README's results paragraph and ``signoff/pending`` at the clean-clone CI of 6234abc.
