@@ -130,7 +130,7 @@ The table below is written by `scripts/tables.py` from the `spec/values.csv` of 
 
 <!-- results: end -->
 
-These figures come from the whole sign-off run of `make test` (`.ci/run`) on a clean clone of commit 6234abc, with an empty HOME, on an 8-core machine with nothing else running. CI took 34 minutes (2046 s) and exited 0. `signoff/qpll.toml` reads SIGNOFF OPEN with 33 of its 35 specification items met and its three planted faults caught, and the two open items are the start-margin rows, which stand in `signoff/pending`. `signoff/qvco_core.toml` reads SIGNOFF OPEN on the licon.16 row of Magic's DRC. Lock from any channel position (`lock_time_any_channel`) is now met at every corner, and every row met before is still met. The benches printed 147.97 CPU minutes, the faults 7.46 and the drawn core's row 4.19, 159.62 in all against CI's budget of 200 and the 140 aimed at (`sign_off_cpu_target`): the `loop` bench took 23.4, 20.6 and 21.5 at tt, ss and ff and the flow 40.0 on two threads. The same machine ran the unchanged `qvco` bench at 3.37 to 3.52 CPU minutes a point in this CI and at 4.5 to 4.9 in the clean-clone CI of 8899140 an hour before (223.1 CPU minutes in all), so a slower machine would put the total back near 200. The datasheet gives the other figures that each bench prints, the phase noise and jitter before and after the re-balanced tank, the logic's flow figures and the power budget.
+These figures come from the whole sign-off run of `make test` (`.ci/run`) on a clean clone of commit 6234abc, with an empty HOME, on an 8-core machine with nothing else running. CI took 34 minutes (2046 s) and exited 0. `signoff/qpll.toml` reads SIGNOFF OPEN with 33 of its 35 specification items met and its three planted faults caught, and the two open items are the start-margin rows, which stand in `signoff/pending`. `signoff/qvco_core.toml` reads SIGNOFF OPEN on the licon.16 row of Magic's DRC. Lock from any channel position (`lock_time_any_channel`) is now met at every corner, and every row met before is still met. The benches printed 147.97 CPU minutes, the faults 7.46 and the drawn core's row 4.19, 159.62 in all against CI's budget of 200 and the 140 aimed at (`sign_off_cpu_target`): the `loop` bench took 23.4, 20.6 and 21.5 at tt, ss and ff and the flow 40.0 on two threads. The same machine ran the unchanged `qvco` bench at 3.37 to 3.52 CPU minutes a point in this CI and at 4.5 to 4.9 in the clean-clone CI of 8899140 an hour before (223.1 CPU minutes in all), so a slower machine would put the total back near 200. The clean-clone CI of a109da6, which changes only documents and the open items after it (`sign_off_cpu_total` left them, so `scripts/cpu_sum.py` fails CI again at 200), took 2037 s, exited 0 and printed 158.16 CPU minutes with the same verdicts. The datasheet gives the other figures that each bench prints, the phase noise and jitter before and after the re-balanced tank, the logic's flow figures and the power budget.
 
 The plots show the layout of the drawn QVCO core (`doc/plots/qvco_core_layout.png`), the tuning curves of both bands at tt and 125 °C (`doc/plots/tuning.png`, qvco bench decks on the cells of the CI run of 60d852e, qvco_core extracted), the phase noise by source at tt (`doc/plots/phase_noise.png`, model bench of the CI run of 60d852e, estimate) and the lock transient of the settling run at tt (`doc/plots/lock_transient.png`, loop bench of the same run, schematic blocks with the qvco_core extracted, the oscillator and dividers behavioural). Each plot names its run in its title.
 
