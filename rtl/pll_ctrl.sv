@@ -1155,7 +1155,7 @@ module pll_ctrl (
     // trigger's reach by the quotient as its bits come, each bit a cycle after
     // the division gives it, so that no multiplier or divider sits between two
     // flops. The limited moves are registered before they are added, so that a
-    // trigger's difference is ready 13 cycles after the request.
+    // trigger's difference is ready 15 logic cycles after the landing's request.
 
     always_ff @(posedge clk_logic or negedge rst_int_n) begin
         if (!rst_int_n) begin
