@@ -26,7 +26,7 @@ If the count of the kept bank code misses 128 by more than 5 (half the largest b
 
 ### Time budget
 
-Lock from reset must take at most 20 µs wherever the channel falls inside a bank step, because that position differs from die to die and with the temperature at reset. The model bench therefore sweeps the oscillator across one bank step about its channel (nine offsets from half a step below to half a step above, both rates, seeds 1 to 3) and reports the worst run as `lock_time_worst_us`. The table gives the steps of the worst run at each corner, from its trace `lock_from_reset_worst.txt` (model bench, `signoff sim signoff/qpll.toml model` at each corner, working tree of 23 December 2026, model and not the schematic).
+Lock from reset must take at most 20 µs wherever the channel falls inside a bank step, because that position differs from die to die and with the temperature at reset. The model bench therefore sweeps the oscillator across one bank step about its channel (nine offsets from half a step below to half a step above, both rates, seeds 1 to 3) and reports the worst run as `lock_time_worst_us`. The table gives the steps of the worst run at each corner, from its trace `lock_from_reset_worst.txt` (model bench in the clean-clone CIs of 6234abc and 7682fdf, which gave the same traces; model and not the schematic).
 
 | step | tt | ss | ff |
 |---|---|---|---|
@@ -86,7 +86,7 @@ The integral difference of a bank step is the bank's fixed step of 1/f^2 over th
 - TRIGGER_LOW = g_d + (g_u - g_d) (16 - (I - g_d)) / (g_u + g_d),
 - TRIGGER_HIGH = -(g_u + (g_u - g_d) (239 - (I + g_u)) / (g_u + g_d)),
 
-each move limited to a quarter of its difference. This carries half the straight-line trend of the two spans from the far end of the nearer one to the trigger, because the model's tuning laws bend back toward the DAC's ends and the whole trend overshoots there (`doc/failures/drift-step-trigger-slope.md`). The ratio (g_u - g_d) / (g_u + g_d) is divided out to 10 bits, one bit a logic cycle, each quotient bit adding each trigger's distance into its product on the cycle after it comes, and the limited moves are registered before they are added, so that the triggers are scaled 15 logic cycles (0.19 µs) after the landing. Until then, or when a difference was not measured, the differences apply unscaled. Both stored differences and both trigger differences stay as they are after a step. The DAC code takes the new integral on the edge after the request and the bank output on the edge after that, because v_int reaches the varactors through their feed resistors in 8 to 13 ns while the bank switches act within a nanosecond. The loop then re-enters the first gear, with the filter bypassed, whose steer and proportional term pull in what the difference still misses, and goes on through gears 2 and 3 as after calibration. In the model such a step, made under an oscillator drift of 4 GHz/s, costs 63 to 164 ps and no cycle slip at the three corners, with the scaled difference 3.8 to 9.2 codes from the law's, and the loop holds lock on the way to the trigger (model bench at tt, ss and ff, working tree of 23 December 2026, and `doc/failures/drift-step-trigger-slope.md`). That drift is twice the specification's 1% over the 20 ms temperature ramp and under half of the 9 to 11 GHz/s that the integral follows at the reset gain. At bank 7 (or 0) no further step is possible in that direction.
+each move limited to a quarter of its difference. This carries half the straight-line trend of the two spans from the far end of the nearer one to the trigger, because the model's tuning laws bend back toward the DAC's ends and the whole trend overshoots there (`doc/failures/drift-step-trigger-slope.md`). The ratio (g_u - g_d) / (g_u + g_d) is divided out to 10 bits, one bit a logic cycle, each quotient bit adding each trigger's distance into its product on the cycle after it comes, and the limited moves are registered before they are added, so that the triggers are scaled 15 logic cycles (0.19 µs) after the landing. Until then, or when a difference was not measured, the differences apply unscaled. Both stored differences and both trigger differences stay as they are after a step. The DAC code takes the new integral on the edge after the request and the bank output on the edge after that, because v_int reaches the varactors through their feed resistors in 8 to 13 ns while the bank switches act within a nanosecond. The loop then re-enters the first gear, with the filter bypassed, whose steer and proportional term pull in what the difference still misses, and goes on through gears 2 and 3 as after calibration. In the model such a step, made under an oscillator drift of 4 GHz/s, costs 63 to 164 ps and no cycle slip at the three corners, with the scaled difference 3.8 to 9.2 codes from the law's, and the loop holds lock on the way to the trigger (model bench at tt, ss and ff in the clean-clone CI of 6234abc, and `doc/failures/drift-step-trigger-slope.md`). That drift is twice the specification's 1% over the 20 ms temperature ramp and under half of the 9 to 11 GHz/s that the integral follows at the reset gain. At bank 7 (or 0) no further step is possible in that direction.
 
 ## Lock and loss of lock
 
@@ -214,7 +214,7 @@ The loop bench writes its own file of this kind with `host_rows` in `qpll/logic.
 
 The `logic` bench (`benches/logic.py`) compiles `pll_ctrl` with Verilator and closes its loops around the phase-domain plant of `model/plant.py` with the plant's nominal figures (a model, not the schematic). It also runs Verilator lint, a Yosys synthesis check, the loop bench presets in Icarus and the reset test `benches/logic_reset_tb.sv`, which fails on any unknown output after reset. It prints `failures` (failed checks), `unknown_outputs_after_reset` and its CPU minutes. Its cases are lock from reset at both rates, a channel outside every band, no fb at all, a late oscillator start with slow and cold bands, the worst search residual on both sides, a short bank step that makes calibration keep a neighbour, the oscillator half a bank step below and above its channel at both rates (the ends of the model bench's sweep), forced bank steps up and down in tracking, each checking the difference added against TRIGGER_LOW or TRIGGER_HIGH, those against the rule from STEP_UP, STEP_DOWN and the integral, and the toggle of STATUS[14], the same steps with the plant's law needing each corner's error of the step difference at the trigger as the model bench prints it (`forced_step_up_difference_error_codes` and `forced_step_down_difference_error_codes` at tt, ss and ff), in both directions, a step up with the difference a whole bank step (47 codes) off, which must end locked and not stuck, a step up where the varactors' slope falls by a quarter toward the bottom of the DAC, whose scaled difference must lie nearer the law's than the unscaled one, a 10 ps phase step and a 10 MHz frequency step in lock, lock over four noise seeds, a rate change, and each loss-of-lock rule on the logic alone (a run of equal decisions at two register settings, one and two extra or missing fb edges, and the rail in manual mode).
 
-The table gives the figures of `signoff sim signoff/qpll.toml logic` with the logic of the working tree of 23 December 2026 that registers each stored difference, the scaling's quotient bits and moves, and the prediction's products, where all 244 checks of the 25 cases passed with `failures = 0` and `unknown_outputs_after_reset = 0`, in 0.12 CPU minutes. They come from the model (RTL in Verilator, nominal plant) and not from the schematic. Note that the nominal plant keeps the figures of the plan, a bank step of 51 codes and a 0.3 MHz pole, so the expected steps and the filter time constant at their reset values (47 and 66 codes and 56 cycles) are 8%, 29% and 35% off there. The lock times include that mismatch.
+The table gives the figures of the `logic` bench in the clean-clone CI of 7682fdf, with the logic that registers each stored difference, the scaling's quotient bits and moves, and the prediction's products, where all 244 checks of the 25 cases passed with `failures = 0` and `unknown_outputs_after_reset = 0`, in 0.14 CPU minutes. They come from the model (RTL in Verilator, nominal plant) and not from the schematic. Note that the nominal plant keeps the figures of the plan, a bank step of 51 codes and a 0.3 MHz pole, so the expected steps and the filter time constant at their reset values (47 and 66 codes and 56 cycles) are 8%, 29% and 35% off there. The lock times include that mismatch.
 
 | case | figure |
 |---|---|

@@ -108,7 +108,7 @@ Every figure of this table comes from runs side by side on one machine and sets 
 
 ## The clean-clone CI of d5a1064, and the cuts after it
 
-The clean-clone CI of d5a1064 (2208 s on 8 cores, nothing else running, exit 0) printed 213.34 CPU minutes: 190.55 for the benches of `qpll`, 18.26 for the planted faults and 4.53 for the drawn core's bench. The `loop` bench took 32.5, 29.1 and 31.0 at tt, ss and ff, the flow 48.9, the `qvco` bench 3.9 to 4.2 a point and the `model` bench 4.5 to 4.7 a corner. The same `qvco` bench run alone at tt beside one other simulation took 3.48 and 3.49 a point, so about a sixth of each figure in CI is the load that CI puts on its own machine, and the CI of f0c7c9f ran on a machine about a third slower still.
+The clean-clone CI of d5a1064 (2208 s on 8 cores, nothing else running, exit 0) printed 213.34 CPU minutes: 190.55 for the benches of `qpll`, 18.26 for the planted faults and 4.53 for the drawn core's bench. The `loop` bench took 32.5, 29.1 and 31.0 at tt, ss and ff, the flow 48.9, the `qvco` bench 3.9 to 4.2 a point and the `model` bench 4.5 to 4.7 a corner. The unchanged `qvco` bench had taken 4.8 to 5.0 a point in the CI of f0c7c9f, so that CI ran on a machine about a fifth slower.
 
 Of the loop bench's runs at tt in that CI the three transistor runs took 1333 s of wall time, the settling run 764 s and all the others 560 s. The cuts that followed, each with what it saves on the figures of that CI:
 
@@ -122,4 +122,4 @@ A settling run at `xtrtol=3` instead of XSPICE's own tolerance took 318 s of use
 
 The clean-clone CI of 8899140, with these three cuts, took 2580 s and exited 0, and printed 223.12 CPU minutes: 209.04 for the benches, 8.65 for the faults (18.26 before) and 5.42 for the drawn core. The faults came down as estimated, but the benches went up: the `loop` bench took 36.4, 33.5 and 34.2 CPU minutes at tt, ss and ff, the flow on two threads 49.1, and the unchanged `qvco` and `model` benches 4.5 to 4.9 and 5.0 to 5.3 a point against 3.9 to 4.2 and 4.5 to 4.7 in the CI of d5a1064, which ran on the same machine an hour before. The settling verdicts came out as recomputed from that CI (held from cycles 48, 51 and 49, drift +0.18, -0.12 and -0.04 ps, sums 0, 4 and 6). The machine's own speed thus moves the total by more than these cuts, and the budget of 200 needs a cut of a fifth or more of the whole, which only the flow, with a smaller logic, and the transistor runs of this bench are large enough to give.
 
-The clean-clone CI of 6234abc, which adds the logic's register stages for lock from any channel position and changes no deck of this bench, took 2046 s on the same machine an hour later and printed 159.62 CPU minutes: 147.97 for the benches, 7.46 for the faults and 4.19 for the drawn core. The `loop` bench took 23.4, 20.6 and 21.5 CPU minutes at tt, ss and ff with every figure as in the CI of 8899140, and the unchanged `qvco` bench 3.37 to 3.52 a point, as alone. The total is under CI's budget of 200, so `sign_off_cpu_total` left `signoff/pending` and `scripts/cpu_sum.py` fails CI again on 200 or more; the 140 that the sign-off must come down to stands as `sign_off_cpu_target`, and the plan's 20 a corner as `loop_cpu_time`. The two CIs show that the machine's speed alone moves the total between about 160 and 225 CPU minutes.
+The clean-clone CI of 6234abc, which adds the logic's register stages for lock from any channel position and changes no deck of this bench, took 2046 s on the same machine an hour later and printed 159.62 CPU minutes: 147.97 for the benches, 7.46 for the faults and 4.19 for the drawn core. The `loop` bench took 23.4, 20.6 and 21.5 CPU minutes at tt, ss and ff with every figure as in the CI of 8899140, and the unchanged `qvco` bench 3.37 to 3.52 a point. The total is under CI's budget of 200, so `sign_off_cpu_total` left `signoff/pending` and `scripts/cpu_sum.py` fails CI again on 200 or more; the 140 that the sign-off must come down to stands as `sign_off_cpu_target`, and the plan's 20 a corner as `loop_cpu_time`. The two CIs show that the machine's speed alone moves the total between about 160 and 225 CPU minutes.
