@@ -25,6 +25,8 @@ CHANNELS = {1: 3.75e9, 0: 3.125e9}
 RATES = {1: "15 Gb/s", 0: "12.5 Gb/s"}
 FRACTION_BITS = 14
 RESET_GAIN = 1
+# tracking's integral gain and kick units at GAIN's reset value in each band (doc/registers.md)
+TRACK_SCALE = {1: (1, 1), 0: (2, 2)}
 FIRST_BANK = 2
 # v_prop toggles this far either side of its rest. Over 100 mV the varactors' curve pulled the gain
 # below the slope at rest.
@@ -33,11 +35,17 @@ PROP_STEP = 0.05
 PROP_HOLD = 16
 KICK_CURRENT = 300e-6
 KICKS = 20
+# free-running time before the kicks, and the v_int ramp's edges
+LEAD = 6e-9
+EDGE = 0.1e-9
+SLOW_EDGE = 0.4e-9
 MAIN_STEPS = 32
 OTHER_STEPS = 32
 RETRY_STEPS = 40
 TANK_DC = 1.2
 COLD, HOT = -40.0, 125.0
+# The 3.125 GHz band's drift bends between its ends, so that band is also fitted between them.
+LOW_BAND_TEMPS = (COLD, 0.0, 27.0, 60.0, HOT)
 SEEDS = (1, 2, 3)
 # logic cycles run on after each lock for the decision sums (52 us, 63 sums a run)
 LOCK_HOLD = 4096
@@ -123,7 +131,7 @@ def bits(bank):
     return (bank >> 2) & 1, (bank >> 1) & 1, bank & 1
 
 
-def oscillator_inputs(temp, band, bank, rest, steps, kicks, stop):
+def oscillator_inputs(temp, band, bank, rest, steps, kicks, lead, edge, stop):
     channel = CHANNELS[band]
     here, nxt = bits(bank), bits(bank + 1)
     return {"oscillator.inc": (
@@ -131,24 +139,35 @@ def oscillator_inputs(temp, band, bank, rest, steps, kicks, stop):
         f".param band={band} mode={band} b2={here[0]} b1={here[1]} b0={here[2]} "
         f"u2={nxt[0]} u1={nxt[1]} u0={nxt[2]}\n"
         f".param rest={rest} step={1 / (channel * steps):.4e} period={1 / channel:.4e} "
-        f"kick_current={KICK_CURRENT} kicks={kicks} prop_step={PROP_STEP} stop={stop:.4e}\n")}
+        f"kick_current={KICK_CURRENT} kicks={kicks} prop_step={PROP_STEP} lead={lead:.4e} edge={edge:.4e} "
+        f"stop={stop:.4e}\n")}
 
 
-def oscillator(env, name, temp, band, bank, steps, kicks, with_bank_step, core=False):
+def settled_lead(band):
+    """Free-running time before the v_int ramp of a run without kicks, as long as the kicks and the
+    v_prop square of a main run take, so that the varactor groups' bias has recharged."""
+    return blocks.Timeline(1 / CHANNELS[band], KICKS).ramp
+
+
+def oscillator(env, name, temp, band, bank, steps, kicks, with_bank_step, core=False, lead=LEAD):
     """One oscillator run and its tuning figures."""
-    timeline = blocks.Timeline(1 / CHANNELS[band], kicks)
+    timeline = blocks.Timeline(1 / CHANNELS[band], kicks, lead)
     stop = timeline.bank + 6e-9 if with_bank_step else timeline.ramp_end
-    # a run that stops on a too-small step is tried once more at a finer step, which moves its breakpoints
-    try:
-        folder, _ = run_deck(env, "oscillator", name,
-                             oscillator_inputs(temp, band, bank, rest(env), steps, kicks, stop))
-    except BenchError as error:
-        if "exit" not in str(error) or steps >= RETRY_STEPS:
-            raise
-        print(f"model: {name} stopped; again at {RETRY_STEPS} steps a cycle", flush=True)
-        steps = RETRY_STEPS
-        folder, _ = run_deck(env, "oscillator", name,
-                             oscillator_inputs(temp, band, bank, rest(env), steps, kicks, stop))
+    # A run that stops on a too-small step is tried once more at a finer step, which moves its
+    # breakpoints. At ss the kit varactor's charge also overflowed in the 3.125 GHz band at both
+    # steps where v_int fell from the supply to 0 V, so the last try has slower v_int edges.
+    tries = [(steps, EDGE)] + ([(RETRY_STEPS, EDGE)] if steps < RETRY_STEPS else []) + [(RETRY_STEPS, SLOW_EDGE)]
+    for index, (steps, edge) in enumerate(tries):
+        if index:
+            print(f"model: {name} stopped; again at {steps} steps a cycle and {edge * 1e9:g} ns v_int edges",
+                  flush=True)
+        try:
+            folder, _ = run_deck(env, "oscillator", name,
+                                 oscillator_inputs(temp, band, bank, rest(env), steps, kicks, lead, edge, stop))
+            break
+        except BenchError as error:
+            if "exit" not in str(error) or index == len(tries) - 1:
+                raise
     time, waves = read_waves(os.path.join(folder, "oscillator.txt"), OSCILLATOR)
     try:
         result = blocks.oscillator_run(time, waves, timeline, steps, with_bank_step)
@@ -327,6 +346,7 @@ def main():
     own_start = own_seconds()
     print(f"model: corner {env.name}, {env.vdd} V, {env.temp} C", flush=True)
     ends = [temp for temp in (COLD, HOT) if abs(temp - env.temp) > 1]
+    low_temps = [temp for temp in LOW_BAND_TEMPS if abs(temp - env.temp) > 1]
 
     # block simulations at this corner, two at a time
     with ThreadPoolExecutor(2) as pool:
@@ -335,25 +355,30 @@ def main():
         dac_result = dac(env, 128)
         (share_volts, tail_ratio, kick_volts), prop_spectrum = prop(env, 0.9)
         spectra = block_noise(env)
-        low_band = oscillator(env, "oscillator_band0", env.temp, 0, FIRST_BANK, OTHER_STEPS, 0, True)
+        low_band = oscillator(env, "oscillator_band0", env.temp, 0, FIRST_BANK, OTHER_STEPS, KICKS, True)
         main = main_run.result()
     main["rest"] = rest(env)
+    low_band["rest"] = rest(env)
     table, pole, dac_spectrum = dac_result
     band1 = band_fit(main, [])
-    low_band["rest"] = rest(env)
-    low_band["k_prop"] = main["k_prop"]
     band0 = band_fit(low_band, [])
     law = tunings.Tuning(bands={0: band0, 1: band1})
     bank, code, v_lock = tunings.kept_bank(law, 1, CHANNELS[1], table, env.temp)
     print(f"model: 3.75 GHz at bank {bank}, v_int {v_lock:.4f} V, code {code:.2f}", flush=True)
+    low_bank, low_code, low_v = tunings.kept_bank(law, 0, CHANNELS[0], table, env.temp)
+    print(f"model: 3.125 GHz at bank {low_bank}, v_int {low_v:.4f} V, code {low_code:.2f}", flush=True)
 
-    # the other temperature ends at the kept bank, beside the core noise
-    with ThreadPoolExecutor(1) as pool:
+    # the other temperatures at each band's kept bank, beside the core noise
+    with ThreadPoolExecutor(2) as pool:
         end_runs = [pool.submit(oscillator, env, f"oscillator_{temp:+.0f}C", temp, 1, bank, OTHER_STEPS, 0, False)
                     for temp in ends]
+        low_runs = [pool.submit(oscillator, env, f"oscillator_band0_{temp:+.0f}C", temp, 0, low_bank, OTHER_STEPS,
+                                0, False, lead=settled_lead(0)) for temp in low_temps]
         core = core_noise(env, main, 1, FIRST_BANK)
         others = [run.result() for run in end_runs]
+        low_others = [run.result() for run in low_runs]
     band1 = band_fit(main, others)
+    band0 = band_fit(low_band, low_others)
     law = tunings.Tuning(bands={0: band0, 1: band1})
     bank, code, v_lock = tunings.kept_bank(law, 1, CHANNELS[1], table, env.temp)
     slope = law.slope(1, bank, v_lock, env.temp)
@@ -375,6 +400,28 @@ def main():
           flush=True)
     if not kick > 0:
         raise BenchError(f"the proportional path moves the phase the wrong way ({kick * 1e12:.4f} ps)")
+
+    # the 3.125 GHz band at its own lock point
+    low_bank, low_code, low_v = tunings.kept_bank(law, 0, CHANNELS[0], table, env.temp)
+    low_lsb_volts = float(np.interp(low_code + 0.5, np.arange(256), table)
+                          - np.interp(low_code - 0.5, np.arange(256), table))
+    low_lsb_hz = law.slope(0, low_bank, low_v, env.temp) * low_lsb_volts
+    low_k_prop = low_band["k_prop"]
+    low_kick = low_k_prop * kick_volts * T_REF / CHANNELS[0]
+    low_drift = law(0, low_bank, low_v, rest(env), HOT) - law(0, low_bank, low_v, rest(env), COLD)
+    low_step_hz = abs(law(0, low_bank, low_v, rest(env), env.temp)
+                      - law(0, low_bank + 1, low_v, rest(env), env.temp))
+    print(f"model: 3.125 GHz band at bank {low_bank}, code {low_code:.2f}: K_prop {low_k_prop / 1e6:.2f} MHz/V, "
+          f"kick {low_kick * 1e12:.4f} ps, DAC LSB {low_lsb_hz / 1e6:.3f} MHz, bank step {low_step_hz / 1e6:.1f} MHz, "
+          f"drift {low_drift / 1e6:.1f} MHz from {COLD:g} to {HOT:g} C", flush=True)
+    for band, (band_bank, band_v, band_lsb) in ((1, (bank, v_lock, lsb_hz)), (0, (low_bank, low_v, low_lsb_hz))):
+        steepest = tunings.steepest_drift(law, band, band_bank, band_v, rest(env), COLD, HOT)
+        gain = RESET_GAIN * TRACK_SCALE[band][0]
+        follows = 2 * gain * band_lsb / (1 << FRACTION_BITS) / runs.LOGIC_PERIOD
+        print(f"model: {CHANNELS[band] / 1e9:g} GHz band drifts at most {abs(steepest) / 1e6:.3f} MHz/C at its lock "
+              f"point, {abs(steepest) * (HOT - COLD) / runs.RAMP_TIME * 1e-6 / 1e3:.2f} kHz/us at the ramps' rate; "
+              f"the integral follows at most {follows * 1e-6 / 1e3:.2f} kHz/us at an integral gain of {gain}",
+              flush=True)
 
     # oscillator noise from the impulse sensitivity and the core's noise over its cycle
     timeline = main["timeline"]
@@ -421,7 +468,7 @@ def main():
         v_prop_rest=rest(env), kick_s=kick, kick_packets=packets(kick, first_share, tail_ratio),
         kick_tail_ratio=tail_ratio, detector_noise_s=input_sigma,
         oscillator_walk_s=math.sqrt(oscillator_noise.white * T_REF / 2), dac_table=tuple(float(v) for v in table),
-        varactor_lags=tuple(float(value) for value in main["lags"]))
+        varactor_lags=tuple(float(value) for value in main["lags"]), kick_channel_hz=f_vco)
 
     # reset to lock, both rates and several seeds, the worst kept, each run then held in lock
     times, sums, steady, by_run, locked_runs, losses = [], [], [], [], 0, 0
@@ -497,19 +544,23 @@ def main():
               f"corner {env.name}, {env.vdd} V, {env.temp} C, phase-domain model with pll_ctrl in Verilator")
     print(f"model: wrote {rows} cycles of the worst sweep run to {os.path.basename(path)}", flush=True)
 
-    # Start the temperature ramps from the 15 Gb/s sweep lock whose integral lies furthest from
-    # mid-scale. Only the 3.75 GHz band carries a drift fitted at both temperature ends.
-    start_run = runs.furthest_from_mid([item for item in sweep if item.rate == 1])
-    print(f"model: ramps start from the 15 Gb/s sweep lock furthest from mid-scale: rate {start_run.rate}, seed "
-          f"{start_run.seed}, oscillator {start_run.offset_hz / 1e6:+.1f} MHz from its channel, integral "
-          f"{start_run.integral:.1f}, taken from {env.temp:g} to {COLD:g} C at the ramps' rate first", flush=True)
-    law.offset = start_run.offset_hz
-    try:
-        ramp = runs.temperature_ramps(params, law, start_run.seed, start=start_run.run)
-    finally:
-        law.offset = 0.0
+    # temperature ramps at each rate, from the sweep lock whose integral lies furthest from mid-scale
+    ramps = {}
+    for rate in (1, 0):
+        start_run = runs.furthest_from_mid([item for item in sweep if item.rate == rate])
+        print(f"model: ramps at {RATES[rate]} start from the sweep lock furthest from mid-scale: seed "
+              f"{start_run.seed}, oscillator {start_run.offset_hz / 1e6:+.1f} MHz from its channel, integral "
+              f"{start_run.integral:.1f}, taken from {env.temp:g} to {COLD:g} C at the ramps' rate first", flush=True)
+        law.offset = start_run.offset_hz
+        try:
+            ramp = runs.temperature_ramps(params, law, start_run.seed, start=start_run.run)
+        finally:
+            law.offset = 0.0
+        ramps[rate] = ramp
+        print(f"model: ramps at {RATES[rate]}: {ramp.slips} cycle slips, {ramp.lock_losses} losses of lock, peak phase "
+              f"error {ramp.peak_error * 1e12:.3f} ps, {ramp.bank_steps} bank steps, DAC code within {ramp.codes[0]} "
+              f"to {ramp.codes[1]}", flush=True)
     sweep, traces = None, None
-    print(f"model: ramps kept the DAC code within {ramp.codes[0]} to {ramp.codes[1]}", flush=True)
 
     # figures of the specification's rows first
     print("model: random_jitter_ps is an estimate from the impulse sensitivity and .noise at points of the cycle, "
@@ -540,10 +591,14 @@ def main():
         print(f"lock_sum_rms = {sum_rms:.2f}")
         print(f"lock_sum_peak = {sum_peak}", flush=True)
     print(f"lock_hold_losses = {losses}", flush=True)
-    print(f"ramp_cycle_slips = {ramp.slips}")
-    print(f"ramp_lock_losses = {ramp.lock_losses}")
-    print(f"ramp_peak_phase_error_ps = {ramp.peak_error * 1e12:.3f}")
-    print(f"ramp_bank_steps = {ramp.bank_steps}", flush=True)
+    for rate, suffix in ((1, "15g"), (0, "12g5")):
+        print(f"ramp_cycle_slips_{suffix} = {ramps[rate].slips}")
+        print(f"ramp_lock_losses_{suffix} = {ramps[rate].lock_losses}")
+        print(f"ramp_peak_phase_error_{suffix}_ps = {ramps[rate].peak_error * 1e12:.3f}")
+    print(f"ramp_cycle_slips = {max(ramp.slips for ramp in ramps.values())}")
+    print(f"ramp_lock_losses = {max(ramp.lock_losses for ramp in ramps.values())}")
+    print(f"ramp_peak_phase_error_ps = {max(ramp.peak_error for ramp in ramps.values()) * 1e12:.3f}")
+    print(f"ramp_bank_steps = {max(ramp.bank_steps for ramp in ramps.values())}", flush=True)
 
     # forced bank steps both ways, each from lock at this corner
     # (a step that can't be made in lock prints no figure, so that its rows fail for want of one)
@@ -584,9 +639,15 @@ def main():
     zero = integral_hz / (kick * f_vco) / (2 * math.pi)
     print(f"critical_phase_ps = {critical * 1e12:.2f}")
     print(f"dac_pole_mhz = {pole / 1e6:.4f}")
+    low_gain, low_units = TRACK_SCALE[0]
+    low_zero = low_gain * RESET_GAIN * low_lsb_hz / (1 << FRACTION_BITS) / (low_units * low_kick * CHANNELS[0]) \
+        / (2 * math.pi)
     print(f"pole_to_zero = {pole / zero:.3f}")
+    print(f"pole_to_zero_12g5 = {pole / low_zero:.3f}")
     print(f"kick_ps = {kick * 1e12:.4f}")
+    print(f"kick_12g5_ps = {low_units * low_kick * 1e12:.4f}")
     print(f"drift_mhz = {drift / 1e6:.2f}")
+    print(f"drift_12g5_mhz = {low_drift / 1e6:.2f}")
     print(f"range_bank_steps = {range_hz / step_hz:.3f}")
     print(f"oscillator_pn_1mhz_dbc = {oscillator_noise.phase_noise_dbc([1e6])[0]:.2f}")
 

@@ -214,11 +214,11 @@ def lagged_tuning(middles, frequencies, time, volts, start, stop, degree=3, step
 class Timeline:
     """Segment times of benches/model/oscillator.sp, from the same parameters."""
 
-    def __init__(self, period, kicks):
+    def __init__(self, period, kicks, lead=6e-9):
         self.period = period
         self.kicks = kicks
         self.spacing = 3.382
-        self.kick = 6e-9
+        self.kick = lead
         self.square = self.kick + ((kicks * self.spacing + 12) * period if kicks > 0 else 0.0)
         # three halves of the v_prop square, each long beside the lag of v_prop and the oscillator's drift
         self.half = 8e-9

@@ -33,6 +33,10 @@ class PlantParameters:
     kick_packets: dict = None
     # share of the last listed packet share that the leak carries into each later cycle
     kick_tail_ratio: float = 0.0
+    # oscillator frequency at which kick_s and the packets were measured; a packet is a fixed charge
+    # on v_prop, so it moves the edge in inverse proportion to the frequency and in proportion to
+    # each band's own K_prop (None: the kick in seconds is the same in both bands)
+    kick_channel_hz: float = None
     # fractional frequency change per kelvin (1% from -40 to 125 C)
     temperature_coeff: float = -60e-6
     # fixed frequency offset added to the tuning law
@@ -131,7 +135,7 @@ class Plant:
         period = self.period
         ratio = 24 if mode else 20
         v_dac = params.dac_volts(dac)
-        packet_volts = self.volts_per_second * ratio * params.reference_hz
+        packet_volts = self.volts_per_second * (params.kick_channel_hz or ratio * params.reference_hz)
         offset = params.count_offset
         decisions = 0
         edges = 0

@@ -120,6 +120,18 @@ class Tuning:
         return float(np.interp(frequency, values[order], grid[order]))
 
 
+def steepest_drift(law, band, bank, v_int, v_prop, cold, hot, step=5.0):
+    """Steepest frequency change per kelvin at a fixed v_int between cold and hot, with its sign (Hz/K)."""
+    if not (math.isfinite(cold) and math.isfinite(hot) and hot > cold) or not step > 0:
+        raise TuningError(f"no temperature steps of {step} K from {cold} to {hot} C")
+    temperatures = np.append(np.arange(cold, hot, step), hot)
+    frequencies = np.array([law(band, bank, v_int, v_prop, temp) for temp in temperatures])
+    if temperatures.size < 2 or not np.all(np.isfinite(frequencies)):
+        raise TuningError("the law gives no finite drift over the range")
+    slopes = np.diff(frequencies) / np.diff(temperatures)
+    return float(slopes[np.argmax(np.abs(slopes))])
+
+
 def fit_polynomial(volts, frequencies, degree=3):
     volts = np.asarray(volts, dtype=float)
     frequencies = np.asarray(frequencies, dtype=float)

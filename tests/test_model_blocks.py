@@ -194,3 +194,29 @@ def test_packet_refuses_an_unsettled_or_reversed_offset():
         blocks.packet(-synthetic_offsets(0.7e-3, 0.75e-3, 0.7), 16)
     with pytest.raises(blocks.BlockError):
         blocks.packet(synthetic_offsets(0.7e-3, 0.75e-3, 0.7)[:20], 16)
+
+
+def bent_law(cold_share):
+    """A band whose 30 MHz drift falls mostly in the cold or in the hot half of the range."""
+    drift = [0.0, -30e6 * cold_share, -30e6]
+    band = tunings.Band(bank=2, unit=UNIT, temperatures=[-40.0, 42.5, 125.0],
+                        polynomials=[[3.7e9 + value] for value in drift], k_prop=20e6, v_prop_rest=0.9)
+    return tunings.Tuning(bands={0: band})
+
+
+def test_steepest_drift_of_a_known_bend_in_either_half():
+    print("tuning: steepest drift of a 30 MHz drift bent toward either end")
+    # 24 of 30 MHz over the cold 82.5 K, or the same over the hot 82.5 K
+    cold = tunings.steepest_drift(bent_law(0.8), 0, 2, 0.9, 0.9, -40.0, 125.0)
+    hot = tunings.steepest_drift(bent_law(0.2), 0, 2, 0.9, 0.9, -40.0, 125.0)
+    assert cold == pytest.approx(-24e6 / 82.5, rel=1e-6)
+    assert hot == pytest.approx(-24e6 / 82.5, rel=1e-6)
+    assert tunings.steepest_drift(bent_law(0.5), 0, 2, 0.9, 0.9, -40.0, 125.0) == pytest.approx(-15e6 / 82.5, rel=1e-6)
+
+
+def test_steepest_drift_refuses_an_empty_range():
+    print("tuning: steepest drift refuses a reversed range and a zero step")
+    with pytest.raises(tunings.TuningError):
+        tunings.steepest_drift(bent_law(0.5), 0, 2, 0.9, 0.9, 125.0, -40.0)
+    with pytest.raises(tunings.TuningError):
+        tunings.steepest_drift(bent_law(0.5), 0, 2, 0.9, 0.9, -40.0, 125.0, step=0.0)

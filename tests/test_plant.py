@@ -170,3 +170,22 @@ def test_varactors_see_a_bypassed_step_through_their_feed():
 
 def plant_pair(seen):
     return seen[0], seen[1]
+
+
+def test_packet_measured_in_one_band_moves_the_other_by_its_gain():
+    print("plant: a 0.1 ps kick measured at 3.75 GHz, 18 MHz/V, moves a 3.125 GHz band of 9 MHz/V by 0.06 ps")
+    params = PlantParameters(kick_s=0.1e-12, k_prop_hz_per_v=18e6, kick_channel_hz=3.75e9)
+
+    def tuning(band, bank, v_int, v_prop, temperature):
+        gain = 18e6 if band else 9e6
+        return (3.75e9 if band else 3.125e9) + gain * (v_prop - params.v_prop_rest)
+
+    moves = {}
+    for band, ratio in ((1, 24), (0, 20)):
+        plant = Plant(params, tuning=tuning, phase_s=-100e-12)
+        plant.last_decision = 1
+        plant.step(band, 3, band, 128, 1, 1)
+        moves[band] = plant.errors_s[1] - plant.errors_s[0]
+    assert moves[1] == pytest.approx(0.1e-12, rel=1e-6)
+    # half the gain at 3.75 / 3.125 of the frequency's share
+    assert moves[0] == pytest.approx(0.1e-12 * 0.5 * 3.75 / 3.125, rel=1e-6)

@@ -1,13 +1,13 @@
 * model bench: loaded oscillator tuning, proportional gain, bank step and impulse sensitivity
 * corner.inc holds the corner's header and cells, oscillator.inc the inputs of this run:
 * .temp, band, mode, bank bits (b2 b1 b0, then u2 u1 u0 for the step), v_prop rest, time step,
-* nominal period, kick current and count (kicks = 0 leaves the kicks out), prop_step, stop
+* nominal period, kick current and count (kicks = 0 leaves the kicks out), prop_step, lead, v_int edge, stop
 
 .include corner.inc
 .include oscillator.inc
 
 * segment times
-.param spacing=3.382 half=8n t_kick=6n t_square={t_kick+(kicks>0)*(kicks*spacing+12)*period}
+.param spacing=3.382 half=8n t_kick={lead} t_square={t_kick+(kicks>0)*(kicks*spacing+12)*period}
 .param t_ramp={t_square+(kicks>0)*3*half}
 .param t_top={t_ramp+9n} t_bottom={t_ramp+20n} t_ramp_end={t_ramp+22n} t_bank={t_ramp+24n}
 
@@ -26,8 +26,8 @@ Xbias vbn vbp vmid vdd vss bias
 * control voltages: v_prop toggled by prop_step for three halves of 8 ns, each read over a whole reference
 * period once it settles, then v_int driven to each rail and back, so that the varactors, which follow it
 * with a lag of some nanoseconds, see all of 0.3 to 1.5 V
-Vint v_int 0 PWL(0 0.9 {t_ramp} 0.9 {t_ramp+0.1n} {vdd} {t_top} {vdd} {t_top+0.1n} 0 {t_bottom} 0
-+ {t_bottom+0.1n} 0.9)
+Vint v_int 0 PWL(0 0.9 {t_ramp} 0.9 {t_ramp+edge} {vdd} {t_top} {vdd} {t_top+edge} 0 {t_bottom} 0
++ {t_bottom+edge} 0.9)
 Vprop v_prop 0 PWL(0 {rest} {t_square} {rest}
 + {t_square+50p} {rest+prop_step} {t_square+half} {rest+prop_step}
 + {t_square+half+50p} {rest-prop_step} {t_square+2*half} {rest-prop_step}

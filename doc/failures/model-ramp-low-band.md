@@ -1,13 +1,19 @@
-# Temperature ramps from a 12.5 Gb/s lock lost lock at tt
+# Temperature ramps at 12.5 Gb/s lose lock
 
 ## What was seen
 
-The ramps were to start from the lock of the channel sweep whose integral lies furthest from mid-scale. At tt and ss that lock is at 12.5 Gb/s (integral 164.1 at tt with the oscillator 19.3 MHz below its channel, 94.5 at ss with it 21.8 MHz above). The 3.125 GHz band's tuning was fitted at the corner's temperature alone, so at first the ramps saw no drift there and kept the DAC code within one code.
+The ramps ran from a 15 Gb/s lock only, because only the 3.75 GHz band carried a drift fitted from oscillator runs at both temperature ends. A first attempt gave the 3.125 GHz band runs at both ends, each started 6 ns after the oscillator, and at tt the ramps from a 12.5 Gb/s lock lost lock five times and reached 807 ps. That band's fit at -40 °C missed its own points by up to 30.3 MHz, because the varactor groups' bias was still recharging when v_int began to move.
 
-## Attempt
+The model bench now fits the 3.125 GHz band from settled runs at its kept bank, at -40, 0, 27, 60 and 125 °C. Each run lets the oscillator run free for as long as the kicks and the v_prop square of the main run take (55 ns) before v_int moves. The band's main run has the kicks and the square itself, so the band has its own K_prop (10.03 MHz/V at tt). A fit at the two ends and 27 °C alone gave 0.426 MHz/°C as the steepest drift at tt, against 0.523 MHz/°C with all five points, because the drift bends between 0 and 27 °C. Both rates now ramp from the sweep lock whose integral lies furthest from mid-scale (`signoff sim signoff/qpll.toml model`, working tree of 24 December 2026, the three corners side by side, model and not the schematic):
 
-The model bench was given the 3.125 GHz band's oscillator runs at both temperature ends as well, at that band's kept bank (about 0.5 CPU minutes a corner). With them (`signoff sim signoff/qpll.toml model` at tt and ss, working tree of 23 December 2026, model and not the schematic) the ss ramps passed with no slip, no loss of lock and no bank step, 3.135 ps peak and the DAC code within 60 to 95. At tt the ramps kept the DAC code within 90 to 223 with no slip and no bank step, but lost lock five times and reached 807 ps. The 3.125 GHz band's fit at -40 °C there misses its own points by up to 30.3 MHz, against 5.9 to 11.5 MHz for every other fit of that run, and the code range of 133 is more than twice the 57 codes of the 3.75 GHz band at tt. The fit, not the loop, is the first suspect, and it was not resolved here.
+| figure at 12.5 Gb/s | tt | ss | ff |
+|---|---|---|---|
+| kept bank and code at the corner's temperature | 4, 131.6 | 2, 146.4 | 7, 133.2 |
+| drift from -40 to 125 °C at the lock point | -64.4 MHz | -45.0 MHz | -100.8 MHz |
+| steepest drift, and its rate at 8.25 °C/ms | 0.523 MHz/°C, 4.31 kHz/µs | 0.340 MHz/°C, 2.81 kHz/µs | 0.809 MHz/°C, 6.68 kHz/µs |
+| fastest integral at GAIN 1 (DAC step) | 5.47 kHz/µs (0.573 MHz) | 6.82 kHz/µs (0.715 MHz) | 5.55 kHz/µs (0.582 MHz) |
+| ramps: cycle slips, losses of lock, peak phase error | 0, 1, 6.37 ps | 0, 0, 5.13 ps | 113172, 614, slipping |
 
-## Fix
+## Cause
 
-The ramps start from the 15 Gb/s sweep lock whose integral lies furthest from mid-scale, in the band whose drift is fitted from the oscillator benches at both temperature ends, and the 3.125 GHz band keeps its fit at the corner's temperature. Ramps at 12.5 Gb/s need that band's end fits mended first and stay open.
+In tracking the integral moves at most GAIN × 2^-14 code a decision, two decisions a logic cycle. The 3.125 GHz band's DAC step is 0.57 to 0.72 MHz, against 0.95 to 1.20 MHz in the 3.75 GHz band, and that band drifts faster, so at tt the integral follows its steepest drift with almost no margin and at ff not at all. Decisions then run one way for more than the 1,020 of LOCK[15:8], lol is raised, and at ff the phase runs away.
