@@ -222,3 +222,8 @@ Three faults of that review bear on lock from reset and the drift step. The rows
      - minor
      - The reasons in ``signoff/pending`` and the README's results now name the clean-clone CI that gave each figure. The ``qvco`` bench still prints no supply power, so ``qvco_power`` keeps its figure from an operating point outside CI and says so.
      - The README's results paragraph and ``signoff/pending`` at the clean-clone CI of 6234abc.
+   * - 31
+     - At 12.5 Gb/s the tracking integral follows at most 5.5 kHz/µs at GAIN 1, slower than the 3.125 GHz band drifts over the ramps at ff (6.7 kHz/µs).
+     - major
+     - That band tracks at twice the gain and one more kick unit.
+     - ``ramp_*`` of the ``model`` bench, worst of both rates.

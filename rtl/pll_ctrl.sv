@@ -144,7 +144,7 @@ module pll_ctrl
 
     pll_integral integral (
         .clk_logic, .rst_int_n, .restart, .relock, .int_load, .state, .gear, .snap, .snapping, .snap_hold,
-        .wide_kick, .acc, .arriving_up, .arriving_down, .pair_up, .pair_down, .decision_changed, .run,
+        .wide_kick, .band, .acc, .arriving_up, .arriving_down, .pair_up, .pair_down, .decision_changed, .run,
         .fb_step(fb_step[3:0]), .ctrl_manual, .gain, .gear_shift, .gear_prop_first, .gear_prop_second,
         .gear_prop_third, .snap_gain, .kick_select, .bypass, .acc_steered, .calm, .wild, .target_last, .dac, .dac_bypass, .kick
     );

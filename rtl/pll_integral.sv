@@ -14,6 +14,7 @@ module pll_integral
     input  logic        snapping,
     input  logic        snap_hold,
     input  logic        wide_kick,
+    input  logic        band,
     input  logic [21:0] acc,
     input  logic        arriving_up,
     input  logic        arriving_down,
@@ -55,10 +56,22 @@ module pll_integral
 
     assign gear_drop = (gear == 2'd0) ? 4'd0 : (gear == 2'd1) ? 4'd1 : ctrl_manual ? 4'd7 : 4'd6;
 
+    // scale tracking to the band
+    // GAIN and the kick settings are sized in the 3.75 GHz band. In the
+    // 3.125 GHz band K_prop and the DAC step are both about half as large,
+    // so tracking there takes twice the integral gain and one more kick
+    // unit. The integral zero stays where it is in the other band, and the
+    // integral can follow that band's steeper temperature drift.
+    logic [1:0]  track_kick;
+    logic [21:0] track_gain;
+
+    assign track_kick = wide_kick ? 2'd2 : kick_select;
+    assign track_gain = {10'd0, gain} << ({1'b0, wide_kick} + {1'b0, !band});
+
     always_comb begin
         case (state)
             ST_GEAR, ST_CAL: integral_gain = 22'd1 << (gear_shift - gear_drop);
-            ST_TRACK:        integral_gain = wide_kick ? {9'd0, gain, 1'b0} : {10'd0, gain};
+            ST_TRACK:        integral_gain = track_gain;
             default:         integral_gain = 22'd0;
         endcase
     end
@@ -154,7 +167,7 @@ module pll_integral
             end
             ST_TRACK: begin
                 dac_bypass = bypass;
-                kick       = wide_kick ? 2'd2 : kick_select;
+                kick       = (band || track_kick == 2'd0 || track_kick == 2'd3) ? track_kick : track_kick + 2'd1;
             end
             ST_IDLE, ST_FAIL: begin
                 dac_bypass = bypass;

@@ -55,17 +55,26 @@ def test_preset_reaches_the_outputs(library):
     assert logic.status()["state"] == "gear"
 
 
-@pytest.mark.parametrize("pair, change", [(0b00, 2), (0b11, -2)])
-def test_tracking_integrates_at_the_reset_gain(library, pair, change):
-    print("harness: tracking integrates at the reset gain")
+@pytest.mark.parametrize("band, pair, change", [(1, 0b00, 2), (1, 0b11, -2), (0, 0b00, 4), (0, 0b11, -4)])
+def test_tracking_integrates_at_the_band_gain(library, band, pair, change):
+    print("harness: tracking integrates at the reset gain, doubled in the 3.125 GHz band")
     logic = rtl.Logic(library)
     logic.reset()
-    logic.preset(0, 3, 128.0)
+    logic.preset(band, 3, 128.0)
     before = logic.read(rtl.ADDR_DAC)
     for _ in range(64):
         logic.step(pair, 2)
     # 128 decisions of 1 / 16384 code are 2 / 256 of a code
     assert logic.read(rtl.ADDR_DAC) - before == change
+
+
+@pytest.mark.parametrize("band, units", [(1, 1), (0, 2)])
+def test_tracking_kick_follows_the_band(library, band, units):
+    print("harness: the kick setting of 1 drives one unit, two in the 3.125 GHz band")
+    logic = rtl.Logic(library)
+    logic.reset()
+    outputs = rtl.decode(logic.preset(band, 3, 128.0))
+    assert outputs.kick == units
 
 
 def test_preset_refuses_a_code_outside_the_dac(library):

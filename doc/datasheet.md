@@ -4,7 +4,7 @@ scrim-quad delivers I and Q clocks at 3.125 GHz or 3.75 GHz from a 156.25 MHz re
 
 ## Operation
 
-After reset the logic calibrates the loop at 12.5 Gb/s. It checks that the oscillator runs, decides the band by one frequency count, searches the bank by successive approximation, pulls the loop in through three acquisition gears, measures the integral step of the neighbouring bank codes, and then tracks with the 0.2 ps kick for 1 µs and the 0.1 ps kick after it. Lock is flagged after two exact 128-cycle frequency counts with a balanced decision sum and a quiet integral. To run at 15 Gb/s you write CTRL.rate = 1, which restarts the sequence with the divide ratio of 24. A failed search or a dead oscillator raises cal_fail instead of lock. While tracking, the logic steps the bank by one code when the DAC code leaves 16 to 239, with the integral step recorded on that side of the kept code and the new DAC code a logic cycle ahead of the bank, so the loop follows drift beyond the varactor's range without a cycle slip. `doc/registers.md` gives the sequence, the registers and the manual mode.
+After reset the logic calibrates the loop at 12.5 Gb/s. It checks that the oscillator runs, decides the band by one frequency count, searches the bank by successive approximation, pulls the loop in through three acquisition gears, measures the integral step of the neighbouring bank codes, and then tracks with the 0.2 ps kick for 1 µs and the 0.1 ps kick after it. In the 3.125 GHz band, where K_prop and the DAC step are about half as large, tracking doubles the integral gain and drives one more kick unit. Lock is flagged after two exact 128-cycle frequency counts with a balanced decision sum and a quiet integral. To run at 15 Gb/s you write CTRL.rate = 1, which restarts the sequence with the divide ratio of 24. A failed search or a dead oscillator raises cal_fail instead of lock. While tracking, the logic steps the bank by one code when the DAC code leaves 16 to 239, with the integral step recorded on that side of the kept code and the new DAC code a logic cycle ahead of the bank, so the loop follows drift beyond the varactor's range without a cycle slip. `doc/registers.md` gives the sequence, the registers and the manual mode.
 
 ## Ports
 

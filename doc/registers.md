@@ -42,7 +42,7 @@ After reset, and after every restart, the sequencer runs the steps below. A logi
 | gear 2 | acquisition with the filter bypassed | about 1 µs |
 | step calibration | the bank is stepped to b+1 and b-1 and the integral recorded at each, unless one of them is the searched code already measured | 1 to 3 resettles of 1 to 2 µs |
 | gear 3 | filter and analog kick in, until a lock window shows a balanced decision sum (see below) | 0.85 to 3.4 µs |
-| tracking | kick setting 2 (0.2 ps) for 78 cycles (1.0 µs), then GAIN.kick | until lock and beyond |
+| tracking | kick setting 2 (0.2 ps) for 78 cycles (1.0 µs), then GAIN.kick, each one unit more in the 3.125 GHz band | until lock and beyond |
 
 If the count of the kept bank code misses 128 by more than 5 (half the largest bank step, 3.8 counts, plus two counts), the sequencer raises cal_fail and stops. cal_fail stays asserted, the DAC code is held and lock never asserts until you restart the sequence.
 
@@ -99,7 +99,9 @@ A resettle that has not ended after 320 cycles (4.1 µs) is abandoned: that code
 
 ## Tracking and drift
 
-In tracking, each decision of 0 adds GAIN[11:0] in units of 2^-14 DAC code and each decision of 1 subtracts it. The reset gain of 1 puts the integral zero near 0.03 MHz with the 0.1 ps kick and a DAC step of 1.1 MHz, at least four times below the filter pole at every corner. No tracking setting raises it.
+In tracking, each decision of 0 adds GAIN[11:0] in units of 2^-14 DAC code and each decision of 1 subtracts it. GAIN and the kick settings are sized in the 3.75 GHz band, where the reset gain of 1 puts the integral zero near 0.03 MHz with the 0.1 ps kick and a DAC step of 1.1 MHz, at least four times below the filter pole at every corner. No tracking setting raises it.
+
+In the 3.125 GHz band K_prop and the DAC step at the lock point are both about 0.55 to 0.6 times those of the 3.75 GHz band (10.0 MHz/V and 0.57 MHz at tt in the model bench), so tracking there takes twice the integral gain and one more kick unit than the setting names: GAIN.kick = 1 drives two units, and the 0.2 ps setting of tracking's first microsecond drives three. The integral zero then stays about where it is in the 3.75 GHz band, and the integral follows up to about 11 kHz/µs at the reset gain, where that band's temperature drift at its lock point reaches 4.3 kHz/µs at tt and 6.7 kHz/µs at ff over the specification's 20 ms ramps (model bench).
 
 When the integer code leaves 16 to 239 in automatic mode, the drift tracker steps the bank by one code and adds the difference scaled for that trigger: below 16 the bank goes up and the integral rises by TRIGGER_LOW, and above 239 the bank goes down and the integral changes by TRIGGER_HIGH, which is negative. Each drift step toggles STATUS[14].
 
@@ -135,8 +137,8 @@ The register port is synchronous to clk_logic. A write takes effect on the risin
 | | | 2 | auto-relock after a loss of lock | 1 | read/write | pll_registers |
 | | | 3 | manual mode (band, bank and integral from OVR) | 0 | read/write | pll_registers |
 | | | 4 | manual start in gear 3 instead of tracking | 0 | read/write | pll_registers |
-| 0x1 | GAIN | 11:0 | tracking integral gain, in 2^-14 code a decision | 1 | read/write | pll_registers |
-| | | 13:12 | tracking kick setting (0 off, 1 = 0.1 ps, 2 = 0.2 ps) | 1 | read/write | pll_registers |
+| 0x1 | GAIN | 11:0 | tracking integral gain, in 2^-14 code a decision, doubled in the 3.125 GHz band | 1 | read/write | pll_registers |
+| | | 13:12 | tracking kick setting (0 off, 1 = 0.1 ps, 2 = 0.2 ps in the 3.75 GHz band; one unit more in the 3.125 GHz band) | 1 | read/write | pll_registers |
 | | | 14 | DAC filter bypass in tracking | 0 | read/write | pll_registers |
 | 0x2 | LOCK | 7:0 | limit of the decision sum over two lock windows | 128 | read/write | pll_registers |
 | | | 15:8 | equal-decision run limit, in units of 4 decisions | 255 | read/write | pll_registers |

@@ -17,3 +17,18 @@ The model bench now fits the 3.125 GHz band from settled runs at its kept bank, 
 ## Cause
 
 In tracking the integral moves at most GAIN × 2^-14 code a decision, two decisions a logic cycle. The 3.125 GHz band's DAC step is 0.57 to 0.72 MHz, against 0.95 to 1.20 MHz in the 3.75 GHz band, and that band drifts faster, so at tt the integral follows its steepest drift with almost no margin and at ff not at all. Decisions then run one way for more than the 1,020 of LOCK[15:8], lol is raised, and at ff the phase runs away.
+
+## Fix
+
+In the 3.125 GHz band tracking takes twice GAIN's integral gain and one more kick unit than GAIN.kick names (`pll_integral`). K_prop and the DAC step are both about 0.55 to 0.6 times those of the 3.75 GHz band, so the integral zero stays about where it is there (pole over zero 8.97 at tt from the bench's K_prop, kick and DAC step, against 9.88 in the other band), and the integral follows up to about 11 kHz/µs. The same bench with the fix (working tree of 24 December 2026, three corners side by side, model and not the schematic) gave at 12.5 Gb/s:
+
+| figure at 12.5 Gb/s | tt | ss | ff |
+|---|---|---|---|
+| ramps: cycle slips, losses of lock | 0, 0 | 0, 0 | 0, 0 |
+| peak phase error, bank steps | 1.95 ps, 0 | 2.89 ps, 0 | 50.6 ps, 2 |
+
+At tt the fix was also run from five channel positions across one bank step (seed 1): none lost lock and the peak was 1.98 to 2.22 ps, where the logic before it lost lock up to twice with peaks of 6.24 to 6.60 ps.
+
+## Still open at ff
+
+At ff the 3.125 GHz band sits at bank 7 and drifts 100.8 MHz over the range, while the integral between the drift triggers (codes 16 to 239) spans about 130 MHz. From a lock near mid-scale at -40 °C the ramp up must therefore step the bank, here twice (7 to 6 to 5 from the lock at bank 6), and each drift step costs tens of picoseconds, as the forced steps do (`review_drift_step_10ps`). From a lock at bank 7 the stored difference above the kept code is missing and takes CAL_LOW (66 codes) where a step spans about 43, so the scaled difference overshot by 18 codes and the steps cost 1.12 and 1.27 ns. The row needs a smaller drift of that band at ff, a wider integral range there, or a drift step within the ramp's 10 ps. `ramp_peak_phase_error` stays in `signoff/pending` with this figure.
