@@ -21,6 +21,7 @@ from qpll import cpu, spice  # noqa: E402
 
 F_REF = 156.25e6
 T_REF = 1 / F_REF
+T_LOGIC = 2 * T_REF
 CHANNELS = {1: 3.75e9, 0: 3.125e9}
 RATES = {1: "15 Gb/s", 0: "12.5 Gb/s"}
 FRACTION_BITS = 14
@@ -35,6 +36,12 @@ PROP_STEP = 0.05
 PROP_HOLD = 16
 KICK_CURRENT = 300e-6
 KICKS = 20
+# bypass deck: code edges after each logic edge, their length, the code walk's seed, and the weights fitted
+BYPASS_DELAY = 1e-9
+BYPASS_EDGE = 80e-12
+BYPASS_SEED = 7
+BYPASS_TAPS = 6
+BYPASS_GLITCH_TAPS = 2
 # free-running time before the kicks, and the v_int ramp's edges
 LEAD = 6e-9
 EDGE = 0.1e-9
@@ -253,6 +260,64 @@ def dac(env, code):
     return full, pole, (frequencies, density)
 
 
+def bypass_codes():
+    """Code of each logic cycle of the bypass deck: a settle, the gear-2 toggle across the segment edge at
+    128, a toggle inside a segment, steps of the two gears' sizes, and a bank step's compensation."""
+    steps = np.random.default_rng(BYPASS_SEED).choice([-9, -2, 2, 9], size=12)
+    return ([128] * 6 + [130, 126] * 4 + [120, 124] * 2 + list(128 + np.cumsum(steps))
+            + [100] * 3 + [155] * 3 + [128] * 2)
+
+
+def bit_sources(codes, vdd):
+    """PWL sources d7 to d0 for a code each logic cycle, each edge BYPASS_EDGE long after BYPASS_DELAY."""
+    lines = []
+    for bit in range(7, -1, -1):
+        levels = [vdd * ((int(code) >> bit) & 1) for code in codes]
+        points = [(0.0, levels[0])]
+        for index in range(1, len(levels)):
+            if levels[index] != levels[index - 1]:
+                edge = BYPASS_DELAY + index * T_LOGIC
+                points += [(edge, levels[index - 1]), (edge + BYPASS_EDGE, levels[index])]
+        lines.append(f"Vd{bit} d{bit} 0 PWL(" + " ".join(f"{time:.5e} {level:g}" for time, level in points) + ")")
+    return lines
+
+
+def dac_bypass(env, table):
+    """Weights of the bypassed DAC's response on the cores' v_int ports, and the figures of its toggle."""
+    codes = bypass_codes()
+    stop = BYPASS_DELAY + len(codes) * T_LOGIC + 0.1e-9
+    lines = [f".temp {env.temp}", f".param tank={TANK_DC} rest={rest(env)} stop={stop:.5e}"]
+    lines += bit_sources(codes, env.vdd) + [f"Vbypass bypass 0 {env.vdd}"]
+    folder, _ = run_deck(env, "dac_bypass", "dac_bypass", {"dac_bypass.inc": "\n".join(lines) + "\n"})
+    time, waves = read_waves(os.path.join(folder, "dac_bypass.txt"), ["v(v_int)"])
+    volts = waves["v(v_int)"]
+    per_cycle = np.repeat(codes, 2)
+    means = blocks.cycle_means(time, volts, BYPASS_DELAY, T_REF, per_cycle.size)
+    levels = np.asarray(table)[per_cycle]
+    glitches = np.zeros(per_cycle.size)
+    glitches[::2] = blocks.segment_glitches(codes)
+    taps, glitch, residual = blocks.bypass_response(means, levels, glitches, BYPASS_TAPS, BYPASS_GLITCH_TAPS)
+
+    # the gear-2 toggle across 128, and the compensation step
+    toggle = [index for index in range(8, 14)]
+    cycle_means = blocks.cycle_means(time, volts, BYPASS_DELAY, T_LOGIC, len(codes))
+    at_130 = np.mean([cycle_means[index] for index in toggle if codes[index] == 130])
+    at_126 = np.mean([cycle_means[index] for index in toggle if codes[index] == 126])
+    step_at = codes.index(155)
+    before = np.interp(BYPASS_DELAY + step_at * T_LOGIC, time, volts)
+    after = np.interp(BYPASS_DELAY + (step_at + 1) * T_LOGIC, time, volts)
+    share = (after - before) / (table[155] - table[100])
+    print(f"model: bypassed DAC on the cores' v_int ports: mean over a logic cycle {at_130:.4f} V at code 130 and "
+          f"{at_126:.4f} V at 126 in the 126/130 toggle, where the levels are {table[130]:.4f} and {table[126]:.4f} V; "
+          f"a 55-code step is {share * 100:.0f}% there after one logic cycle", flush=True)
+    print("model: bypassed DAC weights by reference cycle " + " ".join(f"{value:.3f}" for value in taps)
+          + ", glitch " + " ".join(f"{value * 1e3:.3f}" for value in glitch)
+          + f" mV a code, {residual * 1e3:.2f} mV rms left", flush=True)
+    print(f"dac_bypass_toggle_mean_difference_mv = {(at_130 - at_126) * 1e3:.3f}")
+    print(f"dac_bypass_step_share = {share:.3f}", flush=True)
+    return tuple(taps), tuple(glitch)
+
+
 def prop(env, v_int):
     """Packet of one decision on v_prop at the 0.1 ps setting (shares in volts, tail ratio, kick in volts)."""
     first = 3e-9
@@ -353,10 +418,12 @@ def main():
         main_run = pool.submit(oscillator, env, "oscillator_main", env.temp, 1, FIRST_BANK, MAIN_STEPS, KICKS,
                                True, True)
         dac_result = dac(env, 128)
+        bypass_run = pool.submit(dac_bypass, env, dac_result[0])
         (share_volts, tail_ratio, kick_volts), prop_spectrum = prop(env, 0.9)
         spectra = block_noise(env)
         low_band = oscillator(env, "oscillator_band0", env.temp, 0, FIRST_BANK, OTHER_STEPS, KICKS, True)
         main = main_run.result()
+        bypass_taps, bypass_glitch = bypass_run.result()
     main["rest"] = rest(env)
     low_band["rest"] = rest(env)
     table, pole, dac_spectrum = dac_result
@@ -468,7 +535,8 @@ def main():
         v_prop_rest=rest(env), kick_s=kick, kick_packets=packets(kick, first_share, tail_ratio),
         kick_tail_ratio=tail_ratio, detector_noise_s=input_sigma,
         oscillator_walk_s=math.sqrt(oscillator_noise.white * T_REF / 2), dac_table=tuple(float(v) for v in table),
-        varactor_lags=tuple(float(value) for value in main["lags"]), kick_channel_hz=f_vco)
+        varactor_lags=tuple(float(value) for value in main["lags"]), kick_channel_hz=f_vco,
+        bypass_taps=bypass_taps, bypass_glitch=bypass_glitch)
 
     # reset to lock, both rates and several seeds, the worst kept, each run then held in lock
     times, sums, steady, by_run, locked_runs, losses = [], [], [], [], 0, 0

@@ -227,3 +227,8 @@ Three faults of that review bear on lock from reset and the drift step. The rows
      - major
      - That band tracks at twice the gain and one more kick unit.
      - ``ramp_*`` of the ``model`` bench, worst of both rates.
+   * - 32
+     - The model took the bypassed DAC as settled at once; on transistors a fifth of each step lags and a segment crossing glitches 16 codes the wrong way, which inverts gear 2's term.
+     - major
+     - Not fixed; the model carries the measured response.
+     - ``lock_time*`` of the ``model`` bench, open in ``signoff/pending``.

@@ -168,6 +168,42 @@ def packet(means, switch, tail_from=2, tail_to=8):
     return [float(share) for share in shares], ratio, float(kick)
 
 
+def bypass_response(means, levels, glitches, taps=6, glitch_taps=2):
+    """Weights that give each reference cycle's mean v_int of a bypassed DAC from its code history.
+
+    means holds the measured mean of each reference cycle, levels the static DAC output of the code of
+    each cycle and glitches the segment-crossing glitch of each cycle in codes (zero in most). The mean is
+    the weighted sum of the levels of this and the taps - 1 cycles before, the weights summing to one,
+    plus the weighted glitches of this and the glitch_taps - 1 cycles before. The first taps - 1 cycles
+    only serve as history. Returns (level weights, glitch weights in volts a code, rms residual in volts).
+    """
+    means, levels, glitches = (np.asarray(values, dtype=float) for values in (means, levels, glitches))
+    if not (means.shape == levels.shape == glitches.shape) or means.ndim != 1:
+        raise BlockError("means, levels and glitches must be lists of one length")
+    history = max(taps, glitch_taps) - 1
+    rows = means.size - history
+    if rows < 2 * (taps + glitch_taps) or not np.all(np.isfinite(means)):
+        raise BlockError(f"{means.size} finite cycles are too few for {taps} and {glitch_taps} weights")
+    index = np.arange(history, means.size)
+    oldest = levels[index - (taps - 1)]
+    design = [levels[index - lag] - oldest for lag in range(taps - 1)]
+    design += [glitches[index - lag] for lag in range(glitch_taps)]
+    design = np.column_stack(design)
+    target = means[index] - oldest
+    if np.linalg.matrix_rank(design) < design.shape[1]:
+        raise BlockError("the code sequence does not tell the weights apart")
+    fitted, *_ = np.linalg.lstsq(design, target, rcond=None)
+    weights = list(fitted[:taps - 1]) + [1.0 - float(np.sum(fitted[:taps - 1]))]
+    residual = float(np.sqrt(np.mean((design @ fitted - target) ** 2)))
+    return [float(value) for value in weights], [float(value) for value in fitted[taps - 1:]], residual
+
+
+def segment_glitches(codes, segment=16):
+    """Glitch of each cycle in codes: one segment the wrong way for each segment that a code change crosses."""
+    codes = [int(code) for code in codes]
+    return [0] + [segment * (before // segment - after // segment) for before, after in zip(codes, codes[1:])]
+
+
 def low_pass(volts, step, tau):
     """One-pole filter of a uniformly sampled voltage, settled at its first value."""
     decay = math.exp(-step / tau)

@@ -54,6 +54,13 @@ class PlantParameters:
     # the varactors seeing (1 - share) of v_int through the feed's pole and share through the
     # groups' (None: at once); the bank switches act at once
     varactor_lags: tuple = None
+    # v_int of the bypassed DAC over each reference cycle, as weights of the DAC levels of this and
+    # the earlier cycles (None: the level at once), and the weights of a segment crossing's glitch,
+    # in volts for each code of the fine tap's jump, in the cycle of the crossing and after it
+    bypass_taps: tuple = None
+    bypass_glitch: tuple = ()
+    # codes of one segment of the two-level string
+    dac_segment: int = 16
 
     @property
     def reference_period_s(self):
@@ -99,6 +106,10 @@ class Plant:
         self.v_int = self.params.dac_volts(128) if integral_v is None else integral_v
         # the two lagged copies of v_int that the varactors see
         self.lagged = [self.v_int, self.v_int]
+        # DAC levels and glitch codes of the latest reference cycles, newest first, and the last code
+        self.levels = collections.deque(maxlen=max(1, len(self.params.bypass_taps or ())))
+        self.glitches = collections.deque(maxlen=max(1, len(self.params.bypass_glitch)))
+        self.last_code = None
         self.time_s = 0.0
         self.frequency_hz = 0.0
         self.slips = 0
@@ -143,12 +154,14 @@ class Plant:
         first_error = 0.0
         if not self.pushes:
             self.pushes.append((-1.0 if self.last_decision else 1.0, self.packets.get(kick, ())))
+        glitch = self.segment_glitch(dac)
         for half in range(2):
             # DAC filter
             if dac_bypass:
-                self.v_int = v_dac
+                self.v_int = self.bypassed(v_dac, glitch if half == 0 else 0)
             else:
                 self.v_int += self.pole * (v_dac - self.v_int)
+                self.levels.clear()
 
             # oscillator with the proportional kick of the previous decision
             running = self.time_s >= params.start_delay_s
@@ -186,6 +199,31 @@ class Plant:
         self.slips = int(math.floor(phase + 0.5))
         self.errors_s = (first_error, -phase * period)
         return decisions, edges
+
+    def segment_glitch(self, code):
+        """Fine-tap jump in codes of a code change that crosses segments, signed against the change.
+
+        The fine tap follows a new code before the segment does, so for a moment the output sits at the
+        old segment with the new tap: one segment's worth of codes the wrong way for each one crossed.
+        """
+        last, self.last_code = self.last_code, code
+        if last is None:
+            return 0
+        segment = self.params.dac_segment
+        return segment * (last // segment - code // segment)
+
+    def bypassed(self, v_dac, glitch):
+        """Mean v_int of the bypassed DAC over this reference cycle, from the levels of the latest cycles."""
+        taps = self.params.bypass_taps
+        if not taps:
+            return v_dac
+        if not self.levels:
+            self.levels.extend([self.v_int] * self.levels.maxlen)
+            self.glitches.extend([0] * self.glitches.maxlen)
+        self.levels.appendleft(v_dac)
+        self.glitches.appendleft(glitch)
+        seen = sum(weight * level for weight, level in zip(taps, self.levels))
+        return seen + sum(weight * codes for weight, codes in zip(self.params.bypass_glitch, self.glitches))
 
     def varactor_volts(self):
         """Mean voltage that the varactors see over this reference cycle, v_int being held across it.

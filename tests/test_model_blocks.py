@@ -220,3 +220,33 @@ def test_steepest_drift_refuses_an_empty_range():
         tunings.steepest_drift(bent_law(0.5), 0, 2, 0.9, 0.9, 125.0, -40.0)
     with pytest.raises(tunings.TuningError):
         tunings.steepest_drift(bent_law(0.5), 0, 2, 0.9, 0.9, -40.0, 125.0, step=0.0)
+
+
+def test_bypass_response_recovers_known_weights():
+    print("blocks: bypass weights 0.5, 0.3, 0.2 and a glitch of -0.4 mV a code come back from a made-up run")
+    rng = np.random.default_rng(3)
+    codes = np.repeat(128 + rng.integers(-9, 10, 40), 2)
+    levels = 0.3 + codes * 1.2 / 255
+    glitches = blocks.segment_glitches(codes)
+    weights, glitch = (0.5, 0.3, 0.2), (-0.4e-3, 0.1e-3)
+    means = [sum(w * levels[n - k] for k, w in enumerate(weights)) + sum(g * glitches[n - k] for k, g in enumerate(glitch))
+             for n in range(2, codes.size)]
+    found, found_glitch, residual = blocks.bypass_response(means, levels[2:], glitches[2:], taps=3, glitch_taps=2)
+    assert found == pytest.approx(list(weights), abs=1e-9)
+    assert found_glitch == pytest.approx(list(glitch), abs=1e-12)
+    assert residual < 1e-9
+
+
+def test_segment_glitches_point_against_the_change():
+    print("blocks: 126 to 130 crosses up and glitches 16 codes down; 130 to 126 the other way; 120 to 124 not at all")
+    assert blocks.segment_glitches([126, 130, 126, 120, 124]) == [0, -16, 16, 0, 0]
+
+
+def test_bypass_response_refuses_short_or_flat_runs():
+    print("blocks: bypass weights refuse a run of unequal lengths, a short run and a constant code")
+    with pytest.raises(blocks.BlockError):
+        blocks.bypass_response([0.9] * 30, [0.9] * 29, [0] * 30)
+    with pytest.raises(blocks.BlockError):
+        blocks.bypass_response([0.9] * 5, [0.9] * 5, [0] * 5)
+    with pytest.raises(blocks.BlockError):
+        blocks.bypass_response([0.9] * 40, [0.9] * 40, [0] * 40)

@@ -189,3 +189,32 @@ def test_packet_measured_in_one_band_moves_the_other_by_its_gain():
     assert moves[1] == pytest.approx(0.1e-12, rel=1e-6)
     # half the gain at 3.75 / 3.125 of the frequency's share
     assert moves[0] == pytest.approx(0.1e-12 * 0.5 * 3.75 / 3.125, rel=1e-6)
+
+
+def bypassed_means(codes, taps, glitch):
+    """Mean v_int of each reference cycle for one code a logic cycle, bypassed."""
+    params = PlantParameters(bypass_taps=taps, bypass_glitch=glitch)
+    plant = Plant(params, integral_v=params.dac_volts(codes[0]))
+    seen = []
+    for code in codes:
+        for half in range(2):
+            seen.append(plant.bypassed(params.dac_volts(code), plant.segment_glitch(code) if half == 0 else 0))
+    return params, seen
+
+
+def test_bypassed_step_follows_its_weights():
+    print("plant: a bypassed step from 120 to 124 reaches 0.6, then 0.9, then all of it")
+    params, seen = bypassed_means([120, 124, 124], (0.6, 0.3, 0.1), (1e-3,))
+    low, high = params.dac_volts(120), params.dac_volts(124)
+    assert seen[0] == pytest.approx(low)
+    assert [(value - low) / (high - low) for value in seen[2:5]] == pytest.approx([0.6, 0.9, 1.0])
+
+
+def test_segment_crossing_glitches_against_the_change_both_ways():
+    print("plant: 126 to 130 dips 16 codes times the weight in its first cycle; 130 to 126 rises as much")
+    weight = 0.5e-3
+    params, up = bypassed_means([126, 130], (1.0,), (weight,))
+    params, down = bypassed_means([130, 126], (1.0,), (weight,))
+    assert up[2] == pytest.approx(params.dac_volts(130) - 16 * weight)
+    assert up[3] == pytest.approx(params.dac_volts(130))
+    assert down[2] == pytest.approx(params.dac_volts(126) + 16 * weight)

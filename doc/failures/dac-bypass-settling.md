@@ -1,3 +1,41 @@
-# DAC bypass settling exceeds one logic period for large steps
+# Bypassed DAC output slower than a logic cycle, with a glitch at each segment crossing
 
-With bypass asserted, `benches/dac_dev.sp` at tt shows a 10-code step settling to half an LSB in 8.3 ns, but a 55-code step (the size of a bank-step compensation) takes 20.4 ns and is still 2.2 LSB short at 12.8 ns. The 21 uA ladder alone has a source resistance near 22 kohm at mid-scale, so a low-resistance booster ladder is switched in during bypass. With the booster at 12 times the ladder current the 55-code step took 31 ns, and at 24 times it takes 20 ns. The remaining time constant of about 4 ns comes from roughly 4 pF of switch channel and junction capacitance on the coarse nodes behind the booster and fine-string resistance. This is not yet fixed. Options are a smaller filter capacitor, fewer and smaller bus switches with a lower fine-string current, or holding bypass for two logic periods after a bank step.
+## What was seen
+
+In gears 1 and 2 the DAC filter is bypassed and the logic adds its proportional term to the DAC code each logic cycle. The model took the bypassed output as settled at once. The model bench now runs the DAC as `qpll_loop` wires it (kit buffers on the code and bypass inputs, v_int loaded by the varactor network of qvco_core and the wire) through a 38-cycle code sequence with bypass high: a toggle of 126 and 130 each logic cycle, a toggle inside one segment (120 and 124), a walk of 2- and 9-code steps and a 55-code step (`benches/model/dac_bypass.sp`). Its figures (working tree of 24 December 2026, three corners side by side, schematic DAC):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| mean over a logic cycle at code 130 and at 126 in the 126/130 toggle | 0.9007 V, 0.9056 V | 0.8552 V, 0.8632 V | 0.9456 V, 0.9474 V |
+| a 55-code step after one logic cycle | 81% | 75% | 86% |
+| weights of this and the five earlier reference cycles | 0.582 0.248 0.051 0.052 0.029 0.038 | 0.489 0.294 0.054 0.068 0.038 0.056 | 0.658 0.211 0.046 0.039 0.020 0.026 |
+| glitch weight in the crossing cycle and the next, per code of the tap's jump | 0.80, 0.28 mV | 0.79, 0.39 mV | 0.78, 0.20 mV |
+
+## Cause
+
+Two effects add up. Inside a segment the output moves most of the way within 2 ns, but about a fifth of each step follows only as the varactor groups charge through their 11 kΩ feeds, because the fine tap drives v_int through an estimated 3 kΩ of string and switches (the switch comments of `blocks/dac.sp`). Across a segment edge the fine tap switches before the segment's bridge, so for under a nanosecond the output sits at the old segment with the new tap, 16 codes the wrong way. At tt, going from 126 to 130 v_int first dips 23 mV below the middle of the two levels, and from 130 to 126 it rises 40 mV above it. The glitch outweighs the 2-code term of gear 2, so the mean over the cycle in which that term is applied has the wrong sign, and a toggle that straddles a segment edge biases the mean of the gear that the integral is taken from.
+
+The model now takes the bypassed output as the weighted sum of the DAC levels of the latest six reference cycles, plus the glitch of a segment crossing, with the weights fitted at each corner (`model/plant.py`). The residual of the fit is 2.3 to 3.0 mV rms, most of it the difference between the bypassed levels and the DAC table, which the model reads at every fourth code.
+
+With that response the model bench's lock from reset takes up to 24.41, 29.85 and 26.66 µs over the channel sweep at tt, ss and ff, where the settled DAC gave 21.35, 18.11 and 19.57 µs. At ss the 15 Gb/s runs lock on bank 1 at code 110 and lose lock about 450 cycles later with every decision alike, so the forced bank steps print no figure there.
+
+## Attempts
+
+Each attempt ran the model's channel sweep (nine offsets, both rates, seeds 1 to 3) on the plant figures of the tt run, with the measured response, outside the bench. The columns give the worst lock from reset at 15 and 12.5 Gb/s.
+
+| attempt | 15 Gb/s | 12.5 Gb/s |
+|---|---|---|
+| reset values | 22.55 µs | 23.77 µs |
+| gear-2 term of 3 codes (GEAR[7:4]) | 24.27 µs | 28.63 µs |
+| gear-2 term of 4 codes | 25.41 µs | 27.76 µs |
+| gear-2 term of 1 code | 23.04 µs | 20.76 µs |
+| gear-1 term of 7 codes (GEAR[3:0]) | 24.60 µs | 25.72 µs |
+| gear-1 gain exponent 8 (GEAR[15:12]) | 27.37 µs | 24.28 µs |
+| each bypassed code change overdriven by a quarter for one cycle, in the plant | 23.81 µs | 24.69 µs |
+| the same by a half | no lock in one run | 26.29 µs |
+
+No setting of the registers and no overdrive brings both rates under 20 µs. Bounds from the same sweep: without the glitch 20.81 and 23.45 µs; with the glitch turned the way of the change (a segment that switches before the tap) 20.51 and 23.30 µs; with a DAC that settles 90% in the first reference cycle and has no glitch 16.01 and 19.85 µs. The 12.5 Gb/s figure then still exceeds 20 µs, as it does with the settled DAC (21.35 µs).
+
+## Status
+
+Not fixed. The DAC needs a fine tap and segment that switch together, or a fine string folded so that neighbouring codes across a segment edge share a tap, and a lower source resistance on v_int in bypass. `lock_time`, `lock_time_any_channel` and `drift_step_slips` stand in `signoff/pending` with these figures.
