@@ -232,3 +232,8 @@ Three faults of that review bear on lock from reset and the drift step. The rows
      - major
      - Not fixed; the model carries the measured response.
      - ``lock_time*`` of the ``model`` bench, open in ``signoff/pending``.
+   * - 33
+     - The 3.125 GHz band was read on an unsettled oscillator; settled, its bank step is 43 to 56 codes against CAL_LOW's 66, and lock at 12.5 Gb/s took 21.35 µs.
+     - major
+     - CAL_LOW resets to 50, and the home code moves beyond half a step.
+     - ``lock_time_any_channel`` of the ``model`` bench.

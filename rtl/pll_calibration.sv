@@ -192,12 +192,13 @@ module pll_calibration
     assign keep_up   = gear_done ? keep_held[1] : keep_timed_out[1];
     assign keep_down = gear_done ? keep_held[0] : keep_timed_out[0];
 
-    // Move the home code when the first mean lies over five eighths of a step
-    // from mid-scale. The search's counts resolve about half a bank step, so
-    // it often keeps the farther code of the pair.
+    // Move the home code when the first mean lies over half a step from
+    // mid-scale. The search's counts resolve about half a bank step, so it
+    // often keeps the farther code of the pair, and a home code that stays
+    // there costs the step calibration a third resettle.
     logic [21:0] rehome_reach;
 
-    assign rehome_reach = {1'b0, expected_step, 5'd0} + {3'b000, expected_step, 3'd0};
+    assign rehome_reach = {1'b0, expected_step, 5'd0};
     assign rehome_down  = (mean > MID_SCALE + rehome_reach) && (bank_code != 3'd0);
     assign rehome_up    = (mean + rehome_reach < MID_SCALE) && (bank_code != 3'd7);
 

@@ -81,7 +81,7 @@ module pll_registers
             gear_prop_third   <= 4'd0;
             gear_shift        <= 4'd9;
             step_expected     <= 7'd47;
-            step_expected_low <= 7'd66;
+            step_expected_low <= 7'd50;
             filter_cycles     <= 8'd56;
             snap_gain         <= 10'sd55;
         end else begin

@@ -85,7 +85,7 @@ Gear 3 ends at the first change of decision after a lock window (see Lock and lo
 
 A count of 128 reference cycles resolves 0.78% of the frequency, about half a bank step, so the search alone leaves the lock point anywhere within about a bank step of mid-scale. Gear 1 therefore starts from the integral that the bracketing pair predicts. With c the kept code's count and d the count of the lower code of the pair less that of the upper one, the start is 128 - E (c - 128) / d codes, where E is the expected step of the band (CAL[6:0] in the 3.75 GHz band, CAL_LOW[6:0] in the 3.125 GHz band). Both c - 128 and d are limited to 7 counts. A pair that is not two neighbouring codes, or whose counts do not fall, leaves the start at mid-scale.
 
-Where the pair's counts differ by only one or two, the prediction still misses by up to half a step. When the mean that ends gear 1 lies more than 5E/8 from mid-scale, the neighbour toward mid-scale becomes the home code. Gear 1 runs again there from that mean moved by E, and the searched code's mean serves as the neighbour's measured integral in step calibration, so that calibration measures only the other neighbour. The home code moves once at most.
+Where the pair's counts differ by only one or two, the prediction still misses by up to half a step. When the mean that ends gear 1 lies more than E/2 from mid-scale, the neighbour toward mid-scale becomes the home code. Gear 1 runs again there from that mean moved by E, and the searched code's mean serves as the neighbour's measured integral in step calibration, so that calibration measures only the other neighbour. The home code moves once at most.
 
 ### Filter switch-in
 
@@ -93,7 +93,7 @@ Entering gear 3 from gear 2, the filter stays bypassed for two cycles, the integ
 
 ### Step calibration
 
-The mean of gear 2 at the searched code b is recorded as its integral. The bank is then stepped to b+1 with the integral raised by the expected step E, the loop resettles in gear 1, whose steer and larger proportional term pull in a step that misses by a whole bank-step mismatch, and the mean of gear 1 is recorded. The same follows for b-1 with the integral lowered by E. A neighbour that the search measured before the home code moved is not measured again. In the 3.75 GHz band E is CAL[6:0], whose reset value of 47 lies within the 43 to 57 codes that one bank step spans near the lock points at the three corners of the model bench. In the 3.125 GHz band, where the open winding compresses the varactors' range, a bank step spans 57 to 81 codes there, and E is CAL_LOW[6:0] with a reset value of 66. A neighbour is kept when its integral lies nearer 128.0 than that of b by more than E/16, so that a near tie does not cost the far measurement. When b+1 or b-1 is kept, its far neighbour (b+2 or b-2) is measured as well, so that both stored differences belong to the kept code. The loop then returns to the kept code with its recorded integral and runs gear 2 before gear 3. The bank step back costs the phase 60 to 200 ps, which the proportional term of gear 2 pulls in within a few hundred nanoseconds, while the 0.2 ps kick of gear 3 alone would need 2 to 6 µs and leave the integral wound up. Back on b, gear 2 ends with the average of its own mean and the integral recorded for b at the start of calibration. The two means of the same code have independent errors, so the average narrows what gear 3 must remove. A neighbour's integral comes from the coarser mean of gear 1 and is replaced by the mean of gear 2.
+The mean of gear 2 at the searched code b is recorded as its integral. The bank is then stepped to b+1 with the integral raised by the expected step E, the loop resettles in gear 1, whose steer and larger proportional term pull in a step that misses by a whole bank-step mismatch, and the mean of gear 1 is recorded. The same follows for b-1 with the integral lowered by E. A neighbour that the search measured before the home code moved is not measured again. In the 3.75 GHz band E is CAL[6:0], whose reset value of 47 lies within the 43 to 57 codes that one bank step spans near the lock points at the three corners of the model bench. In the 3.125 GHz band, where the open winding compresses the varactors' range, a bank step spans 43 to 56 codes at the model bench's lock points at tt, ss and ff, read on a settled oscillator, and E is CAL_LOW[6:0] with a reset value of 50, the middle of that span. A neighbour is kept when its integral lies nearer 128.0 than that of b by more than E/16, so that a near tie does not cost the far measurement. When b+1 or b-1 is kept, its far neighbour (b+2 or b-2) is measured as well, so that both stored differences belong to the kept code. The loop then returns to the kept code with its recorded integral and runs gear 2 before gear 3. The bank step back costs the phase 60 to 200 ps, which the proportional term of gear 2 pulls in within a few hundred nanoseconds, while the 0.2 ps kick of gear 3 alone would need 2 to 6 µs and leave the integral wound up. Back on b, gear 2 ends with the average of its own mean and the integral recorded for b at the start of calibration. The two means of the same code have independent errors, so the average narrows what gear 3 must remove. A neighbour's integral comes from the coarser mean of gear 1 and is replaced by the mean of gear 2.
 
 A resettle that has not ended after 320 cycles (4.1 µs) is abandoned: that code is never kept, its difference takes the expected value, and because the phase is lost, the return to the kept code starts again from gear 1. At the ends of the bank (codes 0 and 7) the missing difference also takes the expected value. The differences are read as STEP_UP and STEP_DOWN.
 
@@ -168,7 +168,7 @@ The register port is synchronous to clk_logic. A write takes effect on the risin
 | 0xC | COUNT | 8:0 | fb count of the last bank-search window | 0 | read only | pll_search |
 | 0xD | TRIGGER_LOW | 15:0 | integral difference added by a drift step up at the low trigger, signed, 2^-8 code | 0 | read only | pll_drift |
 | 0xE | TRIGGER_HIGH | 15:0 | integral difference added by a drift step down at the high trigger, signed, 2^-8 code | 0 | read only | pll_drift |
-| 0xF | CAL_LOW | 6:0 | expected integral step between bank codes in the 3.125 GHz band, codes | 66 | read/write | pll_registers |
+| 0xF | CAL_LOW | 6:0 | expected integral step between bank codes in the 3.125 GHz band, codes | 50 | read/write | pll_registers |
 
 | state | code |
 |---|---|
