@@ -476,6 +476,7 @@ def main():
     low_k_prop = low_band["k_prop"]
     low_kick = low_k_prop * kick_volts * T_REF / CHANNELS[0]
     low_drift = law(0, low_bank, low_v, rest(env), HOT) - law(0, low_bank, low_v, rest(env), COLD)
+    low_range_hz = law(0, low_bank, table[-1], rest(env), env.temp) - law(0, low_bank, table[0], rest(env), env.temp)
     low_step_hz = abs(law(0, low_bank, low_v, rest(env), env.temp)
                       - law(0, low_bank + 1, low_v, rest(env), env.temp))
     print(f"model: 3.125 GHz band at bank {low_bank}, code {low_code:.2f}: K_prop {low_k_prop / 1e6:.2f} MHz/V, "
@@ -575,9 +576,9 @@ def main():
     sweep, traces = [], {}
     sweep_start = own_seconds()
     for rate in (1, 0):
-        step_hz = bank_step_hz(law, rate, table, env.temp)
-        offsets = runs.channel_offsets(step_hz, SWEEP_POINTS)
-        print(f"model: channel sweep at {RATES[rate]}: bank step {step_hz / 1e6:.1f} MHz, {len(offsets)} offsets "
+        sweep_step_hz = bank_step_hz(law, rate, table, env.temp)
+        offsets = runs.channel_offsets(sweep_step_hz, SWEEP_POINTS)
+        print(f"model: channel sweep at {RATES[rate]}: bank step {sweep_step_hz / 1e6:.1f} MHz, {len(offsets)} offsets "
               f"from {offsets[0] / 1e6:+.1f} to {offsets[-1] / 1e6:+.1f} MHz, seeds {SEEDS[0]} to {SEEDS[-1]}",
               flush=True)
         for seed in SEEDS:
@@ -591,13 +592,13 @@ def main():
                         integral = runs.read_in_loop(run.logic, run.plant, rtl.ADDR_DAC) / 256.0
                 finally:
                     law.offset = 0.0
-                item = runs.SweepRun(rate, offset, offset / step_hz, seed, run.locked, integral, run)
+                item = runs.SweepRun(rate, offset, offset / sweep_step_hz, seed, run.locked, integral, run)
                 sweep.append(item)
                 traces[id(item)] = trace
                 shown = "no lock within 40 us" if run.locked is None else \
                     f"lock {run.locked * 1e6:.2f} us, bank {run.logic.outputs.bank}, integral {integral:.1f}"
                 print(f"model: rate {rate}, seed {seed}, oscillator {offset / 1e6:+.1f} MHz "
-                      f"({offset / step_hz:+.3f} bank step) from its channel: {shown}", flush=True)
+                      f"({offset / sweep_step_hz:+.3f} bank step) from its channel: {shown}", flush=True)
     worst_run = runs.worst_sweep(sweep)
     worst_any = math.inf if worst_run.locked is None else worst_run.locked
     print(f"model: channel sweep took {(own_seconds() - sweep_start) / 60:.2f} CPU minutes for {len(sweep)} runs",
@@ -717,6 +718,7 @@ def main():
     print(f"drift_mhz = {drift / 1e6:.2f}")
     print(f"drift_12g5_mhz = {low_drift / 1e6:.2f}")
     print(f"range_bank_steps = {range_hz / step_hz:.3f}")
+    print(f"range_12g5_bank_steps = {low_range_hz / low_step_hz:.3f}")
     print(f"oscillator_pn_1mhz_dbc = {oscillator_noise.phase_noise_dbc([1e6])[0]:.2f}")
 
     # the model runs in this process, so its own CPU time is counted beside the simulators'

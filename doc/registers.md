@@ -79,7 +79,7 @@ The bang-bang detector gives no frequency information by itself, so gears 1 and 
 
 Once the phase is held, the mean of the DAC input over a window is the code that puts the oscillator on the channel, because the phase ends the window where it began. Gears 1 and 2 therefore average the DAC input over 64 cycles and load that mean into the integral when they end. A window opens on a change of decision at least 16 cycles into the gear, after 16 calm cycles (no slip, no steer and no run of more than 16 equal decisions), and any slip, steer or long run during the window discards it.
 
-Gear 3 ends at the first change of decision after a lock window (see Lock and loss of lock) that passes and whose sum of 128 decisions lies within ±32. At the 0.2 ps kick of gear 3 a sum of 32 means a frequency error of about 30 kHz, which the 0.1 ps kick of tracking holds with margin. The mean of a bypassed gear misses by up to about 80 kHz, because the window ends anywhere in the ±20 ps limit cycle of the proportional term. The 0.1 ps kick of tracking can't hold that much, and the reset gain would take several microseconds to remove it, so gear 3 removes it at eight times the rate first (four times after a manual start). If no window is quiet, gear 3 ends after 511 cycles (6.5 µs). After a manual start in gear 3, gear 3 ends after 32 cycles at a change of decision, because the integral there is the one that you wrote.
+Gear 3 ends at the first change of decision after a lock window (see Lock and loss of lock) that passes and whose sum of 128 decisions lies within ±32. At the 0.2 ps kick of gear 3 a sum of 32 means a frequency error of about 30 kHz in the 3.75 GHz band, which the 0.1 ps kick of tracking holds with margin (58.6 kHz). In the 3.125 GHz band the same gear-3 setting gives 0.13 to 0.15 ps, a sum of 32 means about 18 kHz, and tracking's two kick units there hold 62 to 75 kHz (model bench at ff, tt and ss, clean-clone CI of b0a3c6b). The mean of a bypassed gear misses by up to about 80 kHz, because the window ends anywhere in the ±20 ps limit cycle of the proportional term. Tracking's kick can't hold that much in either band, and the reset gain would take several microseconds to remove it, so gear 3 removes it at eight times the rate first (four times after a manual start). If no window is quiet, gear 3 ends after 511 cycles (6.5 µs). After a manual start in gear 3, gear 3 ends after 32 cycles at a change of decision, because the integral there is the one that you wrote.
 
 ### Predicted start of gear 1
 
@@ -121,7 +121,7 @@ LOCK[7:0] resets to 128, four times the largest rms sum that the model bench fin
 While lock is asserted, any of these conditions raises lol and drops lock:
 
 - the fb count minus the reference count, accumulated since lock, reaches ±2,
-- more than 4 × LOCK[15:8] equal decisions in a row (1,020 by default, above the 875 decisions in which the reset gain takes over the 58.6 kHz that the 0.1 ps kick holds),
+- more than 4 × LOCK[15:8] equal decisions in a row (1,020 by default, above the 875 decisions in which the reset gain with a DAC step of 1.1 MHz takes over the 58.6 kHz that the 0.1 ps kick holds in the 3.75 GHz band; in the 3.125 GHz band the doubled gain takes over the 71 kHz that the two kick units hold at tt in about 1,010 decisions, with that band's DAC step of 0.57 MHz),
 - the integer code at 0 with the bank at 7, or at 255 with the bank at 0 (in manual mode, either rail).
 
 lol clears when lock asserts again or the sequence restarts. With CTRL.auto_relock set, a loss of lock restarts the sequence at the bias step, or at the manual start in manual mode.
@@ -138,7 +138,7 @@ The register port is synchronous to clk_logic. A write takes effect on the risin
 | | | 3 | manual mode (band, bank and integral from OVR) | 0 | read/write | pll_registers |
 | | | 4 | manual start in gear 3 instead of tracking | 0 | read/write | pll_registers |
 | 0x1 | GAIN | 11:0 | tracking integral gain, in 2^-14 code a decision, doubled in the 3.125 GHz band | 1 | read/write | pll_registers |
-| | | 13:12 | tracking kick setting (0 off, 1 = 0.1 ps, 2 = 0.2 ps in the 3.75 GHz band; one unit more in the 3.125 GHz band) | 1 | read/write | pll_registers |
+| | | 13:12 | tracking kick setting (0 off, 1 = 0.1 ps, 2 = 0.2 ps in the 3.75 GHz band; in the 3.125 GHz band one unit more, 1 = 0.13 to 0.15 ps) | 1 | read/write | pll_registers |
 | | | 14 | DAC filter bypass in tracking | 0 | read/write | pll_registers |
 | 0x2 | LOCK | 7:0 | limit of the decision sum over two lock windows | 128 | read/write | pll_registers |
 | | | 15:8 | equal-decision run limit, in units of 4 decisions | 255 | read/write | pll_registers |
