@@ -48,20 +48,20 @@ If the count of the kept bank code misses 128 by more than 5 (half the largest b
 
 ### Time budget
 
-Lock from reset must take at most 20 µs wherever the channel falls inside a bank step, because that position differs from die to die and with the temperature at reset. The model bench therefore sweeps the oscillator across one bank step about its channel (nine offsets from half a step below to half a step above, both rates, seeds 1 to 3) and reports the worst run as `lock_time_worst_us`. The table gives the steps of the worst run at each corner, from its trace `lock_from_reset_worst.txt` (model bench in the clean-clone CIs of 6234abc and 7682fdf, which gave the same traces; model and not the schematic).
+Lock from reset must take at most 20 µs wherever the channel falls inside a bank step, because that position differs from die to die and with the temperature at reset. The model bench therefore sweeps the oscillator across one bank step about its channel (nine offsets from half a step below to half a step above, both rates, seeds 1 to 3) and reports the worst run as `lock_time_worst_us`. The table gives the steps of the worst run at each corner, from its trace `lock_from_reset_worst.txt` (model bench in the clean-clone CI of ae2123f; model and not the schematic).
 
 | step | tt | ss | ff |
 |---|---|---|---|
-| bias, oscillator alive and band | 0.97 µs | 0.97 µs | 0.97 µs |
+| bias, oscillator alive and band | 0.97 µs | 0.99 µs | 0.97 µs |
 | bank search | 3.53 µs | 3.53 µs | 3.53 µs |
-| gears 1 and 2 on the home code, home hand-over included | 4.97 µs | 6.46 µs | 7.03 µs |
-| step calibration | 2.62 µs | 3.48 µs | 1.29 µs |
-| gear 2 on the kept code | 1.41 µs | 1.51 µs | 1.36 µs |
-| gear 3 | 3.33 µs | 1.69 µs | 2.53 µs |
-| tracking until lock | 0.81 µs | 0.81 µs | 0.78 µs |
-| reset to lock | 17.65 µs | 18.47 µs | 17.51 µs |
+| gears 1 and 2 on the home code, home hand-over included | 3.33 µs | 4.85 µs | 5.09 µs |
+| step calibration | 3.29 µs | 1.43 µs | 1.06 µs |
+| gear 2 on the kept code | 1.61 µs | 1.82 µs | 1.45 µs |
+| gear 3 | 10.69 µs | 14.84 µs | 11.06 µs |
+| tracking until lock | 0.82 µs | 0.77 µs | 1.27 µs |
+| reset to lock | 24.26 µs | 28.24 µs | 24.45 µs |
 
-The worst runs are all at 12.5 Gb/s: with the oscillator 9.6 MHz below its channel (a quarter of a bank step, tt, seed 3), and half a step above it, 21.8 MHz at ss and 16.1 MHz at ff (seed 2). The first swing of gear 1, about 4 µs for 30 to 45 codes, and the wait of gear 3 for a quiet window are the largest steps, and the aim of 15 µs is not reached. When the home code moves, the hand-over adds a second gear 1 but saves a calibration resettle, as at ff. With the oscillator on its channel the same bench gives 15.23, 16.74 and 17.29 µs (`lock_time_us`, seeds 1 to 3 at both rates).
+The worst runs are at 12.5 Gb/s at tt (12.1 MHz above the channel, seed 2) and ff (3.2 MHz above, seed 1), and at 15 Gb/s on the channel at ss (seed 1). The budget is not met. The model takes the bypassed DAC's output from its measured response, which lags by about a fifth of each step and glitches 16 codes the wrong way at each segment crossing (`doc/failures/dac-bypass-settling.md`). Gear 2 then hands gear 3 a frequency error of about 1 MHz, which gear 3 needs 10.7 to 14.8 µs to remove. With the DAC taken as settled at once, the same logic locks within 18.92, 18.14 and 17.32 µs over nine offsets and seeds 1 to 8 at 12.5 Gb/s (`doc/failures/lock-time-low-band-settled.md`). With the oscillator on its channel the model bench gives 17.31, 28.24 and 16.51 µs (`lock_time_us`, seeds 1 to 3 at both rates).
 
 ### Acquisition gears
 
@@ -238,21 +238,21 @@ The loop bench writes its own file of this kind with `host_rows` in `qpll/logic.
 
 The `logic` bench (`benches/logic.py`) compiles `pll_ctrl` with Verilator and closes its loops around the phase-domain plant of `model/plant.py` with the plant's nominal figures (a model, not the schematic). It also runs Verilator lint, a Yosys synthesis check, the loop bench presets in Icarus and the reset test `benches/logic_reset_tb.sv`, which fails on any unknown output after reset. It prints `failures` (failed checks), `unknown_outputs_after_reset` and its CPU minutes. Its cases are lock from reset at both rates, a channel outside every band, no fb at all, a late oscillator start with slow and cold bands, the worst search residual on both sides, a short bank step that makes calibration keep a neighbour, the oscillator half a bank step below and above its channel at both rates (the ends of the model bench's sweep), forced bank steps up and down in tracking, each checking the difference added against TRIGGER_LOW or TRIGGER_HIGH, those against the rule from STEP_UP, STEP_DOWN and the integral, and the toggle of STATUS[14], the same steps with the plant's law needing each corner's error of the step difference at the trigger as the model bench prints it (`forced_step_up_difference_error_codes` and `forced_step_down_difference_error_codes` at tt, ss and ff), in both directions, a step up with the difference a whole bank step (47 codes) off, which must end locked and not stuck, a step up where the varactors' slope falls by a quarter toward the bottom of the DAC, whose scaled difference must lie nearer the law's than the unscaled one, a 10 ps phase step and a 10 MHz frequency step in lock, lock over four noise seeds, a rate change, and each loss-of-lock rule on the logic alone (a run of equal decisions at two register settings, one and two extra or missing fb edges, and the rail in manual mode).
 
-The table gives the figures of the `logic` bench in the clean-clone CI of 7682fdf, with the logic that registers each stored difference, the scaling's quotient bits and moves, and the prediction's products, where all 244 checks of the 25 cases passed with `failures = 0` and `unknown_outputs_after_reset = 0`, in 0.14 CPU minutes. They come from the model (RTL in Verilator, nominal plant) and not from the schematic. Note that the nominal plant keeps the figures of the plan, a bank step of 51 codes and a 0.3 MHz pole, so the expected steps and the filter time constant at their reset values (47 and 66 codes and 56 cycles) are 8%, 29% and 35% off there. The lock times include that mismatch.
+The table gives the figures of the `logic` bench in the clean-clone CI of ae2123f, where all 244 checks of the 25 cases passed with `failures = 0` and `unknown_outputs_after_reset = 0`, in 0.16 CPU minutes. They come from the model (RTL in Verilator, nominal plant) and not from the schematic. Note that the nominal plant keeps the figures of the plan, a bank step of 51 codes and a 0.3 MHz pole, so the expected steps and the filter time constant at their reset values (47 and 50 codes and 56 cycles) are 8%, 2% and 35% off there. The lock times include that mismatch.
 
 | case | figure |
 |---|---|
-| lock from reset, 12.5 and 15 Gb/s | 14.95 and 13.06 µs |
-| lock over four noise seeds (0.5 ps detector noise) | 13.06 to 14.13 µs |
-| worst search residual above and below (channel 0.74% from the kept code) | 14.91 and 14.90 µs |
-| oscillator half a bank step below its channel, 12.5 and 15 Gb/s | 13.58 and 11.75 µs, integral 126.14 |
-| oscillator half a bank step above its channel, 12.5 and 15 Gb/s | 13.58 and 12.89 µs, integral 128.34 |
-| short bank step, neighbour kept | 18.06 µs, stored steps +20.64 and -50.85 codes against +20.40 and -51.00 |
-| oscillator starting 2 µs late, bands 3% low, -40 °C | 15.64 µs |
+| lock from reset, 12.5 and 15 Gb/s | 13.03 and 13.08 µs |
+| lock over four noise seeds (0.5 ps detector noise) | 13.02 to 14.73 µs |
+| worst search residual above and below (channel 0.74% from the kept code) | 13.06 and 13.03 µs |
+| oscillator half a bank step below its channel, 12.5 and 15 Gb/s | 12.52 and 11.75 µs, integral 126.14 |
+| oscillator half a bank step above its channel, 12.5 and 15 Gb/s | 12.52 and 12.89 µs, integral 128.34 |
+| short bank step, neighbour kept | 16.33 µs, stored steps +20.53 and -50.90 codes against +20.40 and -51.00 |
+| oscillator starting 2 µs late, bands 3% low, -40 °C | 14.58 µs |
 | channel outside every band | cal_fail at 4.53 µs, no lock |
 | no fb | cal_fail at 4.65 µs, no lock |
-| forced bank steps in tracking | integral moved by exactly TRIGGER_LOW (+51.082, from STEP_DOWN -51.000) on a step up and by TRIGGER_HIGH (-50.801, from STEP_UP +50.836) on a step down, STATUS[14] toggled; no cycle slip and lock held with the errors of tt, ss and ff (-6.97 to +9.16 codes); a whole bank step (47 codes) off: two cycle slips, lol raised, locked again and held |
-| step up with the slope a quarter lower at the bottom of the DAC | TRIGGER_LOW +58.25 codes against -STEP_DOWN +56.40 and the law's +60.79; no cycle slip, lock held |
-| 10 ps phase step in lock | back within 0.1 ps (-0.03 ps), lock held |
-| 10 MHz frequency step in lock | lol after 3.05 µs |
+| forced bank steps in tracking | integral moved by exactly TRIGGER_LOW (+50.977, from STEP_DOWN -50.977) on a step up and by TRIGGER_HIGH (-50.973, from STEP_UP +50.973) on a step down, STATUS[14] toggled; no cycle slip and lock held with the errors of tt, ss and ff (-6.97 to +9.16 codes); a whole bank step (47 codes) off: two cycle slips, lol raised, locked again and held |
+| step up with the slope a quarter lower at the bottom of the DAC | TRIGGER_LOW +58.37 codes against -STEP_DOWN +56.49 and the law's +60.79; no cycle slip, lock held |
+| 10 ps phase step in lock | back within 0.1 ps (-0.00 ps), lock held |
+| 10 MHz frequency step in lock | lol after 3.06 µs |
 | equal decisions in lock, run limit 255 and 64 | lol after 512 and 130 cycles, as expected |

@@ -17,7 +17,7 @@ Two effects add up. Inside a segment the output moves most of the way within 2 n
 
 The model now takes the bypassed output as the weighted sum of the DAC levels of the latest six reference cycles, plus the glitch of a segment crossing, with the weights fitted at each corner (`model/plant.py`). The residual of the fit is 2.3 to 3.0 mV rms, most of it the difference between the bypassed levels and the DAC table, which the model reads at every fourth code.
 
-With that response the model bench's lock from reset takes up to 24.41, 29.85 and 26.66 µs over the channel sweep at tt, ss and ff, where the settled DAC gave 21.35, 18.11 and 19.57 µs. At ss the 15 Gb/s runs lock on bank 1 at code 110 and lose lock about 450 cycles later with every decision alike, so the forced bank steps print no figure there.
+With that response the model bench's lock from reset takes up to 24.41, 29.85 and 26.66 µs over the channel sweep at tt, ss and ff, where the settled DAC gave 21.35, 18.11 and 19.57 µs. With the calibration of `doc/failures/lock-time-low-band-settled.md` the clean-clone CI of ae2123f gives 24.26, 28.24 and 24.45 µs, and the traces of those runs show where the time goes: gear 2 hands gear 3 a frequency error of about 1 MHz, which gear 3 needs 10.7 to 14.8 µs to remove. At ss the 15 Gb/s runs lock on bank 1 at code 110 and lose lock about 450 cycles later with every decision alike, so the forced bank steps print no figure there.
 
 ## Attempts
 
