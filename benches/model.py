@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 # Phase-domain model bench
+import collections
 import math
 import os
 import re
@@ -43,7 +44,7 @@ BYPASS_SEED = 7
 BYPASS_TAPS = 6
 BYPASS_GLITCH_TAPS = 2
 # free-running time before the kicks, and the v_int ramp's edges
-LEAD = 6e-9
+SETTLE = 6e-9
 EDGE = 0.1e-9
 SLOW_EDGE = 0.4e-9
 MAIN_STEPS = 32
@@ -138,7 +139,7 @@ def bits(bank):
     return (bank >> 2) & 1, (bank >> 1) & 1, bank & 1
 
 
-def oscillator_inputs(temp, band, bank, rest, steps, kicks, lead, edge, stop):
+def oscillator_inputs(temp, band, bank, rest, steps, kicks, settle, edge, stop):
     channel = CHANNELS[band]
     here, nxt = bits(bank), bits(bank + 1)
     return {"oscillator.inc": (
@@ -146,19 +147,19 @@ def oscillator_inputs(temp, band, bank, rest, steps, kicks, lead, edge, stop):
         f".param band={band} mode={band} b2={here[0]} b1={here[1]} b0={here[2]} "
         f"u2={nxt[0]} u1={nxt[1]} u0={nxt[2]}\n"
         f".param rest={rest} step={1 / (channel * steps):.4e} period={1 / channel:.4e} "
-        f"kick_current={KICK_CURRENT} kicks={kicks} prop_step={PROP_STEP} lead={lead:.4e} edge={edge:.4e} "
+        f"kick_current={KICK_CURRENT} kicks={kicks} prop_step={PROP_STEP} settle={settle:.4e} edge={edge:.4e} "
         f"stop={stop:.4e}\n")}
 
 
-def settled_lead(band):
+def settle_time(band):
     """Free-running time before the v_int ramp of a run without kicks, as long as the kicks and the
     v_prop square of a main run take, so that the varactor groups' bias has recharged."""
     return blocks.Timeline(1 / CHANNELS[band], KICKS).ramp
 
 
-def oscillator(env, name, temp, band, bank, steps, kicks, with_bank_step, core=False, lead=LEAD):
+def oscillator(env, name, temp, band, bank, steps, kicks, with_bank_step, core=False, settle=SETTLE):
     """One oscillator run and its tuning figures."""
-    timeline = blocks.Timeline(1 / CHANNELS[band], kicks, lead)
+    timeline = blocks.Timeline(1 / CHANNELS[band], kicks, settle)
     stop = timeline.bank + 6e-9 if with_bank_step else timeline.ramp_end
     # A run that stops on a too-small step is tried once more at a finer step, which moves its
     # breakpoints. At ss the kit varactor's charge also overflowed in the 3.125 GHz band at both
@@ -170,7 +171,7 @@ def oscillator(env, name, temp, band, bank, steps, kicks, with_bank_step, core=F
                   flush=True)
         try:
             folder, _ = run_deck(env, "oscillator", name,
-                                 oscillator_inputs(temp, band, bank, rest(env), steps, kicks, lead, edge, stop))
+                                 oscillator_inputs(temp, band, bank, rest(env), steps, kicks, settle, edge, stop))
             break
         except BenchError as error:
             if "exit" not in str(error) or index == len(tries) - 1:
@@ -188,6 +189,24 @@ def oscillator(env, name, temp, band, bank, steps, kicks, with_bank_step, core=F
 
 def rest(env):
     return round(env.vdd / 2, 6)
+
+
+LockPoint = collections.namedtuple("LockPoint", "bank code volts slope lsb_hz drift_hz step_hz range_hz")
+
+
+def lock_point(law, band, table, temperature, v_prop):
+    """A band at the lock point that calibration keeps: its bank, code and v_int, the tuning slope, the DAC
+    step, the drift from COLD to HOT, the step to the next bank code and the integral range, in Hz."""
+    bank, code, volts = tunings.kept_bank(law, band, CHANNELS[band], table, temperature)
+    slope = law.slope(band, bank, volts, temperature)
+    codes = np.arange(len(table))
+    lsb_volts = float(np.interp(code + 0.5, codes, table) - np.interp(code - 0.5, codes, table))
+
+    def at(bank_code, v_int, temp=temperature):
+        return law(band, bank_code, v_int, v_prop, temp)
+
+    return LockPoint(bank, code, volts, slope, slope * lsb_volts, at(bank, volts, HOT) - at(bank, volts, COLD),
+                     abs(at(bank, volts) - at(bank + 1, volts)), at(bank, table[-1]) - at(bank, table[0]))
 
 
 def bank_step_hz(law, band, table, temperature):
@@ -299,7 +318,8 @@ def dac_bypass(env, table):
     taps, glitch, residual = blocks.bypass_response(means, levels, glitches, BYPASS_TAPS, BYPASS_GLITCH_TAPS)
 
     # the gear-2 toggle across 128, and the compensation step
-    toggle = [index for index in range(8, 14)]
+    # the last three pairs of the toggle, after a pair to settle
+    toggle = range(8, 14)
     cycle_means = blocks.cycle_means(time, volts, BYPASS_DELAY, T_LOGIC, len(codes))
     at_130 = np.mean([cycle_means[index] for index in toggle if codes[index] == 130])
     at_126 = np.mean([cycle_means[index] for index in toggle if codes[index] == 126])
@@ -440,24 +460,18 @@ def main():
         end_runs = [pool.submit(oscillator, env, f"oscillator_{temp:+.0f}C", temp, 1, bank, OTHER_STEPS, 0, False)
                     for temp in ends]
         low_runs = [pool.submit(oscillator, env, f"oscillator_band0_{temp:+.0f}C", temp, 0, low_bank, OTHER_STEPS,
-                                0, False, lead=settled_lead(0)) for temp in low_temps]
+                                0, False, settle=settle_time(0)) for temp in low_temps]
         core = core_noise(env, main, 1, FIRST_BANK)
         others = [run.result() for run in end_runs]
         low_others = [run.result() for run in low_runs]
     band1 = band_fit(main, others)
     band0 = band_fit(low_band, low_others)
     law = tunings.Tuning(bands={0: band0, 1: band1})
-    bank, code, v_lock = tunings.kept_bank(law, 1, CHANNELS[1], table, env.temp)
-    slope = law.slope(1, bank, v_lock, env.temp)
-    lsb_volts = float(np.interp(code + 0.5, np.arange(256), table) - np.interp(code - 0.5, np.arange(256), table))
-    lsb_hz = slope * lsb_volts
+    bank, code, v_lock, slope, lsb_hz, drift, step_hz, range_hz = lock_point(law, 1, table, env.temp, rest(env))
     k_prop = main["k_prop"]
     f_vco = CHANNELS[1]
     kick = k_prop * kick_volts * T_REF / f_vco
     first_share = k_prop * share_volts[0] * T_REF / f_vco
-    drift = law(1, bank, v_lock, rest(env), HOT) - law(1, bank, v_lock, rest(env), COLD)
-    step_hz = abs(law(1, bank, v_lock, rest(env), env.temp) - law(1, bank + 1, v_lock, rest(env), env.temp))
-    range_hz = law(1, bank, table[-1], rest(env), env.temp) - law(1, bank, table[0], rest(env), env.temp)
     print(f"model: {first_share / kick * 100:.0f}% of the kick in the first cycle and the rest decaying by "
           f"{tail_ratio:.3f} a cycle; K_prop through a lag of {main['k_prop_lag'] * 1e9:.2f} ns under a drift, "
           f"{main['k_prop_residual'] / 1e3:.0f} kHz rms left", flush=True)
@@ -469,16 +483,10 @@ def main():
         raise BenchError(f"the proportional path moves the phase the wrong way ({kick * 1e12:.4f} ps)")
 
     # the 3.125 GHz band at its own lock point
-    low_bank, low_code, low_v = tunings.kept_bank(law, 0, CHANNELS[0], table, env.temp)
-    low_lsb_volts = float(np.interp(low_code + 0.5, np.arange(256), table)
-                          - np.interp(low_code - 0.5, np.arange(256), table))
-    low_lsb_hz = law.slope(0, low_bank, low_v, env.temp) * low_lsb_volts
+    low_bank, low_code, low_v, _, low_lsb_hz, low_drift, low_step_hz, low_range_hz = \
+        lock_point(law, 0, table, env.temp, rest(env))
     low_k_prop = low_band["k_prop"]
     low_kick = low_k_prop * kick_volts * T_REF / CHANNELS[0]
-    low_drift = law(0, low_bank, low_v, rest(env), HOT) - law(0, low_bank, low_v, rest(env), COLD)
-    low_range_hz = law(0, low_bank, table[-1], rest(env), env.temp) - law(0, low_bank, table[0], rest(env), env.temp)
-    low_step_hz = abs(law(0, low_bank, low_v, rest(env), env.temp)
-                      - law(0, low_bank + 1, low_v, rest(env), env.temp))
     print(f"model: 3.125 GHz band at bank {low_bank}, code {low_code:.2f}: K_prop {low_k_prop / 1e6:.2f} MHz/V, "
           f"kick {low_kick * 1e12:.4f} ps, DAC LSB {low_lsb_hz / 1e6:.3f} MHz, bank step {low_step_hz / 1e6:.1f} MHz, "
           f"drift {low_drift / 1e6:.1f} MHz from {COLD:g} to {HOT:g} C", flush=True)

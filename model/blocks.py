@@ -4,6 +4,7 @@ import re
 
 import numpy as np
 
+from model import plant
 from qpll import netlist
 
 PASSIVE_MODELS = ("sky130_fd_pr__res_", "sky130_fd_pr__cap_mim", "sky130_fd_pr__cap_var")
@@ -201,7 +202,7 @@ def bypass_response(means, levels, glitches, taps=6, glitch_taps=2):
 def segment_glitches(codes, segment=16):
     """Glitch of each cycle in codes: one segment the wrong way for each segment that a code change crosses."""
     codes = [int(code) for code in codes]
-    return [0] + [segment * (before // segment - after // segment) for before, after in zip(codes, codes[1:])]
+    return [0] + [plant.segment_glitch(before, after, segment) for before, after in zip(codes, codes[1:])]
 
 
 def low_pass(volts, step, tau):
@@ -250,11 +251,11 @@ def lagged_tuning(middles, frequencies, time, volts, start, stop, degree=3, step
 class Timeline:
     """Segment times of benches/model/oscillator.sp, from the same parameters."""
 
-    def __init__(self, period, kicks, lead=6e-9):
+    def __init__(self, period, kicks, settle=6e-9):
         self.period = period
         self.kicks = kicks
         self.spacing = 3.382
-        self.kick = lead
+        self.kick = settle
         self.square = self.kick + ((kicks * self.spacing + 12) * period if kicks > 0 else 0.0)
         # three halves of the v_prop square, each long beside the lag of v_prop and the oscillator's drift
         self.half = 8e-9

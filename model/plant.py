@@ -6,6 +6,15 @@ import math
 import numpy as np
 
 
+def segment_glitch(before, after, segment=16):
+    """Glitch in codes of a DAC code change, signed against the change.
+
+    The fine tap follows a new code before the segment does, so for a moment the output sits at the
+    old segment with the new tap: one segment's worth of codes the wrong way for each one crossed.
+    """
+    return segment * (before // segment - after // segment)
+
+
 @dataclasses.dataclass
 class PlantParameters:
     """Nominal figures of the blocks around pll_ctrl, in SI units."""
@@ -201,16 +210,9 @@ class Plant:
         return decisions, edges
 
     def segment_glitch(self, code):
-        """Fine-tap jump in codes of a code change that crosses segments, signed against the change.
-
-        The fine tap follows a new code before the segment does, so for a moment the output sits at the
-        old segment with the new tap: one segment's worth of codes the wrong way for each one crossed.
-        """
+        """Glitch in codes of the change from the last logic cycle's code to this one (segment_glitch)."""
         last, self.last_code = self.last_code, code
-        if last is None:
-            return 0
-        segment = self.params.dac_segment
-        return segment * (last // segment - code // segment)
+        return 0 if last is None else segment_glitch(last, code, self.params.dac_segment)
 
     def bypassed(self, v_dac, glitch):
         """Mean v_int of the bypassed DAC over this reference cycle, from the levels of the latest cycles."""

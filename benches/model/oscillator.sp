@@ -1,13 +1,13 @@
 * model bench: loaded oscillator tuning, proportional gain, bank step and impulse sensitivity
 * corner.inc holds the corner's header and cells, oscillator.inc the inputs of this run:
 * .temp, band, mode, bank bits (b2 b1 b0, then u2 u1 u0 for the step), v_prop rest, time step,
-* nominal period, kick current and count (kicks = 0 leaves the kicks out), prop_step, lead, v_int edge, stop
+* nominal period, kick current and count (kicks = 0 leaves the kicks out), prop_step, free-running settle time, v_int edge, stop
 
 .include corner.inc
 .include oscillator.inc
 
 * segment times
-.param spacing=3.382 half=8n t_kick={lead} t_square={t_kick+(kicks>0)*(kicks*spacing+12)*period}
+.param spacing=3.382 half=8n t_kick={settle} t_square={t_kick+(kicks>0)*(kicks*spacing+12)*period}
 .param t_ramp={t_square+(kicks>0)*3*half}
 .param t_top={t_ramp+9n} t_bottom={t_ramp+20n} t_ramp_end={t_ramp+22n} t_bank={t_ramp+24n}
 
