@@ -4,7 +4,7 @@ scrim-quad delivers I and Q clocks at 3.125 GHz or 3.75 GHz from a 156.25 MHz re
 
 ## Operation
 
-After reset the logic calibrates the loop at 12.5 Gb/s. It checks that the oscillator runs, decides the band by one frequency count, searches the bank by successive approximation, pulls the loop in through three acquisition gears, measures the integral step of the neighbouring bank codes, and then tracks with the 0.2 ps kick for 1 µs and the 0.1 ps kick after it. Those settings are sized in the 3.75 GHz band. In the 3.125 GHz band, where K_prop and the DAC step are about half as large, tracking doubles the integral gain and drives one more kick unit, 0.13 to 0.15 ps after the first microsecond (model bench, clean-clone CI of b0a3c6b). Lock is flagged after two exact 128-cycle frequency counts with a balanced decision sum and a quiet integral. To run at 15 Gb/s you write CTRL.rate = 1, which restarts the sequence with the divide ratio of 24. A failed search or a dead oscillator raises cal_fail instead of lock. While tracking, the logic steps the bank by one code when the DAC code leaves 16 to 239, with the integral step recorded on that side of the kept code and the new DAC code a logic cycle ahead of the bank, so the loop follows drift beyond the varactor's range without a cycle slip. `doc/registers.md` gives the sequence, the registers and the manual mode.
+After reset the logic calibrates the loop at 12.5 Gb/s. It checks that the oscillator runs, decides the band by one frequency count, searches the bank by successive approximation, pulls the loop in through three acquisition gears, measures the integral step of the neighbouring bank codes, and then tracks with the 0.2 ps kick for 1 µs and the 0.1 ps kick after it. Those settings are sized in the 3.75 GHz band. In the 3.125 GHz band, where K_prop and the DAC step are about half as large, tracking doubles the integral gain and drives one more kick unit, 0.13 to 0.15 ps after the first microsecond (model bench, clean-clone CI of ae2123f). Lock is flagged after two exact 128-cycle frequency counts with a balanced decision sum and a quiet integral. To run at 15 Gb/s you write CTRL.rate = 1, which restarts the sequence with the divide ratio of 24. A failed search or a dead oscillator raises cal_fail instead of lock. While tracking, the logic steps the bank by one code when the DAC code leaves 16 to 239, with the integral step recorded on that side of the kept code and the new DAC code a logic cycle ahead of the bank, so the loop follows drift beyond the varactor's range without a cycle slip. `doc/registers.md` gives the sequence, the registers and the manual mode.
 
 ## Ports
 
@@ -403,7 +403,7 @@ Each block was simulated alone on its development deck in `benches/` (`make dev 
 | bbpd | lock point, fb crossing after the ref 50% crossing | 35.8 ps | 51.8 ps | 26.5 ps | | `bbpd_dev`, f15994b |
 | bbpd | ref to dec, 1 ps from the lock point | 292 to 313 ps | 388 to 411 ps | 228 to 249 ps | | `bbpd_dev`, f15994b |
 | prop_inj | kick, 0.1 ps setting, with each corner's oscillator gain in the 3.75 GHz band | 0.098 ps | 0.101 ps | 0.107 ps | 0.1 ps ±20% | `bbpd_dev`, 330bef8 |
-| prop_inj | kick of one unit with the 3.125 GHz band's K_prop at bank 2 (10.0, 10.6 and 8.7 MHz/V) | 0.073 ps | 0.077 ps | 0.064 ps | none, tracking drives two units there | `model` bench, b0a3c6b |
+| prop_inj | kick of one unit with the 3.125 GHz band's K_prop at bank 2 (10.0, 10.6 and 8.7 MHz/V) | 0.073 ps | 0.077 ps | 0.064 ps | none, tracking drives two units there | `model` bench, clean-clone CI of ae2123f |
 | prop_inj | kick, 0.2 ps setting | 0.195 ps | 0.202 ps | 0.213 ps | 0.2 ps ±20% | `bbpd_dev`, 330bef8 |
 | prop_inj | reference ripple on v_prop / at the varactor feed, kick off | 2.43 / 0.69 mV | 2.78 / 1.16 mV | 2.84 / 0.61 mV | 2 mV | `spur` bench, 330bef8 |
 | retime | nearest output change to a clk_logic edge | 3.00 ns | 2.94 ns | 3.05 ns | 2 ns | `bbpd_dev`, f15994b |

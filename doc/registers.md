@@ -79,7 +79,7 @@ The bang-bang detector gives no frequency information by itself, so gears 1 and 
 
 Once the phase is held, the mean of the DAC input over a window is the code that puts the oscillator on the channel, because the phase ends the window where it began. Gears 1 and 2 therefore average the DAC input over 64 cycles and load that mean into the integral when they end. A window opens on a change of decision at least 16 cycles into the gear, after 16 calm cycles (no slip, no steer and no run of more than 16 equal decisions), and any slip, steer or long run during the window discards it.
 
-Gear 3 ends at the first change of decision after a lock window (see Lock and loss of lock) that passes and whose sum of 128 decisions lies within ±32. At the 0.2 ps kick of gear 3 a sum of 32 means a frequency error of about 30 kHz in the 3.75 GHz band, which the 0.1 ps kick of tracking holds with margin (58.6 kHz). In the 3.125 GHz band the same gear-3 setting gives 0.13 to 0.15 ps, a sum of 32 means about 18 kHz, and tracking's two kick units there hold 62 to 75 kHz (model bench at ff, tt and ss, clean-clone CI of b0a3c6b). The mean of a bypassed gear misses by up to about 80 kHz, because the window ends anywhere in the ±20 ps limit cycle of the proportional term. Tracking's kick can't hold that much in either band, and the reset gain would take several microseconds to remove it, so gear 3 removes it at eight times the rate first (four times after a manual start). If no window is quiet, gear 3 ends after 511 cycles (6.5 µs). After a manual start in gear 3, gear 3 ends after 32 cycles at a change of decision, because the integral there is the one that you wrote.
+Gear 3 ends at the first change of decision after a lock window (see Lock and loss of lock) that passes and whose sum of 128 decisions lies within ±32. At the 0.2 ps kick of gear 3 a sum of 32 means a frequency error of about 30 kHz in the 3.75 GHz band, which the 0.1 ps kick of tracking holds with margin (58.6 kHz). In the 3.125 GHz band the same gear-3 setting gives 0.13 to 0.15 ps, a sum of 32 means about 18 kHz, and tracking's two kick units there hold 62 to 75 kHz (model bench at ff, tt and ss, clean-clone CI of ae2123f). The mean of a bypassed gear misses by up to about 80 kHz, because the window ends anywhere in the ±20 ps limit cycle of the proportional term. Tracking's kick can't hold that much in either band, and the reset gain would take several microseconds to remove it, so gear 3 removes it at eight times the rate first (four times after a manual start). If no window is quiet, gear 3 ends after 511 cycles (6.5 µs). After a manual start in gear 3, gear 3 ends after 32 cycles at a change of decision, because the integral there is the one that you wrote.
 
 ### Predicted start of gear 1
 

@@ -11,3 +11,5 @@ Every case was a Newton step that put about 100 V across one varactor of the cor
 With the transistor fingers of the core gathered into multi-finger devices, three of the I/Q samples stopped at the start whatever the first step, and one of them ran with the fingers apart. The I/Q bench therefore kept the fingers apart, which cost it about twice the CPU time, and the other benches, which run no mismatch, gathered them. Since every node got its 1e12 ohm shunt, all 20 samples at ss run with the fingers gathered (`iq` bench on the working tree of 2026-12-22, 4.5 CPU minutes against 10.3), so the bench gathers them too and runs a sample again with the fingers apart only if a band still stops at its start.
 
 The free-running run of the 3.125 GHz band at ss (`benches/model.py --free-running 0`, the `noise_12g5` bench outside CI) stopped the same way, at both step sizes, with the fingers gathered, on the oscillator of 7afe79a and on that of 60d852e. The free-running mode now tries that run once more with the transistor fingers apart when ngspice stops, and both ran through: -98.0 dBc/Hz at 1 MHz before and -103.6 dBc/Hz after (estimates, in the datasheet).
+
+The model bench's main run of the 3.125 GHz band at ss, once it ran the kicks and the v_prop square first, stopped the same way at both step sizes, 64.6 ns in, where v_int falls from the supply to 0 V in 0.1 ns (working tree of 2026-12-24). With the fingers apart it also stopped there. The same deck ran through at 40 steps a cycle with the fingers gathered and edges of 0.4 ns, so an oscillator run of the model bench that stops twice is tried last with 0.4 ns v_int edges. The tuning fit reads v_int as it was simulated, so the slower edge does not bias it.
