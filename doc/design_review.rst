@@ -228,10 +228,10 @@ Three faults of that review bear on lock from reset and the drift step. The rows
      - That band tracks at twice the gain and one more kick unit.
      - ``ramp_*`` of the ``model`` bench, worst of both rates.
    * - 32
-     - The model took the bypassed DAC as settled at once; on transistors a fifth of each step lags and a segment crossing glitches 16 codes the wrong way, which inverts gear 2's term.
+     - The model took the bypassed DAC as settled; its measured output lags, so gear 3 opened the filter up to 1.7 codes off and lock took 28 µs.
      - major
-     - Not fixed; the model carries the measured response.
-     - ``lock_time*`` of the ``model`` bench, open in ``signoff/pending``.
+     - Gear 3 holds the bypass four cycles.
+     - ``lock_time*`` of the ``model`` bench.
    * - 33
      - The 3.125 GHz band was read on an unsettled oscillator; settled, its bank step is 43 to 56 codes against CAL_LOW's 66, and lock at 12.5 Gb/s took 21.35 µs.
      - major

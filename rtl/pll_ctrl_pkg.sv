@@ -28,6 +28,10 @@ package pll_ctrl_pkg;
     localparam logic [8:0]  SETTLE_CYCLES    = 9'd4;
     localparam logic [8:0]  MEAN_START       = 9'd16;
     localparam logic [8:0]  GEAR_DWELL       = 9'd32;
+    // cycles that the DAC filter stays bypassed on entering gear 3: the bypassed output
+    // takes about three logic cycles to settle on the cores' v_int ports, and the DAC code
+    // reaches its register one cycle after the bypass
+    localparam logic [8:0]  SNAP_HOLD        = 9'd4;
     localparam logic [8:0]  CAL_TIMEOUT      = 9'd320;
     localparam logic [8:0]  WIDE_KICK_CYCLES = 9'd78;
     localparam logic [5:0]  CALM_START       = 6'd16;

@@ -147,9 +147,10 @@ module pll_integral
     end
 
     // drive the loop settings of each step
-    // After the second gear the DAC filter stays bypassed for two cycles, so
-    // that its capacitor starts from the rounded integral and not from a code
-    // with the proportional term. The first filtered cycle then drives the
+    // After the second gear the DAC filter stays bypassed for SNAP_HOLD cycles,
+    // the last three of them at the rounded integral, so that its capacitor
+    // starts from that code and not from one with the proportional term, whose
+    // bypassed output still settles. The first filtered cycle then drives the
     // capacitor from the rounded code with the rounding error times the filter
     // time constant, which charges it to the integral in one cycle instead of
     // a slow relaxation that would cost phase.

@@ -61,8 +61,8 @@ module pll_sequencer
     logic        landing, homing, rehomed, known_up, known_down, manual_start;
     logic [21:0] known_integral;
 
-    assign snapping     = (state == ST_GEAR) && (gear == 2'd2) && snap && (timer <= 9'd2);
-    assign snap_hold    = snapping && (timer <= 9'd1);
+    assign snapping     = (state == ST_GEAR) && (gear == 2'd2) && snap && (timer <= SNAP_HOLD);
+    assign snap_hold    = snapping && (timer < SNAP_HOLD);
     assign manual_start = restart ? (ctrl_written[0] && ctrl_written[3]) : ctrl_manual;
 
     // end a calibration resettle

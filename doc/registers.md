@@ -48,20 +48,20 @@ If the count of the kept bank code misses 128 by more than 5 (half the largest b
 
 ### Time budget
 
-Lock from reset must take at most 20 µs wherever the channel falls inside a bank step, because that position differs from die to die and with the temperature at reset. The model bench therefore sweeps the oscillator across one bank step about its channel (nine offsets from half a step below to half a step above, both rates, seeds 1 to 3) and reports the worst run as `lock_time_worst_us`. The table gives the steps of the worst run at each corner, from its trace `lock_from_reset_worst.txt` (model bench in the clean-clone CI of ae2123f; model and not the schematic).
+Lock from reset must take at most 20 µs wherever the channel falls inside a bank step, because that position differs from die to die and with the temperature at reset. The model bench therefore sweeps the oscillator across one bank step about its channel (nine offsets from half a step below to half a step above, both rates, seeds 1 to 3) and reports the worst run as `lock_time_worst_us`. The table gives the steps of the worst run at each corner, from its trace `lock_from_reset_worst.txt` (model bench at tt, ss and ff, runs of 24 December 2026 on this logic; model and not the schematic).
 
 | step | tt | ss | ff |
 |---|---|---|---|
-| bias, oscillator alive and band | 0.97 µs | 0.99 µs | 0.97 µs |
+| bias, oscillator alive and band | 0.97 µs | 0.97 µs | 0.99 µs |
 | bank search | 3.53 µs | 3.53 µs | 3.53 µs |
-| gears 1 and 2 on the home code, home hand-over included | 3.33 µs | 4.85 µs | 5.09 µs |
-| step calibration | 3.29 µs | 1.43 µs | 1.06 µs |
-| gear 2 on the kept code | 1.61 µs | 1.82 µs | 1.45 µs |
-| gear 3 | 10.69 µs | 14.84 µs | 11.06 µs |
-| tracking until lock | 0.82 µs | 0.77 µs | 1.27 µs |
-| reset to lock | 24.26 µs | 28.24 µs | 24.45 µs |
+| gears 1 and 2 on the home code, home hand-over included | 8.51 µs | 4.56 µs | 6.71 µs |
+| step calibration | 1.45 µs | 3.46 µs | 1.11 µs |
+| gear 2 on the kept code | 1.43 µs | 1.77 µs | 1.45 µs |
+| gear 3 | 2.56 µs | 3.38 µs | 3.35 µs |
+| tracking until lock | 0.78 µs | 0.78 µs | 0.81 µs |
+| reset to lock | 19.25 µs | 18.46 µs | 17.96 µs |
 
-The worst runs are at 12.5 Gb/s at tt (12.1 MHz above the channel, seed 2) and ff (3.2 MHz above, seed 1), and at 15 Gb/s on the channel at ss (seed 1). The budget is not met. The model takes the bypassed DAC's output from its measured response, which lags by about a fifth of each step and glitches 16 codes the wrong way at each segment crossing (`doc/failures/dac-bypass-settling.md`). Gear 2 then hands gear 3 a frequency error of about 1 MHz, which gear 3 needs 10.7 to 14.8 µs to remove. With the DAC taken as settled at once, the same logic locks within 18.92, 18.14 and 17.32 µs over nine offsets and seeds 1 to 8 at 12.5 Gb/s (`doc/failures/lock-time-low-band-settled.md`). With the oscillator on its channel the model bench gives 17.31, 28.24 and 16.51 µs (`lock_time_us`, seeds 1 to 3 at both rates).
+The worst runs are at 12.5 Gb/s at tt (16.2 MHz below the channel, seed 3) and ss (4.5 MHz below, seed 3), and at 15 Gb/s at ff (5.0 MHz above, seed 3). At tt the searched code's lock point lies 31 codes above mid-scale, so gear 1 runs again on the neighbour below. The model takes the bypassed DAC's output from its measured response, which lags by about a fifth of each step and glitches 16 codes the wrong way at each segment crossing (`doc/failures/dac-bypass-settling.md`), so gear 3 starts after three bypassed cycles at the rounded integral (see Filter switch-in). With the oscillator on its channel the model bench gives 16.12, 15.28 and 16.49 µs (`lock_time_us`, seeds 1 to 3 at both rates).
 
 ### Acquisition gears
 
@@ -89,7 +89,7 @@ Where the pair's counts differ by only one or two, the prediction still misses b
 
 ### Filter switch-in
 
-Entering gear 3 from gear 2, the filter stays bypassed for two cycles, the integral holds, and the DAC gets the integral rounded to a whole code, so that the filter capacitor starts from it and not from a code that carries the proportional term. The first filtered cycle then drives the DAC from the rounded code by the rounding error times CAL[15:8], the filter time constant in logic cycles (56 for the pole of 0.215 to 0.230 MHz that the model bench finds at the three corners). This charges the capacitor to the integral within that cycle, so the loop sees no slow relaxation and its phase stays put. A register value 10% off the pole leaves a tenth of the rounding error, at most 0.05 code, to relax.
+Entering gear 3 from gear 2, the filter stays bypassed for four cycles and the integral holds. The DAC register takes the integral rounded to a whole code one cycle later, so the bypassed output drives v_int from that code for three cycles, which the measured bypassed response needs to settle, and the filter capacitor starts from it and not from a code that carries the proportional term. The first filtered cycle then drives the DAC from the rounded code by the rounding error times CAL[15:8], the filter time constant in logic cycles (56 for the pole of 0.215 to 0.230 MHz that the model bench finds at the three corners). This charges the capacitor to the integral within that cycle, so the loop sees no slow relaxation and its phase stays put. A register value 10% off the pole leaves a tenth of the rounding error, at most 0.05 code, to relax.
 
 ### Step calibration
 

@@ -36,6 +36,20 @@ Each attempt ran the model's channel sweep (nine offsets, both rates, seeds 1 to
 
 No setting of the registers and no overdrive brings both rates under 20 µs. Bounds from the same sweep: without the glitch 20.81 and 23.45 µs; with the glitch turned the way of the change (a segment that switches before the tap) 20.51 and 23.30 µs; with a DAC that settles 90% in the first reference cycle and has no glitch 16.01 and 19.85 µs. The 12.5 Gb/s figure then still exceeds 20 µs, as it does with the settled DAC (21.35 µs).
 
-## Status
+## Where the time went
 
-Not fixed. The DAC needs a fine tap and segment that switch together, or a fine string folded so that neighbouring codes across a segment edge share a tap, and a lower source resistance on v_int in bypass. `lock_time`, `lock_time_any_channel` and `drift_step_slips` stand in `signoff/pending` with these figures.
+A trace of the worst run at ss (15 Gb/s, on the channel, seed 1) shows it. Entering gear 3, the filter stayed bypassed for two cycles, but the DAC register takes the rounded integral one cycle after the bypass is held, so the rounded code drove v_int for one logic cycle only, after a code that carried the proportional term and, at code 112, a segment crossing. When the filter opened, v_int sat 7.3 mV (1.7 codes) above the rounded code, and the snap, sized for the rounding error alone, moved it by 0.15 mV. The oscillator ran about 2 MHz fast and relaxed with the filter pole; the 0.2 ps kick of gear 3 holds only about 0.1 MHz, so the phase ran to -338 ps and the integral slewed past its code, and gear 3 swung through one slow cycle of +-300 ps for 14.8 µs before a lock window was quiet.
+
+## Fix
+
+On entering gear 3 the filter now stays bypassed for four logic cycles (SNAP_HOLD in `rtl/pll_ctrl_pkg.sv`), the last three at the rounded integral, which the bypassed output follows within the six reference cycles of its measured response, before the snap cycle. The same sweep (nine offsets, both rates, seeds 1 to 3, plant figures of the model bench at each corner, outside the bench) gives the worst lock from reset at 12.5 and 15 Gb/s for each length of the hold:
+
+| cycles bypassed | tt | ss | ff |
+|---|---|---|---|
+| 2 (before) | 24.26, 22.23 µs | 22.08, 28.24 µs | 24.45, 22.85 µs |
+| 3 | 19.46, 17.52 µs | 19.55, 19.51 µs | 18.73, 17.95 µs |
+| 4 | 19.25, 17.56 µs | 18.46, 17.88 µs | 17.43, 17.96 µs |
+| 5 | 19.26, 17.57 µs | 18.47, 17.89 µs | 18.14, 17.97 µs |
+| 6 | 19.28, 17.59 µs | 18.85, 17.91 µs | 18.15, 17.98 µs |
+
+Four cycles cost 26 ns more than two. With seeds 1 to 8 the four-cycle hold gives up to 20.16, 18.46 and 18.39 µs at 12.5 Gb/s and 17.56, 19.26 and 17.96 µs at 15 Gb/s; the 20.16 µs run (tt, half a bank step below the channel, seed 7) spends 6.1 µs in gear 1 on the searched code, whose lock point lies 31 codes above mid-scale, and 17.4 µs with the DAC settled at once. The model bench's own runs of this logic are in `signoff/pending` and the datasheet. The slower bypass still costs gear 1 and gear 2 some of their margin, and the DAC keeps its glitch at each segment crossing.
