@@ -31,106 +31,106 @@ The table below is written by `scripts/tables.py` from the `spec/values.csv` of 
 
 | row | figure | corner | value | limit | run | from |
 |---|---|---|---|---|---|---|
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | tt temp=-40 | 4.562 % | at least 1.5 % | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | tt temp=125 | 6.196 % | at least 1.5 % | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ss temp=-40 | 6.66 % | at least 1.5 % | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ss temp=125 | 7.727 % | at least 1.5 % | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ff temp=-40 | 2.57 % | at least 1.5 % | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ff temp=125 | 5.579 % | at least 1.5 % | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | tt temp=-40 | 8.915 % | at least 1.5 % | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | tt temp=125 | 5.793 % | at least 1.5 % | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ss temp=-40 | 6.888 % | at least 1.5 % | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ss temp=125 | 4.972 % | at least 1.5 % | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ff temp=-40 | 9.938 % | at least 1.5 % | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ff temp=125 | 5.415 % | at least 1.5 % | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | tt temp=-40 | 7.498 % | at least 1.5 % | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | tt temp=125 | 8.436 % | at least 1.5 % | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ss temp=-40 | 9.317 % | at least 1.5 % | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ss temp=125 | 10.17 % | at least 1.5 % | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ff temp=-40 | 5.387 % | at least 1.5 % | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ff temp=125 | 6.716 % | at least 1.5 % | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | tt temp=-40 | 9.331 % | at least 1.5 % | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | tt temp=125 | 7.806 % | at least 1.5 % | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ss temp=-40 | 7.916 % | at least 1.5 % | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ss temp=125 | 6.903 % | at least 1.5 % | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ff temp=-40 | 10.77 % | at least 1.5 % | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ff temp=125 | 7.992 % | at least 1.5 % | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | tt temp=-40 | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | tt temp=125 | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ss temp=-40 | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ss temp=125 | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ff temp=-40 | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ff temp=125 | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | tt temp=-40 | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | tt temp=125 | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ss temp=-40 | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ss temp=125 | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ff temp=-40 | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ff temp=125 | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `clock_swing` | smallest differential peak of the four clock outputs, both bands | tt temp=-40 | 0.7114 V | at least 0.5 V | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `clock_swing` | smallest differential peak of the four clock outputs, both bands | tt temp=125 | 0.7242 V | at least 0.5 V | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `clock_swing` | smallest differential peak of the four clock outputs, both bands | ss temp=-40 | 0.5949 V | at least 0.5 V | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `clock_swing` | smallest differential peak of the four clock outputs, both bands | ss temp=125 | 0.6149 V | at least 0.5 V | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `clock_swing` | smallest differential peak of the four clock outputs, both bands | ff temp=-40 | 0.8412 V | at least 0.5 V | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `clock_swing` | smallest differential peak of the four clock outputs, both bands | ff temp=125 | 0.8408 V | at least 0.5 V | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | tt | -94.03 dBc | at most -40 dBc | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | ss | -93.1 dBc | at most -40 dBc | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | ff | -93.25 dBc | at most -40 dBc | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `reference_spur_stretch` | reference spur, stretch goal | tt | -94.03 dBc | at most -45 dBc | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `reference_spur_stretch` | reference spur, stretch goal | ss | -93.1 dBc | at most -45 dBc | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `reference_spur_stretch` | reference spur, stretch goal | ff | -93.25 dBc | at most -45 dBc | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | tt | 0.2246 ps | at most 1.5 ps | `signoff run qpll at ae2123f` | model, qvco_core extracted |
-| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | ss | 0.3982 ps | at most 1.5 ps | `signoff run qpll at ae2123f` | model, qvco_core extracted |
-| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | ff | 0.1664 ps | at most 1.5 ps | `signoff run qpll at ae2123f` | model, qvco_core extracted |
-| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | tt | 0.2246 ps | at most 1.2 ps | `signoff run qpll at ae2123f` | model, qvco_core extracted |
-| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | ss | 0.3982 ps | at most 1.2 ps | `signoff run qpll at ae2123f` | model, qvco_core extracted |
-| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | ff | 0.1664 ps | at most 1.2 ps | `signoff run qpll at ae2123f` | model, qvco_core extracted |
-| `lock_time` | reset to lock, band search included, worst of both rates (model) | tt | 17.31 us | at most 20 us | `signoff run qpll at ae2123f` | model, qvco_core extracted |
-| `lock_time` | reset to lock, band search included, worst of both rates (model) | ss | 28.24 us | at most 20 us | `signoff run qpll at ae2123f` | model, qvco_core extracted |
-| `lock_time` | reset to lock, band search included, worst of both rates (model) | ff | 16.51 us | at most 20 us | `signoff run qpll at ae2123f` | model, qvco_core extracted |
-| `lock_time_any_channel` | reset to lock, band search included, worst over the oscillator's offset across one bank step about its channel, both rates (model) | tt | 24.26 us | at most 20 us | `signoff run qpll at ae2123f` | model, qvco_core extracted |
-| `lock_time_any_channel` | reset to lock, band search included, worst over the oscillator's offset across one bank step about its channel, both rates (model) | ss | 28.24 us | at most 20 us | `signoff run qpll at ae2123f` | model, qvco_core extracted |
-| `lock_time_any_channel` | reset to lock, band search included, worst over the oscillator's offset across one bank step about its channel, both rates (model) | ff | 24.45 us | at most 20 us | `signoff run qpll at ae2123f` | model, qvco_core extracted |
-| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back, worst of both rates (model) | tt | 0 | at most 0 | `signoff run qpll at ae2123f` | model, qvco_core extracted |
-| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back, worst of both rates (model) | ss | 0 | at most 0 | `signoff run qpll at ae2123f` | model, qvco_core extracted |
-| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back, worst of both rates (model) | ff | 0 | at most 0 | `signoff run qpll at ae2123f` | model, qvco_core extracted |
-| `ramp_lock_losses` | loss-of-lock events through the temperature ramps, worst of both rates (model) | tt | 0 | at most 0 | `signoff run qpll at ae2123f` | model, qvco_core extracted |
-| `ramp_lock_losses` | loss-of-lock events through the temperature ramps, worst of both rates (model) | ss | 0 | at most 0 | `signoff run qpll at ae2123f` | model, qvco_core extracted |
-| `ramp_lock_losses` | loss-of-lock events through the temperature ramps, worst of both rates (model) | ff | 0 | at most 0 | `signoff run qpll at ae2123f` | model, qvco_core extracted |
-| `ramp_peak_phase_error` | peak phase error through the temperature ramps, worst of both rates (model) | tt | 2.599 ps | at most 10 ps | `signoff run qpll at ae2123f` | model, qvco_core extracted |
-| `ramp_peak_phase_error` | peak phase error through the temperature ramps, worst of both rates (model) | ss | 3.808 ps | at most 10 ps | `signoff run qpll at ae2123f` | model, qvco_core extracted |
-| `ramp_peak_phase_error` | peak phase error through the temperature ramps, worst of both rates (model) | ff | 48.73 ps | at most 10 ps | `signoff run qpll at ae2123f` | model, qvco_core extracted |
-| `lock_typical_settling` | settling run reaches and holds lock from a 10 ps phase step | tt | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `lock_typical_count` | ten reference cycles on transistors hold N oscillator cycles each | tt | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `lock_typical_sign` | ten reference cycles on transistors correct a phase offset with the right sign | tt | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `lock_settling` | settling run reaches and holds lock from a 10 ps phase step, every corner | tt | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `lock_settling` | settling run reaches and holds lock from a 10 ps phase step, every corner | ss | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `lock_settling` | settling run reaches and holds lock from a 10 ps phase step, every corner | ff | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `lock_count` | ten reference cycles on transistors hold N oscillator cycles each, every corner | tt | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `lock_count` | ten reference cycles on transistors hold N oscillator cycles each, every corner | ss | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `lock_count` | ten reference cycles on transistors hold N oscillator cycles each, every corner | ff | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `lock_sign` | ten reference cycles on transistors correct a phase offset with the right sign, every corner | tt | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `lock_sign` | ten reference cycles on transistors correct a phase offset with the right sign, every corner | ss | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `lock_sign` | ten reference cycles on transistors correct a phase offset with the right sign, every corner | ff | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `model_agreement` | model against the settling run over the first 100 decisions of a phase step | tt | 6.7 % | at most 20 % | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `model_agreement` | model against the settling run over the first 100 decisions of a phase step | ss | 6.2 % | at most 20 % | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `model_agreement` | model against the settling run over the first 100 decisions of a phase step | ff | 5.32 % | at most 20 % | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `power` | whole loop with output buffers from the supply, ten-cycle transistor run | tt | 31.59 mW | at most 40 mW | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `logic_bench` | self-checking bench of the logic around the model, unable-to-calibrate case included | tt | 0 | at most 0 | `signoff run qpll at ae2123f` | RTL |
-| `logic_reset` | outputs unknown after reset in Icarus | tt | 0 | at most 0 | `signoff run qpll at ae2123f` | RTL |
-| `logic_route` | violations of the routed logic in the stock OpenROAD flow | tt | 0 | at most 0 | `signoff run qpll at ae2123f` | routed layout of the logic |
-| `logic_setup_slack` | worst setup slack, slow and fast corners, 5% derate | tt | 0.5535 ns | at least 0 ns | `signoff run qpll at ae2123f` | routed layout of the logic |
-| `logic_hold_slack` | worst hold slack, slow and fast corners, 5% derate | tt | 0.0998 ns | at least 0 ns | `signoff run qpll at ae2123f` | routed layout of the logic |
-| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | tt temp=-40 | 9.331 % | at least 1.5 % | `signoff run qvco_core at ae2123f` | extracted |
-| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | tt temp=125 | 7.806 % | at least 1.5 % | `signoff run qvco_core at ae2123f` | extracted |
-| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ss temp=-40 | 7.916 % | at least 1.5 % | `signoff run qvco_core at ae2123f` | extracted |
-| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ss temp=125 | 6.903 % | at least 1.5 % | `signoff run qvco_core at ae2123f` | extracted |
-| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ff temp=-40 | 10.77 % | at least 1.5 % | `signoff run qvco_core at ae2123f` | extracted |
-| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ff temp=125 | 7.992 % | at least 1.5 % | `signoff run qvco_core at ae2123f` | extracted |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | tt temp=-40 | 4.562 % | at least 1.5 % | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | tt temp=125 | 6.196 % | at least 1.5 % | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ss temp=-40 | 6.66 % | at least 1.5 % | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ss temp=125 | 7.727 % | at least 1.5 % | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ff temp=-40 | 2.57 % | at least 1.5 % | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ff temp=125 | 5.579 % | at least 1.5 % | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | tt temp=-40 | 8.915 % | at least 1.5 % | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | tt temp=125 | 5.793 % | at least 1.5 % | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ss temp=-40 | 6.888 % | at least 1.5 % | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ss temp=125 | 4.972 % | at least 1.5 % | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ff temp=-40 | 9.938 % | at least 1.5 % | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ff temp=125 | 5.415 % | at least 1.5 % | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | tt temp=-40 | 7.498 % | at least 1.5 % | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | tt temp=125 | 8.436 % | at least 1.5 % | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ss temp=-40 | 9.317 % | at least 1.5 % | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ss temp=125 | 10.17 % | at least 1.5 % | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ff temp=-40 | 5.387 % | at least 1.5 % | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ff temp=125 | 6.716 % | at least 1.5 % | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | tt temp=-40 | 9.331 % | at least 1.5 % | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | tt temp=125 | 7.806 % | at least 1.5 % | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ss temp=-40 | 7.916 % | at least 1.5 % | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ss temp=125 | 6.903 % | at least 1.5 % | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ff temp=-40 | 10.77 % | at least 1.5 % | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ff temp=125 | 7.992 % | at least 1.5 % | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | tt temp=-40 | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | tt temp=125 | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ss temp=-40 | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ss temp=125 | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ff temp=-40 | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ff temp=125 | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | tt temp=-40 | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | tt temp=125 | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ss temp=-40 | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ss temp=125 | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ff temp=-40 | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ff temp=125 | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `clock_swing` | smallest differential peak of the four clock outputs, both bands | tt temp=-40 | 0.7114 V | at least 0.5 V | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `clock_swing` | smallest differential peak of the four clock outputs, both bands | tt temp=125 | 0.7242 V | at least 0.5 V | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `clock_swing` | smallest differential peak of the four clock outputs, both bands | ss temp=-40 | 0.5949 V | at least 0.5 V | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `clock_swing` | smallest differential peak of the four clock outputs, both bands | ss temp=125 | 0.6149 V | at least 0.5 V | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `clock_swing` | smallest differential peak of the four clock outputs, both bands | ff temp=-40 | 0.8412 V | at least 0.5 V | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `clock_swing` | smallest differential peak of the four clock outputs, both bands | ff temp=125 | 0.8408 V | at least 0.5 V | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | tt | -94.03 dBc | at most -40 dBc | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | ss | -93.1 dBc | at most -40 dBc | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | ff | -93.25 dBc | at most -40 dBc | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `reference_spur_stretch` | reference spur, stretch goal | tt | -94.03 dBc | at most -45 dBc | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `reference_spur_stretch` | reference spur, stretch goal | ss | -93.1 dBc | at most -45 dBc | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `reference_spur_stretch` | reference spur, stretch goal | ff | -93.25 dBc | at most -45 dBc | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | tt | 0.2246 ps | at most 1.5 ps | `signoff run qpll at 25b74b0` | model, qvco_core extracted |
+| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | ss | 0.3982 ps | at most 1.5 ps | `signoff run qpll at 25b74b0` | model, qvco_core extracted |
+| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | ff | 0.1664 ps | at most 1.5 ps | `signoff run qpll at 25b74b0` | model, qvco_core extracted |
+| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | tt | 0.2246 ps | at most 1.2 ps | `signoff run qpll at 25b74b0` | model, qvco_core extracted |
+| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | ss | 0.3982 ps | at most 1.2 ps | `signoff run qpll at 25b74b0` | model, qvco_core extracted |
+| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | ff | 0.1664 ps | at most 1.2 ps | `signoff run qpll at 25b74b0` | model, qvco_core extracted |
+| `lock_time` | reset to lock, band search included, worst of both rates (model) | tt | 16.11 us | at most 20 us | `signoff run qpll at 25b74b0` | model, qvco_core extracted |
+| `lock_time` | reset to lock, band search included, worst of both rates (model) | ss | 15.28 us | at most 20 us | `signoff run qpll at 25b74b0` | model, qvco_core extracted |
+| `lock_time` | reset to lock, band search included, worst of both rates (model) | ff | 16.49 us | at most 20 us | `signoff run qpll at 25b74b0` | model, qvco_core extracted |
+| `lock_time_any_channel` | reset to lock, band search included, worst over the oscillator's offset across one bank step about its channel, both rates (model) | tt | 19.25 us | at most 20 us | `signoff run qpll at 25b74b0` | model, qvco_core extracted |
+| `lock_time_any_channel` | reset to lock, band search included, worst over the oscillator's offset across one bank step about its channel, both rates (model) | ss | 18.46 us | at most 20 us | `signoff run qpll at 25b74b0` | model, qvco_core extracted |
+| `lock_time_any_channel` | reset to lock, band search included, worst over the oscillator's offset across one bank step about its channel, both rates (model) | ff | 17.96 us | at most 20 us | `signoff run qpll at 25b74b0` | model, qvco_core extracted |
+| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back, worst of both rates (model) | tt | 0 | at most 0 | `signoff run qpll at 25b74b0` | model, qvco_core extracted |
+| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back, worst of both rates (model) | ss | 0 | at most 0 | `signoff run qpll at 25b74b0` | model, qvco_core extracted |
+| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back, worst of both rates (model) | ff | 0 | at most 0 | `signoff run qpll at 25b74b0` | model, qvco_core extracted |
+| `ramp_lock_losses` | loss-of-lock events through the temperature ramps, worst of both rates (model) | tt | 0 | at most 0 | `signoff run qpll at 25b74b0` | model, qvco_core extracted |
+| `ramp_lock_losses` | loss-of-lock events through the temperature ramps, worst of both rates (model) | ss | 0 | at most 0 | `signoff run qpll at 25b74b0` | model, qvco_core extracted |
+| `ramp_lock_losses` | loss-of-lock events through the temperature ramps, worst of both rates (model) | ff | 0 | at most 0 | `signoff run qpll at 25b74b0` | model, qvco_core extracted |
+| `ramp_peak_phase_error` | peak phase error through the temperature ramps, worst of both rates (model) | tt | 3.322 ps | at most 10 ps | `signoff run qpll at 25b74b0` | model, qvco_core extracted |
+| `ramp_peak_phase_error` | peak phase error through the temperature ramps, worst of both rates (model) | ss | 3.901 ps | at most 10 ps | `signoff run qpll at 25b74b0` | model, qvco_core extracted |
+| `ramp_peak_phase_error` | peak phase error through the temperature ramps, worst of both rates (model) | ff | 40.77 ps | at most 10 ps | `signoff run qpll at 25b74b0` | model, qvco_core extracted |
+| `lock_typical_settling` | settling run reaches and holds lock from a 10 ps phase step | tt | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `lock_typical_count` | ten reference cycles on transistors hold N oscillator cycles each | tt | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `lock_typical_sign` | ten reference cycles on transistors correct a phase offset with the right sign | tt | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `lock_settling` | settling run reaches and holds lock from a 10 ps phase step, every corner | tt | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `lock_settling` | settling run reaches and holds lock from a 10 ps phase step, every corner | ss | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `lock_settling` | settling run reaches and holds lock from a 10 ps phase step, every corner | ff | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `lock_count` | ten reference cycles on transistors hold N oscillator cycles each, every corner | tt | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `lock_count` | ten reference cycles on transistors hold N oscillator cycles each, every corner | ss | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `lock_count` | ten reference cycles on transistors hold N oscillator cycles each, every corner | ff | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `lock_sign` | ten reference cycles on transistors correct a phase offset with the right sign, every corner | tt | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `lock_sign` | ten reference cycles on transistors correct a phase offset with the right sign, every corner | ss | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `lock_sign` | ten reference cycles on transistors correct a phase offset with the right sign, every corner | ff | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `model_agreement` | model against the settling run over the first 100 decisions of a phase step | tt | 6.7 % | at most 20 % | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `model_agreement` | model against the settling run over the first 100 decisions of a phase step | ss | 6.2 % | at most 20 % | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `model_agreement` | model against the settling run over the first 100 decisions of a phase step | ff | 5.32 % | at most 20 % | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `power` | whole loop with output buffers from the supply, ten-cycle transistor run | tt | 31.59 mW | at most 40 mW | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `logic_bench` | self-checking bench of the logic around the model, unable-to-calibrate case included | tt | 0 | at most 0 | `signoff run qpll at 25b74b0` | RTL |
+| `logic_reset` | outputs unknown after reset in Icarus | tt | 0 | at most 0 | `signoff run qpll at 25b74b0` | RTL |
+| `logic_route` | violations of the routed logic in the stock OpenROAD flow | tt | 0 | at most 0 | `signoff run qpll at 25b74b0` | routed layout of the logic |
+| `logic_setup_slack` | worst setup slack, slow and fast corners, 5% derate | tt | 0.2756 ns | at least 0 ns | `signoff run qpll at 25b74b0` | routed layout of the logic |
+| `logic_hold_slack` | worst hold slack, slow and fast corners, 5% derate | tt | 0.1186 ns | at least 0 ns | `signoff run qpll at 25b74b0` | routed layout of the logic |
+| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | tt temp=-40 | 9.331 % | at least 1.5 % | `signoff run qvco_core at 25b74b0` | extracted |
+| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | tt temp=125 | 7.806 % | at least 1.5 % | `signoff run qvco_core at 25b74b0` | extracted |
+| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ss temp=-40 | 7.916 % | at least 1.5 % | `signoff run qvco_core at 25b74b0` | extracted |
+| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ss temp=125 | 6.903 % | at least 1.5 % | `signoff run qvco_core at 25b74b0` | extracted |
+| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ff temp=-40 | 10.77 % | at least 1.5 % | `signoff run qvco_core at 25b74b0` | extracted |
+| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ff temp=125 | 7.992 % | at least 1.5 % | `signoff run qvco_core at 25b74b0` | extracted |
 
 <!-- results: end -->
 
-These figures come from the whole sign-off run of `make test` (`.ci/run`) on a clean clone of commit ae2123f, with an empty HOME, on an 8-core machine with nothing else running. CI took 47 minutes (2807 s) and exited 0. `signoff/qpll.toml` reads SIGNOFF OPEN with 29 of its 35 specification items met and its three planted faults caught. The six open items stand in `signoff/pending`: the two start-margin rows, `lock_time` and `lock_time_any_channel`, which the model misses since it takes the bypassed DAC's measured response (up to 24.26, 28.24 and 24.45 µs at tt, ss and ff), `drift_step_slips`, whose forced steps lose lock at ss with that response, and `ramp_peak_phase_error`, which at ff and 12.5 Gb/s reaches 48.7 ps because the 3.125 GHz band's drift there needs two bank steps. `signoff/qvco_core.toml` reads SIGNOFF OPEN on the licon.16 row of Magic's DRC. The routed logic has 0.554 ns of setup slack and 0.100 ns of hold slack, and the flow bench estimates it at 1.872 mW at typical. The benches printed 202.60 CPU minutes, the faults 13.88 and the drawn core's row 6.08, 222.56 in all against the 170 that `scripts/cpu_sum.py` holds (`sign_off_cpu_total`) and the 140 aimed at (`sign_off_cpu_target`). This host ran the unchanged `qvco` bench at 3.85 to 4.03 CPU minutes a point, against 3.43 to 3.58 in the CI of fc7b670, and the `loop` bench at 30.4, 27.1 and 29.0 at tt, ss and ff. The `model` bench took 10.38, 11.39 and 10.13, about six more a corner than before, for the 3.125 GHz band's settled runs, the bypassed DAC's deck and the 12.5 Gb/s ramps (`model_cpu_time`), and the flow 50.1 on two threads. The datasheet gives the other figures that each bench prints, the phase noise and jitter before and after the re-balanced tank, the logic's flow figures and the power budget.
+These figures come from the whole sign-off run of `make test` (`.ci/run`) on a clean clone of commit 25b74b0, with an empty HOME, on an 8-core machine with nothing else running. CI took 57 minutes (3449 s) and exited 0. `signoff/qpll.toml` reads SIGNOFF OPEN with 32 of its 35 specification items met and its three planted faults caught. The three open items stand in `signoff/pending`: the two start-margin rows and `ramp_peak_phase_error`, which at ff and 12.5 Gb/s reaches 40.8 ps because the 3.125 GHz band's drift there needs two bank steps and each drift step costs tens of ps. Lock from reset takes at most 19.25, 18.46 and 17.96 µs at tt, ss and ff over the model's channel sweep, with the bypassed DAC's measured response. `signoff/qvco_core.toml` reads SIGNOFF OPEN on the licon.16 row of Magic's DRC. The routed logic has 0.276 ns of setup slack and 0.119 ns of hold slack, and the flow bench estimates it at 2.048 mW at typical, 0.048 mW over its share (`logic_power`). The benches printed 242.65 CPU minutes, the faults 13.97 and the drawn core's row 5.98, 262.60 in all against the 170 that `scripts/cpu_sum.py` holds (`sign_off_cpu_total`) and the 140 aimed at (`sign_off_cpu_target`). This host ran the unchanged `qvco` bench at 4.20 to 4.52 CPU minutes a point, against 3.85 to 4.03 in the CI of ae2123f and 3.43 to 3.58 in that of fc7b670, and the `loop` bench at 36.9, 32.7 and 35.4 at tt, ss and ff. The `model` bench took 10.81, 11.90 and 10.60 (`model_cpu_time`), and the flow 66.5 on two threads. The datasheet gives the other figures that each bench prints, the phase noise and jitter before and after the re-balanced tank, the logic's flow figures and the power budget.
 
 The plots show the layout of the drawn QVCO core (`doc/plots/qvco_core_layout.png`), the tuning curves of both bands at tt and 125 °C (`doc/plots/tuning.png`, qvco bench decks on the cells of the CI run of 60d852e, qvco_core extracted), the phase noise by source at tt (`doc/plots/phase_noise.png`, model bench of the CI run of 60d852e, estimate) and the lock transient of the settling run at tt (`doc/plots/lock_transient.png`, loop bench of the same run, schematic blocks with the qvco_core extracted, the oscillator and dividers behavioural). Each plot names its run in its title.
 

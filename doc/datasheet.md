@@ -26,201 +26,204 @@ This table is written by `scripts/tables.py` from the `spec/values.csv` of a who
 
 | row | figure | corner | value | limit | run | from |
 |---|---|---|---|---|---|---|
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | tt temp=-40 | 4.562 % | at least 1.5 % | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | tt temp=125 | 6.196 % | at least 1.5 % | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ss temp=-40 | 6.66 % | at least 1.5 % | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ss temp=125 | 7.727 % | at least 1.5 % | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ff temp=-40 | 2.57 % | at least 1.5 % | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ff temp=125 | 5.579 % | at least 1.5 % | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | tt temp=-40 | 8.915 % | at least 1.5 % | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | tt temp=125 | 5.793 % | at least 1.5 % | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ss temp=-40 | 6.888 % | at least 1.5 % | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ss temp=125 | 4.972 % | at least 1.5 % | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ff temp=-40 | 9.938 % | at least 1.5 % | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ff temp=125 | 5.415 % | at least 1.5 % | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | tt temp=-40 | 7.498 % | at least 1.5 % | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | tt temp=125 | 8.436 % | at least 1.5 % | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ss temp=-40 | 9.317 % | at least 1.5 % | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ss temp=125 | 10.17 % | at least 1.5 % | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ff temp=-40 | 5.387 % | at least 1.5 % | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ff temp=125 | 6.716 % | at least 1.5 % | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | tt temp=-40 | 9.331 % | at least 1.5 % | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | tt temp=125 | 7.806 % | at least 1.5 % | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ss temp=-40 | 7.916 % | at least 1.5 % | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ss temp=125 | 6.903 % | at least 1.5 % | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ff temp=-40 | 10.77 % | at least 1.5 % | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ff temp=125 | 7.992 % | at least 1.5 % | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | tt temp=-40 | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | tt temp=125 | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ss temp=-40 | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ss temp=125 | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ff temp=-40 | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ff temp=125 | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | tt temp=-40 | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | tt temp=125 | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ss temp=-40 | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ss temp=125 | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ff temp=-40 | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ff temp=125 | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `start_margin_12g5` | 3.125 GHz band starts with the tank's own loss across each tank (loop gain of at least 2) | tt temp=-40 | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `start_margin_12g5` | 3.125 GHz band starts with the tank's own loss across each tank (loop gain of at least 2) | tt temp=125 | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `start_margin_12g5` | 3.125 GHz band starts with the tank's own loss across each tank (loop gain of at least 2) | ss temp=-40 | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `start_margin_12g5` | 3.125 GHz band starts with the tank's own loss across each tank (loop gain of at least 2) | ss temp=125 | 0 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `start_margin_12g5` | 3.125 GHz band starts with the tank's own loss across each tank (loop gain of at least 2) | ff temp=-40 | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `start_margin_12g5` | 3.125 GHz band starts with the tank's own loss across each tank (loop gain of at least 2) | ff temp=125 | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `start_margin_15g` | 3.75 GHz band starts with the tank's own loss across each tank (loop gain of at least 2) | tt temp=-40 | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `start_margin_15g` | 3.75 GHz band starts with the tank's own loss across each tank (loop gain of at least 2) | tt temp=125 | 0 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `start_margin_15g` | 3.75 GHz band starts with the tank's own loss across each tank (loop gain of at least 2) | ss temp=-40 | 0 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `start_margin_15g` | 3.75 GHz band starts with the tank's own loss across each tank (loop gain of at least 2) | ss temp=125 | 0 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `start_margin_15g` | 3.75 GHz band starts with the tank's own loss across each tank (loop gain of at least 2) | ff temp=-40 | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `start_margin_15g` | 3.75 GHz band starts with the tank's own loss across each tank (loop gain of at least 2) | ff temp=125 | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `clock_swing` | smallest differential peak of the four clock outputs, both bands | tt temp=-40 | 0.7114 V | at least 0.5 V | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `clock_swing` | smallest differential peak of the four clock outputs, both bands | tt temp=125 | 0.7242 V | at least 0.5 V | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `clock_swing` | smallest differential peak of the four clock outputs, both bands | ss temp=-40 | 0.5949 V | at least 0.5 V | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `clock_swing` | smallest differential peak of the four clock outputs, both bands | ss temp=125 | 0.6149 V | at least 0.5 V | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `clock_swing` | smallest differential peak of the four clock outputs, both bands | ff temp=-40 | 0.8412 V | at least 0.5 V | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `clock_swing` | smallest differential peak of the four clock outputs, both bands | ff temp=125 | 0.8408 V | at least 0.5 V | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 1 | 0.5936 V | at least 0.5 V | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 2 | 0.6044 V | at least 0.5 V | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 3 | 0.5671 V | at least 0.5 V | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 4 | 0.6169 V | at least 0.5 V | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 5 | 0.642 V | at least 0.5 V | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 6 | 0.5385 V | at least 0.5 V | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 7 | 0.6288 V | at least 0.5 V | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 8 | 0.6134 V | at least 0.5 V | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 9 | 0.599 V | at least 0.5 V | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 10 | 0.565 V | at least 0.5 V | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 11 | 0.6176 V | at least 0.5 V | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 12 | 0.6328 V | at least 0.5 V | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 13 | 0.5301 V | at least 0.5 V | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 14 | 0.6527 V | at least 0.5 V | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 15 | 0.6873 V | at least 0.5 V | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 16 | 0.5888 V | at least 0.5 V | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 17 | 0.6802 V | at least 0.5 V | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 18 | 0.6134 V | at least 0.5 V | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 19 | 0.6622 V | at least 0.5 V | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 20 | 0.6513 V | at least 0.5 V | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 1 | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 2 | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 3 | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 4 | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 5 | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 6 | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 7 | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 8 | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 9 | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 10 | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 11 | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 12 | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 13 | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 14 | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 15 | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 16 | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 17 | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 18 | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 19 | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 20 | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 1 | 0.2287 deg | at most 3 deg | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 2 | 0.3955 deg | at most 3 deg | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 3 | 0.7029 deg | at most 3 deg | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 4 | 0.3979 deg | at most 3 deg | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 5 | 0.2984 deg | at most 3 deg | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 6 | 0.4882 deg | at most 3 deg | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 7 | 0.2871 deg | at most 3 deg | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 8 | 0.6917 deg | at most 3 deg | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 9 | 0.7478 deg | at most 3 deg | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 10 | 0.7211 deg | at most 3 deg | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 11 | 0.9643 deg | at most 3 deg | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 12 | 0.391 deg | at most 3 deg | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 13 | 0.3423 deg | at most 3 deg | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 14 | 0.5408 deg | at most 3 deg | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 15 | 0.2858 deg | at most 3 deg | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 16 | 0.2307 deg | at most 3 deg | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 17 | 0.3276 deg | at most 3 deg | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 18 | 0.2217 deg | at most 3 deg | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 19 | 0.1434 deg | at most 3 deg | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 20 | 0.4136 deg | at most 3 deg | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 1 | 0.0588 dB | at most 1 dB | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 2 | 0.0262 dB | at most 1 dB | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 3 | 0.0228 dB | at most 1 dB | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 4 | 0.0249 dB | at most 1 dB | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 5 | 0.0408 dB | at most 1 dB | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 6 | 0.0209 dB | at most 1 dB | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 7 | 0.0538 dB | at most 1 dB | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 8 | 0.0283 dB | at most 1 dB | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 9 | 0.0637 dB | at most 1 dB | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 10 | 0.015 dB | at most 1 dB | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 11 | 0.0634 dB | at most 1 dB | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 12 | 0.0359 dB | at most 1 dB | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 13 | 0.0448 dB | at most 1 dB | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 14 | 0.1032 dB | at most 1 dB | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 15 | 0.0164 dB | at most 1 dB | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 16 | 0.0489 dB | at most 1 dB | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 17 | 0.0354 dB | at most 1 dB | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 18 | 0.0229 dB | at most 1 dB | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 19 | 0.0285 dB | at most 1 dB | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 20 | 0.0434 dB | at most 1 dB | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | tt | -94.03 dBc | at most -40 dBc | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | ss | -93.1 dBc | at most -40 dBc | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | ff | -93.25 dBc | at most -40 dBc | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `reference_spur_stretch` | reference spur, stretch goal | tt | -94.03 dBc | at most -45 dBc | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `reference_spur_stretch` | reference spur, stretch goal | ss | -93.1 dBc | at most -45 dBc | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `reference_spur_stretch` | reference spur, stretch goal | ff | -93.25 dBc | at most -45 dBc | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | tt | 0.2246 ps | at most 1.5 ps | `signoff run qpll at ae2123f` | model, qvco_core extracted |
-| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | ss | 0.3982 ps | at most 1.5 ps | `signoff run qpll at ae2123f` | model, qvco_core extracted |
-| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | ff | 0.1664 ps | at most 1.5 ps | `signoff run qpll at ae2123f` | model, qvco_core extracted |
-| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | tt | 0.2246 ps | at most 1.2 ps | `signoff run qpll at ae2123f` | model, qvco_core extracted |
-| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | ss | 0.3982 ps | at most 1.2 ps | `signoff run qpll at ae2123f` | model, qvco_core extracted |
-| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | ff | 0.1664 ps | at most 1.2 ps | `signoff run qpll at ae2123f` | model, qvco_core extracted |
-| `lock_time` | reset to lock, band search included, worst of both rates (model) | tt | 17.31 us | at most 20 us | `signoff run qpll at ae2123f` | model, qvco_core extracted |
-| `lock_time` | reset to lock, band search included, worst of both rates (model) | ss | 28.24 us | at most 20 us | `signoff run qpll at ae2123f` | model, qvco_core extracted |
-| `lock_time` | reset to lock, band search included, worst of both rates (model) | ff | 16.51 us | at most 20 us | `signoff run qpll at ae2123f` | model, qvco_core extracted |
-| `lock_time_any_channel` | reset to lock, band search included, worst over the oscillator's offset across one bank step about its channel, both rates (model) | tt | 24.26 us | at most 20 us | `signoff run qpll at ae2123f` | model, qvco_core extracted |
-| `lock_time_any_channel` | reset to lock, band search included, worst over the oscillator's offset across one bank step about its channel, both rates (model) | ss | 28.24 us | at most 20 us | `signoff run qpll at ae2123f` | model, qvco_core extracted |
-| `lock_time_any_channel` | reset to lock, band search included, worst over the oscillator's offset across one bank step about its channel, both rates (model) | ff | 24.45 us | at most 20 us | `signoff run qpll at ae2123f` | model, qvco_core extracted |
-| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back, worst of both rates (model) | tt | 0 | at most 0 | `signoff run qpll at ae2123f` | model, qvco_core extracted |
-| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back, worst of both rates (model) | ss | 0 | at most 0 | `signoff run qpll at ae2123f` | model, qvco_core extracted |
-| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back, worst of both rates (model) | ff | 0 | at most 0 | `signoff run qpll at ae2123f` | model, qvco_core extracted |
-| `ramp_lock_losses` | loss-of-lock events through the temperature ramps, worst of both rates (model) | tt | 0 | at most 0 | `signoff run qpll at ae2123f` | model, qvco_core extracted |
-| `ramp_lock_losses` | loss-of-lock events through the temperature ramps, worst of both rates (model) | ss | 0 | at most 0 | `signoff run qpll at ae2123f` | model, qvco_core extracted |
-| `ramp_lock_losses` | loss-of-lock events through the temperature ramps, worst of both rates (model) | ff | 0 | at most 0 | `signoff run qpll at ae2123f` | model, qvco_core extracted |
-| `ramp_peak_phase_error` | peak phase error through the temperature ramps, worst of both rates (model) | tt | 2.599 ps | at most 10 ps | `signoff run qpll at ae2123f` | model, qvco_core extracted |
-| `ramp_peak_phase_error` | peak phase error through the temperature ramps, worst of both rates (model) | ss | 3.808 ps | at most 10 ps | `signoff run qpll at ae2123f` | model, qvco_core extracted |
-| `ramp_peak_phase_error` | peak phase error through the temperature ramps, worst of both rates (model) | ff | 48.73 ps | at most 10 ps | `signoff run qpll at ae2123f` | model, qvco_core extracted |
-| `lock_typical_settling` | settling run reaches and holds lock from a 10 ps phase step | tt | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `lock_typical_count` | ten reference cycles on transistors hold N oscillator cycles each | tt | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `lock_typical_sign` | ten reference cycles on transistors correct a phase offset with the right sign | tt | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `lock_settling` | settling run reaches and holds lock from a 10 ps phase step, every corner | tt | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `lock_settling` | settling run reaches and holds lock from a 10 ps phase step, every corner | ss | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `lock_settling` | settling run reaches and holds lock from a 10 ps phase step, every corner | ff | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `lock_count` | ten reference cycles on transistors hold N oscillator cycles each, every corner | tt | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `lock_count` | ten reference cycles on transistors hold N oscillator cycles each, every corner | ss | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `lock_count` | ten reference cycles on transistors hold N oscillator cycles each, every corner | ff | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `lock_sign` | ten reference cycles on transistors correct a phase offset with the right sign, every corner | tt | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `lock_sign` | ten reference cycles on transistors correct a phase offset with the right sign, every corner | ss | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `lock_sign` | ten reference cycles on transistors correct a phase offset with the right sign, every corner | ff | 1 | at least 1 | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `model_agreement` | model against the settling run over the first 100 decisions of a phase step | tt | 6.7 % | at most 20 % | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `model_agreement` | model against the settling run over the first 100 decisions of a phase step | ss | 6.2 % | at most 20 % | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `model_agreement` | model against the settling run over the first 100 decisions of a phase step | ff | 5.32 % | at most 20 % | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `power` | whole loop with output buffers from the supply, ten-cycle transistor run | tt | 31.59 mW | at most 40 mW | `signoff run qpll at ae2123f` | schematic, qvco_core extracted |
-| `logic_bench` | self-checking bench of the logic around the model, unable-to-calibrate case included | tt | 0 | at most 0 | `signoff run qpll at ae2123f` | RTL |
-| `logic_reset` | outputs unknown after reset in Icarus | tt | 0 | at most 0 | `signoff run qpll at ae2123f` | RTL |
-| `logic_route` | violations of the routed logic in the stock OpenROAD flow | tt | 0 | at most 0 | `signoff run qpll at ae2123f` | routed layout of the logic |
-| `logic_setup_slack` | worst setup slack, slow and fast corners, 5% derate | tt | 0.5535 ns | at least 0 ns | `signoff run qpll at ae2123f` | routed layout of the logic |
-| `logic_hold_slack` | worst hold slack, slow and fast corners, 5% derate | tt | 0.0998 ns | at least 0 ns | `signoff run qpll at ae2123f` | routed layout of the logic |
-| `dac_filter_pole` | the DAC's RC filter pole from its step response on transistors (model bench) | tt | 0.2205 MHz | 0.15 to 0.6 MHz | `signoff run qpll at ae2123f` | model, qvco_core extracted |
-| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | tt temp=-40 | 9.331 % | at least 1.5 % | `signoff run qvco_core at ae2123f` | extracted |
-| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | tt temp=125 | 7.806 % | at least 1.5 % | `signoff run qvco_core at ae2123f` | extracted |
-| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ss temp=-40 | 7.916 % | at least 1.5 % | `signoff run qvco_core at ae2123f` | extracted |
-| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ss temp=125 | 6.903 % | at least 1.5 % | `signoff run qvco_core at ae2123f` | extracted |
-| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ff temp=-40 | 10.77 % | at least 1.5 % | `signoff run qvco_core at ae2123f` | extracted |
-| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ff temp=125 | 7.992 % | at least 1.5 % | `signoff run qvco_core at ae2123f` | extracted |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | tt temp=-40 | 4.562 % | at least 1.5 % | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | tt temp=125 | 6.196 % | at least 1.5 % | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ss temp=-40 | 6.66 % | at least 1.5 % | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ss temp=125 | 7.727 % | at least 1.5 % | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ff temp=-40 | 2.57 % | at least 1.5 % | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `band_margin_low_12g5` | 3.125 GHz above the lowest frequency of its band | ff temp=125 | 5.579 % | at least 1.5 % | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | tt temp=-40 | 8.915 % | at least 1.5 % | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | tt temp=125 | 5.793 % | at least 1.5 % | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ss temp=-40 | 6.888 % | at least 1.5 % | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ss temp=125 | 4.972 % | at least 1.5 % | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ff temp=-40 | 9.938 % | at least 1.5 % | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `band_margin_high_12g5` | 3.125 GHz below the highest frequency of its band | ff temp=125 | 5.415 % | at least 1.5 % | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | tt temp=-40 | 7.498 % | at least 1.5 % | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | tt temp=125 | 8.436 % | at least 1.5 % | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ss temp=-40 | 9.317 % | at least 1.5 % | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ss temp=125 | 10.17 % | at least 1.5 % | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ff temp=-40 | 5.387 % | at least 1.5 % | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `band_margin_low_15g` | 3.75 GHz above the lowest frequency of its band | ff temp=125 | 6.716 % | at least 1.5 % | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | tt temp=-40 | 9.331 % | at least 1.5 % | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | tt temp=125 | 7.806 % | at least 1.5 % | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ss temp=-40 | 7.916 % | at least 1.5 % | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ss temp=125 | 6.903 % | at least 1.5 % | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ff temp=-40 | 10.77 % | at least 1.5 % | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `band_margin_high_15g` | 3.75 GHz below the highest frequency of its band | ff temp=125 | 7.992 % | at least 1.5 % | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | tt temp=-40 | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | tt temp=125 | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ss temp=-40 | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ss temp=125 | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ff temp=-40 | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `startup_quadrature_12g5` | starts in the intended quadrature mode (I leads Q) in the 3.125 GHz band | ff temp=125 | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | tt temp=-40 | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | tt temp=125 | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ss temp=-40 | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ss temp=125 | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ff temp=-40 | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `startup_quadrature_15g` | starts in the intended quadrature mode (I leads Q) in the 3.75 GHz band | ff temp=125 | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `start_margin_12g5` | 3.125 GHz band starts with the tank's own loss across each tank (loop gain of at least 2) | tt temp=-40 | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `start_margin_12g5` | 3.125 GHz band starts with the tank's own loss across each tank (loop gain of at least 2) | tt temp=125 | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `start_margin_12g5` | 3.125 GHz band starts with the tank's own loss across each tank (loop gain of at least 2) | ss temp=-40 | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `start_margin_12g5` | 3.125 GHz band starts with the tank's own loss across each tank (loop gain of at least 2) | ss temp=125 | 0 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `start_margin_12g5` | 3.125 GHz band starts with the tank's own loss across each tank (loop gain of at least 2) | ff temp=-40 | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `start_margin_12g5` | 3.125 GHz band starts with the tank's own loss across each tank (loop gain of at least 2) | ff temp=125 | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `start_margin_15g` | 3.75 GHz band starts with the tank's own loss across each tank (loop gain of at least 2) | tt temp=-40 | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `start_margin_15g` | 3.75 GHz band starts with the tank's own loss across each tank (loop gain of at least 2) | tt temp=125 | 0 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `start_margin_15g` | 3.75 GHz band starts with the tank's own loss across each tank (loop gain of at least 2) | ss temp=-40 | 0 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `start_margin_15g` | 3.75 GHz band starts with the tank's own loss across each tank (loop gain of at least 2) | ss temp=125 | 0 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `start_margin_15g` | 3.75 GHz band starts with the tank's own loss across each tank (loop gain of at least 2) | ff temp=-40 | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `start_margin_15g` | 3.75 GHz band starts with the tank's own loss across each tank (loop gain of at least 2) | ff temp=125 | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `clock_swing` | smallest differential peak of the four clock outputs, both bands | tt temp=-40 | 0.7114 V | at least 0.5 V | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `clock_swing` | smallest differential peak of the four clock outputs, both bands | tt temp=125 | 0.7242 V | at least 0.5 V | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `clock_swing` | smallest differential peak of the four clock outputs, both bands | ss temp=-40 | 0.5949 V | at least 0.5 V | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `clock_swing` | smallest differential peak of the four clock outputs, both bands | ss temp=125 | 0.6149 V | at least 0.5 V | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `clock_swing` | smallest differential peak of the four clock outputs, both bands | ff temp=-40 | 0.8412 V | at least 0.5 V | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `clock_swing` | smallest differential peak of the four clock outputs, both bands | ff temp=125 | 0.8408 V | at least 0.5 V | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 1 | 0.5936 V | at least 0.5 V | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 2 | 0.6044 V | at least 0.5 V | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 3 | 0.5671 V | at least 0.5 V | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 4 | 0.6169 V | at least 0.5 V | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 5 | 0.642 V | at least 0.5 V | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 6 | 0.5385 V | at least 0.5 V | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 7 | 0.6288 V | at least 0.5 V | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 8 | 0.6134 V | at least 0.5 V | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 9 | 0.599 V | at least 0.5 V | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 10 | 0.565 V | at least 0.5 V | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 11 | 0.6176 V | at least 0.5 V | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 12 | 0.6328 V | at least 0.5 V | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 13 | 0.5301 V | at least 0.5 V | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 14 | 0.6527 V | at least 0.5 V | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 15 | 0.6873 V | at least 0.5 V | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 16 | 0.5888 V | at least 0.5 V | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 17 | 0.6802 V | at least 0.5 V | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 18 | 0.6134 V | at least 0.5 V | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 19 | 0.6622 V | at least 0.5 V | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `clock_swing_mismatch` | smallest differential peak of the four clock outputs, both bands, with mismatch | ss sample 20 | 0.6513 V | at least 0.5 V | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 1 | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 2 | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 3 | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 4 | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 5 | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 6 | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 7 | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 8 | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 9 | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 10 | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 11 | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 12 | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 13 | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 14 | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 15 | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 16 | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 17 | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 18 | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 19 | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `divider_follows` | cml_div2 toggles at half the tank frequency in both bands, with mismatch | ss sample 20 | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 1 | 0.2287 deg | at most 3 deg | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 2 | 0.3955 deg | at most 3 deg | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 3 | 0.7029 deg | at most 3 deg | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 4 | 0.3979 deg | at most 3 deg | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 5 | 0.2984 deg | at most 3 deg | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 6 | 0.4882 deg | at most 3 deg | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 7 | 0.2871 deg | at most 3 deg | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 8 | 0.6917 deg | at most 3 deg | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 9 | 0.7478 deg | at most 3 deg | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 10 | 0.7211 deg | at most 3 deg | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 11 | 0.9643 deg | at most 3 deg | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 12 | 0.391 deg | at most 3 deg | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 13 | 0.3423 deg | at most 3 deg | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 14 | 0.5408 deg | at most 3 deg | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 15 | 0.2858 deg | at most 3 deg | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 16 | 0.2307 deg | at most 3 deg | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 17 | 0.3276 deg | at most 3 deg | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 18 | 0.2217 deg | at most 3 deg | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 19 | 0.1434 deg | at most 3 deg | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `iq_phase_error` | I/Q phase error, worst of both bands, no trim | ss sample 20 | 0.4136 deg | at most 3 deg | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 1 | 0.0588 dB | at most 1 dB | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 2 | 0.0262 dB | at most 1 dB | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 3 | 0.0228 dB | at most 1 dB | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 4 | 0.0249 dB | at most 1 dB | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 5 | 0.0408 dB | at most 1 dB | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 6 | 0.0209 dB | at most 1 dB | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 7 | 0.0538 dB | at most 1 dB | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 8 | 0.0283 dB | at most 1 dB | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 9 | 0.0637 dB | at most 1 dB | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 10 | 0.015 dB | at most 1 dB | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 11 | 0.0634 dB | at most 1 dB | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 12 | 0.0359 dB | at most 1 dB | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 13 | 0.0448 dB | at most 1 dB | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 14 | 0.1032 dB | at most 1 dB | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 15 | 0.0164 dB | at most 1 dB | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 16 | 0.0489 dB | at most 1 dB | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 17 | 0.0354 dB | at most 1 dB | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 18 | 0.0229 dB | at most 1 dB | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 19 | 0.0285 dB | at most 1 dB | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `iq_amplitude_mismatch` | I/Q amplitude mismatch, worst of both bands, no trim | ss sample 20 | 0.0434 dB | at most 1 dB | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | tt | -94.03 dBc | at most -40 dBc | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | ss | -93.1 dBc | at most -40 dBc | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `reference_spur` | reference spur at 3.75 GHz from the detector and proportional path | ff | -93.25 dBc | at most -40 dBc | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `reference_spur_stretch` | reference spur, stretch goal | tt | -94.03 dBc | at most -45 dBc | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `reference_spur_stretch` | reference spur, stretch goal | ss | -93.1 dBc | at most -45 dBc | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `reference_spur_stretch` | reference spur, stretch goal | ff | -93.25 dBc | at most -45 dBc | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | tt | 0.2246 ps | at most 1.5 ps | `signoff run qpll at 25b74b0` | model, qvco_core extracted |
+| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | ss | 0.3982 ps | at most 1.5 ps | `signoff run qpll at 25b74b0` | model, qvco_core extracted |
+| `random_jitter` | integrated random jitter 10 kHz to 40 MHz at 3.75 GHz (model estimate) | ff | 0.1664 ps | at most 1.5 ps | `signoff run qpll at 25b74b0` | model, qvco_core extracted |
+| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | tt | 0.2246 ps | at most 1.2 ps | `signoff run qpll at 25b74b0` | model, qvco_core extracted |
+| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | ss | 0.3982 ps | at most 1.2 ps | `signoff run qpll at 25b74b0` | model, qvco_core extracted |
+| `random_jitter_stretch` | integrated random jitter, stretch goal (model estimate) | ff | 0.1664 ps | at most 1.2 ps | `signoff run qpll at 25b74b0` | model, qvco_core extracted |
+| `lock_time` | reset to lock, band search included, worst of both rates (model) | tt | 16.11 us | at most 20 us | `signoff run qpll at 25b74b0` | model, qvco_core extracted |
+| `lock_time` | reset to lock, band search included, worst of both rates (model) | ss | 15.28 us | at most 20 us | `signoff run qpll at 25b74b0` | model, qvco_core extracted |
+| `lock_time` | reset to lock, band search included, worst of both rates (model) | ff | 16.49 us | at most 20 us | `signoff run qpll at 25b74b0` | model, qvco_core extracted |
+| `lock_time_any_channel` | reset to lock, band search included, worst over the oscillator's offset across one bank step about its channel, both rates (model) | tt | 19.25 us | at most 20 us | `signoff run qpll at 25b74b0` | model, qvco_core extracted |
+| `lock_time_any_channel` | reset to lock, band search included, worst over the oscillator's offset across one bank step about its channel, both rates (model) | ss | 18.46 us | at most 20 us | `signoff run qpll at 25b74b0` | model, qvco_core extracted |
+| `lock_time_any_channel` | reset to lock, band search included, worst over the oscillator's offset across one bank step about its channel, both rates (model) | ff | 17.96 us | at most 20 us | `signoff run qpll at 25b74b0` | model, qvco_core extracted |
+| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back, worst of both rates (model) | tt | 0 | at most 0 | `signoff run qpll at 25b74b0` | model, qvco_core extracted |
+| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back, worst of both rates (model) | ss | 0 | at most 0 | `signoff run qpll at 25b74b0` | model, qvco_core extracted |
+| `ramp_cycle_slips` | cycle slips through -40 to 125 C in 20 ms and back, worst of both rates (model) | ff | 0 | at most 0 | `signoff run qpll at 25b74b0` | model, qvco_core extracted |
+| `ramp_lock_losses` | loss-of-lock events through the temperature ramps, worst of both rates (model) | tt | 0 | at most 0 | `signoff run qpll at 25b74b0` | model, qvco_core extracted |
+| `ramp_lock_losses` | loss-of-lock events through the temperature ramps, worst of both rates (model) | ss | 0 | at most 0 | `signoff run qpll at 25b74b0` | model, qvco_core extracted |
+| `ramp_lock_losses` | loss-of-lock events through the temperature ramps, worst of both rates (model) | ff | 0 | at most 0 | `signoff run qpll at 25b74b0` | model, qvco_core extracted |
+| `ramp_peak_phase_error` | peak phase error through the temperature ramps, worst of both rates (model) | tt | 3.322 ps | at most 10 ps | `signoff run qpll at 25b74b0` | model, qvco_core extracted |
+| `ramp_peak_phase_error` | peak phase error through the temperature ramps, worst of both rates (model) | ss | 3.901 ps | at most 10 ps | `signoff run qpll at 25b74b0` | model, qvco_core extracted |
+| `ramp_peak_phase_error` | peak phase error through the temperature ramps, worst of both rates (model) | ff | 40.77 ps | at most 10 ps | `signoff run qpll at 25b74b0` | model, qvco_core extracted |
+| `drift_step_slips` | cycle slips of a forced bank step by the drift tracker in lock (model) | tt | 0 | at most 0 | `signoff run qpll at 25b74b0` | model, qvco_core extracted |
+| `drift_step_slips` | cycle slips of a forced bank step by the drift tracker in lock (model) | ss | 0 | at most 0 | `signoff run qpll at 25b74b0` | model, qvco_core extracted |
+| `drift_step_slips` | cycle slips of a forced bank step by the drift tracker in lock (model) | ff | 0 | at most 0 | `signoff run qpll at 25b74b0` | model, qvco_core extracted |
+| `lock_typical_settling` | settling run reaches and holds lock from a 10 ps phase step | tt | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `lock_typical_count` | ten reference cycles on transistors hold N oscillator cycles each | tt | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `lock_typical_sign` | ten reference cycles on transistors correct a phase offset with the right sign | tt | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `lock_settling` | settling run reaches and holds lock from a 10 ps phase step, every corner | tt | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `lock_settling` | settling run reaches and holds lock from a 10 ps phase step, every corner | ss | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `lock_settling` | settling run reaches and holds lock from a 10 ps phase step, every corner | ff | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `lock_count` | ten reference cycles on transistors hold N oscillator cycles each, every corner | tt | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `lock_count` | ten reference cycles on transistors hold N oscillator cycles each, every corner | ss | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `lock_count` | ten reference cycles on transistors hold N oscillator cycles each, every corner | ff | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `lock_sign` | ten reference cycles on transistors correct a phase offset with the right sign, every corner | tt | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `lock_sign` | ten reference cycles on transistors correct a phase offset with the right sign, every corner | ss | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `lock_sign` | ten reference cycles on transistors correct a phase offset with the right sign, every corner | ff | 1 | at least 1 | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `model_agreement` | model against the settling run over the first 100 decisions of a phase step | tt | 6.7 % | at most 20 % | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `model_agreement` | model against the settling run over the first 100 decisions of a phase step | ss | 6.2 % | at most 20 % | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `model_agreement` | model against the settling run over the first 100 decisions of a phase step | ff | 5.32 % | at most 20 % | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `power` | whole loop with output buffers from the supply, ten-cycle transistor run | tt | 31.59 mW | at most 40 mW | `signoff run qpll at 25b74b0` | schematic, qvco_core extracted |
+| `logic_bench` | self-checking bench of the logic around the model, unable-to-calibrate case included | tt | 0 | at most 0 | `signoff run qpll at 25b74b0` | RTL |
+| `logic_reset` | outputs unknown after reset in Icarus | tt | 0 | at most 0 | `signoff run qpll at 25b74b0` | RTL |
+| `logic_route` | violations of the routed logic in the stock OpenROAD flow | tt | 0 | at most 0 | `signoff run qpll at 25b74b0` | routed layout of the logic |
+| `logic_setup_slack` | worst setup slack, slow and fast corners, 5% derate | tt | 0.2756 ns | at least 0 ns | `signoff run qpll at 25b74b0` | routed layout of the logic |
+| `logic_hold_slack` | worst hold slack, slow and fast corners, 5% derate | tt | 0.1186 ns | at least 0 ns | `signoff run qpll at 25b74b0` | routed layout of the logic |
+| `dac_filter_pole` | the DAC's RC filter pole from its step response on transistors (model bench) | tt | 0.2205 MHz | 0.15 to 0.6 MHz | `signoff run qpll at 25b74b0` | model, qvco_core extracted |
+| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | tt temp=-40 | 9.331 % | at least 1.5 % | `signoff run qvco_core at 25b74b0` | extracted |
+| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | tt temp=125 | 7.806 % | at least 1.5 % | `signoff run qvco_core at 25b74b0` | extracted |
+| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ss temp=-40 | 7.916 % | at least 1.5 % | `signoff run qvco_core at 25b74b0` | extracted |
+| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ss temp=125 | 6.903 % | at least 1.5 % | `signoff run qvco_core at 25b74b0` | extracted |
+| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ff temp=-40 | 10.77 % | at least 1.5 % | `signoff run qvco_core at 25b74b0` | extracted |
+| `band_margin_high_15g_core` | 3.75 GHz below the highest frequency of its band, drawn core extracted, coils as their pi model | ff temp=125 | 7.992 % | at least 1.5 % | `signoff run qvco_core at 25b74b0` | extracted |
 
 <!-- results: end -->
 
 ## Figures of the benches
 
-The benches print more than the rows judge. The tables of the `model` and `flow` benches below come from the run of the table above, on a clean clone of ae2123f, that of the `loop` bench from the clean-clone CI of 6234abc, whose decks are unchanged, and those of the `spur`, `qvco` and `iq` benches from that of commit 60d852e. Each is copied from the bench's log. Every bench that simulates the oscillator takes the extracted QVCO core (capacitance only) beside the other blocks as schematics, with the coils of `blocks/coils.sp` and the current heads of `blocks/qvco_bias.sp` as schematics.
+The benches print more than the rows judge. The tables of the `model` and `flow` benches below come from the run of the table above, on a clean clone of 25b74b0, that of the `loop` bench from the clean-clone CI of 6234abc, whose decks are unchanged, and those of the `spur`, `qvco` and `iq` benches from that of commit 60d852e. Each is copied from the bench's log. Every bench that simulates the oscillator takes the extracted QVCO core (capacitance only) beside the other blocks as schematics, with the coils of `blocks/coils.sp` and the current heads of `blocks/qvco_bias.sp` as schematics.
 
 The `loop` bench fits the oscillator and the DAC at its corner, runs the settling run (oscillator and dividers behavioural, every other block on transistors, the logic through d_cosim) from a 10 ps step handed over in tracking at the 0.2 ps kick, and runs ten reference cycles with every block on transistors beside a twin with the kick off, after three open cycles with the core's slow nodes started settled. The figures below come from the whole sign-off run on a clean clone of 6234abc (schematic blocks, qvco_core extracted); that of 8899140 gave the same figures apart from the CPU minutes.
 
@@ -246,7 +249,7 @@ The `loop` bench fits the oscillator and the DAC at its corner, runs the settlin
 
 A pair counts only where its twin walks less than 1 ps a reference cycle, so the run shows the count and the sign of the kick on a loop that starts at lock. The CPU minutes stay over the plan's 20 (`signoff/pending`). The same bench took 36.4, 33.5 and 34.2 in the clean-clone CI of 8899140, on the same machine an hour before, when the unchanged `qvco` bench also took about a third more than here.
 
-The `model` bench measures the blocks at its corner and runs the phase-domain model with the logic in Verilator. Its figures come from the model, with parameters from simulations of the schematic blocks and the extracted QVCO core, in the clean-clone CI of ae2123f.
+The `model` bench measures the blocks at its corner and runs the phase-domain model with the logic in Verilator. Its figures come from the model, with parameters from simulations of the schematic blocks and the extracted QVCO core, in the clean-clone CI of 25b74b0.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -254,26 +257,26 @@ The `model` bench measures the blocks at its corner and runs the phase-domain mo
 | free-running oscillator at 1 MHz in the 3.75 GHz band (estimate) | -102.7 dBc/Hz | -100.4 dBc/Hz | -105.0 dBc/Hz |
 | bypassed DAC, 126/130 toggle: mean over the logic cycle at 130 and at 126 | 0.9007 V, 0.9056 V | 0.8552 V, 0.8632 V | 0.9456 V, 0.9474 V |
 | bypassed DAC, share of a 55-code step after one logic cycle | 81% | 75% | 86% |
-| reset to lock on the channel, worst of both rates and three noise seeds | 17.31 µs | 28.24 µs (15 Gb/s) | 16.51 µs |
-| reset to lock, worst over nine offsets across one bank step, both rates, three seeds | 24.26 µs (12.5 Gb/s, +12.1 MHz) | 28.24 µs (15 Gb/s, on the channel) | 24.45 µs (12.5 Gb/s, +3.2 MHz) |
-| decision sums of two lock windows in the 4,096-cycle hold: rms and largest | 28.9, 106 | 60.6, 256 | 37.0, 214 |
-| losses of lock in the hold, of six runs | 0 | 2 | 0 |
-| peak phase error through the two 20 ms temperature ramps, 15 Gb/s / 12.5 Gb/s | 2.60 / 2.05 ps | 3.81 / 3.24 ps | 1.85 / 48.73 ps |
+| reset to lock on the channel, worst of both rates and three noise seeds | 16.12 µs | 15.28 µs | 16.49 µs |
+| reset to lock, worst over nine offsets across one bank step, both rates, three seeds | 19.25 µs (12.5 Gb/s, -16.2 MHz) | 18.46 µs (12.5 Gb/s, -4.5 MHz) | 17.96 µs (15 Gb/s, +5.0 MHz) |
+| decision sums of two lock windows in the 4,096-cycle hold: rms and largest | 24.0, 92 | 26.7, 108 | 17.2, 50 |
+| losses of lock in the hold, of six runs | 0 | 0 | 0 |
+| peak phase error through the two 20 ms temperature ramps, 15 Gb/s / 12.5 Gb/s | 3.32 / 1.97 ps | 3.90 / 3.06 ps | 1.83 / 40.77 ps |
 | cycle slips, losses of lock and bank steps in the ramps, 15 Gb/s / 12.5 Gb/s | 0, 0, 0 / 0, 0, 0 | 0, 0, 0 / 0, 0, 0 | 0, 0, 0 / 0, 0, 2 |
 | drift from -40 to 125 °C at the lock point, 3.75 / 3.125 GHz band | -48.5 / -64.4 MHz | -58.0 / -45.0 MHz | -57.0 / -100.8 MHz |
 | steepest drift at the ramps' rate against what the integral follows, 3.125 GHz band | 4.31 / 10.94 kHz/µs | 2.81 / 13.64 kHz/µs | 6.68 / 11.10 kHz/µs |
 | integral range at the lock point, 3.75 / 3.125 GHz band | 4.92 / 4.68 bank steps | 5.18 / 4.33 bank steps | 6.20 / 6.12 bank steps |
-| forced bank step up: phase hit, cycle slips | 45.1 ps, 0 | no step in lock | 52.4 ps, 0 |
-| forced bank step down: phase hit, cycle slips | 64.4 ps, 0 | no step in lock | 59.4 ps, 0 |
-| law's difference at the trigger less the scaled one added, up / down | -3.89 / +3.37 codes | | -8.19 / +3.47 codes |
+| forced bank step up: phase hit, cycle slips | 55.3 ps, 0 | 201.7 ps, 0 | 376.5 ps, 0 |
+| forced bank step down: phase hit, cycle slips | 62.9 ps, 0 | 262.4 ps, 0 | 57.8 ps, 0 |
+| law's difference at the trigger less the scaled one added, up / down | -3.89 / +3.37 codes | +7.72 / -7.67 codes | -8.19 / +3.47 codes |
 | critical phase amplitude, noiseless | 610 ps | 628 ps | 610 ps |
 | kick at the 0.1 ps setting, from the model's own kick deck, 3.75 GHz band | 0.110 ps | 0.109 ps | 0.109 ps |
 | tracking kick of two units at the same setting, 3.125 GHz band | 0.145 ps | 0.154 ps | 0.127 ps |
 | DAC filter pole | 0.221 MHz | 0.215 MHz | 0.230 MHz |
 | RC pole over the integral zero at the reset gain, 3.75 / 3.125 GHz band | 9.88 / 8.97 | 7.53 / 7.46 | 10.20 / 8.06 |
-| CPU minutes of the bench | 10.38 | 11.39 | 10.13 |
+| CPU minutes of the bench | 10.81 | 11.90 | 10.60 |
 
-The model's bank adds a fixed rise of 1/f^2 a code, as the loop bench's static tuning points show, and its varactors see v_int through the feed and group lags that the bench fits from its tuning run, 8 to 13 ns. Both bands are fitted from settled oscillator runs, the 3.125 GHz band at -40, 0, 27, 60 and 125 °C because its drift bends between the ends. While the DAC filter is bypassed, the model takes v_int from the bypassed DAC's response measured at each corner, with a glitch of 16 codes the wrong way at each segment crossing (`doc/failures/dac-bypass-settling.md`). With that response lock from reset takes up to 24 to 28 µs, over the specification's 20 µs (`lock_time` and `lock_time_any_channel` in `signoff/pending`), and at ss the 15 Gb/s lock is lost again in two of three holds. A forced bank step ramps a frequency offset until the integral reaches a trigger, in each direction. At tt and ff each step keeps lock with no cycle slip and costs 45 to 64 ps, far from the ramp's 10 ps (`review_drift_step_10ps`); at ss the forced steps lose lock on the way and print no figure (`drift_step_slips`). Both rates ramp from the lock of their own channel sweep whose integral lies furthest from mid-scale. At 15 Gb/s and at 12.5 Gb/s at tt and ss the ramps stay within the integral range and make no step. At ff the 3.125 GHz band drifts 100.8 MHz, more than the integral spans between the drift triggers, so the 12.5 Gb/s ramps step the bank twice and reach 48.7 ps (`ramp_peak_phase_error` in `signoff/pending`, `doc/failures/model-ramp-low-band.md`). The kick deck holds each decision for 16 reference cycles, so that v_prop's offset settles through the leak, and it fits K_prop over ±50 mV (`doc/failures/model-kick-low.md`).
+The model's bank adds a fixed rise of 1/f^2 a code, as the loop bench's static tuning points show, and its varactors see v_int through the feed and group lags that the bench fits from its tuning run, 8 to 13 ns. Both bands are fitted from settled oscillator runs, the 3.125 GHz band at -40, 0, 27, 60 and 125 °C because its drift bends between the ends. While the DAC filter is bypassed, the model takes v_int from the bypassed DAC's response measured at each corner, with a glitch of 16 codes the wrong way at each segment crossing (`doc/failures/dac-bypass-settling.md`). Entering gear 3 the logic therefore keeps the filter bypassed for three cycles at the rounded integral before the filter takes over, and lock from reset then takes at most 19.25 µs over the channel sweep, with no loss of lock in the holds. A forced bank step ramps a frequency offset until the integral reaches a trigger, in each direction. Each step keeps lock with no cycle slip but costs 55 to 376 ps, far from the ramp's 10 ps (`review_drift_step_10ps`): the first gear pulls in what the scaled difference misses, 3.4 to 8.2 codes, and its peak varies by several times with the state at the step. Both rates ramp from the lock of their own channel sweep whose integral lies furthest from mid-scale. At 15 Gb/s and at 12.5 Gb/s at tt and ss the ramps stay within the integral range and make no step. At ff the 3.125 GHz band drifts 100.8 MHz, more than the integral spans between the drift triggers, so the 12.5 Gb/s ramps step the bank twice and reach 40.8 ps (`ramp_peak_phase_error` in `signoff/pending`, `doc/failures/model-ramp-low-band.md`). The kick deck holds each decision for 16 reference cycles, so that v_prop's offset settles through the leak, and it fits K_prop over ±50 mV (`doc/failures/model-kick-low.md`).
 
 The `spur` bench holds the detector 10 ps either side of its lock point with the proportional path on transistors and takes the oscillator's gain from a short run at the same corner.
 
@@ -307,7 +310,7 @@ The `iq` bench runs the 20 mismatch samples at ss and 125 °C in both bands. The
 
 ![Lock from reset at tt, ss and ff](plots/lock_from_reset.png)
 
-`doc/plots/lock_from_reset.png` shows the phase-domain model's lock from reset at 15 Gb/s (rate 1, seed 1) at tt, ss and ff, each beside the corner's worst run of the channel sweep (dotted): the frequency and phase error of the divided clock against the reference, with the oscillator check and band decision, the bank search, gears 1 and 2, the step calibration, gear 3, tracking and lock marked below. The traces come from the `model` bench in the clean-clone CI of ae2123f (`lock_from_reset.txt` and `lock_from_reset_worst.txt` in each corner's folder, drawn by `scripts/plot_lock.py --reset`), with the blocks fitted to that run's simulations of the schematic blocks and the extracted QVCO core, and the bypassed DAC's measured response. In those runs lock came 17.13, 28.24 and 15.64 µs after reset in the traced run, the worst of the six runs on the channel (both rates, three seeds) at 17.31, 28.24 and 16.51 µs, and the worst of the 54 runs of the sweep at 24.26, 28.24 and 24.45 µs, over the specification's 20 µs (`signoff/pending`). Gear 2 hands gear 3 a frequency error of about 1 MHz, which gear 3 needs 10 to 15 µs to remove (`doc/failures/dac-bypass-settling.md`). Held 4,096 cycles after each lock on the channel, the decision sums over two lock windows had an rms of 28.9, 60.6 and 37.0 over each corner's six runs and reached 106, 256 and 214 at most; at ss two of the three 15 Gb/s runs lost lock again in the hold. These are figures of the model, with its random jitter an estimate.
+`doc/plots/lock_from_reset.png` shows the phase-domain model's lock from reset at 15 Gb/s (rate 1, seed 1) at tt, ss and ff, each beside the corner's worst run of the channel sweep (dotted): the frequency and phase error of the divided clock against the reference, with the oscillator check and band decision, the bank search, gears 1 and 2, the step calibration, gear 3, tracking and lock marked below. The traces come from the `model` bench in the clean-clone CI of 25b74b0 (`lock_from_reset.txt` and `lock_from_reset_worst.txt` in each corner's folder, drawn by `scripts/plot_lock.py --reset`), with the blocks fitted to that run's simulations of the schematic blocks and the extracted QVCO core, and the bypassed DAC's measured response. In those runs lock came 13.88, 15.16 and 15.67 µs after reset in the traced run, the worst of the six runs on the channel (both rates, three seeds) at 16.12, 15.28 and 16.49 µs, and the worst of the 54 runs of the sweep at 19.25, 18.46 and 17.96 µs, within the specification's 20 µs. Held 4,096 cycles after each lock on the channel, the decision sums over two lock windows had an rms of 24.0, 26.7 and 17.2 over each corner's six runs and reached 92, 108 and 50 at most, and no run lost lock in the hold. These are figures of the model, with its random jitter an estimate.
 
 ## Oscillator phase noise and jitter
 
@@ -331,19 +334,19 @@ At ss, where the old tank was weakest, the 3.75 GHz band gained 2 dB and the jit
 
 ## Control logic
 
-The `flow` bench takes the logic (the files that `rtl/files.txt` lists) through the stock OpenROAD flow in `$FLOW_HOME` for sky130hd, with `flow/config.mk` and `flow/constraint.sdc`: clk_logic at 12.8 ns, the fb domain at 6.4 ns, the fb count's Gray crossing and the reset as the synchronisers they are, and a ±5% derate. It times the routed design at the kit's slow (ss, 100 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V) Liberty corners and at typical, and takes the power at typical from a gate-level run of the routed netlist in tracking. The flow's own LVS is not run, because it fails as installed on sky130hd. The logic holds the sequence's registers behind twelve of the kit's clock gates (sky130_fd_sc_hd__dlclkp_1), and the clock tree is built of clkbuf_4. The figures come from the routed layout of the logic in the clean-clone CI of ae2123f, on two threads. The ungated logic of 6234abc gave 13,067 cells, 0.329 ns and 0.133 ns of slack, 8.11 mW and 40.0 CPU minutes in its clean-clone CI.
+The `flow` bench takes the logic (the files that `rtl/files.txt` lists) through the stock OpenROAD flow in `$FLOW_HOME` for sky130hd, with `flow/config.mk` and `flow/constraint.sdc`: clk_logic at 12.8 ns, the fb domain at 6.4 ns, the fb count's Gray crossing and the reset as the synchronisers they are, and a ±5% derate. It times the routed design at the kit's slow (ss, 100 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V) Liberty corners and at typical, and takes the power at typical from a gate-level run of the routed netlist in tracking. The flow's own LVS is not run, because it fails as installed on sky130hd. The logic holds the sequence's registers behind twelve of the kit's clock gates (sky130_fd_sc_hd__dlclkp_1), and the clock tree is built of clkbuf_4. The figures come from the routed layout of the logic in the clean-clone CI of 25b74b0, on two threads; that of ae2123f, whose logic held gear 3's bypass two cycles instead of four, gave 12,838 cells, 0.553 ns and 0.100 ns of slack and 1.872 mW. The ungated logic of 6234abc gave 13,067 cells, 0.329 ns and 0.133 ns of slack, 8.11 mW and 40.0 CPU minutes in its clean-clone CI.
 
 | figure | value |
 |---|---|
 | routing violations after detailed routing | 0 |
-| worst setup slack, slow corner | 0.553 ns |
-| worst hold slack, fast corner | 0.100 ns |
-| setup and hold slack at typical | 2.530 ns, 0.173 ns |
-| standard cells | 12,838 |
-| cell area | 101,859 µm² |
-| die | 310,450 µm² (557.2 µm square, 30% core utilisation) |
-| power at typical, with the activity of the routed netlist in tracking (estimate) | 1.872 mW |
-| CPU minutes of the bench | 50.1 |
+| worst setup slack, slow corner | 0.276 ns |
+| worst hold slack, fast corner | 0.119 ns |
+| setup and hold slack at typical | 2.068 ns, 0.146 ns |
+| standard cells | 12,941 |
+| cell area | 102,697 µm² |
+| die | 305,886 µm² (553.1 µm square, 30% core utilisation) |
+| power at typical, with the activity of the routed netlist in tracking (estimate) | 2.048 mW |
+| CPU minutes of the bench | 66.5 |
 
 ## Power
 
@@ -354,10 +357,10 @@ The specification holds the whole loop to 40 mW at tt. The `power` row measures 
 | QVCO, two cores, 3.75 GHz band | 18.0 mW | 18.1 mW (12.3 mW in the 3.125 GHz band) | operating point of the loaded oscillator at tt, `signoff sim` of the qvco bench at 60d852e outside CI, schematic heads |
 | iq_buf | 8.4 mW | 8.69 mW | `iq_buf_dev` at 60d852e, schematic |
 | every analog block, ten-cycle run | 33.2 mW | 31.59 mW | `loop` bench, clean-clone CI of 6234abc, schematic, qvco_core extracted |
-| logic | 2.0 mW | 1.872 mW (estimate) | `flow` bench, clean-clone CI of ae2123f, routed layout |
-| whole loop | 40 mW | 33.46 mW | sum of the two lines above |
+| logic | 2.0 mW | 2.048 mW (estimate) | `flow` bench, clean-clone CI of 25b74b0, routed layout |
+| whole loop | 40 mW | 33.64 mW | sum of the two lines above |
 
-The QVCO went from 15.1 to 18.1 mW when its 3.75 GHz band's heads went to 270 units a core for the clock swing at ss with mismatch, 0.1 mW over its share (`signoff/pending`). The logic now keeps within its plan at 1.872 mW, after its clock gates and a clock tree of clkbuf_4 brought it down from 8.11 mW (`doc/failures/logic-power-share.md`), and the whole loop keeps 6.5 mW of the specification's 40 mW.
+The QVCO went from 15.1 to 18.1 mW when its 3.75 GHz band's heads went to 270 units a core for the clock swing at ss with mismatch, 0.1 mW over its share (`signoff/pending`). The logic's estimate is 2.048 mW, 0.048 mW over its share, after its clock gates and a clock tree of clkbuf_4 brought it down from 8.11 mW (`doc/failures/logic-power-share.md`); the same flow gave 1.872 mW for the logic of ae2123f, which differs only in two constants of the sequencer, so the estimate moves by about a tenth with the routed netlist (`logic_power` in `signoff/pending`). The whole loop keeps 6.4 mW of the specification's 40 mW.
 
 ## Drawn QVCO core
 

@@ -48,7 +48,7 @@ If the count of the kept bank code misses 128 by more than 5 (half the largest b
 
 ### Time budget
 
-Lock from reset must take at most 20 µs wherever the channel falls inside a bank step, because that position differs from die to die and with the temperature at reset. The model bench therefore sweeps the oscillator across one bank step about its channel (nine offsets from half a step below to half a step above, both rates, seeds 1 to 3) and reports the worst run as `lock_time_worst_us`. The table gives the steps of the worst run at each corner, from its trace `lock_from_reset_worst.txt` (model bench at tt, ss and ff, runs of 24 December 2026 on this logic; model and not the schematic).
+Lock from reset must take at most 20 µs wherever the channel falls inside a bank step, because that position differs from die to die and with the temperature at reset. The model bench therefore sweeps the oscillator across one bank step about its channel (nine offsets from half a step below to half a step above, both rates, seeds 1 to 3) and reports the worst run as `lock_time_worst_us`. The table gives the steps of the worst run at each corner, from its trace `lock_from_reset_worst.txt` (model bench in the clean-clone CI of 25b74b0; model and not the schematic).
 
 | step | tt | ss | ff |
 |---|---|---|---|
@@ -79,7 +79,7 @@ The bang-bang detector gives no frequency information by itself, so gears 1 and 
 
 Once the phase is held, the mean of the DAC input over a window is the code that puts the oscillator on the channel, because the phase ends the window where it began. Gears 1 and 2 therefore average the DAC input over 64 cycles and load that mean into the integral when they end. A window opens on a change of decision at least 16 cycles into the gear, after 16 calm cycles (no slip, no steer and no run of more than 16 equal decisions), and any slip, steer or long run during the window discards it.
 
-Gear 3 ends at the first change of decision after a lock window (see Lock and loss of lock) that passes and whose sum of 128 decisions lies within ±32. At the 0.2 ps kick of gear 3 a sum of 32 means a frequency error of about 30 kHz in the 3.75 GHz band, which the 0.1 ps kick of tracking holds with margin (58.6 kHz). In the 3.125 GHz band the same gear-3 setting gives 0.13 to 0.15 ps, a sum of 32 means about 18 kHz, and tracking's two kick units there hold 62 to 75 kHz (model bench at ff, tt and ss, clean-clone CI of ae2123f). The mean of a bypassed gear misses by up to about 80 kHz, because the window ends anywhere in the ±20 ps limit cycle of the proportional term. Tracking's kick can't hold that much in either band, and the reset gain would take several microseconds to remove it, so gear 3 removes it at eight times the rate first (four times after a manual start). If no window is quiet, gear 3 ends after 511 cycles (6.5 µs). After a manual start in gear 3, gear 3 ends after 32 cycles at a change of decision, because the integral there is the one that you wrote.
+Gear 3 ends at the first change of decision after a lock window (see Lock and loss of lock) that passes and whose sum of 128 decisions lies within ±32. At the 0.2 ps kick of gear 3 a sum of 32 means a frequency error of about 30 kHz in the 3.75 GHz band, which the 0.1 ps kick of tracking holds with margin (58.6 kHz). In the 3.125 GHz band the same gear-3 setting gives 0.13 to 0.15 ps, a sum of 32 means about 18 kHz, and tracking's two kick units there hold 62 to 75 kHz (model bench at ff, tt and ss, clean-clone CI of ae2123f). The mean of a bypassed gear misses by up to about 80 kHz, because the window ends anywhere in the ±20 ps limit cycle of the proportional term. Tracking's kick can't hold that much in either band, and the reset gain would take several microseconds to remove it, so gear 3 removes it at eight times the rate first (four times after a manual start). If no window is quiet, gear 3 ends at the first change of decision after 511 cycles (6.5 µs). After a manual start in gear 3, gear 3 ends after 32 cycles at a change of decision, because the integral there is the one that you wrote.
 
 ### Predicted start of gear 1
 
@@ -238,17 +238,17 @@ The loop bench writes its own file of this kind with `host_rows` in `qpll/logic.
 
 The `logic` bench (`benches/logic.py`) compiles `pll_ctrl` with Verilator and closes its loops around the phase-domain plant of `model/plant.py` with the plant's nominal figures (a model, not the schematic). It also runs Verilator lint, a Yosys synthesis check, the loop bench presets in Icarus and the reset test `benches/logic_reset_tb.sv`, which fails on any unknown output after reset. It prints `failures` (failed checks), `unknown_outputs_after_reset` and its CPU minutes. Its cases are lock from reset at both rates, a channel outside every band, no fb at all, a late oscillator start with slow and cold bands, the worst search residual on both sides, a short bank step that makes calibration keep a neighbour, the oscillator half a bank step below and above its channel at both rates (the ends of the model bench's sweep), forced bank steps up and down in tracking, each checking the difference added against TRIGGER_LOW or TRIGGER_HIGH, those against the rule from STEP_UP, STEP_DOWN and the integral, and the toggle of STATUS[14], the same steps with the plant's law needing each corner's error of the step difference at the trigger as the model bench prints it (`forced_step_up_difference_error_codes` and `forced_step_down_difference_error_codes` at tt, ss and ff), in both directions, a step up with the difference a whole bank step (47 codes) off, which must end locked and not stuck, a step up where the varactors' slope falls by a quarter toward the bottom of the DAC, whose scaled difference must lie nearer the law's than the unscaled one, a 10 ps phase step and a 10 MHz frequency step in lock, lock over four noise seeds, a rate change, and each loss-of-lock rule on the logic alone (a run of equal decisions at two register settings, one and two extra or missing fb edges, and the rail in manual mode).
 
-The table gives the figures of the `logic` bench in the clean-clone CI of ae2123f, where all 244 checks of the 25 cases passed with `failures = 0` and `unknown_outputs_after_reset = 0`, in 0.16 CPU minutes. They come from the model (RTL in Verilator, nominal plant) and not from the schematic. Note that the nominal plant keeps the figures of the plan, a bank step of 51 codes and a 0.3 MHz pole, so the expected steps and the filter time constant at their reset values (47 and 50 codes and 56 cycles) are 8%, 2% and 35% off there. The lock times include that mismatch.
+The table gives the figures of the `logic` bench in the clean-clone CI of 25b74b0, where all 244 checks of the 25 cases passed with `failures = 0` and `unknown_outputs_after_reset = 0`, in 0.15 CPU minutes. They come from the model (RTL in Verilator, nominal plant) and not from the schematic. Note that the nominal plant keeps the figures of the plan, a bank step of 51 codes and a 0.3 MHz pole, so the expected steps and the filter time constant at their reset values (47 and 50 codes and 56 cycles) are 8%, 2% and 35% off there. The lock times include that mismatch.
 
 | case | figure |
 |---|---|
-| lock from reset, 12.5 and 15 Gb/s | 13.03 and 13.08 µs |
-| lock over four noise seeds (0.5 ps detector noise) | 13.02 to 14.73 µs |
-| worst search residual above and below (channel 0.74% from the kept code) | 13.06 and 13.03 µs |
-| oscillator half a bank step below its channel, 12.5 and 15 Gb/s | 12.52 and 11.75 µs, integral 126.14 |
-| oscillator half a bank step above its channel, 12.5 and 15 Gb/s | 12.52 and 12.89 µs, integral 128.34 |
-| short bank step, neighbour kept | 16.33 µs, stored steps +20.53 and -50.90 codes against +20.40 and -51.00 |
-| oscillator starting 2 µs late, bands 3% low, -40 °C | 14.58 µs |
+| lock from reset, 12.5 and 15 Gb/s | 13.06 and 13.11 µs |
+| lock over four noise seeds (0.5 ps detector noise) | 13.04 to 13.94 µs |
+| worst search residual above and below (channel 0.74% from the kept code) | 13.08 and 13.06 µs |
+| oscillator half a bank step below its channel, 12.5 and 15 Gb/s | 12.54 and 11.78 µs, integral 126.14 |
+| oscillator half a bank step above its channel, 12.5 and 15 Gb/s | 12.54 and 12.92 µs, integral 128.34 |
+| short bank step, neighbour kept | 16.36 µs, stored steps +20.53 and -50.90 codes against +20.40 and -51.00 |
+| oscillator starting 2 µs late, bands 3% low, -40 °C | 14.60 µs |
 | channel outside every band | cal_fail at 4.53 µs, no lock |
 | no fb | cal_fail at 4.65 µs, no lock |
 | forced bank steps in tracking | integral moved by exactly TRIGGER_LOW (+50.977, from STEP_DOWN -50.977) on a step up and by TRIGGER_HIGH (-50.973, from STEP_UP +50.973) on a step down, STATUS[14] toggled; no cycle slip and lock held with the errors of tt, ss and ff (-6.97 to +9.16 codes); a whole bank step (47 codes) off: two cycle slips, lol raised, locked again and held |

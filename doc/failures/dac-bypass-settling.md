@@ -52,4 +52,4 @@ On entering gear 3 the filter now stays bypassed for four logic cycles (SNAP_HOL
 | 5 | 19.26, 17.57 µs | 18.47, 17.89 µs | 18.14, 17.97 µs |
 | 6 | 19.28, 17.59 µs | 18.85, 17.91 µs | 18.15, 17.98 µs |
 
-Four cycles cost 26 ns more than two. With seeds 1 to 8 the four-cycle hold gives up to 20.16, 18.46 and 18.39 µs at 12.5 Gb/s and 17.56, 19.26 and 17.96 µs at 15 Gb/s; the 20.16 µs run (tt, half a bank step below the channel, seed 7) spends 6.1 µs in gear 1 on the searched code, whose lock point lies 31 codes above mid-scale, and 17.4 µs with the DAC settled at once. The model bench's own runs of this logic are in `signoff/pending` and the datasheet. The slower bypass still costs gear 1 and gear 2 some of their margin, and the DAC keeps its glitch at each segment crossing.
+Four cycles cost 26 ns more than two. With seeds 1 to 8 the four-cycle hold gives up to 20.16, 18.46 and 18.39 µs at 12.5 Gb/s and 17.56, 19.26 and 17.96 µs at 15 Gb/s; the 20.16 µs run (tt, half a bank step below the channel, seed 7) spends 6.1 µs in gear 1 on the searched code, whose lock point lies 31 codes above mid-scale, and 17.4 µs with the DAC settled at once. The model bench in the clean-clone CI of 25b74b0 gives 19.25, 18.46 and 17.96 µs at tt, ss and ff (`lock_time_worst_us`) and 16.12, 15.28 and 16.49 µs with the oscillator on its channel (`lock_time_us`). The slower bypass still costs gear 1 and gear 2 some of their margin, and the DAC keeps its glitch at each segment crossing.
