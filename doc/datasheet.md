@@ -360,7 +360,7 @@ The specification holds the whole loop to 40 mW at tt. The `power` row measures 
 | logic | 2.0 mW | 2.048 mW (estimate) | `flow` bench, clean-clone CI of 25b74b0, routed layout |
 | whole loop | 40 mW | 33.64 mW | sum of the two lines above |
 
-The QVCO went from 15.1 to 18.1 mW when its 3.75 GHz band's heads went to 270 units a core for the clock swing at ss with mismatch, 0.1 mW over its share (`signoff/pending`). The logic's estimate is 2.048 mW, 0.048 mW over its share, after its clock gates and a clock tree of clkbuf_4 brought it down from 8.11 mW (`doc/failures/logic-power-share.md`); the same flow gave 1.872 mW for the logic of ae2123f, which differs only in two constants of the sequencer, so the estimate moves by about a tenth with the routed netlist (`logic_power` in `signoff/pending`). The whole loop keeps 6.4 mW of the specification's 40 mW.
+The QVCO went from 15.1 to 18.1 mW when its 3.75 GHz band's heads went to 270 units a core for the clock swing at ss with mismatch, 0.1 mW over its share (`signoff/pending`). The logic's estimate is 2.048 mW, 0.048 mW over its share, after its clock gates and a clock tree of clkbuf_4 brought it down from 8.11 mW (`doc/failures/logic-power-share.md`); the same flow gave 1.872 mW for the logic of ae2123f, which differs only in two constants of the sequencer (`flow` bench, clean-clone CI of ae2123f, routed layout, estimate), so the estimate moves by about a tenth with the routed netlist (`logic_power` in `signoff/pending`). The whole loop keeps 6.4 mW of the specification's 40 mW.
 
 ## Drawn QVCO core
 

@@ -21,7 +21,7 @@ With that response the model bench's lock from reset takes up to 24.41, 29.85 an
 
 ## Attempts
 
-Each attempt ran the model's channel sweep (nine offsets, both rates, seeds 1 to 3) on the plant figures of the tt run, with the measured response, outside the bench. The columns give the worst lock from reset at 15 and 12.5 Gb/s.
+Each attempt ran the model's channel sweep (nine offsets, both rates, seeds 1 to 3) on the plant figures of the model bench's tt run, with the measured response. The columns give the worst lock from reset at 15 and 12.5 Gb/s.
 
 | attempt | 15 Gb/s | 12.5 Gb/s |
 |---|---|---|
@@ -42,7 +42,7 @@ A trace of the worst run at ss (15 Gb/s, on the channel, seed 1) shows it. Enter
 
 ## Fix
 
-On entering gear 3 the filter now stays bypassed for four logic cycles (SNAP_HOLD in `rtl/pll_ctrl_pkg.sv`), the last three at the rounded integral, which the bypassed output follows within the six reference cycles of its measured response, before the snap cycle. The same sweep (nine offsets, both rates, seeds 1 to 3, plant figures of the model bench at each corner, outside the bench) gives the worst lock from reset at 12.5 and 15 Gb/s for each length of the hold:
+On entering gear 3 the filter now stays bypassed for four logic cycles (SNAP_HOLD in `rtl/pll_ctrl_pkg.sv`), the last three at the rounded integral, which the bypassed output follows within the six reference cycles of its measured response, before the snap cycle. The same sweep (nine offsets, both rates, seeds 1 to 3, on the plant figures that the model bench measures at each corner) gives the worst lock from reset at 12.5 and 15 Gb/s for each length of the hold:
 
 | cycles bypassed | tt | ss | ff |
 |---|---|---|---|

@@ -33,15 +33,15 @@ The first row is the model bench in the clean-clone CI of 60d852e and the last t
 
 The first gear alone, with the exact difference and the varactors at once, costs 30 to 34 ps, its limit cycle; with 10 codes off it stays under 100 ps and with 20 codes off near 1 ns, and no step slips up to 20 codes. The step up at ss still misses by 11.2 codes, because the model's curve at ss continues below the 0.48 V that its run reached in a straight line, while the difference it adds was measured above 56 codes. The whole-step-off case of the logic bench (47 codes) slips one cycle and keeps lock.
 
-With the bypassed DAC's measured response in the model and gear 3's four-cycle hold, the lead of the DAC code over the bank was tried again, each row the model's forced step in Verilator on the plant figures of the model bench at each corner (outside CI, seed 1), up / down:
+With the bypassed DAC's measured response in the model and gear 3's four-cycle hold, the bank's delay behind the DAC code was varied. Each row gives the model's forced step with pll_ctrl in Verilator on the plant figures that the model bench measures at each corner (seed 1), up / down:
 
-| lead of the DAC code over the bank | tt | ss | ff |
+| bank delayed behind the DAC code by | tt | ss | ff |
 |---|---|---|---|
 | none | 118.3 / 192.8 ps, 0 | 329.2 / 405.3 ps, 0 | 82.4 / 146.2 ps, 0 |
 | one logic cycle (kept) | 55.2 / 62.9 ps, 0 | 201.7 / 262.4 ps, 0 | 376.5 / 57.8 ps, 0 |
 | two logic cycles | 185.3 / 163.5 ps, 0 | 127.9 / 201.4 ps, 0 | 183.4 / 137.5 ps, 0 |
 | three logic cycles | 328.8 / 312.5 ps, 0 | 212.5 / 248.4 ps, 0 | 308.7 / 252.7 ps, 0 |
 
-The three-cycle variant took its steps at DAC codes 73 to 207 instead of at the triggers, so its row does not test the lead alone; the held bank's request was not looked into further. No lead brings a step near 10 ps; the first gear's pull-in of the 3.4 to 8.2 codes that the scaled difference misses sets the hit, and its peak varies by several times with the state at the step.
+The three-cycle delay took its steps at DAC codes 73 to 207 instead of at the triggers, so its row does not test the delay alone. No delay brings a step near 10 ps; the first gear's pull-in of the 3.4 to 8.2 codes that the scaled difference misses sets the hit, and its peak varies by several times with the state at the step.
 
 The steps now keep lock with no slip at every corner, and the ramp's 10 ps stays an aim, open in `signoff/pending` as `review_drift_step_10ps`: the first gear's limit cycle and the difference's error at the trigger set the hit. Measuring the differences two bank codes out at start-up would cut the error but adds two resettles of 1 to 1.5 µs to a lock time of up to 19.5 µs against 20.

@@ -26,3 +26,7 @@ The per-instance report of the fixed run (`report_power -instances` at typical w
 | 4: `CTS_BUF_LIST` of clkbuf_4 alone, on the die of attempt 2 (a list of clkbuf_2 and clkbuf_4 gave the same tree) | 1.939 mW | 0.667, 0.696, 0.576 mW | 0.450 ns, 0.096 ns | 12,938 | 314,720 µm² |
 
 The smaller die did not lower the power: the denser placement's clock tree took 0.08 mW more, which the logic's own figures do not explain; the stage logs were not compared. The committed flow takes attempt 4, which meets the 2.0 mW share by 0.06 mW. What is left in the clock tree is mostly the always-running tree of the 154 flops on clk_logic and its delay buffers, so fewer flops outside the gates is the next step if the share tightens.
+
+## Over the share again
+
+The clean-clone CI of 25b74b0 estimates the routed logic at 2.048 mW (12,941 cells, 0.276 ns and 0.119 ns of slack), where that of ae2123f gave 1.872 mW (12,838 cells, 0.553 ns and 0.100 ns) for logic that differs only in two constants of the sequencer, the length of gear 3's bypassed hold (both routed layout, estimate). Cause: the flow's placement and clock tree, and with them its power estimate, move by about a tenth with any change of the netlist, and the share's margin of 0.06 mW lies inside that spread. No fix yet; `logic_power` stands in `signoff/pending`, and fewer flops on the ungated clock remains the step that would give the share a margin larger than the spread.

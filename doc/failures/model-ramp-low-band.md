@@ -31,4 +31,4 @@ At tt the fix was also run from five channel positions across one bank step (see
 
 ## Still open at ff
 
-At ff the 3.125 GHz band sits at bank 7 and drifts 100.8 MHz over the range, while the integral between the drift triggers (codes 16 to 239) spans about 130 MHz. From a lock near mid-scale at -40 °C the ramp up must therefore step the bank, here twice (7 to 6 to 5 from the lock at bank 6), and each drift step costs tens of picoseconds, as the forced steps do (`review_drift_step_10ps`). From a lock at bank 7 the stored difference above the kept code is missing and takes CAL_LOW (66 codes) where a step spans about 43, so the scaled difference overshot by 18 codes and the steps cost 1.12 and 1.27 ns. The row needs a smaller drift of that band at ff, a wider integral range there, or a drift step within the ramp's 10 ps. `ramp_peak_phase_error` stays in `signoff/pending`, at 48.7 ps in the clean-clone CI of ae2123f, whose calibration lands the ramp's start lock a little differently, and at 40.8 ps with two bank steps in that of 25b74b0, whose gear 3 holds the bypass four cycles. A lead of the DAC code over the bank of none, two or three logic cycles instead of one brought no forced step near 10 ps (`doc/failures/drift-step-difference.md`).
+At ff the 3.125 GHz band sits at bank 7 and drifts 100.8 MHz over the range, while the integral between the drift triggers (codes 16 to 239) spans about 130 MHz. From a lock near mid-scale at -40 °C the ramp up must therefore step the bank, here twice (7 to 6 to 5 from the lock at bank 6), and each drift step costs tens of picoseconds, as the forced steps do (`review_drift_step_10ps`). From a lock at bank 7 the stored difference above the kept code is missing and takes CAL_LOW (66 codes) where a step spans about 43, so the scaled difference overshot by 18 codes and the steps cost 1.12 and 1.27 ns. The row needs a smaller drift of that band at ff, a wider integral range there, or a drift step within the ramp's 10 ps. `ramp_peak_phase_error` stays in `signoff/pending`, at 48.7 ps in the clean-clone CI of ae2123f, whose calibration lands the ramp's start lock a little differently, and at 40.8 ps with two bank steps in that of 25b74b0, whose gear 3 holds the bypass four cycles. Delaying the bank behind the DAC code by none, two or three logic cycles instead of one brought no forced step near 10 ps (`doc/failures/drift-step-difference.md`).
